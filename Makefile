@@ -1,0 +1,34 @@
+# PIGQUAD build and checks
+
+PYTHON ?= python3
+CONFIG := signoff/pigquad.toml
+
+.PHONY: all loop test unit signoff pending osc power plots
+
+# transistor loop at the typical corner
+all: loop
+
+loop:
+	signoff sim $(CONFIG) loop --corner tt
+
+osc:
+	signoff sim $(CONFIG) osc --corner tt
+
+power:
+	signoff sim $(CONFIG) power --corner tt
+
+# unit tests, then the whole sign-off
+test: unit pending signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "signoff/pending (open items):"
+	@cat signoff/pending
+
+signoff:
+	signoff run $(CONFIG)
+
+plots:
+	$(PYTHON) scripts/plots.py

@@ -1,0 +1,130 @@
+"""Waveform measurements for the PLL benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform that cannot give the figure asked for."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file: a time column before every vector.
+
+    Returns the shared time axis and a dict of the named vectors.
+    """
+    try:
+        table = np.loadtxt(path, ndmin=2, comments="*")
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns of data, found shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: non-finite values")
+    time = table[:, 0]
+    for k in range(1, len(names)):
+        if not np.array_equal(table[:, 2 * k], time):
+            raise MeasureError(f"{path}: time columns differ")
+
+    # drop repeated time points, which ngspice writes at breakpoints
+    keep = np.concatenate([np.diff(time) != 0, [True]])
+    return time[keep], {name: table[keep, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def _check_waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError("time and value must be one-dimensional and of equal length")
+    if len(time) < 2:
+        raise MeasureError("waveform has fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return time, value
+
+
+def rising_edges(time, value, threshold):
+    """Times where value rises through threshold, linearly interpolated."""
+    time, value = _check_waveform(time, value)
+    below = value < threshold
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    fraction = (threshold - v0) / (v1 - v0)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_edges(time, value, threshold):
+    """Times where value falls through threshold."""
+    time, value = _check_waveform(time, value)
+    return rising_edges(time, -value, -threshold)
+
+
+def frequency(edges):
+    """Mean frequency of a list of rising-edge times."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two edges")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def phase_errors_deg(ref_edges, fb_edges, period):
+    """Phase of each feedback edge against the nearest reference edge.
+
+    Positive when the feedback edge comes after the reference edge, in degrees of the
+    reference period.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    if len(ref_edges) == 0 or len(fb_edges) == 0:
+        raise MeasureError("no edges to compare")
+    nearest = np.searchsorted(ref_edges, fb_edges)
+    errors = []
+    for edge, k in zip(fb_edges, nearest):
+        candidates = [ref_edges[j] for j in (k - 1, k) if 0 <= j < len(ref_edges)]
+        partner = min(candidates, key=lambda ref: abs(edge - ref))
+        offset = edge - partner
+        if abs(offset) > period / 2:
+            raise MeasureError(f"feedback edge at {edge:.4e} s has no reference edge within half a period")
+        errors.append(360.0 * offset / period)
+    return np.array(errors)
+
+
+def worst_abs(values):
+    """Largest magnitude in a list, whatever its sign or place."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0:
+        raise MeasureError("no values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("non-finite value")
+    return float(np.max(np.abs(values)))
+
+
+def lock_figures(ref_edges, fb_edges, out_edges, n, f_ref, cycles=20):
+    """Phase and frequency error over the last `cycles` reference cycles.
+
+    Returns (largest |phase error| in degrees, |f_out / (N f_ref) - 1| in percent).
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if len(ref_edges) < cycles + 1:
+        raise MeasureError(f"only {len(ref_edges)} reference edges, {cycles + 1} needed")
+    start = ref_edges[-cycles - 1] - 0.5 / f_ref
+    stop = ref_edges[-1] + 0.5 / f_ref
+    fb_window = [edge for edge in fb_edges if start <= edge <= stop]
+    if len(fb_window) < cycles:
+        raise MeasureError(f"only {len(fb_window)} feedback edges in the last {cycles} reference cycles")
+    phase = worst_abs(phase_errors_deg(ref_edges, fb_window, 1.0 / f_ref))
+    out_window = [edge for edge in out_edges if ref_edges[-cycles - 1] <= edge <= ref_edges[-1]]
+    f_out = frequency(out_window)
+    freq_error = abs(f_out / (n * f_ref) - 1.0) * 100.0
+    return phase, freq_error
+
+
+def format_figure(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return f"{name} = {value:.6g}"

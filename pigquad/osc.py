@@ -1,0 +1,177 @@
+"""Oscillator bench: band tuning curves of ring core, V-to-I and buffers."""
+
+import math
+import sys
+
+import numpy as np
+
+from pigquad import measure
+from pigquad.spice import Bench, SimulationError, progress
+
+BANDS = range(8)
+WINDOW_MARGIN = 0.45          # tuning window is vctrl = 0.45 V .. vdd - 0.45 V
+ITUNE_NOMINAL = 40e-6
+ITUNE_STEP = 0.05             # +-5 % for d ln f / d ln itune
+CYCLES = 30
+
+
+def band_sources(band, vdd):
+    return [vdd if (band >> bit) & 1 else 0.0 for bit in range(3)]
+
+
+def fixture(vdd):
+    """Pin loads and static controls shared by the oscillator decks."""
+    return f"""
+Vdd vdd 0 {{vdd}}
+Vb0 band0 0 0
+Vb1 band1 0 0
+Vb2 band2 0 0
+Vta trima 0 0
+Vtb trimb 0 0
+Vhigh high 0 {{vdd}}
+
+* buffers: I/Q pins, divider tap and its dummy
+Xbufi vdd 0 ip in i ib pq_buf
+Xbufq vdd 0 qp qn q qb pq_buf
+Xbufd vdd 0 ip in divclk divclkb pq_buf
+Xbufm vdd 0 qp qn dumclk dumclkb pq_buf
+Cpin_i i 0 35f
+Cpin_ib ib 0 35f
+Cpin_q q 0 35f
+Cpin_qb qb 0 35f
+Cdiv divclk 0 15f
+Cdivb divclkb 0 15f
+Cdum dumclk 0 15f
+Cdumb dumclkb 0 15f
+
+* ring core, trim at mid code 16
+Xring vdd 0 itune band0 band1 band2 trima trima trima trima high trimb trimb trimb trimb high ip in qp qn pq_ringcore
+.ic v(ip)={vdd} v(in)={vdd - 0.6}
+.options method=trap
+"""
+
+
+def window(vdd):
+    return [WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN]
+
+
+def tuning_deck(bench, vdd, points):
+    """Ring driven by pq_vtoi at each (band, vctrl) point."""
+    deck = bench.deck_head("PIGQUAD oscillator tuning curves")
+    deck += fixture(vdd)
+    deck += """
+* tuning path, the pump parked as ibcp's load
+Vctrl vctrlsrc 0 0.9
+Rctrl vctrlsrc vctrl 9k
+Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
+"""
+    control = [".control", "set num_threads=1", "set numdgt=12"]
+    runs = []
+    for index, (band, vctrl) in enumerate(points):
+        bits = band_sources(band, vdd)
+        name = f"tune_{index}.txt"
+        control += [f"alter vb0 dc = {bits[0]}", f"alter vb1 dc = {bits[1]}", f"alter vb2 dc = {bits[2]}",
+                    f"alter vctrl dc = {vctrl}", "tran 15p 150n 0 15p",
+                    f"wrdata {name} v(i)", "destroy all"]
+        runs.append((band, vctrl, name))
+    control += [".endc", ".end"]
+    return deck + "\n".join(control) + "\n", runs
+
+
+def current_deck(bench, vdd):
+    """Ring fed from a bench current, +-5 % about I0, in every band."""
+    deck = bench.deck_head("PIGQUAD oscillator current sensitivity")
+    deck += fixture(vdd)
+    deck += f"""
+* itune from a current source with its own compliance
+Iitune vdd itune {ITUNE_NOMINAL}
+"""
+    control = [".control", "set num_threads=1", "set numdgt=12"]
+    runs = []
+    for band in BANDS:
+        bits = band_sources(band, vdd)
+        for scale in (1 - ITUNE_STEP, 1 + ITUNE_STEP):
+            name = f"itune_b{band}_{'lo' if scale < 1 else 'hi'}.txt"
+            control += [f"alter vb0 dc = {bits[0]}", f"alter vb1 dc = {bits[1]}", f"alter vb2 dc = {bits[2]}",
+                        f"alter iitune dc = {ITUNE_NOMINAL * scale}", "tran 15p 150n 0 15p",
+                        f"wrdata {name} v(i)", "destroy all"]
+            runs.append((band, scale, name))
+    control += [".endc", ".end"]
+    return deck + "\n".join(control) + "\n", runs
+
+
+def run_frequency(path, vdd):
+    """Output frequency from the last CYCLES rising edges of the I pin."""
+    time, vectors = measure.read_wrdata(path, ["i"])
+    edges = measure.rising_edges(time, vectors["i"], vdd / 2)
+    if len(edges) < CYCLES + 5:
+        raise measure.MeasureError(f"{path}: only {len(edges)} edges, the ring did not run")
+    return measure.frequency(edges[-CYCLES - 1:])
+
+
+def overlap_pct(low, high):
+    """Least overlap of adjacent bands, as a share of the narrower band's span.
+
+    low[k] and high[k] are band k's frequencies at the ends of the tuning window.
+    """
+    if len(low) != len(high) or len(low) < 2:
+        raise measure.MeasureError("need the ends of at least two bands")
+    worst = math.inf
+    for k in range(len(low) - 1):
+        span = min(high[k] - low[k], high[k + 1] - low[k + 1])
+        if span <= 0:
+            raise measure.MeasureError(f"band {k} or {k + 1} does not tune upward")
+        worst = min(worst, 100.0 * (high[k] - low[k + 1]) / span)
+    return worst
+
+
+def log_slope(f_low, f_high, x_low, x_high):
+    """d ln f / d ln x between two points."""
+    return math.log(f_high / f_low) / math.log(x_high / x_low)
+
+
+def main():
+    bench = Bench()
+    vdd = bench.vdd
+    for path in bench.folder.glob("*.txt"):
+        path.unlink()
+
+    deck, runs = tuning_deck(bench, vdd, [(band, vctrl) for band in BANDS for vctrl in window(vdd)])
+    bench.run("osc_tuning", deck)
+    table = {}
+    for band, vctrl, name in runs:
+        table[band, vctrl] = run_frequency(bench.folder / name, vdd)
+        progress(f"band {band} vctrl {vctrl:.3f} V: {table[band, vctrl] / 1e6:.1f} MHz")
+
+    deck, current_runs = current_deck(bench, vdd)
+    bench.run("osc_itune", deck)
+    itune = {}
+    for band, scale, name in current_runs:
+        itune[band, scale] = run_frequency(bench.folder / name, vdd)
+
+    v_low, v_mid, v_high = window(vdd)
+    low = [table[band, v_low] for band in BANDS]
+    high = [table[band, v_high] for band in BANDS]
+    lines = [
+        measure.format_figure("f_lo_mhz", min(low) / 1e6),
+        measure.format_figure("f_hi_mhz", max(high) / 1e6),
+        measure.format_figure("overlap_min_pct", overlap_pct(low, high)),
+    ]
+    for band in BANDS:
+        kvco = (high[band] - low[band]) / (v_high - v_low)
+        slope = log_slope(itune[band, 1 - ITUNE_STEP], itune[band, 1 + ITUNE_STEP], 1 - ITUNE_STEP, 1 + ITUNE_STEP)
+        lines += [
+            measure.format_figure(f"f_mid_b{band}_mhz", table[band, v_mid] / 1e6),
+            measure.format_figure(f"kvco_b{band}_mhz_per_v", kvco / 1e6),
+            measure.format_figure(f"dlnf_dlni_b{band}", slope),
+        ]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        progress(f"osc bench failed: {error}")
+        sys.exit(1)
