@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pigquad.toml
 
-.PHONY: all loop test unit signoff pending osc power plots
+.PHONY: all loop test unit signoff pending osc power refstop plots
 
 # transistor loop at the typical corner
 all: loop
@@ -16,6 +16,10 @@ osc:
 
 power:
 	signoff sim $(CONFIG) power --corner tt
+
+# detector and pump with the reference stopped for 200 ns, at the three corners
+refstop:
+	for corner in tt ss ff; do signoff sim $(CONFIG) pfd_cp --corner $$corner || exit 1; done
 
 # unit tests, then the whole sign-off
 test: unit pending signoff

@@ -17,7 +17,8 @@ HOLD_CYCLES = 20                      # the last ones, over which lock is judged
 STEPS_PER_CYCLE = 50
 REF_DELAY = 5e-9
 FIRST_COMPARE = 3                     # reference edge at which the divider's first edge lands
-DIVIDER_LATENCY = 16                  # clk cycles from rst release to the first fb edge (pq_div)
+LOOP_VECTORS = ["ref", "fb", "i", "vctrl", "lockwin", "refok", "idd"]
+DIVIDER_LATENCY = 3.6                 # clk cycles from rst release to the first fb edge (pq_div at 800 MHz)
 
 
 def band_search(bench, vdd, target):
@@ -30,7 +31,7 @@ def band_search(bench, vdd, target):
     return min(osc.BANDS, key=lambda band: abs(centre[band] - target)), centre
 
 
-def lock_voltage(bench, vdd, band, f_mid, target):
+def lock_voltage(bench, vdd, band, f_mid, target, offset):
     """vctrl at which the band reaches the target, and the frequency at the start voltage."""
     low, mid, high = osc.window(vdd)
     deck, runs = osc.tuning_deck(bench, vdd, [(band, low), (band, high)])
@@ -43,29 +44,30 @@ def lock_voltage(bench, vdd, band, f_mid, target):
         raise SimulationError(f"band {band} spans {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz, "
                               f"not {target / 1e6:.1f} MHz")
     vctrl = float(np.interp(target, freqs, volts))
-    return vctrl, float(np.interp(vctrl + VCTRL_OFFSET, volts, freqs))
+    return vctrl, float(np.interp(vctrl + offset, volts, freqs))
 
 
-def loop_deck(bench, vdd, band, vstart, f_start):
+def loop_deck(bench, vdd, band, vstart, f_start, cycles=SETTLE_CYCLES, phase_deg=PHASE_START_DEG):
     """Whole PLL from preset codes, with the pump enabled just after the first divider edge."""
     bits = osc.band_sources(band, vdd)
     p_bits = [vdd if (P_CODE >> bit) & 1 else 0.0 for bit in range(4)]
     period = 1.0 / F_REF
-    first_fb = REF_DELAY + FIRST_COMPARE * period + PHASE_START_DEG / 360.0 * period
+    first_fb = REF_DELAY + FIRST_COMPARE * period + phase_deg / 360.0 * period
     release = first_fb - DIVIDER_LATENCY / f_start
     enable = first_fb + 2e-9
-    stop = REF_DELAY + (FIRST_COMPARE + SETTLE_CYCLES) * period
+    stop = REF_DELAY + (FIRST_COMPARE + cycles) * period
     step = 1.0 / (f_start * STEPS_PER_CYCLE)
     deck = bench.deck_head("PIGQUAD transistor loop", "ip/pq_top.sp")
     deck += f"""
 Vdd vdd 0 {{vdd}}
+Vdrv vdrv 0 {{vdd}}
 
-* reference: pulse source through 50 ohm and two inverters
+* reference: pulse source through 50 ohm and two inverters on their own supply
 Vrefsrc refsrc 0 PULSE(0 {{vdd}} {REF_DELAY} 100p 100p {period / 2 - 100e-12} {period})
 Rrefsrc refsrc refa 50
-XRP1 refb refa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRP1 refb refa vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRN1 refb refa 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP2 ref refb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRP2 ref refb vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRN2 ref refb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preset codes: band {band}, trims at mid code, N = {N_DIV}
@@ -98,35 +100,40 @@ Cin_refok refok 0 3f
 Cin_cmp cmp 0 3f
 
 .ic v(xtop.vctrl)={vstart} v(xtop.ip)={{vdd}} v(xtop.in)={{vdd - 0.6}}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set numdgt=12
 tran {step} {stop} 0 {step}
-wrdata loop.txt v(ref) v(xtop.fb) v(i) v(xtop.vctrl) v(lockwin) v(refok)
+wrdata loop.txt v(ref) v(xtop.fb) v(i) v(xtop.vctrl) v(lockwin) v(refok) i(vdd)
 .endc
 .end
 """
     return deck, enable
 
 
-def main():
-    bench = Bench()
+def preset(bench, offset):
+    """Band and start voltage for N_DIV, found on the corner's own oscillator."""
     vdd = bench.vdd
     target = N_DIV * F_REF
     for path in bench.folder.glob("*.txt"):
         path.unlink()
-
     band, centre = band_search(bench, vdd, target)
-    vlock, f_start = lock_voltage(bench, vdd, band, centre[band], target)
-    vstart = vlock + VCTRL_OFFSET
-    progress(f"preset: band {band}, lock at vctrl {vlock:.3f} V, start at {vstart:.3f} V")
+    vlock, f_start = lock_voltage(bench, vdd, band, centre[band], target, offset)
+    progress(f"preset: band {band}, lock at vctrl {vlock:.3f} V, start at {vlock + offset:.3f} V")
+    return band, vlock + offset, f_start
+
+
+def main():
+    bench = Bench()
+    vdd = bench.vdd
+    band, vstart, f_start = preset(bench, VCTRL_OFFSET)
 
     deck, enable = loop_deck(bench, vdd, band, vstart, f_start)
     bench.run("loop", deck)
 
     time, vectors = measure.read_wrdata(bench.folder / "loop.txt",
-                                        ["ref", "fb", "i", "vctrl", "lockwin", "refok"])
+                                        LOOP_VECTORS)
     ref = measure.rising_edges(time, vectors["ref"], vdd / 2)
     fb = measure.rising_edges(time, vectors["fb"], vdd / 2)
     out = measure.rising_edges(time, vectors["i"], vdd / 2)

@@ -12,7 +12,15 @@ BANDS = range(8)
 WINDOW_MARGIN = 0.45          # tuning window is vctrl = 0.45 V .. vdd - 0.45 V
 ITUNE_NOMINAL = 40e-6
 ITUNE_STEP = 0.05             # +-5 % for d ln f / d ln itune
-CYCLES = 30
+CYCLES = 12
+STARTUP = 10e-9
+
+
+def run_times(band):
+    """Stop time and largest step for one transient: enough cycles at the slowest corner,
+    50 steps a cycle at the fastest."""
+    nominal = 420e6 * 1.14 ** band
+    return STARTUP + (CYCLES + 3) / (0.55 * nominal), 1.0 / (50 * 1.5 * nominal)
 
 
 def band_sources(band, vdd):
@@ -47,7 +55,7 @@ Cdumb dumclkb 0 15f
 * ring core, trim at mid code 16
 Xring vdd 0 itune band0 band1 band2 trima trima trima trima high trimb trimb trimb trimb high ip in qp qn pq_ringcore
 .ic v(ip)={vdd} v(in)={vdd - 0.6}
-.options method=trap
+.options method=trap klu
 """
 
 
@@ -71,8 +79,9 @@ Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
     for index, (band, vctrl) in enumerate(points):
         bits = band_sources(band, vdd)
         name = f"tune_{index}.txt"
+        stop, step = run_times(band)
         control += [f"alter vb0 dc = {bits[0]}", f"alter vb1 dc = {bits[1]}", f"alter vb2 dc = {bits[2]}",
-                    f"alter vctrl dc = {vctrl}", "tran 15p 150n 0 15p",
+                    f"alter vctrl dc = {vctrl}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                     f"wrdata {name} v(i)", "destroy all"]
         runs.append((band, vctrl, name))
     control += [".endc", ".end"]
@@ -93,8 +102,9 @@ Iitune vdd itune {ITUNE_NOMINAL}
         bits = band_sources(band, vdd)
         for scale in (1 - ITUNE_STEP, 1 + ITUNE_STEP):
             name = f"itune_b{band}_{'lo' if scale < 1 else 'hi'}.txt"
+            stop, step = run_times(band)
             control += [f"alter vb0 dc = {bits[0]}", f"alter vb1 dc = {bits[1]}", f"alter vb2 dc = {bits[2]}",
-                        f"alter iitune dc = {ITUNE_NOMINAL * scale}", "tran 15p 150n 0 15p",
+                        f"alter iitune dc = {ITUNE_NOMINAL * scale}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                         f"wrdata {name} v(i)", "destroy all"]
             runs.append((band, scale, name))
     control += [".endc", ".end"]
@@ -105,7 +115,7 @@ def run_frequency(path, vdd):
     """Output frequency from the last CYCLES rising edges of the I pin."""
     time, vectors = measure.read_wrdata(path, ["i"])
     edges = measure.rising_edges(time, vectors["i"], vdd / 2)
-    if len(edges) < CYCLES + 5:
+    if len(edges) < CYCLES + 2:
         raise measure.MeasureError(f"{path}: only {len(edges)} edges, the ring did not run")
     return measure.frequency(edges[-CYCLES - 1:])
 
@@ -143,6 +153,11 @@ def main():
     for band, vctrl, name in runs:
         table[band, vctrl] = run_frequency(bench.folder / name, vdd)
         progress(f"band {band} vctrl {vctrl:.3f} V: {table[band, vctrl] / 1e6:.1f} MHz")
+
+    with open(bench.folder / "tuning.csv", "w") as table_file:
+        table_file.write("band,vctrl_v,f_mhz\n")
+        for (band, vctrl), value in sorted(table.items()):
+            table_file.write(f"{band},{vctrl:.4f},{value / 1e6:.3f}\n")
 
     deck, current_runs = current_deck(bench, vdd)
     bench.run("osc_itune", deck)

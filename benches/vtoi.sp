@@ -1,0 +1,145 @@
+* pq_vtoi bench
+
+* feed the block, the loads and the second copy separately
+Vdd vdd 0 {vdd}
+Vload vload 0 {vdd}
+Vdd2 vdd2 0 {vdd}
+
+* drive vctrl like the loop filter, with a 10 mV step at 5 ns
+* Rf is noiseless, so the noise figures hold the block alone.
+Vc vdrive 0 dc {vdd/2} pulse({vdd/2} {vdd/2+0.01} 5n 10p 10p 1 2) ac 1
+Rf vdrive vctrl 9k noisy=0
+Cf vctrl 0 1.5p
+Vsense vctrl vctrl_pin 0
+
+* place the block
+X1 vdd 0 vctrl_pin itune vmid ibcp pq_vtoi
+
+* load itune with the ring core's diode
+Vitune itune itune_load 0
+XNLOAD itune_load itune_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* load ibcp with the pump's diode
+Vibcp ibcp_load ibcp 0
+XPLOAD ibcp_load ibcp_load vload vload sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sense itune as a voltage for noise
+Hnoise noise_out 0 Vitune 1
+
+* force the outputs of a second copy for compliance
+Vc2 vctrl2 0 {vdd/2}
+X2 vdd2 0 vctrl2 itune2 vmid2 ibcp2 pq_vtoi
+Vt itune2 0 0.75
+Vb ibcp2 0 {vdd-0.75}
+
+* measure a 1p41 resistor that is 9 kohm at tt, like the filter's
+Vref rref 0 1
+XRREF rref 0 0 sky130_fd_pr__res_high_po_1p41 l=37.9
+
+.option method=trap
+
+.control
+set num_threads=1
+
+* read the operating point at vctrl = vdd/2
+op
+let vdd_v = v(vdd)
+let vmid_v = v(vmid)
+let i0_ua = 1e6*i(Vitune)
+let ibcp_ua = 1e6*i(Vibcp)
+let idd_ua = -1e6*i(Vdd)
+let p_mw = 1e3*vdd_v*(-i(Vdd))
+let ivctrl_na = 1e9*i(Vsense)
+let rref = -1/i(Vref)
+let ibcp_r_mv = 1e3*i(Vibcp)*rref
+let window_top = vdd_v - 0.45
+let ibcp_low = vdd_v - 1.0
+let ibcp_high = vdd_v - 0.5
+set window_top = "$&window_top"
+set ibcp_low = "$&ibcp_low"
+set ibcp_high = "$&ibcp_high"
+set i0_ua = "$&i0_ua"
+set ibcp_ua = "$&ibcp_ua"
+echo "vmid_v = $&vmid_v"
+echo "i0_ua = $&i0_ua"
+echo "ibcp_ua = $&ibcp_ua"
+echo "ibcp_r_mv = $&ibcp_r_mv"
+echo "idd_ua = $&idd_ua"
+echo "p_mw = $&p_mw"
+echo "ivctrl_na = $&ivctrl_na"
+
+* sweep vctrl over the window
+dc Vc 0.45 $window_top 0.01
+let itune_a = i(Vitune)
+let slope = deriv(itune_a)
+let count = length(itune_a)
+let mean_slope = (itune_a[count-1] - itune_a[0])/($window_top - 0.45)
+let slope_ua_per_v = 1e6*mean_slope
+let k_per_v = mean_slope/(1e-6*$i0_ua)
+let lin_min_pct = 100*(vecmin(slope)/mean_slope - 1)
+let lin_max_pct = 100*(vecmax(slope)/mean_slope - 1)
+let itune_low_ua = 1e6*itune_a[0]
+let itune_high_ua = 1e6*itune_a[count-1]
+echo "slope_ua_per_v = $&slope_ua_per_v"
+echo "k_per_v = $&k_per_v"
+echo "lin_min_pct = $&lin_min_pct"
+echo "lin_max_pct = $&lin_max_pct"
+echo "itune_low_ua = $&itune_low_ua"
+echo "itune_high_ua = $&itune_high_ua"
+
+* force the itune node from 0.5 to 1.0 V
+dc Vt 0.5 1.0 0.05
+let itune_forced = -i(Vt)
+let itune_comp_pct = 100*(vecmax(itune_forced) - vecmin(itune_forced))/(1e-6*$i0_ua)
+echo "itune_comp_pct = $&itune_comp_pct"
+
+* force the ibcp node from vdd-1.0 to vdd-0.5
+dc Vb $ibcp_low $ibcp_high 0.05
+let ibcp_forced = i(Vb)
+let ibcp_comp_pct = 100*(vecmax(ibcp_forced) - vecmin(ibcp_forced))/(1e-6*$ibcp_ua)
+echo "ibcp_comp_pct = $&ibcp_comp_pct"
+
+* step vctrl and compare first moments of vctrl and itune
+tran 5p 120n 0 5p
+let vc_t = v(vctrl)
+let it_t = i(Vitune)
+meas tran vc_before avg vc_t from=2n to=5n
+meas tran vc_after avg vc_t from=110n to=120n
+meas tran it_before avg it_t from=2n to=5n
+meas tran it_after avg it_t from=110n to=120n
+let vc_rest = (vc_after - vc_t)/(vc_after - vc_before)
+let it_rest = (it_after - it_t)/(it_after - it_before)
+meas tran vc_moment integ vc_rest from=5n to=120n
+meas tran it_moment integ it_rest from=5n to=120n
+let delay_ns = 1e9*(it_moment - vc_moment)
+let pole_mhz = 1e-6/(2*pi*(it_moment - vc_moment))
+let step_gain_ua_per_v = 1e6*(it_after - it_before)/(vc_after - vc_before)
+echo "delay_ns = $&delay_ns"
+echo "pole_mhz = $&pole_mhz"
+echo "step_gain_ua_per_v = $&step_gain_ua_per_v"
+
+* measure the small-signal response and input capacitance
+ac dec 20 1meg 2g
+let cin = imag(i(Vsense))/(2*pi*frequency)
+meas ac cin_at_10m find cin at=10meg
+let cin_ff = 1e15*cin_at_10m
+let response = abs(i(Vitune)/v(vctrl))
+meas ac response_low find response at=1meg
+let response_norm = response/response_low
+meas ac f3db_hz when response_norm=0.7071 fall=1
+meas ac peak_ratio max response_norm
+let f3db_mhz = 1e-6*f3db_hz
+echo "cin_ff = $&cin_ff"
+echo "f3db_mhz = $&f3db_mhz"
+echo "peak_ratio = $&peak_ratio"
+
+* measure the itune noise current
+noise v(noise_out) Vc dec 1 100k 1meg
+setplot previous
+let in_100k_pa = 1e12*onoise_spectrum[0]
+let in_1m_pa = 1e12*onoise_spectrum[1]
+echo "in_100k_pa = $&in_100k_pa"
+echo "in_1m_pa = $&in_1m_pa"
+.endc
+
+.end

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and worked concrete
+cases through it. A second reading of the plan against the specification added S1 to S3. Each row
+gives the failing case, its severity, the fix, and the test or run that covers it. Where no test
+covers a finding yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The per-run limits times the runs that the rows imply came to about 520 CPU-minutes, over
+       65 minutes on 8 cores.
+     - serious
+     - A budget of 240 CPU-minutes with the planted faults. Impulse-sensitivity kicks in one
+       transient, fine steps only at the end of the loop run, per-step cost measured on the first
+       bench.
+     - CPU time of each bench in the README's results table, from a whole CI run.
+   * - R2
+     - At 800 MHz and ss the prescaler's 20 to 25 fF on I alone delays I by 7 to 17 ps (2 to 5°),
+       and an I/Q bench without the divider never sees it.
+     - serious
+     - Four pq_buf instances: the divider tap on ip/in and a dummy on qp/qn loaded like the
+       divider's clock input. Chop swaps I with Ib at one XOR input.
+     - pq_top wires the four buffers and every loop and oscillator run carries them. The iq and buf
+       benches are not built yet (pending).
+   * - R3
+     - A 20 MHz pole from vctrl to frequency and 2 ns of loop delay take the worst phase margin to
+       52.5° while a memoryless model still reads 57°.
+     - serious
+     - Start values 90 µA, 9 kΩ, 60 pF, 1.5 pF. Tuning-path pole above 40 MHz, carried by the
+       model with the loop delay.
+     - ``model/loop.py`` carries the pole and the delay. The osc bench's pole measurement and the
+       model bench are not built yet (pending).
+   * - R4
+     - Two poles a stage make f follow the square root of itune, which halves Kvco and the
+       bandwidth and leaves 750 MHz between bands at tt.
+     - serious
+     - A cross-coupled pair for the excess phase, no inter-stage RC. It is an NMOS pair on the
+       cell's tail, because the kit's PMOS threshold lies above the swing.
+     - osc bench prints d ln f / d ln itune for every band; rows range_low, range_high,
+       band_overlap.
+   * - R5
+     - Three binary tail legs make equal steps where a geometric ladder is needed, so band 7 tops
+       out near 690 MHz at the slow shift.
+     - serious
+     - band[2:0] decoded into seven thermometer legs sized for 1.14 steps, the same legs in the
+       replica.
+     - osc bench, rows range_high and band_overlap.
+   * - R6
+     - One fb8 period is 12.5 % of a count, and fb8 toggles within a few hundred ps of the sampling
+       ref edge, so a steady lock reads 7 or 9 and restarts band search.
+     - serious
+     - Count over 16 fb8 periods, trip beyond 3 counts, capture fb8 on ref's falling edge.
+     - Logic bench case "steady lock with fb8 near ref". The logic is not built yet (pending).
+   * - R7
+     - A stopped reference leaves dn high, the pump runs vctrl to its floor, and the controller
+       still reads locked. A dead ring never ends a band-search count.
+     - serious
+     - pq_pfd drops refok after two missing ref periods and pq_cp parks. refok is a pin and a
+       controller input. Every count has a time-out.
+     - ``benches/pfd_cp.sp`` (ref stopped for 200 ns). The logic bench cases are not built yet
+       (pending).
+   * - R8
+     - The model oscillator is in exact quadrature, so calibration around the model is scripted,
+       and a one-cycle slip of comparator latency against chop goes unseen.
+     - serious
+     - Model oscillator with trim inputs, I/Q offset and gain per code, a behavioural detector with
+       offset, chop and latency of 2 or 3 cycles, iqcmp captured on ref's falling edge.
+     - Logic bench cases with offsets and latency 2 and 3. Not built yet (pending).
+   * - R9
+     - −94 dBc/Hz at 1 MHz with a 300 kHz flicker corner gives 7.2 to 8.5 ps, not 7 ps, and the
+       tuning bias had no share.
+     - minor
+     - Oscillator budget −96 dBc/Hz, flicker corner reported, pq_vtoi and vmid in the jitter
+       split.
+     - Jitter bench split by source. Not built yet (pending).
+   * - R10
+     - A 10 to 20° reference phase step restarted a 12 µs band search.
+     - minor
+     - lockwin alone only clears locked. Band search restarts on a count error or a lock-wait
+       time-out.
+     - Logic bench case "20° phase step keeps the band". Not built yet (pending).
+   * - R11
+     - N = 13 locks 4.5 % above its band's centre, which puts the nominal bandwidth at 2.37 MHz
+       against 2.25 to 2.75 MHz.
+     - minor
+     - Icp set at tt from the Kvco measured at the lock point of N = 13.
+     - Model row bandwidth_nominal. Not built yet (pending).
+   * - R12
+     - The power table summed to 10.5 mW, not the 11.5 mW stated.
+     - minor
+     - Table restated with four buffers, 11.4 mW.
+     - power bench, row power.
+   * - S1
+     - Chopped one-bit decisions summed over both chop states tie whenever the error is smaller
+       than the comparator offset (24 mV, 1.2°), so a binary search stops near 1.2° and the total
+       reaches 1.9° against 1.5°.
+     - serious
+     - The controller finds the trip code in each chop state apart and applies the mean of the two
+       codes, and tracks the same way.
+     - Logic bench case "comparator offset larger than the signal". The controller is not built
+       yet (pending).
+   * - S2
+     - If chop swaps both I with Ib and the comparator inputs, the swaps cancel. The signal keeps
+       its sign, demodulation sums it to zero, and the comparator offset is never chopped.
+     - serious
+     - chop swaps only I with Ib at one XOR input. The comparator inputs stay fixed and the
+       controller demodulates.
+     - ``benches/iqdet.sp`` decides both signs of a 0.5° error in both chop states.
+   * - S3
+     - At N = 15 the search picks band 4. A write of N = 16 pulls in with under one cycle slip, the
+       fb8 count stays within 3, and the loop locks at vctrl = 1.41 V, outside the window.
+     - serious
+     - Every accepted write that changes N clears locked and starts a band search.
+     - Logic bench cases N = 15 to 16 and 16 to 15. The controller is not built yet (pending).

@@ -1,0 +1,65 @@
+* pq_buf differential to CMOS buffer
+
+.subckt pq_buf vdd vss inp inn out outb
+
+* couple the positive input
+* The resistor from p1 back to gp biases the first inverter at its own trip point. This cancels
+* the first stage's own offset, which sets most of the duty error under mismatch.
+Xcc_p inp gp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, passes 0.85 of the swing
+Xrb_p p1 gp vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, small end capacitance
+Cw_gp gp vss 2f $ estimated wire and plate load
+
+* couple the negative input
+Xcc_n inn gn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, passes 0.85 of the swing
+Xrb_n n1 gn vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, small end capacitance
+Cw_gn gn vss 2f $ estimated wire and plate load
+
+* amplify in the first inverters
+Xp1_n p1 gp vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gain to 1 GHz at ss, under 10 fF input
+Xp1_p p1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ trip point near vdd/2
+Xn1_n n1 gn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gain to 1 GHz at ss, under 10 fF input
+Xn1_p n1 gn vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ trip point near vdd/2
+Cw_p1 p1 vss 1f $ estimated wire load
+Cw_n1 n1 vss 1f $ estimated wire load
+
+* square up in the second inverters
+Xp2_n p2 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the first stage
+Xp2_p p2 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ratio 3, equal edges
+Xn2_n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the first stage
+Xn2_p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ ratio 3, equal edges
+Cw_p2 p2 vss 1f $ estimated wire load
+Cw_n2 n2 vss 1f $ estimated wire load
+
+* tie the paths at stage two
+* The cross-coupled inverters tie the two paths together, so a rise and fall delay difference in
+* one path is shared with the other and out against outb skew stays small.
+Xx2p_n n2 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of stage two
+Xx2p_p n2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half of stage two
+Xx2n_n p2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of stage two
+Xx2n_p p2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half of stage two
+
+* build drive in the third inverters
+Xp3_n p3 p2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ fanout 3
+Xp3_p p3 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=3 ad=2.1924 as=2.1924 pd=15.7 ps=15.7 $ fanout 3
+Xn3_n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ fanout 3
+Xn3_p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=3 ad=2.1924 as=2.1924 pd=15.7 ps=15.7 $ fanout 3
+Cw_p3 p3 vss 1f $ estimated wire load
+Cw_n3 n3 vss 1f $ estimated wire load
+
+* tie the paths at stage three
+Xx3p_n n3 p3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ equal to stage three, skew below 2 ps
+Xx3p_p n3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=3 ad=2.1924 as=2.1924 pd=15.7 ps=15.7 $ equal to stage three, skew below 2 ps
+Xx3n_n p3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ equal to stage three, skew below 2 ps
+Xx3n_p p3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=3 ad=2.1924 as=2.1924 pd=15.7 ps=15.7 $ equal to stage three, skew below 2 ps
+
+* drive the outputs
+* The driver ratio is 2.55 rather than 3 because it centres the out against outb skew over the
+* corners at the 40 fF pin load.
+Xp4_n out p3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 40 fF pin load in 60 ps
+Xp4_p out p3 vdd vdd sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 nf=6 ad=4.437 as=4.437 pd=31.18 ps=31.18 $ ratio 2.55, skew centred
+Xn4_n outb n3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 40 fF pin load in 60 ps
+Xn4_p outb n3 vdd vdd sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 nf=6 ad=4.437 as=4.437 pd=31.18 ps=31.18 $ ratio 2.55, skew centred
+Cw_out out vss 2f $ estimated wire load
+Cw_outb outb vss 2f $ estimated wire load
+
+.ends pq_buf

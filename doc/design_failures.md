@@ -1,0 +1,124 @@
+# Design failures
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix. Figures are
+from schematic runs of the block's own bench unless another run is named.
+
+## pq_ringcore
+
+- **A cross-coupled PMOS pair beside the loads never conducted.** The kit's pfet_01v8 threshold
+  (0.8 to 1.1 V) is above the 0.6 V swing. The pair was moved to the cell's tail as an NMOS pair.
+- **The first ring latched**, one cell's outputs at vdd and the other's at 0.34 V. The PMOS loads
+  were too weak for the tail at a fixed gate bias. The load gate is now set by the replica.
+- **f followed itune only as about I^0.6.** The load's I-V shape changed with its gate bias, so the
+  amplitude grew with current. The loads are now switched with the band legs at L = 0.15 µm, and
+  the replica holds a 0.85 V drop. The slope is 1.0 at tt.
+- **The replica loop oscillated** (rep swinging 0.6 to 1.6 V) because its loop gain crossed near
+  2 GHz. A 1.15 pF MIM on the amplifier output and a smaller amplifier tail put unity gain near
+  100 MHz with 61 to 65° margin.
+- **A replica at 1/4 scale would not netlist**, because its smallest legs came to 0.21 µm, under the
+  pfet minimum. The replica is at 1/2 scale.
+- **The trim LSB was 1.8°**, because one unit was 1/32 of the diode current. A low-density unit bias
+  (vunit) brought it to 0.31° at tt.
+- **An itune step first pulled f the wrong way** (−35 % for about 4 ns), because the tail current
+  rose before the load gate moved. A feed sink from itune, with the replica's source taking back
+  half, moves the gate at once. The 63 % step time is now 1.1 to 1.5 ns at tt.
+- **An AC loop-gain check of the replica gave a meaningless rising gain at ss 125 °C.** The cause
+  was not found. Step transients stand in for that corner.
+
+## pq_pfd
+
+- **A weak latch across the split output legs made the reset overlap 630 ps at tt**, because it fought
+  the pass gate. It was replaced by a cross-coupled pair at the second taper stage.
+- **An RC reset delay did not narrow the corner spread**, because the kit's passives move with the
+  transistors (ss against ff 1.6 to 2.2). The reset loop is all gates with balanced P/N stages, and
+  the reset signal sets each half directly.
+- **The refok pulse generator loaded only ref, which gave a 26 ps up/dn offset.** A small input
+  inverter on ref and an identical dummy on fb keep the loads equal.
+- **An RC lockwin delay swallowed the short up-or-dn pulse**, so the sample clock never fired and
+  lockwin stuck high. The delay is an inverter chain that passes the pulse.
+- **An AOI22 XNOR recovered slowly through a floating stack node**, giving a lockwin threshold of
+  285 ps one way and over 380 ps the other. It is now a mirrored NAND-NAND XOR.
+- **The bench's threshold search printed 90 ps when lockwin was already high at the first sweep
+  point.** It now reports an edge only after a low sample.
+
+## pq_vtoi
+
+- **A plain NMOS or PMOS input pair could not span vctrl = 0.45 V to vdd − 0.45 V**, because pfet
+  |Vth| is about 1.0 V and nfet Vgs about 0.64 V at ss and −40 °C. Complementary degenerated
+  half-pairs now fold into a feedback V-to-I.
+- **l = 0.15 µm PMOS mirrors gave a loop gain of about 4 and a 60 mV offset**, which pushed the
+  output out of saturation at the top of the window. The mirrors are now l = 0.35 µm (PMOS) and
+  0.5 µm (NMOS).
+- **With R1 at 25 to 50 kΩ the output node's pole sat inside the loop**, giving 6 to 15 dB of
+  peaking. R1 is 12.5 kΩ with 8 output units, so the large output gate capacitance sets the
+  dominant pole.
+- **An RC zero on the itune copy gate removed the peaking but added 0.9 ns of delay** (pole 87 MHz).
+  It was removed, and about 1.1 times peaking is accepted.
+- **The offset loop's noise reached itune at 3.4 times the vctrl path's.** An RC filter on the copy
+  gates brought it to 5.1 pA/√Hz at 1 MHz.
+- **A 233 kΩ, 7.2 pF filter made itune take about 9 µs to settle at power-up.** It is now 93 kΩ.
+  Start-up still takes 4.3 µs at tt, which is listed as open.
+
+## pq_cp and pq_lf
+
+- **At ff and −40 °C the operating point settled with no pump current.** The PMOS cascode bias took
+  its current through a cascode gated by itself, so a zero-current state existed. The cascode bias
+  branch now mirrors the branch that ibcp drives directly.
+- **The hold switch took 1.8 µs at tt even from a stiff vmid**, because C1 settled only through the
+  9 kΩ resistor. A second NMOS switch on C1 brought the worst case to 0.75 µs (ss, −40 °C).
+- **The bench's parked drift read −13 mV**, because it measured the filter settling after the
+  up-pulse test. The up-pulse test now runs after both parked spans.
+- **At ff a bench figure line was split by gmin-stepping notes.** Every figure is now kept in a
+  variable and printed at the end of the run.
+
+## pq_buf
+
+- **Out against outb skew was 12 to 15 ps at ss, −40 °C and 800 MHz** in the first cut, because a
+  slow first stage drove a large second stage. The second stage is now about fanout 1, with
+  cross-coupled pairs on stages 2 and 3 and a driver ratio of 2.55.
+- **A replica-biased first stage gave up to 3.5 % duty error on mismatch**, from about 15 mV of
+  trip-point offset against a 0.26 V gate swing. Each path now biases its own first inverter
+  through a feedback resistor (worst 1.07 % over 8 seeds).
+- **A cross-coupled pair on the first stage latched at ss, −40 °C.** It was removed.
+- **The self-biased first stage stopped toggling at 1.0 GHz, ss, −40 °C and 0.4 V swing**, from the
+  resistor's Miller-reduced load and low gain-bandwidth. The first stage is 1.5 times larger.
+- **A cross-coupled pair on the outputs made skew worse by 1 to 4 ps.** It is not used.
+- **The bench read outb's low time as its duty, and a failed measurement kept its old value.** outb's
+  duty is now 100 minus its low fraction, every result is preset to −1, and each period is checked
+  against the input's.
+
+## pq_div
+
+- **It counted 7 to 9 instead of 10 or 13 at 800 MHz, tt, while 1.6 GHz was right.** The clocked pfet
+  sat at the vdd end of the first TSPC stage, so charge sharing lifted x1 and y1 drained during the
+  long clock-high phase. The clocked pfet now sits next to x1 in every first stage.
+- **It counted N + 2 at N = 13 and 16, ss, −40 °C, 1.3 GHz.** The bit-3 flop's slave node drove the fb
+  buffer and five gates through a 0.5 µm pass gate. The flop now drives a light inverter, and q3 and
+  fb are rebuilt by two inverters.
+- **The Johnson counter could lock into an unused loop of states at P = 6 or 8 after p changed while
+  running**, found by listing every state in Python. d3 = q2·(q3 + q1) breaks those loops.
+- **fb taken from bit 1 would have been high only 2.0 ns at ff, 2 GHz, N = 10.** fb is taken from bit 3
+  inverted (3 of 5 counts, 3.0 ns).
+- **The bench's first rst release came 40 ps before the sampling edge**, risking metastability in the
+  latency measurement. rst is now released 0.1 period after a rising clock edge.
+
+## pq_iqdet
+
+- **A two-pole RC filter could not give both ripple under 1 mV and settling within 40 ns**, and the
+  pole spread over the corners made it worse. The filter has four RC sections, with the last
+  capacitor about 45 fF against comparator kickback.
+- **A chop toggle inverts the XOR ripple**, leaving a 25 to 40 mV filter transient that the slow pole
+  had not cleared after 40 ns. The faster filter leaves 1.0 mV at the second decision at tt.
+- **The XOR high level sagged to 1.54 V into the 10 kΩ filter input**, and the gain depended on it.
+  The pull-up is twice as wide (4.2 µm per series pair).
+- **A phase-like offset of 0.18° that chopping cannot remove**, because y drove two top PMOS devices
+  while x drove one top and one bottom. The PMOS network is split into two halves of opposite order
+  (0.03° left at tt).
+- **In the bench, `>` in `let` was read as redirection**, and settling measured on continuous averages
+  never passed because of kickback. The bench uses `gt` and samples just before each clk rising edge.
+
+## Loop and benches
+
+- **wrdata wrote six significant digits**, so edge times near 1 µs lost 10 ps and repeated. The
+  benches set `numdgt=12`, and the reader drops time points that ngspice writes twice at
+  breakpoints.
