@@ -2,6 +2,7 @@
 
 .param vcm_drop=0.3 swing=0.6 rsource=500 cring=25f
 .param cpin=40f cdiv=15f
+.param fast_drop=0.2 fast_swing=0.35
 .option method=trap
 
 * supply each instance on its own
@@ -10,6 +11,8 @@ Vpin500 vpin500 0 {vdd}
 Vpin800 vpin800 0 {vdd}
 Vdiv500 vdiv500 0 {vdd}
 Vdiv800 vdiv800 0 {vdd}
+Vpin1500 vpin1500 0 {vdd}
+Vdiv1500 vdiv1500 0 {vdd}
 
 * drive like the ring at 500 MHz
 Vs500p src_p500 0 dc {vdd-vcm_drop} sin({vdd-vcm_drop} {swing/2} 500meg 0 0 0)
@@ -27,6 +30,14 @@ Rs800n src_n800 in_n800 {rsource}
 Cr800p in_p800 0 {cring}
 Cr800n in_n800 0 {cring}
 
+* drive like the ring's top band at ss and -40 C
+Vs1500p src_p1500 0 dc {vdd-fast_drop} sin({vdd-fast_drop} {fast_swing/2} 1500meg 0 0 0)
+Vs1500n src_n1500 0 dc {vdd-fast_drop} sin({vdd-fast_drop} {fast_swing/2} 1500meg 0 0 180)
+Rs1500p src_p1500 in_p1500 {rsource}
+Rs1500n src_n1500 in_n1500 {rsource}
+Cr1500p in_p1500 0 {cring}
+Cr1500n in_n1500 0 {cring}
+
 * load two buffers as the pins
 * The 40 fF is the pin (30 fF), one I/Q detector input (5 fF) and wire (5 fF), all estimates.
 Xpin500 vpin500 0 in_p500 in_n500 out_pin500 outb_pin500 pq_buf
@@ -35,6 +46,9 @@ Cpin500 out_pin500 0 {cpin}
 Cpin500b outb_pin500 0 {cpin}
 Cpin800 out_pin800 0 {cpin}
 Cpin800b outb_pin800 0 {cpin}
+Xpin1500 vpin1500 0 in_p1500 in_n1500 out_pin1500 outb_pin1500 pq_buf
+Cpin1500 out_pin1500 0 {cpin}
+Cpin1500b outb_pin1500 0 {cpin}
 
 * load two buffers as the divider clock
 * Use 15 fF on each output in place of the divider's clock input until that exists.
@@ -44,10 +58,13 @@ Cdiv500 out_div500 0 {cdiv}
 Cdiv500b outb_div500 0 {cdiv}
 Cdiv800 out_div800 0 {cdiv}
 Cdiv800b outb_div800 0 {cdiv}
+Xdiv1500 vdiv1500 0 in_p1500 in_n1500 out_div1500 outb_div1500 pq_buf
+Cdiv1500 out_div1500 0 {cdiv}
+Cdiv1500b outb_div1500 0 {cdiv}
 
 .control
 set num_threads=1
-echo "bufalone: transient, 40 ns at 2 ps"
+echo "bufalone: transient, 40 ns at 2 ps, 500, 800 and 1500 MHz"
 tran 2p 40n 0 2p
 
 let vdd_v = v(vdd)[0]
@@ -58,7 +75,7 @@ let tstart = 30e-9
 
 * measure duty and skew on each output pair
 * Every result is preset to -1 first, because a failed meas keeps the value of the last one.
-foreach freq 500 800
+foreach freq 500 800 1500
   let ri1 = -1
   let ri2 = -1
   meas tran ri1 when v(in_p$freq)=v(in_n$freq) rise=1 td=$&tstart
@@ -68,6 +85,7 @@ foreach freq 500 800
     let ro1 = -1
     let fo1 = -1
     let ro2 = -1
+    let ro4 = -1
     let fb1 = -1
     let rb1 = -1
     meas tran ro1 when v(out_$load$freq)=$&mid rise=1 td=$&tstart
@@ -76,12 +94,18 @@ foreach freq 500 800
     let tnear = ro1 - 200e-12
     meas tran fb1 when v(outb_$load$freq)=$&mid fall=1 td=$&tnear
     meas tran rb1 when v(outb_$load$freq)=$&mid rise=1 td=$&fb1
+    meas tran ro4 when v(out_$load$freq)=$&mid rise=4 td=$&tstart
+    meas tran out_max max v(out_$load$freq) from=$&tstart to=40n
+    meas tran out_min min v(out_$load$freq) from=$&tstart to=40n
     let period = ro2 - ro1
     let valid = 1
     if ro1 < 0 | fo1 < 0 | ro2 < 0 | fb1 < 0 | rb1 < 0 | period_in <= 0
       let valid = 0
     end
-    if abs(period/period_in - 1) > 0.01
+    if abs(period/period_in - 1) > 0.01 | ro4 < 0
+      let valid = 0
+    end
+    if abs((ro4 - ro1)/(3*period_in) - 1) > 0.01 | out_max < hi | out_min > lo
       let valid = 0
     end
     if valid
@@ -103,6 +127,7 @@ foreach freq 500 800
       let skew = 1000
       echo "$load$freq: outputs do not follow the input"
     end
+    let toggles_$load$freq = valid
     let err_$load$freq = err
     let skew_$load$freq = skew
   end
@@ -139,6 +164,10 @@ echo "duty_err_pct_500 = $&duty_err_pct_500"
 echo "duty_err_pct_800 = $&duty_err_pct_800"
 echo "duty_err_pct_div_500 = $&duty_err_pct_div_500"
 echo "duty_err_pct_div_800 = $&duty_err_pct_div_800"
+echo "toggles_1500 = $&toggles_pin1500"
+echo "toggles_div_1500 = $&toggles_div1500"
+echo "duty_err_pct_1500 = $&err_pin1500"
+echo "duty_err_pct_div_1500 = $&err_div1500"
 echo "skew_ps = $&skew_pin"
 echo "skew_div_ps = $&skew_div"
 echo "rise_ps = $&rise_ps"

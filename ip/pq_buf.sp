@@ -2,23 +2,36 @@
 
 .subckt pq_buf vdd vss inp inn out outb
 
-* couple the positive input
+* amplify in the input pair
+* The pair takes the ring outputs directly, because the ring holds its common mode a fixed drop
+* below vdd. At ss and -40 C the inverters sit below threshold at their trip point and have too
+* little gain for a 0.35 V swing at 1.5 GHz, so this stage supplies that gain from a fixed current.
+Xa_p dn inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gain 1.5 at 1.8 GHz, ss cold
+Xa_n dp inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gain 1.5 at 1.8 GHz, ss cold
+Xrl_p vdd dp vss sky130_fd_pr__res_high_po_0p35 l=5 $ 6.7 kohm, pole above 2 GHz
+Xrl_n vdd dn vss sky130_fd_pr__res_high_po_0p35 l=5 $ 6.7 kohm, pole above 2 GHz
+Xrt tail vss vss sky130_fd_pr__res_high_po_0p35 l=5 $ 96 uA at tt, no bias branch
+Cw_dp dp vss 2f $ estimated wire load
+Cw_dn dn vss 2f $ estimated wire load
+Cw_tail tail vss 1f $ estimated wire load
+
+* couple the positive side
 * The resistor from p1 back to gp biases the first inverter at its own trip point. This cancels
 * the first stage's own offset, which sets most of the duty error under mismatch.
-Xcc_p inp gp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, passes 0.85 of the swing
+Xcc_p dp gp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, passes 0.85 of the swing
 Xrb_p p1 gp vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, small end capacitance
 Cw_gp gp vss 2f $ estimated wire and plate load
 
-* couple the negative input
-Xcc_n inn gn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, passes 0.85 of the swing
+* couple the negative side
+Xcc_n dn gn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, passes 0.85 of the swing
 Xrb_n n1 gn vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm, small end capacitance
 Cw_gn gn vss 2f $ estimated wire and plate load
 
 * amplify in the first inverters
-Xp1_n p1 gp vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gain to 1 GHz at ss, under 10 fF input
-Xp1_p p1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ trip point near vdd/2
-Xn1_n n1 gn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gain to 1 GHz at ss, under 10 fF input
-Xn1_p n1 gn vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 nf=1 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ trip point near vdd/2
+Xp1_n p1 gp vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ overdrives the stage two latch
+Xp1_p p1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 nf=2 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ trip point near vdd/2
+Xn1_n n1 gn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ overdrives the stage two latch
+Xn1_p n1 gn vdd vdd sky130_fd_pr__pfet_01v8 w=3.15 l=0.15 nf=2 ad=0.9135 as=0.9135 pd=6.88 ps=6.88 $ trip point near vdd/2
 Cw_p1 p1 vss 1f $ estimated wire load
 Cw_n1 n1 vss 1f $ estimated wire load
 
@@ -31,34 +44,35 @@ Cw_p2 p2 vss 1f $ estimated wire load
 Cw_n2 n2 vss 1f $ estimated wire load
 
 * tie the paths at stage two
-* The cross-coupled inverters tie the two paths together, so a rise and fall delay difference in
-* one path is shared with the other and out against outb skew stays small.
+* The cross-coupled inverters make the two paths complementary, so a rise and fall delay
+* difference in one path is shared with the other and the duty error stays small. Do not remove
+* them for speed: without them the duty error at 1.8 GHz rises to about 2 %.
 Xx2p_n n2 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of stage two
 Xx2p_p n2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half of stage two
 Xx2n_n p2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of stage two
 Xx2n_p p2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half of stage two
 
 * build drive in the third inverters
-Xp3_n p3 p2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ fanout 3
-Xp3_p p3 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=3 ad=2.1924 as=2.1924 pd=15.7 ps=15.7 $ fanout 3
-Xn3_n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ fanout 3
-Xn3_p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=3 ad=2.1924 as=2.1924 pd=15.7 ps=15.7 $ fanout 3
+Xp3_n p3 p2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ light load keeps stage two fast
+Xp3_p p3 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ ratio 3, equal edges
+Xn3_n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ light load keeps stage two fast
+Xn3_p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ ratio 3, equal edges
 Cw_p3 p3 vss 1f $ estimated wire load
 Cw_n3 n3 vss 1f $ estimated wire load
 
 * tie the paths at stage three
-Xx3p_n n3 p3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ equal to stage three, skew below 2 ps
-Xx3p_p n3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=3 ad=2.1924 as=2.1924 pd=15.7 ps=15.7 $ equal to stage three, skew below 2 ps
-Xx3n_n p3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ equal to stage three, skew below 2 ps
-Xx3n_p p3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=3 ad=2.1924 as=2.1924 pd=15.7 ps=15.7 $ equal to stage three, skew below 2 ps
+Xx3p_n n3 p3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ equal to stage three, skew below 2 ps
+Xx3p_p n3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ equal to stage three, skew below 2 ps
+Xx3n_n p3 n3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ equal to stage three, skew below 2 ps
+Xx3n_p p3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ equal to stage three, skew below 2 ps
 
 * drive the outputs
-* The driver ratio is 2.55 rather than 3 because it centres the out against outb skew over the
-* corners at the 40 fF pin load.
-Xp4_n out p3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 40 fF pin load in 60 ps
-Xp4_p out p3 vdd vdd sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 nf=6 ad=4.437 as=4.437 pd=31.18 ps=31.18 $ ratio 2.55, skew centred
-Xn4_n outb n3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 40 fF pin load in 60 ps
-Xn4_p outb n3 vdd vdd sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 nf=6 ad=4.437 as=4.437 pd=31.18 ps=31.18 $ ratio 2.55, skew centred
+* The driver ratio is 2.64 rather than 3 because it centres the out against outb skew over the
+* corners at the 40 fF pin load. The skew moves about 3 ps for 8 % more PMOS width.
+Xp4_n out p3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 40 fF pin load in 70 ps
+Xp4_p out p3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=0.15 nf=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ ratio 2.64, skew centred
+Xn4_n outb n3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 40 fF pin load in 70 ps
+Xn4_p outb n3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=0.15 nf=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ ratio 2.64, skew centred
 Cw_out out vss 2f $ estimated wire load
 Cw_outb outb vss 2f $ estimated wire load
 

@@ -3,7 +3,7 @@
 .subckt pq_ringcore vdd vss itune band0 band1 band2 trima0 trima1 trima2 trima3 trima4 trimb0 trimb1 trimb2 trimb3 trimb4 ip in qp qn
 
 * itune input
-Xmitune itune itune vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 nf=2 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ mirror master, about 0.8 V at 40 uA
+Xmitune itune itune vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ mirror master, about 0.8 V at 40 uA; wide enough to keep band 0 under 500 MHz at ff, 125 C
 
 * band decoder
 Xdecode vdd vss band0 band1 band2 t1 t2 t3 t4 t5 t6 t7 t1b t2b t3b t4b t5b t6b t7b pq_banddec

@@ -18,7 +18,10 @@ STEPS_PER_CYCLE = 50
 REF_DELAY = 5e-9
 FIRST_COMPARE = 3                     # reference edge at which the divider's first edge lands
 LOOP_VECTORS = ["ref", "fb", "i", "vctrl", "lockwin", "refok", "idd"]
-DIVIDER_LATENCY = 3.6                 # clk cycles from rst release to the first fb edge (pq_div at 800 MHz)
+DIVIDER_LATENCY = 2.77                # clk cycles from rst release to the first fb edge (pq_div at 800 MHz, tt)
+OPEN_LOOP_STEP = 0.05                 # open-loop runs at the estimate +- this
+OPEN_LOOP_SETTLE = 20e-9
+OPEN_LOOP_STOP = 70e-9
 
 
 def band_search(bench, vdd, target):
@@ -31,31 +34,53 @@ def band_search(bench, vdd, target):
     return min(osc.BANDS, key=lambda band: abs(centre[band] - target)), centre
 
 
+def open_loop_frequency(bench, vdd, band, vctrl, name):
+    """Output frequency of the whole IP with the pump parked and vctrl held on the filter."""
+    deck, _ = loop_deck(bench, vdd, band, vctrl, N_DIV * F_REF, pump=False)
+    bench.run(name, deck)
+    time, vectors = measure.read_wrdata(bench.folder / "loop.txt", LOOP_VECTORS)
+    edges = measure.rising_edges(time, vectors["i"], vdd / 2)
+    edges = edges[edges > OPEN_LOOP_SETTLE]
+    if len(edges) < 20:
+        raise measure.MeasureError(f"{name}: only {len(edges)} output edges, the ring did not run")
+    return measure.frequency(edges)
+
+
 def lock_voltage(bench, vdd, band, f_mid, target, offset):
-    """vctrl at which the band reaches the target, and the frequency at the start voltage."""
+    """vctrl at which the whole IP reaches the target, and its frequency at the start voltage.
+
+    The band's vmid frequency and a Kvco of about 0.25 f per volt give a first estimate, which two
+    open-loop runs of the whole IP on either side of it refine.
+    """
     low, mid, high = osc.window(vdd)
-    deck, runs = osc.tuning_deck(bench, vdd, [(band, low), (band, high)])
-    bench.run("preset_window", deck)
-    f_low, f_high = (osc.run_frequency(bench.folder / name, vdd) for _, _, name in runs)
-    volts, freqs = [low, mid, high], [f_low, f_mid, f_high]
-    if not (f_low < f_mid < f_high):
-        raise SimulationError(f"band {band} does not tune monotonically: {freqs}")
-    if not (f_low <= target <= f_high):
-        raise SimulationError(f"band {band} spans {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz, "
-                              f"not {target / 1e6:.1f} MHz")
-    vctrl = float(np.interp(target, freqs, volts))
-    return vctrl, float(np.interp(vctrl + offset, volts, freqs))
+    estimate = mid + (target / f_mid - 1.0) / 0.25
+    volts = [estimate - OPEN_LOOP_STEP, estimate + OPEN_LOOP_STEP]
+    freqs = [open_loop_frequency(bench, vdd, band, volt, f"open_loop_{index}") for index, volt in enumerate(volts)]
+    progress(f"open loop: {freqs[0] / 1e6:.2f} MHz at {volts[0]:.3f} V, {freqs[1] / 1e6:.2f} MHz at {volts[1]:.3f} V")
+    if freqs[1] <= freqs[0]:
+        raise SimulationError(f"band {band} does not tune upward near {estimate:.3f} V: {freqs}")
+    slope = (freqs[1] - freqs[0]) / (volts[1] - volts[0])
+    vctrl = volts[0] + (target - freqs[0]) / slope
+    if not low <= vctrl <= high:
+        raise SimulationError(f"band {band} reaches {target / 1e6:.1f} MHz at vctrl {vctrl:.3f} V, "
+                              f"outside the window {low:.2f} to {high:.2f} V")
+    return vctrl, target + slope * offset
 
 
-def loop_deck(bench, vdd, band, vstart, f_start, cycles=SETTLE_CYCLES, phase_deg=PHASE_START_DEG):
-    """Whole PLL from preset codes, with the pump enabled just after the first divider edge."""
+def loop_deck(bench, vdd, band, vstart, f_start, cycles=SETTLE_CYCLES, phase_deg=PHASE_START_DEG, pump=True):
+    """Whole PLL from preset codes, with the pump enabled just after the first divider edge.
+
+    The first divider edge only clears the detector. It is placed so that the next one, the first
+    that the pump acts on, lags its reference edge by phase_deg at the start frequency. Without
+    the pump the run is a short open-loop one with vctrl held on the filter.
+    """
     bits = osc.band_sources(band, vdd)
     p_bits = [vdd if (P_CODE >> bit) & 1 else 0.0 for bit in range(4)]
     period = 1.0 / F_REF
-    first_fb = REF_DELAY + FIRST_COMPARE * period + phase_deg / 360.0 * period
+    first_fb = REF_DELAY + (FIRST_COMPARE + 1 + phase_deg / 360.0) * period - N_DIV / f_start
     release = first_fb - DIVIDER_LATENCY / f_start
-    enable = first_fb + 2e-9
-    stop = REF_DELAY + (FIRST_COMPARE + cycles) * period
+    enable = first_fb + 2e-9 if pump else 1.0
+    stop = REF_DELAY + (FIRST_COMPARE + cycles) * period if pump else OPEN_LOOP_STOP
     step = 1.0 / (f_start * STEPS_PER_CYCLE)
     deck = bench.deck_head("PIGQUAD transistor loop", "ip/pq_top.sp")
     deck += f"""
@@ -146,6 +171,7 @@ def main():
         measure.format_figure("freq_err_pct", freq),
         measure.format_figure("start_err_deg", first),
         measure.format_figure("band", band),
+        measure.format_figure("vctrl_start_v", vstart),
         measure.format_figure("vctrl_lock_v", float(vectors["vctrl"][-1])),
     ]))
 

@@ -22,6 +22,10 @@ from schematic runs of the block's own bench unless another run is named.
 - **An itune step first pulled f the wrong way** (−35 % for about 4 ns), because the tail current
   rose before the load gate moved. A feed sink from itune, with the replica's source taking back
   half, moves the gate at once. The 63 % step time is now 1.1 to 1.5 ns at tt.
+- **Band 0 stayed above 500 MHz at ff and 125 °C** (520.6 MHz at the low end of the tuning window,
+  osc bench), because pq_vtoi's I0 rises 16 % there and the ring's bench loads were lighter than
+  assumed. The itune mirror master was made 8 % wider, which moves every band down by the same
+  share.
 - **An AC loop-gain check of the replica gave a meaningless rising gain at ss 125 °C.** The cause
   was not found. Step transients stand in for that corner.
 
@@ -83,6 +87,12 @@ from schematic runs of the block's own bench unless another run is named.
 - **The self-biased first stage stopped toggling at 1.0 GHz, ss, −40 °C and 0.4 V swing**, from the
   resistor's Miller-reduced load and low gain-bandwidth. The first stage is 1.5 times larger.
 - **A cross-coupled pair on the outputs made skew worse by 1 to 4 ps.** It is not used.
+- **The buffers stopped toggling on band 7 at ss and −40 °C** (about 1.35 GHz, 0.40 V swing, osc
+  bench). The two thresholds there add up to 1.73 V, more than the supply, so the self-biased first
+  inverter sat below threshold and could not flip the stage-2 cross-coupled pair. An NMOS
+  differential pair with res_high_po loads now drives the coupling capacitors, and stage 3 and the
+  driver were made smaller so stage 2 runs at 1.8 GHz. Without the stage-2 pair the duty error
+  was 6 % at 1.5 GHz, and an AC-coupled stage 2 lost swing and still stuck.
 - **The bench read outb's low time as its duty, and a failed measurement kept its old value.** outb's
   duty is now 100 minus its low fraction, every result is preset to −1, and each period is checked
   against the input's.
