@@ -22,7 +22,8 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - A budget of 240 CPU-minutes with the planted faults. Impulse-sensitivity kicks in one
        transient, fine steps only at the end of the loop run, per-step cost measured on the first
        bench.
-     - CPU time of each bench in the README's results table, from a whole CI run.
+     - Wall time of each bench from a whole CI run, in the README's results table. The loop takes
+       about 40 CPU-minutes a corner, which is listed as open (``loop_cost``).
    * - R2
      - At 800 MHz and ss the prescaler's 20 to 25 fF on I alone delays I by 7 to 17 ps (2 to 5°),
        and an I/Q bench without the divider never sees it.
@@ -66,8 +67,9 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - serious
      - pq_pfd drops refok after two missing ref periods and pq_cp parks. refok is a pin and a
        controller input. Every count has a time-out.
-     - ``benches/pfd_cp.sp`` (ref stopped for 200 ns). The logic bench cases are not built yet
-       (pending).
+     - ``benches/pfd_cp.sp`` (ref stopped for 200 ns, ``make refstop``). The pump parks and holds,
+       but vctrl moves 21 to 43 mV before refok falls, against 20 mV, which is listed as open. The
+       logic bench cases are not built yet (pending).
    * - R8
      - The model oscillator is in exact quadrature, so calibration around the model is scripted,
        and a one-cycle slip of comparator latency against chop goes unseen.

@@ -29,7 +29,44 @@ trims, P, S, cp_en, vc_hold, chop, the divider's reset) as static preset codes.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (estimated wire loads, no extraction) in the whole
+`signoff run` of commit ca99ea1, made with `.ci/run` in a fresh clone, unless the row says
+otherwise. The model, the spur, I/Q, duty, jitter and logic rows have no bench yet and stand in
+`signoff/pending`.
+
+| row | limit | result | bench and corners |
+|---|---|---|---|
+| lock_tt_phase | at most 5° | 1.60° | loop, tt |
+| lock_tt_freq | at most 0.1 % | 0.013 % | loop, tt |
+| lock_phase | at most 5° | 3.81° (ss) | loop, tt, ss, ff |
+| lock_freq | at most 0.1 % | 0.028 % (ss) | loop, tt, ss, ff |
+| range_low | at most 500 MHz | 439.6 MHz (ff, 125 °C) | osc, tt, ss, ff at −40 and 125 °C |
+| range_high | at least 800 MHz | 997.7 MHz (ss, 125 °C) | osc, as above |
+| band_overlap | at least 10 % | 22.3 % (ss, 125 °C) | osc, as above |
+| power | at most 14 mW | 7.79 mW | power, tt, N = 16 in lock |
+
+The worst value over the corners is given. The loop starts at N = 16 in the band that a search at
+vmid picks, with vctrl 50 mV above its lock value and the first divider edge that the pump acts
+on 61 to 77° behind the reference, and runs 100 reference cycles. Lock is judged over the last 20.
+The lock transient (tt) and the tuning curves (tt, −40 °C) in `doc/plots/` were drawn by
+`make plots` from `signoff sim` runs of the same commit, whose figures equal those above.
+
+| bench | runs | wall time of one run | what a run holds |
+|---|---|---|---|
+| osc | 6 (3 corners, −40 and 125 °C) | 14 to 16 min | ring core, pq_vtoi, four pq_buf, pq_cp as ibcp load, 40 transients |
+| loop | 3 (tt, ss, ff) | 33 to 47 min | band search and two open-loop runs of the whole IP, then the closed loop |
+| power | 1 (tt) | 22 min | band search and open-loop runs, then 30 reference cycles in lock |
+
+The times were taken from the files' time stamps in that run, with 8 cores shared by up to ten
+runs at once, so they overstate the CPU time of a run. The whole `signoff run` took 61 minutes
+and ended in SIGNOFF OPEN, with every failure on the pending list. The three loop runs alone come
+to about 120 CPU-minutes, half of the 240 that CI may spend with its planted faults.
+
+Each block also has its own testbench in `benches/` (pfd, cp, pfd_cp, vtoi, ring, bufalone, div,
+iqdet), which prints the block figures of the datasheet. Only pfd_cp is listed in
+`signoff/pigquad.toml` (`make refstop`), and `signoff run` does not run it because no row uses it.
+The others were run in ngspice with the corner's model header, as `signoff` writes it, and the
+block's subcircuits placed in front. CI runs none of them.
 
 ## Commands
 

@@ -19,9 +19,41 @@ I/Q phase.
 
 ## Measured figures
 
-Each figure names the run that made it and says whether it comes from the schematic, the model
-or an extracted layout. The table is filled from `signoff run` results and is kept in step with
-the README's results table.
+The figures of the specification's rows, from the whole `signoff run`, are in the README's results
+table. The table below gives each block's own figures. They come from the schematic (estimated
+wire loads) in each block's testbench in `benches/`, run in ngspice with the model files that
+`signoff` supplies at that corner, and not through `signoff` itself. The pq_buf figures are from the
+second design of that block.
+
+| block | testbench | figure | tt | worst over ss and ff at −40 and 125 °C |
+|---|---|---|---|---|
+| pq_pfd | pfd.sp | reset overlap | 192 ps | 155 to 251 ps |
+| pq_pfd | pfd.sp | lockwin threshold | 285 ps | 205 to 415 ps |
+| pq_pfd | pfd.sp | refok trip, ref stopped | 43 ns | 33 to 57 ns |
+| pq_pfd | pfd.sp | power, ref and fb at 50 MHz | 90 µW | 117 µW |
+| pq_cp | cp.sp | Icp (up, down) at vctrl = 0.9 V | 89.8, 90.3 µA | 87.2 to 92.5 µA |
+| pq_cp | cp.sp | up/down mismatch over the window | 0.77 % | 0.93 % |
+| pq_cp | cp.sp | net charge a cycle in lock | −0.20 fC | −0.65 to 0.97 fC |
+| pq_lf | cp.sp | R, C1, C2 | 8.99 kΩ, 60 pF, 1.5 pF | |
+| pq_vtoi | vtoi.sp | I0, k | 39.6 µA, 0.250 /V | 31.5 to 49.7 µA, 0.237 to 0.266 /V |
+| pq_vtoi | vtoi.sp | pole vctrl to itune | 149 MHz | 103 MHz |
+| pq_vtoi | vtoi.sp | power | 0.45 mW | 0.67 mW |
+| pq_ringcore | ring.sp | band 0 to band 7 at itune = 40 µA, 25 fF loads | 433 to 1046 MHz | 365 to 1091 MHz |
+| pq_ringcore | ring.sp | I/Q phase at code 16 | 89.96 to 90.06° | 89.97 to 90.15° |
+| pq_ringcore | ring.sp | trim LSB | 0.31° | 0.18 to 0.51° |
+| pq_ringcore | ring.sp | power at 800 MHz | 3.1 mW | |
+| pq_buf | bufalone.sp | duty error at 800 MHz | 0.09 % | 0.15 % |
+| pq_buf | bufalone.sp | out against outb skew, pin load | 1.15 ps | 1.88 ps |
+| pq_buf | bufalone.sp | power at 800 MHz, 40 fF load | 0.93 mW | 1.31 mW |
+| pq_div | div.sp | ratio at N = 10, 13, 16 up to 1.1 times the top ring frequency | exact | exact |
+| pq_div | div.sp | power at 800 MHz | 0.23 mW | |
+| pq_iqdet | iqdet.sp | gain | 24.6 mV/° | 23.8 to 27.8 mV/° |
+| pq_iqdet | iqdet.sp | detector error left after chopping | 0.03° | 0.11° |
+| pq_iqdet | iqdet.sp | power | 0.56 mW | 0.70 mW |
+
+The ring figures in the table were taken with fixed 25 fF output loads and the itune mirror
+before it was made 8 % wider. The osc bench, with the real buffers and pq_vtoi, supersedes them
+for the bands.
 
 ## Porting note
 
