@@ -88,7 +88,7 @@ block's subcircuits placed in front. CI runs none of them.
 | band0..band2 | in | oscillator band, 0 to 7 |
 | trima0..trima4, trimb0..trimb4 | in | trim codes of the two cells, mid code 16 |
 | p0..p3, s | in | division ratio N = 2P + S, P = 5 to 8, S = 0 or 1 |
-| rst | in | divider reset, active high; added to the architecture's divider port list so that a run can start the divider in a known state |
+| rst | in | divider reset, active high, so that the controller or a testbench can start the divider in a known state |
 | cp_en | in | low parks the charge pump |
 | vc_hold | in | high ties vctrl to vmid for band search |
 | chop | in | swaps I with Ib at one input of the I/Q detector |
