@@ -499,6 +499,20 @@ module ctrl_unit;
         report("iq_out_of_range", done && iq_fail && locked && searches == 0,
                $sformatf("trima %0d, iq_fail %0b, locked %0b", trima, iq_fail, locked));
 
+        $display("ctrl_unit: band search ends at band 0 on a fast count");
+        power_up(10);
+        ring_scale = 1.3;
+        held = 1'b0;
+        taken = 0;
+        while (!band_fail && taken < 4000) begin
+            @(posedge ref_clk);
+            held = held || band == 3'd7;
+            taken++;
+        end
+        report("band_zero_fast", band_fail && band == 3'd0 && !held && !cp_en,
+               $sformatf("band_fail %0b after %0d cycles, band %0d, band 7 tried %0b",
+                         band_fail, taken, band, held));
+
         report("monitors", band_moves == 0 && chop_short == 0,
                $sformatf("%0d band moves with the pump on, %0d short chop states",
                          band_moves, chop_short));
