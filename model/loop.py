@@ -78,6 +78,65 @@ def spread(loop, r=0.2, c=0.11, kvco=0.25):
                               c2=loop.c2 * c_scale, kvco=loop.kvco * k_scale)
 
 
+def settle(loop, phase_deg, vctrl_offset, cycles, steps=400):
+    """Phase error at each feedback edge, in degrees, from a start phase_deg behind the reference
+    with vctrl vctrl_offset above its lock voltage.
+
+    A tri-state detector drives the pump, delayed by loop.delay, into R, C1 and C2, and the
+    output frequency follows vctrl through the tuning pole at kvco. Voltages are offsets from lock.
+    The run starts half a period before the first reference edge. The divider's phase theta, in
+    reference cycles, gives a feedback edge each time it passes an integer.
+    """
+    if abs(phase_deg) >= 180:
+        raise ValueError("the start phase must lie within half a period")
+    period = 1.0 / loop.f_ref
+    dt = period / steps
+    lag = 1.0 - math.exp(-dt * 2 * math.pi * loop.pole_hz)
+    vctrl = vc1 = vtune = vctrl_offset
+    rate = loop.f_ref + loop.kvco * vtune / loop.n
+    theta = 1.0 - (0.5 + phase_deg / 360.0) * rate / loop.f_ref
+    pulses = []                             # [start, end, sign] of each pump pulse, before the delay
+    state, errors = 0, []                   # 1 up, -1 down, 0 idle
+
+    def edge(time, sign):
+        nonlocal state
+        if state == -sign:
+            pulses[-1][1] = time
+            state = 0
+        else:
+            pulses.append([time, None, sign])
+            state = sign
+
+    for step in range(cycles * steps):
+        start = step * dt
+
+        # reference edge at the step's start, feedback edge inside it
+        if step % steps == steps // 2:
+            edge(start, 1)
+        rate = loop.f_ref + loop.kvco * vtune / loop.n
+        if math.floor(theta + rate * dt) > math.floor(theta):
+            time = start + (math.floor(theta) + 1 - theta) / rate
+            edge(time, -1)
+            errors.append(360.0 * (time / period - 0.5 - round(time / period - 0.5)))
+        theta += rate * dt
+
+        # pump charge over the step, delayed
+        low, high = start - loop.delay, start + dt - loop.delay
+        charge = 0.0
+        for begin, end, sign in pulses:
+            end = high if end is None else end
+            charge += sign * max(0.0, min(end, high) - max(begin, low))
+        current = loop.icp * charge / dt
+        pulses = [pulse for pulse in pulses if pulse[1] is None or pulse[1] > low]
+
+        # filter and tuning path
+        through_r = (vctrl - vc1) / loop.r
+        vctrl += (current - through_r) * dt / loop.c2
+        vc1 += through_r * dt / loop.c1
+        vtune += (vctrl - vtune) * lag
+    return np.array(errors)
+
+
 def main():
     nominal = Loop()
     print(f"nominal: pm = {phase_margin_deg(nominal):.1f} deg, bw = {bandwidth_hz(nominal) / 1e6:.2f} MHz")

@@ -34,6 +34,8 @@ RING_STEP = 0.04                      # itune step for the ring's tuning delay
 RING_STEP_TIME = 25e-9
 RING_STEP_STOP = 70e-9
 MODEL_HOLD_PHASE = 0.75               # pq_fbosc holds fb low, a quarter of its period before a rising edge
+MODEL_START_LEAD = 0.2e-9             # vctrl read this long before the first compared reference edge
+MODEL_ICP_SPAN = 0.02                 # pump current swept this far either side of the lock voltage
 
 
 @dataclass
@@ -336,8 +338,17 @@ def fit_oscillator(bench, found):
     return fit, currents
 
 
+@dataclass
+class Settling:
+    """The settling run's phase error at each feedback edge and what it settled to."""
+    time: float
+    phases: np.ndarray
+    vstart: float
+    vctrl_settled: float
+
+
 def settling_run(bench, found, fit):
-    """From PHASE_START_DEG and VCTRL_OFFSET to lock: settle time, start error and settled vctrl."""
+    """From PHASE_START_DEG and VCTRL_OFFSET to lock."""
     vdd = bench.vdd
     osdi = compile_model(bench)
     vstart = found.vlock + VCTRL_OFFSET
@@ -351,7 +362,39 @@ def settling_run(bench, found, fit):
     freq = 100.0 * np.abs(1.0 / (F_REF * np.diff(fb)) - 1.0)
     settled = measure.settle_time(fb[1:], np.abs(phase[1:]), freq, PHASE_LIMIT_DEG, FREQ_LIMIT_PCT, HOLD_CYCLES)
     held = time >= fb[-HOLD_CYCLES]
-    return settled - enable, phase[0], float(np.mean(vectors["vctrl"][held]))
+    at_start = float(np.interp(ref[0] - MODEL_START_LEAD, time, vectors["vctrl"]))
+    return Settling(settled - enable, phase, at_start, float(np.mean(vectors["vctrl"][held])))
+
+
+def model_agreement(bench, found, fit, settling):
+    """model/loop.py's time-domain loop from the settling run's start, on the blocks' own figures.
+
+    Icp at the lock voltage, the filter and the detector-to-pump delay come from block runs at this
+    corner, Kvco from the whole IP's open-loop runs and the tuning pole from the ring's tuning delay.
+    Returns the largest gap between the two phase-error trajectories in percent of the first error.
+    """
+    # modelbench imports this module, so it is imported here rather than at the top
+    from pigquad import modelbench
+
+    vdd = bench.vdd
+    loop_model = modelbench.load_loop_model()
+    volts = [found.vlock - MODEL_ICP_SPAN, found.vlock, found.vlock + MODEL_ICP_SPAN]
+    _, up, down = modelbench.dc_sweep(bench, vdd, volts)
+    r, c1, c2 = modelbench.filter_values(bench)
+    delay = modelbench.pump_delay(bench)
+    loop = loop_model.Loop(icp=0.5 * float(up[1] + down[1]), r=r, c1=c1, c2=c2, kvco=found.slope, n=N_DIV,
+                           f_ref=F_REF, pole_hz=1.0 / (2 * np.pi * fit.tau), delay=delay)
+    progress(f"model: Icp {loop.icp * 1e6:.2f} uA, filter {r / 1e3:.3f} kohm {c1 * 1e12:.2f} pF "
+             f"{c2 * 1e12:.3f} pF, pump delay {delay * 1e12:.0f} ps, start {settling.phases[0]:.2f} deg "
+             f"and {(settling.vstart - found.vlock) * 1e3:.1f} mV")
+    count = len(settling.phases)
+    model = loop_model.settle(loop, settling.phases[0], settling.vstart - found.vlock, count + 2)
+    if len(model) < count:
+        raise measure.MeasureError(f"the model gave {len(model)} feedback edges against {count} in the settling run")
+    gap = np.abs(model[:count] - settling.phases)
+    worst = int(np.argmax(gap))
+    progress(f"model against the settling run: largest gap {gap[worst]:.2f} deg at feedback edge {worst}")
+    return 100.0 * float(gap[worst]) / abs(settling.phases[0])
 
 
 def lock_run(bench, found):
@@ -410,14 +453,16 @@ def main():
     bench = Bench()
     found = preset(bench)
     fit, currents = fit_oscillator(bench, found)
-    settle_us, start_err, vctrl_settled = settling_run(bench, found, fit)
+    settling = settling_run(bench, found, fit)
+    step_err = model_agreement(bench, found, fit, settling)
     locked = lock_run(bench, found)
 
     lines = [measure.format_figure(name, value) for name, value in locked.items()]
     lines += [
-        measure.format_figure("settle_us", settle_us * 1e6),
-        measure.format_figure("start_err_deg", start_err),
-        measure.format_figure("vctrl_settled_v", vctrl_settled),
+        measure.format_figure("step_err_pct", step_err),
+        measure.format_figure("settle_us", settling.time * 1e6),
+        measure.format_figure("start_err_deg", settling.phases[0]),
+        measure.format_figure("vctrl_settled_v", settling.vctrl_settled),
         measure.format_figure("band", found.band),
         measure.format_figure("vctrl_lock_v", found.vlock),
         measure.format_figure("kvco_mhz_per_v", found.slope / 1e6),

@@ -193,13 +193,16 @@ Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
 
 
 class BandLaw:
-    """A band's frequency against itune: ln f = a + alpha ln I + beta (ln I)^2 through three points."""
+    """A band's frequency against itune: ln f = a + alpha ln I + beta (ln I)^2 through three points,
+    or a power law (beta = 0) through two."""
 
     def __init__(self, currents, freqs):
         logs = np.log(np.asarray(currents, dtype=float))
-        if len(logs) != 3 or np.any(np.diff(logs) <= 0):
-            raise measure.MeasureError("a band needs three rising itune points")
-        self.a, self.alpha, self.beta = np.linalg.solve(np.vander(logs, 3, increasing=True), np.log(freqs))
+        if len(logs) not in (2, 3) or np.any(np.diff(logs) <= 0):
+            raise measure.MeasureError("a band needs two or three rising itune points")
+        coefficients = np.linalg.solve(np.vander(logs, len(logs), increasing=True), np.log(freqs))
+        self.a, self.alpha = coefficients[:2]
+        self.beta = coefficients[2] if len(logs) == 3 else 0.0
 
     def frequency(self, current):
         log = np.log(current)
@@ -235,20 +238,25 @@ def main():
     delay = pump_delay(bench)
     progress(f"filter {r / 1e3:.3f} kohm, {c1 * 1e12:.2f} pF, {c2 * 1e12:.3f} pF; pump delay {delay * 1e12:.0f} ps")
 
-    # bands at the ends and middle of the tuning window
+    # bands at the ends of the tuning window
+    # Two points a band keep CI inside its budget. f is nearly linear in vctrl, so the power law
+    # through the ends puts the centres within 0.3 % and Kvco within 4.1 % (at the window ends) of
+    # a three-point law, on the bands of the CI run of 33a9e93.
     window = osc.window(vdd)
-    deck, runs = osc.tuning_deck(bench, vdd, [(band, volt) for band in osc.BANDS for volt in window])
+    ends = [window[0], window[2]]
+    deck, runs = osc.tuning_deck(bench, vdd, [(band, volt) for band in osc.BANDS for volt in ends])
     bench.run("bands", deck)
     table = {(band, volt): osc.run_frequency(bench.folder / name, vdd) for band, volt, name in runs}
     with open(bench.folder / "bands.csv", "w") as table_file:
         table_file.write("band,vctrl_v,f_mhz\n")
         for (band, volt), value in sorted(table.items()):
             table_file.write(f"{band},{volt:.4f},{value / 1e6:.3f}\n")
-    window_currents = np.interp(window, volts, itune)
-    laws = {band: BandLaw(window_currents, [table[band, volt] for volt in window]) for band in osc.BANDS}
+    end_currents = np.interp(ends, volts, itune)
+    laws = {band: BandLaw(end_currents, [table[band, volt] for volt in ends]) for band in osc.BANDS}
+    mid_current = float(np.interp(window[1], volts, itune))
 
     # tuning path at N = 13's lock point in the band that the search picks
-    centres = {band: table[band, window[1]] for band in osc.BANDS}
+    centres = {band: float(laws[band].frequency(mid_current)) for band in osc.BANDS}
     chosen = {n: min(osc.BANDS, key=lambda band: abs(centres[band] - n * F_REF)) for n in N_RANGE}
     nominal = lock_point(volts, itune, laws[chosen[N_NOMINAL]], N_NOMINAL * F_REF)
     if nominal is None:
@@ -312,7 +320,7 @@ def main():
         measure.format_figure("icp_mid_ua", icp_mid * 1e6),
     ]
     for band in osc.BANDS:
-        lines.append(measure.format_figure(f"dlnf_dlni_b{band}", float(laws[band].log_slope(window_currents[1]))))
+        lines.append(measure.format_figure(f"dlnf_dlni_b{band}", float(laws[band].log_slope(mid_current))))
     if lock_times is not None:
         lines.append(measure.format_figure("lock_us", max(lock_times) * 1e6))
     print("\n".join(lines))

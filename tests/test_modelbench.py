@@ -80,3 +80,10 @@ def test_lock_point_outside_the_window():
     law = modelbench.BandLaw([itune[0], itune[45], itune[-1]], [800e6 * i / 40e-6 for i in (itune[0], itune[45], itune[-1])])
     assert modelbench.lock_point(volts, itune, law, 950e6) is None
     assert modelbench.lock_point(volts, itune, law, 650e6) is None
+
+
+def test_band_law_through_two_points():
+    currents = [30e-6, 50e-6]
+    law = modelbench.BandLaw(currents, [800e6 * (i / 40e-6) ** 1.05 for i in currents])
+    assert law.frequency(40e-6) == pytest.approx(800e6, rel=1e-9)
+    assert law.log_slope(35e-6) == pytest.approx(1.05, rel=1e-9)
