@@ -3,9 +3,12 @@
 PYTHON ?= python3
 CONFIG := signoff/pigquad.toml
 
-.PHONY: all loop loop-full test unit signoff pending osc power refstop blocks plots
+.PHONY: all loop loop-full test unit signoff pending osc power refstop blocks crossings plots
 
 CORNER ?= tt
+JOBS ?= 4
+BLOCK_BENCHES := pfd cp pfd_cp vtoi ring bufalone div iqdet
+CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
 
 # transistor loop at the typical corner
 all: loop
@@ -29,9 +32,19 @@ refstop:
 
 # block testbenches at one corner, stopping at the first failure
 blocks:
-	for bench in pfd cp pfd_cp vtoi ring bufalone div iqdet; do \
+	for bench in $(BLOCK_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# block testbenches at the four crossing corners of benches/crossings.toml, tabled in doc/crossings.md
+crossings:
+	status=0; for bench in $(BLOCK_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
+			--out build/crossings/$$bench || status=1; \
+		git rev-parse --short HEAD > build/crossings/$$bench/commit; \
+	done; \
+	$(PYTHON) scripts/crossings.py build/crossings benches/crossings.toml > doc/crossings.md || status=1; \
+	exit $$status
 
 # unit tests, then the whole sign-off
 test: unit pending signoff
