@@ -29,7 +29,7 @@ refstop:
 
 # block testbenches at one corner, stopping at the first failure
 blocks:
-	for bench in pfd cp pfd_cp vtoi ring bufalone div iqdet; do \
+	for bench in pfd cp pfd_cp hold vtoi ring bufalone div iqdet; do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 

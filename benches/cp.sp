@@ -6,6 +6,7 @@
 * supplies and mid level
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
+Vddh vddh 0 {vdd}
 Vlogic vlogic 0 {vdd}
 Vmid vmidsrc 0 {vdd/2}
 
@@ -69,16 +70,16 @@ Vrefok refok 0 PWL(0 {vdd} 430n {vdd} 430.05n 0 670n 0 670.05n {vdd})
 * transient pump into the filter
 Xtr vdd 0 up upb dn dnb ibcp cpen refok out pq_cp
 Vam out vctrl 0
-Xlf vctrl 0 0 vmid pq_lf
-Rmid vmidsrc vmid 50k
+Xlf vctrl 0 0 vhold pq_lf
+Xhold vddh 0 vmidsrc vhold pq_hold
 .ic v(vctrl)=0.9 v(xlf.vzero)=0.9
 
-* hold switch from both window ends, vmid from 50 kohm and stiff
+* hold switch from both window ends, through pq_hold and from a stiff level
 Vhold hold 0 PWL(0 0 10n 0 10.05n {vdd})
-Xh1 vh1 0 hold vmidh1 pq_lf
-Rh1 vmidsrc vmidh1 50k
-Xh2 vh2 0 hold vmidh2 pq_lf
-Rh2 vmidsrc vmidh2 50k
+Xbh1 vddh 0 vmidsrc vholdh1 pq_hold
+Xh1 vh1 0 hold vholdh1 pq_lf
+Xbh2 vddh 0 vmidsrc vholdh2 pq_hold
+Xh2 vh2 0 hold vholdh2 pq_lf
 Xh3 vh3 0 hold vmidsrc pq_lf
 .ic v(vh1)={vdd-0.45} v(xh1.vzero)={vdd-0.45} v(vh2)=0.45 v(xh2.vzero)=0.45
 .ic v(vh3)={vdd-0.45} v(xh3.vzero)={vdd-0.45}
@@ -209,7 +210,7 @@ set drift_ok_out = "$&drift_ok"
 
 * time the hold switch to 5 mV of vmid
 echo "cp: hold switch transient"
-tran 5n 30u 0 5n
+tran 5n 4u 0 5n
 meas tran t_hi when v(vh1)=v(thhi) fall=1
 meas tran t_lo when v(vh2)=v(thlo) rise=1
 meas tran t_stiff when v(vh3)=v(thhi) fall=1

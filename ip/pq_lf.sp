@@ -1,5 +1,5 @@
 * PIGQUAD loop filter
-.subckt pq_lf vctrl vss vc_hold vmid
+.subckt pq_lf vctrl vss vc_hold vhold
 
 * add the series resistor
 XR1 vctrl vzero vss sky130_fd_pr__res_high_po_1p41 l=37.8 $ 9 kohm at tt
@@ -42,13 +42,13 @@ XC1_33 vzero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 1.8 pF
 * add the ripple capacitor
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ 1.5 pF
 
-* tie vctrl and C1 to vmid on hold
+* tie vctrl and C1 to the hold level
 * C1 gets its own switch, because through R alone it settles with a 0.55 us time constant and misses the 1 us hold time.
-XMH1 vctrl vc_hold vmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives C2 and the pump output
-XMH2 vzero vc_hold vmid vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for ss at -40 C, where the gate overdrive is least, l=0.5 keeps hot leakage under 1 nA
+XMH1 vctrl vc_hold vhold vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drives C2 and the pump output, wide for the 1.55 V start
+XMH2 vzero vc_hold vhold vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ wide because C1 at 1.55 V drains through it with its source near vmid and little gate overdrive, l=0.5 keeps hot leakage low
 
 * add wire loads
 Cw_vzero vzero vss 20f $ estimated wire load across the capacitor array
-Cw_vmid vmid vss 3f $ estimated wire load
+Cw_vhold vhold vss 3f $ estimated wire load
 
 .ends pq_lf

@@ -4,10 +4,11 @@
 + trimb0 trimb1 trimb2 trimb3 trimb4 p0 p1 p2 p3 s rst cp_en vc_hold chop
 + i ib q qb fb8 lockwin refok cmp
 
-* detector, pump, filter
+* detector, pump, filter and its hold level
 Xpfd vdd vss ref fb up upb dn dnb lockwin refok pq_pfd
 Xcp vdd vss up upb dn dnb ibcp cp_en refok vctrl pq_cp
-Xlf vctrl vss vc_hold vmid pq_lf
+Xlf vctrl vss vc_hold vhold pq_lf
+Xhold vdd vss vmid vhold pq_hold
 
 * tuning path and ring
 Xvtoi vdd vss vctrl itune vmid ibcp pq_vtoi

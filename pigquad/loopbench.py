@@ -289,7 +289,8 @@ Vcpen cp_en 0 PWL(0 0 {enable} 0 {enable + 100e-12} {{vdd}})
 * detector, pump, filter and tuning path on transistors
 Xpfd vdd 0 ref fb up upb dn dnb lockwin refok pq_pfd
 Xcp vdd 0 up upb dn dnb ibcp cp_en refok vctrl pq_cp
-Xlf vctrl 0 vc_hold vmid pq_lf
+Xlf vctrl 0 vc_hold vhold pq_lf
+Xhold vdd 0 vmid vhold pq_hold
 Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
 
 * oscillator and divider, behavioural and fitted at this corner, sinking itune into the ring's mirror master

@@ -91,10 +91,12 @@ def filter_values(bench):
     """
     deck = bench.deck_head("PIGQUAD loop filter admittance")
     deck += f"""
+Vdd vdd 0 {{vdd}}
 Vmid vmid 0 {{vdd / 2}}
 Vhold vc_hold 0 0
 Vin vin 0 dc {{vdd / 2}} ac 1
-Xlf vin 0 vc_hold vmid pq_lf
+Xhold vdd 0 vmid vhold pq_hold
+Xlf vin 0 vc_hold vhold pq_lf
 .control
 set num_threads=1
 set numdgt=12

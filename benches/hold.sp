@@ -1,0 +1,128 @@
+* PIGQUAD hold level and tuning bias start-up bench
+
+.option method=trap reltol=1e-4
+.param tstart=100n
+
+* steady supply and a supply ramped from 0 in 100 ns
+Vdd vdd 0 {vdd}
+Vddp vddp 0 PWL(0 0 {tstart} {vdd})
+
+* vc_hold steps high at 100 ns, or follows the ramped supply
+Vhold hold 0 PWL(0 0 {tstart} 0 {tstart + 50p} {vdd})
+
+* one tuning path with its hold buffer, filter and parked pump
+.subckt bench_case vdd vddhold hold vctrl vmid itune
+Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xhold vddhold 0 vmid vhold pq_hold
+Xlf vctrl 0 hold vhold pq_lf
+Xcp vdd 0 0 vdd 0 vdd ibcp 0 vdd vctrl pq_cp
+Cw_vctrl vctrl 0 5f $ estimated wire load, as in pq_top
+Cw_itune itune 0 3f $ estimated wire load, as in pq_top
+.ends bench_case
+
+* cases: C1 and C2 from 0 V and from 1.55 V, power-up, and a settled copy
+Xlow vdd vdd hold vctrl_low vmid_low itune_low bench_case
+Xhigh vdd vdd hold vctrl_high vmid_high itune_high bench_case
+Xpower vddp vddp vddp vctrl_power vmid_power itune_power bench_case
+Xsettled vdd vddh vdd vctrl_settled vmid_settled itune_settled bench_case
+Vddh vddh 0 {vdd}
+.ic v(vctrl_low)=0 v(xlow.xlf.vzero)=0 v(vctrl_high)=1.55 v(xhigh.xlf.vzero)=1.55
+
+* load each itune with a copy of the ring's mirror master
+Vslow itune_low mlow 0
+Vshigh itune_high mhigh 0
+Vspower itune_power mpower 0
+Vssettled itune_settled msettled 0
+Xmitune_low mlow mlow 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ as Xmitune in pq_ringcore
+Xmitune_high mhigh mhigh 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ as Xmitune in pq_ringcore
+Xmitune_power mpower mpower 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ as Xmitune in pq_ringcore
+Xmitune_settled msettled msettled 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ as Xmitune in pq_ringcore
+
+* 10 mV steps on the buffer input, with the filter held and with the switches open
+Vstep vstep 0 PWL(0 {vdd/2} 200n {vdd/2} 200.1n {vdd/2 + 0.01})
+Xbuf_loaded vdd 0 vstep vh_loaded pq_hold
+Xlf_loaded vc_loaded 0 vdd vh_loaded pq_lf
+Xbuf_open vdd 0 vstep vh_open pq_hold
+Xlf_open vc_open 0 0 vh_open pq_lf
+
+.control
+set num_threads=1
+echo "hold: C1 from 0 V and 1.55 V, power-up, settled copy, input steps"
+
+* set the first count window after the bias wait and the settling cycles
+* The 64 cycles are pq_ctrl's BIAS_CYCLES, so change them here with the RTL. The power-up case
+* takes reset as released at the end of the supply ramp.
+let tstart = 100e-9
+let wstart_t = tstart + (64 + 16)*20e-9
+let wstop_t = wstart_t + 128*20e-9
+set wstart = "$&wstart_t"
+set wstop = "$&wstop_t"
+
+* read the buffer offset and current on the settled copy
+op
+let offset_mv = (v(xsettled.vhold) - v(vmid_settled))*1e3
+let idd_hold_ua = -i(Vddh)*1e6
+let itune_ua = i(Vssettled)*1e6
+set offset_out = "$&offset_mv"
+set idd_out = "$&idd_hold_ua"
+set itune_out = "$&itune_ua"
+
+* run every case through the first count window and the power-up tail
+echo "hold: transient"
+tran 2n 16u 0 5n
+let ratio_low = i(Vslow)/i(Vssettled)
+let ratio_high = i(Vshigh)/i(Vssettled)
+let ratio_power = i(Vspower)/i(Vssettled)
+meas tran window_low avg ratio_low from=$wstart to=$wstop
+meas tran window_high avg ratio_high from=$wstart to=$wstop
+meas tran window_power avg ratio_power from=$wstart to=$wstop
+
+* time vctrl to 5 mV and 1 mV of vmid
+let error_low = v(vctrl_low) - v(vmid_low)
+let error_high = v(vctrl_high) - v(vmid_high)
+meas tran t5_low when error_low=-0.005 cross=last
+meas tran t5_high when error_high=0.005 cross=last
+meas tran t1_low when error_low=-0.001 cross=last
+meas tran t1_high when error_high=0.001 cross=last
+
+* time itune into 1 % of settled after the supply ramp starts
+let spread_power = abs(ratio_power - 1)
+meas tran t_power when spread_power=0.01 cross=last
+
+* read the overshoot of each step response
+meas tran peak_loaded max v(vh_loaded) from=200n to=3u
+meas tran final_loaded avg v(vh_loaded) from=3.5u to=4u
+meas tran peak_open max v(vh_open) from=200n to=3u
+meas tran final_open avg v(vh_open) from=3.5u to=4u
+meas tran base_open avg v(vh_open) from=100n to=190n
+meas tran base_loaded avg v(vh_loaded) from=100n to=190n
+
+* print the figures
+let window_low_pct = 100*window_low
+let window_high_pct = 100*window_high
+let window_power_pct = 100*window_power
+let hold_low_us = (t5_low - tstart)*1e6
+let hold_high_us = (t5_high - tstart)*1e6
+let hold_1mv_low_us = (t1_low - tstart)*1e6
+let hold_1mv_high_us = (t1_high - tstart)*1e6
+let startup_us = t_power*1e6
+let cycles_min = (t_power - tstart)/20e-9 - 16
+let overshoot_loaded_pct = 100*(peak_loaded - final_loaded)/(final_loaded - base_loaded)
+let overshoot_open_pct = 100*(peak_open - final_open)/(final_open - base_open)
+echo "hold_offset_mv = $offset_out"
+echo "hold_idd_ua = $idd_out"
+echo "itune_settled_ua = $itune_out"
+echo "window_low_pct = $&window_low_pct"
+echo "window_high_pct = $&window_high_pct"
+echo "window_power_pct = $&window_power_pct"
+echo "hold_low_us = $&hold_low_us"
+echo "hold_high_us = $&hold_high_us"
+echo "hold_1mv_low_us = $&hold_1mv_low_us"
+echo "hold_1mv_high_us = $&hold_1mv_high_us"
+echo "vtoi_startup_us = $&startup_us"
+echo "bias_cycles_min = $&cycles_min"
+echo "overshoot_loaded_pct = $&overshoot_loaded_pct"
+echo "overshoot_open_pct = $&overshoot_open_pct"
+.endc
+
+.end
