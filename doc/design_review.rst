@@ -130,11 +130,12 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        reads 61 % of its settled value over the first count window from C1 at 0 V and 123 % from
        1.55 V, and band search picks the wrong band.
      - serious
-     - The hold level is to come from a buffer that charges C1 within the bias wait, with C1
-       precharged during the bias wait and both waits sized from a power-up transient.
-     - Not fixed yet. The run (pq_vtoi with pq_lf at tt and ss, C1 and C2 from 0 V and 1.55 V,
-       itune over the count window against its settled value) is not built (pending, ``lf_hold_time``
-       and ``vtoi_startup``).
+     - The hold level comes from pq_hold, a class-AB buffer of vmid that draws no current from it,
+       and C1 is precharged during the bias wait. The bias wait is still 64 cycles and is to be sized
+       from the power-up case.
+     - ``benches/hold.sp`` at tt, ss and ff: itune over the first count window is within 0.01 % of
+       settled from C1 at 0 V and 1.55 V. After power-up pq_vtoi needs 3.7 to 6.4 µs, so that window
+       reads 66 to 91 % with the present wait (pending, ``vtoi_startup`` and ``lf_hold_time``).
    * - T2
      - The whole transistor loop took 33 to 48 minutes a corner and every bench hit its time limit
        in a clean-clone run, which ended in SIGNOFF FAIL after 80 minutes.

@@ -9,7 +9,7 @@ XRB pbias vss vss sky130_fd_pr__res_high_po_0p35 l=130 $ 130 kohm sets 4.2 uA at
 * Each pair device takes its source from a flipped follower of the other input. A large error then
 * turns one side hard on and the other off, so C1 is slewed at several times the idle current.
 XMPFA ya pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the reference into the vmid follower
-XMFA ya vmid xa vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 4 uA, long for matching with M2
+XMFA ya vmid xa vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 4 uA, l=1 to match the pair
 XMSA xa ya vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shunt, sinks M2 when the output falls from 1.55 V
 XMPFB yb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the reference into the output follower
 XMFB yb vhold xb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches MFA
@@ -20,7 +20,7 @@ XM1 d1 vmid xb vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=
 XM2 vhold vhold xa vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ three times M1, sinks the output directly, so only the source side has a mirror pole
 
 * source the output
-XMPD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide enough to carry 60 uA while slewing
+XMPD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for the slew current
 XMPO vhold d1 vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58 $ 3.15 times MPD1, the extra 5 % offsets its lower drain voltage and nulls the offset
 
 * hold the output stable with the switches open

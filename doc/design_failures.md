@@ -75,6 +75,29 @@ from schematic runs of the block's own bench unless another run is named.
 - **At ff a bench figure line was split by gmin-stepping notes.** Every figure is now kept in a
   variable and printed at the end of the run.
 
+## pq_hold
+
+Figures of the earlier cuts come from design runs of pq_hold alone or with pq_lf, and those of the
+present design from hold.sp.
+
+- **The first cut, a current-mirror OTA with 6:1 output mirrors, sat 9.9 mV below vmid at tt.**
+  With l = 1 µm the PMOS output carried 20 % less and the NMOS output 20 % more than their diodes,
+  because the output sits at vdd/2 and the diodes do not. The output side of the pair now sinks the
+  output directly, and the one PMOS mirror is 5 % wide to offset its lower drain voltage (−0.07 mV
+  at tt, −0.45 to 0.62 mV at ss and ff).
+- **The same cut oscillated with the hold switches open** (a 10 mV input step overshot by over
+  1000 %), because its two mirror poles lay far below the unity-gain frequency on 0.8 pF. With one
+  mirror, whose pole only forms a doublet, and 3.2 pF on the output, the step overshoots by 5.7 to
+  8.8 %.
+- **A 1:1 class-AB cut took 1.6 µs (from 0 V) and 2.4 µs (from 1.55 V) at ss** to bring vctrl
+  within 5 mV of vmid, because its pair ran in moderate inversion, so neither its current at a
+  100 mV error nor its transconductance was enough for 61.5 pF. The output ratio is now 3:1 with a
+  wider pair.
+- **From 1.55 V, C1 drained through XMH2 in saturation** with its source held near vmid, so the
+  switch, not the buffer, set the time (1.1 µs at ss with W = 40 µm). XMH2 is now 100 µm wide and
+  XMH1 20 µm (0.79 µs at ss). At ss and −40 °C it still takes 1.47 µs, and 200 µm brought it only
+  to 1.12 µs in a design run.
+
 ## pq_buf
 
 - **Out against outb skew was 12 to 15 ps at ss, −40 °C and 800 MHz** in the first cut, because a
