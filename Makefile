@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pigquad.toml
 
-.PHONY: all loop loop-full test unit signoff pending osc power refstop blocks plots
+.PHONY: all loop loop-full test unit signoff pending osc buf power refstop blocks plots
 
 CORNER ?= tt
 
@@ -19,6 +19,9 @@ loop-full:
 
 osc:
 	signoff sim $(CONFIG) osc --corner tt
+
+buf:
+	signoff sim $(CONFIG) buf --corner tt
 
 power:
 	signoff sim $(CONFIG) power --corner tt

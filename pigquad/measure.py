@@ -191,3 +191,36 @@ def settle_time(times, phase_abs, freq_abs, phase_limit, freq_limit, hold):
         raise MeasureError(f"errors stay inside their limits for only the last {len(times) - first} cycles, "
                            f"{hold} needed")
     return float(times[first])
+
+
+def duty_cycle(time, value, threshold, start, cycles, least=3):
+    """Frequency, mean high fraction and period count over the last `cycles` whole periods after start.
+
+    A period runs from one rising edge to the next and must hold exactly one falling edge. Fewer
+    than `least` whole periods are refused.
+    """
+    rise = rising_edges(time, value, threshold)
+    fall = falling_edges(time, value, threshold)
+    rise = rise[rise >= start]
+    periods = min(cycles, len(rise) - 1)
+    if periods < least:
+        raise MeasureError(f"only {max(periods, 0)} whole periods after {start:.4g} s, {least} needed")
+    rise = rise[-periods - 1:]
+    highs = []
+    for begin, end in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > begin) & (fall < end)]
+        if len(inside) != 1:
+            raise MeasureError(f"the period from {begin:.4e} s holds {len(inside)} falling edges")
+        highs.append((inside[0] - begin) / (end - begin))
+    return frequency(rise), float(np.mean(highs)), periods
+
+
+def pair_skew(out_rise, outb_fall, start):
+    """Largest distance from each out edge after start to the nearest opposite edge of outb."""
+    out_rise = np.asarray(out_rise, dtype=float)
+    outb_fall = np.asarray(outb_fall, dtype=float)
+    out_rise = out_rise[out_rise >= start]
+    if len(out_rise) == 0 or len(outb_fall) == 0:
+        raise MeasureError("no edges to pair")
+    nearest = np.abs(outb_fall[None, :] - out_rise[:, None]).min(axis=1)
+    return float(nearest.max())

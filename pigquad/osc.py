@@ -22,17 +22,38 @@ def band_sources(band, vdd):
     return [vdd if (band >> bit) & 1 else 0.0 for bit in range(3)]
 
 
-def fixture(vdd):
-    """Pin loads and static controls shared by the oscillator decks."""
-    return f"""
-Vdd vdd 0 {{vdd}}
+CONTROLS = """
+Vdd vdd 0 {vdd}
 Vb0 band0 0 0
 Vb1 band1 0 0
 Vb2 band2 0 0
 Vta trima 0 0
 Vtb trimb 0 0
-Vhigh high 0 {{vdd}}
+Vhigh high 0 {vdd}
+"""
 
+
+def ring(vdd):
+    return f"""
+* ring core, trim at mid code 16
+Xring vdd 0 itune band0 band1 band2 trima trima trima trima high trimb trimb trimb trimb high ip in qp qn pq_ringcore
+.ic v(ip)={vdd} v(in)={vdd - 0.6}
+.options method=trap klu
+"""
+
+
+TUNING_PATH = """
+* tuning path, the pump parked as ibcp's load
+Vctrl vctrlsrc 0 0.9
+Rctrl vctrlsrc vctrl 9k
+Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
+"""
+
+
+def fixture(vdd):
+    """Pin loads and static controls shared by the oscillator decks."""
+    return CONTROLS + """
 * buffers: I/Q pins, divider tap and its dummy
 Xbufi vdd 0 ip in i ib pq_buf
 Xbufq vdd 0 qp qn q qb pq_buf
@@ -53,12 +74,7 @@ Cw_in in 0 4f
 Cw_qp qp 0 4f
 Cw_qn qn 0 4f
 Cw_itune itune 0 3f
-
-* ring core, trim at mid code 16
-Xring vdd 0 itune band0 band1 band2 trima trima trima trima high trimb trimb trimb trimb high ip in qp qn pq_ringcore
-.ic v(ip)={vdd} v(in)={vdd - 0.6}
-.options method=trap klu
-"""
+""" + ring(vdd)
 
 
 def window(vdd):
@@ -69,13 +85,7 @@ def tuning_deck(bench, vdd, points):
     """Ring driven by pq_vtoi at each (band, vctrl) point."""
     deck = bench.deck_head("PIGQUAD oscillator tuning curves")
     deck += fixture(vdd)
-    deck += """
-* tuning path, the pump parked as ibcp's load
-Vctrl vctrlsrc 0 0.9
-Rctrl vctrlsrc vctrl 9k
-Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
-Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
-"""
+    deck += TUNING_PATH
     control = [".control", "set num_threads=1", "set numdgt=12"]
     runs = []
     for index, (band, vctrl) in enumerate(points):

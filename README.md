@@ -172,7 +172,7 @@ stays parked until N changes or a band search is requested.
 | `make` | runs the main job: the loop bench at the typical corner, with its figures |
 | `make test` | the unit tests, the list of open items, then `signoff run` whole on each configuration in `signoff/` (the CI job) |
 | `make unit` | the unit tests, including pq_ctrl's Icarus testbench against a behavioural stand-in for the loop |
-| `make osc`, `make power` | one bench at the typical corner |
+| `make osc`, `make buf`, `make power` | one bench at the typical corner |
 | `make loop-full CORNER=tt` | the whole transistor loop at one corner |
 | `make blocks CORNER=tt` | every block testbench at one corner |
 | `make refstop` | detector and pump with the reference stopped for 200 ns, at the three corners |

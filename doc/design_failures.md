@@ -96,6 +96,11 @@ from schematic runs of the block's own bench unless another run is named.
 - **The bench read outb's low time as its duty, and a failed measurement kept its old value.** outb's
   duty is now 100 minus its low fraction, every result is preset to −1, and each period is checked
   against the input's.
+- **The buf bench's first cut read 0.41 and 0.48 % duty error at tt (−40 and 125 °C)**, against
+  0.08 and 0.13 % once settled. It measured five cycles after 5 ns, while the first inverters' bias
+  resistors were still settling from the ring's start-up kick (about 3 ns time constant, up to
+  2.7 % off at 3 ns and 0.1 % at 10 ns). Such an error can also cancel a mismatch offset. The
+  bench now finds the frequency in a short first run and measures duty from 12 ns.
 
 ## pq_div
 
