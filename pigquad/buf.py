@@ -14,9 +14,9 @@ RUNS = 5
 # run lengths: a short first run for frequency alone, then runs long enough for duty
 # The bias resistors of pq_buf's first inverters settle with about 3 ns time constant after the
 # ring's start-up kick. Duty is then off by up to 2.7 % at 3 ns and 0.1 % at 10 ns, so the full
-# runs measure from 12 ns.
-SHORT = {"startup": 3e-9, "steps": 50, "least": 2}
-FULL = {"startup": 12e-9, "steps": 100, "least": CYCLES}
+# runs measure only after 10 ns.
+SHORT = {"startup": 3e-9, "periods": 4, "steps": 50, "least": 2}
+FULL = {"startup": 10e-9, "periods": CYCLES + 1.2, "steps": 100, "least": CYCLES}
 
 # band 0 at the window centre, the band step and d ln f / d vctrl, for the first guesses only
 BAND_BASE = 420e6
@@ -71,8 +71,8 @@ Cw_itune itune 0 3f
 
 
 def run_times(target, length):
-    """Stop time and step: start-up, then CYCLES + 1.2 periods at 0.97 of the target."""
-    return length["startup"] + (CYCLES + 1.2) / (0.97 * target), 1.0 / (length["steps"] * target)
+    """Stop time and step: start-up, then the run's periods at 0.97 of the target."""
+    return length["startup"] + length["periods"] / (0.97 * target), 1.0 / (length["steps"] * target)
 
 
 def run_name(target, attempt):

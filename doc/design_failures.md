@@ -100,7 +100,7 @@ from schematic runs of the block's own bench unless another run is named.
   0.08 and 0.13 % once settled. It measured five cycles after 5 ns, while the first inverters' bias
   resistors were still settling from the ring's start-up kick (about 3 ns time constant, up to
   2.7 % off at 3 ns and 0.1 % at 10 ns). Such an error can also cancel a mismatch offset. The
-  bench now finds the frequency in a short first run and measures duty from 12 ns.
+  bench now finds the frequency in a short first run and measures duty after 10 ns.
 
 ## pq_div
 
