@@ -216,11 +216,17 @@ def duty_cycle(time, value, threshold, start, cycles, least=3):
 
 
 def pair_skew(out_rise, outb_fall, start):
-    """Largest distance from each out edge after start to the nearest opposite edge of outb."""
+    """Largest distance from each out edge after start to the nearest opposite edge of outb.
+
+    Only out edges between outb's first and last edges are paired, because an edge near either end
+    of the run may have lost its partner and would pair with the one a period away.
+    """
     out_rise = np.asarray(out_rise, dtype=float)
     outb_fall = np.asarray(outb_fall, dtype=float)
-    out_rise = out_rise[out_rise >= start]
-    if len(out_rise) == 0 or len(outb_fall) == 0:
+    if len(outb_fall) < 2:
+        raise MeasureError("fewer than two edges to pair with")
+    out_rise = out_rise[(out_rise >= start) & (out_rise >= outb_fall[0]) & (out_rise <= outb_fall[-1])]
+    if len(out_rise) == 0:
         raise MeasureError("no edges to pair")
     nearest = np.abs(outb_fall[None, :] - out_rise[:, None]).min(axis=1)
     return float(nearest.max())

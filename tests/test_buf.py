@@ -48,6 +48,12 @@ def test_pair_skew_of_shifted_edges():
     assert measure.pair_skew(rise, rise + 3e-12, 0.0) == pytest.approx(3e-12)
 
 
+def test_pair_skew_skips_an_edge_whose_partner_is_past_the_end():
+    # the last out edge at 18 ns has its outb edge after the run
+    rise = np.arange(10) * 2e-9
+    assert measure.pair_skew(rise, rise[:-1] + 3e-12, 0.0) == pytest.approx(3e-12)
+
+
 def made_up_ring(band, vctrl):
     # bands 13 % apart, 0.3 per volt of ln f, band 1 at 470 MHz in the window centre
     return 470e6 * 1.13 ** (band - 1) * math.exp(0.3 * (vctrl - 0.9))
