@@ -33,8 +33,9 @@ chop, the divider's reset) are static, so those benches drive them as preset cod
 
 Every transistor figure below comes from the schematic (estimated wire loads, no extraction) and
 every model figure from the behavioural loop, in the whole `signoff run` of commit 33a9e93, made
-with `.ci/run` in a fresh clone. The spur, I/Q, duty, jitter, flow and model-agreement rows have no
-bench yet and stand in `signoff/pending`.
+with `.ci/run` in a fresh clone. The duty rows come from `signoff sim` runs of the buf bench at
+commit 6474801, made after that whole run. The spur, I/Q, jitter, flow and model-agreement rows have
+no bench yet and stand in `signoff/pending`.
 
 | row | limit | result | bench, corners, source |
 |---|---|---|---|
@@ -51,10 +52,16 @@ bench yet and stand in `signoff/pending`.
 | lock_freq | at most 0.1 % | 0.029 % (ff) | loop, as above |
 | deterministic_jitter (stretch) | at most 5 ps | 3.12 ps (ff) | loop, as above |
 | power | at most 14 mW | 7.79 mW | power, tt, N = 16 started in lock, schematic |
+| duty | at most 3 % | 0.23 % (ss, 125 °C) | buf, tt, ss, ff at −40 and 125 °C, schematic |
+| duty_mismatch | at most 3 % | 1.07 % (sample 7) | buf, tt, 8 fixed-seed mismatch samples, schematic |
 | logic_bench | 0 failures | 0 of 16 cases | logic, Icarus through d_cosim around the model |
 | logic_reset | 0 unknown bits | 0 | logic, Icarus |
 
-The worst value over the corners is given. The model bench measures the blocks at each corner:
+The worst value over the corners is given. The buf bench tunes the ring core, pq_vtoi and the four
+pq_buf, loaded as in pq_top with 40 fF on each pin, to within 2 % of 500 and 800 MHz by band and
+vctrl. It then takes the duty of I, Ib, Q and Qb over five periods after 10 ns, by which time the
+buffers' bias has settled from the ring's start-up kick to within about 0.1 %. The model bench
+measures the blocks at each corner:
 pq_vtoi's itune and the pump's currents against vctrl (the pump biased as in pq_top), R, C1 and C2
 from pq_lf's admittance, the delay from a reference edge to the pump's current, every band at both
 ends and the middle of the tuning window, and the tuning path's group delay after a small vctrl
@@ -124,6 +131,11 @@ close to its wall time. The faults ran from the 27th minute on, the slowest of t
 | fault band_leg_wrong_output | 6, as osc | 5.4 to 7.0 min | osc with the patch |
 | fault vtoi_gain_doubled | 3, as model | 11.7 to 14.0 min | model with the patch |
 | fault band_compare_inverted | 1, as logic | 6.6 min | logic with the patch |
+
+The buf bench came after that run. In `signoff sim` of 6474801, with two runs at a time, one run
+took 72 to 96 CPU-seconds (a short run for the frequency, then one or two duty runs). Its 14 runs
+in CI (tt, ss and ff at −40 and 125 °C, and 8 mismatch samples) add about 18 CPU-minutes, which
+brings the whole CI to about 240 CPU-minutes.
 
 ## Controller
 
