@@ -24,23 +24,32 @@ XPD1tune tune_pload1 tune_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1
 XPD2tune tune_pload2 tune_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches PD1
 XPXtune tune_nload2 tune_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of PD1
 XPMtune tune_gate tune_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of PD2
-XND1tune tune_nload1 tune_nload1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the PMOS pair current at ff
-XND2tune tune_nload2 tune_nload2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches ND1
-XNXtune tune_pload2 tune_nload1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of ND1
-XNMtune tune_gate tune_nload2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of ND2
+* Degenerate the NMOS mirrors, because their flicker noise set most of itune noise near 1 MHz.
+XND1tune tune_nload1 tune_nload1 tune_nsrc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the PMOS pair current at ff
+XRND1tune tune_nsrc3 vss vss sky130_fd_pr__res_high_po_1p41 l=55 $ 12.8 kohm, about 0.1 V at mid-window
+XND2tune tune_nload2 tune_nload2 tune_nsrc4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches ND1
+XRND2tune tune_nsrc4 vss vss sky130_fd_pr__res_high_po_1p41 l=55 $ matches RND1
+XNXtune tune_pload2 tune_nload1 tune_nsrc5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of ND1
+XRNXtune tune_nsrc5 vss vss sky130_fd_pr__res_high_po_1p41 l=55 $ matches RND1
+XNMtune tune_gate tune_nload2 tune_nsrc6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of ND2
+XRNMtune tune_nsrc6 vss vss sky130_fd_pr__res_high_po_1p41 l=55 $ matches RND1
 
 * drive vctrl across R1
-XMOT0 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, long for output resistance
-XMOT1 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, long for output resistance
-XMOT2 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, long for output resistance
-XMOT3 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, long for output resistance
-XMOT4 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, long for output resistance
-XMOT5 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, long for output resistance
-XMOT6 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, long for output resistance
-XMOT7 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, long for output resistance
+XMOT0 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
+XMOT1 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
+XMOT2 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
+XMOT3 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
+XMOT4 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
+XMOT5 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
+XMOT6 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
+XMOT7 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
+XRSO tune_src vdd vss sky130_fd_pr__res_high_po_1p41 l=6.62 $ 1.55 kohm, one eighth of RST for the eight units
 XR1 tune_force vss vss sky130_fd_pr__res_high_po_1p41 l=53.4 $ 12.5 kohm, 1/8 of it reaches itune as 10 uA/V
+
 * copy one eighth to itune
-XMCT0 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+* The degeneration stops at about 0.18 V at the top of the window, where MOT keeps 0.27 V to work in.
+XMCT0 itune tune_gate tune_copy vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+XRST tune_copy vdd vss sky130_fd_pr__res_high_po_1p41 l=53 $ 12.4 kohm lowers the unit's thermal noise by a third
 
 * compare offset_force with vmid
 XMN1offset offset_pload1 vmid offset_nsrc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, so its source sits low at the top of the window
@@ -56,28 +65,61 @@ XPD1offset offset_pload1 offset_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3
 XPD2offset offset_pload2 offset_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches PD1
 XPXoffset offset_nload2 offset_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of PD1
 XPMoffset offset_gate offset_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of PD2
-XND1offset offset_nload1 offset_nload1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the PMOS pair current at ff
-XND2offset offset_nload2 offset_nload2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches ND1
-XNXoffset offset_pload2 offset_nload1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of ND1
-XNMoffset offset_gate offset_nload2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of ND2
+XND1offset offset_nload1 offset_nload1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ larger than the tune mirrors for lower flicker, since speed does not matter here
+XND2offset offset_nload2 offset_nload2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches ND1
+XNXoffset offset_pload2 offset_nload1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of ND1
+XNMoffset offset_gate offset_nload2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of ND2
 
 * drive vmid across R2
-XMOO0 offset_force offset_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-XMOO1 offset_force offset_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-XMOO2 offset_force offset_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-XMOO3 offset_force offset_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+XMOO0 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit, wide to leave room for 0.3 V of degeneration
+XMOO1 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit, wide to leave room for 0.3 V of degeneration
+XMOO2 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit, wide to leave room for 0.3 V of degeneration
+XMOO3 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit, wide to leave room for 0.3 V of degeneration
+XRSOO offset_src vdd vss sky130_fd_pr__res_high_po_1p41 l=31.25 $ 7.3 kohm, a quarter of RCO for the four units
 XR2 offset_force vss vss sky130_fd_pr__res_high_po_1p41 l=93 $ 21.8 kohm sets 10.3 uA a unit at tt
-* Filter the offset gate, because its noise reaches itune at 3.4 times the vctrl gain.
-XRF offset_gate offset_filter vss sky130_fd_pr__res_high_po_1p41 l=400 $ 93 kohm with CF gives a 240 kHz corner and 0.7 us settling
-XCF vdd offset_filter sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, referred to vdd like the PMOS gates
+
+* filter the offset gate
+* The corner sits near 4.4 kHz, so the offset loop, R2 and the vmid divider add almost nothing to itune
+* above 20 kHz. A bypass shorts RF at power-up, or the filter would take about 170 us to settle.
+XRF offset_gate offset_filter vss sky130_fd_pr__res_high_po_0p35 l=3000 $ 3 Mohm
+XCF vdd offset_filter sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ 12 pF, referred to vdd like the PMOS gates
+
+* time the start-up bypass
+XRT vdd settle vss sky130_fd_pr__res_high_po_0p35 l=600 $ 0.6 Mohm with CT gives a 2.4 us ramp
+XCT settle vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF
+XIP3 boost settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, trips near 0.45 V
+XIN3 boost settle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down
+XIP4 boostb boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, drives one switch gate
+XIN4 boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XIP1 bypass settle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up, trips near 1 V
+XIN1 bypass settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
+XIP2 bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, drives one switch gate
+XIN2 bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+
+* short RF while bypass is high
+XSN offset_gate bypass offset_filter vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, so its charge on CF moves the gate by under 0.1 mV
+XSP offset_gate bypassb offset_filter vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.86 ps=3.86 $ passes the gate while it is still near vdd
+
+* slew CF with three more output mirrors while boost is high
+* The boost ends well before the bypass, because with it the loop settles about 30 mV off its own
+* balance and needs the rest of the bypass to come back.
+XNBoffset offset_boostn offset_nload2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three times NM
+XSNB offset_gate boost offset_boostn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drops little at 90 uA
+XPBoffset offset_boostp offset_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three times PM
+XSPB offset_gate boostb offset_boostp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.86 ps=3.86 $ twice SNB for the weaker PMOS
 
 * add three units to itune
-XMCO0 itune offset_filter vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-XMCO1 itune offset_filter vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-XMCO2 itune offset_filter vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+* Each unit drops 0.3 V across its own res_high_po, which halves its noise current.
+XMCO0 itune offset_filter copy_src0 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit
+XRCO0 copy_src0 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, 1 % above four times RSOO for the copy's lower drain
+XMCO1 itune offset_filter copy_src1 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit
+XRCO1 copy_src1 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, 1 % above four times RSOO for the copy's lower drain
+XMCO2 itune offset_filter copy_src2 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit
+XRCO2 copy_src2 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, 1 % above four times RSOO for the copy's lower drain
 
 * sink one unit from the pump
-XMCO3 pump_bias offset_filter vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+XMCO3 pump_bias offset_filter copy_src3 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit
+XRCO3 copy_src3 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ matches RCO0
 XNBD pump_bias pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching with NBO
 XNBO ibcp pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance
 
@@ -89,5 +131,9 @@ Cw_tune_force tune_force vss 3f $ estimated wire load
 Cw_tune_gate tune_gate vss 3f $ estimated wire load
 Cw_offset_force offset_force vss 3f $ estimated wire load
 Cw_offset_gate offset_gate vss 3f $ estimated wire load
+Cw_offset_filter offset_filter vss 5f $ estimated wire load
+Cw_settle settle vss 3f $ estimated wire load
+Cw_bypass bypass vss 3f $ estimated wire load
+Cw_boost boost vss 3f $ estimated wire load
 Cw_pump_bias pump_bias vss 3f $ estimated wire load
 .ends pq_vtoi
