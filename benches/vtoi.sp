@@ -32,6 +32,15 @@ X2 vdd2 0 vctrl2 itune2 vmid2 ibcp2 pq_vtoi
 Vt itune2 0 0.75
 Vb ibcp2 0 {vdd-0.75}
 
+* power a third copy up from zero with a 100 ns ramp
+Vdd3 vdd3 0 PWL(0 0 100n {vdd})
+Vc3 vctrl3 0 PWL(0 0 100n {vdd/2})
+X3 vdd3 0 vctrl3 itune3 vmid3 ibcp3 pq_vtoi
+Vitune3 itune3 itune3_load 0
+XNLOAD3 itune3_load itune3_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vibcp3 ibcp3_load ibcp3 0
+XPLOAD3 ibcp3_load ibcp3_load vdd3 vdd3 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * measure a 1p41 resistor that is 9 kohm at tt, like the filter's
 Vref rref 0 1
 XRREF rref 0 0 sky130_fd_pr__res_high_po_1p41 l=37.9
@@ -134,12 +143,26 @@ echo "f3db_mhz = $&f3db_mhz"
 echo "peak_ratio = $&peak_ratio"
 
 * measure the itune noise current
-noise v(noise_out) Vc dec 1 100k 1meg
+noise v(noise_out) Vc dec 1 100k 10meg
 setplot previous
 let in_100k_pa = 1e12*onoise_spectrum[0]
 let in_1m_pa = 1e12*onoise_spectrum[1]
+let in_10m_pa = 1e12*onoise_spectrum[2]
 echo "in_100k_pa = $&in_100k_pa"
 echo "in_1m_pa = $&in_1m_pa"
+echo "in_10m_pa = $&in_10m_pa"
+
+* time the power-up against the first copy's operating point
+* The bypass opens near 1.6 us at tt, so the run goes on to 8 us to catch a late drift.
+tran 2n 8u 0 5n
+let it_error = abs(1e6*i(Vitune3)/$i0_ua - 1)
+let ib_error = abs(1e6*i(Vibcp3)/$ibcp_ua - 1)
+meas tran it_settle when it_error=0.01 fall=last
+meas tran ib_settle when ib_error=0.01 fall=last
+let startup_us = 1e6*it_settle
+let ibcp_startup_us = 1e6*ib_settle
+echo "startup_us = $&startup_us"
+echo "ibcp_startup_us = $&ibcp_startup_us"
 .endc
 
 .end

@@ -24,32 +24,28 @@ XPD1tune tune_pload1 tune_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1
 XPD2tune tune_pload2 tune_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches PD1
 XPXtune tune_nload2 tune_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of PD1
 XPMtune tune_gate tune_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of PD2
-* Degenerate the NMOS mirrors, because their flicker noise set most of itune noise near 1 MHz.
-XND1tune tune_nload1 tune_nload1 tune_nsrc3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the PMOS pair current at ff
-XRND1tune tune_nsrc3 vss vss sky130_fd_pr__res_high_po_1p41 l=55 $ 12.8 kohm, about 0.1 V at mid-window
-XND2tune tune_nload2 tune_nload2 tune_nsrc4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches ND1
-XRND2tune tune_nsrc4 vss vss sky130_fd_pr__res_high_po_1p41 l=55 $ matches RND1
-XNXtune tune_pload2 tune_nload1 tune_nsrc5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of ND1
-XRNXtune tune_nsrc5 vss vss sky130_fd_pr__res_high_po_1p41 l=55 $ matches RND1
-XNMtune tune_gate tune_nload2 tune_nsrc6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of ND2
-XRNMtune tune_nsrc6 vss vss sky130_fd_pr__res_high_po_1p41 l=55 $ matches RND1
+* Degenerate the NMOS mirrors to cut their flicker noise, which led near 1 MHz.
+XND1tune tune_nload1 tune_nload1 tune_nsrc3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the PMOS pair current at ff
+XRND1tune tune_nsrc3 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ 4.9 kohm, small enough to keep NM out of triode at the top of the window
+XND2tune tune_nload2 tune_nload2 tune_nsrc4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches ND1
+XRND2tune tune_nsrc4 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND1
+XNXtune tune_pload2 tune_nload1 tune_nsrc5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of ND1
+XRNXtune tune_nsrc5 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND1
+XNMtune tune_gate tune_nload2 tune_nsrc6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of ND2
+XRNMtune tune_nsrc6 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND1
 
 * drive vctrl across R1
-XMOT0 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
-XMOT1 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
-XMOT2 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
-XMOT3 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
-XMOT4 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
-XMOT5 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
-XMOT6 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
-XMOT7 tune_force tune_gate tune_src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, smaller gate than before for the same pole with degeneration
-XRSO tune_src vdd vss sky130_fd_pr__res_high_po_1p41 l=6.62 $ 1.55 kohm, one eighth of RST for the eight units
+XMOT0 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit, w = 6 for less noise and gate load than w = 8, at 60 mV of gate headroom
+XMOT1 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
+XMOT2 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
+XMOT3 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
+XMOT4 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
+XMOT5 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
+XMOT6 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
+XMOT7 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
 XR1 tune_force vss vss sky130_fd_pr__res_high_po_1p41 l=53.4 $ 12.5 kohm, 1/8 of it reaches itune as 10 uA/V
-
 * copy one eighth to itune
-* The degeneration stops at about 0.18 V at the top of the window, where MOT keeps 0.27 V to work in.
-XMCT0 itune tune_gate tune_copy vdd sky130_fd_pr__pfet_01v8 w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-XRST tune_copy vdd vss sky130_fd_pr__res_high_po_1p41 l=53 $ 12.4 kohm lowers the unit's thermal noise by a third
+XMCT0 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
 
 * compare offset_force with vmid
 XMN1offset offset_pload1 vmid offset_nsrc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, so its source sits low at the top of the window
@@ -65,17 +61,17 @@ XPD1offset offset_pload1 offset_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3
 XPD2offset offset_pload2 offset_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches PD1
 XPXoffset offset_nload2 offset_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of PD1
 XPMoffset offset_gate offset_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of PD2
-XND1offset offset_nload1 offset_nload1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ larger than the tune mirrors for lower flicker, since speed does not matter here
-XND2offset offset_nload2 offset_nload2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches ND1
-XNXoffset offset_pload2 offset_nload1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of ND1
-XNMoffset offset_gate offset_nload2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of ND2
+XND1offset offset_nload1 offset_nload1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for lower flicker and a low offset gate, since speed does not matter here
+XND2offset offset_nload2 offset_nload2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches ND1
+XNXoffset offset_pload2 offset_nload1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of ND1
+XNMoffset offset_gate offset_nload2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of ND2
 
 * drive vmid across R2
-XMOO0 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit, wide to leave room for 0.3 V of degeneration
-XMOO1 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit, wide to leave room for 0.3 V of degeneration
-XMOO2 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit, wide to leave room for 0.3 V of degeneration
-XMOO3 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit, wide to leave room for 0.3 V of degeneration
-XRSOO offset_src vdd vss sky130_fd_pr__res_high_po_1p41 l=31.25 $ 7.3 kohm, a quarter of RCO for the four units
+XMOO0 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, short and wide to leave room for 0.4 V of degeneration with little drain area on itune
+XMOO1 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches MOO0
+XMOO2 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches MOO0
+XMOO3 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches MOO0
+XRSOO offset_src vdd vss sky130_fd_pr__res_high_po_1p41 l=41.6 $ 9.7 kohm, a quarter of RCO for the four units
 XR2 offset_force vss vss sky130_fd_pr__res_high_po_1p41 l=93 $ 21.8 kohm sets 10.3 uA a unit at tt
 
 * filter the offset gate
@@ -87,11 +83,11 @@ XCF vdd offset_filter sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ 12 pF, referred
 * time the start-up bypass
 XRT vdd settle vss sky130_fd_pr__res_high_po_0p35 l=600 $ 0.6 Mohm with CT gives a 2.4 us ramp
 XCT settle vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF
-XIP3 boost settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, trips near 0.45 V
+XIP3 boost settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, trips near 0.6 V
 XIN3 boost settle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down
 XIP4 boostb boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, drives one switch gate
 XIN4 boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XIP1 bypass settle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up, trips near 1 V
+XIP1 bypass settle vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up, trips near 0.85 V
 XIN1 bypass settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down
 XIP2 bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, drives one switch gate
 XIN2 bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
@@ -103,23 +99,23 @@ XSP offset_gate bypassb offset_filter vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 
 * slew CF with three more output mirrors while boost is high
 * The boost ends well before the bypass, because with it the loop settles about 30 mV off its own
 * balance and needs the rest of the bypass to come back.
-XNBoffset offset_boostn offset_nload2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three times NM
+XNBoffset offset_boostn offset_nload2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three times NM
 XSNB offset_gate boost offset_boostn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drops little at 90 uA
 XPBoffset offset_boostp offset_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three times PM
 XSPB offset_gate boostb offset_boostp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.86 ps=3.86 $ twice SNB for the weaker PMOS
 
 * add three units to itune
-* Each unit drops 0.3 V across its own res_high_po, which halves its noise current.
-XMCO0 itune offset_filter copy_src0 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit
-XRCO0 copy_src0 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, 1 % above four times RSOO for the copy's lower drain
-XMCO1 itune offset_filter copy_src1 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit
-XRCO1 copy_src1 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, 1 % above four times RSOO for the copy's lower drain
-XMCO2 itune offset_filter copy_src2 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit
-XRCO2 copy_src2 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, 1 % above four times RSOO for the copy's lower drain
+* Each unit drops 0.4 V across its own res_high_po, which halves its noise current.
+XMCO0 itune offset_filter copy_src0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+XRCO0 copy_src0 vdd vss sky130_fd_pr__res_high_po_1p41 l=166 $ 38.7 kohm, trimmed against RSOO for the copy's lower drain
+XMCO1 itune offset_filter copy_src1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+XRCO1 copy_src1 vdd vss sky130_fd_pr__res_high_po_1p41 l=166 $ matches RCO0
+XMCO2 itune offset_filter copy_src2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+XRCO2 copy_src2 vdd vss sky130_fd_pr__res_high_po_1p41 l=166 $ matches RCO0
 
 * sink one unit from the pump
-XMCO3 pump_bias offset_filter copy_src3 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ unit
-XRCO3 copy_src3 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ matches RCO0
+XMCO3 pump_bias offset_filter copy_src3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+XRCO3 copy_src3 vdd vss sky130_fd_pr__res_high_po_1p41 l=166 $ matches RCO0
 XNBD pump_bias pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching with NBO
 XNBO ibcp pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance
 
