@@ -153,8 +153,8 @@ echo "in_1m_pa = $&in_1m_pa"
 echo "in_10m_pa = $&in_10m_pa"
 
 * time the power-up against the first copy's operating point
-* The bypass opens near 1.6 us at tt, so the run goes on to 8 us to catch a late drift.
-tran 2n 8u 0 5n
+* The bypass opens by 2.5 us at every corner. A 2 ns step keeps the 1 % crossing within 10 ns.
+tran 1n 5u 0 2n
 let it_error = abs(1e6*i(Vitune3)/$i0_ua - 1)
 let ib_error = abs(1e6*i(Vibcp3)/$ibcp_ua - 1)
 meas tran it_settle when it_error=0.01 fall=last

@@ -35,17 +35,17 @@ XNMtune tune_gate tune_nload2 tune_nsrc6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 a
 XRNMtune tune_nsrc6 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND1
 
 * drive vctrl across R1
-XMOT0 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit, w = 6 for less noise and gate load than w = 8, at 60 mV of gate headroom
-XMOT1 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
-XMOT2 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
-XMOT3 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
-XMOT4 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
-XMOT5 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
-XMOT6 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
-XMOT7 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MOT0
+XMOT0 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ unit, w = 5.5 for less noise and gate load than w = 8, at about 40 mV of gate headroom
+XMOT1 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XMOT2 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XMOT3 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XMOT4 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XMOT5 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XMOT6 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XMOT7 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
 XR1 tune_force vss vss sky130_fd_pr__res_high_po_1p41 l=53.4 $ 12.5 kohm, 1/8 of it reaches itune as 10 uA/V
 * copy one eighth to itune
-XMCT0 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XMCT0 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ unit
 
 * compare offset_force with vmid
 XMN1offset offset_pload1 vmid offset_nsrc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, so its source sits low at the top of the window

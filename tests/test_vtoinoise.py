@@ -1,0 +1,69 @@
+"""Tests of the pq_vtoi noise deck and its reader."""
+
+import numpy as np
+import pytest
+
+from pigquad import measure, vtoinoise
+
+RING = """.subckt pq_ringcore vdd vss itune band0
+Xmitune itune itune vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 $ mirror master
+.ends pq_ringcore
+"""
+
+
+class FakeBench:
+    def __init__(self, folder, vdd=1.8):
+        self.folder = folder
+        self.vdd = vdd
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(RING)
+
+    def deck_head(self, title, *includes):
+        return title + "\n"
+
+
+def write_table(path, rows):
+    path.write_text("".join(f" {f:.12e}  {v:.12e} \n" for f, v in rows))
+
+
+def test_reads_frequencies_and_noise(tmp_path):
+    path = tmp_path / "vtoi_noise.txt"
+    write_table(path, [(1e4, 2e-11), (1e5, 5e-12), (1e6, 2.5e-12)])
+    freqs, current_noise = vtoinoise.read_noise(path)
+    assert freqs == pytest.approx([1e4, 1e5, 1e6])
+    assert current_noise == pytest.approx([2e-11, 5e-12, 2.5e-12])
+
+
+def test_refuses_negative_noise(tmp_path):
+    path = tmp_path / "vtoi_noise.txt"
+    write_table(path, [(1e4, 2e-11), (1e5, -5e-12)])
+    with pytest.raises(measure.MeasureError):
+        vtoinoise.read_noise(path)
+
+
+def test_refuses_falling_frequencies(tmp_path):
+    path = tmp_path / "vtoi_noise.txt"
+    write_table(path, [(1e5, 2e-11), (1e4, 5e-12)])
+    with pytest.raises(measure.MeasureError):
+        vtoinoise.read_noise(path)
+
+
+def test_refuses_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        vtoinoise.read_noise(tmp_path / "vtoi_noise.txt")
+
+
+def test_deck_loads_itune_with_the_ring_master(tmp_path):
+    deck = vtoinoise.noise_deck(FakeBench(tmp_path), 0.9)
+    assert "Xmaster itune_m itune 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2" in deck
+    assert "Vctrl vctrl 0 dc 0.9 ac 1" in deck
+    assert "klu" not in deck.lower()
+    stop = vtoinoise.NOISE_START_HZ * 10 ** (np.floor(np.log10(vtoinoise.NOISE_STOP_HZ / vtoinoise.NOISE_START_HZ)
+                                                      * vtoinoise.NOISE_POINTS_PER_DECADE)
+                                             / vtoinoise.NOISE_POINTS_PER_DECADE)
+    assert stop >= 25e6
+
+
+def test_refuses_another_supply(tmp_path):
+    with pytest.raises(ValueError):
+        vtoinoise.vtoi_noise(FakeBench(tmp_path, vdd=1.71), 1.8, 0.9)

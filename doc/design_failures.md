@@ -60,8 +60,33 @@ from schematic runs of the block's own bench unless another run is named.
   It was removed, and about 1.1 times peaking is accepted.
 - **The offset loop's noise reached itune at 3.4 times the vctrl path's.** An RC filter on the copy
   gates brought it to 5.1 pA/√Hz at 1 MHz.
-- **A 233 kΩ, 7.2 pF filter made itune take about 9 µs to settle at power-up.** It is now 93 kΩ.
-  Start-up still takes 4.3 µs at tt, which is listed as open.
+- **A 233 kΩ, 7.2 pF filter made itune take about 9 µs to settle at power-up.** It was cut to
+  93 kΩ, which still took 4.3 µs at tt.
+- **The 93 kΩ filter resistor was itself the largest noise source at 100 kHz** (10.5 of 25 pA/√Hz),
+  because below its 240 kHz corner its own thermal noise reaches the copy gates unfiltered. The
+  filter is now 3 MΩ and 12 pF (4.4 kHz), shorted at power-up by a timed bypass.
+- **With only the bypass, itune came up in about 1 µs and the first timer opened before it had
+  settled** (itune at 28 µA, 8 µs after power-up, tt), because the offset loop slewed the 12 pF
+  capacitor with about 17 µA. Three more output mirrors are switched in while the filter slews.
+- **The extra mirrors moved the offset loop's balance by about 30 mV**, so a bypass that opened
+  with them left a 4 % error that RF then cleared over about 100 µs. The boost now ends at a lower
+  timer threshold than the bypass, and the loop returns to its own balance in between.
+- **Degenerated tune units (12 kΩ) and tune NMOS mirrors (12.8 kΩ) pushed NM into triode at the top
+  of the window**, where it sinks about 50 µA. The local slope fell to half at vctrl = 1.34 V although
+  the whole curve stayed within 1.1 % of the old one. The tune units are not degenerated, and the
+  mirrors have 4.9 kΩ, which keeps the slope within −3.9 and +2.2 % of its mean at tt.
+- **With w = 6 tune units the vctrl-to-itune pole read 206 against the old 208 MHz at ff** (first
+  moment of the step response), although the −3 dB frequency had risen to 429 MHz, because the
+  degenerated mirrors add peaking. w = 5 units raised it to 219 MHz but let the slope climb 5.2 %
+  above its mean at the top of the window at ss, where MOT runs short of drain voltage and the copy
+  gains on it. The units are w = 5.5 µm (213 MHz at ff, slope within ±4.8 % at ss).
+- **A tune amplifier with 1.4 times the current and lower degeneration cut the noise by 8 % but gave
+  1.5 to 1.7 times peaking** in the vctrl-to-itune response. It was not kept.
+- **Static units of w = 16 to 32 µm put their drain capacitance on itune** and brought the
+  vctrl-to-itune pole 4 % below the old one (104 against 108 MHz at ss). They are now w = 8,
+  l = 0.35 µm.
+- **The vtoi bench ran past its 2-minute limit at tt** once it ran the power-up transient to 8 µs.
+  It now stops at 5 µs with a 2 ns step, and its limit is 3 minutes.
 
 ## pq_cp and pq_lf
 
