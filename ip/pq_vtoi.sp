@@ -25,13 +25,13 @@ XPD2tune tune_pload2 tune_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1
 XPXtune tune_nload2 tune_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of PD1
 XPMtune tune_gate tune_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of PD2
 * Degenerate the NMOS mirrors to cut their flicker noise, which led near 1 MHz.
-XND1tune tune_nload1 tune_nload1 tune_nsrc3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the PMOS pair current at ff
+XND1tune tune_nload1 tune_nload1 tune_nsrc3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carries the PMOS pair current at ff
 XRND1tune tune_nsrc3 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ 4.9 kohm, small enough to keep NM out of triode at the top of the window
-XND2tune tune_nload2 tune_nload2 tune_nsrc4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches ND1
+XND2tune tune_nload2 tune_nload2 tune_nsrc4 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ wider than ND1 for NM's headroom at ff, as wide as the pole at ss and -40 C allows
 XRND2tune tune_nsrc4 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND1
-XNXtune tune_pload2 tune_nload1 tune_nsrc5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of ND1
+XNXtune tune_pload2 tune_nload1 tune_nsrc5 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of ND1
 XRNXtune tune_nsrc5 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND1
-XNMtune tune_gate tune_nload2 tune_nsrc6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of ND2
+XNMtune tune_gate tune_nload2 tune_nsrc6 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ mirror of ND2
 XRNMtune tune_nsrc6 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND1
 
 * drive vctrl across R1
@@ -67,11 +67,11 @@ XNXoffset offset_pload2 offset_nload1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad
 XNMoffset offset_gate offset_nload2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of ND2
 
 * drive vmid across R2
-XMOO0 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, short and wide to leave room for 0.4 V of degeneration with little drain area on itune
-XMOO1 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches MOO0
-XMOO2 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches MOO0
-XMOO3 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches MOO0
-XRSOO offset_src vdd vss sky130_fd_pr__res_high_po_1p41 l=41.6 $ 9.7 kohm, a quarter of RCO for the four units
+XMOO0 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit, short and wide to leave room for 0.3 V of degeneration with little drain area on itune
+XMOO1 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ matches MOO0
+XMOO2 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ matches MOO0
+XMOO3 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ matches MOO0
+XRSOO offset_src vdd vss sky130_fd_pr__res_high_po_1p41 l=31.25 $ 7.3 kohm, a quarter of RCO for the four units
 XR2 offset_force vss vss sky130_fd_pr__res_high_po_1p41 l=93 $ 21.8 kohm sets 10.3 uA a unit at tt
 
 * filter the offset gate
@@ -105,17 +105,17 @@ XPBoffset offset_boostp offset_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3
 XSPB offset_gate boostb offset_boostp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.86 ps=3.86 $ twice SNB for the weaker PMOS
 
 * add three units to itune
-* Each unit drops 0.4 V across its own res_high_po, which halves its noise current.
-XMCO0 itune offset_filter copy_src0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-XRCO0 copy_src0 vdd vss sky130_fd_pr__res_high_po_1p41 l=166 $ 38.7 kohm, trimmed against RSOO for the copy's lower drain
-XMCO1 itune offset_filter copy_src1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-XRCO1 copy_src1 vdd vss sky130_fd_pr__res_high_po_1p41 l=166 $ matches RCO0
-XMCO2 itune offset_filter copy_src2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-XRCO2 copy_src2 vdd vss sky130_fd_pr__res_high_po_1p41 l=166 $ matches RCO0
+* Each unit drops 0.3 V across its own res_high_po, which halves its noise current.
+XMCO0 itune offset_filter copy_src0 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit
+XRCO0 copy_src0 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, trimmed against RSOO for the copy's lower drain
+XMCO1 itune offset_filter copy_src1 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit
+XRCO1 copy_src1 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ matches RCO0
+XMCO2 itune offset_filter copy_src2 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit
+XRCO2 copy_src2 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ matches RCO0
 
 * sink one unit from the pump
-XMCO3 pump_bias offset_filter copy_src3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-XRCO3 copy_src3 vdd vss sky130_fd_pr__res_high_po_1p41 l=166 $ matches RCO0
+XMCO3 pump_bias offset_filter copy_src3 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit
+XRCO3 copy_src3 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ matches RCO0
 XNBD pump_bias pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching with NBO
 XNBO ibcp pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance
 

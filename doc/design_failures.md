@@ -79,12 +79,20 @@ from schematic runs of the block's own bench unless another run is named.
   moment of the step response), although the −3 dB frequency had risen to 429 MHz, because the
   degenerated mirrors add peaking. w = 5 units raised it to 219 MHz but let the slope climb 5.2 %
   above its mean at the top of the window at ss, where MOT runs short of drain voltage and the copy
-  gains on it. The units are w = 5.5 µm (213 MHz at ff, slope within ±4.8 % at ss).
+  gains on it. The units are w = 5.5 µm.
+- **Tune NMOS mirrors of w = 4 µm with degeneration made the pole 4 % slower than before at ss,
+  −40 °C and 1.71 V** (98.7 against 103.0 MHz), though faster at tt, ss and ff. At w = 3 µm NM ran
+  short of headroom at the top of the window at ff (slope 5.2 % under its mean). ND1 and NX are
+  w = 3 µm, and ND2 and NM w = 3.5 µm.
+- **0.4 V of degeneration on the static units left the offset gate at 86 mV at ss, −40 °C and
+  1.71 V**, with the offset loop's NM in triode and its input 31 mV off vmid. The units drop 0.3 V,
+  which leaves the gate at 0.19 V there.
 - **A tune amplifier with 1.4 times the current and lower degeneration cut the noise by 8 % but gave
   1.5 to 1.7 times peaking** in the vctrl-to-itune response. It was not kept.
 - **Static units of w = 16 to 32 µm put their drain capacitance on itune** and brought the
-  vctrl-to-itune pole 4 % below the old one (104 against 108 MHz at ss). They are now w = 8,
-  l = 0.35 µm.
+  vctrl-to-itune pole 4 % below the old one (104 against 108 MHz at ss). At w = 8, l = 0.35 µm
+  itune moved 1.6 % over the 0.5 to 1.0 V compliance sweep at tt, against 1.4 % before. They are
+  w = 11, l = 0.5 µm.
 - **The vtoi bench ran past its 2-minute limit at tt** once it ran the power-up transient to 8 µs.
   It now stops at 5 µs with a 2 ns step, and its limit is 3 minutes.
 
