@@ -26,7 +26,8 @@ any figure with `signoff sim signoff/pigquad.toml NAME --corner C`, or all of th
 `make blocks CORNER=C`. The tt column comes from those runs, made on the blocks of commit e97e23f. The
 column of the worst value over ss and ff at −40 and 125 °C comes from earlier design runs of the
 same decks, which were not repeated here. Where it is blank, no such run exists for the present
-block.
+block. The pq_vtoi rows come from schematic runs on the blocks of commit afe8ab4 at tt, ss (125 °C)
+and ff (−40 °C) only.
 
 | block | testbench | figure | tt | worst over ss and ff at −40 and 125 °C |
 |---|---|---|---|---|
@@ -38,9 +39,11 @@ block.
 | pq_cp | cp.sp | up/down mismatch over the window | 0.77 % | 0.93 % |
 | pq_cp | cp.sp | net charge a cycle in lock | −0.20 fC | −0.65 to 0.97 fC |
 | pq_lf | none | R, C1, C2, design values of the drawn kit devices | 9 kΩ, 60 pF, 1.5 pF | |
-| pq_vtoi | vtoi.sp | I0, k | 39.6 µA, 0.250 /V | 31.5 to 49.7 µA, 0.237 to 0.266 /V |
-| pq_vtoi | vtoi.sp | pole vctrl to itune | 149 MHz | 103 MHz |
-| pq_vtoi | vtoi.sp | power | 0.45 mW | 0.67 mW |
+| pq_vtoi | vtoi.sp | I0, k | 39.7 µA, 0.249 /V | 31.5 to 49.7 µA, 0.236 to 0.266 /V |
+| pq_vtoi | vtoi.sp | pole vctrl to itune | 157 MHz | 117 MHz |
+| pq_vtoi | vtoi.sp | power | 0.45 mW | 0.59 mW |
+| pq_vtoi | vtoi.sp | itune noise at 100 kHz, 1 MHz, 10 MHz | 4.6, 2.5, 2.0 pA/√Hz | 5.4, 2.6, 2.1 pA/√Hz |
+| pq_vtoi | vtoi.sp | itune within 1 % of its operating point after a 100 ns vdd ramp | 1.23 µs | 1.60 µs (ibcp 1.67 µs) |
 | pq_ringcore | ring.sp | band 0 to band 7 at itune = 40 µA, 25 fF loads | 398 to 958 MHz | |
 | pq_ringcore | ring.sp | I/Q phase at code 16 | 89.96 to 90.06° | 89.97 to 90.15° |
 | pq_ringcore | ring.sp | trim LSB | 0.31° | 0.18 to 0.51° |
