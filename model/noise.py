@@ -1,4 +1,4 @@
-"""Noise budget of the loop: sources in, rms jitter out."""
+"""Noise budget of the loop, from source spectra to rms jitter."""
 
 import math
 from dataclasses import dataclass, field
