@@ -50,10 +50,10 @@ set num_threads=1
 echo "hold: C1 from 0 V and 1.55 V, power-up, settled copy, input steps"
 
 * set the first count window after the bias wait and the settling cycles
-* The 64 cycles are pq_ctrl's BIAS_CYCLES, so change them here with the RTL. The power-up case
+* The 128 cycles are pq_ctrl's BIAS_CYCLES, so change them here with the RTL. The power-up case
 * takes reset as released at the end of the supply ramp.
 let tstart = 100e-9
-let wstart_t = tstart + (64 + 16)*20e-9
+let wstart_t = tstart + (128 + 16)*20e-9
 let wstop_t = wstart_t + 128*20e-9
 set wstart = "$&wstart_t"
 set wstop = "$&wstop_t"

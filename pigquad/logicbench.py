@@ -31,7 +31,7 @@ COMPARATOR_OFFSET = 24e-3
 
 # pq_ctrl at its product settings
 N_RESET = 13
-CONTROLLER = {"BIAS_CYCLES": 64, "SETTLE_CYCLES": 16, "COUNT_TIMEOUT": 320, "LOCK_CYCLES": 32,
+CONTROLLER = {"BIAS_CYCLES": 128, "SETTLE_CYCLES": 16, "COUNT_TIMEOUT": 320, "LOCK_CYCLES": 32,
               "LOCK_TIMEOUT": 4096, "DECISION_CYCLES": 8}
 ADDR_N, ADDR_CONTROL, ADDR_STATUS = 0, 1, 2
 STATUS_N_ERROR, STATUS_CALIBRATING = 3, 5
@@ -473,7 +473,7 @@ def settled_in_lock(trace, run, cycle):
 
 # Cases
 
-IN_LOCK = 1000                        # cycle at which cases disturb the locked and calibrated loop
+IN_LOCK = 1100                        # cycle at which cases disturb the locked and calibrated loop
 IQ_FAIL_OFFSET_DEG = 8.0
 REF_STOP_CYCLES = 10
 PHASE_STEP_DEG = 20.0
@@ -677,8 +677,8 @@ def cases():
     found += [
         Case("iq_cmp_offset_large", Run("iq_cmp_offset_large", IN_LOCK + TRACKING_REQUESTS * TRACKING_SPACING,
                                         iq_offset=[(0, 0.5)], writes=tracking), judge_tracking),
-        Case("n_15_to_16", Run("n_15_to_16", 2100, n=15, writes=[(IN_LOCK, ADDR_N, 16)]), judge_n_change),
-        Case("n_16_to_15", Run("n_16_to_15", 2100, n=16, writes=[(IN_LOCK, ADDR_N, 15)]), judge_n_change),
+        Case("n_15_to_16", Run("n_15_to_16", IN_LOCK + 1100, n=15, writes=[(IN_LOCK, ADDR_N, 16)]), judge_n_change),
+        Case("n_16_to_15", Run("n_16_to_15", IN_LOCK + 1100, n=16, writes=[(IN_LOCK, ADDR_N, 15)]), judge_n_change),
         Case("n_refused", Run("n_refused", IN_LOCK + 200, writes=refusals), judge_n_refused),
     ]
     return found

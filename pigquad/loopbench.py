@@ -378,7 +378,7 @@ def model_agreement(bench, found, fit, settling):
     from pigquad import modelbench
 
     vdd = bench.vdd
-    loop_model = modelbench.load_loop_model()
+    loop_model = modelbench.load_model("loop")
     volts = [found.vlock - MODEL_ICP_SPAN, found.vlock, found.vlock + MODEL_ICP_SPAN]
     _, up, down = modelbench.dc_sweep(bench, vdd, volts)
     r, c1, c2 = modelbench.filter_values(bench)

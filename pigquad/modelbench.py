@@ -5,11 +5,12 @@ import math
 
 import numpy as np
 
-from pigquad import logicbench, loopbench, measure, osc
+from pigquad import logicbench, loopbench, measure, osc, vtoinoise
 from pigquad.spice import ROOT, Bench, SimulationError, bench_main, figures, progress, require
 
 N_RANGE = range(10, 17)
 N_NOMINAL = 13
+N_NOISE = 16                          # random jitter is judged at 800 MHz
 N_COLD_START = (10, 13, 16)
 COLD_START_CYCLES = 1100
 F_REF = loopbench.F_REF
@@ -22,9 +23,9 @@ FILTER_HIGH_HZ = 10e9
 FILTER_MID_HZ = 1e6
 
 
-def load_loop_model():
-    """model/loop.py, the linear loop written as its equations."""
-    spec = importlib.util.spec_from_file_location("pigquad_loop_model", ROOT / "model" / "loop.py")
+def load_model(name):
+    """A module of model/, the loop written as its equations (loop) or its noise budget (noise)."""
+    spec = importlib.util.spec_from_file_location(f"pigquad_{name}_model", ROOT / "model" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -229,7 +230,8 @@ def lock_point(volts, itune, law, target):
 def main():
     bench = Bench()
     vdd = bench.vdd
-    loop_model = load_loop_model()
+    loop_model = load_model("loop")
+    noise_model = load_model("noise")
     for path in bench.folder.glob("*.txt"):
         path.unlink()
 
@@ -268,7 +270,7 @@ def main():
     progress(f"tuning path group delay {tau * 1e9:.3f} ns, pole {pole_hz / 1e6:.1f} MHz")
 
     # linear loop at every band and N that reaches its frequency
-    margins, bandwidths, bw_nominal = [], [], None
+    margins, bandwidths, bw_nominal, noise_point = [], [], None, None
     for n in N_RANGE:
         for band in osc.BANDS:
             point = lock_point(volts, itune, laws[band], n * F_REF)
@@ -285,10 +287,22 @@ def main():
                      f"Icp {icp * 1e6:.1f} uA, pm {margin:.1f} deg, bw {bandwidth / 1e6:.2f} MHz")
             if n == N_NOMINAL and band == chosen[n]:
                 bw_nominal = bandwidth
+            if n == N_NOISE and band == chosen[n]:
+                noise_point = (vlock, loop)
     for n in N_RANGE:
         if lock_point(volts, itune, laws[chosen[n]], n * F_REF) is None:
             raise SimulationError(f"N = {n}: band {chosen[n]}, which the search picks, does not reach "
                                   f"{n * F_REF / 1e6:.0f} MHz inside the window")
+
+    # pq_vtoi's itune noise through the loop at N = 16
+    vlock, loop = noise_point
+    current = float(np.interp(vlock, volts, itune))
+    f_out = N_NOISE * F_REF
+    kvci = f_out * float(laws[chosen[N_NOISE]].log_slope(current)) / current
+    freqs, current_noise = vtoinoise.vtoi_noise(bench, vdd, vlock)
+    vtoi_jitter = noise_model.jitter_ps(freqs, current_noise, kvci, loop, f_out)
+    progress(f"pq_vtoi noise at N {N_NOISE}: {np.interp(1e6, freqs, current_noise) * 1e12:.2f} pA/rtHz "
+             f"at 1 MHz, {kvci * 1e-12:.3g} MHz/uA, {vtoi_jitter:.2f} ps from 10 kHz to 25 MHz")
 
     # cold start of the behavioural loop with pq_ctrl, on this corner's figures
     icp_mid = 0.5 * float(np.interp(vdd / 2, volts, up + down))
@@ -320,6 +334,7 @@ def main():
         measure.format_figure("c1_pf", c1 * 1e12),
         measure.format_figure("c2_pf", c2 * 1e12),
         measure.format_figure("icp_mid_ua", icp_mid * 1e6),
+        measure.format_figure("vtoi_jitter_ps", vtoi_jitter),
     ]
     for band in osc.BANDS:
         lines.append(measure.format_figure(f"dlnf_dlni_b{band}", float(laws[band].log_slope(mid_current))))

@@ -3,7 +3,7 @@
 // PIGQUAD controller
 
 module pq_ctrl #(
-    parameter int         BIAS_CYCLES     = 64,
+    parameter int         BIAS_CYCLES     = 128,
     parameter int         SETTLE_CYCLES   = 16,
     parameter int         COUNT_TIMEOUT   = 320,
     parameter int         LOCK_CYCLES     = 32,
