@@ -39,9 +39,10 @@ blocks:
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-# block testbenches at the four crossing corners of benches/crossings.toml, tabled in doc/crossings.md
+# block testbenches and the osc bench at the four crossing corners of benches/crossings.toml,
+# tabled in doc/crossings.md
 crossings:
-	status=0; for bench in $(BLOCK_BENCHES); do \
+	status=0; for bench in $(BLOCK_BENCHES) osc; do \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
 			--out build/crossings/$$bench || status=1; \
 		git rev-parse --short HEAD > build/crossings/$$bench/commit; \

@@ -131,11 +131,12 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        1.55 V, and band search picks the wrong band.
      - serious
      - The hold level comes from pq_hold, a class-AB buffer of vmid that draws no current from it,
-       and C1 is precharged during the bias wait. The bias wait is still 64 cycles and is to be sized
-       from the power-up case.
-     - ``benches/hold.sp`` at tt, ss and ff: itune over the first count window is within 0.01 % of
-       settled from C1 at 0 V and 1.55 V. After power-up pq_vtoi needs 3.7 to 6.4 µs, so that window
-       reads 66 to 91 % with the present wait (pending, ``vtoi_startup`` and ``lf_hold_time``).
+       and C1 is precharged during the bias wait. The bias wait is 128 reference cycles (2.56 µs),
+       sized from the power-up case with the reworked pq_vtoi of T3, which settles in 0.95 to 1.60 µs.
+     - ``benches/hold.sp`` at tt, ss and ff (``signoff sim`` of 0febd46): itune over the first count
+       window is within 0.01 % of settled from C1 at 0 V and 1.55 V, and 100.06 to 100.25 % after a
+       100 ns supply ramp. vctrl reaches vmid within 5 mV in 0.79 µs at worst, but 1.47 µs at ss and
+       −40 °C from 1.55 V (pending, ``lf_hold_time``).
    * - T2
      - The whole transistor loop took 33 to 48 minutes a corner and every bench hit its time limit
        in a clean-clone run, which ended in SIGNOFF FAIL after 80 minutes.
@@ -150,9 +151,13 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - pq_vtoi's itune noise (5.1 pA/√Hz at 1 MHz, 25 pA/√Hz at 100 kHz) integrates to 13 ps or
        more through the loop, above the 12 ps of random jitter alone.
      - serious
-     - Filter the static part of itune well below 10 kHz with a start-up bypass and degenerate the
-       vctrl path, towards 1.7 pA/√Hz at 1 MHz and 8 pA/√Hz at 100 kHz.
-     - Not fixed yet (pending, ``vtoi_noise``).
+     - The static part of itune is filtered at 4.4 kHz (3 MΩ, 12 pF) behind a bypass that an RC
+       timer holds closed after power-up. The output units, the copy units and the tune amplifier's
+       mirrors are degenerated and resized, with the DC curve kept within 0.13 % of the old one.
+     - ``benches/vtoi.sp`` at tt and ss: 4.6 and 2.5 pA/√Hz at 100 kHz and 1 MHz (tt). The model
+       bench prints the jitter this gives through the loop at N = 16 (``vtoi_jitter_ps``), about
+       11 ps against the 3 ps share, because a flat floor near 2 pA/√Hz from 1 to 25 MHz remains
+       (pending, ``vtoi_noise``).
    * - T4
      - A tracker that searches trip codes in each chop state visits codes Vos/(G·LSB) from the
        mean, 2 codes or 1.6° at a 24 mV comparator offset.

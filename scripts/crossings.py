@@ -38,11 +38,14 @@ def main():
     for folder in folders:
         bench = folder.name
         commit = (folder / "commit").read_text().strip()
-        runs = {corner: figures(folder / "spec" / bench / corner / "run.log") for corner in CORNERS
-                if (folder / "spec" / bench / corner / "run.log").is_file()}
+        runs = {}
+        for run in sorted(path for path in (folder / "spec" / bench).iterdir() if path.is_dir()):
+            logs = [run / name for name in ("run.log", "command.log") if (run / name).is_file()]
+            if logs:
+                runs[run.name] = figures(logs[0])
         names = sorted({name for found in runs.values() for name in found})
         lines += ["", f"## {bench}", "", f"Run at commit {commit}."]
-        missing = [corner for corner in CORNERS if corner not in runs]
+        missing = [corner for corner in CORNERS if not any(run.startswith(corner) for run in runs)]
         if missing:
             lines.append(f"No run log at {', '.join(missing)}.")
         lines.append("")
