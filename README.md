@@ -64,8 +64,9 @@ buffers' bias has settled from the ring's start-up kick to within about 0.1 %. T
 measures the blocks at each corner:
 pq_vtoi's itune and the pump's currents against vctrl (the pump biased as in pq_top), R, C1 and C2
 from pq_lf's admittance, the delay from a reference edge to the pump's current, every band at both
-ends and the middle of the tuning window, and the tuning path's group delay after a small vctrl
-step. `model/loop.py` then gives the phase margin and bandwidth at every band and N that reaches its
+ends of the tuning window (a power law in itune between them, whose centres lie within 0.3 % and
+whose Kvco lies within 4.1 % of a three-point law on the bands of 33a9e93), and the tuning path's
+group delay after a small vctrl step. `model/loop.py` then gives the phase margin and bandwidth at every band and N that reaches its
 frequency. A cold start of pq_ctrl around the behavioural loop, built from the same figures, gives
 the lock time at N = 10, 13 and 16.
 
@@ -88,6 +89,12 @@ specification's split at every corner:
   5° and the frequency error under 0.1 % for the last 20 of them (settle_us). That took 1.23 µs
   at tt, 1.43 µs at ss and 1.03 µs at ff, and the settled vctrl agrees with the lock voltage of
   the open-loop runs to within 1 mV at every corner.
+- `model/loop.py`'s time-domain loop (tri-state detector, pump delayed by the measured
+  detector-to-pump delay, R, C1 and C2, and the tuning pole at Kvco) from the settling run's start
+  phase and vctrl. Icp at the lock voltage, the filter and the pump delay come from block runs at
+  the corner, Kvco from the open-loop runs and the tuning pole from the ring's group delay. The
+  largest gap between its phase error and the settling run's, edge by edge over the 100 cycles, is
+  printed as a share of the first error (step_err_pct, row model_agreement).
 - Ten reference cycles of the whole transistor IP, started at the lock voltage with the first
   compared edge 1° behind. The bench checks that every feedback period holds exactly N output
   periods and that the first pump pulse moves vctrl the way that removes the error. The lock rows
@@ -139,8 +146,9 @@ brings the whole CI to about 240 CPU-minutes.
 
 ## Controller
 
-pq_ctrl is clocked by the reference. After reset it waits 64 cycles for the bias, then holds vctrl
-at vmid, releases the divider and searches the band by counting reference cycles over 16 fb8
+pq_ctrl is clocked by the reference. After reset it holds vctrl at the hold level and waits 128 cycles
+(2.56 µs) for the bias, which pq_vtoi reaches within 1 % in 1.6 µs at worst. It then keeps vctrl
+held, releases the divider and searches the band by counting reference cycles over 16 fb8
 periods (128 counts at the target), with a binary search and one neighbour comparison. A band more
 than 7 % off, or a count that times out, sets band_fail. The pump then runs, and 32 cycles with
 lockwin low set locked. lockwin high in 4 of 8 cycles clears locked and returns to lock wait. Only
@@ -188,6 +196,7 @@ stays parked until N changes or a band search is requested.
 | `make loop-full CORNER=tt` | the whole transistor loop at one corner |
 | `make blocks CORNER=tt` | every block testbench at one corner |
 | `make refstop` | detector and pump with the reference stopped for 200 ns, at the three corners |
+| `make crossings` | every block testbench and the osc bench at the four crossing corners of `benches/crossings.toml`, tabled in `doc/crossings.md` |
 | `make plots` | redraws `doc/plots/` from the last osc, loop and loop-full runs |
 
 `bash .ci/run` installs what the checks use and runs `make test`.
@@ -203,7 +212,7 @@ stays parked until N changes or a band search is requested.
 | p0..p3, s | in | division ratio N = 2P + S, P = 5 to 8, S = 0 or 1 |
 | rst | in | divider reset, active high, so that the controller or a testbench can start the divider in a known state |
 | cp_en | in | low parks the charge pump |
-| vc_hold | in | high ties vctrl to vmid for band search |
+| vc_hold | in | high ties vctrl and C1 to pq_hold's buffered copy of vmid, for the bias wait and band search |
 | chop | in | swaps I with Ib at one input of the I/Q detector |
 | i, ib, q, qb | out | quadrature CMOS outputs |
 | fb8 | out | feedback divided by 8, for the controller's frequency count |
@@ -221,8 +230,8 @@ and is included only by benches. The drawn ring core has its own configuration,
 |---|---|
 | `signoff` | the project's sign-off command, installed on the machine. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. |
 | ngspice 45 | every simulation, one thread a run |
-| OpenVAF | compiles `model/pq_fbosc.va` for ngspice's OSDI interface, inside each loop bench run |
-| Icarus Verilog 12 | pq_ctrl's reset test (bench logic) and unit testbench |
+| OpenVAF | compiles `model/pq_fbosc.va` and `model/pq_vco.va` for ngspice's OSDI interface, inside the loop, model and logic bench runs |
+| Icarus Verilog 13 | pq_ctrl's reset test and its run through d_cosim in the logic bench, and its unit testbench |
 | Python 3 with NumPy | benches' measurements and the loop model; pytest for the unit tests; Matplotlib for `make plots` only |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models, supplied to each run by `signoff` |
 

@@ -61,10 +61,10 @@ The ring figures in the table are taken with fixed 25 fF output loads and a benc
 osc bench, with the real buffers and pq_vtoi, gives the bands that the range rows judge.
 
 pq_hold buffers vmid onto pq_lf's hold switches, so that charging C1 never disturbs the divider
-that sets I0 and Icp. Its figures come from hold.sp on the blocks of commit fdb1fa4 (schematic,
+that sets I0 and Icp. Its figures come from hold.sp at commit 0febd46 (`signoff sim`, schematic,
 estimated wire loads), where pq_vtoi, pq_hold, pq_lf and a parked pq_cp drive a copy of the ring's
-itune mirror master. The count window is the first one after the 64-cycle bias wait and the 16
-settling cycles (1.7 to 4.26 µs, with vc_hold raised at 0.1 µs).
+itune mirror master. The count window is the first one after the 128-cycle bias wait and the 16
+settling cycles (2.98 to 5.54 µs, with vc_hold raised at 0.1 µs).
 
 | figure | tt | ss, 125 °C | ff, −40 °C |
 |---|---|---|---|
@@ -73,13 +73,13 @@ settling cycles (1.7 to 4.26 µs, with vc_hold raised at 0.1 µs).
 | vctrl within 5 mV of vmid, from C1 at 0 V and 1.55 V | 0.27, 0.50 µs | 0.42, 0.79 µs | 0.18, 0.30 µs |
 | vctrl within 1 mV of vmid, from C1 at 0 V and 1.55 V | 0.36, 0.59 µs | 0.52, 1.01 µs | 0.24, 0.35 µs |
 | itune over the count window, from C1 at 0 V and 1.55 V | 100.00, 100.00 % | 100.00, 100.00 % | 100.00, 100.00 % |
-| itune over the count window after a 100 ns supply ramp | 79.5 % | 65.9 % | 91.2 % |
-| itune within 1 % of settled after the ramp starts | 4.9 µs | 6.4 µs | 3.7 µs |
+| itune over the count window after a 100 ns supply ramp | 100.14 % | 100.06 % | 100.25 % |
+| itune within 1 % of settled after the ramp starts | 1.23 µs | 1.60 µs | 0.95 µs |
 | overshoot of a 10 mV step, switches open | 7.1 % | 5.7 % | 8.8 % |
 
-The power-up figures are pq_vtoi's own start-up, which the present 64-cycle bias wait does not
-cover. At ss and −40 °C the discharge from 1.55 V takes 1.47 µs to 5 mV, because the NMOS hold
-switches pass the high level with little gate overdrive there (hold.sp at ss, `--at temp=-40`).
+At ss and −40 °C the discharge from 1.55 V takes 1.47 µs to 5 mV (hold.sp at fdb1fa4, ss,
+`--at temp=-40`), because the NMOS hold switches pass the high level with little gate overdrive
+there.
 
 ## Porting note
 
