@@ -42,9 +42,10 @@ blocks:
 # block testbenches and the osc bench at the four crossing corners of benches/crossings.toml,
 # tabled in doc/crossings.md
 crossings:
-	status=0; for bench in $(BLOCK_BENCHES) osc; do \
+	mkdir -p build; status=0; for bench in $(BLOCK_BENCHES) osc; do \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
-			--out build/crossings/$$bench || status=1; \
+			--out build/crossings/$$bench > build/crossings.log 2>&1 || status=1; \
+		cat build/crossings.log; cp build/crossings.log build/crossings/$$bench/sim.log; \
 		git rev-parse --short HEAD > build/crossings/$$bench/commit; \
 	done; \
 	$(PYTHON) scripts/crossings.py build/crossings benches/crossings.toml > doc/crossings.md || status=1; \

@@ -45,6 +45,11 @@ def main():
                 runs[run.name] = figures(logs[0])
         names = sorted({name for found in runs.values() for name in found})
         lines += ["", f"## {bench}", "", f"Run at commit {commit}."]
+        sim_log = folder / "sim.log"
+        if sim_log.is_file():
+            for line in sim_log.read_text(errors="replace").splitlines():
+                if "=" not in line and not line.startswith("Not a sign-off") and line.strip():
+                    lines.append(f"signoff sim: {line.strip()}")
         missing = [corner for corner in CORNERS if not any(run.startswith(corner) for run in runs)]
         if missing:
             lines.append(f"No run log at {', '.join(missing)}.")
