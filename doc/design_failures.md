@@ -224,3 +224,13 @@ present design from hold.sp.
   transients now measure five cycles after 5 ns of start-up instead of six after 8 ns, which
   brought the whole run to 221.9 CPU-minutes (33a9e93) and moved the range and overlap rows by
   under 0.1 %.
+- **The first time-domain loop model counted some reference edges twice**, because it placed them
+  by comparing floating-point step times with multiples of the period, and an open up pulse was
+  never closed. Reference edges now fall on whole step counts, and the model agrees with the
+  settling run to 1.8 % of the first error at tt.
+- **With the bias wait at 128 cycles the logic bench's n_16_to_15 case failed** (still calibrating at
+  cycle 1000), because every case disturbed the loop at a fixed cycle chosen for the 64-cycle wait.
+  The cases now disturb it at cycle 1100 and the N-change runs last 1100 cycles beyond that.
+- **Buffering the hold level and adding the buf bench would have taken CI over its budget** (about
+  240 CPU-minutes). The model bench now measures each band at the two ends of the tuning window
+  only, which saves eight oscillator transients in each of its six runs.
