@@ -144,6 +144,20 @@ took 72 to 96 CPU-seconds (a short run for the frequency, then one or two duty r
 in CI (tt, ss and ff at −40 and 125 °C, and 8 mismatch samples) add about 18 CPU-minutes, which
 brings the whole CI to about 240 CPU-minutes.
 
+### Crossings
+
+`make crossings` runs every block testbench and the osc bench at four corners that the sign-off
+corners leave out: ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V, ss with low R and C, and ff
+with high R and C (`benches/crossings.toml`). `doc/crossings.md` tables every figure with the commit
+of its run (schematic, estimated wire loads). The range rows hold there: range_low 479.0 MHz (ss,
+low R and C, −40 °C), range_high 951.6 MHz (ff, high R and C, −40 °C) and band_overlap 17.6 % at
+worst. The pump's up/down mismatch stays under 1.31 %, its lock ripple under 3.04 mV and the hold
+level within 0.96 mV of vmid. The figures that miss a block target there are already open items:
+the detector's reset overlap (251.1 ps at ss, −40 °C) and lock-window threshold (205 to 415 ps),
+vctrl's move with the reference stopped (−22.5 to −42.8 mV), pq_vtoi's slope linearity (−7.0 % at
+ss, −40 °C), vctrl's hold time from 1.55 V (1.47 µs at ss, −40 °C), the I/Q detector's settling
+after a chop toggle (60 ns) and the buffers' out against outb skew (up to 2.42 ps).
+
 ## Controller
 
 pq_ctrl is clocked by the reference. After reset it holds vctrl at the hold level and waits 128 cycles
