@@ -24,6 +24,9 @@ nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po devices.
  └──────────────────────────────────────┘
 ```
 
+pq_hold, a class-AB buffer of the vmid divider in pq_vtoi, gives the level to which vc_hold ties
+vctrl and C1, so that charging the filter never moves the divider that sets I0 and Icp.
+
 The controller, pq_ctrl, is synthesisable SystemVerilog in `rtl/`. Its self-checking bench runs
 it in Icarus through ngspice's d_cosim, closed around a behavioural model of the loop. In the
 transistor loop runs it sits in lock wait, where its outputs (band, trims, P, S, cp_en, vc_hold,
@@ -32,28 +35,28 @@ chop, the divider's reset) are static, so those benches drive them as preset cod
 ## Results
 
 Every transistor figure below comes from the schematic (estimated wire loads, no extraction) and
-every model figure from the behavioural loop, in the whole `signoff run` of commit 33a9e93, made
-with `.ci/run` in a fresh clone. The duty rows come from `signoff sim` runs of the buf bench at
-commit 6474801, made after that whole run. The spur, I/Q, jitter, flow and model-agreement rows have
-no bench yet and stand in `signoff/pending`.
+every model figure from the behavioural loop, in the whole `signoff run` of commit 5529e90, made
+with `.ci/run` in a fresh clone. The spur, I/Q, jitter and flow rows have no bench yet and stand in
+`signoff/pending`.
 
 | row | limit | result | bench, corners, source |
 |---|---|---|---|
-| range_low | at most 500 MHz | 428.5 MHz (ff, 125 °C) | osc, tt, ss, ff at −40 and 125 °C, schematic |
-| range_high | at least 800 MHz | 976.1 MHz (ss, 125 °C) | osc, as above |
-| band_overlap | at least 10 % | 22.3 % (ss, 125 °C) | osc, as above |
+| range_low | at most 500 MHz | 425.9 MHz (ff, 125 °C) | osc, tt, ss, ff at −40 and 125 °C, schematic |
+| range_high | at least 800 MHz | 975.7 MHz (ss, 125 °C) | osc, as above |
+| band_overlap | at least 10 % | 22.1 % (ss, 125 °C) | osc, as above |
 | phase_margin | at least 55° | 62.3° (ff) | model, tt, ss, ff |
-| bandwidth_max | at most 5 MHz | 3.65 MHz (ff) | model, tt, ss, ff |
-| bandwidth_nominal | 2.25 to 2.75 MHz | 2.53 MHz | model, tt, N = 13 |
-| lock_time | at most 8 µs | 1.54 µs (tt) | model, tt, ss, ff, worst of N = 10, 13 and 16 |
-| lock_tt_phase | at most 5° | 0.25° | loop, tt, whole IP in lock, schematic |
+| bandwidth_max | at most 5 MHz | 3.56 MHz (ff) | model, tt, ss, ff |
+| bandwidth_nominal | 2.25 to 2.75 MHz | 2.54 MHz | model, tt, N = 13 |
+| lock_time | at most 8 µs | 1.60 µs (tt) | model, tt, ss, ff, worst of N = 10, 13 and 16 |
+| lock_tt_phase | at most 5° | 0.21° | loop, tt, whole IP in lock, schematic |
 | lock_tt_freq | at most 0.1 % | 0.024 % | loop, as above |
-| lock_phase | at most 5° | 0.36° (ff) | loop, tt, ss, ff, as above |
-| lock_freq | at most 0.1 % | 0.029 % (ff) | loop, as above |
-| deterministic_jitter (stretch) | at most 5 ps | 3.12 ps (ff) | loop, as above |
-| power | at most 14 mW | 7.79 mW | power, tt, N = 16 started in lock, schematic |
+| lock_phase | at most 5° | 0.33° (ss) | loop, tt, ss, ff, as above |
+| lock_freq | at most 0.1 % | 0.025 % (ff) | loop, as above |
+| model_agreement | at most 20 % | 2.68 % (ff) | loop, tt, ss, ff, model against the settling run |
+| deterministic_jitter (stretch) | at most 5 ps | 3.99 ps (ff) | loop, whole IP in lock, schematic |
+| power | at most 14 mW | 7.87 mW | power, tt, N = 16 started in lock, schematic |
 | duty | at most 3 % | 0.23 % (ss, 125 °C) | buf, tt, ss, ff at −40 and 125 °C, schematic |
-| duty_mismatch | at most 3 % | 1.07 % (sample 7) | buf, tt, 8 fixed-seed mismatch samples, schematic |
+| duty_mismatch | at most 3 % | 1.01 % (sample 7) | buf, tt, 8 fixed-seed mismatch samples, schematic |
 | logic_bench | 0 failures | 0 of 16 cases | logic, Icarus through d_cosim around the model |
 | logic_reset | 0 unknown bits | 0 | logic, Icarus |
 
@@ -72,11 +75,17 @@ the lock time at N = 10, 13 and 16.
 
 | model bench figure | tt | ss | ff |
 |---|---|---|---|
-| Icp at vmid, as pq_top biases the pump | 92.4 µA | 73.9 µA | 115.5 µA |
-| R, C1, C2 of pq_lf | 8.98 kΩ, 60.0 pF, 1.52 pF | 10.75 kΩ, 67.4 pF, 1.70 pF | 7.51 kΩ, 53.1 pF, 1.34 pF |
-| tuning path pole (group delay of pq_vtoi and the ring) | 85.9 MHz | 81.9 MHz | 73.2 MHz |
+| Icp at vmid, as pq_top biases the pump | 92.4 µA | 74.0 µA | 115.5 µA |
+| R, C1, C2 of pq_lf | 8.98 kΩ, 60.1 pF, 1.52 pF | 10.75 kΩ, 67.4 pF, 1.71 pF | 7.51 kΩ, 53.1 pF, 1.35 pF |
+| tuning path pole (group delay of pq_vtoi and the ring) | 86.9 MHz | 82.8 MHz | 72.2 MHz |
 | reference edge to half the pump current | 345 ps | 475 ps | 260 ps |
-| d ln f / d ln itune at vmid, bands 0 to 7 | 1.02 to 1.09 | 0.81 to 0.90 | 1.18 to 1.23 |
+| d ln f / d ln itune at vmid, bands 0 to 7 | 1.02 to 1.09 | 0.81 to 0.91 | 1.19 to 1.23 |
+| pq_vtoi's itune noise through the loop at N = 16, 10 kHz to 25 MHz | 11.2 ps | 12.7 ps | 9.6 ps |
+
+The last line is an estimate from a .noise run of pq_vtoi at N = 16's lock point, turned into
+phase noise through the band's gain and the corner's loop by `model/noise.py`. It is printed with no
+row, and on its own it is already over the 3 ps share that the plan gives pq_vtoi and near the
+whole random-jitter limit of 12 ps (open item `vtoi_noise`).
 
 The loop bench works at N = 16 in the band that a search at vmid picks, and runs the
 specification's split at every corner:
@@ -86,29 +95,32 @@ specification's split at every corner:
   open-loop runs of the whole transistor IP, and its tuning lag from the ring's group delay after a
   small itune step. It starts with vctrl 50 mV above the lock voltage and the first compared
   divider edge 60° behind, runs 100 reference cycles and prints when the phase error stayed under
-  5° and the frequency error under 0.1 % for the last 20 of them (settle_us). That took 1.23 µs
-  at tt, 1.43 µs at ss and 1.03 µs at ff, and the settled vctrl agrees with the lock voltage of
+  5° and the frequency error under 0.1 % for the last 20 of them (settle_us). That took 1.27 µs
+  at tt, 1.43 µs at ss and 1.05 µs at ff, and the settled vctrl agrees with the lock voltage of
   the open-loop runs to within 1 mV at every corner.
 - `model/loop.py`'s time-domain loop (tri-state detector, pump delayed by the measured
   detector-to-pump delay, R, C1 and C2, and the tuning pole at Kvco) from the settling run's start
   phase and vctrl. Icp at the lock voltage, the filter and the pump delay come from block runs at
   the corner, Kvco from the open-loop runs and the tuning pole from the ring's group delay. The
   largest gap between its phase error and the settling run's, edge by edge over the 100 cycles, is
-  printed as a share of the first error (step_err_pct, row model_agreement).
+  printed as a share of the first error (step_err_pct, row model_agreement): 1.50 % at tt,
+  1.62 % at ss and 2.68 % at ff.
 - Ten reference cycles of the whole transistor IP, started at the lock voltage with the first
   compared edge 1° behind. The bench checks that every feedback period holds exactly N output
   periods and that the first pump pulse moves vctrl the way that removes the error. The lock rows
   and the deterministic-jitter stretch row are judged over the last five cycles of this run.
 
 The lock transient in `doc/plots/` lays the settling run at tt over the whole transistor loop of
-`make loop-full` below, and the tuning curves are the model bench's band table at tt. Both were
-drawn by `make plots` from the runs named here.
+`make loop-full` below, and the tuning curves are the model bench's band table at tt (three points
+a band). Both were drawn by `make plots` from the CI run of 33a9e93 and the loop-full run of
+e97e23f, before pq_hold and the reworked pq_vtoi, and have not been redrawn since.
 
 ### Whole transistor loop
 
 `make loop-full CORNER=tt` (or ss, ff) runs every block on transistors from the same start state
 for 100 reference cycles and judges lock over the last 20. It takes about an hour a corner, so it is
-not part of CI. Its figures at commit e97e23f, whose blocks are those of 33a9e93, are:
+not part of CI. Its figures at commit e97e23f, whose blocks are those of 33a9e93 (before pq_hold
+and the reworked pq_vtoi), are:
 
 | corner | phase_err_deg | freq_err_pct | first compared edge | band |
 |---|---|---|---|---|
@@ -122,27 +134,23 @@ to eight runs shared its 8 cores.
 
 ### Cost
 
-The whole `.ci/run` of 33a9e93 in a fresh clone took 53.2 minutes and 221.9 CPU-minutes
+The whole `.ci/run` of 5529e90 in a fresh clone took 47.9 minutes and 222.1 CPU-minutes
 (`/usr/bin/time`, all processes), with the three planted faults and nothing else running on the 8
 cores, against CI's budget of 240 CPU-minutes and 60 minutes. The table gives the wall time of each
 run from its folder's time stamps. signoff runs up to eight benches at once, so a run's CPU time is
-close to its wall time. The faults ran from the 27th minute on, the slowest of them from the 39th.
+close to its wall time. The faults ran from the 31st minute on, the slowest of them from the 41st.
 
 | bench | runs | wall time of one run | what a run holds |
 |---|---|---|---|
-| osc | 6 (tt, ss, ff at −40 and 125 °C) | 5.3 to 6.2 min | ring core, pq_vtoi, four pq_buf and pq_top's loads, 16 transients at the band ends |
-| model | 3 (tt, ss, ff) | 11.0 to 15.4 min | DC sweep, filter admittance, pump delay, 24 band transients, tuning-path step, three cold starts of pq_ctrl around the behavioural loop |
-| loop | 3 | 16.1 to 21.2 min | band search (3 to 4 transients), three open-loop runs of the whole IP, ring step, settling run, 240 ns of the whole IP in lock |
-| power | 1 (tt) | 12.3 min | band search, two open-loop runs, 225 ns of the whole IP in lock |
-| logic | 1 | 2.8 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
-| fault band_leg_wrong_output | 6, as osc | 5.4 to 7.0 min | osc with the patch |
-| fault vtoi_gain_doubled | 3, as model | 11.7 to 14.0 min | model with the patch |
-| fault band_compare_inverted | 1, as logic | 6.6 min | logic with the patch |
-
-The buf bench came after that run. In `signoff sim` of 6474801, with two runs at a time, one run
-took 72 to 96 CPU-seconds (a short run for the frequency, then one or two duty runs). Its 14 runs
-in CI (tt, ss and ff at −40 and 125 °C, and 8 mismatch samples) add about 18 CPU-minutes, which
-brings the whole CI to about 240 CPU-minutes.
+| osc | 6 (tt, ss, ff at −40 and 125 °C) | 6.2 to 7.8 min | ring core, pq_vtoi, four pq_buf and pq_top's loads, 16 transients at the band ends |
+| model | 3 (tt, ss, ff) | 9.2 to 12.4 min | DC sweep, filter admittance, pump delay, 16 band transients, tuning-path step, pq_vtoi noise, three cold starts of pq_ctrl around the behavioural loop |
+| loop | 3 | 16.0 to 20.3 min | band search (3 to 4 transients), three open-loop runs of the whole IP, ring step, settling run, the model's block runs, 240 ns of the whole IP in lock |
+| power | 1 (tt) | 12.4 min | band search, two open-loop runs, 225 ns of the whole IP in lock |
+| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 1.0 to 1.9 min | ring core, pq_vtoi, four pq_buf, 2 to 4 short transients |
+| logic | 1 | 4.5 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
+| fault band_leg_wrong_output | 6, as osc | 4.6 to 6.5 min | osc with the patch |
+| fault vtoi_gain_doubled | 3, as model | 6.8 to 10.1 min | model with the patch |
+| fault band_compare_inverted | 1, as logic | 2.9 min | logic with the patch |
 
 ### Crossings
 
