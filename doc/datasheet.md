@@ -23,11 +23,12 @@ The figures of the specification's rows, from the whole `signoff run`, are in th
 table. The table below gives each block's own figures from the schematic (estimated wire loads).
 Each testbench in `benches/` is a deck bench of `signoff/pigquad.toml` with no row, so you can repeat
 any figure with `signoff sim signoff/pigquad.toml NAME --corner C`, or all of them with
-`make blocks CORNER=C`. The tt column comes from those runs, made on the blocks of commit e97e23f. The
-column of the worst value over ss and ff at −40 and 125 °C comes from earlier design runs of the
-same decks, which were not repeated here. Where it is blank, no such run exists for the present
-block. The pq_vtoi rows come from schematic runs on the blocks of commit afe8ab4 at tt, ss (125 °C)
-and ff (−40 °C) only.
+`make blocks CORNER=C`. The tt column comes from one `signoff sim` of every block bench at tt at
+commit 5529e90. The column of the worst value over ss and ff at −40 and 125 °C comes from earlier
+design runs of the same decks, which were not repeated here. Where it is blank, no such run exists
+for the present block. The pq_vtoi rows in that column come from schematic runs on the blocks of
+commit afe8ab4 at ss (125 °C) and ff (−40 °C) only, and `doc/crossings.md` adds the four crossing
+corners.
 
 | block | testbench | figure | tt | worst over ss and ff at −40 and 125 °C |
 |---|---|---|---|---|
