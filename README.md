@@ -111,26 +111,26 @@ specification's split at every corner:
   and the deterministic-jitter stretch row are judged over the last five cycles of this run.
 
 The lock transient in `doc/plots/` lays the settling run at tt over the whole transistor loop of
-`make loop-full` below, and the tuning curves are the model bench's band table at tt (three points
-a band). Both were drawn by `make plots` from the CI run of 33a9e93 and the loop-full run of
-e97e23f, before pq_hold and the reworked pq_vtoi, and have not been redrawn since.
+`make loop-full` below, and the tuning curves are the model bench's band table at tt (the two
+ends of each band). Both were drawn by `make plots` from the CI run of 5529e90 and the loop-full run
+at tt on the same commit.
 
 ### Whole transistor loop
 
 `make loop-full CORNER=tt` (or ss, ff) runs every block on transistors from the same start state
 for 100 reference cycles and judges lock over the last 20. It takes about an hour a corner, so it is
-not part of CI. Its figures at commit e97e23f, whose blocks are those of 33a9e93 (before pq_hold
-and the reworked pq_vtoi), are:
+not part of CI. Its figures on the blocks of 5529e90, run after that commit's CI with three runs
+sharing the 8 cores, are:
 
-| corner | phase_err_deg | freq_err_pct | first compared edge | band |
-|---|---|---|---|---|
-| tt | 1.60° | 0.013 % | 67.0° behind | 5 |
-| ss | 3.81° | 0.028 % | 76.9° behind | 6 |
-| ff | 0.53° | 0.002 % | 60.5° behind | 4 |
+| corner | phase_err_deg | freq_err_pct | first compared edge | band | run time |
+|---|---|---|---|---|---|
+| tt | 1.42° | 0.011 % | 54.2° behind | 5 | 72 min |
+| ss | 3.55° | 0.027 % | 62.9° behind | 6 | 57 min |
+| ff | not recorded | | | | still running when the session ended |
 
 These judge the loop at the end of a 2 µs settling run, so they hold the settling residue as well
-as the static error. The runs took 73 (tt), 59 (ss) and 92 (ff) minutes on this machine while up
-to eight runs shared its 8 cores.
+as the static error. At e97e23f, before pq_hold and the reworked pq_vtoi, the same runs gave 1.60°
+(tt), 3.81° (ss) and 0.53° (ff).
 
 ### Cost
 
