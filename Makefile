@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pigquad.toml
 
-.PHONY: all loop loop-full test unit signoff pending osc buf power refstop blocks crossings plots
+.PHONY: all layout loop loop-full test unit signoff pending osc buf power refstop blocks crossings plots
 
 CORNER ?= tt
 JOBS ?= 4
@@ -13,35 +13,45 @@ CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
 # transistor loop at the typical corner
 all: loop
 
-loop:
+# ring core GDS from its Magic script
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/pq_ringcore.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+	@test -s build/layout/pq_ringcore.gds
+	signoff extract layout/extract.toml pq_ringcore
+	$(PYTHON) scripts/merge_fingers.py build/extracted/pq_ringcore.spice build/layout/pq_ringcore.spice
+
+loop: layout
 	signoff sim $(CONFIG) loop --corner tt
 
 # whole transistor loop from a phase error to lock, one corner a run (about an hour or more)
-loop-full:
+loop-full: layout
 	signoff sim $(CONFIG) loop_full --corner $(CORNER)
 
-osc:
+osc: layout
 	signoff sim $(CONFIG) osc --corner tt
 
-buf:
+buf: layout
 	signoff sim $(CONFIG) buf --corner tt
 
-power:
+power: layout
 	signoff sim $(CONFIG) power --corner tt
 
 # detector and pump with the reference stopped for 200 ns, at the three corners
-refstop:
+refstop: layout
 	for corner in tt ss ff; do signoff sim $(CONFIG) pfd_cp --corner $$corner || exit 1; done
 
 # block testbenches at one corner, stopping at the first failure
-blocks:
+blocks: layout
 	for bench in $(BLOCK_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # block testbenches and the osc bench at the four crossing corners of benches/crossings.toml,
 # tabled in doc/crossings.md
-crossings:
+crossings: layout
 	mkdir -p build; status=0; for bench in $(BLOCK_BENCHES) osc; do \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
 			--out build/crossings/$$bench > build/crossings.log 2>&1 || status=1; \
@@ -52,7 +62,7 @@ crossings:
 	exit $$status
 
 # unit tests, then the whole sign-off
-test: unit pending signoff
+test: unit pending layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -61,7 +61,4 @@ Xmpassn7 gp7 t7 vp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 Xmpassp7 gp7 t7b vp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ gate node only, no DC current
 Xmparkp7 gp7 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an unused leg off
 
-* wire load estimates
-Cw_tail tail vss 3f $ estimated wire load
-Cw_vp vp vss 2f $ estimated wire load
 .ends pq_dcell

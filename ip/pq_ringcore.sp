@@ -3,7 +3,7 @@
 .subckt pq_ringcore vdd vss itune band0 band1 band2 trima0 trima1 trima2 trima3 trima4 trimb0 trimb1 trimb2 trimb3 trimb4 ip in qp qn
 
 * itune input
-Xmitune itune itune vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ mirror master, about 0.8 V at 40 uA; wide enough to keep band 0 under 500 MHz at ff, 125 C
+Xmitune itune itune vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=2 ad=1.13 as=1.13 pd=8.4 ps=8.4 $ mirror master; narrow, so the extracted core still reaches 800 MHz in band 7 at ss and 125 C
 
 * band decoder
 Xdecode vdd vss band0 band1 band2 t1 t2 t3 t4 t5 t6 t7 t1b t2b t3b t4b t5b t6b t7b pq_banddec
@@ -107,13 +107,4 @@ Xmotat otat itune vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.362 as=0.362
 * loop compensation
 Xccomp vbc vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ dominant pole of the replica loop
 
-* wire load estimates
-Cw_itune itune vss 10f $ estimated wire load
-Cw_vbc vbc vss 5f $ estimated wire load
-Cw_rep rep vss 2f $ estimated wire load
-Cw_vpr vpr vss 2f $ estimated wire load
-Cw_ip ip vss 4f $ estimated wire load
-Cw_in in vss 4f $ estimated wire load
-Cw_qp qp vss 4f $ estimated wire load
-Cw_qn qn vss 4f $ estimated wire load
 .ends pq_ringcore

@@ -49,5 +49,4 @@ Xmpassn4 gb4 trim4 vunit vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 Xmpassp4 gb4 trim4b vunit vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate node only
 Xmpark4 gb4 trim4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an unused bit off
 
-Cw_vp vp vss 3f $ estimated wire load
 .ends pq_trimdac

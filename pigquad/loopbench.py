@@ -201,19 +201,38 @@ wrdata {name}.txt v(ref) v(xtop.fb) v(i) v(xtop.vctrl) v(lockwin) v(refok) i(vdd
 
 
 def ring_master(bench, drain):
-    """The ring's own itune mirror master, read from the simulated netlist, with its drain moved."""
+    """The ring's own itune mirror master, read from the simulated netlist, with its drain moved.
+
+    The master is every device of pq_ringcore that is diode-connected on itune with its source at
+    vss: one line in the schematic, one line a finger in the extracted netlist."""
     inside = False
+    model, length, width = None, None, 0.0
     for line in bench.netlist.read_text().splitlines():
-        fields = line.split()
+        fields = line.split("$")[0].split()
         if not fields:
             continue
         keyword = fields[0].lower()
         if keyword == ".subckt":
             inside = len(fields) > 1 and fields[1].lower() == "pq_ringcore"
-        elif inside and keyword == "xmitune":
-            device = line.split("$")[0].split()
-            return " ".join(["Xmaster", drain, "itune", "0", "0"] + device[5:])
-    raise SimulationError(f"{bench.netlist}: pq_ringcore has no Xmitune line")
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x") or len(fields) < 6:
+            continue
+        first, gate, second = (field.lower() for field in fields[1:4])
+        if gate != "itune" or {first, second} != {"itune", "vss"}:
+            continue
+        values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+        if "w" not in values or "l" not in values:
+            raise SimulationError(f"{bench.netlist}: itune mirror device without w and l: {line}")
+        if length is not None and float(values["l"]) != length:
+            raise SimulationError(f"{bench.netlist}: itune mirror devices of different lengths")
+        model, length = fields[5], float(values["l"])
+        width += float(values["w"])
+    if model is None:
+        raise SimulationError(f"{bench.netlist}: pq_ringcore has no itune mirror master")
+    return f"Xmaster {drain} itune 0 0 {model} w={width:.6g} l={length:.6g}"
 
 
 def itune_points(bench, vdd, volts):

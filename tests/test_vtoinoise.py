@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from pigquad import measure, vtoinoise
+from pigquad import loopbench, measure, vtoinoise
+from pigquad.spice import SimulationError
 
 RING = """.subckt pq_ringcore vdd vss itune band0
 Xmitune itune itune vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 $ mirror master
@@ -55,7 +56,7 @@ def test_refuses_a_missing_file(tmp_path):
 
 def test_deck_loads_itune_with_the_ring_master(tmp_path):
     deck = vtoinoise.noise_deck(FakeBench(tmp_path), 0.9)
-    assert "Xmaster itune_m itune 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2" in deck
+    assert "Xmaster itune_m itune 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5" in deck
     assert "Vctrl vctrl 0 dc 0.9 ac 1" in deck
     assert "klu" not in deck.lower()
     stop = vtoinoise.NOISE_START_HZ * 10 ** (np.floor(np.log10(vtoinoise.NOISE_STOP_HZ / vtoinoise.NOISE_START_HZ)
@@ -67,3 +68,24 @@ def test_deck_loads_itune_with_the_ring_master(tmp_path):
 def test_refuses_another_supply(tmp_path):
     with pytest.raises(ValueError):
         vtoinoise.vtoi_noise(FakeBench(tmp_path, vdd=1.71), 1.8, 0.9)
+
+
+EXTRACTED = """.subckt pq_ringcore vdd vss itune band0
+X0 vss itune itune vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2 w=1.95 l=0.5
+X1 itune itune vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=1.95 l=0.5
+X2 vp itune vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=3.3 l=0.5
+.ends
+"""
+
+
+def test_master_sums_the_extracted_fingers(tmp_path):
+    bench = FakeBench(tmp_path)
+    bench.netlist.write_text(EXTRACTED)
+    assert loopbench.ring_master(bench, "itune_m") == "Xmaster itune_m itune 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5"
+
+
+def test_master_is_required(tmp_path):
+    bench = FakeBench(tmp_path)
+    bench.netlist.write_text(".subckt pq_ringcore vdd vss itune\n.ends\n")
+    with pytest.raises(SimulationError):
+        loopbench.ring_master(bench, "itune_m")
