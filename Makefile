@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pigquad.toml
 
-.PHONY: all layout loop loop-full test unit signoff pending osc buf power refstop blocks crossings plots
+.PHONY: all layout gds loop loop-full test unit signoff pending osc buf power refstop blocks crossings plots
 
 CORNER ?= tt
 JOBS ?= 4
@@ -13,15 +13,17 @@ CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
 # transistor loop at the typical corner
 all: loop
 
-# ring core GDS from its Magic script
-layout:
+# ring core GDS from its Magic script, then Magic's extraction with parallel fingers merged
+layout: gds
+	signoff extract layout/extract.toml pq_ringcore
+	$(PYTHON) scripts/merge_fingers.py build/extracted/pq_ringcore.spice build/layout/pq_ringcore.spice
+
+gds:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/pq_ringcore.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep '^layout:' build/layout/magic.log
 	@test -s build/layout/pq_ringcore.gds
-	signoff extract layout/extract.toml pq_ringcore
-	$(PYTHON) scripts/merge_fingers.py build/extracted/pq_ringcore.spice build/layout/pq_ringcore.spice
 
 loop: layout
 	signoff sim $(CONFIG) loop --corner tt

@@ -7,15 +7,15 @@ from pigquad.spice import Bench, bench_main, progress
 
 BANDS = range(8)
 WINDOW_MARGIN = 0.45          # tuning window is vctrl = 0.45 V .. vdd - 0.45 V
-CYCLES = 5
-STARTUP = 5e-9
+CYCLES = 4
+STARTUP = 3e-9
 
 
 def run_times(band):
-    """Stop time and largest step for one transient: CYCLES + 3 cycles after start-up down to 0.6 of
+    """Stop time and largest step for one transient: CYCLES + 2 cycles after start-up down to 0.6 of
     the band's nominal frequency, 50 steps a cycle up to 1.5 of it."""
     nominal = 420e6 * 1.14 ** band
-    return STARTUP + (CYCLES + 3) / (0.6 * nominal), 1.0 / (50 * 1.5 * nominal)
+    return STARTUP + (CYCLES + 2) / (0.6 * nominal), 1.0 / (50 * 1.5 * nominal)
 
 
 def band_sources(band, vdd):

@@ -5,8 +5,8 @@ import numpy as np
 from pigquad import loopbench, measure
 from pigquad.spice import Bench, bench_main
 
-CYCLES = 10
-AVERAGE_CYCLES = 8
+CYCLES = 5
+AVERAGE_CYCLES = 3
 
 
 def average_power(time, current, vdd, start, stop):

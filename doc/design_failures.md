@@ -29,6 +29,38 @@ from schematic runs of the block's own bench unless another run is named.
 - **An AC loop-gain check of the replica gave a meaningless rising gain at ss 125 °C.** The cause
   was not found. Step transients stand in for that corner.
 
+## pq_ringcore layout
+
+- **The first tail leg came out 29.4 µm tall.** The kit's Magic generator takes w as the width of
+  one finger, so w = 29.4 with nf = 8 drew eight 29.4 µm fingers. The script now passes w/nf.
+- **A DAC switch replaced a delay-cell switch of the same name.** The generator treats a second
+  call with an existing instance name as an edit of that instance, so `b_mpassp3` of trim DAC b
+  turned cell b's 0.84 µm load switch into a 0.42 µm one and LVS was eight devices short. The DAC
+  devices are now named `daca_` and `dacb_`.
+- **Metal1 slivers of 5 nm beside the gate contacts of the wide tail legs.** The generator centres
+  the diffusion, so a finger of 3.675 µm put its edges off the 5 nm grid, and the script's gate bar
+  missed the contact pads by one grid step. Finger widths are now rounded to 10 nm; every width
+  stays within 1 % of the schematic.
+- **The pfet gate link sat 0.125 µm from the first drain via pad** (met1.2). The link moved out to
+  0.46 µm from the first strip.
+- **Stubs found no free column** among the switch rows, where the pfet row's stubs to high tracks
+  crossed the nfet row's stubs to low ones. The switches, decoder, replica and DAC devices now get
+  slots of 3.5 to 4.2 µm, tracks are ordered by the row that uses them, and stubs of one net may
+  share a column.
+- **Saving the cell as build/layout/pq_ringcore.mag renamed it**, so the GDS held no cell
+  pq_ringcore. The script writes the GDS only.
+- **The extracted core ran at 0.63 to 0.67 of its schematic** (ring bench, `signoff sim` at tt, ss
+  and ff on the first layout to pass DRC and LVS: 649 MHz in band 7 at ss and 125 °C against
+  975.6 MHz on the schematic). Each ring node carries
+  about 91 fF of wiring, of which 11 to 18 fF was coupling to its complement on the next track,
+  which the differential swing doubles. The ring nodes are now interleaved as ip, qp, in, qn
+  (658 MHz), and the itune mirror master went from 5.4 to 3.9 µm, 1.38 times the tail current in
+  every band.
+- **A transient of the extracted core took 1.6 times as long as the schematic's**, because Magic
+  extracts each finger as a device (428 devices, 287 once parallel fingers are merged). Parallel
+  fingers are now merged into one device with nf (scripts/merge_fingers.py), which moved the ring
+  bench's frequency by 0.01 % and costs 1.38 times the schematic (ring bench at tt, CPU time).
+
 ## pq_pfd
 
 - **A weak latch across the split output legs made the reset overlap 630 ps at tt**, because it fought
