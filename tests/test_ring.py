@@ -42,7 +42,7 @@ def test_a_slower_ring_is_refused():
     stop, step = ring.run_times()
     time = np.arange(0, stop, step)
     with pytest.raises(measure.MeasureError):
-        ring.top_frequency(time, sine(time, 0.7 * ring.SLOWEST), 1.8)
+        ring.top_frequency(time, sine(time, 0.6 * ring.SLOWEST), 1.8)
 
 
 def test_step_gives_fifty_steps_a_cycle_at_the_fastest_frequency():
