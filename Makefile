@@ -1,6 +1,7 @@
 # PIGQUAD build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/pigquad.toml
 
 .PHONY: all layout gds loop loop-full test unit signoff pending osc buf power refstop blocks crossings plots
@@ -79,5 +80,6 @@ signoff:
 		echo "make: signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
 
-plots:
+plots: gds
 	$(PYTHON) scripts/plots.py
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/pq_ringcore.gds doc/plots/layout.png

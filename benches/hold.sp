@@ -33,10 +33,10 @@ Vslow itune_low mlow 0
 Vshigh itune_high mhigh 0
 Vspower itune_power mpower 0
 Vssettled itune_settled msettled 0
-Xmitune_low mlow mlow 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ as Xmitune in pq_ringcore
-Xmitune_high mhigh mhigh 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ as Xmitune in pq_ringcore
-Xmitune_power mpower mpower 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ as Xmitune in pq_ringcore
-Xmitune_settled msettled msettled 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 ad=1.57 as=1.57 pd=11.4 ps=11.4 $ as Xmitune in pq_ringcore
+Xmitune_low mlow mlow 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=2 ad=1.13 as=1.13 pd=8.4 ps=8.4 $ as Xmitune in pq_ringcore
+Xmitune_high mhigh mhigh 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=2 ad=1.13 as=1.13 pd=8.4 ps=8.4 $ as Xmitune in pq_ringcore
+Xmitune_power mpower mpower 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=2 ad=1.13 as=1.13 pd=8.4 ps=8.4 $ as Xmitune in pq_ringcore
+Xmitune_settled msettled msettled 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=2 ad=1.13 as=1.13 pd=8.4 ps=8.4 $ as Xmitune in pq_ringcore
 
 * 10 mV steps on the buffer input, with the filter held and with the switches open
 Vstep vstep 0 PWL(0 {vdd/2} 200n {vdd/2} 200.1n {vdd/2 + 0.01})

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and worked concrete
-cases through it. A second reading of the plan against the specification added S1 to S3, and a
-review of the built blocks after the first landing added T1 to T5. Each row
+cases through it. A second reading of the plan against the specification added S1 to S3, a
+review of the built blocks after the first landing added T1 to T5, and the first extraction of the
+drawn ring core added L1 and L2. Each row
 gives the failing case, its severity, the fix, and the test or run that covers it. Where no test
 covers a finding yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -174,3 +175,23 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        until the phase error stays under 5° and the frequency error under 0.1 % for 20 cycles,
        and prints when.
      - loop bench at tt, ss and ff (phase_err_deg, freq_err_pct, settle_us).
+   * - L1
+     - The extracted ring core runs at 0.63 to 0.67 of its schematic. Each of ip, in, qp and qn
+       carries about 91 fF of wiring, and band 7 at the top of the tuning window reached 649 MHz at
+       ss and 125 °C against 800 MHz (ring bench on the first layout to pass DRC and LVS).
+     - serious
+     - Ring nodes interleaved on the channel tracks (ip, qp, in, qn), so that no node runs beside
+       its complement. The itune mirror master narrowed from 5.4 to 3.9 µm, 1.38 times the tail
+       current in every band. Icp and the filter were checked, not changed, against the extracted
+       core's gain (bandwidth_nominal, phase_margin and bandwidth_max in the model bench).
+     - ring bench at tt, ss and ff at −40 and 125 °C (top_band_drawn), and the osc, model, loop,
+       buf and power benches, which all simulate the extracted core.
+   * - L2
+     - Magic extracts every gate finger as a device, and a transient of the extracted core took 1.6
+       times as long as the schematic's. With parallel fingers merged into one device with nf
+       (``scripts/merge_fingers.py``, 1.38 times the schematic) the whole CI run of d988194 still
+       took 275 CPU-minutes and 63 minutes.
+     - serious
+     - Shorter oscillator runs (four periods after 3 ns and two periods of settling), a five-cycle
+       power run, and the loop bench started first.
+     - README cost table from the whole CI run.

@@ -5,7 +5,8 @@ gives four phases, I, Q, Ib and Qb, from 500 to 800 MHz in 50 MHz steps (N = 2P 
 oscillator is a two-stage quadrature ring of differential cells with NMOS tails and triode PMOS
 loads, tuned by its tail current in eight switched bands, with CMOS buffers and an I/Q correction
 loop that trims each cell's PMOS gate. Every analog block is hand-written SPICE on the kit's
-nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po devices.
+nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po devices. The ring core with its trim DACs is
+drawn (`layout/pq_ringcore.tcl`), and every bench simulates its extracted layout.
 
 ```
  ref ─►┌────────┐up/dn ┌───────┐    ┌───────┐vctrl┌─────────┐itune┌─────────────┐ip,in ┌────────┐─► I, Ib
@@ -34,29 +35,31 @@ chop, the divider's reset) are static, so those benches drive them as preset cod
 
 ## Results
 
-Every transistor figure below comes from the schematic (estimated wire loads, no extraction) and
-every model figure from the behavioural loop, in the whole `signoff run` of commit 5529e90, made
-with `.ci/run` in a fresh clone. The spur, I/Q, jitter and flow rows have no bench yet and stand in
-`signoff/pending`.
+Every figure below comes from the whole `signoff run` of commit a6ee150, made with `.ci/run` in a
+fresh clone. pq_ringcore is simulated from its extracted layout (Magic, capacitance only, parallel
+fingers merged) and every other block from its schematic with estimated wire loads, so "extracted
+core" in the table means the drawn core among schematic neighbours. The model figures come from the
+behavioural loop built from those runs. The spur, I/Q, jitter and flow rows have no bench yet and
+stand in `signoff/pending`.
 
 | row | limit | result | bench, corners, source |
 |---|---|---|---|
-| range_low | at most 500 MHz | 425.9 MHz (ff, 125 °C) | osc, tt, ss, ff at −40 and 125 °C, schematic |
-| range_high | at least 800 MHz | 975.7 MHz (ss, 125 °C) | osc, as above |
-| band_overlap | at least 10 % | 22.1 % (ss, 125 °C) | osc, as above |
-| phase_margin | at least 55° | 62.3° (ff) | model, tt, ss, ff |
-| bandwidth_max | at most 5 MHz | 3.56 MHz (ff) | model, tt, ss, ff |
+| range_low | at most 500 MHz | 398.4 MHz (ff, 125 °C) | osc, tt, ss, ff at −40 and 125 °C, extracted core |
+| range_high | at least 800 MHz | 893.2 MHz (ss, 125 °C) | osc, as above |
+| band_overlap | at least 10 % | 13.8 % (ss, 125 °C) | osc, as above |
+| phase_margin | at least 55° | 61.9° (ff) | model, tt, ss, ff, from the extracted core's bands |
+| bandwidth_max | at most 5 MHz | 3.37 MHz (ff) | model, tt, ss, ff |
 | bandwidth_nominal | 2.25 to 2.75 MHz | 2.54 MHz | model, tt, N = 13 |
-| lock_time | at most 8 µs | 1.60 µs (tt) | model, tt, ss, ff, worst of N = 10, 13 and 16 |
-| lock_tt_phase | at most 5° | 0.21° | loop, tt, whole IP in lock, schematic |
-| lock_tt_freq | at most 0.1 % | 0.024 % | loop, as above |
-| lock_phase | at most 5° | 0.33° (ss) | loop, tt, ss, ff, as above |
-| lock_freq | at most 0.1 % | 0.025 % (ff) | loop, as above |
-| model_agreement | at most 20 % | 2.68 % (ff) | loop, tt, ss, ff, model against the settling run |
-| deterministic_jitter (stretch) | at most 5 ps | 3.99 ps (ff) | loop, whole IP in lock, schematic |
-| power | at most 14 mW | 7.87 mW | power, tt, N = 16 started in lock, schematic |
-| duty | at most 3 % | 0.23 % (ss, 125 °C) | buf, tt, ss, ff at −40 and 125 °C, schematic |
-| duty_mismatch | at most 3 % | 1.01 % (sample 7) | buf, tt, 8 fixed-seed mismatch samples, schematic |
+| lock_time | at most 8 µs | 1.84 µs (ss) | model, tt, ss, ff, worst of N = 10, 13 and 16 |
+| lock_tt_phase | at most 5° | 0.29° | loop, tt, whole IP in lock, extracted core |
+| lock_tt_freq | at most 0.1 % | 0.027 % | loop, as above |
+| lock_phase | at most 5° | 1.82° (ss) | loop, tt, ss, ff, as above |
+| lock_freq | at most 0.1 % | 0.040 % (ss) | loop, as above |
+| model_agreement | at most 20 % | 3.03 % (ff) | loop, tt, ss, ff, model against the settling run |
+| deterministic_jitter (stretch) | at most 5 ps | 4.67 ps (ff) | loop, whole IP in lock, extracted core |
+| power | at most 14 mW | 9.35 mW | power, tt, N = 16 started in lock, extracted core |
+| duty | at most 3 % | 0.35 % (ff, −40 °C) | buf, tt, ss, ff at −40 and 125 °C, extracted core |
+| duty_mismatch | at most 3 % | 1.13 % (sample 8) | buf, tt, 8 fixed-seed mismatch samples, extracted core |
 | logic_bench | 0 failures | 0 of 16 cases | logic, Icarus through d_cosim around the model |
 | logic_reset | 0 unknown bits | 0 | logic, Icarus |
 
@@ -77,15 +80,20 @@ the lock time at N = 10, 13 and 16.
 |---|---|---|---|
 | Icp at vmid, as pq_top biases the pump | 92.4 µA | 74.0 µA | 115.5 µA |
 | R, C1, C2 of pq_lf | 8.98 kΩ, 60.1 pF, 1.52 pF | 10.75 kΩ, 67.4 pF, 1.71 pF | 7.51 kΩ, 53.1 pF, 1.35 pF |
-| tuning path pole (group delay of pq_vtoi and the ring) | 86.9 MHz | 82.8 MHz | 72.2 MHz |
+| tuning path pole (group delay of pq_vtoi and the ring) | 33.7 MHz | 32.5 MHz | 49.5 MHz |
 | reference edge to half the pump current | 345 ps | 475 ps | 260 ps |
-| d ln f / d ln itune at vmid, bands 0 to 7 | 1.02 to 1.09 | 0.81 to 0.91 | 1.19 to 1.23 |
-| pq_vtoi's itune noise through the loop at N = 16, 10 kHz to 25 MHz | 11.2 ps | 12.7 ps | 9.6 ps |
+| d ln f / d ln itune at vmid, bands 0 to 7 | 0.91 to 0.98 | 0.72 to 0.81 | 1.11 to 1.18 |
+| pq_vtoi's itune noise through the loop at N = 16, 10 kHz to 25 MHz | 11.0 ps | 13.1 ps | 11.9 ps |
+
+The extracted core's tuning path is slower than the schematic's (87 MHz at tt before the layout,
+CI run of 5529e90), because the replica and the load gates now carry their wiring. Icp and the
+filter were not changed for the extracted core: at N = 13 and tt the bandwidth is 2.54 MHz, and the
+worst phase margin over every corner, band and N is 61.9°.
 
 The last line is an estimate from a .noise run of pq_vtoi at N = 16's lock point, turned into
 phase noise through the band's gain and the corner's loop by `model/noise.py`. It is printed with no
-row, and on its own it is already over the 3 ps share that the plan gives pq_vtoi and near the
-whole random-jitter limit of 12 ps (open item `vtoi_noise`).
+row, and on its own it is already over the 3 ps share that the plan gives pq_vtoi and, at ss, over
+the whole random-jitter limit of 12 ps (open item `vtoi_noise`).
 
 The loop bench works at N = 16 in the band that a search at vmid picks, and runs the
 specification's split at every corner:
@@ -95,16 +103,16 @@ specification's split at every corner:
   open-loop runs of the whole transistor IP, and its tuning lag from the ring's group delay after a
   small itune step. It starts with vctrl 50 mV above the lock voltage and the first compared
   divider edge 60° behind, runs 100 reference cycles and prints when the phase error stayed under
-  5° and the frequency error under 0.1 % for the last 20 of them (settle_us). That took 1.27 µs
-  at tt, 1.43 µs at ss and 1.05 µs at ff, and the settled vctrl agrees with the lock voltage of
-  the open-loop runs to within 1 mV at every corner.
+  5° and the frequency error under 0.1 % for the last 20 of them (settle_us). That took 1.15 µs
+  at tt, 1.41 µs at ss and 1.01 µs at ff, and the settled vctrl agrees with the lock voltage of
+  the open-loop runs to within 1.1 mV at every corner.
 - `model/loop.py`'s time-domain loop (tri-state detector, pump delayed by the measured
   detector-to-pump delay, R, C1 and C2, and the tuning pole at Kvco) from the settling run's start
   phase and vctrl. Icp at the lock voltage, the filter and the pump delay come from block runs at
   the corner, Kvco from the open-loop runs and the tuning pole from the ring's group delay. The
   largest gap between its phase error and the settling run's, edge by edge over the 100 cycles, is
-  printed as a share of the first error (step_err_pct, row model_agreement): 1.50 % at tt,
-  1.62 % at ss and 2.68 % at ff.
+  printed as a share of the first error (step_err_pct, row model_agreement): 2.36 % at tt,
+  1.89 % at ss and 3.03 % at ff.
 - Ten reference cycles of the whole transistor IP, started at the lock voltage with the first
   compared edge 1° behind. The bench checks that every feedback period holds exactly N output
   periods and that the first pump pulse moves vctrl the way that removes the error. The lock rows
@@ -166,6 +174,54 @@ vctrl's move with the reference stopped (−22.5 to −42.8 mV), pq_vtoi's slope
 ss, −40 °C), vctrl's hold time from 1.55 V (1.47 µs at ss, −40 °C), the I/Q detector's settling
 after a chop toggle (60 ns) and the buffers' out against outb skew (up to 2.42 ps).
 
+## Ring core layout
+
+`layout/pq_ringcore.tcl` draws pq_ringcore with its trim DACs in Magic from the kit's device
+generators. `make layout` runs it into `build/layout/pq_ringcore.gds`, extracts the GDS in Magic for
+capacitance (`signoff extract` on `layout/extract.toml`) and merges parallel fingers into
+`build/layout/pq_ringcore.spice` (`scripts/merge_fingers.py`), the netlist that both configurations
+simulate in place of the schematic. `make gds` builds the GDS alone. The schematic keeps no
+estimated wire loads, because the extracted netlist carries the real ones.
+
+![ring core layout](doc/plots/layout.png)
+
+The core is 467 µm wide and 60 µm high. From the bottom, it holds a vdd rail, the DAC and bias
+pfets, a routing channel, the DAC and bias nfets, a vss rail, the ring nfets, a second channel, the
+ring pfets and a vdd rail. The two delay cells are mirror images about the centre line. Each input
+and latch pair is drawn as four halves in A B B A order next to the line, with a dummy at each end
+of the row, and the tail legs, load legs and leg switches lie outboard in that order. The decoder
+and tail switches are at the far left, the replica half-cell at the far right, each trim DAC under
+its own cell, and the compensation capacitor and swing divider at the right-hand end. Every
+device's terminals come out on m2 bars, and an m3 stub takes each bar to its net's m4 track in the
+channel beside the row or to the row's rail. The ring nodes are interleaved on their tracks (ip, qp,
+in, qn), so that no node runs beside its complement. The picture above is drawn by
+`scripts/layout_plot.py` (`make plots`) from the GDS of a6ee150.
+
+| check (`signoff/pq_ringcore.toml`, CI run of a6ee150) | result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
+| LVS, Magic and netgen against `ip/pq_ringcore.sp` and its sub-blocks | match |
+| area (area_drawn, and ringcore_area in the main configuration) | 28,211 µm² |
+| wiring capacitance in the extraction | 3,595 fF in all, about 91 fF on each of ip, in, qp and qn |
+| planted fault trim_bit_open (one trim DAC bit left open in the script) | caught by LVS |
+
+The ring bench (`pigquad/ring.py`) runs the extracted core in band 7 with vctrl at the top of the
+tuning window, pq_vtoi driving itune and the four pq_buf loaded as on the osc bench
+(top_band_drawn, at least 800 MHz):
+
+| corner | −40 °C | 125 °C |
+|---|---|---|
+| tt | 1110.9 MHz | 998.6 MHz |
+| ss | 1025.9 MHz | 889.5 MHz |
+| ff | 1295.6 MHz | 1207.7 MHz |
+
+The extracted core runs at 0.63 to 0.67 of its schematic in the same bench, so the itune mirror
+master was narrowed from 5.4 to 3.9 µm, which gives every band 1.38 times the tail current (design
+review, L1). The fixed-load ring deck (`benches/ring.sp`, tt) puts bands 0 to 7 at 376 to 933 MHz
+at itune = 40 µA and the core's power at 4.06 mW in band 5. The I/Q phase at trim code 16 there is
+88.75 to 90.08° over the bands, up to 1.25° from quadrature, which the trim DACs (0.28° a code)
+must take out.
+
 ## Controller
 
 pq_ctrl is clocked by the reference. After reset it holds vctrl at the hold level and waits 128 cycles
@@ -214,12 +270,13 @@ stays parked until N changes or a band search is requested.
 | `make` | runs the main job: the loop bench at the typical corner, with its figures |
 | `make test` | the unit tests, the list of open items, then `signoff run` whole on each configuration in `signoff/` (the CI job) |
 | `make unit` | the unit tests, including pq_ctrl's Icarus testbench against a behavioural stand-in for the loop |
+| `make layout` | the ring core's GDS, its Magic extraction and the merged netlist that the benches simulate (`make gds` for the GDS alone) |
 | `make osc`, `make buf`, `make power` | one bench at the typical corner |
 | `make loop-full CORNER=tt` | the whole transistor loop at one corner |
 | `make blocks CORNER=tt` | every block testbench at one corner |
 | `make refstop` | detector and pump with the reference stopped for 200 ns, at the three corners |
 | `make crossings` | every block testbench and the osc bench at the four crossing corners of `benches/crossings.toml`, tabled in `doc/crossings.md` |
-| `make plots` | redraws `doc/plots/` from the last osc, loop and loop-full runs |
+| `make plots` | redraws `doc/plots/` from the last model, loop and loop-full runs and the GDS |
 
 `bash .ci/run` installs what the checks use and runs `make test`.
 
@@ -244,7 +301,7 @@ stays parked until N changes or a band search is requested.
 
 The leaf blocks and their port orders are in `ip/`, one block a file. `ip/pq_top.sp` wires them
 and is included only by benches. The drawn ring core has its own configuration,
-`signoff/pq_ringcore.toml`, whose one row waits for the layout.
+`signoff/pq_ringcore.toml`, with DRC, LVS, the extraction and its one row, top_band_drawn.
 
 ## Tools
 
@@ -255,7 +312,9 @@ and is included only by benches. The drawn ring core has its own configuration,
 | OpenVAF | compiles `model/pq_fbosc.va` and `model/pq_vco.va` for ngspice's OSDI interface, inside the loop, model and logic bench runs |
 | Icarus Verilog 13 | pq_ctrl's reset test and its run through d_cosim in the logic bench, and its unit testbench |
 | Python 3 with NumPy | benches' measurements and the loop model; pytest for the unit tests; Matplotlib for `make plots` only |
-| SKY130 (`$PDK_ROOT/sky130A`) | device models, supplied to each run by `signoff` |
+| Magic 8.3 | draws the ring core from `layout/pq_ringcore.tcl` with the kit's device generators (`make gds`), and extracts it (`make layout`) |
+| KLayout's Python module (`$PYTHON_EXE`) | the layout picture in `doc/plots/` (`make plots`) |
+| SKY130 (`$PDK_ROOT/sky130A`) | device models, supplied to each run by `signoff`, and Magic's technology and device generators |
 
 ## Open items
 
