@@ -48,13 +48,13 @@ set vsup = $&vsup
 foreach b 0 1 2 3 4 5 6 7
   alterparam band=$b
   foreach it 355 400 445
-    * run 50 steps a cycle, skip start-up, count 8 cycles
+    * run 50 steps a cycle, skip start-up, count 8 cycles with room for a ring at 0.6 of the estimate
     let itv = $it * 1e-7
     alterparam itn=$&itv
     let fest = 420e6 * 1.14^$b * $it / 400
     let tstep = 1 / (50 * fest)
     let tskip = 6n + 8 / fest
-    let tstop = tskip + 12 / fest
+    let tstop = tskip + 16 / fest
     set tstep = $&tstep
     set tskip = $&tskip
     set tstop = $&tstop

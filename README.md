@@ -35,8 +35,9 @@ chop, the divider's reset) are static, so those benches drive them as preset cod
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of commit a6ee150, made with `.ci/run` in a
-fresh clone. pq_ringcore is simulated from its extracted layout (Magic, capacitance only, parallel
+Every figure below comes from the whole `signoff run` of commit 37df6ff, made with `.ci/run` in a
+fresh clone (the CI run of a6ee150, whose blocks and benches are the same, printed the same
+figures). pq_ringcore is simulated from its extracted layout (Magic, capacitance only, parallel
 fingers merged) and every other block from its schematic with estimated wire loads, so "extracted
 core" in the table means the drawn core among schematic neighbours. The model figures come from the
 behavioural loop built from those runs. The spur, I/Q, jitter and flow rows have no bench yet and
@@ -65,7 +66,7 @@ stand in `signoff/pending`.
 
 The worst value over the corners is given. The buf bench tunes the ring core, pq_vtoi and the four
 pq_buf, loaded as in pq_top with 40 fF on each pin, to within 2 % of 500 and 800 MHz by band and
-vctrl. It then takes the duty of I, Ib, Q and Qb over five periods after 10 ns, by which time the
+vctrl. It then takes the duty of I, Ib, Q and Qb over four periods after 10 ns, by which time the
 buffers' bias has settled from the ring's start-up kick to within about 0.1 %. The model bench
 measures the blocks at each corner:
 pq_vtoi's itune and the pump's currents against vctrl (the pump biased as in pq_top), R, C1 and C2
@@ -120,54 +121,64 @@ specification's split at every corner:
 
 The lock transient in `doc/plots/` lays the settling run at tt over the whole transistor loop of
 `make loop-full` below, and the tuning curves are the model bench's band table at tt (the two
-ends of each band). Both were drawn by `make plots` from the CI run of 5529e90 and the loop-full run
-at tt on the same commit.
+ends of each band). Both were drawn by `make plots` (`scripts/plots.py`) from the CI run of 37df6ff
+and the loop-full run at tt on the extracted core of a6ee150, whose blocks are the same.
 
 ### Whole transistor loop
 
 `make loop-full CORNER=tt` (or ss, ff) runs every block on transistors from the same start state
-for 100 reference cycles and judges lock over the last 20. It takes about an hour a corner, so it is
-not part of CI. Its figures on the blocks of 5529e90, run after that commit's CI with three runs
-sharing the 8 cores, are:
+for 100 reference cycles and judges lock over the last 20. It takes over an hour a corner, so it is
+not part of CI. On the extracted core of a6ee150, run at tt while the CI runs of a6ee150 and
+37df6ff shared the 8 cores, it gave:
 
 | corner | phase_err_deg | freq_err_pct | first compared edge | band | run time |
 |---|---|---|---|---|---|
-| tt | 1.42° | 0.011 % | 54.2° behind | 5 | 72 min |
-| ss | 3.55° | 0.027 % | 62.9° behind | 6 | 57 min |
-| ff | not recorded | | | | still running when the session ended |
+| tt | 1.42° | 0.012 % | 59.3° behind | 5 | 79 min |
+| ss | not run on the extracted core | | | | |
+| ff | not run on the extracted core | | | | |
 
-These judge the loop at the end of a 2 µs settling run, so they hold the settling residue as well
-as the static error. At e97e23f, before pq_hold and the reworked pq_vtoi, the same runs gave 1.60°
-(tt), 3.81° (ss) and 0.53° (ff).
+On the schematic core of 5529e90, before the layout, the same runs gave 1.42° and 0.011 % at tt
+(72 min) and 3.55° and 0.027 % at ss (57 min). These judge the loop at the end of a 2 µs settling
+run, so they hold the settling residue as well as the static error.
 
 ### Cost
 
-The whole `.ci/run` of 5529e90 in a fresh clone took 47.9 minutes and 222.1 CPU-minutes
-(`/usr/bin/time`, all processes), with the three planted faults and nothing else running on the 8
-cores, against CI's budget of 240 CPU-minutes and 60 minutes. The table gives the wall time of each
-run from its folder's time stamps. signoff runs up to eight benches at once, so a run's CPU time is
-close to its wall time. The faults ran from the 31st minute on, the slowest of them from the 41st.
+The whole `.ci/run` of 37df6ff in a fresh clone took 58.3 minutes and 236.0 CPU-minutes
+(`/usr/bin/time`, all processes), with the four planted faults, against CI's budget of 240
+CPU-minutes and 60 minutes. One `make loop-full` run shared the 8 cores for its first 22 minutes.
+The same run of a6ee150 took 54.6 minutes and 211.8 CPU-minutes with that run and three block
+decks beside it, so the margin is small either way. The table gives the wall time of each run from
+its folder's time stamps. signoff runs up to eight benches at once, so a run's CPU time is close to
+its wall time. It schedules benches in the order of the rows, so the loop bench starts 11 minutes
+in, and the faults ran from the 38th minute on, each fault's corners a few at a time.
 
 | bench | runs | wall time of one run | what a run holds |
 |---|---|---|---|
-| osc | 6 (tt, ss, ff at −40 and 125 °C) | 6.2 to 7.8 min | ring core, pq_vtoi, four pq_buf and pq_top's loads, 16 transients at the band ends |
-| model | 3 (tt, ss, ff) | 9.2 to 12.4 min | DC sweep, filter admittance, pump delay, 16 band transients, tuning-path step, pq_vtoi noise, three cold starts of pq_ctrl around the behavioural loop |
-| loop | 3 | 16.0 to 20.3 min | band search (3 to 4 transients), three open-loop runs of the whole IP, ring step, settling run, the model's block runs, 240 ns of the whole IP in lock |
-| power | 1 (tt) | 12.4 min | band search, two open-loop runs, 225 ns of the whole IP in lock |
-| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 1.0 to 1.9 min | ring core, pq_vtoi, four pq_buf, 2 to 4 short transients |
-| logic | 1 | 4.5 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
-| fault band_leg_wrong_output | 6, as osc | 4.6 to 6.5 min | osc with the patch |
-| fault vtoi_gain_doubled | 3, as model | 6.8 to 10.1 min | model with the patch |
-| fault band_compare_inverted | 1, as logic | 2.9 min | logic with the patch |
+| layout | 1 | under 1 min | `make layout`: Magic draws and extracts the core, fingers merged |
+| osc | 6 (tt, ss, ff at −40 and 125 °C) | 5.7 to 7.6 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 16 transients at the band ends |
+| model | 3 (tt, ss, ff) | 9.7 to 11.9 min | DC sweep, filter admittance, pump delay, 16 band transients, tuning-path step, pq_vtoi noise, three cold starts of pq_ctrl around the behavioural loop |
+| loop | 3 | 18.8 to 25.9 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
+| power | 1 (tt) | 9.5 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
+| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 1.3 to 2.7 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
+| logic | 1 | 3.1 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
+| fault band_leg_wrong_output | 6, as osc | 4.6 to 6.5 min | `make layout` and osc with the patch |
+| fault vtoi_gain_doubled | 3, as model | 8.6 to 10.4 min | model with the patch |
+| fault band_compare_inverted | 1, as logic | 4.7 min | logic with the patch |
+| pq_ringcore: DRC, LVS, pex | 1 | 0.5 min | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction |
+| pq_ringcore: ring | 6 (tt, ss, ff at −40 and 125 °C) | 0.4 to 0.5 min | extracted core, pq_vtoi, four pq_buf, band 7 at the top of the window |
+| fault trim_bit_open | 1 | 0.4 min | `make gds` with the patch, then LVS |
 
 ### Crossings
 
 `make crossings` runs every block testbench and the osc bench at four corners that the sign-off
 corners leave out: ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V, ss with low R and C, and ff
 with high R and C (`benches/crossings.toml`). `doc/crossings.md` tables every figure with the commit
-of its run (schematic, estimated wire loads). The range rows hold there: range_low 479.0 MHz (ss,
-low R and C, −40 °C), range_high 951.6 MHz (ff, high R and C, −40 °C) and band_overlap 17.6 % at
-worst. The pump's up/down mismatch stays under 1.31 %, its lock ripple under 3.04 mV and the hold
+of its run. The osc, ring and hold benches were run again on 37df6ff, so their figures come from
+the extracted core (osc, ring) or load itune with the 3.9 µm master (hold); the other blocks have not
+changed since their runs, which are on the schematic with estimated wire loads. The range rows hold
+there on the extracted core: range_low 430.9 MHz (ss, low R and C, −40 °C), range_high 893.2 MHz
+(ss, 125 °C) and band_overlap 10.2 % (ss, low R and C, 125 °C), which is only just over the 10 %
+limit. The pump's up/down mismatch stays under 1.31 %, its lock ripple under 3.04 mV and the hold
 level within 0.96 mV of vmid. The figures that miss a block target there are already open items:
 the detector's reset overlap (251.1 ps at ss, −40 °C) and lock-window threshold (205 to 415 ps),
 vctrl's move with the reference stopped (−22.5 to −42.8 mV), pq_vtoi's slope linearity (−7.0 % at
@@ -195,9 +206,9 @@ its own cell, and the compensation capacitor and swing divider at the right-hand
 device's terminals come out on m2 bars, and an m3 stub takes each bar to its net's m4 track in the
 channel beside the row or to the row's rail. The ring nodes are interleaved on their tracks (ip, qp,
 in, qn), so that no node runs beside its complement. The picture above is drawn by
-`scripts/layout_plot.py` (`make plots`) from the GDS of a6ee150.
+`scripts/layout_plot.py` (`make plots`) from the GDS of 37df6ff.
 
-| check (`signoff/pq_ringcore.toml`, CI run of a6ee150) | result |
+| check (`signoff/pq_ringcore.toml`, CI run of 37df6ff) | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen against `ip/pq_ringcore.sp` and its sub-blocks | match |

@@ -20,12 +20,16 @@ I/Q phase.
 ## Measured figures
 
 The figures of the specification's rows, from the whole `signoff run`, are in the README's results
-table. The table below gives each block's own figures from the schematic (estimated wire loads).
+table. The table below gives each block's own figures. pq_ringcore's come from its extracted layout,
+every other block's from its schematic with estimated wire loads.
 Each testbench in `benches/` is a deck bench of `signoff/pigquad.toml` with no row, so you can repeat
 any figure with `signoff sim signoff/pigquad.toml NAME --corner C`, or all of them with
 `make blocks CORNER=C`. The tt column comes from one `signoff sim` of every block bench at tt at
-commit 5529e90. The column of the worst value over ss and ff at −40 and 125 °C comes from earlier
-design runs of the same decks, which were not repeated here. Where it is blank, no such run exists
+commit 5529e90, except the pq_ringcore rows, which come from ring.sp on the extracted core of
+37df6ff (`signoff sim`, tt). The blocks other than pq_ringcore have not changed since 5529e90. The
+column of the worst value over ss and ff at −40 and 125 °C comes from earlier design runs of the
+same decks, which were not repeated here, and it is blank for pq_ringcore, whose drawn core has
+not been run there on this deck. Where it is blank, no such run exists
 for the present block. The pq_vtoi rows in that column come from schematic runs on the blocks of
 commit afe8ab4 at ss (125 °C) and ff (−40 °C) only, and `doc/crossings.md` adds the four crossing
 corners.
@@ -45,10 +49,10 @@ corners.
 | pq_vtoi | vtoi.sp | power | 0.45 mW | 0.59 mW |
 | pq_vtoi | vtoi.sp | itune noise at 100 kHz, 1 MHz, 10 MHz | 4.6, 2.5, 2.0 pA/√Hz | 5.4, 2.6, 2.1 pA/√Hz |
 | pq_vtoi | vtoi.sp | itune within 1 % of its operating point after a 100 ns vdd ramp | 1.23 µs | 1.60 µs (ibcp 1.67 µs) |
-| pq_ringcore | ring.sp | band 0 to band 7 at itune = 40 µA, 25 fF loads | 398 to 958 MHz | |
-| pq_ringcore | ring.sp | I/Q phase at code 16 | 89.96 to 90.06° | 89.97 to 90.15° |
-| pq_ringcore | ring.sp | trim LSB | 0.31° | 0.18 to 0.51° |
-| pq_ringcore | ring.sp | power at 754 MHz (band 5) and 849 MHz (band 6) | 2.92, 3.23 mW | |
+| pq_ringcore | ring.sp | band 0 to band 7 at itune = 40 µA, 25 fF loads | 376 to 933 MHz | |
+| pq_ringcore | ring.sp | I/Q phase at code 16, bands 0 to 7 | 88.75 to 90.08° | |
+| pq_ringcore | ring.sp | trim LSB | 0.28 to 0.29° | |
+| pq_ringcore | ring.sp | power at 724 MHz (band 5) and 821 MHz (band 6) | 4.06, 4.50 mW | |
 | pq_buf | bufalone.sp | duty error at 800 MHz | 0.09 % | 0.15 % |
 | pq_buf | bufalone.sp | out against outb skew, pin load, worst of 500 and 800 MHz | 1.48 ps | 1.88 ps |
 | pq_buf | bufalone.sp | power at 800 MHz, 40 fF load | 0.93 mW | 1.31 mW |
@@ -59,12 +63,15 @@ corners.
 | pq_iqdet | iqdet.sp | power | 0.56 mW | 0.70 mW |
 
 The ring figures in the table are taken with fixed 25 fF output loads and a bench current. The
-osc bench, with the real buffers and pq_vtoi, gives the bands that the range rows judge.
+osc bench, with the real buffers and pq_vtoi, gives the bands that the range rows judge. The drawn
+core is up to 1.25° from quadrature at trim code 16 (band 1), against 0.06° for its schematic before
+the layout, and its trim covers ±4.5° in 0.28° steps.
 
 pq_hold buffers vmid onto pq_lf's hold switches, so that charging C1 never disturbs the divider
-that sets I0 and Icp. Its figures come from hold.sp at commit 0febd46 (`signoff sim`, schematic,
-estimated wire loads), where pq_vtoi, pq_hold, pq_lf and a parked pq_cp drive a copy of the ring's
-itune mirror master. The count window is the first one after the 128-cycle bias wait and the 16
+that sets I0 and Icp. Its figures come from hold.sp on the blocks of 37df6ff (`signoff sim` at tt,
+ss and ff, schematic, estimated wire loads), where pq_vtoi, pq_hold, pq_lf and a parked pq_cp drive
+copies of the ring's 3.9 µm itune mirror master. They agree to the digits given with the runs of
+0febd46, which loaded itune with the earlier 5.4 µm master. The count window is the first one after the 128-cycle bias wait and the 16
 settling cycles (2.98 to 5.54 µs, with vc_hold raised at 0.1 µs).
 
 | figure | tt | ss, 125 °C | ff, −40 °C |
@@ -81,6 +88,18 @@ settling cycles (2.98 to 5.54 µs, with vc_hold raised at 0.1 µs).
 At ss and −40 °C the discharge from 1.55 V takes 1.47 µs to 5 mV (hold.sp at fdb1fa4, ss,
 `--at temp=-40`), because the NMOS hold switches pass the high level with little gate overdrive
 there.
+
+## Layout
+
+The ring core with its trim DACs is drawn by `layout/pq_ringcore.tcl` (Magic, the kit's device
+generators) and passes DRC in the kit's KLayout deck and Magic's full rules and LVS against its
+schematic (`signoff run signoff/pq_ringcore.toml`, CI run of 37df6ff). It is 467 µm by 60 µm,
+28,211 µm². Every other block is simulated from its schematic with estimated wire loads and has no
+layout yet. The README gives the floorplan.
+
+![ring core layout](plots/layout.png)
+
+The picture is drawn by `scripts/layout_plot.py` from the GDS of 37df6ff.
 
 ## Porting note
 

@@ -60,6 +60,9 @@ from schematic runs of the block's own bench unless another run is named.
   extracts each finger as a device (428 devices, 287 once parallel fingers are merged). Parallel
   fingers are now merged into one device with nf (scripts/merge_fingers.py), which moved the ring
   bench's frequency by 0.01 % and costs 1.38 times the schematic (ring bench at tt, CPU time).
+- **The fixed-load ring deck timed out** at ss −40 °C and at ff with high R and C in `make
+  crossings` on 37df6ff, because its 8-minute limit was set on the schematic. The limit is now
+  15 minutes.
 
 ## pq_pfd
 
