@@ -173,9 +173,10 @@ in, and the faults ran from the 38th minute on, each fault's corners a few at a 
 `make crossings` runs every block testbench and the osc bench at four corners that the sign-off
 corners leave out: ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V, ss with low R and C, and ff
 with high R and C (`benches/crossings.toml`). `doc/crossings.md` tables every figure with the commit
-of its run. The osc, ring and hold benches were run again on 37df6ff, so their figures come from
-the extracted core (osc, ring) or load itune with the 3.9 µm master (hold); the other blocks have not
-changed since their runs, which are on the schematic with estimated wire loads. The range rows hold
+of its run. The osc and hold benches were run again on 37df6ff and the ring deck on 617eb2f, so
+their figures come from the extracted core (osc, ring) or load itune with the 3.9 µm master (hold).
+The other blocks have not changed since their runs, which are on the schematic with estimated wire
+loads. The range rows hold
 there on the extracted core: range_low 430.9 MHz (ss, low R and C, −40 °C), range_high 893.2 MHz
 (ss, 125 °C) and band_overlap 10.2 % (ss, low R and C, 125 °C), which is only just over the 10 %
 limit. The pump's up/down mismatch stays under 1.31 %, its lock ripple under 3.04 mV and the hold
