@@ -613,8 +613,9 @@ puts "layout: [llength $all_pins] pins placed"
 
 # ---------------------------------------------------------------- stubs
 #
-# Each pin gets an m3 stub at the first x in its bar where no other stub of a different span
-# comes within the m3 space; pins with the narrowest bars choose first.
+# Each pin gets an m3 stub at the first x in its bar where no other stub comes within the m3
+# space, except one of the same net in the same column. Pins with the narrowest bars choose
+# first, and among those the longest stubs.
 
 set stubs {}
 proc clashes {x y0 y1 net} {

@@ -33,7 +33,7 @@ def parse_device(line):
 
 
 def merge(lines):
-    """Return the merged netlist lines and the device counts before and after."""
+    """Return the merged netlist lines, the transistor counts before and after, and the capacitor count."""
     out, groups, order, capacitors, others = [], {}, [], [], []
     inside = False
     before = 0
