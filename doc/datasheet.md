@@ -17,6 +17,53 @@ I/Q phase.
 | output frequency | 500 to 800 MHz in 50 MHz steps |
 | loop bandwidth | 2.5 MHz nominal, below 5 MHz at every corner, band and N |
 
+## Pins
+
+The analog IP (`ip/pq_top.sp`) has the pins below. Every digital input is a 1.8 V CMOS level.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V ± 5 % |
+| ref | in | 50 MHz CMOS reference |
+| band0..band2 | in | oscillator band, 0 to 7 |
+| trima0..trima4, trimb0..trimb4 | in | trim codes of the two cells, mid code 16 |
+| p0..p3, s | in | division ratio N = 2P + S, P = 5 to 8, S = 0 or 1 |
+| rst | in | divider reset, active high, so that the controller or a testbench can start the divider in a known state |
+| cp_en | in | low parks the charge pump |
+| vc_hold | in | high ties vctrl and C1 to pq_hold's buffered copy of vmid, for the bias wait and band search |
+| chop | in | swaps I with Ib at one input of the I/Q detector |
+| i, ib, q, qb | out | quadrature CMOS outputs |
+| fb8 | out | feedback divided by 8, for the controller's frequency count |
+| lockwin | out | high when the detector's phase error exceeds about 280 ps |
+| refok | out | low after two missing reference periods |
+| cmp | out | I/Q comparator decision |
+
+## Controller
+
+pq_ctrl (`rtl/`) is clocked by the reference and drives the analog IP's digital inputs. Its ports and registers are given below, and the README describes its sequence.
+
+| port | direction | width | function |
+|---|---|---|---|
+| ref_clk | in | 1 | 50 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low, released on the clock |
+| addr, wdata, we | in | 3, 8, 1 | register write port |
+| rdata | out | 8 | register read data, one cycle after addr |
+| fb8, lockwin, refok, iqcmp | in | 1 each | status from the analog IP |
+| band | out | 3 | oscillator band |
+| trima, trimb | out | 5 each | trim codes, trimb = 32 − trima |
+| p, s | out | 4, 1 | N = 2P + S |
+| div_rst | out | 1 | divider reset, high during the bias wait |
+| cp_en, vc_hold, chop | out | 1 each | pump enable, vctrl hold, detector chop |
+| locked, band_fail, iq_fail | out | 1 each | status |
+
+| address | register | bits | access |
+|---|---|---|---|
+| 0 | N | [4:0] N, reset value 13 | read and write. A write outside 10 to 16 is refused and sets n_error. An accepted write that changes N clears locked and starts a band search. |
+| 1 | CONTROL | [0] calibration request, [1] band search request | write, reads 0 |
+| 2 | STATUS | [0] locked, [1] band_fail, [2] iq_fail, [3] n_error, [4] searching, [5] calibrating, [6] refok | read. Writing 1 to bit 3 clears n_error. |
+| 3 | BAND | [2:0] | read |
+| 4, 5 | TRIMA, TRIMB | [4:0] | read |
+
 ## Measured figures
 
 The figures of the specification's rows, from the whole `signoff run`, are in the README's results
