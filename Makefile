@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/pigquad.toml
 
-.PHONY: all layout gds loop loop-full test unit signoff pending osc buf power refstop blocks crossings plots
+.PHONY: all layout gds loop loop-full test unit signoff pending osc buf power refstop blocks crossings plots flow
 
 CORNER ?= tt
 JOBS ?= 4
@@ -41,6 +41,10 @@ buf: layout
 
 power: layout
 	signoff sim $(CONFIG) power --corner tt
+
+# pq_ctrl from RTL to GDS through the stock OpenROAD flow on sky130hd
+flow:
+	signoff sim $(CONFIG) flow
 
 # detector and pump with the reference stopped for 200 ns, at the three corners
 refstop: layout

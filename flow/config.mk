@@ -1,0 +1,26 @@
+# pq_ctrl on sky130hd
+
+FLOW_INPUTS := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_ROOT := $(abspath $(FLOW_INPUTS)/..)
+SKY130HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = pq_ctrl
+export PLATFORM = sky130hd
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/pq_ctrl*.sv))
+export SDC_FILE = $(FLOW_INPUTS)/pq_ctrl.sdc
+
+# Without -noabc the counters' adders are mapped to slow ripple chains on sky130hd.
+export SYNTH_ARGS = -noabc
+
+# Repair and time at both library corners. The slow corner is at 1.60 V and the fast one at
+# 1.95 V, so both lie outside the 1.71 to 1.89 V supply range.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+export OR_SEED = 1

@@ -1,0 +1,29 @@
+# pq_ctrl constraints
+
+set period 20.0
+set io_share 0.2
+
+create_clock -name ref_clk -period $period [get_ports ref_clk]
+set_clock_uncertainty 0.1 [get_clocks ref_clk]
+
+# Drive and load the ports
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+# Time the inputs against the rising edge
+set inputs [all_inputs -no_clocks]
+set_input_delay -max [expr {$period * $io_share}] -clock ref_clk $inputs
+set_input_delay -min 0 -clock ref_clk $inputs
+
+# fb8 and iqcmp move within a few hundred ps either side of the rising edge and are caught on the
+# falling one. Their early bound is set before the edge to cover that.
+set half_cycle [get_ports {fb8 iqcmp}]
+set_input_delay -min [expr {-$period * $io_share}] -clock ref_clk $half_cycle
+
+# Time the outputs
+set_output_delay -max [expr {$period * $io_share}] -clock ref_clk [all_outputs]
+set_output_delay -min 0 -clock ref_clk [all_outputs]
+
+# Derate every delay by 5 %
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
