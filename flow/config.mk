@@ -14,8 +14,8 @@ export SDC_FILE = $(FLOW_INPUTS)/pq_ctrl.sdc
 # Without -noabc the counters' adders are mapped to slow ripple chains on sky130hd.
 export SYNTH_ARGS = -noabc
 
-# Repair and time at both library corners. The slow corner is at 1.60 V and the fast one at
-# 1.95 V, so both lie outside the 1.71 to 1.89 V supply range.
+# Repair and time at both library corners. The slow one (1.60 V, 100 C) and the fast one (1.95 V,
+# -40 C) lie outside the 1.71 to 1.89 V supply. The kit has no 125 C library for these cells.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib

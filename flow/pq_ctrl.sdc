@@ -8,9 +8,10 @@ set_clock_uncertainty 0.1 [get_clocks ref_clk]
 
 # Drive and load the ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.02 [all_outputs]
+set_load 0.05 [all_outputs]
 
-# Time the inputs against the rising edge
+# Time the inputs against the rising edge. rst_n, lockwin and refok are asynchronous and pass two
+# flip-flops, so their delays only bound the wire to the first one.
 set inputs [all_inputs -no_clocks]
 set_input_delay -max [expr {$period * $io_share}] -clock ref_clk $inputs
 set_input_delay -min 0 -clock ref_clk $inputs
@@ -25,5 +26,5 @@ set_output_delay -max [expr {$period * $io_share}] -clock ref_clk [all_outputs]
 set_output_delay -min 0 -clock ref_clk [all_outputs]
 
 # Derate every delay by 5 %
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
+set_timing_derate -early -cell_delay -net_delay 0.95
+set_timing_derate -late -cell_delay -net_delay 1.05

@@ -7,7 +7,6 @@ import pathlib
 import re
 import shutil
 import subprocess
-import sys
 
 from pigquad.spice import ROOT, SimulationError, bench_main, progress
 
@@ -169,13 +168,8 @@ def results(folder):
 # Flow run
 
 def run_folder():
-    """SIGNOFF_DIR, else the first argument."""
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    elif len(sys.argv) > 1:
-        folder = pathlib.Path(sys.argv[1])
-    else:
-        raise SimulationError("no run folder: set SIGNOFF_DIR or give one")
+    """SIGNOFF_DIR, else build/flow."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
     folder.mkdir(parents=True, exist_ok=True)
     return folder.resolve()
 
