@@ -75,9 +75,9 @@ class LoopModel:
         return min(range(len(self.centres)), key=lambda band: abs(self.centres[band] - target))
 
 
-def iq_error_deg(offset_deg, trima, trimb):
+def iq_error_deg(offset_deg, trima, trimb, lsb=TRIM_LSB_DEG):
     """I/Q phase error left by the trim codes; raising trima (trimb = 32 - trima) lowers it."""
-    return offset_deg - TRIM_LSB_DEG * ((trima - 16) + (16 - trimb)) / 2
+    return offset_deg - lsb * ((trima - 16) + (16 - trimb)) / 2
 
 
 def ref_edge(cycle):
@@ -201,6 +201,8 @@ class Run:
     writes: list = field(default_factory=list)                       # (cycle, address, value)
     iq_offset: list = field(default_factory=lambda: [(0, 0.0)])      # (cycle, degrees from then on)
     comparator_offset: float = COMPARATOR_OFFSET
+    trim_lsb: float = TRIM_LSB_DEG                                   # degrees a code
+    detector_gain: float = DETECTOR_GAIN                             # V per degree
     latency: int = 3
     scale: float = 1.0
     ref_stop: tuple = None                                           # (cycle, cycles without ref)
@@ -293,7 +295,7 @@ Aref [refd] reference
 Viq_offset iq_offset 0 {offset_source(run)}
 Xloop refd iq_offset {pins}
 + fbd fb8d up dn lockwin refok cmpraw vctrl pq_logic_loop
-+ lsb={TRIM_LSB_DEG} gain={DETECTOR_GAIN} comparator_offset={run.comparator_offset}
++ lsb={run.trim_lsb:.6g} gain={run.detector_gain:.6g} comparator_offset={run.comparator_offset:.6g}
 + icp={loop.icp:.6g} rf={loop.r:.6g} c1={loop.c1:.6g} c2={loop.c2:.6g}
 .model logic_vco pq_vco {centres}
 + kv={loop.tuning:.6g} vmid={VMID} tau={loop.tau:.6g} scale={run.scale} vdd={VDD}
@@ -412,7 +414,7 @@ def calibrations(trace, run):
     for end in trace.falls(f"rdata{STATUS_CALIBRATING}"):
         if status_valid(run, end):
             trima, trimb = trace.word(TRIMA, end), trace.word(TRIMB, end)
-            found.append((end, trima, trimb, iq_error_deg(offset_at(run, end), trima, trimb)))
+            found.append((end, trima, trimb, iq_error_deg(offset_at(run, end), trima, trimb, run.trim_lsb)))
     return found
 
 
