@@ -187,7 +187,11 @@ def run_name(label):
 
 
 def core_deck(bench, vdd, points):
-    """One transient for each (label, band, vctrl, trima, trimb, length)."""
+    """One transient for each (label, band, vctrl, trima, trimb, length).
+
+    Only the control part may differ between core decks. The kit draws each device's mismatch
+    from the run's seed in netlist order, so the same netlist gives the same sample in every deck.
+    """
     deck = bench.deck_head("PIGQUAD I/Q error of the ring core")
     deck += fixture(vdd)
     control = [".control", "set num_threads=1", "set numdgt=12"]
@@ -235,7 +239,6 @@ def mirror(code):
     return 31 if code == 0 else 32 - code
 
 
-
 # I/Q detector
 
 def ramp(rising):
@@ -255,7 +258,6 @@ def ramp(rising):
     return q_delay, q_period, at_start, slope
 
 
-
 def clock_edge(cycle):
     return CLOCK_DELAY + cycle / F_REF
 
@@ -265,6 +267,7 @@ def sweep_cycles():
 
 
 def detector_deck(bench):
+    """pq_iqdet with its pins loaded, one sweep with chop low and one with chop high."""
     vdd = bench.vdd
     period = 1.0 / TARGET
     q_delay, q_period, _, _ = ramp(True)
@@ -275,7 +278,7 @@ def detector_deck(bench):
 .options method=trap
 Vdd vdd 0 {{vdd}}
 
-* four phases, Q sliding through quadrature, through the buffers' source resistance
+* four phases with Q sliding through quadrature, each behind a source resistance
 Vsi si 0 pulse(0 {{vdd}} {SOURCE_DELAY:.6e} {EDGE} {EDGE} {0.5 * period - EDGE:.9e} {period:.12e})
 Vsib sib 0 pulse(0 {{vdd}} {SOURCE_DELAY + 0.5 * period:.9e} {EDGE} {EDGE} {0.5 * period - EDGE:.9e} {period:.12e})
 Vsq sq 0 pulse(0 {{vdd}} {{qdelay}} {EDGE} {EDGE} {{qperiod/2-{EDGE}}} {{qperiod}})
@@ -342,7 +345,10 @@ def measure_detector(bench):
 # Logic
 
 def calibrate(bench, model, offset):
-    """Final trima, trimb and iq_fail of pq_ctrl's cold start against the fitted detector."""
+    """Final trima, trimb and iq_fail of pq_ctrl's cold start against the fitted detector.
+
+    The model keeps the logic bench's detector latency of three cycles, which the sweep does not measure.
+    """
     run = logicbench.Run("iq_calibration", LOGIC_CYCLES, n=LOGIC_N, iq_offset=[(0, offset)],
                          comparator_offset=model["comparator_offset"], trim_lsb=model["lsb"],
                          detector_gain=model["gain"])

@@ -1,5 +1,7 @@
 """Tests of the I/Q bench's phase, trim-line and detector measurements."""
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -8,16 +10,16 @@ from pigquad.measure import MeasureError
 
 F = 800e6
 VDD = 1.8
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def square(time, delay, rise=40e-12):
     """Rail-to-rail 50 % square wave at F with finite edges, rising through VDD / 2 at delay."""
     period = 1.0 / F
-    phase = ((time - delay) / period) % 1.0 * period
-    ramp_up = np.clip(phase / rise + 0.5, 0.0, 1.0)
-    ramp_down = np.clip((phase - period / 2) / rise + 0.5, 0.0, 1.0)
-    return VDD * np.where(phase < period / 4 * 3, ramp_up - ramp_down, np.clip((phase - period) / rise + 0.5, 0, 1))
+    phase = ((time - delay) / period + 0.25) % 1.0 - 0.25
+    up = np.clip(phase * period / rise + 0.5, 0.0, 1.0)
+    down = np.clip((phase - 0.5) * period / rise + 0.5, 0.0, 1.0)
+    return VDD * (up - down)
 
 
 def four_phases(error_q, error_qb):
@@ -168,3 +170,22 @@ def test_model_decides_as_the_detector(step, gains):
         modelled = [int(signal + model["comparator_offset"] > 0),
                     1 - int(-signal + model["comparator_offset"] > 0)]
         assert modelled == circuit, code
+
+
+def test_trim_bits_and_mirror():
+    assert iq.code_bits(16) == [0, 0, 0, 0, 1]
+    assert iq.code_bits(5) == [1, 0, 1, 0, 0]
+    assert iq.mirror(30) == 2
+    assert iq.mirror(0) == 31
+    with pytest.raises(MeasureError):
+        iq.code_bits(32)
+
+
+def test_fixture_gives_each_trim_bit_its_source():
+    text = iq.fixture(VDD)
+    ring = [line for line in text.splitlines() if line.startswith("Xring")]
+    assert ring == ["Xring vdd 0 itune band0 band1 band2 trima0 trima1 trima2 trima3 trima4 "
+                    "trimb0 trimb1 trimb2 trimb3 trimb4 ip in qp qn pq_ringcore"]
+    for side in ("trima", "trimb"):
+        for bit in range(5):
+            assert f"V{side}{bit} {side}{bit} 0 0" in text
