@@ -101,15 +101,19 @@ def open_loop(bench, vdd, band, vctrl, name):
     return measure.frequency(out), edges, release
 
 
-def lock_voltage(bench, vdd, band, f_mid, target):
+def lock_voltage(bench, vdd, band, f_mid, target, frequencies=None):
     """vctrl at which the whole IP reaches the target, from two open-loop runs about an estimate.
 
-    The band's vmid frequency and a Kvco of about 0.25 f per volt give the estimate.
+    The band's vmid frequency and a Kvco of about 0.25 f per volt give the estimate. A bench that
+    measures the two points on a smaller circuit passes its own frequencies(volts).
     """
     low, mid, high = osc.window(vdd)
     estimate = mid + (target / f_mid - 1.0) / 0.25
     volts = [estimate - OPEN_LOOP_STEP, estimate + OPEN_LOOP_STEP]
-    freqs = [open_loop(bench, vdd, band, volt, f"open_loop_{index}")[0] for index, volt in enumerate(volts)]
+    if frequencies is None:
+        freqs = [open_loop(bench, vdd, band, volt, f"open_loop_{index}")[0] for index, volt in enumerate(volts)]
+    else:
+        freqs = frequencies(volts)
     progress(f"open loop: {freqs[0] / 1e6:.2f} MHz at {volts[0]:.3f} V, {freqs[1] / 1e6:.2f} MHz at {volts[1]:.3f} V")
     if freqs[1] <= freqs[0]:
         raise SimulationError(f"band {band} does not tune upward near {estimate:.3f} V: {freqs}")
@@ -292,13 +296,14 @@ class OscillatorFit:
                 f"ndiv={N_DIV} tau={self.tau:.6g} phase0={MODEL_HOLD_PHASE} vdd={vdd}")
 
 
-def settle_deck(bench, vdd, fit, osdi, vstart, f_start):
+def settle_deck(bench, vdd, fit, osdi, vstart, f_start, phase_deg=PHASE_START_DEG, cycles=SETTLE_CYCLES,
+                max_step=SETTLE_MAX_STEP, name="settle", vectors=SETTLE_VECTORS):
     """pq_pfd, pq_cp, pq_lf and pq_vtoi on transistors around the behavioural oscillator and divider."""
     period = 1.0 / F_REF
     latency = (1 - MODEL_HOLD_PHASE) * N_DIV
-    release = release_time(f_start, PHASE_START_DEG, latency)
+    release = release_time(f_start, phase_deg, latency)
     enable = release + latency / f_start + 2e-9
-    stop = REF_DELAY + (FIRST_COMPARE + SETTLE_CYCLES + 0.75) * period
+    stop = REF_DELAY + (FIRST_COMPARE + cycles + 0.75) * period
     deck = bench.deck_head("PIGQUAD loop settling run, behavioural oscillator")
     deck += f"""
 Vdd vdd 0 {{vdd}}
@@ -338,20 +343,24 @@ Cin_refok refok 0 3f
 pre_osdi {osdi}
 set num_threads=1
 set numdgt=12
-tran 10p {stop} 0 {SETTLE_MAX_STEP}
-wrdata settle.txt v(ref) v(fb) v(vctrl)
+tran 10p {stop} 0 {max_step}
+wrdata {name}.txt {" ".join(f"v({vector})" for vector in vectors)}
 .endc
 .end
 """
     return deck, enable
 
 
-def fit_oscillator(bench, found):
-    """pq_fbosc fitted to the whole IP's open-loop frequencies and the ring's own tuning delay."""
+def fit_oscillator(bench, found, tau=None):
+    """pq_fbosc fitted to the whole IP's open-loop frequencies and the ring's own tuning delay.
+
+    A given tau is used as it stands and the ring's step run is skipped.
+    """
     vdd = bench.vdd
     currents = itune_points(bench, vdd, found.volts + [found.vlock])
     kvci = (found.freqs[1] - found.freqs[0]) / (currents[1] - currents[0])
-    tau = ring_delay(bench, vdd, found.band, currents[2])
+    if tau is None:
+        tau = ring_delay(bench, vdd, found.band, currents[2])
     fit = OscillatorFit(f0=found.freqs[0], i0=currents[0], kvci=kvci, tau=tau)
     progress(f"fit: itune {currents[0] * 1e6:.2f} to {currents[1] * 1e6:.2f} uA, "
              f"{kvci / 1e12:.3f} MHz/uA, tuning delay {tau * 1e9:.3f} ns")

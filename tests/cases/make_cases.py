@@ -28,7 +28,20 @@ def main():
     # the same with one row cut short
     rows[100] = (rows[100][0], rows[100][1])
     write("wrdata_garbled.txt", rows)
-    print("wrote wrdata_two.txt, wrdata_garbled.txt")
+    # spur bench: 3 mV at 50 MHz, 1 mV at 100 MHz and a 2 mV drift on vctrl over 22 periods
+    time = np.arange(0.0, 440e-9 + 1e-15, 800e-12)
+    vctrl = (0.72 + 3e-3 * np.sin(2 * np.pi * 50e6 * time) + 1e-3 * np.cos(2 * np.pi * 100e6 * time)
+             + 2e-3 * time / time[-1])
+    ref = square(time, 50e6, 0.0)
+    fb = square(time, 50e6, 20e-12)
+    pulse = np.zeros_like(time)
+    rows = [[t, a, t, b, t, c, t, d, t, e] for t, a, b, c, d, e in zip(time, ref, fb, vctrl, pulse, pulse)]
+    write("spur_ripple.txt", rows)
+
+    # the same with one row cut short
+    rows[300] = rows[300][:7]
+    write("spur_ripple_garbled.txt", rows)
+    print("wrote wrdata_two.txt, wrdata_garbled.txt, spur_ripple.txt, spur_ripple_garbled.txt")
 
 
 if __name__ == "__main__":
