@@ -10,11 +10,16 @@ from pigquad.spice import Bench, bench_main, progress
 F_REF = loopbench.F_REF
 TARGET = loopbench.N_DIV * F_REF
 HARMONICS = 5
-START_DEG = 0.25                      # first compare at the detector, feedback behind
-CYCLES = 30
-WINDOW = 10                           # reference periods at the end of the run, and the window before
+START_DEG = 0.18                      # first compare at the detector, about where the pump settles at ss
+AIM_RUNS = 2
+CYCLES = 20
+WINDOW = 5                            # reference periods at the end of the run, and the window before
 PERIODIC_DB = 1.0                     # largest change of the worst sideband from one window to the next
 MAX_STEP = 25e-12
+
+# The ripple is tens of microvolts on 0.7 V, well under the default reltol's 0.7 mV, so the runs
+# tighten reltol. At 1e-3 the harmonics moved by a factor of 2 between 10 and 50 ps steps.
+OPTIONS = "reltol=1e-5"
 VECTORS = ["ref", "fb", "vctrl", "up", "dn"]
 
 
@@ -62,7 +67,11 @@ def ripple_harmonics(time, value, period, periods, harmonics=HARMONICS):
 
 
 def sideband_dbc(amplitude, harmonic, kvco, f_ref=F_REF):
-    """Narrow-band FM sideband of a tone of peak amplitude on vctrl at harmonic * f_ref."""
+    """Narrow-band FM sideband of a tone of peak amplitude on vctrl at harmonic * f_ref.
+
+    kvco is vctrl to output frequency through pq_vtoi. The tuning path's pole is not measured in
+    this bench, so its attenuation at harmonic * f_ref is left out, which overstates the sideband.
+    """
     if not (amplitude > 0 and kvco > 0 and harmonic >= 1 and f_ref > 0):
         raise measure.MeasureError(f"no sideband for amplitude {amplitude}, harmonic {harmonic}, Kvco {kvco}")
     return 20.0 * math.log10(kvco * amplitude / (2.0 * harmonic * f_ref))
@@ -98,28 +107,28 @@ def oscillator_gain(bench):
         return [osc.run_frequency(bench.folder / name, vdd) for _, _, name in runs]
 
     found = loopbench.lock_voltage(bench, vdd, band, centre[band], TARGET, frequencies)
-    progress(f"band {band}: {found.freqs[0] / 1e6:.2f} MHz at {found.volts[0]:.3f} V, "
-             f"{found.freqs[1] / 1e6:.2f} MHz at {found.volts[1]:.3f} V, lock at {found.vlock:.3f} V")
+    progress(f"band {band}: lock at {found.vlock:.3f} V, Kvco {found.slope / 1e6:.1f} MHz/V")
 
-    # The tuning pole is not measured here, so the model has no lag and no pole
-    # attenuation is applied to the sidebands, which overstates them.
+    # fit the model without the ring's tuning lag, which this bench does not measure
     fit, _ = loopbench.fit_oscillator(bench, found, tau=0.0)
     return found, fit
 
 
 def pump_skew(time, vectors, vdd, after):
-    """dn pulse start minus up pulse start, in seconds, at every compare after a given time."""
+    """dn pulse start against up pulse start at every compare after a given time, in degrees of the
+    reference, positive when dn starts later."""
     up = measure.rising_edges(time, vectors["up"], vdd / 2)
     dn = measure.rising_edges(time, vectors["dn"], vdd / 2)
-    return measure.phase_errors_deg(up[up > after], dn[dn > after], 1.0 / F_REF) / (360.0 * F_REF)
+    return measure.phase_errors_deg(up[up > after], dn[dn > after], 1.0 / F_REF)
 
 
 def run_loop(bench, fit, found, osdi, phase_deg, cycles, name):
     deck, enable = loopbench.settle_deck(bench, bench.vdd, fit, osdi, found.vlock, TARGET, phase_deg=phase_deg,
-                                         cycles=cycles, max_step=MAX_STEP, name=name, vectors=VECTORS)
+                                         cycles=cycles, max_step=MAX_STEP, name=name, vectors=VECTORS,
+                                         options=OPTIONS)
     bench.run(name, deck)
     time, vectors = measure.read_wrdata(bench.folder / f"{name}.txt", VECTORS)
-    return time, vectors, enable
+    return time, vectors, pump_skew(time, vectors, bench.vdd, enable)
 
 
 def main():
@@ -131,19 +140,21 @@ def main():
     found, fit = oscillator_gain(bench)
     osdi = loopbench.compile_model(bench)
 
-    # Align the first compare at the detector with a one-cycle run. An error of a few degrees
-    # there leaves a charge on C1 that takes microseconds to leave, and its ripple hides the pump's.
-    time, vectors, enable = run_loop(bench, fit, found, osdi, 0.0, 1, "probe")
-    skew = pump_skew(time, vectors, vdd, enable)[0]
-    phase = START_DEG - 360.0 * F_REF * skew
-    progress(f"probe: dn starts {skew * 1e12:.1f} ps after up, divider release moved to {phase:.3f} deg")
+    # Aim the first compare with one-cycle runs. A few picoseconds off where the pump settles
+    # put a charge on C1 that leaves with the filter zero's time constant (0.7 us at ss), and
+    # its ripple hides the pump's own. The second run corrects a shift of about 5 ps that the
+    # first run's estimate leaves.
+    phase = 0.0
+    for attempt in range(AIM_RUNS):
+        _, _, skews = run_loop(bench, fit, found, osdi, phase, 1, f"aim_{attempt}")
+        phase += START_DEG - skews[0]
+        progress(f"aim {attempt}: first compare {skews[0]:.3f} deg, divider release moved to {phase:.3f} deg")
 
     # run the loop in lock
-    time, vectors, enable = run_loop(bench, fit, found, osdi, phase, CYCLES, "spur")
-    start_err = 360.0 * F_REF * pump_skew(time, vectors, vdd, enable)[0]
-    progress(f"first compare {start_err:.3f} deg at the detector")
+    time, vectors, skews = run_loop(bench, fit, found, osdi, phase, CYCLES, "spur")
+    progress(f"first compare {skews[0]:.3f} deg at the detector")
 
-    # ripple and sidebands
+    # measure ripple and sidebands
     last, before = ripple_windows(time, vectors["vctrl"])
     harmonic, worst = worst_sideband(last, found.slope)
     change = worst - worst_sideband(before, found.slope)[1]
@@ -154,7 +165,7 @@ def main():
         raise measure.MeasureError(f"the worst sideband moved {change:+.2f} dB between the last two windows "
                                    f"of {WINDOW} cycles, so the ripple is not periodic yet")
 
-    # pump pulses in the window
+    # time the pump pulses in the window
     window = time[-1] - WINDOW / F_REF
     widths = {}
     for name in ("up", "dn"):
@@ -169,8 +180,8 @@ def main():
         measure.format_figure("band", found.band),
         measure.format_figure("spur_harmonic", harmonic),
         measure.format_figure("spur_change_db", change),
-        measure.format_figure("start_err_deg", start_err),
-        measure.format_figure("pump_skew_ps", float(np.mean(pump_skew(time, vectors, vdd, window))) * 1e12),
+        measure.format_figure("start_err_deg", skews[0]),
+        measure.format_figure("pump_skew_ps", float(np.mean(skews[-WINDOW:])) / 360.0 / F_REF * 1e12),
         measure.format_figure("up_width_ps", widths["up"] * 1e12),
         measure.format_figure("dn_width_ps", widths["dn"] * 1e12),
     ]

@@ -116,3 +116,18 @@ def test_no_ripple_has_no_sideband():
         spur.sideband_dbc(0.0, 1, KVCO)
     with pytest.raises(measure.MeasureError):
         spur.worst_sideband([], KVCO)
+
+
+@pytest.mark.parametrize("lag", [30e-12, -30e-12])
+def test_pump_skew_sign(lag):
+    # up pulses of 250 ps at every reference edge, dn pulses the same but lag later
+    time = np.arange(0.0, 100e-9, 1e-12)
+    phase = time % PERIOD
+
+    def pulse(start):
+        return np.where((phase >= start) & (phase < start + 250e-12), 1.8, 0.0)
+
+    vectors = {"up": pulse(1e-9), "dn": pulse(1e-9 + lag)}
+    skew = spur.pump_skew(time, vectors, 1.8, 10e-9)
+    assert len(skew) == 4
+    assert skew == pytest.approx(np.full(4, lag * 360 / PERIOD), abs=0.04)
