@@ -297,7 +297,7 @@ class OscillatorFit:
 
 
 def settle_deck(bench, vdd, fit, osdi, vstart, f_start, phase_deg=PHASE_START_DEG, cycles=SETTLE_CYCLES,
-                max_step=SETTLE_MAX_STEP, name="settle", vectors=SETTLE_VECTORS, options=""):
+                max_step=SETTLE_MAX_STEP, name="settle", vectors=SETTLE_VECTORS, options="method=trap klu"):
     """pq_pfd, pq_cp, pq_lf and pq_vtoi on transistors around the behavioural oscillator and divider."""
     period = 1.0 / F_REF
     latency = (1 - MODEL_HOLD_PHASE) * N_DIV
@@ -338,7 +338,7 @@ Cin_lockwin lockwin 0 3f
 Cin_refok refok 0 3f
 
 .ic v(vctrl)={vstart}
-.options method=trap klu {options}
+.options {options}
 .control
 pre_osdi {osdi}
 set num_threads=1

@@ -12,6 +12,10 @@ TARGET = loopbench.N_DIV * F_REF
 HARMONICS = 5
 START_DEG = 0.18                      # first compare at the detector, about where the pump settles at ss
 AIM_RUNS = 2
+
+# The fast loop settles within 10 cycles. C1 still settles with the filter zero at the end, and
+# the net pump charge that this leaves adds about 3.5 dB to the 50 MHz line at ss against a
+# 40-cycle run, so the figure errs high.
 CYCLES = 20
 WINDOW = 5                            # reference periods at the end of the run, and the window before
 PERIODIC_DB = 1.0                     # largest change of the worst sideband from one window to the next
@@ -19,7 +23,7 @@ MAX_STEP = 25e-12
 
 # The ripple is tens of microvolts on 0.7 V, well under the default reltol's 0.7 mV, so the runs
 # tighten reltol. At 1e-3 the harmonics moved by a factor of 2 between 10 and 50 ps steps.
-OPTIONS = "reltol=1e-5"
+OPTIONS = "method=trap klu reltol=1e-5"
 VECTORS = ["ref", "fb", "vctrl", "up", "dn"]
 
 
