@@ -56,7 +56,7 @@ def test_worst_sideband_in_either_order(amplitudes, harmonic):
 
 
 def test_drift_is_removed():
-    # a 20 mV ramp over the run would put about 3 mV at 50 MHz if it were left in
+    # a 20 mV ramp over the run would put about 0.5 mV at 50 MHz if it were left in
     time = uneven_time(12)
     ramp = 20e-3 * time / time[-1]
     amplitudes = spur.ripple_harmonics(time, tones(time, [2e-3, 1e-3]) + ramp, PERIOD, 10)

@@ -28,6 +28,7 @@ def main():
     # the same with one row cut short
     rows[100] = (rows[100][0], rows[100][1])
     write("wrdata_garbled.txt", rows)
+
     # spur bench: 3 mV at 50 MHz, 1 mV at 100 MHz and a 2 mV drift on vctrl over 22 periods
     time = np.arange(0.0, 440e-9 + 1e-15, 800e-12)
     vctrl = (0.72 + 3e-3 * np.sin(2 * np.pi * 50e6 * time) + 1e-3 * np.cos(2 * np.pi * 100e6 * time)
