@@ -1,0 +1,530 @@
+"""Jitter bench: random jitter at 800 MHz by source, through the loop."""
+
+import math
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from pigquad import loopbench, measure, modelbench, osc, vtoinoise
+from pigquad.spice import ROOT, Bench, SimulationError, bench_main, progress
+
+N_DIV = loopbench.N_DIV
+F_REF = loopbench.F_REF
+F_OUT = N_DIV * F_REF
+TUNE_STEP = 0.05                      # vctrl either side of the lock estimate
+ICP_SPAN = 0.02                       # pump currents swept this far either side of the lock voltage
+SOURCE_POINTS_PER_DECADE = 10         # analysis frequencies handed to the oscillator's noise runs
+PLOT_POINTS = 121
+NOISE_START_HZ = 10e3
+NOISE_STOP_HZ = 26e6
+PUMP_NOISE_STOP_HZ = 2 * F_REF         # the gated pump folds its noise at f_ref and above
+EDGE_NOISE_STOP_HZ = 100e9            # past every stage's own pole, so the folded variance is whole
+EDGE_NOISE_POINTS_PER_DECADE = 10
+EDGE_PERIOD = 4e-9
+EDGE_STEP = 2e-12
+TRIP_STEP = 0.001
+WIDTH_STEP = 5e-12
+OSCILLATOR_GROUPS = ("ring", "common bias")
+
+# Output stages whose edges set the detector's timing, with the nets they drive in pq_top and how
+# many of their edges a reference cycle counts. Both edges of up and of dn set the pump's charge.
+# pq_top has no reference buffer of its own (ref drives pq_pfd's flip-flops directly).
+EDGE_STAGES = {
+    "pq_pfd output stages": ("pq_pfd_half", "xdrv_t3_p", "xdrv_t3_n", "up", ("rise", "fall", "rise", "fall")),
+    "pq_div output stage": ("pq_count", "xmp3b", "xmn3b", "fb", ("rise",)),
+}
+
+
+@dataclass
+class OperatingPoint:
+    """Band, lock voltage and the oscillator's gains at N_DIV on the corner's own transistors."""
+    band: int
+    vlock: float
+    kvco: float
+    kvci: float
+    itune: float
+
+
+def lock_estimate(vdd, f_mid, target):
+    """vctrl for the target from the band's vmid frequency and a Kvco of about 0.25 f per volt."""
+    return vdd / 2 + (target / f_mid - 1.0) / 0.25
+
+
+def lock_from_points(volts, freqs, target, window):
+    """Lock voltage and Kvco from two tuning points."""
+    (v_low, v_high), (f_low, f_high) = volts, freqs
+    if not v_high > v_low:
+        raise measure.MeasureError(f"tuning points at {v_low:.3f} and {v_high:.3f} V do not rise")
+    if not f_high > f_low:
+        raise measure.MeasureError(f"the band does not tune upward: {f_low / 1e6:.2f} MHz at {v_low:.3f} V, "
+                                   f"{f_high / 1e6:.2f} MHz at {v_high:.3f} V")
+    kvco = (f_high - f_low) / (v_high - v_low)
+    vlock = v_low + (target - f_low) / kvco
+    if not window[0] <= vlock <= window[-1]:
+        raise measure.MeasureError(f"the band reaches {target / 1e6:.1f} MHz at {vlock:.3f} V, outside "
+                                   f"the window {window[0]:.2f} to {window[-1]:.2f} V")
+    return vlock, kvco
+
+
+def operating_point(bench):
+    """Band search at vmid, two tuning points about the lock estimate, and itune at each."""
+    vdd = bench.vdd
+    band, measured = loopbench.band_search(bench, vdd, F_OUT)
+    estimate = lock_estimate(vdd, measured[band], F_OUT)
+    volts = [estimate - TUNE_STEP, estimate + TUNE_STEP]
+
+    # run both tuning points in one deck
+    deck, runs = osc.tuning_deck(bench, vdd, [(band, volt) for volt in volts])
+    bench.run("tune", deck)
+    freqs = [osc.run_frequency(bench.folder / name, vdd) for _, _, name in runs]
+    vlock, kvco = lock_from_points(volts, freqs, F_OUT, osc.window(vdd))
+
+    # itune at the tuning points and at lock
+    currents = loopbench.itune_points(bench, vdd, volts + [vlock])
+    kvci = (freqs[1] - freqs[0]) / (currents[1] - currents[0])
+    if not kvci > 0:
+        raise measure.MeasureError(f"itune does not rise with vctrl: {currents}")
+    progress(f"operating point: band {band}, {freqs[0] / 1e6:.2f} MHz at {volts[0]:.3f} V, "
+             f"{freqs[1] / 1e6:.2f} MHz at {volts[1]:.3f} V, lock at {vlock:.3f} V, itune {currents[2] * 1e6:.2f} uA, "
+             f"Kvco {kvco / 1e6:.1f} MHz/V, Kvci {kvci / 1e12:.3f} MHz/uA")
+    return OperatingPoint(band, vlock, kvco, kvci, currents[2])
+
+
+def loop_at(bench, point, loop_model):
+    """model/loop.py's loop at N_DIV from the block runs at this corner."""
+    vdd = bench.vdd
+    volts = [point.vlock - ICP_SPAN, point.vlock, point.vlock + ICP_SPAN]
+    _, up, down = modelbench.dc_sweep(bench, vdd, volts)
+    r, c1, c2 = modelbench.filter_values(bench)
+    delay = modelbench.pump_delay(bench)
+    tau = modelbench.path_delay(bench, vdd, point.band, point.vlock)
+    loop = loop_model.Loop(icp=0.5 * float(up[1] + down[1]), r=r, c1=c1, c2=c2, kvco=point.kvco, n=N_DIV,
+                           f_ref=F_REF, pole_hz=1.0 / (2 * math.pi * tau), delay=delay)
+    progress(f"loop: Icp {loop.icp * 1e6:.2f} uA, filter {r / 1e3:.3f} kohm {c1 * 1e12:.2f} pF {c2 * 1e12:.3f} pF, "
+             f"tuning pole {loop.pole_hz / 1e6:.1f} MHz, pump delay {delay * 1e12:.0f} ps, "
+             f"bandwidth {loop_model.bandwidth_hz(loop) / 1e6:.2f} MHz, pm {loop_model.phase_margin_deg(loop):.1f} deg")
+    return loop
+
+
+def source_freqs():
+    """Log-spaced analysis points from 10 kHz to 25 MHz, both ends included."""
+    decades = math.log10(NOISE_STOP_HZ / NOISE_START_HZ)
+    count = int(math.ceil(decades * SOURCE_POINTS_PER_DECADE)) + 1
+    return np.logspace(math.log10(NOISE_START_HZ), math.log10(25e6), count)
+
+
+def oscillator_sources(noise_model, found, freqs):
+    """Check what isf.oscillator_noise returned and make each entry a source."""
+    if not isinstance(found, dict) or not found:
+        raise measure.MeasureError("the oscillator's noise came back empty")
+    sources = []
+    for name, entry in found.items():
+        try:
+            group, s_phi = entry
+        except (TypeError, ValueError) as error:
+            raise measure.MeasureError(f"oscillator source {name!r}: not a (group, spectrum) pair") from error
+        s_phi = np.asarray(s_phi, dtype=float)
+        if group not in OSCILLATOR_GROUPS:
+            raise measure.MeasureError(f"oscillator source {name!r}: group {group!r} is neither ring nor common bias")
+        if s_phi.shape != np.shape(freqs) or not np.all(np.isfinite(s_phi)) or np.any(s_phi < 0):
+            raise measure.MeasureError(f"oscillator source {name!r}: spectrum is not {len(freqs)} finite, "
+                                       f"non-negative values")
+        sources.append(noise_model.Source(str(name), group, "oscillator", np.asarray(freqs, dtype=float), s_phi))
+    return sources
+
+
+def vtoi_source(noise_model, freqs, current_noise, kvci):
+    """pq_vtoi's itune noise as open-loop phase noise, S_phi = (Kvci i_n / f)^2."""
+    freqs = np.asarray(freqs, dtype=float)
+    s_phi = (kvci * np.asarray(current_noise, dtype=float) / freqs) ** 2
+    return noise_model.Source("pq_vtoi and vmid", "common bias", "oscillator", freqs, s_phi)
+
+
+def pump_noise_deck(bench, vctrl):
+    """.noise of the pump's output current into a held vctrl with both up and down on."""
+    deck = bench.deck_head("PIGQUAD pump output noise in lock")
+    deck += f"""
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 dc {vctrl} ac 1
+Vup up 0 {{vdd}}
+Vupb upb 0 0
+Vdn dn 0 {{vdd}}
+Vdnb dnb 0 0
+Ven en 0 {{vdd}}
+Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xcp vdd 0 up upb dn dnb ibcp en en vctrl pq_cp
+Vsense itune itune_m 0
+{loopbench.ring_master(bench, "itune_m")}
+
+* read the current into vctrl as a voltage
+Hsense noise_out 0 Vctrl 1
+
+.control
+set num_threads=1
+set numdgt=12
+op
+noise v(noise_out) Vctrl dec {SOURCE_POINTS_PER_DECADE} {NOISE_START_HZ} {PUMP_NOISE_STOP_HZ}
+setplot noise1
+wrdata pump_noise.txt onoise_spectrum
+.endc
+.end
+"""
+    return deck
+
+
+def pump_noise(bench, vctrl):
+    """The pump's output noise current (A^2/Hz) while it conducts, at vctrl."""
+    path = bench.folder / "pump_noise.txt"
+    bench.run("pump_noise", pump_noise_deck(bench, vctrl))
+    freqs, vectors = measure.read_wrdata(path, ["i"])
+    if np.any(vectors["i"] < 0):
+        raise measure.MeasureError(f"{path}: negative noise density")
+    return freqs, vectors["i"] ** 2
+
+
+def pulse_widths(time, up, dn, vdd, period):
+    """Widths of the up and dn pulses that follow the second rising edge of up, at vdd / 2."""
+    widths = []
+    for name, wave in (("up", up), ("dn", dn)):
+        rises = measure.rising_edges(time, wave, vdd / 2)
+        falls = measure.falling_edges(time, wave, vdd / 2)
+        if len(rises) < 2:
+            raise measure.MeasureError(f"{name}: fewer than two pulses")
+        after = falls[falls > rises[1]]
+        if len(after) == 0 or after[0] - rises[1] > period / 2:
+            raise measure.MeasureError(f"{name}: the second pulse does not end within half a period")
+        widths.append(float(after[0] - rises[1]))
+    return widths
+
+
+def pump_duty(bench):
+    """Share of the reference period in which the pump conducts in lock.
+
+    ref and fb are the same net, so the detector sees equal edges and both outputs carry the reset
+    pulse, the pump's whole conduction in lock. The wider of up and dn is taken.
+    """
+    period = 1.0 / F_REF
+    deck = bench.deck_head("PIGQUAD detector pulses at zero phase error")
+    deck += f"""
+Vdd vdd 0 {{vdd}}
+{loopbench.reference(loopbench.REF_DELAY)}
+Vctrl vctrl 0 {{vdd / 2}}
+Ven en 0 {{vdd}}
+Xpfd vdd 0 ref ref up upb dn dnb lockwin refok pq_pfd
+Xcp vdd 0 up upb dn dnb ibcp en refok vctrl pq_cp
+Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Vsense itune itune_m 0
+{loopbench.ring_master(bench, "itune_m")}
+.options method=trap klu
+.control
+set num_threads=1
+set numdgt=12
+tran {WIDTH_STEP} {loopbench.REF_DELAY + 2.5 * period} 0 {WIDTH_STEP}
+wrdata pulses.txt v(up) v(dn)
+.endc
+.end
+"""
+    bench.run("pulses", deck)
+    time, vectors = measure.read_wrdata(bench.folder / "pulses.txt", ["up", "dn"])
+    widths = pulse_widths(time, vectors["up"], vectors["dn"], bench.vdd, period)
+    progress(f"detector pulses at zero error: up {widths[0] * 1e12:.1f} ps, dn {widths[1] * 1e12:.1f} ps")
+    return conduction_share(widths, period)
+
+
+def conduction_share(widths, period):
+    """The wider pulse as a share of the period."""
+    if len(widths) == 0 or min(widths) <= 0 or max(widths) >= period:
+        raise measure.MeasureError(f"pulse widths {widths} do not fit a period of {period * 1e9:.1f} ns")
+    return max(widths) / period
+
+
+def pump_sources(noise_model, bench, loop, vlock):
+    """The pump's gated output noise and the filter resistor's thermal noise."""
+    freqs, density = pump_noise(bench, vlock)
+    duty = pump_duty(bench)
+    progress(f"pump noise at 1 MHz {math.sqrt(np.interp(1e6, freqs, density)) * 1e12:.2f} pA/rtHz while on, "
+             f"duty {100 * duty:.2f} %; filter resistor {math.sqrt(noise_model.resistor_noise(loop.r, bench.temp)) * 1e9:.2f} nV/rtHz")
+    resistor = np.full(2, noise_model.resistor_noise(loop.r, bench.temp))
+    gated = noise_model.gated_noise(freqs, density, duty, F_REF)
+    return [
+        noise_model.Source("pq_cp", "pump and filter resistor", "pump", freqs, gated),
+        noise_model.Source("pq_lf resistor", "pump and filter resistor", "resistor",
+                           np.array([NOISE_START_HZ, NOISE_STOP_HZ]), resistor),
+    ], duty
+
+
+def read_subcircuits(*texts):
+    """Every subcircuit of the given netlists: name to (ports, lines), continuation lines joined."""
+    found, current = {}, None
+    for text in texts:
+        joined = []
+        for line in text.splitlines():
+            line = line.split("$")[0].rstrip()
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            elif line.strip() and not line.lstrip().startswith("*"):
+                joined.append(line)
+        for line in joined:
+            fields = line.split()
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                current = fields[1].lower()
+                found[current] = ([field.lower() for field in fields[2:] if "=" not in field], [])
+            elif keyword == ".ends":
+                current = None
+            elif current is not None:
+                found[current][1].append([field.lower() for field in fields])
+    return found
+
+
+def is_mos(fields):
+    return len(fields) > 5 and fields[0].startswith("x") and re.match(r"sky130_fd_pr__[np]fet_", fields[5])
+
+
+def net_loads(subcircuits, subcircuit, net):
+    """Gates and capacitors on a net, through every instance it enters below subcircuit."""
+    if subcircuit not in subcircuits:
+        raise SimulationError(f"subcircuit {subcircuit} is not in the netlists")
+    gates, caps = [], 0.0
+    for fields in subcircuits[subcircuit][1]:
+        if is_mos(fields):
+            if fields[2] == net:
+                gates.append((fields[5], [field for field in fields[6:] if "=" in field]))
+        elif fields[0].startswith("c") and net in fields[1:3] and len(fields) > 3:
+            caps += spice_value(fields[3])
+        elif fields[0].startswith("x"):
+            nodes = [field for field in fields[1:] if "=" not in field]
+            child = nodes[-1]
+            if child in subcircuits:
+                ports = subcircuits[child][0]
+                for port, node in zip(ports, nodes[:-1]):
+                    if node == net:
+                        more_gates, more_caps = net_loads(subcircuits, child, port)
+                        gates += more_gates
+                        caps += more_caps
+    return gates, caps
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk])?", text.lower())
+    if not match:
+        raise SimulationError(f"cannot read the value {text}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def stage_lines(subcircuits, name, prefix, edges):
+    """One output stage and the loads on the net it drives in pq_top, as top-level lines.
+
+    The stage is a copy of its two devices from the netlist, loaded by the real gates on its net
+    with their sources and bulks on their rails. For edges, its input is driven through a second
+    copy from a pulse with 100 ps edges behind 50 ohm. Otherwise a DC source sets its input.
+    """
+    subcircuit, pfet, nfet, net, _ = EDGE_STAGES[name]
+    devices = {}
+    for fields in subcircuits.get(subcircuit, ([], []))[1]:
+        if is_mos(fields) and fields[0] in (pfet, nfet):
+            devices[fields[0]] = (fields[5], [field for field in fields[6:] if "=" in field])
+    if set(devices) != {pfet, nfet}:
+        raise SimulationError(f"{subcircuit}: output stage {pfet}, {nfet} not found")
+    gates, caps = net_loads(subcircuits, "pq_top", net)
+    if not gates:
+        raise SimulationError(f"pq_top: no gates on {net}")
+    inp, out = f"{prefix}_in", f"{prefix}_out"
+
+    def inverter(label, source, sink):
+        p_model, p_params = devices[pfet]
+        n_model, n_params = devices[nfet]
+        return [f"X{label}p {sink} {source} vdd vdd {p_model} {' '.join(p_params)}",
+                f"X{label}n {sink} {source} 0 0 {n_model} {' '.join(n_params)}"]
+
+    lines = [f"* {name}: copy of {subcircuit} {pfet} and {nfet}, loaded as {net} in pq_top"]
+    if edges:
+        lines += [f"V{prefix}src {prefix}_src 0 PULSE(0 {{vdd}} {EDGE_PERIOD / 4} 100p 100p "
+                  f"{EDGE_PERIOD / 2 - 100e-12} {EDGE_PERIOD})",
+                  f"R{prefix}src {prefix}_src {prefix}_drive 50"]
+        lines += inverter(f"{prefix}_pre", f"{prefix}_drive", inp)
+    else:
+        lines.append(f"V{prefix}src {inp} 0 dc 0 ac 1")
+    lines += inverter(f"{prefix}_stage", inp, out)
+    for index, (model, params) in enumerate(gates):
+        rail = "vdd" if "pfet" in model else "0"
+        lines.append(f"X{prefix}_load{index} {rail} {out} {rail} {rail} {model} {' '.join(params)}")
+    lines.append(f"C{prefix}_wire {out} 0 {caps:.6g}")
+    return lines
+
+
+def edge_slews(time, value, vdd):
+    """dv/dt at vdd / 2 of the last rising and the last falling edge, V/s."""
+    slopes = np.gradient(value, time)
+    found = {}
+    for edge, edges in (("rise", measure.rising_edges(time, value, vdd / 2)),
+                        ("fall", measure.falling_edges(time, value, vdd / 2))):
+        if len(edges) == 0:
+            raise measure.MeasureError(f"no {edge} edge through {vdd / 2:.2f} V")
+        found[edge] = abs(float(np.interp(edges[-1], time, slopes)))
+        if not found[edge] > 0:
+            raise measure.MeasureError(f"the {edge} edge has no slope")
+    return found
+
+
+def trip_point(volts, out, vdd):
+    """Input at which the stage's output crosses vdd / 2 in a DC sweep."""
+    falls = measure.falling_edges(volts, out, vdd / 2)
+    if len(falls) != 1:
+        raise measure.MeasureError(f"the stage's output crosses {vdd / 2:.2f} V {len(falls)} times, not once")
+    return float(falls[0])
+
+
+def edge_sources(noise_model, bench, grid):
+    """Timing noise of the detector's and divider's output stages, as phase at the detector's input."""
+    vdd = bench.vdd
+    subcircuits = read_subcircuits(bench.netlist.read_text(), (ROOT / "ip" / "pq_top.sp").read_text())
+    edge_prefixes = {name: f"e{index}" for index, name in enumerate(EDGE_STAGES)}
+    bias_prefixes = {name: f"b{index}" for index, name in enumerate(EDGE_STAGES)}
+    bias_body = ["Vdd vdd 0 {vdd}"]
+    for name, prefix in bias_prefixes.items():
+        bias_body += stage_lines(subcircuits, name, prefix, edges=False)
+
+    # edges behind a driver copy, and each biased copy's DC transfer
+    lines = [bench.deck_head("PIGQUAD detector and divider edges")] + bias_body
+    for name, prefix in edge_prefixes.items():
+        lines += stage_lines(subcircuits, name, prefix, edges=True)
+    lines += [".options method=trap", ".control", "set num_threads=1", "set numdgt=12",
+              f"tran {EDGE_STEP} {2 * EDGE_PERIOD} 0 {EDGE_STEP}",
+              "wrdata edges.txt " + " ".join(f"v({prefix}_out)" for prefix in edge_prefixes.values())]
+    for prefix in bias_prefixes.values():
+        lines += [f"dc V{prefix}src 0 {vdd} {TRIP_STEP}", f"wrdata trip_{prefix}.txt v({prefix}_out)"]
+    bench.run("edges", "\n".join(lines + [".endc", ".end"]) + "\n")
+    time, waves = measure.read_wrdata(bench.folder / "edges.txt", list(edge_prefixes.values()))
+    trips, slews = {}, {}
+    for name in EDGE_STAGES:
+        volts, trip = measure.read_wrdata(bench.folder / f"trip_{bias_prefixes[name]}.txt", ["out"])
+        trips[name] = trip_point(volts, trip["out"], vdd)
+        slews[name] = edge_slews(time, waves[edge_prefixes[name]], vdd)
+
+    # noise of each stage with its input at the switching point
+    lines = [bench.deck_head("PIGQUAD detector and divider noise at the switching point")] + bias_body
+    lines += [".control", "set num_threads=1", "set numdgt=12"]
+    for index, (name, prefix) in enumerate(bias_prefixes.items()):
+        lines += [f"alter V{prefix}src dc = {trips[name]:.6f}",
+                  f"noise v({prefix}_out) V{prefix}src dec {EDGE_NOISE_POINTS_PER_DECADE} "
+                  f"{NOISE_START_HZ} {EDGE_NOISE_STOP_HZ}",
+                  f"setplot noise{2 * index + 1}", f"wrdata edge_noise_{prefix}.txt onoise_spectrum"]
+    bench.run("edge_noise", "\n".join(lines + [".endc", ".end"]) + "\n")
+
+    sources = []
+    for name, prefix in bias_prefixes.items():
+        freqs, vectors = measure.read_wrdata(bench.folder / f"edge_noise_{prefix}.txt", ["v"])
+        density = vectors["v"] ** 2
+        edges = EDGE_STAGES[name][4]
+        timing = noise_model.edge_timing_noise(freqs, density, [slews[name][edge] for edge in edges], F_REF, grid)
+        progress(f"{name}: trip {trips[name]:.3f} V, slew {slews[name]['rise'] / 1e9:.2f} V/ns rising and "
+                 f"{slews[name]['fall'] / 1e9:.2f} V/ns falling, {math.sqrt(np.interp(1e6, freqs, density)) * 1e9:.2f} "
+                 f"nV/rtHz at 1 MHz, {len(edges)} edges a cycle, "
+                 f"{math.sqrt(np.interp(1e6, grid, timing)) * 1e18:.3g} as/rtHz at 1 MHz")
+        sources.append(noise_model.Source(name, "detector, divider and reference buffer", "reference",
+                                          grid, (2 * math.pi * F_REF) ** 2 * timing))
+    return sources
+
+
+def figure_name(name):
+    slug = re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
+    if not slug:
+        raise measure.MeasureError(f"source {name!r} gives no figure name")
+    return f"src_{slug}_ps"
+
+
+GROUP_FIGURES = {
+    "ring": "share_ring_ps",
+    "common bias": "share_common_bias_ps",
+    "pump and filter resistor": "share_pump_filter_ps",
+    "detector, divider and reference buffer": "share_detector_divider_reference_ps",
+}
+
+
+def combine(noise_model, sources, loop, grid, f_out=F_OUT):
+    """Each source shaped by the loop and integrated over grid; the budget and the spectra."""
+    budget = noise_model.Budget()
+    spectra = {}
+    for source in sources:
+        before, after = source.output(loop, grid)
+        budget.add(source.name, source.group, noise_model.rms_jitter_ps(grid, after, f_out))
+        spectra[source.name] = (source.group, before, after)
+    names = [figure_name(name) for name in budget.shares]
+    if len(set(names)) != len(names):
+        raise measure.MeasureError(f"two sources share a figure name: {names}")
+    return budget, spectra
+
+
+def figure_lines(budget):
+    lines = [measure.format_figure("rj_ps", budget.total_ps())]
+    lines += [measure.format_figure(GROUP_FIGURES[group], ps) for group, ps in budget.group_ps().items()]
+    lines += [measure.format_figure(figure_name(name), ps) for name, ps in budget.shares.items()]
+    return lines
+
+
+def write_spectra(path, grid, spectra):
+    """L(f) by source in dBc/Hz, before and after the loop, and the total after it."""
+    total = sum(after for _, _, after in spectra.values())
+    floor = 1e-30
+    with open(path, "w") as table:
+        table.write("source,group,f_hz,l_source_dbc_hz,l_loop_dbc_hz\n")
+        for name, (group, before, after) in list(spectra.items()) + [("total", ("total", None, total))]:
+            for k, f in enumerate(grid):
+                source_db = "" if before is None else f"{10 * math.log10(max(before[k] / 2, floor)):.3f}"
+                table.write(f"{name},{group},{f:.6g},{source_db},{10 * math.log10(max(after[k] / 2, floor)):.3f}\n")
+
+
+def main():
+    bench = Bench()
+    noise_model = modelbench.load_model("noise")
+    loop_model = modelbench.load_model("loop")
+    for path in bench.folder.glob("*.txt"):
+        path.unlink()
+
+    # operating point and loop at this corner
+    point = operating_point(bench)
+    loop = loop_at(bench, point, loop_model)
+
+    # ring and common bias, from the oscillator's own noise runs
+    # isf is imported here so that this module's tests run without it
+    from pigquad import isf
+    freqs = source_freqs()
+    sources = oscillator_sources(noise_model, isf.oscillator_noise(bench, point.band, point.vlock, freqs), freqs)
+    vtoi_freqs, current_noise = vtoinoise.vtoi_noise(bench, bench.vdd, point.vlock)
+    sources.append(vtoi_source(noise_model, vtoi_freqs, current_noise, point.kvci))
+
+    # pump, filter resistor, detector and divider
+    grid = noise_model.band_grid()
+    in_loop, duty = pump_sources(noise_model, bench, loop, point.vlock)
+    sources += in_loop
+    sources += edge_sources(noise_model, bench, grid)
+
+    # shape, integrate and split
+    budget, spectra = combine(noise_model, sources, loop, grid)
+    for name, ps in budget.shares.items():
+        progress(f"{name} ({budget.groups[name]}): {ps:.3f} ps")
+    plot_grid = noise_model.band_grid(points=PLOT_POINTS)
+    _, plot_spectra = combine(noise_model, sources, loop, plot_grid)
+    write_spectra(bench.folder / "jitter_spectra.csv", plot_grid, plot_spectra)
+
+    lines = figure_lines(budget)
+    lines += [
+        measure.format_figure("band", point.band),
+        measure.format_figure("vctrl_lock_v", point.vlock),
+        measure.format_figure("kvco_mhz_per_v", point.kvco / 1e6),
+        measure.format_figure("kvci_mhz_per_ua", point.kvci / 1e12),
+        measure.format_figure("icp_ua", loop.icp * 1e6),
+        measure.format_figure("pole_mhz", loop.pole_hz / 1e6),
+        measure.format_figure("bw_mhz", loop_model.bandwidth_hz(loop) / 1e6),
+        measure.format_figure("pump_duty_pct", 100 * duty),
+    ]
+    lines.append("rj_ps is an estimate from simulated sensitivities and device noise: ngspice has no periodic "
+                 "noise analysis and its devices are silent in transient")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    bench_main(main, "jitter bench")

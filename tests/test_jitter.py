@@ -1,0 +1,202 @@
+"""Tests of the jitter bench's measurements and split."""
+
+import csv
+import math
+
+import numpy as np
+import pytest
+
+from pigquad import jitter, measure, modelbench
+
+noise = modelbench.load_model("noise")
+loop_model = modelbench.load_model("loop")
+
+FREQS = jitter.source_freqs()
+
+
+def stand_in_oscillator_noise(levels):
+    """What isf.oscillator_noise returns: flicker-shaped S_phi at the given 1 MHz levels, by source."""
+    return {name: (group, level * (1e6 / FREQS) ** 3) for name, (group, level) in levels.items()}
+
+
+def test_source_freqs_span_the_band():
+    assert FREQS[0] == pytest.approx(10e3)
+    assert FREQS[-1] == pytest.approx(25e6)
+    assert np.all(np.diff(FREQS) > 0)
+
+
+def test_lock_from_two_points():
+    vlock, kvco = jitter.lock_from_points([0.7, 0.8], [790e6, 810e6], 800e6, [0.45, 0.9, 1.35])
+    assert vlock == pytest.approx(0.75)
+    assert kvco == pytest.approx(200e6)
+
+
+def test_lock_refuses_a_band_that_tunes_down_or_misses_the_window():
+    with pytest.raises(measure.MeasureError):
+        jitter.lock_from_points([0.7, 0.8], [810e6, 790e6], 800e6, [0.45, 0.9, 1.35])
+    with pytest.raises(measure.MeasureError):
+        jitter.lock_from_points([0.7, 0.8], [600e6, 610e6], 800e6, [0.45, 0.9, 1.35])
+
+
+def test_oscillator_sources_keep_name_group_and_spectrum():
+    found = stand_in_oscillator_noise({"itune master": ("common bias", 1e-9), "ring devices": ("ring", 1e-10)})
+    sources = jitter.oscillator_sources(noise, found, FREQS)
+    assert [(source.name, source.group, source.kind) for source in sources] == [
+        ("itune master", "common bias", "oscillator"), ("ring devices", "ring", "oscillator")]
+    assert sources[1].density == pytest.approx(found["ring devices"][1])
+
+
+@pytest.mark.parametrize("garbled", [
+    {},
+    None,
+    {"ring devices": np.ones(len(FREQS))},
+    {"ring devices": ("oscillator", np.ones(len(FREQS)))},
+    {"ring devices": ("ring", np.ones(len(FREQS) - 1))},
+    {"ring devices": ("ring", np.full(len(FREQS), np.nan))},
+    {"ring devices": ("ring", -np.ones(len(FREQS)))},
+])
+def test_oscillator_sources_refuse_garbled_results(garbled):
+    with pytest.raises(measure.MeasureError):
+        jitter.oscillator_sources(noise, garbled, FREQS)
+
+
+def test_vtoi_source_is_kvci_times_current_over_f():
+    source = jitter.vtoi_source(noise, [1e4, 1e6, 3e7], [4e-12, 2e-12, 1e-12], 2e13)
+    assert source.group == "common bias"
+    assert source.density[1] == pytest.approx((2e13 * 2e-12 / 1e6) ** 2)
+
+
+def pulses(up_width, dn_width, period=20e-9, vdd=1.8):
+    time = np.linspace(0, 2.5 * period, 250001)
+    phase = time % period
+    up = np.where((time > period / 2) & (phase > 5e-9) & (phase < 5e-9 + up_width), vdd, 0.0)
+    dn = np.where((time > period / 2) & (phase > 5e-9) & (phase < 5e-9 + dn_width), vdd, 0.0)
+    return time, up, dn
+
+
+def test_pulse_widths_and_the_wider_one_in_either_order():
+    period = 20e-9
+    widths = jitter.pulse_widths(*pulses(200e-12, 260e-12), 1.8, period)
+    assert widths == pytest.approx([200e-12, 260e-12], abs=1e-12)
+    assert jitter.conduction_share(widths, period) == pytest.approx(0.013, rel=1e-2)
+    swapped = jitter.pulse_widths(*pulses(260e-12, 200e-12), 1.8, period)
+    assert jitter.conduction_share(swapped, period) == pytest.approx(0.013, rel=1e-2)
+
+
+def test_pulse_widths_refuse_missing_pulses():
+    time, up, dn = pulses(200e-12, 200e-12)
+    with pytest.raises(measure.MeasureError):
+        jitter.pulse_widths(time, up, np.zeros_like(dn), 1.8, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        jitter.conduction_share([0.0, 1e-10], 20e-9)
+
+
+def test_edge_slews_tell_rise_from_fall():
+    time = np.linspace(0, 4e-9, 40001)
+    value = np.interp(time, [0, 1e-9, 1.9e-9, 2e-9, 3e-9, 3.9e-9], [0, 0, 1.8, 1.8, 1.8, 0])
+    slews = jitter.edge_slews(time, value, 1.8)
+    assert slews["rise"] == pytest.approx(2e9, rel=1e-3)
+    assert slews["fall"] == pytest.approx(2e9, rel=1e-3)
+    value = np.interp(time, [0, 1e-9, 1.45e-9, 2e-9, 3e-9, 3.9e-9], [0, 0, 1.8, 1.8, 1.8, 0])
+    slews = jitter.edge_slews(time, value, 1.8)
+    assert slews["rise"] == pytest.approx(4e9, rel=1e-3)
+    assert slews["fall"] == pytest.approx(2e9, rel=1e-3)
+
+
+def test_edge_slews_refuse_a_flat_wave():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        jitter.edge_slews(time, np.full(101, 1.8), 1.8)
+
+
+def test_trip_point_is_the_single_crossing():
+    volts = np.linspace(0, 1.8, 1801)
+    out = 1.8 / (1 + np.exp((volts - 0.8) / 0.02))
+    assert jitter.trip_point(volts, out, 1.8) == pytest.approx(0.8, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        jitter.trip_point(volts, 1.8 - out, 1.8)
+
+
+NETLIST = """* test cells
+.subckt inner vdd vss clk out
+xa out clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xb out clk vss vss sky130_fd_pr__nfet_01v8
++ w=2 l=0.15
+Cw_clk clk vss 2f $ estimated wire load
+.ends inner
+.subckt outer vdd vss a b
+x1 vdd vss a b inner
+xc b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Cw_a a vss 0.5f
+.ends outer
+"""
+
+
+def test_net_loads_follow_the_hierarchy():
+    subcircuits = jitter.read_subcircuits(NETLIST)
+    gates, caps = jitter.net_loads(subcircuits, "outer", "a")
+    assert sorted(model for model, _ in gates) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8",
+                                                   "sky130_fd_pr__pfet_01v8"]
+    assert ["w=2", "l=0.15"] in [params for _, params in gates]
+    assert caps == pytest.approx(2.5e-15)
+
+
+def test_net_loads_refuse_an_unknown_subcircuit_and_values():
+    with pytest.raises(Exception):
+        jitter.net_loads(jitter.read_subcircuits(NETLIST), "missing", "a")
+    with pytest.raises(Exception):
+        jitter.spice_value("2ff")
+    assert jitter.spice_value("3.5p") == pytest.approx(3.5e-12)
+
+
+def test_split_adds_sources_and_groups_as_rss():
+    nominal = loop_model.Loop()
+    grid = noise.band_grid(points=400)
+    found = stand_in_oscillator_noise({"ring devices": ("ring", 1e-10), "itune master": ("common bias", 4e-10)})
+    sources = jitter.oscillator_sources(noise, found, FREQS)
+    sources.append(noise.Source("pq_lf resistor", "pump and filter resistor", "resistor",
+                                np.array([1e3, 1e8]), np.full(2, noise.resistor_noise(10e3, 125))))
+    budget, spectra = jitter.combine(noise, sources, nominal, grid)
+    shares = budget.shares
+    assert shares["itune master"] == pytest.approx(2 * shares["ring devices"], rel=1e-9)
+    assert budget.total_ps() == pytest.approx(math.sqrt(sum(ps ** 2 for ps in shares.values())))
+    lines = dict(line.split(" = ") for line in jitter.figure_lines(budget))
+    assert float(lines["rj_ps"]) == pytest.approx(budget.total_ps(), rel=1e-5)
+    assert float(lines["share_common_bias_ps"]) == pytest.approx(shares["itune master"], rel=1e-5)
+    assert float(lines["share_detector_divider_reference_ps"]) == 0.0
+    assert float(lines["src_pq_lf_resistor_ps"]) == pytest.approx(shares["pq_lf resistor"], rel=1e-5)
+
+    # the shares hold the loop's shaping: open loop the same ring source is larger
+    group, before, after = spectra["ring devices"]
+    assert group == "ring"
+    assert noise.rms_jitter_ps(grid, before, jitter.F_OUT) > shares["ring devices"]
+    assert after[0] < 1e-6 * before[0]
+    assert after[-1] == pytest.approx(before[-1], rel=0.05)
+
+
+def test_split_refuses_names_that_clash_as_figures():
+    nominal = loop_model.Loop()
+    grid = noise.band_grid(points=100)
+    found = stand_in_oscillator_noise({"ring devices": ("ring", 1e-10), "ring-devices": ("ring", 1e-10)})
+    with pytest.raises(measure.MeasureError):
+        jitter.combine(noise, jitter.oscillator_sources(noise, found, FREQS), nominal, grid)
+    with pytest.raises(measure.MeasureError):
+        jitter.figure_name("!!")
+
+
+def test_spectra_file_holds_every_source_and_the_total(tmp_path):
+    nominal = loop_model.Loop()
+    grid = noise.band_grid(points=20)
+    found = stand_in_oscillator_noise({"ring devices": ("ring", 1e-10), "itune master": ("common bias", 1e-9)})
+    _, spectra = jitter.combine(noise, jitter.oscillator_sources(noise, found, FREQS), nominal, grid)
+    path = tmp_path / "spectra.csv"
+    jitter.write_spectra(path, grid, spectra)
+    with open(path) as table:
+        rows = list(csv.DictReader(table))
+    assert {row["source"] for row in rows} == {"ring devices", "itune master", "total"}
+    at = {row["source"]: float(row["l_loop_dbc_hz"]) for row in rows if float(row["f_hz"]) == pytest.approx(grid[5])}
+    total = 10 * math.log10(10 ** (at["ring devices"] / 10) + 10 ** (at["itune master"] / 10))
+    assert at["total"] == pytest.approx(total, abs=0.01)
+    # L(f) is half of S_phi
+    open_loop = [float(row["l_source_dbc_hz"]) for row in rows if row["source"] == "ring devices"]
+    assert open_loop[0] == pytest.approx(10 * math.log10(1e-10 * (1e6 / grid[0]) ** 3 / 2), abs=0.05)
