@@ -1,5 +1,6 @@
 """Jitter bench: random jitter at 800 MHz by source, through the loop."""
 
+import csv
 import math
 import re
 from dataclasses import dataclass
@@ -14,13 +15,12 @@ F_REF = loopbench.F_REF
 F_OUT = N_DIV * F_REF
 TUNE_STEP = 0.05                      # vctrl either side of the lock estimate
 ICP_SPAN = 0.02                       # pump currents swept this far either side of the lock voltage
-SOURCE_POINTS_PER_DECADE = 10         # analysis frequencies handed to the oscillator's noise runs
+SOURCE_POINTS_PER_DECADE = 10         # analysis frequencies of the oscillator's and the blocks' noise runs
 PLOT_POINTS = 121
 NOISE_START_HZ = 10e3
 NOISE_STOP_HZ = 26e6
 PUMP_NOISE_STOP_HZ = 2 * F_REF         # the gated pump folds its noise at f_ref and above
 EDGE_NOISE_STOP_HZ = 100e9            # past every stage's own pole, so the folded variance is whole
-EDGE_NOISE_POINTS_PER_DECADE = 10
 EDGE_PERIOD = 4e-9
 EDGE_STEP = 2e-12
 TRIP_STEP = 0.001
@@ -141,36 +141,32 @@ def vtoi_source(noise_model, freqs, current_noise, kvci):
     return noise_model.Source("pq_vtoi and vmid", "common bias", "oscillator", freqs, s_phi)
 
 
+def noise_lines(output, source, stop, path, analysis=1):
+    """One .noise from 10 kHz with its output spectrum written to path; analysis counts from 1."""
+    return [f"noise v({output}) {source} dec {SOURCE_POINTS_PER_DECADE} {NOISE_START_HZ} {stop}",
+            f"setplot noise{2 * analysis - 1}", f"wrdata {path} onoise_spectrum"]
+
+
+def biased_pump(bench, refok):
+    """pq_cp biased by pq_vtoi as in pq_top, its output on vctrl, with the ring's master on itune."""
+    return ["Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi",
+            f"Xcp vdd 0 up upb dn dnb ibcp en {refok} vctrl pq_cp",
+            "Vsense itune itune_m 0",
+            loopbench.ring_master(bench, "itune_m")]
+
+
 def pump_noise_deck(bench, vctrl):
     """.noise of the pump's output current into a held vctrl with both up and down on."""
-    deck = bench.deck_head("PIGQUAD pump output noise in lock")
-    deck += f"""
-Vdd vdd 0 {{vdd}}
-Vctrl vctrl 0 dc {vctrl} ac 1
-Vup up 0 {{vdd}}
-Vupb upb 0 0
-Vdn dn 0 {{vdd}}
-Vdnb dnb 0 0
-Ven en 0 {{vdd}}
-Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
-Xcp vdd 0 up upb dn dnb ibcp en en vctrl pq_cp
-Vsense itune itune_m 0
-{loopbench.ring_master(bench, "itune_m")}
-
-* read the current into vctrl as a voltage
-Hsense noise_out 0 Vctrl 1
-
-.control
-set num_threads=1
-set numdgt=12
-op
-noise v(noise_out) Vctrl dec {SOURCE_POINTS_PER_DECADE} {NOISE_START_HZ} {PUMP_NOISE_STOP_HZ}
-setplot noise1
-wrdata pump_noise.txt onoise_spectrum
-.endc
-.end
-"""
-    return deck
+    lines = [bench.deck_head("PIGQUAD pump output noise in lock"),
+             "Vdd vdd 0 {vdd}",
+             f"Vctrl vctrl 0 dc {vctrl} ac 1",
+             "Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 {vdd}", "Vdnb dnb 0 0", "Ven en 0 {vdd}"]
+    lines += biased_pump(bench, "en")
+    lines += ["* read the current into vctrl as a voltage",
+             "Hsense noise_out 0 Vctrl 1",
+             ".control", "set num_threads=1", "set numdgt=12", "op"]
+    lines += noise_lines("noise_out", "Vctrl", PUMP_NOISE_STOP_HZ, "pump_noise.txt")
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def pump_noise(bench, vctrl):
@@ -198,34 +194,24 @@ def pulse_widths(time, up, dn, vdd, period):
     return widths
 
 
-def pump_duty(bench):
-    """Share of the reference period in which the pump conducts in lock.
+def pump_duty(bench, vctrl):
+    """Share of the reference period in which the pump conducts in lock, at vctrl.
 
     ref and fb are the same net, so the detector sees equal edges and both outputs carry the reset
     pulse, the pump's whole conduction in lock. The wider of up and dn is taken.
     """
     period = 1.0 / F_REF
-    deck = bench.deck_head("PIGQUAD detector pulses at zero phase error")
-    deck += f"""
-Vdd vdd 0 {{vdd}}
-{loopbench.reference(loopbench.REF_DELAY)}
-Vctrl vctrl 0 {{vdd / 2}}
-Ven en 0 {{vdd}}
-Xpfd vdd 0 ref ref up upb dn dnb lockwin refok pq_pfd
-Xcp vdd 0 up upb dn dnb ibcp en refok vctrl pq_cp
-Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
-Vsense itune itune_m 0
-{loopbench.ring_master(bench, "itune_m")}
-.options method=trap klu
-.control
-set num_threads=1
-set numdgt=12
-tran {WIDTH_STEP} {loopbench.REF_DELAY + 2.5 * period} 0 {WIDTH_STEP}
-wrdata pulses.txt v(up) v(dn)
-.endc
-.end
-"""
-    bench.run("pulses", deck)
+    lines = [bench.deck_head("PIGQUAD detector pulses at zero phase error"),
+             "Vdd vdd 0 {vdd}",
+             loopbench.reference(loopbench.REF_DELAY),
+             f"Vctrl vctrl 0 {vctrl}",
+             "Ven en 0 {vdd}",
+             "Xpfd vdd 0 ref ref up upb dn dnb lockwin refok pq_pfd"]
+    lines += biased_pump(bench, "refok")
+    lines += [".options method=trap klu", ".control", "set num_threads=1", "set numdgt=12",
+              f"tran {WIDTH_STEP} {loopbench.REF_DELAY + 2.5 * period} 0 {WIDTH_STEP}",
+              "wrdata pulses.txt v(up) v(dn)", ".endc", ".end"]
+    bench.run("pulses", "\n".join(lines) + "\n")
     time, vectors = measure.read_wrdata(bench.folder / "pulses.txt", ["up", "dn"])
     widths = pulse_widths(time, vectors["up"], vectors["dn"], bench.vdd, period)
     progress(f"detector pulses at zero error: up {widths[0] * 1e12:.1f} ps, dn {widths[1] * 1e12:.1f} ps")
@@ -242,7 +228,7 @@ def conduction_share(widths, period):
 def pump_sources(noise_model, bench, loop, vlock):
     """The pump's gated output noise and the filter resistor's thermal noise."""
     freqs, density = pump_noise(bench, vlock)
-    duty = pump_duty(bench)
+    duty = pump_duty(bench, vlock)
     progress(f"pump noise at 1 MHz {math.sqrt(np.interp(1e6, freqs, density)) * 1e12:.2f} pA/rtHz while on, "
              f"duty {100 * duty:.2f} %; filter resistor {math.sqrt(noise_model.resistor_noise(loop.r, bench.temp)) * 1e9:.2f} nV/rtHz")
     resistor = np.full(2, noise_model.resistor_noise(loop.r, bench.temp))
@@ -408,10 +394,8 @@ def edge_sources(noise_model, bench, grid):
     lines = [bench.deck_head("PIGQUAD detector and divider noise at the switching point")] + bias_body
     lines += [".control", "set num_threads=1", "set numdgt=12"]
     for index, (name, prefix) in enumerate(bias_prefixes.items()):
-        lines += [f"alter V{prefix}src dc = {trips[name]:.6f}",
-                  f"noise v({prefix}_out) V{prefix}src dec {EDGE_NOISE_POINTS_PER_DECADE} "
-                  f"{NOISE_START_HZ} {EDGE_NOISE_STOP_HZ}",
-                  f"setplot noise{2 * index + 1}", f"wrdata edge_noise_{prefix}.txt onoise_spectrum"]
+        lines.append(f"alter V{prefix}src dc = {trips[name]:.6f}")
+        lines += noise_lines(f"{prefix}_out", f"V{prefix}src", EDGE_NOISE_STOP_HZ, f"edge_noise_{prefix}.txt", index + 1)
     bench.run("edge_noise", "\n".join(lines + [".endc", ".end"]) + "\n")
 
     sources = []
@@ -475,6 +459,25 @@ def write_spectra(path, grid, spectra):
             for k, f in enumerate(grid):
                 source_db = "" if before is None else f"{10 * math.log10(max(before[k] / 2, floor)):.3f}"
                 table.write(f"{name},{group},{f:.6g},{source_db},{10 * math.log10(max(after[k] / 2, floor)):.3f}\n")
+
+
+def read_spectra(path):
+    """L(f) after the loop by source from a spectra file: {source: (f_hz, dBc/Hz)}, the total last."""
+    spectra = {}
+    with open(path) as table:
+        reader = csv.DictReader(table)
+        if reader.fieldnames is None or not {"source", "f_hz", "l_loop_dbc_hz"} <= set(reader.fieldnames):
+            raise measure.MeasureError(f"{path}: not a jitter spectra file")
+        for row in reader:
+            try:
+                point = (float(row["f_hz"]), float(row["l_loop_dbc_hz"]))
+            except (TypeError, ValueError) as error:
+                raise measure.MeasureError(f"{path}: unreadable row {row}") from error
+            spectra.setdefault(row["source"], []).append(point)
+    if "total" not in spectra or len(spectra) < 2:
+        raise measure.MeasureError(f"{path}: no sources or no total")
+    spectra["total"] = spectra.pop("total")
+    return {source: tuple(map(list, zip(*sorted(points)))) for source, points in spectra.items()}
 
 
 def main():

@@ -200,3 +200,30 @@ def test_spectra_file_holds_every_source_and_the_total(tmp_path):
     # L(f) is half of S_phi
     open_loop = [float(row["l_source_dbc_hz"]) for row in rows if row["source"] == "ring devices"]
     assert open_loop[0] == pytest.approx(10 * math.log10(1e-10 * (1e6 / grid[0]) ** 3 / 2), abs=0.05)
+
+
+def test_spectra_file_reads_back_with_the_total_last(tmp_path):
+    nominal = loop_model.Loop()
+    grid = noise.band_grid(points=12)
+    found = stand_in_oscillator_noise({"ring devices": ("ring", 1e-10)})
+    _, spectra = jitter.combine(noise, jitter.oscillator_sources(noise, found, FREQS), nominal, grid)
+    path = tmp_path / "spectra.csv"
+    jitter.write_spectra(path, grid, spectra)
+    back = jitter.read_spectra(path)
+    assert list(back) == ["ring devices", "total"]
+    freqs, levels = back["ring devices"]
+    assert freqs == pytest.approx(list(grid), rel=1e-5)
+    assert levels[-1] == pytest.approx(10 * math.log10(spectra["ring devices"][2][-1] / 2), abs=1e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "source,f_hz\nring,1e4\n",
+    "source,group,f_hz,l_source_dbc_hz,l_loop_dbc_hz\nring,ring,1e4,-80,-90\n",
+    "source,group,f_hz,l_source_dbc_hz,l_loop_dbc_hz\nring,ring,1e4,-80,x\ntotal,total,1e4,,-90\n",
+])
+def test_spectra_file_refuses_garbled_text(tmp_path, text):
+    path = tmp_path / "spectra.csv"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        jitter.read_spectra(path)
