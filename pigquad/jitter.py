@@ -18,8 +18,8 @@ ICP_SPAN = 0.02                       # pump currents swept this far either side
 SOURCE_POINTS_PER_DECADE = 10         # analysis frequencies of the oscillator's and the blocks' noise runs
 PLOT_POINTS = 121
 NOISE_START_HZ = 10e3
-NOISE_STOP_HZ = 26e6
-PUMP_NOISE_STOP_HZ = 2 * F_REF         # the gated pump folds its noise at f_ref and above
+BAND_STOP_HZ = 25e6
+PUMP_NOISE_STOP_HZ = 2 * F_REF        # the gated pump folds its noise at f_ref and above
 EDGE_NOISE_STOP_HZ = 100e9            # past every stage's own pole, so the folded variance is whole
 EDGE_PERIOD = 4e-9
 EDGE_STEP = 2e-12
@@ -109,9 +109,9 @@ def loop_at(bench, point, loop_model):
 
 def source_freqs():
     """Log-spaced analysis points from 10 kHz to 25 MHz, both ends included."""
-    decades = math.log10(NOISE_STOP_HZ / NOISE_START_HZ)
+    decades = math.log10(BAND_STOP_HZ / NOISE_START_HZ)
     count = int(math.ceil(decades * SOURCE_POINTS_PER_DECADE)) + 1
-    return np.logspace(math.log10(NOISE_START_HZ), math.log10(25e6), count)
+    return np.logspace(math.log10(NOISE_START_HZ), math.log10(BAND_STOP_HZ), count)
 
 
 def oscillator_sources(noise_model, found, freqs):
@@ -163,8 +163,8 @@ def pump_noise_deck(bench, vctrl):
              "Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 {vdd}", "Vdnb dnb 0 0", "Ven en 0 {vdd}"]
     lines += biased_pump(bench, "en")
     lines += ["* read the current into vctrl as a voltage",
-             "Hsense noise_out 0 Vctrl 1",
-             ".control", "set num_threads=1", "set numdgt=12", "op"]
+              "Hsense noise_out 0 Vctrl 1",
+              ".control", "set num_threads=1", "set numdgt=12", "op"]
     lines += noise_lines("noise_out", "Vctrl", PUMP_NOISE_STOP_HZ, "pump_noise.txt")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
@@ -229,14 +229,14 @@ def pump_sources(noise_model, bench, loop, vlock):
     """The pump's gated output noise and the filter resistor's thermal noise."""
     freqs, density = pump_noise(bench, vlock)
     duty = pump_duty(bench, vlock)
-    progress(f"pump noise at 1 MHz {math.sqrt(np.interp(1e6, freqs, density)) * 1e12:.2f} pA/rtHz while on, "
-             f"duty {100 * duty:.2f} %; filter resistor {math.sqrt(noise_model.resistor_noise(loop.r, bench.temp)) * 1e9:.2f} nV/rtHz")
     resistor = np.full(2, noise_model.resistor_noise(loop.r, bench.temp))
+    progress(f"pump noise at 1 MHz {math.sqrt(np.interp(1e6, freqs, density)) * 1e12:.2f} pA/rtHz while on, "
+             f"duty {100 * duty:.2f} %, filter resistor {math.sqrt(resistor[0]) * 1e9:.2f} nV/rtHz")
     gated = noise_model.gated_noise(freqs, density, duty, F_REF)
     return [
         noise_model.Source("pq_cp", "pump and filter resistor", "pump", freqs, gated),
         noise_model.Source("pq_lf resistor", "pump and filter resistor", "resistor",
-                           np.array([NOISE_START_HZ, NOISE_STOP_HZ]), resistor),
+                           np.array([NOISE_START_HZ, BAND_STOP_HZ]), resistor),
     ], duty
 
 
