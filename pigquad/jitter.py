@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from pigquad import loopbench, measure, modelbench, osc, vtoinoise
+from pigquad import isf, loopbench, measure, modelbench, osc, vtoinoise
 from pigquad.spice import ROOT, Bench, SimulationError, bench_main, progress
 
 N_DIV = loopbench.N_DIV
@@ -492,8 +492,6 @@ def main():
     loop = loop_at(bench, point, loop_model)
 
     # ring and common bias, from the oscillator's own noise runs
-    # isf is imported here so that this module's tests run without it
-    from pigquad import isf
     freqs = source_freqs()
     sources = oscillator_sources(noise_model, isf.oscillator_noise(bench, point.band, point.vlock, freqs), freqs)
     vtoi_freqs, current_noise = vtoinoise.vtoi_noise(bench, bench.vdd, point.vlock)
