@@ -453,12 +453,16 @@ def write_spectra(path, grid, spectra):
     """L(f) by source in dBc/Hz, before and after the loop, and the total after it."""
     total = sum(after for _, _, after in spectra.values())
     floor = 1e-30
-    with open(path, "w") as table:
-        table.write("source,group,f_hz,l_source_dbc_hz,l_loop_dbc_hz\n")
+
+    def level(values, k):
+        return f"{10 * math.log10(max(values[k] / 2, floor)):.3f}"
+
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["source", "group", "f_hz", "l_source_dbc_hz", "l_loop_dbc_hz"])
         for name, (group, before, after) in list(spectra.items()) + [("total", ("total", None, total))]:
             for k, f in enumerate(grid):
-                source_db = "" if before is None else f"{10 * math.log10(max(before[k] / 2, floor)):.3f}"
-                table.write(f"{name},{group},{f:.6g},{source_db},{10 * math.log10(max(after[k] / 2, floor)):.3f}\n")
+                writer.writerow([name, group, f"{f:.6g}", "" if before is None else level(before, k), level(after, k)])
 
 
 def read_spectra(path):

@@ -206,11 +206,14 @@ def test_spectra_file_reads_back_with_the_total_last(tmp_path):
     nominal = loop_model.Loop()
     grid = noise.band_grid(points=12)
     found = stand_in_oscillator_noise({"ring devices": ("ring", 1e-10)})
-    _, spectra = jitter.combine(noise, jitter.oscillator_sources(noise, found, FREQS), nominal, grid)
+    sources = jitter.oscillator_sources(noise, found, FREQS)
+    sources.append(noise.Source("pq_div output stage", "detector, divider and reference buffer", "reference",
+                                np.array([1e3, 1e8]), np.full(2, 1e-14)))
+    _, spectra = jitter.combine(noise, sources, nominal, grid)
     path = tmp_path / "spectra.csv"
     jitter.write_spectra(path, grid, spectra)
     back = jitter.read_spectra(path)
-    assert list(back) == ["ring devices", "total"]
+    assert list(back) == ["ring devices", "pq_div output stage", "total"]
     freqs, levels = back["ring devices"]
     assert freqs == pytest.approx(list(grid), rel=1e-5)
     assert levels[-1] == pytest.approx(10 * math.log10(spectra["ring devices"][2][-1] / 2), abs=1e-3)
