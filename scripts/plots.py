@@ -77,20 +77,21 @@ def lock_transient(full_path, settle_path):
 
 
 def phase_noise(path):
-    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
+    figure, axes = plt.subplots(figsize=(7.5, 3.8), dpi=100)
     spectra = jitter.read_spectra(path)
-    for source, (freqs, levels) in spectra.items():
+    colours = plt.get_cmap("tab20").colors
+    for index, (source, (freqs, levels)) in enumerate(spectra.items()):
         if source == "total":
             axes.semilogx(freqs, levels, color="black", linewidth=1.6, label="total")
         else:
-            axes.semilogx(freqs, levels, linewidth=0.8, label=source)
+            axes.semilogx(freqs, levels, color=colours[index % len(colours)], linewidth=0.9, label=source)
     axes.set_xlim(10e3, 25e6)
     axes.set_ylim(bottom=max(spectra["total"][1]) - 70)
     axes.set_xlabel("offset from 800 MHz (Hz)")
     axes.set_ylabel("L(f) after the loop (dBc/Hz)")
     axes.set_title(f"Phase noise by source, estimate, jitter bench at {path.parent.name}, N = 16", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=5.5, ncol=2, loc="lower left")
+    axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.text(0.99, 0.01, STAMP, fontsize=5, ha="right")
     figure.tight_layout()
     figure.savefig(OUT / "phase_noise.png")
