@@ -53,6 +53,8 @@ SOURCE_GROUPS = {SWITCHING: RING_GROUP, TAILS: RING_GROUP, MASTER: BIAS_GROUP, R
 
 REPLICA_NODES = {"rep", "reptail", "vpr", "otad", "otat", "vbc", "vref"}
 UNIT_NODES = {"unitd", "vunit"}
+RAILS = {"vdd", "vss"}
+LOGIC_NODE = re.compile(r"^(band\d|trim[ab]\d|t\d+b?|xdecode_\w+|xtrim[ab]_trim\d+b)$")
 
 
 class Device:
@@ -143,6 +145,8 @@ def classify(devices):
     for device in devices:
         channel = set(device.channel)
         if device.is_mosfet and device.nodes[0] == device.nodes[2]:
+            sources[device.name] = None
+        elif all(node in RAILS or LOGIC_NODE.match(node) for node in channel):
             sources[device.name] = None
         elif channel & set(RING_NODES):
             sources[device.name] = SWITCHING
@@ -726,7 +730,8 @@ def bias_phase_noise(bench, band, vctrl, devices, sources, switched_gates, switc
     # the DACs alike), so a node further down would overstate the device.
     for device in counted:
         home = home_node(on_nodes[device.name], SLOW_NODES)
-        best[device.name] = fm_phase_noise(freqs, sensitivity[home], on_nodes[device.name][home])
+        if home:
+            best[device.name] = fm_phase_noise(freqs, sensitivity[home], on_nodes[device.name][home])
     result = {name: np.zeros(len(freqs)) for name in (MASTER, REPLICA, UNIT_BIAS, TRIM_DACS, TAILS)}
     for name, s_phi in best.items():
         result[sources[name]] += s_phi
@@ -734,13 +739,18 @@ def bias_phase_noise(bench, band, vctrl, devices, sources, switched_gates, switc
 
 
 def home_node(noise_by_node, order, share=HOME_SHARE):
-    """First node in order whose noise from a device reaches `share` of the device's largest, in rms."""
+    """First node in order whose noise from a device reaches `share` of the device's largest, in rms.
+
+    A device that is silent on every node has none.
+    """
     power = {node: float(np.sum(np.asarray(noise) ** 2)) for node, noise in noise_by_node.items()}
     if not power or not all(math.isfinite(value) for value in power.values()):
         raise measure.MeasureError("no finite noise to place the device by")
     largest = max(power.values())
+    if largest == 0:
+        return None
     for node in order:
-        if node in power and power[node] >= share ** 2 * largest and largest > 0:
+        if node in power and power[node] >= share ** 2 * largest:
             return node
     raise measure.MeasureError("the device's noise reaches none of the nodes in order")
 
@@ -779,15 +789,17 @@ def oscillator_noise(bench, band, vctrl, freqs):
     The extracted ring core runs from pq_vtoi at vctrl, with the four pq_buf loaded as on the osc
     bench. Returns {source name: (group, s_phi)}, with group "ring" or "common bias" and s_phi the
     one-sided S_phi(f) in rad^2/Hz at each of freqs, of the oscillator alone. L(f) is S_phi / 2.
+    Every density here is one-sided, as ngspice's .noise gives it.
 
     Ring sources: the ISF h (rad/C) of ip and of a tail comes from charge kicks in one transient,
-    and each ring device's drain-current noise (one-sided, A/rtHz) from .noise with its terminals
-    held at BIAS_POINTS points of the cycle. White noise gives mean(h^2 i_w^2) / (2 pi f)^2 and
-    flicker mean(h i_f)^2 / (2 pi f)^2, with h the ISF of the drain node less that of the source node.
+    and each ring device's drain-current noise from .noise with its terminals held at BIAS_POINTS
+    points of the cycle. White noise i_w diffuses the phase at mean(h^2 i_w^2) / 2 rad^2/s, which
+    gives S_phi = mean(h^2 i_w^2) / (2 pi f)^2. Flicker i_f(f) gives mean(h i_f)^2 / (2 pi f)^2.
+    h is the ISF of the drain node less that of the source node.
 
-    Common-bias sources: .noise of each slow node (one-sided, V/rtHz) at the operating point, split
-    by device, and the node's d f / d V from two short transients give (df/dV)^2 v_n^2 / f^2. pq_vtoi
-    feeds itune as in the ring, but its own devices' contributions are left out, because that
+    Common-bias sources: .noise of each slow node at the operating point, split by device, and the
+    node's d f / d V from two short transients give S_phi = (df/dV)^2 v_n^2 / f^2. pq_vtoi feeds
+    itune as in the ring, and its own devices' entries are left out of the split, because that
     source is counted with the loop's. The switches of the band legs are counted with the tail legs.
     """
     return measure_oscillator(bench, band, vctrl, freqs)[0]
@@ -882,6 +894,11 @@ def main():
             lines.append(measure.format_figure(f"l_{key}_{label}_dbc", level_dbc(REPORT_FREQS, s_phi, frequency)))
     for label, frequency in (("100k", 1e5), ("1m", 1e6)):
         lines.append(measure.format_figure(f"l_total_{label}_dbc", level_dbc(REPORT_FREQS, total, frequency)))
+    with open(bench.folder / "isf_spectra.csv", "w") as table:
+        names = list(sources)
+        table.write("f_hz," + ",".join(f'"{name}"' for name in names) + "\n")
+        for index, frequency in enumerate(REPORT_FREQS):
+            table.write(f"{frequency:.6g}," + ",".join(f"{sources[name][1][index]:.6e}" for name in names) + "\n")
     lines.append(measure.format_figure("noise_minutes", details["minutes"]))
     lines.append(measure.format_figure("minutes", (time.monotonic() - started) / 60))
     print("\n".join(lines))

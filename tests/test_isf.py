@@ -144,8 +144,9 @@ def test_each_device_counts_once_at_its_first_node_down_the_chain():
     assert isf.home_node(dac, order) == "vpa"
     with pytest.raises(measure.MeasureError):
         isf.home_node({}, order)
+    assert isf.home_node({"itune": np.zeros(2), "vpa": np.zeros(2)}, order) is None
     with pytest.raises(measure.MeasureError):
-        isf.home_node({"itune": np.zeros(2)}, order)
+        isf.home_node({"vref": np.ones(2)}, order)
     with pytest.raises(measure.MeasureError):
         isf.home_node({"itune": np.array([np.nan, 1.0])}, order)
 
@@ -197,6 +198,9 @@ def test_sorts_the_core_devices_into_sources():
     assert sources["x9"] == isf.REPLICA
     assert sources["x10"] == isf.UNIT_BIAS
     assert sources["x11"] is None
+    assert sources["x16"] is None
+    assert sources["x17"] == isf.TAILS and "x17" in switches
+    assert sources["x18"] == isf.TAILS and "x18" in switches
     kicked = {device.name for device in isf.kicked_devices(devices, sources, switches)}
     assert "x2" in kicked and "x5" not in kicked and "x6" not in kicked
 

@@ -18,8 +18,8 @@ X10 vss vunit vunit vss sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=2
 X11 t1b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 X16 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10.78 l=0.15 nf=9
 X17 vpb xcellb_gp1 xcellb_gp1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
-X18 vpa
-+ xcella_gp1 t1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
+X18 xcella_gp1
++ t1 vpa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
 X19 vbc vss sky130_fd_pr__cap_mim_m3_1 l=24 w=24
 Cw0 ip in 1e-15
 .ends pq_ringcore
