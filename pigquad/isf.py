@@ -294,6 +294,14 @@ def periodic_isf(phases, values, period=2 * math.pi):
     return phases[order], values[order]
 
 
+def widest_gap(phases, period=2 * math.pi):
+    """Largest gap between neighbouring phases, around the cycle."""
+    ordered = np.sort(np.asarray(phases, dtype=float) % period)
+    if len(ordered) < 2:
+        raise measure.MeasureError("need two phases or more")
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + period]]))))
+
+
 def isf_at(isf, phase, period=2 * math.pi):
     """Linear periodic interpolation of an ISF given as sorted (phases, values)."""
     phases, values = isf
@@ -351,6 +359,13 @@ def measure_isf(bench, band, vctrl, period, ports_to_nets, tails, bias_nodes):
     tail_index = [k for k, kind in enumerate(kinds) if kind == "tail"]
     check_index = [k for k in range(NODE_KICKS + TAIL_KICKS, len(kinds))]
     node_isf = periodic_isf(phases[node_index], sensitivity[node_index])
+
+    # Refuse a cycle that the kicks left half covered, because the kick run's period is not exactly
+    # the one that placed them.
+    for name, chosen, span in (("ip", node_index, 2 * math.pi), ("tail", tail_index, math.pi)):
+        gap = widest_gap(phases[chosen], span)
+        if gap > 2.5 * span / len(chosen):
+            raise measure.MeasureError(f"the {name} kicks leave a gap of {math.degrees(gap):.0f} deg")
 
     # Cells are identical, so a tail repeats every half period.
     tail_isf = periodic_isf(np.concatenate([phases[tail_index], phases[tail_index] + math.pi]),
@@ -429,7 +444,11 @@ def read_raw(path):
 
 def device_noise_deck(bench, devices, voltages, ports_to_nets, low, high):
     """Each device alone with its terminals held at a bias point; every drain current is summed
-    into one output, and the per-device listing splits it."""
+    into one output, and the per-device listing splits it.
+
+    With every terminal held, a device's drain current noise is its own Norton source, which is
+    what a kick into its drain node stands for.
+    """
     lines = [bench.deck_head("PIGQUAD ring device noise at the cycle's bias points"),
              "Vnoisein noisein 0 dc 0 ac 1", "Rnoisein noisein 0 1k", "Rsum sum 0 1"]
     instances = []
@@ -439,7 +458,7 @@ def device_noise_deck(bench, devices, voltages, ports_to_nets, low, high):
             nets = []
             for terminal, node in zip("dgsb", device.nodes):
                 net = f"{tag}{terminal}"
-                lines.append(f"V{net} {net} 0 {voltage_at(node, point, voltages, ports_to_nets, bench.vdd):.6f}")
+                lines.append(f"V{net} {net} 0 {voltage_at(node, point, voltages, ports_to_nets):.6f}")
                 nets.append(net)
             lines.append(f"{tag} {' '.join(nets)} {device.model} {device.parameters}")
             lines.append(f"F{tag} 0 sum V{tag}d 1")
@@ -450,7 +469,7 @@ def device_noise_deck(bench, devices, voltages, ports_to_nets, low, high):
     return "\n".join(lines) + "\n", instances
 
 
-def voltage_at(node, point, voltages, ports_to_nets, vdd):
+def voltage_at(node, point, voltages, ports_to_nets):
     if node in ports_to_nets and ports_to_nets[node] == "0":
         return 0.0
     if node in voltages:

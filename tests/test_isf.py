@@ -231,3 +231,11 @@ def test_level_is_half_of_s_phi_in_dbc():
     assert isf.level_dbc(freqs, s_phi, 3e5) == pytest.approx(-80.0 - 30 * math.log10(3), abs=1e-9)
     with pytest.raises(measure.MeasureError):
         isf.level_dbc(freqs, np.zeros(3), 1e5)
+
+
+def test_widest_gap_wraps_around_the_cycle():
+    assert isf.widest_gap([0.1, 0.2, 6.0]) == pytest.approx(6.0 - 0.2)
+    assert isf.widest_gap([6.0, 0.1, 3.0]) == pytest.approx(6.0 - 3.0)
+    assert isf.widest_gap([0.5, 2.5], math.pi) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        isf.widest_gap([1.0])
