@@ -11,7 +11,9 @@ from pigquad.spice import Bench, bench_main, progress
 
 RING_NODES = ("ip", "in", "qp", "qn")
 
-# Phase zero of a ring node is the rising zero crossing of its own differential.
+# Only ip and cell a's tail are kicked. The two cells and their loads are alike, so every ring node
+# is given the ISF of ip against the rising zero crossing of its own differential, and each tail
+# that of cell a's tail against its cell's positive output; layout mismatch is ignored.
 REFERENCE = {"ip": ("ip", "in"), "in": ("in", "ip"), "qp": ("qp", "qn"), "qn": ("qn", "qp")}
 
 # kick transient
@@ -332,7 +334,8 @@ def kick_deck(bench, band, vctrl, schedule, ports_to_nets, tail, saved, stop, st
 def measure_isf(bench, band, vctrl, period, ports_to_nets, tails, bias_nodes):
     """ISF of ring node ip and of cell a's tail, and the ring's node voltages over one quiet cycle.
 
-    period is the ring's own, from an earlier run, so that the kicks step evenly through the cycle.
+    period places the kicks. It comes from a run at fewer steps a cycle, whose frequency differs by a
+    few tenths of a percent, so the kicks drift slowly through the cycle.
     """
     tail = next(node for node, output in tails.items() if output == "ip")
     schedule = kick_schedule(period)
