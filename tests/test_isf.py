@@ -239,3 +239,25 @@ def test_widest_gap_wraps_around_the_cycle():
     assert isf.widest_gap([0.5, 2.5], math.pi) == pytest.approx(2.0)
     with pytest.raises(measure.MeasureError):
         isf.widest_gap([1.0])
+
+
+def test_a_gate_is_measured_without_its_parent_move():
+    moved = {"gn7": 5e-3, "itune": 1e-3}
+    assert isf.gate_sensitivity("gn7", 10e6, moved, "itune", 5e9) == pytest.approx(1.25e9, rel=1e-12)
+    with pytest.raises(measure.MeasureError):
+        isf.gate_sensitivity("gn7", 10e6, {"gn7": 1.2e-3, "itune": 1e-3}, "itune", 5e9)
+
+
+def test_kicks_leave_room_to_settle_and_fit():
+    schedule = isf.kick_schedule(PERIOD)
+    times = np.array([centre for _, centre, _ in schedule])
+    assert np.min(np.diff(times)) >= (isf.SETTLE_CYCLES + isf.FIT_CYCLES) * PERIOD * (1 - 1e-12)
+    assert times[0] == pytest.approx(isf.START_CYCLES * PERIOD)
+    assert [kind for kind, _, _ in schedule].count("tail") == isf.TAIL_KICKS
+
+
+def test_reads_printed_values_and_refuses_missing_ones():
+    text = "v(itune) = 7.93e-01\ntest_itune_vpa = 6.1e-01\nnote: done\n"
+    assert isf.printed_values(text, ["v(itune)", "test_itune_vpa"]) == pytest.approx([0.793, 0.61])
+    with pytest.raises(measure.MeasureError):
+        isf.printed_values(text, ["v(vbc)"])
