@@ -11,7 +11,9 @@ from pigquad.spice import Bench, bench_main, progress
 
 RING_NODES = ("ip", "in", "qp", "qn")
 
-# Phase zero of a ring node is the rising zero crossing of its own differential.
+# Only ip and cell a's tail are kicked. The two cells and their loads are alike, so every ring node
+# is given the ISF of ip against the rising zero crossing of its own differential, and each tail
+# that of cell a's tail against its cell's positive output; layout mismatch is ignored.
 REFERENCE = {"ip": ("ip", "in"), "in": ("in", "ip"), "qp": ("qp", "qn"), "qn": ("qn", "qp")}
 
 # kick transient
@@ -53,6 +55,8 @@ SOURCE_GROUPS = {SWITCHING: RING_GROUP, TAILS: RING_GROUP, MASTER: BIAS_GROUP, R
 
 REPLICA_NODES = {"rep", "reptail", "vpr", "otad", "otat", "vbc", "vref"}
 UNIT_NODES = {"unitd", "vunit"}
+RAILS = {"vdd", "vss"}
+LOGIC_NODE = re.compile(r"^(band\d|trim[ab]\d|t\d+b?|xdecode_\w+|xtrim[ab]_trim\d+b)$")
 
 
 class Device:
@@ -143,6 +147,8 @@ def classify(devices):
     for device in devices:
         channel = set(device.channel)
         if device.is_mosfet and device.nodes[0] == device.nodes[2]:
+            sources[device.name] = None
+        elif all(node in RAILS or LOGIC_NODE.match(node) for node in channel):
             sources[device.name] = None
         elif channel & set(RING_NODES):
             sources[device.name] = SWITCHING
@@ -290,6 +296,14 @@ def periodic_isf(phases, values, period=2 * math.pi):
     return phases[order], values[order]
 
 
+def widest_gap(phases, period=2 * math.pi):
+    """Largest gap between neighbouring phases, around the cycle."""
+    ordered = np.sort(np.asarray(phases, dtype=float) % period)
+    if len(ordered) < 2:
+        raise measure.MeasureError("need two phases or more")
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + period]]))))
+
+
 def isf_at(isf, phase, period=2 * math.pi):
     """Linear periodic interpolation of an ISF given as sorted (phases, values)."""
     phases, values = isf
@@ -320,7 +334,8 @@ def kick_deck(bench, band, vctrl, schedule, ports_to_nets, tail, saved, stop, st
 def measure_isf(bench, band, vctrl, period, ports_to_nets, tails, bias_nodes):
     """ISF of ring node ip and of cell a's tail, and the ring's node voltages over one quiet cycle.
 
-    period is the ring's own, from an earlier run, so that the kicks step evenly through the cycle.
+    period places the kicks. It comes from a run at fewer steps a cycle, whose frequency differs by a
+    few tenths of a percent, so the kicks drift slowly through the cycle.
     """
     tail = next(node for node, output in tails.items() if output == "ip")
     schedule = kick_schedule(period)
@@ -347,6 +362,13 @@ def measure_isf(bench, band, vctrl, period, ports_to_nets, tails, bias_nodes):
     tail_index = [k for k, kind in enumerate(kinds) if kind == "tail"]
     check_index = [k for k in range(NODE_KICKS + TAIL_KICKS, len(kinds))]
     node_isf = periodic_isf(phases[node_index], sensitivity[node_index])
+
+    # Refuse a cycle that the kicks left half covered, because the kick run's period is not exactly
+    # the one that placed them.
+    for name, chosen, span in (("ip", node_index, 2 * math.pi), ("tail", tail_index, math.pi)):
+        gap = widest_gap(phases[chosen], span)
+        if gap > 2.5 * span / len(chosen):
+            raise measure.MeasureError(f"the {name} kicks leave a gap of {math.degrees(gap):.0f} deg")
 
     # Cells are identical, so a tail repeats every half period.
     tail_isf = periodic_isf(np.concatenate([phases[tail_index], phases[tail_index] + math.pi]),
@@ -425,7 +447,11 @@ def read_raw(path):
 
 def device_noise_deck(bench, devices, voltages, ports_to_nets, low, high):
     """Each device alone with its terminals held at a bias point; every drain current is summed
-    into one output, and the per-device listing splits it."""
+    into one output, and the per-device listing splits it.
+
+    With every terminal held, a device's drain current noise is its own Norton source, which is
+    what a kick into its drain node stands for.
+    """
     lines = [bench.deck_head("PIGQUAD ring device noise at the cycle's bias points"),
              "Vnoisein noisein 0 dc 0 ac 1", "Rnoisein noisein 0 1k", "Rsum sum 0 1"]
     instances = []
@@ -435,7 +461,7 @@ def device_noise_deck(bench, devices, voltages, ports_to_nets, low, high):
             nets = []
             for terminal, node in zip("dgsb", device.nodes):
                 net = f"{tag}{terminal}"
-                lines.append(f"V{net} {net} 0 {voltage_at(node, point, voltages, ports_to_nets, bench.vdd):.6f}")
+                lines.append(f"V{net} {net} 0 {voltage_at(node, point, voltages, ports_to_nets):.6f}")
                 nets.append(net)
             lines.append(f"{tag} {' '.join(nets)} {device.model} {device.parameters}")
             lines.append(f"F{tag} 0 sum V{tag}d 1")
@@ -446,7 +472,7 @@ def device_noise_deck(bench, devices, voltages, ports_to_nets, low, high):
     return "\n".join(lines) + "\n", instances
 
 
-def voltage_at(node, point, voltages, ports_to_nets, vdd):
+def voltage_at(node, point, voltages, ports_to_nets):
     if node in ports_to_nets and ports_to_nets[node] == "0":
         return 0.0
     if node in voltages:
@@ -726,7 +752,8 @@ def bias_phase_noise(bench, band, vctrl, devices, sources, switched_gates, switc
     # the DACs alike), so a node further down would overstate the device.
     for device in counted:
         home = home_node(on_nodes[device.name], SLOW_NODES)
-        best[device.name] = fm_phase_noise(freqs, sensitivity[home], on_nodes[device.name][home])
+        if home:
+            best[device.name] = fm_phase_noise(freqs, sensitivity[home], on_nodes[device.name][home])
     result = {name: np.zeros(len(freqs)) for name in (MASTER, REPLICA, UNIT_BIAS, TRIM_DACS, TAILS)}
     for name, s_phi in best.items():
         result[sources[name]] += s_phi
@@ -734,13 +761,18 @@ def bias_phase_noise(bench, band, vctrl, devices, sources, switched_gates, switc
 
 
 def home_node(noise_by_node, order, share=HOME_SHARE):
-    """First node in order whose noise from a device reaches `share` of the device's largest, in rms."""
+    """First node in order whose noise from a device reaches `share` of the device's largest, in rms.
+
+    A device that is silent on every node has none.
+    """
     power = {node: float(np.sum(np.asarray(noise) ** 2)) for node, noise in noise_by_node.items()}
     if not power or not all(math.isfinite(value) for value in power.values()):
         raise measure.MeasureError("no finite noise to place the device by")
     largest = max(power.values())
+    if largest == 0:
+        return None
     for node in order:
-        if node in power and power[node] >= share ** 2 * largest and largest > 0:
+        if node in power and power[node] >= share ** 2 * largest:
             return node
     raise measure.MeasureError("the device's noise reaches none of the nodes in order")
 
@@ -779,15 +811,17 @@ def oscillator_noise(bench, band, vctrl, freqs):
     The extracted ring core runs from pq_vtoi at vctrl, with the four pq_buf loaded as on the osc
     bench. Returns {source name: (group, s_phi)}, with group "ring" or "common bias" and s_phi the
     one-sided S_phi(f) in rad^2/Hz at each of freqs, of the oscillator alone. L(f) is S_phi / 2.
+    Every density here is one-sided, as ngspice's .noise gives it.
 
     Ring sources: the ISF h (rad/C) of ip and of a tail comes from charge kicks in one transient,
-    and each ring device's drain-current noise (one-sided, A/rtHz) from .noise with its terminals
-    held at BIAS_POINTS points of the cycle. White noise gives mean(h^2 i_w^2) / (2 pi f)^2 and
-    flicker mean(h i_f)^2 / (2 pi f)^2, with h the ISF of the drain node less that of the source node.
+    and each ring device's drain-current noise from .noise with its terminals held at BIAS_POINTS
+    points of the cycle. White noise i_w diffuses the phase at mean(h^2 i_w^2) / 2 rad^2/s, which
+    gives S_phi = mean(h^2 i_w^2) / (2 pi f)^2. Flicker i_f(f) gives mean(h i_f)^2 / (2 pi f)^2.
+    h is the ISF of the drain node less that of the source node.
 
-    Common-bias sources: .noise of each slow node (one-sided, V/rtHz) at the operating point, split
-    by device, and the node's d f / d V from two short transients give (df/dV)^2 v_n^2 / f^2. pq_vtoi
-    feeds itune as in the ring, but its own devices' contributions are left out, because that
+    Common-bias sources: .noise of each slow node at the operating point, split by device, and the
+    node's d f / d V from two short transients give S_phi = (df/dV)^2 v_n^2 / f^2. pq_vtoi feeds
+    itune as in the ring, and its own devices' entries are left out of the split, because that
     source is counted with the loop's. The switches of the band legs are counted with the tail legs.
     """
     return measure_oscillator(bench, band, vctrl, freqs)[0]
@@ -882,6 +916,11 @@ def main():
             lines.append(measure.format_figure(f"l_{key}_{label}_dbc", level_dbc(REPORT_FREQS, s_phi, frequency)))
     for label, frequency in (("100k", 1e5), ("1m", 1e6)):
         lines.append(measure.format_figure(f"l_total_{label}_dbc", level_dbc(REPORT_FREQS, total, frequency)))
+    with open(bench.folder / "isf_spectra.csv", "w") as table:
+        names = list(sources)
+        table.write("f_hz," + ",".join(f'"{name}"' for name in names) + "\n")
+        for index, frequency in enumerate(REPORT_FREQS):
+            table.write(f"{frequency:.6g}," + ",".join(f"{sources[name][1][index]:.6e}" for name in names) + "\n")
     lines.append(measure.format_figure("noise_minutes", details["minutes"]))
     lines.append(measure.format_figure("minutes", (time.monotonic() - started) / 60))
     print("\n".join(lines))

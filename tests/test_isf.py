@@ -144,8 +144,9 @@ def test_each_device_counts_once_at_its_first_node_down_the_chain():
     assert isf.home_node(dac, order) == "vpa"
     with pytest.raises(measure.MeasureError):
         isf.home_node({}, order)
+    assert isf.home_node({"itune": np.zeros(2), "vpa": np.zeros(2)}, order) is None
     with pytest.raises(measure.MeasureError):
-        isf.home_node({"itune": np.zeros(2)}, order)
+        isf.home_node({"vref": np.ones(2)}, order)
     with pytest.raises(measure.MeasureError):
         isf.home_node({"itune": np.array([np.nan, 1.0])}, order)
 
@@ -197,6 +198,9 @@ def test_sorts_the_core_devices_into_sources():
     assert sources["x9"] == isf.REPLICA
     assert sources["x10"] == isf.UNIT_BIAS
     assert sources["x11"] is None
+    assert sources["x16"] is None
+    assert sources["x17"] == isf.TAILS and "x17" in switches
+    assert sources["x18"] == isf.TAILS and "x18" in switches
     kicked = {device.name for device in isf.kicked_devices(devices, sources, switches)}
     assert "x2" in kicked and "x5" not in kicked and "x6" not in kicked
 
@@ -227,3 +231,33 @@ def test_level_is_half_of_s_phi_in_dbc():
     assert isf.level_dbc(freqs, s_phi, 3e5) == pytest.approx(-80.0 - 30 * math.log10(3), abs=1e-9)
     with pytest.raises(measure.MeasureError):
         isf.level_dbc(freqs, np.zeros(3), 1e5)
+
+
+def test_widest_gap_wraps_around_the_cycle():
+    assert isf.widest_gap([0.1, 0.2, 6.0]) == pytest.approx(6.0 - 0.2)
+    assert isf.widest_gap([6.0, 0.1, 3.0]) == pytest.approx(6.0 - 3.0)
+    assert isf.widest_gap([0.5, 2.5], math.pi) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        isf.widest_gap([1.0])
+
+
+def test_a_gate_is_measured_without_its_parent_move():
+    moved = {"gn7": 5e-3, "itune": 1e-3}
+    assert isf.gate_sensitivity("gn7", 10e6, moved, "itune", 5e9) == pytest.approx(1.25e9, rel=1e-12)
+    with pytest.raises(measure.MeasureError):
+        isf.gate_sensitivity("gn7", 10e6, {"gn7": 1.2e-3, "itune": 1e-3}, "itune", 5e9)
+
+
+def test_kicks_leave_room_to_settle_and_fit():
+    schedule = isf.kick_schedule(PERIOD)
+    times = np.array([centre for _, centre, _ in schedule])
+    assert np.min(np.diff(times)) >= (isf.SETTLE_CYCLES + isf.FIT_CYCLES) * PERIOD * (1 - 1e-12)
+    assert times[0] == pytest.approx(isf.START_CYCLES * PERIOD)
+    assert [kind for kind, _, _ in schedule].count("tail") == isf.TAIL_KICKS
+
+
+def test_reads_printed_values_and_refuses_missing_ones():
+    text = "v(itune) = 7.93e-01\ntest_itune_vpa = 6.1e-01\nnote: done\n"
+    assert isf.printed_values(text, ["v(itune)", "test_itune_vpa"]) == pytest.approx([0.793, 0.61])
+    with pytest.raises(measure.MeasureError):
+        isf.printed_values(text, ["v(vbc)"])
