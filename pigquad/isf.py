@@ -18,7 +18,7 @@ REFERENCE = {"ip": ("ip", "in"), "in": ("in", "ip"), "qp": ("qp", "qn"), "qn": (
 
 # kick transient
 STEPS = 200
-START_CYCLES = 24
+START_CYCLES = 18
 SETTLE_CYCLES = 2
 FIT_CYCLES = 2
 NODE_KICKS = 18
