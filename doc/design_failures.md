@@ -269,3 +269,37 @@ present design from hold.sp.
 - **Buffering the hold level and adding the buf bench would have taken CI over its budget** (about
   240 CPU-minutes). The model bench now measures each band at the two ends of the tuning window
   only, which saves eight oscillator transients in each of its six runs.
+
+## Reference spur
+
+- **The first spur run read −74.8 dBc, most of it settling residue**, because it started 1° off
+  lock and ran 60 cycles at a relative tolerance of 1e-3 and 10 ps steps, so the filter was still
+  moving when the ripple was taken. The bench now aims the first compare near the offset at which
+  the pump settles with two one-cycle runs, runs 20 cycles at a relative tolerance of 1e-5, and
+  fails when the worst sideband moves by more than 1 dB between the last two windows.
+- **A coarse settling run before the measured one gave −97.8 dBc**, too good, because its 100 ps
+  steps misplaced the pump pulses by 5 to 30 ps. It was dropped. The measured run keeps a 25 ps
+  step, and a 10 ps check moved the figure by 0.15 dB.
+- **Removing the drift before the DFT took about 0.6 % of each tone with it.** The mean, a line and
+  the harmonics are now fitted together.
+
+## Random jitter
+
+- **The common bias of the ring gives 129.9 ps at ss** against its 4 ps share (jitter bench at ss,
+  extracted core, band 7). The nodes that move every cell together carry flicker noise into the
+  frequency through their measured d f / d V: vbc at 9.06 GHz/V from the replica amplifier and the
+  swing reference (101.7 ps), the load gates vpa and vpb at about −2.4 GHz/V with 151 nV/√Hz at
+  1 MHz from the trim DACs' diodes, feed sinks and loop sources (60.8 ps), and the 3.9/0.5 µm itune
+  master (51.4 ps). The fix is the quiet common bias of the architecture's "Tuning bias and noise":
+  a filtered static line from a large degenerated master, separate tune legs with about a quarter
+  of the tail, and a replica amplifier and DAC bias sized for flicker. It needs the core redrawn and
+  is not made yet.
+- **The ring's own devices give 22.9 ps** against their 8 ps share, mostly flicker of the
+  minimum-length input and latch pairs (19.99 ps) and the tail legs (11.2 ps). Twice the minimum
+  length where speed allows, and loads with less d ln f / d vp, are the levers.
+- **A first impulse sensitivity fit took its period from the start-up** and gave wrong steps. Each
+  kick is now fitted from the two crossings before and the two after it with a common period, and
+  the kicks start after 18 cycles, when the start-up ringing (about ±0.3 % of the period) has died.
+- **Counting each device at the node where it moved the frequency most overstated the DAC unit
+  bias**, whose paths through the replica and the DACs cancel. Each device now counts once, at the
+  first node down the bias chain where it reaches a tenth of its largest noise.
