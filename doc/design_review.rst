@@ -31,8 +31,9 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - serious
      - Four pq_buf instances: the divider tap on ip/in and a dummy on qp/qn loaded like the
        divider's clock input. Chop swaps I with Ib at one XOR input.
-     - pq_top wires the four buffers and every loop and oscillator run carries them. The iq and buf
-       benches are not built yet (pending).
+     - pq_top wires the four buffers and every loop and oscillator run carries them. The buf bench
+       (duty and duty_mismatch) and the iq bench (iq_after, with Qb against Ib as well as Q against
+       I, 8 mismatch samples) load the core with all four.
    * - R3
      - A 20 MHz pole from vctrl to frequency and 2 ns of loop delay take the worst phase margin to
        52.5° while a memoryless model still reads 57°.
@@ -86,7 +87,9 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - minor
      - Oscillator budget −96 dBc/Hz, flicker corner reported, pq_vtoi and vmid in the jitter
        split.
-     - Jitter bench split by source. Not built yet (pending).
+     - Jitter bench split by source at ss (row random_jitter): the ring's own devices, the common
+       bias nodes, pq_vtoi and vmid, the pump and filter resistor, and the detector and divider.
+       The estimate misses the row (pending, ``random_jitter``).
    * - R10
      - A 10 to 20° reference phase step restarted a 12 µs band search.
      - minor

@@ -284,11 +284,12 @@ stays parked until N changes or a band search is requested.
 | `make unit` | the unit tests, including pq_ctrl's Icarus testbench against a behavioural stand-in for the loop |
 | `make layout` | the ring core's GDS, its Magic extraction and the merged netlist that the benches simulate (`make gds` for the GDS alone) |
 | `make osc`, `make buf`, `make power` | one bench at the typical corner |
+| `make flow` | pq_ctrl through the stock OpenROAD flow on sky130hd, with its DRC and slack (about 6 minutes) |
 | `make loop-full CORNER=tt` | the whole transistor loop at one corner |
 | `make blocks CORNER=tt` | every block testbench at one corner |
 | `make refstop` | detector and pump with the reference stopped for 200 ns, at the three corners |
 | `make crossings` | every block testbench and the osc bench at the four crossing corners of `benches/crossings.toml`, tabled in `doc/crossings.md` |
-| `make plots` | redraws `doc/plots/` from the last model, loop and loop-full runs and the GDS |
+| `make plots` | redraws `doc/plots/` from the last model, loop, loop-full and jitter runs and the GDS (`python3 scripts/plots.py phase_noise` draws one plot) |
 
 `bash .ci/run` installs what the checks use and runs `make test`.
 
@@ -322,8 +323,9 @@ and is included only by benches. The drawn ring core has its own configuration,
 | `signoff` | the project's sign-off command, installed on the machine. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. |
 | ngspice 45 | every simulation, one thread a run |
 | OpenVAF | compiles `model/pq_fbosc.va` and `model/pq_vco.va` for ngspice's OSDI interface, inside the loop, model and logic bench runs |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), OpenROAD and Yosys with read_slang | pq_ctrl from RTL to a routed layout on sky130hd in the flow bench |
 | Icarus Verilog 13 | pq_ctrl's reset test and its run through d_cosim in the logic bench, and its unit testbench |
-| Python 3 with NumPy | benches' measurements and the loop model; pytest for the unit tests; Matplotlib for `make plots` only |
+| Python 3 with NumPy | benches' measurements and the loop model; pytest for the unit tests; Matplotlib for `make plots` only, which CI does not run |
 | Magic 8.3 | draws the ring core from `layout/pq_ringcore.tcl` with the kit's device generators (`make gds`), and extracts it (`make layout`) |
 | KLayout's Python module (`$PYTHON_EXE`) | the layout picture in `doc/plots/` (`make plots`) |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models, supplied to each run by `signoff`, and Magic's technology and device generators |
