@@ -83,7 +83,7 @@ Xmrpark7 gpr7 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 
 * replica gate diode with its feed sink and loop source, the trim DACs copy them
 Xmrepdiode vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=2 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ sets the load gate from the sink current
-Xmrepfeed vpr itune vss vss sky130_fd_pr__nfet_01v8 w=66.0 l=1.0 nf=20 ad=19.1 as=19.1 pd=132.6 ps=132.6 $ same as the DAC feed sink
+Xmrepfeed vpr itune vss vss sky130_fd_pr__nfet_01v8 w=33.0 l=0.5 nf=10 ad=9.57 as=9.57 pd=66.6 ps=66.6 $ same as the DAC feed sink
 Xmrepsource vpr vbc vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 nf=6 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ same as the DAC loop source
 Xmrepmid vpr vunit vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=2 nf=2 ad=1.95 as=1.95 pd=14.0 ps=14.0 $ 16 DAC units, the mid code
 

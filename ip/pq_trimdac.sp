@@ -6,7 +6,7 @@
 Xmdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=2 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ copy of the replica gate diode, wide because its offset moves vp directly
 
 * fixed sinks, the replica has the same
-Xmfeed vp itune vss vss sky130_fd_pr__nfet_01v8 w=66.0 l=1.0 nf=20 ad=19.1 as=19.1 pd=132.6 ps=132.6 $ feed sink, about twice the diode current; long, because its offset is a large share of the I/Q error
+Xmfeed vp itune vss vss sky130_fd_pr__nfet_01v8 w=33.0 l=0.5 nf=10 ad=9.57 as=9.57 pd=66.6 ps=66.6 $ feed sink, about twice the diode current; at the tail length, because a longer one triples the gate load on itune
 Xmsource vp vbc vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 nf=6 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ loop source, takes back about half of mfeed; kept short, because at 0.3 um vbc sits 0.3 V lower
 
 * bit 0

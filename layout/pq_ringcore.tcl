@@ -263,7 +263,7 @@ proc cell_pfets {c outp outn} {
 
 # trim DAC nfets and pfets, from the centre line outward
 proc dac_nfets {c} {
-    set list [list [list dac${c}_mfeed n 66.0 1.0 20 vss itune vp$c]]
+    set list [list [list dac${c}_mfeed n 33.0 0.5 10 vss itune vp$c]]
     set bits [list \
         [list dac${c}_mbit0 n 0.42 2 1 vss gb0_$c vp$c] \
         [list dac${c}_mbit1 n 0.84 2 1 vss gb1_$c vp$c] \
@@ -282,9 +282,9 @@ proc dac_nfets {c} {
 
 proc dac_pfets {c} {
     set list [list [list dac${c}_mdiode p 3.6 0.15 2 vdd vp$c vp$c]]
-    # pad the source's slot to the long feed sink's width, so the bit switches line up with their
-    # inverters across channel 2 as they did beside the short sink
-    lappend list [list dac${c}_msource p 20.0 0.15 6 vdd vbc vp$c 25.35]
+    # pad the source's slot to the feed sink's width, so that the bit switches line up with their
+    # inverters across channel 2
+    lappend list [list dac${c}_msource p 20.0 0.15 6 vdd vbc vp$c 7.45]
     foreach k {0 1 2 3 4} {
         lappend list [list dac${c}_mpassp$k p 0.42 0.15 1 gb${k}_$c trim${c}${k}b vunit]
         lappend list [list dac${c}_minv${k}p p 0.84 0.15 1 vdd trim$c$k trim${c}${k}b]
@@ -355,7 +355,7 @@ foreach leg $REPLEGS {
 foreach k {1 2 3 4 5 6 7} {
     lappend RIGHT_N [list mrpassn$k n 0.42 0.15 1 gpr$k t$k vpr]
 }
-lappend RIGHT_N {mrepfeed n 66.0 1.0 20 vss itune vpr} {mrepmid n 6.72 2 2 vss vunit vpr} \
+lappend RIGHT_N {mrepfeed n 33.0 0.5 10 vss itune vpr} {mrepmid n 6.72 2 2 vss vunit vpr} \
     {rdum n 0.42 0.15 1 vss vss vss}
 
 set RIGHT_P {}
