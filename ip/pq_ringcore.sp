@@ -82,15 +82,15 @@ Xmrpassp7 gpr7 t7b vpr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 Xmrpark7 gpr7 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an unused leg off
 
 * replica gate diode with its feed sink and loop source, the trim DACs copy them
-Xmrepdiode vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=2 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ sets the load gate from the sink current
-Xmrepfeed vpr itune vss vss sky130_fd_pr__nfet_01v8 w=33.0 l=0.5 nf=10 ad=9.57 as=9.57 pd=66.6 ps=66.6 $ same as the DAC feed sink
-Xmrepsource vpr vbc vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 nf=6 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ same as the DAC loop source
+Xmrepdiode vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ sets the load gate from the sink current
+Xmrepfeed vpr itune vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=0.5 nf=5 ad=4.78 as=4.78 pd=33.6 ps=33.6 $ same as the DAC feed sink
+Xmrepsource vpr vbc vdd vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 nf=3 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ same as the DAC loop source
 Xmrepmid vpr vunit vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=2 nf=2 ad=1.95 as=1.95 pd=14.0 ps=14.0 $ 16 DAC units, the mid code
 
 * DAC unit bias at a low current density, so a unit is a small share of the diode current
-Xmunitn unitd itune vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.5 ad=0.418 as=0.418 pd=3.46 ps=3.46 $ about 0.37 of itune, sets the trim step
-Xmunitpd unitd unitd vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, wide for a steady trim step
-Xmunitpm vunit unitd vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies munitpd
+Xmunitn unitd itune vss vss sky130_fd_pr__nfet_01v8 w=0.625 l=0.5 ad=0.181 as=0.181 pd=1.83 ps=1.83 $ an eighth of itune
+Xmunitpd unitd unitd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode
+Xmunitpm vunit unitd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies munitpd
 Xmunitd vunit vunit vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=2 nf=2 ad=1.86 as=1.86 pd=13.4 ps=13.4 $ unit gate bias, sets the unit current
 
 * swing reference

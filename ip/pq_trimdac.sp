@@ -3,11 +3,11 @@
 .subckt pq_trimdac vdd vss itune vbc vunit trim0 trim1 trim2 trim3 trim4 vp
 
 * gate bias diode
-Xmdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=2 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ copy of the replica gate diode, wide because its offset moves vp directly
+Xmdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ copy of the replica gate diode
 
 * fixed sinks, the replica has the same
-Xmfeed vp itune vss vss sky130_fd_pr__nfet_01v8 w=33.0 l=0.5 nf=10 ad=9.57 as=9.57 pd=66.6 ps=66.6 $ feed sink, about twice the diode current; at the tail length, because a longer one triples the gate load on itune
-Xmsource vp vbc vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 nf=6 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ loop source, takes back about half of mfeed; kept short, because at 0.3 um vbc sits 0.3 V lower
+Xmfeed vp itune vss vss sky130_fd_pr__nfet_01v8 w=16.5 l=0.5 nf=5 ad=4.78 as=4.78 pd=33.6 ps=33.6 $ feed sink, about twice the diode current
+Xmsource vp vbc vdd vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 nf=3 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ loop source, takes back about half of mfeed
 
 * bit 0
 Xminv0n trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static load

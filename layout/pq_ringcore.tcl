@@ -263,7 +263,7 @@ proc cell_pfets {c outp outn} {
 
 # trim DAC nfets and pfets, from the centre line outward
 proc dac_nfets {c} {
-    set list [list [list dac${c}_mfeed n 33.0 0.5 10 vss itune vp$c]]
+    set list [list [list dac${c}_mfeed n 16.5 0.5 5 vss itune vp$c]]
     set bits [list \
         [list dac${c}_mbit0 n 0.42 2 1 vss gb0_$c vp$c] \
         [list dac${c}_mbit1 n 0.84 2 1 vss gb1_$c vp$c] \
@@ -281,10 +281,8 @@ proc dac_nfets {c} {
 }
 
 proc dac_pfets {c} {
-    set list [list [list dac${c}_mdiode p 3.6 0.15 2 vdd vp$c vp$c]]
-    # pad the source's slot to the feed sink's width, so that the bit switches line up with their
-    # inverters across channel 2
-    lappend list [list dac${c}_msource p 20.0 0.15 6 vdd vbc vp$c 7.45]
+    set list [list [list dac${c}_mdiode p 1.8 0.15 1 vdd vp$c vp$c]]
+    lappend list [list dac${c}_msource p 10.0 0.15 3 vdd vbc vp$c]
     foreach k {0 1 2 3 4} {
         lappend list [list dac${c}_mpassp$k p 0.42 0.15 1 gb${k}_$c trim${c}${k}b vunit]
         lappend list [list dac${c}_minv${k}p p 0.84 0.15 1 vdd trim$c$k trim${c}${k}b]
@@ -355,7 +353,7 @@ foreach leg $REPLEGS {
 foreach k {1 2 3 4 5 6 7} {
     lappend RIGHT_N [list mrpassn$k n 0.42 0.15 1 gpr$k t$k vpr]
 }
-lappend RIGHT_N {mrepfeed n 33.0 0.5 10 vss itune vpr} {mrepmid n 6.72 2 2 vss vunit vpr} \
+lappend RIGHT_N {mrepfeed n 16.5 0.5 5 vss itune vpr} {mrepmid n 6.72 2 2 vss vunit vpr} \
     {rdum n 0.42 0.15 1 vss vss vss}
 
 set RIGHT_P {}
@@ -368,12 +366,12 @@ foreach k {1 2 3 4 5 6 7} {
     lappend RIGHT_P [list mrpassp$k p 0.42 0.15 1 gpr$k t${k}b vpr]
     lappend RIGHT_P [list mrpark$k p 0.42 0.15 1 gpr$k t$k vdd]
 }
-lappend RIGHT_P {mrepdiode p 3.6 0.15 2 vdd vpr vpr} {mrepsource p 20.0 0.15 6 vdd vbc vpr} \
+lappend RIGHT_P {mrepdiode p 1.8 0.15 1 vdd vpr vpr} {mrepsource p 10.0 0.15 3 vdd vbc vpr} \
     {rpdum p 0.42 0.15 1 vdd vdd vdd}
 
 # unit bias and replica amplifier, right of DAC b
 set BIAS_N {
-    {munitn n 1.44 0.5 1 vss itune unitd}
+    {munitn n 0.625 0.5 1 vss itune unitd}
     {munitd n 6.4 2 2 vss vunit vunit}
     {motat n 1.25 0.5 1 vss itune otat}
     {motaa n 4.0 0.5 1 otad vref otat}
@@ -381,8 +379,8 @@ set BIAS_N {
     {bdum n 0.42 0.15 1 vss vss vss}
 }
 set BIAS_P {
-    {munitpd p 2.0 0.5 1 vdd unitd unitd}
-    {munitpm p 2.0 0.5 1 vdd unitd vunit}
+    {munitpd p 1.0 0.5 1 vdd unitd unitd}
+    {munitpm p 1.0 0.5 1 vdd unitd vunit}
     {motapd p 2.0 0.5 1 vdd otad otad}
     {motapm p 2.0 0.5 1 vdd otad vbc}
     {bpdum p 0.42 0.15 1 vdd vdd vdd}
