@@ -303,3 +303,32 @@ present design from hold.sp.
 - **Counting each device at the node where it moved the frequency most overstated the DAC unit
   bias**, whose paths through the replica and the DACs cancel. Each device now counts once, at the
   first node down the bias chain where it reaches a tenth of its largest noise.
+
+## I/Q correction
+
+- **Sample 5 of the mismatch run missed iq_after at 1.535°** (iq bench on c9261db, 8 samples at tt),
+  with its trim code at the end of the range and iq_fail set. The untrimmed error spread with a
+  sigma of about 3° (−5.2 to +4.4°), against 0.81° with mismatch off, and the trim covered only
+  16 codes of 0.24 to 0.37° either way. The kit's mismatch is a threshold shift scaled by
+  1/√(l·w·mult), so setting a large mult on one device group at a time removes its mismatch and
+  nothing else. On samples 5 and 1 that showed the trim DACs' own devices set about 92 % of the
+  spread (loop source 10/0.15 µm 34 %, feed sink 16.5/0.5 µm 35 %, diode 1.8/0.15 µm 23 %) and
+  the ring's devices about 6 %.
+- **A longer DAC diode (l = 0.3 µm) made the trim step 0.66 to 0.91° a code** and barely moved the
+  mid-code error, because it no longer matched the threshold of the 0.15 µm loads and its lower gm
+  turned every current error into a larger move of vp. It was not kept. **A longer, wider loop
+  source** took vbc from 0.945 to 0.628 V at tt, near the replica amplifier's low limit, and was
+  not kept either.
+- **A 66/1.0 µm feed sink met iq_after** (worst 0.721°) but put 238 µm² of gate on itune instead of
+  64 µm² and added 1.76 mW in band 5, so it was replaced at once.
+- **Twice the current in the DACs' and the replica's diode (3.6/0.15 µm), loop source
+  (20/0.15 µm) and feed sink (33/0.5 µm, the tails' density), with a wider unit bias (munitn
+  1.44/0.5 µm), met iq_after on every sample** (worst 0.562°, untrimmed sigma about 2.4°, step 0.31
+  to 0.38° a code, about 1.0 mW more in the core; 20d2d1e). It was reverted after its whole CI run,
+  because two rows broke. At ff the moved bands left 800 MHz 8.1 % above band 4's vmid frequency
+  and 7.0 % below band 5's, and the model's cold start at N = 16 never ended its band search, so
+  lock_time printed no figure. The spur run's worst sideband still moved by 1.53 dB between its last
+  two windows, so the bench refused the ripple as not yet periodic. The DAC sizing has to come with
+  bands that keep every N well inside the controller's ±7 % and with a longer spur run, which the
+  core's redraw for the quiet bias will bring. The range of the drawn core still covers only about
+  ±1.5 sigma of the untrimmed error.
