@@ -325,8 +325,8 @@ present design from hold.sp.
   (20/0.15 µm) and feed sink (33/0.5 µm, the tails' density), with a wider unit bias (munitn
   1.44/0.5 µm), met iq_after on every sample** (worst 0.562°, untrimmed sigma about 2.4°, step 0.31
   to 0.38° a code, about 1.0 mW more in the core; 20d2d1e). It was reverted after its whole CI run,
-  because two rows broke. At ff the moved bands left 800 MHz 8.1 % above band 4's vmid frequency
-  and 7.0 % below band 5's, and the model's cold start at N = 16 never ended its band search, so
+  because two rows broke. At ff the moved bands put band 4's vmid frequency about 8 % below 800 MHz
+  and band 5's about 7 % above it (from their lock voltages and Kvco at N = 16), and the model's cold start at N = 16 never ended its band search, so
   lock_time printed no figure. The spur run's worst sideband still moved by 1.53 dB between its last
   two windows, so the bench refused the ripple as not yet periodic. The DAC sizing has to come with
   bands that keep every N well inside the controller's ±7 % and with a longer spur run, which the
