@@ -35,13 +35,13 @@ chop, the divider's reset) are static, so those benches drive them as preset cod
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of commit 37df6ff, made with `.ci/run` in a
-fresh clone (the CI run of a6ee150, whose blocks and benches are the same, printed the same
-figures). pq_ringcore is simulated from its extracted layout (Magic, capacitance only, parallel
-fingers merged) and every other block from its schematic with estimated wire loads, so "extracted
-core" in the table means the drawn core among schematic neighbours. The model figures come from the
-behavioural loop built from those runs. The spur, I/Q, jitter and flow rows have no bench yet and
-stand in `signoff/pending`.
+Every figure below comes from the whole `signoff run` of commit c1a55df, made with `.ci/run` in a
+fresh clone with an empty HOME. pq_ringcore is simulated from its extracted layout (Magic,
+capacitance only, parallel fingers merged) and every other block from its schematic with estimated
+wire loads, so "extracted core" in the table means the drawn core among schematic neighbours. The
+model figures come from the behavioural loop built from those runs, and the jitter figure is an
+estimate from simulated sensitivities and device noise. The run ended in SIGNOFF OPEN, because
+random_jitter and iq_after miss their limits and stand in `signoff/pending`.
 
 | row | limit | result | bench, corners, source |
 |---|---|---|---|
@@ -58,11 +58,24 @@ stand in `signoff/pending`.
 | lock_freq | at most 0.1 % | 0.040 % (ss) | loop, as above |
 | model_agreement | at most 20 % | 3.03 % (ff) | loop, tt, ss, ff, model against the settling run |
 | deterministic_jitter (stretch) | at most 5 ps | 4.67 ps (ff) | loop, whole IP in lock, extracted core |
+| random_jitter | at most 12 ps | 131.9 ps, unmet | jitter, ss, extracted core, estimate through the model |
+| ref_spur | at most −35 dBc | −94.3 dBc | spur, ss, transistor detector, pump and filter around the model fitted to the extracted core's gain |
+| ref_spur_stretch | at most −45 dBc | −94.3 dBc | spur, as above |
+| iq_after | at most 1.5° | 1.535° (sample 5), unmet | iq, tt, 8 fixed-seed mismatch samples, extracted core, pq_ctrl through d_cosim |
+| iq_before (stretch) | reported | 0.79 to 5.21° | iq, as above, trim code 16 |
 | power | at most 14 mW | 9.35 mW | power, tt, N = 16 started in lock, extracted core |
 | duty | at most 3 % | 0.35 % (ff, −40 °C) | buf, tt, ss, ff at −40 and 125 °C, extracted core |
 | duty_mismatch | at most 3 % | 1.13 % (sample 8) | buf, tt, 8 fixed-seed mismatch samples, extracted core |
 | logic_bench | 0 failures | 0 of 16 cases | logic, Icarus through d_cosim around the model |
 | logic_reset | 0 unknown bits | 0 | logic, Icarus |
+| logic_routed | 0 violations | 0 | flow, stock sky130hd flow |
+| logic_slack | at least 0 ns | 0.103 ns (hold, fast corner) | flow, slow and fast libraries, 5 % derate |
+| ringcore_area (stretch) | reported | 28,211 µm² | the drawn core's bounding box |
+
+The power row holds the analog blocks. The flow estimates pq_ctrl's power at 0.58 mW at its slow
+corner and 0.85 mW at its fast corner from default switching activity, and its cells take
+9,762 µm² on a 21,721 µm² die, so the IP with its controller stays under the 14 mW limit at about
+10.2 mW.
 
 The worst value over the corners is given. The buf bench tunes the ring core, pq_vtoi and the four
 pq_buf, loaded as in pq_top with 40 fF on each pin, to within 2 % of 500 and 800 MHz by band and
@@ -119,10 +132,113 @@ specification's split at every corner:
   periods and that the first pump pulse moves vctrl the way that removes the error. The lock rows
   and the deterministic-jitter stretch row are judged over the last five cycles of this run.
 
+The spur bench works at ss, where the row is set. It finds the band that reaches 800 MHz with a
+band search at vmid on the extracted core, pq_vtoi and the four pq_buf, and takes two vctrl points
+about the lock estimate, which give Kvco through pq_vtoi (178.1 MHz/V in band 7 at ss) and the lock
+voltage (0.7245 V). pq_pfd, pq_cp, pq_lf, pq_hold and pq_vtoi then run on transistors around
+`model/pq_fbosc.va` fitted to those points, at N = 16 from the lock voltage. Two one-cycle runs aim
+the first compare where the pump settles, and the measured run lasts 20 reference cycles at 25 ps
+steps and a relative tolerance of 1e-5. The mean, a line and the first five harmonics of 50 MHz are
+fitted together to vctrl over the last five periods, and each harmonic k gives a sideband of
+Kvco·Vk/(2·k·fref). The tuning pole's attenuation is left out, which overstates the spur. The
+bench fails when the worst sideband moves by more than 1 dB between the last window and the one
+before, because the ripple is then not yet periodic. In lock the reset pulses are about 240 ps
+wide, the down current is about 4.5 % stronger than the up current while both conduct, and the net
+charge a cycle is about 0.05 fC. The 50 MHz ripple is 0.011 mV, against the plan's 5 mV.
+
+The iq bench runs once for each of the 8 fixed-seed mismatch samples at tt. It tunes the
+extracted core, pq_vtoi and the four pq_buf, loaded as on the buf bench, to within 2 % of 800 MHz,
+and takes the I/Q error as the lag of Q's fundamental behind I's beyond 90°, and of Qb's behind
+Ib's, from a DFT over whole periods. The error at code 16 is err_before_deg, and a line through
+codes 8, 16 and 24 gives the trim step. Two slow sweeps of pq_iqdet's transistors, driven through
+300 Ω with 50 ps edges and Q sliding through quadrature at 0.3° a reference cycle, one with chop low
+and rising and one with chop high and falling, give the detector's gain, its offsets in both chop
+states and the comparator's offset from the decisions. pq_ctrl's cold start at N = 16 then runs in
+Icarus through d_cosim around the behavioural loop with these figures, and the code that it
+applies is put on the extracted core for err_after_deg. A sample whose calibration fails keeps its
+figures and stays in the row.
+
+| sample | error at code 16, magnitude | trim step a code | comparator offset | final trima, trimb | iq_fail | error after |
+|---|---|---|---|---|---|---|
+| 1 | 4.374° | −0.309° | −8.7 mV | 30, 2 | 1 | 0.229° |
+| 2 | 3.050° | −0.304° | −2.2 mV | 27, 5 | 0 | 0.446° |
+| 3 | 2.282° | −0.331° | 10.5 mV | 23, 9 | 0 | 0.222° |
+| 4 | 0.787° | −0.249° | −15.7 mV | 12, 20 | 0 | 0.533° |
+| 5 | 5.208° | −0.241° | 7.3 mV | 0, 31 | 1 | 1.535° |
+| 6 | 0.786° | −0.365° | 13.9 mV | 18, 14 | 0 | 0.228° |
+| 7 | 3.868° | −0.288° | −9.0 mV | 28, 4 | 0 | 0.424° |
+| 8 | 1.588° | −0.241° | 2.7 mV | 21, 11 | 0 | 0.355° |
+
+The untrimmed error spreads with a sigma of about 3° (0.81° with mismatch off), while the trim
+reaches only 16 codes of 0.24 to 0.37° either way. About 92 % of that spread comes from the trim
+DACs' own diode, loop source and feed sink, found by removing one device group's mismatch at a
+time on samples 5 and 1. Doubling their current met the row but moved the bands at ff so far that
+the cold start at N = 16 never ended its band search, so it was reverted (`doc/design_failures.md`,
+I/Q correction). Sample 5's error
+is beyond it, so its code ends at 0 with iq_fail set and the row misses there (open item). Sample 1
+also sets iq_fail, because its trip code with chop high lies past code 31, but the mean of its two
+trip codes still corrects it.
+
+The jitter bench estimates random jitter at ss and 800 MHz from simulated sensitivities and device
+noise, because ngspice has no periodic noise analysis. It finds the band and lock voltage as the
+spur bench does, measures Icp, R, C1, C2, the tuning pole and the pump delay at the corner for
+model/loop.py's loop at N = 16, and adds the following sources, each integrated from 10 kHz to
+25 MHz:
+
+- The ring's own devices. Eighteen 1 fC kicks into ip across one period and six into a cell's tail
+  in one transient give the impulse sensitivity of the ring nodes and the tails, and the four nodes
+  and both tails are taken to share them. Each ring and tail device is held at 16 points of the
+  cycle and a .noise run gives its white and flicker current. The phase noise is the cycle mean of
+  h²·i² for white noise, and the square of the cycle mean of h·i for flicker, over (2πf)².
+- The common bias. Each slow node (itune, vunit, vbc, vpa, vpb and the widest leg gates) has its
+  .noise at the operating point and its d f / d V from a 5 mV shift in two short runs, and each
+  device is counted once, at the first node down the bias chain that it reaches.
+- pq_vtoi's itune noise through Kvci, the pump's noise over the share of the period that it
+  conducts, the filter resistor's 4kTR, and the timing noise of the detector's and divider's output
+  stages (their noise at the switching point over their slew).
+
+The oscillator and bias sources are shaped by 1 − H(f) and the in-loop sources by N·H(f). The
+estimate at ss (band 7, vctrl 0.7245 V, Kvco 178.1 MHz/V, Kvci 21.26 MHz/µA, Icp 73.9 µA, tuning
+pole 26.1 MHz, bandwidth 2.25 MHz) is 131.9 ps against 12 ps, far over the limit, because of the
+ring's common bias:
+
+| group (share in the plan) | source | jitter |
+|---|---|---|
+| common bias (4 ps), 129.9 ps in all | replica amplifier and swing reference | 101.7 ps |
+| | trim DACs | 60.8 ps |
+| | itune master | 51.4 ps |
+| | pq_vtoi and vmid | 13.3 ps |
+| | DAC unit bias | 0.002 ps |
+| ring (8 ps), 23.0 ps in all | switching devices and loads | 20.1 ps |
+| | tail legs and switches | 11.3 ps |
+| pump and filter resistor (1.5 ps), 1.39 ps in all | pq_cp | 1.24 ps |
+| | pq_lf resistor | 0.62 ps |
+| detector, divider and reference (3 ps), 0.20 ps in all | pq_pfd output stages | 0.14 ps |
+| | pq_div output stage | 0.15 ps |
+| total | | 131.9 ps |
+
+pq_top has no reference buffer of its own, because ref drives pq_pfd's flip-flops directly, so that
+group holds the detector and divider alone. The phase noise by source is in `doc/plots/`.
+
+![phase noise by source](doc/plots/phase_noise.png)
+
+The flow bench takes pq_ctrl through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`,
+`flow/pq_ctrl.sdc`) with the slang front end, CORNERS = slow fast (ss at 100 °C and 1.60 V, ff at
+−40 °C and 1.95 V, because the cell library has no 125 °C view), a 5 % derate on cell and net
+delays and 20 ns on ref_clk. fb8 and iqcmp are captured on the falling edge, so they are timed as
+half-cycle paths. The bench reads the router's DRC report and the final timing and power reports.
+The controller has 951 cells (157 flip-flops) and 9,762 µm² of cells on a 21,721 µm² die. The flow
+estimates its power at 0.58 mW (slow) to 0.85 mW (fast) from default switching activity, not from a
+simulated workload, and with the 9.35 mW of the analog blocks that stays under the 14 mW power
+limit. The worst slack is a hold at the fast corner (0.103 ns, reset removal); the worst setup
+slack is 6.01 ns on the half-cycle input paths.
+
 The lock transient in `doc/plots/` lays the settling run at tt over the whole transistor loop of
 `make loop-full` below, and the tuning curves are the model bench's band table at tt (the two
-ends of each band). Both were drawn by `make plots` (`scripts/plots.py`) from the CI run of 37df6ff
-and the loop-full run at tt on the extracted core of a6ee150, whose blocks are the same.
+ends of each band). The lock transient was drawn by `make plots` (`scripts/plots.py`) from the CI
+run of 37df6ff and the loop-full run at tt on the extracted core of a6ee150, whose blocks are the
+same as c1a55df's. The tuning curves and the phase noise were drawn from the CI run of c1a55df
+(`python3 scripts/plots.py tuning_curves phase_noise`), and the tuning curves came out unchanged.
 
 ### Whole transistor loop
 
@@ -143,30 +259,35 @@ run, so they hold the settling residue as well as the static error.
 
 ### Cost
 
-The whole `.ci/run` of 37df6ff in a fresh clone took 58.3 minutes and 236.0 CPU-minutes
-(`/usr/bin/time`, all processes), with the four planted faults, against CI's budget of 240
-CPU-minutes and 60 minutes. One `make loop-full` run shared the 8 cores for its first 22 minutes.
-The same run of a6ee150 took 54.6 minutes and 211.8 CPU-minutes with that run and three block
-decks beside it, so the margin is small either way. The table gives the wall time of each run from
-its folder's time stamps. signoff runs up to eight benches at once, so a run's CPU time is close to
-its wall time. It schedules benches in the order of the rows, so the loop bench starts 11 minutes
-in, and the faults ran from the 38th minute on, each fault's corners a few at a time.
+The whole `.ci/run` of c1a55df in a fresh clone with an empty HOME, on 8 idle cores, took 28.5
+minutes and 154.5 CPU-minutes (`/usr/bin/time`, all processes), with the four planted faults,
+against CI's budget of 300 CPU-minutes and 60 minutes. pigquad's rows took 16.4 minutes and its
+three faults 10.9 minutes, and pq_ringcore's whole run 2 minutes. The table gives the wall time
+of each run from its folder's time stamps. signoff runs up to eight benches at once, so a run's
+CPU time is close to its wall time, except the flow's, which uses two cores. It starts the benches
+in the order of the rows, which lists the longest first, so the loop bench starts at once.
 
 | bench | runs | wall time of one run | what a run holds |
 |---|---|---|---|
 | layout | 1 | under 1 min | `make layout`: Magic draws and extracts the core, fingers merged |
-| osc | 6 (tt, ss, ff at −40 and 125 °C) | 5.7 to 7.6 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 16 transients at the band ends |
-| model | 3 (tt, ss, ff) | 9.7 to 11.9 min | DC sweep, filter admittance, pump delay, 16 band transients, tuning-path step, pq_vtoi noise, three cold starts of pq_ctrl around the behavioural loop |
-| loop | 3 | 18.8 to 25.9 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
-| power | 1 (tt) | 9.5 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
-| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 1.3 to 2.7 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
-| logic | 1 | 3.1 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
-| fault band_leg_wrong_output | 6, as osc | 4.6 to 6.5 min | `make layout` and osc with the patch |
-| fault vtoi_gain_doubled | 3, as model | 8.6 to 10.4 min | model with the patch |
-| fault band_compare_inverted | 1, as logic | 4.7 min | logic with the patch |
-| pq_ringcore: DRC, LVS, pex | 1 | 0.5 min | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction |
-| pq_ringcore: ring | 6 (tt, ss, ff at −40 and 125 °C) | 0.4 to 0.5 min | extracted core, pq_vtoi, four pq_buf, band 7 at the top of the window |
-| fault trim_bit_open | 1 | 0.4 min | `make gds` with the patch, then LVS |
+| loop | 3 | 10.9 to 14.7 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
+| flow | 1 | 4.5 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores |
+| jitter | 1 (ss) | 8.4 min | band search, two tuning points, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, one charge-kick transient, 16 bias points of .noise |
+| model | 3 (tt, ss, ff) | 4.2 to 5.4 min | DC sweep, filter admittance, pump delay, 16 band transients, tuning-path step, pq_vtoi noise, three cold starts of pq_ctrl around the behavioural loop |
+| power | 1 (tt) | 6.1 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
+| osc | 6 (tt, ss, ff at −40 and 125 °C) | 2.6 to 3.4 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 16 transients at the band ends |
+| iq | 8 (samples at tt) | 2.1 to 2.8 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim, the final code |
+| spur | 1 (ss) | 2.5 min | band search (4 transients), two-point run, two one-cycle aiming runs, 20 cycles in lock |
+| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.5 to 1.2 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
+| logic | 1 | 1.3 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
+| fault band_leg_wrong_output | 6, as osc | 2.8 to 3.8 min | `make layout` and osc with the patch |
+| fault vtoi_gain_doubled | 1, tt | 5.2 min | model with the patch, judged on bandwidth_nominal (4.56 MHz with the patch) |
+| fault band_compare_inverted | 1, as logic | 1.8 min | logic with the patch |
+| pq_ringcore: DRC, LVS, pex, ring, fault trim_bit_open | 1, 6 and 1 | 2 min in all | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction, band 7 at the top of the window, `make gds` with the patch and LVS |
+
+Each bench ran in less wall time here than in the whole runs of 37df6ff (58.3 minutes, with a
+`make loop-full` run sharing the cores for its first 22 minutes) and 3223c8c (45.4 minutes), for
+example 18.8 to 25.9 minutes for a loop run of 37df6ff. The cause was not looked into.
 
 ### Crossings
 
@@ -209,7 +330,7 @@ channel beside the row or to the row's rail. The ring nodes are interleaved on t
 in, qn), so that no node runs beside its complement. The picture above is drawn by
 `scripts/layout_plot.py` (`make plots`) from the GDS of 37df6ff.
 
-| check (`signoff/pq_ringcore.toml`, CI run of 37df6ff) | result |
+| check (`signoff/pq_ringcore.toml`, CI run of c1a55df) | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen against `ip/pq_ringcore.sp` and its sub-blocks | match |
@@ -219,7 +340,7 @@ in, qn), so that no node runs beside its complement. The picture above is drawn 
 
 The ring bench (`pigquad/ring.py`) runs the extracted core in band 7 with vctrl at the top of the
 tuning window, pq_vtoi driving itune and the four pq_buf loaded as on the osc bench
-(top_band_drawn, at least 800 MHz):
+(top_band_drawn, at least 800 MHz, CI run of c1a55df):
 
 | corner | −40 °C | 125 °C |
 |---|---|---|
