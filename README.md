@@ -451,6 +451,15 @@ and is included only by benches. The drawn ring core has its own configuration,
 | KLayout's Python module (`$PYTHON_EXE`) | the layout picture in `doc/plots/` (`make plots`) |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models, supplied to each run by `signoff`, and Magic's technology and device generators |
 
+## Release
+
+`signoff run --release` applies the release bars, under which an open item fails. Run on the
+blocks of c1a55df, it ends in SIGNOFF PASS for pq_ringcore. For pigquad it ends in SIGNOFF FAIL: the
+three planted faults are caught, 20 of its 22 rows pass, and the spec group fails on random_jitter (131.9 ps against 12 ps) and iq_after (1.535° on
+sample 5 against 1.5°), so a release still lacks those two rows. Neither has an out_of_reach
+record in the locked limits, which only a change there can give, so both stay open in
+`signoff/pending`, with the project's own items, until they are met.
+
 ## Open items
 
 `signoff/pending` lists every row, cell and fault of the specification that is not built or not met
