@@ -13,7 +13,6 @@ from pigquad.spice import ROOT, Bench, SimulationError, bench_main, progress
 N_DIV = loopbench.N_DIV
 F_REF = loopbench.F_REF
 F_OUT = N_DIV * F_REF
-TUNE_STEP = 0.05                      # vctrl either side of the lock estimate
 ICP_SPAN = 0.02                       # pump currents swept this far either side of the lock voltage
 SOURCE_POINTS_PER_DECADE = 10         # analysis frequencies of the oscillator's and the blocks' noise runs
 PLOT_POINTS = 121
@@ -46,39 +45,19 @@ class OperatingPoint:
     itune: float
 
 
-def lock_estimate(vdd, f_mid, target):
-    """vctrl for the target from the band's vmid frequency and a Kvco of about 0.25 f per volt."""
-    return vdd / 2 + (target / f_mid - 1.0) / 0.25
-
-
-def lock_from_points(volts, freqs, target, window):
-    """Lock voltage and Kvco from two tuning points."""
-    (v_low, v_high), (f_low, f_high) = volts, freqs
-    if not v_high > v_low:
-        raise measure.MeasureError(f"tuning points at {v_low:.3f} and {v_high:.3f} V do not rise")
-    if not f_high > f_low:
-        raise measure.MeasureError(f"the band does not tune upward: {f_low / 1e6:.2f} MHz at {v_low:.3f} V, "
-                                   f"{f_high / 1e6:.2f} MHz at {v_high:.3f} V")
-    kvco = (f_high - f_low) / (v_high - v_low)
-    vlock = v_low + (target - f_low) / kvco
-    if not window[0] <= vlock <= window[-1]:
-        raise measure.MeasureError(f"the band reaches {target / 1e6:.1f} MHz at {vlock:.3f} V, outside "
-                                   f"the window {window[0]:.2f} to {window[-1]:.2f} V")
-    return vlock, kvco
-
-
 def operating_point(bench):
     """Band search at vmid, two tuning points about the lock estimate, and itune at each."""
     vdd = bench.vdd
     band, measured = loopbench.band_search(bench, vdd, F_OUT)
-    estimate = lock_estimate(vdd, measured[band], F_OUT)
-    volts = [estimate - TUNE_STEP, estimate + TUNE_STEP]
 
     # run both tuning points in one deck
-    deck, runs = osc.tuning_deck(bench, vdd, [(band, volt) for volt in volts])
-    bench.run("tune", deck)
-    freqs = [osc.run_frequency(bench.folder / name, vdd) for _, _, name in runs]
-    vlock, kvco = lock_from_points(volts, freqs, F_OUT, osc.window(vdd))
+    def frequencies(volts):
+        deck, runs = osc.tuning_deck(bench, vdd, [(band, volt) for volt in volts])
+        bench.run("tune", deck)
+        return [osc.run_frequency(bench.folder / name, vdd) for _, _, name in runs]
+
+    found = loopbench.lock_voltage(bench, vdd, band, measured[band], F_OUT, frequencies)
+    volts, freqs, vlock, kvco = found.volts, found.freqs, found.vlock, found.slope
 
     # itune at the tuning points and at lock
     currents = loopbench.itune_points(bench, vdd, volts + [vlock])

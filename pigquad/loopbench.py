@@ -101,26 +101,42 @@ def open_loop(bench, vdd, band, vctrl, name):
     return measure.frequency(out), edges, release
 
 
+def lock_estimate(vdd, f_mid, target):
+    """vctrl for the target from the band's vmid frequency and a Kvco of about 0.25 f per volt."""
+    return osc.window(vdd)[1] + (target / f_mid - 1.0) / 0.25
+
+
+def lock_from_points(volts, freqs, target, window):
+    """Lock voltage and Kvco from two tuning points."""
+    (v_low, v_high), (f_low, f_high) = volts, freqs
+    if not v_high > v_low:
+        raise measure.MeasureError(f"tuning points at {v_low:.3f} and {v_high:.3f} V do not rise")
+    if not f_high > f_low:
+        raise measure.MeasureError(f"the band does not tune upward: {f_low / 1e6:.2f} MHz at {v_low:.3f} V, "
+                                   f"{f_high / 1e6:.2f} MHz at {v_high:.3f} V")
+    kvco = (f_high - f_low) / (v_high - v_low)
+    vlock = v_low + (target - f_low) / kvco
+    if not window[0] <= vlock <= window[-1]:
+        raise measure.MeasureError(f"the band reaches {target / 1e6:.1f} MHz at {vlock:.3f} V, outside "
+                                   f"the window {window[0]:.2f} to {window[-1]:.2f} V")
+    return vlock, kvco
+
+
 def lock_voltage(bench, vdd, band, f_mid, target, frequencies=None):
     """vctrl at which the whole IP reaches the target, from two open-loop runs about an estimate.
 
-    The band's vmid frequency and a Kvco of about 0.25 f per volt give the estimate. A bench that
-    measures the two points on a smaller circuit passes its own frequencies(volts).
+    A bench that measures the two points on a smaller circuit passes its own frequencies(volts).
     """
-    low, mid, high = osc.window(vdd)
-    estimate = mid + (target / f_mid - 1.0) / 0.25
+    estimate = lock_estimate(vdd, f_mid, target)
     volts = [estimate - OPEN_LOOP_STEP, estimate + OPEN_LOOP_STEP]
     if frequencies is None:
         freqs = [open_loop(bench, vdd, band, volt, f"open_loop_{index}")[0] for index, volt in enumerate(volts)]
+        label = "open loop"
     else:
         freqs = frequencies(volts)
-    progress(f"open loop: {freqs[0] / 1e6:.2f} MHz at {volts[0]:.3f} V, {freqs[1] / 1e6:.2f} MHz at {volts[1]:.3f} V")
-    if freqs[1] <= freqs[0]:
-        raise SimulationError(f"band {band} does not tune upward near {estimate:.3f} V: {freqs}")
-    vlock = volts[0] + (target - freqs[0]) * (volts[1] - volts[0]) / (freqs[1] - freqs[0])
-    if not low <= vlock <= high:
-        raise SimulationError(f"band {band} reaches {target / 1e6:.1f} MHz at vctrl {vlock:.3f} V, "
-                              f"outside the window {low:.2f} to {high:.2f} V")
+        label = "tuning points"
+    progress(f"{label}: {freqs[0] / 1e6:.2f} MHz at {volts[0]:.3f} V, {freqs[1] / 1e6:.2f} MHz at {volts[1]:.3f} V")
+    vlock, _ = lock_from_points(volts, freqs, target, osc.window(vdd))
     return Preset(band, volts, freqs, vlock)
 
 
