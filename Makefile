@@ -11,7 +11,7 @@ JOBS ?= 4
 BLOCK_BENCHES := pfd cp pfd_cp hold vtoi ring bufalone div iqdet
 CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
 
-# transistor loop at the typical corner
+# transistor loop at the typical corner, with the bench's progress as it runs
 all: loop
 
 # ring core GDS from its Magic script, then Magic's extraction with parallel fingers merged
@@ -27,20 +27,20 @@ gds:
 	@test -s build/layout/pq_ringcore.gds
 
 loop: layout
-	signoff sim $(CONFIG) loop --corner tt
+	bash scripts/follow.sh $(CONFIG) loop tt
 
 # whole transistor loop from a phase error to lock, one corner a run (about an hour or more)
 loop-full: layout
-	signoff sim $(CONFIG) loop_full --corner $(CORNER)
+	bash scripts/follow.sh $(CONFIG) loop_full $(CORNER)
 
 osc: layout
-	signoff sim $(CONFIG) osc --corner tt
+	bash scripts/follow.sh $(CONFIG) osc tt
 
 buf: layout
-	signoff sim $(CONFIG) buf --corner tt
+	bash scripts/follow.sh $(CONFIG) buf tt
 
 power: layout
-	signoff sim $(CONFIG) power --corner tt
+	bash scripts/follow.sh $(CONFIG) power tt
 
 # pq_ctrl from RTL to GDS through the stock OpenROAD flow on sky130hd
 flow:
