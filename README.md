@@ -400,11 +400,11 @@ stays parked until N changes or a band search is requested.
 
 | command | what it does |
 |---|---|
-| `make` | runs the main job: the loop bench at the typical corner, with its figures |
+| `make` | runs the main job: the ring core's layout, then the loop bench at the typical corner. It prints the bench's progress as it runs and ends with the figures, the rows they meet and the netlists they came from. In a fresh clone of 5de4352 on one core it took 8.0 minutes. |
 | `make test` | the unit tests, the list of open items, then `signoff run` whole on each configuration in `signoff/` (the CI job) |
 | `make unit` | the unit tests, including pq_ctrl's Icarus testbench against a behavioural stand-in for the loop |
 | `make layout` | the ring core's GDS, its Magic extraction and the merged netlist that the benches simulate (`make gds` for the GDS alone) |
-| `make osc`, `make buf`, `make power` | one bench at the typical corner |
+| `make osc`, `make buf`, `make power` | one bench at the typical corner, with its progress as `make` shows it |
 | `make flow` | pq_ctrl through the stock OpenROAD flow on sky130hd, with its DRC and slack (about 6 minutes) |
 | `make loop-full CORNER=tt` | the whole transistor loop at one corner |
 | `make blocks CORNER=tt` | every block testbench at one corner |
