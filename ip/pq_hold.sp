@@ -24,11 +24,11 @@ XMPD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=4
 XMPO vhold d1 vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58 $ 3.15 times MPD1, the extra 5 % offsets its lower drain voltage and nulls the offset
 
 * clamp the output while C1 drains
-* The diode output alone rises about 38 mV while it sinks C1 from 1.55 V, and at ss and -40 C XMH2
-* in pq_lf runs in weak inversion, so that rise cut its current about threefold. This branch stays
-* off at balance and pulls vhold back to within a few mV of vmid once the output sinks.
-XM1S nsink vmid xb vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of M1 at 0.3 times, 2.5 uA at balance
-XMPS nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference, 2.1 uA, under M1S at balance, so nsink sits low until vhold is about 5 mV high
+* The diode output rises about 38 mV as it sinks C1 from 1.55 V, which at ss and -40 C cuts XMH2's
+* weak-inversion current about threefold. This branch is off at balance and holds vhold within a few
+* mV of vmid while the output sinks.
+XM1S nsink vmid xb vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of M1 at 0.3 times, about 2.5 uA at balance
+XMPS nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference, 2.1 uA, under M1S at balance, so nsink sits low until vhold is a few mV high
 XMSK vhold nsink xb vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks into xb, so its gate sees only M1S's drop at balance; 2/1 keeps the clamp loop from ringing, 4/0.5 rang
 
 * hold the output stable with the switches open
