@@ -25,10 +25,10 @@ XMPO vhold d1 vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.
 
 * clamp the output while C1 drains
 * The diode output rises about 38 mV as it sinks C1 from 1.55 V, which at ss and -40 C cuts XMH2's
-* weak-inversion current about threefold. This branch is off at balance and holds vhold within a few
-* mV of vmid while the output sinks.
+* weak-inversion current about threefold. This branch is off at balance, and while the output sinks
+* it holds vhold within 8 mV of vmid there, where XMH2 is weakest.
 XM1S nsink vmid xb vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 0.35 times M1, in triode at balance at every corner, and 20 % more XMPS current still moves the offset by under 0.01 mV
-XMPS nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference, under M1S at balance, so nsink stays low until vhold is about 5 mV high
+XMPS nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference, under M1S at balance, so nsink stays low until vhold is a few mV high
 XMSK vhold nsink xb vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks into xb, so its gate sees only M1S's drop at balance; 2/1 keeps the clamp loop from ringing, 4/0.5 rang
 
 * hold the output stable with the switches open
