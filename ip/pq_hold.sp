@@ -23,6 +23,14 @@ XM2 vhold vhold xa vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.
 XMPD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for the slew current
 XMPO vhold d1 vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58 $ 3.15 times MPD1, the extra 5 % offsets its lower drain voltage and nulls the offset
 
+* clamp the output while C1 drains
+* The diode output rises about 38 mV as it sinks C1 from 1.55 V, which at ss and -40 C cuts XMH2's
+* weak-inversion current about threefold. This branch is off at balance, and while the output sinks
+* it holds vhold within 8 mV of vmid there, where XMH2 is weakest.
+XM1S nsink vmid xb vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 0.35 times M1, in triode at balance at every corner, and 20 % more XMPS current still moves the offset by under 0.01 mV
+XMPS nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference, under M1S at balance, so nsink stays low until vhold is a few mV high
+XMSK vhold nsink xb vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks into xb, so its gate sees only M1S's drop at balance; 2/1 keeps the clamp loop from ringing, 4/0.5 rang
+
 * hold the output stable with the switches open
 XCO vhold vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF keeps the peaking under 0.4 dB at every corner with the switches open
 
@@ -35,5 +43,6 @@ Cw_xb xb vss 3f $ estimated wire load
 Cw_ya ya vss 2f $ estimated wire load
 Cw_yb yb vss 2f $ estimated wire load
 Cw_d1 d1 vss 3f $ estimated wire load
+Cw_nsink nsink vss 2f $ estimated wire load
 
 .ends pq_hold
