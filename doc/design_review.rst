@@ -139,8 +139,9 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        sized from the power-up case with the reworked pq_vtoi of T3, which settles in 0.95 to 1.60 µs.
      - ``benches/hold.sp`` at tt, ss and ff (``signoff sim`` of 0febd46): itune over the first count
        window is within 0.01 % of settled from C1 at 0 V and 1.55 V, and 100.06 to 100.25 % after a
-       100 ns supply ramp. vctrl reaches vmid within 5 mV in 0.79 µs at worst, but 1.47 µs at ss and
-       −40 °C from 1.55 V (pending, ``lf_hold_time``).
+       100 ns supply ramp. With pq_hold's output clamp (hold.sp at 6647eba, tt, ss, ff and the four
+       crossings), vctrl reaches vmid within 5 mV in 0.69 µs at worst (ss, −40 °C, 1.71 V, from
+       1.55 V).
    * - T2
      - The whole transistor loop took 33 to 48 minutes a corner and every bench hit its time limit
        in a clean-clone run, which ended in SIGNOFF FAIL after 80 minutes.

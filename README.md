@@ -304,7 +304,7 @@ limit. The pump's up/down mismatch stays under 1.31 %, its lock ripple under 3.0
 level within 0.96 mV of vmid. The figures that miss a block target there are already open items:
 the detector's reset overlap (251.1 ps at ss, −40 °C) and lock-window threshold (205 to 415 ps),
 vctrl's move with the reference stopped (−22.5 to −42.8 mV), pq_vtoi's slope linearity (−7.0 % at
-ss, −40 °C), vctrl's hold time from 1.55 V (1.47 µs at ss, −40 °C), the I/Q detector's settling
+ss, −40 °C), the I/Q detector's settling
 after a chop toggle (60 ns) and the buffers' out against outb skew (up to 2.42 ps).
 
 ## Ring core layout

@@ -169,26 +169,26 @@ core is up to 1.25° from quadrature at trim code 16 (band 1), against 0.06° fo
 the layout, and its trim covers ±4.5° in 0.28° steps.
 
 pq_hold buffers vmid onto pq_lf's hold switches, so that charging C1 never disturbs the divider
-that sets I0 and Icp. Its figures come from hold.sp on the blocks of 37df6ff (`signoff sim` at tt,
-ss and ff, schematic, estimated wire loads), where pq_vtoi, pq_hold, pq_lf and a parked pq_cp drive
-copies of the ring's 3.9 µm itune mirror master. They agree to the digits given with the runs of
-0febd46, which loaded itune with the earlier 5.4 µm master. The count window is the first one after the 128-cycle bias wait and the 16
-settling cycles (2.98 to 5.54 µs, with vc_hold raised at 0.1 µs).
+that sets I0 and Icp. A clamp branch, off at balance, holds its output within 8 mV of vmid while it
+sinks C1 from a high level. Its figures come from hold.sp on the blocks of 6647eba (`signoff sim` at
+tt, ss and ff, schematic, estimated wire loads; the netlist is the same at 96aaf41), where pq_vtoi,
+pq_hold, pq_lf and a parked pq_cp drive copies of the ring's 3.9 µm itune mirror master. The count
+window is the first one after the 128-cycle bias wait and the 16 settling cycles (2.98 to 5.54 µs,
+with vc_hold raised at 0.1 µs).
 
 | figure | tt | ss, 125 °C | ff, −40 °C |
 |---|---|---|---|
-| offset of the hold level from vmid | −0.07 mV | 0.62 mV | −0.45 mV |
-| supply current | 46.4 µA | 42.4 µA | 54.3 µA |
-| vctrl within 5 mV of vmid, from C1 at 0 V and 1.55 V | 0.27, 0.50 µs | 0.42, 0.79 µs | 0.18, 0.30 µs |
-| vctrl within 1 mV of vmid, from C1 at 0 V and 1.55 V | 0.36, 0.59 µs | 0.52, 1.01 µs | 0.24, 0.35 µs |
+| offset of the hold level from vmid | −0.12 mV | 0.56 mV | −0.50 mV |
+| supply current | 48.8 µA | 44.5 µA | 57.2 µA |
+| vctrl within 5 mV of vmid, from C1 at 0 V and 1.55 V | 0.27, 0.27 µs | 0.42, 0.51 µs | 0.18, 0.13 µs |
+| vctrl within 1 mV of vmid, from C1 at 0 V and 1.55 V | 0.35, 0.35 µs | 0.52, 0.68 µs | 0.23, 0.18 µs |
 | itune over the count window, from C1 at 0 V and 1.55 V | 100.00, 100.00 % | 100.00, 100.00 % | 100.00, 100.00 % |
 | itune over the count window after a 100 ns supply ramp | 100.14 % | 100.06 % | 100.25 % |
 | itune within 1 % of settled after the ramp starts | 1.23 µs | 1.60 µs | 0.95 µs |
-| overshoot of a 10 mV step, switches open | 7.1 % | 5.7 % | 8.8 % |
+| overshoot of a 10 mV step, switches open | 7.8 % | 5.8 % | 9.1 % |
 
-At ss and −40 °C the discharge from 1.55 V takes 1.47 µs to 5 mV (hold.sp at fdb1fa4, ss,
-`--at temp=-40`), because the NMOS hold switches pass the high level with little gate overdrive
-there.
+At ss and −40 °C, 1.71 V, the slowest crossing, the discharge from 1.55 V takes 0.69 µs to 5 mV
+(hold.sp at 6647eba through `benches/crossings.toml`).
 
 ## Layout
 

@@ -165,6 +165,15 @@ present design from hold.sp.
   switch, not the buffer, set the time (1.1 µs at ss with W = 40 µm). XMH2 is now 100 µm wide and
   XMH1 20 µm (0.79 µs at ss). At ss and −40 °C it still takes 1.47 µs, and 200 µm brought it only
   to 1.12 µs in a design run.
+- **From 1.55 V the diode output rose about 38 mV while it sank C1**, and at ss and −40 °C XMH2
+  ran in weak inversion, so the hold took 1.47 µs. With vhold tied to vmid by an ideal source in a
+  scratch deck it took 0.48 µs, which placed the cause in the buffer. A clamp branch that is off at
+  balance (a 0.35-scale copy of M1 against half the reference current, driving a sink into xb)
+  now holds vhold within 8 mV of vmid there (0.69 µs, hold.sp at 6647eba through the crossings).
+  The sense device first sized at 12 µm sat at its switching point at balance, where 10 % more load
+  current moved the offset by 1.5 mV; at 14 µm it is in triode at balance. A 4/0.5 µm clamp sink
+  rang. XMH2 at l = 0.25 or 0.35 µm was slower than at 0.5 µm (1.93 and 1.55 µs at ss and −40 °C,
+  the kit's reverse short-channel effect), and at 0.15 µm it still took 1.21 µs.
 
 ## pq_buf
 
