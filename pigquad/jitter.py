@@ -7,11 +7,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from pigquad import isf, loopbench, measure, modelbench, osc, vtoinoise
+from pigquad import blocks, core, measure, phasenoise, pll
 from pigquad.spice import ROOT, Bench, SimulationError, bench_main, progress
 
-N_DIV = loopbench.N_DIV
-F_REF = loopbench.F_REF
+N_DIV = pll.N_DIV
+F_REF = blocks.F_REF
 F_OUT = N_DIV * F_REF
 ICP_SPAN = 0.02                       # pump currents swept this far either side of the lock voltage
 SOURCE_POINTS_PER_DECADE = 10         # analysis frequencies of the oscillator's and the blocks' noise runs
@@ -48,19 +48,19 @@ class OperatingPoint:
 def operating_point(bench):
     """Band search at vmid, two tuning points about the lock estimate, and itune at each."""
     vdd = bench.vdd
-    band, measured = loopbench.band_search(bench, vdd, F_OUT)
+    band, measured = core.band_search(bench, vdd, F_OUT)
 
     # run both tuning points in one deck
     def frequencies(volts):
-        deck, runs = osc.tuning_deck(bench, vdd, [(band, volt) for volt in volts])
+        deck, runs = core.tuning_deck(bench, vdd, [(band, volt) for volt in volts])
         bench.run("tune", deck)
-        return [osc.run_frequency(bench.folder / name, vdd) for _, _, name in runs]
+        return [core.run_frequency(bench.folder / name, vdd) for _, _, name in runs]
 
-    found = loopbench.lock_voltage(bench, vdd, band, measured[band], F_OUT, frequencies)
+    found = pll.lock_voltage(bench, vdd, band, measured[band], F_OUT, frequencies)
     volts, freqs, vlock, kvco = found.volts, found.freqs, found.vlock, found.slope
 
     # itune at the tuning points and at lock
-    currents = loopbench.itune_points(bench, vdd, volts + [vlock])
+    currents = blocks.itune_points(bench, vdd, volts + [vlock])
     kvci = (freqs[1] - freqs[0]) / (currents[1] - currents[0])
     if not kvci > 0:
         raise measure.MeasureError(f"itune does not rise with vctrl: {currents}")
@@ -74,10 +74,10 @@ def loop_at(bench, point, loop_model):
     """model/loop.py's loop at N_DIV from the block runs at this corner."""
     vdd = bench.vdd
     volts = [point.vlock - ICP_SPAN, point.vlock, point.vlock + ICP_SPAN]
-    _, up, down = modelbench.dc_sweep(bench, vdd, volts)
-    r, c1, c2 = modelbench.filter_values(bench)
-    delay = modelbench.pump_delay(bench)
-    tau = modelbench.path_delay(bench, vdd, point.band, point.vlock)
+    _, up, down = blocks.dc_sweep(bench, vdd, volts)
+    r, c1, c2 = blocks.filter_values(bench)
+    delay = blocks.pump_delay(bench)
+    tau = blocks.path_delay(bench, vdd, point.band, point.vlock)
     loop = loop_model.Loop(icp=0.5 * float(up[1] + down[1]), r=r, c1=c1, c2=c2, kvco=point.kvco, n=N_DIV,
                            f_ref=F_REF, pole_hz=1.0 / (2 * math.pi * tau), delay=delay)
     progress(f"loop: Icp {loop.icp * 1e6:.2f} uA, filter {r / 1e3:.3f} kohm {c1 * 1e12:.2f} pF {c2 * 1e12:.3f} pF, "
@@ -94,7 +94,7 @@ def source_freqs():
 
 
 def oscillator_sources(noise_model, found, freqs):
-    """Check what isf.oscillator_noise returned and make each entry a source."""
+    """Check what phasenoise.oscillator_noise returned and make each entry a source."""
     if not isinstance(found, dict) or not found:
         raise measure.MeasureError("the oscillator's noise came back empty")
     sources = []
@@ -131,7 +131,7 @@ def biased_pump(bench, refok):
     return ["Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi",
             f"Xcp vdd 0 up upb dn dnb ibcp en {refok} vctrl pq_cp",
             "Vsense itune itune_m 0",
-            loopbench.ring_master(bench, "itune_m")]
+            blocks.ring_master(bench, "itune_m")]
 
 
 def pump_noise_deck(bench, vctrl):
@@ -182,13 +182,13 @@ def pump_duty(bench, vctrl):
     period = 1.0 / F_REF
     lines = [bench.deck_head("PIGQUAD detector pulses at zero phase error"),
              "Vdd vdd 0 {vdd}",
-             loopbench.reference(loopbench.REF_DELAY),
+             blocks.reference(blocks.REF_DELAY),
              f"Vctrl vctrl 0 {vctrl}",
              "Ven en 0 {vdd}",
              "Xpfd vdd 0 ref ref up upb dn dnb lockwin refok pq_pfd"]
     lines += biased_pump(bench, "refok")
     lines += [".options method=trap klu", ".control", "set num_threads=1", "set numdgt=12",
-              f"tran {WIDTH_STEP} {loopbench.REF_DELAY + 2.5 * period} 0 {WIDTH_STEP}",
+              f"tran {WIDTH_STEP} {blocks.REF_DELAY + 2.5 * period} 0 {WIDTH_STEP}",
               "wrdata pulses.txt v(up) v(dn)", ".endc", ".end"]
     bench.run("pulses", "\n".join(lines) + "\n")
     time, vectors = measure.read_wrdata(bench.folder / "pulses.txt", ["up", "dn"])
@@ -465,8 +465,8 @@ def read_spectra(path):
 
 def main():
     bench = Bench()
-    noise_model = modelbench.load_model("noise")
-    loop_model = modelbench.load_model("loop")
+    noise_model = pll.load_model("noise")
+    loop_model = pll.load_model("loop")
     for path in bench.folder.glob("*.txt"):
         path.unlink()
 
@@ -476,8 +476,8 @@ def main():
 
     # ring and common bias, from the oscillator's own noise runs
     freqs = source_freqs()
-    sources = oscillator_sources(noise_model, isf.oscillator_noise(bench, point.band, point.vlock, freqs), freqs)
-    vtoi_freqs, current_noise = vtoinoise.vtoi_noise(bench, bench.vdd, point.vlock)
+    sources = oscillator_sources(noise_model, phasenoise.oscillator_noise(bench, point.band, point.vlock, freqs), freqs)
+    vtoi_freqs, current_noise = blocks.vtoi_noise(bench, bench.vdd, point.vlock)
     sources.append(vtoi_source(noise_model, vtoi_freqs, current_noise, point.kvci))
 
     # pump, filter resistor, detector and divider

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from pigquad import loopbench, measure
+from pigquad import blocks, measure, pll
 from pigquad.spice import Bench, bench_main
 
 CYCLES = 5
@@ -23,14 +23,14 @@ def average_power(time, current, vdd, start, stop):
 
 def main():
     bench = Bench()
-    found = loopbench.preset(bench)
-    f_lock = loopbench.N_DIV * loopbench.F_REF
-    release = loopbench.release_time(f_lock, 0.0)
-    enable = release + loopbench.DIVIDER_LATENCY / f_lock + 2e-9
-    stop = loopbench.REF_DELAY + (loopbench.FIRST_COMPARE + CYCLES) / loopbench.F_REF
-    deck = loopbench.loop_deck(bench, bench.vdd, found.band, found.vlock, release, enable, stop)
+    found = pll.preset(bench)
+    f_lock = pll.N_DIV * blocks.F_REF
+    release = pll.release_time(f_lock, 0.0)
+    enable = release + pll.DIVIDER_LATENCY / f_lock + 2e-9
+    stop = blocks.REF_DELAY + (pll.FIRST_COMPARE + CYCLES) / blocks.F_REF
+    deck = pll.loop_deck(bench, bench.vdd, found.band, found.vlock, release, enable, stop)
     bench.run("power", deck)
-    time, vectors = measure.read_wrdata(bench.folder / "loop.txt", loopbench.LOOP_VECTORS)
+    time, vectors = measure.read_wrdata(bench.folder / "loop.txt", pll.LOOP_VECTORS)
     ref = measure.rising_edges(time, vectors["ref"], bench.vdd / 2)
     if len(ref) < AVERAGE_CYCLES + 1:
         raise measure.MeasureError("too few reference cycles")

@@ -1,6 +1,6 @@
 """Ring bench: top band of the drawn core."""
 
-from pigquad import measure, osc
+from pigquad import core, measure
 from pigquad.spice import Bench, bench_main, progress
 
 # The neighbours' schematics are included from ip/ and not listed as cells of the bench, because
@@ -8,7 +8,7 @@ from pigquad.spice import Bench, bench_main, progress
 # is drawn.
 NEIGHBOURS = ("ip/pq_vtoi.sp", "ip/pq_cp.sp", "ip/pq_buf.sp")
 
-BAND = osc.BANDS[-1]
+BAND = core.BANDS[-1]
 STEPS = 50
 FASTEST = 1.5e9
 
@@ -19,16 +19,16 @@ SLOWEST = 400e6
 
 def run_times():
     """Stop time and largest step: start-up, then CYCLES + 2 cycles at the slowest frequency."""
-    return osc.STARTUP + (osc.CYCLES + 2) / SLOWEST, 1.0 / (STEPS * FASTEST)
+    return core.STARTUP + (core.CYCLES + 2) / SLOWEST, 1.0 / (STEPS * FASTEST)
 
 
 def top_deck(bench, vdd):
-    bits = osc.band_sources(BAND, vdd)
-    vctrl = osc.window(vdd)[-1]
+    bits = core.band_sources(BAND, vdd)
+    vctrl = core.window(vdd)[-1]
     stop, step = run_times()
     deck = bench.deck_head("PIGQUAD ring core top band", *NEIGHBOURS)
-    deck += osc.fixture(vdd)
-    deck += osc.TUNING_PATH
+    deck += core.fixture(vdd)
+    deck += core.TUNING_PATH
     deck += f"""
 .control
 set num_threads=1
@@ -48,10 +48,10 @@ wrdata ring_top.txt v(i)
 def top_frequency(time, value, vdd):
     """Frequency over the last CYCLES periods of the I pin, all after start-up."""
     edges = measure.rising_edges(time, value, vdd / 2)
-    edges = edges[edges >= osc.STARTUP]
-    if len(edges) < osc.CYCLES + 1:
-        raise measure.MeasureError(f"only {len(edges)} rising edges after start-up, {osc.CYCLES + 1} needed")
-    return measure.frequency(edges[-osc.CYCLES - 1:])
+    edges = edges[edges >= core.STARTUP]
+    if len(edges) < core.CYCLES + 1:
+        raise measure.MeasureError(f"only {len(edges)} rising edges after start-up, {core.CYCLES + 1} needed")
+    return measure.frequency(edges[-core.CYCLES - 1:])
 
 
 def main():

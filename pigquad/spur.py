@@ -4,11 +4,11 @@ import math
 
 import numpy as np
 
-from pigquad import loopbench, measure, osc
+from pigquad import blocks, core, measure, pll
 from pigquad.spice import Bench, bench_main, progress
 
-F_REF = loopbench.F_REF
-TARGET = loopbench.N_DIV * F_REF
+F_REF = blocks.F_REF
+TARGET = pll.N_DIV * F_REF
 HARMONICS = 5
 START_DEG = 0.18                      # first compare at the detector, about where the pump settles at ss
 AIM_RUNS = 2
@@ -102,19 +102,19 @@ def ripple_windows(time, value, period=1.0 / F_REF, periods=WINDOW, harmonics=HA
 def oscillator_gain(bench):
     """Band for TARGET, lock voltage and Kvco from two points on the extracted core, and the fit."""
     vdd = bench.vdd
-    band, centre = loopbench.band_search(bench, vdd, TARGET)
+    band, centre = core.band_search(bench, vdd, TARGET)
 
     # measure both points in one deck
     def frequencies(volts):
-        deck, runs = osc.tuning_deck(bench, vdd, [(band, volt) for volt in volts])
+        deck, runs = core.tuning_deck(bench, vdd, [(band, volt) for volt in volts])
         bench.run("two_point", deck)
-        return [osc.run_frequency(bench.folder / name, vdd) for _, _, name in runs]
+        return [core.run_frequency(bench.folder / name, vdd) for _, _, name in runs]
 
-    found = loopbench.lock_voltage(bench, vdd, band, centre[band], TARGET, frequencies)
+    found = pll.lock_voltage(bench, vdd, band, centre[band], TARGET, frequencies)
     progress(f"band {band}: lock at {found.vlock:.3f} V, Kvco {found.slope / 1e6:.1f} MHz/V")
 
     # fit the model without the ring's tuning lag, which this bench does not measure
-    fit, _ = loopbench.fit_oscillator(bench, found, tau=0.0)
+    fit, _ = pll.fit_oscillator(bench, found, tau=0.0)
     return found, fit
 
 
@@ -127,9 +127,9 @@ def pump_skew(time, vectors, vdd, after):
 
 
 def run_loop(bench, fit, found, osdi, phase_deg, cycles, name):
-    deck, enable = loopbench.settle_deck(bench, bench.vdd, fit, osdi, found.vlock, TARGET, phase_deg=phase_deg,
-                                         cycles=cycles, max_step=MAX_STEP, name=name, vectors=VECTORS,
-                                         options=OPTIONS)
+    deck, enable = pll.settle_deck(bench, bench.vdd, fit, osdi, found.vlock, TARGET, phase_deg=phase_deg,
+                                   cycles=cycles, max_step=MAX_STEP, name=name, vectors=VECTORS,
+                                   options=OPTIONS)
     bench.run(name, deck)
     time, vectors = measure.read_wrdata(bench.folder / f"{name}.txt", VECTORS)
     return time, vectors, pump_skew(time, vectors, bench.vdd, enable)
@@ -142,7 +142,7 @@ def main():
         path.unlink()
 
     found, fit = oscillator_gain(bench)
-    osdi = loopbench.compile_model(bench)
+    osdi = pll.compile_model(bench)
 
     # Aim the first compare with one-cycle runs. A few picoseconds off where the pump settles
     # put a charge on C1 that leaves with the filter zero's time constant (0.7 us at ss), and

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from pigquad import buf, measure
+from pigquad import core, measure
 
 
 def square(time, frequency, delay, duty):
@@ -60,13 +60,13 @@ def made_up_ring(band, vctrl):
 
 
 def tune(target, ring, runs=5):
-    band, vctrl = buf.first_point(target, 1.8)
+    band, vctrl = core.first_point(target, 1.8)
     history = []
     for _ in range(runs):
         history.append((band, vctrl, ring(band, vctrl)))
-        if buf.within(history[-1][2], target):
+        if core.within(history[-1][2], target):
             return history
-        band, vctrl = buf.next_point(history, target, 1.8)
+        band, vctrl = core.next_point(history, target, 1.8)
     return history
 
 
@@ -74,30 +74,30 @@ def tune(target, ring, runs=5):
 def test_tuning_reaches_the_target(target):
     history = tune(target, made_up_ring)
     band, vctrl, f = history[-1]
-    assert buf.within(f, target)
+    assert core.within(f, target)
     assert len(history) <= 4
     assert 0.45 <= vctrl <= 1.35
 
 
 def test_first_guess_bands():
-    assert buf.first_point(500e6, 1.8) == (1, 0.9)
-    assert buf.first_point(800e6, 1.8) == (5, 0.9)
-    assert buf.first_point(5e9, 1.8)[0] == 7
+    assert core.first_point(500e6, 1.8) == (1, 0.9)
+    assert core.first_point(800e6, 1.8) == (5, 0.9)
+    assert core.first_point(5e9, 1.8)[0] == 7
 
 
 def test_band_moves_with_the_frequency_ratio():
     # band 5 runs at 613 MHz, 0.766 of 800 MHz, which is two band steps of 1.14 below
     slow = lambda band, vctrl: 0.8 * made_up_ring(band, vctrl)
     history = [(5, 0.9, slow(5, 0.9))]
-    band, vctrl = buf.next_point(history, 800e6, 1.8)
+    band, vctrl = core.next_point(history, 800e6, 1.8)
     assert band == 7
     assert vctrl == pytest.approx(0.9, abs=0.05)
-    assert buf.within(tune(800e6, slow)[-1][2], 800e6)
+    assert core.within(tune(800e6, slow)[-1][2], 800e6)
 
 
 def test_vctrl_moves_within_the_band():
     history = [(5, 0.9, made_up_ring(5, 0.9))]
-    band, vctrl = buf.next_point(history, 800e6, 1.8)
+    band, vctrl = core.next_point(history, 800e6, 1.8)
     assert band == 5
     assert vctrl < 0.9 if made_up_ring(5, 0.9) > 800e6 else vctrl > 0.9
 
@@ -105,6 +105,6 @@ def test_vctrl_moves_within_the_band():
 def test_secant_uses_the_measured_slope():
     # two runs in one band give the slope, so the third lands on the target
     history = [(3, 0.9, made_up_ring(3, 0.9)), (3, 1.1, made_up_ring(3, 1.1))]
-    band, vctrl = buf.next_point(history, 650e6, 1.8)
+    band, vctrl = core.next_point(history, 650e6, 1.8)
     assert band == 3
     assert made_up_ring(band, vctrl) == pytest.approx(650e6, rel=1e-6)

@@ -5,7 +5,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from pigquad import iq, measure
+from pigquad import measure, quadrature
 from pigquad.measure import MeasureError
 
 F = 800e6
@@ -38,7 +38,7 @@ def four_phases(error_q, error_qb):
 
 def test_known_phase_offsets():
     time, vectors = four_phases(2.5, -1.0)
-    errors, frequency = iq.quadrature_errors(time, vectors, VDD / 2, 5e-9, 6)
+    errors, frequency = quadrature.quadrature_errors(time, vectors, VDD / 2, 5e-9, 6)
     assert frequency == pytest.approx(F, rel=1e-4)
     assert errors["qi"] == pytest.approx(2.5, abs=0.02)
     assert errors["qbib"] == pytest.approx(-1.0, abs=0.02)
@@ -48,60 +48,60 @@ def test_swapped_pins_change_the_sign():
     time, vectors = four_phases(2.5, 2.5)
     swapped = {"i": vectors["i"], "ib": vectors["ib"], "q": vectors["qb"], "qb": vectors["q"]}
     with pytest.raises(MeasureError):
-        iq.quadrature_errors(time, swapped, VDD / 2, 5e-9, 6)
+        quadrature.quadrature_errors(time, swapped, VDD / 2, 5e-9, 6)
     early = {"i": vectors["q"], "ib": vectors["qb"], "q": vectors["i"], "qb": vectors["ib"]}
     with pytest.raises(MeasureError):
-        iq.quadrature_errors(time, early, VDD / 2, 5e-9, 6)
+        quadrature.quadrature_errors(time, early, VDD / 2, 5e-9, 6)
 
 
 @pytest.mark.parametrize("error_q, error_qb, worst, size", [(0.4, -1.2, "qbib", 1.2), (-1.2, 0.4, "qi", 1.2)])
 def test_worst_pair_in_both_orders(error_q, error_qb, worst, size):
     time, vectors = four_phases(error_q, error_qb)
-    errors, _ = iq.quadrature_errors(time, vectors, VDD / 2, 5e-9, 6)
-    name, value = iq.worst_error(errors)
+    errors, _ = quadrature.quadrature_errors(time, vectors, VDD / 2, 5e-9, 6)
+    name, value = quadrature.worst_error(errors)
     assert name == worst
     assert value == pytest.approx(size, abs=0.02)
-    assert iq.mean_error(errors) == pytest.approx((error_q + error_qb) / 2, abs=0.02)
+    assert quadrature.mean_error(errors) == pytest.approx((error_q + error_qb) / 2, abs=0.02)
 
 
 def test_missing_waveform_is_refused():
     time, vectors = four_phases(0.0, 0.0)
     del vectors["qb"]
     with pytest.raises(MeasureError):
-        iq.quadrature_errors(time, vectors, VDD / 2, 5e-9, 6)
+        quadrature.quadrature_errors(time, vectors, VDD / 2, 5e-9, 6)
 
 
 def test_stopped_pin_is_refused():
     time, vectors = four_phases(0.0, 0.0)
     vectors["q"] = np.full_like(time, VDD)
     with pytest.raises(MeasureError):
-        iq.quadrature_errors(time, vectors, VDD / 2, 5e-9, 6)
+        quadrature.quadrature_errors(time, vectors, VDD / 2, 5e-9, 6)
 
 
 def test_too_short_a_run_is_refused():
     time, vectors = four_phases(0.0, 0.0)
     with pytest.raises(MeasureError):
-        iq.quadrature_errors(time, vectors, VDD / 2, 15e-9, 6)
+        quadrature.quadrature_errors(time, vectors, VDD / 2, 15e-9, 6)
 
 
 def test_garbled_waveform_file_is_refused():
     with pytest.raises(MeasureError):
-        measure.read_wrdata(CASES / "wrdata_garbled.txt", list(iq.PINS))
+        measure.read_wrdata(CASES / "wrdata_garbled.txt", list(quadrature.PINS))
 
 
 def test_trim_line_known_answer():
     codes = [16, 8, 24]
     errors = [0.5 - 0.3 * (code - 16) for code in codes]
-    step, at_mid = iq.trim_line(codes, errors)
+    step, at_mid = quadrature.trim_line(codes, errors)
     assert step == pytest.approx(-0.3)
     assert at_mid == pytest.approx(0.5)
-    assert iq.trim_line(codes[::-1], errors[::-1]) == pytest.approx((step, at_mid))
+    assert quadrature.trim_line(codes[::-1], errors[::-1]) == pytest.approx((step, at_mid))
 
 
 @pytest.mark.parametrize("codes, errors", [([16, 16], [0.1, 0.2]), ([16, 8], [0.1, float("nan")]), ([16], [0.1])])
 def test_trim_line_refuses_bad_input(codes, errors):
     with pytest.raises(MeasureError):
-        iq.trim_line(codes, errors)
+        quadrature.trim_line(codes, errors)
 
 
 def ramp_samples(gain, offset, threshold, rising=True):
@@ -114,7 +114,7 @@ def ramp_samples(gain, offset, threshold, rising=True):
 
 @pytest.mark.parametrize("gain, rising", [(0.025, True), (-0.025, False), (0.025, False)])
 def test_detector_fit_known_answer(gain, rising):
-    fit = iq.detector_fit(*ramp_samples(gain, 0.006, 0.009, rising))
+    fit = quadrature.detector_fit(*ramp_samples(gain, 0.006, 0.009, rising))
     assert fit["gain"] == pytest.approx(gain)
     assert fit["offset"] == pytest.approx(0.006)
     assert fit["trip"] == pytest.approx((0.009 - 0.006) / gain, abs=0.15)
@@ -124,25 +124,25 @@ def test_detector_fit_known_answer(gain, rising):
 def test_detector_fit_refuses_no_trip_and_two_trips():
     errors, differences, decisions = ramp_samples(0.025, 0.006, 0.2)
     with pytest.raises(MeasureError):
-        iq.detector_fit(errors, differences, decisions)
+        quadrature.detector_fit(errors, differences, decisions)
     errors, differences, decisions = ramp_samples(0.025, 0.006, 0.009)
     decisions[-1] = 0
     with pytest.raises(MeasureError):
-        iq.detector_fit(errors, differences, decisions)
+        quadrature.detector_fit(errors, differences, decisions)
 
 
 def test_detector_fit_refuses_garbled_samples():
     errors, differences, decisions = ramp_samples(0.025, 0.006, 0.009)
     errors[5] = errors[2]
     with pytest.raises(MeasureError):
-        iq.detector_fit(errors, differences, decisions)
+        quadrature.detector_fit(errors, differences, decisions)
     errors, differences, decisions = ramp_samples(0.025, 0.006, 0.009)
     with pytest.raises(MeasureError):
-        iq.detector_fit(errors[:-1], differences, decisions)
+        quadrature.detector_fit(errors[:-1], differences, decisions)
     decisions = decisions.copy()
     decisions[0] = 2
     with pytest.raises(MeasureError):
-        iq.detector_fit(errors, differences, decisions)
+        quadrature.detector_fit(errors, differences, decisions)
 
 
 @pytest.mark.parametrize("step", [-0.3, 0.28])
@@ -153,7 +153,7 @@ def test_model_decides_as_the_detector(step, gains):
     offsets = (0.006, -0.008)
     fits = [{"gain": gain, "offset": offset, "trip": (threshold - offset) / gain}
             for gain, offset in zip(gains, offsets)]
-    model = iq.model_detector(fits[0], fits[1], step)
+    model = quadrature.model_detector(fits[0], fits[1], step)
     assert model["lsb"] == pytest.approx(abs(step))
     at_mid = 0.7
     iq_offset = model["sign"] * at_mid - model["centre"]
@@ -173,16 +173,16 @@ def test_model_decides_as_the_detector(step, gains):
 
 
 def test_trim_bits_and_mirror():
-    assert iq.code_bits(16) == [0, 0, 0, 0, 1]
-    assert iq.code_bits(5) == [1, 0, 1, 0, 0]
-    assert iq.mirror(30) == 2
-    assert iq.mirror(0) == 31
+    assert quadrature.code_bits(16) == [0, 0, 0, 0, 1]
+    assert quadrature.code_bits(5) == [1, 0, 1, 0, 0]
+    assert quadrature.mirror(30) == 2
+    assert quadrature.mirror(0) == 31
     with pytest.raises(MeasureError):
-        iq.code_bits(32)
+        quadrature.code_bits(32)
 
 
 def test_fixture_gives_each_trim_bit_its_source():
-    text = iq.fixture(VDD)
+    text = quadrature.fixture(VDD)
     ring = [line for line in text.splitlines() if line.startswith("Xring")]
     assert ring == ["Xring vdd 0 itune band0 band1 band2 trima0 trima1 trima2 trima3 trima4 "
                     "trimb0 trimb1 trimb2 trimb3 trimb4 ip in qp qn pq_ringcore"]

@@ -6,16 +6,16 @@ import math
 import numpy as np
 import pytest
 
-from pigquad import jitter, loopbench, measure, modelbench
+from pigquad import jitter, measure, pll
 
-noise = modelbench.load_model("noise")
-loop_model = modelbench.load_model("loop")
+noise = pll.load_model("noise")
+loop_model = pll.load_model("loop")
 
 FREQS = jitter.source_freqs()
 
 
 def stand_in_oscillator_noise(levels):
-    """What isf.oscillator_noise returns: flicker-shaped S_phi at the given 1 MHz levels, by source."""
+    """What phasenoise.oscillator_noise returns: flicker-shaped S_phi at the given 1 MHz levels, by source."""
     return {name: (group, level * (1e6 / FREQS) ** 3) for name, (group, level) in levels.items()}
 
 
@@ -26,16 +26,16 @@ def test_source_freqs_span_the_band():
 
 
 def test_lock_from_two_points():
-    vlock, kvco = loopbench.lock_from_points([0.7, 0.8], [790e6, 810e6], 800e6, [0.45, 0.9, 1.35])
+    vlock, kvco = pll.lock_from_points([0.7, 0.8], [790e6, 810e6], 800e6, [0.45, 0.9, 1.35])
     assert vlock == pytest.approx(0.75)
     assert kvco == pytest.approx(200e6)
 
 
 def test_lock_refuses_a_band_that_tunes_down_or_misses_the_window():
     with pytest.raises(measure.MeasureError):
-        loopbench.lock_from_points([0.7, 0.8], [810e6, 790e6], 800e6, [0.45, 0.9, 1.35])
+        pll.lock_from_points([0.7, 0.8], [810e6, 790e6], 800e6, [0.45, 0.9, 1.35])
     with pytest.raises(measure.MeasureError):
-        loopbench.lock_from_points([0.7, 0.8], [600e6, 610e6], 800e6, [0.45, 0.9, 1.35])
+        pll.lock_from_points([0.7, 0.8], [600e6, 610e6], 800e6, [0.45, 0.9, 1.35])
 
 
 def test_oscillator_sources_keep_name_group_and_spectrum():

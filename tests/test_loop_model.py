@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from pigquad import modelbench
+from pigquad import pll
 
-loop_model = modelbench.load_model("loop")
+loop_model = pll.load_model("loop")
 LOOP = loop_model.Loop(icp=90e-6, r=9e3, c1=60e-12, c2=1.5e-12, kvco=215e6, n=16, pole_hz=110e6, delay=300e-12)
 
 

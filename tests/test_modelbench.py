@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from pigquad import measure, modelbench
+from pigquad import blocks, measure, modelbench
 
 R, C1, C2 = 9e3, 60e-12, 1.5e-12
 
@@ -16,20 +16,20 @@ def admittance(f, r=R, c1=C1, c2=C2):
 
 
 def test_filter_known_answer():
-    found = modelbench.filter_from_admittance(admittance(10e9), 10e9, admittance(1e6), 1e6)
+    found = blocks.filter_from_admittance(admittance(10e9), 10e9, admittance(1e6), 1e6)
     assert found == pytest.approx((R, C1, C2), rel=1e-3)
 
 
 def test_filter_tells_c1_from_c2():
-    found = modelbench.filter_from_admittance(admittance(10e9, c1=C2 * 40, c2=C1 / 40), 10e9,
-                                              admittance(1e6, c1=C2 * 40, c2=C1 / 40), 1e6)
+    found = blocks.filter_from_admittance(admittance(10e9, c1=C2 * 40, c2=C1 / 40), 10e9,
+                                          admittance(1e6, c1=C2 * 40, c2=C1 / 40), 1e6)
     assert found[1] == pytest.approx(C2 * 40, rel=1e-3)
     assert found[2] == pytest.approx(C1 / 40, rel=1e-3)
 
 
 def test_filter_rejects_a_negative_fit():
     with pytest.raises(measure.MeasureError):
-        modelbench.filter_from_admittance(-admittance(10e9), 10e9, admittance(1e6), 1e6)
+        blocks.filter_from_admittance(-admittance(10e9), 10e9, admittance(1e6), 1e6)
 
 
 def pump_waveform(delay, period=20e-9, peak=90e-6, rise=100e-12):
@@ -44,13 +44,13 @@ def pump_waveform(delay, period=20e-9, peak=90e-6, rise=100e-12):
 @pytest.mark.parametrize("delay", [150e-12, 400e-12])
 def test_pump_delay_known_answer(delay):
     time, ref, pump = pump_waveform(delay)
-    assert modelbench.delay_to_half(time, ref, pump, 1.8, 20e-9) == pytest.approx(delay, abs=3e-12)
+    assert blocks.delay_to_half(time, ref, pump, 1.8, 20e-9) == pytest.approx(delay, abs=3e-12)
 
 
 def test_pump_delay_fails_without_current():
     time, ref, pump = pump_waveform(150e-12)
     with pytest.raises(measure.MeasureError):
-        modelbench.delay_to_half(time, ref, -pump, 1.8, 20e-9)
+        blocks.delay_to_half(time, ref, -pump, 1.8, 20e-9)
 
 
 def test_band_law_through_a_power_law():

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from pigquad import measure, osc
+from pigquad import core, measure, osc
 
 
 def test_overlap_known_answer():
@@ -42,14 +42,14 @@ def test_overlap_rejects_short_input():
 
 
 def test_log_slope_of_a_linear_law():
-    assert osc.log_slope(95.0, 105.0, 0.95, 1.05) == pytest.approx(1.0)
+    assert core.log_slope(95.0, 105.0, 0.95, 1.05) == pytest.approx(1.0)
 
 
 def test_log_slope_of_a_square_root_law():
     f_low, f_high = math.sqrt(0.95), math.sqrt(1.05)
-    assert osc.log_slope(f_low, f_high, 0.95, 1.05) == pytest.approx(0.5)
+    assert core.log_slope(f_low, f_high, 0.95, 1.05) == pytest.approx(0.5)
 
 
 def test_band_sources_bits():
-    assert osc.band_sources(5, 1.8) == [1.8, 0.0, 1.8]
-    assert osc.band_sources(2, 1.8) == [0.0, 1.8, 0.0]
+    assert core.band_sources(5, 1.8) == [1.8, 0.0, 1.8]
+    assert core.band_sources(2, 1.8) == [0.0, 1.8, 0.0]

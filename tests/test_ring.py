@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from pigquad import measure, osc, ring
+from pigquad import core, measure, ring
 from pigquad.spice import ROOT
 
 
@@ -28,7 +28,7 @@ def test_start_up_edges_are_left_out():
     # 2 GHz during start-up, 900 MHz after
     stop, step = ring.run_times()
     time = np.arange(0, stop, step / 4)
-    value = np.where(time < osc.STARTUP, sine(time, 2e9), sine(time, 900e6, osc.STARTUP))
+    value = np.where(time < core.STARTUP, sine(time, 2e9), sine(time, 900e6, core.STARTUP))
     assert ring.top_frequency(time, value, 1.8) == pytest.approx(900e6, rel=1e-4)
 
 
@@ -53,7 +53,7 @@ def test_step_gives_fifty_steps_a_cycle_at_the_fastest_frequency():
 @pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
 def test_deck_runs_the_top_band_at_the_top_of_the_window(vdd):
     deck, vctrl = ring.top_deck(FakeBench(), vdd)
-    assert vctrl == pytest.approx(vdd - osc.WINDOW_MARGIN)
+    assert vctrl == pytest.approx(vdd - core.WINDOW_MARGIN)
     assert f"alter vctrl dc = {vctrl:.6f}" in deck
     for bit in range(3):
         assert f"alter vb{bit} dc = {vdd}" in deck

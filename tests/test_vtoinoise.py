@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from pigquad import loopbench, measure, vtoinoise
+from pigquad import blocks, measure
 from pigquad.spice import SimulationError
 
 RING = """.subckt pq_ringcore vdd vss itune band0
@@ -30,7 +30,7 @@ def write_table(path, rows):
 def test_reads_frequencies_and_noise(tmp_path):
     path = tmp_path / "vtoi_noise.txt"
     write_table(path, [(1e4, 2e-11), (1e5, 5e-12), (1e6, 2.5e-12)])
-    freqs, current_noise = vtoinoise.read_noise(path)
+    freqs, current_noise = blocks.read_noise(path)
     assert freqs == pytest.approx([1e4, 1e5, 1e6])
     assert current_noise == pytest.approx([2e-11, 5e-12, 2.5e-12])
 
@@ -39,35 +39,35 @@ def test_refuses_negative_noise(tmp_path):
     path = tmp_path / "vtoi_noise.txt"
     write_table(path, [(1e4, 2e-11), (1e5, -5e-12)])
     with pytest.raises(measure.MeasureError):
-        vtoinoise.read_noise(path)
+        blocks.read_noise(path)
 
 
 def test_refuses_falling_frequencies(tmp_path):
     path = tmp_path / "vtoi_noise.txt"
     write_table(path, [(1e5, 2e-11), (1e4, 5e-12)])
     with pytest.raises(measure.MeasureError):
-        vtoinoise.read_noise(path)
+        blocks.read_noise(path)
 
 
 def test_refuses_a_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
-        vtoinoise.read_noise(tmp_path / "vtoi_noise.txt")
+        blocks.read_noise(tmp_path / "vtoi_noise.txt")
 
 
 def test_deck_loads_itune_with_the_ring_master(tmp_path):
-    deck = vtoinoise.noise_deck(FakeBench(tmp_path), 0.9)
+    deck = blocks.noise_deck(FakeBench(tmp_path), 0.9)
     assert "Xmaster itune_m itune 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5" in deck
     assert "Vctrl vctrl 0 dc 0.9 ac 1" in deck
     assert "klu" not in deck.lower()
-    stop = vtoinoise.NOISE_START_HZ * 10 ** (np.floor(np.log10(vtoinoise.NOISE_STOP_HZ / vtoinoise.NOISE_START_HZ)
-                                                      * vtoinoise.NOISE_POINTS_PER_DECADE)
-                                             / vtoinoise.NOISE_POINTS_PER_DECADE)
+    stop = blocks.NOISE_START_HZ * 10 ** (np.floor(np.log10(blocks.NOISE_STOP_HZ / blocks.NOISE_START_HZ)
+                                                   * blocks.NOISE_POINTS_PER_DECADE)
+                                             / blocks.NOISE_POINTS_PER_DECADE)
     assert stop >= 25e6
 
 
 def test_refuses_another_supply(tmp_path):
     with pytest.raises(ValueError):
-        vtoinoise.vtoi_noise(FakeBench(tmp_path, vdd=1.71), 1.8, 0.9)
+        blocks.vtoi_noise(FakeBench(tmp_path, vdd=1.71), 1.8, 0.9)
 
 
 EXTRACTED = """.subckt pq_ringcore vdd vss itune band0
@@ -81,11 +81,11 @@ X2 vp itune vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=3.3 l=0.5
 def test_master_sums_the_extracted_fingers(tmp_path):
     bench = FakeBench(tmp_path)
     bench.netlist.write_text(EXTRACTED)
-    assert loopbench.ring_master(bench, "itune_m") == "Xmaster itune_m itune 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5"
+    assert blocks.ring_master(bench, "itune_m") == "Xmaster itune_m itune 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5"
 
 
 def test_master_is_required(tmp_path):
     bench = FakeBench(tmp_path)
     bench.netlist.write_text(".subckt pq_ringcore vdd vss itune\n.ends\n")
     with pytest.raises(SimulationError):
-        loopbench.ring_master(bench, "itune_m")
+        blocks.ring_master(bench, "itune_m")

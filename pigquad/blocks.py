@@ -1,0 +1,303 @@
+"""Block measurements at the corner."""
+
+import math
+
+import numpy as np
+
+from pigquad import core, measure
+from pigquad.spice import SimulationError, figures, require
+
+F_REF = 50e6
+REF_DELAY = 5e-9
+PATH_STEP = 0.015                     # vctrl step for the tuning path's group delay, each way
+PATH_STEP_TIME = 25e-9
+PATH_STEP_STOP = 70e-9
+DELAY_FB_LAG = 3e-9                   # fb behind ref in the detector-to-pump delay run, so the up current settles
+FILTER_HIGH_HZ = 10e9
+FILTER_MID_HZ = 1e6
+
+# pq_vtoi noise analysis
+NOISE_START_HZ = 10e3
+NOISE_STOP_HZ = 26e6          # the last decade point below it is 25.1 MHz, past the band's end
+NOISE_POINTS_PER_DECADE = 10
+
+
+def reference(ref_delay):
+    """50 MHz reference: pulse source through 50 ohm and two inverters on their own supply."""
+    period = 1.0 / F_REF
+    return f"""
+* reference: pulse source through 50 ohm and two inverters on their own supply
+Vdrv vdrv 0 {{vdd}}
+Vrefsrc refsrc 0 PULSE(0 {{vdd}} {ref_delay} 100p 100p {period / 2 - 100e-12} {period})
+Rrefsrc refsrc refa 50
+XRP1 refb refa vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRN1 refb refa 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP2 ref refb vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRN2 ref refb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+"""
+
+
+def ring_master(bench, drain):
+    """The ring's own itune mirror master, read from the simulated netlist, with its drain moved.
+
+    The master is every device of pq_ringcore that is diode-connected on itune with its source at
+    vss: one line in the schematic, one line a finger in the extracted netlist."""
+    inside = False
+    model, length, width = None, None, 0.0
+    for line in bench.netlist.read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "pq_ringcore"
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x") or len(fields) < 6:
+            continue
+        first, gate, second = (field.lower() for field in fields[1:4])
+        if gate != "itune" or {first, second} != {"itune", "vss"}:
+            continue
+        values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+        if "w" not in values or "l" not in values:
+            raise SimulationError(f"{bench.netlist}: itune mirror device without w and l: {line}")
+        if length is not None and float(values["l"]) != length:
+            raise SimulationError(f"{bench.netlist}: itune mirror devices of different lengths")
+        model, length = fields[5], float(values["l"])
+        width += float(values["w"])
+    if model is None:
+        raise SimulationError(f"{bench.netlist}: pq_ringcore has no itune mirror master")
+    return f"Xmaster {drain} itune 0 0 {model} w={width:.6g} l={length:.6g}"
+
+
+def itune_points(bench, vdd, volts):
+    """itune of pq_vtoi into the ring's mirror master at each vctrl, from operating points."""
+    deck = bench.deck_head("PIGQUAD itune against vctrl")
+    deck += f"""
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {volts[0]}
+Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
+Vsense itune itune_m 0
+{ring_master(bench, "itune_m")}
+.control
+set num_threads=1
+set numdgt=12
+"""
+    for index, volt in enumerate(volts):
+        deck += f"alter vctrl dc = {volt}\nop\nlet itune_{index} = i(vsense)\nprint itune_{index}\n"
+    deck += ".endc\n.end\n"
+    found = figures(bench.run("itune", deck))
+    return require(found, *[f"itune_{index}" for index in range(len(volts))])
+
+
+def dc_sweep(bench, vdd, volts):
+    """itune into the ring's mirror master, and the pump's up and down currents, against vctrl.
+
+    The pump is biased by pq_vtoi as in pq_top, and its output is held at vctrl.
+    """
+    deck = bench.deck_head("PIGQUAD itune and pump current against vctrl")
+    deck += f"""
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {volts[0]}
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Ven en 0 {{vdd}}
+Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xcp vdd 0 up upb dn dnb ibcp en en vctrl pq_cp
+Vsense itune itune_m 0
+{ring_master(bench, "itune_m")}
+.control
+set num_threads=1
+set numdgt=12
+"""
+    # Current out of the pump into vctrl flows down through Vctrl, so i(vctrl) is positive.
+    states = {"idle": (0, 0), "up": (1, 0), "down": (0, 1)}
+    for index, volt in enumerate(volts):
+        deck += f"alter vctrl dc = {volt}\n"
+        for state, (up_on, down_on) in states.items():
+            deck += (f"alter vup dc = {up_on * vdd}\nalter vupb dc = {vdd - up_on * vdd}\n"
+                     f"alter vdn dc = {down_on * vdd}\nalter vdnb dc = {vdd - down_on * vdd}\nop\n"
+                     f"let {state}_{index} = i(vctrl)\nprint {state}_{index}\n")
+            if state == "idle":
+                deck += f"let itune_{index} = i(vsense)\nprint itune_{index}\n"
+    deck += ".endc\n.end\n"
+    found = figures(bench.run("dc_sweep", deck))
+    count = len(volts)
+    itune = np.array(require(found, *[f"itune_{k}" for k in range(count)]))
+    idle = np.array(require(found, *[f"idle_{k}" for k in range(count)]))
+    up = np.array(require(found, *[f"up_{k}" for k in range(count)])) - idle
+    down = idle - np.array(require(found, *[f"down_{k}" for k in range(count)]))
+    if np.any(np.diff(itune) <= 0):
+        raise measure.MeasureError("itune does not rise with vctrl over the sweep")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise measure.MeasureError("the pump does not source and sink over the sweep")
+    return itune, up, down
+
+
+def filter_values(bench):
+    """R, C1 and C2 of pq_lf at the corner, from its admittance at two frequencies.
+
+    The filter is C2 in parallel with R in series with C1, so Y = jwC2 + jwC1 / (1 + jwRC1). Far
+    above the zero Y is jwC2, and 1 / (Y - jwC2) = R + 1 / (jwC1) at any frequency.
+    """
+    deck = bench.deck_head("PIGQUAD loop filter admittance")
+    deck += f"""
+Vdd vdd 0 {{vdd}}
+Vmid vmid 0 {{vdd / 2}}
+Vhold vc_hold 0 0
+Vin vin 0 dc {{vdd / 2}} ac 1
+Xhold vdd 0 vmid vhold pq_hold
+Xlf vin 0 vc_hold vhold pq_lf
+.control
+set num_threads=1
+set numdgt=12
+ac lin 1 {FILTER_HIGH_HZ} {FILTER_HIGH_HZ}
+let y_high_re = real(-i(vin))
+let y_high_im = imag(-i(vin))
+print y_high_re y_high_im
+ac lin 1 {FILTER_MID_HZ} {FILTER_MID_HZ}
+let y_mid_re = real(-i(vin))
+let y_mid_im = imag(-i(vin))
+print y_mid_re y_mid_im
+.endc
+.end
+"""
+    found = figures(bench.run("filter", deck))
+    high_re, high_im, mid_re, mid_im = require(found, "y_high_re", "y_high_im", "y_mid_re", "y_mid_im")
+    return filter_from_admittance(complex(high_re, high_im), FILTER_HIGH_HZ, complex(mid_re, mid_im), FILTER_MID_HZ)
+
+
+def filter_from_admittance(y_high, f_high, y_mid, f_mid):
+    """R, C1 and C2 from the admittance far above the zero and at a frequency near it."""
+    c2 = y_high.imag / (2 * math.pi * f_high)
+    rest = 1.0 / (y_mid - 2j * math.pi * f_mid * c2)
+    r = rest.real
+    c1 = -1.0 / (2 * math.pi * f_mid * rest.imag)
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise measure.MeasureError(f"filter fit gave R = {r:.4g}, C1 = {c1:.4g}, C2 = {c2:.4g}")
+    return r, c1, c2
+
+
+def pump_delay(bench):
+    """Delay from a reference edge at pq_pfd to half the pump's current into a held vctrl."""
+    period = 1.0 / F_REF
+    deck = bench.deck_head("PIGQUAD detector-to-pump delay")
+    deck += f"""
+Vdd vdd 0 {{vdd}}
+{reference(REF_DELAY)}
+* fb through the same driver, a little later
+Vfbsrc fbsrc 0 PULSE(0 {{vdd}} {REF_DELAY + DELAY_FB_LAG} 100p 100p {period / 2 - 100e-12} {period})
+Rfbsrc fbsrc fba 50
+XFP1 fbb fba vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFN1 fbb fba 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFP2 fb fbb vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFN2 fb fbb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* detector and pump biased by pq_vtoi, vctrl held at vmid
+Vctrl vctrl 0 {{vdd / 2}}
+Ven en 0 {{vdd}}
+Xpfd vdd 0 ref fb up upb dn dnb lockwin refok pq_pfd
+Xcp vdd 0 up upb dn dnb ibcp en refok vctrl pq_cp
+Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Vsense itune itune_m 0
+{ring_master(bench, "itune_m")}
+.options method=trap klu
+.control
+set num_threads=1
+set numdgt=12
+tran 5p {REF_DELAY + 2 * period} 0 5p
+wrdata pump_delay.txt v(ref) i(vctrl)
+.endc
+.end
+"""
+    bench.run("pump_delay", deck)
+    time, vectors = measure.read_wrdata(bench.folder / "pump_delay.txt", ["ref", "pump"])
+    return delay_to_half(time, vectors["ref"], vectors["pump"], bench.vdd, period)
+
+
+def delay_to_half(time, ref, pump, vdd, period):
+    """From the second reference edge to the pump current's first rise through half its peak."""
+    edges = measure.rising_edges(time, ref, vdd / 2)
+    if len(edges) < 2:
+        raise measure.MeasureError("fewer than two reference edges")
+    start = edges[1]
+    window = (time >= start) & (time <= start + period / 2)
+    if not np.any(window):
+        raise measure.MeasureError("no samples after the reference edge")
+    peak = float(np.max(pump[window]))
+    if peak <= 0:
+        raise measure.MeasureError("the pump never sourced current after the reference edge")
+    rises = measure.rising_edges(time[window], pump[window], peak / 2)
+    if len(rises) == 0:
+        raise measure.MeasureError("the pump current never rose through half its peak")
+    return float(rises[0] - start)
+
+
+def path_delay(bench, vdd, band, vlock):
+    """Group delay from vctrl through pq_vtoi and the ring to its frequency, for a small step."""
+    low, high = vlock - PATH_STEP, vlock + PATH_STEP
+    stimulus = f"""
+* vctrl stepped at a low impedance, pump parked as ibcp's load
+Vctrl vctrl 0 PWL(0 {low} {PATH_STEP_TIME - 50e-12} {low} {PATH_STEP_TIME + 50e-12} {high})
+Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
+"""
+    return core.step_delay(bench, vdd, band, stimulus, PATH_STEP_TIME, PATH_STEP_STOP, "path_step")
+
+
+def noise_deck(bench, vctrl):
+    """A .noise of pq_vtoi with the pump parked on ibcp and the ring's master on itune."""
+    deck = bench.deck_head("PIGQUAD pq_vtoi itune noise")
+    deck += f"""
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 dc {vctrl} ac 1
+Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
+Vsense itune itune_m 0
+{ring_master(bench, "itune_m")}
+
+* read itune as a voltage
+Hsense noise_out 0 Vsense 1
+
+.control
+set num_threads=1
+set numdgt=12
+op
+noise v(noise_out) Vctrl dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ} {NOISE_STOP_HZ}
+setplot noise1
+wrdata vtoi_noise.txt onoise_spectrum
+.endc
+.end
+"""
+    return deck
+
+
+def read_noise(path):
+    """Frequencies and itune noise (A/rtHz) from the deck's wrdata file."""
+    freqs, vectors = measure.read_wrdata(path, ["itune"])
+    current_noise = vectors["itune"]
+    if np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
+        raise measure.MeasureError(f"{path}: frequencies do not rise")
+    if np.any(current_noise < 0):
+        raise measure.MeasureError(f"{path}: negative noise density, which a device model gave")
+    return freqs, current_noise
+
+
+def vtoi_noise(bench, vdd, vctrl):
+    """itune noise at log-spaced points from 10 kHz to past 25 MHz, at vctrl.
+
+    The default sparse solver is used, because KLU breaks .noise. vdd comes from the deck's own
+    parameter, so it is checked against the bench's.
+    """
+    if abs(vdd - bench.vdd) > 1e-9:
+        raise ValueError(f"vdd {vdd} V differs from the bench's {bench.vdd} V")
+    path = bench.folder / "vtoi_noise.txt"
+    if path.exists():
+        path.unlink()
+    bench.run("vtoi_noise", noise_deck(bench, vctrl))
+    return read_noise(path)

@@ -1,0 +1,425 @@
+"""pq_ctrl in Icarus through d_cosim, around the behavioural loop."""
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from pigquad import measure
+from pigquad.measure import MeasureError
+from pigquad.spice import ROOT, SPICEINIT, SimulationError, check_log
+
+F_REF = 50e6
+PERIOD = 1.0 / F_REF
+REF_DELAY = 5e-9
+RESET_CYCLES = 3
+MAX_STEP = 1e-9
+
+VDD = 1.8
+VMID = 0.9
+
+# I/Q detector
+TRIM_LSB_DEG = 0.31
+DETECTOR_GAIN = 24e-3                 # V per degree
+COMPARATOR_OFFSET = 24e-3
+
+# pq_ctrl at its product settings
+N_RESET = 13
+CONTROLLER = {"BIAS_CYCLES": 128, "SETTLE_CYCLES": 16, "COUNT_TIMEOUT": 320, "LOCK_CYCLES": 32,
+              "LOCK_TIMEOUT": 4096, "DECISION_CYCLES": 8}
+ADDR_N, ADDR_CONTROL, ADDR_STATUS = 0, 1, 2
+STATUS_N_ERROR, STATUS_CALIBRATING = 3, 5
+
+# lock as judged on fb
+LOCK_PHASE_DEG = 5.0
+LOCK_FREQ_PCT = 0.1
+LOCK_HOLD_CYCLES = 64
+
+# pq_ctrl's ports in declaration order, each vector MSB first, as d_cosim maps them
+BUS_PINS = ["rst_n", "addr2", "addr1", "addr0"] + [f"wdata{bit}" for bit in range(7, -1, -1)] + ["we"]
+CTRL_INPUTS = ["refd"] + BUS_PINS + ["fb8d", "lockwin", "refok", "iqcmp"]
+RDATA = [f"rdata{bit}" for bit in range(7, -1, -1)]
+BAND = ["band2", "band1", "band0"]
+TRIMA = [f"ta{bit}" for bit in range(4, -1, -1)]
+TRIMB = [f"tb{bit}" for bit in range(4, -1, -1)]
+P_CODE = ["p3", "p2", "p1", "p0"]
+CTRL_OUTPUTS = (RDATA + BAND + TRIMA + TRIMB + P_CODE
+                + ["s", "div_rst", "cp_en", "vc_hold", "chop", "locked", "band_fail", "iq_fail"])
+RECORDED = ["refd", "fbd", "fb8d", "up", "dn", "lockwin", "refok", "iqcmp"] + BUS_PINS + CTRL_OUTPUTS
+
+
+@dataclass(frozen=True)
+class LoopModel:
+    """The analog loop's parameters. The defaults are typical-corner figures of the transistor
+    benches; the model bench gives its own from the blocks at each corner."""
+    centres: tuple = (437e6, 503e6, 571e6, 647e6, 736e6, 827e6, 932e6, 1052e6)   # band search at vmid
+    tuning: float = 0.27                # relative frequency change per volt of vctrl
+    tau: float = 1.4e-9                 # tuning lag
+    icp: float = 90e-6
+    r: float = 9e3
+    c1: float = 60e-12
+    c2: float = 1.5e-12
+
+    def expected_band(self, n):
+        """Band whose centre at vmid is nearest N f_ref."""
+        target = n * F_REF
+        return min(range(len(self.centres)), key=lambda band: abs(self.centres[band] - target))
+
+
+def iq_error_deg(offset_deg, trima, trimb, lsb=TRIM_LSB_DEG):
+    """I/Q phase error left by the trim codes; raising trima (trimb = 32 - trima) lowers it."""
+    return offset_deg - lsb * ((trima - 16) + (16 - trimb)) / 2
+
+
+def ref_edge(cycle):
+    """Time of the reference's rising edge number `cycle`."""
+    return REF_DELAY + cycle * PERIOD
+
+
+# VCD from ngspice's eprvcd
+
+TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def parse_vcd(text):
+    """Value changes of every one-bit wire: {name: (times in s, values)}, with -1 for x and z."""
+    scale = None
+    names = {}
+    changes = {}
+    now = 0.0
+    lines = iter(text.splitlines())
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0]
+        if head == "$timescale":
+            while "$end" not in words:
+                words += next(lines, "$end").split()
+            match = re.fullmatch(r"(1|10|100)\s*(s|ms|us|ns|ps|fs)", " ".join(words[1:words.index("$end")]))
+            if not match:
+                raise MeasureError(f"VCD: unreadable timescale {line.strip()!r}")
+            scale = int(match.group(1)) * TIME_UNITS[match.group(2)]
+        elif head == "$var":
+            if len(words) < 6 or words[2] != "1":
+                raise MeasureError(f"VCD: only one-bit wires are read, not {line.strip()!r}")
+            names[words[3]] = words[4]
+            changes[words[3]] = []
+        elif head.startswith("$"):
+            continue
+        elif head.startswith("#"):
+            if scale is None:
+                raise MeasureError("VCD: time before the timescale")
+            try:
+                stamp = int(head[1:]) * scale
+            except ValueError as error:
+                raise MeasureError(f"VCD: bad time {head!r}") from error
+            if stamp < now:
+                raise MeasureError(f"VCD: time runs backwards at {head}")
+            now = stamp
+        elif head[0] in "01xXzZ" and head[1:] in changes:
+            changes[head[1:]].append((now, {"0": 0, "1": 1}.get(head[0], -1)))
+        else:
+            raise MeasureError(f"VCD: unreadable line {line.strip()!r}")
+    if scale is None or not names:
+        raise MeasureError("VCD: no timescale or no wires")
+    signals = {}
+    for code, name in names.items():
+        if not changes[code]:
+            raise MeasureError(f"VCD: {name} has no value")
+        times, values = zip(*changes[code])
+        signals[name] = (np.array(times), np.array(values, dtype=int))
+    return signals
+
+
+class Trace:
+    """Digital waveforms of one run, read at any time up to its stop."""
+
+    def __init__(self, signals, stop):
+        self.signals = signals
+        self.stop = stop
+
+    def _signal(self, name):
+        if name not in self.signals:
+            raise MeasureError(f"{name} was not recorded")
+        return self.signals[name]
+
+    def at(self, name, moment):
+        """Value of a wire at `moment`, after any change at that time."""
+        times, values = self._signal(name)
+        index = np.searchsorted(times, moment, side="right") - 1
+        if index < 0:
+            raise MeasureError(f"{name} has no value at {moment:.4e} s")
+        return int(values[index])
+
+    def word(self, names, moment):
+        """Unsigned value of wires given MSB first; fails on x or z."""
+        value = 0
+        for name in names:
+            bit = self.at(name, moment)
+            if bit < 0:
+                raise MeasureError(f"{name} is unknown at {moment:.4e} s")
+            value = 2 * value + bit
+        return value
+
+    def rises(self, name, start=0.0, stop=math.inf):
+        times, values = self._signal(name)
+        previous = np.concatenate([[0], values[:-1]])
+        edges = times[(values == 1) & (previous != 1)]
+        return edges[(edges >= start) & (edges <= stop)]
+
+    def falls(self, name, start=0.0, stop=math.inf):
+        times, values = self._signal(name)
+        previous = np.concatenate([[0], values[:-1]])
+        edges = times[(values == 0) & (previous == 1)]
+        return edges[(edges >= start) & (edges <= stop)]
+
+    def high_between(self, name, start, stop):
+        return self.at(name, start) == 1 or len(self.rises(name, start, stop)) > 0
+
+    def low_between(self, name, start, stop):
+        return self.at(name, start) == 0 or len(self.falls(name, start, stop)) > 0
+
+
+# Runs
+
+@dataclass
+class Run:
+    """The loop from power-up, with register writes and changes of the stimulus at given cycles."""
+    name: str
+    cycles: int
+    n: int = N_RESET
+    writes: list = field(default_factory=list)                       # (cycle, address, value)
+    iq_offset: list = field(default_factory=lambda: [(0, 0.0)])      # (cycle, degrees from then on)
+    comparator_offset: float = COMPARATOR_OFFSET
+    trim_lsb: float = TRIM_LSB_DEG                                   # degrees a code
+    detector_gain: float = DETECTOR_GAIN                             # V per degree
+    latency: int = 3
+    scale: float = 1.0
+    ref_stop: tuple = None                                           # (cycle, cycles without ref)
+    ref_step_deg: tuple = None                                       # (cycle, degrees later from then on)
+    loop: LoopModel = field(default_factory=LoopModel)
+
+    def schedule(self):
+        """Register writes in cycle order, with N written during the bias wait unless it is N_RESET."""
+        writes = list(self.writes)
+        if self.n != N_RESET:
+            writes.append((RESET_CYCLES + 2, ADDR_N, self.n))
+        writes.sort()
+        if writes and writes[0][0] <= RESET_CYCLES:
+            raise SimulationError(f"{self.name}: a write at cycle {writes[0][0]} falls inside reset")
+        for first, second in zip(writes, writes[1:]):
+            if second[0] - first[0] < 2:
+                raise SimulationError(f"{self.name}: writes at cycles {first[0]} and {second[0]} overlap")
+        return writes
+
+
+def bus_file(run):
+    """d_source table for rst_n, addr, wdata and we, changed on the falling edge of ref.
+
+    Between writes the address rests on STATUS, so that rdata shows the status bits.
+    """
+    def row(moment, rst_n, address, data, we):
+        bits = ([rst_n] + [(address >> bit) & 1 for bit in (2, 1, 0)]
+                + [(data >> bit) & 1 for bit in range(7, -1, -1)] + [we])
+        return f"{moment:.9e} " + " ".join(f"{bit}s" for bit in bits)
+
+    half = PERIOD / 2
+    lines = ["* time rst_n addr[2:0] wdata[7:0] we", row(0.0, 0, ADDR_STATUS, 0, 0),
+             row(ref_edge(RESET_CYCLES) + half, 1, ADDR_STATUS, 0, 0)]
+    for cycle, address, value in run.schedule():
+        lines.append(row(ref_edge(cycle) + half, 1, address, value, 1))
+        lines.append(row(ref_edge(cycle + 1) + half, 1, ADDR_STATUS, 0, 0))
+    return "\n".join(lines) + "\n"
+
+
+def ref_file(run):
+    """d_source table of the ideal reference, with its stop or phase step."""
+    lines = ["* time ref", "0 0s"]
+    for cycle in range(run.cycles + 1):
+        if run.ref_stop and run.ref_stop[0] <= cycle < run.ref_stop[0] + run.ref_stop[1]:
+            continue
+        rise = ref_edge(cycle)
+        if run.ref_step_deg and cycle >= run.ref_step_deg[0]:
+            rise += run.ref_step_deg[1] / 360.0 * PERIOD
+        lines += [f"{rise:.9e} 1s", f"{rise + PERIOD / 2:.9e} 0s"]
+    return "\n".join(lines) + "\n"
+
+
+def offset_source(run):
+    """PWL of the I/Q offset, one volt a degree, stepped in the middle of a cycle."""
+    points = [(0.0, run.iq_offset[0][1])]
+    for cycle, value in run.iq_offset[1:]:
+        moment = ref_edge(cycle) + PERIOD / 2
+        points += [(moment, points[-1][1]), (moment + 10e-12, value)]
+    return "PWL(" + " ".join(f"{moment:.9e} {value:g}" for moment, value in points) + ")"
+
+
+def offset_at(run, moment):
+    """I/Q offset in force at a time."""
+    value = run.iq_offset[0][1]
+    for cycle, change in run.iq_offset[1:]:
+        if moment >= ref_edge(cycle) + PERIOD / 2:
+            value = change
+    return value
+
+
+def deck(run, osdi, vvp, files):
+    loop = run.loop
+    centres = " ".join(f"f{band}={centre:.9g}" for band, centre in enumerate(loop.centres))
+    stages = []
+    source = "cmpraw"
+    for stage in range(1, run.latency + 1):
+        target = "iqcmp" if stage == run.latency else f"iqlatency{stage}"
+        stages.append(f"Alatency{stage} {source} refd zero zero {target} {target}b latency_flop")
+        source = target
+    pins = " ".join(BAND + TRIMA + TRIMB + P_CODE) + " s div_rst cp_en vc_hold chop"
+    return f"""PIGQUAD logic bench, {run.name}
+* pq_ctrl in Icarus through d_cosim, closed around model/pq_logic_loop.sp
+.include {ROOT / "model" / "pq_logic_loop.sp"}
+
+* ideal reference
+Aref [refd] reference
+.model reference d_source(input_file="{files['ref']}")
+
+* loop and oscillator
+Viq_offset iq_offset 0 {offset_source(run)}
+Xloop refd iq_offset {pins}
++ fbd fb8d up dn lockwin refok cmpraw vctrl pq_logic_loop
++ lsb={run.trim_lsb:.6g} gain={run.detector_gain:.6g} comparator_offset={run.comparator_offset:.6g}
++ icp={loop.icp:.6g} rf={loop.r:.6g} c1={loop.c1:.6g} c2={loop.c2:.6g}
+.model logic_vco pq_vco {centres}
++ kv={loop.tuning:.6g} vmid={VMID} tau={loop.tau:.6g} scale={run.scale} vdd={VDD}
+
+* I/Q detector latency, clocked by ref
+Azero zero pull_down
+.model pull_down d_pulldown(load=0)
+{chr(10).join(stages)}
+.model latency_flop d_dff(clk_delay=100p set_delay=1p reset_delay=1p rise_delay=100p fall_delay=100p)
+
+* register port
+Abus [{" ".join(BUS_PINS)}] bus
+.model bus d_source(input_file="{files['bus']}")
+
+* controller
+Actrl [{" ".join(CTRL_INPUTS)}]
++ [{" ".join(CTRL_OUTPUTS)}] controller
+.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=100p
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+tran 10n {ref_edge(run.cycles) + PERIOD / 2:.9e} 0 {MAX_STEP}
+eprvcd {" ".join(RECORDED)} > {files['vcd']}
+linearize vctrl
+wrdata {files['wave']} vctrl
+.endc
+.end
+"""
+
+
+# Tools
+
+def tool(command, folder, what):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise SimulationError(f"{what}: {error}") from error
+    if result.returncode != 0:
+        raise SimulationError(f"{what} failed ({result.returncode}): {result.stdout}{result.stderr}")
+
+
+def build(folder):
+    """Compile pq_ctrl for d_cosim and the oscillator for OSDI into the run folder."""
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise SimulationError(f"no sources in {ROOT / 'rtl'}")
+    vvp = folder / "pq_ctrl.vvp"
+    osdi = folder / "pq_vco.osdi"
+    for path in (vvp, osdi):
+        path.unlink(missing_ok=True)
+    settings = [f"-Ppq_ctrl.{name}={value}" for name, value in CONTROLLER.items()]
+    tool(["iverilog", "-g2012", "-s", "pq_ctrl", *settings, "-o", str(vvp), *sources], folder, "iverilog")
+    tool(["openvaf", str(ROOT / "model" / "pq_vco.va"), "-o", str(osdi)], folder, "openvaf")
+    for path in (vvp, osdi):
+        if not path.is_file():
+            raise SimulationError(f"{path} was not built")
+    return osdi, vvp
+
+
+# d_cosim and the Icarus shim report these without failing the run
+COSIM_TROUBLE = re.compile(r"mismatched XSPICE/co-simulator|impossible delay|output in the past|failed to load|"
+                           r"Icarus shim failed|time reversal|queue overflow|no entry function", re.IGNORECASE)
+
+
+def simulate(run, folder, osdi, vvp):
+    """Run one deck; return its trace and vctrl on a 10 ns grid."""
+    files = {key: f"{run.name}{suffix}" for key, suffix in
+             (("deck", ".sp"), ("log", ".log"), ("ref", "_ref.txt"), ("bus", "_bus.txt"), ("vcd", ".vcd"),
+              ("wave", "_vctrl.txt"))}
+    for name in files.values():
+        (folder / name).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / files["ref"]).write_text(ref_file(run))
+    (folder / files["bus"]).write_text(bus_file(run))
+    (folder / files["deck"]).write_text(deck(run, osdi, vvp.name, files))
+    with open(folder / files["log"], "w") as log:
+        result = subprocess.run(["ngspice", "-b", files["deck"]], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = (folder / files["log"]).read_text(errors="replace")
+    check_log(text, result.returncode, folder / files["log"])
+    for line in text.splitlines():
+        if COSIM_TROUBLE.search(line):
+            raise SimulationError(f"{files['log']}: {line.strip()}")
+
+    vcd = folder / files["vcd"]
+    if not vcd.is_file():
+        raise SimulationError(f"{vcd} is missing")
+    trace = Trace(parse_vcd(vcd.read_text()), ref_edge(run.cycles))
+    missing = [name for name in RECORDED if name not in trace.signals]
+    if missing:
+        raise SimulationError(f"{vcd.name} lacks " + ", ".join(missing))
+    time_axis, vectors = measure.read_wrdata(folder / files["wave"], ["vctrl"])
+    return trace, (time_axis, vectors["vctrl"])
+
+
+# Measurements on a trace
+
+def status_valid(run, moment):
+    """rdata shows STATUS except in the cycle after each write."""
+    return not any(ref_edge(cycle + 1) <= moment <= ref_edge(cycle + 2) + 1e-9 for cycle, _, _ in run.schedule())
+
+
+def calibrations(trace, run):
+    """(end, trima, trimb, I/Q error in degrees) for every calibration that ran to its end."""
+    found = []
+    for end in trace.falls(f"rdata{STATUS_CALIBRATING}"):
+        if status_valid(run, end):
+            trima, trimb = trace.word(TRIMA, end), trace.word(TRIMB, end)
+            found.append((end, trima, trimb, iq_error_deg(offset_at(run, end), trima, trimb, run.trim_lsb)))
+    return found
+
+
+def lock_time(ref_edges, fb_edges, start, stop, hold):
+    """Time from start until fb stays within LOCK_PHASE_DEG and LOCK_FREQ_PCT of ref up to stop.
+
+    Each fb edge is compared with its nearest ref edge, and each fb period with the ref period.
+    """
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    fb_edges = fb_edges[(fb_edges > start) & (fb_edges <= stop)]
+    if len(fb_edges) < hold + 1:
+        raise MeasureError(f"only {len(fb_edges)} fb edges between {start:.4e} and {stop:.4e} s")
+    phase = measure.phase_errors_deg(ref_edges, fb_edges, PERIOD)
+    freq = 100.0 * np.abs(1.0 / (F_REF * np.diff(fb_edges)) - 1.0)
+    settled = measure.settle_time(fb_edges[1:], np.abs(phase[1:]), freq, LOCK_PHASE_DEG, LOCK_FREQ_PCT, hold)
+    return settled - start
+
+
+def cold_start_lock(trace):
+    """Time from the end of the first band search to lock."""
+    ends = trace.falls("vc_hold")
+    if len(ends) == 0:
+        raise MeasureError("the band search never ended")
+    return lock_time(trace.rises("refd"), trace.rises("fbd"), ends[0], trace.stop, LOCK_HOLD_CYCLES)
