@@ -11,14 +11,12 @@ LOGIC_CYCLES = 1100
 
 # Logic
 
-def calibrate(bench, model, offset):
+def calibrate(bench, model):
     """Final trima, trimb and iq_fail of pq_ctrl's cold start against the fitted detector.
 
     The model keeps the logic bench's detector latency of three cycles, which the sweep does not measure.
     """
-    run = cosim.Run("iq_calibration", LOGIC_CYCLES, n=LOGIC_N, iq_offset=[(0, offset)],
-                    comparator_offset=model["comparator_offset"], trim_lsb=model["lsb"],
-                    detector_gain=model["gain"])
+    run = cosim.Run("iq_calibration", LOGIC_CYCLES, n=LOGIC_N, **quadrature.logic_settings(model))
     osdi, vvp = cosim.build(bench.folder)
     progress(f"logic: cold start at N = {LOGIC_N}, {LOGIC_CYCLES} reference cycles")
     trace, _ = cosim.simulate(run, bench.folder, osdi, vvp)
@@ -48,25 +46,11 @@ def main():
     progress(f"mid code: Q/I {before['qi']:+.3f} deg, Qb/Ib {before['qbib']:+.3f} deg")
 
     # error against the trim code
-    points = [(f"code{code}", band, vctrl, code, quadrature.mirror(code), quadrature.FULL)
-              for code in quadrature.LINE_CODES]
-    bench.run("iq_line", quadrature.core_deck(bench, vdd, points))
-    codes, means = [quadrature.MID_CODE], [quadrature.mean_error(before)]
-    for code in quadrature.LINE_CODES:
-        errors, _ = quadrature.core_errors(bench, f"code{code}", quadrature.FULL)
-        progress(f"code {code}: Q/I {errors['qi']:+.3f} deg, Qb/Ib {errors['qbib']:+.3f} deg")
-        codes.append(code)
-        means.append(quadrature.mean_error(errors))
-    step, at_mid = quadrature.trim_line(codes, means)
-    progress(f"trim step {step:+.4f} deg a code")
+    step, at_mid = quadrature.trim_step(bench, band, vctrl, before)
 
     # fit the detector and hand it to the logic
-    chop_low, chop_high = quadrature.measure_detector(bench)
-    model = quadrature.model_detector(chop_low, chop_high, step)
-    offset = model["sign"] * at_mid - model["centre"]
-    progress(f"model: offset {offset:+.3f} deg, lsb {model['lsb']:.4f} deg, gain {1e3 * model['gain']:.2f} mV/deg, "
-             f"comparator offset {1e3 * model['comparator_offset']:.2f} mV")
-    trima, trimb, iq_fail, locked = calibrate(bench, model, offset)
+    model, detector = quadrature.fit_detector(bench, step, at_mid)
+    trima, trimb, iq_fail, locked = calibrate(bench, model)
     progress(f"logic: trima {trima}, trimb {trimb}, iq_fail {iq_fail}, locked {locked}")
 
     # the calibrated code on the core
@@ -74,7 +58,6 @@ def main():
     after, _ = quadrature.core_errors(bench, "after", quadrature.FULL)
     progress(f"calibrated: Q/I {after['qi']:+.3f} deg, Qb/Ib {after['qbib']:+.3f} deg")
 
-    comparator = -0.5 * (chop_low["threshold"] + chop_high["threshold"])
     lines = [
         ("err_before_deg", quadrature.worst_error(before)[1]),
         ("err_after_deg", quadrature.worst_error(after)[1]),
@@ -83,11 +66,7 @@ def main():
         ("err_after_qi_deg", after["qi"]),
         ("err_after_qbib_deg", after["qbib"]),
         ("trim_step_deg", step),
-        ("det_gain_mv_per_deg", 1e3 * 0.5 * (chop_low["gain"] - chop_high["gain"])),
-        ("det_offset_chop0_mv", 1e3 * chop_low["offset"]),
-        ("det_offset_chop1_mv", 1e3 * chop_high["offset"]),
-        ("cmp_offset_mv", 1e3 * comparator),
-        ("det_offset_deg", 0.5 * (chop_low["trip"] + chop_high["trip"])),
+        *detector.items(),
         ("trima", trima),
         ("trimb", trimb),
         ("iq_fail", iq_fail),

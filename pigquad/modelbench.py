@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from pigquad import core, cosim, measure
+from pigquad import core, cosim, measure, quadrature
 from pigquad.blocks import F_REF, dc_sweep, filter_values, path_delay, pump_delay, vtoi_noise
 from pigquad.pll import load_model
 from pigquad.spice import Bench, SimulationError, bench_main, progress
@@ -132,6 +132,11 @@ def main():
     progress(f"pq_vtoi noise at N {N_NOISE}: {np.interp(1e6, freqs, current_noise) * 1e12:.2f} pA/rtHz "
              f"at 1 MHz, {kvci * 1e-12:.3g} MHz/uA, {vtoi_jitter:.2f} ps from 10 kHz to 25 MHz")
 
+    # trim step and I/Q detector, near 800 MHz from N = 16's lock point
+    band, vctrl, _, before = quadrature.tune(bench, start=(chosen[N_NOISE], noise_point[0]))
+    step, at_mid = quadrature.trim_step(bench, band, vctrl, before)
+    detector, detector_figures = quadrature.fit_detector(bench, step, at_mid)
+
     # cold start of the behavioural loop with pq_ctrl, on this corner's figures
     icp_mid = 0.5 * float(np.interp(vdd / 2, volts, up + down))
     loop = cosim.LoopModel(centres=tuple(centres[band] for band in core.BANDS),
@@ -141,7 +146,7 @@ def main():
     osdi, vvp = cosim.build(bench.folder)
     lock_times = []
     for n in N_COLD_START:
-        run = cosim.Run(f"cold_start_n{n}", COLD_START_CYCLES, n=n, loop=loop)
+        run = cosim.Run(f"cold_start_n{n}", COLD_START_CYCLES, n=n, loop=loop, **quadrature.logic_settings(detector))
         trace, _ = cosim.simulate(run, bench.folder, osdi, vvp)
         try:
             lock_times.append(cosim.cold_start_lock(trace))
@@ -166,6 +171,8 @@ def main():
     ]
     for band in core.BANDS:
         lines.append(measure.format_figure(f"dlnf_dlni_b{band}", float(laws[band].log_slope(mid_current))))
+    figures = {"trim_step_deg": step, **detector_figures, "iq_offset_deg": detector["offset"]}
+    lines += [measure.format_figure(name, value) for name, value in figures.items()]
     if lock_times is not None:
         lines.append(measure.format_figure("lock_us", max(lock_times) * 1e6))
     print("\n".join(lines))

@@ -210,11 +210,14 @@ def core_errors(bench, label, length):
     return errors, frequency
 
 
-def tune(bench):
-    """Band and vctrl that put the core within 2 % of 800 MHz, and its errors at the mid code."""
+def tune(bench, start=None):
+    """Band and vctrl that put the core within 2 % of 800 MHz, and its errors at the mid code.
+
+    The search begins at start (band, vctrl) when a bench knows a nearer point than the first guess.
+    """
     vdd = bench.vdd
     history = []
-    band, vctrl = core.first_point(TARGET, vdd)
+    band, vctrl = core.first_point(TARGET, vdd) if start is None else start
     for attempt in range(core.RUNS):
         length = SHORT if attempt == 0 else FULL
         label = f"tune{attempt}"
@@ -233,6 +236,24 @@ def tune(bench):
 def mirror(code):
     """trimb for a trima code, as pq_ctrl sets it."""
     return 31 if code == 0 else 32 - code
+
+
+def trim_step(bench, band, vctrl, before):
+    """Degrees a trima code and the mean error at the mid code, from runs at the line codes.
+
+    before holds the errors at the mid code, from the tuning run.
+    """
+    points = [(f"code{code}", band, vctrl, code, mirror(code), FULL) for code in LINE_CODES]
+    bench.run("iq_line", core_deck(bench, bench.vdd, points))
+    codes, means = [MID_CODE], [mean_error(before)]
+    for code in LINE_CODES:
+        errors, _ = core_errors(bench, f"code{code}", FULL)
+        progress(f"code {code}: Q/I {errors['qi']:+.3f} deg, Qb/Ib {errors['qbib']:+.3f} deg")
+        codes.append(code)
+        means.append(mean_error(errors))
+    step, at_mid = trim_line(codes, means)
+    progress(f"trim step {step:+.4f} deg a code")
+    return step, at_mid
 
 
 # I/Q detector
@@ -327,6 +348,17 @@ def sweep_samples(path, vdd, rising):
     return errors, differences, decisions
 
 
+def detector_figures(chop_low, chop_high):
+    """Gain, offsets and comparator offset of the detector, as the benches print them."""
+    return {
+        "det_gain_mv_per_deg": 1e3 * 0.5 * (chop_low["gain"] - chop_high["gain"]),
+        "det_offset_chop0_mv": 1e3 * chop_low["offset"],
+        "det_offset_chop1_mv": 1e3 * chop_high["offset"],
+        "cmp_offset_mv": 1e3 * (-0.5 * (chop_low["threshold"] + chop_high["threshold"])),
+        "det_offset_deg": 0.5 * (chop_low["trip"] + chop_high["trip"]),
+    }
+
+
 def measure_detector(bench):
     bench.run("iq_detector", detector_deck(bench))
     fits = []
@@ -336,3 +368,23 @@ def measure_detector(bench):
                  f"trips at {fit['trip']:+.2f} deg")
         fits.append(fit)
     return fits
+
+
+def fit_detector(bench, step, at_mid):
+    """Sweep the detector in both chop states and fit the logic model to it.
+
+    Returns the model, with the I/Q offset that it starts from under "offset", and the detector's
+    printed figures. step and at_mid come from trim_step.
+    """
+    chop_low, chop_high = measure_detector(bench)
+    model = model_detector(chop_low, chop_high, step)
+    model["offset"] = model["sign"] * at_mid - model["centre"]
+    progress(f"model: offset {model['offset']:+.3f} deg, lsb {model['lsb']:.4f} deg, "
+             f"gain {1e3 * model['gain']:.2f} mV/deg, comparator offset {1e3 * model['comparator_offset']:.2f} mV")
+    return model, detector_figures(chop_low, chop_high)
+
+
+def logic_settings(model):
+    """The logic run's detector settings from a fitted model."""
+    return {"iq_offset": [(0, model["offset"])], "comparator_offset": model["comparator_offset"],
+            "trim_lsb": model["lsb"], "detector_gain": model["gain"]}

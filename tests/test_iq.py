@@ -172,6 +172,25 @@ def test_model_decides_as_the_detector(step, gains):
         assert modelled == circuit, code
 
 
+@pytest.mark.parametrize("low, high", [(0, 1), (1, 0)])
+def test_detector_figures_in_either_chop_order(low, high):
+    states = [{"gain": 0.030, "offset": 0.002, "trip": 0.4, "threshold": 0.010},
+              {"gain": -0.020, "offset": -0.001, "trip": -0.2, "threshold": -0.004}]
+    found = quadrature.detector_figures(states[low], states[high])
+    sign = 1 if low == 0 else -1
+    assert found["det_gain_mv_per_deg"] == pytest.approx(25.0 * sign)
+    assert found["det_offset_chop0_mv"] == pytest.approx(1e3 * states[low]["offset"])
+    assert found["det_offset_chop1_mv"] == pytest.approx(1e3 * states[high]["offset"])
+    assert found["cmp_offset_mv"] == pytest.approx(-3.0)
+    assert found["det_offset_deg"] == pytest.approx(0.1)
+
+
+def test_detector_figures_refuse_a_missing_state_figure():
+    state = {"gain": 0.030, "offset": 0.002, "trip": 0.4}
+    with pytest.raises(KeyError):
+        quadrature.detector_figures(state, dict(state, gain=-0.02))
+
+
 def test_trim_bits_and_mirror():
     assert quadrature.code_bits(16) == [0, 0, 0, 0, 1]
     assert quadrature.code_bits(5) == [1, 0, 1, 0, 0]
