@@ -79,8 +79,9 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - serious
      - Model oscillator with trim inputs, I/Q offset and gain per code, a behavioural detector with
        offset, chop and latency of 2 or 3 cycles, iqcmp captured on ref's falling edge.
-     - Logic bench cases iq_plus3 and iq_minus3 at latency 2 and 3. The model's I/Q detector uses
-       typed-in typical-corner figures (pending, ``model_veriloga``).
+     - Logic bench cases iq_plus3 and iq_minus3 at latency 2 and 3, on typical figures. The model
+       bench measures the trim step and pq_iqdet's gain and offsets on transistors at tt, ss and ff
+       and runs its cold starts on them.
    * - R9
      - −94 dBc/Hz at 1 MHz with a 300 kHz flicker corner gives 7.2 to 8.5 ps, not 7 ps, and the
        tuning bias had no share.
