@@ -79,6 +79,27 @@ from schematic runs of the block's own bench unless another run is named.
   285 ps one way and over 380 ps the other. It is now a mirrored NAND-NAND XOR.
 - **The bench's threshold search printed 90 ps when lockwin was already high at the first sweep
   point.** It now reports an edge only after a low sample.
+- **Gate and RC delays cannot hold the lock-window threshold within 250 to 330 ps.** The kit's
+  res_high_po moves about ±15 % over its corners and the MIM capacitor ±11.5 %, so an R·C delay runs
+  from about 0.73 to 1.34 of typical, the same spread as the gate chain (205 to 415 ps), and at the
+  crossings it moves apart from the transistors, so no sum of the two fits a ratio of 1.32. Only a
+  delay timed by ref can. Two such cuts were tried on the schematic and not kept:
+  - A ramp discharged by copies of a current set by a capacitor that ref switches into an NMOS
+    diode (Cs·fref·(vdd − Vgs)), started by a one-shot on up-or-dn, with an inverter detector, ran
+    573 to 902 ps from the one-shot to the sample clock, and 521 to 627 ps with a comparator against
+    the diode's gate, whose own 250 to 370 ps tracked poorly (scratch testbench with pfd.sp's drivers
+    and loads; its threshold sweeps stopped on a time step error and gave no figure). The capacitor's
+    0.42 µm NMOS transfer switch moved only 63 % of the charge at ss and −40 °C, which 2 µm
+    transmission gates mended.
+  - A ramp that runs while up-or-dn is high, read by a clocked latching comparator at the second
+    edge, with a run-out clock for a missing edge, gave 285 to 395 ps at tt, ss and the crossings
+    (pfd.sp), but its comparator often did not decide within the reset pulse, the run-out clock
+    fired again while the ramp was restored, and the new gates' load on the act nodes alone took
+    the reset overlap to 149.7 ps at ff with high R and C.
+  A ref-timed comparator that decides within about 150 ps, on a ramp capacitor that dominates its
+  parasitics, is the next cut. The reset overlap cannot use such a bias, because the reset must work
+  from the first edge and a ref-timed bias takes 100 to 200 ns to settle. Its gate loop spreads 1.63
+  (154.5 to 251.1 ps) against the window's 1.67.
 
 ## pq_vtoi
 
