@@ -429,7 +429,7 @@ stays parked until N changes or a band search is requested.
 | chop | in | swaps I with Ib at one input of the I/Q detector |
 | i, ib, q, qb | out | quadrature CMOS outputs |
 | fb8 | out | feedback divided by 8, for the controller's frequency count |
-| lockwin | out | high when the detector's phase error exceeds about 280 ps |
+| lockwin | out | high when the detector's phase error exceeds its threshold, 285 ps at tt and 205 to 415 ps over the corners (pfd.sp) |
 | refok | out | low after two missing reference periods |
 | cmp | out | I/Q comparator decision |
 
