@@ -47,32 +47,34 @@ Cw_n2 n2 vss 1f $ estimated wire load
 * The cross-coupled inverters make the two paths complementary, so a rise and fall delay
 * difference in one path is shared with the other and the duty error stays small. Do not remove
 * them for speed: without them the duty error at 1.8 GHz rises to about 2 %.
-Xx2p_n n2 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of stage two
-Xx2p_p n2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half of stage two
-Xx2n_n p2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of stage two
-Xx2n_p p2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half of stage two
+Xx2p_n n2 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ 5/8 of stage two, holds back the first stage's duty error
+Xx2p_p n2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 nf=1 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 $ 5/8 of stage two, holds back the first stage's duty error
+Xx2n_n p2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ 5/8 of stage two, holds back the first stage's duty error
+Xx2n_p p2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 nf=1 ad=0.4524 as=0.4524 pd=3.7 ps=3.7 $ 5/8 of stage two, holds back the first stage's duty error
 
 * build drive in the third inverters
-Xp3_n p3 p2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ light load keeps stage two fast
-Xp3_p p3 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ ratio 3, equal edges
-Xn3_n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ light load keeps stage two fast
-Xn3_p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ ratio 3, equal edges
+Xp3_n p3 p2 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.48 of the driver, offsets the driver's edge skew
+Xp3_p p3 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ ratio 3, 0.56 of the driver
+Xn3_n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.48 of the driver, offsets the driver's edge skew
+Xn3_p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ ratio 3, 0.56 of the driver
 Cw_p3 p3 vss 1f $ estimated wire load
 Cw_n3 n3 vss 1f $ estimated wire load
 
 * tie the paths at stage three
-Xx3p_n n3 p3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ equal to stage three, skew below 2 ps
-Xx3p_p n3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ equal to stage three, skew below 2 ps
-Xx3n_n p3 n3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ equal to stage three, skew below 2 ps
-Xx3n_p p3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ equal to stage three, skew below 2 ps
+Xx3p_n n3 p3 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ equal to stage three
+Xx3p_p n3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ equal to stage three
+Xx3n_n p3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ equal to stage three
+Xx3n_p p3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ equal to stage three
 
 * drive the outputs
-* The driver ratio is 2.64 rather than 3 because it centres the out against outb skew over the
-* corners at the 40 fF pin load. The skew moves about 3 ps for 8 % more PMOS width.
-Xp4_n out p3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 40 fF pin load in 70 ps
-Xp4_p out p3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=0.15 nf=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ ratio 2.64, skew centred
-Xn4_n outb n3 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 40 fF pin load in 70 ps
-Xn4_p outb n3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=0.15 nf=4 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ ratio 2.64, skew centred
+* The out against outb skew is the rise and fall delay difference that both paths share, so no
+* latch can remove it. Stage three is sized so that its own difference cancels the driver's over
+* process and temperature, and the driver ratio of 2.56 centres what is left at the 40 fF pin
+* load. The skew moves about 0.3 ps for 1 % more driver PMOS width.
+Xp4_n out p3 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ 40 fF pin load in 55 ps, its edge skew small against stage three's
+Xp4_p out p3 vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=0.15 nf=4 ad=3.741 as=3.741 pd=26.38 ps=26.38 $ ratio 2.56, skew centred
+Xn4_n outb n3 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ 40 fF pin load in 55 ps, its edge skew small against stage three's
+Xn4_p outb n3 vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=0.15 nf=4 ad=3.741 as=3.741 pd=26.38 ps=26.38 $ ratio 2.56, skew centred
 Cw_out out vss 2f $ estimated wire load
 Cw_outb outb vss 2f $ estimated wire load
 
