@@ -71,9 +71,9 @@ Xx3n_p p3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=2.088 as=2.088
 * latch can remove it. Stage three is sized so that its own difference cancels the driver's over
 * process and temperature, and the driver ratio of 2.56 centres what is left at the 40 fF pin
 * load. The skew moves about 0.3 ps for 1 % more driver PMOS width.
-Xp4_n out p3 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ 40 fF pin load in 55 ps, its edge skew small against stage three's
+Xp4_n out p3 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ 40 fF pin load in 55 ps at tt
 Xp4_p out p3 vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=0.15 nf=4 ad=3.741 as=3.741 pd=26.38 ps=26.38 $ ratio 2.56, skew centred
-Xn4_n outb n3 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ 40 fF pin load in 55 ps, its edge skew small against stage three's
+Xn4_n outb n3 vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ 40 fF pin load in 55 ps at tt
 Xn4_p outb n3 vdd vdd sky130_fd_pr__pfet_01v8 w=12.9 l=0.15 nf=4 ad=3.741 as=3.741 pd=26.38 ps=26.38 $ ratio 2.56, skew centred
 Cw_out out vss 2f $ estimated wire load
 Cw_outb outb vss 2f $ estimated wire load
