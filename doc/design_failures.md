@@ -222,6 +222,16 @@ present design from hold.sp.
   resistors were still settling from the ring's start-up kick (about 3 ns time constant, up to
   2.7 % off at 3 ns and 0.1 % at 10 ns). Such an error can also cancel a mismatch offset. The
   bench now finds the frequency in a short first run and measures duty after 10 ns.
+- **Out against outb skew read 1.48 ps at tt and up to 2.42 ps at ff, 125 °C and 1.71 V**
+  (bufalone), although both paths are mirror images and kept equal duty. It was the rise against
+  fall delay difference that both paths share, which no latch sees. The driver's slow PMOS rise was
+  cancelled by stage three at one temperature only, and the first inverter's duty error reached the
+  outputs at −40 °C. Scaling stage three, its latch and the driver by about 1.4 alone left ss at
+  −1.87 ps, and a doubled stage-three latch gave 2.10 ps there. Stage three and its latch are now
+  2.4/7.2 µm, the driver 5.04/12.9 µm and the stage-two latch 0.52/1.56 µm, which gives 0.19 to
+  0.72 ps over the sign-off corners and the crossings (bufalone on d3e2d5f) for about 0.19 mW more a
+  buffer at tt. The whole IP still reads 1.01 ps at ff, −40 °C and 500 MHz (buf bench), where the
+  ring's own asymmetry adds to the buffer's, and up to 2.05 ps on the mismatch run.
 
 ## pq_div
 
