@@ -24,10 +24,9 @@ def tuning_deck(bench, vdd, points, attempt, length):
     deck += core.top_fixture(vdd)
     control = [".control", "set num_threads=1", "set numdgt=12"]
     for target, band, vctrl in points:
-        bits = core.band_sources(band, vdd)
         stop, step = core.target_run_times(target, length)
-        control += [f"alter vb0 dc = {bits[0]}", f"alter vb1 dc = {bits[1]}", f"alter vb2 dc = {bits[2]}",
-                    f"alter vctrl dc = {vctrl:.6f}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        control += core.band_lines(band, vdd)
+        control += [f"alter vctrl dc = {vctrl:.6f}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                     f"wrdata {run_name(target, attempt)} " + " ".join(f"v({pin})" for pin in PINS),
                     "destroy all"]
     control += [".endc", ".end"]

@@ -37,6 +37,11 @@ def band_sources(band, vdd):
     return [vdd if (band >> bit) & 1 else 0.0 for bit in range(3)]
 
 
+def band_lines(band, vdd):
+    """Control lines that set the band inputs."""
+    return [f"alter vb{bit} dc = {level}" for bit, level in enumerate(band_sources(band, vdd))]
+
+
 CONTROLS = """
 Vdd vdd 0 {vdd}
 Vb0 band0 0 0
@@ -56,6 +61,14 @@ Xring vdd 0 itune band0 band1 band2 trima trima trima trima high trimb trimb tri
 .options method=trap klu
 """
 
+BUFFERS = """
+* buffers: I/Q pins, divider tap and its dummy on Q
+Xbufi vdd 0 ip in i ib pq_buf
+Xbufq vdd 0 qp qn q qb pq_buf
+Xbufd vdd 0 ip in divclk divclkb pq_buf
+Xbufm vdd 0 qp qn dumclk dumclkb pq_buf
+"""
+
 
 TUNING_PATH = """
 * tuning path, the pump parked as ibcp's load
@@ -68,12 +81,8 @@ Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
 
 def fixture(vdd):
     """Pin loads and static controls shared by the oscillator decks."""
-    return CONTROLS + """
-* buffers: I/Q pins, divider tap and its dummy
-Xbufi vdd 0 ip in i ib pq_buf
-Xbufq vdd 0 qp qn q qb pq_buf
-Xbufd vdd 0 ip in divclk divclkb pq_buf
-Xbufm vdd 0 qp qn dumclk dumclkb pq_buf
+    return CONTROLS + BUFFERS + """
+* pin and divider loads
 Cpin_i i 0 35f
 Cpin_ib ib 0 35f
 Cpin_q q 0 35f
@@ -104,11 +113,10 @@ def tuning_deck(bench, vdd, points):
     control = [".control", "set num_threads=1", "set numdgt=12"]
     runs = []
     for index, (band, vctrl) in enumerate(points):
-        bits = band_sources(band, vdd)
         name = f"tune_{index}.txt"
         stop, step = run_times(band)
-        control += [f"alter vb0 dc = {bits[0]}", f"alter vb1 dc = {bits[1]}", f"alter vb2 dc = {bits[2]}",
-                    f"alter vctrl dc = {vctrl}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        control += band_lines(band, vdd)
+        control += [f"alter vctrl dc = {vctrl}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                     f"wrdata {name} v(i)", "destroy all"]
         runs.append((band, vctrl, name))
     control += [".endc", ".end"]
@@ -118,18 +126,16 @@ def tuning_deck(bench, vdd, points):
 def step_delay(bench, vdd, band, stimulus, step_time, stop, name):
     """Group delay of the ring's frequency behind a step at step_time in the stimulus lines,
     which feed itune or vctrl."""
-    bits = band_sources(band, vdd)
     step = run_times(band)[1]
     deck = bench.deck_head("PIGQUAD oscillator step response")
     deck += fixture(vdd)
     deck += stimulus
+    band_set = "\n".join(band_lines(band, vdd))
     deck += f"""
 .control
 set num_threads=1
 set numdgt=12
-alter vb0 dc = {bits[0]}
-alter vb1 dc = {bits[1]}
-alter vb2 dc = {bits[2]}
+{band_set}
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 wrdata {name}.txt v(i)
 .endc
@@ -194,13 +200,7 @@ Iitune vdd itune PWL(0 {itune} {RING_STEP_TIME - 50e-12} {itune} {RING_STEP_TIME
 
 def top_fixture(vdd):
     """Ring, tuning path, buffers and their loads as pq_top wires them, with the pins loaded."""
-    return CONTROLS + """
-* buffers: I/Q pins, divider tap and its dummy on Q
-Xbufi vdd 0 ip in i ib pq_buf
-Xbufq vdd 0 qp qn q qb pq_buf
-Xbufd vdd 0 ip in divclk divclkb pq_buf
-Xbufm vdd 0 qp qn dumclk dumclkb pq_buf
-
+    return CONTROLS + BUFFERS + """
 * divider clock input and its copies
 * A copy of pq_div's clock inverter stands in for the divider on divclk, as pq_top's dummies do
 * on the other three nets. It gives the same gate load and keeps the run short.

@@ -210,11 +210,6 @@ def noise_fixture(vdd):
     return text.replace(" klu", "")
 
 
-def band_lines(band, vdd):
-    bits = core.band_sources(band, vdd)
-    return [f"alter vb{bit} dc = {level}" for bit, level in enumerate(bits)]
-
-
 # impulse sensitivity
 
 
@@ -325,7 +320,7 @@ def kick_deck(bench, band, vctrl, schedule, ports_to_nets, tail, saved, stop, st
     deck += "\n* charge kicks\n"
     deck += pulse_source("Ikicknode", "ip", node_kicks)
     deck += pulse_source("Ikicktail", node_net(tail, ports_to_nets), tail_kicks)
-    control = [".control", "set num_threads=1", "set numdgt=12", *band_lines(band, bench.vdd),
+    control = [".control", "set num_threads=1", "set numdgt=12", *core.band_lines(band, bench.vdd),
                f"alter vctrl dc = {vctrl:.6f}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                "wrdata isf_kicks.txt " + " ".join(saved), ".endc", ".end"]
     return deck + "\n".join(control) + "\n"
@@ -595,7 +590,7 @@ def shift_deck(bench, band, vctrl, injections, ports_to_nets, runs):
     deck += core.fixture(bench.vdd) + core.TUNING_PATH + "\n* bias node shifts\n"
     for node in injections:
         deck += f"Ishift_{node} 0 {node_net(node, ports_to_nets)} dc 0\n"
-    control = [".control", "set num_threads=1", "set numdgt=12", *band_lines(band, bench.vdd),
+    control = [".control", "set num_threads=1", "set numdgt=12", *core.band_lines(band, bench.vdd),
                f"alter vctrl dc = {vctrl:.6f}"]
     for run, currents in enumerate(runs):
         control += [f"alter ishift_{node} dc = {currents.get(node, 0.0):.6e}" for node in injections]
@@ -621,7 +616,7 @@ def bias_noise_deck(bench, band, vctrl, nodes, ports_to_nets, low, high):
     for node in nodes:
         deck += f"Itest_{node} 0 {node_net(node, ports_to_nets)} dc 0\n"
     deck += "Vnoisein noisein 0 dc 0 ac 1\nRnoisein noisein 0 1k\n"
-    setup = [*band_lines(band, bench.vdd), f"alter vctrl dc = {vctrl:.6f}"]
+    setup = [*core.band_lines(band, bench.vdd), f"alter vctrl dc = {vctrl:.6f}"]
     control = [".control", "set num_threads=1", "set numdgt=12", "set filetype=ascii", *setup, "op"]
     control += [f"print {probe(node, ports_to_nets)}" for node in nodes]
 

@@ -192,9 +192,8 @@ def core_deck(bench, vdd, points):
     deck += fixture(vdd)
     control = [".control", "set num_threads=1", "set numdgt=12"]
     for label, band, vctrl, trima, trimb, length in points:
-        bits = core.band_sources(band, vdd)
         stop, step = core.target_run_times(TARGET, length)
-        control += [f"alter vb{bit} dc = {bits[bit]}" for bit in range(3)]
+        control += core.band_lines(band, vdd)
         for side, code in (("trima", trima), ("trimb", trimb)):
             control += [f"alter v{side}{bit} dc = {vdd * value}" for bit, value in enumerate(code_bits(code))]
         control += [f"alter vctrl dc = {vctrl:.6f}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",

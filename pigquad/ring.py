@@ -23,19 +23,17 @@ def run_times():
 
 
 def top_deck(bench, vdd):
-    bits = core.band_sources(BAND, vdd)
     vctrl = core.window(vdd)[-1]
     stop, step = run_times()
     deck = bench.deck_head("PIGQUAD ring core top band", *NEIGHBOURS)
     deck += core.fixture(vdd)
     deck += core.TUNING_PATH
+    band_set = "\n".join(core.band_lines(BAND, vdd))
     deck += f"""
 .control
 set num_threads=1
 set numdgt=12
-alter vb0 dc = {bits[0]}
-alter vb1 dc = {bits[1]}
-alter vb2 dc = {bits[2]}
+{band_set}
 alter vctrl dc = {vctrl:.6f}
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 wrdata ring_top.txt v(i)
