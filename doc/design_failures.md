@@ -262,6 +262,28 @@ present design from hold.sp.
   (0.03° left at tt).
 - **In the bench, `>` in `let` was read as redirection**, and settling measured on continuous averages
   never passed because of kickback. The bench uses `gt` and samples just before each clk rising edge.
+- **The chop settling depends on where in the output period chop toggles.** `benches/iqdet_phase.sp`
+  toggles it at eight phases of the 800 MHz period, and at ss the residue at the second decision
+  ranges from 1.40 to 3.53 mV at 0.5° and reaches 8.28 mV at 2° (2.88 mV at tt, 6.96 mV at ss and
+  −40 °C, 6.46 mV at ff with high R and C; iqdet_phase at 8079d77). Three cuts were tried on design
+  runs of the iqdet.sp deck and not kept:
+  - Pass gates that swap the two filters between the XOR and XNOR outputs, and swap back at the
+    comparator, remove the step at a toggle (0.66 mV at tt and 1.91 mV at ss at 40 ns), but the gate
+    in series with the XOR output raised the gain to 28.9 mV/deg at tt and 34.0 at ss, more with
+    wider gates, with power at the block's budget.
+  - Swapping I with Ib and Q with Qb together at the multiplexers, with a break-before-make swap at
+    the comparator, keeps the filters' sense and settled within 40 ns at the bench's own phase on
+    most corners, but a switch that falls inside an I or Q edge puts about 10 fC into each filter's
+    first node, which its 12 to 16 ns pole still holds 40 ns later (up to 5.0 mV at 0.5° and ss over
+    the eight phases). With 1.5 µm output switches (63 kΩ at ss and −40 °C) the gain read
+    19.9 mV/deg there.
+  - The same swap with chop retimed by a flip-flop clocked from the XNOR output, to put the switch
+    between input edges, left 4.8 mV at two phases at ss, because the delay from an edge to the
+    switch is about a quarter period there and no fixed delay stays between edges from tt to ss.
+  A linear model of four- and five-section RC ladders within the block's power leaves 2.9 to
+  7.5 mV at 40 ns at ss over the worst phase, so re-sizing the filter alone cannot meet both
+  figures. A chop switch held inside a stable window of I and Q at every corner, with equal loads
+  on all four phases, is the next cut (about 30 to 80 µW).
 
 ## Loop and benches
 
