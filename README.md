@@ -294,18 +294,18 @@ example 18.8 to 25.9 minutes for a loop run of 37df6ff. The cause was not looked
 `make crossings` runs every block testbench and the osc bench at four corners that the sign-off
 corners leave out: ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V, ss with low R and C, and ff
 with high R and C (`benches/crossings.toml`). `doc/crossings.md` tables every figure with the commit
-of its run. The osc and hold benches were run again on 37df6ff and the ring deck on 617eb2f, so
-their figures come from the extracted core (osc, ring) or load itune with the 3.9 µm master (hold).
-The other blocks have not changed since their runs, which are on the schematic with estimated wire
-loads. The range rows hold
-there on the extracted core: range_low 430.9 MHz (ss, low R and C, −40 °C), range_high 893.2 MHz
-(ss, 125 °C) and band_overlap 10.2 % (ss, low R and C, 125 °C), which is only just over the 10 %
-limit. The pump's up/down mismatch stays under 1.31 %, its lock ripple under 3.04 mV and the hold
-level within 0.96 mV of vmid. The figures that miss a block target there are already open items:
+of its run. Every block bench and the osc bench were run on 47a7644 (iqdet and osc on 6a67a86, with
+the same circuits) and iqdet_phase on 8079d77, so pq_ringcore is its extracted layout (osc, ring)
+and every other block its schematic with estimated wire loads. The range rows hold there:
+range_low 430.8 MHz (ss, low R and C, −40 °C), range_high 893.2 MHz (ss, 1.71 V, high R and C,
+125 °C) and band_overlap 10.09 % (ss, low R and C, 125 °C), which is only just over the 10 % limit.
+The pump's up/down mismatch stays under 1.31 %, its lock ripple under 3.04 mV, the hold level
+within 0.99 mV of vmid, vctrl comes within 5 mV of vmid in 0.69 µs at worst, and the buffers' out
+against outb skew is 0.31 to 0.72 ps. The figures that miss a block target there are open items:
 the detector's reset overlap (251.1 ps at ss, −40 °C) and lock-window threshold (205 to 415 ps),
 vctrl's move with the reference stopped (−22.5 to −42.8 mV), pq_vtoi's slope linearity (−7.0 % at
-ss, −40 °C), the I/Q detector's settling
-after a chop toggle (60 ns) and the buffers' out against outb skew (up to 2.42 ps).
+ss, −40 °C) and the I/Q detector's settling after a chop toggle (60 ns, and up to 6.96 mV at the
+second decision over the eight toggle phases of iqdet_phase).
 
 ## Ring core layout
 
