@@ -305,7 +305,7 @@ against outb skew is 0.31 to 0.72 ps. The figures that miss a block target there
 the detector's reset overlap (251.1 ps at ss, −40 °C) and lock-window threshold (205 to 415 ps),
 vctrl's move with the reference stopped (−22.5 to −42.8 mV), pq_vtoi's slope linearity (−7.0 % at
 ss, −40 °C) and the I/Q detector's settling after a chop toggle (60 ns, and up to 6.96 mV at the
-second decision over the eight toggle phases of iqdet_phase).
+second decision at 2° over the eight toggle phases of iqdet_phase).
 
 ## Ring core layout
 
