@@ -414,6 +414,21 @@ stays parked until N changes or a band search is requested.
 
 `bash .ci/run` installs what the checks use and runs `make test`.
 
+The command benches are the modules under `pigquad/` that `signoff/pigquad.toml` runs (osc, buf,
+modelbench, loopbench, loopfull, power, spur, jitter, isf, iq, logicbench, flow, and ring from
+`signoff/pq_ringcore.toml`). No bench imports another. What several of them measure lives in
+library modules:
+
+| module | contents |
+|---|---|
+| `core.py` | the ring core's fixtures, band inputs, tuning decks, step delay and band search |
+| `blocks.py` | block measurements at the corner: DC sweep, filter values, pump and path delay, the itune mirror master, pq_vtoi's noise |
+| `pll.py` | the whole-IP decks, lock presets and lock voltage, and the behavioural oscillator's fit and settling deck |
+| `cosim.py` | pq_ctrl in Icarus through d_cosim around the behavioural loop, VCD traces and their measurements |
+| `phasenoise.py` | the ring's impulse sensitivity and phase noise by source |
+| `quadrature.py` | the core's I/Q error against trim code and pq_iqdet's gain and offsets |
+| `measure.py`, `spice.py` | waveform measurements, and running ngspice from a bench |
+
 ## Ports
 
 | port | direction | function |

@@ -127,7 +127,9 @@ Each testbench in `benches/` is a deck bench of `signoff/pigquad.toml` with no r
 any figure with `signoff sim signoff/pigquad.toml NAME --corner C`, or all of them with
 `make blocks CORNER=C`. The tt column comes from one `signoff sim` of every block bench at tt at
 commit 5529e90, except the pq_ringcore rows, which come from ring.sp on the extracted core of
-37df6ff (`signoff sim`, tt). The blocks other than pq_ringcore have not changed since 5529e90. The
+37df6ff (`signoff sim`, tt), and the pq_buf rows, which come from bufalone.sp at tt, ss (125 °C)
+and ff (−40 °C) on d3e2d5f (`signoff sim`), whose buffer is the present one. pq_hold's figures are
+given below the table. The other blocks have not changed since 5529e90. The
 column of the worst value over ss and ff at −40 and 125 °C comes from earlier design runs of the
 same decks, which were not repeated here, and it is blank for pq_ringcore, whose drawn core has
 not been run there on this deck. Where it is blank, no such run exists
@@ -154,9 +156,9 @@ corners.
 | pq_ringcore | ring.sp | I/Q phase at code 16, bands 0 to 7 | 88.75 to 90.08° | |
 | pq_ringcore | ring.sp | trim LSB | 0.28 to 0.29° | |
 | pq_ringcore | ring.sp | power at 724 MHz (band 5) and 821 MHz (band 6) | 4.06, 4.50 mW | |
-| pq_buf | bufalone.sp | duty error at 800 MHz | 0.09 % | 0.15 % |
-| pq_buf | bufalone.sp | out against outb skew, pin load, worst of 500 and 800 MHz | 1.48 ps | 1.88 ps |
-| pq_buf | bufalone.sp | power at 800 MHz, 40 fF load | 0.93 mW | 1.31 mW |
+| pq_buf | bufalone.sp | duty error at 800 MHz | 0.02 % | 0.02 % |
+| pq_buf | bufalone.sp | out against outb skew, pin load, worst of 500 and 800 MHz | 0.49 ps | 0.43 ps |
+| pq_buf | bufalone.sp | power at 800 MHz, 40 fF load | 1.12 mW | 1.31 mW |
 | pq_div | div.sp | fb period over clk period at N = 10, 13, 16, at 800 MHz and 1.1 times the top ring frequency | N within 0.17 % | N, every count right |
 | pq_div | div.sp | power at 800 MHz, N = 10 (127.6 µA) | 0.23 mW | |
 | pq_iqdet | iqdet.sp | gain | 24.6 mV/° | 23.8 to 27.8 mV/° |
