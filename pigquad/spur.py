@@ -13,10 +13,10 @@ HARMONICS = 5
 START_DEG = 0.18                      # first compare at the detector, about where the pump settles at ss
 AIM_RUNS = 2
 
-# The fast loop settles within 10 cycles. C1 still settles with the filter zero at the end, and
-# the net pump charge that this leaves adds about 3.5 dB to the 50 MHz line at ss against a
-# 40-cycle run, so the figure errs high.
-CYCLES = 20
+# The fast loop settles within 10 cycles, but C1 still settles with the filter zero, so the 50 MHz
+# line keeps falling by about 0.6 dB a window from 30 to 40 cycles at ss, and by 1.2 dB at 20.
+# The figure errs high.
+CYCLES = 30
 WINDOW = 5                            # reference periods at the end of the run, and the window before
 PERIODIC_DB = 1.0                     # largest change of the worst sideband from one window to the next
 MAX_STEP = 25e-12

@@ -137,7 +137,7 @@ band search at vmid on the extracted core, pq_vtoi and the four pq_buf, and take
 about the lock estimate, which give Kvco through pq_vtoi (178.1 MHz/V in band 7 at ss) and the lock
 voltage (0.7245 V). pq_pfd, pq_cp, pq_lf, pq_hold and pq_vtoi then run on transistors around
 `model/pq_fbosc.va` fitted to those points, at N = 16 from the lock voltage. Two one-cycle runs aim
-the first compare where the pump settles, and the measured run lasts 20 reference cycles at 25 ps
+the first compare where the pump settles, and the measured run lasts 30 reference cycles at 25 ps
 steps and a relative tolerance of 1e-5. The mean, a line and the first five harmonics of 50 MHz are
 fitted together to vctrl over the last five periods, and each harmonic k gives a sideband of
 Kvco·Vk/(2·k·fref). The tuning pole's attenuation is left out, which overstates the spur. The

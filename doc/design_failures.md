@@ -344,6 +344,11 @@ present design from hold.sp.
   step, and a 10 ps check moved the figure by 0.15 dB.
 - **Removing the drift before the DFT took about 0.6 % of each tone with it.** The mean, a line and
   the harmonics are now fitted together.
+- **With pq_hold's clamp and the resized pq_buf the 20-cycle run was not periodic** (CI run of
+  15d8321: −94.5 dBc, −1.18 dB on the window before), so ref_spur gave no figure. C1 still settles
+  with the filter zero, and the 50 MHz line falls by about 0.6 dB a window from 30 to 40 cycles at
+  ss (−96.25 dBc, −0.63 dB at 30; −97.51 dBc, −0.64 dB at 40; signoff sim at ss). The run lasts 30
+  cycles.
 
 ## Random jitter
 
