@@ -399,3 +399,7 @@ present design from hold.sp.
   bands that keep every N well inside the controller's ±7 % and with a longer spur run, which the
   core's redraw for the quiet bias will bring. The range of the drawn core still covers only about
   ±1.5 sigma of the untrimmed error.
+- **The resized pq_buf moved sample 5's untrimmed error from 5.21 to 5.07°**, and with its trim
+  still at code 0 it now ends at 1.398°, inside iq_after by 0.1° (iq bench in the whole signoff run
+  of 3c99fc2). The row is met, but the trim's range is still short of the architecture's ±4 sigma
+  and stands as a project item in `signoff/pending` (iq_trim_range).
