@@ -303,6 +303,13 @@ present design from hold.sp.
   edge after reset moves by one clock cycle with the release phase. The loop bench runs the whole IP
   open-loop at the lock voltage first and shifts the reference by the first divider edge that this
   run shows, since both runs are the same circuit from the same state up to the pump's enable.
+- **The deterministic jitter (a stretch row) rose from 4.67 to 5.89 ps at ff** between the CI runs
+  of c1a55df and 15d8321, over its 5 ps. With the resized pq_buf alone on ce1203f it read 5.16 ps
+  (signoff sim of loop at ff on 730e72f). The rest came with the other merged changes, pq_hold's
+  clamp (whose switches are open in lock) and the move of the bench code (identical figures at tt),
+  and its cause was not found. The figure is the spread of the output
+  periods over the judged cycles of a ten-cycle run started in lock, so it holds what the loop
+  still settles as well as the divider's pattern on the ring, and it was not split further.
 
 ## Loop model
 
