@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and worked concrete
 cases through it. A second reading of the plan against the specification added S1 to S3, a
-review of the built blocks after the first landing added T1 to T5, and the first extraction of the
-drawn ring core added L1 and L2. Each row
+review of the built blocks after the first landing added T1 to T5, the first extraction of the
+drawn ring core added L1 and L2, and a review of the tuning bias and of CI's cost added U1 to U5. Each row
 gives the failing case, its severity, the fix, and the test or run that covers it. Where no test
 covers a finding yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -200,3 +200,51 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - Shorter oscillator runs (four periods after 3 ns and two periods of settling), a five-cycle
        power run, and the loop bench started first.
      - README cost table from the whole CI run.
+   * - U1
+     - The itune master (3.9/0.5 µm) has 3.4·10⁻⁷/√Hz of flicker at 1 MHz, and its gate noise moves
+       every tail and the replica like a tuning change, about 53 to 58 ps at ss, which
+       vtoi_jitter_ps cannot see because it reads the current into the master.
+     - serious
+     - Static legs on a line filtered well below 10 kHz from a large, degenerated master, separate
+       tune legs with about a quarter of the tail, and every common bias node at 2·10⁻⁸/√Hz at
+       1 MHz. Not built yet.
+     - Jitter bench split by source at ss (CI run of 22e7801): itune master 51.5 ps, replica
+       amplifier and swing reference 101.9 ps, trim DACs 61.0 ps, pq_vtoi and vmid 13.3 ps, 132.1 ps
+       in all. random_jitter stands in ``signoff/pending`` until the fix is built.
+   * - U2
+     - A master long enough for flicker, with legs of the same length, puts about 43 pF on itune,
+       a 5 MHz tuning pole and 52.3° of phase margin at ss.
+     - serious
+     - Long, wide static legs off the tuning path, and tune legs and their master small enough for
+       a tuning pole above 40 MHz. Not built yet.
+     - Model bench pole_mhz at tt, ss and ff (CI run of 22e7801): 33.4, 32.3 and 48.1 MHz on the
+       present core, which has no long legs. The pole misses 40 MHz at tt and ss, and the
+       crossing at ss, −40 °C and 1.71 V is not run on the model bench yet.
+   * - U3
+     - The band legs' 0.84/0.15 µm gate pass gates add about 6 ps at ss and 125 °C, and at ss,
+       −40 °C and 1.71 V their PMOS half is off (930 kΩ), which puts 2 to 4 MHz poles on most of
+       the tail and takes the phase margin to about 50° in band 7.
+     - serious
+     - Every leg gate on its bias line, and each leg switched at its source by an NMOS driven to
+       vdd. Not built yet.
+     - Not covered yet. The present core switches each leg by a pass gate on its gate, and the
+       model bench does not run at that crossing. The item stands with random_jitter in
+       ``signoff/pending`` until the core is redrawn.
+   * - U4
+     - The jitter split of the first plan cannot be met: the band-7 tail legs alone give about
+       8.8 ps at full tuning sensitivity, over the oscillator's 6.7 ps.
+     - serious
+     - Shares of pump and filter resistor 1.5 ps, ring 8 ps, common bias 4 ps, and detector,
+       divider and reference 3 ps. ``model/noise.py`` carries the allocation.
+     - Jitter bench split by source at ss against these shares (CI run of 22e7801): ring 22.9 ps,
+       common bias 130.1 ps, pump and filter resistor 1.39 ps, detector, divider and reference
+       0.20 ps. Only the last two are inside their shares.
+   * - U5
+     - The CI run of 37df6ff took 236 CPU-minutes, and the spur, jitter, iq and flow benches add
+       about 53, some 71 minutes at that run's average of 4 busy cores.
+     - serious
+     - Rows ordered longest bench first in the locked limits, vtoi_gain_doubled aimed at
+       bandwidth_nominal (tt alone), and the spur bench's gain from a two-point run of its own.
+       band_leg_wrong_output stays on band_overlap, whose six osc runs of about 3 minutes go at
+       once. The rows at tt alone (the loop bench, bandwidth_nominal, power) were not tried with it.
+     - The README's cost table, from the whole clean-clone CI run of 22e7801.
