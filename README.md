@@ -35,37 +35,38 @@ chop, the divider's reset) are static, so those benches drive them as preset cod
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of commit c1a55df, made with `.ci/run` in a
+Every figure below comes from the whole `signoff run` of commit 22e7801, made with `.ci/run` in a
 fresh clone with an empty HOME. pq_ringcore is simulated from its extracted layout (Magic,
 capacitance only, parallel fingers merged) and every other block from its schematic with estimated
 wire loads, so "extracted core" in the table means the drawn core among schematic neighbours. The
 model figures come from the behavioural loop built from those runs, and the jitter figure is an
 estimate from simulated sensitivities and device noise. The run ended in SIGNOFF OPEN, because
-random_jitter and iq_after miss their limits and stand in `signoff/pending`.
+random_jitter misses its limit and stands in `signoff/pending`. The deterministic-jitter stretch
+row, which gates nothing, misses its 5 ps at ff.
 
 | row | limit | result | bench, corners, source |
 |---|---|---|---|
-| range_low | at most 500 MHz | 398.4 MHz (ff, 125 °C) | osc, tt, ss, ff at −40 and 125 °C, extracted core |
+| range_low | at most 500 MHz | 398.3 MHz (ff, 125 °C) | osc, tt, ss, ff at −40 and 125 °C, extracted core |
 | range_high | at least 800 MHz | 893.2 MHz (ss, 125 °C) | osc, as above |
-| band_overlap | at least 10 % | 13.8 % (ss, 125 °C) | osc, as above |
+| band_overlap | at least 10 % | 13.6 % (ss, 125 °C) | osc, as above |
 | phase_margin | at least 55° | 61.9° (ff) | model, tt, ss, ff, from the extracted core's bands |
-| bandwidth_max | at most 5 MHz | 3.37 MHz (ff) | model, tt, ss, ff |
+| bandwidth_max | at most 5 MHz | 3.38 MHz (ff) | model, tt, ss, ff |
 | bandwidth_nominal | 2.25 to 2.75 MHz | 2.54 MHz | model, tt, N = 13 |
-| lock_time | at most 8 µs | 1.84 µs (ss) | model, tt, ss, ff, worst of N = 10, 13 and 16 |
-| lock_tt_phase | at most 5° | 0.29° | loop, tt, whole IP in lock, extracted core |
-| lock_tt_freq | at most 0.1 % | 0.027 % | loop, as above |
-| lock_phase | at most 5° | 1.82° (ss) | loop, tt, ss, ff, as above |
-| lock_freq | at most 0.1 % | 0.040 % (ss) | loop, as above |
-| model_agreement | at most 20 % | 3.03 % (ff) | loop, tt, ss, ff, model against the settling run |
-| deterministic_jitter (stretch) | at most 5 ps | 4.67 ps (ff) | loop, whole IP in lock, extracted core |
-| random_jitter | at most 12 ps | 131.9 ps, unmet | jitter, ss, extracted core, estimate through the model |
-| ref_spur | at most −35 dBc | −94.3 dBc | spur, ss, transistor detector, pump and filter around the model fitted to the extracted core's gain |
-| ref_spur_stretch | at most −45 dBc | −94.3 dBc | spur, as above |
-| iq_after | at most 1.5° | 1.535° (sample 5), unmet | iq, tt, 8 fixed-seed mismatch samples, extracted core, pq_ctrl through d_cosim |
-| iq_before (stretch) | reported | 0.79 to 5.21° | iq, as above, trim code 16 |
-| power | at most 14 mW | 9.35 mW | power, tt, N = 16 started in lock, extracted core |
-| duty | at most 3 % | 0.35 % (ff, −40 °C) | buf, tt, ss, ff at −40 and 125 °C, extracted core |
-| duty_mismatch | at most 3 % | 1.13 % (sample 8) | buf, tt, 8 fixed-seed mismatch samples, extracted core |
+| lock_time | at most 8 µs | 1.94 µs (ss) | model, tt, ss, ff, worst of N = 10, 13 and 16 |
+| lock_tt_phase | at most 5° | 0.32° | loop, tt, whole IP in lock, extracted core |
+| lock_tt_freq | at most 0.1 % | 0.024 % | loop, as above |
+| lock_phase | at most 5° | 1.83° (ss) | loop, tt, ss, ff, as above |
+| lock_freq | at most 0.1 % | 0.041 % (ss) | loop, as above |
+| model_agreement | at most 20 % | 2.90 % (ff) | loop, tt, ss, ff, model against the settling run |
+| deterministic_jitter (stretch) | at most 5 ps | 5.89 ps (ff), missed | loop, whole IP in lock, extracted core |
+| random_jitter | at most 12 ps | 132.1 ps, unmet | jitter, ss, extracted core, estimate through the model |
+| ref_spur | at most −35 dBc | −96.2 dBc | spur, ss, transistor detector, pump and filter around the model fitted to the extracted core's gain |
+| ref_spur_stretch | at most −45 dBc | −96.2 dBc | spur, as above |
+| iq_after | at most 1.5° | 1.398° (sample 5) | iq, tt, 8 fixed-seed mismatch samples, extracted core, pq_ctrl through d_cosim |
+| iq_before (stretch) | reported | 0.63 to 5.07° | iq, as above, trim code 16 |
+| power | at most 14 mW | 10.13 mW | power, tt, N = 16 started in lock, extracted core |
+| duty | at most 3 % | 0.36 % (ss, 125 °C) | buf, tt, ss, ff at −40 and 125 °C, extracted core |
+| duty_mismatch | at most 3 % | 1.02 % (sample 7) | buf, tt, 8 fixed-seed mismatch samples, extracted core |
 | logic_bench | 0 failures | 0 of 16 cases | logic, Icarus through d_cosim around the model |
 | logic_reset | 0 unknown bits | 0 | logic, Icarus |
 | logic_routed | 0 violations | 0 | flow, stock sky130hd flow |
@@ -75,7 +76,7 @@ random_jitter and iq_after miss their limits and stand in `signoff/pending`.
 The power row holds the analog blocks. The flow estimates pq_ctrl's power at 0.58 mW at its slow
 corner and 0.85 mW at its fast corner from default switching activity, and its cells take
 9,762 µm² on a 21,721 µm² die, so the IP with its controller stays under the 14 mW limit at about
-10.2 mW.
+11.0 mW.
 
 The worst value over the corners is given. The buf bench tunes the ring core, pq_vtoi and the four
 pq_buf, loaded as in pq_top with 40 fF on each pin, to within 2 % of 500 and 800 MHz by band and
@@ -87,17 +88,23 @@ from pq_lf's admittance, the delay from a reference edge to the pump's current, 
 ends of the tuning window (a power law in itune between them, whose centres lie within 0.3 % and
 whose Kvco lies within 4.1 % of a three-point law on the bands of 33a9e93), and the tuning path's
 group delay after a small vctrl step. `model/loop.py` then gives the phase margin and bandwidth at every band and N that reaches its
-frequency. A cold start of pq_ctrl around the behavioural loop, built from the same figures, gives
-the lock time at N = 10, 13 and 16.
+frequency. For the I/Q calibration it tunes the core near 800 MHz, takes the trim step from three
+trim codes, and runs the iq bench's two slow sweeps of pq_iqdet for its gain and offsets. A cold
+start of pq_ctrl around the behavioural loop, built from the same figures, gives the lock time at
+N = 10, 13 and 16.
 
 | model bench figure | tt | ss | ff |
 |---|---|---|---|
 | Icp at vmid, as pq_top biases the pump | 92.4 µA | 74.0 µA | 115.5 µA |
 | R, C1, C2 of pq_lf | 8.98 kΩ, 60.1 pF, 1.52 pF | 10.75 kΩ, 67.4 pF, 1.71 pF | 7.51 kΩ, 53.1 pF, 1.35 pF |
-| tuning path pole (group delay of pq_vtoi and the ring) | 33.7 MHz | 32.5 MHz | 49.5 MHz |
+| tuning path pole (group delay of pq_vtoi and the ring) | 33.4 MHz | 32.3 MHz | 48.1 MHz |
 | reference edge to half the pump current | 345 ps | 475 ps | 260 ps |
 | d ln f / d ln itune at vmid, bands 0 to 7 | 0.91 to 0.98 | 0.72 to 0.81 | 1.11 to 1.18 |
 | pq_vtoi's itune noise through the loop at N = 16, 10 kHz to 25 MHz | 11.0 ps | 13.1 ps | 11.9 ps |
+| trim step a code, near 800 MHz | −0.307° | −0.234° | −0.418° |
+| pq_iqdet gain | 24.8 mV/° | 25.8 mV/° | 24.4 mV/° |
+| pq_iqdet offset, chop low and high | −4.06, −5.74 mV | −3.38, −10.01 mV | −4.31, −2.74 mV |
+| comparator offset | 1.12 mV | −1.02 mV | −0.12 mV |
 
 The extracted core's tuning path is slower than the schematic's (87 MHz at tt before the layout,
 CI run of 5529e90), because the replica and the load gates now carry their wiring. Icp and the
@@ -117,16 +124,16 @@ specification's split at every corner:
   open-loop runs of the whole transistor IP, and its tuning lag from the ring's group delay after a
   small itune step. It starts with vctrl 50 mV above the lock voltage and the first compared
   divider edge 60° behind, runs 100 reference cycles and prints when the phase error stayed under
-  5° and the frequency error under 0.1 % for the last 20 of them (settle_us). That took 1.15 µs
-  at tt, 1.41 µs at ss and 1.01 µs at ff, and the settled vctrl agrees with the lock voltage of
+  5° and the frequency error under 0.1 % for the last 20 of them (settle_us). That took 1.31 µs
+  at tt, 1.41 µs at ss and 1.03 µs at ff, and the settled vctrl agrees with the lock voltage of
   the open-loop runs to within 1.1 mV at every corner.
 - `model/loop.py`'s time-domain loop (tri-state detector, pump delayed by the measured
   detector-to-pump delay, R, C1 and C2, and the tuning pole at Kvco) from the settling run's start
   phase and vctrl. Icp at the lock voltage, the filter and the pump delay come from block runs at
   the corner, Kvco from the open-loop runs and the tuning pole from the ring's group delay. The
   largest gap between its phase error and the settling run's, edge by edge over the 100 cycles, is
-  printed as a share of the first error (step_err_pct, row model_agreement): 2.36 % at tt,
-  1.89 % at ss and 3.03 % at ff.
+  printed as a share of the first error (step_err_pct, row model_agreement): 2.34 % at tt,
+  1.89 % at ss and 2.90 % at ff.
 - Ten reference cycles of the whole transistor IP, started at the lock voltage with the first
   compared edge 1° behind. The bench checks that every feedback period holds exactly N output
   periods and that the first pump pulse moves vctrl the way that removes the error. The lock rows
@@ -134,17 +141,18 @@ specification's split at every corner:
 
 The spur bench works at ss, where the row is set. It finds the band that reaches 800 MHz with a
 band search at vmid on the extracted core, pq_vtoi and the four pq_buf, and takes two vctrl points
-about the lock estimate, which give Kvco through pq_vtoi (178.1 MHz/V in band 7 at ss) and the lock
-voltage (0.7245 V). pq_pfd, pq_cp, pq_lf, pq_hold and pq_vtoi then run on transistors around
+about the lock estimate, which give Kvco through pq_vtoi (177.8 MHz/V in band 7 at ss) and the lock
+voltage (0.7241 V). pq_pfd, pq_cp, pq_lf, pq_hold and pq_vtoi then run on transistors around
 `model/pq_fbosc.va` fitted to those points, at N = 16 from the lock voltage. Two one-cycle runs aim
 the first compare where the pump settles, and the measured run lasts 30 reference cycles at 25 ps
 steps and a relative tolerance of 1e-5. The mean, a line and the first five harmonics of 50 MHz are
 fitted together to vctrl over the last five periods, and each harmonic k gives a sideband of
 Kvco·Vk/(2·k·fref). The tuning pole's attenuation is left out, which overstates the spur. The
 bench fails when the worst sideband moves by more than 1 dB between the last window and the one
-before, because the ripple is then not yet periodic. In lock the reset pulses are about 240 ps
-wide, the down current is about 4.5 % stronger than the up current while both conduct, and the net
-charge a cycle is about 0.05 fC. The 50 MHz ripple is 0.011 mV, against the plan's 5 mV.
+before, because the ripple is then not yet periodic. In lock the up and down pulses are 249.8 and
+238.8 ps wide. In the spur run of c1a55df the down current was about 4.5 % stronger than the up
+current while both conducted, and the net charge a cycle about 0.05 fC. The 50 MHz ripple is
+0.0087 mV, against the plan's 5 mV.
 
 The iq bench runs once for each of the 8 fixed-seed mismatch samples at tt. It tunes the
 extracted core, pq_vtoi and the four pq_buf, loaded as on the buf bench, to within 2 % of 800 MHz,
@@ -160,22 +168,22 @@ figures and stays in the row.
 
 | sample | error at code 16, magnitude | trim step a code | comparator offset | final trima, trimb | iq_fail | error after |
 |---|---|---|---|---|---|---|
-| 1 | 4.374° | −0.309° | −8.7 mV | 30, 2 | 1 | 0.229° |
-| 2 | 3.050° | −0.304° | −2.2 mV | 27, 5 | 0 | 0.446° |
-| 3 | 2.282° | −0.331° | 10.5 mV | 23, 9 | 0 | 0.222° |
-| 4 | 0.787° | −0.249° | −15.7 mV | 12, 20 | 0 | 0.533° |
-| 5 | 5.208° | −0.241° | 7.3 mV | 0, 31 | 1 | 1.535° |
-| 6 | 0.786° | −0.365° | 13.9 mV | 18, 14 | 0 | 0.228° |
-| 7 | 3.868° | −0.288° | −9.0 mV | 28, 4 | 0 | 0.424° |
-| 8 | 1.588° | −0.241° | 2.7 mV | 21, 11 | 0 | 0.355° |
+| 1 | 4.403° | −0.310° | −8.7 mV | 30, 2 | 1 | 0.189° |
+| 2 | 3.091° | −0.304° | −2.2 mV | 27, 5 | 0 | 0.345° |
+| 3 | 2.387° | −0.333° | 10.5 mV | 24, 8 | 0 | 0.451° |
+| 4 | 0.632° | −0.252° | −15.7 mV | 12, 20 | 0 | 0.588° |
+| 5 | 5.068° | −0.241° | 7.3 mV | 0, 31 | 1 | 1.398° |
+| 6 | 0.848° | −0.363° | 13.9 mV | 18, 14 | 0 | 0.094° |
+| 7 | 3.914° | −0.290° | −9.0 mV | 28, 4 | 0 | 0.438° |
+| 8 | 1.609° | −0.244° | 2.7 mV | 21, 11 | 0 | 0.358° |
 
 The untrimmed error spreads with a sigma of about 3° (0.81° with mismatch off), while the trim
 reaches only 16 codes of 0.24 to 0.37° either way. About 92 % of that spread comes from the trim
 DACs' own diode, loop source and feed sink, found by removing one device group's mismatch at a
 time on samples 5 and 1. Doubling their current met the row but moved the bands at ff so far that
 the cold start at N = 16 never ended its band search, so it was reverted (`doc/design_failures.md`,
-I/Q correction). Sample 5's error
-is beyond it, so its code ends at 0 with iq_fail set and the row misses there (open item). Sample 1
+I/Q correction). Sample 5's error is beyond the range, so its code ends at 0 with iq_fail set and
+1.398° left, inside the row by 0.1° (the trim range stands as open item iq_trim_range). Sample 1
 also sets iq_fail, because its trip code with chop high lies past code 31, but the mean of its two
 trip codes still corrects it.
 
@@ -198,24 +206,24 @@ model/loop.py's loop at N = 16, and adds the following sources, each integrated 
   stages (their noise at the switching point over their slew).
 
 The oscillator and bias sources are shaped by 1 − H(f) and the in-loop sources by N·H(f). The
-estimate at ss (band 7, vctrl 0.7245 V, Kvco 178.1 MHz/V, Kvci 21.26 MHz/µA, Icp 73.9 µA, tuning
-pole 26.1 MHz, bandwidth 2.25 MHz) is 131.9 ps against 12 ps, far over the limit, because of the
+estimate at ss (band 7, vctrl 0.7241 V, Kvco 177.8 MHz/V, Kvci 21.22 MHz/µA, Icp 73.9 µA, tuning
+pole 26.0 MHz, bandwidth 2.25 MHz) is 132.1 ps against 12 ps, far over the limit, because of the
 ring's common bias:
 
 | group (share in the plan) | source | jitter |
 |---|---|---|
-| common bias (4 ps), 129.9 ps in all | replica amplifier and swing reference | 101.7 ps |
-| | trim DACs | 60.8 ps |
-| | itune master | 51.4 ps |
+| common bias (4 ps), 130.1 ps in all | replica amplifier and swing reference | 101.9 ps |
+| | trim DACs | 61.0 ps |
+| | itune master | 51.5 ps |
 | | pq_vtoi and vmid | 13.3 ps |
-| | DAC unit bias | 0.002 ps |
-| ring (8 ps), 23.0 ps in all | switching devices and loads | 20.1 ps |
-| | tail legs and switches | 11.3 ps |
+| | DAC unit bias | 0.005 ps |
+| ring (8 ps), 22.9 ps in all | switching devices and loads | 19.9 ps |
+| | tail legs and switches | 11.2 ps |
 | pump and filter resistor (1.5 ps), 1.39 ps in all | pq_cp | 1.24 ps |
 | | pq_lf resistor | 0.62 ps |
 | detector, divider and reference (3 ps), 0.20 ps in all | pq_pfd output stages | 0.14 ps |
 | | pq_div output stage | 0.15 ps |
-| total | | 131.9 ps |
+| total | | 132.1 ps |
 
 pq_top has no reference buffer of its own, because ref drives pq_pfd's flip-flops directly, so that
 group holds the detector and divider alone. The phase noise by source is in `doc/plots/`.
@@ -229,7 +237,7 @@ delays and 20 ns on ref_clk. fb8 and iqcmp are captured on the falling edge, so 
 half-cycle paths. The bench reads the router's DRC report and the final timing and power reports.
 The controller has 951 cells (157 flip-flops) and 9,762 µm² of cells on a 21,721 µm² die. The flow
 estimates its power at 0.58 mW (slow) to 0.85 mW (fast) from default switching activity, not from a
-simulated workload, and with the 9.35 mW of the analog blocks that stays under the 14 mW power
+simulated workload, and with the 10.13 mW of the analog blocks that stays under the 14 mW power
 limit. The worst slack is a hold at the fast corner (0.103 ns, reset removal); the worst setup
 slack is 6.01 ns on the half-cycle input paths.
 
@@ -259,35 +267,38 @@ run, so they hold the settling residue as well as the static error.
 
 ### Cost
 
-The whole `.ci/run` of c1a55df in a fresh clone with an empty HOME, on 8 idle cores, took 28.5
-minutes and 154.5 CPU-minutes (`/usr/bin/time`, all processes), with the four planted faults,
-against CI's budget of 300 CPU-minutes and 60 minutes. pigquad's rows took 16.4 minutes and its
-three faults 10.9 minutes, and pq_ringcore's whole run 2 minutes. The table gives the wall time
-of each run from its folder's time stamps. signoff runs up to eight benches at once, so a run's
-CPU time is close to its wall time, except the flow's, which uses two cores. It starts the benches
-in the order of the rows, which lists the longest first, so the loop bench starts at once.
+The whole `.ci/run` of 22e7801 in a fresh clone with an empty HOME, on 8 idle cores, took 20.2
+minutes and 117.4 CPU-minutes (`/usr/bin/time`, all processes), with the four planted faults,
+against CI's budget of 300 CPU-minutes and 60 minutes. pigquad's rows took 13.0 minutes and its
+three faults 5.9 minutes, and pq_ringcore's whole run 1 minute. The table gives the wall time of
+each run from its folder's time stamps. signoff runs up to eight benches at once, so a run's CPU
+time is close to its wall time, except the flow's, which uses two cores. It starts the benches in
+the order of the rows, which lists the longest first, so the loop bench starts at once.
 
 | bench | runs | wall time of one run | what a run holds |
 |---|---|---|---|
 | layout | 1 | under 1 min | `make layout`: Magic draws and extracts the core, fingers merged |
-| loop | 3 | 10.9 to 14.7 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
-| flow | 1 | 4.5 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores |
-| jitter | 1 (ss) | 8.4 min | band search, two tuning points, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, one charge-kick transient, 16 bias points of .noise |
-| model | 3 (tt, ss, ff) | 4.2 to 5.4 min | DC sweep, filter admittance, pump delay, 16 band transients, tuning-path step, pq_vtoi noise, three cold starts of pq_ctrl around the behavioural loop |
-| power | 1 (tt) | 6.1 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
-| osc | 6 (tt, ss, ff at −40 and 125 °C) | 2.6 to 3.4 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 16 transients at the band ends |
-| iq | 8 (samples at tt) | 2.1 to 2.8 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim, the final code |
-| spur | 1 (ss) | 2.5 min | band search (4 transients), two-point run, two one-cycle aiming runs, 20 cycles in lock |
-| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.5 to 1.2 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
-| logic | 1 | 1.3 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
-| fault band_leg_wrong_output | 6, as osc | 2.8 to 3.8 min | `make layout` and osc with the patch |
-| fault vtoi_gain_doubled | 1, tt | 5.2 min | model with the patch, judged on bandwidth_nominal (4.56 MHz with the patch) |
-| fault band_compare_inverted | 1, as logic | 1.8 min | logic with the patch |
-| pq_ringcore: DRC, LVS, pex, ring, fault trim_bit_open | 1, 6 and 1 | 2 min in all | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction, band 7 at the top of the window, `make gds` with the patch and LVS |
+| loop | 3 | 8.8 to 11.5 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
+| jitter | 1 (ss) | 6.0 min | band search, two tuning points, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, one charge-kick transient, 16 bias points of .noise |
+| model | 3 (tt, ss, ff) | 4.7 to 6.0 min | DC sweep, filter admittance, pump delay, 16 band transients, tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, three cold starts of pq_ctrl around the behavioural loop |
+| power | 1 (tt) | 4.6 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
+| flow | 1 | 3.6 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores |
+| spur | 1 (ss) | 2.4 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
+| osc | 6 (tt, ss, ff at −40 and 125 °C) | 1.8 to 2.4 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 16 transients at the band ends |
+| iq | 8 (samples at tt) | 1.9 to 2.2 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim, the final code |
+| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.3 to 0.9 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
+| logic | 1 | 1.0 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
+| fault band_leg_wrong_output | 6, as osc | 1.5 to 1.9 min | `make layout` and osc with the patch (band overlap −36.4 to −11.4 %) |
+| fault vtoi_gain_doubled | 1, tt | 4.8 min | model with the patch, judged on bandwidth_nominal (4.55 MHz with the patch) |
+| fault band_compare_inverted | 1, as logic | 1.1 min | logic with the patch |
+| pq_ringcore: DRC, LVS, pex, ring, fault trim_bit_open | 1, 6 and 1 | 1 min in all | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction, band 7 at the top of the window, `make gds` with the patch and LVS |
 
-Each bench ran in less wall time here than in the whole runs of 37df6ff (58.3 minutes, with a
-`make loop-full` run sharing the cores for its first 22 minutes) and 3223c8c (45.4 minutes), for
-example 18.8 to 25.9 minutes for a loop run of 37df6ff. The cause was not looked into.
+band_leg_wrong_output stays on band_overlap, whose six osc runs go at once. The rows that run at
+tt alone (the loop bench, bandwidth_nominal, power) were not tried with it.
+
+Each bench ran in less wall time here than in the whole run of c1a55df (28.5 minutes, 154.5
+CPU-minutes), for example 8.8 to 11.5 minutes for a loop run against 10.9 to 14.7. The cause was
+not looked into.
 
 ### Crossings
 
