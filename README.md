@@ -244,9 +244,9 @@ slack is 6.01 ns on the half-cycle input paths.
 The lock transient in `doc/plots/` lays the settling run at tt over the whole transistor loop of
 `make loop-full` below, and the tuning curves are the model bench's band table at tt (the two
 ends of each band). The lock transient was drawn by `make plots` (`scripts/plots.py`) from the CI
-run of 37df6ff and the loop-full run at tt on the extracted core of a6ee150, whose blocks are the
-same as c1a55df's. The tuning curves and the phase noise were drawn from the CI run of c1a55df
-(`python3 scripts/plots.py tuning_curves phase_noise`), and the tuning curves came out unchanged.
+run of 37df6ff and the loop-full run at tt on the extracted core of a6ee150, whose blocks are
+those of c1a55df (pq_hold and pq_buf have changed since, and loop-full was not run again). The tuning curves and the phase noise were drawn
+from the CI run of 22e7801 (`python3 scripts/plots.py tuning_curves phase_noise`).
 
 ### Whole transistor loop
 
@@ -341,7 +341,7 @@ channel beside the row or to the row's rail. The ring nodes are interleaved on t
 in, qn), so that no node runs beside its complement. The picture above is drawn by
 `scripts/layout_plot.py` (`make plots`) from the GDS of 37df6ff.
 
-| check (`signoff/pq_ringcore.toml`, CI run of c1a55df) | result |
+| check (`signoff/pq_ringcore.toml`, CI run of 22e7801) | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen against `ip/pq_ringcore.sp` and its sub-blocks | match |
@@ -351,11 +351,11 @@ in, qn), so that no node runs beside its complement. The picture above is drawn 
 
 The ring bench (`pigquad/ring.py`) runs the extracted core in band 7 with vctrl at the top of the
 tuning window, pq_vtoi driving itune and the four pq_buf loaded as on the osc bench
-(top_band_drawn, at least 800 MHz, CI run of c1a55df):
+(top_band_drawn, at least 800 MHz, CI run of 22e7801):
 
 | corner | −40 °C | 125 °C |
 |---|---|---|
-| tt | 1110.9 MHz | 998.6 MHz |
+| tt | 1111.1 MHz | 998.6 MHz |
 | ss | 1025.9 MHz | 889.5 MHz |
 | ff | 1295.6 MHz | 1207.7 MHz |
 
