@@ -66,35 +66,35 @@ pq_ctrl (`rtl/`) is clocked by the reference and drives the analog IP's digital 
 
 ## Performance
 
-Every figure below comes from the whole `signoff run` of commit c1a55df in a fresh clone
+Every figure below comes from the whole `signoff run` of commit 22e7801 in a fresh clone
 (`.ci/run`), and it is the worst over the corners that the row holds. "Extracted" means the drawn
 ring core, extracted in Magic for capacitance, among the other blocks' schematics with estimated
 wire loads. "Model" means the behavioural loop built from block runs at the same corner.
 "Estimate" means a figure from simulated sensitivities and device noise, because ngspice has no
-periodic noise analysis. Two rows miss their limits and stand in `signoff/pending` with their
-attempts: random_jitter and iq_after.
+periodic noise analysis. One row misses its limit and stands in `signoff/pending` with its
+attempts, random_jitter, and the deterministic-jitter stretch row misses its goal at ff.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| range_low | at most 500 MHz | 398.4 MHz (ff, 125 °C) | tt, ss, ff at −40 and 125 °C | osc bench, extracted |
+| range_low | at most 500 MHz | 398.3 MHz (ff, 125 °C) | tt, ss, ff at −40 and 125 °C | osc bench, extracted |
 | range_high | at least 800 MHz | 893.2 MHz (ss, 125 °C) | as range_low | osc bench, extracted |
-| band_overlap | at least 10 % | 13.8 % (ss, 125 °C) | as range_low | osc bench, extracted |
+| band_overlap | at least 10 % | 13.6 % (ss, 125 °C) | as range_low | osc bench, extracted |
 | phase_margin | at least 55° | 61.9° (ff) | tt, ss, ff | model bench, model from extracted bands |
-| bandwidth_max | at most 5 MHz | 3.37 MHz (ff) | tt, ss, ff | model bench, model |
+| bandwidth_max | at most 5 MHz | 3.38 MHz (ff) | tt, ss, ff | model bench, model |
 | bandwidth_nominal | 2.25 to 2.75 MHz | 2.54 MHz | tt, N = 13 | model bench, model |
-| lock_time | at most 8 µs | 1.84 µs (ss) | tt, ss, ff | model bench, model with pq_ctrl |
-| lock_tt_phase, lock_phase | at most 5° | 0.29° (tt), 1.82° (ss) | tt; tt, ss, ff | loop bench, whole IP in lock, extracted |
-| lock_tt_freq, lock_freq | at most 0.1 % | 0.027 % (tt), 0.040 % (ss) | tt; tt, ss, ff | loop bench, extracted |
-| model_agreement | at most 20 % | 3.03 % (ff) | tt, ss, ff | loop bench, model against the settling run |
-| deterministic_jitter (stretch) | at most 5 ps | 4.67 ps (ff) | tt, ss, ff | loop bench, whole IP in lock, extracted |
-| random_jitter | at most 12 ps | 131.9 ps, unmet | ss | jitter bench, estimate on the extracted core |
-| ref_spur | at most −35 dBc | −94.3 dBc | ss | spur bench, schematic pump and detector with the extracted core's gain |
-| ref_spur_stretch | at most −45 dBc | −94.3 dBc | ss | as ref_spur |
-| iq_after | at most 1.5° | 1.535° (sample 5), unmet | tt, 8 mismatch samples | iq bench, extracted |
-| iq_before (stretch) | reported | 0.79 to 5.21° | tt, 8 mismatch samples | iq bench, extracted |
-| power | at most 14 mW | 9.35 mW | tt, 800 MHz | power bench, whole IP, extracted |
-| duty | at most 3 % | 0.35 % (ff, −40 °C) | tt, ss, ff at −40 and 125 °C | buf bench, extracted |
-| duty_mismatch | at most 3 % | 1.13 % (sample 8) | tt, 8 mismatch samples | buf bench, extracted |
+| lock_time | at most 8 µs | 1.94 µs (ss) | tt, ss, ff | model bench, model with pq_ctrl |
+| lock_tt_phase, lock_phase | at most 5° | 0.32° (tt), 1.83° (ss) | tt; tt, ss, ff | loop bench, whole IP in lock, extracted |
+| lock_tt_freq, lock_freq | at most 0.1 % | 0.024 % (tt), 0.041 % (ss) | tt; tt, ss, ff | loop bench, extracted |
+| model_agreement | at most 20 % | 2.90 % (ff) | tt, ss, ff | loop bench, model against the settling run |
+| deterministic_jitter (stretch) | at most 5 ps | 5.89 ps (ff), missed | tt, ss, ff | loop bench, whole IP in lock, extracted |
+| random_jitter | at most 12 ps | 132.1 ps, unmet | ss | jitter bench, estimate on the extracted core |
+| ref_spur | at most −35 dBc | −96.2 dBc | ss | spur bench, schematic pump and detector with the extracted core's gain |
+| ref_spur_stretch | at most −45 dBc | −96.2 dBc | ss | as ref_spur |
+| iq_after | at most 1.5° | 1.398° (sample 5) | tt, 8 mismatch samples | iq bench, extracted |
+| iq_before (stretch) | reported | 0.63 to 5.07° | tt, 8 mismatch samples | iq bench, extracted |
+| power | at most 14 mW | 10.13 mW | tt, 800 MHz | power bench, whole IP, extracted |
+| duty | at most 3 % | 0.36 % (ss, 125 °C) | tt, ss, ff at −40 and 125 °C | buf bench, extracted |
+| duty_mismatch | at most 3 % | 1.02 % (sample 7) | tt, 8 mismatch samples | buf bench, extracted |
 | logic_bench | 0 failures | 0 of 16 cases | none | logic bench, Icarus through d_cosim |
 | logic_reset | 0 unknown bits | 0 | none | Icarus |
 | logic_routed | 0 violations | 0 | none | flow bench, stock sky130hd flow |
@@ -109,8 +109,8 @@ random jitter is split by source there.
 
 The tuning curves are the model bench's band ends at tt, and the lock transient lays the settling
 run at tt over the whole transistor loop of `make loop-full` at tt (extracted core of a6ee150,
-whose blocks are the same). The phase noise is the jitter bench's estimate at ss by source, after
-the loop. `make plots` draws them from the CI run of c1a55df, except the lock transient, which was
+whose blocks are those of c1a55df; pq_hold and pq_buf have changed since). The phase noise is the jitter bench's estimate at ss by source, after
+the loop. `make plots` draws them from the CI run of 22e7801, except the lock transient, which was
 drawn from the CI run of 37df6ff and that loop-full run.
 
 ![tuning curves](plots/tuning_curves.png)
@@ -196,7 +196,7 @@ At ss and −40 °C, 1.71 V, the slowest crossing, the discharge from 1.55 V tak
 
 The ring core with its trim DACs is drawn by `layout/pq_ringcore.tcl` (Magic, the kit's device
 generators) and passes DRC in the kit's KLayout deck and Magic's full rules and LVS against its
-schematic (`signoff run signoff/pq_ringcore.toml`, CI run of c1a55df). It is 467 µm by 60 µm,
+schematic (`signoff run signoff/pq_ringcore.toml`, CI run of 22e7801). It is 467 µm by 60 µm,
 28,211 µm². Every other block is simulated from its schematic with estimated wire loads and has no
 layout yet. The README gives the floorplan.
 
