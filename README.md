@@ -480,11 +480,25 @@ and is included only by benches. The drawn ring core has its own configuration,
 ## Release
 
 `signoff run --release` applies the release bars, under which an open item fails. Run on the
-blocks of c1a55df, it ends in SIGNOFF PASS for pq_ringcore. For pigquad it ends in SIGNOFF FAIL: the
-three planted faults are caught, 20 of its 22 rows pass, and the spec group fails on random_jitter (131.9 ps against 12 ps) and iq_after (1.535° on
-sample 5 against 1.5°), so a release still lacks those two rows. Neither has an out_of_reach
-record in the locked limits, which only a change there can give, so both stay open in
-`signoff/pending`, with the project's own items, until they are met.
+blocks of 22e7801, pigquad's spec group fails on random_jitter alone (132.1 ps against 12 ps) and
+its other 21 rows pass, with the deterministic-jitter stretch row printed as missed at ff (5.89 ps
+against 5 ps), which gates nothing. Its three planted faults are caught, and it ends in SIGNOFF
+FAIL. pq_ringcore ends in SIGNOFF PASS, with its fault caught. A release
+still lacks random_jitter, which has no out_of_reach record in the locked limits (only a change
+there can give one), so it stays open in `signoff/pending` until the quiet common bias of the
+architecture's "Tuning bias and noise" is built and the core redrawn. Its attempts so far are
+pq_vtoi's three, which lowered pq_vtoi's own share.
+
+The project's own items in `signoff/pending` are block targets of the architecture that a block
+misses at some corner, each with its best figure and the attempts made, and every row of the
+specification that they bear on is met. The detector's lock-window threshold (205 to 415 ps) moves the phase
+error at which pq_ctrl declares lock, its reset overlap lies 1.1 ps over its 250 ps at ss and
+−40 °C, vctrl drifts by 0.5 to 1.0 % of 800 MHz while the reference is missing, the I/Q detector
+needs 60 ns rather than 40 ns to settle after a chop toggle at ss, and the buffers' out against
+outb skew reaches 1.01 ps on the whole IP and 2.05 ps on the mismatch run. The I/Q trim covers
+about ±1.5 sigma of the untrimmed error, so the worst mismatch sample meets iq_after by 0.1° with
+its trim at the end of its range, and pq_vtoi's linearity and noise and the ring's tuning slope
+wait for the quiet-bias redraw, which redoes them.
 
 ## Open items
 
