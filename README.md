@@ -481,7 +481,7 @@ and is included only by benches. The drawn ring core has its own configuration,
 
 `signoff run --release` applies the release bars, under which an open item fails. Run on the
 blocks of 22e7801, pigquad's spec group fails on random_jitter alone (132.1 ps against 12 ps) and
-its other 21 rows pass, with the deterministic-jitter stretch row printed as missed at ff (5.89 ps
+its other 21 items pass, with the deterministic-jitter stretch row printed as missed at ff (5.89 ps
 against 5 ps), which gates nothing. Its three planted faults are caught, and it ends in SIGNOFF
 FAIL. pq_ringcore ends in SIGNOFF PASS, with its fault caught. A release
 still lacks random_jitter, which has no out_of_reach record in the locked limits (only a change
