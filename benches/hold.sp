@@ -78,11 +78,12 @@ meas tran window_high avg ratio_high from=$wstart to=$wstop
 meas tran window_power avg ratio_power from=$wstart to=$wstop
 
 * time vctrl to 5 mV and 1 mV of vmid
-let error_low = v(vctrl_low) - v(vmid_low)
-let error_high = v(vctrl_high) - v(vmid_high)
-meas tran t5_low when error_low=-0.005 cross=last
+* The last crossing of the error's magnitude counts, so that an overshoot past the band is timed too.
+let error_low = abs(v(vctrl_low) - v(vmid_low))
+let error_high = abs(v(vctrl_high) - v(vmid_high))
+meas tran t5_low when error_low=0.005 cross=last
 meas tran t5_high when error_high=0.005 cross=last
-meas tran t1_low when error_low=-0.001 cross=last
+meas tran t1_low when error_low=0.001 cross=last
 meas tran t1_high when error_high=0.001 cross=last
 
 * time itune into 1 % of settled after the supply ramp starts
