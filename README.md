@@ -306,7 +306,8 @@ not looked into.
 corners leave out: ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V, ss with low R and C, and ff
 with high R and C (`benches/crossings.toml`). `doc/crossings.md` tables every figure with the commit
 of its run. Every block bench and the osc bench were run on 47a7644 (iqdet and osc on 6a67a86, with
-the same circuits) and iqdet_phase on 8079d77, so pq_ringcore is its extracted layout (osc, ring)
+the same circuits), iqdet_phase on 8079d77 and hold again on 2926f6c, which times the settling on the
+error's magnitude, so pq_ringcore is its extracted layout (osc, ring)
 and every other block its schematic with estimated wire loads. The range rows hold there:
 range_low 430.8 MHz (ss, low R and C, −40 °C), range_high 893.2 MHz (ss, 1.71 V, high R and C,
 125 °C) and band_overlap 10.09 % (ss, low R and C, 125 °C), which is only just over the 10 % limit.

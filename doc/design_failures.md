@@ -195,6 +195,11 @@ present design from hold.sp.
   current moved the offset by 1.5 mV; at 14 µm it is in triode at balance. A 4/0.5 µm clamp sink
   rang. XMH2 at l = 0.25 or 0.35 µm was slower than at 0.5 µm (1.93 and 1.55 µs at ss and −40 °C,
   the kit's reverse short-channel effect), and at 0.15 µm it still took 1.21 µs.
+- **hold.sp timed the hold on the last crossing of the band's far edge only**, so an overshoot past
+  the near edge would have read as a short hold. It now times the last crossing of the error's
+  magnitude. The 5 mV figures stayed the same at tt, ss, ff and the crossings; the 1 mV time from
+  1.55 V at ss, −40 °C and 1.71 V went from 0.82 to 1.57 µs, because the hold level sits 0.99 mV
+  from vmid there.
 
 ## pq_buf
 
