@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from pigquad import blocks, core, measure, phasenoise, pll
+from pigquad import blocks, measure, phasenoise, pll
 from pigquad.spice import ROOT, Bench, SimulationError, bench_main, progress
 
 N_DIV = pll.N_DIV
@@ -48,15 +48,8 @@ class OperatingPoint:
 def operating_point(bench):
     """Band search at vmid, two tuning points about the lock estimate, and itune at each."""
     vdd = bench.vdd
-    band, measured = core.band_search(bench, vdd, F_OUT)
-
-    # run both tuning points in one deck
-    def frequencies(volts):
-        deck, runs = core.tuning_deck(bench, vdd, [(band, volt) for volt in volts])
-        bench.run("tune", deck)
-        return [core.run_frequency(bench.folder / name, vdd) for _, _, name in runs]
-
-    found = pll.lock_voltage(bench, vdd, band, measured[band], F_OUT, frequencies)
+    found = pll.core_lock_voltage(bench, F_OUT, "tune")
+    band = found.band
     volts, freqs, vlock, kvco = found.volts, found.freqs, found.vlock, found.slope
 
     # itune at the tuning points and at lock

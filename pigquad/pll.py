@@ -110,6 +110,19 @@ def lock_voltage(bench, vdd, band, f_mid, target, frequencies=None):
     return Preset(band, volts, freqs, vlock)
 
 
+def core_lock_voltage(bench, target, name):
+    """Band search at vmid, then the lock voltage from two tuning points of the core alone, in one deck."""
+    vdd = bench.vdd
+    band, measured = core.band_search(bench, vdd, target)
+
+    def frequencies(volts):
+        deck, runs = core.tuning_deck(bench, vdd, [(band, volt) for volt in volts])
+        bench.run(name, deck)
+        return [core.run_frequency(bench.folder / run, vdd) for _, _, run in runs]
+
+    return lock_voltage(bench, vdd, band, measured[band], target, frequencies)
+
+
 def preset(bench):
     """Band search at vmid, then the lock voltage in that band, on the corner's own transistors."""
     for path in bench.folder.glob("*.txt"):

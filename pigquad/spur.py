@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from pigquad import blocks, core, measure, pll
+from pigquad import blocks, measure, pll
 from pigquad.spice import Bench, bench_main, progress
 
 F_REF = blocks.F_REF
@@ -101,17 +101,8 @@ def ripple_windows(time, value, period=1.0 / F_REF, periods=WINDOW, harmonics=HA
 
 def oscillator_gain(bench):
     """Band for TARGET, lock voltage and Kvco from two points on the extracted core, and the fit."""
-    vdd = bench.vdd
-    band, centre = core.band_search(bench, vdd, TARGET)
-
-    # measure both points in one deck
-    def frequencies(volts):
-        deck, runs = core.tuning_deck(bench, vdd, [(band, volt) for volt in volts])
-        bench.run("two_point", deck)
-        return [core.run_frequency(bench.folder / name, vdd) for _, _, name in runs]
-
-    found = pll.lock_voltage(bench, vdd, band, centre[band], TARGET, frequencies)
-    progress(f"band {band}: lock at {found.vlock:.3f} V, Kvco {found.slope / 1e6:.1f} MHz/V")
+    found = pll.core_lock_voltage(bench, TARGET, "two_point")
+    progress(f"band {found.band}: lock at {found.vlock:.3f} V, Kvco {found.slope / 1e6:.1f} MHz/V")
 
     # fit the model without the ring's tuning lag, which this bench does not measure
     fit, _ = pll.fit_oscillator(bench, found, tau=0.0)
