@@ -298,10 +298,9 @@ tt alone (the loop bench, bandwidth_nominal, power) were not tried with it.
 
 The whole CI run of 22e7801, whose circuits are the same and whose figures were equal, before
 hold.sp's timing fix and the lock-voltage code shared by the jitter and spur benches, took 20.2
-minutes and 117.4 CPU-minutes, with
-each bench about 25 % faster (8.8 to 11.5 minutes for a loop run), and the run of c1a55df 28.5
-minutes and 154.5 CPU-minutes. The machine was idle apart from each run, and the cause of the
-spread was not looked into.
+minutes and 117.4 CPU-minutes, with each bench about 25 % faster (8.8 to 11.5 minutes for a loop
+run), and the run of c1a55df 28.5 minutes and 154.5 CPU-minutes. The machine was idle apart from
+each run, and the cause of the spread was not looked into.
 
 ### Crossings
 
