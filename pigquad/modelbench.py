@@ -135,7 +135,7 @@ def main():
     # trim step and I/Q detector, near 800 MHz from N = 16's lock point
     band, vctrl, _, before = quadrature.tune(bench, start=(chosen[N_NOISE], noise_point[0]))
     step, at_mid = quadrature.trim_step(bench, band, vctrl, before)
-    detector, detector_figures = quadrature.fit_detector(bench, step, at_mid)
+    iq_model, detector = quadrature.fit_detector(bench, step, at_mid)
 
     # cold start of the behavioural loop with pq_ctrl, on this corner's figures
     icp_mid = 0.5 * float(np.interp(vdd / 2, volts, up + down))
@@ -146,7 +146,7 @@ def main():
     osdi, vvp = cosim.build(bench.folder)
     lock_times = []
     for n in N_COLD_START:
-        run = cosim.Run(f"cold_start_n{n}", COLD_START_CYCLES, n=n, loop=loop, **quadrature.logic_settings(detector))
+        run = cosim.Run(f"cold_start_n{n}", COLD_START_CYCLES, n=n, loop=loop, **quadrature.logic_settings(iq_model))
         trace, _ = cosim.simulate(run, bench.folder, osdi, vvp)
         try:
             lock_times.append(cosim.cold_start_lock(trace))
@@ -171,8 +171,8 @@ def main():
     ]
     for band in core.BANDS:
         lines.append(measure.format_figure(f"dlnf_dlni_b{band}", float(laws[band].log_slope(mid_current))))
-    figures = {"trim_step_deg": step, **detector_figures, "iq_offset_deg": detector["offset"]}
-    lines += [measure.format_figure(name, value) for name, value in figures.items()]
+    iq_figures = {"trim_step_deg": step, **detector, "iq_offset_deg": iq_model["offset"]}
+    lines += [measure.format_figure(name, value) for name, value in iq_figures.items()]
     if lock_times is not None:
         lines.append(measure.format_figure("lock_us", max(lock_times) * 1e6))
     print("\n".join(lines))
