@@ -43,9 +43,12 @@ XMOT4 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as
 XMOT5 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
 XMOT6 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
 XMOT7 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
-XR1 tune_force vss vss sky130_fd_pr__res_high_po_1p41 l=53.4 $ 12.5 kohm, 1/8 of it reaches itune as 10 uA/V
-* copy one eighth to itune
+XR1 tune_force vss vss sky130_fd_pr__res_high_po_1p41 l=53.4 $ 12.5 kohm, half of it reaches itune as 40 uA/V
+* copy half to itune, which feeds the ring's tune legs alone
 XMCT0 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ unit
+XMCT1 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MCT0
+XMCT2 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MCT0
+XMCT3 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MCT0
 
 * compare offset_force with vmid
 XMN1offset offset_pload1 vmid offset_nsrc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, so its source sits low at the top of the window
@@ -71,7 +74,7 @@ XMOO0 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5
 XMOO1 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ matches MOO0
 XMOO2 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ matches MOO0
 XMOO3 offset_force offset_gate offset_src vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ matches MOO0
-XRSOO offset_src vdd vss sky130_fd_pr__res_high_po_1p41 l=31.25 $ 7.3 kohm, a quarter of RCO for the four units
+XRSOO offset_src vdd vss sky130_fd_pr__res_high_po_1p41 l=31.25 $ 7.3 kohm, a quarter of RCO3 for the four units
 XR2 offset_force vss vss sky130_fd_pr__res_high_po_1p41 l=93 $ 21.8 kohm sets 10.3 uA a unit at tt
 
 * filter the offset gate
@@ -104,18 +107,9 @@ XSNB offset_gate boost offset_boostn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 a
 XPBoffset offset_boostp offset_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three times PM
 XSPB offset_gate boostb offset_boostp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.86 ps=3.86 $ twice SNB for the weaker PMOS
 
-* add three units to itune
-* Each unit drops 0.3 V across its own res_high_po, which halves its noise current.
-XMCO0 itune offset_filter copy_src0 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit
-XRCO0 copy_src0 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, trimmed against RSOO for the copy's lower drain
-XMCO1 itune offset_filter copy_src1 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit
-XRCO1 copy_src1 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ matches RCO0
-XMCO2 itune offset_filter copy_src2 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit
-XRCO2 copy_src2 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ matches RCO0
-
 * sink one unit from the pump
 XMCO3 pump_bias offset_filter copy_src3 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit
-XRCO3 copy_src3 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ matches RCO0
+XRCO3 copy_src3 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, trimmed against RSOO for the copy's lower drain
 XNBD pump_bias pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching with NBO
 XNBO ibcp pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance
 
