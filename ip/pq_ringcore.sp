@@ -57,7 +57,11 @@ Xmbrn vrefd bypass vref vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29
 Xmbrp vrefd bypassb vref vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs with mbrn
 
 * time the filters' start-up bypass
-Xrt vdd settle vss sky130_fd_pr__res_high_po_0p35 l=600 $ 0.69 Mohm with ct gives a 2.7 us ramp
+Xrt1 vdd st1 vss sky130_fd_pr__res_high_po_0p35 l=120 $ one of five in series, 0.69 Mohm with ct for a 2.7 us ramp
+Xrt2 st1 st2 vss sky130_fd_pr__res_high_po_0p35 l=120 $ one of five in series, 0.69 Mohm with ct for a 2.7 us ramp
+Xrt3 st2 st3 vss sky130_fd_pr__res_high_po_0p35 l=120 $ one of five in series, 0.69 Mohm with ct for a 2.7 us ramp
+Xrt4 st3 st4 vss sky130_fd_pr__res_high_po_0p35 l=120 $ one of five in series, 0.69 Mohm with ct for a 2.7 us ramp
+Xrt5 st4 settle vss sky130_fd_pr__res_high_po_0p35 l=120 $ one of five in series, 0.69 Mohm with ct for a 2.7 us ramp
 Xct settle vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF
 Xmip1 bypass settle vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up, trips near 0.85 V
 Xmin1 bypass settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down
