@@ -30,21 +30,21 @@ Xmss6 ss6 t6 vss vss sky130_fd_pr__nfet_01v8 w=4.32 l=0.15 ad=1.253 as=1.253 pd=
 Xmss7 ss7 t7 vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drops about 7 mV
 
 * tune tail legs, degenerated like the tune master
-Xmtune0 tail itune st0 vss sky130_fd_pr__nfet_01v8 w=16.72 l=0.3 nf=2 ad=4.849 as=4.849 pd=34.6 ps=34.6 $ a quarter of the band 0 tail at vmid, twice the minimum length
+Xmtune0 tail itune st0 vss sky130_fd_pr__nfet_01v8 w=5.57 l=0.3 ad=1.615 as=1.615 pd=11.72 ps=11.72 $ a quarter of the band 0 tail at vmid, twice the minimum length
 Xrtune0 st0 vss vss sky130_fd_pr__res_high_po_0p69 l=5.1 $ 3.3 kohm, the master's drop at this leg's current
-Xmtune1 tail itune tt1 vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.3 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ tune share of band step 1
+Xmtune1 tail itune tt1 vss sky130_fd_pr__nfet_01v8 w=0.87 l=0.3 ad=0.252 as=0.252 pd=2.32 ps=2.32 $ tune share of band step 1
 Xrtune1 tr1 vss vss sky130_fd_pr__res_high_po_0p69 l=37.7 $ 21.0 kohm
-Xmtune2 tail itune tt2 vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tune share of band step 2
+Xmtune2 tail itune tt2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tune share of band step 2
 Xrtune2 tr2 vss vss sky130_fd_pr__res_high_po_0p69 l=32.5 $ 18.2 kohm
-Xmtune3 tail itune tt3 vss sky130_fd_pr__nfet_01v8 w=3.47 l=0.3 ad=1.006 as=1.006 pd=7.52 ps=7.52 $ tune share of band step 3
+Xmtune3 tail itune tt3 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.3 ad=0.336 as=0.336 pd=2.9 ps=2.9 $ tune share of band step 3
 Xrtune3 tr3 vss vss sky130_fd_pr__res_high_po_0p69 l=27.9 $ 15.7 kohm
-Xmtune4 tail itune tt4 vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tune share of band step 4
+Xmtune4 tail itune tt4 vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.3 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ tune share of band step 4
 Xrtune4 tr4 vss vss sky130_fd_pr__res_high_po_0p69 l=24.0 $ 13.6 kohm
-Xmtune5 tail itune tt5 vss sky130_fd_pr__nfet_01v8 w=4.61 l=0.3 ad=1.337 as=1.337 pd=9.8 ps=9.8 $ tune share of band step 5
+Xmtune5 tail itune tt5 vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.3 ad=0.447 as=0.447 pd=3.66 ps=3.66 $ tune share of band step 5
 Xrtune5 tr5 vss vss sky130_fd_pr__res_high_po_0p69 l=20.6 $ 11.7 kohm
-Xmtune6 tail itune tt6 vss sky130_fd_pr__nfet_01v8 w=5.33 l=0.3 ad=1.546 as=1.546 pd=11.24 ps=11.24 $ tune share of band step 6
+Xmtune6 tail itune tt6 vss sky130_fd_pr__nfet_01v8 w=1.78 l=0.3 ad=0.516 as=0.516 pd=4.14 ps=4.14 $ tune share of band step 6
 Xrtune6 tr6 vss vss sky130_fd_pr__res_high_po_0p69 l=17.6 $ 10.1 kohm
-Xmtune7 tail itune tt7 vss sky130_fd_pr__nfet_01v8 w=6.17 l=0.3 ad=1.789 as=1.789 pd=12.92 ps=12.92 $ tune share of band step 7
+Xmtune7 tail itune tt7 vss sky130_fd_pr__nfet_01v8 w=2.06 l=0.3 ad=0.597 as=0.597 pd=4.7 ps=4.7 $ tune share of band step 7
 Xrtune7 tr7 vss vss sky130_fd_pr__res_high_po_0p69 l=15.1 $ 8.7 kohm
 
 * tune leg switches, above the degeneration so they add little to it

@@ -14,7 +14,7 @@ Xtrima vdd vss vstat taila trima0 trima1 trima2 trima3 trima4 pq_trimdac
 Xtrimb vdd vss vstat tailb trimb0 trimb1 trimb2 trimb3 trimb4 pq_trimdac
 
 * tune master, degenerated like every tune leg
-Xmtune itune itune stm vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ twice the minimum length, small for the tuning pole
+Xmtune itune itune stm vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.3 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ twice the minimum length, narrow so itune carries little gate load
 Xrtune stm vss vss sky130_fd_pr__res_high_po_0p69 l=11.7 $ 6.9 kohm, 0.25 V at 36 uA cuts the mirror's flicker about fourfold
 
 * static master, fed from the supply through a resistor
@@ -85,27 +85,27 @@ Xmrss4 rss4 t4 vss vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.15 ad=0.47 as=0.47 pd=
 Xmrss5 rss5 t5 vss vss sky130_fd_pr__nfet_01v8 w=1.87 l=0.15 ad=0.542 as=0.542 pd=4.32 ps=4.32 $ as the cells' switch at half width
 Xmrss6 rss6 t6 vss vss sky130_fd_pr__nfet_01v8 w=2.16 l=0.15 ad=0.626 as=0.626 pd=4.9 ps=4.9 $ as the cells' switch at half width
 Xmrss7 rss7 t7 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as the cells' switch at half width
-Xmrtune0 reptail itune rst0 vss sky130_fd_pr__nfet_01v8 w=8.36 l=0.3 ad=2.424 as=2.424 pd=17.3 ps=17.3 $ tune base leg at replica scale
+Xmrtune0 reptail itune rst0 vss sky130_fd_pr__nfet_01v8 w=2.79 l=0.3 ad=0.809 as=0.809 pd=6.16 ps=6.16 $ tune base leg at replica scale
 Xrrtune0 rst0 vss vss sky130_fd_pr__res_high_po_0p69 l=11.2 $ 6.6 kohm
-Xmrtune1 reptail itune rtt1 vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ tune band step 1 at replica scale
+Xmrtune1 reptail itune rtt1 vss sky130_fd_pr__nfet_01v8 w=0.43 l=0.3 ad=0.125 as=0.125 pd=1.44 ps=1.44 $ tune band step 1 at replica scale
 Xmrts1 rtt1 t1 rtr1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
 Xrrtune1 rtr1 vss vss sky130_fd_pr__res_high_po_0p69 l=76.9 $ twice the cells' resistor
-Xmrtune2 reptail itune rtt2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ tune band step 2 at replica scale
+Xmrtune2 reptail itune rtt2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tune band step 2 at replica scale
 Xmrts2 rtt2 t2 rtr2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
 Xrrtune2 rtr2 vss vss sky130_fd_pr__res_high_po_0p69 l=66.4 $ twice the cells' resistor
-Xmrtune3 reptail itune rtt3 vss sky130_fd_pr__nfet_01v8 w=1.74 l=0.3 ad=0.505 as=0.505 pd=4.06 ps=4.06 $ tune band step 3 at replica scale
+Xmrtune3 reptail itune rtt3 vss sky130_fd_pr__nfet_01v8 w=0.58 l=0.3 ad=0.168 as=0.168 pd=1.74 ps=1.74 $ tune band step 3 at replica scale
 Xmrts3 rtt3 t3 rtr3 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
 Xrrtune3 rtr3 vss vss sky130_fd_pr__res_high_po_0p69 l=57.3 $ twice the cells' resistor
-Xmrtune4 reptail itune rtt4 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tune band step 4 at replica scale
+Xmrtune4 reptail itune rtt4 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.3 ad=0.194 as=0.194 pd=1.92 ps=1.92 $ tune band step 4 at replica scale
 Xmrts4 rtt4 t4 rtr4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
 Xrrtune4 rtr4 vss vss sky130_fd_pr__res_high_po_0p69 l=49.5 $ twice the cells' resistor
-Xmrtune5 reptail itune rtt5 vss sky130_fd_pr__nfet_01v8 w=2.31 l=0.3 ad=0.67 as=0.67 pd=5.2 ps=5.2 $ tune band step 5 at replica scale
+Xmrtune5 reptail itune rtt5 vss sky130_fd_pr__nfet_01v8 w=0.77 l=0.3 ad=0.223 as=0.223 pd=2.12 ps=2.12 $ tune band step 5 at replica scale
 Xmrts5 rtt5 t5 rtr5 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
 Xrrtune5 rtr5 vss vss sky130_fd_pr__res_high_po_0p69 l=42.7 $ twice the cells' resistor
-Xmrtune6 reptail itune rtt6 vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.3 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ tune band step 6 at replica scale
+Xmrtune6 reptail itune rtt6 vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.3 ad=0.258 as=0.258 pd=2.36 ps=2.36 $ tune band step 6 at replica scale
 Xmrts6 rtt6 t6 rtr6 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
 Xrrtune6 rtr6 vss vss sky130_fd_pr__res_high_po_0p69 l=36.7 $ twice the cells' resistor
-Xmrtune7 reptail itune rtt7 vss sky130_fd_pr__nfet_01v8 w=3.09 l=0.3 ad=0.896 as=0.896 pd=6.76 ps=6.76 $ tune band step 7 at replica scale
+Xmrtune7 reptail itune rtt7 vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.3 ad=0.299 as=0.299 pd=2.64 ps=2.64 $ tune band step 7 at replica scale
 Xmrts7 rtt7 t7 rtr7 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
 Xrrtune7 rtr7 vss vss sky130_fd_pr__res_high_po_0p69 l=31.6 $ twice the cells' resistor
 Xmrload0 rep vp vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ base load leg at replica scale

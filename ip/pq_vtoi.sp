@@ -35,20 +35,20 @@ XNMtune tune_gate tune_nload2 tune_nsrc6 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5
 XRNMtune tune_nsrc6 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND1
 
 * drive vctrl across R1
-XMOT0 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ unit, w = 5.5 for less noise and gate load than w = 8, at about 40 mV of gate headroom
-XMOT1 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
-XMOT2 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
-XMOT3 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
-XMOT4 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
-XMOT5 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
-XMOT6 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
-XMOT7 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XMOT0 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ unit, short so the twelve units' gate load keeps the tune loop fast
+XMOT1 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
+XMOT2 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
+XMOT3 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
+XMOT4 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
+XMOT5 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
+XMOT6 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
+XMOT7 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
 XR1 tune_force vss vss sky130_fd_pr__res_high_po_1p41 l=53.4 $ 12.5 kohm, half of it reaches itune as 40 uA/V
 * copy half to itune, which feeds the ring's tune legs alone
-XMCT0 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ unit
-XMCT1 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MCT0
-XMCT2 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MCT0
-XMCT3 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MCT0
+XMCT0 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ unit
+XMCT1 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
+XMCT2 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
+XMCT3 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
 
 * compare offset_force with vmid
 XMN1offset offset_pload1 vmid offset_nsrc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, so its source sits low at the top of the window
