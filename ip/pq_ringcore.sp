@@ -68,63 +68,63 @@ Xmin1 bypass settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122
 Xmip2 bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 Xmin2 bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 
-* replica half-cell at 1/2 scale, input held on
-Xmrepin rep vdd reptail vss sky130_fd_pr__nfet_01v8 w=9.0 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ only passes the tail, kept small for the rep pole
-Xmrstat0 reptail vstat vss vss sky130_fd_pr__nfet_01v8 w=41.4 l=2 nf=4 ad=9.004 as=9.004 pd=63.84 ps=63.84 $ static base leg at replica scale
-Xmrstat1 reptail vstat rss1 vss sky130_fd_pr__nfet_01v8 w=6.44 l=2 ad=1.868 as=1.868 pd=13.46 ps=13.46 $ static band step 1 at replica scale
-Xmrstat2 reptail vstat rss2 vss sky130_fd_pr__nfet_01v8 w=7.43 l=2 ad=2.155 as=2.155 pd=15.44 ps=15.44 $ static band step 2 at replica scale
-Xmrstat3 reptail vstat rss3 vss sky130_fd_pr__nfet_01v8 w=8.58 l=2 ad=2.488 as=2.488 pd=17.74 ps=17.74 $ static band step 3 at replica scale
-Xmrstat4 reptail vstat rss4 vss sky130_fd_pr__nfet_01v8 w=9.9 l=2 ad=2.871 as=2.871 pd=20.38 ps=20.38 $ static band step 4 at replica scale
-Xmrstat5 reptail vstat rss5 vss sky130_fd_pr__nfet_01v8 w=11.42 l=2 nf=2 ad=3.312 as=3.312 pd=24.0 ps=24.0 $ static band step 5 at replica scale
-Xmrstat6 reptail vstat rss6 vss sky130_fd_pr__nfet_01v8 w=13.2 l=2 nf=2 ad=3.828 as=3.828 pd=27.56 ps=27.56 $ static band step 6 at replica scale
-Xmrstat7 reptail vstat rss7 vss sky130_fd_pr__nfet_01v8 w=15.26 l=2 nf=2 ad=4.425 as=4.425 pd=31.68 ps=31.68 $ static band step 7 at replica scale
-Xmrss1 rss1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68 $ as the cells' switch at half width
-Xmrss2 rss2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1.22 l=0.15 ad=0.354 as=0.354 pd=3.02 ps=3.02 $ as the cells' switch at half width
-Xmrss3 rss3 t3 vss vss sky130_fd_pr__nfet_01v8 w=1.41 l=0.15 ad=0.409 as=0.409 pd=3.4 ps=3.4 $ as the cells' switch at half width
-Xmrss4 rss4 t4 vss vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.15 ad=0.47 as=0.47 pd=3.82 ps=3.82 $ as the cells' switch at half width
-Xmrss5 rss5 t5 vss vss sky130_fd_pr__nfet_01v8 w=1.87 l=0.15 ad=0.542 as=0.542 pd=4.32 ps=4.32 $ as the cells' switch at half width
-Xmrss6 rss6 t6 vss vss sky130_fd_pr__nfet_01v8 w=2.16 l=0.15 ad=0.626 as=0.626 pd=4.9 ps=4.9 $ as the cells' switch at half width
-Xmrss7 rss7 t7 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as the cells' switch at half width
-Xmrtune0 reptail itune rst0 vss sky130_fd_pr__nfet_01v8 w=2.79 l=0.3 ad=0.809 as=0.809 pd=6.16 ps=6.16 $ tune base leg at replica scale
-Xrrtune0 rst0 vss vss sky130_fd_pr__res_high_po_0p69 l=11.2 $ 6.6 kohm
-Xmrtune1 reptail itune rtt1 vss sky130_fd_pr__nfet_01v8 w=0.43 l=0.3 ad=0.125 as=0.125 pd=1.44 ps=1.44 $ tune band step 1 at replica scale
-Xmrts1 rtt1 t1 rtr1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
-Xrrtune1 rtr1 vss vss sky130_fd_pr__res_high_po_0p69 l=76.9 $ twice the cells' resistor
-Xmrtune2 reptail itune rtt2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tune band step 2 at replica scale
-Xmrts2 rtt2 t2 rtr2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
-Xrrtune2 rtr2 vss vss sky130_fd_pr__res_high_po_0p69 l=66.4 $ twice the cells' resistor
-Xmrtune3 reptail itune rtt3 vss sky130_fd_pr__nfet_01v8 w=0.58 l=0.3 ad=0.168 as=0.168 pd=1.74 ps=1.74 $ tune band step 3 at replica scale
-Xmrts3 rtt3 t3 rtr3 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
-Xrrtune3 rtr3 vss vss sky130_fd_pr__res_high_po_0p69 l=57.3 $ twice the cells' resistor
-Xmrtune4 reptail itune rtt4 vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.3 ad=0.194 as=0.194 pd=1.92 ps=1.92 $ tune band step 4 at replica scale
-Xmrts4 rtt4 t4 rtr4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
-Xrrtune4 rtr4 vss vss sky130_fd_pr__res_high_po_0p69 l=49.5 $ twice the cells' resistor
-Xmrtune5 reptail itune rtt5 vss sky130_fd_pr__nfet_01v8 w=0.77 l=0.3 ad=0.223 as=0.223 pd=2.12 ps=2.12 $ tune band step 5 at replica scale
-Xmrts5 rtt5 t5 rtr5 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
-Xrrtune5 rtr5 vss vss sky130_fd_pr__res_high_po_0p69 l=42.7 $ twice the cells' resistor
-Xmrtune6 reptail itune rtt6 vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.3 ad=0.258 as=0.258 pd=2.36 ps=2.36 $ tune band step 6 at replica scale
-Xmrts6 rtt6 t6 rtr6 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
-Xrrtune6 rtr6 vss vss sky130_fd_pr__res_high_po_0p69 l=36.7 $ twice the cells' resistor
-Xmrtune7 reptail itune rtt7 vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.3 ad=0.299 as=0.299 pd=2.64 ps=2.64 $ tune band step 7 at replica scale
-Xmrts7 rtt7 t7 rtr7 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the cells' switch at half width
-Xrrtune7 rtr7 vss vss sky130_fd_pr__res_high_po_0p69 l=31.6 $ twice the cells' resistor
-Xmrload0 rep vp vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ base load leg at replica scale
-Xmrload1 rep vp rls1 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ load band step 1 at replica scale
-Xmrls1 rls1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ as the cells' switch at half width
-Xmrload2 rep vp rls2 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.15 ad=0.18 as=0.18 pd=1.82 ps=1.82 $ load band step 2 at replica scale
-Xmrls2 rls2 t2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08 $ as the cells' switch at half width
-Xmrload3 rep vp rls3 vdd sky130_fd_pr__pfet_01v8 w=0.72 l=0.15 ad=0.209 as=0.209 pd=2.02 ps=2.02 $ load band step 3 at replica scale
-Xmrls3 rls3 t3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 ad=0.42 as=0.42 pd=3.48 ps=3.48 $ as the cells' switch at half width
-Xmrload4 rep vp rls4 vdd sky130_fd_pr__pfet_01v8 w=0.83 l=0.15 ad=0.241 as=0.241 pd=2.24 ps=2.24 $ load band step 4 at replica scale
-Xmrls4 rls4 t4b vdd vdd sky130_fd_pr__pfet_01v8 w=1.67 l=0.15 ad=0.484 as=0.484 pd=3.92 ps=3.92 $ as the cells' switch at half width
-Xmrload5 rep vp rls5 vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 ad=0.278 as=0.278 pd=2.5 ps=2.5 $ load band step 5 at replica scale
-Xmrls5 rls5 t5b vdd vdd sky130_fd_pr__pfet_01v8 w=1.93 l=0.15 ad=0.56 as=0.56 pd=4.44 ps=4.44 $ as the cells' switch at half width
-Xmrload6 rep vp rls6 vdd sky130_fd_pr__pfet_01v8 w=1.11 l=0.15 ad=0.322 as=0.322 pd=2.8 ps=2.8 $ load band step 6 at replica scale
-Xmrls6 rls6 t6b vdd vdd sky130_fd_pr__pfet_01v8 w=2.23 l=0.15 ad=0.647 as=0.647 pd=5.04 ps=5.04 $ as the cells' switch at half width
-Xmrload7 rep vp rls7 vdd sky130_fd_pr__pfet_01v8 w=1.29 l=0.15 ad=0.374 as=0.374 pd=3.16 ps=3.16 $ load band step 7 at replica scale
-Xmrls7 rls7 t7b vdd vdd sky130_fd_pr__pfet_01v8 w=2.58 l=0.15 ad=0.748 as=0.748 pd=5.74 ps=5.74 $ as the cells' switch at half width
-Xmrtrim reptail vstat rtrim vss sky130_fd_pr__nfet_01v8 w=4.95 l=2 ad=1.435 as=1.435 pd=10.48 ps=10.48 $ the trim DAC's mid code at replica scale
-Xmrtrimsw rtrim vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ held on, as the DAC's bit 3 switch
+* replica half-cell at full scale, input held on
+Xmrepin rep vdd reptail vss sky130_fd_pr__nfet_01v8 w=18.0 l=0.15 nf=6 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ only passes the tail, kept small for the rep pole
+Xmrstat0 reptail vstat vss vss sky130_fd_pr__nfet_01v8 w=82.8 l=2 nf=8 ad=15.007 as=15.007 pd=106.4 ps=106.4 $ static base leg, as a cell's
+Xmrstat1 reptail vstat rss1 vss sky130_fd_pr__nfet_01v8 w=12.87 l=2 nf=2 ad=3.732 as=3.732 pd=26.9 ps=26.9 $ static band step 1, as a cell's
+Xmrstat2 reptail vstat rss2 vss sky130_fd_pr__nfet_01v8 w=14.85 l=2 nf=2 ad=4.306 as=4.306 pd=30.86 ps=30.86 $ static band step 2, as a cell's
+Xmrstat3 reptail vstat rss3 vss sky130_fd_pr__nfet_01v8 w=17.16 l=2 nf=2 ad=4.976 as=4.976 pd=35.48 ps=35.48 $ static band step 3, as a cell's
+Xmrstat4 reptail vstat rss4 vss sky130_fd_pr__nfet_01v8 w=19.8 l=2 nf=2 ad=5.742 as=5.742 pd=40.76 ps=40.76 $ static band step 4, as a cell's
+Xmrstat5 reptail vstat rss5 vss sky130_fd_pr__nfet_01v8 w=22.83 l=2 nf=3 ad=4.414 as=4.414 pd=31.6 ps=31.6 $ static band step 5, as a cell's
+Xmrstat6 reptail vstat rss6 vss sky130_fd_pr__nfet_01v8 w=26.4 l=2 nf=3 ad=5.104 as=5.104 pd=36.36 ps=36.36 $ static band step 6, as a cell's
+Xmrstat7 reptail vstat rss7 vss sky130_fd_pr__nfet_01v8 w=30.52 l=2 nf=3 ad=5.901 as=5.901 pd=41.85 ps=41.85 $ static band step 7, as a cell's
+Xmrss1 rss1 t1 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as a cell's switch
+Xmrss2 rss2 t2 vss vss sky130_fd_pr__nfet_01v8 w=2.43 l=0.15 ad=0.705 as=0.705 pd=5.44 ps=5.44 $ as a cell's switch
+Xmrss3 rss3 t3 vss vss sky130_fd_pr__nfet_01v8 w=2.81 l=0.15 ad=0.815 as=0.815 pd=6.2 ps=6.2 $ as a cell's switch
+Xmrss4 rss4 t4 vss vss sky130_fd_pr__nfet_01v8 w=3.24 l=0.15 ad=0.94 as=0.94 pd=7.06 ps=7.06 $ as a cell's switch
+Xmrss5 rss5 t5 vss vss sky130_fd_pr__nfet_01v8 w=3.74 l=0.15 ad=1.085 as=1.085 pd=8.06 ps=8.06 $ as a cell's switch
+Xmrss6 rss6 t6 vss vss sky130_fd_pr__nfet_01v8 w=4.32 l=0.15 ad=1.253 as=1.253 pd=9.22 ps=9.22 $ as a cell's switch
+Xmrss7 rss7 t7 vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as a cell's switch
+Xmrtune0 reptail itune rst0 vss sky130_fd_pr__nfet_01v8 w=5.57 l=0.3 ad=1.615 as=1.615 pd=11.72 ps=11.72 $ tune base leg, as a cell's
+Xrrtune0 rst0 vss vss sky130_fd_pr__res_high_po_0p69 l=5.1 $ 3.3 kohm
+Xmrtune1 reptail itune rtt1 vss sky130_fd_pr__nfet_01v8 w=0.87 l=0.3 ad=0.252 as=0.252 pd=2.32 ps=2.32 $ tune band step 1, as a cell's
+Xmrts1 rtt1 t1 rtr1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
+Xrrtune1 rtr1 vss vss sky130_fd_pr__res_high_po_0p69 l=37.7 $ as a cell's resistor
+Xmrtune2 reptail itune rtt2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tune band step 2, as a cell's
+Xmrts2 rtt2 t2 rtr2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
+Xrrtune2 rtr2 vss vss sky130_fd_pr__res_high_po_0p69 l=32.5 $ as a cell's resistor
+Xmrtune3 reptail itune rtt3 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.3 ad=0.336 as=0.336 pd=2.9 ps=2.9 $ tune band step 3, as a cell's
+Xmrts3 rtt3 t3 rtr3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
+Xrrtune3 rtr3 vss vss sky130_fd_pr__res_high_po_0p69 l=27.9 $ as a cell's resistor
+Xmrtune4 reptail itune rtt4 vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.3 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ tune band step 4, as a cell's
+Xmrts4 rtt4 t4 rtr4 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
+Xrrtune4 rtr4 vss vss sky130_fd_pr__res_high_po_0p69 l=24.0 $ as a cell's resistor
+Xmrtune5 reptail itune rtt5 vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.3 ad=0.447 as=0.447 pd=3.66 ps=3.66 $ tune band step 5, as a cell's
+Xmrts5 rtt5 t5 rtr5 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
+Xrrtune5 rtr5 vss vss sky130_fd_pr__res_high_po_0p69 l=20.6 $ as a cell's resistor
+Xmrtune6 reptail itune rtt6 vss sky130_fd_pr__nfet_01v8 w=1.78 l=0.3 ad=0.516 as=0.516 pd=4.14 ps=4.14 $ tune band step 6, as a cell's
+Xmrts6 rtt6 t6 rtr6 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
+Xrrtune6 rtr6 vss vss sky130_fd_pr__res_high_po_0p69 l=17.6 $ as a cell's resistor
+Xmrtune7 reptail itune rtt7 vss sky130_fd_pr__nfet_01v8 w=2.06 l=0.3 ad=0.597 as=0.597 pd=4.7 ps=4.7 $ tune band step 7, as a cell's
+Xmrts7 rtt7 t7 rtr7 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
+Xrrtune7 rtr7 vss vss sky130_fd_pr__res_high_po_0p69 l=15.1 $ as a cell's resistor
+Xmrload0 rep vp vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16 $ base load leg, as a cell's
+Xmrload1 rep vp rls1 vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ load band step 1, as a cell's
+Xmrls1 rls1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 ad=0.632 as=0.632 pd=4.94 ps=4.94 $ as a cell's switch
+Xmrload2 rep vp rls2 vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08 $ load band step 2, as a cell's
+Xmrls2 rls2 t2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as a cell's switch
+Xmrload3 rep vp rls3 vdd sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 ad=0.42 as=0.42 pd=3.48 ps=3.48 $ load band step 3, as a cell's
+Xmrls3 rls3 t3b vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ as a cell's switch
+Xmrload4 rep vp rls4 vdd sky130_fd_pr__pfet_01v8 w=1.67 l=0.15 ad=0.484 as=0.484 pd=3.92 ps=3.92 $ load band step 4, as a cell's
+Xmrls4 rls4 t4b vdd vdd sky130_fd_pr__pfet_01v8 w=3.34 l=0.15 ad=0.969 as=0.969 pd=7.26 ps=7.26 $ as a cell's switch
+Xmrload5 rep vp rls5 vdd sky130_fd_pr__pfet_01v8 w=1.93 l=0.15 ad=0.56 as=0.56 pd=4.44 ps=4.44 $ load band step 5, as a cell's
+Xmrls5 rls5 t5b vdd vdd sky130_fd_pr__pfet_01v8 w=3.86 l=0.15 ad=1.119 as=1.119 pd=8.3 ps=8.3 $ as a cell's switch
+Xmrload6 rep vp rls6 vdd sky130_fd_pr__pfet_01v8 w=2.23 l=0.15 ad=0.647 as=0.647 pd=5.04 ps=5.04 $ load band step 6, as a cell's
+Xmrls6 rls6 t6b vdd vdd sky130_fd_pr__pfet_01v8 w=4.46 l=0.15 nf=2 ad=1.293 as=1.293 pd=10.08 ps=10.08 $ as a cell's switch
+Xmrload7 rep vp rls7 vdd sky130_fd_pr__pfet_01v8 w=2.58 l=0.15 ad=0.748 as=0.748 pd=5.74 ps=5.74 $ load band step 7, as a cell's
+Xmrls7 rls7 t7b vdd vdd sky130_fd_pr__pfet_01v8 w=5.16 l=0.15 nf=2 ad=1.496 as=1.496 pd=11.48 ps=11.48 $ as a cell's switch
+Xmrtrim reptail vstat rtrim vss sky130_fd_pr__nfet_01v8 w=9.9 l=2 ad=2.871 as=2.871 pd=20.38 ps=20.38 $ the trim DAC's mid code
+Xmrtrimsw rtrim vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ held on, as the DAC's bit 4 switch
 
 * error amplifier, vp rises with rep
 Xmotaa otad rep otat vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ large for flicker, gm for the replica loop at 40 uA a side
