@@ -37,13 +37,9 @@ XRN2 ref refb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 """
 
 
-def ring_master(bench, drain):
-    """The ring's own itune mirror master, read from the simulated netlist, with its drain moved.
-
-    The master is every device of pq_ringcore that is diode-connected on itune with its source at
-    vss: one line in the schematic, one line a finger in the extracted netlist."""
-    inside = False
-    model, length, width = None, None, 0.0
+def core_devices(bench):
+    """(name, nodes, model, parameters) of every device line of pq_ringcore in the simulated netlist."""
+    inside, devices = False, []
     for line in bench.netlist.read_text().splitlines():
         fields = line.split("$")[0].split()
         if not fields:
@@ -55,21 +51,46 @@ def ring_master(bench, drain):
         if keyword == ".ends":
             inside = False
             continue
-        if not inside or not keyword.startswith("x") or len(fields) < 6:
+        if not inside or not keyword.startswith("x"):
             continue
-        first, gate, second = (field.lower() for field in fields[1:4])
-        if gate != "itune" or {first, second} != {"itune", "vss"}:
+        index = next((k for k, field in enumerate(fields) if field.lower().startswith("sky130_fd_pr__")), None)
+        if index is None:
             continue
-        values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+        devices.append((keyword, [field.lower() for field in fields[1:index]], fields[index], fields[index + 1:]))
+    return devices
+
+
+def ring_master(bench, drain):
+    """The ring's tune master, read from the simulated netlist, with its drain moved.
+
+    The master is every transistor of pq_ringcore that is diode-connected on itune, one line in the
+    schematic and one a finger in the extracted netlist, and its degeneration is every resistor from
+    the masters' common source to vss."""
+    devices = core_devices(bench)
+    model, length, width, source = None, None, 0.0, None
+    for _, nodes, name, parameters in devices:
+        if "fet_" not in name or len(nodes) != 4 or nodes[1] != "itune" or "itune" not in (nodes[0], nodes[2]):
+            continue
+        other = nodes[2] if nodes[0] == "itune" else nodes[0]
+        values = dict(field.lower().split("=", 1) for field in parameters if "=" in field)
         if "w" not in values or "l" not in values:
-            raise SimulationError(f"{bench.netlist}: itune mirror device without w and l: {line}")
-        if length is not None and float(values["l"]) != length:
-            raise SimulationError(f"{bench.netlist}: itune mirror devices of different lengths")
-        model, length = fields[5], float(values["l"])
+            raise SimulationError(f"{bench.netlist}: itune master device without w and l")
+        if length is not None and (float(values["l"]) != length or other != source):
+            raise SimulationError(f"{bench.netlist}: itune master devices of different lengths or sources")
+        model, length, source = name, float(values["l"]), other
         width += float(values["w"])
     if model is None:
-        raise SimulationError(f"{bench.netlist}: pq_ringcore has no itune mirror master")
-    return f"Xmaster {drain} itune 0 0 {model} w={width:.6g} l={length:.6g}"
+        raise SimulationError(f"{bench.netlist}: pq_ringcore has no itune master")
+    lines = []
+    if source != "vss":
+        resistors = [(name, parameters) for _, nodes, name, parameters in devices
+                     if "res_" in name and len(nodes) == 3 and set(nodes[:2]) == {source, "vss"}]
+        if not resistors:
+            raise SimulationError(f"{bench.netlist}: the itune master's source {source} has no resistor to vss")
+        for index, (name, parameters) in enumerate(resistors):
+            lines.append(f"Xmaster_r{index} {drain}_s 0 0 {name} {' '.join(parameters)}")
+    source_net = "0" if source == "vss" else f"{drain}_s"
+    return "\n".join([f"Xmaster {drain} itune {source_net} 0 {model} w={width:.6g} l={length:.6g}"] + lines)
 
 
 def itune_points(bench, vdd, volts):

@@ -84,6 +84,31 @@ def test_master_sums_the_extracted_fingers(tmp_path):
     assert blocks.ring_master(bench, "itune_m") == "Xmaster itune_m itune 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5"
 
 
+DEGENERATED = """.subckt pq_ringcore vdd vss itune band0
+X0 stm itune itune vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2 w=1.3 l=0.3
+X1 itune itune stm vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=1.37 l=0.3
+X2 tail itune st0 vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=5.57 l=0.3
+X3 stm vss vss sky130_fd_pr__res_high_po_0p69 l=11.7
+X4 st0 vss vss sky130_fd_pr__res_high_po_0p69 l=5.1
+.ends
+"""
+
+
+def test_master_keeps_its_degeneration(tmp_path):
+    bench = FakeBench(tmp_path)
+    bench.netlist.write_text(DEGENERATED)
+    assert blocks.ring_master(bench, "itune_m").splitlines() == [
+        "Xmaster itune_m itune itune_m_s 0 sky130_fd_pr__nfet_01v8 w=2.67 l=0.3",
+        "Xmaster_r0 itune_m_s 0 0 sky130_fd_pr__res_high_po_0p69 l=11.7"]
+
+
+def test_master_needs_its_resistor(tmp_path):
+    bench = FakeBench(tmp_path)
+    bench.netlist.write_text(DEGENERATED.replace("X3 stm vss vss", "X3 stm other vss"))
+    with pytest.raises(SimulationError):
+        blocks.ring_master(bench, "itune_m")
+
+
 def test_master_is_required(tmp_path):
     bench = FakeBench(tmp_path)
     bench.netlist.write_text(".subckt pq_ringcore vdd vss itune\n.ends\n")
