@@ -133,7 +133,8 @@ Xmotapd otad otad vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32
 Xmotapm vp otad vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches motapd
 Xmotat otat vstat vss vss sky130_fd_pr__nfet_01v8 w=29.3 l=2 nf=3 ad=5.665 as=5.665 pd=40.23 ps=40.23 $ 80 uA from the static line
 
-* replica loop compensation
-Xmcvp vdd vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor on the dominant pole
+* replica loop compensation, its zero under the rep and mirror poles
+Xrzvp vp zvp vss sky130_fd_pr__res_high_po_1p41 l=2.8 $ 1.05 kohm
+Xmcvp vdd zvp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ gate capacitor, about 1 pF
 
 .ends pq_ringcore
