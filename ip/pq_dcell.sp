@@ -11,14 +11,14 @@ Xmlatch1 outn outp tail vss sky130_fd_pr__nfet_01v8 w=36.0 l=0.15 nf=9 ad=5.8 as
 Xmlatch2 outp outn tail vss sky130_fd_pr__nfet_01v8 w=36.0 l=0.15 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ matches mlatch1
 
 * static tail legs on the filtered line
-Xmstat0 tail vstat vss vss sky130_fd_pr__nfet_01v8 w=82.8 l=2 nf=8 ad=15.007 as=15.007 pd=106.4 ps=106.4 $ three quarters of the band 0 tail, long for flicker
-Xmstat1 tail vstat ss1 vss sky130_fd_pr__nfet_01v8 w=12.87 l=2 nf=2 ad=3.732 as=3.732 pd=26.9 ps=26.9 $ static share of band step 1
-Xmstat2 tail vstat ss2 vss sky130_fd_pr__nfet_01v8 w=14.85 l=2 nf=2 ad=4.306 as=4.306 pd=30.86 ps=30.86 $ static share of band step 2
-Xmstat3 tail vstat ss3 vss sky130_fd_pr__nfet_01v8 w=17.16 l=2 nf=2 ad=4.976 as=4.976 pd=35.48 ps=35.48 $ static share of band step 3
-Xmstat4 tail vstat ss4 vss sky130_fd_pr__nfet_01v8 w=19.8 l=2 nf=2 ad=5.742 as=5.742 pd=40.76 ps=40.76 $ static share of band step 4
-Xmstat5 tail vstat ss5 vss sky130_fd_pr__nfet_01v8 w=22.83 l=2 nf=3 ad=4.414 as=4.414 pd=31.6 ps=31.6 $ static share of band step 5
-Xmstat6 tail vstat ss6 vss sky130_fd_pr__nfet_01v8 w=26.4 l=2 nf=3 ad=5.104 as=5.104 pd=36.36 ps=36.36 $ static share of band step 6
-Xmstat7 tail vstat ss7 vss sky130_fd_pr__nfet_01v8 w=30.52 l=2 nf=3 ad=5.901 as=5.901 pd=41.85 ps=41.85 $ static share of band step 7
+Xmstat0 tail vstat vss vss sky130_fd_pr__nfet_01v8 w=73.58 l=2 nf=8 ad=13.336 as=13.336 pd=94.87 ps=94.87 $ two thirds of the band 0 tail, long for flicker
+Xmstat1 tail vstat ss1 vss sky130_fd_pr__nfet_01v8 w=11.44 l=2 nf=2 ad=3.318 as=3.318 pd=24.04 ps=24.04 $ static share of band step 1
+Xmstat2 tail vstat ss2 vss sky130_fd_pr__nfet_01v8 w=13.2 l=2 nf=2 ad=3.828 as=3.828 pd=27.56 ps=27.56 $ static share of band step 2
+Xmstat3 tail vstat ss3 vss sky130_fd_pr__nfet_01v8 w=15.25 l=2 nf=2 ad=4.422 as=4.422 pd=31.66 ps=31.66 $ static share of band step 3
+Xmstat4 tail vstat ss4 vss sky130_fd_pr__nfet_01v8 w=17.6 l=2 nf=2 ad=5.104 as=5.104 pd=36.36 ps=36.36 $ static share of band step 4
+Xmstat5 tail vstat ss5 vss sky130_fd_pr__nfet_01v8 w=20.29 l=2 nf=2 ad=5.884 as=5.884 pd=41.74 ps=41.74 $ static share of band step 5
+Xmstat6 tail vstat ss6 vss sky130_fd_pr__nfet_01v8 w=23.47 l=2 nf=3 ad=4.538 as=4.538 pd=32.45 ps=32.45 $ static share of band step 6
+Xmstat7 tail vstat ss7 vss sky130_fd_pr__nfet_01v8 w=27.13 l=2 nf=3 ad=5.245 as=5.245 pd=37.33 ps=37.33 $ static share of band step 7
 
 * static leg switches
 Xmss1 ss1 t1 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ drops about 7 mV
@@ -30,22 +30,22 @@ Xmss6 ss6 t6 vss vss sky130_fd_pr__nfet_01v8 w=4.32 l=0.15 ad=1.253 as=1.253 pd=
 Xmss7 ss7 t7 vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drops about 7 mV
 
 * tune tail legs, degenerated like the tune master
-Xmtune0 tail itune st0 vss sky130_fd_pr__nfet_01v8 w=5.57 l=0.3 ad=1.615 as=1.615 pd=11.72 ps=11.72 $ a quarter of the band 0 tail at vmid, twice the minimum length
-Xrtune0 st0 vss vss sky130_fd_pr__res_high_po_0p69 l=5.1 $ 3.3 kohm, the master's drop at this leg's current
-Xmtune1 tail itune tt1 vss sky130_fd_pr__nfet_01v8 w=0.87 l=0.3 ad=0.252 as=0.252 pd=2.32 ps=2.32 $ tune share of band step 1
-Xrtune1 tr1 vss vss sky130_fd_pr__res_high_po_0p69 l=37.7 $ 21.0 kohm
-Xmtune2 tail itune tt2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tune share of band step 2
-Xrtune2 tr2 vss vss sky130_fd_pr__res_high_po_0p69 l=32.5 $ 18.2 kohm
-Xmtune3 tail itune tt3 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.3 ad=0.336 as=0.336 pd=2.9 ps=2.9 $ tune share of band step 3
-Xrtune3 tr3 vss vss sky130_fd_pr__res_high_po_0p69 l=27.9 $ 15.7 kohm
-Xmtune4 tail itune tt4 vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.3 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ tune share of band step 4
-Xrtune4 tr4 vss vss sky130_fd_pr__res_high_po_0p69 l=24.0 $ 13.6 kohm
-Xmtune5 tail itune tt5 vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.3 ad=0.447 as=0.447 pd=3.66 ps=3.66 $ tune share of band step 5
-Xrtune5 tr5 vss vss sky130_fd_pr__res_high_po_0p69 l=20.6 $ 11.7 kohm
-Xmtune6 tail itune tt6 vss sky130_fd_pr__nfet_01v8 w=1.78 l=0.3 ad=0.516 as=0.516 pd=4.14 ps=4.14 $ tune share of band step 6
-Xrtune6 tr6 vss vss sky130_fd_pr__res_high_po_0p69 l=17.6 $ 10.1 kohm
-Xmtune7 tail itune tt7 vss sky130_fd_pr__nfet_01v8 w=2.06 l=0.3 ad=0.597 as=0.597 pd=4.7 ps=4.7 $ tune share of band step 7
-Xrtune7 tr7 vss vss sky130_fd_pr__res_high_po_0p69 l=15.1 $ 8.7 kohm
+Xmtune0 tail itune st0 vss sky130_fd_pr__nfet_01v8 w=7.44 l=0.3 ad=2.158 as=2.158 pd=15.46 ps=15.46 $ a third of the band 0 tail at vmid, twice the minimum length
+Xrtune0 st0 vss vss sky130_fd_pr__res_high_po_0p69 l=3.6 $ 2.5 kohm, the master's drop at this leg's current
+Xmtune1 tail itune tt1 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.3 ad=0.336 as=0.336 pd=2.9 ps=2.9 $ tune share of band step 1
+Xrtune1 tr1 vss vss sky130_fd_pr__res_high_po_0p69 l=27.9 $ 15.7 kohm
+Xmtune2 tail itune tt2 vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.3 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ tune share of band step 2
+Xrtune2 tr2 vss vss sky130_fd_pr__res_high_po_0p69 l=24.0 $ 13.6 kohm
+Xmtune3 tail itune tt3 vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.3 ad=0.447 as=0.447 pd=3.66 ps=3.66 $ tune share of band step 3
+Xrtune3 tr3 vss vss sky130_fd_pr__res_high_po_0p69 l=20.6 $ 11.7 kohm
+Xmtune4 tail itune tt4 vss sky130_fd_pr__nfet_01v8 w=1.78 l=0.3 ad=0.516 as=0.516 pd=4.14 ps=4.14 $ tune share of band step 4
+Xrtune4 tr4 vss vss sky130_fd_pr__res_high_po_0p69 l=17.6 $ 10.1 kohm
+Xmtune5 tail itune tt5 vss sky130_fd_pr__nfet_01v8 w=2.05 l=0.3 ad=0.594 as=0.594 pd=4.68 ps=4.68 $ tune share of band step 5
+Xrtune5 tr5 vss vss sky130_fd_pr__res_high_po_0p69 l=15.1 $ 8.7 kohm
+Xmtune6 tail itune tt6 vss sky130_fd_pr__nfet_01v8 w=2.37 l=0.3 ad=0.687 as=0.687 pd=5.32 ps=5.32 $ tune share of band step 6
+Xrtune6 tr6 vss vss sky130_fd_pr__res_high_po_0p69 l=12.9 $ 7.5 kohm
+Xmtune7 tail itune tt7 vss sky130_fd_pr__nfet_01v8 w=2.74 l=0.3 ad=0.795 as=0.795 pd=6.06 ps=6.06 $ tune share of band step 7
+Xrtune7 tr7 vss vss sky130_fd_pr__res_high_po_0p69 l=10.9 $ 6.5 kohm
 
 * tune leg switches, above the degeneration so they add little to it
 Xmts1 tt1 t1 tr1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 250 ohm, taken off its resistor

@@ -70,14 +70,14 @@ Xmin2 bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 
 * replica half-cell at full scale, input held on
 Xmrepin rep vdd reptail vss sky130_fd_pr__nfet_01v8 w=18.0 l=0.15 nf=6 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ only passes the tail, kept small for the rep pole
-Xmrstat0 reptail vstat vss vss sky130_fd_pr__nfet_01v8 w=82.8 l=2 nf=8 ad=15.007 as=15.007 pd=106.4 ps=106.4 $ static base leg, as a cell's
-Xmrstat1 reptail vstat rss1 vss sky130_fd_pr__nfet_01v8 w=12.87 l=2 nf=2 ad=3.732 as=3.732 pd=26.9 ps=26.9 $ static band step 1, as a cell's
-Xmrstat2 reptail vstat rss2 vss sky130_fd_pr__nfet_01v8 w=14.85 l=2 nf=2 ad=4.306 as=4.306 pd=30.86 ps=30.86 $ static band step 2, as a cell's
-Xmrstat3 reptail vstat rss3 vss sky130_fd_pr__nfet_01v8 w=17.16 l=2 nf=2 ad=4.976 as=4.976 pd=35.48 ps=35.48 $ static band step 3, as a cell's
-Xmrstat4 reptail vstat rss4 vss sky130_fd_pr__nfet_01v8 w=19.8 l=2 nf=2 ad=5.742 as=5.742 pd=40.76 ps=40.76 $ static band step 4, as a cell's
-Xmrstat5 reptail vstat rss5 vss sky130_fd_pr__nfet_01v8 w=22.83 l=2 nf=3 ad=4.414 as=4.414 pd=31.6 ps=31.6 $ static band step 5, as a cell's
-Xmrstat6 reptail vstat rss6 vss sky130_fd_pr__nfet_01v8 w=26.4 l=2 nf=3 ad=5.104 as=5.104 pd=36.36 ps=36.36 $ static band step 6, as a cell's
-Xmrstat7 reptail vstat rss7 vss sky130_fd_pr__nfet_01v8 w=30.52 l=2 nf=3 ad=5.901 as=5.901 pd=41.85 ps=41.85 $ static band step 7, as a cell's
+Xmrstat0 reptail vstat vss vss sky130_fd_pr__nfet_01v8 w=73.58 l=2 nf=8 ad=13.336 as=13.336 pd=94.87 ps=94.87 $ static base leg, as a cell's
+Xmrstat1 reptail vstat rss1 vss sky130_fd_pr__nfet_01v8 w=11.44 l=2 nf=2 ad=3.318 as=3.318 pd=24.04 ps=24.04 $ static band step 1, as a cell's
+Xmrstat2 reptail vstat rss2 vss sky130_fd_pr__nfet_01v8 w=13.2 l=2 nf=2 ad=3.828 as=3.828 pd=27.56 ps=27.56 $ static band step 2, as a cell's
+Xmrstat3 reptail vstat rss3 vss sky130_fd_pr__nfet_01v8 w=15.25 l=2 nf=2 ad=4.422 as=4.422 pd=31.66 ps=31.66 $ static band step 3, as a cell's
+Xmrstat4 reptail vstat rss4 vss sky130_fd_pr__nfet_01v8 w=17.6 l=2 nf=2 ad=5.104 as=5.104 pd=36.36 ps=36.36 $ static band step 4, as a cell's
+Xmrstat5 reptail vstat rss5 vss sky130_fd_pr__nfet_01v8 w=20.29 l=2 nf=2 ad=5.884 as=5.884 pd=41.74 ps=41.74 $ static band step 5, as a cell's
+Xmrstat6 reptail vstat rss6 vss sky130_fd_pr__nfet_01v8 w=23.47 l=2 nf=3 ad=4.538 as=4.538 pd=32.45 ps=32.45 $ static band step 6, as a cell's
+Xmrstat7 reptail vstat rss7 vss sky130_fd_pr__nfet_01v8 w=27.13 l=2 nf=3 ad=5.245 as=5.245 pd=37.33 ps=37.33 $ static band step 7, as a cell's
 Xmrss1 rss1 t1 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as a cell's switch
 Xmrss2 rss2 t2 vss vss sky130_fd_pr__nfet_01v8 w=2.43 l=0.15 ad=0.705 as=0.705 pd=5.44 ps=5.44 $ as a cell's switch
 Xmrss3 rss3 t3 vss vss sky130_fd_pr__nfet_01v8 w=2.81 l=0.15 ad=0.815 as=0.815 pd=6.2 ps=6.2 $ as a cell's switch
@@ -85,29 +85,29 @@ Xmrss4 rss4 t4 vss vss sky130_fd_pr__nfet_01v8 w=3.24 l=0.15 ad=0.94 as=0.94 pd=
 Xmrss5 rss5 t5 vss vss sky130_fd_pr__nfet_01v8 w=3.74 l=0.15 ad=1.085 as=1.085 pd=8.06 ps=8.06 $ as a cell's switch
 Xmrss6 rss6 t6 vss vss sky130_fd_pr__nfet_01v8 w=4.32 l=0.15 ad=1.253 as=1.253 pd=9.22 ps=9.22 $ as a cell's switch
 Xmrss7 rss7 t7 vss vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as a cell's switch
-Xmrtune0 reptail itune rst0 vss sky130_fd_pr__nfet_01v8 w=5.57 l=0.3 ad=1.615 as=1.615 pd=11.72 ps=11.72 $ tune base leg, as a cell's
-Xrrtune0 rst0 vss vss sky130_fd_pr__res_high_po_0p69 l=5.1 $ 3.3 kohm
-Xmrtune1 reptail itune rtt1 vss sky130_fd_pr__nfet_01v8 w=0.87 l=0.3 ad=0.252 as=0.252 pd=2.32 ps=2.32 $ tune band step 1, as a cell's
+Xmrtune0 reptail itune rst0 vss sky130_fd_pr__nfet_01v8 w=7.44 l=0.3 ad=2.158 as=2.158 pd=15.46 ps=15.46 $ tune base leg, as a cell's
+Xrrtune0 rst0 vss vss sky130_fd_pr__res_high_po_0p69 l=3.6 $ 2.5 kohm
+Xmrtune1 reptail itune rtt1 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.3 ad=0.336 as=0.336 pd=2.9 ps=2.9 $ tune band step 1, as a cell's
 Xmrts1 rtt1 t1 rtr1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
-Xrrtune1 rtr1 vss vss sky130_fd_pr__res_high_po_0p69 l=37.7 $ as a cell's resistor
-Xmrtune2 reptail itune rtt2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tune band step 2, as a cell's
+Xrrtune1 rtr1 vss vss sky130_fd_pr__res_high_po_0p69 l=27.9 $ as a cell's resistor
+Xmrtune2 reptail itune rtt2 vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.3 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ tune band step 2, as a cell's
 Xmrts2 rtt2 t2 rtr2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
-Xrrtune2 rtr2 vss vss sky130_fd_pr__res_high_po_0p69 l=32.5 $ as a cell's resistor
-Xmrtune3 reptail itune rtt3 vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.3 ad=0.336 as=0.336 pd=2.9 ps=2.9 $ tune band step 3, as a cell's
+Xrrtune2 rtr2 vss vss sky130_fd_pr__res_high_po_0p69 l=24.0 $ as a cell's resistor
+Xmrtune3 reptail itune rtt3 vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.3 ad=0.447 as=0.447 pd=3.66 ps=3.66 $ tune band step 3, as a cell's
 Xmrts3 rtt3 t3 rtr3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
-Xrrtune3 rtr3 vss vss sky130_fd_pr__res_high_po_0p69 l=27.9 $ as a cell's resistor
-Xmrtune4 reptail itune rtt4 vss sky130_fd_pr__nfet_01v8 w=1.33 l=0.3 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ tune band step 4, as a cell's
+Xrrtune3 rtr3 vss vss sky130_fd_pr__res_high_po_0p69 l=20.6 $ as a cell's resistor
+Xmrtune4 reptail itune rtt4 vss sky130_fd_pr__nfet_01v8 w=1.78 l=0.3 ad=0.516 as=0.516 pd=4.14 ps=4.14 $ tune band step 4, as a cell's
 Xmrts4 rtt4 t4 rtr4 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
-Xrrtune4 rtr4 vss vss sky130_fd_pr__res_high_po_0p69 l=24.0 $ as a cell's resistor
-Xmrtune5 reptail itune rtt5 vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.3 ad=0.447 as=0.447 pd=3.66 ps=3.66 $ tune band step 5, as a cell's
+Xrrtune4 rtr4 vss vss sky130_fd_pr__res_high_po_0p69 l=17.6 $ as a cell's resistor
+Xmrtune5 reptail itune rtt5 vss sky130_fd_pr__nfet_01v8 w=2.05 l=0.3 ad=0.594 as=0.594 pd=4.68 ps=4.68 $ tune band step 5, as a cell's
 Xmrts5 rtt5 t5 rtr5 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
-Xrrtune5 rtr5 vss vss sky130_fd_pr__res_high_po_0p69 l=20.6 $ as a cell's resistor
-Xmrtune6 reptail itune rtt6 vss sky130_fd_pr__nfet_01v8 w=1.78 l=0.3 ad=0.516 as=0.516 pd=4.14 ps=4.14 $ tune band step 6, as a cell's
+Xrrtune5 rtr5 vss vss sky130_fd_pr__res_high_po_0p69 l=15.1 $ as a cell's resistor
+Xmrtune6 reptail itune rtt6 vss sky130_fd_pr__nfet_01v8 w=2.37 l=0.3 ad=0.687 as=0.687 pd=5.32 ps=5.32 $ tune band step 6, as a cell's
 Xmrts6 rtt6 t6 rtr6 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
-Xrrtune6 rtr6 vss vss sky130_fd_pr__res_high_po_0p69 l=17.6 $ as a cell's resistor
-Xmrtune7 reptail itune rtt7 vss sky130_fd_pr__nfet_01v8 w=2.06 l=0.3 ad=0.597 as=0.597 pd=4.7 ps=4.7 $ tune band step 7, as a cell's
+Xrrtune6 rtr6 vss vss sky130_fd_pr__res_high_po_0p69 l=12.9 $ as a cell's resistor
+Xmrtune7 reptail itune rtt7 vss sky130_fd_pr__nfet_01v8 w=2.74 l=0.3 ad=0.795 as=0.795 pd=6.06 ps=6.06 $ tune band step 7, as a cell's
 Xmrts7 rtt7 t7 rtr7 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as a cell's switch
-Xrrtune7 rtr7 vss vss sky130_fd_pr__res_high_po_0p69 l=15.1 $ as a cell's resistor
+Xrrtune7 rtr7 vss vss sky130_fd_pr__res_high_po_0p69 l=10.9 $ as a cell's resistor
 Xmrload0 rep vp vdd vdd sky130_fd_pr__pfet_01v8 w=7.0 l=0.15 nf=2 ad=2.03 as=2.03 pd=15.16 ps=15.16 $ base load leg, as a cell's
 Xmrload1 rep vp rls1 vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ load band step 1, as a cell's
 Xmrls1 rls1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w=2.18 l=0.15 ad=0.632 as=0.632 pd=4.94 ps=4.94 $ as a cell's switch
