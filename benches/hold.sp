@@ -28,15 +28,19 @@ Xsettled vdd vddh vdd vctrl_settled vmid_settled itune_settled bench_case
 Vddh vddh 0 {vdd}
 .ic v(vctrl_low)=0 v(xlow.xlf.vzero)=0 v(vctrl_high)=1.55 v(xhigh.xlf.vzero)=1.55
 
-* load each itune with a copy of the ring's mirror master
+* load each itune with a copy of the ring's tune master and its degeneration
 Vslow itune_low mlow 0
 Vshigh itune_high mhigh 0
 Vspower itune_power mpower 0
 Vssettled itune_settled msettled 0
-Xmitune_low mlow mlow 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=2 ad=1.13 as=1.13 pd=8.4 ps=8.4 $ as Xmitune in pq_ringcore
-Xmitune_high mhigh mhigh 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=2 ad=1.13 as=1.13 pd=8.4 ps=8.4 $ as Xmitune in pq_ringcore
-Xmitune_power mpower mpower 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=2 ad=1.13 as=1.13 pd=8.4 ps=8.4 $ as Xmitune in pq_ringcore
-Xmitune_settled msettled msettled 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5 nf=2 ad=1.13 as=1.13 pd=8.4 ps=8.4 $ as Xmitune in pq_ringcore
+Xmtune_low mlow mlow mlow_s 0 sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as Xmtune in pq_ringcore
+Xrtune_low mlow_s 0 0 sky130_fd_pr__res_high_po_0p69 l=11.7 $ as Xrtune in pq_ringcore
+Xmtune_high mhigh mhigh mhigh_s 0 sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as Xmtune in pq_ringcore
+Xrtune_high mhigh_s 0 0 sky130_fd_pr__res_high_po_0p69 l=11.7 $ as Xrtune in pq_ringcore
+Xmtune_power mpower mpower mpower_s 0 sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as Xmtune in pq_ringcore
+Xrtune_power mpower_s 0 0 sky130_fd_pr__res_high_po_0p69 l=11.7 $ as Xrtune in pq_ringcore
+Xmtune_settled msettled msettled msettled_s 0 sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as Xmtune in pq_ringcore
+Xrtune_settled msettled_s 0 0 sky130_fd_pr__res_high_po_0p69 l=11.7 $ as Xrtune in pq_ringcore
 
 * 10 mV steps on the buffer input, with the filter held and with the switches open
 Vstep vstep 0 PWL(0 {vdd/2} 200n {vdd/2} 200.1n {vdd/2 + 0.01})

@@ -38,38 +38,53 @@ XRN2 ref refb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 
 
 def ring_master(bench, drain):
-    """The ring's own itune mirror master, read from the simulated netlist, with its drain moved.
+    """The ring's tune master, read from the simulated netlist, with its drain moved to drain.
 
-    The master is every device of pq_ringcore that is diode-connected on itune with its source at
-    vss: one line in the schematic, one line a finger in the extracted netlist."""
-    inside = False
-    model, length, width = None, None, 0.0
-    for line in bench.netlist.read_text().splitlines():
-        fields = line.split("$")[0].split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == "pq_ringcore"
-            continue
-        if keyword == ".ends":
+    The master is every device of pq_ringcore that is diode-connected on itune, with the resistors
+    from its source node to vss that degenerate it: lines of the schematic, or fingers and pieces
+    of the extracted netlist. Each is copied with its own parameters."""
+    lines = pq_ringcore_lines(bench.netlist)
+    diodes = [fields for fields in lines if len(fields) > 5 and fields[5].startswith("sky130_fd_pr__nfet")
+              and fields[1] == fields[2] == "itune" and fields[4] == "vss"]
+    if not diodes:
+        raise SimulationError(f"{bench.netlist}: pq_ringcore has no tune master diode on itune")
+    sources = {fields[3] for fields in diodes}
+    if len(sources) != 1:
+        raise SimulationError(f"{bench.netlist}: the tune master's fingers have different sources: {sorted(sources)}")
+    source = sources.pop()
+    copies = []
+    for index, fields in enumerate(diodes):
+        node = "0" if source == "vss" else f"{drain}_s"
+        copies.append(f"Xmaster{index} {drain} itune {node} 0 {' '.join(fields[5:])}")
+    if source != "vss":
+        resistors = [fields for fields in lines if len(fields) > 4 and fields[4].startswith("sky130_fd_pr__res")
+                     and {fields[1], fields[2]} == {source, "vss"}]
+        if not resistors:
+            raise SimulationError(f"{bench.netlist}: no resistor from the tune master's source {source} to vss")
+        for index, fields in enumerate(resistors):
+            copies.append(f"Xmaster_r{index} {drain}_s 0 0 {' '.join(fields[4:])}")
+    return "\n".join(copies)
+
+
+def pq_ringcore_lines(netlist):
+    """Instance lines of pq_ringcore's own level as lowercase fields, continuation lines joined."""
+    joined = []
+    for line in netlist.read_text().splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    inside, found = False, []
+    for line in joined:
+        fields = line.lower().split()
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "pq_ringcore"
+        elif fields[0].startswith(".ends"):
             inside = False
-            continue
-        if not inside or not keyword.startswith("x") or len(fields) < 6:
-            continue
-        first, gate, second = (field.lower() for field in fields[1:4])
-        if gate != "itune" or {first, second} != {"itune", "vss"}:
-            continue
-        values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
-        if "w" not in values or "l" not in values:
-            raise SimulationError(f"{bench.netlist}: itune mirror device without w and l: {line}")
-        if length is not None and float(values["l"]) != length:
-            raise SimulationError(f"{bench.netlist}: itune mirror devices of different lengths")
-        model, length = fields[5], float(values["l"])
-        width += float(values["w"])
-    if model is None:
-        raise SimulationError(f"{bench.netlist}: pq_ringcore has no itune mirror master")
-    return f"Xmaster {drain} itune 0 0 {model} w={width:.6g} l={length:.6g}"
+        elif inside and fields[0].startswith("x"):
+            found.append(fields)
+    return found
 
 
 def itune_points(bench, vdd, volts):

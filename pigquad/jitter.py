@@ -25,6 +25,7 @@ EDGE_STEP = 2e-12
 TRIP_STEP = 0.001
 WIDTH_STEP = 5e-12
 OSCILLATOR_GROUPS = ("ring", "common bias")
+LISTED_DEVICES = 6
 
 # Output stages whose edges set the detector's timing, with the nets they drive in pq_top and how
 # many of their edges a reference cycle counts. Both edges of up and of dn set the pump's charge.
@@ -421,6 +422,26 @@ def figure_lines(budget):
     return lines
 
 
+def device_listing(noise_model, devices, freqs, loop, grid, f_out=F_OUT):
+    """Every oscillator device's own jitter through the loop: (name, source, ps, note), largest first."""
+    if not devices:
+        raise measure.MeasureError("the oscillator's noise came back without its devices")
+    listing = []
+    for name, (source, s_phi, note) in devices.items():
+        entry = noise_model.Source(name, phasenoise.SOURCE_GROUPS[source], "oscillator", np.asarray(freqs, dtype=float), s_phi)
+        _, after = entry.output(loop, grid)
+        listing.append((name, source, noise_model.rms_jitter_ps(grid, after, f_out), note))
+    return sorted(listing, key=lambda row: -row[2])
+
+
+def write_listing(path, listing):
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["device", "source", "jitter_ps", "noise"])
+        for name, source, ps, note in listing:
+            writer.writerow([name, source, f"{ps:.6g}", note])
+
+
 def write_spectra(path, grid, spectra):
     """L(f) by source in dBc/Hz, before and after the loop, and the total after it."""
     total = sum(after for _, _, after in spectra.values())
@@ -469,7 +490,8 @@ def main():
 
     # ring and common bias, from the oscillator's own noise runs
     freqs = source_freqs()
-    sources = oscillator_sources(noise_model, phasenoise.oscillator_noise(bench, point.band, point.vlock, freqs), freqs)
+    found, details = phasenoise.measure_oscillator(bench, point.band, point.vlock, freqs)
+    sources = oscillator_sources(noise_model, found, freqs)
     vtoi_freqs, current_noise = blocks.vtoi_noise(bench, bench.vdd, point.vlock)
     sources.append(vtoi_source(noise_model, vtoi_freqs, current_noise, point.kvci))
 
@@ -483,6 +505,11 @@ def main():
     budget, spectra = combine(noise_model, sources, loop, grid)
     for name, ps in budget.shares.items():
         progress(f"{name} ({budget.groups[name]}): {ps:.3f} ps")
+    listing = device_listing(noise_model, details["devices"], freqs, loop, grid)
+    write_listing(bench.folder / "jitter_devices.csv", listing)
+    for source in sorted({row[1] for row in listing}):
+        rows = [row for row in listing if row[1] == source][:LISTED_DEVICES]
+        progress(f"{source}, largest devices: " + "; ".join(f"{name} {ps:.3g} ps ({note})" for name, _, ps, note in rows))
     plot_grid = noise_model.band_grid(points=PLOT_POINTS)
     _, plot_spectra = combine(noise_model, sources, loop, plot_grid)
     write_spectra(bench.folder / "jitter_spectra.csv", plot_grid, plot_spectra)
@@ -498,6 +525,8 @@ def main():
         measure.format_figure("bw_mhz", loop_model.bandwidth_hz(loop) / 1e6),
         measure.format_figure("pump_duty_pct", 100 * duty),
     ]
+    lines += [measure.format_figure(f"dfdv_{node}_ghz_per_v", value / 1e9)
+              for node, value in details["sensitivity"].items()]
     lines.append("rj_ps is an estimate from simulated sensitivities and device noise: ngspice has no periodic "
                  "noise analysis and its devices are silent in transient")
     print("\n".join(lines))

@@ -37,30 +37,34 @@ FREQUENCY_STEPS = 50
 SHIFT_START = 10e-9
 SHIFT_CYCLES = 6
 SHIFT_VOLTS = 5e-3
-TEST_CURRENT = 1e-6
-HOME_SHARE = 0.1
+TEST_CURRENT = 1e-9
 NOISE_POINTS_PER_DECADE = 5
 
 RING_GROUP = "ring"
 BIAS_GROUP = "common bias"
 SWITCHING = "ring switching devices and loads"
-TAILS = "tail legs and switches"
-MASTER = "itune master"
-REPLICA = "replica amplifier and swing reference"
-UNIT_BIAS = "DAC unit bias"
-TRIM_DACS = "trim DACs"
+TAILS = "tail legs and trim units"
+TUNE_MASTER = "tune master"
+STATIC = "static master and line"
+AMPLIFIER = "replica amplifier"
+SWING = "swing reference"
+REPLICA = "replica half-cell"
 
-SOURCE_GROUPS = {SWITCHING: RING_GROUP, TAILS: RING_GROUP, MASTER: BIAS_GROUP, REPLICA: BIAS_GROUP,
-                 UNIT_BIAS: BIAS_GROUP, TRIM_DACS: BIAS_GROUP}
+SOURCE_GROUPS = {SWITCHING: RING_GROUP, TAILS: RING_GROUP, TUNE_MASTER: BIAS_GROUP, STATIC: BIAS_GROUP,
+                 AMPLIFIER: BIAS_GROUP, SWING: BIAS_GROUP, REPLICA: BIAS_GROUP}
 
-REPLICA_NODES = {"rep", "reptail", "vpr", "otad", "otat", "vbc", "vref"}
-UNIT_NODES = {"unitd", "vunit"}
+# Slow nodes, and the source whose devices drive each through their channels. A bias device is
+# converted at the node that its source acts through; the replica half-cell acts through vp.
+SLOW_NODES = ("itune", "vstat", "vref", "vp")
+LINE_SOURCES = {"itune": TUNE_MASTER, "vstat": STATIC, "vref": SWING, "vp": AMPLIFIER}
+HOME = {TUNE_MASTER: "itune", STATIC: "vstat", SWING: "vref", AMPLIFIER: "vp", REPLICA: "vp"}
+
 RAILS = {"vdd", "vss"}
-LOGIC_NODE = re.compile(r"^(band\d|trim[ab]\d|t\d+b?|xdecode_\w+|xtrim[ab]_trim\d+b)$")
+CONTROL_PORT = re.compile(r"^(band\d|trim[ab]\d)$")
 
 
 class Device:
-    """One MOSFET or resistor of the extracted core."""
+    """One MOSFET or resistor of the core, named and wired as ngspice flattens it below xring."""
 
     def __init__(self, name, nodes, model, parameters):
         self.name = name
@@ -73,6 +77,10 @@ class Device:
         return "fet_" in self.model
 
     @property
+    def gate(self):
+        return self.nodes[1] if self.is_mosfet else None
+
+    @property
     def channel(self):
         """The two nodes between which the device's noise current flows."""
         if self.is_mosfet:
@@ -80,43 +88,90 @@ class Device:
         return self.nodes[0], self.nodes[1]
 
 
+class Network:
+    """Devices joined by nodes of their own, which no other part of the core drives."""
+
+    def __init__(self, source, devices, isf_nodes):
+        self.source = source
+        self.devices = devices
+        self.isf_nodes = isf_nodes
+
+    def outer_nodes(self, separators):
+        return sorted({node for device in self.devices for node in device.nodes if node in separators})
+
+
+def read_subcircuits(text):
+    """Every subcircuit of a netlist: name to (ports, instance lines as lowercase fields)."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    found, current = {}, None
+    for line in joined:
+        fields = line.lower().split()
+        if fields[0] == ".subckt" and len(fields) > 1:
+            current = fields[1]
+            found[current] = ([field for field in fields[2:] if "=" not in field], [])
+        elif fields[0].startswith(".ends"):
+            current = None
+        elif current is not None and not fields[0].startswith("."):
+            found[current][1].append(fields)
+    return found
+
+
+def flatten(subcircuits, name, prefix, nets, path, depth=0):
+    """Kit devices below one subcircuit instance; capacitors, which are silent, are left out."""
+    if depth > 8:
+        raise measure.MeasureError(f"{path}: subcircuits nest too deep below {name}")
+    ports, lines = subcircuits[name]
+    devices = []
+    for fields in lines:
+        head = fields[0]
+        if head.startswith("c"):
+            continue
+        if not head.startswith("x"):
+            raise measure.MeasureError(f"{path}: {name} holds '{' '.join(fields)}', which is no kit device")
+        positional = [field for field in fields if "=" not in field]
+        if len(positional) < 3:
+            raise measure.MeasureError(f"{path}: '{' '.join(fields)}' has no nodes")
+        model = positional[-1]
+        nodes = [nets.get(node, prefix + node) for node in positional[1:-1]]
+        parameters = " ".join(field for field in fields[len(positional):] if "=" in field)
+        if model.startswith("sky130_fd_pr__cap"):
+            continue
+        if model.startswith("sky130_fd_pr__"):
+            expected = 4 if "fet_" in model else 3
+            if len(nodes) != expected or not ("fet_" in model or "res_" in model):
+                raise measure.MeasureError(f"{path}: '{' '.join(fields)}' has {len(nodes)} nodes, {expected} expected")
+            devices.append(Device(prefix + head, nodes, model, parameters))
+        elif model in subcircuits:
+            child_ports = subcircuits[model][0]
+            if len(child_ports) != len(nodes):
+                raise measure.MeasureError(f"{path}: {head} gives {model} {len(nodes)} nodes for "
+                                           f"{len(child_ports)} ports")
+            devices += flatten(subcircuits, model, f"{prefix}{head}.", dict(zip(child_ports, nodes)), path,
+                               depth + 1)
+        else:
+            raise measure.MeasureError(f"{path}: {head} is an instance of {model}, which the netlist lacks")
+    return devices
+
+
 def read_core(path, name="pq_ringcore"):
-    """Ports and noisy devices of one subcircuit of a netlist; capacitors are left out."""
+    """Ports and noisy devices of the core, its sub-blocks flattened with ngspice's dotted names."""
     try:
         text = path.read_text()
     except OSError as error:
         raise measure.MeasureError(f"{path}: {error}") from error
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    ports, devices, inside = None, [], False
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            ports, inside = [word.lower() for word in words[2:]], True
-        elif head.startswith(".ends") and inside:
-            break
-        elif inside and head.startswith("x"):
-            model_index = next((k for k, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__")),
-                               None)
-            if model_index is None:
-                raise measure.MeasureError(f"{path}: no device model in '{line.strip()}'")
-            model = words[model_index].lower()
-            if "cap_" in model:
-                continue
-            nodes = [word.lower() for word in words[1:model_index]]
-            expected = 4 if "fet_" in model else 3
-            if len(nodes) != expected:
-                raise measure.MeasureError(f"{path}: '{line.strip()}' has {len(nodes)} nodes, {expected} expected")
-            devices.append(Device(head, nodes, model, " ".join(words[model_index + 1:])))
-    if ports is None or not devices:
-        raise measure.MeasureError(f"{path}: no subcircuit {name} with devices")
+    subcircuits = read_subcircuits(text)
+    if name not in subcircuits:
+        raise measure.MeasureError(f"{path}: no subcircuit {name}")
+    ports = subcircuits[name][0]
+    devices = flatten(subcircuits, name, "", {port: port for port in ports}, path)
+    if not devices:
+        raise measure.MeasureError(f"{path}: {name} holds no devices")
     return ports, devices
 
 
@@ -135,47 +190,100 @@ def tail_nodes(devices):
     return {tail: "ip" if "ip" in drains else "qp" for tail, drains in outputs.items()}
 
 
-def classify(devices):
-    """Source name of every noisy device, or None for static logic and idle dummies."""
-    tails = set(tail_nodes(devices))
-    tail_gates = {device.nodes[1] for device in devices
-                  if device.is_mosfet and set(device.channel) & tails and not set(device.channel) & set(RING_NODES)}
-    load_gates = {device.nodes[1] for device in devices
-                  if device.is_mosfet and "pfet" in device.model and set(device.channel) & set(RING_NODES)}
-    switched_gates = (tail_gates | load_gates) - {"itune", "vpa", "vpb"}
-    sources = {}
-    for device in devices:
-        channel = set(device.channel)
-        if device.is_mosfet and device.nodes[0] == device.nodes[2]:
-            sources[device.name] = None
-        elif all(node in RAILS or LOGIC_NODE.match(node) for node in channel):
-            sources[device.name] = None
-        elif channel & set(RING_NODES):
-            sources[device.name] = SWITCHING
-        elif channel & tails or channel & switched_gates:
-            sources[device.name] = TAILS
-        elif device.is_mosfet and device.nodes[0] == device.nodes[1] == "itune" or (
-                device.is_mosfet and device.nodes[2] == device.nodes[1] == "itune"):
-            sources[device.name] = MASTER
-        elif any(node.startswith("xtrim") for node in channel) or channel & {"vpa", "vpb"}:
-            sources[device.name] = TRIM_DACS
-        elif channel & REPLICA_NODES or any(node.startswith("gpr") for node in channel):
-            sources[device.name] = REPLICA
-        elif channel & UNIT_NODES:
-            sources[device.name] = UNIT_BIAS
+def channel_groups(devices, separators):
+    """Devices joined through channel nodes outside separators, as lists in netlist order."""
+    parent = list(range(len(devices)))
+
+    def root(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+
+    owner = {}
+    for k, device in enumerate(devices):
+        for node in device.channel:
+            if node in separators:
+                continue
+            if node in owner:
+                parent[root(k)] = root(owner[node])
+            else:
+                owner[node] = k
+    groups = {}
+    for k, device in enumerate(devices):
+        groups.setdefault(root(k), []).append(device)
+    return list(groups.values())
+
+
+def logic_nodes(ports, devices):
+    """Nets of the band decoder and the trim inverters: every net that only devices gated from
+    the band and trim inputs, or from other such nets, drive."""
+    logic = {port for port in ports if CONTROL_PORT.match(port)}
+    groups = channel_groups(devices, RAILS)
+    changed = True
+    while changed:
+        changed = False
+        for group in groups:
+            nodes = {node for device in group for node in device.channel} - RAILS - logic
+            if nodes and all(device.is_mosfet and device.gate in logic | RAILS for device in group):
+                logic |= nodes
+                changed = True
+    return logic
+
+
+def classify(ports, devices):
+    """The core's noisy devices as networks, each named by its source, with the tails and the
+    nodes that separate networks."""
+    tails = tail_nodes(devices)
+    missing = [node for node in SLOW_NODES if not any(node in device.nodes for device in devices)]
+    if missing:
+        raise measure.MeasureError("the core has no node " + ", ".join(missing))
+    logic = logic_nodes(ports, devices)
+    quiet = RAILS | logic
+    noisy = [device for device in devices
+             if not (device.is_mosfet and device.nodes[0] == device.nodes[2]) and not set(device.channel) <= quiet]
+    separators = quiet | set(RING_NODES) | set(tails) | set(SLOW_NODES)
+    networks = []
+    for group in channel_groups(noisy, separators):
+        touched = {node for device in group for node in device.channel}
+        isf_nodes = tuple(sorted(touched & (set(RING_NODES) | set(tails))))
+        lines = sorted(touched & set(SLOW_NODES))
+        gates = {device.gate for device in group}
+        if touched & set(RING_NODES):
+            source = SWITCHING
+        elif isf_nodes:
+            source = TAILS
+        elif len(lines) == 1:
+            source = LINE_SOURCES[lines[0]]
+        elif lines:
+            raise measure.MeasureError(f"{group[0].name} and its network drive {lines} at once")
+        elif "vp" in gates and gates & {"vstat", "itune"}:
+            source = REPLICA
         else:
-            sources[device.name] = None
-    if MASTER not in sources.values():
-        raise measure.MeasureError("no diode-connected itune master in the core")
-    switches = {device.name for device in devices
-                if sources[device.name] == TAILS and set(device.channel) & switched_gates}
-    return sources, tail_nodes(devices), switched_gates, switches
+            source = None
+        networks.append(Network(source, group, isf_nodes))
+        if len(isf_nodes) > 1 and len(group) > 1:
+            raise measure.MeasureError(f"{group[0].name} and its network reach {isf_nodes}; one node or one "
+                                       f"device is expected")
 
-
-def kicked_devices(devices, sources, switches):
-    """Devices whose noise enters the ring through a ring node or a tail."""
-    return [device for device in devices if device.is_mosfet and device.name not in switches
-            and sources[device.name] in (SWITCHING, TAILS)]
+    # Count the filters' start-up timer with the static line: it drives the bypass switches' gates,
+    # directly or through its own stages.
+    timer = {device.gate for network in networks if network.source in (STATIC, SWING)
+             for device in network.devices if device.is_mosfet} - separators
+    unnamed = [network for network in networks if network.source is None]
+    while unnamed:
+        reached = [network for network in unnamed
+                   if {node for device in network.devices for node in device.channel} & timer]
+        if not reached:
+            raise measure.MeasureError(f"{unnamed[0].devices[0].name}: its network belongs to no known source")
+        for network in reached:
+            network.source = STATIC
+            timer |= {device.gate for device in network.devices if device.is_mosfet} - separators
+            unnamed.remove(network)
+    absent = [name for name in SOURCE_GROUPS if not any(network.source == name for network in networks)]
+    if absent:
+        raise measure.MeasureError("the core has no " + ", ".join(absent))
+    return networks, tails, separators
 
 
 def port_map(ports):
@@ -440,27 +548,32 @@ def read_raw(path):
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
-def device_noise_deck(bench, devices, voltages, ports_to_nets, low, high):
-    """Each device alone with its terminals held at a bias point; every drain current is summed
-    into one output, and the per-device listing splits it.
+def network_noise_deck(title, networks, separators, voltages, ports_to_nets, low, high):
+    """Every ring network alone at each bias point, its outer nodes held and its own nodes free.
 
-    With every terminal held, a device's drain current noise is its own Norton source, which is
-    what a kick into its drain node stands for.
+    The current into a held ring node or tail is the network's Norton noise there, so a leg's
+    switch and resistor count through the leg, as a kick into that node would see them. A single
+    device between two held nodes is sensed at its drain. Every sensed current is summed into one
+    output, and the per-device listing splits it.
     """
-    lines = [bench.deck_head("PIGQUAD ring device noise at the cycle's bias points"),
-             "Vnoisein noisein 0 dc 0 ac 1", "Rnoisein noisein 0 1k", "Rsum sum 0 1"]
+    lines = [title, "Vnoisein noisein 0 dc 0 ac 1", "Rnoisein noisein 0 1k", "Rsum sum 0 1"]
     instances = []
-    for device in devices:
+    for network in networks:
+        outer = network.outer_nodes(separators)
+        sensed = network.isf_nodes[0] if len(network.isf_nodes) == 1 else network.devices[0].nodes[0]
         for point in range(BIAS_POINTS):
             tag = f"xn{len(instances)}"
-            nets = []
-            for terminal, node in zip("dgsb", device.nodes):
-                net = f"{tag}{terminal}"
-                lines.append(f"V{net} {net} 0 {voltage_at(node, point, voltages, ports_to_nets):.6f}")
-                nets.append(net)
-            lines.append(f"{tag} {' '.join(nets)} {device.model} {device.parameters}")
-            lines.append(f"F{tag} 0 sum V{tag}d 1")
-            instances.append((device.name, point, tag))
+            nets = {}
+            for index, node in enumerate(outer):
+                nets[node] = f"{tag}h{index}"
+                lines.append(f"V{tag}h{index} {tag}h{index} 0 {voltage_at(node, point, voltages, ports_to_nets):.6f}")
+            keys = []
+            for index, device in enumerate(network.devices):
+                wires = [nets.setdefault(node, f"{tag}i{len(nets)}") for node in device.nodes]
+                lines.append(f"{tag}d{index} {' '.join(wires)} {device.model} {device.parameters}")
+                keys.append((device.name, f"{tag}d{index}"))
+            lines.append(f"F{tag} 0 sum V{nets[sensed]} 1")
+            instances.append((network, point, keys))
     lines += [".control", "set num_threads=1", "set numdgt=12", "set filetype=ascii", "op",
               f"noise v(sum) Vnoisein dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g} 1",
               "setplot noise1", "write isf_device_noise.raw", ".endc", ".end"]
@@ -475,18 +588,52 @@ def voltage_at(node, point, voltages, ports_to_nets):
     raise measure.MeasureError(f"no bias point voltage for node {node}")
 
 
-def device_vectors(raw, tag):
-    """Total and flicker drain-current noise of one instance of the device deck, in A/rtHz."""
-    prefix = f"onoise.m.{tag}."
-    totals = [name for name in raw if name.startswith(prefix) and name.count(".") == 3]
-    flickers = [name for name in raw if name.startswith(prefix) and name.endswith(".1overf")]
-    if len(totals) != 1 or len(flickers) != 1:
-        raise measure.MeasureError(f"the noise listing has no single entry for {tag}")
-    total, flicker = raw[totals[0]], raw[flickers[0]]
-    white_squared = total ** 2 - flicker ** 2
-    if np.any(white_squared < -1e-6 * total ** 2):
-        raise measure.MeasureError(f"{tag}: flicker noise above the total")
-    return np.sqrt(np.maximum(white_squared, 0.0)), flicker
+NOISE_PART = re.compile(r"^(.+?)[._](1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|thermal)$")
+
+
+def listing_index(raw, keys):
+    """Noise listing entries of the given instance paths: {path: {piece: [total, flicker]}}.
+
+    BSIM MOSFETs are listed as onoise.m.PATH.MNAME, simpler ones as onoise_m.PATH.MNAME and
+    resistor pieces as onoise_r.PATH.PIECE, each with its parts after a dot or an underscore.
+    The 1overf part is the flicker, and the other parts are already in the total.
+    """
+    keys = set(keys)
+    index = {}
+    for name in raw:
+        head = next((head for head in ("onoise.m.", "onoise_m.", "onoise_r.") if name.startswith(head)), None)
+        if head is None:
+            continue
+        parts = name[len(head):].split(".")
+        depth = next((k for k in range(1, len(parts)) if ".".join(parts[:k]) in keys), None)
+        if depth is None:
+            continue
+        rest = ".".join(parts[depth:])
+        match = NOISE_PART.match(rest)
+        if match and match.group(2) != "1overf":
+            continue
+        piece, kind = (match.group(1), 1) if match else (rest, 0)
+        index.setdefault(".".join(parts[:depth]), {}).setdefault(piece, [None, None])[kind] = name
+    return index
+
+
+def device_vectors(raw, key, index=None):
+    """White and flicker noise of one instance at the output, each power-summed over its MOSFET
+    and resistor pieces."""
+    index = listing_index(raw, [key]) if index is None else index
+    pieces = index.get(key)
+    if not pieces or any(total is None for total, _ in pieces.values()):
+        raise measure.MeasureError(f"the noise listing has no entry for {key}")
+    white_squared, flicker_squared = 0.0, 0.0
+    for total_name, flicker_name in pieces.values():
+        total = raw[total_name]
+        flicker = raw[flicker_name] if flicker_name else np.zeros_like(total)
+        white = total ** 2 - flicker ** 2
+        if np.any(white < -1e-6 * total ** 2):
+            raise measure.MeasureError(f"{key}: flicker noise above the total")
+        white_squared = white_squared + np.maximum(white, 0.0)
+        flicker_squared = flicker_squared + flicker ** 2
+    return np.sqrt(white_squared), np.sqrt(flicker_squared)
 
 
 def white_phase_noise(f, isf, white):
@@ -553,9 +700,18 @@ def on_grid(freqs, values, grid):
     return np.sqrt(np.interp(np.log(grid), np.log(freqs), np.asarray(values, dtype=float) ** 2))
 
 
-def ring_phase_noise(bench, ring_devices, sources, found, tails, ports_to_nets, freqs, low, high):
-    """S_phi by ring source from the devices' noise at the bias points and the ISF."""
-    deck, instances = device_noise_deck(bench, ring_devices, found["voltages"], ports_to_nets, low, high)
+def network_isf(network, found, tails):
+    """ISF seen by a network's noise current at each bias point, in rad/C."""
+    if len(network.isf_nodes) == 1:
+        return node_isf_samples(network.isf_nodes[0], found, tails)
+    first, second = network.devices[0].channel
+    return node_isf_samples(first, found, tails) - node_isf_samples(second, found, tails)
+
+
+def ring_phase_noise(bench, networks, separators, found, tails, ports_to_nets, freqs, low, high):
+    """S_phi of every ring device from its noise at the bias points and the ISF where it enters."""
+    deck, instances = network_noise_deck(bench.deck_head("PIGQUAD ring device noise at the cycle's bias points"),
+                                         networks, separators, found["voltages"], ports_to_nets, low, high)
     path = bench.folder / "isf_device_noise.raw"
     path.unlink(missing_ok=True)
     bench.run("isf_device_noise", deck)
@@ -563,19 +719,32 @@ def ring_phase_noise(bench, ring_devices, sources, found, tails, ports_to_nets, 
     noise_freqs = raw.get("frequency")
     if noise_freqs is None:
         raise measure.MeasureError(f"{path}: no frequency vector")
-    result = {SWITCHING: np.zeros(len(freqs)), TAILS: np.zeros(len(freqs))}
-    by_device = {}
-    for name, point, tag in instances:
-        white, flicker = device_vectors(raw, tag)
-        by_device.setdefault(name, []).append((point, white[-1], on_grid(noise_freqs, flicker, freqs)))
-    for device in ring_devices:
-        rows = sorted(by_device[device.name])
-        white = np.array([row[1] for row in rows])
-        flicker = np.array([row[2] for row in rows])
-        first, second = device.channel
-        isf = node_isf_samples(first, found, tails) - node_isf_samples(second, found, tails)
+    return ring_spectra(raw, instances, found, tails, freqs)
+
+
+def ring_spectra(raw, instances, found, tails, freqs):
+    """S_phi by device, {name: (source, s_phi, cycle rms of the noise current at 1 MHz)}."""
+    index = listing_index(raw, [key for _, _, keys in instances for _, key in keys])
+    noise_freqs = raw["frequency"]
+    rows = {}
+    for network, point, keys in instances:
+        for name, key in keys:
+            white, flicker = device_vectors(raw, key, index)
+            total = np.sqrt(white ** 2 + flicker ** 2)
+            rows.setdefault((id(network), name), (network, []))[1].append(
+                (point, white[-1], on_grid(noise_freqs, flicker, freqs), float(on_grid(noise_freqs, total, [1e6])[0])))
+    result = {}
+    for network, points in rows.values():
+        points.sort(key=lambda row: row[0])
+        if [row[0] for row in points] != list(range(BIAS_POINTS)):
+            raise measure.MeasureError(f"{network.devices[0].name}: bias points missing from the noise run")
+    for (_, name), (network, points) in rows.items():
+        isf = network_isf(network, found, tails)
+        white = np.array([row[1] for row in points])
+        flicker = np.array([row[2] for row in points])
         s_phi = white_phase_noise(freqs, isf, white) + flicker_phase_noise(freqs, isf, flicker)
-        result[sources[device.name]] += s_phi
+        level = math.sqrt(np.mean(np.array([row[3] for row in points]) ** 2))
+        result[name] = (network.source, s_phi, f"{level * 1e12:.3g} pA/rtHz at 1 MHz, cycle rms")
     return result
 
 
@@ -583,7 +752,8 @@ def ring_phase_noise(bench, ring_devices, sources, found, tails, ports_to_nets, 
 
 
 def shift_deck(bench, band, vctrl, injections, ports_to_nets, runs):
-    """Short transients at 50 steps a cycle, one for each set of injected currents."""
+    """Short transients at 50 steps a cycle, one for each set of injected currents, each after an
+    operating point that gives the nodes' moves."""
     step = PERIOD_GUESS / FREQUENCY_STEPS
     stop = SHIFT_START + (SHIFT_CYCLES + 1.5) * PERIOD_GUESS * 1.1
     deck = bench.deck_head("PIGQUAD ring frequency against its bias nodes")
@@ -594,8 +764,9 @@ def shift_deck(bench, band, vctrl, injections, ports_to_nets, runs):
                f"alter vctrl dc = {vctrl:.6f}"]
     for run, currents in enumerate(runs):
         control += [f"alter ishift_{node} dc = {currents.get(node, 0.0):.6e}" for node in injections]
-        control += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                    f"wrdata isf_shift_{run}.txt v(ip) v(in)", "destroy all"]
+        control += ["op"] + [f"let shift_{run}_{node} = {probe(node, ports_to_nets)}" for node in injections]
+        control += ["print " + " ".join(f"shift_{run}_{node}" for node in injections)]
+        control += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata isf_shift_{run}.txt v(ip) v(in)", "destroy all"]
     return deck + "\n".join(control + [".endc", ".end"]) + "\n"
 
 
@@ -610,7 +781,8 @@ def shifted_frequency(path):
 
 
 def bias_noise_deck(bench, band, vctrl, nodes, ports_to_nets, low, high):
-    """Operating point, .noise of each slow node, and each node's DC resistance from a test current."""
+    """.noise of each slow node at the operating point, and each node's DC resistance from a
+    small test current."""
     deck = bench.deck_head("PIGQUAD ring bias node noise")
     deck += noise_fixture(bench.vdd) + core.TUNING_PATH + "\n* test currents\n"
     for node in nodes:
@@ -626,9 +798,8 @@ def bias_noise_deck(bench, band, vctrl, nodes, ports_to_nets, low, high):
                     f"noise {probe(node, ports_to_nets)} vnoisein dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g} 1",
                     f"setplot noise{2 * index + 1}", f"write isf_bias_{index}.raw"]
     for node in nodes:
-        control += [f"alter itest_{node} dc = {TEST_CURRENT:.3e}", "op"]
-        control += [f"let test_{node}_{other} = {probe(other, ports_to_nets)}" for other in nodes]
-        control += ["print " + " ".join(f"test_{node}_{other}" for other in nodes), f"alter itest_{node} dc = 0"]
+        control += [f"alter itest_{node} dc = {TEST_CURRENT:.3e}", "op",
+                    f"let test_{node} = {probe(node, ports_to_nets)}", f"print test_{node}", f"alter itest_{node} dc = 0"]
     return deck + "\n".join(control + [".endc", ".end"]) + "\n"
 
 
@@ -646,155 +817,87 @@ def printed_values(text, names):
 
 
 def device_contributions(raw, devices):
-    """Noise density at the output of each core device, by device name (V/rtHz).
-
-    A MOSFET is listed as onoise.m.xring.NAME.MODEL, a resistor by the pieces of its own
-    subcircuit (onoise_r.xring.NAME.x0.rbody, ...), which are added in power.
-    """
+    """Noise density at the output from each core device, white and flicker together (V/rtHz)."""
+    keys = {f"xring.{device.name}": device.name for device in devices}
+    index = listing_index(raw, keys)
     found = {}
-    for name, values in raw.items():
-        match = (re.match(r"^onoise\.m\.xring\.(x\w+)\.[^.]+$", name)
-                 or re.match(r"^onoise_r\.xring\.(x\w+)\.x\w+\.r(?:body|head)$", name))
-        if match:
-            key = match.group(1)
-            found[key] = np.sqrt(found.get(key, 0.0) ** 2 + values ** 2)
-    missing = [device.name for device in devices if device.name not in found]
-    if missing:
-        raise measure.MeasureError(f"the noise listing misses {len(missing)} devices, {missing[0]} first")
+    for key, name in keys.items():
+        white, flicker = device_vectors(raw, key, index)
+        found[name] = np.sqrt(white ** 2 + flicker ** 2)
     return found
 
 
-SLOW_NODES = ("itune", "vunit", "vbc", "vpa", "vpb")
+def shift_currents(resistance):
+    """Test currents that move each node by about SHIFT_VOLTS."""
+    currents = {}
+    for node, value in resistance.items():
+        if not (math.isfinite(value) and value > 0):
+            raise measure.MeasureError(f"{node}: DC resistance {value:.4g} ohm, a test current cannot move it")
+        currents[node] = SHIFT_VOLTS / value
+    return currents
 
-# A leg gate hangs from this node through its switch, so a shift injected at the gate moves it too.
-GATE_PARENTS = {"gn": "itune", "xcella_gp": "vpa", "xcellb_gp": "vpb"}
+
+def sensitivities(base_frequency, frequencies, rest, moved):
+    """df/dV of each node from its own shifted run, against the run with no shift."""
+    found = {}
+    for node, frequency in frequencies.items():
+        dv = moved[node] - rest[node]
+        if abs(dv) < 0.2 * SHIFT_VOLTS:
+            raise measure.MeasureError(f"{node} moved only {dv * 1e3:.3f} mV in its shifted run")
+        found[node] = (frequency - base_frequency) / dv
+    return found
 
 
-def gate_kind(node):
-    return next((kind for kind in GATE_PARENTS if node.startswith(kind)), None)
+def bias_phase_noise(bench, band, vctrl, networks, ports_to_nets, freqs, low, high):
+    """S_phi by common-bias device, each converted at its source's slow node.
 
-
-def bias_phase_noise(bench, band, vctrl, devices, sources, switched_gates, switches, ports_to_nets, freqs,
-                     low, high):
-    """S_phi by common-bias source, with the switches of the band legs under the tail legs' name.
-
-    Each kind of leg gate is measured at its widest active leg. Every active leg hangs from an equal
-    switch, so its gate carries the same noise voltage, and its df/dV scales with the leg's width.
+    Returns {device: (source, s_phi, note)}, the nodes' df/dV and the ring's frequency unshifted.
     """
-    widths = leg_widths(devices)
-    widest = {}
-    for node in sorted(switched_gates):
-        kind = gate_kind(node)
-        if kind and active_gate(node, band) and (kind not in widest or widths[node] > widths[widest[kind]]):
-            widest[kind] = node
-    nodes = list(SLOW_NODES) + sorted(widest.values())
+    nodes = list(SLOW_NODES)
     for path in bench.folder.glob("isf_bias_*.raw"):
         path.unlink()
     text = bench.run("isf_bias", bias_noise_deck(bench, band, vctrl, nodes, ports_to_nets, low, high))
-    rest = printed_values(text, [probe(node, ports_to_nets) for node in nodes])
-    response = {}
-    for node in nodes:
-        tested = printed_values(text, [f"test_{node}_{other}" for other in nodes])
-        response[node] = {other: (after - before) / TEST_CURRENT for other, before, after in zip(nodes, rest, tested)}
+    rest = dict(zip(nodes, printed_values(text, [probe(node, ports_to_nets) for node in nodes])))
+    tested = dict(zip(nodes, printed_values(text, [f"test_{node}" for node in nodes])))
+    currents = shift_currents({node: (tested[node] - rest[node]) / TEST_CURRENT for node in nodes})
 
-    # Shift every measured node by about SHIFT_VOLTS, one run each after a run with none.
-    currents = {node: SHIFT_VOLTS / abs(response[node][node]) for node in nodes}
+    # Shift every node by about SHIFT_VOLTS, one run each after a run with none.
     for path in bench.folder.glob("isf_shift_*.txt"):
         path.unlink()
-    bench.run("isf_shift", shift_deck(bench, band, vctrl, nodes, ports_to_nets,
-                                      [{}] + [{node: currents[node]} for node in nodes]))
+    runs = [{}] + [{node: currents[node]} for node in nodes]
+    text = bench.run("isf_shift", shift_deck(bench, band, vctrl, nodes, ports_to_nets, runs))
+    levels = {run: dict(zip(nodes, printed_values(text, [f"shift_{run}_{node}" for node in nodes])))
+              for run in range(len(runs))}
     base_frequency = shifted_frequency(bench.folder / "isf_shift_0.txt")
     progress(f"ring at {base_frequency / 1e6:.2f} MHz with no shift")
+    frequencies = {node: shifted_frequency(bench.folder / f"isf_shift_{run}.txt")
+                   for run, node in enumerate(nodes, start=1)}
+    moved = {node: levels[run][node] for run, node in enumerate(nodes, start=1)}
+    sensitivity = sensitivities(base_frequency, frequencies, levels[0], moved)
 
-    # Take each node's move from the operating point, which the .noise runs share; the oscillating
-    # ring's ripple on these nodes would swamp a few millivolts in the transients.
-    sensitivity = {}
-    for run, node in enumerate(nodes, start=1):
-        df = shifted_frequency(bench.folder / f"isf_shift_{run}.txt") - base_frequency
-        moved = {other: currents[node] * response[node][other] for other in nodes}
-        if node in SLOW_NODES:
-            sensitivity[node] = df / moved[node]
-        else:
-            parent = GATE_PARENTS[gate_kind(node)]
-            sensitivity[node] = gate_sensitivity(node, df, moved, parent, sensitivity[parent])
-    scale = {node: sum((widths[other] / widths[node]) ** 2 for other in switched_gates
-                       if gate_kind(other) == gate_kind(node) and active_gate(other, band))
-             for node in widest.values()}
-
-    # Read every device's noise on every node.
-    counted = [device for device in devices if sources[device.name] in (MASTER, REPLICA, UNIT_BIAS, TRIM_DACS)]
-    gate_switches = {node: [device for device in devices if device.name in switches and node in device.channel]
-                     for node in widest.values()}
-    on_nodes, best = {}, {}
+    # Read every bias device's noise at its own source's node.
+    result = {}
     for index, node in enumerate(nodes):
         raw = read_raw(bench.folder / f"isf_bias_{index}.raw")
         noise_freqs = raw.get("frequency")
         total = raw.get("onoise_spectrum")
         if noise_freqs is None or total is None:
             raise measure.MeasureError(f"isf_bias_{index}.raw: no frequency or output noise vector")
-        contributions = device_contributions(raw, counted + gate_switches.get(node, []))
-        levels = [float(on_grid(noise_freqs, total, [f])[0]) * 1e9 for f in (1e5, 1e6)]
-        progress(f"{node}: df/dV {sensitivity[node] / 1e9:+.4g} GHz/V, DC resistance {response[node][node] / 1e3:.3g} "
-                 f"kohm, noise {levels[0]:.4g} nV/rtHz at 100 kHz and {levels[1]:.4g} at 1 MHz with pq_vtoi's")
-        for device in counted:
-            on_nodes.setdefault(device.name, {})[node] = on_grid(noise_freqs, contributions[device.name], freqs)
-        for device in gate_switches.get(node, []):
-            best[device.name] = scale[node] * fm_phase_noise(
-                freqs, sensitivity[node], on_grid(noise_freqs, contributions[device.name], freqs))
-
-    # Count each device once, at the first node down the bias chain that it reaches. That node's
-    # df/dV holds every path beyond it, some of which cancel (the DAC unit bias moves the replica and
-    # the DACs alike), so a node further down would overstate the device.
-    for device in counted:
-        home = home_node(on_nodes[device.name], SLOW_NODES)
-        if home:
-            best[device.name] = fm_phase_noise(freqs, sensitivity[home], on_nodes[device.name][home])
-    result = {name: np.zeros(len(freqs)) for name in (MASTER, REPLICA, UNIT_BIAS, TRIM_DACS, TAILS)}
-    for name, s_phi in best.items():
-        result[sources[name]] += s_phi
+        homed = [device for network in networks if network.source in HOME and HOME[network.source] == node
+                 for device in network.devices]
+        contributions = device_contributions(raw, homed)
+        core_only = np.sqrt(sum(values ** 2 for values in contributions.values())) if homed else np.zeros(len(total))
+        levels = [float(on_grid(noise_freqs, values, [f])[0]) * 1e9 for values in (total, core_only) for f in (1e5, 1e6)]
+        progress(f"{node}: df/dV {sensitivity[node] / 1e9:+.4g} GHz/V, DC resistance "
+                 f"{1 / (currents[node] / SHIFT_VOLTS) / 1e3:.4g} kohm, noise {levels[0]:.4g} nV/rtHz at 100 kHz "
+                 f"and {levels[1]:.4g} at 1 MHz in all, {levels[2]:.4g} and {levels[3]:.4g} from the devices "
+                 f"converted here")
+        sources = {device.name: network.source for network in networks for device in network.devices}
+        for name, values in contributions.items():
+            level = float(on_grid(noise_freqs, values, [1e6])[0])
+            result[name] = (sources[name], fm_phase_noise(freqs, sensitivity[node], on_grid(noise_freqs, values, freqs)),
+                            f"{level * 1e9:.3g} nV/rtHz on {node} at 1 MHz")
     return result, sensitivity, base_frequency
-
-
-def home_node(noise_by_node, order, share=HOME_SHARE):
-    """First node in order whose noise from a device reaches `share` of the device's largest, in rms.
-
-    A device that is silent on every node has none.
-    """
-    power = {node: float(np.sum(np.asarray(noise) ** 2)) for node, noise in noise_by_node.items()}
-    if not power or not all(math.isfinite(value) for value in power.values()):
-        raise measure.MeasureError("no finite noise to place the device by")
-    largest = max(power.values())
-    if largest == 0:
-        return None
-    for node in order:
-        if node in power and power[node] >= share ** 2 * largest:
-            return node
-    raise measure.MeasureError("the device's noise reaches none of the nodes in order")
-
-
-def gate_sensitivity(node, df, dv, parent, parent_sensitivity):
-    """df/dV of a leg gate alone: the parent's move, which carries every leg gate with it, is taken out."""
-    own = dv[node] - dv[parent]
-    if abs(own) < 0.2 * SHIFT_VOLTS:
-        raise measure.MeasureError(f"{node} moved only {own * 1e3:.3f} mV against {parent}")
-    return (df - parent_sensitivity * dv[parent]) / own
-
-
-def active_gate(node, band):
-    """A leg gate of a band leg that the band switches on."""
-    match = re.search(r"(\d+)$", node)
-    return bool(match) and int(match.group(1)) <= band
-
-
-def leg_widths(devices):
-    """Summed width of the legs on each leg gate node."""
-    widths = {}
-    for device in devices:
-        if device.is_mosfet:
-            match = re.search(r"\bw=([0-9.eE+-]+)", device.parameters)
-            if match:
-                widths[device.nodes[1]] = widths.get(device.nodes[1], 0.0) + float(match.group(1))
-    return widths
 
 
 # interface
@@ -803,48 +906,52 @@ def leg_widths(devices):
 def oscillator_noise(bench, band, vctrl, freqs):
     """Free-running phase noise of the I output by source, at the ring's operating point.
 
-    The extracted ring core runs from pq_vtoi at vctrl, with the four pq_buf loaded as on the osc
-    bench. Returns {source name: (group, s_phi)}, with group "ring" or "common bias" and s_phi the
+    The ring core runs from pq_vtoi at vctrl, with the four pq_buf loaded as on the osc bench.
+    Returns {source name: (group, s_phi)}, with group "ring" or "common bias" and s_phi the
     one-sided S_phi(f) in rad^2/Hz at each of freqs, of the oscillator alone. L(f) is S_phi / 2.
     Every density here is one-sided, as ngspice's .noise gives it.
 
-    Ring sources: the ISF h (rad/C) of ip and of a tail comes from charge kicks in one transient,
-    and each ring device's drain-current noise from .noise with its terminals held at BIAS_POINTS
-    points of the cycle. White noise i_w diffuses the phase at mean(h^2 i_w^2) / 2 rad^2/s, which
-    gives S_phi = mean(h^2 i_w^2) / (2 pi f)^2. Flicker i_f(f) gives mean(h i_f)^2 / (2 pi f)^2.
-    h is the ISF of the drain node less that of the source node.
+    Ring sources: the ISF h (rad/C) of ip and of a tail comes from charge kicks in one transient.
+    Every network of ring devices (a device alone, or a leg with its switch and resistor) is held
+    at its outer nodes at BIAS_POINTS points of the cycle, and .noise gives each device's share of
+    the current into the ring node or tail where the network enters. White noise i_w diffuses the
+    phase at mean(h^2 i_w^2) / 2 rad^2/s, which gives S_phi = mean(h^2 i_w^2) / (2 pi f)^2.
+    Flicker i_f(f) gives mean(h i_f)^2 / (2 pi f)^2.
 
     Common-bias sources: .noise of each slow node at the operating point, split by device, and the
     node's d f / d V from two short transients give S_phi = (df/dV)^2 v_n^2 / f^2. pq_vtoi feeds
     itune as in the ring, and its own devices' entries are left out of the split, because that
-    source is counted with the loop's. The switches of the band legs are counted with the tail legs.
+    source is counted with the loop's.
     """
     return measure_oscillator(bench, band, vctrl, freqs)[0]
 
 
 def measure_oscillator(bench, band, vctrl, freqs):
-    """oscillator_noise's sources, and a dict of the figures found on the way."""
+    """oscillator_noise's sources, and a dict of the figures found on the way, with every
+    device's own S_phi under "devices"."""
     freqs = check_frequencies(freqs)
     started = time.monotonic()
     low, high = freqs.min() / 2, freqs.max() * 2
     ports, devices = read_core(bench.netlist)
     ports_to_nets = port_map(ports)
-    sources, tails, switched_gates, switches = classify(devices)
-    ring_devices = kicked_devices(devices, sources, switches)
-    bias_nodes = {node for device in ring_devices for node in device.nodes}
+    networks, tails, separators = classify(ports, devices)
+    ring_networks = [network for network in networks if SOURCE_GROUPS[network.source] == RING_GROUP]
+    bias_nodes = {node for network in ring_networks for node in network.outer_nodes(separators)}
+    progress(f"core: {len(devices)} devices, {len(ring_networks)} ring networks, "
+             f"{len(networks) - len(ring_networks)} bias networks")
 
     # Run the slow nodes first, because their run with no shift gives the period for the kicks.
-    bias, sensitivity, frequency = bias_phase_noise(bench, band, vctrl, devices, sources, switched_gates, switches,
-                                                    ports_to_nets, freqs, low, high)
+    by_device, sensitivity, frequency = bias_phase_noise(bench, band, vctrl, networks, ports_to_nets, freqs, low, high)
     found = measure_isf(bench, band, vctrl, 1 / frequency, ports_to_nets, tails, bias_nodes)
     rms, mean = isf_statistics(found["node"])
     tail_rms, tail_mean = isf_statistics(found["tail"])
     progress(f"ISF of ip: rms {rms * 1e-15:.4g} rad/fC, mean {mean * 1e-15:.4g} rad/fC; of a tail: rms "
              f"{tail_rms * 1e-15:.4g} rad/fC, mean {tail_mean * 1e-15:.4g} rad/fC; period "
              f"{found['period'] * 1e12:.1f} ps")
-    result = ring_phase_noise(bench, ring_devices, sources, found, tails, ports_to_nets, freqs, low, high)
-    for name, s_phi in bias.items():
-        result[name] = result.get(name, 0.0) + s_phi
+    by_device.update(ring_phase_noise(bench, ring_networks, separators, found, tails, ports_to_nets, freqs, low, high))
+    result = {name: np.zeros(len(freqs)) for name in SOURCE_GROUPS}
+    for source, s_phi, _ in by_device.values():
+        result[source] = result[source] + s_phi
     output = {name: (SOURCE_GROUPS[name], s_phi) for name, s_phi in result.items()}
     for name, (group, s_phi) in output.items():
         progress(f"{name} ({group}): L = {level_dbc(freqs, s_phi, 1e5):.1f} dBc/Hz at 100 kHz, "
@@ -852,7 +959,7 @@ def measure_oscillator(bench, band, vctrl, freqs):
     minutes = (time.monotonic() - started) / 60
     progress(f"oscillator noise took {minutes:.1f} min")
     details = {"isf_rms": rms, "isf_mean": mean, "tail_isf_rms": tail_rms, "tail_isf_mean": tail_mean,
-               "frequency": frequency, "sensitivity": sensitivity, "minutes": minutes}
+               "frequency": frequency, "sensitivity": sensitivity, "minutes": minutes, "devices": by_device}
     return output, details
 
 

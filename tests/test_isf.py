@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import subprocess
 
 import numpy as np
 import pytest
@@ -133,24 +134,6 @@ def test_bad_noise_inputs_fail(call):
         call()
 
 
-def test_each_device_counts_once_at_its_first_node_down_the_chain():
-    order = ("itune", "vunit", "vbc", "vpa")
-    master = {"itune": np.array([2.0, 1.0]), "vbc": np.array([5.0, 2.5]), "vpa": np.array([6.0, 3.0])}
-    assert phasenoise.home_node(master, order) == "itune"
-    unit = {"itune": np.array([1e-3, 1e-3]), "vunit": np.array([2.0, 1.0]), "vpa": np.array([9.0, 4.0])}
-    assert phasenoise.home_node(unit, order) == "vunit"
-    assert phasenoise.home_node(unit, order[::-1]) == "vpa"
-    dac = {"itune": np.zeros(2), "vunit": np.zeros(2), "vbc": np.array([1e-4, 0.0]), "vpa": np.array([3.0, 1.0])}
-    assert phasenoise.home_node(dac, order) == "vpa"
-    with pytest.raises(measure.MeasureError):
-        phasenoise.home_node({}, order)
-    assert phasenoise.home_node({"itune": np.zeros(2), "vpa": np.zeros(2)}, order) is None
-    with pytest.raises(measure.MeasureError):
-        phasenoise.home_node({"vref": np.ones(2)}, order)
-    with pytest.raises(measure.MeasureError):
-        phasenoise.home_node({"itune": np.array([np.nan, 1.0])}, order)
-
-
 def test_reads_a_raw_noise_listing():
     raw = phasenoise.read_raw(CASES / "isf_noise_listing.txt")
     assert raw["frequency"] == pytest.approx([1e3, 1e6])
@@ -160,9 +143,12 @@ def test_reads_a_raw_noise_listing():
     assert found["x3"] == pytest.approx([2e-8, 1e-9])
     assert found["x9"] == pytest.approx([5e-9, 5e-9])
     white, flicker = phasenoise.device_vectors({"onoise.m.xn4.msky130_fd_pr__nfet_01v8": np.array([5.0, 5.0]),
-                                         "onoise.m.xn4.msky130_fd_pr__nfet_01v8.1overf": np.array([4.0, 0.0])},
-                                        "xn4")
-    assert white == pytest.approx([3.0, 5.0])
+                                                "onoise.m.xn4.msky130_fd_pr__nfet_01v8.1overf": np.array([4.0, 0.0]),
+                                                "onoise.m.xn4.msky130_fd_pr__nfet_01v8.id": np.array([3.0, 5.0]),
+                                                "onoise.m.xn40.msky130_fd_pr__nfet_01v8": np.array([9.0, 9.0]),
+                                                "onoise_r.xn4.x0.rbody": np.array([12.0, 12.0]),
+                                                "onoise_r.xn4.x0.rbody_thermal": np.array([12.0, 12.0])}, "xn4")
+    assert white == pytest.approx([np.hypot(3.0, 12.0), 13.0])
     assert flicker == pytest.approx([4.0, 0.0])
 
 
@@ -183,41 +169,6 @@ def test_garbled_or_missing_raw_fails(tmp_path):
         phasenoise.device_contributions(raw, [device])
     with pytest.raises(measure.MeasureError):
         phasenoise.device_vectors(raw, "xn7")
-
-
-def test_sorts_the_core_devices_into_sources():
-    ports, devices = phasenoise.read_core(CASES / "isf_core.spice")
-    assert ports[:3] == ["vdd", "vss", "itune"]
-    sources, tails, gates, switches = phasenoise.classify(devices)
-    assert tails == {"xcella_tail": "ip", "xcellb_tail": "qp"}
-    assert gates == {"gn1", "xcella_gp1", "xcellb_gp1"}
-    assert sources["x1"] == phasenoise.SWITCHING
-    assert sources["x2"] == phasenoise.TAILS and "x2" not in switches
-    assert sources["x5"] == phasenoise.TAILS and "x5" in switches
-    assert sources["x6"] == phasenoise.MASTER
-    assert sources["x7"] == phasenoise.TRIM_DACS
-    assert sources["x8"] == phasenoise.REPLICA
-    assert sources["x9"] == phasenoise.REPLICA
-    assert sources["x10"] == phasenoise.UNIT_BIAS
-    assert sources["x11"] is None
-    assert sources["x16"] is None
-    assert sources["x17"] == phasenoise.TAILS and "x17" in switches
-    assert sources["x18"] == phasenoise.TAILS and "x18" in switches
-    kicked = {device.name for device in phasenoise.kicked_devices(devices, sources, switches)}
-    assert "x2" in kicked and "x5" not in kicked and "x6" not in kicked
-
-
-def test_a_core_without_its_master_or_subcircuit_fails(tmp_path):
-    text = (CASES / "isf_core.spice").read_text()
-    no_master = tmp_path / "no_master.spice"
-    no_master.write_text("\n".join(line for line in text.splitlines() if not line.startswith("X6 ")))
-    _, devices = phasenoise.read_core(no_master)
-    with pytest.raises(measure.MeasureError):
-        phasenoise.classify(devices)
-    with pytest.raises(measure.MeasureError):
-        phasenoise.read_core(tmp_path / "absent.spice")
-    with pytest.raises(measure.MeasureError):
-        phasenoise.read_core(CASES / "isf_core.spice", name="pq_other")
 
 
 def test_frequency_interpolation_must_span():
@@ -243,13 +194,6 @@ def test_widest_gap_wraps_around_the_cycle():
         phasenoise.widest_gap([1.0])
 
 
-def test_a_gate_is_measured_without_its_parent_move():
-    moved = {"gn7": 5e-3, "itune": 1e-3}
-    assert phasenoise.gate_sensitivity("gn7", 10e6, moved, "itune", 5e9) == pytest.approx(1.25e9, rel=1e-12)
-    with pytest.raises(measure.MeasureError):
-        phasenoise.gate_sensitivity("gn7", 10e6, {"gn7": 1.2e-3, "itune": 1e-3}, "itune", 5e9)
-
-
 def test_kicks_leave_room_to_settle_and_fit():
     schedule = phasenoise.kick_schedule(PERIOD)
     times = np.array([centre for _, centre, _ in schedule])
@@ -259,7 +203,146 @@ def test_kicks_leave_room_to_settle_and_fit():
 
 
 def test_reads_printed_values_and_refuses_missing_ones():
-    text = "v(itune) = 7.93e-01\ntest_itune_vpa = 6.1e-01\nnote: done\n"
-    assert phasenoise.printed_values(text, ["v(itune)", "test_itune_vpa"]) == pytest.approx([0.793, 0.61])
+    text = "v(itune) = 7.93e-01\ntest_vp = 6.1e-01\nnote: done\n"
+    assert phasenoise.printed_values(text, ["v(itune)", "test_vp"]) == pytest.approx([0.793, 0.61])
     with pytest.raises(measure.MeasureError):
-        phasenoise.printed_values(text, ["v(vbc)"])
+        phasenoise.printed_values(text, ["v(vstat)"])
+
+
+def sources_of(networks):
+    return {device.name: network.source for network in networks for device in network.devices}
+
+
+def test_sorts_the_core_into_networks_by_source():
+    ports, devices = phasenoise.read_core(CASES / "isf_core.spice")
+    assert ports[:3] == ["vdd", "vss", "itune"] and ports[-4:] == ["ip", "in", "qp", "qn"]
+    assert "xcella.xmtune1" in {device.name for device in devices}
+    assert "xtrima.xmbit0" in {device.name for device in devices}
+    networks, tails, separators = phasenoise.classify(ports, devices)
+    assert tails == {"taila": "ip", "tailb": "qp"}
+    assert {"xtrima.trim0b", "t1", "t1b", "band0"} <= separators
+    found = sources_of(networks)
+    assert found["xcella.xmin1"] == phasenoise.SWITCHING
+    assert found["xcella.xmlsp1"] == phasenoise.SWITCHING
+    assert found["xcellb.xrtune1"] == phasenoise.TAILS
+    assert found["xtrima.xmsw0"] == phasenoise.TAILS
+    assert found["xrtune"] == found["xmtune"] == phasenoise.TUNE_MASTER
+    assert found["xrfs1"] == found["xmbsp"] == phasenoise.STATIC
+    assert found["xrt1"] == found["xmin2"] == phasenoise.STATIC
+    assert found["xmbrn"] == found["xrbase"] == phasenoise.SWING
+    assert found["xmotapm"] == found["xmotat"] == phasenoise.AMPLIFIER
+    assert found["xmrload0"] == found["xrrtune0"] == phasenoise.REPLICA
+    assert not {"xmcs1", "xmcvp", "xmcr1", "xtrima.xminv0n", "xdecode.xinv1n"} & set(found)
+
+    # A degenerated tune leg is one network, entered at its tail.
+    leg = next(network for network in networks if network.devices[0].name == "xcella.xmtune1")
+    assert [device.name for device in leg.devices] == ["xcella.xmtune1", "xcella.xmts1", "xcella.xrtune1"]
+    assert leg.isf_nodes == ("taila",)
+    assert leg.outer_nodes(separators) == ["itune", "t1", "taila", "vss"]
+    pair = next(network for network in networks if network.devices[0].name == "xcellb.xmin2")
+    assert pair.isf_nodes == ("qp", "tailb")
+
+
+def test_a_core_with_a_source_missing_or_unknown_fails(tmp_path):
+    text = (CASES / "isf_core.spice").read_text()
+    for line in ("Xmtune ", "Xmrload0 ", "Xmotab ", "Xcella "):
+        cut = tmp_path / "cut.spice"
+        cut.write_text("\n".join(row for row in text.splitlines() if not row.startswith(line)))
+        with pytest.raises(measure.MeasureError):
+            phasenoise.classify(*phasenoise.read_core(cut))
+    with pytest.raises(measure.MeasureError):
+        phasenoise.read_core(tmp_path / "absent.spice")
+    with pytest.raises(measure.MeasureError):
+        phasenoise.read_core(CASES / "isf_core.spice", name="pq_other")
+    for old, new in (("trima0 pq_trim\n", "trima0 pq_trimdac\n"), ("Xrt1 vdd settle vss", "Xrt1 vdd settle"),
+                     ("Cw0 ip in 1e-15", "Rw0 ip in 1k")):
+        garbled = tmp_path / "garbled.spice"
+        garbled.write_text(text.replace(old, new, 1))
+        with pytest.raises(measure.MeasureError):
+            phasenoise.read_core(garbled)
+
+
+def test_a_network_sees_the_isf_where_it_enters():
+    found = {"period": 1.0, "times": np.array([0.0, 0.25, 0.5, 0.75]),
+             "references": {"ip": 0.0, "in": 0.5, "qp": 0.25, "qn": 0.75},
+             "node": phasenoise.periodic_isf([0.0, 1.5, 3.0, 4.5], [1.0, 2.0, 3.0, 4.0]),
+             "tail": phasenoise.periodic_isf([0.0, 1.5, 3.0, 4.5], [10.0, 20.0, 30.0, 40.0])}
+    tails = {"taila": "ip"}
+    nfet = "sky130_fd_pr__nfet_01v8"
+    leg = phasenoise.Network(phasenoise.TAILS, [phasenoise.Device("a", ["taila", "g", "s", "vss"], nfet, "")],
+                             ("taila",))
+    pair = phasenoise.Network(phasenoise.SWITCHING, [phasenoise.Device("b", ["ip", "g", "taila", "vss"], nfet, "")],
+                              ("ip", "taila"))
+    swapped = phasenoise.Network(phasenoise.SWITCHING, [phasenoise.Device("c", ["taila", "g", "ip", "vss"], nfet, "")],
+                                 ("ip", "taila"))
+    tail_isf = phasenoise.node_isf_samples("taila", found, tails)
+    node_isf = phasenoise.node_isf_samples("ip", found, tails)
+    assert phasenoise.network_isf(leg, found, tails) == pytest.approx(tail_isf)
+    assert phasenoise.network_isf(pair, found, tails) == pytest.approx(node_isf - tail_isf)
+    assert phasenoise.network_isf(swapped, found, tails) == pytest.approx(tail_isf - node_isf)
+    assert not np.allclose(node_isf, tail_isf)
+
+
+def run_network(tmp_path, network):
+    """The bench's noise deck for one network, on the stand-in models, with the network's op."""
+    voltages = {"tail": np.full(phasenoise.BIAS_POINTS, 1.0), "bias": np.full(phasenoise.BIAS_POINTS, 1.2)}
+    title = f"leg noise test\n.include {CASES / 'leg_models.spice'}"
+    deck, instances = phasenoise.network_noise_deck(title, [network], {"tail", "bias", "vss"}, voltages,
+                                                    {"vss": "0"}, 1e5, 1e6)
+    assert len(instances) == phasenoise.BIAS_POINTS
+    probe = " ".join(f"@m.xn0d0.m1[{name}]" for name in ("gm", "gmbs", "gds"))
+    deck = deck.replace("\nop\n", f"\nop\nprint {probe}\n") if network.devices[0].is_mosfet else deck
+    (tmp_path / "leg.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "leg.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stderr
+    raw = phasenoise.read_raw(tmp_path / "isf_device_noise.raw")
+    keys = [key for _, key in instances[0][2]]
+    index = phasenoise.listing_index(raw, keys)
+    power = sum(sum(vector ** 2 for vector in phasenoise.device_vectors(raw, key, index)) for key in keys)
+    return np.sqrt(power), result.stdout
+
+
+def test_a_degenerated_leg_is_one_norton_source_into_its_tail(tmp_path):
+    """Leg with its gate held and its source on R: i^2 = (i_d^2 + (G R)^2 4kT/R) / (1 + G R)^2, with
+    G = gm + gmbs + gds and i_d^2 = 8kT gm / 3 for the level 1 stand-in at 27 C."""
+    network = phasenoise.Network(phasenoise.TAILS, [
+        phasenoise.Device("leg", ["tail", "bias", "source", "vss"], "sky130_fd_pr__nfet_01v8", "w=10 l=1"),
+        phasenoise.Device("resistor", ["source", "vss", "vss"], "sky130_fd_pr__res_high_po_0p69", "l=20")], ("tail",))
+    current, log = run_network(tmp_path, network)
+    gm, gmbs, gds = phasenoise.printed_values(log, [f"@m.xn0d0.m1[{name}]" for name in ("gm", "gmbs", "gds")])
+    kt = 1.380649e-23 * 300.15
+    r, g = 20e3, gm + gmbs + gds
+    expected = math.sqrt(8 * kt * gm / 3 + (g * r) ** 2 * 4 * kt / r) / (1 + g * r)
+    assert current == pytest.approx(np.full(len(current), expected), rel=1e-3)
+    drain_alone = math.sqrt(8 * kt * gm / 3)
+    assert abs(current[0] - drain_alone) > 0.2 * drain_alone
+
+
+def test_a_resistor_chain_gives_four_kt_over_its_sum(tmp_path):
+    network = phasenoise.Network(phasenoise.TAILS, [
+        phasenoise.Device("upper", ["tail", "middle", "vss"], "sky130_fd_pr__res_high_po_0p69", "l=30"),
+        phasenoise.Device("lower", ["middle", "vss", "vss"], "sky130_fd_pr__res_high_po_0p69", "l=10")], ("tail",))
+    current, _ = run_network(tmp_path, network)
+    assert current == pytest.approx(np.full(len(current), math.sqrt(4 * 1.380649e-23 * 300.15 / 40e3)), rel=1e-4)
+
+
+def test_a_network_deck_needs_every_outer_voltage():
+    network = phasenoise.Network(phasenoise.TAILS, [
+        phasenoise.Device("leg", ["tail", "bias", "source", "vss"], "sky130_fd_pr__nfet_01v8", "w=10 l=1")], ("tail",))
+    with pytest.raises(measure.MeasureError):
+        phasenoise.network_noise_deck("title", [network], {"tail", "bias", "vss"},
+                                      {"tail": np.ones(phasenoise.BIAS_POINTS)}, {"vss": "0"}, 1e5, 1e6)
+
+
+def test_sensitivity_is_the_frequency_move_over_the_node_move():
+    found = phasenoise.sensitivities(800e6, {"vp": 790e6, "vstat": 802e6}, {"vp": 0.70, "vstat": 0.80},
+                                     {"vp": 0.705, "vstat": 0.796})
+    assert found["vp"] == pytest.approx(-2e9)
+    assert found["vstat"] == pytest.approx(-0.5e9)
+    with pytest.raises(measure.MeasureError):
+        phasenoise.sensitivities(800e6, {"vp": 790e6}, {"vp": 0.70}, {"vp": 0.7001})
+    assert phasenoise.shift_currents({"vstat": 1e6})["vstat"] == pytest.approx(phasenoise.SHIFT_VOLTS / 1e6)
+    for resistance in (0.0, -5e3, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            phasenoise.shift_currents({"vp": resistance})

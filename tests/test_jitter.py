@@ -230,3 +230,20 @@ def test_spectra_file_refuses_garbled_text(tmp_path, text):
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         jitter.read_spectra(path)
+
+
+def test_device_listing_puts_the_largest_first_in_either_order():
+    loop = loop_model.Loop(icp=74e-6, r=10.7e3, c1=67e-12, c2=1.7e-12, kvco=160e6, n=16, f_ref=50e6,
+                           pole_hz=20e6, delay=475e-12)
+    grid = noise.band_grid()
+    small = ("tail legs and trim units", 1e-10 * (1e6 / FREQS) ** 3, "small")
+    large = ("static master and line", 4e-10 * (1e6 / FREQS) ** 3, "large")
+    for devices in ({"a": small, "b": large}, {"b": large, "a": small}):
+        listing = jitter.device_listing(noise, devices, FREQS, loop, grid)
+        assert [row[0] for row in listing] == ["b", "a"]
+        assert listing[0][2] == pytest.approx(2 * listing[1][2], rel=1e-9)
+        assert listing[0][3] == "large"
+    with pytest.raises(measure.MeasureError):
+        jitter.device_listing(noise, {}, FREQS, loop, grid)
+    with pytest.raises((KeyError, ValueError)):
+        jitter.device_listing(noise, {"a": ("no such source", small[1], "")}, FREQS, loop, grid)

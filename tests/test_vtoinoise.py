@@ -7,7 +7,10 @@ from pigquad import blocks, measure
 from pigquad.spice import SimulationError
 
 RING = """.subckt pq_ringcore vdd vss itune band0
-Xmitune itune itune vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.5 nf=2 $ mirror master
+Xmtune itune itune stm vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ master
+Xrtune stm vss vss sky130_fd_pr__res_high_po_0p69 l=11.7 $ its degeneration
+Xmrtune0 reptail itune rst0 vss sky130_fd_pr__nfet_01v8 w=8.36 l=0.3
+Xrrtune0 rst0 vss vss sky130_fd_pr__res_high_po_0p69 l=11.2
 .ends pq_ringcore
 """
 
@@ -56,7 +59,8 @@ def test_refuses_a_missing_file(tmp_path):
 
 def test_deck_loads_itune_with_the_ring_master(tmp_path):
     deck = blocks.noise_deck(FakeBench(tmp_path), 0.9)
-    assert "Xmaster itune_m itune 0 0 sky130_fd_pr__nfet_01v8 w=5.4 l=0.5" in deck
+    assert ("Xmaster0 itune_m itune itune_m_s 0 sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 nf=2 ad=2.32 as=2.32 pd=17.16 "
+            "ps=17.16\nXmaster_r0 itune_m_s 0 0 sky130_fd_pr__res_high_po_0p69 l=11.7\n") in deck
     assert "Vctrl vctrl 0 dc 0.9 ac 1" in deck
     assert "klu" not in deck.lower()
     stop = blocks.NOISE_START_HZ * 10 ** (np.floor(np.log10(blocks.NOISE_STOP_HZ / blocks.NOISE_START_HZ)
@@ -71,21 +75,40 @@ def test_refuses_another_supply(tmp_path):
 
 
 EXTRACTED = """.subckt pq_ringcore vdd vss itune band0
-X0 vss itune itune vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2 w=1.95 l=0.5
-X1 itune itune vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=1.95 l=0.5
+X0 itune itune xm_s vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2 w=4 l=0.3
+X1 itune itune xm_s vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=4
++ l=0.3
 X2 vp itune vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=3.3 l=0.5
+X3 vss xm_s vss sky130_fd_pr__res_high_po_0p69 l=11.7
+X4 xm_s taila vss sky130_fd_pr__res_high_po_0p69 l=5
 .ends
 """
 
 
-def test_master_sums_the_extracted_fingers(tmp_path):
+def test_master_copies_the_extracted_fingers_and_its_resistor(tmp_path):
     bench = FakeBench(tmp_path)
     bench.netlist.write_text(EXTRACTED)
-    assert blocks.ring_master(bench, "itune_m") == "Xmaster itune_m itune 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5"
+    assert blocks.ring_master(bench, "itune_m").splitlines() == [
+        "Xmaster0 itune_m itune itune_m_s 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2 w=4 l=0.3",
+        "Xmaster1 itune_m itune itune_m_s 0 sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.5 ps=3 w=4 l=0.3",
+        "Xmaster_r0 itune_m_s 0 0 sky130_fd_pr__res_high_po_0p69 l=11.7"]
 
 
-def test_master_is_required(tmp_path):
+def test_an_undegenerated_master_is_copied_alone(tmp_path):
     bench = FakeBench(tmp_path)
-    bench.netlist.write_text(".subckt pq_ringcore vdd vss itune\n.ends\n")
+    bench.netlist.write_text(".subckt pq_ringcore vdd vss itune\n"
+                             "X0 itune itune vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.5\n.ends\n")
+    assert blocks.ring_master(bench, "m") == "Xmaster0 m itune 0 0 sky130_fd_pr__nfet_01v8 w=3.9 l=0.5"
+
+
+@pytest.mark.parametrize("body", [
+    "",
+    "X0 itune itune stm vss sky130_fd_pr__nfet_01v8 w=8 l=0.3\n",
+    "X0 itune itune stm vss sky130_fd_pr__nfet_01v8 w=4 l=0.3\nX1 itune itune vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3\n"
+    "X2 stm vss vss sky130_fd_pr__res_high_po_0p69 l=11.7\n",
+])
+def test_master_is_required_whole(tmp_path, body):
+    bench = FakeBench(tmp_path)
+    bench.netlist.write_text(".subckt pq_ringcore vdd vss itune\n" + body + ".ends\n")
     with pytest.raises(SimulationError):
         blocks.ring_master(bench, "itune_m")
