@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from pigquad import core, measure
-from pigquad.spice import SimulationError, figures, require
+from pigquad.spice import SimulationError, figures, read_subcircuits, require
 
 F_REF = 50e6
 REF_DELAY = 5e-9
@@ -67,24 +67,9 @@ def ring_master(bench, drain):
 
 
 def pq_ringcore_lines(netlist):
-    """Instance lines of pq_ringcore's own level as lowercase fields, continuation lines joined."""
-    joined = []
-    for line in netlist.read_text().splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line)
-    inside, found = False, []
-    for line in joined:
-        fields = line.lower().split()
-        if fields[0] == ".subckt":
-            inside = len(fields) > 1 and fields[1] == "pq_ringcore"
-        elif fields[0].startswith(".ends"):
-            inside = False
-        elif inside and fields[0].startswith("x"):
-            found.append(fields)
-    return found
+    """Instance lines of pq_ringcore's own level as lowercase fields."""
+    found = read_subcircuits(netlist.read_text())
+    return found["pq_ringcore"][1] if "pq_ringcore" in found else []
 
 
 def itune_points(bench, vdd, volts):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from pigquad import blocks, measure, phasenoise, pll
-from pigquad.spice import ROOT, Bench, SimulationError, bench_main, progress
+from pigquad.spice import ROOT, Bench, SimulationError, bench_main, progress, read_subcircuits
 
 N_DIV = pll.N_DIV
 F_REF = blocks.F_REF
@@ -211,30 +211,6 @@ def pump_sources(noise_model, bench, loop, vlock):
         noise_model.Source("pq_lf resistor", "pump and filter resistor", "resistor",
                            np.array([NOISE_START_HZ, BAND_STOP_HZ]), resistor),
     ], duty
-
-
-def read_subcircuits(*texts):
-    """Every subcircuit of the given netlists: name to (ports, lines), continuation lines joined."""
-    found, current = {}, None
-    for text in texts:
-        joined = []
-        for line in text.splitlines():
-            line = line.split("$")[0].rstrip()
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            elif line.strip() and not line.lstrip().startswith("*"):
-                joined.append(line)
-        for line in joined:
-            fields = line.split()
-            keyword = fields[0].lower()
-            if keyword == ".subckt":
-                current = fields[1].lower()
-                found[current] = ([field.lower() for field in fields[2:] if "=" not in field], [])
-            elif keyword == ".ends":
-                current = None
-            elif current is not None:
-                found[current][1].append([field.lower() for field in fields])
-    return found
 
 
 def is_mos(fields):

@@ -7,7 +7,7 @@ import time
 import numpy as np
 
 from pigquad import core, measure
-from pigquad.spice import progress
+from pigquad.spice import progress, read_subcircuits
 
 RING_NODES = ("ip", "in", "qp", "qn")
 
@@ -98,28 +98,6 @@ class Network:
 
     def outer_nodes(self, separators):
         return sorted({node for device in self.devices for node in device.nodes if node in separators})
-
-
-def read_subcircuits(text):
-    """Every subcircuit of a netlist: name to (ports, instance lines as lowercase fields)."""
-    joined = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line)
-    found, current = {}, None
-    for line in joined:
-        fields = line.lower().split()
-        if fields[0] == ".subckt" and len(fields) > 1:
-            current = fields[1]
-            found[current] = ([field for field in fields[2:] if "=" not in field], [])
-        elif fields[0].startswith(".ends"):
-            current = None
-        elif current is not None and not fields[0].startswith("."):
-            found[current][1].append(fields)
-    return found
 
 
 def flatten(subcircuits, name, prefix, nets, path, depth=0):
@@ -859,7 +837,8 @@ def bias_phase_noise(bench, band, vctrl, networks, ports_to_nets, freqs, low, hi
     text = bench.run("isf_bias", bias_noise_deck(bench, band, vctrl, nodes, ports_to_nets, low, high))
     rest = dict(zip(nodes, printed_values(text, [probe(node, ports_to_nets) for node in nodes])))
     tested = dict(zip(nodes, printed_values(text, [f"test_{node}" for node in nodes])))
-    currents = shift_currents({node: (tested[node] - rest[node]) / TEST_CURRENT for node in nodes})
+    resistance = {node: (tested[node] - rest[node]) / TEST_CURRENT for node in nodes}
+    currents = shift_currents(resistance)
 
     # Shift every node by about SHIFT_VOLTS, one run each after a run with none.
     for path in bench.folder.glob("isf_shift_*.txt"):
@@ -887,11 +866,10 @@ def bias_phase_noise(bench, band, vctrl, networks, ports_to_nets, freqs, low, hi
                  for device in network.devices]
         contributions = device_contributions(raw, homed)
         core_only = np.sqrt(sum(values ** 2 for values in contributions.values())) if homed else np.zeros(len(total))
-        levels = [float(on_grid(noise_freqs, values, [f])[0]) * 1e9 for values in (total, core_only) for f in (1e5, 1e6)]
-        progress(f"{node}: df/dV {sensitivity[node] / 1e9:+.4g} GHz/V, DC resistance "
-                 f"{1 / (currents[node] / SHIFT_VOLTS) / 1e3:.4g} kohm, noise {levels[0]:.4g} nV/rtHz at 100 kHz "
-                 f"and {levels[1]:.4g} at 1 MHz in all, {levels[2]:.4g} and {levels[3]:.4g} from the devices "
-                 f"converted here")
+        density = [float(on_grid(noise_freqs, values, [f])[0]) * 1e9 for values in (total, core_only) for f in (1e5, 1e6)]
+        progress(f"{node}: df/dV {sensitivity[node] / 1e9:+.4g} GHz/V, DC resistance {resistance[node] / 1e3:.4g} kohm, "
+                 f"noise {density[0]:.4g} nV/rtHz at 100 kHz and {density[1]:.4g} at 1 MHz in all, {density[2]:.4g} "
+                 f"and {density[3]:.4g} from the devices converted here")
         sources = {device.name: network.source for network in networks for device in network.devices}
         for name, values in contributions.items():
             level = float(on_grid(noise_freqs, values, [1e6])[0])

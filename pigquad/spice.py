@@ -81,6 +81,32 @@ def check_log(text, returncode, where="ngspice"):
             raise SimulationError(f"{where}: {line.strip()}")
 
 
+def read_subcircuits(*texts):
+    """Every subcircuit of the given netlists: name to (ports, instance lines as lowercase fields).
+
+    Continuation lines are joined and $ comments dropped.
+    """
+    found, current = {}, None
+    for text in texts:
+        joined = []
+        for line in text.splitlines():
+            line = line.split("$")[0].rstrip()
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            elif line.strip() and not line.lstrip().startswith("*"):
+                joined.append(line)
+        for line in joined:
+            fields = line.lower().split()
+            if fields[0] == ".subckt" and len(fields) > 1:
+                current = fields[1]
+                found[current] = ([field for field in fields[2:] if "=" not in field], [])
+            elif fields[0].startswith(".ends"):
+                current = None
+            elif current is not None and not fields[0].startswith("."):
+                found[current][1].append(fields)
+    return found
+
+
 def figures(text):
     """The `name = number` lines of a log, in order; a name printed twice keeps its last value."""
     found = {}
