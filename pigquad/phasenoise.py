@@ -37,6 +37,8 @@ FREQUENCY_STEPS = 50
 SHIFT_START = 10e-9
 SHIFT_CYCLES = 6
 SHIFT_VOLTS = 5e-3
+# A 1 nA test moves the filtered lines by about 1 mV and sizes the shifts, whose runs measure
+# their own moves.
 TEST_CURRENT = 1e-9
 NOISE_POINTS_PER_DECADE = 5
 
@@ -244,8 +246,8 @@ def classify(ports, devices):
             raise measure.MeasureError(f"{group[0].name} and its network reach {isf_nodes}; one node or one "
                                        f"device is expected")
 
-    # Count the filters' start-up timer with the static line: it drives the bypass switches' gates,
-    # directly or through its own stages.
+    # Count the filters' start-up timer with the static line, because it drives the bypass switches'
+    # gates directly or through its own stages.
     timer = {device.gate for network in networks if network.source in (STATIC, SWING)
              for device in network.devices if device.is_mosfet} - separators
     unnamed = [network for network in networks if network.source is None]

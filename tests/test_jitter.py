@@ -39,10 +39,10 @@ def test_lock_refuses_a_band_that_tunes_down_or_misses_the_window():
 
 
 def test_oscillator_sources_keep_name_group_and_spectrum():
-    found = stand_in_oscillator_noise({"itune master": ("common bias", 1e-9), "ring devices": ("ring", 1e-10)})
+    found = stand_in_oscillator_noise({"tune master": ("common bias", 1e-9), "ring devices": ("ring", 1e-10)})
     sources = jitter.oscillator_sources(noise, found, FREQS)
     assert [(source.name, source.group, source.kind) for source in sources] == [
-        ("itune master", "common bias", "oscillator"), ("ring devices", "ring", "oscillator")]
+        ("tune master", "common bias", "oscillator"), ("ring devices", "ring", "oscillator")]
     assert sources[1].density == pytest.approx(found["ring devices"][1])
 
 
@@ -152,17 +152,17 @@ def test_net_loads_refuse_an_unknown_subcircuit_and_values():
 def test_split_adds_sources_and_groups_as_rss():
     nominal = loop_model.Loop()
     grid = noise.band_grid(points=400)
-    found = stand_in_oscillator_noise({"ring devices": ("ring", 1e-10), "itune master": ("common bias", 4e-10)})
+    found = stand_in_oscillator_noise({"ring devices": ("ring", 1e-10), "tune master": ("common bias", 4e-10)})
     sources = jitter.oscillator_sources(noise, found, FREQS)
     sources.append(noise.Source("pq_lf resistor", "pump and filter resistor", "resistor",
                                 np.array([1e3, 1e8]), np.full(2, noise.resistor_noise(10e3, 125))))
     budget, spectra = jitter.combine(noise, sources, nominal, grid)
     shares = budget.shares
-    assert shares["itune master"] == pytest.approx(2 * shares["ring devices"], rel=1e-9)
+    assert shares["tune master"] == pytest.approx(2 * shares["ring devices"], rel=1e-9)
     assert budget.total_ps() == pytest.approx(math.sqrt(sum(ps ** 2 for ps in shares.values())))
     lines = dict(line.split(" = ") for line in jitter.figure_lines(budget))
     assert float(lines["rj_ps"]) == pytest.approx(budget.total_ps(), rel=1e-5)
-    assert float(lines["share_common_bias_ps"]) == pytest.approx(shares["itune master"], rel=1e-5)
+    assert float(lines["share_common_bias_ps"]) == pytest.approx(shares["tune master"], rel=1e-5)
     assert float(lines["share_detector_divider_reference_ps"]) == 0.0
     assert float(lines["src_pq_lf_resistor_ps"]) == pytest.approx(shares["pq_lf resistor"], rel=1e-5)
 
@@ -187,15 +187,15 @@ def test_split_refuses_names_that_clash_as_figures():
 def test_spectra_file_holds_every_source_and_the_total(tmp_path):
     nominal = loop_model.Loop()
     grid = noise.band_grid(points=20)
-    found = stand_in_oscillator_noise({"ring devices": ("ring", 1e-10), "itune master": ("common bias", 1e-9)})
+    found = stand_in_oscillator_noise({"ring devices": ("ring", 1e-10), "tune master": ("common bias", 1e-9)})
     _, spectra = jitter.combine(noise, jitter.oscillator_sources(noise, found, FREQS), nominal, grid)
     path = tmp_path / "spectra.csv"
     jitter.write_spectra(path, grid, spectra)
     with open(path) as table:
         rows = list(csv.DictReader(table))
-    assert {row["source"] for row in rows} == {"ring devices", "itune master", "total"}
+    assert {row["source"] for row in rows} == {"ring devices", "tune master", "total"}
     at = {row["source"]: float(row["l_loop_dbc_hz"]) for row in rows if float(row["f_hz"]) == pytest.approx(grid[5])}
-    total = 10 * math.log10(10 ** (at["ring devices"] / 10) + 10 ** (at["itune master"] / 10))
+    total = 10 * math.log10(10 ** (at["ring devices"] / 10) + 10 ** (at["tune master"] / 10))
     assert at["total"] == pytest.approx(total, abs=0.01)
     # L(f) is half of S_phi
     open_loop = [float(row["l_source_dbc_hz"]) for row in rows if row["source"] == "ring devices"]
