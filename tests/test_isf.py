@@ -346,3 +346,40 @@ def test_sensitivity_is_the_frequency_move_over_the_node_move():
     for resistance in (0.0, -5e3, float("nan")):
         with pytest.raises(measure.MeasureError):
             phasenoise.shift_currents({"vp": resistance})
+
+
+def test_ring_spectra_add_each_device_of_a_network_on_its_own():
+    points = phasenoise.BIAS_POINTS
+    grid = np.linspace(0, 2 * math.pi, points, endpoint=False)
+    found = {"period": 2 * math.pi, "times": grid, "references": {"ip": 0.0},
+             "node": phasenoise.periodic_isf(grid, 3e12 * np.ones(points)),
+             "tail": phasenoise.periodic_isf(grid, 2e12 * np.cos(grid))}
+    tails = {"taila": "ip"}
+    nfet, resistor = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__res_high_po_0p69"
+    leg = phasenoise.Network(phasenoise.TAILS, [phasenoise.Device("leg", ["taila", "g", "s", "vss"], nfet, ""),
+                                                phasenoise.Device("r", ["s", "vss", "vss"], resistor, "")], ("taila",))
+    load = phasenoise.Network(phasenoise.SWITCHING, [phasenoise.Device("load", ["ip", "g", "vdd", "vdd"], nfet, "")],
+                              ("ip",))
+    freqs = np.array([1e5, 1e6])
+    raw = {"frequency": np.array([1e4, 1e5, 1e6, 1e7])}
+    instances = []
+    for network, white in ((leg, (4e-12, 3e-12)), (load, (5e-12,))):
+        for point in range(points):
+            tag = f"xn{len(instances)}"
+            keys = [(device.name, f"{tag}d{index}") for index, device in enumerate(network.devices)]
+            for (_, key), level in zip(keys, white):
+                raw[f"onoise.m.{key}.m1"] = np.full(4, level)
+                raw[f"onoise.m.{key}.m1.1overf"] = np.zeros(4)
+            instances.append((network, point, keys))
+    spectra = phasenoise.ring_spectra(raw, instances, found, tails, freqs)
+    assert set(spectra) == {"leg", "r", "load"}
+    omega = 2 * math.pi * freqs
+    assert spectra["load"][0] == phasenoise.SWITCHING
+    assert spectra["load"][1] == pytest.approx((3e12 * 5e-12) ** 2 / omega ** 2, rel=1e-9)
+    assert spectra["leg"][1] == pytest.approx(0.5 * (2e12 * 4e-12) ** 2 / omega ** 2, rel=1e-9)
+    assert spectra["r"][1] == pytest.approx(0.5 * (2e12 * 3e-12) ** 2 / omega ** 2, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        phasenoise.ring_spectra(raw, instances[1:], found, tails, freqs)
+    del raw["onoise.m.xn0d1.m1"]
+    with pytest.raises(measure.MeasureError):
+        phasenoise.ring_spectra(raw, instances, found, tails, freqs)
