@@ -52,9 +52,9 @@ def ring_master(bench, drain):
     if len(sources) != 1:
         raise SimulationError(f"{bench.netlist}: the tune master's fingers have different sources: {sorted(sources)}")
     source = sources.pop()
+    node = "0" if source == "vss" else f"{drain}_s"
     copies = []
     for index, fields in enumerate(diodes):
-        node = "0" if source == "vss" else f"{drain}_s"
         copies.append(f"Xmaster{index} {drain} itune {node} 0 {' '.join(fields[5:])}")
     if source != "vss":
         resistors = [fields for fields in lines if len(fields) > 4 and fields[4].startswith("sky130_fd_pr__res")

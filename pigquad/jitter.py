@@ -404,7 +404,8 @@ def device_listing(noise_model, devices, freqs, loop, grid, f_out=F_OUT):
         raise measure.MeasureError("the oscillator's noise came back without its devices")
     listing = []
     for name, (source, s_phi, note) in devices.items():
-        entry = noise_model.Source(name, phasenoise.SOURCE_GROUPS[source], "oscillator", np.asarray(freqs, dtype=float), s_phi)
+        group = phasenoise.SOURCE_GROUPS[source]
+        entry = noise_model.Source(name, group, "oscillator", np.asarray(freqs, dtype=float), s_phi)
         _, after = entry.output(loop, grid)
         listing.append((name, source, noise_model.rms_jitter_ps(grid, after, f_out), note))
     return sorted(listing, key=lambda row: -row[2])

@@ -746,7 +746,8 @@ def shift_deck(bench, band, vctrl, injections, ports_to_nets, runs):
         control += [f"alter ishift_{node} dc = {currents.get(node, 0.0):.6e}" for node in injections]
         control += ["op"] + [f"let shift_{run}_{node} = {probe(node, ports_to_nets)}" for node in injections]
         control += ["print " + " ".join(f"shift_{run}_{node}" for node in injections)]
-        control += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata isf_shift_{run}.txt v(ip) v(in)", "destroy all"]
+        control += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata isf_shift_{run}.txt v(ip) v(in)",
+                    "destroy all"]
     return deck + "\n".join(control + [".endc", ".end"]) + "\n"
 
 
@@ -779,7 +780,8 @@ def bias_noise_deck(bench, band, vctrl, nodes, ports_to_nets, low, high):
                     f"setplot noise{2 * index + 1}", f"write isf_bias_{index}.raw"]
     for node in nodes:
         control += [f"alter itest_{node} dc = {TEST_CURRENT:.3e}", "op",
-                    f"let test_{node} = {probe(node, ports_to_nets)}", f"print test_{node}", f"alter itest_{node} dc = 0"]
+                    f"let test_{node} = {probe(node, ports_to_nets)}", f"print test_{node}",
+                    f"alter itest_{node} dc = 0"]
     return deck + "\n".join(control + [".endc", ".end"]) + "\n"
 
 
@@ -857,6 +859,7 @@ def bias_phase_noise(bench, band, vctrl, networks, ports_to_nets, freqs, low, hi
     sensitivity = sensitivities(base_frequency, frequencies, levels[0], moved)
 
     # Read every bias device's noise at its own source's node.
+    sources = {device.name: network.source for network in networks for device in network.devices}
     result = {}
     for index, node in enumerate(nodes):
         raw = read_raw(bench.folder / f"isf_bias_{index}.raw")
@@ -868,15 +871,15 @@ def bias_phase_noise(bench, band, vctrl, networks, ports_to_nets, freqs, low, hi
                  for device in network.devices]
         contributions = device_contributions(raw, homed)
         core_only = np.sqrt(sum(values ** 2 for values in contributions.values())) if homed else np.zeros(len(total))
-        density = [float(on_grid(noise_freqs, values, [f])[0]) * 1e9 for values in (total, core_only) for f in (1e5, 1e6)]
-        progress(f"{node}: df/dV {sensitivity[node] / 1e9:+.4g} GHz/V, DC resistance {resistance[node] / 1e3:.4g} kohm, "
-                 f"noise {density[0]:.4g} nV/rtHz at 100 kHz and {density[1]:.4g} at 1 MHz in all, {density[2]:.4g} "
-                 f"and {density[3]:.4g} from the devices converted here")
-        sources = {device.name: network.source for network in networks for device in network.devices}
+        density = [float(on_grid(noise_freqs, values, [f])[0]) * 1e9
+                   for values in (total, core_only) for f in (1e5, 1e6)]
+        progress(f"{node}: df/dV {sensitivity[node] / 1e9:+.4g} GHz/V, DC resistance "
+                 f"{resistance[node] / 1e3:.4g} kohm, noise {density[0]:.4g} nV/rtHz at 100 kHz and {density[1]:.4g} "
+                 f"at 1 MHz in all, {density[2]:.4g} and {density[3]:.4g} from the devices converted here")
         for name, values in contributions.items():
             level = float(on_grid(noise_freqs, values, [1e6])[0])
-            result[name] = (sources[name], fm_phase_noise(freqs, sensitivity[node], on_grid(noise_freqs, values, freqs)),
-                            f"{level * 1e9:.3g} nV/rtHz on {node} at 1 MHz")
+            s_phi = fm_phase_noise(freqs, sensitivity[node], on_grid(noise_freqs, values, freqs))
+            result[name] = (sources[name], s_phi, f"{level * 1e9:.3g} nV/rtHz on {node} at 1 MHz")
     return result, sensitivity, base_frequency
 
 
