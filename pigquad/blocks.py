@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from pigquad import core, measure
-from pigquad.spice import SimulationError, figures, require
+from pigquad.spice import SimulationError, figures, read_subcircuits, require
 
 F_REF = 50e6
 REF_DELAY = 5e-9
@@ -37,60 +37,39 @@ XRN2 ref refb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 """
 
 
-def core_devices(bench):
-    """(name, nodes, model, parameters) of every device line of pq_ringcore in the simulated netlist."""
-    inside, devices = False, []
-    for line in bench.netlist.read_text().splitlines():
-        fields = line.split("$")[0].split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == "pq_ringcore"
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("x"):
-            continue
-        index = next((k for k, field in enumerate(fields) if field.lower().startswith("sky130_fd_pr__")), None)
-        if index is None:
-            continue
-        devices.append((keyword, [field.lower() for field in fields[1:index]], fields[index], fields[index + 1:]))
-    return devices
-
-
 def ring_master(bench, drain):
-    """The ring's tune master, read from the simulated netlist, with its drain moved.
+    """The ring's tune master, read from the simulated netlist, with its drain moved to drain.
 
-    The master is every transistor of pq_ringcore that is diode-connected on itune, one line in the
-    schematic and one a finger in the extracted netlist, and its degeneration is every resistor from
-    the masters' common source to vss."""
-    devices = core_devices(bench)
-    model, length, width, source = None, None, 0.0, None
-    for _, nodes, name, parameters in devices:
-        if "fet_" not in name or len(nodes) != 4 or nodes[1] != "itune" or "itune" not in (nodes[0], nodes[2]):
-            continue
-        other = nodes[2] if nodes[0] == "itune" else nodes[0]
-        values = dict(field.lower().split("=", 1) for field in parameters if "=" in field)
-        if "w" not in values or "l" not in values:
-            raise SimulationError(f"{bench.netlist}: itune master device without w and l")
-        if length is not None and (float(values["l"]) != length or other != source):
-            raise SimulationError(f"{bench.netlist}: itune master devices of different lengths or sources")
-        model, length, source = name, float(values["l"]), other
-        width += float(values["w"])
-    if model is None:
-        raise SimulationError(f"{bench.netlist}: pq_ringcore has no itune master")
-    lines = []
+    The master is every device of pq_ringcore that is diode-connected on itune, with the resistors
+    from its source node to vss that degenerate it: lines of the schematic, or fingers and pieces
+    of the extracted netlist. Each is copied with its own parameters."""
+    lines = pq_ringcore_lines(bench.netlist)
+    diodes = [fields for fields in lines if len(fields) > 5 and fields[5].startswith("sky130_fd_pr__nfet")
+              and fields[1] == fields[2] == "itune" and fields[4] == "vss"]
+    if not diodes:
+        raise SimulationError(f"{bench.netlist}: pq_ringcore has no tune master diode on itune")
+    sources = {fields[3] for fields in diodes}
+    if len(sources) != 1:
+        raise SimulationError(f"{bench.netlist}: the tune master's fingers have different sources: {sorted(sources)}")
+    source = sources.pop()
+    node = "0" if source == "vss" else f"{drain}_s"
+    copies = []
+    for index, fields in enumerate(diodes):
+        copies.append(f"Xmaster{index} {drain} itune {node} 0 {' '.join(fields[5:])}")
     if source != "vss":
-        resistors = [(name, parameters) for _, nodes, name, parameters in devices
-                     if "res_" in name and len(nodes) == 3 and set(nodes[:2]) == {source, "vss"}]
+        resistors = [fields for fields in lines if len(fields) > 4 and fields[4].startswith("sky130_fd_pr__res")
+                     and {fields[1], fields[2]} == {source, "vss"}]
         if not resistors:
-            raise SimulationError(f"{bench.netlist}: the itune master's source {source} has no resistor to vss")
-        for index, (name, parameters) in enumerate(resistors):
-            lines.append(f"Xmaster_r{index} {drain}_s 0 0 {name} {' '.join(parameters)}")
-    source_net = "0" if source == "vss" else f"{drain}_s"
-    return "\n".join([f"Xmaster {drain} itune {source_net} 0 {model} w={width:.6g} l={length:.6g}"] + lines)
+            raise SimulationError(f"{bench.netlist}: no resistor from the tune master's source {source} to vss")
+        for index, fields in enumerate(resistors):
+            copies.append(f"Xmaster_r{index} {drain}_s 0 0 {' '.join(fields[4:])}")
+    return "\n".join(copies)
+
+
+def pq_ringcore_lines(netlist):
+    """Instance lines of pq_ringcore's own level as lowercase fields."""
+    found = read_subcircuits(netlist.read_text())
+    return found["pq_ringcore"][1] if "pq_ringcore" in found else []
 
 
 def itune_points(bench, vdd, volts):
