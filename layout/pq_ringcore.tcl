@@ -1,24 +1,11 @@
 # PIGQUAD ring core layout
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pq_ringcore.tcl
-# It writes build/layout/pq_ringcore.gds.
-#
-# Floorplan, from the bottom: vdd rail, DAC and bias pfets, channel 2, DAC and bias nfets, vss rail,
-# ring nfets, channel 1, ring pfets, vdd rail. The two delay cells meet at the centre line as mirror
-# images, so the I and Q nodes see the same wiring. Their pairs sit next to the centre line, because
-# every fF on ip, in, qp and qn slows the ring, and the tail and load legs, then the leg switches, lie
-# outboard. The decoder and the tail switches are at the far left, the replica half-cell at the far
-# right, and each trim DAC under its own cell. Every device drops its pins onto m2 bars; an m3 stub
-# takes each bar to its net's m4 track in the channel next to the row, or to the row's rail. Nets
-# that both channels need climb an m3 column beside the rows.
 
 set out build/layout
 file mkdir $out
 load pq_ringcore -silent
 snap internal
 
-# ---------------------------------------------------------------- drawing primitives
+# drawing primitives
 
 proc q {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
@@ -27,44 +14,69 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+proc pad {layers x y half_x half_y} {
+    foreach layer $layers {
+        rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
+}
+
 proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    pad via1 $x $y 0.13 0.13
+    pad {m1 m2} $x $y 0.16 0.13
 }
 
 proc via2 {x y} {
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.205}] [expr {$y - 0.16}] [expr {$x + 0.205}] [expr {$y + 0.16}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    pad via2 $x $y 0.16 0.16
+    pad m2 $x $y 0.205 0.16
+    pad m3 $x $y 0.19 0.19
 }
 
 proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    pad via3 $x $y 0.16 0.16
+    pad m3 $x $y 0.19 0.19
+    pad m4 $x $y 0.17 0.17
 }
 
-# ---------------------------------------------------------------- design rules used by the wiring
-
-set STUB 0.38        ;# m3 stub width, covers the via2 and via3 pads
-set PITCH 0.70       ;# stub and track pitch, 0.3 um space on m3 and m4
-set TRACK 0.34       ;# m4 track width
-set SLOT_MIN 2.8     ;# room for three stubs under a small device
-
-# ---------------------------------------------------------------- devices
-#
-# A device is one call of the kit's generator, drawn with its gate contacts on top (and also at the
-# bottom where a 0.15 um finger pitch makes the generator alternate them). Its even diffusion strips
-# carry net d and its odd strips net s. The script ties the gate contacts on m1, takes the strips to
-# m2 bars, and lists each bar as a pin with the x range that its stub may use.
-
-set devices {}
-
-proc pitch {l} {
-    if {$l < 0.2} { return 0.48 }
-    return [expr {$l + 0.29}]
+proc fail {message} {
+    puts "layout: $message"
+    exit 1
 }
+
+# Stubs run on a global lane grid of 0.7 um. The row under a channel takes the even lanes and the row
+# over it the odd ones, so that stubs of the two rows never meet, and every slot is a whole number
+# of 1.4 um lane pairs.
+set LANE 1.4
+set PITCH 0.7
+set STUB 0.38
+set TRACK 0.34
+
+# device sizes from the schematic
+
+set SIZES {}
+foreach file {ip/pq_banddec.sp ip/pq_trimdac.sp ip/pq_dcell.sp ip/pq_ringcore.sp} {
+    set handle [open $file]
+    foreach line [split [read $handle] \n] {
+        regexp {^\.subckt\s+(\S+)} $line -> block
+        if {![regexp {^X(\S+)\s} $line -> name]} continue
+        set values {nf 1}
+        foreach field [regexp -inline -all {\S+} [lindex [split $line \$] 0]] {
+            regexp {^sky130_fd_pr__(\S+)} $field -> model
+            if {[regexp {^(w|l|nf)=([0-9.]+)$} $field -> key value]} { dict set values $key $value }
+        }
+        dict set SIZES $block.$name [dict replace $values model $model]
+    }
+    close $handle
+}
+
+proc size {key} {
+    if {![dict exists $::SIZES $key]} { fail "no device $key in the schematic" }
+    return [dict get $::SIZES $key]
+}
+
+# device geometry, as the kit's generators draw it
+
+proc pitch {l} { expr {$l < 0.2 ? 0.48 : $l + 0.29} }
+proc alternating {l nf} { expr {$l < 0.2 && $nf > 1} }
 
 proc body_width {kind l nf} {
     set width [expr {$nf * [pitch $l] + 0.29}]
@@ -72,708 +84,457 @@ proc body_width {kind l nf} {
     return $width
 }
 
-proc alternating {l nf} { return [expr {$l < 0.2 && $nf > 1}] }
-
-proc margin {l nf} { return [expr {[alternating $l $nf] ? 0.55 : 0.3}] }
-
-proc slot_width {kind l nf} {
-    set width [expr {2 * [margin $l $nf] + [body_width $kind $l $nf]}]
-    if {$width < $::SLOT_MIN} { set width $::SLOT_MIN }
-    return $width
+proc slot_width {body lanes} {
+    set width [expr {max($body + 0.6, $lanes * $::LANE)}]
+    return [expr {ceil($width / $::LANE - 1e-6) * $::LANE}]
 }
 
-# device record: name kind w l nf d g s flip slot_x0 slot_width
-proc device {name kind w l nf d g s flip x0 width} {
-    lappend ::devices [list $name $kind $w $l $nf $d $g $s $flip $x0 $width]
-    return [expr {$x0 + $width}]
+# A table entry is {key net net net ?parts?} for a transistor (even strips, gate, odd strips) and
+# {key low high ?parts?} for a resistor (bottom head, top head). A net written +name joins the
+# neighbouring slot's bar on m2 and takes no stub. parts > 1 draws a share of the device, whose
+# other shares are listed as entries of their own.
+proc lanes_needed {entry} {
+    set nets [lrange $entry 1 end]
+    if {[string is integer -strict [lindex $nets end]]} { set nets [lrange $nets 0 end-1] }
+    set count 0
+    foreach net $nets { if {[string index $net 0] ne "+"} { incr count } }
+    return $count
 }
 
-# Place a run of devices from x: to the right, or to the left mirrored. Small devices get at least
-# the given slot, so that their three stubs find room among the other row's.
-proc run {x direction flip list {least 0}} {
-    foreach entry $list {
-        lassign $entry name kind w l nf d g s own
-        if {$own eq ""} { set own 0 }
-        set width [expr {max([slot_width $kind $l $nf], $least, $own)}]
-        if {$direction eq "left"} {
-            set x [expr {$x - $width}]
-            device $name $kind $w $l $nf $d $g $s $flip $x $width
-        } else {
-            set x [device $name $kind $w $l $nf $d $g $s $flip $x $width]
-        }
+proc describe {entry} {
+    set key [lindex $entry 0]
+    set parts [lindex $entry end]
+    if {![string is integer -strict $parts]} { set parts 1 }
+    set sizes [size $key]
+    set model [dict get $sizes model]
+    set l [dict get $sizes l]
+    if {[string match res* $model]} {
+        return [list r $model 0 [expr {$l / $parts}] 1 [slot_width 2.2 [lanes_needed $entry]]]
+    }
+    set kind [expr {[string match nfet* $model] ? "n" : "p"}]
+    set nf [expr {[dict get $sizes nf] / $parts}]
+    set w [expr {[dict get $sizes w] / $parts}]
+    set margin [expr {[alternating $l $nf] ? 1.1 : 0.6}]
+    set width [slot_width [expr {[body_width $kind $l $nf] + $margin - 0.6}] [lanes_needed $entry]]
+    return [list $kind $model $w $l $nf $width]
+}
+
+# Place table entries from x outward, leftward ones mirrored.
+proc run {x direction entries} {
+    foreach entry $entries {
+        lassign [describe $entry] kind model w l nf width
+        if {$direction < 0} { set x [expr {$x - $width}] }
+        lappend ::placed [list $entry $kind $model $w $l $nf $x $width [expr {$direction < 0}]]
+        if {$direction > 0} { set x [expr {$x + $width}] }
     }
     return $x
 }
 
-# Pins of one device at row height y: list of {net bar_y x0 x1}; also draws it when draw is set.
-proc build_device {record y draw} {
-    lassign $record name kind w l nf d g s flip sx0 sw
+set serial 0
+
+# Draw one placed device at row height y, or only measure it; returns its bars {net y} and extent.
+proc build {record y draw} {
+    lassign $record entry kind model w l nf sx width flip
+    set nets [lrange $entry 1 end]
+    if {$kind eq "r"} {
+        set head [expr {[string match *0p35 $model] ? 0.175 : 0.345}]
+        set x [expr {$sx + $width / 2.0 - $head}]
+        set y0 [expr {$y - 1.69}]
+        set low [expr {$y - 0.69}]
+        set high [expr {$y0 + $l + 3.1}]
+        if {$draw} {
+            box [q $x]um [q $y0]um [q $x]um [q $y0]um
+            magic::gencell sky130::sky130_fd_pr__$model r[incr ::serial] w [expr {2 * $head}] l $l guard 0
+            via1 [expr {$x + $head}] $low
+            via1 [expr {$x + $head}] $high
+        }
+        return [list [list [list [lindex $nets 0] $low] [list [lindex $nets 1] $high]] [expr {$y0 - 0.25}] \
+            [expr {$high + 1.2}]]
+    }
+
+    # generator offsets: n and p bodies, gate contacts on top, alternating below 0.2 um with fingers
     set p [pitch $l]
-    # finger widths on a 10 nm grid keep the generator's centred diffusion on the 5 nm grid
     set wf [format %.2f [expr {round($w / $nf / 0.01) * 0.01}]]
     set bw [body_width $kind $l $nf]
     set alt [alternating $l $nf]
-    set bx [expr {$sx0 + ($sw - $bw) / 2.0}]
+    set bx [expr {$sx + ($width - $bw) / 2.0}]
     if {$kind eq "n"} {
-        set x0 0.03
+        lassign {0.03 0.16 0.39 0.05 0.28} x0 top_lo top_hi bot_lo bot_hi
         set ylo [expr {$alt ? 0.44 : 0.13}]
-        set top_lo 0.16; set top_hi 0.39
-        set bot_lo 0.05; set bot_hi 0.28
     } else {
-        set x0 0.21
+        lassign {0.21 0.205 0.435 0.065 0.295} x0 top_lo top_hi bot_lo bot_hi
         set ylo [expr {$alt ? 0.5 : 0.31}]
-        set top_lo 0.205; set top_hi 0.435
-        set bot_lo 0.065; set bot_hi 0.295
     }
     set yhi [expr {$ylo + $wf}]
-    set ay [expr {$y}]
-
-    # local x to layout x, mirrored when flipped
     set X [list apply {{bx bw flip x} { expr {$flip ? $bx + $bw - $x : $bx + $x} }} $bx $bw $flip]
-
     if {$draw} {
-        box [q $bx]um [q $ay]um [q $bx]um [q $ay]um
-        set model [expr {$kind eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
-        magic::gencell sky130::$model $name w $wf l $l nf $nf m 1 guard 0 topc 1 botc 0
-        if {$flip} {
-            select cell $name
-            sideways
-            select clear
-        }
+        box [q $bx]um [q $y]um [q $bx]um [q $y]um
+        set cell m[incr ::serial]
+        magic::gencell sky130::sky130_fd_pr__$model $cell w $wf l $l nf $nf m 1 guard 0 topc 1 botc 0
+        if {$flip} { select cell $cell; sideways; select clear }
     }
-
-    set bar0 [expr {$sx0 + 0.07}]
-    set bar1 [expr {$sx0 + $sw - 0.07}]
     set strips {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set cx [{*}$X [expr {$x0 + $k * $p + 0.115}]]
-        lappend strips $cx
-    }
-    set first [{*}$X $x0]
-    set last [{*}$X [expr {$x0 + $nf * $p + 0.23}]]
-    set gx0 [expr {min($first, $last)}]
-    set gx1 [expr {max($first, $last)}]
-    set yt0 [expr {$ay + $yhi + $top_lo}]
-    set yt1 [expr {$ay + $yhi + $top_hi}]
+    for {set k 0} {$k <= $nf} {incr k} { lappend strips [{*}$X [expr {$x0 + $k * $p + 0.115}]] }
+    set ends [list [{*}$X $x0] [{*}$X [expr {$x0 + $nf * $p + 0.23}]]]
+    set gx0 [tcl::mathfunc::min {*}$ends]
+    set gx1 [tcl::mathfunc::max {*}$ends]
+    set yt0 [expr {$y + $yhi + $top_lo}]
+    set yt1 [expr {$y + $yhi + $top_hi}]
     set gy [expr {($yt0 + $yt1) / 2.0}]
-
     if {$alt} {
-        # gate contacts top and bottom, joined by a link outside the first strip
-        set link0 [{*}$X [expr {$x0 - 0.46}]]
-        set link1 [{*}$X [expr {$x0 - 0.20}]]
-        set lx0 [expr {min($link0, $link1)}]
-        set lx1 [expr {max($link0, $link1)}]
-        set yb0 [expr {$ay + $bot_lo}]
-        set yb1 [expr {$ay + $bot_hi}]
-        set dy [expr {$ay + $yhi - 0.2}]
-        set sy [expr {$ay + $ylo + 0.2}]
+        # gate contacts top and bottom, joined outside the first strip
+        set links [list [{*}$X [expr {$x0 - 0.46}]] [{*}$X [expr {$x0 - 0.20}]]]
+        set lx0 [tcl::mathfunc::min {*}$links]
+        set lx1 [tcl::mathfunc::max {*}$links]
+        set dy [expr {$y + $yhi - 0.2}]
+        set sy [expr {$y + $ylo + 0.2}]
         set gvia [expr {($lx0 + $lx1) / 2.0}]
         if {$draw} {
             rect m1 [expr {min($lx0, $gx0)}] $yt0 [expr {max($lx1, $gx1)}] $yt1
-            rect m1 [expr {min($lx0, $gx0)}] $yb0 [expr {max($lx1, $gx1)}] $yb1
-            rect m1 $lx0 $yb0 $lx1 $yt1
+            rect m1 [expr {min($lx0, $gx0)}] [expr {$y + $bot_lo}] [expr {max($lx1, $gx1)}] [expr {$y + $bot_hi}]
+            rect m1 $lx0 [expr {$y + $bot_lo}] $lx1 $yt1
         }
-        set bottom $yb0
+        set bottom [expr {$y + $bot_lo}]
     } else {
-        # gate contacts on top only; strips run down to bars under the device
-        set dy [expr {$ay + $ylo - 0.82}]
-        set sy [expr {$ay + $ylo - 0.32}]
+        # strips run down to bars under the body
+        set dy [expr {$y + $ylo - 0.82}]
+        set sy [expr {$y + $ylo - 0.32}]
         set gvia [expr {($gx0 + $gx1) / 2.0}]
         if {$draw} {
             rect m1 $gx0 $yt0 $gx1 $yt1
             set k 0
             foreach cx $strips {
                 set end [expr {$k % 2 ? $sy - 0.13 : $dy - 0.13}]
-                rect m1 [expr {$cx - 0.115}] $end [expr {$cx + 0.115}] [expr {$ay + $ylo}]
+                rect m1 [expr {$cx - 0.115}] $end [expr {$cx + 0.115}] [expr {$y + $ylo}]
                 incr k
             }
         }
         set bottom [expr {$dy - 0.16}]
     }
-
     if {$draw} {
         via1 $gvia $gy
-        rect m2 $bar0 [expr {$gy - 0.13}] $bar1 [expr {$gy + 0.13}]
         set k 0
-        foreach cx $strips {
-            via1 $cx [expr {$k % 2 ? $sy : $dy}]
-            incr k
-        }
-        rect m2 $bar0 [expr {$dy - 0.13}] $bar1 [expr {$dy + 0.13}]
-        rect m2 $bar0 [expr {$sy - 0.13}] $bar1 [expr {$sy + 0.13}]
+        foreach cx $strips { via1 $cx [expr {$k % 2 ? $sy : $dy}]; incr k }
     }
-    set top [expr {$yt1 + 0.03}]
-    return [list [list $g $gy $bar0 $bar1] [list $d $dy $bar0 $bar1] [list $s $sy $bar0 $bar1] $bottom $top]
+    return [list [list [list [lindex $nets 0] $dy] [list [lindex $nets 1] $gy] [list [lindex $nets 2] $sy]] \
+        $bottom [expr {$yt1 + 0.03}]]
 }
 
-# ---------------------------------------------------------------- device lists
-#
-# Each entry: name kind w l nf even_net gate_net odd_net. The tail or supply goes on the even
-# strips, which are the outer ones, so the ring nodes get the fewer strips.
+# ---------------------------------------------------------------- tables
 
-set LEGS {
-    {1 4.56 2 1.09} {2 5.26 2 1.25} {3 6.08 2 1.45} {4 7.02 2 1.67}
-    {5 8.11 3 1.93} {6 9.37 3 2.23} {7 10.8 3 2.58}
-}
-set REPLEGS {
-    {1 2.28 1 0.543} {2 2.63 1 0.627} {3 3.04 1 0.724} {4 3.51 1 0.836}
-    {5 4.05 2 0.965} {6 4.68 2 1.12} {7 5.41 2 1.29}
-}
-
-# delay cell nfets, from the centre line outward
-proc cell_nfets {c inp inn outp outn} {
-    set list [list [list ${c}_dum0 n 4.5 0.15 1 vss vss vss]]
-    foreach {half net gate} [list 1 $outn $inp 2 $outp $inn 3 $outp $inn 4 $outn $inp] {
-        lappend list [list ${c}_min$half n 18.0 0.15 4 tail_$c $gate $net]
+# delay cell, from the centre line outward; n row over the channel, p row under it
+proc cell_n {c inp inn outp outn} {
+    set d pq_dcell
+    set list [list "$d.min1 tail$c $inp $outn" "$d.mlatch1 tail$c $outp $outn" \
+        "$d.mlatch2 tail$c $outn $outp" "$d.min2 tail$c $inn $outp"]
+    lappend list "$d.mtune0 +st0$c itune tail$c" "$d.rtune0 +st0$c vss"
+    foreach k {1 2 3 4 5 6 7} {
+        lappend list "$d.mtune$k tail$c itune +tt$k$c" "$d.mts$k +tr$k$c t$k +tt$k$c" "$d.rtune$k +tr$k$c vss"
     }
-    foreach {half net gate} [list 1 $outn $outp 2 $outp $outn 3 $outp $outn 4 $outn $outp] {
-        lappend list [list ${c}_mlatch$half n 18.0 0.15 4 tail_$c $gate $net]
+    lappend list "$d.mstat0 tail$c vstat vss"
+    foreach k {1 2 3 4 5 6 7} {
+        lappend list "$d.mstat$k tail$c vstat +ss$k$c" "$d.mss$k vss t$k +ss$k$c"
     }
-    lappend list [list ${c}_mtail0 n 29.4 0.5 8 vss itune tail_$c]
-    foreach leg $::LEGS {
-        lassign $leg k w nf
-        lappend list [list ${c}_mtail$k n $w 0.5 $nf vss gn$k tail_$c]
-    }
-    foreach leg $::LEGS {
-        set k [lindex $leg 0]
-        lappend list [list ${c}_mpassn$k n 0.84 0.15 1 gp${k}_$c t$k vp$c 4.2]
-    }
-    lappend list [list ${c}_dum1 n 0.84 0.15 1 vss vss vss]
-    return $list
-}
-
-# delay cell pfets, from the centre line outward
-proc cell_pfets {c outp outn} {
-    set list [list [list ${c}_pdum0 p 3.5 0.15 1 vdd vdd vdd]]
-    lappend list [list ${c}_mloadp0 p 7.0 0.15 2 vdd vp$c $outp]
-    lappend list [list ${c}_mloadn0 p 7.0 0.15 2 vdd vp$c $outn]
-    foreach leg $::LEGS {
-        lassign $leg k w nf wl
-        lappend list [list ${c}_mloadp$k p $wl 0.15 1 vdd gp${k}_$c $outp]
-        lappend list [list ${c}_mloadn$k p $wl 0.15 1 vdd gp${k}_$c $outn]
-    }
-    foreach leg $::LEGS {
-        set k [lindex $leg 0]
-        lappend list [list ${c}_mpassp$k p 0.84 0.15 1 gp${k}_$c t${k}b vp$c 4.2]
-        lappend list [list ${c}_mparkp$k p 0.42 0.15 1 gp${k}_$c t$k vdd 4.2]
-    }
-    lappend list [list ${c}_pdum1 p 0.84 0.15 1 vdd vdd vdd]
-    return $list
-}
-
-# trim DAC nfets and pfets, from the centre line outward
-proc dac_nfets {c} {
-    set list [list [list dac${c}_mfeed n 16.5 0.5 5 vss itune vp$c]]
-    set bits [list \
-        [list dac${c}_mbit0 n 0.42 2 1 vss gb0_$c vp$c] \
-        [list dac${c}_mbit1 n 0.84 2 1 vss gb1_$c vp$c] \
-        [list dac${c}_mbit2 n 1.68 2 1 vss gb2_$c vp$c] \
-        [list dac${c}_mbit3 n 3.36 2 1 vss gb3_$c vp$c] \
-        [list dac${c}_mbit4 n 6.72 2 2 vss gb4_$c vp$c]]
     foreach k {0 1 2 3 4} {
-        lappend list [lindex $bits $k]
-        lappend list [list dac${c}_mpassn$k n 0.42 0.15 1 gb${k}_$c trim$c$k vunit]
-        lappend list [list dac${c}_mpark$k n 0.42 0.15 1 vss trim${c}${k}b gb${k}_$c]
-        lappend list [list dac${c}_minv${k}n n 0.42 0.15 1 vss trim$c$k trim${c}${k}b]
+        lappend list "pq_trimdac.mbit$k tail$c vstat +bs$k$c" "pq_trimdac.msw$k vss trim$c${k}b +bs$k$c" \
+            "pq_trimdac.minv${k}n vss trim$c$k trim$c${k}b"
     }
-    lappend list [list dac${c}_ndum n 0.42 0.15 1 vss vss vss]
     return $list
 }
 
-proc dac_pfets {c} {
-    set list [list [list dac${c}_mdiode p 1.8 0.15 1 vdd vp$c vp$c]]
-    lappend list [list dac${c}_msource p 10.0 0.15 3 vdd vbc vp$c]
-    foreach k {0 1 2 3 4} {
-        lappend list [list dac${c}_mpassp$k p 0.42 0.15 1 gb${k}_$c trim${c}${k}b vunit]
-        lappend list [list dac${c}_minv${k}p p 0.84 0.15 1 vdd trim$c$k trim${c}${k}b]
+proc cell_p {c outp outn} {
+    set d pq_dcell
+    set list [list "$d.mloadp0 vdd vp $outp" "$d.mloadn0 vdd vp $outn"]
+    foreach k {1 2 3 4 5 6 7} {
+        set split [expr {$k >= 6 ? 2 : 1}]
+        foreach side {p n} out [list $outp $outn] {
+            set switch "$d.mls$side$k vdd t${k}b +l$side$k$c $split"
+            set load "$d.mload$side$k $out vp +l$side$k$c"
+            if {$split == 1} { lappend list $switch $load } else { lappend list $switch $load $switch }
+        }
     }
-    lappend list [list dac${c}_pdum p 0.42 0.15 1 vdd vdd vdd]
+    foreach k {0 1 2 3 4} { lappend list "pq_trimdac.minv${k}p vdd trim$c$k trim$c${k}b" }
     return $list
 }
 
-# tail leg switches and band decoder, left of cell a
-set LEFT_N {
-    {mitune n 3.9 0.5 2 vss itune itune}
+set DECODE_N {
+    mnor3n0 {t1b band0 vss} mnor3n1 {t1b band1 vss} mnor3n2 {t1b band2 vss} minv1n {t1 t1b vss}
+    mnor2n1 {t2b band1 vss} mnor2n2 {t2b band2 vss} minv2n {t2 t2b vss}
+    maoin0 {vss band0 +x3a} maoin1 {t3b band1 +x3a} maoin2 {t3b band2 vss} minv3n {t3 t3b vss}
+    minv4bn {t4b band2 vss} minv4n {t4 t4b vss}
+    moain0 {vss band0 +x5a} moain2 {t5b band2 +x5a} moain1 {vss band1 +x5a} minv5n {t5 t5b vss}
+    mnd2n1 {vss band1 +x6a} mnd2n2 {t6b band2 +x6a} minv6n {t6 t6b vss}
+    mnd3n0 {vss band0 +x7a} mnd3n1 {+x7b band1 +x7a} mnd3n2 {+x7b band2 t7b} minv7n {t7 t7b vss}
 }
-lappend LEFT_N \
-    {mtpassn1 n 0.84 0.15 1 gn1 t1 itune} {mtpark1 n 0.42 0.15 1 vss t1b gn1} \
-    {mtpassn2 n 0.84 0.15 1 gn2 t2 itune} {mtpark2 n 0.42 0.15 1 vss t2b gn2} \
-    {mtpassn3 n 0.84 0.15 1 gn3 t3 itune} {mtpark3 n 0.42 0.15 1 vss t3b gn3} \
-    {mtpassn4 n 0.84 0.15 1 gn4 t4 itune} {mtpark4 n 0.42 0.15 1 vss t4b gn4} \
-    {mtpassn5 n 0.84 0.15 1 gn5 t5 itune} {mtpark5 n 0.42 0.15 1 vss t5b gn5} \
-    {mtpassn6 n 0.84 0.15 1 gn6 t6 itune} {mtpark6 n 0.42 0.15 1 vss t6b gn6} \
-    {mtpassn7 n 0.84 0.15 1 gn7 t7 itune} {mtpark7 n 0.42 0.15 1 vss t7b gn7}
-lappend LEFT_N \
-    {mnor3n0 n 0.42 0.15 1 vss band0 t1b} {mnor3n1 n 0.42 0.15 1 vss band1 t1b} \
-    {mnor3n2 n 0.42 0.15 1 vss band2 t1b} {minv1n n 0.42 0.15 1 vss t1b t1} \
-    {mnor2n1 n 0.42 0.15 1 vss band1 t2b} {mnor2n2 n 0.42 0.15 1 vss band2 t2b} \
-    {minv2n n 0.42 0.15 1 vss t2b t2} \
-    {maoin0 n 0.42 0.15 1 vss band0 x3a} {maoin1 n 0.42 0.15 1 t3b band1 x3a} \
-    {maoin2 n 0.42 0.15 1 vss band2 t3b} {minv3n n 0.42 0.15 1 vss t3b t3} \
-    {minv4bn n 0.42 0.15 1 vss band2 t4b} {minv4n n 0.42 0.15 1 vss t4b t4} \
-    {moain0 n 0.42 0.15 1 vss band0 x5a} {moain1 n 0.42 0.15 1 vss band1 x5a} \
-    {moain2 n 0.42 0.15 1 t5b band2 x5a} {minv5n n 0.42 0.15 1 vss t5b t5} \
-    {mnd2n1 n 0.42 0.15 1 vss band1 x6a} {mnd2n2 n 0.42 0.15 1 t6b band2 x6a} \
-    {minv6n n 0.42 0.15 1 vss t6b t6} \
-    {mnd3n0 n 0.42 0.15 1 vss band0 x7a} {mnd3n1 n 0.42 0.15 1 x7b band1 x7a} \
-    {mnd3n2 n 0.42 0.15 1 t7b band2 x7b} {minv7n n 0.42 0.15 1 vss t7b t7} \
-    {ldum n 0.42 0.15 1 vss vss vss}
+set DECODE_P {
+    mnor3p2 {vdd band2 +x1a} mnor3p1 {+x1b band1 +x1a} mnor3p0 {+x1b band0 t1b} minv1p {t1 t1b vdd}
+    mnor2p2 {vdd band2 +x2a} mnor2p1 {t2b band1 +x2a} minv2p {t2 t2b vdd}
+    maoip0 {t3b band0 +x3b} maoip2 {vdd band2 +x3b} maoip1 {t3b band1 +x3b} minv3p {t3 t3b vdd}
+    minv4bp {t4b band2 vdd} minv4p {t4 t4b vdd}
+    moaip0 {vdd band0 +x5b} moaip1 {t5b band1 +x5b} moaip2 {t5b band2 vdd} minv5p {t5 t5b vdd}
+    mnd2p1 {t6b band1 vdd} mnd2p2 {t6b band2 vdd} minv6p {t6 t6b vdd}
+    mnd3p0 {t7b band0 vdd} mnd3p1 {t7b band1 vdd} mnd3p2 {t7b band2 vdd} minv7p {t7 t7b vdd}
+}
 
-set LEFT_P {
-    {mtpassp1 p 0.84 0.15 1 gn1 t1b itune} {mtpassp2 p 0.84 0.15 1 gn2 t2b itune}
-    {mtpassp3 p 0.84 0.15 1 gn3 t3b itune} {mtpassp4 p 0.84 0.15 1 gn4 t4b itune}
-    {mtpassp5 p 0.84 0.15 1 gn5 t5b itune} {mtpassp6 p 0.84 0.15 1 gn6 t6b itune}
-    {mtpassp7 p 0.84 0.15 1 gn7 t7b itune}
-}
-lappend LEFT_P \
-    {mnor3p2 p 0.84 0.15 1 vdd band2 x1a} {mnor3p1 p 0.84 0.15 1 x1b band1 x1a} \
-    {mnor3p0 p 0.84 0.15 1 x1b band0 t1b} {minv1p p 0.84 0.15 1 vdd t1b t1} \
-    {mnor2p2 p 0.84 0.15 1 vdd band2 x2a} {mnor2p1 p 0.84 0.15 1 t2b band1 x2a} \
-    {minv2p p 0.84 0.15 1 vdd t2b t2} \
-    {maoip2 p 0.84 0.15 1 vdd band2 x3b} {maoip0 p 0.84 0.15 1 t3b band0 x3b} \
-    {maoip1 p 0.84 0.15 1 t3b band1 x3b} {minv3p p 0.84 0.15 1 vdd t3b t3} \
-    {minv4bp p 0.84 0.15 1 vdd band2 t4b} {minv4p p 0.84 0.15 1 vdd t4b t4} \
-    {moaip0 p 0.84 0.15 1 vdd band0 x5b} {moaip1 p 0.84 0.15 1 t5b band1 x5b} \
-    {moaip2 p 0.84 0.15 1 vdd band2 t5b} {minv5p p 0.84 0.15 1 vdd t5b t5} \
-    {mnd2p1 p 0.84 0.15 1 vdd band1 t6b} {mnd2p2 p 0.84 0.15 1 vdd band2 t6b} \
-    {minv6p p 0.84 0.15 1 vdd t6b t6} \
-    {mnd3p0 p 0.84 0.15 1 vdd band0 t7b} {mnd3p1 p 0.84 0.15 1 vdd band1 t7b} \
-    {mnd3p2 p 0.84 0.15 1 vdd band2 t7b} {minv7p p 0.84 0.15 1 vdd t7b t7} \
-    {lpdum p 0.42 0.15 1 vdd vdd vdd}
+proc block {name pairs} { lmap {key nets} $pairs { concat $name.$key $nets } }
 
-# replica half-cell and its switches, right of cell b
-set RIGHT_N {
-    {mrepin n 9.0 0.15 3 reptail vdd rep}
-    {mreptail0 n 14.7 0.5 4 vss itune reptail}
-}
-foreach leg $REPLEGS {
-    lassign $leg k w nf
-    lappend RIGHT_N [list mreptail$k n $w 0.5 $nf vss gn$k reptail]
-}
+# replica half-cell, error amplifier and tune master, right of cell b
+set r pq_ringcore
+set REPLICA_N [list "$r.mrepin reptail vdd rep" "$r.mrstat0 reptail vstat vss"]
+foreach k {1 2 3 4 5 6 7} { lappend REPLICA_N "$r.mrstat$k reptail vstat +rss$k" "$r.mrss$k vss t$k +rss$k" }
+lappend REPLICA_N "$r.mrtrim reptail vstat +rtrim" "$r.mrtrimsw vss vdd +rtrim" \
+    "$r.mrtune0 +rst0 itune reptail" "$r.rrtune0 +rst0 vss"
 foreach k {1 2 3 4 5 6 7} {
-    lappend RIGHT_N [list mrpassn$k n 0.42 0.15 1 gpr$k t$k vpr]
+    # the replica's resistors are twice the cells', so each is drawn as two in series
+    lappend REPLICA_N "$r.mrtune$k reptail itune +rtt$k" "$r.mrts$k +rtr$k t$k +rtt$k" \
+        "$r.rrtune$k +rtr$k +rtm$k 2" "$r.rrtune$k vss +rtm$k 2"
 }
-lappend RIGHT_N {mrepfeed n 16.5 0.5 5 vss itune vpr} {mrepmid n 6.72 2 2 vss vunit vpr} \
-    {rdum n 0.42 0.15 1 vss vss vss}
+lappend REPLICA_N "$r.motaa otat rep otad" "$r.motab otat vref vp" "$r.motat vss vstat otat" \
+    "$r.mtune +stm itune itune" "$r.rtune +stm vss"
+set REPLICA_P [list "$r.mrload0 vdd vp rep"]
+foreach k {1 2 3 4 5 6 7} { lappend REPLICA_P "$r.mrls$k vdd t${k}b +rls$k" "$r.mrload$k rep vp +rls$k" }
+lappend REPLICA_P "$r.motapd vdd otad otad" "$r.motapm vdd otad vp"
 
-set RIGHT_P {}
-lappend RIGHT_P {mrepload0 p 3.5 0.15 1 vdd vpr rep}
-foreach leg $REPLEGS {
-    lassign $leg k w nf wl
-    lappend RIGHT_P [list mrepload$k p $wl 0.15 1 vdd gpr$k rep]
-}
-foreach k {1 2 3 4 5 6 7} {
-    lappend RIGHT_P [list mrpassp$k p 0.42 0.15 1 gpr$k t${k}b vpr]
-    lappend RIGHT_P [list mrpark$k p 0.42 0.15 1 gpr$k t$k vdd]
-}
-lappend RIGHT_P {mrepdiode p 1.8 0.15 1 vdd vpr vpr} {mrepsource p 10.0 0.15 3 vdd vbc vpr} \
-    {rpdum p 0.42 0.15 1 vdd vdd vdd}
-
-# unit bias and replica amplifier, right of DAC b
-set BIAS_N {
-    {munitn n 0.625 0.5 1 vss itune unitd}
-    {munitd n 6.4 2 2 vss vunit vunit}
-    {motat n 1.25 0.5 1 vss itune otat}
-    {motaa n 4.0 0.5 1 otad vref otat}
-    {motab n 4.0 0.5 1 vbc rep otat}
-    {bdum n 0.42 0.15 1 vss vss vss}
-}
-set BIAS_P {
-    {munitpd p 1.0 0.5 1 vdd unitd unitd}
-    {munitpm p 1.0 0.5 1 vdd unitd vunit}
-    {motapd p 2.0 0.5 1 vdd otad otad}
-    {motapm p 2.0 0.5 1 vdd otad vbc}
-    {bpdum p 0.42 0.15 1 vdd vdd vdd}
-}
-
-# ---------------------------------------------------------------- rows
-#
-# rows(NAME) = {kind channel rail devices}; the centre line is x = 0.
-
-proc row_devices {body} {
-    set ::devices {}
-    uplevel 1 $body
-    set list $::devices
-    set ::devices {}
-    return $list
-}
-
-set rows(n1) [list n c1 r1 [row_devices {
-    set x [run 0 left 1 [cell_nfets a qn qp ip in]]
-    run $x left 1 $LEFT_N 3.5
-    set x [run 0 right 0 [cell_nfets b ip in qp qn]]
-    run $x right 0 $RIGHT_N 3.5
-}]]
-set rows(p1) [list p c1 r2 [row_devices {
-    set x [run 0 left 1 [cell_pfets a ip in]]
-    run $x left 1 $LEFT_P 3.5
-    set x [run 0 right 0 [cell_pfets b qp qn]]
-    run $x right 0 $RIGHT_P 3.5
-}]]
-set rows(n2) [list n c2 r1 [row_devices {
-    run 0 left 1 [dac_nfets a] 3.5
-    set x [run 0 right 0 [dac_nfets b] 3.5]
-    run [expr {$x + 2.0}] right 0 $BIAS_N 3.5
-}]]
-set rows(p2) [list p c2 r0 [row_devices {
-    run 0 left 1 [dac_pfets a] 3.5
-    set x [run 0 right 0 [dac_pfets b] 3.5]
-    run [expr {$x + 2.0}] right 0 $BIAS_P 3.5
-}]]
-
-# ---------------------------------------------------------------- channels and tracks
-
-# rails of each row: the net that its supply pins drop onto, and which way the channel lies
-set RAIL_NET {r0 vdd r1 vss r2 vdd}
-set TOWARD {n1 up p1 down n2 down p2 up}
-
-# nets that both channels need, on an m3 column beside the rows; the supplies have their own
-set SIDE_LEFT {itune vpa}
-set SIDE_RIGHT {vpb vunit rep vbc vref}
-
-# pins at row height 0 and the rows' extents
-foreach name {n1 p1 n2 p2} {
-    lassign $rows($name) kind channel rail list
-    set low 1e9; set high -1e9; set x_low 1e9; set x_high -1e9
-    set pins($name) {}
-    foreach record $list {
-        set built [build_device $record 0 0]
-        lassign $built gate drain source bottom top
-        foreach pin [list $gate $drain $source] { lappend pins($name) $pin }
-        set low [expr {min($low, $bottom)}]
-        set high [expr {max($high, $top)}]
-        set x_low [expr {min($x_low, [lindex $gate 2])}]
-        set x_high [expr {max($x_high, [lindex $gate 3])}]
+# bias: static master and filter, swing reference and filter, start-up timer
+set BIAS_N [list "$r.mstat vsm vsm vss" "$r.rstat vsm vdd"]
+foreach chain {rfs rfr} first {vsm vrefd} last {vstat vref} {
+    for {set k 1} {$k <= 8} {incr k} {
+        set a [expr {$k == 1 ? $first : "+$chain[expr {$k - 1}]"}]
+        set b [expr {$k == 8 ? $last : "+$chain$k"}]
+        lappend BIAS_N [expr {$k % 2 ? "$r.$chain$k $a $b" : "$r.$chain$k $b $a"}]
     }
-    set extent($name) [list $low $high $x_low $x_high]
-}
-set xmin 1e9; set xmax -1e9
-foreach name {n1 p1 n2 p2} {
-    set xmin [expr {min($xmin, [lindex $extent($name) 2])}]
-    set xmax [expr {max($xmax, [lindex $extent($name) 3])}]
-}
-
-# side columns
-set column_x {}
-set i 0
-foreach net $SIDE_LEFT { dict set column_x $net [expr {$xmin - 1.0 - $i * $PITCH}]; incr i }
-set left_edge [expr {$xmin - 1.0 - $i * $PITCH}]
-set i 0
-foreach net $SIDE_RIGHT { dict set column_x $net [expr {$xmax + 1.0 + $i * $PITCH}]; incr i }
-set right_edge [expr {$xmax + 1.0 + $i * $PITCH}]
-set VDD_X [expr {$left_edge - 1.5}]
-set VSS_X [expr {$right_edge + 1.5}]
-dict set column_x vdd $VDD_X
-dict set column_x vss $VSS_X
-
-# net extents in each channel from the bars that reach it
-proc is_rail_pin {row net} {
-    return [expr {$net eq [dict get $::RAIL_NET [lindex $::rows($row) 2]]}]
-}
-foreach channel {c1 c2} { set span($channel) {} }
-foreach name {n1 p1 n2 p2} {
-    set channel [lindex $rows($name) 1]
-    foreach pin $pins($name) {
-        lassign $pin net y x0 x1
-        if {[is_rail_pin $name $net]} continue
-        if {[dict exists $span($channel) $net]} {
-            lassign [dict get $span($channel) $net] a b
-            dict set span($channel) $net [list [expr {min($a, $x0)}] [expr {max($b, $x1)}]]
-        } else {
-            dict set span($channel) $net [list $x0 $x1]
-        }
+    if {$chain eq "rfs"} {
+        foreach k {1 2 3 4 5 6} { lappend BIAS_N "$r.mcs$k vss vstat vss" }
+        lappend BIAS_N "$r.mbsn vsm bypass vstat" "$r.rswing vrefd vdd" "$r.rbase vrefd vss"
     }
 }
-foreach channel {c1 c2} {
-    dict for {net range} $span($channel) {
-        if {[dict exists $column_x $net]} {
-            set cx [dict get $column_x $net]
-            lassign $range a b
-            dict set span($channel) $net [list [expr {min($a, $cx - 0.3)}] [expr {max($b, $cx + 0.3)}]]
-        }
-    }
-}
+foreach k {1 2 3} { lappend BIAS_N "$r.mcr$k vss vref vss" }
+lappend BIAS_N "$r.mbrn vrefd bypass vref" "$r.rt1 vdd +st1" "$r.rt2 +st2 +st1" "$r.rt3 +st2 +st3" \
+    "$r.rt4 +st4 +st3" "$r.rt5 +st4 settle" "$r.min1 bypass settle vss" "$r.min2 bypassb bypass vss"
+set BIAS_P [list "$r.mbsp vsm bypassb vstat" "$r.mbrp vrefd bypassb vref" "$r.mip1 bypass settle vdd" \
+    "$r.mip2 bypassb bypass vdd" "$r.mcvp vdd vp vdd"]
 
-# Pack each channel's nets onto tracks, first fit, longest first.
-proc pack {spans} {
-    set order [lsort -real -decreasing -index 1 [lmap {net range} $spans {
-        list $net [expr {[lindex $range 1] - [lindex $range 0]}]
-    }]]
-    set tracks {}
-    foreach item $order {
-        set net [lindex $item 0]
-        lassign [dict get $spans $net] a b
-        set placed 0
-        for {set t 0} {$t < [llength $tracks]} {incr t} {
-            set fits 1
-            foreach other [lindex $tracks $t] {
-                lassign [dict get $spans $other] c d
-                if {$a < $d + 0.4 && $c < $b + 0.4} { set fits 0; break }
-            }
-            if {$fits} {
-                lset tracks $t [concat [lindex $tracks $t] [list $net]]
-                set placed 1
-                break
-            }
-        }
-        if {!$placed} { lappend tracks [list $net] }
-    }
-    return $tracks
+# rows: kind, lane parity, channel, rail and its net
+proc row {name kind parity channel rail net body} {
+    set ::placed {}
+    uplevel #0 $body
+    set ::rows($name) [list $kind $parity $channel $rail $net $::placed]
 }
-# Order the tracks so that nets of the lower row lie low and those of the upper row high, which
-# keeps stubs from the two rows out of each other's way.
-foreach name {n1 p1 n2 p2} {
-    set channel [lindex $rows($name) 1]
-    set sign [expr {$name in {n1 p2} ? -1 : 1}]
-    foreach pin $pins($name) {
-        set net [lindex $pin 0]
-        if {[is_rail_pin $name $net]} continue
-        dict incr lean($channel) $net $sign
-        dict incr count($channel) $net
-    }
+row p1 p 0 c1 r0 vdd {
+    set x [run -0.7 -1 [cell_p a ip in]]
+    run $x -1 [block pq_banddec $DECODE_P]
+    set x [run 0.7 1 [cell_p b qp qn]]
+    run $x 1 $REPLICA_P
 }
-proc group_lean {channel group} {
-    set total 0.0
-    foreach net $group {
-        set total [expr {$total + double([dict get $::lean($channel) $net]) / [dict get $::count($channel) $net]}]
-    }
-    return [expr {$total / [llength $group]}]
+row n1 n 1 c1 r1 vss {
+    set x [run -0.7 -1 [cell_n a qn qp ip in]]
+    run $x -1 [block pq_banddec $DECODE_N]
+    set x [run 0.7 1 [cell_n b ip in qp qn]]
+    run $x 1 $REPLICA_N
 }
+row p2 p 0 c2 r2 vdd { run 0 1 $BIAS_P }
+row n2 n 1 c2 r3 vss { run 0 1 $BIAS_N }
 
-foreach channel {c1 c2} {
-    set packed [pack $span($channel)]
-    set tracks($channel) [lmap item [lsort -real -index 1 [lmap group $packed {
-        list $group [group_lean $channel $group]
-    }]] { lindex $item 0 }]
+# Channel tracks, bottom up. Nets on one track must not overlap. The ring nodes sit mid-channel,
+# interleaved as ip, qp, in, qn, so that no node runs beside its complement.
+set TRACKS(c1) {
+    vp t1b t2b t3b t4b t5b t6b t7b {trima0 trimb0} {trima1 trimb1} {trima2 trimb2} {trima3 trimb3}
+    {trima4 trimb4} ip qp in qn {trima0b trimb0b} {trima1b trimb1b} {trima2b trimb2b} {trima3b trimb3b}
+    {trima4b trimb4b} {band0 rep} {band1 reptail} {band2 otad} otat vref vdd t1 t2 t3 t4 t5 t6 t7
+    vstat itune {taila tailb}
 }
+set TRACKS(c2) {vp vdd vsm vrefd bypassb bypass settle vref vstat}
 
-# Interleave the ring nodes as ip, qp, in, qn, so that no track runs beside its complement,
-# whose coupling the differential swing would double.
-set slots {}
-foreach net {ip qp in qn} {
-    set t 0
-    foreach group $tracks(c1) {
-        if {$net in $group} { lappend slots $t }
-        incr t
-    }
-}
-set groups [lmap t $slots { lindex $tracks(c1) $t }]
-foreach t [lsort -integer $slots] group $groups { lset tracks(c1) $t $group }
-
-foreach channel {c1 c2} {
-    puts "layout: channel $channel holds [dict size $span($channel)] nets on [llength $tracks($channel)] tracks"
-}
+# nets that join the channels and rails on an m3 column right of the rows
+set COLUMNS {vp vref vstat vdd vss}
 
 # ---------------------------------------------------------------- vertical stack
 
-proc row_low {name} { return [lindex $::extent($name) 0] }
-proc row_high {name} { return [lindex $::extent($name) 1] }
+# measure each row at height 0
+foreach name {p1 n1 p2 n2} {
+    lassign $rows($name) kind parity channel rail net list
+    set low 1e9; set high -1e9
+    foreach record $list {
+        lassign [build $record 0 0] - bottom top
+        set low [expr {min($low, $bottom)}]
+        set high [expr {max($high, $top)}]
+        set left [lindex $record 6]
+        set right [expr {$left + [lindex $record 7]}]
+        if {![info exists x_min] || $left < $x_min} { set x_min $left }
+        if {![info exists x_max] || $right > $x_max} { set x_max $right }
+    }
+    set extent($name) [list $low $high]
+}
+
+proc track_count {channel} { llength $::TRACKS($channel) }
 
 set y_rail(r0) 0.0
-set y_row(p2) [q [expr {0.9 - [row_low p2]}]]
-set c2_base [q [expr {$y_row(p2) + [row_high p2] + 0.6}]]
-set c2_top [expr {$c2_base + ([llength $tracks(c2)] - 1) * $PITCH}]
-set y_row(n2) [q [expr {$c2_top + 0.6 - [row_low n2]}]]
-set y_rail(r1) [q [expr {$y_row(n2) + [row_high n2] + 0.9}]]
-set y_row(n1) [q [expr {$y_rail(r1) + 0.9 - [row_low n1]}]]
-set c1_base [q [expr {$y_row(n1) + [row_high n1] + 0.6}]]
-set c1_top [expr {$c1_base + ([llength $tracks(c1)] - 1) * $PITCH}]
-set y_row(p1) [q [expr {$c1_top + 0.6 - [row_low p1]}]]
-set y_rail(r2) [q [expr {$y_row(p1) + [row_high p1] + 0.9}]]
+set y_row(p1) [q [expr {1.0 - [lindex $extent(p1) 0]}]]
+set base(c1) [q [expr {$y_row(p1) + [lindex $extent(p1) 1] + 0.7}]]
+set y_row(n1) [q [expr {$base(c1) + ([track_count c1] - 1) * $PITCH + 0.7 - [lindex $extent(n1) 0]}]]
+set y_rail(r1) [q [expr {$y_row(n1) + [lindex $extent(n1) 1] + 1.0}]]
+set y_rail(r2) [q [expr {$y_rail(r1) + 2.6}]]
+set y_row(p2) [q [expr {$y_rail(r2) + 1.0 - [lindex $extent(p2) 0]}]]
+set base(c2) [q [expr {$y_row(p2) + [lindex $extent(p2) 1] + 0.7}]]
+set y_row(n2) [q [expr {$base(c2) + ([track_count c2] - 1) * $PITCH + 0.7 - [lindex $extent(n2) 0]}]]
+set y_rail(r3) [q [expr {$y_row(n2) + [lindex $extent(n2) 1] + 1.0}]]
 
-foreach channel {c1 c2} base [list $c1_base $c2_base] {
+foreach channel {c1 c2} {
     set t 0
-    foreach group $tracks($channel) {
-        foreach net $group { dict set track_y($channel) $net [expr {$base + $t * $PITCH}] }
+    foreach group $TRACKS($channel) {
+        foreach net $group { dict set track_y($channel) $net [expr {$base($channel) + $t * $PITCH}] }
         incr t
     }
 }
+puts "layout: rows at [lmap name {p1 n1 p2 n2} { format %.2f $y_row($name) }] um, rails at\
+[lmap name {r0 r1 r2 r3} { format %.2f $y_rail($name) }] um"
 
-puts "layout: rows at y [lmap name {p2 n2 n1 p1} { format %.2f $y_row($name) }] um,\
-channels from [format %.2f $c2_base] and [format %.2f $c1_base] um"
-# ---------------------------------------------------------------- devices and pins
+# ---------------------------------------------------------------- devices, stubs and joins
 
-set all_pins {}
-foreach name {n1 p1 n2 p2} {
-    lassign $rows($name) kind channel rail list
+set stubs 0
+foreach name {p1 n1 p2 n2} {
+    lassign $rows($name) kind parity channel rail rail_net list
+    set previous {}
     foreach record $list {
-        lassign [build_device $record $y_row($name) 1] gate drain source
-        foreach pin [list $gate $drain $source] {
-            lassign $pin net y x0 x1
-            if {[is_rail_pin $name $net]} {
-                set target $y_rail($rail)
-            } else {
-                set target [dict get $track_y($channel) $net]
+        set bars [lindex [build $record $y_row($name) 1] 0]
+        set sx [lindex $record 6]
+        set lane [expr {0.35 + $parity * $PITCH + $LANE * ceil(($sx - 0.35 - $parity * $PITCH) / $LANE - 1e-6)}]
+        set bar0 [expr {$sx + 0.07}]
+        set bar1 [expr {$sx + [lindex $record 7] - 0.07}]
+        foreach bar $bars {
+            lassign $bar net y
+            rect m2 $bar0 [expr {$y - 0.13}] $bar1 [expr {$y + 0.13}]
+            if {[string index $net 0] eq "+"} {
+                # join the neighbour's bar of the same local net
+                set joined 0
+                foreach other $previous {
+                    lassign $other other_net other_y other_0 other_1
+                    if {$other_net eq $net && abs($other_y - $y) < 1e-3} {
+                        set gap [expr {$other_0 > $bar1 ? [list $bar1 $other_0] : [list $other_1 $bar0]}]
+                        rect m2 [lindex $gap 0] [expr {$y - 0.13}] [lindex $gap 1] [expr {$y + 0.13}]
+                        set joined 1
+                    }
+                }
+                if {!$joined && [lsearch -index 0 $previous $net] >= 0} {
+                    fail "$net of [lindex $record 0 0] is not level with its neighbour"
+                }
+                lappend local($name,$net) $record
+                continue
             }
-            lappend all_pins [list $net $y $target $x0 $x1 $channel [is_rail_pin $name $net]]
+            if {$lane > $bar1 - 0.2} { fail "no lane left for $net in [lindex $record 0 0]" }
+            if {$net eq $rail_net} {
+                set target $y_rail($rail)
+            } elseif {[dict exists $track_y($channel) $net]} {
+                set target [dict get $track_y($channel) $net]
+                dict lappend ends($channel) $net $lane
+            } else {
+                fail "net $net of [lindex $record 0 0] has no track in $channel"
+            }
+            rect m3 [expr {$lane - $STUB / 2}] [expr {min($y, $target) - 0.19}] \
+                [expr {$lane + $STUB / 2}] [expr {max($y, $target) + 0.19}]
+            via2 $lane $y
+            if {$net eq $rail_net} { via2 $lane $target } else { via3 $lane $target }
+            set lane [expr {$lane + $LANE}]
+            incr stubs
         }
+        set previous [lmap bar $bars { list {*}$bar $bar0 $bar1 }]
     }
 }
-puts "layout: [llength $all_pins] pins placed"
+foreach key [array names local] {
+    if {[llength $local($key)] < 2} { fail "local net $key has one pin" }
+}
+puts "layout: [llength [array names local]] local joins, $stubs stubs"
 
-# ---------------------------------------------------------------- stubs
+# ---------------------------------------------------------------- start-up capacitor
 #
-# Each pin gets an m3 stub at the first x in its bar where no other stub comes within the m3
-# space, except one of the same net in the same column. Pins with the narrowest bars choose
-# first, and among those the longest stubs.
+# The MIM capacitor stands right of the bias row. Its top plate leaves on an m4 tab under the plate
+# and drops to the settle track on m3, and its bottom plate rises on m3 to the vss rail above.
 
-set stubs {}
-proc clashes {x y0 y1 net} {
-    foreach stub $::stubs {
-        lassign $stub sx sy0 sy1 other
-        if {$other eq $net && abs($sx - $x) < 0.001} continue
-        if {abs($sx - $x) < 0.68 && $y0 < $sy1 + 0.68 && $sy0 < $y1 + 0.68} { return 1 }
-    }
-    return 0
+set mim_x [q [expr {[lindex $rows(n2) 5 end 6] + [lindex $rows(n2) 5 end 7] + 2.0}]]
+set mim_y [q [expr {$y_row(n2) + 1.0}]]
+box ${mim_x}um ${mim_y}um ${mim_x}um ${mim_y}um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ct w 44.7 l 44.7 wmax 50 lmax 50
+set mim_x1 [expr {$mim_x + 46.56}]
+set mim_y1 [expr {$mim_y + 45.1}]
+set x_max [expr {max($x_max, $mim_x1)}]
+set tab [expr {0.35 + $PITCH + $LANE * ceil(($mim_x + 4.0) / $LANE)}]
+set tab_y [expr {$mim_y - 1.0}]
+rect m4 [expr {$tab - 0.3}] [expr {$tab_y - 0.17}] [expr {$tab + 0.3}] [expr {$mim_y + 1.0}]
+via3 $tab $tab_y
+set settle_y [dict get $track_y(c2) settle]
+rect m3 [expr {$tab - $STUB / 2}] [expr {$settle_y - 0.19}] [expr {$tab + $STUB / 2}] [expr {$tab_y + 0.19}]
+via3 $tab $settle_y
+dict lappend ends(c2) settle $tab
+rect m3 [expr {$mim_x + 2.0}] [expr {$mim_y1 - 0.5}] [expr {$mim_x + 3.0}] [expr {$y_rail(r3) + 0.19}]
+via2 [expr {$mim_x + 2.5}] $y_rail(r3)
+
+# ---------------------------------------------------------------- tracks and columns
+
+set i 0
+foreach net $COLUMNS {
+    dict set column_x $net [expr {$x_max + 2.0 + $i * $PITCH}]
+    incr i
 }
-
-set order [lsort -real -index 1 [lmap pin $all_pins {
-    lassign $pin net y target x0 x1
-    list $pin [expr {round(($x1 - $x0) * 2) * 1000 - abs($target - $y)}]
-}]]
-foreach item $order {
-    lassign [lindex $item 0] net y target x0 x1 channel rail
-    set y0 [expr {min($y, $target)}]
-    set y1 [expr {max($y, $target)}]
-    # a stub of the same net may share a column, so try those first
-    set candidates {}
-    foreach stub $stubs {
-        lassign $stub sx sy0 sy1 other
-        if {$other eq $net && $sx >= $x0 + 0.21 && $sx <= $x1 - 0.21} { lappend candidates $sx }
-    }
-    for {set x [expr {$x0 + 0.21}]} {$x <= $x1 - 0.21 + 1e-6} {set x [expr {$x + 0.05}]} {
-        lappend candidates $x
-    }
-    set found ""
-    foreach x $candidates {
-        if {![clashes $x $y0 $y1 $net]} { set found $x; break }
-    }
-    if {$found eq ""} {
-        puts "layout: no stub column for $net at y [q $y], x [q $x0] to [q $x1]"
-        exit 1
-    }
-    lappend stubs [list $found $y0 $y1 $net]
-    rect m3 [expr {$found - $STUB / 2}] [expr {$y0 - 0.19}] [expr {$found + $STUB / 2}] [expr {$y1 + 0.19}]
-    via2 $found $y
-    if {$rail} {
-        via2 $found $target
-    } else {
-        via3 $found $target
-        dict lappend ends($channel) $net $found
-    }
-}
-puts "layout: [llength $stubs] stubs"
-
-# ---------------------------------------------------------------- tracks and side columns
+set column_x [dict replace $column_x vss [expr {$x_max + 3.0 + $i * $PITCH}]]
 
 foreach channel {c1 c2} {
     dict for {net xs} $ends($channel) {
         set y [dict get $track_y($channel) $net]
         if {[dict exists $column_x $net]} {
-            set cx [dict get $column_x $net]
-            lappend xs $cx
-            via3 $cx $y
+            lappend xs [dict get $column_x $net]
+            via3 [dict get $column_x $net] $y
             dict lappend column_points $net $y
         }
         set a [expr {[tcl::mathfunc::min {*}$xs] - 0.17}]
-        set b [expr {[tcl::mathfunc::max {*}$xs] + 0.17}]
+        set b [expr {max([tcl::mathfunc::max {*}$xs] + 0.17, $a + 1.0)}]
         rect m4 $a [expr {$y - $TRACK / 2}] $b [expr {$y + $TRACK / 2}]
-        set track_end($channel,$net) [list $a $b $y]
+        set span($channel,$net) [list $a $b $y]
+    }
+    foreach group $TRACKS($channel) {
+        set used [lmap net $group { expr {[info exists span($channel,$net)] ? $net : [continue]} }]
+        foreach one $used {
+            foreach other $used {
+                if {$one eq $other} continue
+                lassign $span($channel,$one) a b
+                lassign $span($channel,$other) c d
+                if {$a < $d + 0.3 && $c < $b + 0.3} { fail "$one and $other overlap on their track in $channel" }
+            }
+        }
+        foreach net $group {
+            if {![info exists span($channel,$net)]} { fail "track $net in $channel has no pins" }
+        }
     }
 }
 
-# ---------------------------------------------------------------- rails
+# ---------------------------------------------------------------- rails and wells
 
-# Draw a tap strip with its contacts up to m2 along y from x0 to x1.
-proc rail {net y x0 x1} {
+set tap0 [expr {$x_min - 0.3}]
+set tap1 [expr {$x_max + 0.3}]
+foreach {name net} {r0 vdd r1 vss r2 vdd r3 vss} {
+    set y $y_rail($name)
     if {$net eq "vss"} { set tap psd; set contact psc } else { set tap nsd; set contact nsc }
-    rect $tap $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
-    rect $contact [expr {$x0 + 0.15}] [expr {$y - 0.085}] [expr {$x1 - 0.15}] [expr {$y + 0.085}]
-    rect li $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
-    rect mcon [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
-    rect m1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
-    rect via1 [expr {$x0 + 0.3}] [expr {$y - 0.13}] [expr {$x1 - 0.3}] [expr {$y + 0.13}]
-    rect m2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    rect $tap $tap0 [expr {$y - 0.25}] $tap1 [expr {$y + 0.25}]
+    rect $contact [expr {$tap0 + 0.15}] [expr {$y - 0.085}] [expr {$tap1 - 0.15}] [expr {$y + 0.085}]
+    rect li $tap0 [expr {$y - 0.085}] $tap1 [expr {$y + 0.085}]
+    rect mcon [expr {$tap0 + 0.2}] [expr {$y - 0.085}] [expr {$tap1 - 0.2}] [expr {$y + 0.085}]
+    rect m1 $tap0 [expr {$y - 0.2}] $tap1 [expr {$y + 0.2}]
+    rect via1 [expr {$tap0 + 0.3}] [expr {$y - 0.13}] [expr {$tap1 - 0.3}] [expr {$y + 0.13}]
+    set x [dict get $column_x $net]
+    rect m2 $tap0 [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+    via2 $x $y
+    dict lappend column_points $net $y
 }
-
-set tap0 [expr {$xmin - 0.3}]
-set tap1 [expr {$xmax + 0.3}]
-foreach name {r0 r1 r2} {
-    set net [dict get $RAIL_NET $name]
-    rail $net $y_rail($name) $tap0 $tap1
+foreach {row rail} {p1 r0 p2 r2} {
+    rect nwell [expr {$tap0 - 0.4}] [expr {$y_rail($rail) - 0.6}] [expr {$tap1 + 0.4}] \
+        [expr {$y_row($row) + [lindex $extent($row) 1] + 0.2}]
 }
-
-# n-wells over the pfet rows and their vdd rails
-rect nwell [expr {$tap0 - 0.4}] [expr {$y_rail(r0) - 0.6}] [expr {$tap1 + 0.4}] \
-    [expr {$y_row(p2) + [row_high p2] + 0.2}]
-rect nwell [expr {$tap0 - 0.4}] [expr {$y_row(p1) + [row_low p1] - 0.2}] [expr {$tap1 + 0.4}] \
-    [expr {$y_rail(r2) + 0.6}]
-
-# ---------------------------------------------------------------- compensation capacitor and swing divider
-#
-# Both sit right of the vss column. The capacitor's bottom plate touches the column on m3, and its
-# top plate reaches the vbc column on m4 at the height of the vss rail, where no track runs.
-
-set cap_x [expr {$VSS_X + 0.5}]
-set cap_y [expr {$y_rail(r1) - 12.2}]
-box [q $cap_x]um [q $cap_y]um [q $cap_x]um [q $cap_y]um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xccomp w 24 l 24
-set vbc_x [dict get $column_x vbc]
-rect m4 [expr {$vbc_x - 0.17}] [expr {$y_rail(r1) - 0.17}] [expr {$cap_x + 1.0}] [expr {$y_rail(r1) + 0.17}]
-via3 $vbc_x $y_rail(r1)
-dict lappend column_points vbc $y_rail(r1)
-
-set res_x [expr {$cap_x + 25.86 + 1.2}]
-set res_y [expr {$y_rail(r0) + 1.0}]
-foreach name {xrswing xrbase} dx {0 2.0} length {47 52} {
-    box [q [expr {$res_x + $dx}]]um [q $res_y]um [q [expr {$res_x + $dx}]]um [q $res_y]um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $length guard 0
-}
-
-# vref joins the two lower heads and runs left to its column
-set vref_y [expr {$res_y + 1.0}]
-via1 [expr {$res_x + 0.175}] $vref_y
-via1 [expr {$res_x + 2.175}] $vref_y
-set vref_x [dict get $column_x vref]
-rect m2 [expr {$vref_x - 0.2}] [expr {$vref_y - 0.15}] [expr {$res_x + 2.4}] [expr {$vref_y + 0.15}]
-via2 $vref_x $vref_y
-dict lappend column_points vref $vref_y
-
-# swing divider top to the upper vdd rail, bottom leg to the vss column
-set head [expr {$res_y + 50.75}]
-via1 [expr {$res_x + 0.175}] $head
-via2 [expr {$res_x + 0.175}] $head
-rect m3 [expr {$res_x + 0.175 - $STUB / 2}] [expr {min($head, $y_rail(r2)) - 0.19}] \
-    [expr {$res_x + 0.175 + $STUB / 2}] [expr {max($head, $y_rail(r2)) + 0.19}]
-via2 [expr {$res_x + 0.175}] $y_rail(r2)
-rect m2 $tap1 [expr {$y_rail(r2) - 0.2}] [expr {$res_x + 0.5}] [expr {$y_rail(r2) + 0.2}]
-
-set foot [expr {$res_y + 54.4}]
-via1 [expr {$res_x + 2.175}] $foot
-rect m2 [expr {$VSS_X - 0.2}] [expr {$foot - 0.15}] [expr {$res_x + 2.4}] [expr {$foot + 0.15}]
-via2 $VSS_X $foot
-
-# ---------------------------------------------------------------- columns and supplies
 
 dict for {net points} $column_points {
     set x [dict get $column_x $net]
-    set a [tcl::mathfunc::min {*}$points]
-    set b [tcl::mathfunc::max {*}$points]
-    rect m3 [expr {$x - $STUB / 2}] [expr {$a - 0.19}] [expr {$x + $STUB / 2}] [expr {$b + 0.19}]
+    set half [expr {$net in {vdd vss} ? 0.5 : $STUB / 2}]
+    rect m3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$points] - 0.19}] \
+        [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$points] + 0.19}]
 }
-
-# vdd: both vdd rails out to the left-hand supply column, which also takes the vdd track
-foreach name {r0 r2} {
-    rect m2 [expr {$VDD_X - 0.5}] [expr {$y_rail($name) - 0.2}] $tap0 [expr {$y_rail($name) + 0.2}]
-    via2 $VDD_X $y_rail($name)
-}
-rect m3 [expr {$VDD_X - 0.5}] [expr {$y_rail(r0) - 0.2}] [expr {$VDD_X + 0.5}] [expr {$y_rail(r2) + 0.2}]
-
-# vss: the middle rail out to the right-hand supply column, which reaches the capacitor and divider
-rect m2 $tap1 [expr {$y_rail(r1) - 0.2}] [expr {$VSS_X + 0.5}] [expr {$y_rail(r1) + 0.2}]
-via2 $VSS_X $y_rail(r1)
-rect m3 [expr {$VSS_X - 0.5}] [expr {min($cap_y, $y_rail(r1)) - 0.2}] [expr {$VSS_X + 0.5}] \
-    [expr {max($cap_y + 24.4, $foot) + 0.2}]
 
 # ---------------------------------------------------------------- ports
 
@@ -782,15 +543,13 @@ proc port_label {name layer x y} {
     label $name c $layer
 }
 
-foreach {net channel} {band0 c1 band1 c1 band2 c1 ip c1 in c1 qp c1 qn c1
-                       trima0 c2 trima1 c2 trima2 c2 trima3 c2 trima4 c2
-                       trimb0 c2 trimb1 c2 trimb2 c2 trimb3 c2 trimb4 c2} {
-    lassign $track_end($channel,$net) a b y
+foreach net {itune band0 band1 band2 trima0 trima1 trima2 trima3 trima4 trimb0 trimb1 trimb2 trimb3 trimb4
+             ip in qp qn} {
+    lassign $span(c1,$net) a b y
     port_label $net m4 [expr {($a + $b) / 2.0}] $y
 }
-port_label itune m3 [dict get $column_x itune] [lindex [dict get $column_points itune] 0]
-port_label vdd m3 $VDD_X [expr {($y_rail(r0) + $y_rail(r2)) / 2.0}]
-port_label vss m3 $VSS_X $y_rail(r1)
+port_label vdd m3 [dict get $column_x vdd] $y_rail(r0)
+port_label vss m3 [dict get $column_x vss] $y_rail(r1)
 
 set order 1
 foreach name {vdd vss itune band0 band1 band2 trima0 trima1 trima2 trima3 trima4
@@ -800,8 +559,6 @@ foreach name {vdd vss itune band0 band1 band2 trima0 trima1 trima2 trima3 trima4
     port make $order
     incr order
 }
-
-# ---------------------------------------------------------------- output
 
 select top cell
 puts "layout: pq_ringcore [box width] x [box height] (internal units of 5 nm)"
