@@ -112,7 +112,7 @@ proc describe {entry} {
         return [list r $model 0 [expr {$l / $parts}] 1 [slot_width 2.2 [lanes_needed $entry]]]
     }
     set kind [expr {[string match nfet* $model] ? "n" : "p"}]
-    set nf [expr {[dict get $sizes nf] / $parts}]
+    set nf [expr {max(1, [dict get $sizes nf] / $parts)}]
     set w [expr {[dict get $sizes w] / $parts}]
     set margin [expr {[alternating $l $nf] ? 1.1 : 0.6}]
     set width [slot_width [expr {[body_width $kind $l $nf] + $margin - 0.6}] [lanes_needed $entry]]
@@ -304,15 +304,15 @@ foreach chain {rfs rfr} first {vsm vrefd} last {vstat vref} {
         lappend BIAS_N [expr {$k % 2 ? "$r.$chain$k $a $b" : "$r.$chain$k $b $a"}]
     }
     if {$chain eq "rfs"} {
-        foreach k {1 2 3 4 5 6} { lappend BIAS_N "$r.mcs$k vss vstat vss" }
+        foreach k {1 2 3 4 5 6} { lappend BIAS_N "$r.mcs$k vss vstat vss 2" "$r.mcs$k vss vstat vss 2" }
         lappend BIAS_N "$r.mbsn vsm bypass vstat" "$r.rswing vrefd vdd" "$r.rbase vrefd vss"
     }
 }
-foreach k {1 2 3} { lappend BIAS_N "$r.mcr$k vss vref vss" }
+foreach k {1 2 3} { lappend BIAS_N "$r.mcr$k vss vref vss 2" "$r.mcr$k vss vref vss 2" }
 lappend BIAS_N "$r.mbrn vrefd bypass vref" "$r.rt1 vdd +st1" "$r.rt2 +st2 +st1" "$r.rt3 +st2 +st3" \
     "$r.rt4 +st4 +st3" "$r.rt5 +st4 settle" "$r.min1 bypass settle vss" "$r.min2 bypassb bypass vss"
 set BIAS_P [list "$r.mbsp vsm bypassb vstat" "$r.mbrp vrefd bypassb vref" "$r.mip1 bypass settle vdd" \
-    "$r.mip2 bypassb bypass vdd" "$r.mcvp vdd vp vdd"]
+    "$r.mip2 bypassb bypass vdd" "$r.mcvp vdd vp vdd 2" "$r.mcvp vdd vp vdd 2"]
 
 # rows: kind, lane parity, channel, rail and its net
 proc row {name kind parity channel rail net body} {
@@ -370,13 +370,13 @@ proc track_count {channel} { llength $::TRACKS($channel) }
 
 set y_rail(r0) 0.0
 set y_row(p1) [q [expr {1.0 - [lindex $extent(p1) 0]}]]
-set base(c1) [q [expr {$y_row(p1) + [lindex $extent(p1) 1] + 0.7}]]
-set y_row(n1) [q [expr {$base(c1) + ([track_count c1] - 1) * $PITCH + 0.7 - [lindex $extent(n1) 0]}]]
+set base(c1) [q [expr {$y_row(p1) + [lindex $extent(p1) 1] + 1.8}]]
+set y_row(n1) [q [expr {$base(c1) + ([track_count c1] - 1) * $PITCH + 1.8 - [lindex $extent(n1) 0]}]]
 set y_rail(r1) [q [expr {$y_row(n1) + [lindex $extent(n1) 1] + 1.0}]]
 set y_rail(r2) [q [expr {$y_rail(r1) + 2.6}]]
 set y_row(p2) [q [expr {$y_rail(r2) + 1.0 - [lindex $extent(p2) 0]}]]
-set base(c2) [q [expr {$y_row(p2) + [lindex $extent(p2) 1] + 0.7}]]
-set y_row(n2) [q [expr {$base(c2) + ([track_count c2] - 1) * $PITCH + 0.7 - [lindex $extent(n2) 0]}]]
+set base(c2) [q [expr {$y_row(p2) + [lindex $extent(p2) 1] + 1.8}]]
+set y_row(n2) [q [expr {$base(c2) + ([track_count c2] - 1) * $PITCH + 1.8 - [lindex $extent(n2) 0]}]]
 set y_rail(r3) [q [expr {$y_row(n2) + [lindex $extent(n2) 1] + 1.0}]]
 
 foreach channel {c1 c2} {
@@ -458,7 +458,7 @@ set mim_x1 [expr {$mim_x + 46.56}]
 set mim_y1 [expr {$mim_y + 45.1}]
 set x_max [expr {max($x_max, $mim_x1)}]
 set tab [expr {0.35 + $PITCH + $LANE * ceil(($mim_x + 4.0) / $LANE)}]
-set tab_y [expr {$mim_y - 1.0}]
+set tab_y [expr {$mim_y - 2.0}]
 rect m4 [expr {$tab - 0.3}] [expr {$tab_y - 0.17}] [expr {$tab + 0.3}] [expr {$mim_y + 1.0}]
 via3 $tab $tab_y
 set settle_y [dict get $track_y(c2) settle]
@@ -472,10 +472,9 @@ via2 [expr {$mim_x + 2.5}] $y_rail(r3)
 
 set i 0
 foreach net $COLUMNS {
-    dict set column_x $net [expr {$x_max + 2.0 + $i * $PITCH}]
+    dict set column_x $net [expr {$x_max + 2.0 + $i * 1.5}]
     incr i
 }
-set column_x [dict replace $column_x vss [expr {$x_max + 3.0 + $i * $PITCH}]]
 
 foreach channel {c1 c2} {
     dict for {net xs} $ends($channel) {
@@ -510,12 +509,24 @@ foreach channel {c1 c2} {
 
 set tap0 [expr {$x_min - 0.3}]
 set tap1 [expr {$x_max + 0.3}]
+proc tap {net y x0 x1} {
+    if {$net eq "vss"} { set tap psd; set contact psc } else { set tap nsd; set contact nsc }
+    rect $tap $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    rect $contact [expr {$x0 + 0.15}] [expr {$y - 0.085}] [expr {$x1 - 0.15}] [expr {$y + 0.085}]
+    rect li $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+}
+
+# Tie the substrate and wells on the channel side of each row too, which keeps every diffusion
+# within 15 um of a tap in the tall rows.
+set y_tap(p1) [expr {$y_row(p1) + [lindex $extent(p1) 1] + 0.8}]
+set y_tap(p2) [expr {$y_row(p2) + [lindex $extent(p2) 1] + 0.8}]
+set y_tap(n1) [expr {$y_row(n1) + [lindex $extent(n1) 0] - 0.8}]
+set y_tap(n2) [expr {$y_row(n2) + [lindex $extent(n2) 0] - 0.8}]
+foreach {row net} {p1 vdd p2 vdd n1 vss n2 vss} { tap $net $y_tap($row) $tap0 $tap1 }
+
 foreach {name net} {r0 vdd r1 vss r2 vdd r3 vss} {
     set y $y_rail($name)
-    if {$net eq "vss"} { set tap psd; set contact psc } else { set tap nsd; set contact nsc }
-    rect $tap $tap0 [expr {$y - 0.25}] $tap1 [expr {$y + 0.25}]
-    rect $contact [expr {$tap0 + 0.15}] [expr {$y - 0.085}] [expr {$tap1 - 0.15}] [expr {$y + 0.085}]
-    rect li $tap0 [expr {$y - 0.085}] $tap1 [expr {$y + 0.085}]
+    tap $net $y $tap0 $tap1
     rect mcon [expr {$tap0 + 0.2}] [expr {$y - 0.085}] [expr {$tap1 - 0.2}] [expr {$y + 0.085}]
     rect m1 $tap0 [expr {$y - 0.2}] $tap1 [expr {$y + 0.2}]
     rect via1 [expr {$tap0 + 0.3}] [expr {$y - 0.13}] [expr {$tap1 - 0.3}] [expr {$y + 0.13}]
@@ -526,7 +537,7 @@ foreach {name net} {r0 vdd r1 vss r2 vdd r3 vss} {
 }
 foreach {row rail} {p1 r0 p2 r2} {
     rect nwell [expr {$tap0 - 0.4}] [expr {$y_rail($rail) - 0.6}] [expr {$tap1 + 0.4}] \
-        [expr {$y_row($row) + [lindex $extent($row) 1] + 0.2}]
+        [expr {$y_tap($row) + 0.6}]
 }
 
 dict for {net points} $column_points {
