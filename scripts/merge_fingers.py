@@ -15,6 +15,18 @@ class NetlistError(Exception):
     pass
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number, with its scale suffix (Magic writes large junction perimeters as 1.2031k)."""
+    lower = text.lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if lower.endswith(suffix):
+            return float(lower[:-len(suffix)]) * SUFFIXES[suffix]
+    return float(lower)
+
+
 def parse_device(line):
     fields = line.split()
     if len(fields) < 7:
@@ -25,7 +37,10 @@ def parse_device(line):
         if "=" not in field:
             raise NetlistError(f"unreadable parameter {field!r} in: {line}")
         key, value = field.split("=", 1)
-        values[key.lower()] = float(value)
+        try:
+            values[key.lower()] = number(value)
+        except ValueError:
+            raise NetlistError(f"unreadable number {value!r} in: {line}") from None
     for key in ("w", "l"):
         if key not in values:
             raise NetlistError(f"device without {key}: {line}")

@@ -49,3 +49,21 @@ def test_refuses_a_device_without_width():
 def test_refuses_a_missing_ends():
     with pytest.raises(merge_fingers.NetlistError):
         merged(".subckt cell a\nC0 a 0 1f\n")
+
+
+def test_gate_capacitors_merge_with_scaled_junctions():
+    text = (".subckt cell vss vstat\n"
+            "X0 vss vstat vss vss sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=165.0303 ps=1.2031k w=10 l=20\n"
+            "X1 vss vstat vss vss sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=20\n"
+            "X2 vss vstat vss vss sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=20 l=10\n"
+            ".ends\n")
+    lines, before, after, _ = merged(text)
+    assert (before, after) == (3, 2)
+    device = next(line for line in lines if line.startswith("X0"))
+    assert "w=20 l=20 nf=2" in device
+    assert "ps=1223.68" in device and "as=167.93" in device
+
+
+def test_refuses_a_garbled_number():
+    with pytest.raises(merge_fingers.NetlistError):
+        merged(".subckt cell a\nX0 a g vss vss sky130_fd_pr__nfet_01v8 w=2x l=0.15\n.ends\n")
