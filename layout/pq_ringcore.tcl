@@ -109,11 +109,11 @@ proc describe {entry} {
     set model [dict get $sizes model]
     set l [dict get $sizes l]
     if {[string match res* $model]} {
-        return [list r $model 0 [expr {$l / $parts}] 1 [slot_width 2.2 [lanes_needed $entry]]]
+        return [list r $model 0 [expr {double($l) / $parts}] 1 [slot_width 2.2 [lanes_needed $entry]]]
     }
     set kind [expr {[string match nfet* $model] ? "n" : "p"}]
     set nf [expr {max(1, [dict get $sizes nf] / $parts)}]
-    set w [expr {[dict get $sizes w] / $parts}]
+    set w [expr {double([dict get $sizes w]) / $parts}]
     set margin [expr {[alternating $l $nf] ? 1.1 : 0.6}]
     set width [slot_width [expr {[body_width $kind $l $nf] + $margin - 0.6}] [lanes_needed $entry]]
     return [list $kind $model $w $l $nf $width]
@@ -296,21 +296,35 @@ foreach k {1 2 3 4 5 6 7} { lappend REPLICA_P "$r.mrls$k vdd t${k}b +rls$k" "$r.
 lappend REPLICA_P "$r.motapd vdd otad otad" "$r.motapm vdd otad vp"
 
 # bias: static master and filter, swing reference and filter, start-up timer
-set BIAS_N [list "$r.mstat vsm vsm vss" "$r.rstat vsm vdd"]
-foreach chain {rfs rfr} first {vsm vrefd} last {vstat vref} {
-    for {set k 1} {$k <= 8} {incr k} {
-        set a [expr {$k == 1 ? $first : "+$chain[expr {$k - 1}]"}]
-        set b [expr {$k == 8 ? $last : "+$chain$k"}]
-        lappend BIAS_N [expr {$k % 2 ? "$r.$chain$k $a $b" : "$r.$chain$k $b $a"}]
+
+# A series chain drawn in equal segments of at most 40 um, which keeps the bias row as low as the
+# MIM capacitor. Both ends come out; the joints alternate between the top and bottom heads.
+proc chain {name keys first last} {
+    set segments {}
+    foreach key $keys {
+        set parts [expr {int(ceil([dict get [size $key] l] / 40.0 - 1e-9))}]
+        for {set i 0} {$i < $parts} {incr i} { lappend segments [list $key $parts] }
     }
-    if {$chain eq "rfs"} {
-        foreach k {1 2 3 4 5 6} { lappend BIAS_N "$r.mcs$k vss vstat vss 2" "$r.mcs$k vss vstat vss 2" }
-        lappend BIAS_N "$r.mbsn vsm bypass vstat" "$r.rswing vrefd vdd" "$r.rbase vrefd vss"
+    set count [llength $segments]
+    set list {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $segments $i] key parts
+        set a [expr {$i == 0 ? $first : "+$name$i"}]
+        set b [expr {$i == $count - 1 ? $last : "+$name[expr {$i + 1}]"}]
+        lappend list [expr {$i % 2 ? "$key $b $a $parts" : "$key $a $b $parts"}]
     }
+    return $list
 }
+proc keys {prefix count} { lmap k [lrange {1 2 3 4 5 6 7 8} 0 $count-1] { string cat pq_ringcore.$prefix $k } }
+
+set BIAS_N [concat [list "$r.mstat vsm vsm vss" "$r.rstat vsm vdd"] [chain fs [keys rfs 8] vsm vstat]]
+foreach k {1 2 3 4 5 6} { lappend BIAS_N "$r.mcs$k vss vstat vss 2" "$r.mcs$k vss vstat vss 2" }
+lappend BIAS_N "$r.mbsn vsm bypass vstat"
+set BIAS_N [concat $BIAS_N [chain sw $r.rswing vrefd vdd] [chain sb $r.rbase vrefd vss] [chain fr [keys rfr 8] vrefd vref]]
 foreach k {1 2 3} { lappend BIAS_N "$r.mcr$k vss vref vss 2" "$r.mcr$k vss vref vss 2" }
-lappend BIAS_N "$r.mbrn vrefd bypass vref" "$r.rt1 vdd +st1" "$r.rt2 +st2 +st1" "$r.rt3 +st2 +st3" \
-    "$r.rt4 +st4 +st3" "$r.rt5 +st4 settle" "$r.min1 bypass settle vss" "$r.min2 bypassb bypass vss"
+lappend BIAS_N "$r.mbrn vrefd bypass vref"
+set BIAS_N [concat $BIAS_N [chain st [keys rt 5] vdd settle]]
+lappend BIAS_N "$r.min1 bypass settle vss" "$r.min2 bypassb bypass vss"
 set BIAS_P [list "$r.mbsp vsm bypassb vstat" "$r.mbrp vrefd bypassb vref" "$r.mip1 bypass settle vdd" \
     "$r.mip2 bypassb bypass vdd" "$r.mcvp vdd vp vdd 2" "$r.mcvp vdd vp vdd 2"]
 
@@ -322,18 +336,18 @@ proc row {name kind parity channel rail net body} {
 }
 row p1 p 0 c1 r0 vdd {
     set x [run -0.7 -1 [cell_p a ip in]]
-    run $x -1 [block pq_banddec $DECODE_P]
+    set ::edge(p1) [run $x -1 [block pq_banddec $DECODE_P]]
     set x [run 0.7 1 [cell_p b qp qn]]
     run $x 1 $REPLICA_P
 }
 row n1 n 1 c1 r1 vss {
     set x [run -0.7 -1 [cell_n a qn qp ip in]]
-    run $x -1 [block pq_banddec $DECODE_N]
+    set ::edge(n1) [run $x -1 [block pq_banddec $DECODE_N]]
     set x [run 0.7 1 [cell_n b ip in qp qn]]
     run $x 1 $REPLICA_N
 }
-row p2 p 0 c2 r2 vdd { run 0 1 $BIAS_P }
-row n2 n 1 c2 r3 vss { run 0 1 $BIAS_N }
+row p2 p 0 c2 r2 vdd { run [expr {min($edge(p1), $edge(n1))}] 1 $BIAS_P }
+row n2 n 1 c2 r3 vss { run [expr {min($edge(p1), $edge(n1))}] 1 $BIAS_N }
 
 # Channel tracks, bottom up. Nets on one track must not overlap. The ring nodes sit mid-channel,
 # interleaved as ip, qp, in, qn, so that no node runs beside its complement.
@@ -365,6 +379,9 @@ foreach name {p1 n1 p2 n2} {
     }
     set extent($name) [list $low $high]
 }
+
+# leave room in the bias row for the MIM capacitor, 45.1 um high over the row line plus 1 um
+lset extent(n2) 1 [expr {max([lindex $extent(n2) 1], 47.6)}]
 
 proc track_count {channel} { llength $::TRACKS($channel) }
 
@@ -448,9 +465,9 @@ puts "layout: [llength [array names local]] local joins, $stubs stubs"
 # ---------------------------------------------------------------- start-up capacitor
 #
 # The MIM capacitor stands right of the bias row. Its top plate leaves on an m4 tab under the plate
-# and drops to the settle track on m3, and its bottom plate rises on m3 to the vss rail above.
+# and drops to the settle track on m3, and its bottom plate rises on m3 beside the plate to the vss rail above.
 
-set mim_x [q [expr {[lindex $rows(n2) 5 end 6] + [lindex $rows(n2) 5 end 7] + 2.0}]]
+set mim_x [q [expr {[lindex $rows(n2) 5 end 6] + [lindex $rows(n2) 5 end 7] + 3.0}]]
 set mim_y [q [expr {$y_row(n2) + 1.0}]]
 box ${mim_x}um ${mim_y}um ${mim_x}um ${mim_y}um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ct w 44.7 l 44.7 wmax 50 lmax 50
@@ -465,8 +482,8 @@ set settle_y [dict get $track_y(c2) settle]
 rect m3 [expr {$tab - $STUB / 2}] [expr {$settle_y - 0.19}] [expr {$tab + $STUB / 2}] [expr {$tab_y + 0.19}]
 via3 $tab $settle_y
 dict lappend ends(c2) settle $tab
-rect m3 [expr {$mim_x + 2.0}] [expr {$mim_y1 - 0.5}] [expr {$mim_x + 3.0}] [expr {$y_rail(r3) + 0.19}]
-via2 [expr {$mim_x + 2.5}] $y_rail(r3)
+rect m3 [expr {$mim_x - 1.4}] [expr {$mim_y1 - 1.0}] [expr {$mim_x + 1.0}] [expr {$y_rail(r3) + 0.19}]
+via2 [expr {$mim_x - 0.9}] $y_rail(r3)
 
 # ---------------------------------------------------------------- tracks and columns
 
