@@ -132,7 +132,7 @@ proc run {x direction entries} {
 
 set serial 0
 
-# Draw one placed device at row height y, or only measure it; returns its bars {net y} and extent.
+# Draw one placed device at row height y, or only measure it. It returns the bars {net y} and the extent.
 proc build {record y draw} {
     lassign $record entry kind model w l nf sx width flip
     set nets [lrange $entry 1 end]
@@ -222,7 +222,7 @@ proc build {record y draw} {
 
 # ---------------------------------------------------------------- tables
 
-# delay cell, from the centre line outward; n row over the channel, p row under it
+# delay cell from the centre line outward, n row over the channel and p row under it
 proc cell_n {c inp inn outp outn} {
     set d pq_dcell
     set list [list "$d.min1 tail$c $inp $outn" "$d.mlatch1 tail$c $outp $outn" \
@@ -298,7 +298,7 @@ lappend REPLICA_P "$r.motapd vdd otad otad" "$r.motapm vdd otad vp"
 # bias: static master and filter, swing reference and filter, start-up timer
 
 # A series chain drawn in equal segments of at most 40 um, which keeps the bias row as low as the
-# MIM capacitor. Both ends come out; the joints alternate between the top and bottom heads.
+# MIM capacitor. Both ends come out, and the joints alternate between the top and bottom heads.
 proc chain {name keys first last} {
     set segments {}
     foreach key $keys {
