@@ -285,14 +285,18 @@ foreach k {1 2 3 4 5 6 7} { lappend REPLICA_N "$r.mrstat$k reptail vstat +rss$k"
 lappend REPLICA_N "$r.mrtrim reptail vstat +rtrim" "$r.mrtrimsw vss vdd +rtrim" \
     "$r.mrtune0 +rst0 itune reptail" "$r.rrtune0 +rst0 vss"
 foreach k {1 2 3 4 5 6 7} {
-    # the replica's resistors are twice the cells', so each is drawn as two in series
-    lappend REPLICA_N "$r.mrtune$k reptail itune +rtt$k" "$r.mrts$k +rtr$k t$k +rtt$k" \
-        "$r.rrtune$k +rtr$k +rtm$k 2" "$r.rrtune$k vss +rtm$k 2"
+    lappend REPLICA_N "$r.mrtune$k reptail itune +rtt$k" "$r.mrts$k +rtr$k t$k +rtt$k" "$r.rrtune$k +rtr$k vss"
 }
 lappend REPLICA_N "$r.motaa otat rep otad" "$r.motab otat vref vp" "$r.motat vss vstat otat" \
     "$r.mtune +stm itune itune" "$r.rtune +stm vss"
 set REPLICA_P [list "$r.mrload0 vdd vp rep"]
-foreach k {1 2 3 4 5 6 7} { lappend REPLICA_P "$r.mrls$k vdd t${k}b +rls$k" "$r.mrload$k rep vp +rls$k" }
+foreach k {1 2 3 4 5 6 7} {
+    if {$k < 6} {
+        lappend REPLICA_P "$r.mrls$k vdd t${k}b +rls$k" "$r.mrload$k rep vp +rls$k"
+    } else {
+        lappend REPLICA_P "$r.mrls$k vdd t${k}b +rls$k 2" "$r.mrload$k rep vp +rls$k" "$r.mrls$k vdd t${k}b +rls$k 2"
+    }
+}
 lappend REPLICA_P "$r.motapd vdd otad otad" "$r.motapm vdd otad vp"
 
 # bias: static master and filter, swing reference and filter, start-up timer
@@ -324,9 +328,9 @@ set BIAS_N [concat $BIAS_N [chain sw $r.rswing vrefd vdd] [chain sb $r.rbase vre
 foreach k {1 2 3} { lappend BIAS_N "$r.mcr$k vss vref vss 2" "$r.mcr$k vss vref vss 2" }
 lappend BIAS_N "$r.mbrn vrefd bypass vref"
 set BIAS_N [concat $BIAS_N [chain st [keys rt 5] vdd settle]]
-lappend BIAS_N "$r.min1 bypass settle vss" "$r.min2 bypassb bypass vss"
+lappend BIAS_N "$r.min1 bypass settle vss" "$r.min2 bypassb bypass vss" "$r.rzvp vp zvp"
 set BIAS_P [list "$r.mbsp vsm bypassb vstat" "$r.mbrp vrefd bypassb vref" "$r.mip1 bypass settle vdd" \
-    "$r.mip2 bypassb bypass vdd" "$r.mcvp vdd vp vdd 2" "$r.mcvp vdd vp vdd 2"]
+    "$r.mip2 bypassb bypass vdd" "$r.mcvp vdd zvp vdd 2" "$r.mcvp vdd zvp vdd 2"]
 
 # rows: kind, lane parity, channel, rail and its net
 proc row {name kind parity channel rail net body} {
@@ -357,7 +361,7 @@ set TRACKS(c1) {
     {trima4b trimb4b} {band0 rep} {band1 reptail} {band2 otad} otat vref vdd t1 t2 t3 t4 t5 t6 t7
     vstat itune {taila tailb}
 }
-set TRACKS(c2) {vp vdd vsm vrefd bypassb bypass settle vref vstat}
+set TRACKS(c2) {vp zvp vdd vsm vrefd bypassb bypass settle vref vstat}
 
 # nets that join the channels and rails on an m3 column right of the rows
 set COLUMNS {vp vref vstat vdd vss}
