@@ -10,6 +10,7 @@ CORNER ?= tt
 JOBS ?= 4
 BLOCK_BENCHES := pfd cp pfd_cp hold vtoi ring bufalone div iqdet iqdet_phase
 CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
+MODEL_CROSSINGS := ss_cold
 
 # transistor loop at the typical corner, with the bench's progress as it runs
 all: loop
@@ -56,11 +57,12 @@ blocks: layout
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-# block testbenches and the osc bench at the four crossing corners of benches/crossings.toml,
-# tabled in doc/crossings.md
+# block testbenches and the osc bench at the four crossing corners of benches/crossings.toml, the
+# model bench at ss_cold for its tuning pole and phase margin, tabled in doc/crossings.md
 crossings: layout
-	mkdir -p build; status=0; for bench in $(BLOCK_BENCHES) osc; do \
-		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
+	mkdir -p build; status=0; for run in $(addsuffix :$(CROSSINGS),$(BLOCK_BENCHES) osc) model:$(MODEL_CROSSINGS); do \
+		bench=$${run%%:*}; \
+		signoff sim benches/crossings.toml $$bench --corner $${run#*:} -j $(JOBS) \
 			--out build/crossings/$$bench > build/crossings.log 2>&1 || status=1; \
 		cat build/crossings.log; cp build/crossings.log build/crossings/$$bench/sim.log; \
 		git rev-parse --short HEAD > build/crossings/$$bench/commit; \

@@ -12,6 +12,8 @@ REF_DELAY = 5e-9
 PATH_STEP = 0.015                     # vctrl step for the tuning path's group delay, each way
 PATH_STEP_TIME = 25e-9
 PATH_STEP_STOP = 70e-9
+PATH_PROBES = {"tune_gate": "v(xvtoi.tune_gate)", "itune": "i(vitune)", "itune_gate": "v(itune)",
+               "vp": "v(xring.vp)"}
 DELAY_FB_LAG = 3e-9                   # fb behind ref in the detector-to-pump delay run, so the up current settles
 FILTER_HIGH_HZ = 10e9
 FILTER_MID_HZ = 1e6
@@ -40,10 +42,11 @@ XRN2 ref refb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 def ring_master(bench, drain):
     """The ring's own itune mirror master, read from the simulated netlist, with its drain moved.
 
-    The master is every device of pq_ringcore that is diode-connected on itune with its source at
-    vss: one line in the schematic, one line a finger in the extracted netlist."""
+    The master is every device of pq_ringcore that is diode-connected on itune: one line in the
+    schematic, one line a finger in the extracted netlist. Its source is vss or a node that the
+    degeneration resistors take to vss, and those resistors are copied with it."""
+    devices = []
     inside = False
-    model, length, width = None, None, 0.0
     for line in bench.netlist.read_text().splitlines():
         fields = line.split("$")[0].split()
         if not fields:
@@ -51,25 +54,42 @@ def ring_master(bench, drain):
         keyword = fields[0].lower()
         if keyword == ".subckt":
             inside = len(fields) > 1 and fields[1].lower() == "pq_ringcore"
-            continue
-        if keyword == ".ends":
+        elif keyword == ".ends":
             inside = False
-            continue
-        if not inside or not keyword.startswith("x") or len(fields) < 6:
+        elif inside and keyword.startswith("x"):
+            devices.append((line, fields))
+
+    # diode-connected devices on itune
+    model, length, width, source = None, None, 0.0, None
+    for line, fields in devices:
+        if len(fields) < 6:
             continue
         first, gate, second = (field.lower() for field in fields[1:4])
-        if gate != "itune" or {first, second} != {"itune", "vss"}:
+        if gate != "itune" or "itune" not in (first, second) or first == second:
             continue
         values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
         if "w" not in values or "l" not in values:
             raise SimulationError(f"{bench.netlist}: itune mirror device without w and l: {line}")
-        if length is not None and float(values["l"]) != length:
-            raise SimulationError(f"{bench.netlist}: itune mirror devices of different lengths")
-        model, length = fields[5], float(values["l"])
+        node = second if first == "itune" else first
+        if length is not None and (float(values["l"]) != length or node != source):
+            raise SimulationError(f"{bench.netlist}: itune mirror devices of different lengths or sources")
+        model, length, source = fields[5], float(values["l"]), node
         width += float(values["w"])
     if model is None:
         raise SimulationError(f"{bench.netlist}: pq_ringcore has no itune mirror master")
-    return f"Xmaster {drain} itune 0 0 {model} w={width:.6g} l={length:.6g}"
+    if source == "vss":
+        return f"Xmaster {drain} itune 0 0 {model} w={width:.6g} l={length:.6g}"
+
+    # degeneration from the master's source to vss
+    lines = [f"Xmaster {drain} itune {drain}_source 0 {model} w={width:.6g} l={length:.6g}"]
+    for line, fields in devices:
+        ends = {field.lower() for field in fields[1:3]}
+        if ends == {source, "vss"} and "res" in fields[4].lower() and len(fields) >= 5:
+            settings = " ".join(field for field in fields[5:] if "=" in field)
+            lines.append(f"Xmaster_r{len(lines)} {drain}_source 0 0 {fields[4]} {settings}")
+    if len(lines) == 1:
+        raise SimulationError(f"{bench.netlist}: the itune master's source {source} has no resistor to vss")
+    return "\n".join(lines)
 
 
 def itune_points(bench, vdd, volts):
@@ -240,14 +260,27 @@ def delay_to_half(time, ref, pump, vdd, period):
 
 def path_delay(bench, vdd, band, vlock):
     """Group delay from vctrl through pq_vtoi and the ring to its frequency, for a small step."""
+    return path_step(bench, vdd, band, vlock)[0]
+
+
+def path_step(bench, vdd, band, vlock):
+    """The tuning path's group delay, as path_delay gives it, and the lag of each node of the path
+    (PATH_PROBES) behind the same step."""
     low, high = vlock - PATH_STEP, vlock + PATH_STEP
     stimulus = f"""
-* vctrl stepped at a low impedance, pump parked as ibcp's load
+* vctrl stepped at a low impedance, pump parked as ibcp's load, itune sensed
 Vctrl vctrl 0 PWL(0 {low} {PATH_STEP_TIME - 50e-12} {low} {PATH_STEP_TIME + 50e-12} {high})
-Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xvtoi vdd 0 vctrl itune_out vmid ibcp pq_vtoi
+Vitune itune_out itune 0
 Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
 """
-    return core.step_delay(bench, vdd, band, stimulus, PATH_STEP_TIME, PATH_STEP_STOP, "path_step")
+    tau = core.step_delay(bench, vdd, band, stimulus, PATH_STEP_TIME, PATH_STEP_STOP, "path_step",
+                          probes=list(PATH_PROBES.values()))
+    time, vectors = measure.read_wrdata(bench.folder / "path_step_probes.txt", list(PATH_PROBES))
+    before = (PATH_STEP_TIME - 13e-9, PATH_STEP_TIME)
+    after = (PATH_STEP_STOP - 15e-9, PATH_STEP_STOP)
+    lags = {name: measure.step_lag(time, vectors[name], PATH_STEP_TIME, before, after) for name in PATH_PROBES}
+    return tau, lags
 
 
 def noise_deck(bench, vctrl):

@@ -123,10 +123,11 @@ def tuning_deck(bench, vdd, points):
     return deck + "\n".join(control) + "\n", runs
 
 
-def step_delay(bench, vdd, band, stimulus, step_time, stop, name):
+def step_delay(bench, vdd, band, stimulus, step_time, stop, name, probes=()):
     """Group delay of the ring's frequency behind a step at step_time in the stimulus lines,
-    which feed itune or vctrl."""
+    which feed itune or vctrl. Any probes (ngspice vectors) are written to NAME_probes.txt."""
     step = run_times(band)[1]
+    probe_line = f"wrdata {name}_probes.txt {' '.join(probes)}" if probes else ""
     deck = bench.deck_head("PIGQUAD oscillator step response")
     deck += fixture(vdd)
     deck += stimulus
@@ -138,6 +139,7 @@ set numdgt=12
 {band_set}
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 wrdata {name}.txt v(i)
+{probe_line}
 .endc
 .end
 """

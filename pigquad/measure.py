@@ -160,6 +160,36 @@ def group_delay(edges, step_time, before, after):
     return ((f_before - f_after) * step_time + count_before - count_after) / (f_after - f_before)
 
 
+def step_lag(time, value, step_time, before, after):
+    """Lag of a node behind an input step at step_time: the area between its final level and its
+    response from the step on, over the size of its move.
+
+    The levels are the means over the `before` and `after` windows, and a ripple of amplitude a at
+    angular frequency w leaves at most a / (w * move) in the lag. For a chain of first-order poles
+    and delays the lag is the sum of their time constants and delays, as the ring's group delay is.
+    """
+    time, value = _check_waveform(time, value)
+    if before[1] > step_time or after[0] < step_time or after[1] > time[-1] or before[0] < time[0]:
+        raise MeasureError("the windows must lie inside the run, before and after the step")
+    levels = []
+    for start, stop in (before, after):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 3:
+            raise MeasureError(f"fewer than 3 samples between {start:.4g} and {stop:.4g} s")
+        levels.append(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    move = levels[1] - levels[0]
+    if abs(move) <= 1e-9 * max(abs(levels[0]), abs(levels[1]), 1e-30):
+        raise MeasureError("the node did not move with the step")
+
+    # mean of the running area over the after window, which leaves less of the ripple in it
+    span = (time >= step_time) & (time <= after[1])
+    shortfall = (levels[1] - value[span]) / move
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (shortfall[1:] + shortfall[:-1]) * np.diff(time[span]))])
+    settled = time[span] >= after[0]
+    late = time[span][settled]
+    return float(np.trapezoid(area[settled], late) / (late[-1] - late[0]))
+
+
 def edges_between(marks, edges):
     """Number of edges in each interval [marks[k], marks[k + 1])."""
     marks = np.asarray(marks, dtype=float)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from pigquad import core, cosim, measure, quadrature
-from pigquad.blocks import F_REF, dc_sweep, filter_values, path_delay, pump_delay, vtoi_noise
+from pigquad.blocks import F_REF, dc_sweep, filter_values, path_step, pump_delay, vtoi_noise
 from pigquad.pll import load_model
 from pigquad.spice import Bench, SimulationError, bench_main, progress
 
@@ -93,9 +93,10 @@ def main():
     nominal = lock_point(volts, itune, laws[chosen[N_NOMINAL]], N_NOMINAL * F_REF)
     if nominal is None:
         raise SimulationError(f"band {chosen[N_NOMINAL]} does not reach {N_NOMINAL * F_REF / 1e6:.0f} MHz")
-    tau = path_delay(bench, vdd, chosen[N_NOMINAL], nominal[0])
+    tau, lags = path_step(bench, vdd, chosen[N_NOMINAL], nominal[0])
     pole_hz = 1.0 / (2 * math.pi * tau)
-    progress(f"tuning path group delay {tau * 1e9:.3f} ns, pole {pole_hz / 1e6:.1f} MHz")
+    progress(f"tuning path group delay {tau * 1e9:.3f} ns, pole {pole_hz / 1e6:.1f} MHz; lag behind the "
+             "vctrl step: " + ", ".join(f"{name} {lag * 1e9:.3f} ns" for name, lag in lags.items()))
 
     # linear loop at every band and N that reaches its frequency
     margins, bandwidths, bw_nominal, noise_point = [], [], None, None

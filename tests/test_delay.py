@@ -60,3 +60,45 @@ def test_too_few_edges_fail():
     edges = lagged_edges(F1, F2, tau=3e-9)
     with pytest.raises(measure.MeasureError):
         measure.group_delay(edges[:5], T_STEP, (5e-9, T_STEP), (T_STEP + 45e-9, 80e-9))
+
+
+def node_step(low, high, tau, delay=0.0, ripple=0.0, stop=70e-9):
+    """A node's response to the step: a delay, a first-order lag and a ripple at 650 MHz."""
+    time = np.linspace(0.0, stop, 14001)
+    late = np.clip(time - T_STEP - delay, 0.0, None)
+    value = low + (high - low) * (1 - np.exp(-late / tau))
+    return time, value + ripple * np.sin(2 * math.pi * 650e6 * time)
+
+
+@pytest.mark.parametrize("low, high", [(0.6, 0.62), (0.62, 0.6)])
+def test_node_lag_of_a_first_order_step(low, high):
+    time, value = node_step(low, high, tau=2e-9)
+    lag = measure.step_lag(time, value, T_STEP, (12e-9, T_STEP), (55e-9, 70e-9))
+    assert lag == pytest.approx(2e-9, rel=0.01)
+
+
+def test_node_lag_adds_the_delay_and_averages_the_ripple():
+    time, value = node_step(30e-6, 31e-6, tau=1.5e-9, delay=0.5e-9, ripple=0.1e-6)
+    lag = measure.step_lag(time, value, T_STEP, (12e-9, T_STEP), (55e-9, 70e-9))
+    assert lag == pytest.approx(2e-9, rel=0.03)
+
+
+def test_node_that_does_not_move_fails():
+    time, value = node_step(0.6, 0.6, tau=2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_lag(time, value, T_STEP, (12e-9, T_STEP), (55e-9, 70e-9))
+
+
+def test_node_windows_outside_the_run_fail():
+    time, value = node_step(0.6, 0.62, tau=2e-9, stop=60e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.step_lag(time, value, T_STEP, (12e-9, T_STEP), (55e-9, 70e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.step_lag(time, value, T_STEP, (12e-9, T_STEP + 1e-9), (45e-9, 60e-9))
+
+
+def test_garbled_node_waveform_fails():
+    time, value = node_step(0.6, 0.62, tau=2e-9)
+    value[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.step_lag(time, value, T_STEP, (12e-9, T_STEP), (55e-9, 70e-9))

@@ -89,3 +89,35 @@ def test_master_is_required(tmp_path):
     bench.netlist.write_text(".subckt pq_ringcore vdd vss itune\n.ends\n")
     with pytest.raises(SimulationError):
         blocks.ring_master(bench, "itune_m")
+
+
+DEGENERATED = """.subckt pq_ringcore vdd vss itune band0
+Xmtune itune itune stm vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 nf=2 $ tune master
+Xrtune stm vss vss sky130_fd_pr__res_high_po_0p69 l=11.7 $ its degeneration
+Xmleg tail itune st0 vss sky130_fd_pr__nfet_01v8 w=16.72 l=0.3 nf=2
+Xrleg st0 vss vss sky130_fd_pr__res_high_po_0p69 l=5.1
+.ends
+"""
+
+
+def test_master_keeps_its_degeneration(tmp_path):
+    bench = FakeBench(tmp_path)
+    bench.netlist.write_text(DEGENERATED)
+    assert blocks.ring_master(bench, "itune_m").splitlines() == [
+        "Xmaster itune_m itune itune_m_source 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3",
+        "Xmaster_r1 itune_m_source 0 0 sky130_fd_pr__res_high_po_0p69 l=11.7"]
+
+
+def test_degenerated_master_needs_its_resistor(tmp_path):
+    bench = FakeBench(tmp_path)
+    bench.netlist.write_text(DEGENERATED.replace("Xrtune stm vss", "Xrtune stm vdd"))
+    with pytest.raises(SimulationError):
+        blocks.ring_master(bench, "itune_m")
+
+
+def test_master_fingers_on_different_sources_fail(tmp_path):
+    bench = FakeBench(tmp_path)
+    bench.netlist.write_text(DEGENERATED.replace(
+        "Xmleg tail itune st0", "Xmtwo itune itune st0"))
+    with pytest.raises(SimulationError):
+        blocks.ring_master(bench, "itune_m")

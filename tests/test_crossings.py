@@ -1,0 +1,74 @@
+"""Tests of the crossings table."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "crossings.py"
+
+MODEL_LOG = """ss_cold: ngspice path_step.sp
+tuning path group delay 3.412 ns, pole 46.6 MHz
+pm_min_deg = 58.25
+bw_max_mhz = 3.1
+pole_mhz = 46.64
+"""
+
+
+def write_run(folder, bench, corner, log):
+    run = folder / bench / "spec" / bench / corner
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(log)
+    (folder / bench / "commit").write_text("abc1234\n")
+
+
+def table(folder):
+    return subprocess.run([sys.executable, str(SCRIPT), str(folder), "benches/crossings.toml"],
+                          capture_output=True, text=True, check=False)
+
+
+def test_model_rows_hold_the_pole_and_margin(tmp_path):
+    print("crossings: model at ss_cold beside a block bench at two corners")
+    write_run(tmp_path, "model", "ss_cold", MODEL_LOG)
+    write_run(tmp_path, "hold", "ss_cold", "hold_us = 0.31\n")
+    write_run(tmp_path, "hold", "ff_hot_low", "hold_us = 0.22\n")
+    result = table(tmp_path)
+    assert result.returncode == 0, result.stderr
+    model = result.stdout.split("## model")[1]
+    assert "| figure | ss_cold |" in model
+    assert "| pole_mhz | 46.64 |" in model
+    assert "| pm_min_deg | 58.25 |" in model
+    assert "bw_max_mhz" not in model
+    assert "No run log" not in model
+    hold = result.stdout.split("## hold")[1].split("## model")[0]
+    assert "| hold_us | 0.22 | 0.31 |" in hold
+    assert "No run log at ss_low_rc, ff_high_rc." in hold
+
+
+def test_model_without_its_margin_fails(tmp_path):
+    print("crossings: model log without pm_min_deg")
+    write_run(tmp_path, "model", "ss_cold", MODEL_LOG.replace("pm_min_deg = 58.25\n", ""))
+    result = table(tmp_path)
+    assert result.returncode != 0
+    assert "model.pm_min_deg at ss_cold" in result.stderr
+
+
+def test_garbled_model_figure_fails(tmp_path):
+    print("crossings: model log with a garbled pole")
+    write_run(tmp_path, "model", "ss_cold", MODEL_LOG.replace("pole_mhz = 46.64", "pole_mhz = n/a"))
+    result = table(tmp_path)
+    assert result.returncode != 0
+    assert "model.pole_mhz at ss_cold" in result.stderr
+
+
+def test_model_run_at_another_corner_only_fails(tmp_path):
+    print("crossings: model run at ff_hot_low, not at ss_cold")
+    write_run(tmp_path, "model", "ff_hot_low", MODEL_LOG)
+    result = table(tmp_path)
+    assert result.returncode != 0
+    assert "No run log at ss_cold." in result.stdout
+
+
+def test_no_runs_fail(tmp_path):
+    print("crossings: empty folder")
+    result = table(tmp_path)
+    assert result.returncode != 0
