@@ -118,10 +118,14 @@ def main():
                 bw_nominal = bandwidth
             if n == N_NOISE and band == chosen[n]:
                 noise_point = (vlock, loop)
-    for n in N_RANGE:
-        if lock_point(volts, itune, laws[chosen[n]], n * F_REF) is None:
-            raise SimulationError(f"N = {n}: band {chosen[n]}, which the search picks, does not reach "
-                                  f"{n * F_REF / 1e6:.0f} MHz inside the window")
+    # An N that the searched band misses fails the bench at its end, after the other figures are
+    # printed for the log, because every row needs every N.
+    unreached = [f"N = {n}: band {chosen[n]}, which the search picks, does not reach {n * F_REF / 1e6:.0f} MHz "
+                 "inside the window" for n in N_RANGE if lock_point(volts, itune, laws[chosen[n]], n * F_REF) is None]
+    for reason in unreached:
+        progress(reason)
+    if noise_point is None:
+        raise SimulationError(unreached[-1])
 
     # pq_vtoi's itune noise through the loop at N = 16
     vlock, loop = noise_point
@@ -145,18 +149,17 @@ def main():
     # A cold start that never locks leaves lock_us unprinted, which fails its row, and the
     # bench still prints the linear loop's figures so that their rows are judged.
     osdi, vvp = cosim.build(bench.folder)
-    lock_times = []
+    lock_times = {}
     for n in N_COLD_START:
         run = cosim.Run(f"cold_start_n{n}", COLD_START_CYCLES, n=n, loop=loop, **quadrature.logic_settings(iq_model))
         trace, _ = cosim.simulate(run, bench.folder, osdi, vvp)
         try:
-            lock_times.append(cosim.cold_start_lock(trace))
+            lock_times[n] = cosim.cold_start_lock(trace)
         except measure.MeasureError as error:
             progress(f"cold start at N {n}: no lock ({error}), so lock_us is not printed")
-            lock_times = None
-            break
+            continue
         progress(f"cold start at N {n}: band {trace.word(cosim.BAND, trace.stop)}, "
-                 f"lock {lock_times[-1] * 1e6:.3f} us after the band search")
+                 f"lock {lock_times[n] * 1e6:.3f} us after the band search")
 
     lines = [
         measure.format_figure("pm_min_deg", min(margins)),
@@ -174,9 +177,11 @@ def main():
         lines.append(measure.format_figure(f"dlnf_dlni_b{band}", float(laws[band].log_slope(mid_current))))
     iq_figures = {"trim_step_deg": step, **detector, "iq_offset_deg": iq_model["offset"]}
     lines += [measure.format_figure(name, value) for name, value in iq_figures.items()]
-    if lock_times is not None:
-        lines.append(measure.format_figure("lock_us", max(lock_times) * 1e6))
-    print("\n".join(lines))
+    if len(lock_times) == len(N_COLD_START):
+        lines.append(measure.format_figure("lock_us", max(lock_times.values()) * 1e6))
+    print("\n".join(lines), flush=True)
+    if unreached:
+        raise SimulationError("; ".join(unreached))
 
 
 if __name__ == "__main__":
