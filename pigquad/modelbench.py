@@ -70,21 +70,21 @@ def main():
     delay = pump_delay(bench)
     progress(f"filter {r / 1e3:.3f} kohm, {c1 * 1e12:.2f} pF, {c2 * 1e12:.3f} pF; pump delay {delay * 1e12:.0f} ps")
 
-    # bands at the ends of the tuning window
-    # Two points a band keep CI inside its budget. f is nearly linear in vctrl, so the power law
-    # through the ends puts the centres within 0.3 % and Kvco within 4.1 % (at the window ends) of
-    # a three-point law, on the bands of the CI run of 33a9e93.
+    # bands at the ends and the centre of the tuning window
+    # Each band takes three points. itune is proportional to vctrl and tunes only a quarter of the
+    # tail, so f is nearly affine in itune over a 3:1 range, and a power law through the ends
+    # overstates Kvco at the low end of the window.
     window = core.window(vdd)
-    ends = [window[0], window[2]]
-    deck, runs = core.tuning_deck(bench, vdd, [(band, volt) for band in core.BANDS for volt in ends])
+    points = list(window)
+    deck, runs = core.tuning_deck(bench, vdd, [(band, volt) for band in core.BANDS for volt in points])
     bench.run("bands", deck)
     table = {(band, volt): core.run_frequency(bench.folder / name, vdd) for band, volt, name in runs}
     with open(bench.folder / "bands.csv", "w") as table_file:
         table_file.write("band,vctrl_v,f_mhz\n")
         for (band, volt), value in sorted(table.items()):
             table_file.write(f"{band},{volt:.4f},{value / 1e6:.3f}\n")
-    end_currents = np.interp(ends, volts, itune)
-    laws = {band: BandLaw(end_currents, [table[band, volt] for volt in ends]) for band in core.BANDS}
+    point_currents = np.interp(points, volts, itune)
+    laws = {band: BandLaw(point_currents, [table[band, volt] for volt in points]) for band in core.BANDS}
     mid_current = float(np.interp(window[1], volts, itune))
 
     # tuning path at N = 13's lock point in the band that the search picks
