@@ -13,7 +13,7 @@ PATH_STEP = 0.015                     # vctrl step for the tuning path's group d
 PATH_STEP_TIME = 25e-9
 PATH_STEP_STOP = 70e-9
 PATH_PROBES = {"tune_gate": "v(xvtoi.tune_gate)", "itune": "i(vitune)", "itune_gate": "v(itune)",
-               "vp": "v(xring.vp)"}
+               "tune_leg": "v(xring.xcella.st0)", "vp": "v(xring.vp)"}
 DELAY_FB_LAG = 3e-9                   # fb behind ref in the detector-to-pump delay run, so the up current settles
 FILTER_HIGH_HZ = 10e9
 FILTER_MID_HZ = 1e6
