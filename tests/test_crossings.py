@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "crossings.py"
 
 MODEL_LOG = """ss_cold: ngspice path_step.sp
@@ -44,20 +46,16 @@ def test_model_rows_hold_the_pole_and_margin(tmp_path):
     assert "No run log at ss_low_rc, ff_high_rc." in hold
 
 
-def test_model_without_its_margin_fails(tmp_path):
-    print("crossings: model log without pm_min_deg")
-    write_run(tmp_path, "model", "ss_cold", MODEL_LOG.replace("pm_min_deg = 58.25\n", ""))
+@pytest.mark.parametrize("line, garbled, name", [
+    ("pm_min_deg = 58.25\n", "", "pm_min_deg"),
+    ("pole_mhz = 46.64", "pole_mhz = n/a", "pole_mhz"),
+])
+def test_model_without_a_figure_fails(tmp_path, line, garbled, name):
+    print(f"crossings: model log with {name} missing or garbled")
+    write_run(tmp_path, "model", "ss_cold", MODEL_LOG.replace(line, garbled))
     result = table(tmp_path)
     assert result.returncode != 0
-    assert "model.pm_min_deg at ss_cold" in result.stderr
-
-
-def test_garbled_model_figure_fails(tmp_path):
-    print("crossings: model log with a garbled pole")
-    write_run(tmp_path, "model", "ss_cold", MODEL_LOG.replace("pole_mhz = 46.64", "pole_mhz = n/a"))
-    result = table(tmp_path)
-    assert result.returncode != 0
-    assert "model.pole_mhz at ss_cold" in result.stderr
+    assert f"model.{name} at ss_cold" in result.stderr
 
 
 def test_model_run_at_another_corner_only_fails(tmp_path):
