@@ -60,7 +60,8 @@ def main():
         sim_log = folder / "sim.log"
         if sim_log.is_file():
             for line in sim_log.read_text(errors="replace").splitlines():
-                if "=" not in line and not line.startswith("Not a sign-off") and line.strip():
+                if line.startswith("row ") or ("=" not in line and not line.startswith("Not a sign-off")
+                                               and line.strip()):
                     lines.append(f"signoff sim: {line.strip()}")
         missing = [corner for corner in corners if not any(run.startswith(corner) for run in runs)]
         if missing:

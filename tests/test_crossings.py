@@ -70,3 +70,17 @@ def test_no_runs_fail(tmp_path):
     print("crossings: empty folder")
     result = table(tmp_path)
     assert result.returncode != 0
+
+
+def test_sim_log_keeps_its_row_lines_and_drops_the_figure_dump(tmp_path):
+    print("crossings: signoff sim log with a row line holding '='")
+    write_run(tmp_path, "model", "ss_cold", MODEL_LOG)
+    (tmp_path / "model" / "sim.log").write_text(
+        "model ss_cold: pm_min_deg=58.25, pole_mhz=46.64\n"
+        "row lock_time, not measured: no line 'lock_us = number' was printed\n"
+        "Not a sign-off. Schematic of pq_pfd\n")
+    result = table(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "signoff sim: row lock_time, not measured: no line 'lock_us = number' was printed" in result.stdout
+    assert "pm_min_deg=58.25" not in result.stdout
+    assert "Not a sign-off" not in result.stdout
