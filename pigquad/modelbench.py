@@ -71,9 +71,9 @@ def main():
     progress(f"filter {r / 1e3:.3f} kohm, {c1 * 1e12:.2f} pF, {c2 * 1e12:.3f} pF; pump delay {delay * 1e12:.0f} ps")
 
     # bands at the ends and the centre of the tuning window
-    # Each band takes three points. itune is proportional to vctrl and tunes only a quarter of the
-    # tail, so f is nearly affine in itune over a 3:1 range, and a power law through the ends
-    # overstates Kvco at the low end of the window.
+    # Each band takes three points. itune is proportional to vctrl and tunes only part of the tail,
+    # so f is nearly affine in itune over a 3:1 range. A power law through the two ends put Kvco
+    # at tt and N = 13 about 24 % above the three points' secant on the schematic core.
     window = core.window(vdd)
     points = list(window)
     deck, runs = core.tuning_deck(bench, vdd, [(band, volt) for band in core.BANDS for volt in points])
