@@ -14,6 +14,7 @@ PATH_STEP_TIME = 25e-9
 PATH_STEP_STOP = 70e-9
 PATH_PROBES = {"tune_gate": "v(xvtoi.tune_gate)", "itune": "i(vitune)", "itune_gate": "v(itune)",
                "tune_leg": "v(xring.xcella.st0)", "vp": "v(xring.vp)"}
+PATH_INSTANCES = {"xvtoi": "pq_vtoi", "xring": "pq_ringcore"}
 DELAY_FB_LAG = 3e-9                   # fb behind ref in the detector-to-pump delay run, so the up current settles
 FILTER_HIGH_HZ = 10e9
 FILTER_MID_HZ = 1e6
@@ -84,7 +85,7 @@ def ring_master(bench, drain):
     lines = [f"Xmaster {drain} itune {drain}_source 0 {model} w={width:.6g} l={length:.6g}"]
     for line, fields in devices:
         ends = {field.lower() for field in fields[1:3]}
-        if ends == {source, "vss"} and "res" in fields[4].lower() and len(fields) >= 5:
+        if len(fields) >= 5 and ends == {source, "vss"} and "res" in fields[4].lower():
             settings = " ".join(field for field in fields[5:] if "=" in field)
             lines.append(f"Xmaster_r{len(lines)} {drain}_source 0 0 {fields[4]} {settings}")
     if len(lines) == 1:
@@ -258,6 +259,36 @@ def delay_to_half(time, ref, pump, vdd, period):
     return float(rises[0] - start)
 
 
+def netlist_nodes(text):
+    """Each subcircuit's nodes and its instances' subcircuits, from a SPICE netlist."""
+    subckts, current = {}, None
+    for line in text.splitlines():
+        fields = [field for field in line.split("$")[0].lower().split() if "=" not in field]
+        if not fields:
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1:
+            current = subckts.setdefault(fields[1], (set(fields[2:]), {}))
+        elif fields[0] == ".ends":
+            current = None
+        elif current is not None and fields[0].startswith("x") and len(fields) > 2:
+            current[0].update(fields[1:-1])
+            current[1][fields[0]] = fields[-1]
+    return subckts
+
+
+def probe_present(subckts, vector):
+    """Whether an ngspice vector of the step deck names a node that the netlist holds. Nodes of
+    the deck itself (no instance path) and currents are always there."""
+    inner = vector[2:-1].lower()
+    if not vector.startswith("v(") or "." not in inner:
+        return True
+    names = inner.split(".")
+    subckt = PATH_INSTANCES.get(names[0])
+    for name in names[1:-1]:
+        subckt = subckts.get(subckt, (set(), {}))[1].get(name)
+    return subckt in subckts and names[-1] in subckts[subckt][0]
+
+
 def path_delay(bench, vdd, band, vlock):
     """Group delay from vctrl through pq_vtoi and the ring to its frequency, for a small step."""
     return path_step(bench, vdd, band, vlock)[0]
@@ -274,12 +305,15 @@ Xvtoi vdd 0 vctrl itune_out vmid ibcp pq_vtoi
 Vitune itune_out itune 0
 Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
 """
+    # probe only the nodes that this netlist holds, because an extracted core renames its own
+    subckts = netlist_nodes(bench.netlist.read_text())
+    probes = {name: vector for name, vector in PATH_PROBES.items() if probe_present(subckts, vector)}
     tau = core.step_delay(bench, vdd, band, stimulus, PATH_STEP_TIME, PATH_STEP_STOP, "path_step",
-                          probes=list(PATH_PROBES.values()))
-    time, vectors = measure.read_wrdata(bench.folder / "path_step_probes.txt", list(PATH_PROBES))
+                          probes=list(probes.values()))
+    time, vectors = measure.read_wrdata(bench.folder / "path_step_probes.txt", list(probes))
     before = (PATH_STEP_TIME - 13e-9, PATH_STEP_TIME)
     after = (PATH_STEP_STOP - 15e-9, PATH_STEP_STOP)
-    lags = {name: measure.step_lag(time, vectors[name], PATH_STEP_TIME, before, after) for name in PATH_PROBES}
+    lags = {name: measure.step_lag(time, vectors[name], PATH_STEP_TIME, before, after) for name in probes}
     return tau, lags
 
 

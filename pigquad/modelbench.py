@@ -118,6 +118,7 @@ def main():
                 bw_nominal = bandwidth
             if n == N_NOISE and band == chosen[n]:
                 noise_point = (vlock, loop)
+
     # An N that the searched band misses fails the bench at its end, after the other figures are
     # printed for the log, because every row needs every N.
     unreached = [f"N = {n}: band {chosen[n]}, which the search picks, does not reach {n * F_REF / 1e6:.0f} MHz "

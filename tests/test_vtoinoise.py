@@ -121,3 +121,40 @@ def test_master_fingers_on_different_sources_fail(tmp_path):
         "Xmleg tail itune st0", "Xmtwo itune itune st0"))
     with pytest.raises(SimulationError):
         blocks.ring_master(bench, "itune_m")
+
+
+CORE = """.subckt pq_dcell vdd vss tail itune
+Xmtune0 tail itune st0 vss sky130_fd_pr__nfet_01v8 w=16.72 l=0.3
+.ends pq_dcell
+.subckt pq_ringcore vdd vss itune
+Xcella vdd vss taila itune pq_dcell
+Xmload rep vp vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 $ vp is on this line
+.ends pq_ringcore
+.subckt pq_vtoi vdd vss vctrl itune
+XMCT0 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1
+.ends pq_vtoi
+"""
+
+FLAT_CORE = """.subckt pq_ringcore vdd vss itune
+X0 vp a_12_34# vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15
+.ends
+.subckt pq_vtoi vdd vss vctrl itune
+XMCT0 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1
+.ends pq_vtoi
+"""
+
+
+def present(netlist):
+    subckts = blocks.netlist_nodes(netlist)
+    return {name for name, vector in blocks.PATH_PROBES.items() if blocks.probe_present(subckts, vector)}
+
+
+def test_path_probes_follow_the_hierarchy():
+    print("path probes: schematic core with its cells")
+    assert present(CORE) == {"tune_gate", "itune", "itune_gate", "tune_leg", "vp"}
+
+
+def test_path_probes_skip_nodes_that_an_extracted_core_renames():
+    print("path probes: flat core without the cell instances")
+    assert present(FLAT_CORE) == {"tune_gate", "itune", "itune_gate", "vp"}
+    assert present(FLAT_CORE.replace("X0 vp", "X0 a_0_0#")) == {"tune_gate", "itune", "itune_gate"}
