@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from pigquad import core, cosim, measure, quadrature
-from pigquad.blocks import F_REF, dc_sweep, filter_values, path_delay, pump_delay, vtoi_noise
+from pigquad.blocks import F_REF, dc_sweep, filter_values, path_step, pump_delay, vtoi_noise
 from pigquad.pll import load_model
 from pigquad.spice import Bench, SimulationError, bench_main, progress
 
@@ -70,21 +70,21 @@ def main():
     delay = pump_delay(bench)
     progress(f"filter {r / 1e3:.3f} kohm, {c1 * 1e12:.2f} pF, {c2 * 1e12:.3f} pF; pump delay {delay * 1e12:.0f} ps")
 
-    # bands at the ends of the tuning window
-    # Two points a band keep CI inside its budget. f is nearly linear in vctrl, so the power law
-    # through the ends puts the centres within 0.3 % and Kvco within 4.1 % (at the window ends) of
-    # a three-point law, on the bands of the CI run of 33a9e93.
+    # bands at the ends and the centre of the tuning window
+    # Each band takes three points. itune is proportional to vctrl and tunes only part of the tail,
+    # so f is nearly affine in itune over a 3:1 range. A power law through the two ends put Kvco
+    # at tt and N = 13 about 24 % above the three points' secant on the schematic core.
     window = core.window(vdd)
-    ends = [window[0], window[2]]
-    deck, runs = core.tuning_deck(bench, vdd, [(band, volt) for band in core.BANDS for volt in ends])
+    points = list(window)
+    deck, runs = core.tuning_deck(bench, vdd, [(band, volt) for band in core.BANDS for volt in points])
     bench.run("bands", deck)
     table = {(band, volt): core.run_frequency(bench.folder / name, vdd) for band, volt, name in runs}
     with open(bench.folder / "bands.csv", "w") as table_file:
         table_file.write("band,vctrl_v,f_mhz\n")
         for (band, volt), value in sorted(table.items()):
             table_file.write(f"{band},{volt:.4f},{value / 1e6:.3f}\n")
-    end_currents = np.interp(ends, volts, itune)
-    laws = {band: BandLaw(end_currents, [table[band, volt] for volt in ends]) for band in core.BANDS}
+    point_currents = np.interp(points, volts, itune)
+    laws = {band: BandLaw(point_currents, [table[band, volt] for volt in points]) for band in core.BANDS}
     mid_current = float(np.interp(window[1], volts, itune))
 
     # tuning path at N = 13's lock point in the band that the search picks
@@ -93,9 +93,10 @@ def main():
     nominal = lock_point(volts, itune, laws[chosen[N_NOMINAL]], N_NOMINAL * F_REF)
     if nominal is None:
         raise SimulationError(f"band {chosen[N_NOMINAL]} does not reach {N_NOMINAL * F_REF / 1e6:.0f} MHz")
-    tau = path_delay(bench, vdd, chosen[N_NOMINAL], nominal[0])
+    tau, lags = path_step(bench, vdd, chosen[N_NOMINAL], nominal[0])
     pole_hz = 1.0 / (2 * math.pi * tau)
-    progress(f"tuning path group delay {tau * 1e9:.3f} ns, pole {pole_hz / 1e6:.1f} MHz")
+    progress(f"tuning path group delay {tau * 1e9:.3f} ns, pole {pole_hz / 1e6:.1f} MHz; lag behind the "
+             "vctrl step: " + ", ".join(f"{name} {lag * 1e9:.3f} ns" for name, lag in lags.items()))
 
     # linear loop at every band and N that reaches its frequency
     margins, bandwidths, bw_nominal, noise_point = [], [], None, None
@@ -117,10 +118,15 @@ def main():
                 bw_nominal = bandwidth
             if n == N_NOISE and band == chosen[n]:
                 noise_point = (vlock, loop)
-    for n in N_RANGE:
-        if lock_point(volts, itune, laws[chosen[n]], n * F_REF) is None:
-            raise SimulationError(f"N = {n}: band {chosen[n]}, which the search picks, does not reach "
-                                  f"{n * F_REF / 1e6:.0f} MHz inside the window")
+
+    # An N that the searched band misses fails the bench at its end, after the other figures are
+    # printed for the log, because every row needs every N.
+    unreached = [f"N = {n}: band {chosen[n]}, which the search picks, does not reach {n * F_REF / 1e6:.0f} MHz "
+                 "inside the window" for n in N_RANGE if lock_point(volts, itune, laws[chosen[n]], n * F_REF) is None]
+    for reason in unreached:
+        progress(reason)
+    if noise_point is None:
+        raise SimulationError(unreached[-1])
 
     # pq_vtoi's itune noise through the loop at N = 16
     vlock, loop = noise_point
@@ -144,18 +150,17 @@ def main():
     # A cold start that never locks leaves lock_us unprinted, which fails its row, and the
     # bench still prints the linear loop's figures so that their rows are judged.
     osdi, vvp = cosim.build(bench.folder)
-    lock_times = []
+    lock_times = {}
     for n in N_COLD_START:
         run = cosim.Run(f"cold_start_n{n}", COLD_START_CYCLES, n=n, loop=loop, **quadrature.logic_settings(iq_model))
         trace, _ = cosim.simulate(run, bench.folder, osdi, vvp)
         try:
-            lock_times.append(cosim.cold_start_lock(trace))
+            lock_times[n] = cosim.cold_start_lock(trace)
         except measure.MeasureError as error:
             progress(f"cold start at N {n}: no lock ({error}), so lock_us is not printed")
-            lock_times = None
-            break
+            continue
         progress(f"cold start at N {n}: band {trace.word(cosim.BAND, trace.stop)}, "
-                 f"lock {lock_times[-1] * 1e6:.3f} us after the band search")
+                 f"lock {lock_times[n] * 1e6:.3f} us after the band search")
 
     lines = [
         measure.format_figure("pm_min_deg", min(margins)),
@@ -173,9 +178,11 @@ def main():
         lines.append(measure.format_figure(f"dlnf_dlni_b{band}", float(laws[band].log_slope(mid_current))))
     iq_figures = {"trim_step_deg": step, **detector, "iq_offset_deg": iq_model["offset"]}
     lines += [measure.format_figure(name, value) for name, value in iq_figures.items()]
-    if lock_times is not None:
-        lines.append(measure.format_figure("lock_us", max(lock_times) * 1e6))
-    print("\n".join(lines))
+    if len(lock_times) == len(N_COLD_START):
+        lines.append(measure.format_figure("lock_us", max(lock_times.values()) * 1e6))
+    print("\n".join(lines), flush=True)
+    if unreached:
+        raise SimulationError("; ".join(unreached))
 
 
 if __name__ == "__main__":
