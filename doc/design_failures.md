@@ -64,6 +64,19 @@ from schematic runs of the block's own bench unless another run is named.
   crossings` on 37df6ff, because its 8-minute limit was set on the schematic. The limit is now
   15 minutes.
 
+- **`make layout` crashed in the finger merge on the quiet-bias core**, because Magic writes the gate
+  capacitors' junctions with a scale suffix (`ps=1.2031k`). scripts/merge_fingers.py now reads SPICE
+  suffixes and refuses a garbled number.
+- **The first drawing of the quiet-bias core took 199,536 µm²**, because the filters' and the timer's
+  110 and 120 µm resistors stood upright in the bias row. They are drawn in series segments of at
+  most 40 µm beside the MIM capacitor (LVS merges them back), which took it to 113,260 µm².
+- **The 20 µm gate capacitors broke Magic's latch-up rules** (LU.2 and LU.3, every diffusion within
+  15 µm of a tap). Each is drawn as two halves of 10 µm with the taps on the channel side.
+- **The drawn pairs lost their common-centroid halves.** The input and latch pairs of the quiet-bias
+  core are each one generator call with nf = 9, without the A B B A halves and end dummies of the
+  previous core, because nf = 9 does not split evenly and more pieces would add stubs on the ring
+  nodes. The iq bench's mismatch samples carry the cost in the untrimmed error.
+
 ## pq_pfd
 
 - **A weak latch across the split output legs made the reset overlap 630 ps at tt**, because it fought
@@ -361,6 +374,50 @@ present design from hold.sp.
   with the filter zero, and the 50 MHz line falls by about 0.6 dB a window from 30 to 40 cycles at
   ss (−96.25 dBc, −0.63 dB at 30; −97.51 dBc, −0.64 dB at 40; signoff sim at ss). The run lasts 30
   cycles.
+
+## Quiet common bias
+
+These were met while the ring core was redesigned for the architecture's "Tuning bias and noise",
+on the schematic at tt unless another run is named.
+
+- **Loads at L = 0.3 µm halved the ring's swing** (±0.23 V against ±0.44 V differential in band 5,
+  with vp held at its operating point). At twice the length the PMOS load saturates near the
+  replica's 0.85 V drop and acts as a current source. The loads stay at L = 0.15 µm, whose
+  short-channel output resistance keeps them resistive.
+- **The first error amplifier starved itself.** With an 8/2 µm PMOS mirror its diode side sat at
+  0.25 V and pulled the input device into triode, so vp stuck at 0.33 V while rep missed vref. A
+  32/2 µm mirror fixed the bias but put its pole near 110 MHz, and the replica loop rang (vp swinging
+  120 mV at about 125 MHz, the ring's amplitude modulated). The mirror is 8/0.5 µm.
+- **A 30 mV vctrl step rang for 15 ns and first moved f the wrong way** with only a gate capacitor on
+  vp (overshoot to 1.5 times the step, or a 0.2 to 0.4 dip before the rise with 2 to 4 pF more). A
+  1.05 kΩ zero resistor in series with a 1 pF gate capacitor settles the step without overshoot or
+  dip at tt, ss and ff, both temperature ends.
+- **A trim by switched long load legs slowed every band by about 22 %** (1049 against 1345 MHz for the
+  previous core at ss, 125 °C, band 7, top of the window). A unit of 0.3 % of the load needs a PMOS of
+  0.42/1 or 0.42/2 µm, and in triode most of its channel charge sits on the ring node. The trim DAC
+  now switches NMOS units from the static line onto each cell's tail: 20 µA more in cell a moves Q
+  against I by 2.2° at a fixed load gate, so a unit of 0.66/2 µm (about 1.8 µA) gives 0.13 to 0.17°
+  a code.
+- **pq_vtoi alone lagged 56° at 40 MHz** once four of its output units fed the tune legs (ss, 125 °C,
+  itune into the tune master and 150 fF), because twelve 5.5/1 µm units loaded its tune amplifier's
+  gate node. At 2.75/0.5 µm, with the tune master and legs a third as wide, it lags 20 to 27° at
+  40 MHz at tt, ss and ff, and its output noise is within 3 % of what it was.
+- **With a quarter of the tail on the tune legs, the bands did not overlap at ss and 125 °C** (−8.2 %,
+  osc bench on the schematic), because the ring's frequency follows its tail current more weakly at
+  ss (tuning span ±7 % against ±11 % at ff). The tune legs carry a third of each tail at vmid.
+- **pq_vtoi's share does not shrink with the tune legs' share.** Its noise referred to vctrl is about
+  250 nV/√Hz at 1 MHz (7.8 pA/√Hz on 40 µA/V at ss, 125 °C), and the output sees it as Kvco times
+  that, which the lighter tuning does not change, because Kvco stays near 0.25 f per volt. Twice the
+  width and length in its tune amplifier's NMOS mirrors cut it by 16 % at 1 MHz but added 5 to 9° of
+  lag at 40 MHz, and were not kept.
+- **The cold start at N = 13 never ended its band search at ff** (model bench, extracted core),
+  because the band step had grown to 1.16 to 1.17 there and 650 MHz lay more than the search's 7 %
+  from both neighbouring band centres. The band ladder is now 1.125 a step from a 6 % larger band 0
+  tail.
+- **The tuning pole was 38.0 MHz at tt and 35.8 MHz at ss on the extracted core** (model bench),
+  2.2 ns of it between the itune current and the tune master's gate, which carries 143 fF of wiring
+  across the core. The tune master's degeneration went from 6.9 to 3.45 kΩ, with every tune leg's
+  resistor halved.
 
 ## Random jitter
 
