@@ -355,42 +355,40 @@ estimated wire loads, because the extracted netlist carries the real ones.
 
 ![ring core layout](doc/plots/layout.png)
 
-The core is 467 µm wide and 60 µm high. From the bottom, it holds a vdd rail, the DAC and bias
-pfets, a routing channel, the DAC and bias nfets, a vss rail, the ring nfets, a second channel, the
-ring pfets and a vdd rail. The two delay cells are mirror images about the centre line. Each input
-and latch pair is drawn as four halves in A B B A order next to the line, with a dummy at each end
-of the row, and the tail legs, load legs and leg switches lie outboard in that order. The decoder
-and tail switches are at the far left, the replica half-cell at the far right, each trim DAC under
-its own cell, and the compensation capacitor and swing divider at the right-hand end. Every
-device's terminals come out on m2 bars, and an m3 stub takes each bar to its net's m4 track in the
-channel beside the row or to the row's rail. The ring nodes are interleaved on their tracks (ip, qp,
-in, qn), so that no node runs beside its complement. The picture above is drawn by
-`scripts/layout_plot.py` (`make plots`) from the GDS of 37df6ff.
+The script reads every device's w, l and nf, and every resistor's length, from the schematic files,
+and takes positions and wiring from its own tables. From the bottom, the core holds a vdd rail, the
+ring's PMOS row (loads and their switches, the trim DACs' inverters, the decoder's PMOS at the left,
+the replica's loads and the amplifier's mirror at the right), a routing channel, the ring's NMOS row
+(each cell's input and latch pairs at the centre line, then its tune legs with their switches and
+resistors, its static legs and switches and its trim DAC units outboard, the decoder at the left,
+the replica's tail, the amplifier and the tune master at the right), a vss rail, and then the bias
+rows: the bypass switches, timer inverters and vp's capacitor over a second channel, and the static
+master, the resistor chains of both filters, the divider and the timer, the gate capacitors and the
+zero resistor under it, with the timer's MIM capacitor at the right end. The two cells are mirror
+images about the centre line. Stubs run on a fixed 0.7 µm lane grid, the row under a channel on the
+even lanes and the row over it on the odd ones, so stubs of the two rows never meet, and each
+channel's tracks come from a fixed table (the ring nodes interleaved as ip, qp, in, qn). The 110 and
+120 µm resistors are drawn as series segments of at most 40 µm and each gate capacitor as two
+halves, which LVS merges back. The picture above is drawn by `scripts/layout_plot.py` (`make plots`).
 
-| check (`signoff/pq_ringcore.toml`, CI run of 22e7801) | result |
+| check (`signoff run signoff/pq_ringcore.toml`, RUNREF) | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen against `ip/pq_ringcore.sp` and its sub-blocks | match |
-| area (area_drawn, and ringcore_area in the main configuration) | 28,211 µm² |
-| wiring capacitance in the extraction | 3,595 fF in all, about 91 fF on each of ip, in, qp and qn |
-| planted fault trim_bit_open (one trim DAC bit left open in the script) | caught by LVS |
+| area (area_drawn, and ringcore_area in the main configuration) | AREA µm² |
+| planted fault trim_bit_open (bit 3 of both trim DACs typed onto a stray net in the script) | caught by LVS |
 
 The ring bench (`pigquad/ring.py`) runs the extracted core in band 7 with vctrl at the top of the
 tuning window, pq_vtoi driving itune and the four pq_buf loaded as on the osc bench
-(top_band_drawn, at least 800 MHz, CI run of 22e7801):
+(top_band_drawn, at least 800 MHz, RUNREF):
 
-| corner | −40 °C | 125 °C |
-|---|---|---|
-| tt | 1111.1 MHz | 998.6 MHz |
-| ss | 1025.9 MHz | 889.5 MHz |
-| ff | 1295.6 MHz | 1207.7 MHz |
+RINGTABLE
 
-The extracted core runs at 0.63 to 0.67 of its schematic in the same bench, so the itune mirror
-master was narrowed from 5.4 to 3.9 µm, which gives every band 1.38 times the tail current (design
-review, L1). The fixed-load ring deck (`benches/ring.sp`, tt) puts bands 0 to 7 at 376 to 933 MHz
-at itune = 40 µA and the core's power at 4.06 mW in band 5. The I/Q phase at trim code 16 there is
-88.75 to 90.08° over the bands, up to 1.25° from quadrature, which the trim DACs (0.28° a code)
-must take out.
+The drawn core runs at 0.64 to 0.66 of its schematic in the same bench. The quiet bias's passives
+make the core about three times the previous one's 28,211 µm²: the bias row holds 2.4 mm of
+res_high_po and 30 pF of gate capacitance, and the tune legs' resistors make the ring's NMOS row
+40 µm high. The input and latch pairs are each one device of nine fingers, without the previous
+core's common-centroid halves.
 
 ## Controller
 
