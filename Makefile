@@ -8,7 +8,7 @@ CONFIG := signoff/pigquad.toml
 
 CORNER ?= tt
 JOBS ?= 4
-BLOCK_BENCHES := pfd cp pfd_cp hold vtoi ring bufalone div iqdet iqdet_phase
+BLOCK_BENCHES := pfd cp pfd_cp hold vtoi ring corestart bufalone div iqdet iqdet_phase
 CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
 
 # transistor loop at the typical corner, with the bench's progress as it runs

@@ -1,9 +1,18 @@
 * ring core bench
 
 * supply and tuning current
-.param itn=40u band=0 codea=16 codeb=16
+.param itn=36u band=0 codea=16 codeb=16
 Vdd vdd 0 {vdd}
 Iitune vdd itune {itn}
+
+* pq_vtoi on its own supply into a copy of the tune master, for the itune window at this corner
+Vdd2 vdd2 0 {vdd}
+Vctrl vctrl 0 {vdd/2}
+Xvtoi vdd2 0 vctrl itune_copy vmid_copy ibcp_copy pq_vtoi
+Vsense itune_copy master 0
+Xmaster master master master_src 0 sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as Xmtune in pq_ringcore
+Xrmaster master_src 0 0 sky130_fd_pr__res_high_po_0p69 l=11.7 $ as Xrtune in pq_ringcore
+Xpump ibcp_copy ibcp_copy vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pump's bias diode
 
 * band and trim inputs
 Vband0 band0 0 {vdd*(band-2*floor(band/2))}
@@ -44,17 +53,52 @@ op
 let vsup = v(vdd)
 set vsup = $&vsup
 
+* read itune at the bottom, centre and top of the tuning window
+let vtop = vsup - 0.45
+let vcentre = vsup/2
+set vtop = $&vtop
+set vcentre = $&vcentre
+alter vctrl dc = 0.45
+op
+let itune_low = i(vsense)
+alter vctrl dc = $vcentre
+op
+let itune_mid = i(vsense)
+alter vctrl dc = $vtop
+op
+let itune_high = i(vsense)
+let itune_low_ua = 1e6*itune_low
+let itune_mid_ua = 1e6*itune_mid
+let itune_high_ua = 1e6*itune_high
+echo "itune_low_ua = $&itune_low_ua"
+echo "itune_mid_ua = $&itune_mid_ua"
+echo "itune_high_ua = $&itune_high_ua"
+set itune_low = $&itune_low
+set itune_mid = $&itune_mid
+set itune_high = $&itune_high
+
 * sweep bands and the itune window
+* Each run takes 50 steps a cycle at 1.3 times the band's estimate and counts 8 cycles with room
+* for a ring at 0.6 of it. The estimate is the schematic core's band 4 at tt (1050 MHz) over 1.14
+* a band.
 foreach b 0 1 2 3 4 5 6 7
   alterparam band=$b
-  foreach it 355 400 445
-    * run 50 steps a cycle, skip start-up, count 8 cycles with room for a ring at 0.6 of the estimate
-    let itv = $it * 1e-7
-    alterparam itn=$&itv
-    let fest = 420e6 * 1.14^$b * $it / 400
-    let tstep = 1 / (50 * fest)
-    let tskip = 6n + 8 / fest
-    let tstop = tskip + 16 / fest
+  set point = 0
+  foreach it $itune_low $itune_mid $itune_high
+    if $point = 0
+      set name = low
+    end
+    if $point = 1
+      set name = mid
+    end
+    if $point = 2
+      set name = high
+    end
+    alterparam itn=$it
+    let fest = 620e6 * 1.14^$b
+    let tstep = 1 / (50 * 1.3 * fest)
+    let tskip = 6n + 8 / (0.6 * fest)
+    let tstop = tskip + 16 / (0.6 * fest)
     set tstep = $&tstep
     set tskip = $&tskip
     set tstop = $&tstop
@@ -66,10 +110,11 @@ foreach b 0 1 2 3 4 5 6 7
     meas tran ti9 when di=0 rise=9 td=$tskip
     let f = 8 / (ti9 - ti1)
     let fmhz = f / 1e6
-    echo "f_b{$b}_i{$it}_mhz = $&fmhz"
-    set f$it = $&fmhz
-    * I/Q phase, swing and power at 40 uA
-    if $it = 400
+    echo "f_b{$b}_{$name}_mhz = $&fmhz"
+    set f_$name = $&fmhz
+
+    * I/Q phase, swing and power at the window's centre
+    if $point = 1
       meas tran tq1 when dq=0 rise=1 td=$&ti1
       meas tran tq9 when dq=0 rise=1 td=$&ti9
       let phase = 180 * f * (tq1 - ti1 + tq9 - ti9)
@@ -101,10 +146,12 @@ foreach b 0 1 2 3 4 5 6 7
       alterparam codea=16
       alterparam codeb=16
     end
+    let next = $point + 1
+    set point = $&next
   end
 
   * tuning slope across the itune window
-  let slope = ln($f445 / $f355) / ln(44.5 / 35.5)
+  let slope = ln($f_high / $f_low) / ln($itune_high / $itune_low)
   echo "dlnf_dlni_b$b = $&slope"
 end
 .endc

@@ -1,5 +1,14 @@
 * pq_vtoi bench
 
+* ring core's itune load: the degenerated tune master, and the tune legs of both cells and the replica
+* in band 7 as one device with the same width and drop, for their gate capacitance
+.subckt tune_load itune supply
+Xmaster itune itune master_src 0 sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as Xmtune in pq_ringcore
+Xrmaster master_src 0 0 sky130_fd_pr__res_high_po_0p69 l=11.7 $ as Xrtune in pq_ringcore
+Xlegs supply itune legs_src 0 sky130_fd_pr__nfet_01v8 w=114.8 l=0.3 nf=16 ad=33.29 as=33.29 pd=230.76 ps=230.76 $ 2 x 45.9 um of cell legs and 23.0 um of replica legs
+Xrlegs legs_src 0 0 sky130_fd_pr__res_high_po_5p73 l=8.6 $ 480 ohm, the master's drop at the legs' current
+.ends tune_load
+
 * feed the block, the loads and the second copy separately
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
@@ -15,9 +24,9 @@ Vsense vctrl vctrl_pin 0
 * place the block
 X1 vdd 0 vctrl_pin itune vmid ibcp pq_vtoi
 
-* load itune with the ring core's diode
+* load itune with the ring core
 Vitune itune itune_load 0
-XNLOAD itune_load itune_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload itune_load vload tune_load
 
 * load ibcp with the pump's diode
 Vibcp ibcp_load ibcp 0
@@ -37,7 +46,7 @@ Vdd3 vdd3 0 PWL(0 0 100n {vdd})
 Vc3 vctrl3 0 PWL(0 0 100n {vdd/2})
 X3 vdd3 0 vctrl3 itune3 vmid3 ibcp3 pq_vtoi
 Vitune3 itune3 itune3_load 0
-XNLOAD3 itune3_load itune3_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload3 itune3_load vdd3 tune_load
 Vibcp3 ibcp3_load ibcp3 0
 XPLOAD3 ibcp3_load ibcp3_load vdd3 vdd3 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -89,6 +98,10 @@ let lin_min_pct = 100*(vecmin(slope)/mean_slope - 1)
 let lin_max_pct = 100*(vecmax(slope)/mean_slope - 1)
 let itune_low_ua = 1e6*itune_a[0]
 let itune_high_ua = 1e6*itune_a[count-1]
+let node_low = v(itune)[0] - 0.1
+let node_high = v(itune)[count-1] + 0.1
+set node_low = "$&node_low"
+set node_high = "$&node_high"
 echo "slope_ua_per_v = $&slope_ua_per_v"
 echo "k_per_v = $&k_per_v"
 echo "lin_min_pct = $&lin_min_pct"
@@ -96,8 +109,8 @@ echo "lin_max_pct = $&lin_max_pct"
 echo "itune_low_ua = $&itune_low_ua"
 echo "itune_high_ua = $&itune_high_ua"
 
-* force the itune node from 0.5 to 1.0 V
-dc Vt 0.5 1.0 0.05
+* force the itune node from 0.1 V under the master's voltage at the window's bottom to 0.1 V over it at the top
+dc Vt $node_low $node_high 0.02
 let itune_forced = -i(Vt)
 let itune_comp_pct = 100*(vecmax(itune_forced) - vecmin(itune_forced))/(1e-6*$i0_ua)
 echo "itune_comp_pct = $&itune_comp_pct"
@@ -151,6 +164,12 @@ let in_10m_pa = 1e12*onoise_spectrum[2]
 echo "in_100k_pa = $&in_100k_pa"
 echo "in_1m_pa = $&in_1m_pa"
 echo "in_10m_pa = $&in_10m_pa"
+let in_100k_ppb = 1e3*in_100k_pa/$i0_ua
+let in_1m_ppb = 1e3*in_1m_pa/$i0_ua
+let in_10m_ppb = 1e3*in_10m_pa/$i0_ua
+echo "in_100k_ppb = $&in_100k_ppb"
+echo "in_1m_ppb = $&in_1m_ppb"
+echo "in_10m_ppb = $&in_10m_ppb"
 
 * time the power-up against the first copy's operating point
 * The bypass opens by 2.5 us at every corner. A 2 ns step keeps the 1 % crossing within 10 ns.

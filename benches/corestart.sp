@@ -1,0 +1,156 @@
+* PIGQUAD ring core power-up bench
+
+.option method=trap klu
+.param tramp=100n start={vdd}
+
+* supply from start, ramped to vdd in tramp
+* The operating point takes the dc value, so start = vdd gives the settled core and start = 0 a cold one.
+Vdd vdd 0 dc {start} pwl(0 {start} {tramp} {vdd})
+
+* controller lines after reset: band 4, trim codes 16, vc_hold high
+* They follow the supply, as pq_ctrl's outputs do while it powers up.
+Eband2 band2 0 vdd 0 1
+Etrim4 trim4 0 vdd 0 1
+Ehold hold 0 vdd 0 1
+Vlow low 0 0
+
+* tuning path held at pq_hold's level, the pump parked
+Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xhold vdd 0 vmid vhold pq_hold
+Xlf vctrl 0 hold vhold pq_lf
+Xcp vdd 0 low vdd low vdd ibcp low vdd vctrl pq_cp
+Cw_vctrl vctrl 0 5f $ estimated wire load, as in pq_top
+
+* ring core, itune sensed
+Vsense itune itune_ring 0
+Xring vdd 0 itune_ring low low band2 low low low low trim4 low low low low trim4 ip in qp qn pq_ringcore
+Cw_itune itune 0 3f $ estimated wire load, as in pq_top
+
+* buffers: I/Q pins, divider tap and its dummy on Q
+Xbufi vdd 0 ip in i ib pq_buf
+Xbufq vdd 0 qp qn q qb pq_buf
+Xbufd vdd 0 ip in divclk divclkb pq_buf
+Xbufm vdd 0 qp qn dumclk dumclkb pq_buf
+
+* pin and divider loads as on the osc bench
+Cpin_i i 0 35f
+Cpin_ib ib 0 35f
+Cpin_q q 0 35f
+Cpin_qb qb 0 35f
+Cdiv divclk 0 15f
+Cdivb divclkb 0 15f
+Cdum dumclk 0 15f
+Cdumb dumclkb 0 15f
+Cw_ip ip 0 4f $ estimated wire load, as in pq_top
+Cw_in in 0 4f $ estimated wire load, as in pq_top
+Cw_qp qp 0 4f $ estimated wire load, as in pq_top
+Cw_qn qn 0 4f $ estimated wire load, as in pq_top
+
+* Start the ring off its metastable point, as mismatch would, with the bypass timer empty.
+* The settled run then reads the frequency while the bypass still holds the lines on their
+* unfiltered sources, which sit at the operating point and soak up the ring's start-up kick.
+.ic v(ip)=0.2 v(xring.settle)=0
+
+.control
+set num_threads=1
+echo "corestart: settled core"
+
+* set the first count window
+* pq_ctrl releases reset at the end of the ramp and waits its 128 bias cycles and 16 settling
+* cycles before it counts. Change the counts here with the RTL.
+let tref = 20e-9
+let wstart_t = 100e-9 + (128 + 16)*tref
+set wstart = "$&wstart_t"
+
+* read the settled bias from the operating point at full supply
+op
+let vstat_op = v(xring.vstat)
+let vref_op = v(xring.vref)
+let vp_op = v(xring.vp)
+let itune_op = i(Vsense)
+set vstat_op = "$&vstat_op"
+set vref_op = "$&vref_op"
+set vp_op = "$&vp_op"
+set itune_op = "$&itune_op"
+echo "vstat_v = $vstat_op"
+echo "vref_v = $vref_op"
+echo "vp_v = $vp_op"
+let itune_ua = 1e6*itune_op
+echo "itune_ua = $&itune_ua"
+
+* run the settled ring for 64 cycles from 1.2 us, 50 steps a cycle at 1 GHz
+* The static line loses the ring's start-up kick through the bypass with a time constant of about
+* 170 ns at ss, and 1 mV on it moves the frequency by about 0.6 %.
+tran 20p 1.3u 0 20p
+meas tran ts1 when v(ip)=v(in) rise=1 td=1.2u
+meas tran ts2 when v(ip)=v(in) rise=65 td=1.2u
+let f_settled = 64/(ts2 - ts1)
+set f_settled = "$&f_settled"
+let f_settled_mhz = 1e-6*f_settled
+echo "f_settled_mhz = $&f_settled_mhz"
+set ts2 = "$&ts2"
+
+* read how far the lines are from the operating point at the end of that count
+let kick_stat = 1e3*(v(xring.vstat) - $vstat_op)
+let kick_ref = 1e3*(v(xring.vref) - $vref_op)
+let kick_p = 1e3*(v(xring.vp) - $vp_op)
+meas tran settled_vstat_mv find kick_stat at=$ts2
+meas tran settled_vref_mv find kick_ref at=$ts2
+meas tran settled_vp_mv find kick_p at=$ts2
+destroy all
+
+* power up from zero to past the start of the first count window, 50 steps a cycle
+echo "corestart: power-up"
+alterparam start = 0
+reset
+let tstep_t = 1/(50*$f_settled)
+let tstop_t = wstart_t + 80/$f_settled
+set tstep = "$&tstep_t"
+set tstop = "$&tstop_t"
+tran $tstep $tstop 0 $tstep
+
+* time the bypass release
+meas tran t_release when v(xring.bypass)=v(vdd)/2 fall=last
+let release_us = 1e6*t_release
+set release = "$&t_release"
+echo "bypass_release_us = $&release_us"
+
+* read each line's error at the release and at the window
+let err_stat = 1e3*(v(xring.vstat) - $vstat_op)
+let err_ref = 1e3*(v(xring.vref) - $vref_op)
+let err_p = 1e3*(v(xring.vp) - $vp_op)
+let err_tune = 100*(i(Vsense)/$itune_op - 1)
+meas tran vstat_release_mv find err_stat at=$release
+meas tran vref_release_mv find err_ref at=$release
+meas tran vp_release_mv find err_p at=$release
+meas tran itune_release_pct find err_tune at=$release
+meas tran vstat_window_mv find err_stat at=$wstart
+meas tran vref_window_mv find err_ref at=$wstart
+meas tran vp_window_mv find err_p at=$wstart
+meas tran itune_window_pct find err_tune at=$wstart
+
+* time each line into its band for good: 0.5 mV, or 0.1 % of itune
+let late_stat = time*(abs(err_stat) gt 0.5)
+let late_ref = time*(abs(err_ref) gt 0.5)
+let late_p = time*(abs(err_p) gt 0.5)
+let late_tune = time*(abs(err_tune) gt 0.1)
+let vstat_settle_us = 1e6*vecmax(late_stat)
+let vref_settle_us = 1e6*vecmax(late_ref)
+let vp_settle_us = 1e6*vecmax(late_p)
+let itune_settle_us = 1e6*vecmax(late_tune)
+echo "vstat_settle_us = $&vstat_settle_us"
+echo "vref_settle_us = $&vref_settle_us"
+echo "vp_settle_us = $&vp_settle_us"
+echo "itune_settle_us = $&itune_settle_us"
+
+* compare the ring's frequency over 64 cycles from the window's start
+meas tran tw1 when v(ip)=v(in) rise=1 td=$wstart
+meas tran tw2 when v(ip)=v(in) rise=65 td=$wstart
+let f_window = 64/(tw2 - tw1)
+let f_window_mhz = 1e-6*f_window
+let f_window_pct = 100*(f_window/$f_settled - 1)
+echo "f_window_mhz = $&f_window_mhz"
+echo "f_window_pct = $&f_window_pct"
+.endc
+
+.end
