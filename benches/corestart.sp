@@ -14,11 +14,11 @@ Etrim4 trim4 0 vdd 0 1
 Ehold hold 0 vdd 0 1
 Vlow low 0 0
 
-* tuning path held at pq_hold's level, the pump parked
+* tuning path held at pq_hold's level, the pump's bias diode on ibcp
 Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
 Xhold vdd 0 vmid vhold pq_hold
 Xlf vctrl 0 hold vhold pq_lf
-Xcp vdd 0 low vdd low vdd ibcp low vdd vctrl pq_cp
+Xpump ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the pump's bias diode
 Cw_vctrl vctrl 0 5f $ estimated wire load, as in pq_top
 
 * ring core, itune sensed
@@ -26,21 +26,13 @@ Vsense itune itune_ring 0
 Xring vdd 0 itune_ring low low band2 low low low low trim4 low low low low trim4 ip in qp qn pq_ringcore
 Cw_itune itune 0 3f $ estimated wire load, as in pq_top
 
-* buffers: I/Q pins, divider tap and its dummy on Q
-Xbufi vdd 0 ip in i ib pq_buf
-Xbufq vdd 0 qp qn q qb pq_buf
-Xbufd vdd 0 ip in divclk divclkb pq_buf
-Xbufm vdd 0 qp qn dumclk dumclkb pq_buf
-
-* pin and divider loads as on the osc bench
-Cpin_i i 0 35f
-Cpin_ib ib 0 35f
-Cpin_q q 0 35f
-Cpin_qb qb 0 35f
-Cdiv divclk 0 15f
-Cdivb divclkb 0 15f
-Cdum dumclk 0 15f
-Cdumb dumclkb 0 15f
+* two buffer inputs on each output, as on the ring deck
+* Capacitors stand in for the four pq_buf to halve the run time. The buffers load the ring's
+* outputs alone and draw nothing from the bias lines that this bench times.
+Cip ip 0 20f
+Cin in 0 20f
+Cqp qp 0 20f
+Cqn qn 0 20f
 Cw_ip ip 0 4f $ estimated wire load, as in pq_top
 Cw_in in 0 4f $ estimated wire load, as in pq_top
 Cw_qp qp 0 4f $ estimated wire load, as in pq_top
@@ -78,12 +70,12 @@ echo "vp_v = $vp_op"
 let itune_ua = 1e6*itune_op
 echo "itune_ua = $&itune_ua"
 
-* run the settled ring for 64 cycles from 1.2 us, 50 steps a cycle at 1 GHz
+* run the settled ring for 64 cycles from 700 ns, 50 steps a cycle at 1 GHz
 * The static line loses the ring's start-up kick through the bypass with a time constant of about
 * 170 ns at ss, and 1 mV on it moves the frequency by about 0.6 %.
-tran 20p 1.3u 0 20p
-meas tran ts1 when v(ip)=v(in) rise=1 td=1.2u
-meas tran ts2 when v(ip)=v(in) rise=65 td=1.2u
+tran 20p 800n 0 20p
+meas tran ts1 when v(ip)=v(in) rise=1 td=700n
+meas tran ts2 when v(ip)=v(in) rise=65 td=700n
 let f_settled = 64/(ts2 - ts1)
 set f_settled = "$&f_settled"
 let f_settled_mhz = 1e-6*f_settled

@@ -60,22 +60,19 @@ set vtop = $&vtop
 set vcentre = $&vcentre
 alter vctrl dc = 0.45
 op
-let itune_low = i(vsense)
+let itune_ua = 1e6*i(vsense)
+echo "itune_low_ua = $&itune_ua"
+set itune_low = "$&i(vsense)"
 alter vctrl dc = $vcentre
 op
-let itune_mid = i(vsense)
+let itune_ua = 1e6*i(vsense)
+echo "itune_mid_ua = $&itune_ua"
+set itune_mid = "$&i(vsense)"
 alter vctrl dc = $vtop
 op
-let itune_high = i(vsense)
-let itune_low_ua = 1e6*itune_low
-let itune_mid_ua = 1e6*itune_mid
-let itune_high_ua = 1e6*itune_high
-echo "itune_low_ua = $&itune_low_ua"
-echo "itune_mid_ua = $&itune_mid_ua"
-echo "itune_high_ua = $&itune_high_ua"
-set itune_low = $&itune_low
-set itune_mid = $&itune_mid
-set itune_high = $&itune_high
+let itune_ua = 1e6*i(vsense)
+echo "itune_high_ua = $&itune_ua"
+set itune_high = "$&i(vsense)"
 
 * sweep bands and the itune window
 * Each run takes 50 steps a cycle at 1.3 times the band's estimate and counts 8 cycles with room
