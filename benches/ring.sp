@@ -75,7 +75,7 @@ echo "itune_high_ua = $&itune_ua"
 set itune_high = "$&i(vsense)"
 
 * sweep bands and the itune window
-* Each run takes 50 steps a cycle at 1.3 times the band's estimate and counts 8 cycles with room
+* Each run takes 50 steps a cycle at 1.4 times the band's estimate and counts 8 cycles with room
 * for a ring at 0.6 of it. The estimate is the schematic core's band 4 at tt (1050 MHz) over 1.14
 * a band.
 foreach b 0 1 2 3 4 5 6 7
@@ -93,7 +93,7 @@ foreach b 0 1 2 3 4 5 6 7
     end
     alterparam itn=$it
     let fest = 620e6 * 1.14^$b
-    let tstep = 1 / (50 * 1.3 * fest)
+    let tstep = 1 / (50 * 1.4 * fest)
     let tskip = 6n + 8 / (0.6 * fest)
     let tstop = tskip + 16 / (0.6 * fest)
     set tstep = $&tstep
