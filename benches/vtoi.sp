@@ -3,10 +3,10 @@
 * ring core's itune load: the degenerated tune master, and the tune legs of both cells and the replica
 * in band 7 as one device with the same width and drop, for their gate capacitance
 .subckt tune_load itune supply
-Xmaster itune itune master_src 0 sky130_fd_pr__nfet_01v8 w=8.0 l=0.3 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as Xmtune in pq_ringcore
-Xrmaster master_src 0 0 sky130_fd_pr__res_high_po_0p69 l=11.7 $ as Xrtune in pq_ringcore
-Xlegs supply itune legs_src 0 sky130_fd_pr__nfet_01v8 w=114.8 l=0.3 nf=16 ad=33.29 as=33.29 pd=230.76 ps=230.76 $ 2 x 45.9 um of cell legs and 23.0 um of replica legs
-Xrlegs legs_src 0 0 sky130_fd_pr__res_high_po_5p73 l=8.6 $ 480 ohm, the master's drop at the legs' current
+Xmaster itune itune master_src 0 sky130_fd_pr__nfet_01v8 w=2.67 l=0.3 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ as Xmtune in pq_ringcore
+Xrmaster master_src 0 0 sky130_fd_pr__res_high_po_0p69 l=5.4 $ as Xrtune in pq_ringcore
+Xlegs supply itune legs_src 0 sky130_fd_pr__nfet_01v8 w=54.0 l=0.3 nf=8 ad=8.81 as=8.81 pd=64.0 ps=64.0 $ 2 x 18.0 um of cell legs and 18.0 um of replica legs
+Xrlegs legs_src 0 0 sky130_fd_pr__res_high_po_5p73 l=3.0 $ about 170 ohm, the master's drop at the legs' current
 .ends tune_load
 
 * feed the block, the loads and the second copy separately
