@@ -218,10 +218,11 @@ and changes the following, each for the reason given.
 | Emitter followers dropped. A cross-coupled NMOS pair on each cell's tail, beside the input pair, gives the excess phase that two stages need. | SKY130 has no fast bipolar device. An NMOS source follower in their place leaves the tail almost no headroom at 1.71 V, ss and −40 °C (1.71 − 0.2 − 0.75 − 0.75 V), and an inter-stage RC pole makes f follow only the square root of the tail current, which halves the tuning gain. A cross-coupled PMOS pair beside the loads was planned, but the kit's pfet_01v8 threshold (0.8 to 1.1 V) is above the 0.4 to 0.7 V swing, so such a pair never conducts. |
 | The PMOS loads are split into legs that switch with the tail legs. | The load gate bias then does not depend on the band, and the swing stays the same in every band. |
 | Supply 1.8 V, all devices 1.8 V MOS. | The kit's core devices, and the supply of the SoCs that the IP serves. |
-| The tail current is split into a base leg and seven thermometer legs, one band each, sized for a 1.14 step. | A ring's frequency moves up to ±30 % over corners, temperature and extraction, far more than one tuning range can cover at a useful gain. Eight geometric bands give a 2.5 spread, so 500 and 800 MHz stay inside at every corner with a constant Kvco/f. |
-| A replica half-cell with the same legs sets the PMOS load gate voltage. | The published tuning bias held the PMOS drain-source voltage with a resistive divider. The replica holds the swing fixed as the tail current moves, so the frequency follows the current in every band. |
+| The tail current is split into a base leg and seven thermometer legs, one band each, sized for a 1.125 step, and each leg into a static part on a filtered line and a tune part on itune. | A ring's frequency moves up to ±30 % over corners, temperature and extraction, far more than one tuning range can cover at a useful gain. Eight geometric bands give a 2.5 spread, so 500 and 800 MHz stay inside at every corner with a constant Kvco/f. |
+| A full-scale replica half-cell with the same legs sets the PMOS load gate voltage through an error amplifier. | The published tuning bias held the PMOS drain-source voltage with a resistive divider. The replica holds the swing fixed as the tail current moves, so the frequency follows the current in every band. |
+| Two thirds of each tail come from a static line filtered near 8 kHz, and only a third follows itune. | A MOS ring's common bias moves every cell at once, so its flicker reaches the frequency as a tuning change does. Filtering the static part and degenerating the tune part cut the common bias's jitter from 130 to about 22 ps at ss. |
 | CMOS buffers (four, including a divider tap and a matched dummy) after the ring. | The loads and the divider need rail-to-rail CMOS edges, and every ring output must see the same load to keep quadrature. |
-| Each cell's PMOS gate is moved by a 5-bit trim DAC, steered by an XOR I/Q detector and a clocked comparator. | The published cell was matched to 0.15° by device size at several GHz with bipolar transistors. Small MOS loads at 1.8 V mismatch more, so the error is measured and trimmed on chip. |
+| Each cell's tail current is moved by a 5-bit trim DAC, steered by an XOR I/Q detector and a clocked comparator. | The published cell was matched to 0.15° by device size at several GHz with bipolar transistors. Small MOS loads at 1.8 V mismatch more, so the error is measured and trimmed on chip. |
 
 The synthesizer around the ring follows "5.2 GHz Synthesized Oscillator in 0.4 µm SiGe
 Technology" (Pérez Serna and Herrera Guardado), sections II.D to II.F: a programmable divider of a
