@@ -39,9 +39,9 @@ Xmcs6 vss vstat vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58
 Xmbsn vsm bypass vstat vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges the line in well under the bypass time
 Xmbsp vsm bypassb vstat vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pairs with mbsn
 
-* swing reference, filtered at about 30 kHz by 1 Mohm and 5 pF
-Xrswing vdd vrefd vss sky130_fd_pr__res_high_po_0p35 l=47 $ upper divider leg
-Xrbase vrefd vss vss sky130_fd_pr__res_high_po_0p35 l=52 $ lower divider leg
+* swing reference, filtered at about 16 kHz by 1 Mohm and 10 pF
+Xrswing vdd vrefd vss sky130_fd_pr__res_high_po_0p35 l=23.5 $ upper divider leg, 27 kohm, so the bypass charges the filter capacitor in about 0.15 us
+Xrbase vrefd vss vss sky130_fd_pr__res_high_po_0p35 l=26 $ lower divider leg
 Xrfr1 vrefd fr1 vss sky130_fd_pr__res_high_po_0p35 l=110 $ one of eight in series
 Xrfr2 fr1 fr2 vss sky130_fd_pr__res_high_po_0p35 l=110 $ one of eight in series
 Xrfr3 fr2 fr3 vss sky130_fd_pr__res_high_po_0p35 l=110 $ one of eight in series
@@ -50,9 +50,9 @@ Xrfr5 fr4 fr5 vss sky130_fd_pr__res_high_po_0p35 l=110 $ one of eight in series
 Xrfr6 fr5 fr6 vss sky130_fd_pr__res_high_po_0p35 l=110 $ one of eight in series
 Xrfr7 fr6 fr7 vss sky130_fd_pr__res_high_po_0p35 l=110 $ one of eight in series
 Xrfr8 fr7 vref vss sky130_fd_pr__res_high_po_0p35 l=110 $ one of eight in series
-Xmcr1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor, about 1.7 pF, small so the divider charges it within the bypass
-Xmcr2 vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor, about 1.7 pF, small so the divider charges it within the bypass
-Xmcr3 vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor, about 1.7 pF, small so the divider charges it within the bypass
+Xmcr1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor, about 3.3 pF
+Xmcr2 vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor, about 3.3 pF
+Xmcr3 vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor, about 3.3 pF
 Xmbrn vrefd bypass vref vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, because its PMOS partner is off near 0.9 V at ss and -40 C
 Xmbrp vrefd bypassb vref vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pairs with mbrn
 
