@@ -205,40 +205,42 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        every tail and the replica like a tuning change, about 53 to 58 ps at ss, which
        vtoi_jitter_ps cannot see because it reads the current into the master.
      - serious
-     - Static legs on a line filtered well below 10 kHz from a large, degenerated master, separate
-       tune legs with about a quarter of the tail, and every common bias node at 2·10⁻⁸/√Hz at
-       1 MHz. Not built yet.
-     - Jitter bench split by source at ss (CI run of 22e7801): itune master 51.5 ps, replica
-       amplifier and swing reference 101.9 ps, trim DACs 61.0 ps, pq_vtoi and vmid 13.3 ps, 132.1 ps
-       in all. random_jitter stands in ``signoff/pending`` until the fix is built.
+     - Built: static legs (two thirds of each tail) on vstat, filtered at 8 kHz behind a timed
+       bypass from a resistor-fed 11/2 µm master; tune legs (a third) on itune through a
+       2.67/0.3 µm master, every tune leg and the master degenerated to the same drop; a
+       full-scale replica, a 40/1 µm amplifier pair and a filtered swing reference. The master's
+       noise is filtered rather than degenerated, because the legs it mirrors are not.
+     - Jitter bench split by source at ss (JITREF): tune master TUNEPS, static master and line
+       STATPS, replica amplifier AMPPS, swing reference SWPS, replica half-cell REPPS, pq_vtoi
+       VTOIPS; common bias COMMONPS in all against its 4 ps (130.1 ps before). random_jitter stays
+       in ``signoff/pending`` at RJPS.
    * - U2
      - A master long enough for flicker, with legs of the same length, puts about 43 pF on itune,
        a 5 MHz tuning pole and 52.3° of phase margin at ss.
      - serious
-     - Long, wide static legs off the tuning path, and tune legs and their master small enough for
-       a tuning pole above 40 MHz. Not built yet.
-     - Model bench pole_mhz at tt, ss and ff (CI run of 22e7801): 33.4, 32.3 and 48.1 MHz on the
-       present core, which has no long legs. The pole misses 40 MHz at tt and ss, and the
-       crossing at ss, −40 °C and 1.71 V is not run on the model bench yet.
+     - Built: the long static legs hang on vstat, off the tuning path; the tune master and legs
+       are at 0.3 µm, a third of the width of the first cut, with 3.45 kΩ of degeneration on the
+       master, and pq_vtoi's output units at 2.75/0.5 µm.
+     - Model bench pole_mhz (POLEREF): POLETT, POLESS and POLEFF MHz at tt, ss and ff, and
+       POLECOLD MHz at the ss, −40 °C, 1.71 V crossing (``make crossings``' model run, COLDREF).
    * - U3
      - The band legs' 0.84/0.15 µm gate pass gates add about 6 ps at ss and 125 °C, and at ss,
        −40 °C and 1.71 V their PMOS half is off (930 kΩ), which puts 2 to 4 MHz poles on most of
        the tail and takes the phase margin to about 50° in band 7.
      - serious
-     - Every leg gate on its bias line, and each leg switched at its source by an NMOS driven to
-       vdd. Not built yet.
-     - Not covered yet. The present core switches each leg by a pass gate on its gate, and the
-       model bench does not run at that crossing. The item stands with random_jitter in
-       ``signoff/pending`` until the core is redrawn.
+     - Built: every leg gate sits on its line (vstat, itune or vp); each tail leg is switched at its
+       source by an NMOS driven to vdd and each load leg at its source by a PMOS, one for each side.
+     - Model bench at the ss, −40 °C, 1.71 V crossing in ``make crossings`` (COLDREF): pole POLECOLD
+       MHz, least phase margin PMCOLD°.
    * - U4
      - The jitter split of the first plan cannot be met: the band-7 tail legs alone give about
        8.8 ps at full tuning sensitivity, over the oscillator's 6.7 ps.
      - serious
      - Shares of pump and filter resistor 1.5 ps, ring 8 ps, common bias 4 ps, and detector,
        divider and reference 3 ps. ``model/noise.py`` carries the allocation.
-     - Jitter bench split by source at ss against these shares (CI run of 22e7801): ring 22.9 ps,
-       common bias 130.1 ps, pump and filter resistor 1.39 ps, detector, divider and reference
-       0.20 ps. Only the last two are inside their shares.
+     - Jitter bench split by source at ss against these shares (JITREF): ring RINGPS, common bias
+       COMMONPS, pump and filter resistor PUMPPS, detector, divider and reference DETPS. The last
+       two are inside their shares.
    * - U5
      - The CI run of 37df6ff took 236 CPU-minutes, and the spur, jitter, iq and flow benches add
        about 53, some 71 minutes at that run's average of 4 busy cores.
