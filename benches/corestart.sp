@@ -70,10 +70,10 @@ echo "vp_v = $vp_op"
 let itune_ua = 1e6*itune_op
 echo "itune_ua = $&itune_ua"
 
-* run the settled ring for 64 cycles from 700 ns, 50 steps a cycle at 1 GHz
+* run the settled ring for 64 cycles from 700 ns, 50 steps a cycle at 1 GHz, room for a ring down to 280 MHz
 * The static line loses the ring's start-up kick through the bypass with a time constant of about
 * 170 ns at ss, and 1 mV on it moves the frequency by about 0.6 %.
-tran 20p 800n 0 20p
+tran 20p 930n 0 20p
 meas tran ts1 when v(ip)=v(in) rise=1 td=700n
 meas tran ts2 when v(ip)=v(in) rise=65 td=700n
 let f_settled = 64/(ts2 - ts1)
