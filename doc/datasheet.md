@@ -147,11 +147,10 @@ corners.
 | pq_cp | cp.sp | up/down mismatch over the window | 0.77 % | 0.93 % |
 | pq_cp | cp.sp | net charge a cycle in lock | −0.20 fC | −0.65 to 0.97 fC |
 | pq_lf | none | R, C1, C2, design values of the drawn kit devices | 9 kΩ, 60 pF, 1.5 pF | |
-| pq_vtoi | vtoi.sp | I0, k | 39.7 µA, 0.249 /V | 31.5 to 49.7 µA, 0.236 to 0.266 /V |
-| pq_vtoi | vtoi.sp | pole vctrl to itune | 157 MHz | 117 MHz |
-| pq_vtoi | vtoi.sp | power | 0.45 mW | 0.59 mW |
-| pq_vtoi | vtoi.sp | itune noise at 100 kHz, 1 MHz, 10 MHz | 4.6, 2.5, 2.0 pA/√Hz | 5.4, 2.6, 2.1 pA/√Hz |
-| pq_vtoi | vtoi.sp | itune within 1 % of its operating point after a 100 ns vdd ramp | 1.23 µs | 1.60 µs (ibcp 1.67 µs) |
+| pq_vtoi | vtoi.sp | itune at vmid, k | 35.3 µA, 1.15 /V | 28.1 to 44.2 µA, 1.09 to 1.21 /V |
+| pq_vtoi | vtoi.sp | pole vctrl to itune | 305 MHz | 234 MHz |
+| pq_vtoi | vtoi.sp | power | 0.44 mW | 0.58 mW |
+| pq_vtoi | vtoi.sp | itune noise at 100 kHz, 1 MHz, 10 MHz | 17.0, 7.7, 5.4 pA/√Hz | 20.0, 8.5, 5.6 pA/√Hz |
 | pq_ringcore | ring.sp | band 0 to band 7 at itune = 40 µA, 25 fF loads | 376 to 933 MHz | |
 | pq_ringcore | ring.sp | I/Q phase at code 16, bands 0 to 7 | 88.75 to 90.08° | |
 | pq_ringcore | ring.sp | trim LSB | 0.28 to 0.29° | |
