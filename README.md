@@ -54,8 +54,8 @@ onto its tail, and a higher code takes current off, which speeds that cell.
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of commit 22e7801, made with `.ci/run` in a
-fresh clone with an empty HOME, and the whole CI run of 4e13b68, the last, gave the same figures. pq_ringcore is simulated from its extracted layout (Magic,
+Every figure below comes from the whole `signoff run` of commit bd9630d, made with `.ci/run` in a
+fresh clone with an empty HOME. pq_ringcore is simulated from its extracted layout (Magic,
 capacitance only, parallel fingers merged) and every other block from its schematic with estimated
 wire loads, so "extracted core" in the table means the drawn core among schematic neighbours. The
 model figures come from the behavioural loop built from those runs, and the jitter figure is an
@@ -65,37 +65,37 @@ row, which gates nothing, misses its 5 ps at ff.
 
 | row | limit | result | bench, corners, source |
 |---|---|---|---|
-| range_low | at most 500 MHz | 398.3 MHz (ff, 125 °C) | osc, tt, ss, ff at −40 and 125 °C, extracted core |
-| range_high | at least 800 MHz | 893.2 MHz (ss, 125 °C) | osc, as above |
-| band_overlap | at least 10 % | 13.6 % (ss, 125 °C) | osc, as above |
-| phase_margin | at least 55° | 61.9° (ff) | model, tt, ss, ff, from the extracted core's bands |
-| bandwidth_max | at most 5 MHz | 3.38 MHz (ff) | model, tt, ss, ff |
-| bandwidth_nominal | 2.25 to 2.75 MHz | 2.54 MHz | model, tt, N = 13 |
-| lock_time | at most 8 µs | 1.94 µs (ss) | model, tt, ss, ff, worst of N = 10, 13 and 16 |
-| lock_tt_phase | at most 5° | 0.32° | loop, tt, whole IP in lock, extracted core |
-| lock_tt_freq | at most 0.1 % | 0.024 % | loop, as above |
-| lock_phase | at most 5° | 1.83° (ss) | loop, tt, ss, ff, as above |
-| lock_freq | at most 0.1 % | 0.041 % (ss) | loop, as above |
-| model_agreement | at most 20 % | 2.90 % (ff) | loop, tt, ss, ff, model against the settling run |
-| deterministic_jitter (stretch) | at most 5 ps | 5.89 ps (ff), missed | loop, whole IP in lock, extracted core |
-| random_jitter | at most 12 ps | 132.1 ps, unmet | jitter, ss, extracted core, estimate through the model |
-| ref_spur | at most −35 dBc | −96.2 dBc | spur, ss, transistor detector, pump and filter around the model fitted to the extracted core's gain |
-| ref_spur_stretch | at most −45 dBc | −96.2 dBc | spur, as above |
-| iq_after | at most 1.5° | 1.398° (sample 5) | iq, tt, 8 fixed-seed mismatch samples, extracted core, pq_ctrl through d_cosim |
-| iq_before (stretch) | reported | 0.63 to 5.07° | iq, as above, trim code 16 |
-| power | at most 14 mW | 10.13 mW | power, tt, N = 16 started in lock, extracted core |
-| duty | at most 3 % | 0.36 % (ss, 125 °C) | buf, tt, ss, ff at −40 and 125 °C, extracted core |
-| duty_mismatch | at most 3 % | 1.02 % (sample 7) | buf, tt, 8 fixed-seed mismatch samples, extracted core |
+| range_low | at most 500 MHz | 431.4 MHz (ff, 125 °C) | osc, tt, ss, ff at −40 and 125 °C, extracted core |
+| range_high | at least 800 MHz | 888.9 MHz (ss, 125 °C) | osc, as above |
+| band_overlap | at least 10 % | 42.0 % (ss, 125 °C) | osc, as above |
+| phase_margin | at least 55° | 62.3° (ff) | model, tt, ss, ff, from the extracted core's bands |
+| bandwidth_max | at most 5 MHz | 3.51 MHz (ff) | model, tt, ss, ff |
+| bandwidth_nominal | 2.25 to 2.75 MHz | 2.49 MHz | model, tt, N = 13 |
+| lock_time | at most 8 µs | 2.12 µs (ss) | model, tt, ss, ff, worst of N = 10, 13 and 16 |
+| lock_tt_phase | at most 5° | 0.30° | loop, tt, whole IP in lock, extracted core |
+| lock_tt_freq | at most 0.1 % | 0.027 % | loop, as above |
+| lock_phase | at most 5° | 0.40° (ff) | loop, tt, ss, ff, as above |
+| lock_freq | at most 0.1 % | 0.027 % (tt) | loop, as above |
+| model_agreement | at most 20 % | 2.67 % (ff) | loop, tt, ss, ff, model against the settling run |
+| deterministic_jitter (stretch) | at most 5 ps | 5.70 ps (ff), missed | loop, whole IP in lock, extracted core |
+| random_jitter | at most 12 ps | 30.2 ps, unmet | jitter, ss, extracted core, estimate through the model |
+| ref_spur | at most −35 dBc | −85.3 dBc | spur, ss, transistor detector, pump and filter around the model fitted to the extracted core's gain |
+| ref_spur_stretch | at most −45 dBc | −85.3 dBc | spur, as above |
+| iq_after | at most 1.5° | 0.497° (sample 8) | iq, tt, 8 fixed-seed mismatch samples, extracted core, pq_ctrl through d_cosim |
+| iq_before (stretch) | reported | 0.26 to 2.77° | iq, as above, trim code 16 |
+| power | at most 14 mW | 9.59 mW | power, tt, N = 16 started in lock, extracted core |
+| duty | at most 3 % | 0.39 % (ff, −40 °C) | buf, tt, ss, ff at −40 and 125 °C, extracted core |
+| duty_mismatch | at most 3 % | 0.99 % (sample 8) | buf, tt, 8 fixed-seed mismatch samples, extracted core |
 | logic_bench | 0 failures | 0 of 16 cases | logic, Icarus through d_cosim around the model |
 | logic_reset | 0 unknown bits | 0 | logic, Icarus |
 | logic_routed | 0 violations | 0 | flow, stock sky130hd flow |
 | logic_slack | at least 0 ns | 0.103 ns (hold, fast corner) | flow, slow and fast libraries, 5 % derate |
-| ringcore_area (stretch) | reported | 28,211 µm² | the drawn core's bounding box |
+| ringcore_area (stretch) | reported | 90,763 µm² | the drawn core's bounding box |
 
 The power row holds the analog blocks. The flow estimates pq_ctrl's power at 0.58 mW at its slow
 corner and 0.85 mW at its fast corner from default switching activity, and its cells take
 9,762 µm² on a 21,721 µm² die, so the IP with its controller stays under the 14 mW limit at about
-11.0 mW.
+10.4 mW.
 
 The worst value over the corners is given. The buf bench tunes the ring core, pq_vtoi and the four
 pq_buf, loaded as in pq_top with 40 fF on each pin, to within 2 % of 500 and 800 MHz by band and
@@ -115,26 +115,28 @@ N = 10, 13 and 16.
 
 | model bench figure | tt | ss | ff |
 |---|---|---|---|
-| Icp at vmid, as pq_top biases the pump | 92.4 µA | 74.0 µA | 115.5 µA |
+| Icp at vmid, as pq_top biases the pump | 73.5 µA | 58.8 µA | 92.1 µA |
 | R, C1, C2 of pq_lf | 8.98 kΩ, 60.1 pF, 1.52 pF | 10.75 kΩ, 67.4 pF, 1.71 pF | 7.51 kΩ, 53.1 pF, 1.35 pF |
-| tuning path pole (group delay of pq_vtoi and the ring) | 33.4 MHz | 32.3 MHz | 48.1 MHz |
-| reference edge to half the pump current | 345 ps | 475 ps | 260 ps |
-| d ln f / d ln itune at vmid, bands 0 to 7 | 0.91 to 0.98 | 0.72 to 0.81 | 1.11 to 1.18 |
-| pq_vtoi's itune noise through the loop at N = 16, 10 kHz to 25 MHz | 11.0 ps | 13.1 ps | 11.9 ps |
-| trim step a code, near 800 MHz | −0.307° | −0.234° | −0.418° |
+| tuning path pole (group delay of pq_vtoi and the ring) | 50.3 MHz | 47.6 MHz | 66.6 MHz |
+| reference edge to half the pump current | 348 ps | 479 ps | 262 ps |
+| d ln f / d ln itune at vmid, bands 0 to 7 | 0.24 to 0.25 | 0.20 to 0.21 | 0.29 to 0.31 |
+| pq_vtoi's itune noise through the loop at N = 16, 10 kHz to 25 MHz | 9.4 ps | 11.5 ps | 8.9 ps |
+| trim step a code, near 800 MHz | −0.375° | −0.273° | −0.465° |
 | pq_iqdet gain | 24.8 mV/° | 25.8 mV/° | 24.4 mV/° |
 | pq_iqdet offset, chop low and high | −4.06, −5.74 mV | −3.38, −10.01 mV | −4.31, −2.74 mV |
 | comparator offset | 1.12 mV | −1.02 mV | −0.12 mV |
 
-The extracted core's tuning path is slower than the schematic's (87 MHz at tt before the layout,
-CI run of 5529e90), because the replica and the load gates now carry their wiring. Icp and the
-filter were not changed for the extracted core: at N = 13 and tt the bandwidth is 2.54 MHz, and the
-worst phase margin over every corner, band and N is 61.9°.
+Icp is set by the width of pq_vtoi's pump mirror (NBO, 3.3 µm) for 2.49 MHz at tt and N = 13, where
+the search picks band 4 (Kvco 196.7 MHz/V). At the crossing of ss, −40 °C and 1.71 V the model
+bench gives a tuning pole of 50.1 MHz and a least phase margin of 64.2° (`make crossings`' model
+run, `doc/crossings.md`). The tuning pole is the group delay after a 30 mV vctrl step: at tt,
+pq_vtoi's tune gate lags 0.7 ns, the tune master's gate 2.2 ns and vp 2.5 ns, and the frequency
+3.1 ns.
 
 The last line is an estimate from a .noise run of pq_vtoi at N = 16's lock point, turned into
 phase noise through the band's gain and the corner's loop by `model/noise.py`. It is printed with no
-row, and on its own it is already over the 3 ps share that the plan gives pq_vtoi and, at ss, over
-the whole random-jitter limit of 12 ps (open item `vtoi_noise`).
+row, and on its own it is over the 3 ps share that the plan gives pq_vtoi (open item
+`vtoi_noise`).
 
 The loop bench works at N = 16 in the band that a search at vmid picks, and runs the
 specification's split at every corner:
@@ -144,16 +146,17 @@ specification's split at every corner:
   open-loop runs of the whole transistor IP, and its tuning lag from the ring's group delay after a
   small itune step. It starts with vctrl 50 mV above the lock voltage and the first compared
   divider edge 60° behind, runs 100 reference cycles and prints when the phase error stayed under
-  5° and the frequency error under 0.1 % for the last 20 of them (settle_us). That took 1.31 µs
-  at tt, 1.41 µs at ss and 1.03 µs at ff, and the settled vctrl agrees with the lock voltage of
-  the open-loop runs to within 1.1 mV at every corner.
+  5° and the frequency error under 0.1 % for the last 20 of them (settle_us). That took 1.29 µs
+  at tt, 1.55 µs at ss and 1.11 µs at ff, and the settled vctrl agrees with the lock voltage of
+  the open-loop runs to within about 1 mV at every corner (the open-loop figure is printed to the
+  millivolt).
 - `model/loop.py`'s time-domain loop (tri-state detector, pump delayed by the measured
   detector-to-pump delay, R, C1 and C2, and the tuning pole at Kvco) from the settling run's start
   phase and vctrl. Icp at the lock voltage, the filter and the pump delay come from block runs at
   the corner, Kvco from the open-loop runs and the tuning pole from the ring's group delay. The
   largest gap between its phase error and the settling run's, edge by edge over the 100 cycles, is
-  printed as a share of the first error (step_err_pct, row model_agreement): 2.34 % at tt,
-  1.89 % at ss and 2.90 % at ff.
+  printed as a share of the first error (step_err_pct, row model_agreement): 1.77 % at tt,
+  1.42 % at ss and 2.67 % at ff.
 - Ten reference cycles of the whole transistor IP, started at the lock voltage with the first
   compared edge 1° behind. The bench checks that every feedback period holds exactly N output
   periods and that the first pump pulse moves vctrl the way that removes the error. The lock rows
@@ -161,18 +164,18 @@ specification's split at every corner:
 
 The spur bench works at ss, where the row is set. It finds the band that reaches 800 MHz with a
 band search at vmid on the extracted core, pq_vtoi and the four pq_buf, and takes two vctrl points
-about the lock estimate, which give Kvco through pq_vtoi (177.8 MHz/V in band 7 at ss) and the lock
-voltage (0.7241 V). pq_pfd, pq_cp, pq_lf, pq_hold and pq_vtoi then run on transistors around
+about the lock estimate, which give Kvco through pq_vtoi (206.2 MHz/V in band 7 at ss) and the lock
+voltage (0.8151 V). pq_pfd, pq_cp, pq_lf, pq_hold and pq_vtoi then run on transistors around
 `model/pq_fbosc.va` fitted to those points, at N = 16 from the lock voltage. Two one-cycle runs aim
 the first compare where the pump settles, and the measured run lasts 30 reference cycles at 25 ps
 steps and a relative tolerance of 1e-5. The mean, a line and the first five harmonics of 50 MHz are
 fitted together to vctrl over the last five periods, and each harmonic k gives a sideband of
 Kvco·Vk/(2·k·fref). The tuning pole's attenuation is left out, which overstates the spur. The
 bench fails when the worst sideband moves by more than 1 dB between the last window and the one
-before, because the ripple is then not yet periodic. In lock the up and down pulses are 249.8 and
-238.8 ps wide. In the spur run of c1a55df the down current was about 4.5 % stronger than the up
+before, because the ripple is then not yet periodic. In lock the up and down pulses are 252.9 and
+236.9 ps wide. In the spur run of c1a55df the down current was about 4.5 % stronger than the up
 current while both conducted, and the net charge a cycle about 0.05 fC. The 50 MHz ripple is
-0.0087 mV, against the plan's 5 mV.
+0.026 mV, against the plan's 5 mV.
 
 The iq bench runs once for each of the 8 fixed-seed mismatch samples at tt. It tunes the
 extracted core, pq_vtoi and the four pq_buf, loaded as on the buf bench, to within 2 % of 800 MHz,
@@ -188,24 +191,20 @@ figures and stays in the row.
 
 | sample | error at code 16, magnitude | trim step a code | comparator offset | final trima, trimb | iq_fail | error after |
 |---|---|---|---|---|---|---|
-| 1 | 4.403° | −0.310° | −8.7 mV | 30, 2 | 1 | 0.189° |
-| 2 | 3.091° | −0.304° | −2.2 mV | 27, 5 | 0 | 0.345° |
-| 3 | 2.387° | −0.333° | 10.5 mV | 24, 8 | 0 | 0.451° |
-| 4 | 0.632° | −0.252° | −15.7 mV | 12, 20 | 0 | 0.588° |
-| 5 | 5.068° | −0.241° | 7.3 mV | 0, 31 | 1 | 1.398° |
-| 6 | 0.848° | −0.363° | 13.9 mV | 18, 14 | 0 | 0.094° |
-| 7 | 3.914° | −0.290° | −9.0 mV | 28, 4 | 0 | 0.438° |
-| 8 | 1.609° | −0.244° | 2.7 mV | 21, 11 | 0 | 0.358° |
+| 1 | 0.360° | −0.366° | −8.7 mV | 16, 16 | 0 | 0.360° |
+| 2 | 0.579° | −0.386° | −2.2 mV | 18, 14 | 0 | 0.392° |
+| 3 | 0.260° | −0.348° | 10.5 mV | 17, 15 | 0 | 0.490° |
+| 4 | 1.614° | −0.370° | −15.7 mV | 19, 13 | 0 | 0.415° |
+| 5 | 1.129° | −0.352° | 7.3 mV | 13, 19 | 0 | 0.132° |
+| 6 | 2.255° | −0.387° | 13.9 mV | 21, 11 | 0 | 0.351° |
+| 7 | 2.770° | −0.404° | −9.0 mV | 22, 10 | 0 | 0.389° |
+| 8 | 1.035° | −0.399° | 2.7 mV | 13, 19 | 0 | 0.497° |
 
-The untrimmed error spreads with a sigma of about 3° (0.81° with mismatch off), while the trim
-reaches only 16 codes of 0.24 to 0.37° either way. About 92 % of that spread comes from the trim
-DACs' own diode, loop source and feed sink, found by removing one device group's mismatch at a
-time on samples 5 and 1. Doubling their current met the row but moved the bands at ff so far that
-the cold start at N = 16 never ended its band search, so it was reverted (`doc/design_failures.md`,
-I/Q correction). Sample 5's error is beyond the range, so its code ends at 0 with iq_fail set and
-1.398° left, inside the row by 0.1° (the trim range stands as open item iq_trim_range). Sample 1
-also sets iq_fail, because its trip code with chop high lies past code 31, but the mean of its two
-trip codes still corrects it.
+The untrimmed error has an rms of 1.5° over the eight samples (2.77° at worst), against a sigma of
+about 3° on the previous core, whose trim DACs' own diode, loop source and feed sink made 92 % of
+its spread. The trim now switches current units from the filtered static line onto each cell's
+tail, and it reaches 16 codes of 0.35 to 0.40° either way, about ±6°, or four times that rms. Every
+sample ends with iq_fail low and at most 0.497° left.
 
 The jitter bench estimates random jitter at ss and 800 MHz from simulated sensitivities and device
 noise, because ngspice has no periodic noise analysis. It finds the band and lock voltage as the
@@ -229,24 +228,32 @@ model/loop.py's loop at N = 16, and adds the following sources, each integrated 
   stages (their noise at the switching point over their slew).
 
 The oscillator and bias sources are shaped by 1 − H(f) and the in-loop sources by N·H(f). The
-estimate at ss (band 7, vctrl 0.7241 V, Kvco 177.8 MHz/V, Kvci 21.22 MHz/µA, Icp 73.9 µA, tuning
-pole 26.0 MHz, bandwidth 2.25 MHz) is 132.1 ps against 12 ps, far over the limit, because of the
-ring's common bias:
+estimate at ss (band 7, vctrl 0.8151 V, Kvco 206.2 MHz/V, Kvci 6.08 MHz/µA, Icp 58.8 µA, tuning
+pole 44.6 MHz, bandwidth 1.98 MHz) is 30.2 ps against 12 ps, down from 132.1 ps on the previous
+core, whose bias fed the whole tail from one itune master. The ring's own devices and the common
+bias are both still over their shares:
 
 | group (share in the plan) | source | jitter |
 |---|---|---|
-| common bias (4 ps), 130.1 ps in all | replica amplifier and swing reference | 101.9 ps |
-| | trim DACs | 61.0 ps |
-| | itune master | 51.5 ps |
-| | pq_vtoi and vmid | 13.3 ps |
-| | DAC unit bias | 0.005 ps |
-| ring (8 ps), 22.9 ps in all | switching devices and loads | 19.9 ps |
-| | tail legs and switches | 11.2 ps |
-| pump and filter resistor (1.5 ps), 1.39 ps in all | pq_cp | 1.24 ps |
-| | pq_lf resistor | 0.62 ps |
-| detector, divider and reference (3 ps), 0.20 ps in all | pq_pfd output stages | 0.14 ps |
+| ring (8 ps), 23.0 ps in all | switching devices and loads | 22.5 ps |
+| | tail legs (with their switches and resistors) and trim units | 4.5 ps |
+| common bias (4 ps), 19.6 ps in all | replica half-cell | 12.5 ps |
+| | pq_vtoi and vmid | 11.5 ps |
+| | tune master | 9.3 ps |
+| | replica amplifier | 2.3 ps |
+| | static master and line | 1.4 ps |
+| | swing reference | 0.5 ps |
+| pump and filter resistor (1.5 ps), 1.48 ps in all | pq_cp | 1.28 ps |
+| | pq_lf resistor | 0.74 ps |
+| detector, divider and reference (3 ps), 0.20 ps in all | pq_pfd output stages | 0.13 ps |
 | | pq_div output stage | 0.15 ps |
-| total | | 132.1 ps |
+| total | | 30.2 ps |
+
+The slow nodes' d f / d V at this point are +0.74 GHz/V on itune, +3.18 GHz/V on vstat,
++0.44 GHz/V on vref and −3.40 GHz/V on vp. The ring's share is mostly flicker of the
+minimum-length input and latch pairs, the replica half-cell's its static base leg and base load,
+and the tune master's its own flicker through a degeneration that the tuning pole limits to
+3.45 kΩ. The bias has no DAC unit bias node any more, because the trim DAC's units hang on vstat.
 
 pq_top has no reference buffer of its own, because ref drives pq_pfd's flip-flops directly, so that
 group holds the detector and divider alone. The phase noise by source is in `doc/plots/`.
@@ -260,7 +267,7 @@ delays and 20 ns on ref_clk. fb8 and iqcmp are captured on the falling edge, so 
 half-cycle paths. The bench reads the router's DRC report and the final timing and power reports.
 The controller has 951 cells (157 flip-flops) and 9,762 µm² of cells on a 21,721 µm² die. The flow
 estimates its power at 0.58 mW (slow) to 0.85 mW (fast) from default switching activity, not from a
-simulated workload, and with the 10.13 mW of the analog blocks that stays under the 14 mW power
+simulated workload, and with the 9.59 mW of the analog blocks that stays under the 14 mW power
 limit. The worst slack is a hold at the fast corner (0.103 ns, reset removal); the worst setup
 slack is 6.01 ns on the half-cycle input paths.
 
