@@ -510,26 +510,26 @@ and is included only by benches. The drawn ring core has its own configuration,
 
 ## Release
 
-`signoff run --release` applies the release bars, under which an open item fails. Run on the
-blocks of 22e7801, pigquad's spec group fails on random_jitter alone (132.1 ps against 12 ps) and
-its other 21 items pass, with the deterministic-jitter stretch row printed as missed at ff (5.89 ps
-against 5 ps), which gates nothing. Its three planted faults are caught, and it ends in SIGNOFF
-FAIL. pq_ringcore ends in SIGNOFF PASS, with its fault caught. A release
-still lacks random_jitter, which has no out_of_reach record in the locked limits (only a change
-there can give one), so it stays open in `signoff/pending` until the quiet common bias of the
-architecture's "Tuning bias and noise" is built and the core redrawn. Its attempts so far are
-pq_vtoi's three, which lowered pq_vtoi's own share.
+`signoff run --release` applies the release bars, under which an open item fails. It was not run
+on the quiet-bias core. In the CI run of bd9630d pigquad's spec group fails on random_jitter alone
+(30.2 ps against 12 ps), with its other 21 items met and the deterministic-jitter stretch row
+printed as missed at ff (5.70 ps against 5 ps), which gates nothing, and pq_ringcore ends in
+SIGNOFF PASS. A release still lacks random_jitter, which has no out_of_reach record in the locked
+limits (only a change there can give one). Its attempts so far are pq_vtoi's three, which lowered
+pq_vtoi's own share, and the quiet common bias with the core redrawn, which took the estimate from
+132.1 to 30.2 ps. What is left is the ring's own minimum-length pairs (22.5 ps), the replica
+half-cell (12.5 ps), pq_vtoi's input-referred noise (11.5 ps) and the tune master (9.3 ps).
 
 The project's own items in `signoff/pending` are block targets of the architecture that a block
 misses at some corner, each with its best figure and the attempts made, and every row of the
-specification that they bear on is met. The detector's lock-window threshold (205 to 415 ps) moves the phase
-error at which pq_ctrl declares lock, its reset overlap lies 1.1 ps over its 250 ps at ss and
-−40 °C, vctrl drifts by 0.5 to 1.0 % of 800 MHz while the reference is missing, the I/Q detector
-needs 60 ns rather than 40 ns to settle after a chop toggle at ss, and the buffers' out against
-outb skew reaches 1.01 ps on the whole IP and 2.05 ps on the mismatch run. The I/Q trim covers
-about ±1.5 sigma of the untrimmed error, so the worst mismatch sample meets iq_after by 0.1° with
-its trim at the end of its range, and pq_vtoi's linearity and noise and the ring's tuning slope
-wait for the quiet-bias redraw, which redoes them.
+specification that they bear on is met. The detector's lock-window threshold (205 to 415 ps) moves
+the phase error at which pq_ctrl declares lock, its reset overlap lies 1.1 ps over its 250 ps at ss
+and −40 °C, vctrl drifts while the reference is missing, the I/Q detector needs 60 ns rather than
+40 ns to settle after a chop toggle at ss, and the buffers' out against outb skew reaches 1.97 ps on
+the mismatch run. pq_vtoi's slope is 7 to 8 % from linear at the window's ends and its noise is over
+its share, d ln f / d ln itune no longer compares with the plan's 0.8 to 1.2, because itune tunes a
+third of the tail, and at ff the core's start-up leaves the ring 0.6 % off its settled frequency at
+pq_ctrl's first count.
 
 ## Open items
 
