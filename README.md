@@ -281,19 +281,23 @@ from the CI run of 22e7801 (`python3 scripts/plots.py tuning_curves phase_noise`
 ### Whole transistor loop
 
 `make loop-full CORNER=tt` (or ss, ff) runs every block on transistors from the same start state
-for 100 reference cycles and judges lock over the last 20. It takes over an hour a corner, so it is
-not part of CI. On the extracted core of a6ee150, run at tt while the CI runs of a6ee150 and
-37df6ff shared the 8 cores, it gave:
+for 100 reference cycles and judges lock over the last 20. It takes about an hour a corner, so it is
+not part of CI. On the extracted quiet-bias core of d5ffaa9, whose circuits differ from the final
+ones only in the swing reference's divider, filter capacitor and bypass switches (a DC line that the
+loop runs start settled), the three corners ran side by side on one core each, sharing the machine
+with the design runs and the first CI run:
 
 | corner | phase_err_deg | freq_err_pct | first compared edge | band | run time |
 |---|---|---|---|---|---|
-| tt | 1.42° | 0.012 % | 59.3° behind | 5 | 79 min |
-| ss | not run on the extracted core | | | | |
-| ff | not run on the extracted core | | | | |
+| tt | 1.67° | 0.015 % | 55.9° behind | 5 | 64 min |
+| ss | 4.38° | 0.033 % | 62.1° behind | 7 | 48 min |
+| ff | 0.69° | 0.0045 % | 70.4° behind | 4 | 74 min |
 
-On the schematic core of 5529e90, before the layout, the same runs gave 1.42° and 0.011 % at tt
-(72 min) and 3.55° and 0.027 % at ss (57 min). These judge the loop at the end of a 2 µs settling
-run, so they hold the settling residue as well as the static error.
+These judge the loop at the end of a 2 µs settling run, so they hold the settling residue as well
+as the static error. At ss the loop's bandwidth is 1.8 to 2.2 MHz (model bench), the lowest of the
+three, and the residue after 2 µs is closest to the 5° limit; the loop bench's own lock run, which
+starts at the lock voltage, gives 0.38° there. The previous core gave 1.42° and 0.012 % at tt on its
+extracted layout.
 
 ### Cost
 

@@ -66,7 +66,7 @@ pq_ctrl (`rtl/`) is clocked by the reference and drives the analog IP's digital 
 
 ## Performance
 
-Every figure below comes from the whole `signoff run` of commit 22e7801 in a fresh clone
+Every figure below comes from the whole `signoff run` of commit CIREF in a fresh clone
 (`.ci/run`), and it is the worst over the corners that the row holds. "Extracted" means the drawn
 ring core, extracted in Magic for capacitance, among the other blocks' schematics with estimated
 wire loads. "Model" means the behavioural loop built from block runs at the same corner.
@@ -76,30 +76,30 @@ attempts, random_jitter, and the deterministic-jitter stretch row misses its goa
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| range_low | at most 500 MHz | 398.3 MHz (ff, 125 °C) | tt, ss, ff at −40 and 125 °C | osc bench, extracted |
-| range_high | at least 800 MHz | 893.2 MHz (ss, 125 °C) | as range_low | osc bench, extracted |
-| band_overlap | at least 10 % | 13.6 % (ss, 125 °C) | as range_low | osc bench, extracted |
-| phase_margin | at least 55° | 61.9° (ff) | tt, ss, ff | model bench, model from extracted bands |
-| bandwidth_max | at most 5 MHz | 3.38 MHz (ff) | tt, ss, ff | model bench, model |
-| bandwidth_nominal | 2.25 to 2.75 MHz | 2.54 MHz | tt, N = 13 | model bench, model |
-| lock_time | at most 8 µs | 1.94 µs (ss) | tt, ss, ff | model bench, model with pq_ctrl |
-| lock_tt_phase, lock_phase | at most 5° | 0.32° (tt), 1.83° (ss) | tt; tt, ss, ff | loop bench, whole IP in lock, extracted |
-| lock_tt_freq, lock_freq | at most 0.1 % | 0.024 % (tt), 0.041 % (ss) | tt; tt, ss, ff | loop bench, extracted |
-| model_agreement | at most 20 % | 2.90 % (ff) | tt, ss, ff | loop bench, model against the settling run |
-| deterministic_jitter (stretch) | at most 5 ps | 5.89 ps (ff), missed | tt, ss, ff | loop bench, whole IP in lock, extracted |
-| random_jitter | at most 12 ps | 132.1 ps, unmet | ss | jitter bench, estimate on the extracted core |
-| ref_spur | at most −35 dBc | −96.2 dBc | ss | spur bench, schematic pump and detector with the extracted core's gain |
-| ref_spur_stretch | at most −45 dBc | −96.2 dBc | ss | as ref_spur |
-| iq_after | at most 1.5° | 1.398° (sample 5) | tt, 8 mismatch samples | iq bench, extracted |
-| iq_before (stretch) | reported | 0.63 to 5.07° | tt, 8 mismatch samples | iq bench, extracted |
-| power | at most 14 mW | 10.13 mW | tt, 800 MHz | power bench, whole IP, extracted |
-| duty | at most 3 % | 0.36 % (ss, 125 °C) | tt, ss, ff at −40 and 125 °C | buf bench, extracted |
-| duty_mismatch | at most 3 % | 1.02 % (sample 7) | tt, 8 mismatch samples | buf bench, extracted |
+| range_low | at most 500 MHz | 431.4 MHz (ff, 125 °C) | tt, ss, ff at −40 and 125 °C | osc bench, extracted |
+| range_high | at least 800 MHz | 888.9 MHz (ss, 125 °C) | as range_low | osc bench, extracted |
+| band_overlap | at least 10 % | 42.0 % (ss, 125 °C) | as range_low | osc bench, extracted |
+| phase_margin | at least 55° | 62.3° (ff) | tt, ss, ff | model bench, model from extracted bands |
+| bandwidth_max | at most 5 MHz | 3.51 MHz (ff) | tt, ss, ff | model bench, model |
+| bandwidth_nominal | 2.25 to 2.75 MHz | 2.49 MHz | tt, N = 13 | model bench, model |
+| lock_time | at most 8 µs | 2.12 µs (ss) | tt, ss, ff | model bench, model with pq_ctrl |
+| lock_tt_phase, lock_phase | at most 5° | 0.30° (tt), 0.40° (ff) | tt; tt, ss, ff | loop bench, whole IP in lock, extracted |
+| lock_tt_freq, lock_freq | at most 0.1 % | 0.027 % (tt), 0.027 % (tt) | tt; tt, ss, ff | loop bench, extracted |
+| model_agreement | at most 20 % | 2.67 % (ff) | tt, ss, ff | loop bench, model against the settling run |
+| deterministic_jitter (stretch) | at most 5 ps | 5.70 ps (ff), missed | tt, ss, ff | loop bench, whole IP in lock, extracted |
+| random_jitter | at most 12 ps | 30.2 ps, unmet | ss | jitter bench, estimate on the extracted core |
+| ref_spur | at most −35 dBc | −85.3 dBc | ss | spur bench, schematic pump and detector with the extracted core's gain |
+| ref_spur_stretch | at most −45 dBc | −85.3 dBc | ss | as ref_spur |
+| iq_after | at most 1.5° | 0.497° (sample 8) | tt, 8 mismatch samples | iq bench, extracted |
+| iq_before (stretch) | reported | 0.26 to 2.77° | tt, 8 mismatch samples | iq bench, extracted |
+| power | at most 14 mW | 9.59 mW | tt, 800 MHz | power bench, whole IP, extracted |
+| duty | at most 3 % | 0.39 % (ff, −40 °C) | tt, ss, ff at −40 and 125 °C | buf bench, extracted |
+| duty_mismatch | at most 3 % | 0.99 % (sample 8) | tt, 8 mismatch samples | buf bench, extracted |
 | logic_bench | 0 failures | 0 of 16 cases | none | logic bench, Icarus through d_cosim |
 | logic_reset | 0 unknown bits | 0 | none | Icarus |
 | logic_routed | 0 violations | 0 | none | flow bench, stock sky130hd flow |
 | logic_slack | at least 0 ns | 0.103 ns | slow and fast libraries, 5 % derate | flow bench |
-| ringcore_area (stretch) | reported | 28,211 µm² | none | drawn layout |
+| ringcore_area (stretch) | reported | 90,763 µm² | none | drawn layout |
 
 The controller adds 0.58 to 0.85 mW (the flow's estimate at its slow and fast corners, from default
 switching activity) to the power row. The README describes every bench, and the specification's
@@ -171,9 +171,9 @@ the layout, and its trim covers ±4.5° in 0.28° steps.
 
 pq_hold buffers vmid onto pq_lf's hold switches, so that charging C1 never disturbs the divider
 that sets I0 and Icp. A clamp branch, off at balance, holds its output within 8 mV of vmid while it
-sinks C1 from a high level. Its figures come from hold.sp on the blocks of 6647eba (`signoff sim` at
-tt, ss and ff, schematic, estimated wire loads; the netlist is the same at 96aaf41), where pq_vtoi,
-pq_hold, pq_lf and a parked pq_cp drive copies of the ring's 3.9 µm itune mirror master. The count
+sinks C1 from a high level. Its figures come from hold.sp on the blocks of bd9630d (`signoff sim` at
+tt, ss and ff, schematic, estimated wire loads), where pq_vtoi, pq_hold, pq_lf and a parked pq_cp
+drive copies of the ring's degenerated tune master. The count
 window is the first one after the 128-cycle bias wait and the 16 settling cycles (2.98 to 5.54 µs,
 with vc_hold raised at 0.1 µs).
 
@@ -181,27 +181,28 @@ with vc_hold raised at 0.1 µs).
 |---|---|---|---|
 | offset of the hold level from vmid | −0.12 mV | 0.56 mV | −0.50 mV |
 | supply current | 48.8 µA | 44.5 µA | 57.2 µA |
-| vctrl within 5 mV of vmid, from C1 at 0 V and 1.55 V | 0.27, 0.27 µs | 0.42, 0.51 µs | 0.18, 0.13 µs |
-| vctrl within 1 mV of vmid, from C1 at 0 V and 1.55 V | 0.35, 0.35 µs | 0.52, 0.68 µs | 0.23, 0.18 µs |
+| vctrl within 5 mV of vmid, from C1 at 0 V and 1.55 V | 0.37, 0.37 µs | 0.52, 0.61 µs | 0.28, 0.23 µs |
+| vctrl within 1 mV of vmid, from C1 at 0 V and 1.55 V | 0.45, 0.45 µs | 0.62, 0.78 µs | 0.33, 0.28 µs |
 | itune over the count window, from C1 at 0 V and 1.55 V | 100.00, 100.00 % | 100.00, 100.00 % | 100.00, 100.00 % |
-| itune over the count window after a 100 ns supply ramp | 100.14 % | 100.06 % | 100.25 % |
-| itune within 1 % of settled after the ramp starts | 1.23 µs | 1.60 µs | 0.95 µs |
+| itune over the count window after a 100 ns supply ramp | 100.00 % | 100.00 % | 100.00 % |
+| itune within 1 % of settled after the ramp starts | 0.56 µs | 0.77 µs | 0.42 µs |
 | overshoot of a 10 mV step, switches open | 7.8 % | 5.8 % | 9.1 % |
 
-At ss and −40 °C, 1.71 V, the slowest crossing, the discharge from 1.55 V takes 0.69 µs to 5 mV
-(hold.sp at 6647eba through `benches/crossings.toml`).
+At ss and −40 °C, 1.71 V, the slowest crossing, the discharge from 1.55 V took 0.69 µs to 5 mV
+(hold.sp at 6647eba through `benches/crossings.toml`, with the previous pq_vtoi and master; not rerun
+there since).
 
 ## Layout
 
 The ring core with its trim DACs is drawn by `layout/pq_ringcore.tcl` (Magic, the kit's device
 generators) and passes DRC in the kit's KLayout deck and Magic's full rules and LVS against its
-schematic (`signoff run signoff/pq_ringcore.toml`, CI run of 22e7801). It is 467 µm by 60 µm,
-28,211 µm². Every other block is simulated from its schematic with estimated wire loads and has no
+schematic (`signoff run signoff/pq_ringcore.toml`, CI run of CIREF). It is 702 µm by 129 µm,
+90,763 µm², most of it the quiet bias's filter resistors and gate capacitors. Every other block is simulated from its schematic with estimated wire loads and has no
 layout yet. The README gives the floorplan.
 
 ![ring core layout](plots/layout.png)
 
-The picture is drawn by `scripts/layout_plot.py` from the GDS of 37df6ff.
+The picture is drawn by `scripts/layout_plot.py` from the GDS of CIREF.
 
 ## Porting note
 
