@@ -340,20 +340,18 @@ each run, and the cause of the spread was not looked into.
 
 `make crossings` runs every block testbench and the osc bench at four corners that the sign-off
 corners leave out: ss at −40 °C and 1.71 V, ff at 125 °C and 1.71 V, ss with low R and C, and ff
-with high R and C (`benches/crossings.toml`). `doc/crossings.md` tables every figure with the commit
-of its run. Every block bench and the osc bench were run on 47a7644 (iqdet and osc on 6a67a86, with
-the same circuits), iqdet_phase on 8079d77 and hold again on 2926f6c, which times the settling on the
-error's magnitude, so pq_ringcore is its extracted layout (osc, ring)
-and every other block its schematic with estimated wire loads. The range rows hold there:
-range_low 430.8 MHz (ss, low R and C, −40 °C), range_high 893.2 MHz (ss, 1.71 V, high R and C,
-125 °C) and band_overlap 10.09 % (ss, low R and C, 125 °C), which is only just over the 10 % limit.
-The pump's up/down mismatch stays under 1.31 %, its lock ripple under 3.04 mV, the hold level
-within 0.99 mV of vmid, vctrl comes within 5 mV of vmid in 0.69 µs at worst, and the buffers' out
-against outb skew is 0.31 to 0.72 ps. The figures that miss a block target there are open items:
-the detector's reset overlap (251.1 ps at ss, −40 °C) and lock-window threshold (205 to 415 ps),
-vctrl's move with the reference stopped (−22.5 to −42.8 mV), pq_vtoi's slope linearity (−7.0 % at
-ss, −40 °C) and the I/Q detector's settling after a chop toggle (60 ns, and up to 6.96 mV at the
-second decision at 2° over the eight toggle phases of iqdet_phase).
+with high R and C (`benches/crossings.toml`), and the model bench at the first of them for the
+tuning pole and the least phase margin. `doc/crossings.md` tables every figure with the commit of
+its run. On the quiet-bias core it holds the model bench at ss, −40 °C and 1.71 V (bd9630d): the
+tuning pole is 50.1 MHz and the least phase margin 64.2°, against 40 MHz and 55°. The blocks
+that did not change keep their earlier runs there: pfd, div and bufalone on 47a7644, iqdet
+on 6a67a86 and iqdet_phase on 8079d77. The osc, ring, vtoi, hold, cp, pfd_cp and corestart benches
+hold a changed block (the ring core or pq_vtoi) and were not rerun at the crossings for lack of
+time, except corestart at ss, −40 °C and 1.71 V (bd9630d, the ring 0.012 % off its settled
+frequency at the first count). On the previous blocks the detector's reset overlap (251.1 ps at ss,
+−40 °C), its lock-window threshold (205 to 415 ps), vctrl's move with the reference stopped (−22.5
+to −42.8 mV with the bench's 90 µA) and the I/Q detector's settling after a chop toggle (60 ns)
+missed their block targets there, and those blocks have not changed.
 
 ## Ring core layout
 
