@@ -466,7 +466,7 @@ library modules:
 | module | contents |
 |---|---|
 | `core.py` | the ring core's fixtures, band inputs, tuning decks, step delay and band search |
-| `blocks.py` | block measurements at the corner: DC sweep, filter values, pump and path delay, the itune mirror master, pq_vtoi's noise |
+| `blocks.py` | block measurements at the corner: DC sweep, filter values, pump and path delay, the tune master with its degeneration, pq_vtoi's noise |
 | `pll.py` | the whole-IP decks, lock presets and lock voltage, and the behavioural oscillator's fit and settling deck |
 | `cosim.py` | pq_ctrl in Icarus through d_cosim around the behavioural loop, VCD traces and their measurements |
 | `phasenoise.py` | the ring's impulse sensitivity and phase noise by source |

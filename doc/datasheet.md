@@ -127,15 +127,16 @@ Each testbench in `benches/` is a deck bench of `signoff/pigquad.toml` with no r
 any figure with `signoff sim signoff/pigquad.toml NAME --corner C`, or all of them with
 `make blocks CORNER=C`. The tt column comes from one `signoff sim` of every block bench at tt at
 commit 5529e90, except the pq_ringcore rows, which come from ring.sp on the extracted core of
-37df6ff (`signoff sim`, tt), and the pq_buf rows, which come from bufalone.sp at tt, ss (125 °C)
+bd9630d (`signoff sim`, tt), the pq_vtoi rows, which come from vtoi.sp on bd9630d at tt, ss
+(125 °C) and ff (−40 °C), and the pq_buf rows, which come from bufalone.sp at tt, ss (125 °C)
 and ff (−40 °C) on d3e2d5f (`signoff sim`), whose buffer is the present one. pq_hold's figures are
 given below the table. The other blocks have not changed since 5529e90. The
 column of the worst value over ss and ff at −40 and 125 °C comes from earlier design runs of the
 same decks, which were not repeated here, and it is blank for pq_ringcore, whose drawn core has
 not been run there on this deck. Where it is blank, no such run exists
-for the present block. The pq_vtoi rows in that column come from schematic runs on the blocks of
-commit afe8ab4 at ss (125 °C) and ff (−40 °C) only, and `doc/crossings.md` adds the four crossing
-corners.
+for the present block. The pq_vtoi rows in that column come from its ss (125 °C) and ff (−40 °C)
+runs only, and `doc/crossings.md` adds the four crossing corners for the blocks that did not
+change.
 
 | block | testbench | figure | tt | worst over ss and ff at −40 and 125 °C |
 |---|---|---|---|---|
@@ -151,10 +152,10 @@ corners.
 | pq_vtoi | vtoi.sp | pole vctrl to itune | 305 MHz | 234 MHz |
 | pq_vtoi | vtoi.sp | power | 0.44 mW | 0.58 mW |
 | pq_vtoi | vtoi.sp | itune noise at 100 kHz, 1 MHz, 10 MHz | 17.0, 7.7, 5.4 pA/√Hz | 20.0, 8.5, 5.6 pA/√Hz |
-| pq_ringcore | ring.sp | band 0 to band 7 at itune = 40 µA, 25 fF loads | 376 to 933 MHz | |
-| pq_ringcore | ring.sp | I/Q phase at code 16, bands 0 to 7 | 88.75 to 90.08° | |
-| pq_ringcore | ring.sp | trim LSB | 0.28 to 0.29° | |
-| pq_ringcore | ring.sp | power at 724 MHz (band 5) and 821 MHz (band 6) | 4.06, 4.50 mW | |
+| pq_ringcore | ring.sp | band 0 to band 7 at pq_vtoi's itune for vmid, 25 fF loads | 410 to 948 MHz | |
+| pq_ringcore | ring.sp | I/Q phase at code 16, bands 0 to 7 | 88.16 to 88.24° | |
+| pq_ringcore | ring.sp | trim LSB of one cell's DAC, bands 0 to 7 | 0.22 to 0.55° | |
+| pq_ringcore | ring.sp | power at 738 MHz (band 5) and 948 MHz (band 7) | 3.68, 4.47 mW | |
 | pq_buf | bufalone.sp | duty error at 800 MHz | 0.02 % | 0.02 % |
 | pq_buf | bufalone.sp | out against outb skew, pin load, worst of 500 and 800 MHz | 0.49 ps | 0.43 ps |
 | pq_buf | bufalone.sp | power at 800 MHz, 40 fF load | 1.12 mW | 1.31 mW |
@@ -164,10 +165,11 @@ corners.
 | pq_iqdet | iqdet.sp | detector error left after chopping | 0.03° | 0.11° |
 | pq_iqdet | iqdet.sp | power | 0.56 mW | 0.70 mW |
 
-The ring figures in the table are taken with fixed 25 fF output loads and a bench current. The
-osc bench, with the real buffers and pq_vtoi, gives the bands that the range rows judge. The drawn
-core is up to 1.25° from quadrature at trim code 16 (band 1), against 0.06° for its schematic before
-the layout, and its trim covers ±4.5° in 0.28° steps.
+The ring figures in the table are taken with fixed 25 fF output loads and the current that pq_vtoi
+gives at vmid. The osc bench, with the real buffers and pq_vtoi, gives the bands that the range rows
+judge. The drawn core is 1.8° from quadrature at trim code 16 in every band, because the two inner
+tracks of the ring nodes (qp and in) carry about 6 fF more wiring than the outer ones, and the trim,
+which moves both cells' codes apart, covers about ±6° near 800 MHz (iq bench).
 
 pq_hold buffers vmid onto pq_lf's hold switches, so that charging C1 never disturbs the divider
 that sets I0 and Icp. A clamp branch, off at balance, holds its output within 8 mV of vmid while it
