@@ -210,10 +210,10 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        2.67/0.3 µm master, every tune leg and the master degenerated to the same drop; a
        full-scale replica, a 40/1 µm amplifier pair and a filtered swing reference. The master's
        noise is filtered rather than degenerated, because the legs it mirrors are not.
-     - Jitter bench split by source at ss (JITREF): tune master TUNEPS, static master and line
-       STATPS, replica amplifier AMPPS, swing reference SWPS, replica half-cell REPPS, pq_vtoi
-       VTOIPS; common bias COMMONPS in all against its 4 ps (130.1 ps before). random_jitter stays
-       in ``signoff/pending`` at RJPS.
+     - Jitter bench split by source at ss (CI run of 6bc0273): tune master 9.3 ps, static master and line
+       1.4 ps, replica amplifier 2.3 ps, swing reference 0.5 ps, replica half-cell 12.5 ps, pq_vtoi
+       11.5 ps; common bias 19.6 ps in all against its 4 ps (130.1 ps before). random_jitter stays
+       in ``signoff/pending`` at 30.2 ps.
    * - U2
      - A master long enough for flicker, with legs of the same length, puts about 43 pF on itune,
        a 5 MHz tuning pole and 52.3° of phase margin at ss.
@@ -221,8 +221,8 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - Built: the long static legs hang on vstat, off the tuning path; the tune master and legs
        are at 0.3 µm, a third of the width of the first cut, with 3.45 kΩ of degeneration on the
        master, and pq_vtoi's output units at 2.75/0.5 µm.
-     - Model bench pole_mhz (POLEREF): POLETT, POLESS and POLEFF MHz at tt, ss and ff, and
-       POLECOLD MHz at the ss, −40 °C, 1.71 V crossing (``make crossings``' model run, COLDREF).
+     - Model bench pole_mhz (CI run of 6bc0273): 50.3, 47.6 and 66.6 MHz at tt, ss and ff, and
+       50.1 MHz at the ss, −40 °C, 1.71 V crossing (``make crossings``' model run, bd9630d).
    * - U3
      - The band legs' 0.84/0.15 µm gate pass gates add about 6 ps at ss and 125 °C, and at ss,
        −40 °C and 1.71 V their PMOS half is off (930 kΩ), which puts 2 to 4 MHz poles on most of
@@ -230,16 +230,16 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - serious
      - Built: every leg gate sits on its line (vstat, itune or vp); each tail leg is switched at its
        source by an NMOS driven to vdd and each load leg at its source by a PMOS, one for each side.
-     - Model bench at the ss, −40 °C, 1.71 V crossing in ``make crossings`` (COLDREF): pole POLECOLD
-       MHz, least phase margin PMCOLD°.
+     - Model bench at the ss, −40 °C, 1.71 V crossing in ``make crossings`` (bd9630d): pole 50.1
+       MHz, least phase margin 64.2°.
    * - U4
      - The jitter split of the first plan cannot be met: the band-7 tail legs alone give about
        8.8 ps at full tuning sensitivity, over the oscillator's 6.7 ps.
      - serious
      - Shares of pump and filter resistor 1.5 ps, ring 8 ps, common bias 4 ps, and detector,
        divider and reference 3 ps. ``model/noise.py`` carries the allocation.
-     - Jitter bench split by source at ss against these shares (JITREF): ring RINGPS, common bias
-       COMMONPS, pump and filter resistor PUMPPS, detector, divider and reference DETPS. The last
+     - Jitter bench split by source at ss against these shares (CI run of 6bc0273): ring 23.0 ps, common bias
+       19.6 ps, pump and filter resistor 1.48 ps, detector, divider and reference 0.20 ps. The last
        two are inside their shares.
    * - U5
      - The CI run of 37df6ff took 236 CPU-minutes, and the spur, jitter, iq and flow benches add

@@ -54,8 +54,9 @@ onto its tail, and a higher code takes current off, which speeds that cell.
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of commit bd9630d, made with `.ci/run` in a
-fresh clone with an empty HOME. pq_ringcore is simulated from its extracted layout (Magic,
+Every figure below comes from the whole `signoff run` of commit 6bc0273, made with `.ci/run` in a
+fresh clone with an empty HOME, whose figures equal those of the run of bd9630d before it (that run
+failed on a fault patch that no longer applied). pq_ringcore is simulated from its extracted layout (Magic,
 capacitance only, parallel fingers merged) and every other block from its schematic with estimated
 wire loads, so "extracted core" in the table means the drawn core among schematic neighbours. The
 model figures come from the behavioural loop built from those runs, and the jitter figure is an
@@ -272,11 +273,10 @@ limit. The worst slack is a hold at the fast corner (0.103 ns, reset removal); t
 slack is 6.01 ns on the half-cycle input paths.
 
 The lock transient in `doc/plots/` lays the settling run at tt over the whole transistor loop of
-`make loop-full` below, and the tuning curves are the model bench's band table at tt (the two
-ends of each band). The lock transient was drawn by `make plots` (`scripts/plots.py`) from the CI
-run of 37df6ff and the loop-full run at tt on the extracted core of a6ee150, whose blocks are
-those of c1a55df (pq_hold and pq_buf have changed since, and loop-full was not run again). The tuning curves and the phase noise were drawn
-from the CI run of 22e7801 (`python3 scripts/plots.py tuning_curves phase_noise`).
+`make loop-full` below, and the tuning curves are the model bench's band table at tt. The tuning
+curves and the phase noise were drawn by `python3 scripts/plots.py tuning_curves phase_noise` from
+the CI run of 6bc0273, and the lock transient by `scripts/plots.py`'s lock_transient from that run's
+settling run at tt and the loop-full run at tt on d5ffaa9.
 
 ### Whole transistor loop
 
@@ -380,18 +380,22 @@ channel's tracks come from a fixed table (the ring nodes interleaved as ip, qp, 
 120 µm resistors are drawn as series segments of at most 40 µm and each gate capacitor as two
 halves, which LVS merges back. The picture above is drawn by `scripts/layout_plot.py` (`make plots`).
 
-| check (`signoff run signoff/pq_ringcore.toml`, RUNREF) | result |
+| check (`signoff run signoff/pq_ringcore.toml`, CI run of 6bc0273) | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen against `ip/pq_ringcore.sp` and its sub-blocks | match |
-| area (area_drawn, and ringcore_area in the main configuration) | AREA µm² |
+| area (area_drawn, and ringcore_area in the main configuration) | 90,763 µm² (702 by 129 µm) |
 | planted fault trim_bit_open (bit 3 of both trim DACs typed onto a stray net in the script) | caught by LVS |
 
 The ring bench (`pigquad/ring.py`) runs the extracted core in band 7 with vctrl at the top of the
 tuning window, pq_vtoi driving itune and the four pq_buf loaded as on the osc bench
-(top_band_drawn, at least 800 MHz, RUNREF):
+(top_band_drawn, at least 800 MHz, CI run of 6bc0273):
 
-RINGTABLE
+| corner | −40 °C | 125 °C |
+|---|---|---|
+| tt | 1157.5 MHz | 1038.2 MHz |
+| ss | 1005.7 MHz | 887.0 MHz |
+| ff | 1388.9 MHz | 1283.0 MHz |
 
 The drawn core runs at 0.64 to 0.66 of its schematic in the same bench. The quiet bias's passives
 make the core about three times the previous one's 28,211 µm²: the bias row holds 2.4 mm of
@@ -513,7 +517,7 @@ and is included only by benches. The drawn ring core has its own configuration,
 ## Release
 
 `signoff run --release` applies the release bars, under which an open item fails. It was not run
-on the quiet-bias core. In the CI run of bd9630d pigquad's spec group fails on random_jitter alone
+on the quiet-bias core. In the CI run of 6bc0273 pigquad's spec group fails on random_jitter alone
 (30.2 ps against 12 ps), with its other 21 items met and the deterministic-jitter stretch row
 printed as missed at ff (5.70 ps against 5 ps), which gates nothing, and pq_ringcore ends in
 SIGNOFF PASS. A release still lacks random_jitter, which has no out_of_reach record in the locked

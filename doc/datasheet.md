@@ -66,7 +66,7 @@ pq_ctrl (`rtl/`) is clocked by the reference and drives the analog IP's digital 
 
 ## Performance
 
-Every figure below comes from the whole `signoff run` of commit CIREF in a fresh clone
+Every figure below comes from the whole `signoff run` of commit 6bc0273 in a fresh clone
 (`.ci/run`), and it is the worst over the corners that the row holds. "Extracted" means the drawn
 ring core, extracted in Magic for capacitance, among the other blocks' schematics with estimated
 wire loads. "Model" means the behavioural loop built from block runs at the same corner.
@@ -107,11 +107,10 @@ random jitter is split by source there.
 
 ## Plots
 
-The tuning curves are the model bench's band ends at tt, and the lock transient lays the settling
-run at tt over the whole transistor loop of `make loop-full` at tt (extracted core of a6ee150,
-whose blocks are those of c1a55df; pq_hold and pq_buf have changed since). The phase noise is the jitter bench's estimate at ss by source, after
-the loop. `make plots` draws them from the CI run of 22e7801, except the lock transient, which was
-drawn from the CI run of 37df6ff and that loop-full run.
+The tuning curves are the model bench's bands at tt, and the lock transient lays the settling run
+at tt over the whole transistor loop of `make loop-full` at tt (extracted quiet-bias core of
+d5ffaa9). The phase noise is the jitter bench's estimate at ss by source, after the loop. They were
+drawn by `scripts/plots.py` from the CI run of 6bc0273 and that loop-full run.
 
 ![tuning curves](plots/tuning_curves.png)
 
@@ -198,13 +197,13 @@ there since).
 
 The ring core with its trim DACs is drawn by `layout/pq_ringcore.tcl` (Magic, the kit's device
 generators) and passes DRC in the kit's KLayout deck and Magic's full rules and LVS against its
-schematic (`signoff run signoff/pq_ringcore.toml`, CI run of CIREF). It is 702 µm by 129 µm,
+schematic (`signoff run signoff/pq_ringcore.toml`, CI run of 6bc0273). It is 702 µm by 129 µm,
 90,763 µm², most of it the quiet bias's filter resistors and gate capacitors. Every other block is simulated from its schematic with estimated wire loads and has no
 layout yet. The README gives the floorplan.
 
 ![ring core layout](plots/layout.png)
 
-The picture is drawn by `scripts/layout_plot.py` from the GDS of CIREF.
+The picture is drawn by `scripts/layout_plot.py` from the GDS of 6bc0273.
 
 ## Porting note
 
