@@ -249,5 +249,5 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        bandwidth_nominal (tt alone), and the spur bench's gain from a two-point run of its own.
        band_leg_wrong_output stays on band_overlap, whose six osc runs of about 3 minutes go at
        once. The rows at tt alone (the loop bench, bandwidth_nominal, power) were not tried with it.
-     - The README's cost table, from the whole clean-clone CI run of 4e13b68 (29.2 minutes,
-       165.8 CPU-minutes with the faults).
+     - The README's cost table, from the whole clean-clone CI run of 6bc0273 on the quiet-bias
+       core (36.7 minutes, 203.1 CPU-minutes with the faults).

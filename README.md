@@ -301,40 +301,37 @@ extracted layout.
 
 ### Cost
 
-The whole `.ci/run` of 4e13b68 in a fresh clone with an empty HOME, on 8 idle cores, took 29.2
-minutes and 165.8 CPU-minutes (`/usr/bin/time`, all processes), with the four planted faults,
-against CI's budget of 300 CPU-minutes and 60 minutes. pigquad's rows took 17.3 minutes and its
-three faults 10.5 minutes, and pq_ringcore's whole run 1.4 minutes. The table gives the wall time
-of each run from its folder's time stamps. signoff runs up to eight benches at once, so a run's CPU
-time is close to its wall time, except the flow's, which uses two cores. It starts the benches in
-the order of the rows, which lists the longest first, so the loop bench starts at once.
+The whole `.ci/run` of 6bc0273 in a fresh clone with an empty HOME took 36.7 minutes and
+203.1 CPU-minutes (`/usr/bin/time`, all processes), with the four planted faults, against CI's
+budget of 300 CPU-minutes and 60 minutes. Design runs of the ring deck, hold, pfd_cp and cp benches
+shared the 8 cores for its first 15 minutes. pigquad's rows took 23.3 minutes and its three faults
+11.0 minutes, and pq_ringcore's whole run 1.5 minutes. The table gives the wall time of each run
+from its folder's time stamps. signoff runs up to eight benches at once, so a run's CPU time is
+close to its wall time, except the flow's, which uses two cores. It starts the benches in the order
+of the rows, which lists the longest first, so the loop bench starts at once.
 
 | bench | runs | wall time of one run | what a run holds |
 |---|---|---|---|
 | layout | 1 | under 1 min | `make layout`: Magic draws and extracts the core, fingers merged |
-| loop | 3 | 11.0 to 14.8 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
-| jitter | 1 (ss) | 7.7 min | band search, two tuning points, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, one charge-kick transient, 16 bias points of .noise |
-| model | 3 (tt, ss, ff) | 5.8 to 7.1 min | DC sweep, filter admittance, pump delay, 16 band transients, tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, three cold starts of pq_ctrl around the behavioural loop |
-| power | 1 (tt) | 5.7 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
-| flow | 1 | 4.1 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores |
-| spur | 1 (ss) | 3.5 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
-| osc | 6 (tt, ss, ff at −40 and 125 °C) | 2.3 to 4.0 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 16 transients at the band ends |
-| iq | 8 (samples at tt) | 2.5 to 3.4 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim, the final code |
-| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.6 to 1.3 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
-| logic | 1 | 1.2 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
-| fault band_leg_wrong_output | 6, as osc | 2.9 to 4.1 min | `make layout` and osc with the patch (band overlap −36.4 to −11.4 %) |
-| fault vtoi_gain_doubled | 1, tt | 8.2 min | model with the patch, judged on bandwidth_nominal (4.55 MHz with the patch) |
+| loop | 3 | 14.8 to 19.4 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
+| model | 3 (tt, ss, ff) | 11.6 to 14.0 min | DC sweep, filter admittance, pump delay, 24 band transients (three points a band), tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, three cold starts of pq_ctrl around the behavioural loop |
+| jitter | 1 (ss) | 11.6 min | band search, two tuning points, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, one charge-kick transient, 16 bias points of .noise for every ring network |
+| power | 1 (tt) | 7.7 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
+| flow | 1 | 6.3 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores |
+| spur | 1 (ss) | 3.6 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
+| osc | 6 (tt, ss, ff at −40 and 125 °C) | 2.8 to 4.2 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 16 transients at the band ends |
+| iq | 8 (samples at tt) | 2.5 to 3.1 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim, the final code |
+| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.7 to 1.6 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
+| logic | 1 | 1.4 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
+| fault band_leg_wrong_output | 6, as osc | 2.5 to 4.8 min | `make layout` and osc with the patch (band overlap −17.7 to 30.3 %) |
+| fault vtoi_gain_doubled | 1, tt | 8.5 min | model with the patch, judged on bandwidth_nominal (3.09 MHz with the patch) |
 | fault band_compare_inverted | 1, as logic | 1.8 min | logic with the patch |
-| pq_ringcore: DRC, LVS, pex, ring, fault trim_bit_open | 1, 6 and 1 | 1.4 min in all | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction, band 7 at the top of the window, `make gds` with the patch and LVS |
+| pq_ringcore: DRC, LVS, pex, ring, fault trim_bit_open | 1, 6 and 1 | 1.5 min in all | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction, band 7 at the top of the window, `make gds` with the patch and LVS |
 
-band_leg_wrong_output stays on band_overlap, whose six osc runs go at once. The rows that run at
-tt alone (the loop bench, bandwidth_nominal, power) were not tried with it.
-
-The whole CI run of 22e7801, whose circuits are the same and whose figures were equal, before
-hold.sp's timing fix and the lock-voltage code shared by the jitter and spur benches, took 20.2
-minutes and 117.4 CPU-minutes, with each bench about 25 % faster (8.8 to 11.5 minutes for a loop
-run), and the run of c1a55df 28.5 minutes and 154.5 CPU-minutes. The machine was idle apart from
-each run, and the cause of the spread was not looked into.
+The loop, model and jitter runs take longer than on the previous core (11.0 to 14.8, 5.8 to 7.1
+and 7.7 minutes in the CI run of 4e13b68, 29.2 minutes and 165.8 CPU-minutes in all), because the
+drawn core has 282 devices after the finger merge and about 2,100 wiring capacitors, the model
+bench takes three points a band, and the jitter bench runs every tail leg as a network.
 
 ### Crossings
 
