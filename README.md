@@ -45,8 +45,8 @@ cell together carry little noise (the architecture's "Tuning bias and noise").
 | vref | the swing divider, then 1 MΩ and 10 pF | the error amplifier, which holds the replica's drop at vdd − vref | referred to the amplifier's input |
 | vp | the error amplifier (40/1 µm input pair, 80 µA), compensated by 1.05 kΩ and 1 pF | every PMOS load of both cells and the full-scale replica | the replica half-cell and the amplifier |
 
-A timer of 0.69 MΩ and 4 pF holds both filters' bypass switches closed for about 1.7 µs after the
-supply comes up, so the lines settle before pq_ctrl's first count. Each band leg, static or tune,
+A timer of 0.69 MΩ and 4 pF holds both filters' bypass switches closed for 1.3 to 2.1 µs after the
+supply comes up (benches/corestart.sp at ff and at ss, −40 °C, 1.71 V), so the lines settle before pq_ctrl's first count. Each band leg, static or tune,
 is switched at its source by an NMOS driven to vdd, and each load leg at its source by a PMOS, one
 for each side, so no switch passes an analog bias. The bands step by 1.125 in tail current, from
 319 µA in band 0 at vmid. Each cell's trim DAC switches five binary units of about 1.8 µA from vstat

@@ -419,6 +419,17 @@ on the schematic at tt unless another run is named.
   across the core. The tune master's degeneration went from 6.9 to 3.45 kΩ, with every tune leg's
   resistor halved.
 
+- **The swing reference was 45 mV short at pq_ctrl's first count at ss, −40 °C and 1.71 V** (new
+  power-up bench benches/corestart.sp on the schematic, ring 2.83 % off its settled frequency). Its
+  10 pF filter capacitor charged through the divider's 28 kΩ and a 1/0.15 µm bypass switch whose PMOS
+  half is off near 0.9 V there. With 4 µm switches and 5 pF, vref was pulled 5.7 mV high after the
+  bypass opened at ff (0.79 %), most likely through the error amplifier's input capacitance while
+  rep settles. The divider is now half as resistive with 10 pF and 4 µm switches: 0.012 % at
+  ss, −40 °C and 1.71 V, but still 0.60 % at ff (3.6 mV on vref), which stands as an open item.
+- **The first CI run of the redrawn core failed on a planted fault**, because the band ladder's
+  resize changed the lines around band_leg_wrong_output's patch and the patch no longer applied.
+  tests/test_faults.py now checks that every fault patch applies without fuzz.
+
 ## Random jitter
 
 - **The common bias of the ring gives 129.9 ps at ss** against its 4 ps share (jitter bench at ss,
