@@ -439,11 +439,14 @@ on the schematic at tt unless another run is named.
   1 MHz from the trim DACs' diodes, feed sinks and loop sources (60.8 ps), and the 3.9/0.5 µm itune
   master (51.4 ps). The fix is the quiet common bias of the architecture's "Tuning bias and noise":
   a filtered static line from a large degenerated master, separate tune legs with about a quarter
-  of the tail, and a replica amplifier and DAC bias sized for flicker. It needs the core redrawn and
-  is not made yet.
+  of the tail, and a replica amplifier and DAC bias sized for flicker. It is built with the core
+  redrawn (see Quiet common bias): the common bias gives 19.6 ps and the whole estimate 30.2 ps
+  (CI run of 6bc0273), still over the limit.
 - **The ring's own devices give 22.9 ps** against their 8 ps share, mostly flicker of the
   minimum-length input and latch pairs (19.99 ps) and the tail legs (11.2 ps). Twice the minimum
-  length where speed allows, and loads with less d ln f / d vp, are the levers.
+  length where speed allows, and loads with less d ln f / d vp, are the levers. On the quiet-bias
+  core they give 22.5 ps; loads at 0.3 µm were tried and halved the swing (see Quiet common bias),
+  and the pairs were not lengthened, because the top band at ss and 125 °C has 11 % to spare.
 - **A first impulse sensitivity fit took its period from the start-up** and gave wrong steps. Each
   kick is now fitted from the two crossings before and the two after it with a common period, and
   the kicks start after 18 cycles, when the start-up ringing (about ±0.3 % of the period) has died.
