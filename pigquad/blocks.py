@@ -243,18 +243,15 @@ def delay_to_half(time, ref, pump, vdd, period):
 
 def netlist_nodes(text):
     """Each subcircuit's nodes and its instances' subcircuits, from a SPICE netlist."""
-    subckts, current = {}, None
-    for line in text.splitlines():
-        fields = [field for field in line.split("$")[0].lower().split() if "=" not in field]
-        if not fields:
-            continue
-        if fields[0] == ".subckt" and len(fields) > 1:
-            current = subckts.setdefault(fields[1], (set(fields[2:]), {}))
-        elif fields[0] == ".ends":
-            current = None
-        elif current is not None and fields[0].startswith("x") and len(fields) > 2:
-            current[0].update(fields[1:-1])
-            current[1][fields[0]] = fields[-1]
+    subckts = {}
+    for name, (ports, lines) in read_subcircuits(text).items():
+        nodes, instances = set(ports), {}
+        for fields in lines:
+            fields = [field for field in fields if "=" not in field]
+            if fields[0].startswith("x") and len(fields) > 2:
+                nodes.update(fields[1:-1])
+                instances[fields[0]] = fields[-1]
+        subckts[name] = (nodes, instances)
     return subckts
 
 
