@@ -33,14 +33,14 @@ Vslow itune_low mlow 0
 Vshigh itune_high mhigh 0
 Vspower itune_power mpower 0
 Vssettled itune_settled msettled 0
-Xmtune_low mlow mlow mlow_s 0 sky130_fd_pr__nfet_01v8 w=2.67 l=0.3 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ as Xmtune in pq_ringcore
-Xrtune_low mlow_s 0 0 sky130_fd_pr__res_high_po_0p69 l=5.4 $ as Xrtune in pq_ringcore
-Xmtune_high mhigh mhigh mhigh_s 0 sky130_fd_pr__nfet_01v8 w=2.67 l=0.3 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ as Xmtune in pq_ringcore
-Xrtune_high mhigh_s 0 0 sky130_fd_pr__res_high_po_0p69 l=5.4 $ as Xrtune in pq_ringcore
-Xmtune_power mpower mpower mpower_s 0 sky130_fd_pr__nfet_01v8 w=2.67 l=0.3 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ as Xmtune in pq_ringcore
-Xrtune_power mpower_s 0 0 sky130_fd_pr__res_high_po_0p69 l=5.4 $ as Xrtune in pq_ringcore
-Xmtune_settled msettled msettled msettled_s 0 sky130_fd_pr__nfet_01v8 w=2.67 l=0.3 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ as Xmtune in pq_ringcore
-Xrtune_settled msettled_s 0 0 sky130_fd_pr__res_high_po_0p69 l=5.4 $ as Xrtune in pq_ringcore
+Xmtune_low mlow mlow mlow_s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xmtune in pq_ringcore
+Xrtune_low mlow_s 0 0 sky130_fd_pr__res_high_po_0p69 l=3.27 $ as Xrtune in pq_ringcore
+Xmtune_high mhigh mhigh mhigh_s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xmtune in pq_ringcore
+Xrtune_high mhigh_s 0 0 sky130_fd_pr__res_high_po_0p69 l=3.27 $ as Xrtune in pq_ringcore
+Xmtune_power mpower mpower mpower_s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xmtune in pq_ringcore
+Xrtune_power mpower_s 0 0 sky130_fd_pr__res_high_po_0p69 l=3.27 $ as Xrtune in pq_ringcore
+Xmtune_settled msettled msettled msettled_s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xmtune in pq_ringcore
+Xrtune_settled msettled_s 0 0 sky130_fd_pr__res_high_po_0p69 l=3.27 $ as Xrtune in pq_ringcore
 
 * 10 mV steps on the buffer input, with the filter held and with the switches open
 Vstep vstep 0 PWL(0 {vdd/2} 200n {vdd/2} 200.1n {vdd/2 + 0.01})

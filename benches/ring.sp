@@ -10,8 +10,8 @@ Vdd2 vdd2 0 {vdd}
 Vctrl vctrl 0 {vdd/2}
 Xvtoi vdd2 0 vctrl itune_copy vmid_copy ibcp_copy pq_vtoi
 Vsense itune_copy master 0
-Xmaster master master master_src 0 sky130_fd_pr__nfet_01v8 w=2.67 l=0.3 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ as Xmtune in pq_ringcore
-Xrmaster master_src 0 0 sky130_fd_pr__res_high_po_0p69 l=5.4 $ as Xrtune in pq_ringcore
+Xmaster master master master_src 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xmtune in pq_ringcore
+Xrmaster master_src 0 0 sky130_fd_pr__res_high_po_0p69 l=3.27 $ as Xrtune in pq_ringcore
 Xpump ibcp_copy ibcp_copy vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pump's bias diode
 
 * band and trim inputs

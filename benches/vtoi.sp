@@ -3,10 +3,10 @@
 * ring core's itune load: the degenerated tune master, and the tune legs of both cells and the replica
 * in band 7 as one device with the same width and drop, for their gate capacitance
 .subckt tune_load itune supply
-Xmaster itune itune master_src 0 sky130_fd_pr__nfet_01v8 w=2.67 l=0.3 ad=0.774 as=0.774 pd=5.92 ps=5.92 $ as Xmtune in pq_ringcore
-Xrmaster master_src 0 0 sky130_fd_pr__res_high_po_0p69 l=5.4 $ as Xrtune in pq_ringcore
-Xlegs supply itune legs_src 0 sky130_fd_pr__nfet_01v8 w=54.0 l=0.3 nf=8 ad=8.81 as=8.81 pd=64.0 ps=64.0 $ 2 x 18.0 um of cell legs and 18.0 um of replica legs
-Xrlegs legs_src 0 0 sky130_fd_pr__res_high_po_5p73 l=3.0 $ about 170 ohm, the master's drop at the legs' current
+Xmaster itune itune master_src 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xmtune in pq_ringcore
+Xrmaster master_src 0 0 sky130_fd_pr__res_high_po_0p69 l=3.27 $ as Xrtune in pq_ringcore
+Xlegs supply itune legs_src 0 sky130_fd_pr__nfet_01v8 w=76.92 l=0.3 nf=8 ad=13.94 as=13.94 pd=99.05 ps=99.05 $ 2 x 25.64 um of cell legs and 25.64 um of replica legs
+Xrlegs legs_src 0 0 sky130_fd_pr__res_high_po_5p73 l=2.1 $ about 120 ohm, the master's drop at the legs' current
 .ends tune_load
 
 * feed the block, the loads and the second copy separately

@@ -35,7 +35,7 @@ XNMtune tune_gate tune_nload2 tune_nsrc6 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5
 XRNMtune tune_nsrc6 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND1
 
 * drive vctrl across R1
-XMOT0 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ unit, short so the twelve units' gate load keeps the tune loop fast
+XMOT0 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ unit, short so the fourteen units' gate load keeps the tune loop fast
 XMOT1 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
 XMOT2 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
 XMOT3 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
@@ -43,12 +43,14 @@ XMOT4 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798
 XMOT5 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
 XMOT6 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
 XMOT7 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
-XR1 tune_force vss vss sky130_fd_pr__res_high_po_1p41 l=53.4 $ 12.5 kohm, half of it reaches itune as 40 uA/V
-* copy half to itune, which feeds the ring's tune legs alone
+XR1 tune_force vss vss sky130_fd_pr__res_high_po_1p41 l=53.4 $ 12.5 kohm, three quarters of it reach itune as 60 uA/V
+* copy three quarters to itune, which feeds the ring's tune legs alone
 XMCT0 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ unit
 XMCT1 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
 XMCT2 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
 XMCT3 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
+XMCT4 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
+XMCT5 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
 
 * compare offset_force with vmid
 XMN1offset offset_pload1 vmid offset_nsrc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, so its source sits low at the top of the window
@@ -111,7 +113,7 @@ XSPB offset_gate boostb offset_boostp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 
 XMCO3 pump_bias offset_filter copy_src3 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit
 XRCO3 copy_src3 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, trimmed against RSOO for the copy's lower drain
 XNBD pump_bias pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching with NBO
-XNBO ibcp pump_bias vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=2 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ sets Icp (about 74 uA at tt) for 2.5 MHz at N = 13 on the extracted core, the one size to change when the loop is retuned; long for output resistance
+XNBO ibcp pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ sets Icp (about 98 uA at tt) for 2.5 MHz at N = 13 on the extracted core, the one size to change when the loop is retuned; long for output resistance
 
 * estimated wire loads
 Cw_vmid vmid vss 5f $ estimated wire load
