@@ -69,62 +69,62 @@ Xmip2 bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0
 Xmin2 bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 
 * replica half-cell at full scale, input held on
-Xmrepin rep vdd reptail vss sky130_fd_pr__nfet_01v8 w=34.2 l=0.15 nf=12 ad=5.785 as=5.785 pd=43.96 ps=43.96 $ 1.9 times the old input device, only passes the tail, kept small for the rep pole
-Xmrstat0 reptail vstat vss vss sky130_fd_pr__nfet_01v8 w=333.36 l=4 nf=24 ad=52.365 as=52.365 pd=368.68 ps=368.68 $ static base leg, twice a cell's length and width for half its relative flicker power
-Xmrstat1 reptail vstat rss1 vss sky130_fd_pr__nfet_01v8 w=20.84 l=2 nf=2 ad=6.044 as=6.044 pd=42.84 ps=42.84 $ static band step 1, as a cell's
-Xmrstat2 reptail vstat rss2 vss sky130_fd_pr__nfet_01v8 w=23.45 l=2 nf=3 ad=4.534 as=4.534 pd=32.43 ps=32.43 $ static band step 2, as a cell's
-Xmrstat3 reptail vstat rss3 vss sky130_fd_pr__nfet_01v8 w=26.38 l=2 nf=3 ad=5.1 as=5.1 pd=36.33 ps=36.33 $ static band step 3, as a cell's
-Xmrstat4 reptail vstat rss4 vss sky130_fd_pr__nfet_01v8 w=29.67 l=2 nf=3 ad=5.736 as=5.736 pd=40.72 ps=40.72 $ static band step 4, as a cell's
-Xmrstat5 reptail vstat rss5 vss sky130_fd_pr__nfet_01v8 w=33.37 l=2 nf=4 ad=7.258 as=7.258 pd=51.79 ps=51.79 $ static band step 5, as a cell's
-Xmrstat6 reptail vstat rss6 vss sky130_fd_pr__nfet_01v8 w=37.53 l=2 nf=4 ad=8.163 as=8.163 pd=58.03 ps=58.03 $ static band step 6, as a cell's
-Xmrstat7 reptail vstat rss7 vss sky130_fd_pr__nfet_01v8 w=42.24 l=2 nf=5 ad=7.35 as=7.35 pd=52.43 ps=52.43 $ static band step 7, as a cell's
-Xmrss1 rss1 t1 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ as a cell's switch
-Xmrss2 rss2 t2 vss vss sky130_fd_pr__nfet_01v8 w=3.83 l=0.15 ad=1.111 as=1.111 pd=8.24 ps=8.24 $ as a cell's switch
-Xmrss3 rss3 t3 vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=0.15 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ as a cell's switch
-Xmrss4 rss4 t4 vss vss sky130_fd_pr__nfet_01v8 w=4.83 l=0.15 ad=1.401 as=1.401 pd=10.24 ps=10.24 $ as a cell's switch
-Xmrss5 rss5 t5 vss vss sky130_fd_pr__nfet_01v8 w=5.45 l=0.15 ad=1.581 as=1.581 pd=11.48 ps=11.48 $ as a cell's switch
-Xmrss6 rss6 t6 vss vss sky130_fd_pr__nfet_01v8 w=6.11 l=0.15 ad=1.772 as=1.772 pd=12.8 ps=12.8 $ as a cell's switch
-Xmrss7 rss7 t7 vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.15 ad=1.995 as=1.995 pd=14.34 ps=14.34 $ as a cell's switch
-Xmrtune0 reptail itune rst0 vss sky130_fd_pr__nfet_01v8 w=11.24 l=0.3 nf=2 ad=3.26 as=3.26 pd=23.64 ps=23.64 $ tune base leg, as a cell's
-Xrrtune0 rst0 vss vss sky130_fd_pr__res_high_po_0p69 l=0.54 $ as a cell's resistor
-Xmrtune1 reptail itune rtt1 vss sky130_fd_pr__nfet_01v8 w=1.41 l=0.3 ad=0.409 as=0.409 pd=3.4 ps=3.4 $ tune band step 1, as a cell's
+Xmrepin rep vdd reptail vss sky130_fd_pr__nfet_01v8 w=32.4 l=0.15 nf=12 ad=5.481 as=5.481 pd=41.86 ps=41.86 $ 1.8 times the old input device, only passes the tail, kept small for the rep pole
+Xmrstat0 reptail vstat vss vss sky130_fd_pr__nfet_01v8 w=315.82 l=4 nf=24 ad=49.61 as=49.61 pd=349.68 ps=349.68 $ static base leg, twice a cell's length and width for half its relative flicker power
+Xmrstat1 reptail vstat rss1 vss sky130_fd_pr__nfet_01v8 w=19.74 l=2 nf=2 ad=5.725 as=5.725 pd=40.64 ps=40.64 $ static band step 1, as a cell's
+Xmrstat2 reptail vstat rss2 vss sky130_fd_pr__nfet_01v8 w=22.21 l=2 nf=3 ad=4.294 as=4.294 pd=30.77 ps=30.77 $ static band step 2, as a cell's
+Xmrstat3 reptail vstat rss3 vss sky130_fd_pr__nfet_01v8 w=24.99 l=2 nf=3 ad=4.831 as=4.831 pd=34.48 ps=34.48 $ static band step 3, as a cell's
+Xmrstat4 reptail vstat rss4 vss sky130_fd_pr__nfet_01v8 w=28.11 l=2 nf=3 ad=5.435 as=5.435 pd=38.64 ps=38.64 $ static band step 4, as a cell's
+Xmrstat5 reptail vstat rss5 vss sky130_fd_pr__nfet_01v8 w=31.61 l=2 nf=4 ad=6.875 as=6.875 pd=49.15 ps=49.15 $ static band step 5, as a cell's
+Xmrstat6 reptail vstat rss6 vss sky130_fd_pr__nfet_01v8 w=35.56 l=2 nf=4 ad=7.734 as=7.734 pd=55.08 ps=55.08 $ static band step 6, as a cell's
+Xmrstat7 reptail vstat rss7 vss sky130_fd_pr__nfet_01v8 w=40.01 l=2 nf=4 ad=8.702 as=8.702 pd=61.75 ps=61.75 $ static band step 7, as a cell's
+Xmrss1 rss1 t1 vss vss sky130_fd_pr__nfet_01v8 w=3.22 l=0.15 ad=0.934 as=0.934 pd=7.02 ps=7.02 $ as a cell's switch
+Xmrss2 rss2 t2 vss vss sky130_fd_pr__nfet_01v8 w=3.62 l=0.15 ad=1.05 as=1.05 pd=7.82 ps=7.82 $ as a cell's switch
+Xmrss3 rss3 t3 vss vss sky130_fd_pr__nfet_01v8 w=4.07 l=0.15 ad=1.18 as=1.18 pd=8.72 ps=8.72 $ as a cell's switch
+Xmrss4 rss4 t4 vss vss sky130_fd_pr__nfet_01v8 w=4.58 l=0.15 ad=1.328 as=1.328 pd=9.74 ps=9.74 $ as a cell's switch
+Xmrss5 rss5 t5 vss vss sky130_fd_pr__nfet_01v8 w=5.16 l=0.15 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ as a cell's switch
+Xmrss6 rss6 t6 vss vss sky130_fd_pr__nfet_01v8 w=5.79 l=0.15 ad=1.679 as=1.679 pd=12.16 ps=12.16 $ as a cell's switch
+Xmrss7 rss7 t7 vss vss sky130_fd_pr__nfet_01v8 w=6.52 l=0.15 ad=1.891 as=1.891 pd=13.62 ps=13.62 $ as a cell's switch
+Xmrtune0 reptail itune rst0 vss sky130_fd_pr__nfet_01v8 w=10.65 l=0.3 nf=2 ad=3.088 as=3.088 pd=22.46 ps=22.46 $ tune base leg, as a cell's
+Xrrtune0 rst0 vss vss sky130_fd_pr__res_high_po_0p69 l=0.63 $ as a cell's resistor
+Xmrtune1 reptail itune rtt1 vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.3 ad=0.389 as=0.389 pd=3.26 ps=3.26 $ tune band step 1, as a cell's
 Xmrts1 rtt1 t1 rtr1 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune1 rtr1 vss vss sky130_fd_pr__res_high_po_0p69 l=10.75 $ as a cell's resistor
-Xmrtune2 reptail itune rtt2 vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.3 ad=0.458 as=0.458 pd=3.74 ps=3.74 $ tune band step 2, as a cell's
+Xrrtune1 rtr1 vss vss sky130_fd_pr__res_high_po_0p69 l=11.38 $ as a cell's resistor
+Xmrtune2 reptail itune rtt2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ tune band step 2, as a cell's
 Xmrts2 rtt2 t2 rtr2 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune2 rtr2 vss vss sky130_fd_pr__res_high_po_0p69 l=9.45 $ as a cell's resistor
-Xmrtune3 reptail itune rtt3 vss sky130_fd_pr__nfet_01v8 w=1.78 l=0.3 ad=0.516 as=0.516 pd=4.14 ps=4.14 $ tune band step 3, as a cell's
+Xrrtune2 rtr2 vss vss sky130_fd_pr__res_high_po_0p69 l=10.02 $ as a cell's resistor
+Xmrtune3 reptail itune rtt3 vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.3 ad=0.49 as=0.49 pd=3.96 ps=3.96 $ tune band step 3, as a cell's
 Xmrts3 rtt3 t3 rtr3 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune3 rtr3 vss vss sky130_fd_pr__res_high_po_0p69 l=8.24 $ as a cell's resistor
-Xmrtune4 reptail itune rtt4 vss sky130_fd_pr__nfet_01v8 w=1.99 l=0.3 ad=0.577 as=0.577 pd=4.56 ps=4.56 $ tune band step 4, as a cell's
+Xrrtune3 rtr3 vss vss sky130_fd_pr__res_high_po_0p69 l=8.75 $ as a cell's resistor
+Xmrtune4 reptail itune rtt4 vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.3 ad=0.548 as=0.548 pd=4.36 ps=4.36 $ tune band step 4, as a cell's
 Xmrts4 rtt4 t4 rtr4 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune4 rtr4 vss vss sky130_fd_pr__res_high_po_0p69 l=7.24 $ as a cell's resistor
-Xmrtune5 reptail itune rtt5 vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.3 ad=0.652 as=0.652 pd=5.08 ps=5.08 $ tune band step 5, as a cell's
+Xrrtune4 rtr4 vss vss sky130_fd_pr__res_high_po_0p69 l=7.69 $ as a cell's resistor
+Xmrtune5 reptail itune rtt5 vss sky130_fd_pr__nfet_01v8 w=2.13 l=0.3 ad=0.618 as=0.618 pd=4.84 ps=4.84 $ tune band step 5, as a cell's
 Xmrts5 rtt5 t5 rtr5 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune5 rtr5 vss vss sky130_fd_pr__res_high_po_0p69 l=6.25 $ as a cell's resistor
-Xmrtune6 reptail itune rtt6 vss sky130_fd_pr__nfet_01v8 w=2.54 l=0.3 ad=0.737 as=0.737 pd=5.66 ps=5.66 $ tune band step 6, as a cell's
+Xrrtune5 rtr5 vss vss sky130_fd_pr__res_high_po_0p69 l=6.68 $ as a cell's resistor
+Xmrtune6 reptail itune rtt6 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ tune band step 6, as a cell's
 Xmrts6 rtt6 t6 rtr6 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune6 rtr6 vss vss sky130_fd_pr__res_high_po_0p69 l=5.39 $ as a cell's resistor
-Xmrtune7 reptail itune rtt7 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.3 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ tune band step 7, as a cell's
+Xrrtune6 rtr6 vss vss sky130_fd_pr__res_high_po_0p69 l=5.78 $ as a cell's resistor
+Xmrtune7 reptail itune rtt7 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.3 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ tune band step 7, as a cell's
 Xmrts7 rtt7 t7 rtr7 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune7 rtr7 vss vss sky130_fd_pr__res_high_po_0p69 l=4.66 $ as a cell's resistor
-Xmrload0 rep vp vdd vdd sky130_fd_pr__pfet_01v8 w=14.098 l=0.15 nf=4 ad=3.066 as=3.066 pd=22.89 ps=22.89 $ base load leg, as a cell's
-Xmrload1 rep vp rls1 vdd sky130_fd_pr__pfet_01v8 w=1.765 l=0.15 ad=0.512 as=0.512 pd=4.11 ps=4.11 $ load band step 1, as a cell's
-Xmrls1 rls1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w=3.53 l=0.15 ad=1.024 as=1.024 pd=7.64 ps=7.64 $ as a cell's switch
-Xmrload2 rep vp rls2 vdd sky130_fd_pr__pfet_01v8 w=1.985 l=0.15 ad=0.576 as=0.576 pd=4.55 ps=4.55 $ load band step 2, as a cell's
-Xmrls2 rls2 t2b vdd vdd sky130_fd_pr__pfet_01v8 w=3.97 l=0.15 ad=1.151 as=1.151 pd=8.52 ps=8.52 $ as a cell's switch
-Xmrload3 rep vp rls3 vdd sky130_fd_pr__pfet_01v8 w=2.232 l=0.15 ad=0.647 as=0.647 pd=5.04 ps=5.04 $ load band step 3, as a cell's
-Xmrls3 rls3 t3b vdd vdd sky130_fd_pr__pfet_01v8 w=4.46 l=0.15 ad=1.293 as=1.293 pd=9.5 ps=9.5 $ as a cell's switch
-Xmrload4 rep vp rls4 vdd sky130_fd_pr__pfet_01v8 w=2.512 l=0.15 ad=0.728 as=0.728 pd=5.6 ps=5.6 $ load band step 4, as a cell's
-Xmrls4 rls4 t4b vdd vdd sky130_fd_pr__pfet_01v8 w=5.02 l=0.15 ad=1.456 as=1.456 pd=10.62 ps=10.62 $ as a cell's switch
-Xmrload5 rep vp rls5 vdd sky130_fd_pr__pfet_01v8 w=2.827 l=0.15 ad=0.82 as=0.82 pd=6.23 ps=6.23 $ load band step 5, as a cell's
-Xmrls5 rls5 t5b vdd vdd sky130_fd_pr__pfet_01v8 w=5.66 l=0.15 ad=1.641 as=1.641 pd=11.9 ps=11.9 $ as a cell's switch
-Xmrload6 rep vp rls6 vdd sky130_fd_pr__pfet_01v8 w=3.181 l=0.15 ad=0.922 as=0.922 pd=6.94 ps=6.94 $ load band step 6, as a cell's
-Xmrls6 rls6 t6b vdd vdd sky130_fd_pr__pfet_01v8 w=6.37 l=0.15 nf=2 ad=1.847 as=1.847 pd=13.9 ps=13.9 $ as a cell's switch
-Xmrload7 rep vp rls7 vdd sky130_fd_pr__pfet_01v8 w=3.578 l=0.15 ad=1.038 as=1.038 pd=7.74 ps=7.74 $ load band step 7, as a cell's
-Xmrls7 rls7 t7b vdd vdd sky130_fd_pr__pfet_01v8 w=7.16 l=0.15 nf=2 ad=2.076 as=2.076 pd=15.48 ps=15.48 $ as a cell's switch
-Xmrtrim reptail vstat rtrim vss sky130_fd_pr__nfet_01v8 w=18.81 l=2 ad=5.455 as=5.455 pd=38.2 ps=38.2 $ the trim DAC's mid code
-Xmrtrimsw rtrim vdd vss vss sky130_fd_pr__nfet_01v8 w=3.19 l=0.15 ad=0.925 as=0.925 pd=6.96 ps=6.96 $ held on, as the DAC's bit 4 switch
+Xrrtune7 rtr7 vss vss sky130_fd_pr__res_high_po_0p69 l=5 $ as a cell's resistor
+Xmrload0 rep vp vdd vdd sky130_fd_pr__pfet_01v8 w=13.356 l=0.15 nf=4 ad=2.905 as=2.905 pd=21.77 ps=21.77 $ base load leg, as a cell's
+Xmrload1 rep vp rls1 vdd sky130_fd_pr__pfet_01v8 w=1.672 l=0.15 ad=0.485 as=0.485 pd=3.92 ps=3.92 $ load band step 1, as a cell's
+Xmrls1 rls1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w=3.35 l=0.15 ad=0.971 as=0.971 pd=7.28 ps=7.28 $ as a cell's switch
+Xmrload2 rep vp rls2 vdd sky130_fd_pr__pfet_01v8 w=1.881 l=0.15 ad=0.545 as=0.545 pd=4.34 ps=4.34 $ load band step 2, as a cell's
+Xmrls2 rls2 t2b vdd vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 ad=1.09 as=1.09 pd=8.1 ps=8.1 $ as a cell's switch
+Xmrload3 rep vp rls3 vdd sky130_fd_pr__pfet_01v8 w=2.115 l=0.15 ad=0.613 as=0.613 pd=4.81 ps=4.81 $ load band step 3, as a cell's
+Xmrls3 rls3 t3b vdd vdd sky130_fd_pr__pfet_01v8 w=4.23 l=0.15 ad=1.227 as=1.227 pd=9.04 ps=9.04 $ as a cell's switch
+Xmrload4 rep vp rls4 vdd sky130_fd_pr__pfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34 $ load band step 4, as a cell's
+Xmrls4 rls4 t4b vdd vdd sky130_fd_pr__pfet_01v8 w=4.75 l=0.15 ad=1.377 as=1.377 pd=10.08 ps=10.08 $ as a cell's switch
+Xmrload5 rep vp rls5 vdd sky130_fd_pr__pfet_01v8 w=2.678 l=0.15 ad=0.777 as=0.777 pd=5.94 ps=5.94 $ load band step 5, as a cell's
+Xmrls5 rls5 t5b vdd vdd sky130_fd_pr__pfet_01v8 w=5.36 l=0.15 ad=1.554 as=1.554 pd=11.3 ps=11.3 $ as a cell's switch
+Xmrload6 rep vp rls6 vdd sky130_fd_pr__pfet_01v8 w=3.013 l=0.15 ad=0.874 as=0.874 pd=6.61 ps=6.61 $ load band step 6, as a cell's
+Xmrls6 rls6 t6b vdd vdd sky130_fd_pr__pfet_01v8 w=6.03 l=0.15 nf=2 ad=1.749 as=1.749 pd=13.22 ps=13.22 $ as a cell's switch
+Xmrload7 rep vp rls7 vdd sky130_fd_pr__pfet_01v8 w=3.389 l=0.15 ad=0.983 as=0.983 pd=7.36 ps=7.36 $ load band step 7, as a cell's
+Xmrls7 rls7 t7b vdd vdd sky130_fd_pr__pfet_01v8 w=6.79 l=0.15 nf=2 ad=1.969 as=1.969 pd=14.74 ps=14.74 $ as a cell's switch
+Xmrtrim reptail vstat rtrim vss sky130_fd_pr__nfet_01v8 w=17.82 l=2 ad=5.168 as=5.168 pd=36.22 ps=36.22 $ the trim DAC's mid code
+Xmrtrimsw rtrim vdd vss vss sky130_fd_pr__nfet_01v8 w=3.02 l=0.15 ad=0.876 as=0.876 pd=6.62 ps=6.62 $ held on, as the DAC's bit 4 switch
 
 * error amplifier, vp rises with rep
 Xmotaa otad rep otat vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ large for flicker, gm for the replica loop at 40 uA a side
