@@ -3,7 +3,7 @@
 import csv
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -27,12 +27,46 @@ WIDTH_STEP = 5e-12
 OSCILLATOR_GROUPS = ("ring", "common bias")
 LISTED_DEVICES = 6
 
+# second split at the plan's bandwidth, by pump current alone
+PLAN_BANDWIDTH_HZ = 2.55e6
+PLAN_SUFFIX = "_2p55"
+ICP_SEARCH_SPAN = 16.0                # the search looks this far either side of the measured Icp
+ICP_SEARCH_STEPS = 60
+BANDWIDTH_TOLERANCE = 1e-4
+
+VTOI_SOURCE = "pq_vtoi and vmid"
+PUMP_SOURCE = "pq_cp"
+RESISTOR_SOURCE = "pq_lf resistor"
+
 # Output stages whose edges set the detector's timing, with the nets they drive in pq_top and how
 # many of their edges a reference cycle counts. Both edges of up and of dn set the pump's charge.
 # pq_top has no reference buffer of its own (ref drives pq_pfd's flip-flops directly).
 EDGE_STAGES = {
     "pq_pfd output stages": ("pq_pfd_half", "xdrv_t3_p", "xdrv_t3_n", "up", ("rise", "fall", "rise", "fall")),
     "pq_div output stage": ("pq_count", "xmp3b", "xmn3b", "fb", ("rise",)),
+}
+
+# The plan's shares at about 2.55 MHz (architecture, "Shares"), in ps, each with the bench's
+# sources that it holds. Every source must fall in exactly one share.
+PLAN_SHARES = {
+    "ring": (10.0, (phasenoise.SWITCHING, phasenoise.TAILS)),
+    "pq_vtoi": (3.3, (VTOI_SOURCE,)),
+    "tune master": (3.0, (phasenoise.TUNE_MASTER,)),
+    "replica half-cell": (3.0, (phasenoise.REPLICA,)),
+    "replica amplifier, static line and swing reference": (
+        2.3, (phasenoise.AMPLIFIER, phasenoise.STATIC, phasenoise.SWING)),
+    "pump and filter resistor": (1.5, (PUMP_SOURCE, RESISTOR_SOURCE)),
+    "detector, divider and reference": (0.5, tuple(EDGE_STAGES)),
+}
+PLAN_TOTAL_PS = 11.7
+PLAN_FIGURES = {
+    "ring": "ring",
+    "pq_vtoi": "vtoi",
+    "tune master": "tune_master",
+    "replica half-cell": "replica_half_cell",
+    "replica amplifier, static line and swing reference": "bias_lines",
+    "pump and filter resistor": "pump_filter",
+    "detector, divider and reference": "detector_divider_reference",
 }
 
 
@@ -111,7 +145,7 @@ def vtoi_source(noise_model, freqs, current_noise, kvci):
     """pq_vtoi's itune noise as open-loop phase noise, S_phi = (Kvci i_n / f)^2."""
     freqs = np.asarray(freqs, dtype=float)
     s_phi = (kvci * np.asarray(current_noise, dtype=float) / freqs) ** 2
-    return noise_model.Source("pq_vtoi and vmid", "common bias", "oscillator", freqs, s_phi)
+    return noise_model.Source(VTOI_SOURCE, "common bias", "oscillator", freqs, s_phi)
 
 
 def noise_lines(output, source, stop, path, analysis=1):
@@ -207,8 +241,8 @@ def pump_sources(noise_model, bench, loop, vlock):
              f"duty {100 * duty:.2f} %, filter resistor {math.sqrt(resistor[0]) * 1e9:.2f} nV/rtHz")
     gated = noise_model.gated_noise(freqs, density, duty, F_REF)
     return [
-        noise_model.Source("pq_cp", "pump and filter resistor", "pump", freqs, gated),
-        noise_model.Source("pq_lf resistor", "pump and filter resistor", "resistor",
+        noise_model.Source(PUMP_SOURCE, "pump and filter resistor", "pump", freqs, gated),
+        noise_model.Source(RESISTOR_SOURCE, "pump and filter resistor", "resistor",
                            np.array([NOISE_START_HZ, BAND_STOP_HZ]), resistor),
     ], duty
 
@@ -391,11 +425,106 @@ def combine(noise_model, sources, loop, grid, f_out=F_OUT):
     return budget, spectra
 
 
-def figure_lines(budget):
-    lines = [measure.format_figure("rj_ps", budget.total_ps())]
-    lines += [measure.format_figure(GROUP_FIGURES[group], ps) for group, ps in budget.group_ps().items()]
-    lines += [measure.format_figure(figure_name(name), ps) for name, ps in budget.shares.items()]
+def suffixed(name, suffix):
+    """A figure name in ps with suffix put before its unit."""
+    if not name.endswith("_ps"):
+        raise measure.MeasureError(f"{name} is not a figure in ps")
+    return name[:-3] + suffix + "_ps"
+
+
+def figure_lines(budget, suffix=""):
+    lines = [measure.format_figure(suffixed("rj_ps", suffix), budget.total_ps())]
+    lines += [measure.format_figure(suffixed(GROUP_FIGURES[group], suffix), ps) for group, ps in budget.group_ps().items()]
+    lines += [measure.format_figure(suffixed(figure_name(name), suffix), ps) for name, ps in budget.shares.items()]
     return lines
+
+
+def pump_for_bandwidth(loop_model, loop, target=PLAN_BANDWIDTH_HZ):
+    """The loop with only its pump current changed so that its bandwidth is target.
+
+    Bisects on log Icp within ICP_SEARCH_SPAN of the measured current, a fixed number of steps.
+    """
+    def bandwidth(icp):
+        try:
+            return loop_model.bandwidth_hz(replace(loop, icp=icp))
+        except ValueError as error:
+            raise measure.MeasureError(f"no bandwidth at Icp {icp * 1e6:.3g} uA: {error}") from error
+
+    low, high = math.log(loop.icp / ICP_SEARCH_SPAN), math.log(loop.icp * ICP_SEARCH_SPAN)
+    if not bandwidth(math.exp(low)) < target < bandwidth(math.exp(high)):
+        raise measure.MeasureError(f"{target / 1e6:.3g} MHz is not reached within {ICP_SEARCH_SPAN:g} times "
+                                   f"Icp {loop.icp * 1e6:.3g} uA either way")
+    for _ in range(ICP_SEARCH_STEPS):
+        middle = 0.5 * (low + high)
+        if bandwidth(math.exp(middle)) < target:
+            low = middle
+        else:
+            high = middle
+    scaled = replace(loop, icp=math.exp(0.5 * (low + high)))
+    if abs(bandwidth(scaled.icp) / target - 1) > BANDWIDTH_TOLERANCE:
+        raise measure.MeasureError(f"the bandwidth does not settle on {target / 1e6:.3g} MHz as Icp moves")
+    return scaled
+
+
+def scaled_pump_sources(noise_model, sources, ratio):
+    """The sources with the pump's current noise at ratio times its current.
+
+    The pump is taken as scaled in width at the same current density, so every device's thermal and
+    flicker noise power, and so the output's density, goes as its current (ratio, not ratio squared).
+    """
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise measure.MeasureError(f"pump current ratio {ratio} is not a positive number")
+    pumps = [source for source in sources if source.kind == "pump"]
+    if len(pumps) != 1:
+        raise measure.MeasureError(f"{len(pumps)} pump sources, one expected")
+    return [noise_model.Source(source.name, source.group, source.kind, source.freqs, source.density * ratio)
+            if source.kind == "pump" else source for source in sources]
+
+
+def plan_split(budget):
+    """Each of the plan's shares with the root sum of squares of its sources in the budget.
+
+    Fails when a source is in no share or in two, or when a share's source is not in the budget.
+    """
+    placed = [name for _, names in PLAN_SHARES.values() for name in names]
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    unplaced = [name for name in budget.shares if name not in placed]
+    missing = [name for name in placed if name not in budget.shares]
+    if twice or unplaced or missing:
+        raise measure.MeasureError("the plan's shares do not match the sources: "
+                                   + "; ".join(f"{what} {', '.join(names)}" for what, names in
+                                               (("in two shares:", twice), ("in no share:", unplaced),
+                                                ("not measured:", missing)) if names))
+    return {share: (plan_ps, math.sqrt(sum(budget.shares[name] ** 2 for name in names)))
+            for share, (plan_ps, names) in PLAN_SHARES.items()}
+
+
+def plan_lines(budgets):
+    """The plan's shares against their figures, one set of lines for each (suffix, budget)."""
+    lines = [measure.format_figure(f"plan_{figure}_ps", PLAN_SHARES[share][0]) for share, figure in PLAN_FIGURES.items()]
+    lines.append(measure.format_figure("plan_total_ps", PLAN_TOTAL_PS))
+    for suffix, budget in budgets:
+        split = plan_split(budget)
+        lines += [measure.format_figure(f"rj_{PLAN_FIGURES[share]}{suffix}_ps", ps) for share, (_, ps) in split.items()]
+    return lines
+
+
+def plan_table(budgets):
+    """Text table of the plan's shares against each budget, for the progress log.
+
+    budgets holds (heading, budget) pairs.
+    """
+    width = max(len(share) for share in PLAN_SHARES) + 2
+    header = "plan share".ljust(width) + "plan ps".rjust(9) + "".join(heading.rjust(14) for heading, _ in budgets)
+    rows = [header]
+    splits = [plan_split(budget) for _, budget in budgets]
+    for share, (plan_ps, _) in PLAN_SHARES.items():
+        cells = "".join(f"{split[share][1]:10.2f}{' over' if split[share][1] > plan_ps else '     '}" for split in splits)
+        rows.append(share.ljust(width) + f"{plan_ps:9.1f}" + cells)
+    cells = "".join(f"{budget.total_ps():10.2f}{' over' if budget.total_ps() > PLAN_TOTAL_PS else '     '}"
+                    for _, budget in budgets)
+    rows.append("total".ljust(width) + f"{PLAN_TOTAL_PS:9.1f}" + cells)
+    return "\n".join(rows)
 
 
 def device_listing(noise_model, devices, freqs, loop, grid, f_out=F_OUT):
@@ -480,6 +609,7 @@ def main():
 
     # shape, integrate and split
     budget, spectra = combine(noise_model, sources, loop, grid)
+    bandwidth = loop_model.bandwidth_hz(loop)
     for name, ps in budget.shares.items():
         progress(f"{name} ({budget.groups[name]}): {ps:.3f} ps")
     listing = device_listing(noise_model, details["devices"], freqs, loop, grid)
@@ -491,7 +621,20 @@ def main():
     _, plot_spectra = combine(noise_model, sources, loop, plot_grid)
     write_spectra(bench.folder / "jitter_spectra.csv", plot_grid, plot_spectra)
 
+    # the same split with the pump current set for the plan's bandwidth
+    plan_loop = pump_for_bandwidth(loop_model, loop)
+    plan_bandwidth = loop_model.bandwidth_hz(plan_loop)
+    plan_budget, _ = combine(noise_model, scaled_pump_sources(noise_model, sources, plan_loop.icp / loop.icp),
+                             plan_loop, grid)
+    progress(f"loop at {plan_bandwidth / 1e6:.3f} MHz: Icp {plan_loop.icp * 1e6:.2f} uA "
+             f"({plan_loop.icp / loop.icp:.3f} times), pm {loop_model.phase_margin_deg(plan_loop):.1f} deg, "
+             f"rj {plan_budget.total_ps():.2f} ps")
+    progress("plan's shares against the split, ps\n"
+             + plan_table([(f"{bandwidth / 1e6:.2f} MHz", budget), (f"{plan_bandwidth / 1e6:.2f} MHz", plan_budget)]))
+
     lines = figure_lines(budget)
+    lines += figure_lines(plan_budget, PLAN_SUFFIX)
+    lines += plan_lines([("", budget), (PLAN_SUFFIX, plan_budget)])
     lines += [
         measure.format_figure("band", point.band),
         measure.format_figure("vctrl_lock_v", point.vlock),
@@ -499,7 +642,9 @@ def main():
         measure.format_figure("kvci_mhz_per_ua", point.kvci / 1e12),
         measure.format_figure("icp_ua", loop.icp * 1e6),
         measure.format_figure("pole_mhz", loop.pole_hz / 1e6),
-        measure.format_figure("bw_mhz", loop_model.bandwidth_hz(loop) / 1e6),
+        measure.format_figure("bw_mhz", bandwidth / 1e6),
+        measure.format_figure(f"bw{PLAN_SUFFIX}_mhz", plan_bandwidth / 1e6),
+        measure.format_figure(f"icp{PLAN_SUFFIX}_ua", plan_loop.icp * 1e6),
         measure.format_figure("pump_duty_pct", 100 * duty),
     ]
     lines += [measure.format_figure(f"dfdv_{node}_ghz_per_v", value / 1e9)

@@ -247,3 +247,109 @@ def test_device_listing_puts_the_largest_first_in_either_order():
         jitter.device_listing(noise, {}, FREQS, loop, grid)
     with pytest.raises((KeyError, ValueError)):
         jitter.device_listing(noise, {"a": ("no such source", small[1], "")}, FREQS, loop, grid)
+
+
+SS_LOOP = dict(icp=58.8e-6, r=10.75e3, c1=67.4e-12, c2=1.71e-12, kvco=206.2e6, n=16, f_ref=50e6,
+               pole_hz=44.6e6, delay=479e-12)
+
+
+def bench_source_names():
+    """Every source name that the bench's run puts in its budget."""
+    return (list(jitter.phasenoise.SOURCE_GROUPS) + [jitter.VTOI_SOURCE, jitter.PUMP_SOURCE, jitter.RESISTOR_SOURCE]
+            + list(jitter.EDGE_STAGES))
+
+
+def budget_of(names, ps=1.0):
+    budget = noise.Budget()
+    for name in names:
+        group = jitter.phasenoise.SOURCE_GROUPS.get(name, "common bias")
+        if name in (jitter.PUMP_SOURCE, jitter.RESISTOR_SOURCE):
+            group = "pump and filter resistor"
+        elif name in jitter.EDGE_STAGES:
+            group = "detector, divider and reference buffer"
+        budget.add(name, group, ps)
+    return budget
+
+
+def test_pump_for_bandwidth_changes_icp_alone():
+    loop = loop_model.Loop(**SS_LOOP)
+    assert loop_model.bandwidth_hz(loop) == pytest.approx(1.98e6, rel=0.01)
+    scaled = jitter.pump_for_bandwidth(loop_model, loop)
+    assert loop_model.bandwidth_hz(scaled) == pytest.approx(2.55e6, rel=1e-4)
+    assert scaled.icp > loop.icp
+    assert dict(vars(scaled), icp=loop.icp) == vars(loop)
+
+
+def test_pump_for_bandwidth_finds_a_lower_target_too():
+    loop = loop_model.Loop(**SS_LOOP)
+    scaled = jitter.pump_for_bandwidth(loop_model, loop, target=1.5e6)
+    assert scaled.icp < loop.icp
+    assert loop_model.bandwidth_hz(scaled) == pytest.approx(1.5e6, rel=1e-4)
+
+
+def test_pump_for_bandwidth_refuses_a_target_out_of_reach():
+    with pytest.raises(measure.MeasureError):
+        jitter.pump_for_bandwidth(loop_model, loop_model.Loop(**SS_LOOP), target=80e6)
+
+
+def test_scaled_pump_sources_scale_the_pump_alone():
+    pump = noise.Source(jitter.PUMP_SOURCE, "pump and filter resistor", "pump", np.array([1e3, 1e8]), np.full(2, 4e-24))
+    resistor = noise.Source(jitter.RESISTOR_SOURCE, "pump and filter resistor", "resistor", np.array([1e3, 1e8]),
+                            np.full(2, 1e-16))
+    scaled = jitter.scaled_pump_sources(noise, [pump, resistor], 1.25)
+    assert [source.name for source in scaled] == [jitter.PUMP_SOURCE, jitter.RESISTOR_SOURCE]
+    assert scaled[0].density == pytest.approx(1.25 * pump.density)
+    assert scaled[1] is resistor
+    assert pump.density == pytest.approx(np.full(2, 4e-24))
+    with pytest.raises(measure.MeasureError):
+        jitter.scaled_pump_sources(noise, [resistor], 1.25)
+    with pytest.raises(measure.MeasureError):
+        jitter.scaled_pump_sources(noise, [pump], -1.0)
+
+
+def test_plan_shares_hold_every_bench_source_once():
+    placed = [name for _, names in jitter.PLAN_SHARES.values() for name in names]
+    assert sorted(placed) == sorted(bench_source_names())
+    assert len(set(placed)) == len(placed)
+    assert set(jitter.PLAN_FIGURES) == set(jitter.PLAN_SHARES)
+    total = math.sqrt(sum(ps ** 2 for ps, _ in jitter.PLAN_SHARES.values()))
+    assert round(total, 1) == jitter.PLAN_TOTAL_PS
+
+
+def test_plan_split_adds_each_share_as_rss():
+    budget = budget_of(bench_source_names(), ps=2.0)
+    split = jitter.plan_split(budget)
+    assert split["ring"] == pytest.approx((10.0, 2.0 * math.sqrt(2)))
+    assert split["replica amplifier, static line and swing reference"] == pytest.approx((2.3, 2.0 * math.sqrt(3)))
+    assert split["pq_vtoi"] == pytest.approx((3.3, 2.0))
+    assert math.sqrt(sum(ps ** 2 for _, ps in split.values())) == pytest.approx(budget.total_ps())
+
+
+@pytest.mark.parametrize("dropped", bench_source_names())
+def test_plan_split_fails_on_a_missing_source(dropped):
+    with pytest.raises(measure.MeasureError, match="not measured"):
+        jitter.plan_split(budget_of([name for name in bench_source_names() if name != dropped]))
+
+
+def test_plan_split_fails_on_a_source_in_no_share():
+    with pytest.raises(measure.MeasureError, match="in no share"):
+        jitter.plan_split(budget_of(bench_source_names() + ["pq_hold"]))
+
+
+def test_plan_lines_and_table_at_both_bandwidths():
+    today, plan = budget_of(bench_source_names(), 2.0), budget_of(bench_source_names(), 1.0)
+    lines = dict(line.split(" = ") for line in jitter.plan_lines([("", today), ("_2p55", plan)]))
+    assert float(lines["plan_ring_ps"]) == 10.0
+    assert float(lines["plan_total_ps"]) == 11.7
+    assert float(lines["rj_ring_ps"]) == pytest.approx(2 * math.sqrt(2), rel=1e-5)
+    assert float(lines["rj_ring_2p55_ps"]) == pytest.approx(math.sqrt(2), rel=1e-5)
+    assert len(lines) == 1 + 3 * len(jitter.PLAN_SHARES)
+    table = jitter.plan_table([("1.98 MHz", today), ("2.55 MHz", plan)]).splitlines()
+    assert len(table) == len(jitter.PLAN_SHARES) + 2
+    assert table[-1].split()[:2] == ["total", "11.7"]
+
+
+def test_figure_lines_take_a_suffix_before_the_unit():
+    lines = dict(line.split(" = ") for line in jitter.figure_lines(budget_of(bench_source_names()), "_2p55"))
+    assert {"rj_2p55_ps", "share_ring_2p55_ps", "src_pq_cp_2p55_ps"} <= set(lines)
+    assert all(name.endswith("_2p55_ps") for name in lines)
