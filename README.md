@@ -139,6 +139,15 @@ phase noise through the band's gain and the corner's loop by `model/noise.py`. I
 row, and on its own it is over the 3 ps share that the plan gives pq_vtoi (open item
 `vtoi_noise`).
 
+The osc bench also shows how closely the ring follows its tail in band 7 at vmid, at every corner
+that it runs. Two more transients at vmid ± 0.1 V give d ln f / d ln itune (dlnf_dlni_b7), with
+itune read from operating points of the same fixture. An operating point at vmid, taken on a copy of
+the extracted netlist that the bench writes with a 0 V meter on every device terminal on cell a's
+tail, gives the tune legs' share of that tail (tune_share_b7). The pairs' meters must carry the legs'
+current to within 1 %, or the bench fails. The ratio of the two is d ln f / d ln tail
+(dlnf_dlntail_b7), the ring's own law, which sets the spread of Kvco and of the bandwidth over the
+corners. None of the three has a row.
+
 The loop bench works at N = 16 in the band that a search at vmid picks, and runs the
 specification's split at every corner:
 
@@ -258,6 +267,32 @@ and the tune master's its own flicker through a degeneration that the tuning pol
 
 pq_top has no reference buffer of its own, because ref drives pq_pfd's flip-flops directly, so that
 group holds the detector and divider alone. The phase noise by source is in `doc/plots/`.
+
+The bench then repeats the split for the loop that the plan assumes, about 2.55 MHz at ss and
+N = 16. Only the pump current changes. It is found by bisection on `model/loop.py`'s bandwidth with
+the same R, C1, C2, Kvco, N, tuning pole and delay, and is printed as icp_2p55_ua with the bandwidth
+that it gives (bw_2p55_mhz). The pump's noise density is scaled in proportion to its current, as for
+a pump widened at the same current density. Every figure of the split is printed again with
+`_2p55` before its unit (rj_2p55_ps, share_ring_2p55_ps, src_pq_cp_2p55_ps and so on).
+
+Both splits are also set against the shares of the architecture's budget (its "Shares" section),
+each of which holds one or more of the bench's sources:
+
+| share (plan_..._ps) | plan | bench sources |
+|---|---|---|
+| ring | 10 ps | ring switching devices and loads, tail legs and trim units |
+| vtoi | 3.3 ps | pq_vtoi and vmid |
+| tune_master | 3 ps | tune master |
+| replica_half_cell | 3 ps | replica half-cell |
+| bias_lines | 2.3 ps | replica amplifier, static master and line, swing reference |
+| pump_filter | 1.5 ps | pq_cp, pq_lf resistor |
+| detector_divider_reference | 0.5 ps | pq_pfd output stages, pq_div output stage |
+| total | 11.7 ps | every source |
+
+Each share prints its plan figure (plan_ring_ps), its root sum of squares at the measured bandwidth
+(rj_ring_ps) and at 2.55 MHz (rj_ring_2p55_ps), and the log shows the same as a table with each
+share over its plan marked. The bench fails when a source falls in no share, or a share's source
+is missing. These figures have no row and no limit.
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
