@@ -3,12 +3,12 @@
 .subckt pq_dcell vdd vss inp inn outp outn tail vstat itune vp t1 t2 t3 t4 t5 t6 t7 t1b t2b t3b t4b t5b t6b t7b
 
 * input pair
-Xmin1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=77.76 l=0.18 nf=18 ad=12.528 as=12.528 pd=92.2 ps=92.2 $ 1.8 times the tail at the old overdrive, 1.2 times the minimum length: flicker power 2.6 times lower
-Xmin2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=77.76 l=0.18 nf=18 ad=12.528 as=12.528 pd=92.2 ps=92.2 $ matches min1
+Xmin1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=73.44 l=0.17 nf=18 ad=11.832 as=11.832 pd=87.4 ps=87.4 $ 1.8 times the tail at the old overdrive, 1.13 times the minimum length: flicker power 2.3 times lower
+Xmin2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=73.44 l=0.17 nf=18 ad=11.832 as=11.832 pd=87.4 ps=87.4 $ matches min1
 
 * cross-coupled pair for the excess phase
-Xmlatch1 outn outp tail vss sky130_fd_pr__nfet_01v8 w=77.76 l=0.18 nf=18 ad=12.528 as=12.528 pd=92.2 ps=92.2 $ as wide and long as the input pair, so it regenerates
-Xmlatch2 outp outn tail vss sky130_fd_pr__nfet_01v8 w=77.76 l=0.18 nf=18 ad=12.528 as=12.528 pd=92.2 ps=92.2 $ matches mlatch1
+Xmlatch1 outn outp tail vss sky130_fd_pr__nfet_01v8 w=73.44 l=0.17 nf=18 ad=11.832 as=11.832 pd=87.4 ps=87.4 $ as wide and long as the input pair, so it regenerates
+Xmlatch2 outp outn tail vss sky130_fd_pr__nfet_01v8 w=73.44 l=0.17 nf=18 ad=11.832 as=11.832 pd=87.4 ps=87.4 $ matches mlatch1
 
 * static tail legs on the filtered line
 Xmstat0 tail vstat vss vss sky130_fd_pr__nfet_01v8 w=157.91 l=2 nf=16 ad=25.759 as=25.759 pd=182.87 ps=182.87 $ three quarters of the band 0 tail, long for flicker
