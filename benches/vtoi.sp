@@ -5,8 +5,8 @@
 .subckt tune_load itune supply
 Xmaster itune itune master_src 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xmtune in pq_ringcore
 Xrmaster master_src 0 0 sky130_fd_pr__res_high_po_0p69 l=3.27 $ as Xrtune in pq_ringcore
-Xlegs supply itune legs_src 0 sky130_fd_pr__nfet_01v8 w=72.9 l=0.3 nf=8 ad=13.213 as=13.213 pd=94.03 ps=94.03 $ 2 x 24.3 um of cell legs and 24.3 um of replica legs
-Xrlegs legs_src 0 0 sky130_fd_pr__res_high_po_5p73 l=2.25 $ about 126 ohm, the master's drop at the legs' current
+Xlegs supply itune legs_src 0 sky130_fd_pr__nfet_01v8 w=69.83 l=0.3 nf=8 ad=12.657 as=12.657 pd=90.19 ps=90.19 $ 2 x 23.28 um of cell legs and 23.28 um of replica legs
+Xrlegs legs_src 0 0 sky130_fd_pr__res_high_po_5p73 l=2.35 $ about 130 ohm, the master's drop at the legs' current
 .ends tune_load
 
 * feed the block, the loads and the second copy separately

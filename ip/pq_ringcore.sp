@@ -69,62 +69,62 @@ Xmip2 bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0
 Xmin2 bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 
 * replica half-cell at full scale, input held on
-Xmrepin rep vdd reptail vss sky130_fd_pr__nfet_01v8 w=32.4 l=0.15 nf=12 ad=5.481 as=5.481 pd=41.86 ps=41.86 $ 1.8 times the old input device, only passes the tail, kept small for the rep pole
-Xmrstat0 reptail vstat vss vss sky130_fd_pr__nfet_01v8 w=315.82 l=4 nf=24 ad=49.61 as=49.61 pd=349.68 ps=349.68 $ static base leg, twice a cell's length and width for half its relative flicker power
-Xmrstat1 reptail vstat rss1 vss sky130_fd_pr__nfet_01v8 w=19.74 l=2 nf=2 ad=5.725 as=5.725 pd=40.64 ps=40.64 $ static band step 1, as a cell's
-Xmrstat2 reptail vstat rss2 vss sky130_fd_pr__nfet_01v8 w=22.21 l=2 nf=3 ad=4.294 as=4.294 pd=30.77 ps=30.77 $ static band step 2, as a cell's
-Xmrstat3 reptail vstat rss3 vss sky130_fd_pr__nfet_01v8 w=24.99 l=2 nf=3 ad=4.831 as=4.831 pd=34.48 ps=34.48 $ static band step 3, as a cell's
-Xmrstat4 reptail vstat rss4 vss sky130_fd_pr__nfet_01v8 w=28.11 l=2 nf=3 ad=5.435 as=5.435 pd=38.64 ps=38.64 $ static band step 4, as a cell's
-Xmrstat5 reptail vstat rss5 vss sky130_fd_pr__nfet_01v8 w=31.61 l=2 nf=4 ad=6.875 as=6.875 pd=49.15 ps=49.15 $ static band step 5, as a cell's
-Xmrstat6 reptail vstat rss6 vss sky130_fd_pr__nfet_01v8 w=35.56 l=2 nf=4 ad=7.734 as=7.734 pd=55.08 ps=55.08 $ static band step 6, as a cell's
-Xmrstat7 reptail vstat rss7 vss sky130_fd_pr__nfet_01v8 w=40.01 l=2 nf=4 ad=8.702 as=8.702 pd=61.75 ps=61.75 $ static band step 7, as a cell's
-Xmrss1 rss1 t1 vss vss sky130_fd_pr__nfet_01v8 w=3.22 l=0.15 ad=0.934 as=0.934 pd=7.02 ps=7.02 $ as a cell's switch
-Xmrss2 rss2 t2 vss vss sky130_fd_pr__nfet_01v8 w=3.62 l=0.15 ad=1.05 as=1.05 pd=7.82 ps=7.82 $ as a cell's switch
-Xmrss3 rss3 t3 vss vss sky130_fd_pr__nfet_01v8 w=4.07 l=0.15 ad=1.18 as=1.18 pd=8.72 ps=8.72 $ as a cell's switch
-Xmrss4 rss4 t4 vss vss sky130_fd_pr__nfet_01v8 w=4.58 l=0.15 ad=1.328 as=1.328 pd=9.74 ps=9.74 $ as a cell's switch
-Xmrss5 rss5 t5 vss vss sky130_fd_pr__nfet_01v8 w=5.16 l=0.15 ad=1.496 as=1.496 pd=10.9 ps=10.9 $ as a cell's switch
-Xmrss6 rss6 t6 vss vss sky130_fd_pr__nfet_01v8 w=5.79 l=0.15 ad=1.679 as=1.679 pd=12.16 ps=12.16 $ as a cell's switch
-Xmrss7 rss7 t7 vss vss sky130_fd_pr__nfet_01v8 w=6.52 l=0.15 ad=1.891 as=1.891 pd=13.62 ps=13.62 $ as a cell's switch
-Xmrtune0 reptail itune rst0 vss sky130_fd_pr__nfet_01v8 w=10.65 l=0.3 nf=2 ad=3.088 as=3.088 pd=22.46 ps=22.46 $ tune base leg, as a cell's
-Xrrtune0 rst0 vss vss sky130_fd_pr__res_high_po_0p69 l=0.63 $ as a cell's resistor
-Xmrtune1 reptail itune rtt1 vss sky130_fd_pr__nfet_01v8 w=1.34 l=0.3 ad=0.389 as=0.389 pd=3.26 ps=3.26 $ tune band step 1, as a cell's
+Xmrepin rep vdd reptail vss sky130_fd_pr__nfet_01v8 w=31.05 l=0.15 nf=12 ad=5.253 as=5.253 pd=40.28 ps=40.28 $ the old input device scaled with the tail, only passes the tail, kept small for the rep pole
+Xmrstat0 reptail vstat vss vss sky130_fd_pr__nfet_01v8 w=302.66 l=4 nf=24 ad=47.543 as=47.543 pd=335.42 ps=335.42 $ static base leg, twice a cell's length and width for half its relative flicker power
+Xmrstat1 reptail vstat rss1 vss sky130_fd_pr__nfet_01v8 w=18.92 l=2 nf=2 ad=5.487 as=5.487 pd=39 ps=39 $ static band step 1, as a cell's
+Xmrstat2 reptail vstat rss2 vss sky130_fd_pr__nfet_01v8 w=21.29 l=2 nf=3 ad=4.116 as=4.116 pd=29.55 ps=29.55 $ static band step 2, as a cell's
+Xmrstat3 reptail vstat rss3 vss sky130_fd_pr__nfet_01v8 w=23.95 l=2 nf=3 ad=4.63 as=4.63 pd=33.09 ps=33.09 $ static band step 3, as a cell's
+Xmrstat4 reptail vstat rss4 vss sky130_fd_pr__nfet_01v8 w=26.94 l=2 nf=3 ad=5.208 as=5.208 pd=37.08 ps=37.08 $ static band step 4, as a cell's
+Xmrstat5 reptail vstat rss5 vss sky130_fd_pr__nfet_01v8 w=30.29 l=2 nf=3 ad=5.856 as=5.856 pd=41.55 ps=41.55 $ static band step 5, as a cell's
+Xmrstat6 reptail vstat rss6 vss sky130_fd_pr__nfet_01v8 w=34.08 l=2 nf=4 ad=7.412 as=7.412 pd=52.86 ps=52.86 $ static band step 6, as a cell's
+Xmrstat7 reptail vstat rss7 vss sky130_fd_pr__nfet_01v8 w=38.35 l=2 nf=4 ad=8.341 as=8.341 pd=59.27 ps=59.27 $ static band step 7, as a cell's
+Xmrss1 rss1 t1 vss vss sky130_fd_pr__nfet_01v8 w=3.09 l=0.15 ad=0.896 as=0.896 pd=6.76 ps=6.76 $ as a cell's switch
+Xmrss2 rss2 t2 vss vss sky130_fd_pr__nfet_01v8 w=3.47 l=0.15 ad=1.006 as=1.006 pd=7.52 ps=7.52 $ as a cell's switch
+Xmrss3 rss3 t3 vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ as a cell's switch
+Xmrss4 rss4 t4 vss vss sky130_fd_pr__nfet_01v8 w=4.39 l=0.15 ad=1.273 as=1.273 pd=9.36 ps=9.36 $ as a cell's switch
+Xmrss5 rss5 t5 vss vss sky130_fd_pr__nfet_01v8 w=4.95 l=0.15 ad=1.435 as=1.435 pd=10.48 ps=10.48 $ as a cell's switch
+Xmrss6 rss6 t6 vss vss sky130_fd_pr__nfet_01v8 w=5.55 l=0.15 ad=1.609 as=1.609 pd=11.68 ps=11.68 $ as a cell's switch
+Xmrss7 rss7 t7 vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.15 ad=1.812 as=1.812 pd=13.08 ps=13.08 $ as a cell's switch
+Xmrtune0 reptail itune rst0 vss sky130_fd_pr__nfet_01v8 w=10.21 l=0.3 nf=2 ad=2.961 as=2.961 pd=21.58 ps=21.58 $ tune base leg, as a cell's
+Xrrtune0 rst0 vss vss sky130_fd_pr__res_high_po_0p69 l=0.69 $ as a cell's resistor
+Xmrtune1 reptail itune rtt1 vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.3 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ tune band step 1, as a cell's
 Xmrts1 rtt1 t1 rtr1 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune1 rtr1 vss vss sky130_fd_pr__res_high_po_0p69 l=11.38 $ as a cell's resistor
-Xmrtune2 reptail itune rtt2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ tune band step 2, as a cell's
+Xrrtune1 rtr1 vss vss sky130_fd_pr__res_high_po_0p69 l=11.97 $ as a cell's resistor
+Xmrtune2 reptail itune rtt2 vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.3 ad=0.418 as=0.418 pd=3.46 ps=3.46 $ tune band step 2, as a cell's
 Xmrts2 rtt2 t2 rtr2 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune2 rtr2 vss vss sky130_fd_pr__res_high_po_0p69 l=10.02 $ as a cell's resistor
-Xmrtune3 reptail itune rtt3 vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.3 ad=0.49 as=0.49 pd=3.96 ps=3.96 $ tune band step 3, as a cell's
+Xrrtune2 rtr2 vss vss sky130_fd_pr__res_high_po_0p69 l=10.5 $ as a cell's resistor
+Xmrtune3 reptail itune rtt3 vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.3 ad=0.47 as=0.47 pd=3.82 ps=3.82 $ tune band step 3, as a cell's
 Xmrts3 rtt3 t3 rtr3 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune3 rtr3 vss vss sky130_fd_pr__res_high_po_0p69 l=8.75 $ as a cell's resistor
-Xmrtune4 reptail itune rtt4 vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.3 ad=0.548 as=0.548 pd=4.36 ps=4.36 $ tune band step 4, as a cell's
+Xrrtune3 rtr3 vss vss sky130_fd_pr__res_high_po_0p69 l=9.19 $ as a cell's resistor
+Xmrtune4 reptail itune rtt4 vss sky130_fd_pr__nfet_01v8 w=1.81 l=0.3 ad=0.525 as=0.525 pd=4.2 ps=4.2 $ tune band step 4, as a cell's
 Xmrts4 rtt4 t4 rtr4 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune4 rtr4 vss vss sky130_fd_pr__res_high_po_0p69 l=7.69 $ as a cell's resistor
-Xmrtune5 reptail itune rtt5 vss sky130_fd_pr__nfet_01v8 w=2.13 l=0.3 ad=0.618 as=0.618 pd=4.84 ps=4.84 $ tune band step 5, as a cell's
+Xrrtune4 rtr4 vss vss sky130_fd_pr__res_high_po_0p69 l=8.09 $ as a cell's resistor
+Xmrtune5 reptail itune rtt5 vss sky130_fd_pr__nfet_01v8 w=2.04 l=0.3 ad=0.592 as=0.592 pd=4.66 ps=4.66 $ tune band step 5, as a cell's
 Xmrts5 rtt5 t5 rtr5 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune5 rtr5 vss vss sky130_fd_pr__res_high_po_0p69 l=6.68 $ as a cell's resistor
-Xmrtune6 reptail itune rtt6 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ tune band step 6, as a cell's
+Xrrtune5 rtr5 vss vss sky130_fd_pr__res_high_po_0p69 l=7.03 $ as a cell's resistor
+Xmrtune6 reptail itune rtt6 vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.3 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ tune band step 6, as a cell's
 Xmrts6 rtt6 t6 rtr6 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune6 rtr6 vss vss sky130_fd_pr__res_high_po_0p69 l=5.78 $ as a cell's resistor
-Xmrtune7 reptail itune rtt7 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.3 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ tune band step 7, as a cell's
+Xrrtune6 rtr6 vss vss sky130_fd_pr__res_high_po_0p69 l=6.09 $ as a cell's resistor
+Xmrtune7 reptail itune rtt7 vss sky130_fd_pr__nfet_01v8 w=2.59 l=0.3 ad=0.751 as=0.751 pd=5.76 ps=5.76 $ tune band step 7, as a cell's
 Xmrts7 rtt7 t7 rtr7 vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28 $ as a cell's switch
-Xrrtune7 rtr7 vss vss sky130_fd_pr__res_high_po_0p69 l=5 $ as a cell's resistor
-Xmrload0 rep vp vdd vdd sky130_fd_pr__pfet_01v8 w=13.356 l=0.15 nf=4 ad=2.905 as=2.905 pd=21.77 ps=21.77 $ base load leg, as a cell's
-Xmrload1 rep vp rls1 vdd sky130_fd_pr__pfet_01v8 w=1.672 l=0.15 ad=0.485 as=0.485 pd=3.92 ps=3.92 $ load band step 1, as a cell's
-Xmrls1 rls1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w=3.35 l=0.15 ad=0.971 as=0.971 pd=7.28 ps=7.28 $ as a cell's switch
-Xmrload2 rep vp rls2 vdd sky130_fd_pr__pfet_01v8 w=1.881 l=0.15 ad=0.545 as=0.545 pd=4.34 ps=4.34 $ load band step 2, as a cell's
-Xmrls2 rls2 t2b vdd vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15 ad=1.09 as=1.09 pd=8.1 ps=8.1 $ as a cell's switch
-Xmrload3 rep vp rls3 vdd sky130_fd_pr__pfet_01v8 w=2.115 l=0.15 ad=0.613 as=0.613 pd=4.81 ps=4.81 $ load band step 3, as a cell's
-Xmrls3 rls3 t3b vdd vdd sky130_fd_pr__pfet_01v8 w=4.23 l=0.15 ad=1.227 as=1.227 pd=9.04 ps=9.04 $ as a cell's switch
-Xmrload4 rep vp rls4 vdd sky130_fd_pr__pfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34 $ load band step 4, as a cell's
-Xmrls4 rls4 t4b vdd vdd sky130_fd_pr__pfet_01v8 w=4.75 l=0.15 ad=1.377 as=1.377 pd=10.08 ps=10.08 $ as a cell's switch
-Xmrload5 rep vp rls5 vdd sky130_fd_pr__pfet_01v8 w=2.678 l=0.15 ad=0.777 as=0.777 pd=5.94 ps=5.94 $ load band step 5, as a cell's
-Xmrls5 rls5 t5b vdd vdd sky130_fd_pr__pfet_01v8 w=5.36 l=0.15 ad=1.554 as=1.554 pd=11.3 ps=11.3 $ as a cell's switch
-Xmrload6 rep vp rls6 vdd sky130_fd_pr__pfet_01v8 w=3.013 l=0.15 ad=0.874 as=0.874 pd=6.61 ps=6.61 $ load band step 6, as a cell's
-Xmrls6 rls6 t6b vdd vdd sky130_fd_pr__pfet_01v8 w=6.03 l=0.15 nf=2 ad=1.749 as=1.749 pd=13.22 ps=13.22 $ as a cell's switch
-Xmrload7 rep vp rls7 vdd sky130_fd_pr__pfet_01v8 w=3.389 l=0.15 ad=0.983 as=0.983 pd=7.36 ps=7.36 $ load band step 7, as a cell's
-Xmrls7 rls7 t7b vdd vdd sky130_fd_pr__pfet_01v8 w=6.79 l=0.15 nf=2 ad=1.969 as=1.969 pd=14.74 ps=14.74 $ as a cell's switch
-Xmrtrim reptail vstat rtrim vss sky130_fd_pr__nfet_01v8 w=17.82 l=2 ad=5.168 as=5.168 pd=36.22 ps=36.22 $ the trim DAC's mid code
-Xmrtrimsw rtrim vdd vss vss sky130_fd_pr__nfet_01v8 w=3.02 l=0.15 ad=0.876 as=0.876 pd=6.62 ps=6.62 $ held on, as the DAC's bit 4 switch
+Xrrtune7 rtr7 vss vss sky130_fd_pr__res_high_po_0p69 l=5.26 $ as a cell's resistor
+Xmrload0 rep vp vdd vdd sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 nf=4 ad=2.784 as=2.784 pd=20.94 ps=20.94 $ base load leg, as a cell's
+Xmrload1 rep vp rls1 vdd sky130_fd_pr__pfet_01v8 w=1.603 l=0.15 ad=0.465 as=0.465 pd=3.79 ps=3.79 $ load band step 1, as a cell's
+Xmrls1 rls1 t1b vdd vdd sky130_fd_pr__pfet_01v8 w=3.21 l=0.15 ad=0.931 as=0.931 pd=7 ps=7 $ as a cell's switch
+Xmrload2 rep vp rls2 vdd sky130_fd_pr__pfet_01v8 w=1.803 l=0.15 ad=0.523 as=0.523 pd=4.19 ps=4.19 $ load band step 2, as a cell's
+Xmrls2 rls2 t2b vdd vdd sky130_fd_pr__pfet_01v8 w=3.61 l=0.15 ad=1.047 as=1.047 pd=7.8 ps=7.8 $ as a cell's switch
+Xmrload3 rep vp rls3 vdd sky130_fd_pr__pfet_01v8 w=2.027 l=0.15 ad=0.588 as=0.588 pd=4.63 ps=4.63 $ load band step 3, as a cell's
+Xmrls3 rls3 t3b vdd vdd sky130_fd_pr__pfet_01v8 w=4.05 l=0.15 ad=1.174 as=1.174 pd=8.68 ps=8.68 $ as a cell's switch
+Xmrload4 rep vp rls4 vdd sky130_fd_pr__pfet_01v8 w=2.28 l=0.15 ad=0.661 as=0.661 pd=5.14 ps=5.14 $ load band step 4, as a cell's
+Xmrls4 rls4 t4b vdd vdd sky130_fd_pr__pfet_01v8 w=4.55 l=0.15 ad=1.319 as=1.319 pd=9.68 ps=9.68 $ as a cell's switch
+Xmrload5 rep vp rls5 vdd sky130_fd_pr__pfet_01v8 w=2.567 l=0.15 ad=0.744 as=0.744 pd=5.71 ps=5.71 $ load band step 5, as a cell's
+Xmrls5 rls5 t5b vdd vdd sky130_fd_pr__pfet_01v8 w=5.14 l=0.15 ad=1.491 as=1.491 pd=10.86 ps=10.86 $ as a cell's switch
+Xmrload6 rep vp rls6 vdd sky130_fd_pr__pfet_01v8 w=2.888 l=0.15 ad=0.838 as=0.838 pd=6.36 ps=6.36 $ load band step 6, as a cell's
+Xmrls6 rls6 t6b vdd vdd sky130_fd_pr__pfet_01v8 w=5.78 l=0.15 nf=2 ad=1.676 as=1.676 pd=12.72 ps=12.72 $ as a cell's switch
+Xmrload7 rep vp rls7 vdd sky130_fd_pr__pfet_01v8 w=3.248 l=0.15 ad=0.942 as=0.942 pd=7.08 ps=7.08 $ load band step 7, as a cell's
+Xmrls7 rls7 t7b vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=2 ad=1.885 as=1.885 pd=14.16 ps=14.16 $ as a cell's switch
+Xmrtrim reptail vstat rtrim vss sky130_fd_pr__nfet_01v8 w=17.08 l=2 ad=4.953 as=4.953 pd=34.74 ps=34.74 $ the trim DAC's mid code
+Xmrtrimsw rtrim vdd vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ held on, as the DAC's bit 4 switch
 
 * error amplifier, vp rises with rep
 Xmotaa otad rep otat vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ large for flicker, gm for the replica loop at 40 uA a side
