@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/pigquad.toml
 
-.PHONY: all layout gds loop loop-full test unit signoff pending osc buf power refstop blocks crossings plots flow
+.PHONY: all layout gds loop loop-full probe test unit signoff pending osc buf power refstop blocks crossings plots flow
 
 CORNER ?= tt
 JOBS ?= 4
@@ -33,6 +33,10 @@ loop: layout
 # whole transistor loop from a phase error to lock, one corner a run (about an hour or more)
 loop-full: layout
 	bash scripts/follow.sh $(CONFIG) loop_full $(CORNER)
+
+# one device of each ring class offset by -10, 0 and +10 mV at ss near 800 MHz, and its flicker's jitter
+probe: layout
+	bash scripts/follow.sh $(CONFIG) probe ss
 
 osc: layout
 	bash scripts/follow.sh $(CONFIG) osc tt
