@@ -261,6 +261,16 @@ group holds the detector and divider alone. The phase noise by source is in `doc
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
+`make probe` (bench probe, no row, about 10 minutes) checks the pairs' share another way, with a
+quasi-static offset probe on the extracted core at ss. At the jitter bench's operating point and
+loop, it puts a DC source in series with the gate of one device of each class (cell a's input and
+latch devices, base load, static and tune base legs, and the replica's static and tune base legs
+and base load), finds each in the extracted netlist by its schematic terminals, and runs three short
+transients of one deck on one time grid at −10, 0 and +10 mV. The crossings of ip − in over 60
+cycles give d f / d Vos and its two half-slopes. Each device's gate-referred flicker from a .noise at
+the operating point then gives (d f / d Vos)² · S_vg(f) / f², which the jitter bench's loop shapes
+and integrates, for each class's one device and for the eight pair devices by symmetry.
+
 The flow bench takes pq_ctrl through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`,
 `flow/pq_ctrl.sdc`) with the slang front end, CORNERS = slow fast (ss at 100 °C and 1.60 V, ff at
 −40 °C and 1.95 V, because the cell library has no 125 °C view), a 5 % derate on cell and net
@@ -452,6 +462,7 @@ stays parked until N changes or a band search is requested.
 | `make osc`, `make buf`, `make power` | one bench at the typical corner, with its progress as `make` shows it |
 | `make flow` | pq_ctrl through the stock OpenROAD flow on sky130hd, with its DRC and slack (about 6 minutes) |
 | `make loop-full CORNER=tt` | the whole transistor loop at one corner |
+| `make probe` | the offset probe at ss: d f / d Vos of one device of each ring class and its flicker's jitter through the loop |
 | `make blocks CORNER=tt` | every block testbench at one corner |
 | `make refstop` | detector and pump with the reference stopped for 200 ns, at the three corners |
 | `make crossings` | every block testbench and the osc bench at the four crossing corners of `benches/crossings.toml`, tabled in `doc/crossings.md` |
@@ -461,7 +472,8 @@ stays parked until N changes or a band search is requested.
 
 The command benches are the modules under `pigquad/` that `signoff/pigquad.toml` runs (osc, buf,
 modelbench, loopbench, loopfull, power, spur, jitter, isf, iq, logicbench, flow, and ring from
-`signoff/pq_ringcore.toml`). No bench imports another. What several of them measure lives in
+`signoff/pq_ringcore.toml`), and probe, which takes the jitter bench's operating point and loop
+from `jitter.py`. No other bench imports another. What several of them measure lives in
 library modules:
 
 | module | contents |
