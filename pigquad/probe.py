@@ -274,7 +274,7 @@ def noise_deck(bench, probed, voltages, low, high):
                   f"Hout{index} out{index} 0 Vd{index} 1"]
     control = [".control", "set num_threads=1", "set numdgt=12", "set filetype=ascii"]
     for index in range(len(probed)):
-        control += [f"noise v(out{index}) vg{index} dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g}",
+        control += [f"noise v(out{index}) vg{index} dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g} 1",
                     f"setplot noise{2 * index + 1}", f"write probe_noise_{index}.raw"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
