@@ -180,3 +180,25 @@ def test_run_plan_covers_every_class_both_ways_after_a_run_at_no_offset():
     assert all(runs[0] == (None, 0.0) for runs in plan)
     runs = sorted(run for runs in plan for run in runs[1:])
     assert runs == sorted((index, sign * probe.OFFSET) for index in range(len(probe.CLASSES)) for sign in (-1, 1))
+
+
+def test_transient_deck_puts_each_source_on_its_gate_and_checks_it(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* models\n")
+    netlist.write_text("* cells\n")
+    bench = probe.Bench({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                         "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.71", "SIGNOFF_CORNER": "ss",
+                         "SIGNOFF_TEMP": "125"})
+    devices = [probe.Probed("input", "x56", CORE_LINES[0], "ring"), probe.Probed("static", "x2", CORE_LINES[2], "ring")]
+    ports = ["vdd", "vss", "itune", "band0", "band1", "band2", "trima0", "trima1", "trima2", "trima3", "trima4",
+             "trimb0", "trimb1", "trimb2", "trimb3", "trimb4", "ip", "in", "qp", "qn"]
+    ports_to_nets = phasenoise.port_map(ports)
+    text = probe.probed_core({"pq_ringcore": (ports, CORE_LINES)}, devices)
+    assert "x56 in probe_g0 taila vss" in text and "x2 vss probe_g1 taila vss" in text
+    runs = [(None, 0.0), (0, -0.01), (1, 0.01)]
+    deck = probe.transient_deck(bench, text, devices, ports_to_nets, 7, 0.98, runs, 0, {"term_0_1": "qn"})
+    assert "Vprobe0 xring.probe_g0 qn dc 0" in deck
+    assert "Vprobe1 xring.probe_g1 xring.vstat dc 0" in deck
+    assert sum(line.startswith("Xring") and line.endswith(" pq_ringcore_probe") for line in deck.splitlines()) == 1
+    assert "let gate_1 = v(xring.probe_g0) - v(qn)" in deck and "alter vprobe1 dc = 0.01" in deck
+    assert deck.count("\ntran ") == 3 and deck.count("wrdata probe_0_") == 3

@@ -261,15 +261,15 @@ group holds the detector and divider alone. The phase noise by source is in `doc
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
-`make probe` (bench probe, no row, about 10 minutes) checks the pairs' share another way, with a
-quasi-static offset probe on the extracted core at ss. At the jitter bench's operating point and
-loop, it puts a DC source in series with the gate of one device of each class (cell a's input and
-latch devices, base load, static and tune base legs, and the replica's static and tune base legs
-and base load), finds each in the extracted netlist by its schematic terminals, and runs three short
-transients of one deck on one time grid at −10, 0 and +10 mV. The crossings of ip − in over 60
-cycles give d f / d Vos and its two half-slopes. Each device's gate-referred flicker from a .noise at
-the operating point then gives (d f / d Vos)² · S_vg(f) / f², which the jitter bench's loop shapes
-and integrates, for each class's one device and for the eight pair devices by symmetry.
+`make probe` (bench probe, no row, about 6 minutes with the layout) checks the pairs' share another
+way, with a quasi-static offset probe on the extracted core at ss. At the jitter bench's operating
+point and loop, it puts a DC source in series with the gate of one device of each class (cell a's
+input and latch devices, base load, static and tune base legs, and the replica's static and tune
+base legs and base load), finds each in the extracted netlist by its schematic terminals, and runs
+three short transients of one deck on one time grid at −10, 0 and +10 mV. The crossings of ip − in
+over 60 cycles give d f / d Vos and its two half-slopes. Each device's gate-referred flicker from a
+.noise at the operating point then gives (d f / d Vos)² · S_vg(f) / f², which the jitter bench's
+loop shapes and integrates, for each class's one device and for the eight pair devices by symmetry.
 
 The flow bench takes pq_ctrl through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`,
 `flow/pq_ctrl.sdc`) with the slang front end, CORNERS = slow fast (ss at 100 °C and 1.60 V, ff at
