@@ -261,7 +261,7 @@ group holds the detector and divider alone. The phase noise by source is in `doc
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
-`make probe` (bench probe, no row, about 6 minutes with the layout) checks the pairs' share another
+`make probe` (bench probe, no row, 5 to 7 minutes with the layout) checks the pairs' share another
 way, with a quasi-static offset probe on the extracted core at ss. At the jitter bench's operating
 point and loop, it puts a DC source in series with the gate of one device of each class (cell a's
 input and latch devices, base load, static and tune base legs, and the replica's static and tune
