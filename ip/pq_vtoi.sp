@@ -113,7 +113,7 @@ XSPB offset_gate boostb offset_boostp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 
 XMCO3 pump_bias offset_filter copy_src3 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit
 XRCO3 copy_src3 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, trimmed against RSOO for the copy's lower drain
 XNBD pump_bias pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching with NBO
-XNBO ibcp pump_bias vss vss sky130_fd_pr__nfet_01v8 w=5.9 l=2 ad=1.711 as=1.711 pd=12.38 ps=12.38 $ sets Icp (about 140 uA at tt) for 2.5 MHz at N = 13 on the extracted core, the one size to change when the loop is retuned; long for output resistance
+XNBO ibcp pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ sets Icp (about 117 uA at tt) for 2.5 MHz at N = 13 on the extracted core, the one size to change when the loop is retuned; long for output resistance
 
 * estimated wire loads
 Cw_vmid vmid vss 5f $ estimated wire load
