@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and worked concrete
 cases through it. A second reading of the plan against the specification added S1 to S3, a
 review of the built blocks after the first landing added T1 to T5, the first extraction of the
-drawn ring core added L1 and L2, and a review of the tuning bias and of CI's cost added U1 to U5. Each row
+drawn ring core added L1 and L2, a review of the tuning bias and of CI's cost added U1 to U5, and a
+review of the ring noise plan and the phase select added V1 to V5. Each row
 gives the failing case, its severity, the fix, and the test or run that covers it. Where no test
 covers a finding yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -251,3 +252,58 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        once. The rows at tt alone (the loop bench, bandwidth_nominal, power) were not tried with it.
      - The README's cost table, from the whole clean-clone CI run of 6bc0273 on the quiet-bias
        core (36.7 minutes, 203.1 CPU-minutes with the faults).
+   * - V1
+     - The select cannot change safely on a ref edge. In lock fb rises with ref and falls with ref's
+       falling edge at N = 12 and 16, so a select that changes at either edge can give a second fb
+       edge, about 10 ns of down current (0.59 pC at ss), hidden by the 16-cycle lockwin mask.
+     - serious
+     - The phase select re-registers its select on the falling edge of its last retiming stage,
+       when all four stages are low.
+     - Not built yet. The phase select's transistor case, which steps the select at eight phases
+       of ref and across a wrap and counts one fb edge a reference period, will cover it.
+   * - V2
+     - The first retiming stage had half a period of set-up. pq_div launches fbd on its clock's
+       falling edge, 0.37 to 0.68 ns later, and a first stage on I meets that edge near 735 MHz at
+       ss, so fb moves by a whole period and locked clears.
+     - serious
+     - The first stage samples one whole period after the launch edge (Ib, then Qb, I and Q), from
+       500 to 880 MHz at every corner.
+     - Not built yet. The psel bench at every N at ss and at the ss, −40 °C, 1.71 V crossing,
+       printing stage 1's set-up and hold, will cover it, with its planted fault that clocks the
+       first stage on I.
+   * - V3
+     - The jitter budget could not close with the levers that the plan named: at the power left and
+       the top band's margin the pairs reach about 9 ps, and the tune span, pq_vtoi and the tune
+       master leave the common bias at 8.7 ps or more.
+     - serious
+     - Shares from each lever's floor: ring 10, pq_vtoi 3.3, tune master 3, replica half-cell 3,
+       replica amplifier with static line and swing reference 2.3, pump and filter resistor 1.5,
+       detector, divider and reference 0.5 ps, 11.7 ps at about 2.55 MHz at ss and N = 16. Built in
+       part: pairs of 73.44/0.17 µm, every tail, load and replica leg at 1.725 times the current,
+       tune legs at a quarter of the tail, the tune master at 1.5 times itune, and the replica's
+       static base leg at twice a cell's length.
+     - Jitter bench split by source at ss against these shares (⟨RUN⟩), at the measured 2.07 MHz and at 2.55 MHz: ring 15.2
+       and 13.7 ps, pq_vtoi 7.2 and 6.5 ps, tune master 5.1 and 4.5 ps, replica half-cell 8.1 and
+       7.4 ps, replica amplifier with static line and swing reference 2.4 and 2.2 ps, pump and filter
+       resistor 1.2 and 1.2 ps, detector and divider 0.2 and 0.2 ps; 19.6 and 17.6 ps in all. The
+       lines, the pump and the detector are inside their shares. random_jitter stays
+       in ``signoff/pending``.
+   * - V4
+     - A pump current that follows N raises the bandwidth at ff to about 4.6 MHz at N = 16, because
+       Kvco follows f and the bandwidth is about flat over N at a corner.
+     - serious
+     - The pump current is set from a measured Kvco (the bandwidth calibration), for about 2.55 MHz
+       at ss and N = 16 and within ±6 % at every corner, band and N.
+     - Not built yet: the bandwidth calibration's model-bench row (the bandwidth within ±6 % of
+       2.55 MHz at every band and N at tt, ss and ff) will cover it. Until then the model bench
+       gives bw_max and bw_nom over every band and N (⟨RUN⟩: 2.62 and 2.40 MHz at tt, 2.23 and
+       1.89 MHz at ss, 3.01 and 2.51 MHz at ff), and the jitter bench prints its split
+       at 2.55 MHz beside the measured bandwidth.
+   * - V5
+     - A wrap of the select gives one period of large error: codes c and c + 4 give the same phase,
+       and if the select and the swallowed period fall on different fb edges the detector sees
+       −0.94 or +1.25 ns for a cycle at 800 MHz.
+     - serious
+     - The select and the swallow take effect on the same fb edge.
+     - Not built yet. The phase select's transistor case across a wrap and the model's skew sweep
+       across a wrap, settled within 2 µs, will cover it.

@@ -7,6 +7,11 @@ loads. The corners are those of `benches/crossings.toml`: ss at -40 °C and 1.71
 the tuning pole and the least phase margin over every band and N. The README says which figures
 miss their block targets.
 
+Each section names the commit of its run. The corestart, hold, model, osc and vtoi sections were
+generated from runs on the resized core, and the other sections are kept from the earlier runs of
+blocks that have not changed since. The ring block bench timed out at every crossing on the
+resized core while the machine was shared, so it has no section.
+
 ## bufalone
 
 Run at commit 47a7644.
@@ -45,6 +50,41 @@ Run at commit 47a7644.
 | skew_ps | 0.46 | 0.61 | 0.72 | 0.31 |
 | toggles_1500 | 1 | 1 | 1 | 1 |
 | toggles_div_1500 | 1 | 1 | 1 | 1 |
+
+## corestart
+
+Run at commit d080653.
+
+| figure | ff_high_rc | ff_hot_low | ss_cold | ss_low_rc |
+|---|---|---|---|---|
+| bypass_release_us | 2.115 | 1.896 | 2.119 | 1.829 |
+| f_settled_mhz | 610.4 | 639.7 | 649.9 | 635.8 |
+| f_window_mhz | 612.5 | 641.8 | 649.4 | 637.2 |
+| f_window_pct | 0.3462 | 0.3176 | -0.0652 | 0.2199 |
+| itune_release_pct | -0.02954 | -0.1153 | -0.1951 | 0.03906 |
+| itune_settle_us | 3.111 | 3.105 | 3.103 | 3.106 |
+| itune_ua | 49.83 | 55.33 | 45.24 | 56.05 |
+| itune_window_pct | 0.4818 | -0.00952 | 0.1215 | -0.1046 |
+| settled_vp_mv | -0.7722 | -0.4345 | -0.8104 | -0.4106 |
+| settled_vref_mv | 0.4654 | 0.4832 | 1.319 | 0.5545 |
+| settled_vstat_mv | 0.04486 | 0.1382 | 0.2776 | 0.2171 |
+| t_release | 2.115e-06 | 1.896e-06 | 2.119e-06 | 1.829e-06 |
+| ts1 | 7.001e-07 | 7.01e-07 | 7.008e-07 | 7.015e-07 |
+| ts2 | 8.05e-07 | 8.01e-07 | 7.993e-07 | 8.022e-07 |
+| tw1 | 2.981e-06 | 2.98e-06 | 2.981e-06 | 2.981e-06 |
+| tw2 | 3.085e-06 | 3.08e-06 | 3.08e-06 | 3.081e-06 |
+| vp_release_mv | 0.4191 | -0.657 | -0.1854 | -0.7362 |
+| vp_settle_us | 3.111 | 3.105 | 3.103 | 3.106 |
+| vp_v | 0.6102 | 0.6257 | 0.3011 | 0.4595 |
+| vp_window_mv | -0.9124 | -2.093 | -1.246 | -2.239 |
+| vref_release_mv | 0.3999 | 1.492 | -1.656 | 1.163 |
+| vref_settle_us | 3.111 | 3.105 | 2.765 | 3.106 |
+| vref_v | 0.9909 | 0.8966 | 0.8965 | 0.8966 |
+| vref_window_mv | 1.771 | 2.951 | -0.1764 | 2.723 |
+| vstat_release_mv | 0.08362 | 0.207 | 0.183 | 0.2656 |
+| vstat_settle_us | 0.8983 | 3.105 | 3.103 | 3.106 |
+| vstat_v | 0.7701 | 0.7285 | 0.7914 | 0.7664 |
+| vstat_window_mv | 0.2862 | 0.5702 | 0.4566 | 0.7843 |
 
 ## div
 
@@ -93,6 +133,41 @@ Run at commit 47a7644.
 | trel | 4.075e-09 | 4.717e-09 | 4.717e-09 | 4.717e-09 |
 | up1 | 6.348e-09 | 7.025e-09 | 7.638e-09 | 7.548e-09 |
 | up2 | 4.636e-08 | 6.857e-08 | 6.92e-08 | 6.911e-08 |
+
+## hold
+
+Run at commit d080653.
+
+| figure | ff_high_rc | ff_hot_low | ss_cold | ss_low_rc |
+|---|---|---|---|---|
+| base_loaded | 0.9445 | 0.8556 | 0.854 | 0.8555 |
+| base_open | 0.9445 | 0.8556 | 0.854 | 0.8555 |
+| bias_cycles_min | 11.81 | 3.759 | 15.22 | 4.174 |
+| final_loaded | 0.9544 | 0.8656 | 0.864 | 0.8655 |
+| final_open | 0.9544 | 0.8656 | 0.864 | 0.8655 |
+| hold_1mv_high_us | 0.2429 | 0.4053 | 1.57 | 0.4828 |
+| hold_1mv_low_us | 0.356 | 0.3289 | 0.6912 | 0.353 |
+| hold_high_us | 0.1764 | 0.3093 | 0.6947 | 0.377 |
+| hold_idd_ua | 45.15 | 54.83 | 33.15 | 55.56 |
+| hold_low_us | 0.2633 | 0.2699 | 0.4077 | 0.289 |
+| hold_offset_mv | -0.5145 | 0.6226 | -0.9939 | 0.5401 |
+| itune_settled_ua | 49.83 | 55.33 | 45.24 | 56.05 |
+| overshoot_loaded_pct | 0 | 0 | 0 | 0 |
+| overshoot_open_pct | 6.525 | 7.906 | 6.309 | 9.495 |
+| peak_loaded | 0.9544 | 0.8656 | 0.864 | 0.8655 |
+| peak_open | 0.9551 | 0.8664 | 0.8646 | 0.8664 |
+| t1_high | 3.429e-07 | 5.053e-07 | 1.67e-06 | 5.828e-07 |
+| t1_low | 4.56e-07 | 4.289e-07 | 7.912e-07 | 4.53e-07 |
+| t5_high | 2.764e-07 | 4.093e-07 | 7.947e-07 | 4.77e-07 |
+| t5_low | 3.633e-07 | 3.699e-07 | 5.077e-07 | 3.89e-07 |
+| t_power | 6.562e-07 | 4.952e-07 | 7.245e-07 | 5.035e-07 |
+| vtoi_startup_us | 0.6562 | 0.4952 | 0.7245 | 0.5035 |
+| window_high | 1 | 1 | 1 | 1 |
+| window_high_pct | 100 | 100 | 100 | 100 |
+| window_low | 1 | 1 | 1 | 1 |
+| window_low_pct | 100 | 100 | 100 | 100 |
+| window_power | 1 | 1 | 1 | 1 |
+| window_power_pct | 100 | 100 | 100 | 100 |
 
 ## iqdet
 
@@ -159,16 +234,48 @@ Run at commit 8079d77.
 
 ## model
 
-Run at commit bd9630d.
-signoff sim: row phase_margin, met on the schematic: 64.2311 deg (at least 55) at ss_cold
-signoff sim: row bandwidth_max, met on the schematic: 2.63337 MHz (at most 5) at ss_cold
-signoff sim: row bandwidth_nominal, missed on the schematic: 1.85052 MHz (at least 2.25, at most 2.75) at ss_cold
-signoff sim: row lock_time, met on the schematic: 1.10017 us (at most 8) at ss_cold
+Run at commit d080653.
+signoff sim: row phase_margin, met on the schematic: 65.1669 deg (at least 55) at ss_cold
+signoff sim: row bandwidth_max, met on the schematic: 2.15213 MHz (at most 5) at ss_cold
+signoff sim: row bandwidth_nominal, missed on the schematic: 1.91448 MHz (at least 2.25, at most 2.75) at ss_cold
+signoff sim: row lock_time, met on the schematic: 2.00017 us (at most 8) at ss_cold
 
 | figure | ss_cold |
 |---|---|
-| pole_mhz | 50.06 |
-| pm_min_deg | 64.23 |
+| pole_mhz | 45.49 |
+| pm_min_deg | 65.17 |
+
+## osc
+
+Run at commit d080653.
+signoff sim: row range_low, met on the schematic: 496.132 MHz (at most 500) at ss_low_rc temp=-40; 8 values from 328.41 to 496.13
+signoff sim: row range_high, met on the schematic: 839.358 MHz (at least 800) at ss_cold temp=125; 8 values from 839.36 to 1168.7
+signoff sim: row band_overlap, missed on the schematic: 1.24319 % (at least 10) at ss_low_rc temp=-40; 8 values from 1.2432 to 51.66, 1 outside
+
+| figure | ff_high_rc_temp_-40 | ff_high_rc_temp_125 | ff_hot_low_temp_-40 | ff_hot_low_temp_125 | ss_cold_temp_-40 | ss_cold_temp_125 | ss_low_rc_temp_-40 | ss_low_rc_temp_125 |
+|---|---|---|---|---|---|---|---|---|
+| dlnf_dlni_b7 | 0.222 | 0.1902 | 0.2016 | 0.1813 | 0.1423 | 0.1456 | 0.1247 | 0.1415 |
+| dlnf_dlntail_b7 | 1.015 | 0.8619 | 0.8744 | 0.7845 | 0.642 | 0.6646 | 0.5503 | 0.6303 |
+| f_hi_b0_mhz | 447.8 | 395.1 | 533.1 | 458.4 | 468.8 | 384.5 | 547.2 | 454.5 |
+| f_hi_b1_mhz | 497.3 | 440.2 | 590.5 | 509 | 515.2 | 425 | 601 | 502 |
+| f_hi_b2_mhz | 553.9 | 491.7 | 656 | 567.1 | 568.5 | 471.8 | 663.1 | 556.6 |
+| f_hi_b3_mhz | 618.5 | 551 | 731.6 | 633.3 | 630.5 | 525.8 | 735.1 | 619.9 |
+| f_hi_b4_mhz | 693.3 | 618.5 | 819 | 709 | 702.1 | 588 | 818.5 | 692.7 |
+| f_hi_b5_mhz | 778 | 695.3 | 919 | 795 | 785.1 | 660.1 | 914.9 | 777 |
+| f_hi_b6_mhz | 876.2 | 784.3 | 1035 | 894.8 | 881.3 | 743.4 | 1027 | 874.2 |
+| f_hi_b7_mhz | 988.4 | 885.2 | 1169 | 1009 | 992.5 | 839.4 | 1157 | 986.2 |
+| f_hi_mhz | 988.4 | 885.2 | 1169 | 1009 | 992.5 | 839.4 | 1157 | 986.2 |
+| f_lo_b0_mhz | 368.6 | 328.4 | 453.4 | 390.8 | 421.1 | 339.1 | 496.1 | 400.9 |
+| f_lo_b1_mhz | 406.9 | 364.6 | 499.9 | 432.7 | 460.6 | 374 | 543 | 441.8 |
+| f_lo_b2_mhz | 449.9 | 406 | 552.8 | 480.9 | 506.1 | 414 | 597 | 488.8 |
+| f_lo_b3_mhz | 498.9 | 453.2 | 613.5 | 535.8 | 558.7 | 460.3 | 659.6 | 543.1 |
+| f_lo_b4_mhz | 555.4 | 507 | 683.8 | 598.4 | 619.4 | 513.7 | 732 | 605.8 |
+| f_lo_b5_mhz | 618.8 | 567.7 | 763.2 | 669.2 | 689.6 | 575.4 | 815.9 | 678.2 |
+| f_lo_b6_mhz | 691.5 | 637.7 | 855.3 | 751.3 | 770.9 | 646.7 | 912.9 | 761.9 |
+| f_lo_b7_mhz | 773.8 | 716.2 | 960.3 | 845.1 | 864.8 | 728.9 | 1025 | 858.2 |
+| f_lo_mhz | 368.6 | 328.4 | 453.4 | 390.8 | 421.1 | 339.1 | 496.1 | 400.9 |
+| overlap_min_pct | 51.66 | 44.94 | 40.45 | 34.63 | 14.9 | 15 | 1.243 | 14.27 |
+| tune_share_b7 | 0.2187 | 0.2206 | 0.2306 | 0.2311 | 0.2217 | 0.2191 | 0.2266 | 0.2244 |
 
 ## pfd
 
@@ -219,3 +326,50 @@ Run at commit 47a7644.
 | ur_p50 | 1.253e-07 | 1.254e-07 | 1.255e-07 | 1.255e-07 |
 | ur_p500 | 1.653e-07 | 1.654e-07 | 1.655e-07 | 1.655e-07 |
 | vsup | 1.89 | 1.71 | 1.71 | 1.71 |
+
+## vtoi
+
+Run at commit d080653.
+
+| figure | ff_high_rc | ff_hot_low | ss_cold | ss_low_rc |
+|---|---|---|---|---|
+| cin_at_10m | 2.713e-15 | 2.904e-15 | 3.556e-15 | 3.005e-15 |
+| cin_ff | 2.713 | 2.904 | 3.556 | 3.005 |
+| delay_ns | 0.4229 | 0.638 | 1.01 | 0.7489 |
+| f3db_hz | 7.905e+08 | 5.523e+08 | 3.693e+08 | 4.825e+08 |
+| f3db_mhz | 790.5 | 552.3 | 369.3 | 482.5 |
+| i0_ua | 49.86 | 55.29 | 45.29 | 56.01 |
+| ib_settle | 1.599e-06 | 1.029e-06 | 7.626e-07 | 1.016e-06 |
+| ibcp_comp_pct | 3.114 | 2.31 | 3.313 | 2.268 |
+| ibcp_r_mv | 117.8 | 106.3 | 105.6 | 107.2 |
+| ibcp_startup_us | 1.599 | 1.029 | 0.7626 | 1.016 |
+| ibcp_ua | 11.73 | 12.96 | 10.68 | 13.27 |
+| idd_ua | 256.3 | 314.9 | 188.1 | 283.6 |
+| in_100k_pa | 22.84 | 31.88 | 18.84 | 29.53 |
+| in_100k_ppb | 458 | 576.6 | 415.9 | 527.3 |
+| in_10m_pa | 6.595 | 10.03 | 6.255 | 9.769 |
+| in_10m_ppb | 132.3 | 181.3 | 138.1 | 174.4 |
+| in_1m_pa | 9.992 | 14.54 | 8.744 | 13.77 |
+| in_1m_ppb | 200.4 | 262.9 | 193.1 | 245.8 |
+| it_after | 5.04e-05 | 5.596e-05 | 4.582e-05 | 5.669e-05 |
+| it_before | 4.986e-05 | 5.529e-05 | 4.529e-05 | 5.601e-05 |
+| it_moment | 1.394e-08 | 1.415e-08 | 1.454e-08 | 1.427e-08 |
+| it_settle | 1.001e-07 | 9.912e-08 | 1.047e-07 | 9.91e-08 |
+| itune_comp_pct | 4.256 | 3.967 | 3.787 | 3.774 |
+| itune_high_ua | 77.57 | 83.11 | 67.05 | 84.22 |
+| itune_low_ua | 23.32 | 29.19 | 23.34 | 29.3 |
+| ivctrl_na | 0 | 0 | 0 | 0 |
+| k_per_v | 1.099 | 1.204 | 1.192 | 1.21 |
+| lin_max_pct | 5.019 | 9.854 | 2.895 | 8.753 |
+| lin_min_pct | -7.016 | -9.306 | -3.628 | -7.918 |
+| p_mw | 0.4845 | 0.5384 | 0.3217 | 0.485 |
+| peak_ratio | 1.83 | 1 | 1.564 | 1.032 |
+| pole_mhz | 376.3 | 249.5 | 157.6 | 212.5 |
+| response_low | 5.444e-05 | 6.639e-05 | 5.337e-05 | 6.765e-05 |
+| slope_ua_per_v | 54.8 | 66.57 | 53.96 | 67.8 |
+| startup_us | 0.1001 | 0.09912 | 0.1047 | 0.0991 |
+| step_gain_ua_per_v | 54.45 | 66.42 | 53.35 | 67.68 |
+| vc_after | 0.955 | 0.865 | 0.865 | 0.865 |
+| vc_before | 0.945 | 0.855 | 0.855 | 0.855 |
+| vc_moment | 1.351e-08 | 1.352e-08 | 1.353e-08 | 1.352e-08 |
+| vmid_v | 0.945 | 0.855 | 0.855 | 0.855 |

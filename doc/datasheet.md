@@ -66,7 +66,7 @@ pq_ctrl (`rtl/`) is clocked by the reference and drives the analog IP's digital 
 
 ## Performance
 
-Every figure below comes from the whole `signoff run` of commit 6bc0273 in a fresh clone
+Every figure below comes from the whole `signoff run` of commit ⟨HASH⟩ in a fresh clone
 (`.ci/run`), and it is the worst over the corners that the row holds. "Extracted" means the drawn
 ring core, extracted in Magic for capacitance, among the other blocks' schematics with estimated
 wire loads. "Model" means the behavioural loop built from block runs at the same corner.
@@ -76,34 +76,55 @@ attempts, random_jitter, and the deterministic-jitter stretch row misses its goa
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| range_low | at most 500 MHz | 431.4 MHz (ff, 125 °C) | tt, ss, ff at −40 and 125 °C | osc bench, extracted |
-| range_high | at least 800 MHz | 888.9 MHz (ss, 125 °C) | as range_low | osc bench, extracted |
-| band_overlap | at least 10 % | 42.0 % (ss, 125 °C) | as range_low | osc bench, extracted |
-| phase_margin | at least 55° | 62.3° (ff) | tt, ss, ff | model bench, model from extracted bands |
-| bandwidth_max | at most 5 MHz | 3.51 MHz (ff) | tt, ss, ff | model bench, model |
-| bandwidth_nominal | 2.25 to 2.75 MHz | 2.49 MHz | tt, N = 13 | model bench, model |
+| range_low | at most 500 MHz | 477.1 MHz (ff, −40 °C) | tt, ss, ff at −40 and 125 °C | osc bench, extracted |
+| range_high | at least 800 MHz | 839.4 MHz (ss, 125 °C) | as range_low | osc bench, extracted |
+| band_overlap | at least 10 % | 14.9 % (ss, −40 °C) | as range_low | osc bench, extracted |
+| phase_margin | at least 55° | 63.0° (ff) | tt, ss, ff | model bench, model from extracted bands |
+| bandwidth_max | at most 5 MHz | 3.01 MHz (ff) | tt, ss, ff | model bench, model |
+| bandwidth_nominal | 2.25 to 2.75 MHz | 2.40 MHz | tt, N = 13 | model bench, model |
 | lock_time | at most 8 µs | 2.12 µs (ss) | tt, ss, ff | model bench, model with pq_ctrl |
-| lock_tt_phase, lock_phase | at most 5° | 0.30° (tt), 0.40° (ff) | tt; tt, ss, ff | loop bench, whole IP in lock, extracted |
-| lock_tt_freq, lock_freq | at most 0.1 % | 0.027 % (tt), 0.027 % (tt) | tt; tt, ss, ff | loop bench, extracted |
-| model_agreement | at most 20 % | 2.67 % (ff) | tt, ss, ff | loop bench, model against the settling run |
-| deterministic_jitter (stretch) | at most 5 ps | 5.70 ps (ff), missed | tt, ss, ff | loop bench, whole IP in lock, extracted |
-| random_jitter | at most 12 ps | 30.2 ps, unmet | ss | jitter bench, estimate on the extracted core |
-| ref_spur | at most −35 dBc | −85.3 dBc | ss | spur bench, schematic pump and detector with the extracted core's gain |
-| ref_spur_stretch | at most −45 dBc | −85.3 dBc | ss | as ref_spur |
-| iq_after | at most 1.5° | 0.497° (sample 8) | tt, 8 mismatch samples | iq bench, extracted |
-| iq_before (stretch) | reported | 0.26 to 2.77° | tt, 8 mismatch samples | iq bench, extracted |
-| power | at most 14 mW | 9.59 mW | tt, 800 MHz | power bench, whole IP, extracted |
-| duty | at most 3 % | 0.39 % (ff, −40 °C) | tt, ss, ff at −40 and 125 °C | buf bench, extracted |
-| duty_mismatch | at most 3 % | 0.99 % (sample 8) | tt, 8 mismatch samples | buf bench, extracted |
+| lock_tt_phase, lock_phase | at most 5° | 0.22° (tt), 0.37° (ss) | tt; tt, ss, ff | loop bench, whole IP in lock, extracted |
+| lock_tt_freq, lock_freq | at most 0.1 % | 0.026 % (tt), 0.026 % (tt) | tt; tt, ss, ff | loop bench, extracted |
+| model_agreement | at most 20 % | 2.02 % (ff) | tt, ss, ff | loop bench, model against the settling run |
+| deterministic_jitter (stretch) | at most 5 ps | 5.52 ps (ff), missed | tt, ss, ff | loop bench, whole IP in lock, extracted |
+| random_jitter | at most 12 ps | 19.6 ps, unmet | ss | jitter bench, estimate on the extracted core |
+| ref_spur | at most −35 dBc | −89.8 dBc | ss | spur bench, schematic pump and detector with the extracted core's gain |
+| ref_spur_stretch | at most −45 dBc | −89.8 dBc | ss | as ref_spur |
+| iq_after | at most 1.5° | 0.543° (sample 4) | tt, 8 mismatch samples | iq bench, extracted |
+| iq_before (stretch) | reported | 0.22 to 2.15° | tt, 8 mismatch samples | iq bench, extracted |
+| power | at most 14 mW | 12.23 mW | tt, 800 MHz | power bench, whole IP, extracted |
+| duty | at most 3 % | 0.26 % (ff, 125 °C) | tt, ss, ff at −40 and 125 °C | buf bench, extracted |
+| duty_mismatch | at most 3 % | 0.96 % (sample 2) | tt, 8 mismatch samples | buf bench, extracted |
 | logic_bench | 0 failures | 0 of 16 cases | none | logic bench, Icarus through d_cosim |
 | logic_reset | 0 unknown bits | 0 | none | Icarus |
 | logic_routed | 0 violations | 0 | none | flow bench, stock sky130hd flow |
 | logic_slack | at least 0 ns | 0.103 ns | slow and fast libraries, 5 % derate | flow bench |
-| ringcore_area (stretch) | reported | 90,763 µm² | none | drawn layout |
+| ringcore_area (stretch) | reported | 120,412 µm² | none | drawn layout |
 
 The controller adds 0.58 to 0.85 mW (the flow's estimate at its slow and fast corners, from default
-switching activity) to the power row. The README describes every bench, and the specification's
-random jitter is split by source there.
+switching activity) to the power row. The README describes every bench.
+
+## Random jitter by source
+
+The jitter bench estimates the random jitter at ss (125 °C, 1.71 V), band 7 and N = 16 from the
+extracted core's simulated sensitivities and each device's noise, shaped by the loop and integrated
+from 10 kHz to 25 MHz (⟨RUN⟩). The loop there runs at 2.07 MHz. The last column repeats the split
+with the pump current set for 2.55 MHz, the bandwidth that the architecture's shares assume.
+
+| source | share | at 2.07 MHz | at 2.55 MHz |
+|---|---|---|---|
+| ring: input and latch pairs, loads | 10 ps with the tail legs | 14.9 ps | 13.4 ps |
+| ring: tail legs, their switches and resistors, trim units | | 3.0 ps | 2.7 ps |
+| pq_vtoi and vmid | 3.3 ps | 7.2 ps | 6.5 ps |
+| tune master | 3 ps | 5.1 ps | 4.5 ps |
+| replica half-cell | 3 ps | 8.1 ps | 7.4 ps |
+| replica amplifier, static line, swing reference | 2.3 ps | 2.4 ps | 2.2 ps |
+| pq_cp and pq_lf's resistor | 1.5 ps | 1.2 ps | 1.2 ps |
+| pq_pfd and pq_div output stages | 0.5 ps | 0.2 ps | 0.2 ps |
+| total | 11.7 ps | 19.6 ps | 17.6 ps |
+
+The limit is 12 ps, so the row stands unmet. The ring's pairs, the replica half-cell, pq_vtoi and the
+tune master are over their shares.
 
 ## Plots
 
@@ -147,10 +168,10 @@ change.
 | pq_cp | cp.sp | up/down mismatch over the window | 0.77 % | 0.93 % |
 | pq_cp | cp.sp | net charge a cycle in lock | −0.20 fC | −0.65 to 0.97 fC |
 | pq_lf | none | R, C1, C2, design values of the drawn kit devices | 9 kΩ, 60 pF, 1.5 pF | |
-| pq_vtoi | vtoi.sp | itune at vmid, k | 35.3 µA, 1.15 /V | 28.1 to 44.2 µA, 1.09 to 1.21 /V |
-| pq_vtoi | vtoi.sp | pole vctrl to itune | 305 MHz | 234 MHz |
-| pq_vtoi | vtoi.sp | power | 0.44 mW | 0.58 mW |
-| pq_vtoi | vtoi.sp | itune noise at 100 kHz, 1 MHz, 10 MHz | 17.0, 7.7, 5.4 pA/√Hz | 20.0, 8.5, 5.6 pA/√Hz |
+| pq_vtoi | vtoi.sp | itune at vmid, k | 52.9 µA, 1.15 /V | 42.1 to 66.3 µA, 1.09 to 1.21 /V |
+| pq_vtoi | vtoi.sp | pole vctrl to itune | 278 MHz | 213 MHz |
+| pq_vtoi | vtoi.sp | power | 0.47 mW | 0.62 mW |
+| pq_vtoi | vtoi.sp | itune noise at 100 kHz, 1 MHz, 10 MHz | 25.2, 11.4, 7.8 pA/√Hz | 29.5, 12.5, 8.1 pA/√Hz |
 | pq_ringcore | ring.sp | band 0 to band 7 at pq_vtoi's itune for vmid, 25 fF loads | 410 to 948 MHz | |
 | pq_ringcore | ring.sp | I/Q phase at code 16, bands 0 to 7 | 88.16 to 88.24° | |
 | pq_ringcore | ring.sp | trim LSB of one cell's DAC, bands 0 to 7 | 0.22 to 0.55° | |
@@ -221,7 +242,7 @@ and changes the following, each for the reason given.
 | Supply 1.8 V, all devices 1.8 V MOS. | The kit's core devices, and the supply of the SoCs that the IP serves. |
 | The tail current is split into a base leg and seven thermometer legs, one band each, sized for a 1.125 step, and each leg into a static part on a filtered line and a tune part on itune. | A ring's frequency moves up to ±30 % over corners, temperature and extraction, far more than one tuning range can cover at a useful gain. Eight geometric bands give a 2.5 spread, so 500 and 800 MHz stay inside at every corner with a constant Kvco/f. |
 | A full-scale replica half-cell with the same legs sets the PMOS load gate voltage through an error amplifier. | The published tuning bias held the PMOS drain-source voltage with a resistive divider. The replica holds the swing fixed as the tail current moves, so the frequency follows the current in every band. |
-| Two thirds of each tail come from a static line filtered near 8 kHz, and only a third follows itune. | A MOS ring's common bias moves every cell at once, so its flicker reaches the frequency as a tuning change does. Filtering the static part and degenerating the tune part cut the common bias's jitter from 130 to about 22 ps at ss. |
+| Three quarters of each tail come from a static line filtered near 8 kHz, and only a quarter follows itune. | A MOS ring's common bias moves every cell at once, so its flicker reaches the frequency as a tuning change does. Filtering the static part and degenerating the tune part cut the common bias's jitter from 130 to 19.6 ps at ss (CI run of 6bc0273), and the smaller tune share with a larger tune master and replica to 12.2 ps (⟨RUN⟩). |
 | CMOS buffers (four, including a divider tap and a matched dummy) after the ring. | The loads and the divider need rail-to-rail CMOS edges, and every ring output must see the same load to keep quadrature. |
 | Each cell's tail current is moved by a 5-bit trim DAC, steered by an XOR I/Q detector and a clocked comparator. | The published cell was matched to 0.15° by device size at several GHz with bipolar transistors. Small MOS loads at 1.8 V mismatch more, so the error is measured and trimmed on chip. |
 

@@ -430,7 +430,55 @@ on the schematic at tt unless another run is named.
   resize changed the lines around band_leg_wrong_output's patch and the patch no longer applied.
   tests/test_faults.py now checks that every fault patch applies without fuzz.
 
+## Ring pairs and shares
+
+These were met while the ring's pairs, tails and tune legs were resized for the architecture's
+"Shares", on the extracted core.
+
+- **At 1.9 times the tail current the analog blocks took 13.21 mW at tt** (power bench), over the
+  12.85 mW that the power row leaves once pq_ctrl's 0.85 mW and the phase select's 0.3 mW are
+  counted. At 1.8 times they took 12.97 mW, and the core now runs at 1.725 times.
+- **With the pairs at 0.18 µm and 1.8 times the current, the tuning pole was 32.4 MHz at ss** (model
+  bench), because N = 13 fell in band 5 at vctrl 1.244 V, near the top of the window, where pq_vtoi's
+  tune amplifier lags 1.83 ns against 0.45 ns at tt. The top band at ss and 125 °C was 826 MHz. The
+  pairs at 0.17 µm gave 872 MHz and put that point at 0.92 V (pole 48.0 MHz).
+- **The pairs at 0.17 µm lost the cold start at N = 10 at ff** (model bench): band 0 ran at 542 MHz
+  at vmid, 8.4 % above 500 MHz and beyond the band search's 8 counts of 128. The tails at 1.725
+  instead of 1.8 times lower every band by about 3 %, and band 0 is chosen there again.
+- **A latch pair at 0.75 of the input pair's width did not oscillate at ss and −40 °C** (ring bench),
+  though it ran at 1163 MHz at 125 °C against 872 MHz. At 0.9 of the width it oscillated and ran
+  11 % faster, but `make probe` gave 1.84 and −1.87 GHz/V for the input and latch devices against
+  1.74 and −1.76, and the latch devices' gate flicker rose 7 %, which the longer pairs that the
+  speed would allow only win back. The latch stays as wide as the input pair.
+- **The pump current had to follow each resize**, because where N = 13 falls in a band sets Kvco at
+  the nominal point: 2.32 MHz at 129 µA with the pairs at 0.18 µm, but 3.20 MHz at 144 µA once the
+  bands moved down (band 4 at 0.746 V, Kvco 123 MHz/V). NBO is 4.8 µm for about 117 µA at tt.
+- **With a quarter of the tail on the tune legs the bands overlap by only 1.2 % at ss, low R and C
+  and −40 °C** (`make crossings`' osc run), where the ring follows its tail with an exponent of
+  0.55. Every sign-off corner keeps 14.9 % or more. It is not fixed: a tune share of about 0.275
+  would restore 10 % there for about 10 % more jitter from pq_vtoi and the tune master, and it
+  stands as an open item.
+
 ## Random jitter
+
+- **Second recorded attempt: the ring's pairs, tails, tune share and replica, 30.2 to 19.6 ps at ss**
+  (jitter bench, extracted core, ⟨RUN⟩, band 7 at N = 16). The input and latch pairs went from
+  36/0.15 to 73.44/0.17 µm, and every tail, load, trim and replica leg to 1.725 times its current,
+  which took the analog blocks from 9.59 to 12.23 mW at tt (power bench). The tune legs carry a
+  quarter of each tail instead of a third (least band overlap 42.0 to 14.9 %), the tune master is
+  4/0.3 µm at 1.5 times itune (pq_vtoi sends six of its units there instead of four), and the
+  replica's static base leg is twice a cell's length and width. Icp went from 73.5 to 114.0 µA at tt
+  for the nominal bandwidth (2.40 MHz), and the bandwidth at ss and N = 16 is 2.07 MHz against
+  1.98 MHz. The split went from ring 23.0 ps (pairs and loads 22.5, tail legs and trim units 4.5) to
+  15.2 ps (14.9, 3.0), replica half-cell 12.5 to 8.1 ps, pq_vtoi 11.5 to 7.2 ps, tune master 9.3
+  to 5.1 ps, replica amplifier with static line and swing reference 2.7 to 2.4 ps, pump and filter
+  resistor 1.48 to 1.21 ps, and detector and divider 0.20 to 0.20 ps. With the loop at 2.55 MHz
+  the estimate is 17.6 ps. The pairs' share was checked by `make probe` on d080653: 13.2 ps for the eight pair devices, +1.74 and −1.76 GHz/V for an input and a latch device. The pairs at
+  the ring's share would need about twice their gate area again at the same frequency, which the
+  power row's room and the top band (837.9 MHz at ss and 125 °C) do not leave. The replica's tune
+  legs and the tune master are held by the tuning pole, and the replica's current sets the swing
+  for both cells, so its legs map one to one into the frequency. pq_vtoi's input-referred noise
+  and the bandwidth calibration are the parts of the third attempt.
 
 - **The common bias of the ring gives 129.9 ps at ss** against its 4 ps share (jitter bench at ss,
   extracted core, band 7). The nodes that move every cell together carry flicker noise into the
