@@ -210,11 +210,13 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        bypass from a resistor-fed 11/2 µm master; tune legs (a third) on itune through a
        2.67/0.3 µm master, every tune leg and the master degenerated to the same drop; a
        full-scale replica, a 40/1 µm amplifier pair and a filtered swing reference. The master's
-       noise is filtered rather than degenerated, because the legs it mirrors are not.
+       noise is filtered rather than degenerated, because the legs it mirrors are not. Since
+       resized for V3: three quarters static, a quarter tune, and a 4/0.3 µm tune master.
      - Jitter bench split by source at ss (CI run of 6bc0273): tune master 9.3 ps, static master and line
        1.4 ps, replica amplifier 2.3 ps, swing reference 0.5 ps, replica half-cell 12.5 ps, pq_vtoi
        11.5 ps; common bias 19.6 ps in all against its 4 ps (130.1 ps before). random_jitter stays
-       in ``signoff/pending`` at 30.2 ps.
+       in ``signoff/pending`` at 30.2 ps. On the resized core (CI run of d3c04a3) the common bias gives
+       12.2 ps and the estimate 19.6 ps (V3).
    * - U2
      - A master long enough for flicker, with legs of the same length, puts about 43 pF on itune,
        a 5 MHz tuning pole and 52.3° of phase margin at ss.
@@ -223,7 +225,9 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        are at 0.3 µm, a third of the width of the first cut, with 3.45 kΩ of degeneration on the
        master, and pq_vtoi's output units at 2.75/0.5 µm.
      - Model bench pole_mhz (CI run of 6bc0273): 50.3, 47.6 and 66.6 MHz at tt, ss and ff, and
-       50.1 MHz at the ss, −40 °C, 1.71 V crossing (``make crossings``' model run, bd9630d).
+       50.1 MHz at the ss, −40 °C, 1.71 V crossing (``make crossings``' model run, bd9630d). On
+       the resized core, with the tune master at 4/0.3 µm and 2.3 kΩ (CI run of d3c04a3): 52.4, 49.2 and
+       77.5 MHz, and 45.5 MHz at that crossing (d080653).
    * - U3
      - The band legs' 0.84/0.15 µm gate pass gates add about 6 ps at ss and 125 °C, and at ss,
        −40 °C and 1.71 V their PMOS half is off (930 kΩ), which puts 2 to 4 MHz poles on most of
@@ -282,7 +286,7 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        part: pairs of 73.44/0.17 µm, every tail, load and replica leg at 1.725 times the current,
        tune legs at a quarter of the tail, the tune master at 1.5 times itune, and the replica's
        static base leg at twice a cell's length.
-     - Jitter bench split by source at ss against these shares (⟨RUN⟩), at the measured 2.07 MHz and at 2.55 MHz: ring 15.2
+     - Jitter bench split by source at ss against these shares (CI run of d3c04a3), at the measured 2.07 MHz and at 2.55 MHz: ring 15.2
        and 13.7 ps, pq_vtoi 7.2 and 6.5 ps, tune master 5.1 and 4.5 ps, replica half-cell 8.1 and
        7.4 ps, replica amplifier with static line and swing reference 2.4 and 2.2 ps, pump and filter
        resistor 1.2 and 1.2 ps, detector and divider 0.2 and 0.2 ps; 19.6 and 17.6 ps in all. The
@@ -296,7 +300,7 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        at ss and N = 16 and within ±6 % at every corner, band and N.
      - Not built yet: the bandwidth calibration's model-bench row (the bandwidth within ±6 % of
        2.55 MHz at every band and N at tt, ss and ff) will cover it. Until then the model bench
-       gives bw_max and bw_nom over every band and N (⟨RUN⟩: 2.62 and 2.40 MHz at tt, 2.23 and
+       gives bw_max and bw_nom over every band and N (CI run of d3c04a3: 2.62 and 2.40 MHz at tt, 2.23 and
        1.89 MHz at ss, 3.01 and 2.51 MHz at ff), and the jitter bench prints its split
        at 2.55 MHz beside the measured bandwidth.
    * - V5

@@ -61,7 +61,7 @@ probe`), and at 0.75 it did not oscillate at ss and −40 °C.
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of commit ⟨HASH⟩, made with `.ci/run` in a
+Every figure below comes from the whole `signoff run` of commit d3c04a3, made with `.ci/run` in a
 fresh clone with an empty HOME. pq_ringcore is simulated from its extracted layout (Magic,
 capacitance only, parallel fingers merged) and every other block from its schematic with estimated
 wire loads, so "extracted core" in the table means the drawn core among schematic neighbours. The
@@ -155,7 +155,7 @@ current to within 1 %, or the bench fails. The ratio of the two is d ln f / d ln
 (dlnf_dlntail_b7), the ring's own law, which sets the spread of Kvco and of the bandwidth over the
 corners. None of the three has a row.
 
-| osc bench, band 7 at vmid (⟨RUN⟩) | −40 °C | 125 °C |
+| osc bench, band 7 at vmid (CI run of d3c04a3) | −40 °C | 125 °C |
 |---|---|---|
 | tt: dlnf_dlni_b7, tune_share_b7, dlnf_dlntail_b7 | 0.171, 0.222, 0.769 | 0.159, 0.221, 0.720 |
 | ss | 0.142, 0.222, 0.642 | 0.146, 0.219, 0.665 |
@@ -255,7 +255,7 @@ model/loop.py's loop at N = 16, and adds the following sources, each integrated 
 
 The oscillator and bias sources are shaped by 1 − H(f) and the in-loop sources by N·H(f). The
 estimate at ss (band 7, vctrl 0.970 V, Kvco 138.1 MHz/V, Icp 91.4 µA, tuning pole 48.1 MHz,
-bandwidth 2.07 MHz; ⟨RUN⟩) is 19.6 ps against 12 ps, and 17.6 ps with the loop at
+bandwidth 2.07 MHz; CI run of d3c04a3) is 19.6 ps against 12 ps, and 17.6 ps with the loop at
 2.55 MHz. The first quiet-bias core gave 30.2 ps (CI run of 6bc0273) and the core before it
 132.1 ps. Every source is set against its share in the architecture's "Shares":
 
@@ -354,70 +354,66 @@ delays and 20 ns on ref_clk. fb8 and iqcmp are captured on the falling edge, so 
 half-cycle paths. The bench reads the router's DRC report and the final timing and power reports.
 The controller has 951 cells (157 flip-flops) and 9,762 µm² of cells on a 21,721 µm² die. The flow
 estimates its power at 0.58 mW (slow) to 0.85 mW (fast) from default switching activity, not from a
-simulated workload, and with the 9.59 mW of the analog blocks that stays under the 14 mW power
+simulated workload, and with the 12.23 mW of the analog blocks that stays under the 14 mW power
 limit. The worst slack is a hold at the fast corner (0.103 ns, reset removal); the worst setup
 slack is 6.01 ns on the half-cycle input paths.
 
 The lock transient in `doc/plots/` lays the settling run at tt over the whole transistor loop of
-`make loop-full` below, and the tuning curves are the model bench's band table at tt. The tuning
-curves and the phase noise were drawn by `python3 scripts/plots.py tuning_curves phase_noise` from
-the CI run of 6bc0273, and the lock transient by `scripts/plots.py`'s lock_transient from that run's
-settling run at tt and the loop-full run at tt on d5ffaa9.
+`make loop-full` below, and the tuning curves are the model bench's band table at tt. All four
+plots were drawn by `make plots` from a whole `signoff run` of d080653 on this machine (its figures
+equal those of the CI run named above, whose circuits are the same) and the loop-full run at tt on
+d080653.
 
 ### Whole transistor loop
 
 `make loop-full CORNER=tt` (or ss, ff) runs every block on transistors from the same start state
 for 100 reference cycles and judges lock over the last 20. It takes about an hour a corner, so it is
-not part of CI. On the extracted quiet-bias core of d5ffaa9, whose circuits differ from the final
-ones only in the swing reference's divider, filter capacitor and bypass switches (a DC line that the
-loop runs start settled), the three corners ran side by side on one core each, sharing the machine
-with the design runs and the first CI run:
+not part of CI. On the resized core of d080653 at tt, run on one core beside the other design runs
+of that commit:
 
 | corner | phase_err_deg | freq_err_pct | first compared edge | band | run time |
 |---|---|---|---|---|---|
-| tt | 1.67° | 0.015 % | 55.9° behind | 5 | 64 min |
-| ss | 4.38° | 0.033 % | 62.1° behind | 7 | 48 min |
-| ff | 0.69° | 0.0045 % | 70.4° behind | 4 | 74 min |
+| tt | 1.48° | 0.012 % | 57.9° behind | 6 | 54 min |
 
-These judge the loop at the end of a 2 µs settling run, so they hold the settling residue as well
-as the static error. At ss the loop's bandwidth is 1.8 to 2.2 MHz (model bench), the lowest of the
-three, and the residue after 2 µs is closest to the 5° limit; the loop bench's own lock run, which
-starts at the lock voltage, gives 0.38° there. The previous core gave 1.42° and 0.012 % at tt on its
-extracted layout.
+The first quiet-bias core of d5ffaa9 gave 1.67° and 0.015 % at tt, 4.38° and 0.033 % at ss, and
+0.69° and 0.0045 % at ff, and ss and ff were not rerun on the resized core. These judge the loop at
+the end of a 2 µs settling run, so they hold the settling residue as well as the static error. At
+ss the loop's bandwidth is the lowest of the three corners (1.9 to 2.2 MHz in the model bench), and
+its residue after 2 µs was closest to the 5° limit on the earlier core; the loop bench's own lock
+run, which starts at the lock voltage, gives 0.37° there on the resized core.
 
 ### Cost
 
-The whole `.ci/run` of 6bc0273 in a fresh clone with an empty HOME took 36.7 minutes and
-203.1 CPU-minutes (`/usr/bin/time`, all processes), with the four planted faults, against CI's
-budget of 300 CPU-minutes and 60 minutes. Design runs of the ring deck, hold, pfd_cp and cp benches
-shared the 8 cores for its first 15 minutes. pigquad's rows took 23.3 minutes and its three faults
-11.0 minutes, and pq_ringcore's whole run 1.5 minutes. The table gives the wall time of each run
-from its folder's time stamps. signoff runs up to eight benches at once, so a run's CPU time is
-close to its wall time, except the flow's, which uses two cores. It starts the benches in the order
-of the rows, which lists the longest first, so the loop bench starts at once.
+The whole `.ci/run` of d3c04a3 in a fresh clone with an empty HOME took 28.3 minutes and
+160.0 CPU-minutes (`/usr/bin/time`, all processes), with the four planted faults, against CI's
+budget of 300 CPU-minutes and 60 minutes, with nothing else running. pigquad's rows took 17.3
+minutes and its three faults 9.1 minutes, and pq_ringcore's whole run 1.2 minutes. The table gives
+the wall time of each run from its folder's time stamps. signoff runs up to eight benches at once,
+so a run's CPU time is close to its wall time, except the flow's, which uses two cores. It starts
+the benches in the order of the rows, which lists the longest first, so the loop bench starts at
+once.
 
 | bench | runs | wall time of one run | what a run holds |
 |---|---|---|---|
 | layout | 1 | under 1 min | `make layout`: Magic draws and extracts the core, fingers merged |
-| loop | 3 | 14.8 to 19.4 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
-| model | 3 (tt, ss, ff) | 11.6 to 14.0 min | DC sweep, filter admittance, pump delay, 24 band transients (three points a band), tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, three cold starts of pq_ctrl around the behavioural loop |
-| jitter | 1 (ss) | 11.6 min | band search, two tuning points, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, one charge-kick transient, 16 bias points of .noise for every ring network |
-| power | 1 (tt) | 7.7 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
-| flow | 1 | 6.3 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores |
-| spur | 1 (ss) | 3.6 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
-| osc | 6 (tt, ss, ff at −40 and 125 °C) | 2.8 to 4.2 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 16 transients at the band ends |
-| iq | 8 (samples at tt) | 2.5 to 3.1 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim, the final code |
-| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.7 to 1.6 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
+| loop | 3 | 9.9 to 14.1 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
+| model | 3 (tt, ss, ff) | 7.0 to 9.2 min | DC sweep, filter admittance, pump delay, 24 band transients (three points a band), tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, three cold starts of pq_ctrl around the behavioural loop |
+| jitter | 1 (ss) | 6.2 min | band search, two tuning points, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, one charge-kick transient, 16 bias points of .noise for every ring network, the split again at 2.55 MHz |
+| power | 1 (tt) | 5.8 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
+| flow | 1 | 3.8 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores |
+| spur | 1 (ss) | 3.0 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
+| osc | 6 (tt, ss, ff at −40 and 125 °C) | 2.2 to 3.7 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 18 transients (the band ends and band 7 at vmid ± 0.1 V), three operating points with cell a's tail metered |
+| iq | 8 (samples at tt) | 2.4 to 3.3 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim, the final code |
+| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.5 to 1.3 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
 | logic | 1 | 1.4 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
-| fault band_leg_wrong_output | 6, as osc | 2.5 to 4.8 min | `make layout` and osc with the patch (band overlap −17.7 to 30.3 %) |
-| fault vtoi_gain_doubled | 1, tt | 8.5 min | model with the patch, judged on bandwidth_nominal (3.09 MHz with the patch) |
+| fault band_leg_wrong_output | 6, as osc | 2.0 to 3.3 min | `make layout` and osc with the patch (band overlap −74.0 to −10.5 %) |
+| fault vtoi_gain_doubled | 1, tt | 7.5 min | model with the patch, judged on bandwidth_nominal (4.00 MHz with the patch) |
 | fault band_compare_inverted | 1, as logic | 1.8 min | logic with the patch |
-| pq_ringcore: DRC, LVS, pex, ring, fault trim_bit_open | 1, 6 and 1 | 1.5 min in all | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction, band 7 at the top of the window, `make gds` with the patch and LVS |
+| pq_ringcore: DRC, LVS, pex, ring, fault trim_bit_open | 1, 6 and 1 | 1.2 min in all | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction, band 7 at the top of the window, `make gds` with the patch and LVS |
 
-The loop, model and jitter runs take longer than on the previous core (11.0 to 14.8, 5.8 to 7.1
-and 7.7 minutes in the CI run of 4e13b68, 29.2 minutes and 165.8 CPU-minutes in all), because the
-drawn core has 282 devices after the finger merge and about 2,100 wiring capacitors, the model
-bench takes three points a band, and the jitter bench runs every tail leg as a network.
+The loop, model and jitter runs are shorter than in the CI run of 6bc0273 (14.8 to 19.4, 11.6 to
+14.0 and 11.6 minutes, 36.7 minutes and 203.1 CPU-minutes in all), because that run shared the
+machine with design runs for its first 15 minutes.
 
 ### Crossings
 
@@ -469,7 +465,7 @@ channel's tracks come from a fixed table (the ring nodes interleaved as ip, qp, 
 120 µm resistors are drawn as series segments of at most 40 µm and each gate capacitor as two
 halves, which LVS merges back. The picture above is drawn by `scripts/layout_plot.py` (`make plots`).
 
-| check (`signoff run signoff/pq_ringcore.toml`, ⟨RUN⟩) | result |
+| check (`signoff run signoff/pq_ringcore.toml`, CI run of d3c04a3) | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen against `ip/pq_ringcore.sp` and its sub-blocks | match |
@@ -478,7 +474,7 @@ halves, which LVS merges back. The picture above is drawn by `scripts/layout_plo
 
 The ring bench (`pigquad/ring.py`) runs the extracted core in band 7 with vctrl at the top of the
 tuning window, pq_vtoi driving itune and the four pq_buf loaded as on the osc bench
-(top_band_drawn, at least 800 MHz, ⟨RUN⟩):
+(top_band_drawn, at least 800 MHz, CI run of d3c04a3):
 
 | corner | −40 °C | 125 °C |
 |---|---|---|
@@ -609,7 +605,7 @@ and is included only by benches. The drawn ring core has its own configuration,
 ## Release
 
 `signoff run --release` applies the release bars, under which an open item fails. It was not run
-on the resized core. In the ⟨RUN⟩ pigquad's spec group fails on random_jitter alone
+on the resized core. In the CI run of d3c04a3 pigquad's spec group fails on random_jitter alone
 (19.6 ps against 12 ps), with its other 21 items met and the deterministic-jitter stretch row
 printed as missed at ff (5.52 ps against 5 ps), which gates nothing, and pq_ringcore ends in
 SIGNOFF PASS. A release still lacks random_jitter, which has no out_of_reach record in the locked

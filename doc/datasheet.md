@@ -66,7 +66,7 @@ pq_ctrl (`rtl/`) is clocked by the reference and drives the analog IP's digital 
 
 ## Performance
 
-Every figure below comes from the whole `signoff run` of commit ⟨HASH⟩ in a fresh clone
+Every figure below comes from the whole `signoff run` of commit d3c04a3 in a fresh clone
 (`.ci/run`), and it is the worst over the corners that the row holds. "Extracted" means the drawn
 ring core, extracted in Magic for capacitance, among the other blocks' schematics with estimated
 wire loads. "Model" means the behavioural loop built from block runs at the same corner.
@@ -108,7 +108,7 @@ switching activity) to the power row. The README describes every bench.
 
 The jitter bench estimates the random jitter at ss (125 °C, 1.71 V), band 7 and N = 16 from the
 extracted core's simulated sensitivities and each device's noise, shaped by the loop and integrated
-from 10 kHz to 25 MHz (⟨RUN⟩). The loop there runs at 2.07 MHz. The last column repeats the split
+from 10 kHz to 25 MHz (CI run of d3c04a3). The loop there runs at 2.07 MHz. The last column repeats the split
 with the pump current set for 2.55 MHz, the bandwidth that the architecture's shares assume.
 
 | source | share | at 2.07 MHz | at 2.55 MHz |
@@ -129,9 +129,9 @@ tune master are over their shares.
 ## Plots
 
 The tuning curves are the model bench's bands at tt, and the lock transient lays the settling run
-at tt over the whole transistor loop of `make loop-full` at tt (extracted quiet-bias core of
-d5ffaa9). The phase noise is the jitter bench's estimate at ss by source, after the loop. They were
-drawn by `scripts/plots.py` from the CI run of 6bc0273 and that loop-full run.
+at tt over the whole transistor loop of `make loop-full` at tt (extracted core of d080653). The
+phase noise is the jitter bench's estimate at ss by source, after the loop. They were drawn by
+`scripts/plots.py` from a whole `signoff run` of d080653 and that loop-full run.
 
 ![tuning curves](plots/tuning_curves.png)
 
@@ -210,21 +210,21 @@ with vc_hold raised at 0.1 µs).
 | itune within 1 % of settled after the ramp starts | 0.56 µs | 0.77 µs | 0.42 µs |
 | overshoot of a 10 mV step, switches open | 7.8 % | 5.8 % | 9.1 % |
 
-At ss and −40 °C, 1.71 V, the slowest crossing, the discharge from 1.55 V took 0.69 µs to 5 mV
-(hold.sp at 6647eba through `benches/crossings.toml`, with the previous pq_vtoi and master; not rerun
-there since).
+At ss and −40 °C, 1.71 V, the slowest crossing, the discharge from 1.55 V takes 0.69 µs to 5 mV and
+1.57 µs to 1 mV (hold.sp on d080653 through `benches/crossings.toml`, with the resized tune master
+and pq_vtoi's six itune units).
 
 ## Layout
 
 The ring core with its trim DACs is drawn by `layout/pq_ringcore.tcl` (Magic, the kit's device
 generators) and passes DRC in the kit's KLayout deck and Magic's full rules and LVS against its
-schematic (`signoff run signoff/pq_ringcore.toml`, CI run of 6bc0273). It is 702 µm by 129 µm,
-90,763 µm², most of it the quiet bias's filter resistors and gate capacitors. Every other block is simulated from its schematic with estimated wire loads and has no
+schematic (`signoff run signoff/pq_ringcore.toml`, CI run of d3c04a3). It is 929 µm by 130 µm,
+120,412 µm², most of it the quiet bias's filter resistors and gate capacitors. Every other block is simulated from its schematic with estimated wire loads and has no
 layout yet. The README gives the floorplan.
 
 ![ring core layout](plots/layout.png)
 
-The picture is drawn by `scripts/layout_plot.py` from the GDS of 6bc0273.
+The picture is drawn by `scripts/layout_plot.py` from the GDS of d080653.
 
 ## Porting note
 
@@ -242,7 +242,7 @@ and changes the following, each for the reason given.
 | Supply 1.8 V, all devices 1.8 V MOS. | The kit's core devices, and the supply of the SoCs that the IP serves. |
 | The tail current is split into a base leg and seven thermometer legs, one band each, sized for a 1.125 step, and each leg into a static part on a filtered line and a tune part on itune. | A ring's frequency moves up to ±30 % over corners, temperature and extraction, far more than one tuning range can cover at a useful gain. Eight geometric bands give a 2.5 spread, so 500 and 800 MHz stay inside at every corner with a constant Kvco/f. |
 | A full-scale replica half-cell with the same legs sets the PMOS load gate voltage through an error amplifier. | The published tuning bias held the PMOS drain-source voltage with a resistive divider. The replica holds the swing fixed as the tail current moves, so the frequency follows the current in every band. |
-| Three quarters of each tail come from a static line filtered near 8 kHz, and only a quarter follows itune. | A MOS ring's common bias moves every cell at once, so its flicker reaches the frequency as a tuning change does. Filtering the static part and degenerating the tune part cut the common bias's jitter from 130 to 19.6 ps at ss (CI run of 6bc0273), and the smaller tune share with a larger tune master and replica to 12.2 ps (⟨RUN⟩). |
+| Three quarters of each tail come from a static line filtered near 8 kHz, and only a quarter follows itune. | A MOS ring's common bias moves every cell at once, so its flicker reaches the frequency as a tuning change does. Filtering the static part and degenerating the tune part cut the common bias's jitter from 130 to 19.6 ps at ss (CI run of 6bc0273), and the smaller tune share with a larger tune master and replica to 12.2 ps (CI run of d3c04a3). |
 | CMOS buffers (four, including a divider tap and a matched dummy) after the ring. | The loads and the divider need rail-to-rail CMOS edges, and every ring output must see the same load to keep quadrature. |
 | Each cell's tail current is moved by a 5-bit trim DAC, steered by an XOR I/Q detector and a clocked comparator. | The published cell was matched to 0.15° by device size at several GHz with bipolar transistors. Small MOS loads at 1.8 V mismatch more, so the error is measured and trimmed on chip. |
 

@@ -462,7 +462,7 @@ These were met while the ring's pairs, tails and tune legs were resized for the 
 ## Random jitter
 
 - **Second recorded attempt: the ring's pairs, tails, tune share and replica, 30.2 to 19.6 ps at ss**
-  (jitter bench, extracted core, ⟨RUN⟩, band 7 at N = 16). The input and latch pairs went from
+  (jitter bench, extracted core, CI run of d3c04a3, band 7 at N = 16). The input and latch pairs went from
   36/0.15 to 73.44/0.17 µm, and every tail, load, trim and replica leg to 1.725 times its current,
   which took the analog blocks from 9.59 to 12.23 mW at tt (power bench). The tune legs carry a
   quarter of each tail instead of a third (least band overlap 42.0 to 14.9 %), the tune master is
