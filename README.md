@@ -534,7 +534,7 @@ stays parked until N changes or a band search is requested.
 
 | command | what it does |
 |---|---|
-| `make` | runs the main job: the ring core's layout, then the loop bench at the typical corner. It prints the bench's progress as it runs and ends with the figures, the rows they meet and the netlists they came from. In a fresh clone of 5de4352 on one core it took 8.0 minutes. |
+| `make` | runs the main job: the ring core's layout, then the loop bench at the typical corner. It prints the bench's progress as it runs and ends with the figures, the rows they meet and the netlists they came from. In a fresh clone of d3c04a3 it took 9.4 minutes (`/usr/bin/time`), the loop bench on one core while four short block runs shared the machine. |
 | `make test` | the unit tests, the list of open items, then `signoff run` whole on each configuration in `signoff/` (the CI job) |
 | `make unit` | the unit tests, including pq_ctrl's Icarus testbench against a behavioural stand-in for the loop |
 | `make layout` | the ring core's GDS, its Magic extraction and the merged netlist that the benches simulate (`make gds` for the GDS alone) |
@@ -625,8 +625,9 @@ and −40 °C, vctrl drifts while the reference is missing, the I/Q detector nee
 40 ns to settle after a chop toggle at ss, and the buffers' out against outb skew reaches 1.96 ps on
 the mismatch run. pq_vtoi's slope is 7 to 8 % from linear at the window's ends and its noise is over
 its share, d ln f / d ln itune no longer compares with the plan's 0.8 to 1.2, because itune tunes a
-quarter of the tail, and at ff the core's start-up leaves the ring 0.6 % off its settled frequency at
-pq_ctrl's first count.
+quarter of the tail, at ff the core's start-up leaves the ring 0.78 % off its settled frequency at
+pq_ctrl's first count, and at ss with low R and C and −40 °C, a crossing, the bands overlap by only
+1.2 %.
 
 ## Open items
 

@@ -147,8 +147,8 @@ Each testbench in `benches/` is a deck bench of `signoff/pigquad.toml` with no r
 any figure with `signoff sim signoff/pigquad.toml NAME --corner C`, or all of them with
 `make blocks CORNER=C`. The tt column comes from one `signoff sim` of every block bench at tt at
 commit 5529e90, except the pq_ringcore rows, which come from ring.sp on the extracted core of
-bd9630d (`signoff sim`, tt), the pq_vtoi rows, which come from vtoi.sp on bd9630d at tt, ss
-(125 °C) and ff (−40 °C), and the pq_buf rows, which come from bufalone.sp at tt, ss (125 °C)
+d3c04a3 (`signoff sim`, tt), the pq_vtoi rows, which come from vtoi.sp on d080653 (the same
+circuits) at tt, ss (125 °C) and ff (−40 °C), and the pq_buf rows, which come from bufalone.sp at tt, ss (125 °C)
 and ff (−40 °C) on d3e2d5f (`signoff sim`), whose buffer is the present one. pq_hold's figures are
 given below the table. The other blocks have not changed since 5529e90. The
 column of the worst value over ss and ff at −40 and 125 °C comes from earlier design runs of the
@@ -172,10 +172,10 @@ change.
 | pq_vtoi | vtoi.sp | pole vctrl to itune | 278 MHz | 213 MHz |
 | pq_vtoi | vtoi.sp | power | 0.47 mW | 0.62 mW |
 | pq_vtoi | vtoi.sp | itune noise at 100 kHz, 1 MHz, 10 MHz | 25.2, 11.4, 7.8 pA/√Hz | 29.5, 12.5, 8.1 pA/√Hz |
-| pq_ringcore | ring.sp | band 0 to band 7 at pq_vtoi's itune for vmid, 25 fF loads | 410 to 948 MHz | |
-| pq_ringcore | ring.sp | I/Q phase at code 16, bands 0 to 7 | 88.16 to 88.24° | |
-| pq_ringcore | ring.sp | trim LSB of one cell's DAC, bands 0 to 7 | 0.22 to 0.55° | |
-| pq_ringcore | ring.sp | power at 738 MHz (band 5) and 948 MHz (band 7) | 3.68, 4.47 mW | |
+| pq_ringcore | ring.sp | band 0 to band 7 at pq_vtoi's itune for vmid, 25 fF loads | 428 to 928 MHz | |
+| pq_ringcore | ring.sp | I/Q phase at code 16, bands 0 to 7 | 88.43 to 88.49° | |
+| pq_ringcore | ring.sp | trim LSB of one cell's DAC, bands 0 to 7 | 0.21 to 0.48° | |
+| pq_ringcore | ring.sp | power at 732 MHz (band 5) and 928 MHz (band 7) | 6.25, 7.61 mW | |
 | pq_buf | bufalone.sp | duty error at 800 MHz | 0.02 % | 0.02 % |
 | pq_buf | bufalone.sp | out against outb skew, pin load, worst of 500 and 800 MHz | 0.49 ps | 0.43 ps |
 | pq_buf | bufalone.sp | power at 800 MHz, 40 fF load | 1.12 mW | 1.31 mW |
@@ -187,13 +187,13 @@ change.
 
 The ring figures in the table are taken with fixed 25 fF output loads and the current that pq_vtoi
 gives at vmid. The osc bench, with the real buffers and pq_vtoi, gives the bands that the range rows
-judge. The drawn core is 1.8° from quadrature at trim code 16 in every band, because the two inner
+judge. The drawn core is 1.5 to 1.6° from quadrature at trim code 16 in every band, because the two inner
 tracks of the ring nodes (qp and in) carry about 6 fF more wiring than the outer ones, and the trim,
 which moves both cells' codes apart, covers about ±6° near 800 MHz (iq bench).
 
 pq_hold buffers vmid onto pq_lf's hold switches, so that charging C1 never disturbs the divider
 that sets I0 and Icp. A clamp branch, off at balance, holds its output within 8 mV of vmid while it
-sinks C1 from a high level. Its figures come from hold.sp on the blocks of bd9630d (`signoff sim` at
+sinks C1 from a high level. Its figures come from hold.sp on the blocks of d3c04a3 (`signoff sim` at
 tt, ss and ff, schematic, estimated wire loads), where pq_vtoi, pq_hold, pq_lf and a parked pq_cp
 drive copies of the ring's degenerated tune master. The count
 window is the first one after the 128-cycle bias wait and the 16 settling cycles (2.98 to 5.54 µs,
@@ -203,8 +203,8 @@ with vc_hold raised at 0.1 µs).
 |---|---|---|---|
 | offset of the hold level from vmid | −0.12 mV | 0.56 mV | −0.50 mV |
 | supply current | 48.8 µA | 44.5 µA | 57.2 µA |
-| vctrl within 5 mV of vmid, from C1 at 0 V and 1.55 V | 0.37, 0.37 µs | 0.52, 0.61 µs | 0.28, 0.23 µs |
-| vctrl within 1 mV of vmid, from C1 at 0 V and 1.55 V | 0.45, 0.45 µs | 0.62, 0.78 µs | 0.33, 0.28 µs |
+| vctrl within 5 mV of vmid, from C1 at 0 V and 1.55 V | 0.27, 0.27 µs | 0.42, 0.51 µs | 0.18, 0.13 µs |
+| vctrl within 1 mV of vmid, from C1 at 0 V and 1.55 V | 0.35, 0.35 µs | 0.52, 0.68 µs | 0.23, 0.18 µs |
 | itune over the count window, from C1 at 0 V and 1.55 V | 100.00, 100.00 % | 100.00, 100.00 % | 100.00, 100.00 % |
 | itune over the count window after a 100 ns supply ramp | 100.00 % | 100.00 % | 100.00 % |
 | itune within 1 % of settled after the ramp starts | 0.56 µs | 0.77 µs | 0.42 µs |
