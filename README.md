@@ -172,8 +172,8 @@ specification's split at every corner:
   open-loop runs of the whole transistor IP, and its tuning lag from the ring's group delay after a
   small itune step. It starts with vctrl 50 mV above the lock voltage and the first compared
   divider edge 60° behind, runs 100 reference cycles and prints when the phase error stayed under
-  5° and the frequency error under 0.1 % for the last 20 of them (settle_us). That took 1.29 µs
-  at tt, 1.55 µs at ss and 1.11 µs at ff, and the settled vctrl agrees with the lock voltage of
+  5° and the frequency error under 0.1 % for the last 20 of them (settle_us). That took 1.19 µs
+  at tt, 1.37 µs at ss and 1.05 µs at ff (CI run of d3c04a3), and the settled vctrl agrees with the lock voltage of
   the open-loop runs to within about 1 mV at every corner (the open-loop figure is printed to the
   millivolt).
 - `model/loop.py`'s time-domain loop (tri-state detector, pump delayed by the measured
@@ -181,8 +181,8 @@ specification's split at every corner:
   phase and vctrl. Icp at the lock voltage, the filter and the pump delay come from block runs at
   the corner, Kvco from the open-loop runs and the tuning pole from the ring's group delay. The
   largest gap between its phase error and the settling run's, edge by edge over the 100 cycles, is
-  printed as a share of the first error (step_err_pct, row model_agreement): 1.77 % at tt,
-  1.42 % at ss and 2.67 % at ff.
+  printed as a share of the first error (step_err_pct, row model_agreement): 1.16 % at tt,
+  1.23 % at ss and 2.02 % at ff.
 - Ten reference cycles of the whole transistor IP, started at the lock voltage with the first
   compared edge 1° behind. The bench checks that every feedback period holds exactly N output
   periods and that the first pump pulse moves vctrl the way that removes the error. The lock rows
@@ -190,18 +190,18 @@ specification's split at every corner:
 
 The spur bench works at ss, where the row is set. It finds the band that reaches 800 MHz with a
 band search at vmid on the extracted core, pq_vtoi and the four pq_buf, and takes two vctrl points
-about the lock estimate, which give Kvco through pq_vtoi (206.2 MHz/V in band 7 at ss) and the lock
-voltage (0.8151 V). pq_pfd, pq_cp, pq_lf, pq_hold and pq_vtoi then run on transistors around
+about the lock estimate, which give Kvco through pq_vtoi (138.1 MHz/V in band 7 at ss in the CI run
+of d3c04a3) and the lock voltage (0.970 V). pq_pfd, pq_cp, pq_lf, pq_hold and pq_vtoi then run on transistors around
 `model/pq_fbosc.va` fitted to those points, at N = 16 from the lock voltage. Two one-cycle runs aim
 the first compare where the pump settles, and the measured run lasts 30 reference cycles at 25 ps
 steps and a relative tolerance of 1e-5. The mean, a line and the first five harmonics of 50 MHz are
 fitted together to vctrl over the last five periods, and each harmonic k gives a sideband of
 Kvco·Vk/(2·k·fref). The tuning pole's attenuation is left out, which overstates the spur. The
 bench fails when the worst sideband moves by more than 1 dB between the last window and the one
-before, because the ripple is then not yet periodic. In lock the up and down pulses are 252.9 and
-236.9 ps wide. In the spur run of c1a55df the down current was about 4.5 % stronger than the up
+before, because the ripple is then not yet periodic. In lock the up and down pulses are 251.1 and
+238.1 ps wide. In the spur run of c1a55df the down current was about 4.5 % stronger than the up
 current while both conducted, and the net charge a cycle about 0.05 fC. The 50 MHz ripple is
-0.026 mV, against the plan's 5 mV.
+0.023 mV, against the plan's 5 mV.
 
 The iq bench runs once for each of the 8 fixed-seed mismatch samples at tt. It tunes the
 extracted core, pq_vtoi and the four pq_buf, loaded as on the buf bench, to within 2 % of 800 MHz,
@@ -217,20 +217,21 @@ figures and stays in the row.
 
 | sample | error at code 16, magnitude | trim step a code | comparator offset | final trima, trimb | iq_fail | error after |
 |---|---|---|---|---|---|---|
-| 1 | 0.360° | −0.366° | −8.7 mV | 16, 16 | 0 | 0.360° |
-| 2 | 0.579° | −0.386° | −2.2 mV | 18, 14 | 0 | 0.392° |
-| 3 | 0.260° | −0.348° | 10.5 mV | 17, 15 | 0 | 0.490° |
-| 4 | 1.614° | −0.370° | −15.7 mV | 19, 13 | 0 | 0.415° |
-| 5 | 1.129° | −0.352° | 7.3 mV | 13, 19 | 0 | 0.132° |
-| 6 | 2.255° | −0.387° | 13.9 mV | 21, 11 | 0 | 0.351° |
-| 7 | 2.770° | −0.404° | −9.0 mV | 22, 10 | 0 | 0.389° |
-| 8 | 1.035° | −0.399° | 2.7 mV | 13, 19 | 0 | 0.497° |
+| 1 | 0.856° | −0.329° | −8.7 mV | 19, 13 | 0 | 0.320° |
+| 2 | 1.572° | −0.317° | −2.2 mV | 22, 10 | 0 | 0.356° |
+| 3 | 0.538° | −0.350° | 10.5 mV | 16, 16 | 0 | 0.538° |
+| 4 | 0.961° | −0.339° | −15.7 mV | 17, 15 | 0 | 0.543° |
+| 5 | 0.215° | −0.347° | 7.3 mV | 15, 17 | 0 | 0.325° |
+| 6 | 0.807° | −0.336° | 13.9 mV | 18, 14 | 0 | 0.128° |
+| 7 | 2.145° | −0.331° | −9.0 mV | 21, 11 | 0 | 0.508° |
+| 8 | 0.485° | −0.337° | 2.7 mV | 14, 18 | 0 | 0.467° |
 
-The untrimmed error has an rms of 1.5° over the eight samples (2.77° at worst), against a sigma of
-about 3° on the previous core, whose trim DACs' own diode, loop source and feed sink made 92 % of
-its spread. The trim now switches current units from the filtered static line onto each cell's
-tail, and it reaches 16 codes of 0.35 to 0.40° either way, about ±6°, or four times that rms. Every
-sample ends with iq_fail low and at most 0.497° left.
+The figures are from the CI run of d3c04a3. The untrimmed error has an rms of 1.1° over the eight
+samples (2.15° at worst), against 1.5° on the first quiet-bias core, whose pairs had a third of the
+gate area, and about 3° on the core before it, whose trim DACs' own diode, loop source and feed
+sink made 92 % of its spread. The trim switches current units from the filtered static line onto
+each cell's tail, and it reaches 16 codes of 0.32 to 0.35° either way, about ±5°, or four times
+that rms. Every sample ends with iq_fail low and at most 0.543° left.
 
 The jitter bench estimates random jitter at ss and 800 MHz from simulated sensitivities and device
 noise, because ngspice has no periodic noise analysis. It finds the band and lock voltage as the

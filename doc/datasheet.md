@@ -189,7 +189,7 @@ The ring figures in the table are taken with fixed 25 fF output loads and the cu
 gives at vmid. The osc bench, with the real buffers and pq_vtoi, gives the bands that the range rows
 judge. The drawn core is 1.5 to 1.6° from quadrature at trim code 16 in every band, because the two inner
 tracks of the ring nodes (qp and in) carry about 6 fF more wiring than the outer ones, and the trim,
-which moves both cells' codes apart, covers about ±6° near 800 MHz (iq bench).
+which moves both cells' codes apart, covers about ±5° near 800 MHz (iq bench, CI run of d3c04a3).
 
 pq_hold buffers vmid onto pq_lf's hold switches, so that charging C1 never disturbs the divider
 that sets I0 and Icp. A clamp branch, off at balance, holds its output within 8 mV of vmid while it
