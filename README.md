@@ -227,7 +227,7 @@ figures and stays in the row.
 | 8 | 0.485° | −0.337° | 2.7 mV | 14, 18 | 0 | 0.467° |
 
 The figures are from the CI run of d3c04a3. The untrimmed error has an rms of 1.1° over the eight
-samples (2.15° at worst), against 1.5° on the first quiet-bias core, whose pairs had a third of the
+samples (2.15° at worst), against 1.5° on the first quiet-bias core, whose pairs had less than half the
 gate area, and about 3° on the core before it, whose trim DACs' own diode, loop source and feed
 sink made 92 % of its spread. The trim switches current units from the filtered static line onto
 each cell's tail, and it reaches 16 codes of 0.32 to 0.35° either way, about ±5°, or four times
