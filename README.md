@@ -387,7 +387,9 @@ run, which starts at the lock voltage, gives 0.37° there on the resized core.
 
 The whole `.ci/run` of d3c04a3 in a fresh clone with an empty HOME took 28.3 minutes and
 160.0 CPU-minutes (`/usr/bin/time`, all processes), with the four planted faults, against CI's
-budget of 300 CPU-minutes and 60 minutes, with nothing else running. pigquad's rows took 17.3
+budget of 300 CPU-minutes and 60 minutes, with nothing else running. A second whole run on 136c438, whose
+commits after d3c04a3 change only documents, gave the same figures in 23.5 minutes and
+127.1 CPU-minutes. pigquad's rows took 17.3
 minutes and its three faults 9.1 minutes, and pq_ringcore's whole run 1.2 minutes. The table gives
 the wall time of each run from its folder's time stamps. signoff runs up to eight benches at once,
 so a run's CPU time is close to its wall time, except the flow's, which uses two cores. It starts
