@@ -66,10 +66,6 @@ class Probed:
         return self.fields[2]
 
 
-def is_mosfet(fields):
-    return len(fields) > 5 and fields[0].startswith("x") and fields[5].startswith("sky130_fd_pr__") and "fet_" in fields[5]
-
-
 def parameter(fields, key):
     for field in fields[6:]:
         name, _, value = field.partition("=")
@@ -99,7 +95,7 @@ def schematic_device(schematics, instance, device):
             raise measure.MeasureError(f"{instance} gives {cell} {len(positional) - 2} nodes for {len(ports)} ports")
         nets = dict(zip(ports, positional[1:-1]))
         lines = schematics[cell][1]
-    found = [fields for fields in lines if fields[0] == device and is_mosfet(fields)]
+    found = [fields for fields in lines if fields[0] == device and jitter.is_mos(fields)]
     if len(found) != 1:
         raise measure.MeasureError(f"{instance or CORE}: transistor {device} found {len(found)} times")
     fields = found[0]
@@ -111,7 +107,7 @@ def find_device(core_lines, terminals, model, length, label):
     """The one extracted transistor with this gate, bulk and model and these drain and source (either
     way round, as Magic may swap them); its length must be the schematic's."""
     drain, gate, source, bulk = terminals
-    found = [fields for fields in core_lines if is_mosfet(fields) and fields[5] == model and fields[2] == gate
+    found = [fields for fields in core_lines if jitter.is_mos(fields) and fields[5] == model and fields[2] == gate
              and fields[4] == bulk and sorted((fields[1], fields[3])) == sorted((drain, source))]
     if len(found) != 1:
         raise measure.MeasureError(f"class {label}: {len(found)} transistors of {model} with gate {gate}, bulk {bulk} "
@@ -191,11 +187,11 @@ def transient_deck(bench, text, probed, ports_to_nets, band, vlock, runs, tag, t
             control.append(f"alter vprobe{index} dc = {offset:.6g}")
         control.append("op")
         if index is not None:
-            control += [f"let gate_{run} = v(xring.probe_g{index}) - {probe_vector(probed[index].gate, ports_to_nets)}",
+            control += [f"let gate_{run} = v(xring.probe_g{index}) - {phasenoise.probe(probed[index].gate, ports_to_nets)}",
                         f"print gate_{run}"]
         if run == 0 and terminals:
             for key, node in terminals.items():
-                control += [f"let {key} = {probe_vector(node, ports_to_nets)}", f"print {key}"]
+                control += [f"let {key} = {phasenoise.probe(node, ports_to_nets)}", f"print {key}"]
         control += [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", f"wrdata probe_{tag}_{run}.txt v(ip) v(in)",
                     "destroy all"]
         if index is not None:
@@ -209,11 +205,6 @@ def run_times():
     step = 1.0 / (STEPS_PER_CYCLE * jitter.F_OUT)
     steps = math.ceil((START + (CYCLES + 2) * 1.1 / jitter.F_OUT) / step)
     return step, (steps + 0.5) * step
-
-
-def probe_vector(node, ports_to_nets):
-    vector = phasenoise.probe(node, ports_to_nets)
-    return "0" if vector == "0" else vector
 
 
 def terminal_keys(probed):
