@@ -109,6 +109,14 @@ echo "lin_max_pct = $&lin_max_pct"
 echo "itune_low_ua = $&itune_low_ua"
 echo "itune_high_ua = $&itune_high_ua"
 
+* keep the local slope at vctrl = vdd/2 for the input-referred noise
+let vmid_drive = ($window_top + 0.45)/2
+set vmid_drive = "$&vmid_drive"
+meas dc slope_at_vmid find slope at=$vmid_drive
+let slope_vmid_ua_per_v = 1e6*slope_at_vmid
+set slope_vmid = "$&slope_at_vmid"
+echo "slope_vmid_ua_per_v = $&slope_vmid_ua_per_v"
+
 * force the itune node from 0.1 V under the master's voltage at the window's bottom to 0.1 V over it at the top
 dc Vt $node_low $node_high 0.02
 let itune_forced = -i(Vt)
@@ -164,6 +172,10 @@ let in_10m_pa = 1e12*onoise_spectrum[2]
 echo "in_100k_pa = $&in_100k_pa"
 echo "in_1m_pa = $&in_1m_pa"
 echo "in_10m_pa = $&in_10m_pa"
+let vin_100k_nv = 1e9*onoise_spectrum[0]/$slope_vmid
+let vin_1m_nv = 1e9*onoise_spectrum[1]/$slope_vmid
+echo "vin_100k_nv = $&vin_100k_nv"
+echo "vin_1m_nv = $&vin_1m_nv"
 let in_100k_ppb = 1e3*in_100k_pa/$i0_ua
 let in_1m_ppb = 1e3*in_1m_pa/$i0_ua
 let in_10m_ppb = 1e3*in_10m_pa/$i0_ua
@@ -182,6 +194,26 @@ let startup_us = 1e6*it_settle
 let ibcp_startup_us = 1e6*ib_settle
 echo "startup_us = $&startup_us"
 echo "ibcp_startup_us = $&ibcp_startup_us"
+
+* step vctrl by 10 mV up to the window's top, where the tune amplifier lags most
+let top_low = $window_top - 0.01
+set top_low = "$&top_low"
+alter @Vc[pulse] = [ $top_low $window_top 5n 10p 10p 1 2 ]
+tran 5p 120n 0 5p
+let vc_t = v(vctrl)
+let it_t = i(Vitune)
+meas tran vc_before avg vc_t from=2n to=5n
+meas tran vc_after avg vc_t from=110n to=120n
+meas tran it_before avg it_t from=2n to=5n
+meas tran it_after avg it_t from=110n to=120n
+let vc_rest = (vc_after - vc_t)/(vc_after - vc_before)
+let it_rest = (it_after - it_t)/(it_after - it_before)
+meas tran vc_moment integ vc_rest from=5n to=120n
+meas tran it_moment integ it_rest from=5n to=120n
+let delay_top_ns = 1e9*(it_moment - vc_moment)
+let pole_top_mhz = 1e-6/(2*pi*(it_moment - vc_moment))
+echo "delay_top_ns = $&delay_top_ns"
+echo "pole_top_mhz = $&pole_top_mhz"
 .endc
 
 .end
