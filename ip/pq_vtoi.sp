@@ -9,48 +9,67 @@ XCVMID vmid vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF puts the divider n
 
 * compare tune_force with vctrl
 * The NMOS pair works in the upper part of the window and the PMOS pair in the lower part.
-* Both fold onto the gate node, so the loop keeps its gain across the whole window.
-XMN1tune tune_pload1 vctrl tune_nsrc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, so its source sits low at the top of the window
-XMN2tune tune_pload2 tune_force tune_nsrc2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches MN1
-XRN1tune tune_nsrc1 vss vss sky130_fd_pr__res_high_po_1p41 l=60 $ 14 kohm degeneration
-XRN2tune tune_nsrc2 vss vss sky130_fd_pr__res_high_po_1p41 l=60 $ matches RN1
+* Each pair shares one tail resistor, so its differential gain is undegenerated and the
+* mirrors' noise is referred to the input at a small fraction of their gate noise.
+XMN1tune tune_pload1 vctrl tune_ntail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide and long for low flicker
+XMN2tune tune_pload2 tune_force tune_ntail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MN1
+XRNTtune tune_ntail vss vss sky130_fd_pr__res_high_po_1p41 l=27.77 $ 6.5 kohm, sets the pair current from its common mode
 * Tie the PMOS bulk to its source to lower the threshold at the bottom of the window.
-XMP1tune tune_nload1 vctrl tune_psrc1 tune_psrc1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, for the lowest threshold
-XMP2tune tune_nload2 tune_force tune_psrc2 tune_psrc2 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MP1
-XRP1tune vdd tune_psrc1 vss sky130_fd_pr__res_high_po_1p41 l=200 $ 47 kohm degeneration
-XRP2tune vdd tune_psrc2 vss sky130_fd_pr__res_high_po_1p41 l=200 $ matches RP1
-* fold both pairs onto the gate node
-XPD1tune tune_pload1 tune_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short enough to leave the NMOS pair headroom
-XPD2tune tune_pload2 tune_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches PD1
-XPXtune tune_nload2 tune_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of PD1
-XPMtune tune_gate tune_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of PD2
-* Degenerate the NMOS mirrors to cut their flicker noise, which led near 1 MHz.
-XND1tune tune_nload1 tune_nload1 tune_nsrc3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carries the PMOS pair current at ff
-XRND1tune tune_nsrc3 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ 4.9 kohm, small enough to keep NM out of triode at the top of the window
-XND2tune tune_nload2 tune_nload2 tune_nsrc4 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ wider than ND1 for NM's headroom at ff, as wide as the pole at ss and -40 C allows
-XRND2tune tune_nsrc4 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND1
-XNXtune tune_pload2 tune_nload1 tune_nsrc5 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of ND1
-XRNXtune tune_nsrc5 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND1
+XMP1tune tune_gate vctrl tune_ptail tune_ptail sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the gate node directly, with no NMOS mirror in its path
+XMP2tune tune_nload2 tune_force tune_ptail tune_ptail sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MP1, longer than 0.15 um for the offset at ss and -40 C
+XRPTtune vdd tune_ptail vss sky130_fd_pr__res_high_po_1p41 l=49.98 $ 11.7 kohm
+
+* fold the NMOS pair onto the gate node
+* The PMOS diodes are wide and short, so that their drop leaves the NMOS pair in saturation at the
+* top of the window at ss, -40 C and 1.71 V.
+XPD1tune tune_pload1 tune_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPD2tune tune_pload2 tune_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches PD1
+XPXtune tune_nload2 tune_pload1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of PD1
+XPMtune tune_gate tune_pload2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of PD2
+* Degenerate the NMOS mirror to cut its flicker noise.
+XND2tune tune_nload2 tune_nload2 tune_nsrc4 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ carries both pairs' current
+XRND2tune tune_nsrc4 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ 4.9 kohm, small enough to keep NM out of triode at the top of the window
 XNMtune tune_gate tune_nload2 tune_nsrc6 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ mirror of ND2
-XRNMtune tune_nsrc6 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND1
+XRNMtune tune_nsrc6 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND2
+
+* compensate the gate node
+* The 1 kohm zero cancels the pole of tune_force, which R1 and the unit drains put near 200 MHz.
+XCGtune tune_zero tune_gate sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 $ about 0.45 pF, referred to vdd like the PMOS gates
+XRZtune vdd tune_zero vss sky130_fd_pr__res_high_po_1p41 l=4.27 $ 1 kohm
 
 * drive vctrl across R1
-XMOT0 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ unit, short so the fourteen units' gate load keeps the tune loop fast
-XMOT1 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
-XMOT2 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
-XMOT3 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
-XMOT4 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
-XMOT5 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
-XMOT6 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
-XMOT7 tune_force tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MOT0
+* Each unit has 10 kohm at its source, which halves its noise current and leaves MOT about
+* 0.1 V of drain margin at the top of the window at ss.
+XMOT0 tune_force tune_gate tune_osrc0 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ unit
+XRSOT0 vdd tune_osrc0 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ 10 kohm
+XMOT1 tune_force tune_gate tune_osrc1 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XRSOT1 vdd tune_osrc1 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ 10 kohm
+XMOT2 tune_force tune_gate tune_osrc2 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XRSOT2 vdd tune_osrc2 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ 10 kohm
+XMOT3 tune_force tune_gate tune_osrc3 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XRSOT3 vdd tune_osrc3 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ 10 kohm
+XMOT4 tune_force tune_gate tune_osrc4 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XRSOT4 vdd tune_osrc4 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ 10 kohm
+XMOT5 tune_force tune_gate tune_osrc5 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XRSOT5 vdd tune_osrc5 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ 10 kohm
+XMOT6 tune_force tune_gate tune_osrc6 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XRSOT6 vdd tune_osrc6 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ 10 kohm
+XMOT7 tune_force tune_gate tune_osrc7 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0
+XRSOT7 vdd tune_osrc7 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ 10 kohm
 XR1 tune_force vss vss sky130_fd_pr__res_high_po_1p41 l=53.4 $ 12.5 kohm, three quarters of it reach itune as 60 uA/V
 * copy three quarters to itune, which feeds the ring's tune legs alone
-XMCT0 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ unit
-XMCT1 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
-XMCT2 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
-XMCT3 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
-XMCT4 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
-XMCT5 itune tune_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.5 ad=0.798 as=0.798 pd=6.08 ps=6.08 $ matches MCT0
+XMCT0 itune tune_gate tune_csrc0 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ unit
+XRSCT0 vdd tune_csrc0 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ matches RSOT0
+XMCT1 itune tune_gate tune_csrc1 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MCT0
+XRSCT1 vdd tune_csrc1 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ matches RSOT0
+XMCT2 itune tune_gate tune_csrc2 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MCT0
+XRSCT2 vdd tune_csrc2 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ matches RSOT0
+XMCT3 itune tune_gate tune_csrc3 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MCT0
+XRSCT3 vdd tune_csrc3 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ matches RSOT0
+XMCT4 itune tune_gate tune_csrc4 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MCT0
+XRSCT4 vdd tune_csrc4 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ matches RSOT0
+XMCT5 itune tune_gate tune_csrc5 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MCT0
+XRSCT5 vdd tune_csrc5 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ matches RSOT0
 
 * compare offset_force with vmid
 XMN1offset offset_pload1 vmid offset_nsrc1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, so its source sits low at the top of the window
@@ -121,6 +140,8 @@ Cw_itune itune vss 5f $ estimated wire load
 Cw_ibcp ibcp vss 5f $ estimated wire load
 Cw_tune_force tune_force vss 3f $ estimated wire load
 Cw_tune_gate tune_gate vss 3f $ estimated wire load
+Cw_tune_ntail tune_ntail vss 2f $ estimated wire load
+Cw_tune_ptail tune_ptail vss 2f $ estimated wire load
 Cw_offset_force offset_force vss 3f $ estimated wire load
 Cw_offset_gate offset_gate vss 3f $ estimated wire load
 Cw_offset_filter offset_filter vss 5f $ estimated wire load
