@@ -38,8 +38,8 @@ XCGtune tune_zero tune_gate sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 $ about 0.4
 XRZtune vdd tune_zero vss sky130_fd_pr__res_high_po_1p41 l=4.27 $ 1 kohm
 
 * drive vctrl across R1
-* Each unit has 10 kohm at its source, which halves its noise current and leaves MOT about
-* 0.1 V of drain margin at the top of the window at ss.
+* Each unit has 10 kohm at its source, which cuts its noise current by about a quarter and still
+* leaves MOT 0.14 V over its saturation voltage at the top of the window at ss.
 XMOT0 tune_force tune_gate tune_osrc0 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ unit
 XRSOT0 vdd tune_osrc0 vss sky130_fd_pr__res_high_po_1p41 l=42.72 $ 10 kohm
 XMOT1 tune_force tune_gate tune_osrc1 vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ matches MOT0

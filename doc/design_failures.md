@@ -164,6 +164,33 @@ from schematic runs of the block's own bench unless another run is named.
   w = 11, l = 0.5 µm.
 - **The vtoi bench ran past its 2-minute limit at tt** once it ran the power-up transient to 8 µs.
   It now stops at 5 µs with a 2 ns step, and its limit is 3 minutes.
+- **The tune amplifier's input pairs were weaker than its folding mirrors**, so the mirrors' gate
+  noise reached vctrl amplified about two times (215 nV/√Hz at 1 MHz, vtoi bench at ss). Each
+  half-pair had its own 14 or 47 kΩ source resistor and carried 4 to 5 µA, which left each pair
+  about 20 µS against the mirrors' 73 µS, and the NMOS pair's current passed through two mirrors.
+  Each pair now shares one tail resistor, MP1 drives the gate node directly (ND1 and NX are gone),
+  and the output units have 10 kΩ at their sources: 80 nV/√Hz at 1 MHz and 130 nV/√Hz at 100 kHz
+  at ss.
+- **With shared tails and no compensation the vctrl-to-itune response peaked 7.6 times** (vtoi
+  bench, ss), because the loop's crossing rose to about 400 MHz, beyond the pole that R1 and the
+  output units' drains put on tune_force near 200 MHz. A plain 0.1 to 0.3 pF on the gate node
+  brought the peak to 1.1 but slowed the step at the window's top to 110 MHz against 193 MHz
+  before. The gate capacitor now has 1 kΩ in series, whose zero cancels the tune_force pole.
+- **With MP1 direct and a gate zero of 2.6 to 4 kΩ the response still peaked 1.4 to 2.1 times at
+  ss** although the loop kept 73 to 91° of phase margin, because the zero and MP1's path, which
+  has no mirror pole, both reach the closed-loop response. 0.45 pF with 1 kΩ keeps the peak at or
+  under the old one at tt, ss, ff and ss, −40 °C.
+- **Output units of w = 2.75 µm with 15 kΩ at their sources ran MOT out of drain voltage at the
+  top of the window** (slope 25 % over its mean at ss, vtoi bench). The units are w = 5.5 µm with
+  10 kΩ.
+- **With 1.5 times the pair current, the NMOS pair went into triode at the top of the window at ss,
+  −40 °C and 1.71 V** (slope 46 % under its mean, vtoi bench at ss_cold), because the 4/0.35 µm
+  PMOS diodes it drains into dropped 1.28 V there. The diodes and their mirrors are 8/0.25 µm and
+  the NMOS tail 6.5 kΩ.
+- **The PMOS pair at l = 0.15 µm left a 32 mV offset at the bottom of the window at ss, −40 °C
+  and 1.71 V** that changed across the window (slope −4.2 to +5.3 % of its mean, vtoi bench at
+  ss_cold), because MP1's drain sits on the gate node and MP2's on the NMOS diode. At 6/0.25 µm
+  the slope stays within −1.3 and +0.7 % there.
 
 ## pq_cp and pq_lf
 
