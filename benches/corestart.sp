@@ -15,9 +15,9 @@ Ehold hold 0 vdd 0 1
 Vlow low 0 0
 
 * tuning path held at pq_hold's level, the pump's bias diode on ibcp
-Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
-Xhold vdd 0 vmid vhold pq_hold
-Xlf vctrl 0 hold vhold pq_lf
+Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
+Xhold vdd 0 vmid vcalh vcall 0 0 vhold pq_hold
+Xlf vctrl 0 hold vhold vdd pq_lf
 Xpump ibcp ibcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the pump's bias diode
 Cw_vctrl vctrl 0 5f $ estimated wire load, as in pq_top
 

@@ -70,17 +70,17 @@ Vrefok refok 0 PWL(0 {vdd} 430n {vdd} 430.05n 0 670n 0 670.05n {vdd})
 * transient pump into the filter
 Xtr vdd 0 up upb dn dnb ibcp cpen refok out pq_cp
 Vam out vctrl 0
-Xlf vctrl 0 0 vhold pq_lf
-Xhold vddh 0 vmidsrc vhold pq_hold
+Xlf vctrl 0 0 vhold vdd pq_lf
+Xhold vddh 0 vmidsrc vmidsrc vmidsrc 0 0 vhold pq_hold
 .ic v(vctrl)=0.9 v(xlf.vzero)=0.9
 
 * hold switch from both window ends, through pq_hold and from a stiff level
 Vhold hold 0 PWL(0 0 10n 0 10.05n {vdd})
-Xbh1 vddh 0 vmidsrc vholdh1 pq_hold
-Xh1 vh1 0 hold vholdh1 pq_lf
-Xbh2 vddh 0 vmidsrc vholdh2 pq_hold
-Xh2 vh2 0 hold vholdh2 pq_lf
-Xh3 vh3 0 hold vmidsrc pq_lf
+Xbh1 vddh 0 vmidsrc vmidsrc vmidsrc 0 0 vholdh1 pq_hold
+Xh1 vh1 0 hold vholdh1 vdd pq_lf
+Xbh2 vddh 0 vmidsrc vmidsrc vmidsrc 0 0 vholdh2 pq_hold
+Xh2 vh2 0 hold vholdh2 vdd pq_lf
+Xh3 vh3 0 hold vmidsrc vdd pq_lf
 .ic v(vh1)={vdd-0.45} v(xh1.vzero)={vdd-0.45} v(vh2)=0.45 v(xh2.vzero)=0.45
 .ic v(vh3)={vdd-0.45} v(xh3.vzero)={vdd-0.45}
 Vthhi thhi 0 {vdd/2+0.005}
@@ -89,7 +89,7 @@ Vthlo thlo 0 {vdd/2-0.005}
 * filter leakage with the switch off
 Vlk lksrc 0 {vdd-0.45}
 Vlkm lksrc vlk 0
-Xlk vlk 0 0 vmidsrc pq_lf
+Xlk vlk 0 0 vmidsrc vdd pq_lf
 
 .control
 set num_threads=1

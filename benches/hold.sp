@@ -12,9 +12,9 @@ Vhold hold 0 PWL(0 0 {tstart} 0 {tstart + 50p} {vdd})
 
 * one tuning path with its hold buffer, filter and parked pump
 .subckt bench_case vdd vddhold hold vctrl vmid itune
-Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
-Xhold vddhold 0 vmid vhold pq_hold
-Xlf vctrl 0 hold vhold pq_lf
+Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
+Xhold vddhold 0 vmid vcalh vcall 0 0 vhold pq_hold
+Xlf vctrl 0 hold vhold vdd pq_lf
 Xcp vdd 0 0 vdd 0 vdd ibcp 0 vdd vctrl pq_cp
 Cw_vctrl vctrl 0 5f $ estimated wire load, as in pq_top
 Cw_itune itune 0 3f $ estimated wire load, as in pq_top
@@ -44,10 +44,10 @@ Xrtune_settled msettled_s 0 0 sky130_fd_pr__res_high_po_0p69 l=3.27 $ as Xrtune 
 
 * 10 mV steps on the buffer input, with the filter held and with the switches open
 Vstep vstep 0 PWL(0 {vdd/2} 200n {vdd/2} 200.1n {vdd/2 + 0.01})
-Xbuf_loaded vdd 0 vstep vh_loaded pq_hold
-Xlf_loaded vc_loaded 0 vdd vh_loaded pq_lf
-Xbuf_open vdd 0 vstep vh_open pq_hold
-Xlf_open vc_open 0 0 vh_open pq_lf
+Xbuf_loaded vdd 0 vstep vstep vstep 0 0 vh_loaded pq_hold
+Xlf_loaded vc_loaded 0 vdd vh_loaded vdd pq_lf
+Xbuf_open vdd 0 vstep vstep vstep 0 0 vh_open pq_hold
+Xlf_open vc_open 0 0 vh_open vdd pq_lf
 
 .control
 set num_threads=1

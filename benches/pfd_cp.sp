@@ -38,8 +38,8 @@ XNSINK ibcp bref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * detector, pump and filter, pump enabled
 Xpfd vdd 0 ref fb up upb dn dnb lockwin refok pq_pfd
 Xcp vdd 0 up upb dn dnb ibcp vdd refok vctrl pq_cp
-Xlf vctrl 0 0 vhold pq_lf
-Xhold vdd 0 vmidsrc vhold pq_hold
+Xlf vctrl 0 0 vhold vdd pq_lf
+Xhold vdd 0 vmidsrc vmidsrc vmidsrc 0 0 vhold pq_hold
 Clockwin lockwin 0 3f
 Cw_lockwin lockwin 0 5f $ estimated wire load
 Crefok refok 0 3f

@@ -8,7 +8,7 @@ Iitune vdd itune {itn}
 * pq_vtoi on its own supply into a copy of the tune master, for the itune window at this corner
 Vdd2 vdd2 0 {vdd}
 Vctrl vctrl 0 {vdd/2}
-Xvtoi vdd2 0 vctrl itune_copy vmid_copy ibcp_copy pq_vtoi
+Xvtoi vdd2 0 vctrl itune_copy vmid_copy vcalh_copy vcall_copy 0 0 0 0 0 vdd2 ibcp_copy pq_vtoi
 Vsense itune_copy master 0
 Xmaster master master master_src 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xmtune in pq_ringcore
 Xrmaster master_src 0 0 sky130_fd_pr__res_high_po_0p69 l=3.27 $ as Xrtune in pq_ringcore

@@ -22,7 +22,7 @@ Cf vctrl 0 1.5p
 Vsense vctrl vctrl_pin 0
 
 * place the block
-X1 vdd 0 vctrl_pin itune vmid ibcp pq_vtoi
+X1 vdd 0 vctrl_pin itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
 
 * load itune with the ring core
 Vitune itune itune_load 0
@@ -37,14 +37,14 @@ Hnoise noise_out 0 Vitune 1
 
 * force the outputs of a second copy for compliance
 Vc2 vctrl2 0 {vdd/2}
-X2 vdd2 0 vctrl2 itune2 vmid2 ibcp2 pq_vtoi
+X2 vdd2 0 vctrl2 itune2 vmid2 vcalh2 vcall2 0 0 0 0 0 vdd2 ibcp2 pq_vtoi
 Vt itune2 0 0.75
 Vb ibcp2 0 {vdd-0.75}
 
 * power a third copy up from zero with a 100 ns ramp
 Vdd3 vdd3 0 PWL(0 0 100n {vdd})
 Vc3 vctrl3 0 PWL(0 0 100n {vdd/2})
-X3 vdd3 0 vctrl3 itune3 vmid3 ibcp3 pq_vtoi
+X3 vdd3 0 vctrl3 itune3 vmid3 vcalh3 vcall3 0 0 0 0 0 vdd3 ibcp3 pq_vtoi
 Vitune3 itune3 itune3_load 0
 Xload3 itune3_load vdd3 tune_load
 Vibcp3 ibcp3_load ibcp3 0

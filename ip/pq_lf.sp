@@ -1,5 +1,5 @@
 * PIGQUAD loop filter
-.subckt pq_lf vctrl vss vc_hold vhold
+.subckt pq_lf vctrl vss vc_hold vhold vdd
 
 * add the series resistor
 XR1 vctrl vzero vss sky130_fd_pr__res_high_po_1p41 l=37.8 $ 9 kohm at tt

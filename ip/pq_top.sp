@@ -2,16 +2,17 @@
 
 .subckt pq_top vdd vss ref band0 band1 band2 trima0 trima1 trima2 trima3 trima4
 + trimb0 trimb1 trimb2 trimb3 trimb4 p0 p1 p2 p3 s rst cp_en vc_hold chop
++ icp0 icp1 icp2 icp3 icp4 icp5 lev0 lev1
 + i ib q qb fb8 lockwin refok cmp
 
 * detector, pump, filter and its hold level
 Xpfd vdd vss ref fb up upb dn dnb lockwin refok pq_pfd
 Xcp vdd vss up upb dn dnb ibcp cp_en refok vctrl pq_cp
-Xlf vctrl vss vc_hold vhold pq_lf
-Xhold vdd vss vmid vhold pq_hold
+Xlf vctrl vss vc_hold vhold vdd pq_lf
+Xhold vdd vss vmid vcalh vcall lev0 lev1 vhold pq_hold
 
 * tuning path and ring
-Xvtoi vdd vss vctrl itune vmid ibcp pq_vtoi
+Xvtoi vdd vss vctrl itune vmid vcalh vcall icp0 icp1 icp2 icp3 icp4 icp5 ibcp pq_vtoi
 Xring vdd vss itune band0 band1 band2 trima0 trima1 trima2 trima3 trima4
 + trimb0 trimb1 trimb2 trimb3 trimb4 ip in qp qn pq_ringcore
 
@@ -47,5 +48,7 @@ Cw_dumclk dumclk vss 5f $ estimated wire load
 Cw_dumclkb dumclkb vss 5f $ estimated wire load
 Cw_fb fb vss 5f $ estimated wire load
 Cw_vctrl vctrl vss 5f $ estimated wire load
+Cw_vcalh vcalh vss 5f $ estimated wire load
+Cw_vcall vcall vss 5f $ estimated wire load
 Cw_itune itune vss 3f $ estimated wire load
 .ends pq_top

@@ -1,10 +1,13 @@
 * PIGQUAD tuning V-to-I and pump bias
 
-.subckt pq_vtoi vdd vss vctrl itune vmid ibcp
+.subckt pq_vtoi vdd vss vctrl itune vmid vcalh vcall icp0 icp1 icp2 icp3 icp4 icp5 ibcp
 
-* divide the supply for vmid
-XRTOP vdd vmid vss sky130_fd_pr__res_high_po_1p41 l=257 $ 60 kohm keeps the divider at 15 uA
-XRBOT vmid vss vss sky130_fd_pr__res_high_po_1p41 l=257 $ matches RTOP
+* divide the supply for vmid and the calibration levels
+* Each half has two segments, so their end resistances cancel at vmid.
+XRTOP vdd vcalh vss sky130_fd_pr__res_high_po_1p41 l=200 $ with RHIGH, 60 kohm keeps the divider at 15 uA
+XRHIGH vcalh vmid vss sky130_fd_pr__res_high_po_1p41 l=57 $ puts vcalh 0.2 V above vmid
+XRLOW vmid vcall vss sky130_fd_pr__res_high_po_1p41 l=71.4 $ puts vcall 0.25 V below vmid
+XRBOT vcall vss vss sky130_fd_pr__res_high_po_1p41 l=185.6 $ with RLOW, matches the upper half
 XCVMID vmid vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF puts the divider noise corner near 1.8 MHz
 
 * compare tune_force with vctrl
@@ -112,11 +115,30 @@ XSPB offset_gate boostb offset_boostp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 
 * sink the pump's reference current
 XMCO3 pump_bias offset_filter copy_src3 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit
 XRCO3 copy_src3 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, trimmed against RSOO for the copy's lower drain
-XNBD pump_bias pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching with NBO
-XNBO ibcp pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ sets Icp (about 117 uA at tt) for 2.5 MHz at N = 13 on the extracted core, the one size to change when the loop is retuned; long for output resistance
+XNBD pump_bias pump_bias vss vss sky130_fd_pr__nfet_01v8 w=49.1 l=8 ad=14.24 as=14.24 pd=98.78 ps=98.78 $ about fifty unit widths, trimmed for the units' higher drain voltage; long so that 1 um units match it
+
+* sink the pump's reference current in 1/64 steps of the nominal
+* Icp is (28 + code) units, so code 32 gives the pump current of 2.5 MHz at N = 13 on the extracted
+* core, and the codes run from 0.47 to 1.52 times that.
+XNBO0 ibcp vdd base_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, drops as the bit switches do
+XNBB base_drain pump_bias vss vss sky130_fd_pr__nfet_01v8 w=28 l=8 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ base, 28 units
+XNBS0 ibcp icp0 bit_drain0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XNB0 bit_drain0 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XNBS1 ibcp icp1 bit_drain1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XNB1 bit_drain1 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units
+XNBS2 ibcp icp2 bit_drain2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XNB2 bit_drain2 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units
+XNBS3 ibcp icp3 bit_drain3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XNB3 bit_drain3 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units
+XNBS4 ibcp icp4 bit_drain4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XNB4 bit_drain4 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sixteen units
+XNBS5 ibcp icp5 bit_drain5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+XNB5 bit_drain5 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ thirty-two units
 
 * estimated wire loads
 Cw_vmid vmid vss 5f $ estimated wire load
+Cw_vcalh vcalh vss 5f $ estimated wire load
+Cw_vcall vcall vss 5f $ estimated wire load
 Cw_itune itune vss 5f $ estimated wire load
 Cw_ibcp ibcp vss 5f $ estimated wire load
 Cw_tune_force tune_force vss 3f $ estimated wire load

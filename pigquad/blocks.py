@@ -81,7 +81,7 @@ def itune_points(bench, vdd, volts):
     deck += f"""
 Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 {volts[0]}
-Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
 Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
 Vsense itune itune_m 0
 {ring_master(bench, "itune_m")}
@@ -110,7 +110,7 @@ Vupb upb 0 {{vdd}}
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
 Ven en 0 {{vdd}}
-Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
 Xcp vdd 0 up upb dn dnb ibcp en en vctrl pq_cp
 Vsense itune itune_m 0
 {ring_master(bench, "itune_m")}
@@ -154,8 +154,8 @@ Vdd vdd 0 {{vdd}}
 Vmid vmid 0 {{vdd / 2}}
 Vhold vc_hold 0 0
 Vin vin 0 dc {{vdd / 2}} ac 1
-Xhold vdd 0 vmid vhold pq_hold
-Xlf vin 0 vc_hold vhold pq_lf
+Xhold vdd 0 vmid vmid vmid 0 0 vhold pq_hold
+Xlf vin 0 vc_hold vhold vdd pq_lf
 .control
 set num_threads=1
 set numdgt=12
@@ -206,7 +206,7 @@ Vctrl vctrl 0 {{vdd / 2}}
 Ven en 0 {{vdd}}
 Xpfd vdd 0 ref fb up upb dn dnb lockwin refok pq_pfd
 Xcp vdd 0 up upb dn dnb ibcp en refok vctrl pq_cp
-Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
 Vsense itune itune_m 0
 {ring_master(bench, "itune_m")}
 .options method=trap klu
@@ -280,7 +280,7 @@ def path_step(bench, vdd, band, vlock):
     stimulus = f"""
 * vctrl stepped at a low impedance, pump parked as ibcp's load, itune sensed
 Vctrl vctrl 0 PWL(0 {low} {PATH_STEP_TIME - 50e-12} {low} {PATH_STEP_TIME + 50e-12} {high})
-Xvtoi vdd 0 vctrl itune_out vmid ibcp pq_vtoi
+Xvtoi vdd 0 vctrl itune_out vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
 Vitune itune_out itune 0
 Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
 """
@@ -302,7 +302,7 @@ def noise_deck(bench, vctrl):
     deck += f"""
 Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 dc {vctrl} ac 1
-Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
 Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
 Vsense itune itune_m 0
 {ring_master(bench, "itune_m")}

@@ -74,7 +74,7 @@ TUNING_PATH = """
 * tuning path, the pump parked as ibcp's load
 Vctrl vctrlsrc 0 0.9
 Rctrl vctrlsrc vctrl 9k
-Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
 Xcp vdd 0 0 vdd 0 vdd ibcp 0 0 vctrl pq_cp
 """
 

@@ -45,8 +45,10 @@ BAND = ["band2", "band1", "band0"]
 TRIMA = [f"ta{bit}" for bit in range(4, -1, -1)]
 TRIMB = [f"tb{bit}" for bit in range(4, -1, -1)]
 P_CODE = ["p3", "p2", "p1", "p0"]
-CTRL_OUTPUTS = (RDATA + BAND + TRIMA + TRIMB + P_CODE
-                + ["s", "div_rst", "cp_en", "vc_hold", "chop", "locked", "band_fail", "iq_fail"])
+ICP_CODE = [f"icp{bit}" for bit in range(5, -1, -1)]
+LEVEL = ["lev1", "lev0"]
+CTRL_OUTPUTS = (RDATA + BAND + TRIMA + TRIMB + P_CODE + ["s", "div_rst", "cp_en", "vc_hold", "chop"]
+                + ICP_CODE + LEVEL + ["locked", "band_fail", "iq_fail"])
 RECORDED = ["refd", "fbd", "fb8d", "up", "dn", "lockwin", "refok", "iqcmp"] + BUS_PINS + CTRL_OUTPUTS
 
 

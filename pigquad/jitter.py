@@ -156,7 +156,7 @@ def noise_lines(output, source, stop, path, analysis=1):
 
 def biased_pump(bench, refok):
     """pq_cp biased by pq_vtoi as in pq_top, its output on vctrl, with the ring's master on itune."""
-    return ["Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi",
+    return ["Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi",
             f"Xcp vdd 0 up upb dn dnb ibcp en {refok} vctrl pq_cp",
             "Vsense itune itune_m 0",
             blocks.ring_master(bench, "itune_m")]

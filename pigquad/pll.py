@@ -146,7 +146,7 @@ def loop_deck(bench, vdd, band, vstart, release, enable, stop, ref_delay=REF_DEL
     deck += f"""
 Vdd vdd 0 {{vdd}}
 {reference(ref_delay)}
-* preset codes: band {band}, trims at mid code, N = {N_DIV}
+* preset codes: band {band}, trims at mid code, pump code 32 and the vmid level as pq_ctrl ties them, N = {N_DIV}
 Vb0 band0 0 {bits[0]}
 Vb1 band1 0 {bits[1]}
 Vb2 band2 0 {bits[2]}
@@ -163,7 +163,8 @@ Vrst rst 0 PWL(0 {{vdd}} {release} {{vdd}} {release + 100e-12} 0)
 Vcpen cp_en 0 PWL(0 0 {enable} 0 {enable + 100e-12} {{vdd}})
 
 Xtop vdd 0 ref band0 band1 band2 tlow tlow tlow tlow thigh tlow tlow tlow tlow thigh
-+ p0 p1 p2 p3 s rst cp_en vc_hold chop i ib q qb fb8 lockwin refok cmp pq_top
++ p0 p1 p2 p3 s rst cp_en vc_hold chop tlow tlow tlow tlow tlow thigh tlow tlow
++ i ib q qb fb8 lockwin refok cmp pq_top
 
 * pin loads and controller inputs
 Cpin_i i 0 30f
@@ -233,9 +234,9 @@ Vcpen cp_en 0 PWL(0 0 {enable} 0 {enable + 100e-12} {{vdd}})
 * detector, pump, filter and tuning path on transistors
 Xpfd vdd 0 ref fb up upb dn dnb lockwin refok pq_pfd
 Xcp vdd 0 up upb dn dnb ibcp cp_en refok vctrl pq_cp
-Xlf vctrl 0 vc_hold vhold pq_lf
-Xhold vdd 0 vmid vhold pq_hold
-Xvtoi vdd 0 vctrl itune vmid ibcp pq_vtoi
+Xlf vctrl 0 vc_hold vhold vdd pq_lf
+Xhold vdd 0 vmid vcalh vcall 0 0 vhold pq_hold
+Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
 
 * oscillator and divider, behavioural and fitted at this corner, sinking itune into the ring's mirror master
 Nosc itune itune_m rst fbmodel pq_fbosc_fit

@@ -33,6 +33,8 @@ module pq_ctrl #(
     output logic       cp_en,
     output logic       vc_hold,
     output logic       chop,
+    output logic [5:0] icp,
+    output logic [1:0] lev,
 
     output logic       locked,
     output logic       band_fail,
@@ -40,6 +42,10 @@ module pq_ctrl #(
 );
 
     localparam int BIAS_BITS = $clog2(BIAS_CYCLES + 1);
+
+    // Pump code of the nominal bandwidth and the hold level at vmid, until a calibration sets them
+    localparam logic [5:0] ICP_NOMINAL = 6'd32;
+    localparam logic [1:0] LEVEL_VMID  = 2'b00;
 
     typedef enum logic [2:0] {BIAS, SEARCH, TRACK, HOLD, FAIL} state_t;
 
@@ -162,6 +168,8 @@ module pq_ctrl #(
             cp_en       <= 1'b0;
             div_rst     <= 1'b1;
             locked_last <= 1'b0;
+            icp         <= ICP_NOMINAL;
+            lev         <= LEVEL_VMID;
         end else begin
             state       <= state_next;
             vc_hold     <= state_next == BIAS || state_next == SEARCH || state_next == FAIL;

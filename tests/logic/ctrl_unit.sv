@@ -40,6 +40,8 @@ module ctrl_unit;
     wire        cp_en;
     wire        vc_hold;
     wire        chop;
+    wire  [5:0] icp;
+    wire  [1:0] lev;
     wire        locked;
     wire        band_fail;
     wire        iq_fail;
@@ -69,6 +71,8 @@ module ctrl_unit;
         .cp_en     (cp_en),
         .vc_hold   (vc_hold),
         .chop      (chop),
+        .icp       (icp),
+        .lev       (lev),
         .locked    (locked),
         .band_fail (band_fail),
         .iq_fail   (iq_fail)

@@ -24,6 +24,8 @@ module reset_test;
     wire        cp_en;
     wire        vc_hold;
     wire        chop;
+    wire  [5:0] icp;
+    wire  [1:0] lev;
     wire        locked;
     wire        band_fail;
     wire        iq_fail;
@@ -48,6 +50,8 @@ module reset_test;
         .cp_en     (cp_en),
         .vc_hold   (vc_hold),
         .chop      (chop),
+        .icp       (icp),
+        .lev       (lev),
         .locked    (locked),
         .band_fail (band_fail),
         .iq_fail   (iq_fail)
@@ -55,7 +59,7 @@ module reset_test;
 
     always #10 ref_clk = ~ref_clk;
 
-    wire [32:0] outputs = {rdata, band, trima, trimb, p, s, div_rst, cp_en, vc_hold, chop,
+    wire [40:0] outputs = {rdata, band, trima, trimb, p, s, div_rst, cp_en, vc_hold, chop, icp, lev,
                            locked, band_fail, iq_fail};
 
     int total = 0;
