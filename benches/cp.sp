@@ -91,6 +91,23 @@ Vlk lksrc 0 {vdd-0.45}
 Vlkm lksrc vlk 0
 Xlk vlk 0 0 vmidsrc vdd pq_lf
 
+* pumps biased by pq_vtoi at a set code, one sourcing and one sinking into held levels
+Vk0 k0 0 0
+Vk1 k1 0 0
+Vk2 k2 0 0
+Vk3 k3 0 0
+Vk4 k4 0 0
+Vk5 k5 0 {vdd}
+Vcmid cmid 0 {vdd/2}
+Xvtu vdd 0 cmid itu vmu vhu vlu k0 k1 k2 k3 k4 k5 ibcpu pq_vtoi
+Xvtd vdd 0 cmid itd vmd vhd vld k0 k1 k2 k3 k4 k5 ibcpd pq_vtoi
+Xmtu itu itu 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stands in for the tune master
+Xmtd itd itd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stands in for the tune master
+Xcu vdd 0 vdd 0 0 vdd ibcpu vdd vdd outu pq_cp
+Xcd vdd 0 0 vdd vdd 0 ibcpd vdd vdd outd pq_cp
+Vcu outu 0 {vdd/2}
+Vcd outd 0 {vdd/2}
+
 .control
 set num_threads=1
 echo "cp: pump currents, lock charge, parked drift, hold switch"
@@ -105,6 +122,8 @@ let idd = -i(Vdd)*1e6
 set idd_idle = "$&idd"
 let top = v(vdd) - 0.45
 set tops = "$&top"
+let vdd_now = v(vdd)
+set vdd_s = "$&vdd_now"
 let leak = abs(i(Vlkm))*1e9
 set leak_hi = "$&leak"
 alter Vlk dc = 0.45
@@ -178,6 +197,51 @@ set mis_mid_out = "$&mis_mid"
 set mis_hi_out = "$&mis_hi"
 set mis_max_out = "$&mis_max"
 
+* take the mismatch of the IP's bias at the end codes and the nominal one
+echo "cp: end codes"
+foreach code 0 32 63
+  let bits = $code
+  let volt5 = $vdd_s*floor(bits/32)
+  let bits = bits - 32*floor(bits/32)
+  let volt4 = $vdd_s*floor(bits/16)
+  let bits = bits - 16*floor(bits/16)
+  let volt3 = $vdd_s*floor(bits/8)
+  let bits = bits - 8*floor(bits/8)
+  let volt2 = $vdd_s*floor(bits/4)
+  let bits = bits - 4*floor(bits/4)
+  let volt1 = $vdd_s*floor(bits/2)
+  let volt0 = $vdd_s*(bits - 2*floor(bits/2))
+  alter Vk5 dc = $&volt5
+  alter Vk4 dc = $&volt4
+  alter Vk3 dc = $&volt3
+  alter Vk2 dc = $&volt2
+  alter Vk1 dc = $&volt1
+  alter Vk0 dc = $&volt0
+  set worst = 0
+  foreach level 0.45 0.9 $tops
+    alter Vcu dc = $level
+    alter Vcd dc = $level
+    op
+    let up_now = i(Vcu)
+    let down_now = -i(Vcd)
+    let mis_now = 200*(up_now - down_now)/(up_now + down_now)
+    let worst_now = max($worst, abs(mis_now))
+    set worst = "$&worst_now"
+    if $level = 0.9
+      let icp_now = 1e6*(up_now + down_now)/2
+      set icp_code_$code = "$&icp_now"
+    end
+    echo "code $code at $level V: mismatch $&mis_now %"
+  end
+  set mismatch_code_$code = "$worst"
+end
+alter Vk5 dc = $vdd_s
+alter Vk0 dc = 0
+alter Vk1 dc = 0
+alter Vk2 dc = 0
+alter Vk3 dc = 0
+alter Vk4 dc = 0
+
 * run lock pulses, both parked spans and the up step
 echo "cp: lock and parking transient"
 alterparam upon = 0
@@ -195,7 +259,7 @@ meas tran v_ok0 find v(vctrl) at=450n
 meas tran v_ok1 find v(vctrl) at=650n
 let q_lock = qlock/3*1e15
 let i_lock = -idd_lock*1e6
-let p_lock = -idd_lock*v(vdd)[0]*1e6
+let p_lock = -idd_lock*$vdd_s*1e6
 let q_step = qstep*1e15
 let ripple_mv = ripple*1e3
 let drift_en = (v_en1 - v_en0)*1e3
@@ -231,6 +295,12 @@ echo "mismatch_045_pct = $mis_lo_out"
 echo "mismatch_090_pct = $mis_mid_out"
 echo "mismatch_top_pct = $mis_hi_out"
 echo "mismatch_max_pct = $mis_max_out"
+echo "icp_code0_ua = $icp_code_0"
+echo "icp_code32_ua = $icp_code_32"
+echo "icp_code63_ua = $icp_code_63"
+echo "mismatch_code0_max_pct = $mismatch_code_0"
+echo "mismatch_code32_max_pct = $mismatch_code_32"
+echo "mismatch_code63_max_pct = $mismatch_code_63"
 echo "dummy_offset_045_mv = $offset_lo_out"
 echo "dummy_offset_090_mv = $offset_mid_out"
 echo "dummy_offset_top_mv = $offset_hi_out"

@@ -50,6 +50,19 @@ Xload3 itune3_load vdd3 tune_load
 Vibcp3 ibcp3_load ibcp3 0
 XPLOAD3 ibcp3_load ibcp3_load vdd3 vdd3 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* drive a fourth copy's pump code, with a pump sourcing into vmid
+Vk0 k0 0 0
+Vk1 k1 0 0
+Vk2 k2 0 0
+Vk3 k3 0 0
+Vk4 k4 0 0
+Vk5 k5 0 0
+Vc4 vctrl4 0 {vdd/2}
+X4 vdd 0 vctrl4 itune4 vmid4 vcalh4 vcall4 k0 k1 k2 k3 k4 k5 ibcp4 pq_vtoi
+Xload4 itune4 vload tune_load
+X4cp vdd 0 vdd 0 0 vdd ibcp4 vdd vdd out4 pq_cp
+Vout4 out4 0 {vdd/2}
+
 * measure a 1p41 resistor that is 9 kohm at tt, like the filter's
 Vref rref 0 1
 XRREF rref 0 0 sky130_fd_pr__res_high_po_1p41 l=37.9
@@ -78,7 +91,12 @@ set ibcp_low = "$&ibcp_low"
 set ibcp_high = "$&ibcp_high"
 set i0_ua = "$&i0_ua"
 set ibcp_ua = "$&ibcp_ua"
+set vdd_s = "$&vdd_v"
 echo "vmid_v = $&vmid_v"
+let vcalh_mv = 1e3*(v(vcalh) - v(vmid))
+let vcall_mv = 1e3*(v(vcall) - v(vmid))
+echo "vcalh_mv = $&vcalh_mv"
+echo "vcall_mv = $&vcall_mv"
 echo "i0_ua = $&i0_ua"
 echo "ibcp_ua = $&ibcp_ua"
 echo "ibcp_r_mv = $&ibcp_r_mv"
@@ -182,6 +200,66 @@ let startup_us = 1e6*it_settle
 let ibcp_startup_us = 1e6*ib_settle
 echo "startup_us = $&startup_us"
 echo "ibcp_startup_us = $&ibcp_startup_us"
+
+* step the pump code through every value
+* The pump sources into vmid with up asserted, so each figure is Icp as pq_cp delivers it. Each op
+* makes a new plot, so the loop keeps its state in variables.
+set code = 0
+set icp_last = 0
+set step_max = 0
+set step_min = 1e9
+repeat 64
+  let rest = $code
+  let volt5 = $vdd_s*floor(rest/32)
+  let rest = rest - 32*floor(rest/32)
+  let volt4 = $vdd_s*floor(rest/16)
+  let rest = rest - 16*floor(rest/16)
+  let volt3 = $vdd_s*floor(rest/8)
+  let rest = rest - 8*floor(rest/8)
+  let volt2 = $vdd_s*floor(rest/4)
+  let rest = rest - 4*floor(rest/4)
+  let volt1 = $vdd_s*floor(rest/2)
+  let volt0 = $vdd_s*(rest - 2*floor(rest/2))
+  alter Vk5 dc = $&volt5
+  alter Vk4 dc = $&volt4
+  alter Vk3 dc = $&volt3
+  alter Vk2 dc = $&volt2
+  alter Vk1 dc = $&volt1
+  alter Vk0 dc = $&volt0
+  op
+  let icp_now = 1e6*i(Vout4)
+  echo "icp_ua_$code = $&icp_now"
+  if $code > 0
+    let step_now = icp_now - $icp_last
+    let step_high = max($step_max, step_now)
+    let step_low = min($step_min, step_now)
+    set step_max = "$&step_high"
+    set step_min = "$&step_low"
+  end
+  if $code = 0
+    set icp_low = "$&icp_now"
+  end
+  if $code = 32
+    set icp_nominal = "$&icp_now"
+  end
+  if $code = 63
+    set icp_high = "$&icp_now"
+  end
+  set icp_last = "$&icp_now"
+  let next = $code + 1
+  set code = "$&next"
+end
+
+* summarise the steps against the nominal code's current
+let icp_step_max_pct = 100*$step_max/$icp_nominal
+let icp_step_min_pct = 100*$step_min/$icp_nominal
+let icp_low_rel = $icp_low/$icp_nominal
+let icp_high_rel = $icp_high/$icp_nominal
+echo "icp_nominal_ua = $icp_nominal"
+echo "icp_step_max_pct = $&icp_step_max_pct"
+echo "icp_step_min_pct = $&icp_step_min_pct"
+echo "icp_low_rel = $&icp_low_rel"
+echo "icp_high_rel = $&icp_high_rel"
 .endc
 
 .end

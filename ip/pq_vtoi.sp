@@ -115,25 +115,27 @@ XSPB offset_gate boostb offset_boostp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 
 * sink the pump's reference current
 XMCO3 pump_bias offset_filter copy_src3 vdd sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ unit
 XRCO3 copy_src3 vdd vss sky130_fd_pr__res_high_po_1p41 l=126.3 $ 29.4 kohm, trimmed against RSOO for the copy's lower drain
-XNBD pump_bias pump_bias vss vss sky130_fd_pr__nfet_01v8 w=49.1 l=8 ad=14.24 as=14.24 pd=98.78 ps=98.78 $ about fifty unit widths, trimmed for the units' higher drain voltage; long so that 1 um units match it
+XNBD pump_bias pump_bias vss vss sky130_fd_pr__nfet_01v8 w=397.4 l=2 ad=115.246 as=115.246 pd=795.38 ps=795.38 $ 49.7 units, trimmed for the units' higher drain voltage
 
-* sink the pump's reference current in 1/64 steps of the nominal
-* Icp is (28 + code) units, so code 32 gives the pump current of 2.5 MHz at N = 13 on the extracted
-* core, and the codes run from 0.47 to 1.52 times that.
+* sink the pump's reference current in 1/60 steps of the nominal
+* Every unit is 8/2 um, because narrower devices fall in other width bins and carry less current
+* per micron (a 1 um unit gave 70 % of its share). Icp is 28 units plus the code, so code 32 gives
+* the pump current of 2.5 MHz at N = 13 on the extracted core, and the codes run from 0.47 to 1.52
+* times that.
 XNBO0 ibcp vdd base_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, drops as the bit switches do
-XNBB base_drain pump_bias vss vss sky130_fd_pr__nfet_01v8 w=28 l=8 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ base, 28 units
+XNBB base_drain pump_bias vss vss sky130_fd_pr__nfet_01v8 w=224 l=2 ad=64.96 as=64.96 pd=448.58 ps=448.58 $ base, 28 units
 XNBS0 ibcp icp0 bit_drain0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-XNB0 bit_drain0 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XNB0 bit_drain0 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
 XNBS1 ibcp icp1 bit_drain1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-XNB1 bit_drain1 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units
+XNB1 bit_drain1 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two units
 XNBS2 ibcp icp2 bit_drain2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-XNB2 bit_drain2 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units
+XNB2 bit_drain2 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four units
 XNBS3 ibcp icp3 bit_drain3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-XNB3 bit_drain3 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units
+XNB3 bit_drain3 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ eight units
 XNBS4 ibcp icp4 bit_drain4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-XNB4 bit_drain4 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sixteen units
+XNB4 bit_drain4 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ sixteen units
 XNBS5 ibcp icp5 bit_drain5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-XNB5 bit_drain5 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ thirty-two units
+XNB5 bit_drain5 pump_bias vss vss sky130_fd_pr__nfet_01v8 w=256 l=2 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ thirty-two units
 
 * estimated wire loads
 Cw_vmid vmid vss 5f $ estimated wire load

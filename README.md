@@ -523,6 +523,8 @@ stays parked until N changes or a band search is requested.
 | p, s | out | 4, 1 | N = 2P + S |
 | div_rst | out | 1 | divider reset, high during the bias wait |
 | cp_en, vc_hold, chop | out | 1 each | pump enable, vctrl hold, detector chop |
+| icp | out | 6 | pump current code, held at 32 until the bandwidth calibration is built |
+| lev | out | 2 | hold level, held at 0 (vmid) until the bandwidth calibration is built |
 | locked, band_fail, iq_fail | out | 1 each | status |
 
 | address | register | bits | access |
@@ -581,6 +583,8 @@ library modules:
 | cp_en | in | low parks the charge pump |
 | vc_hold | in | high ties vctrl and C1 to pq_hold's buffered copy of vmid, for the bias wait and band search |
 | chop | in | swaps I with Ib at one input of the I/Q detector |
+| icp0..icp5 | in | pump current code, Icp = (28 + code)/60 of the nominal, code 32 the nominal (116 µA at tt) |
+| lev0, lev1 | in | level that vc_hold ties vctrl and C1 to: vmid, or vcalh (lev0 alone, about vmid + 0.2 V), or vcall (lev1 alone, about vmid − 0.25 V) |
 | i, ib, q, qb | out | quadrature CMOS outputs |
 | fb8 | out | feedback divided by 8, for the controller's frequency count |
 | lockwin | out | high when the detector's phase error exceeds its threshold, 285 ps at tt and 205 to 415 ps over the corners (pfd.sp) |

@@ -176,6 +176,17 @@ from schematic runs of the block's own bench unless another run is named.
   up-pulse test. The up-pulse test now runs after both parked spans.
 - **At ff a bench figure line was split by gmin-stepping notes.** Every figure is now kept in a
   variable and printed at the end of the run.
+- **Pump-code units of 1 to 32 µm width (l = 8 µm) were not binary.** On the vtoi bench at tt the
+  1, 2 and 4 µm units carried 70, 82 and 91 % of their share, because the kit's narrow devices fall
+  in other width bins, and the step from code 31 to 32 was 3.7 % of the nominal current. Every unit
+  is now 8 µm wide or a multiple of it (l = 2 µm), which gives steps of 1.59 to 1.78 % at tt.
+- **Lower resistors in the pump's cascode bias did not cure the end codes' mismatch.** At the
+  highest code the up source gives 2.6 % less than the down sink at the window's top (cp bench, tt),
+  because 24 kΩ puts 0.47 V across the mirror units there. With 14 kΩ the mismatch at the lowest
+  code rose from 1.6 to 4.4 %, because the mirror units then work in triode, where the cascode's
+  drain-induced shift reaches the current. 18 kΩ on the PMOS side alone gave 2.5 % at the lowest
+  code and 2.1 % at the highest. The 24 kΩ bias is kept, and the end codes' figures stand as an
+  open item.
 
 ## pq_hold
 
