@@ -25,8 +25,12 @@ drawn (`layout/pq_ringcore.tcl`), and every bench simulates its extracted layout
  └──────────────────────────────────────┘
 ```
 
-pq_hold, a class-AB buffer of the vmid divider in pq_vtoi, gives the level to which vc_hold ties
-vctrl and C1, so that charging the filter never moves the divider that sets I0 and Icp.
+pq_hold, a class-AB buffer of the divider in pq_vtoi, gives the level to which vc_hold ties
+vctrl and C1, so that charging the filter never moves the divider that sets I0 and Icp. lev[1:0]
+picks vmid or one of the two calibration levels, vcalh (about vmid + 0.2 V) and vcall (about
+vmid − 0.25 V), which the bandwidth calibration will use to measure the tuning law. The pump
+current is set by icp[5:0] in steps of 1/60 of its nominal value, code 32. Until that calibration
+is built, pq_ctrl holds icp at 32 and lev at vmid.
 
 The controller, pq_ctrl, is synthesisable SystemVerilog in `rtl/`. Its self-checking bench runs
 it in Icarus through ngspice's d_cosim, closed around a behavioural model of the loop. In the
@@ -134,7 +138,7 @@ N = 10, 13 and 16.
 | pq_iqdet offset, chop low and high | −4.06, −5.74 mV | −3.38, −10.01 mV | −4.31, −2.74 mV |
 | comparator offset | 1.12 mV | −1.02 mV | −0.12 mV |
 
-Icp is set by the width of pq_vtoi's pump mirror (NBO, 4.8 µm) for 2.40 MHz at tt and N = 13, where
+Icp is set by pump code 32 (60 units of pq_vtoi's pump mirror) for 2.40 MHz at tt and N = 13, where
 the search picks band 4 at 0.746 V (Kvco 123.0 MHz/V). At the crossing of ss, −40 °C and 1.71 V the
 model bench gives a tuning pole of 45.5 MHz and a least phase margin of 65.2° (`make crossings`'
 model run, `doc/crossings.md`). The tuning pole is the group delay after a 30 mV vctrl step: at tt,

@@ -182,11 +182,11 @@ from schematic runs of the block's own bench unless another run is named.
   is now 8 µm wide or a multiple of it (l = 2 µm), which gives steps of 1.59 to 1.78 % at tt.
 - **Lower resistors in the pump's cascode bias did not cure the end codes' mismatch.** At the
   highest code the up source gives 2.6 % less than the down sink at the window's top (cp bench, tt),
-  because 24 kΩ puts 0.47 V across the mirror units there. With 14 kΩ the mismatch at the lowest
-  code rose from 1.6 to 4.4 %, because the mirror units then work in triode, where the cascode's
-  drain-induced shift reaches the current. 18 kΩ on the PMOS side alone gave 2.5 % at the lowest
-  code and 2.1 % at the highest. The 24 kΩ bias is kept, and the end codes' figures stand as an
-  open item.
+  where 24 kΩ at that code's bias current puts about 0.47 V across the mirror units. With 14 kΩ the
+  highest code still read 2.2 %, and the lowest code rose from 1.6 to 4.4 %, most likely because
+  the mirror units then work in triode, where the cascode's drain-induced shift reaches the
+  current. 18 kΩ on the PMOS side alone gave 2.5 % at the lowest code and 2.1 % at the highest.
+  The 24 kΩ bias is kept, and the end codes' figures stand as an open item.
 
 ## pq_hold
 
