@@ -218,6 +218,25 @@ At ss and −40 °C, 1.71 V, the slowest crossing, the discharge from 1.55 V tak
 1.57 µs to 1 mV (hold.sp on d080653 through `benches/crossings.toml`, with the resized tune master
 and pq_vtoi's six itune units).
 
+### Pump current code
+
+The pump current is 28 units of pq_vtoi's pump mirror plus icp[5:0] units, and code 32 gives the
+nominal current. A unit is 8 µm of width at l = 2 µm, and every bit is a whole number of units, so
+the code steps by 1/60 of the nominal.
+pq_cp's cascode bias and its replica amplifier's tails are mirrors of the same reference, so they
+follow the code. The currents below are the mean of up and down at vctrl = 0.9 V from cp.sp, and the
+steps come from vtoi.sp's sweep of every code with the pump sourcing into vmid (both on 57a1b57,
+schematic, estimated wire loads).
+
+| figure | tt | ss, 125 °C | ff, −40 °C |
+|---|---|---|---|
+| Icp at code 0, 32, 63 | 54.5, 116.1, 175.0 µA | 44.2, 94.1, 141.7 µA | 68.0, 144.4, 217.5 µA |
+| step between adjacent codes, share of code 32's current | 1.59 to 1.78 % | 1.60 to 1.83 % | 1.63 to 1.71 % |
+| up/down mismatch over the window at code 0, 32, 63 | 1.59, 0.80, 2.56 % | 1.95, 0.88, 2.61 % | 1.38, 0.82, 2.70 % |
+
+At code 63 the mismatch exceeds the 2 % of the spur budget only near the window's top (it is within
+1.6 % at 0.45 V and at vmid), and it stands in the open items.
+
 ## Layout
 
 The ring core with its trim DACs is drawn by `layout/pq_ringcore.tcl` (Magic, the kit's device
