@@ -26,41 +26,44 @@ XMLP3 pickl picklb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMLN3 pickl picklb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
 
 * pass the chosen level to the buffer's gates
-* The buffer's inputs are gates alone, so small transmission gates settle it within nanoseconds.
-XSMN vmid pickm vsel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vmid switch
-XSMP vmid pickmb vsel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vmid switch
-XSHN vcalh pickh vsel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcalh switch
-XSHP vcalh pickhb vsel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vcalh switch
-XSLN vcall pickl vsel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcall switch
-XSLP vcall picklb vsel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vcall switch
+* The buffer's inputs are gates alone, so small gates settle it within nanoseconds. They are
+* low-threshold devices, because a standard gate is off near vcalh at ss, -40 C and 1.71 V.
+XSMN vmid pickm vsel vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vmid switch
+XSMP vmid pickmb vsel vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vmid switch
+XSHN vcalh pickh vsel vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vcalh switch
+XSHP vcalh pickhb vsel vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vcalh switch
+XSLN vcall pickl vsel vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vcall switch
+XSLP vcall picklb vsel vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vcall switch
 
 * bias
 XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode, long for mirror accuracy
 XRB pbias vss vss sky130_fd_pr__res_high_po_0p35 l=130 $ 130 kohm sets 4.2 uA at tt
 
 * follow both inputs down to the pair sources
+* The followers, the pair and the PMOS mirror are low-threshold devices. With standard ones the
+* input range at ss, -40 C and 1.71 V was about 0.72 to 1.05 V, so vcall (0.62 V) latched the
+* output near 0 V.
 * Each pair device takes its source from a flipped follower of the other input. A large error then
 * turns one side hard on and the other off, so C1 is slewed at several times the idle current.
 XMPFA ya pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the reference into the level follower
-XMFA ya vsel xa vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 4 uA, l=1 to match the pair
+XMFA ya vsel xa vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion at 4 uA, l=1 to match the pair
 XMSA xa ya vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shunt, sinks M2 when the output falls from 1.55 V
 XMPFB yb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the reference into the output follower
-XMFB yb vhold xb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches MFA
+XMFB yb vhold xb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches MFA
 XMSB xb yb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shunt, sinks M1 when the output rises from 0 V
 
 * compare the level with the output
-XM1 d1 vsel xb vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice MFB, 8 uA idle
-XM2 vhold vhold xa vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ three times M1, sinks the output directly, so only the source side has a mirror pole
+XM1 d1 vsel xb vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice MFB, 8 uA idle
+XM2 vhold vhold xa vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ three times M1, sinks the output directly, so only the source side has a mirror pole
 
 * source the output
-XMPD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for the slew current
-XMPO vhold d1 vdd vdd sky130_fd_pr__pfet_01v8 w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58 $ 3.15 times MPD1, the extra 5 % offsets its lower drain voltage and nulls the offset
+XMPD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for the slew current
+XMPO vhold d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 2.6 times MPD1, short of the pair's 3 because d1 sits above vhold; centres the offset at vmid
 
 * clamp the output while C1 drains
-* The diode output rises about 38 mV as it sinks C1 from 1.55 V, which at ss and -40 C cuts XMH2's
-* weak-inversion current about threefold. This branch is off at balance, and while the output sinks
-* it holds vhold within 8 mV of vmid there, where XMH2 is weakest.
-XM1S nsink vsel xb vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 0.35 times M1, in triode at balance at every corner, and 20 % more XMPS current still moves the offset by under 0.01 mV
+* The diode output rises about 38 mV as it sinks C1 from 1.55 V. This branch is off at balance, and
+* while the output sinks it holds vhold within a few mV of its level.
+XM1S nsink vsel xb vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 0.35 times M1
 XMPS nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference, under M1S at balance, so nsink stays low until vhold is a few mV high
 XMSK vhold nsink xb vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks into xb, so its gate sees only M1S's drop at balance; 2/1 keeps the clamp loop from ringing, 4/0.5 rang
 

@@ -43,12 +43,18 @@ XC1_33 vzero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit, 1.8 pF
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ 1.5 pF
 
 * tie vctrl and C1 to the hold level
-* C1 gets its own switch, because through R alone it settles with a 0.55 us time constant and misses the 1 us hold time.
-XMH1 vctrl vc_hold vhold vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drives C2 and the pump output, wide for the 1.55 V start
-XMH2 vzero vc_hold vhold vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ wide because C1 at 1.55 V drains through it with its source near vmid and little gate overdrive, l=0.5 keeps hot leakage low
+* The switches are low-threshold transmission gates. At ss, -40 C and 1.71 V the standard devices'
+* thresholds add up to more than the supply, so a standard gate is off near vcalh.
+XIHP vc_holdb vc_hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the PMOS halves
+XIHN vc_holdb vc_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the PMOS halves
+XMH1 vctrl vc_hold vhold vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ C2 and the pump settle through R1 anyway
+XMH1P vctrl vc_holdb vhold vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches MH1
+XMH2 vzero vc_hold vhold vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 1 kohm at vcalh at ss and -40 C, so C1 settles with about 60 ns
+XMH2P vzero vc_holdb vhold vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches MH2
 
 * add wire loads
 Cw_vzero vzero vss 20f $ estimated wire load across the capacitor array
 Cw_vhold vhold vss 3f $ estimated wire load
+Cw_vc_holdb vc_holdb vss 3f $ estimated wire load
 
 .ends pq_lf
