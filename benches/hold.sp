@@ -20,6 +20,19 @@ Cw_vctrl vctrl 0 5f $ estimated wire load, as in pq_top
 Cw_itune itune 0 3f $ estimated wire load, as in pq_top
 .ends bench_case
 
+* one tuning path held at the level that lev0 and lev1 pick
+.subckt level_case vdd lev0 lev1 vctrl vzero vhold vmid vcalh vcall
+Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
+Xhold vdd 0 vmid vcalh vcall lev0 lev1 vhold pq_hold
+Xlf vctrl 0 vdd vhold vdd pq_lf
+Xcp vdd 0 0 vdd 0 vdd ibcp 0 vdd vctrl pq_cp
+Vzero vzero xlf.vzero 0
+Xmtune itune itune mtune_s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xmtune in pq_ringcore
+Xrtune mtune_s 0 0 sky130_fd_pr__res_high_po_0p69 l=3.27 $ as Xrtune in pq_ringcore
+Cw_vctrl vctrl 0 5f $ estimated wire load, as in pq_top
+Cw_itune itune 0 3f $ estimated wire load, as in pq_top
+.ends level_case
+
 * cases: C1 and C2 from 0 V and from 1.55 V, power-up, and a settled copy
 Xlow vdd vdd hold vctrl_low vmid_low itune_low bench_case
 Xhigh vdd vdd hold vctrl_high vmid_high itune_high bench_case
@@ -42,6 +55,14 @@ Xrtune_power mpower_s 0 0 sky130_fd_pr__res_high_po_0p69 l=3.27 $ as Xrtune in p
 Xmtune_settled msettled msettled msettled_s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xmtune in pq_ringcore
 Xrtune_settled msettled_s 0 0 sky130_fd_pr__res_high_po_0p69 l=3.27 $ as Xrtune in pq_ringcore
 
+* level steps of the calibration sequence with the switches closed throughout
+* Each case starts settled at the level before it, and lev0 and lev1 switch at tstart.
+Vlev_up lev_up 0 PWL(0 0 {tstart} 0 {tstart + 50p} {vdd})
+Vlev_down lev_down 0 PWL(0 {vdd} {tstart} {vdd} {tstart + 50p} 0)
+Xcalh vdd lev_up 0 vc_calh vz_calh vh_calh vmid_calh vcalh_calh vcall_calh level_case
+Xcall vdd lev_down lev_up vc_call vz_call vh_call vmid_call vcalh_call vcall_call level_case
+Xmid vdd 0 lev_down vc_mid vz_mid vh_mid vmid_mid vcalh_mid vcall_mid level_case
+
 * 10 mV steps on the buffer input, with the filter held and with the switches open
 Vstep vstep 0 PWL(0 {vdd/2} 200n {vdd/2} 200.1n {vdd/2 + 0.01})
 Xbuf_loaded vdd 0 vstep vstep vstep 0 0 vh_loaded pq_hold
@@ -51,7 +72,7 @@ Xlf_open vc_open 0 0 vh_open vdd pq_lf
 
 .control
 set num_threads=1
-echo "hold: C1 from 0 V and 1.55 V, power-up, settled copy, input steps"
+echo "hold: C1 from 0 V and 1.55 V, power-up, settled copy, level steps, input steps"
 
 * set the first count window after the bias wait and the settling cycles
 * The 128 cycles are pq_ctrl's BIAS_CYCLES, so change them here with the RTL. The power-up case
@@ -61,6 +82,12 @@ let wstart_t = tstart + (128 + 16)*20e-9
 let wstop_t = wstart_t + 128*20e-9
 set wstart = "$&wstart_t"
 set wstop = "$&wstop_t"
+
+* set the end of the hold wait before each count of the calibration
+* 32 reference cycles suffice at tt, ss, ff and the ss_cold crossing, where vmid to vcalh is the
+* slowest step at about 0.6 us.
+let level_wait_t = tstart + 32*20e-9
+set level_wait = "$&level_wait_t"
 
 * read the buffer offset and current on the settled copy
 op
@@ -90,6 +117,28 @@ meas tran t5_high when error_high=0.005 cross=last
 meas tran t1_low when error_low=0.001 cross=last
 meas tran t1_high when error_high=0.001 cross=last
 
+* read C1 against the hold level at the end of the wait, and time it to 1 mV
+let error_calh = v(vz_calh) - v(vh_calh)
+let error_call = v(vz_call) - v(vh_call)
+let error_mid = v(vz_mid) - v(vh_mid)
+let abs_calh = abs(error_calh)
+let abs_call = abs(error_call)
+let abs_mid = abs(error_mid)
+meas tran c1_calh find error_calh at=$level_wait
+meas tran c1_call find error_call at=$level_wait
+meas tran c1_mid find error_mid at=$level_wait
+meas tran t1_calh when abs_calh=0.001 cross=last
+meas tran t1_call when abs_call=0.001 cross=last
+meas tran t1_mid when abs_mid=0.001 cross=last
+
+* read the hold level against its divider tap once settled
+let tap_calh = v(vh_calh) - v(vcalh_calh)
+let tap_call = v(vh_call) - v(vcall_call)
+let tap_mid = v(vh_mid) - v(vmid_mid)
+meas tran level_calh avg tap_calh from=3u to=4u
+meas tran level_call avg tap_call from=3u to=4u
+meas tran level_mid avg tap_mid from=3u to=4u
+
 * time itune into 1 % of settled after the supply ramp starts
 let spread_power = abs(ratio_power - 1)
 meas tran t_power when spread_power=0.01 cross=last
@@ -114,6 +163,15 @@ let startup_us = t_power*1e6
 let cycles_min = (t_power - tstart)/20e-9 - 16
 let overshoot_loaded_pct = 100*(peak_loaded - final_loaded)/(final_loaded - base_loaded)
 let overshoot_open_pct = 100*(peak_open - final_open)/(final_open - base_open)
+let c1_err_vcalh_mv = c1_calh*1e3
+let c1_err_vcall_mv = c1_call*1e3
+let c1_err_vmid_mv = c1_mid*1e3
+let hold_1mv_vcalh_us = (t1_calh - tstart)*1e6
+let hold_1mv_vcall_us = (t1_call - tstart)*1e6
+let hold_1mv_vmid_us = (t1_mid - tstart)*1e6
+let level_offset_vcalh_mv = level_calh*1e3
+let level_offset_vcall_mv = level_call*1e3
+let level_offset_vmid_mv = level_mid*1e3
 echo "hold_offset_mv = $offset_out"
 echo "hold_idd_ua = $idd_out"
 echo "itune_settled_ua = $itune_out"
@@ -128,6 +186,15 @@ echo "vtoi_startup_us = $&startup_us"
 echo "bias_cycles_min = $&cycles_min"
 echo "overshoot_loaded_pct = $&overshoot_loaded_pct"
 echo "overshoot_open_pct = $&overshoot_open_pct"
+echo "c1_err_vcalh_mv = $&c1_err_vcalh_mv"
+echo "c1_err_vcall_mv = $&c1_err_vcall_mv"
+echo "c1_err_vmid_mv = $&c1_err_vmid_mv"
+echo "hold_1mv_vcalh_us = $&hold_1mv_vcalh_us"
+echo "hold_1mv_vcall_us = $&hold_1mv_vcall_us"
+echo "hold_1mv_vmid_us = $&hold_1mv_vmid_us"
+echo "level_offset_vcalh_mv = $&level_offset_vcalh_mv"
+echo "level_offset_vcall_mv = $&level_offset_vcall_mv"
+echo "level_offset_vmid_mv = $&level_offset_vmid_mv"
 .endc
 
 .end
