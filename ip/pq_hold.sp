@@ -58,7 +58,7 @@ XM2 vhold vhold xa vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=
 
 * source the output
 XMPD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for the slew current
-XMPO vhold d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 2.6 times MPD1, short of the pair's 3 because d1 sits above vhold; centres the offset at vmid
+XMPO vhold d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52.7 l=1 ad=15.28 as=15.28 pd=105.98 ps=105.98 $ 2.635 times MPD1, short of the pair's 3 because d1 sits above vhold; puts the offset at vmid midway between ff and ss at -40 C
 
 * clamp the output while C1 drains
 * The diode output rises about 38 mV as it sinks C1 from 1.55 V. This branch is off at balance, and
