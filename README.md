@@ -5,8 +5,10 @@ gives four phases, I, Q, Ib and Qb, from 500 to 800 MHz in 50 MHz steps (N = 2P 
 oscillator is a two-stage quadrature ring of differential cells with NMOS tails and triode PMOS
 loads, tuned by its tail current in eight switched bands, with CMOS buffers and an I/Q correction
 loop that trims each cell's tail current. Every analog block is hand-written SPICE on the kit's
-nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po devices. The ring core with its trim DACs is
-drawn (`layout/pq_ringcore.tcl`), and every bench simulates its extracted layout.
+nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po devices, and pq_hold and pq_lf's hold switches
+also use nfet_01v8_lvt and pfet_01v8_lvt, because the hold levels must pass at ss, −40 °C and
+1.71 V. The ring core with its trim DACs is drawn (`layout/pq_ringcore.tcl`), and every bench
+simulates its extracted layout.
 
 ```
  ref ─►┌────────┐up/dn ┌───────┐    ┌───────┐vctrl┌─────────┐itune┌─────────────┐ip,in ┌────────┐─► I, Ib

@@ -176,6 +176,15 @@ from schematic runs of the block's own bench unless another run is named.
   up-pulse test. The up-pulse test now runs after both parked spans.
 - **At ff a bench figure line was split by gmin-stepping notes.** Every figure is now kept in a
   variable and printed at the end of the run.
+- **The hold switches could not pass vcalh when cold** (the design review's W3). They were NMOS
+  devices with their gates at vdd, in weak inversion at vmid at ss, −40 °C and 1.71 V, and C1 was
+  still 68 mV short of vcalh 1.28 µs after a step from vmid (design run of pq_vtoi, pq_hold, pq_lf
+  and a parked pq_cp on 9ff79e1). A standard transmission gate does not help there, because the
+  two standard thresholds add up to more than the supply: a 20/1 µm gate measured about 1 MΩ at
+  1.05 V. The switches are now transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, 40/1 µm on
+  C1 and 10/1 µm on vctrl, with an inverter of vc_hold inside pq_lf. A 20/1 µm gate of these
+  measures 2.1 kΩ at 1.05 V there, and C1 reaches 1 mV of vcalh in 0.60 µs (hold.sp on
+  c73c665 through `benches/crossings.toml`).
 
 ## pq_hold
 
@@ -213,6 +222,20 @@ present design from hold.sp.
   magnitude. The 5 mV figures stayed the same at tt, ss, ff and the crossings; the 1 mV time from
   1.55 V at ss, −40 °C and 1.71 V went from 0.82 to 1.57 µs, because the hold level sits 0.99 mV
   from vmid there.
+- **vcall latched the buffer's output near 0 V at ss, −40 °C and 1.71 V** (28 mV against a 0.62 V
+  level, operating point of the same design run on 9ff79e1). Each follower puts its pair source
+  about 0.63 V below its gate there, and the PMOS diode sits 1.19 V below vdd, so the input range
+  was about 0.72 to 1.05 V, narrower than the 0.62 to 1.05 V that the levels span. The level
+  switches, 1/0.15 and 2/0.15 µm standard devices, were also off near vcalh there. The followers,
+  the pair, the clamp's sense device, the PMOS mirror and the level switches (now 2/0.5 µm) are
+  low-threshold devices, and the pair's sources sit 85 mV above ground at vcall there.
+- **With the low-threshold mirror, 3.15 times the diode put the hold level 4 to 6 mV above vmid**,
+  because d1 now sits above vhold instead of below it. At 2.635 times the vmid offset is
+  −0.84 mV at ss, −40 °C and 1.71 V and 0.87 mV at ff (hold.sp on c73c665). At 2.6 times it
+  was −1.10 mV at ss, −40 °C and 1.71 V, and the bench's 1 mV time from 0 V could not be read
+  there. The offset still differs between the levels by about 4 mV (vcalh −2.87 to −1.03 mV, vcall
+  1.67 to 3.27 mV over tt, ss, ff and that crossing), and a 10 mV step with the switches open now
+  overshoots by 7.3 to 12.1 %, against 5.8 to 9.1 % before.
 
 ## pq_buf
 
