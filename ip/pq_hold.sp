@@ -68,7 +68,7 @@ XMPS nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XMSK vhold nsink xb vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks into xb, so its gate sees only M1S's drop at balance; 2/1 keeps the clamp loop from ringing, 4/0.5 rang
 
 * hold the output stable with the switches open
-XCO vhold vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF keeps the peaking under 0.4 dB at every corner with the switches open
+XCO vhold vss sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, for the low-threshold mirror's pole, keeps a 10 mV step's overshoot near 8 % with the switches open
 
 * add wire loads
 Cw_vmid vmid vss 5f $ estimated wire load from pq_vtoi
