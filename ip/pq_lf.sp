@@ -45,11 +45,11 @@ XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ 1.5 pF
 * tie vctrl and C1 to the hold level
 * The switches are low-threshold transmission gates. At ss, -40 C and 1.71 V the standard devices'
 * thresholds add up to more than the supply, so a standard gate is off near vcalh.
-XIHP vc_holdb vc_hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the PMOS halves
-XIHN vc_holdb vc_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the PMOS halves
-XMH1 vctrl vc_hold vhold vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ C2 and the pump settle through R1 anyway
+XIHP vc_holdb vc_hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, the PMOS halves' 0.4 pF of gate switches in a few ns
+XIHN vc_holdb vc_hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XIHP
+XMH1 vctrl vc_hold vhold vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a quarter of MH2, because C1's switch and R1 also pull vctrl to the level
 XMH1P vctrl vc_holdb vhold vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches MH1
-XMH2 vzero vc_hold vhold vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 1 kohm at vcalh at ss and -40 C, so C1 settles with about 60 ns
+XMH2 vzero vc_hold vhold vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 1 kohm at vcalh at ss and -40 C, so C1 settles with about 60 ns; l=1 keeps the off leakage below the old 100/0.5 NMOS switch's
 XMH2P vzero vc_holdb vhold vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches MH2
 
 * add wire loads

@@ -184,7 +184,7 @@ from schematic runs of the block's own bench unless another run is named.
   1.05 V. The switches are now transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, 40/1 µm on
   C1 and 10/1 µm on vctrl, with an inverter of vc_hold inside pq_lf. A 20/1 µm gate of these
   measures 2.1 kΩ at 1.05 V there, and C1 reaches 1 mV of vcalh in 0.60 µs (hold.sp on
-  c73c665 through `benches/crossings.toml`).
+  2c82c69 through `benches/crossings.toml`).
 
 ## pq_hold
 
@@ -229,13 +229,17 @@ present design from hold.sp.
   switches, 1/0.15 and 2/0.15 µm standard devices, were also off near vcalh there. The followers,
   the pair, the clamp's sense device, the PMOS mirror and the level switches (now 2/0.5 µm) are
   low-threshold devices, and the pair's sources sit 85 mV above ground at vcall there.
-- **With the low-threshold mirror, 3.15 times the diode put the hold level 4 to 6 mV above vmid**,
-  because d1 now sits above vhold instead of below it. At 2.635 times the vmid offset is
+- **With the low-threshold mirror, 3.15 times the diode put the hold level 2.6 to 7.1 mV above
+  vmid** (design runs at tt, ss, ff and two crossings), because d1 now sits above vhold instead of
+  below it. At 2.635 times the vmid offset is
   −0.84 mV at ss, −40 °C and 1.71 V and 0.87 mV at ff (hold.sp on c73c665). At 2.6 times it
   was −1.10 mV at ss, −40 °C and 1.71 V, and the bench's 1 mV time from 0 V could not be read
   there. The offset still differs between the levels by about 4 mV (vcalh −2.87 to −1.03 mV, vcall
-  1.67 to 3.27 mV over tt, ss, ff and that crossing), and a 10 mV step with the switches open now
-  overshoots by 7.3 to 12.1 %, against 5.8 to 9.1 % before.
+  1.67 to 3.27 mV over tt, ss, ff and that crossing).
+- **A 10 mV step with the switches open overshot by up to 12.1 %** (ff, hold.sp on c73c665), against
+  9.1 % before, once the mirror was made of low-threshold devices. The output
+  capacitor went from 3.2 to 4.6 pF, which gives 4.1 to 7.8 % over tt, ss, ff and ss, −40 °C and
+  1.71 V, and C1 still reaches 1 mV of vcalh in 0.60 µs there (hold.sp on 2c82c69).
 
 ## pq_buf
 
