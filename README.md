@@ -5,8 +5,10 @@ gives four phases, I, Q, Ib and Qb, from 500 to 800 MHz in 50 MHz steps (N = 2P 
 oscillator is a two-stage quadrature ring of differential cells with NMOS tails and triode PMOS
 loads, tuned by its tail current in eight switched bands, with CMOS buffers and an I/Q correction
 loop that trims each cell's tail current. Every analog block is hand-written SPICE on the kit's
-nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po devices. The ring core with its trim DACs is
-drawn (`layout/pq_ringcore.tcl`), and every bench simulates its extracted layout.
+nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po devices, and pq_hold and pq_lf's hold switches
+also use nfet_01v8_lvt and pfet_01v8_lvt, because the hold levels must pass at ss, −40 °C and
+1.71 V. The ring core with its trim DACs is drawn (`layout/pq_ringcore.tcl`), and every bench
+simulates its extracted layout.
 
 ```
  ref ─►┌────────┐up/dn ┌───────┐    ┌───────┐vctrl┌─────────┐itune┌─────────────┐ip,in ┌────────┐─► I, Ib
@@ -25,8 +27,12 @@ drawn (`layout/pq_ringcore.tcl`), and every bench simulates its extracted layout
  └──────────────────────────────────────┘
 ```
 
-pq_hold, a class-AB buffer of the vmid divider in pq_vtoi, gives the level to which vc_hold ties
-vctrl and C1, so that charging the filter never moves the divider that sets I0 and Icp.
+pq_hold, a class-AB buffer of the divider in pq_vtoi, gives the level to which vc_hold ties
+vctrl and C1, so that charging the filter never moves the divider that sets I0 and Icp. lev[1:0]
+picks vmid or one of the two calibration levels, vcalh (about vmid + 0.2 V) and vcall (about
+vmid − 0.25 V), which the bandwidth calibration will use to measure the tuning law. The pump
+current is set by icp[5:0] in steps of 1/60 of its nominal value, code 32. Until that calibration
+is built, pq_ctrl holds icp at 32 and lev at vmid.
 
 The controller, pq_ctrl, is synthesisable SystemVerilog in `rtl/`. Its self-checking bench runs
 it in Icarus through ngspice's d_cosim, closed around a behavioural model of the loop. In the
@@ -134,7 +140,7 @@ N = 10, 13 and 16.
 | pq_iqdet offset, chop low and high | −4.06, −5.74 mV | −3.38, −10.01 mV | −4.31, −2.74 mV |
 | comparator offset | 1.12 mV | −1.02 mV | −0.12 mV |
 
-Icp is set by the width of pq_vtoi's pump mirror (NBO, 4.8 µm) for 2.40 MHz at tt and N = 13, where
+Icp is set by pump code 32 (60 units of pq_vtoi's pump mirror) for 2.40 MHz at tt and N = 13, where
 the search picks band 4 at 0.746 V (Kvco 123.0 MHz/V). At the crossing of ss, −40 °C and 1.71 V the
 model bench gives a tuning pole of 45.5 MHz and a least phase margin of 65.2° (`make crossings`'
 model run, `doc/crossings.md`). The tuning pole is the group delay after a 30 mV vctrl step: at tt,
@@ -523,6 +529,8 @@ stays parked until N changes or a band search is requested.
 | p, s | out | 4, 1 | N = 2P + S |
 | div_rst | out | 1 | divider reset, high during the bias wait |
 | cp_en, vc_hold, chop | out | 1 each | pump enable, vctrl hold, detector chop |
+| icp | out | 6 | pump current code, held at 32 until the bandwidth calibration is built |
+| lev | out | 2 | hold level, held at 0 (vmid) until the bandwidth calibration is built |
 | locked, band_fail, iq_fail | out | 1 each | status |
 
 | address | register | bits | access |
@@ -581,6 +589,8 @@ library modules:
 | cp_en | in | low parks the charge pump |
 | vc_hold | in | high ties vctrl and C1 to pq_hold's buffered copy of vmid, for the bias wait and band search |
 | chop | in | swaps I with Ib at one input of the I/Q detector |
+| icp0..icp5 | in | pump current code, Icp = (28 + code)/60 of the nominal, code 32 the nominal (116 µA at tt) |
+| lev0, lev1 | in | level that vc_hold ties vctrl and C1 to: vmid, or vcalh (lev0 alone, about vmid + 0.2 V), or vcall (lev1 alone, about vmid − 0.25 V) |
 | i, ib, q, qb | out | quadrature CMOS outputs |
 | fb8 | out | feedback divided by 8, for the controller's frequency count |
 | lockwin | out | high when the detector's phase error exceeds its threshold, 285 ps at tt and 205 to 415 ps over the corners (pfd.sp) |

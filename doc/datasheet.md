@@ -32,6 +32,8 @@ The analog IP (`ip/pq_top.sp`) has the pins below. Every digital input is a 1.8 
 | cp_en | in | low parks the charge pump |
 | vc_hold | in | high ties vctrl and C1 to pq_hold's buffered copy of vmid, for the bias wait and band search |
 | chop | in | swaps I with Ib at one input of the I/Q detector |
+| icp0..icp5 | in | pump current code, Icp = (28 + code)/60 of the nominal, code 32 the nominal (116 µA at tt) |
+| lev0, lev1 | in | level that vc_hold ties vctrl and C1 to: vmid, or vcalh (lev0 alone, about vmid + 0.2 V), or vcall (lev1 alone, about vmid − 0.25 V) |
 | i, ib, q, qb | out | quadrature CMOS outputs |
 | fb8 | out | feedback divided by 8, for the controller's frequency count |
 | lockwin | out | high when the detector's phase error exceeds its threshold, 285 ps at tt and 205 to 415 ps over the corners (pfd.sp) |
@@ -54,6 +56,8 @@ pq_ctrl (`rtl/`) is clocked by the reference and drives the analog IP's digital 
 | p, s | out | 4, 1 | N = 2P + S |
 | div_rst | out | 1 | divider reset, high during the bias wait |
 | cp_en, vc_hold, chop | out | 1 each | pump enable, vctrl hold, detector chop |
+| icp | out | 6 | pump current code, held at 32 until the bandwidth calibration is built |
+| lev | out | 2 | hold level, held at 0 (vmid) until the bandwidth calibration is built |
 | locked, band_fail, iq_fail | out | 1 each | status |
 
 | address | register | bits | access |
@@ -191,28 +195,54 @@ judge. The drawn core is 1.5 to 1.6° from quadrature at trim code 16 in every b
 tracks of the ring nodes (qp and in) carry about 6 fF more wiring than the outer ones, and the trim,
 which moves both cells' codes apart, covers about ±5° near 800 MHz (iq bench, CI run of d3c04a3).
 
-pq_hold buffers vmid onto pq_lf's hold switches, so that charging C1 never disturbs the divider
-that sets I0 and Icp. A clamp branch, off at balance, holds its output within 8 mV of vmid while it
-sinks C1 from a high level. Its figures come from hold.sp on the blocks of d3c04a3 (`signoff sim` at
-tt, ss and ff, schematic, estimated wire loads), where pq_vtoi, pq_hold, pq_lf and a parked pq_cp
-drive copies of the ring's degenerated tune master. The count
-window is the first one after the 128-cycle bias wait and the 16 settling cycles (2.98 to 5.54 µs,
-with vc_hold raised at 0.1 µs).
+pq_hold buffers the level that lev0 and lev1 pick (vmid, vcalh or vcall) onto pq_lf's hold
+switches, so that charging C1 never disturbs the divider that sets I0 and Icp. The switches are
+transmission gates of low-threshold devices, which pass every level at every corner. A clamp branch,
+off at balance, holds the output near its level while it sinks C1 from a high level. The figures
+come from hold.sp on 2c82c69 (`signoff sim` at tt, ss and ff, schematic, estimated wire loads),
+where pq_vtoi, pq_hold, pq_lf and a parked pq_cp drive copies of the ring's degenerated tune master.
+The count window is the first one after the 128-cycle bias wait and the 16 settling cycles (2.98 to
+5.54 µs, with vc_hold raised at 0.1 µs). Each level step starts settled at the level before it in
+the calibration's order (vmid, vcalh, vcall, vmid), and C1's error is taken against the hold level
+at the end of a 32-cycle wait (0.64 µs).
 
 | figure | tt | ss, 125 °C | ff, −40 °C |
 |---|---|---|---|
-| offset of the hold level from vmid | −0.12 mV | 0.56 mV | −0.50 mV |
-| supply current | 48.8 µA | 44.5 µA | 57.2 µA |
-| vctrl within 5 mV of vmid, from C1 at 0 V and 1.55 V | 0.27, 0.27 µs | 0.42, 0.51 µs | 0.18, 0.13 µs |
-| vctrl within 1 mV of vmid, from C1 at 0 V and 1.55 V | 0.35, 0.35 µs | 0.52, 0.68 µs | 0.23, 0.18 µs |
+| offset of the hold level from vmid | 0.60 mV | 0.63 mV | 0.87 mV |
+| offset of the hold level from vcalh and from vcall | −1.21, 2.91 mV | −1.03, 2.92 mV | −1.05, 3.27 mV |
+| supply current | 50.6 µA | 45.5 µA | 60.3 µA |
+| vctrl within 5 mV of vmid, from C1 at 0 V and 1.55 V | 0.28, 0.23 µs | 0.44, 0.39 µs | 0.18, 0.12 µs |
+| vctrl within 1 mV of vmid, from C1 at 0 V and 1.55 V | 0.35, 0.32 µs | 0.55, 0.58 µs | 0.45, 0.17 µs |
+| C1 within 1 mV of the hold level after a step to vcalh, vcall and vmid | 0.33, 0.12, 0.28 µs | 0.50, 0.23, 0.44 µs | 0.21, 0.07, 0.17 µs |
+| C1's error at the end of the wait, at vcalh, vcall and vmid | −0.007, 0.000, 0.007 mV | −0.28, 0.005, −0.12 mV | 0.001, 0.000, 0.001 mV |
 | itune over the count window, from C1 at 0 V and 1.55 V | 100.00, 100.00 % | 100.00, 100.00 % | 100.00, 100.00 % |
 | itune over the count window after a 100 ns supply ramp | 100.00 % | 100.00 % | 100.00 % |
-| itune within 1 % of settled after the ramp starts | 0.56 µs | 0.77 µs | 0.42 µs |
-| overshoot of a 10 mV step, switches open | 7.8 % | 5.8 % | 9.1 % |
+| itune within 1 % of settled after the ramp starts | 0.57 µs | 0.78 µs | 0.42 µs |
+| overshoot of a 10 mV step, switches open | 6.8 % | 5.9 % | 7.8 % |
 
-At ss and −40 °C, 1.71 V, the slowest crossing, the discharge from 1.55 V takes 0.69 µs to 5 mV and
-1.57 µs to 1 mV (hold.sp on d080653 through `benches/crossings.toml`, with the resized tune master
-and pq_vtoi's six itune units).
+At ss and −40 °C, 1.71 V, the slowest crossing, the step from vmid to vcalh reaches 1 mV of the hold
+level in 0.60 µs and ends the wait 0.76 mV short, and the discharge from 1.55 V takes 0.29 µs to
+5 mV and 0.71 µs to 1 mV of vmid (hold.sp on 2c82c69 through `benches/crossings.toml`). The hold
+level sits −0.84 mV from vmid there, −2.87 mV from vcalh and 1.67 mV from vcall.
+
+### Pump current code
+
+The pump current is 28 units of pq_vtoi's pump mirror plus icp[5:0] units, and code 32 gives the
+nominal current. A unit is 8 µm of width at l = 2 µm, and every bit is a whole number of units, so
+the code steps by 1/60 of the nominal.
+pq_cp's cascode bias and its replica amplifier's tails are mirrors of the same reference, so they
+follow the code. The currents below are the mean of up and down at vctrl = 0.9 V from cp.sp, and the
+steps come from vtoi.sp's sweep of every code with the pump sourcing into vmid (both on 57a1b57,
+schematic, estimated wire loads).
+
+| figure | tt | ss, 125 °C | ff, −40 °C |
+|---|---|---|---|
+| Icp at code 0, 32, 63 | 54.5, 116.1, 175.0 µA | 44.2, 94.1, 141.7 µA | 68.0, 144.4, 217.5 µA |
+| step between adjacent codes, share of code 32's current | 1.59 to 1.78 % | 1.60 to 1.83 % | 1.63 to 1.71 % |
+| up/down mismatch over the window at code 0, 32, 63 | 1.59, 0.80, 2.56 % | 1.95, 0.88, 2.61 % | 1.38, 0.82, 2.70 % |
+
+At code 63 the mismatch exceeds the 2 % of the spur budget only near the window's top (it is within
+1.6 % at 0.45 V and at vmid), and it stands in the open items.
 
 ## Layout
 

@@ -203,6 +203,26 @@ from schematic runs of the block's own bench unless another run is named.
   up-pulse test. The up-pulse test now runs after both parked spans.
 - **At ff a bench figure line was split by gmin-stepping notes.** Every figure is now kept in a
   variable and printed at the end of the run.
+- **Pump-code units of 1 to 32 µm width (l = 8 µm) were not binary.** On the vtoi bench at tt the
+  1, 2 and 4 µm units carried 70, 82 and 91 % of their share, because the kit's narrow devices fall
+  in other width bins, and the step from code 31 to 32 was 3.7 % of the nominal current. Every unit
+  is now 8 µm wide or a multiple of it (l = 2 µm), which gives steps of 1.59 to 1.78 % at tt.
+- **Lower resistors in the pump's cascode bias did not cure the end codes' mismatch.** At the
+  highest code the up source gives 2.6 % less than the down sink at the window's top (cp bench, tt),
+  where 24 kΩ at that code's bias current puts about 0.47 V across the mirror units. With 14 kΩ the
+  highest code still read 2.2 %, and the lowest code rose from 1.6 to 4.4 %, most likely because
+  the mirror units then work in triode, where the cascode's drain-induced shift reaches the
+  current. 18 kΩ on the PMOS side alone gave 2.5 % at the lowest code and 2.1 % at the highest.
+  The 24 kΩ bias is kept, and the end codes' figures stand as an open item.
+- **The hold switches could not pass vcalh when cold** (the design review's W3). They were NMOS
+  devices with their gates at vdd, in weak inversion at vmid at ss, −40 °C and 1.71 V, and C1 was
+  still 68 mV short of vcalh 1.28 µs after a step from vmid (design run of pq_vtoi, pq_hold, pq_lf
+  and a parked pq_cp on 9ff79e1). A standard transmission gate does not help there, because the
+  two standard thresholds add up to more than the supply: a 20/1 µm gate measured about 1 MΩ at
+  1.05 V. The switches are now transmission gates of nfet_01v8_lvt and pfet_01v8_lvt, 40/1 µm on
+  C1 and 10/1 µm on vctrl, with an inverter of vc_hold inside pq_lf. A 20/1 µm gate of these
+  measures 2.1 kΩ at 1.05 V there, and C1 reaches 1 mV of vcalh in 0.60 µs (hold.sp on
+  2c82c69 through `benches/crossings.toml`).
 
 ## pq_hold
 
@@ -240,6 +260,24 @@ present design from hold.sp.
   magnitude. The 5 mV figures stayed the same at tt, ss, ff and the crossings; the 1 mV time from
   1.55 V at ss, −40 °C and 1.71 V went from 0.82 to 1.57 µs, because the hold level sits 0.99 mV
   from vmid there.
+- **vcall latched the buffer's output near 0 V at ss, −40 °C and 1.71 V** (28 mV against a 0.62 V
+  level, operating point of the same design run on 9ff79e1). Each follower puts its pair source
+  about 0.63 V below its gate there, and the PMOS diode sits 1.19 V below vdd, so the input range
+  was about 0.72 to 1.05 V, narrower than the 0.62 to 1.05 V that the levels span. The level
+  switches, 1/0.15 and 2/0.15 µm standard devices, were also off near vcalh there. The followers,
+  the pair, the clamp's sense device, the PMOS mirror and the level switches (now 2/0.5 µm) are
+  low-threshold devices, and the pair's sources sit 85 mV above ground at vcall there.
+- **With the low-threshold mirror, 3.15 times the diode put the hold level 2.6 to 7.1 mV above
+  vmid** (design runs at tt, ss, ff and two crossings), because d1 now sits above vhold instead of
+  below it. At 2.635 times the vmid offset is
+  −0.84 mV at ss, −40 °C and 1.71 V and 0.87 mV at ff (hold.sp on c73c665). At 2.6 times it
+  was −1.10 mV at ss, −40 °C and 1.71 V, and the bench's 1 mV time from 0 V could not be read
+  there. The offset still differs between the levels by about 4 mV (vcalh −2.87 to −1.03 mV, vcall
+  1.67 to 3.27 mV over tt, ss, ff and that crossing).
+- **A 10 mV step with the switches open overshot by up to 12.1 %** (ff, hold.sp on c73c665), against
+  9.1 % before, once the mirror was made of low-threshold devices. The output
+  capacitor went from 3.2 to 4.6 pF, which gives 4.1 to 7.8 % over tt, ss, ff and ss, −40 °C and
+  1.71 V, and C1 still reaches 1 mV of vcalh in 0.60 µs there (hold.sp on 2c82c69).
 
 ## pq_buf
 
