@@ -191,6 +191,13 @@ from schematic runs of the block's own bench unless another run is named.
   and 1.71 V** that changed across the window (slope −4.2 to +5.3 % of its mean, vtoi bench at
   ss_cold), because MP1's drain sits on the gate node and MP2's on the NMOS diode. At 6/0.25 µm
   the slope stays within −1.3 and +0.7 % there.
+- **The quieter tune amplifier slowed the whole tuning path at ss, −40 °C and 1.71 V to 37.6 MHz**
+  (model bench at ss_cold, schematic with the extracted core, against 45.5 MHz before), and at ff to
+  68.5 against 77.5 MHz, although it is faster at tt (57.4 MHz) and ss (52.1 MHz). The model's step
+  falls at 0.72 V there, between the two pairs' ranges, where both carry little current and the
+  0.45 pF gate capacitor sets a slow crossing (tune_gate lags 1.81 against 1.27 ns). A 0.15 pF
+  capacitor gave 0.93 ns but 1.9 to 2.6 times peaking at tt, ss and ff, and more tail current
+  (4.5 kΩ) with 0.2 pF gave 1.06 ns and up to 2.0 times. It is not fixed.
 
 ## pq_cp and pq_lf
 
