@@ -108,10 +108,11 @@ meas tran window_low avg ratio_low from=$wstart to=$wstop
 meas tran window_high avg ratio_high from=$wstart to=$wstop
 meas tran window_power avg ratio_power from=$wstart to=$wstop
 
-* time vctrl to 5 mV and 1 mV of vmid
+* time vctrl to 5 mV and 1 mV of the settled hold level
 * The last crossing of the error's magnitude counts, so that an overshoot past the band is timed too.
-let error_low = abs(v(vctrl_low) - v(vmid_low))
-let error_high = abs(v(vctrl_high) - v(vmid_high))
+* The settled copy carries the same buffer offset, which hold_offset_mv gives apart.
+let error_low = abs(v(vctrl_low) - v(vctrl_settled))
+let error_high = abs(v(vctrl_high) - v(vctrl_settled))
 meas tran t5_low when error_low=0.005 cross=last
 meas tran t5_high when error_high=0.005 cross=last
 meas tran t1_low when error_low=0.001 cross=last
