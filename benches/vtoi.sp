@@ -50,7 +50,7 @@ Xload3 itune3_load vdd3 tune_load
 Vibcp3 ibcp3_load ibcp3 0
 XPLOAD3 ibcp3_load ibcp3_load vdd3 vdd3 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* drive a fourth copy's pump code, with a pump sourcing into vmid
+* drive a fourth copy's pump code on its own supply, with a pump sourcing into vmid
 Vk0 k0 0 0
 Vk1 k1 0 0
 Vk2 k2 0 0
@@ -58,9 +58,10 @@ Vk3 k3 0 0
 Vk4 k4 0 0
 Vk5 k5 0 0
 Vc4 vctrl4 0 {vdd/2}
-X4 vdd 0 vctrl4 itune4 vmid4 vcalh4 vcall4 k0 k1 k2 k3 k4 k5 ibcp4 pq_vtoi
-Xload4 itune4 vload tune_load
-X4cp vdd 0 vdd 0 0 vdd ibcp4 vdd vdd out4 pq_cp
+Vdd4 vdd4 0 {vdd}
+X4 vdd4 0 vctrl4 itune4 vmid4 vcalh4 vcall4 k0 k1 k2 k3 k4 k5 ibcp4 pq_vtoi
+Xload4 itune4 vdd4 tune_load
+X4cp vdd4 0 vdd4 0 0 vdd4 ibcp4 vdd4 vdd4 out4 pq_cp
 Vout4 out4 0 {vdd/2}
 
 * measure a 1p41 resistor that is 9 kohm at tt, like the filter's
