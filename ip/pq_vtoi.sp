@@ -37,7 +37,7 @@ XRNMtune tune_nsrc6 vss vss sky130_fd_pr__res_high_po_1p41 l=21 $ matches RND2
 
 * compensate the gate node
 * The 1 kohm zero cancels the pole of tune_force, which R1 and the unit drains put near 200 MHz.
-XCGtune tune_zero tune_gate sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 $ about 0.45 pF, referred to vdd like the PMOS gates
+XCGtune tune_zero tune_gate sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ about 0.3 pF, referred to vdd like the PMOS gates; 0.45 pF slowed the path where the two pairs hand over at ss, -40 C
 XRZtune vdd tune_zero vss sky130_fd_pr__res_high_po_1p41 l=4.27 $ 1 kohm
 
 * drive vctrl across R1
