@@ -151,8 +151,7 @@ Each testbench in `benches/` is a deck bench of `signoff/pigquad.toml` with no r
 any figure with `signoff sim signoff/pigquad.toml NAME --corner C`, or all of them with
 `make blocks CORNER=C`. The tt column comes from one `signoff sim` of every block bench at tt at
 commit 5529e90, except the pq_ringcore rows, which come from ring.sp on the extracted core of
-d3c04a3 (`signoff sim`, tt), the pq_vtoi rows, which come from vtoi.sp on d080653 (the same
-circuits) at tt, ss (125 °C) and ff (−40 °C), and the pq_buf rows, which come from bufalone.sp at tt, ss (125 °C)
+d3c04a3 (`signoff sim`, tt), the pq_vtoi rows, which come from vtoi.sp on ca9fe42 at tt, ss (125 °C) and ff (−40 °C), and the pq_buf rows, which come from bufalone.sp at tt, ss (125 °C)
 and ff (−40 °C) on d3e2d5f (`signoff sim`), whose buffer is the present one. pq_hold's figures are
 given below the table. The other blocks have not changed since 5529e90. The
 column of the worst value over ss and ff at −40 and 125 °C comes from earlier design runs of the
@@ -160,7 +159,10 @@ same decks, which were not repeated here, and it is blank for pq_ringcore, whose
 not been run there on this deck. Where it is blank, no such run exists
 for the present block. The pq_vtoi rows in that column come from its ss (125 °C) and ff (−40 °C)
 runs only, and `doc/crossings.md` adds the four crossing corners for the blocks that did not
-change.
+change. At the four crossings vtoi.sp on ca9fe42 gives 70.7 to 76.2 nV/√Hz at 1 MHz and
+122 to 146 nV/√Hz at 100 kHz referred to vctrl, a slope within −1.3 and +5.3 % of its mean (the
++5.3 % at ss with low R and C, an open item) and a pole of 275 MHz or more, while `doc/crossings.md`
+still holds the earlier tune amplifier's run.
 
 | block | testbench | figure | tt | worst over ss and ff at −40 and 125 °C |
 |---|---|---|---|---|
@@ -172,10 +174,13 @@ change.
 | pq_cp | cp.sp | up/down mismatch over the window | 0.77 % | 0.93 % |
 | pq_cp | cp.sp | net charge a cycle in lock | −0.20 fC | −0.65 to 0.97 fC |
 | pq_lf | none | R, C1, C2, design values of the drawn kit devices | 9 kΩ, 60 pF, 1.5 pF | |
-| pq_vtoi | vtoi.sp | itune at vmid, k | 52.9 µA, 1.15 /V | 42.1 to 66.3 µA, 1.09 to 1.21 /V |
-| pq_vtoi | vtoi.sp | pole vctrl to itune | 278 MHz | 213 MHz |
-| pq_vtoi | vtoi.sp | power | 0.47 mW | 0.62 mW |
-| pq_vtoi | vtoi.sp | itune noise at 100 kHz, 1 MHz, 10 MHz | 25.2, 11.4, 7.8 pA/√Hz | 29.5, 12.5, 8.1 pA/√Hz |
+| pq_vtoi | vtoi.sp | itune at vmid, k | 53.1 µA, 1.14 /V | 42.2 to 66.7 µA, 1.08 to 1.20 /V |
+| pq_vtoi | vtoi.sp | itune slope over the window against its mean | −0.7 to +3.6 % | −1.1 to +4.7 % |
+| pq_vtoi | vtoi.sp | pole vctrl to itune, peaking | 640 MHz, 1.61 | 473 MHz, 1.91 |
+| pq_vtoi | vtoi.sp | power | 0.49 mW | 0.65 mW |
+| pq_vtoi | vtoi.sp | itune noise at 100 kHz, 1 MHz, 10 MHz | 8.0, 4.4, 3.6 pA/√Hz | 9.6, 4.8, 3.7 pA/√Hz |
+| pq_vtoi | vtoi.sp | noise referred to vctrl at 100 kHz, 1 MHz | 134, 73 nV/√Hz | 134, 80 nV/√Hz |
+| pq_vtoi | vtoi.sp | vcalh, vcall from vmid | +202, −252 mV | +192 to +212, −239 to −265 mV |
 | pq_ringcore | ring.sp | band 0 to band 7 at pq_vtoi's itune for vmid, 25 fF loads | 428 to 928 MHz | |
 | pq_ringcore | ring.sp | I/Q phase at code 16, bands 0 to 7 | 88.43 to 88.49° | |
 | pq_ringcore | ring.sp | trim LSB of one cell's DAC, bands 0 to 7 | 0.21 to 0.48° | |

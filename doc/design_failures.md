@@ -197,7 +197,12 @@ from schematic runs of the block's own bench unless another run is named.
   falls at 0.72 V there, between the two pairs' ranges, where both carry little current and the
   0.45 pF gate capacitor sets a slow crossing (tune_gate lags 1.81 against 1.27 ns). A 0.15 pF
   capacitor gave 0.93 ns but 1.9 to 2.6 times peaking at tt, ss and ff, and more tail current
-  (4.5 kΩ) with 0.2 pF gave 1.06 ns and up to 2.0 times. It is not fixed.
+  (4.5 kΩ) with 0.2 pF gave 1.06 ns and up to 2.0 times. Low-threshold input pairs in place of
+  either pair, which would have moved the handover, broke the slope (−23 % at ss, −40 °C with the
+  NMOS pair, +167 % at tt with the PMOS pair, vtoi bench). The capacitor is now 0.3 pF, which gives
+  44.3 MHz at ss, −40 °C and 1.71 V, 62.7 MHz at tt and 58.5 MHz at ff (model bench, schematic
+  with the extracted core, on ca9fe42) for 1.3 to 1.9 times peaking of the
+  vctrl-to-itune response near 250 MHz, far above the loop's bandwidth.
 
 ## pq_cp and pq_lf
 
