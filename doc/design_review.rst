@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 cases through it. A second reading of the plan against the specification added S1 to S3, a
 review of the built blocks after the first landing added T1 to T5, the first extraction of the
 drawn ring core added L1 and L2, a review of the tuning bias and of CI's cost added U1 to U5, and a
-review of the ring noise plan and the phase select added V1 to V5. Each row
+review of the ring noise plan and the phase select added V1 to V5, and a review of the bandwidth
+calibration added W1 to W4. Each row
 gives the failing case, its severity, the fix, and the test or run that covers it. Where no test
 covers a finding yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -311,3 +312,35 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - The select and the swallow take effect on the same fb edge.
      - Not built yet. The phase select's transistor case across a wrap and the model's skew sweep
        across a wrap, settled within 2 µs, will cover it.
+   * - W1
+     - One slope at vmid in band 4 misses the slope at each band's lock point, because d ln f /
+       d vctrl falls about 15 % across the window, so Icp·Kvco would be set 8 to 13 % high at tt and
+       N = 13.
+     - serious
+     - Three levels in band 4 give ln f as a quadratic in vctrl, and the chosen band's vmid count
+       places its lock point. The model takes each band's three-point law.
+     - Not built yet. pq_vtoi gives the levels vcalh and vcall (vtoi.sp on ca9fe42: +202 and
+       −252 mV from vmid at tt). The bandwidth row of the model bench will cover it.
+   * - W2
+     - A ±10 % hold of Icp·Kvco/N does not fit the nominal bandwidth row.
+     - serious
+     - The bandwidth within ±6 % of 2.55 MHz, a 6-bit pump code in steps of at most 2.5 %, and
+       256 fb8 periods a level.
+     - In part. icp[5:0] steps by 1.59 to 1.83 % of code 32's current at tt, ss and ff (vtoi.sp on
+       57a1b57, every code). The counts and the bandwidth row are not built yet.
+   * - W3
+     - The NMOS hold switches cannot pass vcalh at ss, −40 °C and 1.71 V, so C1 would be about
+       110 mV short after its wait.
+     - serious
+     - Hold switches that pass every level, and a hold case at each level at that crossing and
+       at ff.
+     - hold.sp's level cases on 2c82c69 (tt, ss, ff and the ss, −40 °C, 1.71 V crossing): with low-threshold
+       transmission gates C1 is within 0.76 mV of each level at the end of a 32-cycle wait, and
+       reaches 1 mV in 0.60 µs at worst (vcalh at that crossing).
+   * - W4
+     - The calibration absorbs the planted V-to-I gain fault, so it escapes.
+     - serious
+     - A circuit fault that the calibration cannot measure (pq_lf's R at twice its length) moves a
+       model row, and the doubled gain stays as a case of its own.
+     - Not built yet. vtoi_gain_doubled still aims at bandwidth_nominal, which holds until the
+       calibration is built.

@@ -67,7 +67,7 @@ probe`), and at 0.75 it did not oscillate at ss and −40 °C.
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of commit d3c04a3, made with `.ci/run` in a
+Every figure below comes from the whole `signoff run` of commit 5eea248, made with `.ci/run` in a
 fresh clone with an empty HOME. pq_ringcore is simulated from its extracted layout (Magic,
 capacitance only, parallel fingers merged) and every other block from its schematic with estimated
 wire loads, so "extracted core" in the table means the drawn core among schematic neighbours. The
@@ -78,31 +78,31 @@ row, which gates nothing, misses its 5 ps at ff.
 
 | row | limit | result | bench, corners, source |
 |---|---|---|---|
-| range_low | at most 500 MHz | 477.1 MHz (ff, −40 °C) | osc, tt, ss, ff at −40 and 125 °C, extracted core |
-| range_high | at least 800 MHz | 839.4 MHz (ss, 125 °C) | osc, as above |
-| band_overlap | at least 10 % | 14.9 % (ss, −40 °C) | osc, as above |
-| phase_margin | at least 55° | 63.0° (ff) | model, tt, ss, ff, from the extracted core's bands |
-| bandwidth_max | at most 5 MHz | 3.01 MHz (ff) | model, tt, ss, ff |
-| bandwidth_nominal | 2.25 to 2.75 MHz | 2.40 MHz | model, tt, N = 13 |
-| lock_time | at most 8 µs | 2.12 µs (ss) | model, tt, ss, ff, worst of N = 10, 13 and 16 |
-| lock_tt_phase | at most 5° | 0.22° | loop, tt, whole IP in lock, extracted core |
+| range_low | at most 500 MHz | 477.2 MHz (ff, −40 °C) | osc, tt, ss, ff at −40 and 125 °C, extracted core |
+| range_high | at least 800 MHz | 838.0 MHz (ss, 125 °C) | osc, as above |
+| band_overlap | at least 10 % | 14.1 % (ss, 125 °C) | osc, as above |
+| phase_margin | at least 55° | 62.5° (ff) | model, tt, ss, ff, from the extracted core's bands |
+| bandwidth_max | at most 5 MHz | 3.15 MHz (ff) | model, tt, ss, ff |
+| bandwidth_nominal | 2.25 to 2.75 MHz | 2.42 MHz | model, tt, N = 13 |
+| lock_time | at most 8 µs | 2.24 µs (ss) | model, tt, ss, ff, worst of N = 10, 13 and 16 |
+| lock_tt_phase | at most 5° | 0.28° | loop, tt, whole IP in lock, extracted core |
 | lock_tt_freq | at most 0.1 % | 0.026 % | loop, as above |
-| lock_phase | at most 5° | 0.37° (ss) | loop, tt, ss, ff, as above |
+| lock_phase | at most 5° | 0.36° (ss) | loop, tt, ss, ff, as above |
 | lock_freq | at most 0.1 % | 0.026 % (tt) | loop, as above |
-| model_agreement | at most 20 % | 2.02 % (ff) | loop, tt, ss, ff, model against the settling run |
-| deterministic_jitter (stretch) | at most 5 ps | 5.52 ps (ff), missed | loop, whole IP in lock, extracted core |
-| random_jitter | at most 12 ps | 19.6 ps, unmet | jitter, ss, extracted core, estimate through the model |
-| ref_spur | at most −35 dBc | −89.8 dBc | spur, ss, transistor detector, pump and filter around the model fitted to the extracted core's gain |
-| ref_spur_stretch | at most −45 dBc | −89.8 dBc | spur, as above |
-| iq_after | at most 1.5° | 0.543° (sample 4) | iq, tt, 8 fixed-seed mismatch samples, extracted core, pq_ctrl through d_cosim |
+| model_agreement | at most 20 % | 2.16 % (ff) | loop, tt, ss, ff, model against the settling run |
+| deterministic_jitter (stretch) | at most 5 ps | 5.54 ps (ff), missed | loop, whole IP in lock, extracted core |
+| random_jitter | at most 12 ps | 18.3 ps, unmet | jitter, ss, extracted core, estimate through the model |
+| ref_spur | at most −35 dBc | −94.1 dBc | spur, ss, transistor detector, pump and filter around the model fitted to the extracted core's gain |
+| ref_spur_stretch | at most −45 dBc | −94.1 dBc | spur, as above |
+| iq_after | at most 1.5° | 0.569° (sample 8) | iq, tt, 8 fixed-seed mismatch samples, extracted core, pq_ctrl through d_cosim |
 | iq_before (stretch) | reported | 0.22 to 2.15° | iq, as above, trim code 16 |
-| power | at most 14 mW | 12.23 mW | power, tt, N = 16 started in lock, extracted core |
+| power | at most 14 mW | 12.22 mW | power, tt, N = 16 started in lock, extracted core |
 | duty | at most 3 % | 0.26 % (ff, 125 °C) | buf, tt, ss, ff at −40 and 125 °C, extracted core |
-| duty_mismatch | at most 3 % | 0.96 % (sample 2) | buf, tt, 8 fixed-seed mismatch samples, extracted core |
+| duty_mismatch | at most 3 % | 0.95 % (sample 2) | buf, tt, 8 fixed-seed mismatch samples, extracted core |
 | logic_bench | 0 failures | 0 of 16 cases | logic, Icarus through d_cosim around the model |
 | logic_reset | 0 unknown bits | 0 | logic, Icarus |
 | logic_routed | 0 violations | 0 | flow, stock sky130hd flow |
-| logic_slack | at least 0 ns | 0.103 ns (hold, fast corner) | flow, slow and fast libraries, 5 % derate |
+| logic_slack | at least 0 ns | 0.084 ns (hold, fast corner) | flow, slow and fast libraries, 5 % derate |
 | ringcore_area (stretch) | reported | 120,412 µm² | the drawn core's bounding box |
 
 The power row holds the analog blocks. The flow estimates pq_ctrl's power at 0.58 mW at its slow
@@ -129,28 +129,28 @@ N = 10, 13 and 16.
 
 | model bench figure | tt | ss | ff |
 |---|---|---|---|
-| Icp at vmid, as pq_top biases the pump | 114.0 µA | 91.4 µA | 142.2 µA |
+| Icp at vmid, as pq_top biases the pump (code 32) | 116.3 µA | 94.1 µA | 144.4 µA |
 | R, C1, C2 of pq_lf | 8.98 kΩ, 60.1 pF, 1.52 pF | 10.75 kΩ, 67.4 pF, 1.71 pF | 7.51 kΩ, 53.1 pF, 1.35 pF |
-| tuning path pole (group delay of pq_vtoi and the ring) | 52.4 MHz | 49.2 MHz | 77.5 MHz |
+| tuning path pole (group delay of pq_vtoi and the ring) | 62.7 MHz | 56.9 MHz | 58.5 MHz |
 | reference edge to half the pump current | 343 ps | 472 ps | 258 ps |
 | d ln f / d ln itune at vmid, bands 0 to 7 | 0.14 to 0.17 | 0.13 to 0.15 | 0.17 to 0.20 |
-| pq_vtoi's itune noise through the loop at N = 16, 10 kHz to 25 MHz | 10.0 ps | 7.1 ps | 5.6 ps |
+| pq_vtoi's itune noise through the loop at N = 16, 10 kHz to 25 MHz | 2.1 ps | 2.8 ps | 2.1 ps |
 | trim step a code, near 800 MHz | −0.343° | −0.256° | −0.402° |
 | pq_iqdet gain | 24.8 mV/° | 25.8 mV/° | 24.4 mV/° |
 | pq_iqdet offset, chop low and high | −4.06, −5.74 mV | −3.38, −10.01 mV | −4.31, −2.74 mV |
 | comparator offset | 1.12 mV | −1.02 mV | −0.12 mV |
 
-Icp is set by pump code 32 (60 units of pq_vtoi's pump mirror) for 2.40 MHz at tt and N = 13, where
-the search picks band 4 at 0.746 V (Kvco 123.0 MHz/V). At the crossing of ss, −40 °C and 1.71 V the
-model bench gives a tuning pole of 45.5 MHz and a least phase margin of 65.2° (`make crossings`'
-model run, `doc/crossings.md`). The tuning pole is the group delay after a 30 mV vctrl step: at tt,
-pq_vtoi's tune gate lags 0.74 ns, the tune master's gate 2.02 ns and vp 2.35 ns, and the frequency
-3.04 ns.
+Icp is set by pump code 32 (60 units of pq_vtoi's pump mirror) for 2.42 MHz at tt and N = 13, where
+the search picks band 4 at 0.741 V (Kvco 122.3 MHz/V). At the crossing of ss, −40 °C and 1.71 V the
+model bench gives a tuning pole of 44.3 MHz and a least phase margin of 65.3° (model bench at that
+crossing on ca9fe42, whose circuits are those of 5eea248; `doc/crossings.md` still holds the
+earlier tune amplifier's run). The tuning pole is the group delay after a 30 mV vctrl step: at tt,
+pq_vtoi's tune gate lags 0.14 ns, itune 0.27 ns, the tune master's gate 1.49 ns and vp 1.82 ns, and
+the frequency 2.54 ns.
 
 The last line is an estimate from a .noise run of pq_vtoi at N = 16's lock point, turned into
 phase noise through the band's gain and the corner's loop by `model/noise.py`. It is printed with no
-row, and on its own it is over the 3.3 ps share that the plan gives pq_vtoi (open item
-`vtoi_noise`). It is highest at tt, where N = 16 locks in band 6 near the bottom of the window.
+row, and it is inside the 3.3 ps share that the plan gives pq_vtoi at every corner.
 
 The osc bench also shows how closely the ring follows its tail in band 7 at vmid, at every corner
 that it runs. Two more transients at vmid ± 0.1 V give d ln f / d ln itune (dlnf_dlni_b7), with
@@ -161,10 +161,10 @@ current to within 1 %, or the bench fails. The ratio of the two is d ln f / d ln
 (dlnf_dlntail_b7), the ring's own law, which sets the spread of Kvco and of the bandwidth over the
 corners. None of the three has a row.
 
-| osc bench, band 7 at vmid (CI run of d3c04a3) | −40 °C | 125 °C |
+| osc bench, band 7 at vmid (CI run of 5eea248) | −40 °C | 125 °C |
 |---|---|---|
-| tt: dlnf_dlni_b7, tune_share_b7, dlnf_dlntail_b7 | 0.171, 0.222, 0.769 | 0.159, 0.221, 0.720 |
-| ss | 0.142, 0.222, 0.642 | 0.146, 0.219, 0.665 |
+| tt: dlnf_dlni_b7, tune_share_b7, dlnf_dlntail_b7 | 0.171, 0.223, 0.767 | 0.159, 0.221, 0.720 |
+| ss | 0.143, 0.223, 0.642 | 0.146, 0.219, 0.664 |
 | ff | 0.200, 0.223, 0.897 | 0.181, 0.225, 0.804 |
 
 The tune legs carry 0.22 of the tail at every corner, so the spread of Kvco over the corners comes
@@ -179,7 +179,7 @@ specification's split at every corner:
   small itune step. It starts with vctrl 50 mV above the lock voltage and the first compared
   divider edge 60° behind, runs 100 reference cycles and prints when the phase error stayed under
   5° and the frequency error under 0.1 % for the last 20 of them (settle_us). That took 1.19 µs
-  at tt, 1.37 µs at ss and 1.05 µs at ff (CI run of d3c04a3), and the settled vctrl agrees with the lock voltage of
+  at tt, 1.35 µs at ss and 1.03 µs at ff (CI run of 5eea248), and the settled vctrl agrees with the lock voltage of
   the open-loop runs to within about 1 mV at every corner (the open-loop figure is printed to the
   millivolt).
 - `model/loop.py`'s time-domain loop (tri-state detector, pump delayed by the measured
@@ -187,8 +187,8 @@ specification's split at every corner:
   phase and vctrl. Icp at the lock voltage, the filter and the pump delay come from block runs at
   the corner, Kvco from the open-loop runs and the tuning pole from the ring's group delay. The
   largest gap between its phase error and the settling run's, edge by edge over the 100 cycles, is
-  printed as a share of the first error (step_err_pct, row model_agreement): 1.16 % at tt,
-  1.23 % at ss and 2.02 % at ff.
+  printed as a share of the first error (step_err_pct, row model_agreement): 1.92 % at tt,
+  2.02 % at ss and 2.16 % at ff.
 - Ten reference cycles of the whole transistor IP, started at the lock voltage with the first
   compared edge 1° behind. The bench checks that every feedback period holds exactly N output
   periods and that the first pump pulse moves vctrl the way that removes the error. The lock rows
@@ -196,8 +196,8 @@ specification's split at every corner:
 
 The spur bench works at ss, where the row is set. It finds the band that reaches 800 MHz with a
 band search at vmid on the extracted core, pq_vtoi and the four pq_buf, and takes two vctrl points
-about the lock estimate, which give Kvco through pq_vtoi (138.1 MHz/V in band 7 at ss in the CI run
-of d3c04a3) and the lock voltage (0.970 V). pq_pfd, pq_cp, pq_lf, pq_hold and pq_vtoi then run on transistors around
+about the lock estimate, which give Kvco through pq_vtoi (135.4 MHz/V in band 7 at ss in the CI run
+of 5eea248) and the lock voltage (0.970 V). pq_pfd, pq_cp, pq_lf, pq_hold and pq_vtoi then run on transistors around
 `model/pq_fbosc.va` fitted to those points, at N = 16 from the lock voltage. Two one-cycle runs aim
 the first compare where the pump settles, and the measured run lasts 30 reference cycles at 25 ps
 steps and a relative tolerance of 1e-5. The mean, a line and the first five harmonics of 50 MHz are
@@ -223,21 +223,21 @@ figures and stays in the row.
 
 | sample | error at code 16, magnitude | trim step a code | comparator offset | final trima, trimb | iq_fail | error after |
 |---|---|---|---|---|---|---|
-| 1 | 0.856° | −0.329° | −8.7 mV | 19, 13 | 0 | 0.320° |
-| 2 | 1.572° | −0.317° | −2.2 mV | 22, 10 | 0 | 0.356° |
-| 3 | 0.538° | −0.350° | 10.5 mV | 16, 16 | 0 | 0.538° |
-| 4 | 0.961° | −0.339° | −15.7 mV | 17, 15 | 0 | 0.543° |
-| 5 | 0.215° | −0.347° | 7.3 mV | 15, 17 | 0 | 0.325° |
-| 6 | 0.807° | −0.336° | 13.9 mV | 18, 14 | 0 | 0.128° |
-| 7 | 2.145° | −0.331° | −9.0 mV | 21, 11 | 0 | 0.508° |
-| 8 | 0.485° | −0.337° | 2.7 mV | 14, 18 | 0 | 0.467° |
+| 1 | 0.866° | −0.329° | −8.7 mV | 19, 13 | 0 | 0.326° |
+| 2 | 1.569° | −0.341° | −2.2 mV | 22, 10 | 0 | 0.494° |
+| 3 | 0.538° | −0.351° | 10.5 mV | 16, 16 | 0 | 0.538° |
+| 4 | 0.962° | −0.339° | −15.7 mV | 17, 15 | 0 | 0.544° |
+| 5 | 0.218° | −0.348° | 7.3 mV | 15, 17 | 0 | 0.322° |
+| 6 | 0.729° | −0.347° | 13.9 mV | 18, 14 | 0 | 0.232° |
+| 7 | 2.146° | −0.331° | −9.0 mV | 21, 11 | 0 | 0.494° |
+| 8 | 0.657° | −0.321° | 2.7 mV | 13, 19 | 0 | 0.569° |
 
-The figures are from the CI run of d3c04a3. The untrimmed error has an rms of 1.1° over the eight
+The figures are from the CI run of 5eea248. The untrimmed error has an rms of 1.1° over the eight
 samples (2.15° at worst), against 1.5° on the first quiet-bias core, whose pairs had less than half the
 gate area, and about 3° on the core before it, whose trim DACs' own diode, loop source and feed
 sink made 92 % of its spread. The trim switches current units from the filtered static line onto
 each cell's tail, and it reaches 16 codes of 0.32 to 0.35° either way, about ±5°, or four times
-that rms. Every sample ends with iq_fail low and at most 0.543° left.
+that rms. Every sample ends with iq_fail low and at most 0.569° left.
 
 The jitter bench estimates random jitter at ss and 800 MHz from simulated sensitivities and device
 noise, because ngspice has no periodic noise analysis. It finds the band and lock voltage as the
@@ -261,28 +261,28 @@ model/loop.py's loop at N = 16, and adds the following sources, each integrated 
   stages (their noise at the switching point over their slew).
 
 The oscillator and bias sources are shaped by 1 − H(f) and the in-loop sources by N·H(f). The
-estimate at ss (band 7, vctrl 0.970 V, Kvco 138.1 MHz/V, Icp 91.4 µA, tuning pole 48.1 MHz,
-bandwidth 2.07 MHz; CI run of d3c04a3) is 19.6 ps against 12 ps, and 17.6 ps with the loop at
-2.55 MHz. The first quiet-bias core gave 30.2 ps (CI run of 6bc0273) and the core before it
-132.1 ps. Every source is set against its share in the architecture's "Shares":
+estimate at ss (band 7, vctrl 0.970 V, Kvco 135.4 MHz/V, Icp 94.1 µA, tuning pole 54.1 MHz,
+bandwidth 2.08 MHz; CI run of 5eea248) is 18.3 ps against 12 ps, and 16.5 ps with the loop at
+2.55 MHz. The resized core with the earlier tune amplifier gave 19.6 ps (CI run of d3c04a3), the
+first quiet-bias core 30.2 ps (CI run of 6bc0273) and the core before it 132.1 ps. Every source is set against its share in the architecture's "Shares":
 
-| share (plan) | source | at 2.07 MHz | at 2.55 MHz |
+| share (plan) | source | at 2.08 MHz | at 2.55 MHz |
 |---|---|---|---|
-| ring (10 ps) | switching devices and loads | 14.9 ps | 13.4 ps |
+| ring (10 ps) | switching devices and loads | 14.8 ps | 13.4 ps |
 | | tail legs (with their switches and resistors) and trim units | 3.0 ps | 2.7 ps |
-| | the share | 15.2 ps | 13.7 ps |
-| pq_vtoi (3.3 ps) | pq_vtoi and vmid | 7.2 ps | 6.5 ps |
+| | the share | 15.1 ps | 13.6 ps |
+| pq_vtoi (3.3 ps) | pq_vtoi and vmid | 2.8 ps | 2.6 ps |
 | tune master (3 ps) | tune master | 5.1 ps | 4.5 ps |
 | replica half-cell (3 ps) | replica half-cell | 8.1 ps | 7.4 ps |
 | replica amplifier, static line and swing reference (2.3 ps) | replica amplifier | 2.1 ps | 2.0 ps |
 | | static master and line | 0.9 ps | 0.8 ps |
 | | swing reference | 0.4 ps | 0.4 ps |
-| | the share | 2.4 ps | 2.2 ps |
+| | the share | 2.4 ps | 2.1 ps |
 | pump and filter resistor (1.5 ps) | pq_cp | 1.1 ps | 1.1 ps |
-| | pq_lf resistor | 0.5 ps | 0.5 ps |
+| | pq_lf resistor | 0.5 ps | 0.4 ps |
 | detector, divider and reference (0.5 ps) | pq_pfd output stages | 0.13 ps | 0.14 ps |
 | | pq_div output stage | 0.15 ps | 0.16 ps |
-| total (11.7 ps) | | 19.6 ps | 17.6 ps |
+| total (11.7 ps) | | 18.3 ps | 16.5 ps |
 
 The slow nodes' d f / d V at this point are +0.51 GHz/V on itune, +3.28 GHz/V on vstat,
 +0.43 GHz/V on vref and −3.15 GHz/V on vp. The ring's share is mostly flicker of the input and
@@ -391,33 +391,31 @@ run, which starts at the lock voltage, gives 0.37° there on the resized core.
 
 ### Cost
 
-The whole `.ci/run` of d3c04a3 in a fresh clone with an empty HOME took 28.3 minutes and
-160.0 CPU-minutes (`/usr/bin/time`, all processes), with the four planted faults, against CI's
-budget of 300 CPU-minutes and 60 minutes, with nothing else running. A second whole run on 136c438, whose
-commits after d3c04a3 change only documents, gave the same figures in 23.5 minutes and
-127.1 CPU-minutes. pigquad's rows took 17.3
-minutes and its three faults 9.1 minutes, and pq_ringcore's whole run 1.2 minutes. The table gives
-the wall time of each run from its folder's time stamps. signoff runs up to eight benches at once,
-so a run's CPU time is close to its wall time, except the flow's, which uses two cores. It starts
-the benches in the order of the rows, which lists the longest first, so the loop bench starts at
-once.
+The whole `.ci/run` of 5eea248 in a fresh clone with an empty HOME took 24.3 minutes and
+135.9 CPU-minutes (`/usr/bin/time`, all processes), with the four planted faults, against CI's
+budget of 300 CPU-minutes and 60 minutes, with nothing else running. pigquad's rows took 15.0
+minutes and its three faults 7.5 minutes, and pq_ringcore's whole run 1.2 minutes. The table
+gives the wall time of each run from its folder's time stamps. signoff runs up to eight benches at
+once, so a run's CPU time is close to its wall time, except the flow's, which uses two cores. It
+starts the benches in the order of the rows, which lists the longest first, so the loop bench
+starts at once.
 
 | bench | runs | wall time of one run | what a run holds |
 |---|---|---|---|
 | layout | 1 | under 1 min | `make layout`: Magic draws and extracts the core, fingers merged |
-| loop | 3 | 9.9 to 14.1 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
-| model | 3 (tt, ss, ff) | 7.0 to 9.2 min | DC sweep, filter admittance, pump delay, 24 band transients (three points a band), tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, three cold starts of pq_ctrl around the behavioural loop |
-| jitter | 1 (ss) | 6.2 min | band search, two tuning points, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, one charge-kick transient, 16 bias points of .noise for every ring network, the split again at 2.55 MHz |
-| power | 1 (tt) | 5.8 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
-| flow | 1 | 3.8 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores |
-| spur | 1 (ss) | 3.0 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
-| osc | 6 (tt, ss, ff at −40 and 125 °C) | 2.2 to 3.7 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 18 transients (the band ends and band 7 at vmid ± 0.1 V), three operating points with cell a's tail metered |
-| iq | 8 (samples at tt) | 2.4 to 3.3 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim, the final code |
-| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.5 to 1.3 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
-| logic | 1 | 1.4 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
-| fault band_leg_wrong_output | 6, as osc | 2.0 to 3.3 min | `make layout` and osc with the patch (band overlap −74.0 to −10.5 %) |
-| fault vtoi_gain_doubled | 1, tt | 7.5 min | model with the patch, judged on bandwidth_nominal (4.00 MHz with the patch) |
-| fault band_compare_inverted | 1, as logic | 1.8 min | logic with the patch |
+| loop | 3 | 9.3 to 12.4 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
+| model | 3 (tt, ss, ff) | 6.2 to 7.6 min | DC sweep, filter admittance, pump delay, 24 band transients (three points a band), tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, three cold starts of pq_ctrl around the behavioural loop |
+| jitter | 1 (ss) | 6.0 min | band search, two tuning points, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, one charge-kick transient, 16 bias points of .noise for every ring network, the split again at 2.55 MHz |
+| power | 1 (tt) | 4.4 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
+| flow | 1 | 4.0 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores |
+| spur | 1 (ss) | 2.6 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
+| osc | 6 (tt, ss, ff at −40 and 125 °C) | 1.8 to 2.9 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 18 transients (the band ends and band 7 at vmid ± 0.1 V), three operating points with cell a's tail metered |
+| iq | 8 (samples at tt) | 1.7 to 2.5 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim, the final code |
+| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.4 to 1.0 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
+| logic | 1 | 1.2 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
+| fault band_leg_wrong_output | 6, as osc | 1.9 to 2.4 min | `make layout` and osc with the patch (band overlap −75.4 to −11.0 %) |
+| fault vtoi_gain_doubled | 1, tt | 5.9 min | model with the patch, judged on bandwidth_nominal (4.09 MHz with the patch) |
+| fault band_compare_inverted | 1, as logic | 1.5 min | logic with the patch |
 | pq_ringcore: DRC, LVS, pex, ring, fault trim_bit_open | 1, 6 and 1 | 1.2 min in all | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction, band 7 at the top of the window, `make gds` with the patch and LVS |
 
 The loop, model and jitter runs are shorter than in the CI run of 6bc0273 (14.8 to 19.4, 11.6 to
@@ -474,7 +472,7 @@ channel's tracks come from a fixed table (the ring nodes interleaved as ip, qp, 
 120 µm resistors are drawn as series segments of at most 40 µm and each gate capacitor as two
 halves, which LVS merges back. The picture above is drawn by `scripts/layout_plot.py` (`make plots`).
 
-| check (`signoff run signoff/pq_ringcore.toml`, CI run of d3c04a3) | result |
+| check (`signoff run signoff/pq_ringcore.toml`, CI run of 5eea248) | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen against `ip/pq_ringcore.sp` and its sub-blocks | match |
@@ -483,13 +481,13 @@ halves, which LVS merges back. The picture above is drawn by `scripts/layout_plo
 
 The ring bench (`pigquad/ring.py`) runs the extracted core in band 7 with vctrl at the top of the
 tuning window, pq_vtoi driving itune and the four pq_buf loaded as on the osc bench
-(top_band_drawn, at least 800 MHz, CI run of d3c04a3):
+(top_band_drawn, at least 800 MHz, CI run of 5eea248):
 
 | corner | −40 °C | 125 °C |
 |---|---|---|
-| tt | 1099.0 MHz | 940.7 MHz |
-| ss | 992.2 MHz | 837.9 MHz |
-| ff | 1265.5 MHz | 1090.5 MHz |
+| tt | 1100.1 MHz | 938.0 MHz |
+| ss | 994.3 MHz | 836.5 MHz |
+| ff | 1264.1 MHz | 1086.0 MHz |
 
 The quiet bias's passives make the core about four times the first drawn core's 28,211 µm²: the bias
 row holds 2.4 mm of res_high_po and 30 pF of gate capacitance, and the tune legs' resistors make the
@@ -618,17 +616,18 @@ and is included only by benches. The drawn ring core has its own configuration,
 ## Release
 
 `signoff run --release` applies the release bars, under which an open item fails. It was not run
-on the resized core. In the CI run of d3c04a3 pigquad's spec group fails on random_jitter alone
-(19.6 ps against 12 ps), with its other 21 items met and the deterministic-jitter stretch row
-printed as missed at ff (5.52 ps against 5 ps), which gates nothing, and pq_ringcore ends in
+on the resized core. In the CI run of 5eea248 pigquad's spec group fails on random_jitter alone
+(18.3 ps against 12 ps), with its other 21 items met and the deterministic-jitter stretch row
+printed as missed at ff (5.54 ps against 5 ps), which gates nothing, and pq_ringcore ends in
 SIGNOFF PASS. A release still lacks random_jitter, which has no out_of_reach record in the locked
 limits (only a change there can give one). Its recorded attempts so far are pq_vtoi's three, which
 lowered pq_vtoi's own share, the quiet common bias with the core redrawn (132.1 to 30.2 ps), and
 the ring's pairs, tails, tune share and replica resized with the core redrawn again (30.2 to
-19.6 ps). What is left is over the architecture's shares in four places: the ring's pairs (14.9 ps
-against the ring's 10 ps), the replica half-cell (8.1 ps against 3 ps), pq_vtoi's input-referred
-noise (7.2 ps against 3.3 ps) and the tune master (5.1 ps against 3 ps), with the bandwidth at ss
-2.07 MHz where the plan assumes 2.55 MHz.
+19.6 ps), and, as the first part of the third attempt, the quieter tune amplifier in pq_vtoi
+(19.6 to 18.3 ps, pq_vtoi's share 7.2 to 2.8 ps). What is left is over the architecture's shares
+in three places: the ring's pairs (14.8 ps against the ring's 10 ps), the replica half-cell (8.1 ps
+against 3 ps) and the tune master (5.1 ps against 3 ps), with the bandwidth at ss 2.08 MHz where
+the plan assumes 2.55 MHz, which the bandwidth calibration is to bring.
 
 The project's own items in `signoff/pending` are block targets of the architecture that a block
 misses at some corner, each with its best figure and the attempts made, and every row of the
@@ -636,8 +635,8 @@ specification that they bear on is met. The detector's lock-window threshold (20
 the phase error at which pq_ctrl declares lock, its reset overlap lies 1.1 ps over its 250 ps at ss
 and −40 °C, vctrl drifts while the reference is missing, the I/Q detector needs 60 ns rather than
 40 ns to settle after a chop toggle at ss, and the buffers' out against outb skew reaches 1.96 ps on
-the mismatch run. pq_vtoi's slope is 7 to 8 % from linear at the window's ends and its noise is over
-its share, d ln f / d ln itune no longer compares with the plan's 0.8 to 1.2, because itune tunes a
+the mismatch run. pq_vtoi's slope is 5.3 % from its mean at the window's top at one crossing, the
+pump's up and down currents differ by 2.6 to 2.7 % at the window's top at the highest pump code, d ln f / d ln itune no longer compares with the plan's 0.8 to 1.2, because itune tunes a
 quarter of the tail, at ff the core's start-up leaves the ring 0.78 % off its settled frequency at
 pq_ctrl's first count, and at ss with low R and C and −40 °C, a crossing, the bands overlap by only
 1.2 %.

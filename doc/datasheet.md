@@ -70,7 +70,7 @@ pq_ctrl (`rtl/`) is clocked by the reference and drives the analog IP's digital 
 
 ## Performance
 
-Every figure below comes from the whole `signoff run` of commit d3c04a3 in a fresh clone
+Every figure below comes from the whole `signoff run` of commit 5eea248 in a fresh clone
 (`.ci/run`), and it is the worst over the corners that the row holds. "Extracted" means the drawn
 ring core, extracted in Magic for capacitance, among the other blocks' schematics with estimated
 wire loads. "Model" means the behavioural loop built from block runs at the same corner.
@@ -80,29 +80,29 @@ attempts, random_jitter, and the deterministic-jitter stretch row misses its goa
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| range_low | at most 500 MHz | 477.1 MHz (ff, −40 °C) | tt, ss, ff at −40 and 125 °C | osc bench, extracted |
-| range_high | at least 800 MHz | 839.4 MHz (ss, 125 °C) | as range_low | osc bench, extracted |
-| band_overlap | at least 10 % | 14.9 % (ss, −40 °C) | as range_low | osc bench, extracted |
-| phase_margin | at least 55° | 63.0° (ff) | tt, ss, ff | model bench, model from extracted bands |
-| bandwidth_max | at most 5 MHz | 3.01 MHz (ff) | tt, ss, ff | model bench, model |
-| bandwidth_nominal | 2.25 to 2.75 MHz | 2.40 MHz | tt, N = 13 | model bench, model |
-| lock_time | at most 8 µs | 2.12 µs (ss) | tt, ss, ff | model bench, model with pq_ctrl |
-| lock_tt_phase, lock_phase | at most 5° | 0.22° (tt), 0.37° (ss) | tt; tt, ss, ff | loop bench, whole IP in lock, extracted |
+| range_low | at most 500 MHz | 477.2 MHz (ff, −40 °C) | tt, ss, ff at −40 and 125 °C | osc bench, extracted |
+| range_high | at least 800 MHz | 838.0 MHz (ss, 125 °C) | as range_low | osc bench, extracted |
+| band_overlap | at least 10 % | 14.1 % (ss, 125 °C) | as range_low | osc bench, extracted |
+| phase_margin | at least 55° | 62.5° (ff) | tt, ss, ff | model bench, model from extracted bands |
+| bandwidth_max | at most 5 MHz | 3.15 MHz (ff) | tt, ss, ff | model bench, model |
+| bandwidth_nominal | 2.25 to 2.75 MHz | 2.42 MHz | tt, N = 13 | model bench, model |
+| lock_time | at most 8 µs | 2.24 µs (ss) | tt, ss, ff | model bench, model with pq_ctrl |
+| lock_tt_phase, lock_phase | at most 5° | 0.28° (tt), 0.36° (ss) | tt; tt, ss, ff | loop bench, whole IP in lock, extracted |
 | lock_tt_freq, lock_freq | at most 0.1 % | 0.026 % (tt), 0.026 % (tt) | tt; tt, ss, ff | loop bench, extracted |
-| model_agreement | at most 20 % | 2.02 % (ff) | tt, ss, ff | loop bench, model against the settling run |
-| deterministic_jitter (stretch) | at most 5 ps | 5.52 ps (ff), missed | tt, ss, ff | loop bench, whole IP in lock, extracted |
-| random_jitter | at most 12 ps | 19.6 ps, unmet | ss | jitter bench, estimate on the extracted core |
-| ref_spur | at most −35 dBc | −89.8 dBc | ss | spur bench, schematic pump and detector with the extracted core's gain |
-| ref_spur_stretch | at most −45 dBc | −89.8 dBc | ss | as ref_spur |
-| iq_after | at most 1.5° | 0.543° (sample 4) | tt, 8 mismatch samples | iq bench, extracted |
+| model_agreement | at most 20 % | 2.16 % (ff) | tt, ss, ff | loop bench, model against the settling run |
+| deterministic_jitter (stretch) | at most 5 ps | 5.54 ps (ff), missed | tt, ss, ff | loop bench, whole IP in lock, extracted |
+| random_jitter | at most 12 ps | 18.3 ps, unmet | ss | jitter bench, estimate on the extracted core |
+| ref_spur | at most −35 dBc | −94.1 dBc | ss | spur bench, schematic pump and detector with the extracted core's gain |
+| ref_spur_stretch | at most −45 dBc | −94.1 dBc | ss | as ref_spur |
+| iq_after | at most 1.5° | 0.569° (sample 8) | tt, 8 mismatch samples | iq bench, extracted |
 | iq_before (stretch) | reported | 0.22 to 2.15° | tt, 8 mismatch samples | iq bench, extracted |
-| power | at most 14 mW | 12.23 mW | tt, 800 MHz | power bench, whole IP, extracted |
+| power | at most 14 mW | 12.22 mW | tt, 800 MHz | power bench, whole IP, extracted |
 | duty | at most 3 % | 0.26 % (ff, 125 °C) | tt, ss, ff at −40 and 125 °C | buf bench, extracted |
-| duty_mismatch | at most 3 % | 0.96 % (sample 2) | tt, 8 mismatch samples | buf bench, extracted |
+| duty_mismatch | at most 3 % | 0.95 % (sample 2) | tt, 8 mismatch samples | buf bench, extracted |
 | logic_bench | 0 failures | 0 of 16 cases | none | logic bench, Icarus through d_cosim |
 | logic_reset | 0 unknown bits | 0 | none | Icarus |
 | logic_routed | 0 violations | 0 | none | flow bench, stock sky130hd flow |
-| logic_slack | at least 0 ns | 0.103 ns | slow and fast libraries, 5 % derate | flow bench |
+| logic_slack | at least 0 ns | 0.084 ns | slow and fast libraries, 5 % derate | flow bench |
 | ringcore_area (stretch) | reported | 120,412 µm² | none | drawn layout |
 
 The controller adds 0.58 to 0.85 mW (the flow's estimate at its slow and fast corners, from default
@@ -112,23 +112,23 @@ switching activity) to the power row. The README describes every bench.
 
 The jitter bench estimates the random jitter at ss (125 °C, 1.71 V), band 7 and N = 16 from the
 extracted core's simulated sensitivities and each device's noise, shaped by the loop and integrated
-from 10 kHz to 25 MHz (CI run of d3c04a3). The loop there runs at 2.07 MHz. The last column repeats the split
+from 10 kHz to 25 MHz (CI run of 5eea248). The loop there runs at 2.08 MHz. The last column repeats the split
 with the pump current set for 2.55 MHz, the bandwidth that the architecture's shares assume.
 
 | source | share | at 2.07 MHz | at 2.55 MHz |
 |---|---|---|---|
-| ring: input and latch pairs, loads | 10 ps with the tail legs | 14.9 ps | 13.4 ps |
+| ring: input and latch pairs, loads | 10 ps with the tail legs | 14.8 ps | 13.4 ps |
 | ring: tail legs, their switches and resistors, trim units | | 3.0 ps | 2.7 ps |
-| pq_vtoi and vmid | 3.3 ps | 7.2 ps | 6.5 ps |
+| pq_vtoi and vmid | 3.3 ps | 2.8 ps | 2.6 ps |
 | tune master | 3 ps | 5.1 ps | 4.5 ps |
 | replica half-cell | 3 ps | 8.1 ps | 7.4 ps |
-| replica amplifier, static line, swing reference | 2.3 ps | 2.4 ps | 2.2 ps |
+| replica amplifier, static line, swing reference | 2.3 ps | 2.4 ps | 2.1 ps |
 | pq_cp and pq_lf's resistor | 1.5 ps | 1.2 ps | 1.2 ps |
 | pq_pfd and pq_div output stages | 0.5 ps | 0.2 ps | 0.2 ps |
-| total | 11.7 ps | 19.6 ps | 17.6 ps |
+| total | 11.7 ps | 18.3 ps | 16.5 ps |
 
-The limit is 12 ps, so the row stands unmet. The ring's pairs, the replica half-cell, pq_vtoi and the
-tune master are over their shares.
+The limit is 12 ps, so the row stands unmet. The ring's pairs, the replica half-cell and the tune
+master are over their shares. pq_vtoi is inside its share since its quieter tune amplifier.
 
 ## Plots
 

@@ -557,6 +557,13 @@ These were met while the ring's pairs, tails and tune legs were resized for the 
   for both cells, so its legs map one to one into the frequency. pq_vtoi's input-referred noise
   and the bandwidth calibration are the parts of the third attempt.
 
+- **The quieter tune amplifier, the third attempt's first part, brought the estimate from 19.6 to
+  18.3 ps** (jitter bench at ss, CI runs of d3c04a3 and 5eea248, extracted core). pq_vtoi's share
+  fell from 7.2 to 2.8 ps, inside its 3.3 ps, because its input-referred noise at 1 MHz fell from
+  215 to 80 nV/√Hz at ss (vtoi bench). The ring (15.1 ps), the replica half-cell (8.1 ps) and the
+  tune master (5.1 ps) are unchanged and still over their shares, and the loop runs at 2.08 MHz
+  where the shares assume 2.55 MHz (16.5 ps there). The bandwidth calibration is the rest of the
+  third attempt.
 - **The common bias of the ring gives 129.9 ps at ss** against its 4 ps share (jitter bench at ss,
   extracted core, band 7). The nodes that move every cell together carry flicker noise into the
   frequency through their measured d f / d V: vbc at 9.06 GHz/V from the replica amplifier and the
