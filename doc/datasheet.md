@@ -135,7 +135,8 @@ master are over their shares. pq_vtoi is inside its share since its quieter tune
 The tuning curves are the model bench's bands at tt, and the lock transient lays the settling run
 at tt over the whole transistor loop of `make loop-full` at tt (extracted core of d080653). The
 phase noise is the jitter bench's estimate at ss by source, after the loop. They were drawn by
-`scripts/plots.py` from a whole `signoff run` of d080653 and that loop-full run.
+`scripts/plots.py` from the CI run of 5eea248 and that loop-full run, which predates the quieter
+tune amplifier.
 
 ![tuning curves](plots/tuning_curves.png)
 
