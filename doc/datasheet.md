@@ -205,31 +205,35 @@ pq_hold buffers the level that lev0 and lev1 pick (vmid, vcalh or vcall) onto pq
 switches, so that charging C1 never disturbs the divider that sets I0 and Icp. The switches are
 transmission gates of low-threshold devices, which pass every level at every corner. A clamp branch,
 off at balance, holds the output near its level while it sinks C1 from a high level. The figures
-come from hold.sp on 2c82c69 (`signoff sim` at tt, ss and ff, schematic, estimated wire loads),
+come from hold.sp on 6ecc828 (`signoff sim` at tt, ss and ff, schematic, estimated wire loads),
 where pq_vtoi, pq_hold, pq_lf and a parked pq_cp drive copies of the ring's degenerated tune master.
 The count window is the first one after the 128-cycle bias wait and the 16 settling cycles (2.98 to
 5.54 µs, with vc_hold raised at 0.1 µs). Each level step starts settled at the level before it in
 the calibration's order (vmid, vcalh, vcall, vmid), and C1's error is taken against the hold level
-at the end of a 32-cycle wait (0.64 µs).
+at the end of a 32-cycle wait (0.64 µs). Settling times are taken against the settled hold level,
+which carries the buffer's offset.
 
 | figure | tt | ss, 125 °C | ff, −40 °C |
 |---|---|---|---|
 | offset of the hold level from vmid | 0.60 mV | 0.63 mV | 0.87 mV |
 | offset of the hold level from vcalh and from vcall | −1.21, 2.91 mV | −1.03, 2.92 mV | −1.05, 3.27 mV |
 | supply current | 50.6 µA | 45.5 µA | 60.3 µA |
-| vctrl within 5 mV of vmid, from C1 at 0 V and 1.55 V | 0.28, 0.23 µs | 0.44, 0.39 µs | 0.18, 0.12 µs |
-| vctrl within 1 mV of vmid, from C1 at 0 V and 1.55 V | 0.35, 0.32 µs | 0.55, 0.58 µs | 0.45, 0.17 µs |
+| vctrl within 5 mV of its level, from C1 at 0 V and 1.55 V | 0.26, 0.18 µs | 0.42, 0.34 µs | 0.16, 0.10 µs |
+| vctrl within 1 mV of its level, from C1 at 0 V and 1.55 V | 0.32, 0.40 µs | 0.54, 0.44 µs | 0.31, 0.32 µs |
 | C1 within 1 mV of the hold level after a step to vcalh, vcall and vmid | 0.33, 0.12, 0.28 µs | 0.50, 0.23, 0.44 µs | 0.21, 0.07, 0.17 µs |
 | C1's error at the end of the wait, at vcalh, vcall and vmid | −0.007, 0.000, 0.007 mV | −0.28, 0.005, −0.12 mV | 0.001, 0.000, 0.001 mV |
 | itune over the count window, from C1 at 0 V and 1.55 V | 100.00, 100.00 % | 100.00, 100.00 % | 100.00, 100.00 % |
 | itune over the count window after a 100 ns supply ramp | 100.00 % | 100.00 % | 100.00 % |
 | itune within 1 % of settled after the ramp starts | 0.57 µs | 0.78 µs | 0.42 µs |
-| overshoot of a 10 mV step, switches open | 6.8 % | 5.9 % | 7.8 % |
+| overshoot of a 10 mV step, switches open | 6.8 % | 5.9 % | 7.7 % |
 
 At ss and −40 °C, 1.71 V, the slowest crossing, the step from vmid to vcalh reaches 1 mV of the hold
-level in 0.60 µs and ends the wait 0.76 mV short, and the discharge from 1.55 V takes 0.29 µs to
-5 mV and 0.71 µs to 1 mV of vmid (hold.sp on 2c82c69 through `benches/crossings.toml`). The hold
-level sits −0.84 mV from vmid there, −2.87 mV from vcalh and 1.67 mV from vcall.
+level in 0.60 µs and ends the wait 0.76 mV short, and the discharge from 1.55 V takes 0.25 µs to
+5 mV and 0.34 µs to 1 mV of its level (hold.sp on 6ecc828 through `benches/crossings.toml`). The
+hold level sits −0.84 mV from vmid there, −2.87 mV from vcalh and 1.67 mV from vcall. At ff,
+125 °C and 1.71 V it sits 1.99 mV from vmid, 0.84 mV from vcalh and 4.13 mV from vcall, and every
+level still ends its wait within 0.01 mV of it. The levels' offsets differ by up to about 4 mV,
+about 1 % of the 0.45 V between vcalh and vcall. Their cause was not isolated.
 
 ### Pump current code
 
