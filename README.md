@@ -393,7 +393,9 @@ run, which starts at the lock voltage, gives 0.37° there on the resized core.
 
 The whole `.ci/run` of 5eea248 in a fresh clone with an empty HOME took 24.3 minutes and
 135.9 CPU-minutes (`/usr/bin/time`, all processes), with the four planted faults, against CI's
-budget of 300 CPU-minutes and 60 minutes, with nothing else running. pigquad's rows took 15.0
+budget of 300 CPU-minutes and 60 minutes, with nothing else running. A second whole run on
+17b92e4, whose commits after 5eea248 change only documents, plots and the open items' text, gave
+the same figures in 23.3 minutes and 130.0 CPU-minutes. In the first run pigquad's rows took 15.0
 minutes and its three faults 7.5 minutes, and pq_ringcore's whole run 1.2 minutes. The table
 gives the wall time of each run from its folder's time stamps. signoff runs up to eight benches at
 once, so a run's CPU time is close to its wall time, except the flow's, which uses two cores. It
