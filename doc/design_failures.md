@@ -382,6 +382,12 @@ present design from hold.sp.
 
 ## Loop and benches
 
+- **pq_ctrl's tied pump code and level stopped every logic case** with d_cosim's "output scheduled
+  with impossible delay" warning at 0.1 ns, because continuous assigns of constants change the
+  outputs at time zero, before d_cosim's first step. icp and lev are now registers set by reset,
+  like vc_hold, and the logic bench passes its 16 cases.
+- **The vtoi bench's p_mw read 1.12 mW at tt** once its pump-code copy shared the block's supply.
+  The copy and its pump now run from their own source, and p_mw is the block's alone (0.49 mW).
 - **wrdata wrote six significant digits**, so edge times near 1 µs lost 10 ps and repeated. The
   benches set `numdgt=12`, and the reader drops time points that ngspice writes twice at
   breakpoints.
