@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/pigquad.toml
 
-.PHONY: all layout gds loop loop-full probe test unit signoff pending osc buf power refstop blocks crossings plots flow
+.PHONY: all layout gds loop loop-full probe test unit signoff pending osc buf power refstop blocks crossings plots flow absorbed
 
 CORNER ?= tt
 JOBS ?= 4
@@ -50,6 +50,15 @@ power: layout
 # pq_ctrl from RTL to GDS through the stock OpenROAD flow on sky130hd
 flow:
 	signoff sim $(CONFIG) flow
+
+# model bench on a copy of the committed tree with the V-to-I gain doubled, which the bandwidth
+# calibration must absorb (its figures are recorded, not judged in CI)
+absorbed: layout
+	rm -rf build/absorbed && mkdir -p build/absorbed/tree/build
+	git archive HEAD | tar -x -C build/absorbed/tree
+	cp -r build/layout build/absorbed/tree/build/
+	cd build/absorbed/tree && patch -p1 -F0 < tests/faults/vtoi_gain_doubled.patch
+	cd build/absorbed/tree && signoff sim $(CONFIG) model --corner $(CORNER) --out $(CURDIR)/build/absorbed/model
 
 # detector and pump with the reference stopped for 200 ns, at the three corners
 refstop: layout

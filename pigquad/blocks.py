@@ -19,6 +19,10 @@ DELAY_FB_LAG = 3e-9                   # fb behind ref in the detector-to-pump de
 FILTER_HIGH_HZ = 10e9
 FILTER_MID_HZ = 1e6
 
+# pump codes
+CODES = range(64)
+CODE_NOMINAL = 32
+
 # pq_vtoi noise analysis
 NOISE_START_HZ = 10e3
 NOISE_STOP_HZ = 26e6          # the last decade point below it is 25.1 MHz, past the band's end
@@ -96,10 +100,10 @@ set numdgt=12
     return require(found, *[f"itune_{index}" for index in range(len(volts))])
 
 
-def dc_sweep(bench, vdd, volts):
+def dc_sweep(bench, vdd, volts, code=CODE_NOMINAL):
     """itune into the ring's mirror master, and the pump's up and down currents, against vctrl.
 
-    The pump is biased by pq_vtoi as in pq_top, and its output is held at vctrl.
+    The pump is biased by pq_vtoi at a pump code, as in pq_top, and its output is held at vctrl.
     """
     deck = bench.deck_head("PIGQUAD itune and pump current against vctrl")
     deck += f"""
@@ -110,7 +114,7 @@ Vupb upb 0 {{vdd}}
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
 Ven en 0 {{vdd}}
-Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
+Xvtoi vdd 0 vctrl itune vmid vcalh vcall {icp_pins(code)} ibcp pq_vtoi
 Xcp vdd 0 up upb dn dnb ibcp en en vctrl pq_cp
 Vsense itune itune_m 0
 {ring_master(bench, "itune_m")}
@@ -347,3 +351,124 @@ def vtoi_noise(bench, vdd, vctrl):
         path.unlink()
     bench.run("vtoi_noise", noise_deck(bench, vctrl))
     return read_noise(path)
+
+
+# Pump code and calibration levels
+
+LEVELS = ("mid", "high", "low")       # vmid, vcalh, vcall, as lev[1:0] = 00, 01, 10 pick them
+LEVEL_START = 200e-9
+LEVEL_STOP = 2.2e-6
+LEVEL_WAIT = 32 / F_REF               # pq_ctrl's hold wait before each count
+LEVEL_SETTLED = 200e-9                # the level is read over the run's last 200 ns
+LEVEL_TAU_FRACTION = math.exp(-3)     # the time constant from the fall to e^-3 of the step
+
+
+def icp_pins(code):
+    """pq_vtoi's icp0 .. icp5 tied for a code."""
+    if code not in CODES:
+        raise ValueError(f"pump code {code} outside 0 to 63")
+    return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(6))
+
+
+def pump_codes(bench, vdd):
+    """The pump's up and down currents at every code, output held at vmid."""
+    deck = bench.deck_head("PIGQUAD pump current at every code")
+    sources = "\n".join(f"Vicp{bit} icp{bit} 0 0" for bit in range(6))
+    deck += f"""
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {{vdd / 2}}
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Ven en 0 {{vdd}}
+{sources}
+Xvtoi vdd 0 vctrl itune vmid vcalh vcall icp0 icp1 icp2 icp3 icp4 icp5 ibcp pq_vtoi
+Xcp vdd 0 up upb dn dnb ibcp en en vctrl pq_cp
+Vsense itune itune_m 0
+{ring_master(bench, "itune_m")}
+.control
+set num_threads=1
+set numdgt=12
+"""
+    states = {"idle": (0, 0), "up": (1, 0), "down": (0, 1)}
+    for code in CODES:
+        deck += "".join(f"alter vicp{bit} dc = {vdd if (code >> bit) & 1 else 0}\n" for bit in range(6))
+        for state, (up_on, down_on) in states.items():
+            deck += (f"alter vup dc = {up_on * vdd}\nalter vupb dc = {vdd - up_on * vdd}\n"
+                     f"alter vdn dc = {down_on * vdd}\nalter vdnb dc = {vdd - down_on * vdd}\nop\n"
+                     f"let {state}_{code} = i(vctrl)\nprint {state}_{code}\n")
+    deck += ".endc\n.end\n"
+    found = figures(bench.run("pump_codes", deck))
+    idle = np.array(require(found, *[f"idle_{code}" for code in CODES]))
+    up = np.array(require(found, *[f"up_{code}" for code in CODES])) - idle
+    down = idle - np.array(require(found, *[f"down_{code}" for code in CODES]))
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise measure.MeasureError("the pump does not source and sink at every code")
+    average = 0.5 * (up + down)
+    if np.any(np.diff(average) <= 0):
+        worst = int(np.argmin(np.diff(average)))
+        raise measure.MeasureError(f"the pump current falls from code {worst} to {worst + 1}")
+    return up, down
+
+
+def level_settling(time, c1, start, wait):
+    """Settled level, time constant and error at the end of the wait, for C1 after a level step.
+
+    The level is C1's mean over the run's last LEVEL_SETTLED. The time constant comes from the
+    last time that the error stood above e^-3 of its value at the step.
+    """
+    time, c1 = np.asarray(time, dtype=float), np.asarray(c1, dtype=float)
+    if time[-1] - start < wait or time[-1] - LEVEL_SETTLED <= start + wait:
+        raise measure.MeasureError("the run ends before the wait and the settled window")
+    level = float(np.mean(c1[time >= time[-1] - LEVEL_SETTLED]))
+    error = c1 - level
+    step = float(np.interp(start, time, error))
+    if abs(step) < 1e-3:
+        raise measure.MeasureError(f"a level step of {step * 1e3:.2f} mV is too small to time")
+    after = time >= start
+    above = np.nonzero(np.abs(error[after]) > abs(step) * LEVEL_TAU_FRACTION)[0]
+    if len(above) == 0:
+        raise measure.MeasureError("C1 never stood above e^-3 of the step after it")
+    crossing = float(time[after][above[-1]])
+    tau = (crossing - start) / -math.log(LEVEL_TAU_FRACTION)
+    if not tau > 0:
+        raise measure.MeasureError("C1 settled before the level stepped")
+    return level, tau, float(np.interp(start + wait, time, error))
+
+
+def hold_levels(bench, vdd):
+    """C1 held at each calibration level through pq_hold, after the step from the level before it.
+
+    Returns {level: (C1's settled voltage, time constant, error at the end of the hold wait)}.
+    """
+    deck = bench.deck_head("PIGQUAD calibration levels through pq_hold")
+    deck += f"""
+.subckt level_path vdd lev0 lev1 vctrl vzero
+Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi
+Xhold vdd 0 vmid vcalh vcall lev0 lev1 vhold pq_hold
+Xlf vctrl 0 vdd vhold vdd pq_lf
+Xcp vdd 0 0 vdd 0 vdd ibcp 0 vdd vctrl pq_cp
+Vzero vzero xlf.vzero 0
+Vsense itune itune_m 0
+{ring_master(bench, "itune_m")}
+.ends level_path
+
+Vdd vdd 0 {{vdd}}
+Vlev_up lev_up 0 PWL(0 0 {LEVEL_START} 0 {LEVEL_START + 50e-12} {{vdd}})
+Vlev_down lev_down 0 PWL(0 {{vdd}} {LEVEL_START} {{vdd}} {LEVEL_START + 50e-12} 0)
+Xhigh vdd lev_up 0 vc_high vz_high level_path
+Xlow vdd lev_down lev_up vc_low vz_low level_path
+Xmid vdd 0 lev_down vc_mid vz_mid level_path
+.control
+set num_threads=1
+tran 2n {LEVEL_STOP} 0 2n
+wrdata hold_levels.txt v(vz_mid) v(vz_high) v(vz_low)
+.endc
+.end
+"""
+    path = bench.folder / "hold_levels.txt"
+    path.unlink(missing_ok=True)
+    bench.run("hold_levels", deck)
+    time, vectors = measure.read_wrdata(path, list(LEVELS))
+    return {level: level_settling(time, vectors[level], LEVEL_START, LEVEL_WAIT) for level in LEVELS}

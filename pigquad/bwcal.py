@@ -14,10 +14,13 @@ vcalh, vcall lies at -r, with r fixed by pq_vtoi's divider, and ln f = ln f_m + 
 
     c = (u_h + u_l / r) / (1 + r),     b = u_h - c.
 
-After band search, the chosen band's count T over 16 fb8 periods at vmid (128 at lock) gives the
-distance of its lock point from vmid in ln f, d = ln(T / 128) ~ 2 (T - 128) / (T + 128). The lock
-point is y = q (1 - g q) with q = d / b and g = c / b (two terms of the root of b y + c y^2 = d), and
-the slope there is s = b + 2 c y. The band's own slope is s times its weight, and the code sets
+The chosen band's count T over 16 fb8 periods at vmid (128 at lock) gives the distance of its lock
+point from vmid in ln f, d = ln(T / 128) ~ 2 (T - 128) / (T + 128). The lock point is y = q (1 - g q)
+with q = d / b and g = c / b (two terms of the root of b y + c y^2 = d), and the slope there is
+s = b + 2 c y. Band search only succeeds with T within 8 of 128, so before the search the law is
+evaluated at T = 120, 128 and 136, and after it s is the quadratic through those three, which
+leaves only a few short steps between the search and the pump (the quadratic is within 0.2 % of
+the direct form over that range). The band's own slope is s times its weight, and the code sets
 (28 + code) units of pump current so that Icp R Kvco / N, which the bandwidth follows, is constant:
 
     28 + code = K / (s w_band),
@@ -57,6 +60,8 @@ CODE_MAX = 63
 K_TARGET = round(2.3506 * ONE)        # units times slope per level step at 2.55 MHz
 SLOPE_MIN = round(0.005 * ONE)        # 0.5 % of ln f a level step, about a sixth of the least law
 G_LIMIT = ONE                         # |c / b| saturates here
+OFFSET_LIMIT = 8                      # band search's tolerance on its count, T - 128
+SPAN_SHIFT = 7                        # 2 OFFSET_LIMIT^2 = 2^7, the quadratic's common denominator
 Q_LIMIT = 4 * ONE                     # |d / b| saturates here, four level steps, past the window
 
 
@@ -73,7 +78,8 @@ def saturate(value, limit=LIMIT):
 
 
 class Law:
-    """The three-level law of band 4 from the four counts, in units of the vcalh step."""
+    """The three-level law of band 4 from the four counts, in units of the vcalh step, and its slope
+    at the lock points of counts 120, 128 and 136."""
 
     def __init__(self, mid_first, high, low, mid_last):
         for count in (mid_first, high, low, mid_last):
@@ -86,14 +92,29 @@ class Law:
         self.b = saturate(self.u_high - self.c)
         self.fail = self.b < SLOPE_MIN
         self.g = 0 if self.fail else saturate(divide(self.c << FRACTION, self.b), G_LIMIT)
+        if self.fail:
+            self.s_mid = self.s_first = self.s_second = 0
+        else:
+            below, self.s_mid, above = (self.slope_at(BAND_COUNT_TARGET + offset)
+                                        for offset in (-OFFSET_LIMIT, 0, OFFSET_LIMIT))
+            self.s_first = saturate(above - below)
+            self.s_second = saturate(above + below - 2 * self.s_mid)
+
+    def slope_at(self, band_count):
+        """The law's slope at the lock point of a band-search count, without the band's weight."""
+        d = saturate(divide((band_count - BAND_COUNT_TARGET) << (FRACTION + 1), band_count + BAND_COUNT_TARGET))
+        q = saturate(divide(d << FRACTION, self.b), Q_LIMIT)
+        y = saturate(q - ((((self.g * q) >> FRACTION) * q) >> FRACTION))
+        return saturate(self.b + ((self.c * y) >> (FRACTION - 1)))
 
 
 def lock_slope(law, band_count, band):
-    """The law's slope at the band's lock point, weighted by the band: s w_band."""
-    d = saturate(divide((band_count - BAND_COUNT_TARGET) << (FRACTION + 1), band_count + BAND_COUNT_TARGET))
-    q = saturate(divide(d << FRACTION, law.b), Q_LIMIT)
-    y = saturate(q - ((((law.g * q) >> FRACTION) * q) >> FRACTION))
-    s = saturate(law.b + ((law.c * y) >> (FRACTION - 1)))
+    """s w_band at the band's lock point, from the quadratic through the three stored slopes.
+
+    The count's offset from 128 saturates at OFFSET_LIMIT, past which band search fails."""
+    offset = max(-OFFSET_LIMIT, min(OFFSET_LIMIT, band_count - BAND_COUNT_TARGET))
+    s = (2 * OFFSET_LIMIT * OFFSET_LIMIT * law.s_mid + OFFSET_LIMIT * offset * law.s_first
+         + offset * offset * law.s_second) >> SPAN_SHIFT
     return (s * BAND_WEIGHT[band]) >> WEIGHT_BITS
 
 
@@ -113,8 +134,12 @@ def pump_code(law, band_count, band):
     return code, False
 
 
-def counts(period_at, n, band_period=None, periods=CAL_PERIODS, f_ref=50e6):
-    """Ideal counts of a tuning law, for tests and the model: period_at maps a level name to the
-    oscillator's period at it (s); the counts are in half reference cycles over `periods` fb8
-    periods, truncated."""
-    return [int(2 * periods * 8 * n * f_ref * period_at(level)) for level in ("mid", "high", "low", "mid")]
+def level_counts(f_mid, f_high, f_low, n, f_ref=50e6, periods=CAL_PERIODS):
+    """The four counts of an oscillator at vmid, vcalh and vcall without edge jitter or phase: half
+    reference cycles over `periods` fb8 periods, truncated."""
+    return [int(2 * periods * 8 * n * f_ref / f) for f in (f_mid, f_high, f_low, f_mid)]
+
+
+def band_count(f_mid, n, f_ref=50e6):
+    """Band search's count of a band at vmid: reference cycles over 16 fb8 periods, rounded."""
+    return int(round(BAND_COUNT_TARGET * n * f_ref / f_mid))

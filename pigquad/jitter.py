@@ -7,12 +7,13 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from pigquad import blocks, measure, phasenoise, pll
+from pigquad import blocks, bwcal, core, measure, phasenoise, pll
 from pigquad.spice import ROOT, Bench, SimulationError, bench_main, progress, read_subcircuits
 
 N_DIV = pll.N_DIV
 F_REF = blocks.F_REF
 F_OUT = N_DIV * F_REF
+CAL_N = 13                            # N from reset, at which pq_ctrl counts the start-up calibration
 ICP_SPAN = 0.02                       # pump currents swept this far either side of the lock voltage
 SOURCE_POINTS_PER_DECADE = 10         # analysis frequencies of the oscillator's and the blocks' noise runs
 PLOT_POINTS = 121
@@ -78,6 +79,7 @@ class OperatingPoint:
     kvco: float
     kvci: float
     itune: float
+    code: int
 
 
 def operating_point(bench):
@@ -95,14 +97,38 @@ def operating_point(bench):
     progress(f"operating point: band {band}, {freqs[0] / 1e6:.2f} MHz at {volts[0]:.3f} V, "
              f"{freqs[1] / 1e6:.2f} MHz at {volts[1]:.3f} V, lock at {vlock:.3f} V, itune {currents[2] * 1e6:.2f} uA, "
              f"Kvco {kvco / 1e6:.1f} MHz/V, Kvci {kvci / 1e12:.3f} MHz/uA")
-    return OperatingPoint(band, vlock, kvco, kvci, currents[2])
+    code = calibrated_code(bench, band)
+    return OperatingPoint(band, vlock, kvco, kvci, currents[2], code)
+
+
+def calibrated_code(bench, band):
+    """The pump code that pq_ctrl's calibration gives at N_DIV in a band.
+
+    Band 4's frequency at the three levels held on C1 through pq_hold gives the start-up counts at
+    N = 13 (the reset value), and the band's frequency at the vmid level gives its band-search
+    count, both without edge phase, as bwcal counts them.
+    """
+    vdd = bench.vdd
+    held = blocks.hold_levels(bench, vdd)
+    levels = [held[level][0] for level in ("mid", "high", "low")]
+    deck, runs = core.tuning_deck(bench, vdd, [(4, volt) for volt in levels] + [(band, levels[0])])
+    bench.run("calibration", deck)
+    f_mid, f_high, f_low, f_band = [core.run_frequency(bench.folder / run, vdd) for _, _, run in runs]
+    law = bwcal.Law(*bwcal.level_counts(f_mid, f_high, f_low, CAL_N, F_REF))
+    code, failed = bwcal.pump_code(law, bwcal.band_count(f_band, N_DIV, F_REF), band)
+    progress(f"calibration: band 4 at {f_low / 1e6:.2f}, {f_mid / 1e6:.2f} and {f_high / 1e6:.2f} MHz "
+             f"at {levels[2]:.4f}, {levels[0]:.4f} and {levels[1]:.4f} V, band {band} at {f_band / 1e6:.2f} MHz, "
+             f"code {code}" + (", bw_fail" if failed else ""))
+    if failed:
+        raise measure.MeasureError(f"the calibration fails at this corner (code {code})")
+    return code
 
 
 def loop_at(bench, point, loop_model):
     """model/loop.py's loop at N_DIV from the block runs at this corner."""
     vdd = bench.vdd
     volts = [point.vlock - ICP_SPAN, point.vlock, point.vlock + ICP_SPAN]
-    _, up, down = blocks.dc_sweep(bench, vdd, volts)
+    _, up, down = blocks.dc_sweep(bench, vdd, volts, point.code)
     r, c1, c2 = blocks.filter_values(bench)
     delay = blocks.pump_delay(bench)
     tau = blocks.path_delay(bench, vdd, point.band, point.vlock)
@@ -154,21 +180,22 @@ def noise_lines(output, source, stop, path, analysis=1):
             f"setplot noise{2 * analysis - 1}", f"wrdata {path} onoise_spectrum"]
 
 
-def biased_pump(bench, refok):
-    """pq_cp biased by pq_vtoi as in pq_top, its output on vctrl, with the ring's master on itune."""
-    return ["Xvtoi vdd 0 vctrl itune vmid vcalh vcall 0 0 0 0 0 vdd ibcp pq_vtoi",
+def biased_pump(bench, refok, code):
+    """pq_cp biased by pq_vtoi at a pump code as in pq_top, its output on vctrl, with the ring's
+    master on itune."""
+    return [f"Xvtoi vdd 0 vctrl itune vmid vcalh vcall {blocks.icp_pins(code)} ibcp pq_vtoi",
             f"Xcp vdd 0 up upb dn dnb ibcp en {refok} vctrl pq_cp",
             "Vsense itune itune_m 0",
             blocks.ring_master(bench, "itune_m")]
 
 
-def pump_noise_deck(bench, vctrl):
+def pump_noise_deck(bench, vctrl, code):
     """.noise of the pump's output current into a held vctrl with both up and down on."""
     lines = [bench.deck_head("PIGQUAD pump output noise in lock"),
              "Vdd vdd 0 {vdd}",
              f"Vctrl vctrl 0 dc {vctrl} ac 1",
              "Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 {vdd}", "Vdnb dnb 0 0", "Ven en 0 {vdd}"]
-    lines += biased_pump(bench, "en")
+    lines += biased_pump(bench, "en", code)
     lines += ["* read the current into vctrl as a voltage",
               "Hsense noise_out 0 Vctrl 1",
               ".control", "set num_threads=1", "set numdgt=12", "op"]
@@ -176,10 +203,10 @@ def pump_noise_deck(bench, vctrl):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def pump_noise(bench, vctrl):
+def pump_noise(bench, vctrl, code):
     """The pump's output noise current (A^2/Hz) while it conducts, at vctrl."""
     path = bench.folder / "pump_noise.txt"
-    bench.run("pump_noise", pump_noise_deck(bench, vctrl))
+    bench.run("pump_noise", pump_noise_deck(bench, vctrl, code))
     freqs, vectors = measure.read_wrdata(path, ["i"])
     if np.any(vectors["i"] < 0):
         raise measure.MeasureError(f"{path}: negative noise density")
@@ -201,7 +228,7 @@ def pulse_widths(time, up, dn, vdd, period):
     return widths
 
 
-def pump_duty(bench, vctrl):
+def pump_duty(bench, vctrl, code):
     """Share of the reference period in which the pump conducts in lock, at vctrl.
 
     ref and fb are the same net, so the detector sees equal edges and both outputs carry the reset
@@ -214,7 +241,7 @@ def pump_duty(bench, vctrl):
              f"Vctrl vctrl 0 {vctrl}",
              "Ven en 0 {vdd}",
              "Xpfd vdd 0 ref ref up upb dn dnb lockwin refok pq_pfd"]
-    lines += biased_pump(bench, "refok")
+    lines += biased_pump(bench, "refok", code)
     lines += [".options method=trap klu", ".control", "set num_threads=1", "set numdgt=12",
               f"tran {WIDTH_STEP} {blocks.REF_DELAY + 2.5 * period} 0 {WIDTH_STEP}",
               "wrdata pulses.txt v(up) v(dn)", ".endc", ".end"]
@@ -232,10 +259,10 @@ def conduction_share(widths, period):
     return max(widths) / period
 
 
-def pump_sources(noise_model, bench, loop, vlock):
-    """The pump's gated output noise and the filter resistor's thermal noise."""
-    freqs, density = pump_noise(bench, vlock)
-    duty = pump_duty(bench, vlock)
+def pump_sources(noise_model, bench, loop, vlock, code):
+    """The pump's gated output noise at a pump code and the filter resistor's thermal noise."""
+    freqs, density = pump_noise(bench, vlock, code)
+    duty = pump_duty(bench, vlock, code)
     resistor = np.full(2, noise_model.resistor_noise(loop.r, bench.temp))
     progress(f"pump noise at 1 MHz {math.sqrt(np.interp(1e6, freqs, density)) * 1e12:.2f} pA/rtHz while on, "
              f"duty {100 * duty:.2f} %, filter resistor {math.sqrt(resistor[0]) * 1e9:.2f} nV/rtHz")
@@ -603,7 +630,7 @@ def main():
 
     # pump, filter resistor, detector and divider
     grid = noise_model.band_grid()
-    in_loop, duty = pump_sources(noise_model, bench, loop, point.vlock)
+    in_loop, duty = pump_sources(noise_model, bench, loop, point.vlock, point.code)
     sources += in_loop
     sources += edge_sources(noise_model, bench, grid)
 
@@ -641,6 +668,7 @@ def main():
         measure.format_figure("kvco_mhz_per_v", point.kvco / 1e6),
         measure.format_figure("kvci_mhz_per_ua", point.kvci / 1e12),
         measure.format_figure("icp_ua", loop.icp * 1e6),
+        measure.format_figure("code", point.code),
         measure.format_figure("pole_mhz", loop.pole_hz / 1e6),
         measure.format_figure("bw_mhz", bandwidth / 1e6),
         measure.format_figure(f"bw{PLAN_SUFFIX}_mhz", plan_bandwidth / 1e6),
