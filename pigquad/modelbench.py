@@ -225,6 +225,7 @@ def main():
     # linear loop at every band and N that reaches its frequency, with the calibrated code
     margins, bandwidths, bw_nominal, noise_point = [], [], None, None
     codes, differences = {}, []
+    kept = []                         # bandwidths where band search can keep the band
     bwcal_codes = range(bwcal.CODE_MAX + 1)
     for n in N_RANGE:
         for band in core.BANDS:
@@ -248,6 +249,9 @@ def main():
             margin, bandwidth = loop_model.phase_margin_deg(loop_n), loop_model.bandwidth_hz(loop_n)
             margins.append(margin)
             bandwidths.append(bandwidth)
+            offset = bwcal.band_count(tuning[band].frequency(levels["mid"]), n, F_REF) - bwcal.BAND_COUNT_TARGET
+            if abs(offset) <= bwcal.OFFSET_LIMIT:
+                kept.append(bandwidth)
             progress(f"band {band} at N {n}: vctrl {vlock:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V, code {code} "
                      f"({source}), Icp {icp * 1e6:.1f} uA, pm {margin:.1f} deg, bw {bandwidth / 1e6:.2f} MHz")
             if n == N_NOMINAL and band == chosen[n]:
@@ -298,7 +302,9 @@ def main():
         progress(f"cold start at N {n}: band {trace.word(cosim.BAND, trace.stop)}, code {calibrated[n][1]}, "
                  f"lock {lock_times[n] * 1e6:.3f} us after the band search")
 
-    errors = [100 * (bandwidth / BANDWIDTH_TARGET - 1) for bandwidth in bandwidths]
+    # The calibration is judged where band search can keep a band: its count within the search's
+    # tolerance of 128 at vmid. Every band that reaches an N is in the margin and bandwidth rows.
+    errors = [100 * (bandwidth / BANDWIDTH_TARGET - 1) for bandwidth in kept]
     lines = [
         measure.format_figure("pm_min_deg", min(margins)),
         measure.format_figure("bw_max_mhz", max(bandwidths) / 1e6),
