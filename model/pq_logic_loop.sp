@@ -1,20 +1,23 @@
 * PIGQUAD behavioural loop for the logic bench
-* The analog IP around pq_ctrl at the typical corner, built from ideal elements and
+* The analog IP around pq_ctrl, built from ideal elements and
 * model/pq_vco.va. Controller pins are XSPICE digital nodes. Every bridge and gate has its delay
 * set, because the XSPICE default is 1 ns. The deck adds the I/Q detector's clocked latency
-* behind cmpraw.
+* behind cmpraw. The pump gives icp_base plus icp_step a code unit, and the hold levels are vmid,
+* vmid + dh (lev0 alone) and vmid - dl (lev1 alone).
 .subckt pq_logic_loop refd iq_offset
 + band2 band1 band0 ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 p3 p2 p1 p0 s div_rst cp_en vc_hold chop
-+ fbd fb8d up dn lockwin refok cmpraw vctrl
-+ params: vdd=1.8 icp=90u rf=9k c1=60p c2=1.5p vmid=0.9 rhold=1k vlow=0.3 vhigh=1.5
++ icp5 icp4 icp3 icp2 icp1 icp0 lev1 lev0 fbd fb8d up dn lockwin refok cmpraw vctrl
++ params: vdd=1.8 icp_base=54.27u icp_step=1.938u rf=9k c1=60p c2=1.5p vmid=0.9 dh=0.1996 dl=0.25
++ rhold_mid=1.8k rhold_high=1.8k rhold_low=1.8k vlow=0.3 vhigh=1.5
 + reset_delay=200p window=280p monitor_step=7.5n lsb=0.31 gain=24m comparator_offset=24m
 
 * bridges and logic levels
 Ain [fb fb8] [fbd fb8d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-Aout [band2 band1 band0 p3 p2 p1 p0 s div_rst vc_hold pump_on chop ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0]
-+ [band2a band1a band0a p3a p2a p1a p0a sa div_rsta vc_holda pump_ona chopa ta4a ta3a ta2a ta1a ta0a
-+ tb4a tb3a tb2a tb1a tb0a] bridge_out
+Aout [band2 band1 band0 p3 p2 p1 p0 s div_rst pump_on chop ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0
++ icp5 icp4 icp3 icp2 icp1 icp0 hold_mid hold_high hold_low]
++ [band2a band1a band0a p3a p2a p1a p0a sa div_rsta pump_ona chopa ta4a ta3a ta2a ta1a ta0a
++ tb4a tb3a tb2a tb1a tb0a icp5a icp4a icp3a icp2a icp1a icp0a hold_mida hold_higha hold_lowa] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
 Aone one pull_up
 .model pull_up d_pullup(load=0)
@@ -52,17 +55,39 @@ Arefok [seen_high seen_low] refok monitor_and
 Apump_on [cp_en refok] pump_on pump_gate
 .model pump_gate d_and(rise_delay=1p fall_delay=1p)
 Adet_out [up dn] [upa dna] bridge_out
-Bpump 0 vctrl I = {icp} * (v(upa) - v(dna)) / {vdd} * v(pump_ona) / {vdd}
+Bcode icp_code 0 V = (32 * v(icp5a) + 16 * v(icp4a) + 8 * v(icp3a) + 4 * v(icp2a) + 2 * v(icp1a)
++ + v(icp0a)) / {vdd}
+Bpump 0 vctrl I = ({icp_base} + {icp_step} * v(icp_code)) * (v(upa) - v(dna)) / {vdd} * v(pump_ona) / {vdd}
 Bclamp vctrl 0 I = 10m * (max(v(vctrl) - {vhigh}, 0) - max({vlow} - v(vctrl), 0))
 
-* filter and vmid hold, with a leak that only gives the operating point a path
+* filter, with a leak that only gives the operating point a path
 Rf vctrl c1_top {rf}
 C1 c1_top 0 {c1}
 C2 vctrl 0 {c2}
 Rleak vctrl mid 1e12
+
+* hold levels and their switches
+* Each level ties C1's top through its own resistance and vctrl through four times it, as pq_lf's
+* switches are sized, so that C1 settles at each level as on the hold bench. lev = 11 ties nothing.
 Vmid mid 0 {vmid}
-Shold vctrl mid vc_holda 0 hold_switch
-.model hold_switch sw(vt={vdd/2} vh=0 ron={rhold} roff=1e12)
+Vhigh high 0 {vmid + dh}
+Vlow low 0 {vmid - dl}
+Ahold_mid [vc_hold ~lev1 ~lev0] hold_mid level_gate
+Ahold_high [vc_hold ~lev1 lev0] hold_high level_gate
+Ahold_low [vc_hold lev1 ~lev0] hold_low level_gate
+.model level_gate d_and(rise_delay=1p fall_delay=1p)
+Smid_c1 c1_top mid hold_mida 0 switch_mid
+Smid_vctrl vctrl mid hold_mida 0 switch_mid_vctrl
+Shigh_c1 c1_top high hold_higha 0 switch_high
+Shigh_vctrl vctrl high hold_higha 0 switch_high_vctrl
+Slow_c1 c1_top low hold_lowa 0 switch_low
+Slow_vctrl vctrl low hold_lowa 0 switch_low_vctrl
+.model switch_mid sw(vt={vdd/2} vh=0 ron={rhold_mid} roff=1e12)
+.model switch_mid_vctrl sw(vt={vdd/2} vh=0 ron={4 * rhold_mid} roff=1e12)
+.model switch_high sw(vt={vdd/2} vh=0 ron={rhold_high} roff=1e12)
+.model switch_high_vctrl sw(vt={vdd/2} vh=0 ron={4 * rhold_high} roff=1e12)
+.model switch_low sw(vt={vdd/2} vh=0 ron={rhold_low} roff=1e12)
+.model switch_low_vctrl sw(vt={vdd/2} vh=0 ron={4 * rhold_low} roff=1e12)
 
 * banded oscillator and divider, on the deck's model card logic_vco
 Nvco vctrl band2a band1a band0a p3a p2a p1a p0a sa div_rsta fb fb8 logic_vco
