@@ -3,11 +3,11 @@
 import math
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import InitVar, dataclass, field
 
 import numpy as np
 
-from pigquad import measure
+from pigquad import bwcal, measure
 from pigquad.measure import MeasureError
 from pigquad.spice import ROOT, SPICEINIT, SimulationError, check_log
 
@@ -18,7 +18,6 @@ RESET_CYCLES = 3
 MAX_STEP = 1e-9
 
 VDD = 1.8
-VMID = 0.9
 
 # I/Q detector
 TRIM_LSB_DEG = 0.31
@@ -29,8 +28,11 @@ COMPARATOR_OFFSET = 24e-3
 N_RESET = 13
 CONTROLLER = {"BIAS_CYCLES": 128, "SETTLE_CYCLES": 16, "COUNT_TIMEOUT": 320, "LOCK_CYCLES": 32,
               "LOCK_TIMEOUT": 4096, "DECISION_CYCLES": 8}
-ADDR_N, ADDR_CONTROL, ADDR_STATUS = 0, 1, 2
-STATUS_N_ERROR, STATUS_CALIBRATING = 3, 5
+ADDR_N, ADDR_CONTROL, ADDR_STATUS, ADDR_ICP = 0, 1, 2, 6
+STATUS_SEARCHING, STATUS_N_ERROR, STATUS_CALIBRATING, STATUS_BW_FAIL = 4, 3, 5, 7
+CONTROL_BANDWIDTH = 0x04
+ICP_BYPASS = 0x80
+CAL_WAIT = 32                         # reference cycles at each level before its count
 
 # lock as judged on fb
 LOCK_PHASE_DEG = 5.0
@@ -52,22 +54,126 @@ CTRL_OUTPUTS = (RDATA + BAND + TRIMA + TRIMB + P_CODE + ["s", "div_rst", "cp_en"
 RECORDED = ["refd", "fbd", "fb8d", "up", "dn", "lockwin", "refok", "iqcmp"] + BUS_PINS + CTRL_OUTPUTS
 
 
+# Tuning laws
+
+WINDOW_EDGE = 0.45                    # V from either rail, the model bench's outer tuning points
+CODE_UNITS = 60                       # units of pump current at code 32
+LEVEL_HIGH, LEVEL_LOW = 0.1109, 0.1389   # vcalh above and vcall below vmid, over vdd
+C1_SETTLE = 100e-9                    # C1's time constant at every hold level, as on the hold bench
+
+# Model bench bands.csv (MHz at 0.45 V, vmid and vdd - 0.45 V), CI run of 5eea248
+BANDS_TT = ((405.879, 438.000, 468.873), (447.666, 484.351, 519.246), (495.671, 537.471, 577.200),
+            (550.937, 598.673, 644.003), (614.543, 669.211, 720.996), (687.798, 750.683, 810.146),
+            (772.456, 844.997, 913.429), (869.778, 953.627, 1032.486))
+BANDS_SS = ((339.016, 361.839, 383.920), (373.850, 399.610, 424.336), (413.889, 442.972, 471.033),
+            (460.148, 493.141, 524.911), (513.527, 551.005, 587.067), (575.233, 617.908, 658.977),
+            (646.528, 695.261, 742.153), (728.634, 784.400, 837.971))
+BANDS_FF = ((477.221, 524.999, 569.946), (526.711, 580.560, 632.091), (583.063, 645.300, 703.844),
+            (647.746, 719.030, 786.117), (722.674, 804.676, 881.456), (807.652, 902.007, 990.627),
+            (905.792, 1015.343, 1117.941), (1017.892, 1145.252, 1264.404))
+
+
+def fit_laws(bands, vdd):
+    """(f at vmid, a, c) of each band, with ln f = ln f_mid + a x + c x^2 exactly through its three
+    points at x = -h, 0 and h, h = vdd / 2 - WINDOW_EDGE."""
+    half = vdd / 2 - WINDOW_EDGE
+    laws = []
+    for low, mid, high in bands:
+        if min(low, mid, high) <= 0:
+            raise ValueError(f"band frequencies {low}, {mid}, {high} MHz must be positive")
+        ln_low, ln_mid, ln_high = (math.log(value * 1e6) for value in (low, mid, high))
+        laws.append((mid * 1e6, (ln_high - ln_low) / (2 * half), (ln_high + ln_low - 2 * ln_mid) / (2 * half ** 2)))
+    return tuple(laws)
+
+
+def hold_resistance(c1, r):
+    """Resistance of C1's hold switch for C1_SETTLE, with vctrl's switch at four times it behind r."""
+    target = C1_SETTLE / c1
+    low, high = 1.0, 1e6
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        parallel = middle * (r + 4 * middle) / (middle + r + 4 * middle)
+        low, high = (middle, high) if parallel < target else (low, middle)
+    return math.sqrt(low * high)
+
+
 @dataclass(frozen=True)
 class LoopModel:
-    """The analog loop's parameters. The defaults are typical-corner figures of the transistor
-    benches; the model bench gives its own from the blocks at each corner."""
-    centres: tuple = (437e6, 503e6, 571e6, 647e6, 736e6, 827e6, 932e6, 1052e6)   # band search at vmid
-    tuning: float = 0.27                # relative frequency change per volt of vctrl
-    tau: float = 1.4e-9                 # tuning lag
-    icp: float = 90e-6
-    r: float = 9e3
-    c1: float = 60e-12
-    c2: float = 1.5e-12
+    """The analog loop's parameters, by default the typical corner's figures of the model bench
+    (CI run of 5eea248).
+
+    A model built from centres and one relative slope (tuning, 1/V) gets that slope in every band
+    and no curvature, and one built from icp gets it at code 32.
+    """
+    laws: tuple = fit_laws(BANDS_TT, VDD)      # (f at vmid, a, c) for each band
+    vdd: float = VDD
+    tau: float = 1.0 / (2 * math.pi * 62.7e6)  # tuning-path pole
+    icp_base: float = bwcal.CODE_BASE * 116.3e-6 / CODE_UNITS
+    icp_step: float = 116.3e-6 / CODE_UNITS
+    r: float = 8.98e3
+    c1: float = 60.1e-12
+    c2: float = 1.52e-12
+    dh: float = LEVEL_HIGH * VDD
+    dl: float = LEVEL_LOW * VDD
+    rhold_mid: float = hold_resistance(60.1e-12, 8.98e3)
+    rhold_high: float = hold_resistance(60.1e-12, 8.98e3)
+    rhold_low: float = hold_resistance(60.1e-12, 8.98e3)
+    centres: InitVar[tuple] = None
+    tuning: InitVar[float] = None
+    icp: InitVar[float] = None
+
+    def __post_init__(self, centres, tuning, icp):
+        if centres is not None:
+            if tuning is None:
+                raise ValueError("centres need a tuning slope")
+            object.__setattr__(self, "laws", tuple((centre, tuning, 0.0) for centre in centres))
+        if icp is not None:
+            object.__setattr__(self, "icp_base", bwcal.CODE_BASE * icp / CODE_UNITS)
+            object.__setattr__(self, "icp_step", icp / CODE_UNITS)
+        if len(self.laws) != 8 or any(len(law) != 3 or law[0] <= 0 for law in self.laws):
+            raise ValueError("a law is (f at vmid, a, c) with f > 0, for each of eight bands")
+
+    @property
+    def vmid(self):
+        return self.vdd / 2
+
+    def frequency(self, band, offset):
+        """Oscillator frequency of a band at vctrl = vmid + offset."""
+        centre, slope, curve = self.laws[band]
+        return centre * math.exp(slope * offset + curve * offset ** 2)
 
     def expected_band(self, n):
-        """Band whose centre at vmid is nearest N f_ref."""
+        """Band whose frequency at vmid is nearest N f_ref."""
         target = n * F_REF
-        return min(range(len(self.centres)), key=lambda band: abs(self.centres[band] - target))
+        return min(range(len(self.laws)), key=lambda band: abs(self.laws[band][0] - target))
+
+    def cal_counts(self, n):
+        """Ideal counts of band 4 at vmid, vcalh, vcall and vmid, in half reference cycles."""
+        periods = {"mid": 0.0, "high": self.dh, "low": -self.dl}
+        return bwcal.counts(lambda level: 1.0 / self.frequency(4, periods[level]), n)
+
+    def band_count(self, n):
+        """Ideal count of the band that the search picks, over 16 fb8 periods at vmid."""
+        return round(bwcal.BAND_COUNT_TARGET * n * F_REF / self.laws[self.expected_band(n)][0])
+
+    def ideal_code(self, n):
+        """(code, bw_fail) of pigquad.bwcal on the ideal counts at N."""
+        return bwcal.pump_code(bwcal.Law(*self.cal_counts(n)), self.band_count(n), self.expected_band(n))
+
+
+def corner_model(bands, vdd, icp, r, c1, c2, pole):
+    """A corner's LoopModel from its bands.csv, supply, Icp at code 32, filter and tuning pole."""
+    resistance = hold_resistance(c1, r)
+    return LoopModel(laws=fit_laws(bands, vdd), vdd=vdd, tau=1.0 / (2 * math.pi * pole),
+                     icp_base=bwcal.CODE_BASE * icp / CODE_UNITS, icp_step=icp / CODE_UNITS, r=r, c1=c1, c2=c2,
+                     dh=LEVEL_HIGH * vdd, dl=LEVEL_LOW * vdd,
+                     rhold_mid=resistance, rhold_high=resistance, rhold_low=resistance)
+
+
+# Slow and fast corners: bands.csv, Icp at code 32, R, C1, C2 and the tuning pole of the model
+# bench at ss and ff (CI run of 5eea248)
+LOOP_SS = corner_model(BANDS_SS, 1.71, 94.1e-6, 10.75e3, 67.4e-12, 1.71e-12, 56.9e6)
+LOOP_FF = corner_model(BANDS_FF, 1.89, 144.4e-6, 7.51e3, 53.1e-12, 1.35e-12, 58.5e6)
 
 
 def iq_error_deg(offset_deg, trima, trimb, lsb=TRIM_LSB_DEG):
@@ -166,6 +272,10 @@ class Trace:
             value = 2 * value + bit
         return value
 
+    def changes(self, name):
+        """Times at which a wire took a value."""
+        return self._signal(name)[0]
+
     def rises(self, name, start=0.0, stop=math.inf):
         times, values = self._signal(name)
         previous = np.concatenate([[0], values[:-1]])
@@ -202,13 +312,18 @@ class Run:
     scale: float = 1.0
     ref_stop: tuple = None                                           # (cycle, cycles without ref)
     ref_step_deg: tuple = None                                       # (cycle, degrees later from then on)
+    bypass: int = None                                               # pump code forced from the bias wait
     loop: LoopModel = field(default_factory=LoopModel)
 
     def schedule(self):
-        """Register writes in cycle order, with N written during the bias wait unless it is N_RESET."""
+        """Register writes in cycle order, with N and the bypass written during the bias wait."""
         writes = list(self.writes)
         if self.n != N_RESET:
             writes.append((RESET_CYCLES + 2, ADDR_N, self.n))
+        if self.bypass is not None:
+            if not 0 <= self.bypass <= bwcal.CODE_MAX:
+                raise SimulationError(f"{self.name}: bypass code {self.bypass} outside 0 to {bwcal.CODE_MAX}")
+            writes.append((RESET_CYCLES + 4, ADDR_ICP, ICP_BYPASS | self.bypass))
         writes.sort()
         if writes and writes[0][0] <= RESET_CYCLES:
             raise SimulationError(f"{self.name}: a write at cycle {writes[0][0]} falls inside reset")
@@ -270,14 +385,15 @@ def offset_at(run, moment):
 
 def deck(run, osdi, vvp, files):
     loop = run.loop
-    centres = " ".join(f"f{band}={centre:.9g}" for band, centre in enumerate(loop.centres))
+    laws = " ".join(f"f{band}={centre:.9g} a{band}={slope:.9g} c{band}={curve:.9g}"
+                    for band, (centre, slope, curve) in enumerate(loop.laws))
     stages = []
     source = "cmpraw"
     for stage in range(1, run.latency + 1):
         target = "iqcmp" if stage == run.latency else f"iqlatency{stage}"
         stages.append(f"Alatency{stage} {source} refd zero zero {target} {target}b latency_flop")
         source = target
-    pins = " ".join(BAND + TRIMA + TRIMB + P_CODE) + " s div_rst cp_en vc_hold chop"
+    pins = " ".join(BAND + TRIMA + TRIMB + P_CODE + ["s", "div_rst", "cp_en", "vc_hold", "chop"] + ICP_CODE + LEVEL)
     return f"""PIGQUAD logic bench, {run.name}
 * pq_ctrl in Icarus through d_cosim, closed around model/pq_logic_loop.sp
 .include {ROOT / "model" / "pq_logic_loop.sp"}
@@ -291,9 +407,11 @@ Viq_offset iq_offset 0 {offset_source(run)}
 Xloop refd iq_offset {pins}
 + fbd fb8d up dn lockwin refok cmpraw vctrl pq_logic_loop
 + lsb={run.trim_lsb:.6g} gain={run.detector_gain:.6g} comparator_offset={run.comparator_offset:.6g}
-+ icp={loop.icp:.6g} rf={loop.r:.6g} c1={loop.c1:.6g} c2={loop.c2:.6g}
-.model logic_vco pq_vco {centres}
-+ kv={loop.tuning:.6g} vmid={VMID} tau={loop.tau:.6g} scale={run.scale} vdd={VDD}
++ vdd={loop.vdd:.6g} vmid={loop.vmid:.6g} icp_base={loop.icp_base:.6g} icp_step={loop.icp_step:.6g}
++ rf={loop.r:.6g} c1={loop.c1:.6g} c2={loop.c2:.6g} dh={loop.dh:.6g} dl={loop.dl:.6g}
++ rhold_mid={loop.rhold_mid:.6g} rhold_high={loop.rhold_high:.6g} rhold_low={loop.rhold_low:.6g}
+.model logic_vco pq_vco {laws}
++ vmid={loop.vmid:.6g} tau={loop.tau:.6g} scale={run.scale} vdd={loop.vdd:.6g}
 
 * I/Q detector latency, clocked by ref
 Azero zero pull_down
@@ -392,6 +510,40 @@ def simulate(run, folder, osdi, vvp):
 def status_valid(run, moment):
     """rdata shows STATUS except in the cycle after each write."""
     return not any(ref_edge(cycle + 1) <= moment <= ref_edge(cycle + 2) + 1e-9 for cycle, _, _ in run.schedule())
+
+
+def status_bit(trace, run, bit, moment):
+    if not status_valid(run, moment):
+        raise MeasureError(f"rdata does not show STATUS at {moment:.4e} s")
+    value = trace.at(f"rdata{bit}", moment)
+    if value < 0:
+        raise MeasureError(f"STATUS bit {bit} is unknown at {moment:.4e} s")
+    return value
+
+
+def bw_fail(trace, run, moment):
+    return status_bit(trace, run, STATUS_BW_FAIL, moment)
+
+
+def applied_code(trace, moment):
+    """Pump code on the icp pins."""
+    return trace.word(ICP_CODE, moment)
+
+
+def levels(trace, start=0.0, stop=math.inf):
+    """(time, lev) at start and at every change of the hold level up to stop; fails on x or z."""
+    moments = sorted({float(moment) for name in LEVEL for moment in trace.changes(name) if start < moment <= stop})
+    found = [(start, trace.word(LEVEL, start))]
+    for moment in moments:
+        value = trace.word(LEVEL, moment)
+        if value != found[-1][1]:
+            found.append((moment, value))
+    return found
+
+
+def level_order(steps):
+    """The hold levels visited, as binary strings of lev[1:0]."""
+    return " ".join(f"{value:02b}" for _, value in steps)
 
 
 def calibrations(trace, run):
