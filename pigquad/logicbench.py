@@ -7,13 +7,15 @@ import re
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from pigquad.cosim import (ADDR_CONTROL, ADDR_N, ADDR_STATUS, BAND, PERIOD, P_CODE, REF_DELAY, STATUS_CALIBRATING,
-                           STATUS_N_ERROR, TRIMA, Run, build, calibrations, cold_start_lock, offset_at, ref_edge,
-                           simulate, status_valid)
+from pigquad.cosim import (ADDR_CONTROL, ADDR_ICP, ADDR_N, ADDR_STATUS, BAND, CAL_WAIT, CONTROL_BANDWIDTH, CONTROLLER,
+                           ICP_CODE, LOCK_HOLD_CYCLES, LOOP_FF, LOOP_SS, N_RESET, PERIOD, P_CODE, REF_DELAY,
+                           RESET_CYCLES, STATUS_CALIBRATING, STATUS_N_ERROR, STATUS_SEARCHING, TRIMA, LoopModel, Run,
+                           applied_code, build, bw_fail, calibrations, cold_start_lock, level_order, levels, lock_time,
+                           offset_at, ref_edge, simulate, status_bit, status_valid)
 from pigquad.measure import MeasureError
 from pigquad.spice import ROOT, SimulationError, bench_main, progress
 
@@ -24,15 +26,6 @@ FB8_WINDOW = 200e-12
 
 
 # Measurements on a trace
-
-def status_bit(trace, run, bit, moment):
-    if not status_valid(run, moment):
-        raise MeasureError(f"rdata does not show STATUS at {moment:.4e} s")
-    value = trace.at(f"rdata{bit}", moment)
-    if value < 0:
-        raise MeasureError(f"STATUS bit {bit} is unknown at {moment:.4e} s")
-    return value
-
 
 def nearest_offsets(edges, ref_edges):
     """Signed time from each edge to its nearest ref edge."""
@@ -74,6 +67,56 @@ def settled_in_lock(trace, run, cycle):
     return None
 
 
+def cycle_of(moment):
+    return round((moment - REF_DELAY) / PERIOD)
+
+
+def status_edges(trace, run, bit, rising, start=0.0):
+    """Rises or falls of a STATUS bit after start, where rdata shows STATUS."""
+    edges = (trace.rises if rising else trace.falls)(f"rdata{bit}", start + 1e-12)
+    return [float(edge) for edge in edges if status_valid(run, edge)]
+
+
+def search_span(trace, run, start=0.0):
+    """(begin, end) of the first band search that begins after start; None for either that is missing."""
+    begins = status_edges(trace, run, STATUS_SEARCHING, True, start)
+    if not begins:
+        return None, None
+    ends = status_edges(trace, run, STATUS_SEARCHING, False, begins[0])
+    return begins[0], (ends[0] if ends else None)
+
+
+def timed_lock(trace, start):
+    """Lock time after start and its note; inf when the loop did not lock."""
+    try:
+        settle = lock_time(trace.rises("refd"), trace.rises("fbd"), start, trace.stop, LOCK_HOLD_CYCLES)
+    except MeasureError as error:
+        return math.inf, f"no lock: {error}"
+    progress(f"lock {settle * 1e6:.3f} us after the band search")
+    return settle, f"lock {settle * 1e6:.2f} us after the band search"
+
+
+def code_cycles(trace, begin, end):
+    """Reference cycles from the band search's end to the pump's release; None if it stays held."""
+    releases = trace.falls("vc_hold", begin)
+    return cycle_of(releases[0]) - cycle_of(end) if len(releases) else None
+
+
+def level_cycles(loop, n):
+    """Estimated reference cycles of each calibration level, its wait and its count."""
+    return [CAL_WAIT + math.ceil(count / 2) for count in loop.cal_counts(n)]
+
+
+def calibrated(loop, n, start):
+    """Estimated cycle by which counts begun at start have given a locked loop with I/Q trimmed."""
+    return start + sum(level_cycles(loop, n)) + AFTER_COUNTS
+
+
+def scaled_law(loop, factor):
+    """The loop with every band's slope and curvature scaled."""
+    return replace(loop, laws=tuple((centre, factor * slope, factor * curve) for centre, slope, curve in loop.laws))
+
+
 # Cases
 
 IN_LOCK = 1100                        # cycle at which cases disturb the locked and calibrated loop
@@ -83,6 +126,14 @@ PHASE_STEP_DEG = 20.0
 STEADY_CYCLES = 300
 TRACKING_REQUESTS = 10
 TRACKING_SPACING = 200
+
+# calibration cases
+BIAS_END = RESET_CYCLES + CONTROLLER["BIAS_CYCLES"]
+AFTER_COUNTS = 2000                   # law, band search, code, lock and I/Q trim after the last count
+CAL_ORDER = "00 01 10 00"
+BYPASS_CODE = LoopModel().ideal_code(N_RESET)[0]
+FORCED_CODE = 20
+STEEP, SHALLOW = 3.0, 0.5             # law scales that put the code past 0 and past 63
 
 
 @dataclass
@@ -253,29 +304,191 @@ def judge_n_refused(run, trace, wave):
     return ok, ", ".join(notes) + f", locked throughout {int(locked)}, {searches(trace, start)} searches"
 
 
+def calibration_figures(run, trace, start, n):
+    """Order of levels, search span, code against bwcal and lock after the first calibration's search."""
+    stop = trace.stop
+    begin, end = search_span(trace, run, start)
+    ideal, ideal_fail = run.loop.ideal_code(n)
+    figures = {"order": level_order(levels(trace, start)), "begin": begin, "end": end, "ideal": ideal,
+               "ideal_fail": ideal_fail, "code": applied_code(trace, stop), "fail": bw_fail(trace, run, stop),
+               "band": trace.word(BAND, stop), "expected": run.loop.expected_band(n), "locked": trace.at("locked", stop)}
+    if end is None:
+        figures.update(settle=math.inf, timing="the band search never ended", code_cycles=None)
+    else:
+        figures["settle"], figures["timing"] = timed_lock(trace, end)
+        figures["code_cycles"] = code_cycles(trace, begin, end)
+    return figures
+
+
+def calibration_note(figures, start_cycle):
+    counts = (f"search from cycle {cycle_of(figures['begin'])} ({cycle_of(figures['begin']) - start_cycle} after the "
+              f"start)" if figures["begin"] is not None else "no search")
+    return (f"levels {figures['order']}, {counts}, code step {figures['code_cycles']} cycles, code {figures['code']} "
+            f"(bwcal {figures['ideal']}{' fail' if figures['ideal_fail'] else ''}), bw_fail {figures['fail']}, "
+            f"band {figures['band']} (expected {figures['expected']}), locked {figures['locked']}, {figures['timing']}")
+
+
+def calibrated_well(figures):
+    return (not figures["ideal_fail"] and abs(figures["code"] - figures["ideal"]) <= 1 and figures["fail"] == 0
+            and figures["band"] == figures["expected"] and figures["locked"] == 1
+            and figures["settle"] <= LOCK_LIMIT_US * 1e-6)
+
+
+def judge_calibration(run, trace, wave):
+    figures = calibration_figures(run, trace, 0.0, run.n)
+    ok = figures["order"] == CAL_ORDER and calibrated_well(figures)
+    return ok, f"N {run.n}, " + calibration_note(figures, BIAS_END)
+
+
+def judge_dead_tuning(run, trace, wave):
+    figures = calibration_figures(run, trace, 0.0, run.n)
+    releases = trace.falls("vc_hold")
+    released = applied_code(trace, releases[0] + PERIOD) if len(releases) else None
+    ok = (figures["order"] == CAL_ORDER and figures["ideal_fail"] and figures["ideal"] == 63
+          and released == 63 and figures["code"] == 63 and figures["fail"] == 1)
+    return ok, f"code at the pump's release {released}, " + calibration_note(figures, BIAS_END)
+
+
+def judge_code_clamp(run, trace, wave):
+    figures = calibration_figures(run, trace, 0.0, run.n)
+    ok = (figures["order"] == CAL_ORDER and figures["ideal_fail"] and figures["code"] == figures["ideal"]
+          and figures["fail"] == 1 and figures["band"] == figures["expected"] and figures["locked"] == 1
+          and figures["settle"] <= LOCK_LIMIT_US * 1e-6)
+    return ok, f"law slope x{run.loop.laws[4][1] / LoopModel().laws[4][1]:g}, " + calibration_note(figures, BIAS_END)
+
+
+def judge_bypass(run, trace, wave):
+    stop = trace.stop
+    order = level_order(levels(trace))
+    applied = ref_edge(BIAS_END)
+    codes = sorted({applied_code(trace, moment) for name in ICP_CODE for moment in trace.changes(name)
+                    if applied <= moment <= stop} | {applied_code(trace, applied)})
+    begin, end = search_span(trace, run)
+    waited = cycle_of(begin) - BIAS_END if begin is not None else None
+    settle, timing = timed_lock(trace, end) if end is not None else (math.inf, "the band search never ended")
+    fail = bw_fail(trace, run, stop)
+    ok = (order == "00" and codes == [run.bypass] and waited is not None and waited <= 4 and fail == 0
+          and trace.at("locked", stop) == 1 and settle <= LOCK_LIMIT_US * 1e-6)
+    return ok, (f"levels {order}, codes {codes} from the bias wait's end (forced {run.bypass}), search "
+                f"{waited} cycles after the bias wait, bw_fail {fail}, locked {trace.at('locked', stop)}, {timing}")
+
+
+def judge_request(run, trace, wave):
+    (cycle, _, _), = run.writes
+    moment = ref_edge(cycle)
+    before = settled_in_lock(trace, run, cycle)
+    if before:
+        return False, before
+    first = applied_code(trace, moment)
+    figures = calibration_figures(run, trace, moment, run.n)
+    dropped = len(trace.falls("locked", moment, moment + 4 * PERIOD)) == 1
+    ok = (level_order(levels(trace)) == CAL_ORDER + CAL_ORDER[2:] and figures["order"] == CAL_ORDER and dropped
+          and searches(trace, moment) == 1 and calibrated_well(figures))
+    return ok, (f"code {first} before the request, locked cleared {int(dropped)}, {searches(trace, moment)} holds, "
+                + calibration_note(figures, cycle))
+
+
+def judge_cal_ref_stop(run, trace, wave):
+    cycle, count = run.ref_stop
+    halt, resume = ref_edge(cycle), ref_edge(cycle + count)
+    halted = trace.word(["lev1", "lev0"], halt)
+    returns = trace.rises("refok", halt)
+    if len(returns) == 0:
+        return False, f"refok never returned, lev {halted:02b} at the stop"
+    figures = calibration_figures(run, trace, float(returns[0]), run.n)
+    order = level_order(levels(trace))
+    ok = (halted == 0b01 and figures["order"] == CAL_ORDER and order == "00 01 " + CAL_ORDER
+          and calibrated_well(figures))
+    return ok, (f"lev {halted:02b} at the stop, refok back {cycle_of(returns[0]) - cycle_of(resume)} cycles after ref, "
+                f"whole order {order}, after it " + calibration_note(figures, cycle_of(returns[0])))
+
+
+def judge_cal_n_write(run, trace, wave):
+    (cycle, _, target), = [write for write in run.writes if write[1] == ADDR_N]
+    moment = ref_edge(cycle)
+    written = trace.word(["lev1", "lev0"], moment)
+    restarts = [step for step in levels(trace, moment) if step[1] == 0]
+    restart = cycle_of(restarts[0][0]) - cycle if restarts else None
+    figures = calibration_figures(run, trace, moment, target)
+    order = level_order(levels(trace))
+    ok = (written == 0b10 and restart is not None and restart <= 4 and order == "00 01 10 " + CAL_ORDER
+          and figures["order"] == CAL_ORDER and n_now(trace, trace.stop) == target and calibrated_well(figures))
+    return ok, (f"lev {written:02b} at the write, vmid again {restart} cycles later, whole order {order}, "
+                f"N {n_now(trace, trace.stop)}, " + calibration_note(figures, cycle))
+
+
+def judge_n_after_cal(run, trace, wave):
+    (cycle, _, target), = run.writes
+    moment = ref_edge(cycle)
+    before = settled_in_lock(trace, run, cycle)
+    if before:
+        return False, before
+    first, (first_ideal, _) = applied_code(trace, moment), run.loop.ideal_code(run.n)
+    figures = calibration_figures(run, trace, moment, target)
+    ok = (level_order(levels(trace)) == CAL_ORDER and figures["order"] == "00" and abs(first - first_ideal) <= 1
+          and searches(trace, moment) == 1 and n_now(trace, trace.stop) == target and calibrated_well(figures))
+    return ok, (f"code {first} at N {run.n} (bwcal {first_ideal}), {searches(trace, moment)} searches, "
+                f"N {n_now(trace, trace.stop)}, " + calibration_note(figures, cycle))
+
+
 def cases():
-    found = [Case(f"cold_start_n{n}", Run(f"cold_start_n{n}", 1100, n=n), judge_cold_start) for n in (10, 13, 16)]
+    found = [Case(f"cold_start_n{n}", Run(f"cold_start_n{n}", 1100, n=n, bypass=BYPASS_CODE), judge_cold_start)
+             for n in (10, 13, 16)]
     found += [
-        Case("iq_fail", Run("iq_fail", 1100, iq_offset=[(0, IQ_FAIL_OFFSET_DEG)]), judge_iq_fail),
-        Case("ref_stop", Run("ref_stop", IN_LOCK + 600, ref_stop=(IN_LOCK, REF_STOP_CYCLES)), judge_ref_stop),
-        Case("dead_ring", Run("dead_ring", 1200, scale=0.0), judge_dead_ring),
-        Case("phase_step", Run("phase_step", IN_LOCK + 600, ref_step_deg=(IN_LOCK, PHASE_STEP_DEG)),
+        Case("iq_fail", Run("iq_fail", 1100, iq_offset=[(0, IQ_FAIL_OFFSET_DEG)], bypass=BYPASS_CODE), judge_iq_fail),
+        Case("ref_stop", Run("ref_stop", IN_LOCK + 600, ref_stop=(IN_LOCK, REF_STOP_CYCLES), bypass=BYPASS_CODE),
+             judge_ref_stop),
+        Case("dead_ring", Run("dead_ring", 1200, scale=0.0, bypass=BYPASS_CODE), judge_dead_ring),
+        Case("phase_step", Run("phase_step", IN_LOCK + 600, ref_step_deg=(IN_LOCK, PHASE_STEP_DEG), bypass=BYPASS_CODE),
              judge_phase_step),
-        Case("steady_lock", Run("steady_lock", IN_LOCK + STEADY_CYCLES), judge_steady),
+        Case("steady_lock", Run("steady_lock", IN_LOCK + STEADY_CYCLES, bypass=BYPASS_CODE), judge_steady),
     ]
     for latency in (2, 3):
         for offset in (3.0, -3.0):
             name = f"iq_{'plus' if offset > 0 else 'minus'}3_latency{latency}"
-            found.append(Case(name, Run(name, 1100, iq_offset=[(0, offset)], latency=latency), judge_iq))
+            found.append(Case(name, Run(name, 1100, iq_offset=[(0, offset)], latency=latency, bypass=BYPASS_CODE),
+                              judge_iq))
     tracking = [(IN_LOCK + k * TRACKING_SPACING, ADDR_CONTROL, 0x01) for k in range(TRACKING_REQUESTS)]
     refusals = [(IN_LOCK, ADDR_N, 9), (IN_LOCK + 10, ADDR_STATUS, 0x08), (IN_LOCK + 20, ADDR_N, 17)]
     found += [
         Case("iq_cmp_offset_large", Run("iq_cmp_offset_large", IN_LOCK + TRACKING_REQUESTS * TRACKING_SPACING,
-                                        iq_offset=[(0, 0.5)], writes=tracking), judge_tracking),
-        Case("n_15_to_16", Run("n_15_to_16", IN_LOCK + 1100, n=15, writes=[(IN_LOCK, ADDR_N, 16)]), judge_n_change),
-        Case("n_16_to_15", Run("n_16_to_15", IN_LOCK + 1100, n=16, writes=[(IN_LOCK, ADDR_N, 15)]), judge_n_change),
-        Case("n_refused", Run("n_refused", IN_LOCK + 200, writes=refusals), judge_n_refused),
+                                        iq_offset=[(0, 0.5)], writes=tracking, bypass=BYPASS_CODE), judge_tracking),
+        Case("n_15_to_16", Run("n_15_to_16", IN_LOCK + 1100, n=15, writes=[(IN_LOCK, ADDR_N, 16)], bypass=BYPASS_CODE),
+             judge_n_change),
+        Case("n_16_to_15", Run("n_16_to_15", IN_LOCK + 1100, n=16, writes=[(IN_LOCK, ADDR_N, 15)], bypass=BYPASS_CODE),
+             judge_n_change),
+        Case("n_refused", Run("n_refused", IN_LOCK + 200, writes=refusals, bypass=BYPASS_CODE), judge_n_refused),
+        Case("bypass", Run("bypass", 1100, bypass=FORCED_CODE), judge_bypass),
     ]
+
+    # Calibrate at each corner's laws, at an N that puts the lock point off vmid
+    typical = LoopModel()
+    for corner, loop, n in (("tt", typical, 13), ("ss", LOOP_SS, 16), ("ff", LOOP_FF, 10)):
+        name = f"calibration_{corner}"
+        found.append(Case(name, Run(name, calibrated(loop, n, BIAS_END), n=n, loop=loop), judge_calibration))
+
+    # Fail the calibration on a dead tuning path and on laws past either end of the code
+    dead = scaled_law(typical, 0.0)
+    found.append(Case("dead_tuning", Run("dead_tuning", calibrated(dead, N_RESET, BIAS_END), loop=dead),
+                      judge_dead_tuning))
+    for label, factor in (("steep", STEEP), ("shallow", SHALLOW)):
+        loop = scaled_law(typical, factor)
+        name = f"code_clamp_{label}"
+        found.append(Case(name, Run(name, calibrated(loop, N_RESET, BIAS_END), loop=loop), judge_code_clamp))
+
+    # Repeat the counts on request, after a reference stop and after an N write
+    in_lock = calibrated(typical, N_RESET, BIAS_END)
+    found.append(Case("bandwidth_request", Run("bandwidth_request", calibrated(typical, N_RESET, in_lock),
+                                               writes=[(in_lock, ADDR_CONTROL, CONTROL_BANDWIDTH)]), judge_request))
+    first, second, third, _ = level_cycles(typical, N_RESET)
+    halt = BIAS_END + first + second // 2
+    found.append(Case("cal_ref_stop", Run("cal_ref_stop", calibrated(typical, N_RESET, halt + REF_STOP_CYCLES),
+                                          ref_stop=(halt, REF_STOP_CYCLES)), judge_cal_ref_stop))
+    written = BIAS_END + first + second + third // 2
+    found.append(Case("cal_n_write", Run("cal_n_write", calibrated(typical, 16, written),
+                                         writes=[(written, ADDR_N, 16)]), judge_cal_n_write))
+    found.append(Case("n_after_cal", Run("n_after_cal", in_lock + AFTER_COUNTS, writes=[(in_lock, ADDR_N, 16)]),
+                      judge_n_after_cal))
     return found
 
 
