@@ -89,7 +89,60 @@ def test_trace_unknown_or_missing_fails():
 
 
 def test_expected_bands():
-    assert [cosim.LoopModel().expected_band(n) for n in (10, 13, 15, 16)] == [1, 3, 4, 5]
+    assert [cosim.LoopModel().expected_band(n) for n in (10, 13, 15, 16)] == [1, 4, 5, 6]
+
+
+@pytest.mark.parametrize("bands, vdd", [(cosim.BANDS_TT, 1.8), (cosim.BANDS_SS, 1.71), (cosim.BANDS_FF, 1.89)])
+def test_laws_pass_through_the_three_points(bands, vdd):
+    laws = cosim.fit_laws(bands, vdd)
+    model = cosim.LoopModel(laws=laws, vdd=vdd)
+    half = vdd / 2 - cosim.WINDOW_EDGE
+    for band, points in enumerate(bands):
+        found = [model.frequency(band, offset) / 1e6 for offset in (-half, 0.0, half)]
+        assert found == pytest.approx(points, rel=1e-12)
+        assert 0.15 < laws[band][1] < 0.22 and -0.04 < laws[band][2] < -0.015
+
+
+def test_law_sets_follow_their_supply():
+    assert cosim.LOOP_SS.vdd == 1.71 and cosim.LOOP_FF.vdd == 1.89
+    assert cosim.LOOP_SS.dh == pytest.approx(0.1109 * 1.71) and cosim.LOOP_FF.dl == pytest.approx(0.1389 * 1.89)
+    assert cosim.LOOP_SS.icp_base + 32 * cosim.LOOP_SS.icp_step == pytest.approx(94.1e-6)
+    typical = cosim.LoopModel()
+    assert typical.icp_base + 32 * typical.icp_step == pytest.approx(116.3e-6)
+    assert typical.icp_base == pytest.approx(28 * typical.icp_step)
+
+
+def test_law_fit_garbled_fails():
+    with pytest.raises(ValueError):
+        cosim.fit_laws(((405.9, 0.0, 468.9),), 1.8)
+    with pytest.raises(ValueError):
+        cosim.LoopModel(laws=cosim.LoopModel().laws[:7])
+    with pytest.raises(ValueError):
+        cosim.LoopModel(centres=(437e6,) * 8)
+
+
+def test_line_law_from_centres_and_icp():
+    model = cosim.LoopModel(centres=tuple(1e8 * (band + 4) for band in range(8)), tuning=0.27, icp=90e-6)
+    assert model.laws[2] == (6e8, 0.27, 0.0)
+    assert model.icp_base + 32 * model.icp_step == pytest.approx(90e-6)
+
+
+@pytest.mark.parametrize("loop", [cosim.LoopModel(), cosim.LOOP_SS, cosim.LOOP_FF])
+def test_c1_settles_at_every_level_in_100_ns(loop):
+    for resistance in (loop.rhold_mid, loop.rhold_high, loop.rhold_low):
+        parallel = resistance * (loop.r + 4 * resistance) / (5 * resistance + loop.r)
+        assert loop.c1 * parallel == pytest.approx(cosim.C1_SETTLE, rel=1e-6)
+
+
+def test_ideal_codes():
+    typical = cosim.LoopModel()
+    assert typical.cal_counts(13) == [3978, 3843, 4165, 3978]
+    assert typical.band_count(13) == 124
+    assert typical.ideal_code(13) == (35, False)
+    assert bench.BYPASS_CODE == 35
+    assert bench.scaled_law(typical, bench.STEEP).ideal_code(13) == (0, True)
+    assert bench.scaled_law(typical, bench.SHALLOW).ideal_code(13) == (63, True)
+    assert bench.scaled_law(typical, 0.0).ideal_code(13) == (63, True)
 
 
 def test_iq_error_sign():
@@ -166,3 +219,146 @@ def test_bus_writes_and_status_window():
         cosim.Run("overlap", 100, writes=[(50, 1, 1), (51, 1, 1)]).schedule()
     with pytest.raises(bench.SimulationError):
         cosim.Run("early", 100, writes=[(2, 1, 1)]).schedule()
+
+
+# Deck, bypass write and calibration helpers
+
+FILES = {"ref": "r.txt", "bus": "b.txt", "vcd": "v.vcd", "wave": "w.txt"}
+
+
+def joined_lines(text):
+    """SPICE lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def test_deck_connects_every_loop_pin():
+    library = joined_lines((cosim.ROOT / "model" / "pq_logic_loop.sp").read_text())
+    subckt = next(line for line in library if line.startswith(".subckt pq_logic_loop")).split()
+    pins = subckt[2:subckt.index("params:")]
+    deck = joined_lines(cosim.deck(cosim.Run("deck", 100, loop=cosim.LOOP_SS), "v.osdi", "c.vvp", FILES))
+    instance = next(line for line in deck if line.startswith("Xloop")).split()
+    assert instance[1:len(pins) + 1] == pins
+    assert instance[len(pins) + 1] == "pq_logic_loop"
+    for name, pin in zip(cosim.ICP_CODE + cosim.LEVEL, [f"icp{bit}" for bit in range(5, -1, -1)] + ["lev1", "lev0"]):
+        assert instance[1 + pins.index(pin)] == name
+    assert "vdd=1.71" in instance and "vmid=0.855" in instance
+
+
+def test_deck_carries_every_law():
+    loop = cosim.LOOP_FF
+    deck = joined_lines(cosim.deck(cosim.Run("deck", 100, loop=loop), "v.osdi", "c.vvp", FILES))
+    card = next(line for line in deck if line.startswith(".model logic_vco pq_vco")).split()
+    values = dict(word.split("=") for word in card[3:])
+    for band, (centre, slope, curve) in enumerate(loop.laws):
+        assert float(values[f"f{band}"]) == pytest.approx(centre, rel=1e-8)
+        assert float(values[f"a{band}"]) == pytest.approx(slope, rel=1e-8)
+        assert float(values[f"c{band}"]) == pytest.approx(curve, rel=1e-8)
+    assert float(values["vmid"]) == pytest.approx(0.945) and "kv" not in values
+    source = (cosim.ROOT / "model" / "pq_vco.va").read_text()
+    for name in values:
+        if name[0] in "fac" and name[1:].isdigit():
+            assert f"parameter real {name} =" in source
+
+
+def test_bypass_write_follows_the_n_write():
+    run = cosim.Run("bypass", 100, n=16, bypass=20)
+    assert run.schedule() == [(cosim.RESET_CYCLES + 2, cosim.ADDR_N, 16),
+                              (cosim.RESET_CYCLES + 4, cosim.ADDR_ICP, 0x80 | 20)]
+    rows = cosim.bus_file(run).splitlines()[1:]
+    assert rows[4].split()[1:] == ["1s", "1s", "1s", "0s", "1s", "0s", "0s", "1s", "0s", "1s", "0s", "0s", "1s"]
+    assert cosim.Run("plain", 100).schedule() == []
+    assert cosim.Run("zero", 100, bypass=0).schedule() == [(cosim.RESET_CYCLES + 4, cosim.ADDR_ICP, 0x80)]
+    for code in (-1, 64):
+        with pytest.raises(bench.SimulationError):
+            cosim.Run("range", 100, bypass=code).schedule()
+    with pytest.raises(bench.SimulationError):
+        cosim.Run("crowded", 100, bypass=20, writes=[(cosim.RESET_CYCLES + 5, 1, 1)]).schedule()
+
+
+def vcd_of(waves, scale="1 ps"):
+    """VCD text from {name: [(time in ps, value)]}."""
+    codes = {name: chr(33 + index) for index, name in enumerate(waves)}
+    lines = [f"$timescale {scale} $end"] + [f"$var wire 1 {codes[name]} {name} $end" for name in waves]
+    lines.append("$enddefinitions $end")
+    changes = sorted((moment, codes[name], value) for name, wave in waves.items() for moment, value in wave)
+    now = None
+    for moment, code, value in changes:
+        if moment != now:
+            lines.append(f"#{moment}")
+            now = moment
+        lines.append(f"{value}{code}")
+    return "\n".join(lines) + "\n"
+
+
+def calibration_trace():
+    """A calibration from cycle 131: vmid, vcalh, vcall, vmid, then a search and code 35 with bw_fail low."""
+    edge = [round(cosim.ref_edge(cycle) * 1e12) for cycle in range(0, 400)]
+    waves = {"lev1": [(0, 0), (edge[200], 1), (edge[250], 0)], "lev0": [(0, 0), (edge[150], 1), (edge[200], 0)],
+             "rdata7": [(0, 0)], "rdata4": [(0, 0), (edge[301], 1), (edge[340], 0)],
+             "vc_hold": [(0, 1), (edge[360], 0)]}
+    for bit in range(6):
+        waves[f"icp{bit}"] = [(0, (32 >> bit) & 1), (edge[355], (35 >> bit) & 1)]
+    return cosim.Trace(cosim.parse_vcd(vcd_of(waves)), cosim.ref_edge(399))
+
+
+def test_levels_and_code_helpers():
+    wires = calibration_trace()
+    run = cosim.Run("cal", 399)
+    steps = cosim.levels(wires)
+    assert [value for _, value in steps] == [0, 1, 2, 0]
+    assert steps[1][0] == pytest.approx(cosim.ref_edge(150))
+    assert cosim.level_order(steps) == "00 01 10 00"
+    assert cosim.level_order(cosim.levels(wires, cosim.ref_edge(210))) == "10 00"
+    assert cosim.applied_code(wires, cosim.ref_edge(300)) == 32
+    assert cosim.applied_code(wires, cosim.ref_edge(356)) == 35
+    assert cosim.bw_fail(wires, run, cosim.ref_edge(390)) == 0
+    assert bench.search_span(wires, run) == pytest.approx((cosim.ref_edge(301), cosim.ref_edge(340)))
+    assert bench.search_span(wires, run, cosim.ref_edge(341)) == (None, None)
+    assert bench.code_cycles(wires, cosim.ref_edge(301), cosim.ref_edge(340)) == 20
+
+
+def test_level_change_at_the_window_start_is_not_counted_twice():
+    wires = calibration_trace()
+    steps = cosim.levels(wires, cosim.ref_edge(150))
+    assert cosim.level_order(steps) == "01 10 00"
+
+
+def test_calibration_helpers_fail_on_missing_or_unknown_wires():
+    run = cosim.Run("cal", 399, writes=[(100, cosim.ADDR_CONTROL, 4)])
+    edge = round(cosim.ref_edge(120) * 1e12)
+    waves = {"lev1": [(0, 0), (edge, 1)], "lev0": [(0, 0), (edge, "x")], "rdata7": [(0, 0), (edge, "x")]}
+    for bit in range(6):
+        waves[f"icp{bit}"] = [(0, 0), (edge, "z" if bit == 3 else 1)]
+    wires = cosim.Trace(cosim.parse_vcd(vcd_of(waves)), cosim.ref_edge(200))
+    with pytest.raises(MeasureError):
+        cosim.levels(wires)
+    with pytest.raises(MeasureError):
+        cosim.applied_code(wires, cosim.ref_edge(150))
+    with pytest.raises(MeasureError):
+        cosim.bw_fail(wires, run, cosim.ref_edge(150))
+    with pytest.raises(MeasureError):
+        cosim.bw_fail(wires, run, cosim.ref_edge(101) + 1e-9)
+    del waves["lev1"]
+    with pytest.raises(MeasureError):
+        cosim.levels(cosim.Trace(cosim.parse_vcd(vcd_of(waves)), cosim.ref_edge(200)))
+
+
+def test_calibration_cases_are_aimed():
+    found = {case.name: case for case in bench.cases()}
+    bypassed = [name for name, case in found.items() if case.run.bypass is not None]
+    calibrating = {"calibration_tt", "calibration_ss", "calibration_ff", "dead_tuning", "code_clamp_steep",
+                   "code_clamp_shallow", "bandwidth_request", "cal_ref_stop", "cal_n_write", "n_after_cal"}
+    assert set(found) - set(bypassed) == calibrating
+    assert found["bypass"].run.bypass == bench.FORCED_CODE != bench.BYPASS_CODE
+    typical = cosim.LoopModel()
+    first, second, third, _ = bench.level_cycles(typical, 13)
+    halt = found["cal_ref_stop"].run.ref_stop[0]
+    assert bench.BIAS_END + first + bench.CAL_WAIT < halt < bench.BIAS_END + first + second
+    written = found["cal_n_write"].run.writes[0][0]
+    assert bench.BIAS_END + first + second + bench.CAL_WAIT < written < bench.BIAS_END + first + second + third
