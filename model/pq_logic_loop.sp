@@ -69,6 +69,8 @@ Rleak vctrl mid 1e12
 * hold levels and their switches
 * Each level ties C1's top through its own resistance and vctrl through four times it, as pq_lf's
 * switches are sized, so that C1 settles at each level as on the hold bench. lev = 11 ties nothing.
+* The switches are conductances that follow their bridged gate, because sw switches closing on
+* vc_hold's first edge stopped the ss run at 1 ns with a time step too small.
 Vmid mid 0 {vmid}
 Vhigh high 0 {vmid + dh}
 Vlow low 0 {vmid - dl}
@@ -76,18 +78,12 @@ Ahold_mid [vc_hold ~lev1 ~lev0] hold_mid level_gate
 Ahold_high [vc_hold ~lev1 lev0] hold_high level_gate
 Ahold_low [vc_hold lev1 ~lev0] hold_low level_gate
 .model level_gate d_and(rise_delay=1p fall_delay=1p)
-Smid_c1 c1_top mid hold_mida 0 switch_mid
-Smid_vctrl vctrl mid hold_mida 0 switch_mid_vctrl
-Shigh_c1 c1_top high hold_higha 0 switch_high
-Shigh_vctrl vctrl high hold_higha 0 switch_high_vctrl
-Slow_c1 c1_top low hold_lowa 0 switch_low
-Slow_vctrl vctrl low hold_lowa 0 switch_low_vctrl
-.model switch_mid sw(vt={vdd/2} vh=0 ron={rhold_mid} roff=1e12)
-.model switch_mid_vctrl sw(vt={vdd/2} vh=0 ron={4 * rhold_mid} roff=1e12)
-.model switch_high sw(vt={vdd/2} vh=0 ron={rhold_high} roff=1e12)
-.model switch_high_vctrl sw(vt={vdd/2} vh=0 ron={4 * rhold_high} roff=1e12)
-.model switch_low sw(vt={vdd/2} vh=0 ron={rhold_low} roff=1e12)
-.model switch_low_vctrl sw(vt={vdd/2} vh=0 ron={4 * rhold_low} roff=1e12)
+Bmid_c1 c1_top mid I = (v(c1_top) - v(mid)) * v(hold_mida) / ({vdd} * {rhold_mid})
+Bmid_vctrl vctrl mid I = (v(vctrl) - v(mid)) * v(hold_mida) / ({vdd} * 4 * {rhold_mid})
+Bhigh_c1 c1_top high I = (v(c1_top) - v(high)) * v(hold_higha) / ({vdd} * {rhold_high})
+Bhigh_vctrl vctrl high I = (v(vctrl) - v(high)) * v(hold_higha) / ({vdd} * 4 * {rhold_high})
+Blow_c1 c1_top low I = (v(c1_top) - v(low)) * v(hold_lowa) / ({vdd} * {rhold_low})
+Blow_vctrl vctrl low I = (v(vctrl) - v(low)) * v(hold_lowa) / ({vdd} * 4 * {rhold_low})
 
 * banded oscillator and divider, on the deck's model card logic_vco
 Nvco vctrl band2a band1a band0a p3a p2a p1a p0a sa div_rsta fb fb8 logic_vco

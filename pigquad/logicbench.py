@@ -129,7 +129,7 @@ TRACKING_SPACING = 200
 
 # calibration cases
 BIAS_END = RESET_CYCLES + CONTROLLER["BIAS_CYCLES"]
-AFTER_COUNTS = 2000                   # law, band search, code, lock and I/Q trim after the last count
+AFTER_COUNTS = 1600                   # law, band search, code, lock and I/Q trim after the last count
 CAL_ORDER = "00 01 10 00"
 BYPASS_CODE = LoopModel().ideal_code(N_RESET)[0]
 FORCED_CODE = 20
@@ -384,37 +384,47 @@ def judge_request(run, trace, wave):
     dropped = len(trace.falls("locked", moment, moment + 4 * PERIOD)) == 1
     ok = (level_order(levels(trace)) == CAL_ORDER + CAL_ORDER[2:] and figures["order"] == CAL_ORDER and dropped
           and searches(trace, moment) == 1 and calibrated_well(figures))
-    return ok, (f"code {first} before the request, locked cleared {int(dropped)}, {searches(trace, moment)} holds, "
-                + calibration_note(figures, cycle))
+    return ok, (f"code {first} before the request, locked cleared {int(dropped)}, "
+                f"{searches(trace, moment)} vc_hold rises, " + calibration_note(figures, cycle))
+
+
+def restart_after(trace, moment):
+    """First time at or after moment at which lev shows vmid, or None."""
+    restarts = [step for step, value in levels(trace, moment) if value == 0]
+    return restarts[0] if restarts else None
 
 
 def judge_cal_ref_stop(run, trace, wave):
     cycle, count = run.ref_stop
-    halt, resume = ref_edge(cycle), ref_edge(cycle + count)
+    halt = ref_edge(cycle)
     halted = trace.word(["lev1", "lev0"], halt)
-    returns = trace.rises("refok", halt)
-    if len(returns) == 0:
-        return False, f"refok never returned, lev {halted:02b} at the stop"
-    figures = calibration_figures(run, trace, float(returns[0]), run.n)
+    refok_low = len(trace.falls("refok", halt, ref_edge(cycle + count))) > 0
+    restart = restart_after(trace, halt)
+    if restart is None:
+        return False, f"lev {halted:02b} at the stop, refok fell {int(refok_low)}, and the counts never restarted"
+    late = cycle_of(restart) - (cycle + count)
+    figures = calibration_figures(run, trace, restart, run.n)
     order = level_order(levels(trace))
-    ok = (halted == 0b01 and figures["order"] == CAL_ORDER and order == "00 01 " + CAL_ORDER
-          and calibrated_well(figures))
-    return ok, (f"lev {halted:02b} at the stop, refok back {cycle_of(returns[0]) - cycle_of(resume)} cycles after ref, "
-                f"whole order {order}, after it " + calibration_note(figures, cycle_of(returns[0])))
+    ok = (halted == 0b01 and refok_low and 0 <= late <= 4 and figures["order"] == CAL_ORDER
+          and order == "00 01 " + CAL_ORDER and calibrated_well(figures))
+    return ok, (f"lev {halted:02b} at the stop, refok fell {int(refok_low)}, vmid again {late} cycles after ref "
+                f"resumed, whole order {order}, after it " + calibration_note(figures, cycle_of(restart)))
 
 
 def judge_cal_n_write(run, trace, wave):
     (cycle, _, target), = [write for write in run.writes if write[1] == ADDR_N]
     moment = ref_edge(cycle)
     written = trace.word(["lev1", "lev0"], moment)
-    restarts = [step for step in levels(trace, moment) if step[1] == 0]
-    restart = cycle_of(restarts[0][0]) - cycle if restarts else None
-    figures = calibration_figures(run, trace, moment, target)
+    restart = restart_after(trace, moment)
+    if restart is None:
+        return False, f"lev {written:02b} at the write, and the counts never restarted"
+    late = cycle_of(restart) - cycle
+    figures = calibration_figures(run, trace, restart, target)
     order = level_order(levels(trace))
-    ok = (written == 0b10 and restart is not None and restart <= 4 and order == "00 01 10 " + CAL_ORDER
-          and figures["order"] == CAL_ORDER and n_now(trace, trace.stop) == target and calibrated_well(figures))
-    return ok, (f"lev {written:02b} at the write, vmid again {restart} cycles later, whole order {order}, "
-                f"N {n_now(trace, trace.stop)}, " + calibration_note(figures, cycle))
+    ok = (written == 0b10 and late <= 4 and order == "00 01 10 " + CAL_ORDER and figures["order"] == CAL_ORDER
+          and n_now(trace, trace.stop) == target and calibrated_well(figures))
+    return ok, (f"lev {written:02b} at the write, vmid again {late} cycles later, whole order {order}, "
+                f"N {n_now(trace, trace.stop)}, after it " + calibration_note(figures, cycle_of(restart)))
 
 
 def judge_n_after_cal(run, trace, wave):
