@@ -11,11 +11,12 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from pigquad.cosim import (ADDR_CONTROL, ADDR_ICP, ADDR_N, ADDR_STATUS, BAND, CAL_WAIT, CONTROL_BANDWIDTH, CONTROLLER,
+from pigquad.cosim import (ADDR_CONTROL, ADDR_N, ADDR_STATUS, BAND, CAL_WAIT, CONTROL_BANDWIDTH, CONTROLLER,
                            ICP_CODE, LOCK_HOLD_CYCLES, LOOP_FF, LOOP_SS, N_RESET, PERIOD, P_CODE, REF_DELAY,
                            RESET_CYCLES, STATUS_CALIBRATING, STATUS_N_ERROR, STATUS_SEARCHING, TRIMA, LoopModel, Run,
                            applied_code, build, bw_fail, calibrations, cold_start_lock, level_order, levels, lock_time,
                            offset_at, ref_edge, simulate, status_bit, status_valid)
+from pigquad.bwcal import CODE_MAX
 from pigquad.measure import MeasureError
 from pigquad.spice import ROOT, SimulationError, bench_main, progress
 
@@ -344,8 +345,8 @@ def judge_dead_tuning(run, trace, wave):
     figures = calibration_figures(run, trace, 0.0, run.n)
     releases = trace.falls("vc_hold")
     released = applied_code(trace, releases[0] + PERIOD) if len(releases) else None
-    ok = (figures["order"] == CAL_ORDER and figures["ideal_fail"] and figures["ideal"] == 63
-          and released == 63 and figures["code"] == 63 and figures["fail"] == 1)
+    ok = (figures["order"] == CAL_ORDER and figures["ideal_fail"] and figures["ideal"] == CODE_MAX
+          and released == CODE_MAX and figures["code"] == CODE_MAX and figures["fail"] == 1)
     return ok, f"code at the pump's release {released}, " + calibration_note(figures, BIAS_END)
 
 
