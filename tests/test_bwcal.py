@@ -1,0 +1,238 @@
+"""The bandwidth calibration's reference arithmetic, and pq_ctrl_bwcal in Icarus against it."""
+
+import math
+import random
+import shutil
+import subprocess
+
+import pytest
+
+from pigquad import bwcal
+from pigquad.spice import ROOT
+
+ONE = bwcal.ONE
+RATIO = bwcal.LEVEL_RATIO
+N_VALUES = range(10, 17)
+
+
+def law_counts(f_mid, slope, curve, n, drift=0.0):
+    """Counts of ln f = ln f_mid + slope y + curve y^2 with y = 1 at vcalh and -r at vcall."""
+    frequency = {
+        "mid": f_mid,
+        "high": f_mid * math.exp(slope + curve),
+        "low": f_mid * math.exp(-slope * RATIO + curve * RATIO ** 2),
+    }
+    counts = bwcal.counts(lambda level: 1.0 / frequency[level], n)
+    counts[3] = int(counts[3] * (1.0 + drift))
+    return counts
+
+
+def band_count(f_band, n):
+    """The band search's count over 16 fb8 periods, half cycles left out as the RTL does."""
+    return min(511, max(1, int(16 * 8 * n * 50e6 / f_band)))
+
+
+def intermediates(law, count, band):
+    """d, q, y, s and the weighted slope, step by step as lock_slope takes them."""
+    d = bwcal.saturate(bwcal.divide((count - bwcal.BAND_COUNT_TARGET) << (bwcal.FRACTION + 1),
+                                    count + bwcal.BAND_COUNT_TARGET))
+    q = bwcal.saturate(bwcal.divide(d << bwcal.FRACTION, law.b), bwcal.Q_LIMIT)
+    y = bwcal.saturate(q - ((((law.g * q) >> bwcal.FRACTION) * q) >> bwcal.FRACTION))
+    s = bwcal.saturate(law.b + ((law.c * y) >> (bwcal.FRACTION - 1)))
+    slope = (s * bwcal.BAND_WEIGHT[band]) >> bwcal.WEIGHT_BITS
+    return d, q, y, s, slope
+
+
+# Reference unit tests
+
+def test_quadratic_law_recovers_slope_and_curvature():
+    # Ideal counts truncate to a half cycle in about 5000, so b and c come back within 2e-3
+    for n in (10, 13, 16):
+        for slope, curve in ((0.055, -0.004), (0.07, 0.0), (0.045, -0.008)):
+            law = bwcal.Law(*law_counts(650e6, slope, curve, n))
+            print(f"n {n} b {law.b / ONE:.5f} (set {slope}) c {law.c / ONE:.5f} (set {curve})")
+            assert law.b / ONE == pytest.approx(slope, abs=2e-3)
+            assert law.c / ONE == pytest.approx(curve, abs=2e-3)
+            assert not law.fail
+
+
+def test_code_falls_as_slope_rises():
+    codes = []
+    for slope in (0.035, 0.045, 0.055, 0.065, 0.075):
+        law = bwcal.Law(*law_counts(650e6, slope, -0.004, 13))
+        code, fail = bwcal.pump_code(law, 128, 4)
+        assert not fail
+        codes.append(code)
+    print("codes", codes)
+    assert all(later < earlier for earlier, later in zip(codes, codes[1:]))
+
+
+def test_flat_and_negative_laws_fail():
+    for counts in ([4000, 4000, 4000, 4000], law_counts(650e6, -0.05, 0.0, 13)):
+        law = bwcal.Law(*counts)
+        assert law.fail
+        assert bwcal.pump_code(law, 128, 4) == (bwcal.CODE_MAX, True)
+
+
+@pytest.mark.parametrize("counts", [
+    [0, 4000, 4000, 4000],
+    [4000, 4000, 4000, 1 << bwcal.COUNT_BITS],
+    [4000, -3, 4000, 4000],
+])
+def test_garbled_counts_raise(counts):
+    with pytest.raises(ValueError):
+        bwcal.Law(*counts)
+
+
+def test_divide_truncates_toward_zero():
+    assert bwcal.divide(7, 2) == 3
+    assert bwcal.divide(-7, 2) == -3
+    assert bwcal.divide(7, -2) == -3
+    with pytest.raises(ZeroDivisionError):
+        bwcal.divide(1, 0)
+
+
+# Vectors for the RTL
+
+def edge_vectors():
+    vectors = []
+    law = law_counts(650e6, 0.055, -0.004, 13)
+
+    # Every band at and around its lock count
+    for band in range(8):
+        for count in (118, 128, 139):
+            vectors.append(law + [band, count])
+
+    # Band counts at the ends, so d and q saturate
+    for count in (1, 2, 64, 255, 300, 511):
+        vectors.append(law + [4, count])
+
+    # Flat law, negative slope, a law that only just passes, and a zero count
+    vectors.append([4000, 4000, 4000, 4000, 4, 128])
+    vectors.append(law_counts(650e6, -0.05, 0.0, 13) + [4, 128])
+    vectors.append(law_counts(650e6, 0.0052, 0.0, 16) + [4, 128])
+    vectors.append(law_counts(650e6, 0.0045, 0.0, 16) + [4, 128])
+    vectors.append([0, 4000, 4000, 4000, 4, 128])
+    vectors.append([4000, 4000, 0, 4000, 4, 128])
+
+    # Steep laws clamp the code at 0, shallow ones at 63
+    for slope in (0.09, 0.12, 0.2):
+        vectors.append(law_counts(650e6, slope, -0.004, 13) + [7, 128])
+    for slope in (0.012, 0.02, 0.025):
+        vectors.append(law_counts(650e6, slope, 0.0, 13) + [0, 128])
+
+    # Strong curvature and counts at the ends of 14 bits, so g, y and s saturate
+    for counts in ([16383, 1, 16383, 16383], [16383, 1, 16383, 1], [1, 16383, 1, 1], [8000, 2000, 16383, 8000],
+                   [8000, 3900, 9000, 8000], [8000, 3000, 16383, 8000], [5000, 4000, 5200, 5000],
+                   [2, 1, 16383, 2], [16383, 8000, 16383, 16383], [1, 1, 2, 1], [1, 2, 100, 1],
+                   [1000, 1000, 2000, 1000]):
+        for count in (1, 128, 511):
+            vectors.append(counts + [3, count])
+    return vectors
+
+
+def random_vectors(seed=7, total=300):
+    chooser = random.Random(seed)
+    vectors = []
+    for _ in range(total):
+        n = chooser.choice(N_VALUES)
+        f_mid = chooser.uniform(560e6, 760e6)
+        slope = chooser.uniform(0.035, 0.09)
+        curve = chooser.uniform(-0.012, 0.004)
+        drift = chooser.uniform(-0.006, 0.006)
+        counts = law_counts(f_mid, slope, curve, n, drift)
+        band = chooser.randrange(8)
+        f_band = n * 50e6 * chooser.uniform(0.92, 1.08)
+        vectors.append(counts + [band, band_count(f_band, n)])
+    return vectors
+
+
+def reference(vector):
+    """The expected law and code lines of one vector, or a failed law for garbled counts."""
+    try:
+        law = bwcal.Law(*vector[:4])
+    except ValueError:
+        return None, (bwcal.CODE_MAX, True), None
+    code = bwcal.pump_code(law, vector[5], vector[4])
+    steps = None if law.fail else intermediates(law, vector[5], vector[4])
+    if steps is not None:
+        assert steps[-1] == bwcal.lock_slope(law, vector[5], vector[4])
+    return law, code, steps
+
+
+def test_edge_vectors_reach_every_clamp():
+    seen = set()
+    for vector in edge_vectors():
+        law, (code, fail), steps = reference(vector)
+        if law is None:
+            seen.add("garbled")
+            continue
+        if law.fail:
+            seen.add("negative" if law.b < 0 else "law_fail")
+            continue
+        d, q, y, s, slope = steps
+        seen.update(name for name, hit in (
+            ("g", abs(law.g) == bwcal.G_LIMIT), ("q", abs(q) == bwcal.Q_LIMIT),
+            ("y", abs(y) == bwcal.LIMIT), ("s", abs(s) == bwcal.LIMIT),
+            ("slope_min", slope < bwcal.SLOPE_MIN), ("code_0", fail and code == 0),
+            ("code_63", fail and code == bwcal.CODE_MAX and slope >= bwcal.SLOPE_MIN)) if hit)
+    print("clamps reached:", sorted(seen))
+    assert seen >= {"garbled", "negative", "law_fail", "g", "q", "y", "s", "slope_min", "code_0", "code_63"}
+
+
+# RTL against the reference
+
+@pytest.fixture(scope="module")
+def rtl_lines(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    folder = tmp_path_factory.mktemp("bwcal")
+    vectors = edge_vectors() + random_vectors()
+    path = folder / "vectors.txt"
+    path.write_text("".join(" ".join(str(value) for value in vector) + "\n" for vector in vectors))
+    image = folder / "bwcal_test.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "bwcal_test", "-o", str(image), str(ROOT / "rtl" / "pq_ctrl_bwcal.sv"),
+                    str(ROOT / "tests" / "logic" / "bwcal_test.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+vectors={path}"], check=True, capture_output=True, text=True)
+    lines = result.stdout.splitlines()
+    print("\n".join(line for line in lines if not line.startswith(("law ", "code "))))
+    return vectors, lines
+
+
+def test_rtl_matches_reference(rtl_lines):
+    vectors, lines = rtl_lines
+    assert f"vectors = {len(vectors)}" in lines
+    assert "stray_starts = 0" in lines
+    assert "bwcal_test: after reset law_fail 1 code 32 busy 0" in lines
+    laws = {int(line.split()[1]): [int(field) for field in line.split()[2:]] for line in lines if line.startswith("law ")}
+    codes = {int(line.split()[1]): [int(field) for field in line.split()[2:]] for line in lines if line.startswith("code ")}
+    assert len(laws) == len(codes) == len(vectors)
+
+    mismatches = []
+    law_cycles = []
+    code_cycles = []
+    for index, vector in enumerate(vectors):
+        law, (code, fail), steps = reference(vector)
+        u_high, u_low, c, b, g, law_fail, law_taken, law_done = laws[index]
+        d, q, y, s, slope, rtl_code, rtl_fail, code_taken, code_done = codes[index]
+        if not (law_done and code_done):
+            mismatches.append((index, "no done"))
+            continue
+        if law is None:
+            if law_fail != 1:
+                mismatches.append((index, "garbled law passed"))
+        else:
+            law_cycles.append(law_taken)
+            expected = [law.u_high, law.u_low, law.c, law.b, law.g, int(law.fail)]
+            if [u_high, u_low, c, b, g, law_fail] != expected:
+                mismatches.append((index, "law", [u_high, u_low, c, b, g, law_fail], expected))
+        if steps is not None:
+            code_cycles.append(code_taken)
+            if [d, q, y, s, slope] != list(steps):
+                mismatches.append((index, "steps", [d, q, y, s, slope], list(steps)))
+        if [rtl_code, rtl_fail] != [code, int(fail)]:
+            mismatches.append((index, "code", [rtl_code, rtl_fail], [code, int(fail)]))
+    print(f"{len(vectors)} vectors, law {min(law_cycles)} to {max(law_cycles)} cycles, "
+          f"code {min(code_cycles)} to {max(code_cycles)} cycles")
+    assert mismatches == []
