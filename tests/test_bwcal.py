@@ -236,3 +236,37 @@ def test_rtl_matches_reference(rtl_lines):
     print(f"{len(vectors)} vectors, law {min(law_cycles)} to {max(law_cycles)} cycles, "
           f"code {min(code_cycles)} to {max(code_cycles)} cycles")
     assert mismatches == []
+
+
+# Calibration counter
+
+@pytest.fixture(scope="module")
+def counter_lines(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    image = tmp_path_factory.mktemp("calcount") / "calcount_test.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "calcount_test", "-o", str(image),
+                    str(ROOT / "rtl" / "pq_ctrl_calcount.sv"), str(ROOT / "tests" / "logic" / "calcount_test.sv")],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    return result.stdout.splitlines()
+
+
+def test_counter_resolves_half_cycles(counter_lines):
+    errors = []
+    for line in counter_lines:
+        if line.startswith("count "):
+            period, phase, value, taken = (float(field) for field in line.split()[1:])
+            errors.append(value - 2 * bwcal.CAL_PERIODS * period / 20.0)
+    print(f"{len(errors)} counts, error {min(errors):+.2f} to {max(errors):+.2f} half cycles")
+    assert len(errors) == 60
+    assert all(abs(error) < 1.0 for error in errors)
+
+
+def test_counter_time_out_reads_zero(counter_lines):
+    stopped = [line.split() for line in counter_lines if line.startswith("stopped ")]
+    assert len(stopped) == 1
+    value, taken = int(stopped[0][1]), int(stopped[0][2])
+    assert value == 0
+    assert 8191 <= taken <= 8195
