@@ -10,9 +10,11 @@ module pq_ctrl_band #(
     input  logic       clk,
     input  logic       reset_n,
     input  logic       start,
+    input  logic       park,
     input  logic       count_done,
     input  logic [8:0] count,
     output logic [2:0] band,
+    output logic [8:0] chosen_count,
     output logic       count_run,
     output logic       done,
     output logic       fail
@@ -27,6 +29,7 @@ module pq_ctrl_band #(
     logic [TIMER_BITS-1:0] timer;
     logic [2:0]            last_band;
     logic [8:0]            last_error;
+    logic [8:0]            last_count;
     logic                  slow;
     logic [8:0]            count_error;
     logic [8:0]            best_error;
@@ -38,18 +41,21 @@ module pq_ctrl_band #(
 
     // A higher band runs faster and gives a lower count. The binary search keeps a band bit while
     // the trial is slow. The last trial and its neighbour on the other side of the target are
-    // then compared, and the band nearer the target is kept (mask is zero for that count).
+    // then compared, and the band nearer the target is kept (mask is zero for that count) with
+    // the count of its own trial.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state      <= IDLE;
-            band       <= 3'd4;
-            mask       <= 3'b100;
-            timer      <= '0;
-            count_run  <= 1'b0;
-            done       <= 1'b0;
-            fail       <= 1'b0;
-            last_band  <= 3'd0;
-            last_error <= 9'd0;
+            state        <= IDLE;
+            band         <= 3'd4;
+            mask         <= 3'b100;
+            timer        <= '0;
+            count_run    <= 1'b0;
+            done         <= 1'b0;
+            fail         <= 1'b0;
+            last_band    <= 3'd0;
+            last_error   <= 9'd0;
+            last_count   <= 9'd0;
+            chosen_count <= 9'd0;
         end else begin
             done <= 1'b0;
 
@@ -60,6 +66,10 @@ module pq_ctrl_band #(
                 timer     <= '0;
                 count_run <= 1'b0;
                 fail      <= 1'b0;
+            end else if (park) begin
+                state     <= IDLE;
+                band      <= 3'd4;
+                count_run <= 1'b0;
             end else begin
                 case (state)
                     SETTLE:
@@ -76,8 +86,12 @@ module pq_ctrl_band #(
                             timer     <= '0;
 
                             if (mask == 3'b000) begin
-                                if (count_error > last_error)
-                                    band <= last_band;
+                                if (count_error > last_error) begin
+                                    band         <= last_band;
+                                    chosen_count <= last_count;
+                                end else begin
+                                    chosen_count <= count;
+                                end
                                 fail  <= best_error > TOLERANCE;
                                 done  <= 1'b1;
                                 state <= IDLE;
@@ -86,12 +100,14 @@ module pq_ctrl_band #(
                                 mask  <= mask >> 1;
                                 state <= SETTLE;
                             end else if (slow && band == 3'd7) begin
+                                chosen_count <= count;
                                 fail  <= count_error > TOLERANCE;
                                 done  <= 1'b1;
                                 state <= IDLE;
                             end else begin
                                 last_band  <= band;
                                 last_error <= count_error;
+                                last_count <= count;
                                 band       <= slow ? band + 3'd1 : band - 3'd1;
                                 mask       <= 3'b000;
                                 state      <= SETTLE;
