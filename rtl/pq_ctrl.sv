@@ -9,6 +9,9 @@ module pq_ctrl #(
     parameter int         LOCK_CYCLES     = 32,
     parameter int         LOCK_TIMEOUT    = 4096,
     parameter int         DECISION_CYCLES = 8,
+    parameter int         CAL_WAIT        = 32,
+    parameter int         CAL_PERIODS     = 256,
+    parameter int         CAL_TIMEOUT     = 8191,
     parameter logic [4:0] N_RESET         = 5'd13
 ) (
     input  logic       ref_clk,
@@ -42,12 +45,17 @@ module pq_ctrl #(
 );
 
     localparam int BIAS_BITS = $clog2(BIAS_CYCLES + 1);
+    localparam int WAIT_BITS = $clog2(CAL_WAIT + 1);
 
-    // Pump code of the nominal bandwidth and the hold level at vmid, until a calibration sets them
+    // Pump code of the nominal bandwidth, held until a calibration sets it
     localparam logic [5:0] ICP_NOMINAL = 6'd32;
-    localparam logic [1:0] LEVEL_VMID  = 2'b00;
 
-    typedef enum logic [2:0] {BIAS, SEARCH, TRACK, HOLD, FAIL} state_t;
+    localparam logic [1:0] LEVEL_VMID  = 2'b00;
+    localparam logic [1:0] LEVEL_VCALH = 2'b01;
+    localparam logic [1:0] LEVEL_VCALL = 2'b10;
+
+    typedef enum logic [2:0] {BIAS, CAL, SEARCH, CODE, TRACK, HOLD, FAIL} state_t;
+    typedef enum logic [1:0] {CAL_SETTLE, CAL_COUNT, CAL_LAW} cal_phase_t;
 
     logic [1:0]           reset_sync;
     logic                 reset_n;
@@ -79,6 +87,34 @@ module pq_ctrl #(
     logic                 band_done;
     logic                 retune;
     logic                 calibrating;
+    logic [8:0]           chosen_count;
+
+    logic                 bw_request;
+    logic                 bypass;
+    logic [5:0]           forced_code;
+    logic [5:0]           calibrated_code;
+    logic                 bw_fail;
+    logic                 law_measured;
+    cal_phase_t           cal_phase;
+    logic [1:0]           cal_index;
+    logic [WAIT_BITS-1:0] cal_timer;
+    logic                 cal_restart;
+    logic                 cal_count_run;
+    logic                 cal_count_done;
+    logic [13:0]          cal_count;
+    logic [13:0]          count_mid_first;
+    logic [13:0]          count_high;
+    logic [13:0]          count_low;
+    logic [13:0]          count_mid_last;
+    logic                 command_issued;
+    logic                 law_start;
+    logic                 code_start;
+    logic                 arith_busy;
+    logic                 arith_done;
+    logic                 law_fail;
+    logic [5:0]           arith_code;
+    logic                 code_fail;
+    logic                 command_done;
 
     // Release reset on the clock
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -124,20 +160,33 @@ module pq_ctrl #(
     assign refok_ok = refok_sync[1];
 
     // Choose the next state
-    assign restart = n_changed || search_request;
+    assign restart      = n_changed || search_request;
+    assign command_done = command_issued && arith_done;
 
     always_comb begin
         state_next = state;
 
         case (state)
             BIAS:
-                if (bias_timer == BIAS_CYCLES - 1)
+                if (bias_timer == BIAS_CYCLES - 1 && bypass)
+                    state_next = SEARCH;
+                else if (bias_timer == BIAS_CYCLES - 1)
+                    state_next = CAL;
+
+            CAL:
+                if (cal_phase == CAL_LAW && command_done)
                     state_next = SEARCH;
 
             SEARCH:
                 if (band_done && band_fail)
                     state_next = FAIL;
+                else if (band_done && law_measured)
+                    state_next = CODE;
                 else if (band_done)
+                    state_next = TRACK;
+
+            CODE:
+                if (command_done)
                     state_next = TRACK;
 
             TRACK:
@@ -153,8 +202,12 @@ module pq_ctrl #(
             default: ;
         endcase
 
-        if (state != BIAS && restart)
-            state_next = SEARCH;
+        if (state != BIAS && state != CAL) begin
+            if (bw_request)
+                state_next = CAL;
+            else if (restart)
+                state_next = SEARCH;
+        end
     end
 
     assign band_start = state_next == SEARCH && (state != SEARCH || restart);
@@ -169,18 +222,142 @@ module pq_ctrl #(
             div_rst     <= 1'b1;
             locked_last <= 1'b0;
             icp         <= ICP_NOMINAL;
-            lev         <= LEVEL_VMID;
         end else begin
             state       <= state_next;
-            vc_hold     <= state_next == BIAS || state_next == SEARCH || state_next == FAIL;
+            vc_hold     <= state_next != TRACK && state_next != HOLD;
             cp_en       <= state_next == TRACK;
             div_rst     <= state_next == BIAS;
             locked_last <= locked;
+            icp         <= bypass ? forced_code : calibrated_code;
 
             if (state == BIAS)
                 bias_timer <= bias_timer + 1'b1;
         end
     end
+
+    // Hold each calibration level, then count. A new N or a reference stop restarts the counts
+    // from the first level, and a time-out ends them early with a count of 0, which fails the
+    // law. The law is taken once the arithmetic is free, since a code started before a restart
+    // can still be running.
+    assign cal_restart   = cal_phase != CAL_LAW && (n_changed || !refok_ok);
+    assign cal_count_run = state == CAL && cal_phase == CAL_COUNT && !cal_restart;
+    assign law_start     = state == CAL && cal_phase == CAL_LAW && !command_issued && !arith_busy;
+    assign code_start    = state == CODE && !command_issued && !arith_busy;
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            cal_phase       <= CAL_SETTLE;
+            cal_index       <= 2'd0;
+            cal_timer       <= '0;
+            count_mid_first <= '0;
+            count_high      <= '0;
+            count_low       <= '0;
+            count_mid_last  <= '0;
+            command_issued  <= 1'b0;
+            law_measured    <= 1'b0;
+            bw_fail         <= 1'b0;
+            calibrated_code <= ICP_NOMINAL;
+            lev             <= LEVEL_VMID;
+        end else begin
+            if (state_next != state)
+                command_issued <= 1'b0;
+            else if (law_start || code_start)
+                command_issued <= 1'b1;
+
+            if (state != CAL || cal_restart) begin
+                cal_phase <= CAL_SETTLE;
+                cal_index <= 2'd0;
+                cal_timer <= '0;
+            end else begin
+                case (cal_phase)
+                    CAL_SETTLE:
+                        if (cal_timer == CAL_WAIT) begin
+                            cal_phase <= CAL_COUNT;
+                            cal_timer <= '0;
+                        end else begin
+                            cal_timer <= cal_timer + 1'b1;
+                        end
+
+                    CAL_COUNT:
+                        if (cal_count_done) begin
+                            case (cal_index)
+                                2'd0:    count_mid_first <= cal_count;
+                                2'd1:    count_high      <= cal_count;
+                                2'd2:    count_low       <= cal_count;
+                                default: count_mid_last  <= cal_count;
+                            endcase
+                            if (cal_count == 14'd0 || cal_index == 2'd3) begin
+                                cal_phase <= CAL_LAW;
+                            end else begin
+                                cal_index <= cal_index + 2'd1;
+                                cal_phase <= CAL_SETTLE;
+                            end
+                        end
+
+                    default: ;
+                endcase
+            end
+
+            if (state_next == CAL && state != CAL)
+                bw_fail <= 1'b0;
+
+            if (state == CAL && command_done) begin
+                law_measured <= 1'b1;
+                bw_fail      <= law_fail;
+            end
+
+            if (state == CODE && command_done) begin
+                calibrated_code <= arith_code;
+                bw_fail         <= code_fail;
+            end
+
+            // Hold the level one cycle behind the index, which the settle wait allows for
+            if (state == CAL) begin
+                case (cal_index)
+                    2'd1:    lev <= LEVEL_VCALH;
+                    2'd2:    lev <= LEVEL_VCALL;
+                    default: lev <= LEVEL_VMID;
+                endcase
+            end else begin
+                lev <= LEVEL_VMID;
+            end
+        end
+    end
+
+    pq_ctrl_calcount #(
+        .PERIODS (CAL_PERIODS),
+        .TIMEOUT (CAL_TIMEOUT)
+    ) cal_counter (
+        .clk     (ref_clk),
+        .reset_n (reset_n),
+        .fb8     (fb8),
+        .run     (cal_count_run),
+        .done    (cal_count_done),
+        .count   (cal_count)
+    );
+
+    pq_ctrl_bwcal arithmetic (
+        .clk             (ref_clk),
+        .reset_n         (reset_n),
+        .start_law       (law_start),
+        .start_code      (code_start),
+        .count_mid_first (count_mid_first),
+        .count_high      (count_high),
+        .count_low       (count_low),
+        .count_mid_last  (count_mid_last),
+        .band            (band),
+        .band_count      (chosen_count),
+        .busy            (arith_busy),
+        .done            (arith_done),
+        .u_high          (),
+        .u_low           (),
+        .c               (),
+        .b               (),
+        .g               (),
+        .law_fail        (law_fail),
+        .code            (arith_code),
+        .code_fail       (code_fail)
+    );
 
     // Share the counter between band search and tracking
     assign count_run = (state == SEARCH) ? band_count_run : (state == TRACK);
@@ -202,15 +379,17 @@ module pq_ctrl #(
         .TARGET        (9'd128),
         .TOLERANCE     (9'd8)
     ) search (
-        .clk        (ref_clk),
-        .reset_n    (reset_n),
-        .start      (band_start),
-        .count_done (count_done && state == SEARCH),
-        .count      (count),
-        .band       (band),
-        .count_run  (band_count_run),
-        .done       (band_done),
-        .fail       (band_fail)
+        .clk          (ref_clk),
+        .reset_n      (reset_n),
+        .start        (band_start),
+        .park         (state_next == CAL),
+        .count_done   (count_done && state == SEARCH),
+        .count        (count),
+        .band         (band),
+        .chosen_count (chosen_count),
+        .count_run    (band_count_run),
+        .done         (band_done),
+        .fail         (band_fail)
     );
 
     pq_ctrl_lock #(
@@ -257,16 +436,22 @@ module pq_ctrl #(
         .locked         (locked),
         .band_fail      (band_fail),
         .iq_fail        (iq_fail),
+        .bw_fail        (bw_fail),
+        .bw_busy        (state == CAL || state == CODE),
         .searching      (state == SEARCH),
         .calibrating    (calibrating),
         .refok          (refok_ok),
         .band           (band),
         .trima          (trima),
         .trimb          (trimb),
+        .icp            (icp),
         .n_value        (n_value),
         .n_changed      (n_changed),
         .cal_request    (cal_request),
-        .search_request (search_request)
+        .search_request (search_request),
+        .bw_request     (bw_request),
+        .bypass         (bypass),
+        .forced_code    (forced_code)
     );
 
     assign p = n_value[4:1];

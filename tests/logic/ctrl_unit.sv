@@ -7,18 +7,25 @@ module ctrl_unit;
     localparam real REF_PERIOD      = 20.0;
     localparam int  DECISION_CYCLES = 4;
     localparam int  LOCK_TIMEOUT    = 1500;
+    localparam int  CAL_TIMEOUT     = 2000;
 
     localparam logic [2:0] ADDR_N       = 3'd0;
     localparam logic [2:0] ADDR_CONTROL = 3'd1;
     localparam logic [2:0] ADDR_STATUS  = 3'd2;
+    localparam logic [2:0] ADDR_ICP     = 3'd6;
+
+    // pq_ctrl's state encoding, for the monitors
+    localparam logic [2:0] STATE_CAL  = 3'd1;
+    localparam logic [2:0] STATE_CODE = 3'd3;
 
     // Loop stand-in constants (frequencies in Hz, phase in reference periods)
     localparam real BAND_LOW  = 430.0e6;
     localparam real BAND_STEP = 1.14;
-    localparam real TUNING    = 0.10;
     localparam real GAIN_P    = 3.0;
     localparam real GAIN_I    = 0.1;
     localparam real WINDOW    = 0.014;
+    localparam real VCALH     = 0.5;
+    localparam real VCALL     = -0.62;
 
     logic       ref_clk = 1'b0;
     logic       rst_n   = 1'b0;
@@ -50,7 +57,9 @@ module ctrl_unit;
         .BIAS_CYCLES     (16),
         .SETTLE_CYCLES   (4),
         .LOCK_TIMEOUT    (LOCK_TIMEOUT),
-        .DECISION_CYCLES (DECISION_CYCLES)
+        .DECISION_CYCLES (DECISION_CYCLES),
+        .CAL_PERIODS     (64),
+        .CAL_TIMEOUT     (CAL_TIMEOUT)
     ) dut (
         .ref_clk   (ref_clk),
         .rst_n     (rst_n),
@@ -85,6 +94,7 @@ module ctrl_unit;
     real        phase_error;
     real        v_int;
     real        ring_scale;
+    real        tuning;
     bit         ring_dead;
     bit         lockwin_forced;
     bit         lockwin_force_value;
@@ -139,7 +149,7 @@ module ctrl_unit;
                 v = 1.0;
             if (v < -1.0)
                 v = -1.0;
-            ratio = ring_scale * band_freq(band) * (1.0 + TUNING * v) / (n * 50.0e6);
+            ratio = ring_scale * band_freq(band) * (1.0 + tuning * v) / (n * 50.0e6);
 
             m = $rtoi($floor(theta / 4.0)) + 1;
             if (4.0 * m <= theta + ratio) begin
@@ -163,8 +173,9 @@ module ctrl_unit;
             end
         end
 
+        // Hold vctrl at the level that lev picks
         if (vc_hold)
-            v_int = 0.0;
+            v_int = (lev == 2'b01) ? VCALH : (lev == 2'b10) ? VCALL : 0.0;
 
         lockwin <= #0.3 lockwin_forced ? lockwin_force_value
                                        : (phase_error > WINDOW || phase_error < -WINDOW);
@@ -214,6 +225,39 @@ module ctrl_unit;
         vc_hold_seen = vc_hold;
         locked_seen  = locked;
     end
+
+    // Watch the bandwidth calibration
+    int         cal_entries;
+    int         code_entries;
+    int         cal_pins_wrong;
+    string      lev_path;
+    logic [1:0] lev_seen;
+    logic [2:0] state_seen;
+
+    always @(posedge ref_clk) begin
+        if (rst_n) begin
+            if (dut.state == STATE_CAL && state_seen != STATE_CAL)
+                cal_entries++;
+            if (dut.state == STATE_CODE && state_seen != STATE_CODE)
+                code_entries++;
+            if (dut.state == STATE_CAL && state_seen == STATE_CAL &&
+                (band != 3'd4 || !vc_hold || cp_en || div_rst))
+                cal_pins_wrong++;
+            if (dut.state != STATE_CAL && state_seen != STATE_CAL && lev != 2'b00)
+                cal_pins_wrong++;
+            if (lev !== lev_seen)
+                lev_path = {lev_path, $sformatf("%0d", lev)};
+        end
+        lev_seen   = lev;
+        state_seen = dut.state;
+    end
+
+    task automatic clear_watch();
+        cal_entries    = 0;
+        code_entries   = 0;
+        cal_pins_wrong = 0;
+        lev_path       = "";
+    endtask
 
     // Bus and wait helpers
     task automatic write_reg(input logic [2:0] where, input logic [7:0] value);
@@ -274,6 +318,7 @@ module ctrl_unit;
         we                  = 1'b0;
         v_int               = 0.0;
         ring_scale          = 1.0;
+        tuning              = 0.10;
         ring_dead           = 1'b0;
         lockwin_forced      = 1'b0;
         lockwin_force_value = 1'b0;
@@ -283,6 +328,7 @@ module ctrl_unit;
         cmp_pipe            = 8'd0;
         repeat (4) @(negedge ref_clk);
         rst_n = 1'b1;
+        clear_watch();
         repeat (3) @(negedge ref_clk);
         if (n != 13)
             write_reg(ADDR_N, n[7:0]);
@@ -290,17 +336,33 @@ module ctrl_unit;
         lock_drops = 0;
     endtask
 
+    // Power up with the pump code forced before the bias wait ends
+    task automatic power_up_forced(input int n, input logic [5:0] code);
+        power_up(n);
+        write_reg(ADDR_ICP, {2'b10, code});
+    endtask
+
+    task automatic wait_level(input logic [1:0] level, input int limit, output bit seen);
+        int spent;
+        spent = 0;
+        while (lev !== level && spent < limit) begin
+            @(posedge ref_clk);
+            spent++;
+        end
+        seen = lev === level;
+    endtask
+
     // Bring the loop to lock and let the first calibration finish
     task automatic settle_at(input int n, output bit ok, output string detail);
         int taken;
         bit done;
         power_up(n);
-        wait_lock(4000, taken);
+        wait_lock(6000, taken);
         wait_calibrated(1000, done);
-        ok = locked && done && band == expected_band(n, 1.0) && !band_fail &&
+        ok = locked && done && band == expected_band(n, 1.0) && !band_fail && !dut.bw_fail &&
              p == n / 2 && s == n % 2 && trima >= 15 && trima <= 17 && !iq_fail;
-        detail = $sformatf("lock after %0d cycles, band %0d (expected %0d), p %0d, s %0d, trima %0d",
-                           taken, band, expected_band(n, 1.0), p, s, trima);
+        detail = $sformatf("lock after %0d cycles, band %0d (expected %0d), p %0d, s %0d, trima %0d, icp %0d",
+                           taken, band, expected_band(n, 1.0), p, s, trima, icp);
     endtask
 
     int failures = 0;
@@ -331,6 +393,7 @@ module ctrl_unit;
         logic [7:0] value;
         logic [7:0] status;
         real        ideal;
+        logic [5:0] calibrated;
 
         $display("ctrl_unit: cold starts");
         settle_at(10, ok, detail);
@@ -350,14 +413,14 @@ module ctrl_unit;
         power_up(13);
         ring_dead = 1'b1;
         taken = 0;
-        while (!band_fail && taken < 4000) begin
+        while (!band_fail && taken < 6000) begin
             @(posedge ref_clk);
             taken++;
         end
         cycles(4);
-        report("dead_ring", band_fail && !locked && !cp_en && vc_hold,
-               $sformatf("band_fail %0b after %0d cycles, cp_en %0b, vc_hold %0b",
-                         band_fail, taken, cp_en, vc_hold));
+        report("dead_ring", band_fail && dut.bw_fail && icp == 6'd32 && !locked && !cp_en && vc_hold,
+               $sformatf("band_fail %0b after %0d cycles, bw_fail %0b, icp %0d, cp_en %0b, vc_hold %0b",
+                         band_fail, taken, dut.bw_fail, icp, cp_en, vc_hold));
 
         $display("ctrl_unit: reference loss");
         settle_at(13, ok, detail);
@@ -516,6 +579,108 @@ module ctrl_unit;
         report("band_zero_fast", band_fail && band == 3'd0 && !held && !cp_en,
                $sformatf("band_fail %0b after %0d cycles, band %0d, band 7 tried %0b",
                          band_fail, taken, band, held));
+
+        $display("ctrl_unit: bandwidth calibration");
+        settle_at(13, ok, detail);
+        calibrated = icp;
+        read_reg(ADDR_ICP, value);
+        report("cal_levels",
+               ok && lev_path == "120" && cal_entries == 1 && code_entries == 1 && cal_pins_wrong == 0 &&
+               value == {2'b00, icp} && icp > 6'd0 && icp < 6'd63,
+               $sformatf("levels %s, %0d calibrations, %0d codes, %0d pin errors, icp %0d, ICP reads %h",
+                         lev_path, cal_entries, code_entries, cal_pins_wrong, icp, value));
+
+        power_up_forced(13, 6'd45);
+        wait_lock(4000, taken);
+        read_reg(ADDR_ICP, value);
+        report("bypass_skips_cal",
+               locked && icp == 6'd45 && value == 8'h80 + 8'd45 && cal_entries == 0 && code_entries == 0 &&
+               lev_path == "",
+               $sformatf("lock after %0d cycles, icp %0d, ICP reads %h, %0d calibrations, %0d codes",
+                         taken, icp, value, cal_entries, code_entries));
+        write_reg(ADDR_CONTROL, 8'h04);
+        cycles(4);
+        held = !locked;
+        wait_lock(6000, taken);
+        done = icp == 6'd45;
+        write_reg(ADDR_ICP, 8'd20);
+        cycles(2);
+        report("bypass_request",
+               held && done && locked && cal_entries == 1 && code_entries == 1 && lev_path == "120" &&
+               icp >= calibrated - 6'd2 && icp <= calibrated + 6'd2,
+               $sformatf("unlocked %0b, forced code kept %0b, %0d calibrations, %0d codes, icp %0d once released (%0d at cold start)",
+                         held, done, cal_entries, code_entries, icp, calibrated));
+
+        power_up(13);
+        wait_level(2'b10, 4000, held);
+        write_reg(ADDR_N, 8'd14);
+        wait_lock(6000, taken);
+        report("cal_n_write",
+               held && locked && lev_path == "120120" && cal_entries == 1 && code_entries == 1 &&
+               p == 4'd7 && !s && band == expected_band(14, 1.0) && cal_pins_wrong == 0,
+               $sformatf("levels %s, %0d calibrations, %0d codes, lock after %0d cycles, band %0d",
+                         lev_path, cal_entries, code_entries, taken, band));
+
+        power_up(13);
+        wait_level(2'b01, 4000, held);
+        @(negedge ref_clk);
+        refok = 1'b0;
+        cycles(100);
+        done = lev == 2'b00 && dut.state == STATE_CAL && vc_hold && !cp_en;
+        @(negedge ref_clk);
+        refok = 1'b1;
+        wait_lock(6000, taken);
+        report("cal_refok_loss",
+               held && done && locked && lev_path == "10120" && cal_entries == 1 && code_entries == 1,
+               $sformatf("waited at vmid %0b, levels %s, %0d calibrations, lock after %0d cycles",
+                         done, lev_path, cal_entries, taken));
+
+        power_up(13);
+        wait_level(2'b01, 4000, held);
+        start_band = searches;
+        write_reg(ADDR_CONTROL, 8'h02);
+        cycles(4);
+        done = dut.state == STATE_CAL && lev == 2'b01;
+        wait_lock(6000, taken);
+        report("cal_search_ignored",
+               held && done && locked && lev_path == "120" && cal_entries == 1 && code_entries == 1,
+               $sformatf("still at vcalh %0b, levels %s, %0d calibrations", done, lev_path, cal_entries));
+
+        settle_at(13, ok, detail);
+        clear_watch();
+        write_reg(ADDR_CONTROL, 8'h04);
+        cycles(4);
+        held = !locked && dut.state == STATE_CAL;
+        read_reg(ADDR_ICP, value);
+        held = held && value[6];
+        wait_lock(6000, taken);
+        report("cal_request",
+               ok && held && locked && lev_path == "120" && cal_entries == 1 && code_entries == 1 &&
+               icp >= calibrated - 6'd2 && icp <= calibrated + 6'd2 && !dut.bw_fail,
+               $sformatf("unlocked and busy %0b, levels %s, %0d calibrations, icp %0d (%0d before)",
+                         held, lev_path, cal_entries, icp, calibrated));
+
+        settle_at(13, ok, detail);
+        clear_watch();
+        write_reg(ADDR_N, 8'd16);
+        cycles(4);
+        wait_lock(6000, taken);
+        report("n_change_reuses_law",
+               ok && locked && lev_path == "" && cal_entries == 0 && code_entries == 1 &&
+               band == expected_band(16, 1.0) && !dut.bw_fail,
+               $sformatf("levels '%s', %0d calibrations, %0d codes, icp %0d (%0d at N = 13)",
+                         lev_path, cal_entries, code_entries, icp, calibrated));
+
+        power_up(13);
+        tuning = 0.0;
+        taken = 0;
+        while (!(code_entries == 1 && dut.state != STATE_CODE) && taken < 6000) begin
+            @(posedge ref_clk);
+            taken++;
+        end
+        read_reg(ADDR_STATUS, status);
+        report("flat_law", icp == 6'd63 && dut.bw_fail && status[7] && code_entries == 1,
+               $sformatf("icp %0d, bw_fail %0b, STATUS %h", icp, dut.bw_fail, status));
 
         report("monitors", band_moves == 0 && chop_short == 0,
                $sformatf("%0d band moves with the pump on, %0d short chop states",

@@ -94,6 +94,26 @@ module reset_test;
         iqcmp   = 1'b0;
     endtask
 
+    // Run fb8 at 8 reference cycles a period for a while
+    task automatic run_fb8(input int periods);
+        fork
+            repeat (2 * periods) begin
+                repeat (4) @(posedge ref_clk);
+                #0.2 fb8 = ~fb8;
+            end
+        join_none
+    endtask
+
+    task automatic write_reg(input logic [2:0] where, input logic [7:0] value);
+        @(negedge ref_clk);
+        addr  = where;
+        wdata = value;
+        we    = 1'b1;
+        @(negedge ref_clk);
+        we    = 1'b0;
+        addr  = 3'd2;
+    endtask
+
     // Release reset, run a few cycles and count unknown output bits
     task automatic release_and_count(input string name);
         int count;
@@ -127,20 +147,32 @@ module reset_test;
             release_and_count($sformatf("inputs at %b through reset", level));
         end
 
-        // Reset in the middle of band search with fb8 running
-        fork
-            repeat (400) begin
-                repeat (4) @(posedge ref_clk);
-                #0.2 fb8 = ~fb8;
-            end
-        join_none
+        // Reset in the middle of the bandwidth counts with fb8 running
+        run_fb8(200);
         repeat (300) @(negedge ref_clk);
-        $display("reset_test: band search running, vc_hold %b, div_rst %b", vc_hold, div_rst);
+        $display("reset_test: bandwidth counts running, lev %b, band %0d, vc_hold %b, div_rst %b",
+                 lev, band, vc_hold, div_rst);
         disable fork;
         rst_n = 1'b0;
         drive_inputs(1'bx);
         repeat (3) @(negedge ref_clk);
-        release_and_count("reset during band search, inputs at x");
+        release_and_count("reset during the bandwidth counts, inputs at x");
+
+        // Reset in the middle of band search, reached with the pump code forced
+        write_reg(3'd6, 8'ha5);
+        run_fb8(200);
+        repeat (300) @(negedge ref_clk);
+        $display("reset_test: band search running, icp %0d, vc_hold %b, div_rst %b", icp, vc_hold,
+                 div_rst);
+        disable fork;
+        rst_n = 1'b0;
+        drive_inputs(1'bx);
+        repeat (3) @(negedge ref_clk);
+        release_and_count("reset during band search with bypass, inputs at x");
+        @(negedge ref_clk);
+        addr = 3'd6;
+        repeat (2) @(negedge ref_clk);
+        $display("reset_test: ICP reads %h after reset, icp %0d", rdata, icp);
 
         // Pulse reset for less than a cycle between clock edges
         @(posedge ref_clk);
