@@ -27,74 +27,73 @@ module pq_ctrl_bwcal (
     output logic               code_fail
 );
 
-    localparam int FRACTION = 20;
-
-    localparam logic signed [47:0] LIMIT     = 48'sd8388607;
-    localparam logic signed [47:0] G_LIMIT   = 48'sd1048576;
-    localparam logic signed [47:0] Q_LIMIT   = 48'sd4194304;
-    localparam logic signed [47:0] SLOPE_MIN = 48'sd5243;
-    localparam logic signed [47:0] K_TWICE   = 48'sd4929566;
+    localparam logic signed [27:0] LIMIT     = 28'sd8388607;
+    localparam logic signed [27:0] G_LIMIT   = 28'sd1048576;
+    localparam logic signed [27:0] Q_LIMIT   = 28'sd4194304;
+    localparam logic signed [27:0] NO_LIMIT  = 28'sd16777215;
+    localparam logic signed [24:0] SLOPE_MIN = 25'sd5243;
+    localparam logic signed [25:0] K_TWICE   = 26'sd4929566;
     localparam logic signed [25:0] RATIO_INV = 26'sd837098;
     localparam logic signed [25:0] SPAN_INV  = 26'sd465489;
-    localparam logic signed [47:0] TARGET    = 48'sd128;
-    localparam logic signed [47:0] CODE_BASE = 48'sd28;
-    localparam logic signed [47:0] CODE_MAX  = 48'sd63;
+    localparam logic signed [23:0] CODE_BASE = 24'sd28;
+    localparam logic [5:0]         CODE_MAX  = 6'd63;
 
     typedef enum logic [3:0] {
-        IDLE, U_HIGH, U_LOW, MIX, SPAN, RATIO,
+        IDLE, U_HIGH, U_LOW, MIX, SPAN, SLOPE_B, RATIO,
         DISTANCE, OFFSET, SQUARE_PART, POINT, SLOPE, WEIGHT, UNITS
     } step_t;
 
     typedef enum logic [1:0] {LOAD, RUN, SIGN, STORE} phase_t;
+    typedef enum logic [1:0] {DIVIDE, MULTIPLY, PASS} operation_t;
+    typedef enum logic [1:0] {SHIFT_NONE, SHIFT_14, SHIFT_19, SHIFT_20} shift_t;
+    typedef enum logic [1:0] {CLIP_FULL, CLIP_G, CLIP_Q, CLIP_NONE} clip_t;
 
-    step_t                step;
-    phase_t               phase;
+    step_t              step;
+    phase_t             phase;
 
-    logic signed [23:0]   d;
-    logic signed [23:0]   q;
-    logic signed [23:0]   y;
-    logic signed [23:0]   s;
-    logic signed [24:0]   slope;
-    logic signed [23:0]   scratch;
+    logic signed [23:0] d;
+    logic signed [23:0] q;
+    logic signed [23:0] y;
+    logic signed [23:0] s;
+    logic signed [24:0] slope;
+    logic signed [23:0] scratch;
 
-    logic signed [47:0]   num_in;
-    logic signed [25:0]   den_in;
-    logic                 divide_in;
+    // Operands of a step
+    operation_t         operation;
+    logic signed [25:0] num_in;
+    logic [1:0]         num_shift;
+    logic signed [25:0] den_in;
+    logic [25:0]        num_magnitude;
+    logic [25:0]        den_magnitude;
 
-    logic                 dividing;
-    logic                 negative;
-    logic [5:0]           bits_left;
-    logic [25:0]          operand;
-    logic [25:0]          upper;
-    logic [47:0]          lower;
-    logic signed [47:0]   result;
+    // Shared multiplier and divider
+    logic               dividing;
+    logic               negative;
+    logic [5:0]         bits_left;
+    logic [25:0]        operand;
+    logic [25:0]        upper;
+    logic [47:0]        lower;
+    logic [47:0]        unsigned_result;
+    logic signed [47:0] result;
 
-    logic [15:0]          mid;
-    logic signed [47:0]   result_shifted;
-    logic signed [23:0]   c_next;
-    logic signed [23:0]   b_next;
-    logic signed [47:0]   slope_next;
-    logic signed [47:0]   units_less_base;
-    logic signed [15:0]   band_weight;
-    logic                 zero_count;
+    // Post-processing of a step
+    logic signed [23:0] base;
+    logic               subtract;
+    shift_t             shift;
+    clip_t              clip;
+    logic signed [47:0] shifted;
+    logic               overflow;
+    logic signed [27:0] sum;
+    logic signed [27:0] limit;
+    logic signed [24:0] clipped;
+    logic [27:0]        difference;
 
-    function automatic logic signed [47:0] widen(input logic signed [23:0] value);
-        return 48'(value);
-    endfunction
-
-    function automatic logic signed [23:0] saturate(input logic signed [47:0] value,
-                                                     input logic signed [47:0] limit);
-        if (value > limit)
-            return limit[23:0];
-        else if (value < -limit)
-            return -limit[23:0];
-        else
-            return value[23:0];
-    endfunction
-
-    function automatic logic [47:0] magnitude(input logic signed [47:0] value);
-        return value[47] ? -value : value;
-    endfunction
+    logic [15:0]        mid;
+    logic [13:0]        outer;
+    logic signed [25:0] outer_difference;
+    logic signed [25:0] outer_sum;
+    logic signed [15:0] band_weight;
+    logic               zero_count;
 
     // Band weights of the chosen band, 14 fraction bits
     always_comb begin
@@ -110,81 +109,142 @@ module pq_ctrl_bwcal (
         endcase
     end
 
-    assign mid        = count_mid_first + count_mid_last;
-    assign zero_count = count_mid_first == 0 || count_high == 0 || count_low == 0 ||
-                        count_mid_last == 0;
+    assign mid              = count_mid_first + count_mid_last;
+    assign outer            = (step == U_HIGH) ? count_high : count_low;
+    assign outer_difference = 26'(mid) - 26'({outer, 1'b0});
+    assign outer_sum        = 26'(mid) + 26'({outer, 1'b0});
+    assign zero_count       = count_mid_first == 0 || count_high == 0 || count_low == 0 ||
+                              count_mid_last == 0;
 
-    // Select the operands of each step
+    // Select the operands and the post-processing of each step. The numerator is shifted after
+    // its magnitude is taken, so the shift is given apart.
     always_comb begin
+        operation = DIVIDE;
         num_in    = '0;
+        num_shift = 2'd0;
         den_in    = '0;
-        divide_in = 1'b1;
+        base      = '0;
+        subtract  = 1'b0;
+        shift     = SHIFT_NONE;
+        clip      = CLIP_FULL;
 
         case (step)
-            U_HIGH: begin
-                num_in = (48'(mid) - 48'({count_high, 1'b0})) <<< (FRACTION + 1);
-                den_in = 26'(mid) + 26'({count_high, 1'b0});
-            end
-            U_LOW: begin
-                num_in = (48'(mid) - 48'({count_low, 1'b0})) <<< (FRACTION + 1);
-                den_in = 26'(mid) + 26'({count_low, 1'b0});
+            U_HIGH, U_LOW: begin
+                num_in    = outer_difference;
+                num_shift = 2'd2;
+                den_in    = outer_sum;
             end
             MIX: begin
-                num_in    = widen(u_low);
+                operation = MULTIPLY;
+                num_in    = 26'(u_low);
                 den_in    = RATIO_INV;
-                divide_in = 1'b0;
+                base      = u_high;
+                shift     = SHIFT_20;
             end
             SPAN: begin
-                num_in    = widen(scratch);
+                operation = MULTIPLY;
+                num_in    = 26'(scratch);
                 den_in    = SPAN_INV;
-                divide_in = 1'b0;
+                shift     = SHIFT_20;
+            end
+            SLOPE_B: begin
+                operation = PASS;
+                num_in    = 26'(c);
+                base      = u_high;
+                subtract  = 1'b1;
             end
             RATIO: begin
-                num_in = widen(c) <<< FRACTION;
-                den_in = 26'(b);
+                num_in    = 26'(c);
+                num_shift = 2'd1;
+                den_in    = 26'(b);
+                clip      = CLIP_G;
             end
             DISTANCE: begin
-                num_in = (48'(band_count) - TARGET) <<< (FRACTION + 1);
-                den_in = 26'(band_count) + 26'd128;
+                num_in    = 26'(band_count) - 26'd128;
+                num_shift = 2'd2;
+                den_in    = 26'(band_count) + 26'd128;
             end
             OFFSET: begin
-                num_in = widen(d) <<< FRACTION;
-                den_in = 26'(b);
+                num_in    = 26'(d);
+                num_shift = 2'd1;
+                den_in    = 26'(b);
+                clip      = CLIP_Q;
             end
             SQUARE_PART: begin
-                num_in    = widen(g);
+                operation = MULTIPLY;
+                num_in    = 26'(g);
                 den_in    = 26'(q);
-                divide_in = 1'b0;
+                shift     = SHIFT_20;
             end
             POINT: begin
-                num_in    = widen(scratch);
+                operation = MULTIPLY;
+                num_in    = 26'(scratch);
                 den_in    = 26'(q);
-                divide_in = 1'b0;
+                base      = q;
+                subtract  = 1'b1;
+                shift     = SHIFT_20;
             end
             SLOPE: begin
-                num_in    = widen(c);
+                operation = MULTIPLY;
+                num_in    = 26'(c);
                 den_in    = 26'(y);
-                divide_in = 1'b0;
+                base      = b;
+                shift     = SHIFT_19;
             end
             WEIGHT: begin
-                num_in    = widen(s);
+                operation = MULTIPLY;
+                num_in    = 26'(s);
                 den_in    = 26'(band_weight);
-                divide_in = 1'b0;
+                shift     = SHIFT_14;
+                clip      = CLIP_NONE;
             end
             UNITS: begin
-                num_in = K_TWICE + 48'(slope);
+                num_in = K_TWICE + 26'(slope);
                 den_in = 26'(slope) <<< 1;
+                base   = -CODE_BASE;
             end
             default: ;
         endcase
     end
 
-    // Post-process the finished result
-    assign result_shifted  = result >>> FRACTION;
-    assign c_next          = saturate(result_shifted, LIMIT);
-    assign b_next          = saturate(widen(u_high) - widen(c_next), LIMIT);
-    assign slope_next      = result >>> 14;
-    assign units_less_base = result - CODE_BASE;
+    assign num_magnitude = num_in[25] ? -num_in : num_in;
+    assign den_magnitude = den_in[25] ? -den_in : den_in;
+
+    // Shift, add to the base and saturate, as the reference does after each product or quotient
+    always_comb begin
+        case (shift)
+            SHIFT_14: shifted = result >>> 14;
+            SHIFT_19: shifted = result >>> 19;
+            SHIFT_20: shifted = result >>> 20;
+            default:  shifted = result;
+        endcase
+
+        case (clip)
+            CLIP_G:    limit = G_LIMIT;
+            CLIP_Q:    limit = Q_LIMIT;
+            CLIP_NONE: limit = NO_LIMIT;
+            default:   limit = LIMIT;
+        endcase
+    end
+
+    // A shifted value past 26 bits is beyond every limit whatever the base, so only its sign is
+    // needed and the sum can be 28 bits wide
+    assign overflow = shifted[47:26] != {22{shifted[47]}};
+    assign sum      = 28'(base) + (shifted[27:0] ^ {28{subtract}}) + 28'(subtract);
+
+    always_comb begin
+        if (overflow)
+            clipped = (shifted[47] ^ subtract) ? 25'(-limit) : limit[24:0];
+        else if (sum > limit)
+            clipped = limit[24:0];
+        else if (sum < -limit)
+            clipped = 25'(-limit);
+        else
+            clipped = sum[24:0];
+    end
+
+    assign difference      = {1'b0, upper, lower[47]} - {2'b00, operand};
+    assign unsigned_result = dividing ? lower : {upper[23:0], lower[23:0]};
 
     // Run the steps on one shared multiplier and divider. A division runs 48 cycles of a
     // restoring divider on magnitudes and a multiplication 24 cycles of shift and add, and the
@@ -234,7 +294,7 @@ module pq_ctrl_bwcal (
                     step <= U_HIGH;
                     busy <= 1'b1;
                 end else if (start_code && law_fail) begin
-                    code      <= CODE_MAX[5:0];
+                    code      <= CODE_MAX;
                     code_fail <= 1'b1;
                     done      <= 1'b1;
                 end else if (start_code) begin
@@ -245,26 +305,36 @@ module pq_ctrl_bwcal (
                 case (phase)
                     // Load magnitudes
                     LOAD: begin
-                        dividing <= divide_in;
-                        negative <= num_in[47] ^ den_in[25];
+                        dividing <= operation == DIVIDE;
+                        negative <= num_in[25] ^ den_in[25];
                         upper    <= '0;
-                        if (divide_in) begin
-                            operand   <= den_in[25] ? -den_in : den_in;
-                            lower     <= magnitude(num_in);
-                            bits_left <= 6'd47;
-                        end else begin
-                            operand   <= magnitude(num_in);
-                            lower     <= {24'd0, (den_in[25] ? -den_in : den_in)};
-                            bits_left <= 6'd23;
-                        end
-                        phase <= RUN;
+
+                        case (operation)
+                            DIVIDE: begin
+                                operand   <= den_magnitude;
+                                lower     <= 48'(num_magnitude) << (num_shift == 2'd2 ? 21 :
+                                                                    num_shift == 2'd1 ? 20 : 0);
+                                bits_left <= 6'd47;
+                                phase     <= RUN;
+                            end
+                            MULTIPLY: begin
+                                operand   <= num_magnitude;
+                                lower     <= {24'd0, den_magnitude[23:0]};
+                                bits_left <= 6'd23;
+                                phase     <= RUN;
+                            end
+                            default: begin
+                                result <= 48'(num_in);
+                                phase  <= STORE;
+                            end
+                        endcase
                     end
 
                     // Iterate one bit
                     RUN: begin
                         if (dividing) begin
-                            if ({upper, lower[47]} >= {1'b0, operand}) begin
-                                upper <= 26'({upper, lower[47]} - {1'b0, operand});
+                            if (!difference[27]) begin
+                                upper <= difference[25:0];
                                 lower <= {lower[46:0], 1'b1};
                             end else begin
                                 upper <= {upper[24:0], lower[47]};
@@ -281,12 +351,8 @@ module pq_ctrl_bwcal (
 
                     // Apply the sign
                     SIGN: begin
-                        if (dividing)
-                            result <= negative ? -lower : lower;
-                        else
-                            result <= negative ? -{upper[23:0], lower[23:0]}
-                                               : {upper[23:0], lower[23:0]};
-                        phase <= STORE;
+                        result <= negative ? -unsigned_result : unsigned_result;
+                        phase  <= STORE;
                     end
 
                     // Store and choose the next step
@@ -295,22 +361,25 @@ module pq_ctrl_bwcal (
 
                         case (step)
                             U_HIGH: begin
-                                u_high <= saturate(result, LIMIT);
+                                u_high <= clipped[23:0];
                                 step   <= U_LOW;
                             end
                             U_LOW: begin
-                                u_low <= saturate(result, LIMIT);
+                                u_low <= clipped[23:0];
                                 step  <= MIX;
                             end
                             MIX: begin
-                                scratch <= 24'(widen(u_high) + result_shifted);
+                                scratch <= clipped[23:0];
                                 step    <= SPAN;
                             end
                             SPAN: begin
-                                c        <= c_next;
-                                b        <= b_next;
-                                law_fail <= b_next < SLOPE_MIN;
-                                if (b_next < SLOPE_MIN) begin
+                                c    <= clipped[23:0];
+                                step <= SLOPE_B;
+                            end
+                            SLOPE_B: begin
+                                b        <= clipped[23:0];
+                                law_fail <= clipped < SLOPE_MIN;
+                                if (clipped < SLOPE_MIN) begin
                                     g    <= '0;
                                     step <= IDLE;
                                     busy <= 1'b0;
@@ -320,35 +389,35 @@ module pq_ctrl_bwcal (
                                 end
                             end
                             RATIO: begin
-                                g    <= saturate(result, G_LIMIT);
+                                g    <= clipped[23:0];
                                 step <= IDLE;
                                 busy <= 1'b0;
                                 done <= 1'b1;
                             end
                             DISTANCE: begin
-                                d    <= saturate(result, LIMIT);
+                                d    <= clipped[23:0];
                                 step <= OFFSET;
                             end
                             OFFSET: begin
-                                q    <= saturate(result, Q_LIMIT);
+                                q    <= clipped[23:0];
                                 step <= SQUARE_PART;
                             end
                             SQUARE_PART: begin
-                                scratch <= result_shifted[23:0];
+                                scratch <= clipped[23:0];
                                 step    <= POINT;
                             end
                             POINT: begin
-                                y    <= saturate(widen(q) - result_shifted, LIMIT);
+                                y    <= clipped[23:0];
                                 step <= SLOPE;
                             end
                             SLOPE: begin
-                                s    <= saturate(widen(b) + (result >>> (FRACTION - 1)), LIMIT);
+                                s    <= clipped[23:0];
                                 step <= WEIGHT;
                             end
                             WEIGHT: begin
-                                slope <= slope_next[24:0];
-                                if (slope_next < SLOPE_MIN) begin
-                                    code      <= CODE_MAX[5:0];
+                                slope <= clipped;
+                                if (clipped < SLOPE_MIN) begin
+                                    code      <= CODE_MAX;
                                     code_fail <= 1'b1;
                                     step      <= IDLE;
                                     busy      <= 1'b0;
@@ -358,14 +427,14 @@ module pq_ctrl_bwcal (
                                 end
                             end
                             UNITS: begin
-                                if (units_less_base < 0) begin
+                                if (clipped < 0) begin
                                     code      <= 6'd0;
                                     code_fail <= 1'b1;
-                                end else if (units_less_base > CODE_MAX) begin
-                                    code      <= CODE_MAX[5:0];
+                                end else if (clipped > 25'(CODE_MAX)) begin
+                                    code      <= CODE_MAX;
                                     code_fail <= 1'b1;
                                 end else begin
-                                    code      <= units_less_base[5:0];
+                                    code      <= clipped[5:0];
                                     code_fail <= 1'b0;
                                 end
                                 step <= IDLE;
