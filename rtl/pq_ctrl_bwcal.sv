@@ -232,16 +232,9 @@ module pq_ctrl_bwcal (
     assign overflow = shifted[47:26] != {22{shifted[47]}};
     assign sum      = 28'(base) + (shifted[27:0] ^ {28{subtract}}) + 28'(subtract);
 
-    always_comb begin
-        if (overflow)
-            clipped = (shifted[47] ^ subtract) ? 25'(-limit) : limit[24:0];
-        else if (sum > limit)
-            clipped = limit[24:0];
-        else if (sum < -limit)
-            clipped = 25'(-limit);
-        else
-            clipped = sum[24:0];
-    end
+    assign clipped  = overflow ? ((shifted[47] ^ subtract) ? 25'(-limit) : limit[24:0]) :
+                      (sum > limit) ? limit[24:0] :
+                      (sum < -limit) ? 25'(-limit) : sum[24:0];
 
     assign difference      = {1'b0, upper, lower[47]} - {2'b00, operand};
     assign unsigned_result = dividing ? lower : {upper[23:0], lower[23:0]};
