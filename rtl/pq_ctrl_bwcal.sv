@@ -61,7 +61,8 @@ module pq_ctrl_bwcal (
     // Operands of a step
     operation_t         operation;
     logic signed [25:0] num_in;
-    logic [1:0]         num_shift;
+    logic [47:0]        dividend;
+    logic [5:0]         quotient_bits;
     logic signed [25:0] den_in;
     logic [25:0]        num_magnitude;
     logic [25:0]        den_magnitude;
@@ -116,12 +117,10 @@ module pq_ctrl_bwcal (
     assign zero_count       = count_mid_first == 0 || count_high == 0 || count_low == 0 ||
                               count_mid_last == 0;
 
-    // Select the operands and the post-processing of each step. The numerator is shifted after
-    // its magnitude is taken, so the shift is given apart.
+    // Select the operands and the post-processing of each step
     always_comb begin
         operation = DIVIDE;
         num_in    = '0;
-        num_shift = 2'd0;
         den_in    = '0;
         base      = '0;
         subtract  = 1'b0;
@@ -131,7 +130,6 @@ module pq_ctrl_bwcal (
         case (step)
             U_HIGH, U_LOW: begin
                 num_in    = outer_difference;
-                num_shift = 2'd2;
                 den_in    = outer_sum;
             end
             MIX: begin
@@ -155,18 +153,15 @@ module pq_ctrl_bwcal (
             end
             RATIO: begin
                 num_in    = 26'(c);
-                num_shift = 2'd1;
                 den_in    = 26'(b);
                 clip      = CLIP_G;
             end
             DISTANCE: begin
                 num_in    = 26'(band_count) - 26'd128;
-                num_shift = 2'd2;
                 den_in    = 26'(band_count) + 26'd128;
             end
             OFFSET: begin
                 num_in    = 26'(d);
-                num_shift = 2'd1;
                 den_in    = 26'(b);
                 clip      = CLIP_Q;
             end
@@ -209,6 +204,34 @@ module pq_ctrl_bwcal (
 
     assign num_magnitude = num_in[25] ? -num_in : num_in;
     assign den_magnitude = den_in[25] ? -den_in : den_in;
+
+    // Place each dividend, with its fraction shift, at the top of 48 bits, so that the divider
+    // runs one cycle for each bit its quotient can have. The widths follow from the operands:
+    // |mid - 2 H| < 2^15, |c| < 2^23, |T - 128| < 2^9, |d| < 2^21 and 2 K + slope < 2^24.
+    always_comb begin
+        case (step)
+            U_HIGH, U_LOW: begin
+                dividend      = 48'(num_magnitude) << 33;
+                quotient_bits = 6'd36;
+            end
+            RATIO: begin
+                dividend      = 48'(num_magnitude) << 25;
+                quotient_bits = 6'd43;
+            end
+            DISTANCE: begin
+                dividend      = 48'(num_magnitude) << 39;
+                quotient_bits = 6'd30;
+            end
+            OFFSET: begin
+                dividend      = 48'(num_magnitude) << 27;
+                quotient_bits = 6'd41;
+            end
+            default: begin
+                dividend      = 48'(num_magnitude) << 24;
+                quotient_bits = 6'd24;
+            end
+        endcase
+    end
 
     // Shift, add to the base and saturate, as the reference does after each product or quotient
     always_comb begin
@@ -305,9 +328,8 @@ module pq_ctrl_bwcal (
                         case (operation)
                             DIVIDE: begin
                                 operand   <= den_magnitude;
-                                lower     <= 48'(num_magnitude) << (num_shift == 2'd2 ? 21 :
-                                                                    num_shift == 2'd1 ? 20 : 0);
-                                bits_left <= 6'd47;
+                                lower     <= dividend;
+                                bits_left <= quotient_bits - 6'd1;
                                 phase     <= RUN;
                             end
                             MULTIPLY: begin
