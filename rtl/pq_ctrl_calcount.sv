@@ -4,7 +4,7 @@
 
 module pq_ctrl_calcount #(
     parameter int PERIODS = 256,
-    parameter int TIMEOUT = 8191
+    parameter int TIMEOUT = 8191    // at most 8191, so that every count fits 14 bits
 ) (
     input  logic        clk,
     input  logic        reset_n,
