@@ -21,6 +21,11 @@ set_input_delay -min 0 -clock ref_clk $inputs
 set half_cycle [get_ports {fb8 iqcmp}]
 set_input_delay -min [expr {-$period * $io_share}] -clock ref_clk $half_cycle
 
+# The bandwidth calibration also samples fb8 on the rising edge, while the loop is open and fb8 is
+# asynchronous. That first synchroniser stage is not timed, because a hold fix for the early bound
+# above would delay fb8 by most of a cycle on the falling-edge paths as well.
+set_false_path -from [get_ports fb8] -rise_to [get_clocks ref_clk]
+
 # Time the outputs
 set_output_delay -max [expr {$period * $io_share}] -clock ref_clk [all_outputs]
 set_output_delay -min 0 -clock ref_clk [all_outputs]
