@@ -593,11 +593,12 @@ module ctrl_unit;
         power_up_forced(13, 6'd45);
         wait_lock(4000, taken);
         read_reg(ADDR_ICP, value);
+        read_reg(3'd7, status);
         report("bypass_skips_cal",
                locked && icp == 6'd45 && value == 8'h80 + 8'd45 && cal_entries == 0 && code_entries == 0 &&
-               lev_path == "",
-               $sformatf("lock after %0d cycles, icp %0d, ICP reads %h, %0d calibrations, %0d codes",
-                         taken, icp, value, cal_entries, code_entries));
+               lev_path == "" && status == 8'd0,
+               $sformatf("lock after %0d cycles, icp %0d, ICP reads %h, address 7 reads %h, %0d calibrations, %0d codes",
+                         taken, icp, value, status, cal_entries, code_entries));
         write_reg(ADDR_CONTROL, 8'h04);
         cycles(4);
         held = !locked;
