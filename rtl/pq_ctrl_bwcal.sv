@@ -43,7 +43,7 @@ module pq_ctrl_bwcal (
         DISTANCE, OFFSET, SQUARE_PART, POINT, SLOPE, WEIGHT, UNITS
     } step_t;
 
-    typedef enum logic [1:0] {LOAD, RUN, SIGN, STORE} phase_t;
+    typedef enum logic [2:0] {LOAD, RUN, SIGN, ADD, STORE} phase_t;
     typedef enum logic [1:0] {DIVIDE, MULTIPLY, PASS} operation_t;
     typedef enum logic [1:0] {SHIFT_NONE, SHIFT_14, SHIFT_19, SHIFT_20} shift_t;
     typedef enum logic [1:0] {CLIP_FULL, CLIP_G, CLIP_Q, CLIP_NONE} clip_t;
@@ -84,6 +84,9 @@ module pq_ctrl_bwcal (
     clip_t              clip;
     logic signed [47:0] shifted;
     logic               overflow;
+    logic               overflow_held;
+    logic               negative_held;
+    logic signed [27:0] sum_held;
     logic signed [27:0] sum;
     logic signed [27:0] limit;
     logic signed [24:0] clipped;
@@ -255,9 +258,10 @@ module pq_ctrl_bwcal (
     assign overflow = shifted[47:26] != {22{shifted[47]}};
     assign sum      = 28'(base) + (shifted[27:0] ^ {28{subtract}}) + 28'(subtract);
 
-    assign clipped  = overflow ? ((shifted[47] ^ subtract) ? 25'(-limit) : limit[24:0]) :
-                      (sum > limit) ? limit[24:0] :
-                      (sum < -limit) ? 25'(-limit) : sum[24:0];
+    // Saturate the sum held from the cycle before, so that the add and the compare take a cycle each
+    assign clipped  = overflow_held ? (negative_held ? 25'(-limit) : limit[24:0]) :
+                      (sum_held > limit) ? limit[24:0] :
+                      (sum_held < -limit) ? 25'(-limit) : sum_held[24:0];
 
     assign difference      = {1'b0, upper, lower[47]} - {2'b00, operand};
     assign unsigned_result = dividing ? lower : {upper[23:0], lower[23:0]};
@@ -267,31 +271,34 @@ module pq_ctrl_bwcal (
     // sign is applied afterwards, so / truncates toward zero and >>> floors as in the reference.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            step      <= IDLE;
-            phase     <= LOAD;
-            busy      <= 1'b0;
-            done      <= 1'b0;
-            u_high    <= '0;
-            u_low     <= '0;
-            c         <= '0;
-            b         <= '0;
-            g         <= '0;
-            law_fail  <= 1'b1;
-            code      <= 6'd32;
-            code_fail <= 1'b0;
-            d         <= '0;
-            q         <= '0;
-            y         <= '0;
-            s         <= '0;
-            slope     <= '0;
-            scratch   <= '0;
-            dividing  <= 1'b0;
-            negative  <= 1'b0;
-            bits_left <= '0;
-            operand   <= '0;
-            upper     <= '0;
-            lower     <= '0;
-            result    <= '0;
+            step          <= IDLE;
+            phase         <= LOAD;
+            busy          <= 1'b0;
+            done          <= 1'b0;
+            u_high        <= '0;
+            u_low         <= '0;
+            c             <= '0;
+            b             <= '0;
+            g             <= '0;
+            law_fail      <= 1'b1;
+            code          <= 6'd32;
+            code_fail     <= 1'b0;
+            d             <= '0;
+            q             <= '0;
+            y             <= '0;
+            s             <= '0;
+            slope         <= '0;
+            scratch       <= '0;
+            dividing      <= 1'b0;
+            negative      <= 1'b0;
+            bits_left     <= '0;
+            operand       <= '0;
+            upper         <= '0;
+            lower         <= '0;
+            result        <= '0;
+            sum_held      <= '0;
+            overflow_held <= 1'b0;
+            negative_held <= 1'b0;
         end else begin
             done <= 1'b0;
 
@@ -340,7 +347,7 @@ module pq_ctrl_bwcal (
                             end
                             default: begin
                                 result <= 48'(num_in);
-                                phase  <= STORE;
+                                phase  <= ADD;
                             end
                         endcase
                     end
@@ -367,7 +374,15 @@ module pq_ctrl_bwcal (
                     // Apply the sign
                     SIGN: begin
                         result <= negative ? -unsigned_result : unsigned_result;
-                        phase  <= STORE;
+                        phase  <= ADD;
+                    end
+
+                    // Shift and add to the base
+                    ADD: begin
+                        sum_held      <= sum;
+                        overflow_held <= overflow;
+                        negative_held <= shifted[47] ^ subtract;
+                        phase         <= STORE;
                     end
 
                     // Store and choose the next step
