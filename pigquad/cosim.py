@@ -27,12 +27,13 @@ COMPARATOR_OFFSET = 24e-3
 # pq_ctrl at its product settings
 N_RESET = 13
 CONTROLLER = {"BIAS_CYCLES": 128, "SETTLE_CYCLES": 16, "COUNT_TIMEOUT": 320, "LOCK_CYCLES": 32,
-              "LOCK_TIMEOUT": 4096, "DECISION_CYCLES": 8}
+              "LOCK_TIMEOUT": 4096, "DECISION_CYCLES": 8, "CAL_WAIT": 32, "CAL_PERIODS": 256,
+              "CAL_TIMEOUT": 8191}
 ADDR_N, ADDR_CONTROL, ADDR_STATUS, ADDR_ICP = 0, 1, 2, 6
 STATUS_SEARCHING, STATUS_N_ERROR, STATUS_CALIBRATING, STATUS_BW_FAIL = 4, 3, 5, 7
 CONTROL_BANDWIDTH = 0x04
 ICP_BYPASS = 0x80
-CAL_WAIT = 32                         # reference cycles at each level before its count
+CAL_WAIT = CONTROLLER["CAL_WAIT"]     # reference cycles at each level before its count
 
 # lock as judged on fb
 LOCK_PHASE_DEG = 5.0
