@@ -97,10 +97,10 @@ def timed_lock(trace, start):
     return settle, f"lock {settle * 1e6:.2f} us after the band search"
 
 
-def code_cycles(trace, begin, end):
-    """Reference cycles from the band search's end to the pump's release; None if it stays held."""
+def release(trace, begin):
+    """The pump's first release after a band search began, or None."""
     releases = trace.falls("vc_hold", begin)
-    return cycle_of(releases[0]) - cycle_of(end) if len(releases) else None
+    return float(releases[0]) if len(releases) else None
 
 
 def level_cycles(loop, n):
@@ -313,18 +313,21 @@ def calibration_figures(run, trace, start, n):
     figures = {"order": level_order(levels(trace, start)), "begin": begin, "end": end, "ideal": ideal,
                "ideal_fail": ideal_fail, "code": applied_code(trace, stop), "fail": bw_fail(trace, run, stop),
                "band": trace.word(BAND, stop), "expected": run.loop.expected_band(n), "locked": trace.at("locked", stop)}
+    released = release(trace, begin) if begin is not None else None
+    figures["code_cycles"] = cycle_of(released) - cycle_of(end) if released and end else None
+    figures["released"] = applied_code(trace, released) if released else None
     if end is None:
-        figures.update(settle=math.inf, timing="the band search never ended", code_cycles=None)
+        figures.update(settle=math.inf, timing="the band search never ended")
     else:
         figures["settle"], figures["timing"] = timed_lock(trace, end)
-        figures["code_cycles"] = code_cycles(trace, begin, end)
     return figures
 
 
 def calibration_note(figures, start_cycle):
     counts = (f"search from cycle {cycle_of(figures['begin'])} ({cycle_of(figures['begin']) - start_cycle} after the "
               f"start)" if figures["begin"] is not None else "no search")
-    return (f"levels {figures['order']}, {counts}, code step {figures['code_cycles']} cycles, code {figures['code']} "
+    return (f"levels {figures['order']}, {counts}, code step {figures['code_cycles']} cycles, code {figures['released']} "
+            f"at the pump's release and {figures['code']} at the end "
             f"(bwcal {figures['ideal']}{' fail' if figures['ideal_fail'] else ''}), bw_fail {figures['fail']}, "
             f"band {figures['band']} (expected {figures['expected']}), locked {figures['locked']}, {figures['timing']}")
 
@@ -344,10 +347,12 @@ def judge_calibration(run, trace, wave):
 def judge_dead_tuning(run, trace, wave):
     figures = calibration_figures(run, trace, 0.0, run.n)
     releases = trace.falls("vc_hold")
-    released = applied_code(trace, releases[0] + PERIOD) if len(releases) else None
+    if len(releases) == 0:
+        return False, "the pump was never released, " + calibration_note(figures, BIAS_END)
+    settled = applied_code(trace, releases[0] + 1.5 * PERIOD)
     ok = (figures["order"] == CAL_ORDER and figures["ideal_fail"] and figures["ideal"] == CODE_MAX
-          and released == CODE_MAX and figures["code"] == CODE_MAX and figures["fail"] == 1)
-    return ok, f"code at the pump's release {released}, " + calibration_note(figures, BIAS_END)
+          and settled == CODE_MAX and figures["code"] == CODE_MAX and figures["fail"] == 1)
+    return ok, f"code {settled} a cycle after the pump's release, " + calibration_note(figures, BIAS_END)
 
 
 def judge_code_clamp(run, trace, wave):

@@ -320,7 +320,8 @@ def test_levels_and_code_helpers():
     assert cosim.bw_fail(wires, run, cosim.ref_edge(390)) == 0
     assert bench.search_span(wires, run) == pytest.approx((cosim.ref_edge(301), cosim.ref_edge(340)))
     assert bench.search_span(wires, run, cosim.ref_edge(341)) == (None, None)
-    assert bench.code_cycles(wires, cosim.ref_edge(301), cosim.ref_edge(340)) == 20
+    assert bench.release(wires, cosim.ref_edge(301)) == pytest.approx(cosim.ref_edge(360))
+    assert bench.release(wires, cosim.ref_edge(361)) is None
 
 
 def test_level_change_at_the_window_start_is_not_counted_twice():
