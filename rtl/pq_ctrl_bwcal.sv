@@ -76,6 +76,8 @@ module pq_ctrl_bwcal (
     logic [47:0]        lower;
     logic [47:0]        unsigned_result;
     logic signed [47:0] result;
+    logic [27:0]        addend;
+    logic [27:0]        step_sum;
 
     // Post-processing of a step
     logic signed [23:0] base;
@@ -90,7 +92,6 @@ module pq_ctrl_bwcal (
     logic signed [27:0] sum;
     logic signed [27:0] limit;
     logic signed [24:0] clipped;
-    logic [27:0]        difference;
 
     logic [15:0]        mid;
     logic [13:0]        outer;
@@ -263,8 +264,14 @@ module pq_ctrl_bwcal (
                       (sum_held > limit) ? limit[24:0] :
                       (sum_held < -limit) ? 25'(-limit) : sum_held[24:0];
 
-    assign difference      = {1'b0, upper, lower[47]} - {2'b00, operand};
+    // Share one adder between the divider's trial subtraction and the multiplier's add
+    assign addend          = dividing ? ~{2'b00, operand} : (lower[0] ? {2'b00, operand} : 28'd0);
+    assign step_sum        = (dividing ? {1'b0, upper, lower[47]} : {2'b00, upper}) + addend +
+                             28'(dividing);
     assign unsigned_result = dividing ? lower : {upper[23:0], lower[23:0]};
+
+    // The signed result of a step takes the place of its magnitude in lower
+    assign result = lower;
 
     // Run the steps on one shared multiplier and divider. A division runs 48 cycles of a
     // restoring divider on magnitudes and a multiplication 24 cycles of shift and add, and the
@@ -295,7 +302,6 @@ module pq_ctrl_bwcal (
             operand       <= '0;
             upper         <= '0;
             lower         <= '0;
-            result        <= '0;
             sum_held      <= '0;
             overflow_held <= 1'b0;
             negative_held <= 1'b0;
@@ -346,7 +352,7 @@ module pq_ctrl_bwcal (
                                 phase     <= RUN;
                             end
                             default: begin
-                                result <= 48'(num_in);
+                                lower  <= 48'(num_in);
                                 phase  <= ADD;
                             end
                         endcase
@@ -355,16 +361,15 @@ module pq_ctrl_bwcal (
                     // Iterate one bit
                     RUN: begin
                         if (dividing) begin
-                            if (!difference[27]) begin
-                                upper <= difference[25:0];
+                            if (!step_sum[27]) begin
+                                upper <= step_sum[25:0];
                                 lower <= {lower[46:0], 1'b1};
                             end else begin
                                 upper <= {upper[24:0], lower[47]};
                                 lower <= {lower[46:0], 1'b0};
                             end
                         end else begin
-                            {upper, lower[23:0]} <= {upper + (lower[0] ? operand : 26'd0),
-                                                     lower[23:0]} >> 1;
+                            {upper, lower[23:0]} <= {step_sum[25:0], lower[23:0]} >> 1;
                         end
                         bits_left <= bits_left - 1'b1;
                         if (bits_left == 0)
@@ -373,7 +378,7 @@ module pq_ctrl_bwcal (
 
                     // Apply the sign
                     SIGN: begin
-                        result <= negative ? -unsigned_result : unsigned_result;
+                        lower <= negative ? -unsigned_result : unsigned_result;
                         phase  <= ADD;
                     end
 
