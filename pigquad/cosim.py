@@ -87,9 +87,9 @@ def fit_laws(bands, vdd):
     return tuple(laws)
 
 
-def hold_resistance(c1, r):
-    """Resistance of C1's hold switch for C1_SETTLE, with vctrl's switch at four times it behind r."""
-    target = C1_SETTLE / c1
+def hold_resistance(c1, r, settle=C1_SETTLE):
+    """Resistance of C1's hold switch for a time constant, with vctrl's switch at four times it behind r."""
+    target = settle / c1
     low, high = 1.0, 1e6
     for _ in range(100):
         middle = math.sqrt(low * high)
@@ -150,12 +150,11 @@ class LoopModel:
 
     def cal_counts(self, n):
         """Ideal counts of band 4 at vmid, vcalh, vcall and vmid, in half reference cycles."""
-        periods = {"mid": 0.0, "high": self.dh, "low": -self.dl}
-        return bwcal.counts(lambda level: 1.0 / self.frequency(4, periods[level]), n)
+        return bwcal.level_counts(*(self.frequency(4, offset) for offset in (0.0, self.dh, -self.dl)), n, F_REF)
 
     def band_count(self, n):
         """Ideal count of the band that the search picks, over 16 fb8 periods at vmid."""
-        return round(bwcal.BAND_COUNT_TARGET * n * F_REF / self.laws[self.expected_band(n)][0])
+        return bwcal.band_count(self.laws[self.expected_band(n)][0], n, F_REF)
 
     def ideal_code(self, n):
         """(code, bw_fail) of pigquad.bwcal on the ideal counts at N."""

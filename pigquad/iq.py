@@ -5,8 +5,11 @@ from pigquad.measure import MeasureError
 from pigquad.spice import Bench, bench_main, progress
 
 # the logic's cold start at N = 16, long enough to lock and calibrate once
+# The pump code is forced to its nominal value, so the bandwidth calibration's counts are skipped;
+# the I/Q trim does not depend on the pump code.
 LOGIC_N = 16
 LOGIC_CYCLES = 1100
+LOGIC_PUMP_CODE = 32
 
 
 # Logic
@@ -16,7 +19,8 @@ def calibrate(bench, model):
 
     The model keeps the logic bench's detector latency of three cycles, which the sweep does not measure.
     """
-    run = cosim.Run("iq_calibration", LOGIC_CYCLES, n=LOGIC_N, **quadrature.logic_settings(model))
+    run = cosim.Run("iq_calibration", LOGIC_CYCLES, n=LOGIC_N, bypass=LOGIC_PUMP_CODE,
+                    **quadrature.logic_settings(model))
     osdi, vvp = cosim.build(bench.folder)
     progress(f"logic: cold start at N = {LOGIC_N}, {LOGIC_CYCLES} reference cycles")
     trace, _ = cosim.simulate(run, bench.folder, osdi, vvp)

@@ -13,8 +13,6 @@ from pigquad.spice import Bench, SimulationError, bench_main, progress
 N_RANGE = range(10, 17)
 N_NOMINAL = 13
 N_NOISE = 16                          # random jitter is judged at 800 MHz
-N_COLD_START = (10, 13, 16)
-COLD_START_CYCLES = 1100
 SWEEP_STEP = 0.01                     # vctrl step of the DC sweeps
 BANDWIDTH_TARGET = 2.55e6             # the calibration's aim
 N_CALIBRATION = 13                    # N from reset, at which the start-up calibration counts
@@ -125,25 +123,37 @@ def calibration_cycles(tuning, levels):
     return int(CAL_MARGIN * cycles)
 
 
+def search_end(trace, run, start, stop):
+    """The last fall of STATUS's searching bit between start and stop, where rdata shows STATUS."""
+    falls = [moment for moment in trace.falls(f"rdata{cosim.STATUS_SEARCHING}", start, stop)
+             if cosim.status_valid(run, moment)]
+    if not falls:
+        raise measure.MeasureError(f"no band search ended between {start:.4e} and {stop:.4e} s")
+    return float(falls[-1])
+
+
 def calibration_run(loop, tuning, levels, folder, osdi, vvp):
     """The start-up calibration at N_CALIBRATION, then each N of N_ORDER written in turn.
 
-    Returns {N: (band, code, bw_fail)} read at the end of each N's stretch, and the time from reset
-    to the first lock.
+    Returns {N: (band, code, bw_fail, lock time after the band search)} read at the end of each
+    N's stretch, and the time from reset to the first lock. The lock time runs from the end of the
+    band search, so it holds the step that sets the code.
     """
     first = calibration_cycles(tuning, levels) + N_SPACING
     writes = [(first + k * N_SPACING, cosim.ADDR_N, n) for k, n in enumerate(N_ORDER)]
     run = cosim.Run("calibration", first + len(N_ORDER) * N_SPACING, n=N_CALIBRATION, loop=loop, writes=writes)
     trace, _ = cosim.simulate(run, folder, osdi, vvp)
-    ends = {N_CALIBRATION: first}
-    ends.update({n: first + (k + 1) * N_SPACING for k, n in enumerate(N_ORDER)})
+    stretches = {N_CALIBRATION: (0, first)}
+    stretches.update({n: (first + k * N_SPACING, first + (k + 1) * N_SPACING) for k, n in enumerate(N_ORDER)})
     found = {}
-    for n, cycle in ends.items():
-        moment = cosim.ref_edge(cycle - 2)
+    for n, (begin, end) in stretches.items():
+        moment = cosim.ref_edge(end - 2)
         if trace.at("locked", moment) != 1:
-            raise measure.MeasureError(f"calibration run: not locked at N {n} by cycle {cycle - 2}")
+            raise measure.MeasureError(f"calibration run: not locked at N {n} by cycle {end - 2}")
+        start = search_end(trace, run, cosim.ref_edge(begin), moment)
+        settle = cosim.lock_time(trace.rises("refd"), trace.rises("fbd"), start, moment, cosim.LOCK_HOLD_CYCLES)
         found[n] = (trace.word(cosim.BAND, moment), trace.word(cosim.ICP_CODE, moment),
-                    cosim.bw_fail(trace, run, moment))
+                    cosim.bw_fail(trace, run, moment), settle)
     locks = trace.rises("locked")
     if len(locks) == 0:
         raise measure.MeasureError("calibration run: never locked")
@@ -175,8 +185,10 @@ def main():
              f"{icp_base * 1e6:.2f} uA + {icp_step * 1e6:.3f} uA a code, worst {residual * 1e6:.3f} uA off")
 
     # calibration levels on C1 through pq_hold
+    # The behavioural loop holds its mid level at vdd / 2, so the levels keep their steps from the
+    # held mid level and pq_hold's own offset at vmid (under a millivolt at tt) is left out.
     held = hold_levels(bench, vdd)
-    levels = {level: value for level, (value, _, _) in held.items()}
+    levels = {level: vdd / 2 + value - held["mid"][0] for level, (value, _, _) in held.items()}
     for level, (value, tau, error) in held.items():
         progress(f"level {level}: {value:.4f} V ({(value - vdd / 2) * 1e3:+.1f} mV from vdd/2), "
                  f"time constant {tau * 1e9:.1f} ns, {error * 1e3:+.3f} mV at the end of the hold wait")
@@ -215,9 +227,9 @@ def main():
     # The hold path settles C1, so its resistance is C1's time constant over C1.
     taus = {level: value for level, (_, value, _) in held.items()}
     loop = cosim.LoopModel(laws=tuple((tuning[band].f_mid, tuning[band].a, tuning[band].c) for band in core.BANDS),
-                           vmid=window[1], tau=tau, icp_base=icp_base, icp_step=icp_step, r=r, c1=c1, c2=c2,
-                           vdd=vdd, hold_mid=levels["mid"], hold_high=levels["high"], hold_low=levels["low"],
-                           rhold_mid=taus["mid"] / c1, rhold_high=taus["high"] / c1, rhold_low=taus["low"] / c1)
+                           vdd=vdd, tau=tau, icp_base=icp_base, icp_step=icp_step, r=r, c1=c1, c2=c2,
+                           dh=levels["high"] - vdd / 2, dl=vdd / 2 - levels["low"],
+                           **{f"rhold_{level}": cosim.hold_resistance(c1, r, taus[level]) for level in taus})
     osdi, vvp = cosim.build(bench.folder)
     calibrated, first_lock = calibration_run(loop, tuning, levels, bench.folder, osdi, vvp)
     progress(f"start-up: locked {first_lock * 1e6:.2f} us after reset at N {N_CALIBRATION}")
@@ -236,7 +248,7 @@ def main():
             source = "bwcal"
             if calibrated[n][0] == band:
                 # A bw_fail that differs counts as a difference past every code.
-                _, chip_code, chip_failed = calibrated[n]
+                _, chip_code, chip_failed, _ = calibrated[n]
                 differences.append(abs(chip_code - code) if chip_failed == failed else len(bwcal_codes))
                 code, failed, source = chip_code, chip_failed, f"pq_ctrl, bwcal {code}"
             if failed:
@@ -286,22 +298,6 @@ def main():
     step, at_mid = quadrature.trim_step(bench, band, vctrl, before)
     iq_model, detector = quadrature.fit_detector(bench, step, at_mid)
 
-    # cold start of the behavioural loop from each N's calibrated code
-    # A cold start that never locks leaves lock_us unprinted, which fails its row, and the
-    # bench still prints the linear loop's figures so that their rows are judged.
-    lock_times = {}
-    for n in N_COLD_START:
-        run = cosim.Run(f"cold_start_n{n}", COLD_START_CYCLES, n=n, loop=loop, bypass=calibrated[n][1],
-                        **quadrature.logic_settings(iq_model))
-        trace, _ = cosim.simulate(run, bench.folder, osdi, vvp)
-        try:
-            lock_times[n] = cosim.cold_start_lock(trace)
-        except measure.MeasureError as error:
-            progress(f"cold start at N {n}: no lock ({error}), so lock_us is not printed")
-            continue
-        progress(f"cold start at N {n}: band {trace.word(cosim.BAND, trace.stop)}, code {calibrated[n][1]}, "
-                 f"lock {lock_times[n] * 1e6:.3f} us after the band search")
-
     # The calibration is judged where band search can keep a band: its count within the search's
     # tolerance of 128 at vmid. Every band that reaches an N is in the margin and bandwidth rows.
     errors = [100 * (bandwidth / BANDWIDTH_TARGET - 1) for bandwidth in kept]
@@ -332,15 +328,15 @@ def main():
         lines += [measure.format_figure(f"level_{level}_mv", (value - vdd / 2) * 1e3),
                   measure.format_figure(f"hold_tau_{level}_ns", tau_level * 1e9),
                   measure.format_figure(f"hold_err_{level}_mv", error * 1e3)]
-    for n, (band, code, failed) in sorted(calibrated.items()):
+    for n, (band, code, failed, settle) in sorted(calibrated.items()):
         lines.append(measure.format_figure(f"code_n{n}", code))
+        progress(f"N {n}: band {band}, code {code}, bw_fail {failed}, lock {settle * 1e6:.3f} us after the band search")
     for band in core.BANDS:
         lines.append(measure.format_figure(f"dlnf_dlni_b{band}", float(laws[band].log_slope(mid_current))))
         lines.append(measure.format_figure(f"dlnf_dv_b{band}", float(tuning[band].a)))
     iq_figures = {"trim_step_deg": step, **detector, "iq_offset_deg": iq_model["offset"]}
     lines += [measure.format_figure(name, value) for name, value in iq_figures.items()]
-    if len(lock_times) == len(N_COLD_START):
-        lines.append(measure.format_figure("lock_us", max(lock_times.values()) * 1e6))
+    lines.append(measure.format_figure("lock_us", max(settle for _, _, _, settle in calibrated.values()) * 1e6))
     print("\n".join(lines), flush=True)
     if unreached:
         raise SimulationError("; ".join(unreached))
