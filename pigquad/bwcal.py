@@ -57,7 +57,9 @@ BAND_WEIGHT = (14647, 15128, 15573, 16033, 16384, 16714, 17038, 17116)
 
 CODE_BASE = 28                        # units of pump current at code 0
 CODE_MAX = 63
-K_TARGET = round(2.3506 * ONE)        # units times slope per level step at 2.55 MHz
+# K centres the model bench's calibrated bandwidth between tt, ss and ff, where it reads high at ss
+# and low at ff because Icp R / vdd runs 1.9 % high at ss and 1.2 % low at ff against tt.
+K_TARGET = round(2.3245 * ONE)        # units times slope per level step at 2.55 MHz
 SLOPE_MIN = round(0.005 * ONE)        # 0.5 % of ln f a level step, about a sixth of the least law
 G_LIMIT = ONE                         # |c / b| saturates here
 OFFSET_LIMIT = 8                      # band search's tolerance on its count, T - 128
