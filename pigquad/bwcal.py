@@ -35,9 +35,9 @@ Every quantity is a signed integer with FRACTION fraction bits. Divisions trunca
 shifts of signed values round toward minus infinity, as SystemVerilog's / and >>> do.
 """
 
-FRACTION = 20
+FRACTION = 16
 ONE = 1 << FRACTION
-WIDTH = 24                            # datapath operands, signed
+WIDTH = 20                            # datapath operands, signed
 LIMIT = (1 << (WIDTH - 1)) - 1
 
 CAL_PERIODS = 256                     # fb8 periods a level
