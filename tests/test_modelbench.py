@@ -87,3 +87,74 @@ def test_band_law_through_two_points():
     law = modelbench.BandLaw(currents, [800e6 * (i / 40e-6) ** 1.05 for i in currents])
     assert law.frequency(40e-6) == pytest.approx(800e6, rel=1e-9)
     assert law.log_slope(35e-6) == pytest.approx(1.05, rel=1e-9)
+
+
+def test_icp_pins_follow_the_code():
+    assert blocks.icp_pins(32) == "0 0 0 0 0 vdd"
+    assert blocks.icp_pins(1) == "vdd 0 0 0 0 0"
+    assert blocks.icp_pins(63) == " ".join(["vdd"] * 6)
+    with pytest.raises(ValueError):
+        blocks.icp_pins(64)
+
+
+@pytest.mark.parametrize("step", [0.2, -0.25])
+def test_level_settling_known_answer(step):
+    tau, start, wait = 80e-9, 200e-9, 640e-9
+    time = np.linspace(0, 2.2e-6, 22001)
+    level = 0.9 + step
+    c1 = np.where(time < start, 0.9, level - step * np.exp(-(time - start) / tau))
+    found_level, found_tau, error = blocks.level_settling(time, c1, start, wait)
+    assert found_level == pytest.approx(level, abs=1e-6)
+    assert found_tau == pytest.approx(tau, rel=0.01)
+    assert error == pytest.approx(-step * math.exp(-wait / tau), abs=1e-6)
+
+
+def test_level_settling_tells_slow_from_fast():
+    time = np.linspace(0, 2.2e-6, 22001)
+    taus = []
+    for tau in (40e-9, 120e-9):
+        c1 = np.where(time < 200e-9, 0.9, 1.1 - 0.2 * np.exp(-(time - 200e-9) / tau))
+        taus.append(blocks.level_settling(time, c1, 200e-9, 640e-9)[1])
+    assert taus[1] / taus[0] == pytest.approx(3.0, rel=0.02)
+
+
+def test_level_settling_fails_without_a_step_or_a_long_enough_run():
+    time = np.linspace(0, 2.2e-6, 22001)
+    with pytest.raises(measure.MeasureError):
+        blocks.level_settling(time, np.full_like(time, 0.9), 200e-9, 640e-9)
+    short = time[time < 0.8e-6]
+    with pytest.raises(measure.MeasureError):
+        blocks.level_settling(short, 0.9 + 0.2 * (short > 200e-9), 200e-9, 640e-9)
+
+
+def quadratic_law(a=0.18, c=-0.03, f_mid=650e6, centre=0.9):
+    volts = [0.45, 0.9, 1.35]
+    freqs = [f_mid * math.exp(a * (v - centre) + c * (v - centre) ** 2) for v in volts]
+    return modelbench.TuningLaw(volts, freqs, centre)
+
+
+def test_tuning_law_through_three_points():
+    law = quadratic_law()
+    assert law.f_mid == pytest.approx(650e6, rel=1e-12)
+    assert law.a == pytest.approx(0.18, rel=1e-9)
+    assert law.c == pytest.approx(-0.03, rel=1e-9)
+    assert law.slope(1.2) == pytest.approx(0.18 - 2 * 0.03 * 0.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("vctrl", [0.5, 0.9, 1.3])
+def test_tuning_law_lock_point(vctrl):
+    law = quadratic_law()
+    assert law.lock(float(law.frequency(vctrl)), (0.45, 1.35)) == pytest.approx(vctrl, abs=1e-9)
+
+
+def test_tuning_law_misses_outside_the_window():
+    law = quadratic_law()
+    assert law.lock(float(law.frequency(1.4)), (0.45, 1.35)) is None
+    assert law.lock(float(law.frequency(0.4)), (0.45, 1.35)) is None
+
+
+def test_tuning_law_refuses_garbled_points():
+    with pytest.raises(measure.MeasureError):
+        modelbench.TuningLaw([0.9, 0.45, 1.35], [650e6, 600e6, 700e6], 0.9)
+    with pytest.raises(measure.MeasureError):
+        modelbench.TuningLaw([0.45, 0.9, 1.35], [600e6, -1.0, 700e6], 0.9)
