@@ -51,12 +51,8 @@ module pq_ctrl_bwcal (
     step_t              step;
     phase_t             phase;
 
-    logic signed [23:0] d;
     logic signed [23:0] q;
-    logic signed [23:0] y;
-    logic signed [23:0] s;
-    logic signed [24:0] slope;
-    logic signed [23:0] scratch;
+    logic signed [24:0] scratch;
 
     // Operands of a step
     operation_t         operation;
@@ -165,7 +161,7 @@ module pq_ctrl_bwcal (
                 den_in    = 26'(band_count) + 26'd128;
             end
             OFFSET: begin
-                num_in    = 26'(d);
+                num_in    = 26'(scratch);
                 den_in    = 26'(b);
                 clip      = CLIP_Q;
             end
@@ -186,20 +182,20 @@ module pq_ctrl_bwcal (
             SLOPE: begin
                 operation = MULTIPLY;
                 num_in    = 26'(c);
-                den_in    = 26'(y);
+                den_in    = 26'(scratch);
                 base      = b;
                 shift     = SHIFT_19;
             end
             WEIGHT: begin
                 operation = MULTIPLY;
-                num_in    = 26'(s);
+                num_in    = 26'(scratch);
                 den_in    = 26'(band_weight);
                 shift     = SHIFT_14;
                 clip      = CLIP_NONE;
             end
             UNITS: begin
-                num_in = K_TWICE + 26'(slope);
-                den_in = 26'(slope) <<< 1;
+                num_in = K_TWICE + 26'(scratch);
+                den_in = 26'(scratch) <<< 1;
                 base   = -CODE_BASE;
             end
             default: ;
@@ -290,11 +286,7 @@ module pq_ctrl_bwcal (
             law_fail      <= 1'b1;
             code          <= 6'd32;
             code_fail     <= 1'b0;
-            d             <= '0;
             q             <= '0;
-            y             <= '0;
-            s             <= '0;
-            slope         <= '0;
             scratch       <= '0;
             dividing      <= 1'b0;
             negative      <= 1'b0;
@@ -404,7 +396,7 @@ module pq_ctrl_bwcal (
                                 step  <= MIX;
                             end
                             MIX: begin
-                                scratch <= clipped[23:0];
+                                scratch <= clipped;
                                 step    <= SPAN;
                             end
                             SPAN: begin
@@ -430,27 +422,27 @@ module pq_ctrl_bwcal (
                                 done <= 1'b1;
                             end
                             DISTANCE: begin
-                                d    <= clipped[23:0];
-                                step <= OFFSET;
+                                scratch <= clipped;
+                                step    <= OFFSET;
                             end
                             OFFSET: begin
                                 q    <= clipped[23:0];
                                 step <= SQUARE_PART;
                             end
                             SQUARE_PART: begin
-                                scratch <= clipped[23:0];
+                                scratch <= clipped;
                                 step    <= POINT;
                             end
                             POINT: begin
-                                y    <= clipped[23:0];
-                                step <= SLOPE;
+                                scratch <= clipped;
+                                step    <= SLOPE;
                             end
                             SLOPE: begin
-                                s    <= clipped[23:0];
-                                step <= WEIGHT;
+                                scratch <= clipped;
+                                step    <= WEIGHT;
                             end
                             WEIGHT: begin
-                                slope <= clipped;
+                                scratch <= clipped;
                                 if (clipped < SLOPE_MIN) begin
                                     code      <= CODE_MAX;
                                     code_fail <= 1'b1;

@@ -53,6 +53,33 @@ module bwcal_test;
 
     always #10 clk = ~clk;
 
+    // Record the value each step of the code stores, numbered as in pq_ctrl_bwcal
+    localparam logic [2:0] PHASE_STORE   = 3'd4;
+    localparam logic [3:0] STEP_DISTANCE = 4'd7;
+    localparam logic [3:0] STEP_OFFSET   = 4'd8;
+    localparam logic [3:0] STEP_POINT    = 4'd10;
+    localparam logic [3:0] STEP_SLOPE    = 4'd11;
+    localparam logic [3:0] STEP_WEIGHT   = 4'd12;
+
+    int stored_d;
+    int stored_q;
+    int stored_y;
+    int stored_s;
+    int stored_slope;
+
+    always @(posedge clk) begin
+        if (dut.phase == PHASE_STORE) begin
+            case (dut.step)
+                STEP_DISTANCE: stored_d     = dut.clipped;
+                STEP_OFFSET:   stored_q     = dut.clipped;
+                STEP_POINT:    stored_y     = dut.clipped;
+                STEP_SLOPE:    stored_s     = dut.clipped;
+                STEP_WEIGHT:   stored_slope = dut.clipped;
+                default: ;
+            endcase
+        end
+    end
+
     int stray_starts = 0;
 
     // Pulse a start and count the cycles to done
@@ -126,8 +153,8 @@ module bwcal_test;
             band       = values[4];
             band_count = values[5];
             run_command(1'b0, code_cycles);
-            $display("code %0d %0d %0d %0d %0d %0d %0d %0b %0d %0b", index, dut.d, dut.q, dut.y,
-                     dut.s, dut.slope, code, code_fail, code_cycles, done);
+            $display("code %0d %0d %0d %0d %0d %0d %0d %0b %0d %0b", index, stored_d, stored_q, stored_y,
+                     stored_s, stored_slope, code, code_fail, code_cycles, done);
             index++;
         end
         $fclose(file);
