@@ -102,10 +102,9 @@ module pq_ctrl #(
     logic                 cal_count_run;
     logic                 cal_count_done;
     logic [13:0]          cal_count;
-    logic [13:0]          count_mid_first;
+    logic [14:0]          count_mid;
     logic [13:0]          count_high;
     logic [13:0]          count_low;
-    logic [13:0]          count_mid_last;
     logic                 command_issued;
     logic                 law_start;
     logic                 code_start;
@@ -249,10 +248,9 @@ module pq_ctrl #(
             cal_phase       <= CAL_SETTLE;
             cal_index       <= 2'd0;
             cal_timer       <= '0;
-            count_mid_first <= '0;
+            count_mid       <= '0;
             count_high      <= '0;
             count_low       <= '0;
-            count_mid_last  <= '0;
             command_issued  <= 1'b0;
             law_measured    <= 1'b0;
             bw_fail         <= 1'b0;
@@ -279,12 +277,14 @@ module pq_ctrl #(
                         end
 
                     CAL_COUNT:
+                        // Keep the two vmid counts as their sum. A zero count clears the sum, so
+                        // the law fails on it as on any other zero count.
                         if (cal_count_done) begin
                             case (cal_index)
-                                2'd0:    count_mid_first <= cal_count;
-                                2'd1:    count_high      <= cal_count;
-                                2'd2:    count_low       <= cal_count;
-                                default: count_mid_last  <= cal_count;
+                                2'd0:    count_mid  <= 15'(cal_count);
+                                2'd1:    count_high <= cal_count;
+                                2'd2:    count_low  <= cal_count;
+                                default: count_mid  <= (cal_count == 14'd0) ? 15'd0 : count_mid + 15'(cal_count);
                             endcase
                             if (cal_count == 14'd0 || cal_index == 2'd3) begin
                                 cal_phase <= CAL_LAW;
@@ -341,19 +341,13 @@ module pq_ctrl #(
         .reset_n         (reset_n),
         .start_law       (law_start),
         .start_code      (code_start),
-        .count_mid_first (count_mid_first),
+        .count_mid       (count_mid),
         .count_high      (count_high),
         .count_low       (count_low),
-        .count_mid_last  (count_mid_last),
         .band            (band),
         .band_count      (chosen_count),
         .busy            (arith_busy),
         .done            (arith_done),
-        .u_high          (),
-        .u_low           (),
-        .c               (),
-        .b               (),
-        .g               (),
         .law_fail        (law_fail),
         .code            (arith_code),
         .code_fail       (code_fail)

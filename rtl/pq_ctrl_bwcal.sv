@@ -3,100 +3,124 @@
 // Bandwidth calibration arithmetic
 
 module pq_ctrl_bwcal (
-    input  logic               clk,
-    input  logic               reset_n,
+    input  logic        clk,
+    input  logic        reset_n,
 
-    input  logic               start_law,
-    input  logic               start_code,
-    input  logic [13:0]        count_mid_first,
-    input  logic [13:0]        count_high,
-    input  logic [13:0]        count_low,
-    input  logic [13:0]        count_mid_last,
-    input  logic [2:0]         band,
-    input  logic [8:0]         band_count,
+    input  logic        start_law,
+    input  logic        start_code,
+    input  logic [14:0] count_mid,
+    input  logic [13:0] count_high,
+    input  logic [13:0] count_low,
+    input  logic [2:0]  band,
+    input  logic [8:0]  band_count,
 
-    output logic               busy,
-    output logic               done,
-    output logic signed [23:0] u_high,
-    output logic signed [23:0] u_low,
-    output logic signed [23:0] c,
-    output logic signed [23:0] b,
-    output logic signed [23:0] g,
-    output logic               law_fail,
-    output logic [5:0]         code,
-    output logic               code_fail
+    output logic        busy,
+    output logic        done,
+    output logic        law_fail,
+    output logic [5:0]  code,
+    output logic        code_fail
 );
 
-    localparam logic signed [27:0] LIMIT     = 28'sd8388607;
-    localparam logic signed [27:0] G_LIMIT   = 28'sd1048576;
-    localparam logic signed [27:0] Q_LIMIT   = 28'sd4194304;
-    localparam logic signed [27:0] NO_LIMIT  = 28'sd16777215;
-    localparam logic signed [24:0] SLOPE_MIN = 25'sd5243;
-    localparam logic signed [25:0] K_TWICE   = 26'sd4929566;
-    localparam logic signed [25:0] RATIO_INV = 26'sd837098;
-    localparam logic signed [25:0] SPAN_INV  = 26'sd465489;
-    localparam logic signed [23:0] CODE_BASE = 24'sd28;
+    localparam logic signed [26:0] LIMIT     = 27'sd524287;
+    localparam logic signed [26:0] G_LIMIT   = 27'sd65536;
+    localparam logic signed [26:0] Q_LIMIT   = 27'sd262144;
+    localparam logic signed [26:0] SLOPE_MIN = 27'sd328;
+    localparam logic signed [26:0] K_TWICE   = 27'sd304676;
+    localparam logic signed [24:0] RATIO_INV = 25'sd52319;
+    localparam logic signed [24:0] SPAN_INV  = 25'sd29093;
+    localparam logic signed [24:0] D_BELOW   = -25'sd4228;
+    localparam logic signed [24:0] D_ABOVE   = 25'sd3971;
+    localparam logic signed [26:0] CODE_BASE = 27'sd28;
     localparam logic [5:0]         CODE_MAX  = 6'd63;
 
-    typedef enum logic [3:0] {
-        IDLE, U_HIGH, U_LOW, MIX, SPAN, SLOPE_B, RATIO,
-        DISTANCE, OFFSET, SQUARE_PART, POINT, SLOPE, WEIGHT, UNITS
+    typedef enum logic [4:0] {
+        IDLE        = 5'd0,
+        U_HIGH      = 5'd1,
+        U_LOW       = 5'd2,
+        MIX         = 5'd3,
+        SPAN        = 5'd4,
+        SLOPE_B     = 5'd5,
+        RATIO       = 5'd6,
+        OFFSET      = 5'd7,
+        SQUARE_PART = 5'd8,
+        POINT       = 5'd9,
+        SLOPE       = 5'd10,
+        CURVE_SUM   = 5'd11,
+        FIRST       = 5'd12,
+        SECOND      = 5'd13,
+        BEND        = 5'd14,
+        LOCAL       = 5'd15,
+        WEIGHT      = 5'd16,
+        DIVIDEND    = 5'd17,
+        UNITS       = 5'd18
     } step_t;
 
-    typedef enum logic [2:0] {LOAD, RUN, SIGN, ADD, STORE} phase_t;
+    typedef enum logic [1:0] {LOAD, RUN, STORE} phase_t;
     typedef enum logic [1:0] {DIVIDE, MULTIPLY, PASS} operation_t;
-    typedef enum logic [1:0] {SHIFT_NONE, SHIFT_14, SHIFT_19, SHIFT_20} shift_t;
+    typedef enum logic [1:0] {SHIFT_NONE, SHIFT_36, SHIFT_39, SHIFT_43} shift_t;
+    typedef enum logic [1:0] {PLACE_40, PLACE_38, PLACE_37, PLACE_32} place_t;
     typedef enum logic [1:0] {CLIP_FULL, CLIP_G, CLIP_Q, CLIP_NONE} clip_t;
 
     step_t              step;
     phase_t             phase;
+    logic               upper_side;
 
-    logic signed [23:0] q;
-    logic signed [24:0] scratch;
+    // Stored slopes, kept for every code step
+    logic signed [19:0] s_mid;
+    logic signed [19:0] s_first;
+    logic signed [19:0] s_second;
+
+    // Scratch of the law and the code
+    logic signed [19:0] curve;
+    logic signed [17:0] ratio;
+    logic signed [23:0] point_q;
+    logic signed [23:0] scratch;
 
     // Operands of a step
     operation_t         operation;
-    logic signed [25:0] num_in;
-    logic [47:0]        dividend;
-    logic [5:0]         quotient_bits;
-    logic signed [25:0] den_in;
-    logic [25:0]        num_magnitude;
-    logic [25:0]        den_magnitude;
-
-    // Shared multiplier and divider
-    logic               dividing;
-    logic               negative;
-    logic [5:0]         bits_left;
-    logic [25:0]        operand;
-    logic [25:0]        upper;
-    logic [47:0]        lower;
-    logic [47:0]        unsigned_result;
-    logic signed [47:0] result;
-    logic [27:0]        addend;
-    logic [27:0]        step_sum;
-
-    // Post-processing of a step
-    logic signed [23:0] base;
+    logic signed [24:0] num_in;
+    logic signed [24:0] den_in;
+    logic signed [26:0] base;
     logic               subtract;
     shift_t             shift;
+    place_t             place;
     clip_t              clip;
-    logic signed [47:0] shifted;
-    logic               overflow;
-    logic               overflow_held;
-    logic               negative_held;
-    logic signed [27:0] sum_held;
-    logic signed [27:0] sum;
-    logic signed [27:0] limit;
-    logic signed [24:0] clipped;
+    logic [4:0]         iterations;
+    logic [24:0]        num_magnitude;
+    logic [24:0]        den_magnitude;
+    logic [63:0]        placed;
 
-    logic [15:0]        mid;
+    // Serial multiplier and divider
+    logic               dividing;
+    logic               negative;
+    logic [4:0]         bits_left;
+    logic [23:0]        operand;
+    logic [23:0]        upper;
+    logic [39:0]        lower;
+    logic [63:0]        product;
+    logic [26:0]        adder_a;
+    logic [26:0]        adder_b;
+    logic               adder_carry;
+    logic [26:0]        adder_sum;
+
+    // Result of a step
+    logic [24:0]        magnitude;
+    logic               sticky;
+    logic               overflow;
+    logic               flip;
+    logic signed [26:0] limit;
+    logic signed [26:0] sum;
+    logic signed [26:0] result;
+
     logic [13:0]        outer;
-    logic signed [25:0] outer_difference;
-    logic signed [25:0] outer_sum;
+    logic signed [24:0] outer_difference;
+    logic signed [24:0] outer_sum;
+    logic signed [9:0]  count_offset;
+    logic signed [4:0]  offset;
     logic signed [15:0] band_weight;
     logic               zero_count;
 
-    // Band weights of the chosen band, 14 fraction bits
+    // Band weights, 14 fraction bits
     always_comb begin
         case (band)
             3'd0:    band_weight = 16'sd14647;
@@ -110,205 +134,280 @@ module pq_ctrl_bwcal (
         endcase
     end
 
-    assign mid              = count_mid_first + count_mid_last;
     assign outer            = (step == U_HIGH) ? count_high : count_low;
-    assign outer_difference = 26'(mid) - 26'({outer, 1'b0});
-    assign outer_sum        = 26'(mid) + 26'({outer, 1'b0});
-    assign zero_count       = count_mid_first == 0 || count_high == 0 || count_low == 0 ||
-                              count_mid_last == 0;
+    assign outer_difference = 25'(count_mid) - 25'({outer, 1'b0});
+    assign outer_sum        = 25'(count_mid) + 25'({outer, 1'b0});
+    assign zero_count       = count_mid == 0 || count_high == 0 || count_low == 0;
 
-    // Select the operands and the post-processing of each step
+    // Clamp the band count's offset from 128 to band search's window
+    assign count_offset = 10'(band_count) - 10'sd128;
+    assign offset       = (count_offset > 10'sd8) ? 5'sd8 :
+                          (count_offset < -10'sd8) ? -5'sd8 : count_offset[4:0];
+
+    // Select the operands and the post-processing of each step. A product is taken over
+    // `iterations` multiplier bits, so it lies `40 - iterations` bits up in {upper, lower}, and
+    // each step's shift includes that offset.
     always_comb begin
-        operation = DIVIDE;
-        num_in    = '0;
-        den_in    = '0;
-        base      = '0;
-        subtract  = 1'b0;
-        shift     = SHIFT_NONE;
-        clip      = CLIP_FULL;
+        operation  = PASS;
+        num_in     = '0;
+        den_in     = '0;
+        base       = '0;
+        subtract   = 1'b0;
+        shift      = SHIFT_NONE;
+        place      = PLACE_40;
+        clip       = CLIP_FULL;
+        iterations = 5'd1;
 
         case (step)
             U_HIGH, U_LOW: begin
-                num_in    = outer_difference;
-                den_in    = outer_sum;
+                operation  = DIVIDE;
+                num_in     = outer_difference;
+                den_in     = outer_sum;
+                iterations = 5'd17;
             end
             MIX: begin
-                operation = MULTIPLY;
-                num_in    = 26'(u_low);
-                den_in    = RATIO_INV;
-                base      = u_high;
-                shift     = SHIFT_20;
+                operation  = MULTIPLY;
+                num_in     = 25'(s_second);
+                den_in     = RATIO_INV;
+                base       = 27'(s_first);
+                shift      = SHIFT_39;
+                clip       = CLIP_NONE;
+                iterations = 5'd17;
             end
             SPAN: begin
-                operation = MULTIPLY;
-                num_in    = 26'(scratch);
-                den_in    = SPAN_INV;
-                shift     = SHIFT_20;
+                operation  = MULTIPLY;
+                num_in     = 25'(scratch);
+                den_in     = SPAN_INV;
+                shift      = SHIFT_39;
+                iterations = 5'd17;
             end
             SLOPE_B: begin
-                operation = PASS;
-                num_in    = 26'(c);
-                base      = u_high;
-                subtract  = 1'b1;
+                num_in   = 25'(curve);
+                base     = 27'(s_first);
+                subtract = 1'b1;
             end
             RATIO: begin
-                num_in    = 26'(c);
-                den_in    = 26'(b);
-                clip      = CLIP_G;
-            end
-            DISTANCE: begin
-                num_in    = 26'(band_count) - 26'd128;
-                den_in    = 26'(band_count) + 26'd128;
+                operation  = DIVIDE;
+                num_in     = 25'(curve);
+                den_in     = 25'(s_mid);
+                place      = PLACE_38;
+                clip       = CLIP_G;
+                iterations = 5'd18;
             end
             OFFSET: begin
-                num_in    = 26'(scratch);
-                den_in    = 26'(b);
-                clip      = CLIP_Q;
+                operation  = DIVIDE;
+                num_in     = upper_side ? D_ABOVE : D_BELOW;
+                den_in     = 25'(s_mid);
+                place      = PLACE_37;
+                clip       = CLIP_Q;
+                iterations = 5'd19;
             end
             SQUARE_PART: begin
-                operation = MULTIPLY;
-                num_in    = 26'(g);
-                den_in    = 26'(q);
-                shift     = SHIFT_20;
+                operation  = MULTIPLY;
+                num_in     = 25'(point_q);
+                den_in     = 25'(ratio);
+                shift      = SHIFT_39;
+                clip       = CLIP_NONE;
+                iterations = 5'd17;
             end
             POINT: begin
-                operation = MULTIPLY;
-                num_in    = 26'(scratch);
-                den_in    = 26'(q);
-                base      = q;
-                subtract  = 1'b1;
-                shift     = SHIFT_20;
+                operation  = MULTIPLY;
+                num_in     = 25'(scratch);
+                den_in     = 25'(point_q);
+                base       = 27'(point_q);
+                subtract   = 1'b1;
+                shift      = SHIFT_36;
+                iterations = 5'd20;
             end
             SLOPE: begin
-                operation = MULTIPLY;
-                num_in    = 26'(c);
-                den_in    = 26'(scratch);
-                base      = b;
-                shift     = SHIFT_19;
+                operation  = MULTIPLY;
+                num_in     = 25'(scratch);
+                den_in     = 25'(curve);
+                base       = 27'(s_mid);
+                shift      = SHIFT_36;
+                iterations = 5'd19;
+            end
+            CURVE_SUM: begin
+                num_in = 25'(scratch);
+                base   = 27'(s_first);
+                clip   = CLIP_NONE;
+            end
+            FIRST: begin
+                num_in   = 25'(s_first);
+                base     = 27'(scratch);
+                subtract = 1'b1;
+            end
+            SECOND: begin
+                num_in   = 25'(s_mid) <<< 1;
+                base     = 27'(point_q);
+                subtract = 1'b1;
+            end
+            BEND: begin
+                operation  = MULTIPLY;
+                num_in     = 25'(s_second);
+                den_in     = 25'(offset);
+                base       = 27'(s_first) <<< 3;
+                shift      = SHIFT_36;
+                clip       = CLIP_NONE;
+                iterations = 5'd4;
+            end
+            LOCAL: begin
+                operation  = MULTIPLY;
+                num_in     = 25'(scratch);
+                den_in     = 25'(offset);
+                base       = 27'(s_mid);
+                shift      = SHIFT_43;
+                clip       = CLIP_NONE;
+                iterations = 5'd4;
             end
             WEIGHT: begin
-                operation = MULTIPLY;
-                num_in    = 26'(scratch);
-                den_in    = 26'(band_weight);
-                shift     = SHIFT_14;
-                clip      = CLIP_NONE;
+                operation  = MULTIPLY;
+                num_in     = 25'(scratch);
+                den_in     = 25'(band_weight);
+                shift      = SHIFT_39;
+                clip       = CLIP_NONE;
+                iterations = 5'd15;
+            end
+            DIVIDEND: begin
+                num_in = 25'(scratch);
+                base   = K_TWICE;
+                clip   = CLIP_NONE;
             end
             UNITS: begin
-                num_in = K_TWICE + 26'(scratch);
-                den_in = 26'(scratch) <<< 1;
-                base   = -CODE_BASE;
+                operation  = DIVIDE;
+                num_in     = 25'(point_q);
+                den_in     = 25'(scratch) <<< 1;
+                base       = -CODE_BASE;
+                place      = PLACE_32;
+                clip       = CLIP_NONE;
+                iterations = 5'd8;
             end
             default: ;
         endcase
     end
 
-    assign num_magnitude = num_in[25] ? -num_in : num_in;
-    assign den_magnitude = den_in[25] ? -den_in : den_in;
+    assign num_magnitude = num_in[24] ? -num_in : num_in;
+    assign den_magnitude = den_in[24] ? -den_in : den_in;
 
-    // Place each dividend, with its fraction shift, at the top of 48 bits, so that the divider
-    // runs one cycle for each bit its quotient can have. The widths follow from the operands:
-    // |mid - 2 H| < 2^15, |c| < 2^23, |T - 128| < 2^9, |d| < 2^21 and 2 K + slope < 2^24.
+    // Place a dividend so that its quotient comes out in `iterations` bits. The first quotient
+    // bit is set exactly when the quotient reaches half its range, which is past the step's limit,
+    // so a quotient that does not fit still saturates correctly.
     always_comb begin
-        case (step)
-            U_HIGH, U_LOW: begin
-                dividend      = 48'(num_magnitude) << 33;
-                quotient_bits = 6'd36;
-            end
-            RATIO: begin
-                dividend      = 48'(num_magnitude) << 25;
-                quotient_bits = 6'd43;
-            end
-            DISTANCE: begin
-                dividend      = 48'(num_magnitude) << 39;
-                quotient_bits = 6'd30;
-            end
-            OFFSET: begin
-                dividend      = 48'(num_magnitude) << 27;
-                quotient_bits = 6'd41;
-            end
-            default: begin
-                dividend      = 48'(num_magnitude) << 24;
-                quotient_bits = 6'd24;
-            end
+        case (place)
+            PLACE_38: placed = 64'(num_magnitude) << 38;
+            PLACE_37: placed = 64'(num_magnitude) << 37;
+            PLACE_32: placed = 64'(num_magnitude) << 32;
+            default:  placed = 64'(num_magnitude) << 40;
         endcase
     end
 
-    // Shift, add to the base and saturate, as the reference does after each product or quotient
+    // Take the magnitude above the shift, and whether any bit below it was set
+    assign product = {upper, lower};
+
     always_comb begin
         case (shift)
-            SHIFT_14: shifted = result >>> 14;
-            SHIFT_19: shifted = result >>> 19;
-            SHIFT_20: shifted = result >>> 20;
-            default:  shifted = result;
+            SHIFT_36: begin
+                magnitude = product[60:36];
+                sticky    = |product[35:0];
+                overflow  = |product[63:61];
+            end
+            SHIFT_39: begin
+                magnitude = product[63:39];
+                sticky    = |product[38:0];
+                overflow  = 1'b0;
+            end
+            SHIFT_43: begin
+                magnitude = 25'(product[63:43]);
+                sticky    = |product[42:0];
+                overflow  = 1'b0;
+            end
+            // A quotient leaves its remainder in upper
+            default: begin
+                magnitude = lower[24:0];
+                sticky    = 1'b0;
+                overflow  = |lower[39:25];
+            end
         endcase
 
         case (clip)
-            CLIP_G:    limit = G_LIMIT;
-            CLIP_Q:    limit = Q_LIMIT;
-            CLIP_NONE: limit = NO_LIMIT;
-            default:   limit = LIMIT;
+            CLIP_G:  limit = G_LIMIT;
+            CLIP_Q:  limit = Q_LIMIT;
+            default: limit = LIMIT;
         endcase
     end
 
-    // A shifted value past 26 bits is beyond every limit whatever the base, so only its sign is
-    // needed and the sum can be 28 bits wide
-    assign overflow = shifted[47:26] != {22{shifted[47]}};
-    assign sum      = 28'(base) + (shifted[27:0] ^ {28{subtract}}) + 28'(subtract);
+    // One adder serves the serial steps and the final add. A negative product floors, so its
+    // magnitude is rounded up when any bit below the shift is set.
+    assign flip = negative ^ subtract;
 
-    // Saturate the sum held from the cycle before, so that the add and the compare take a cycle each
-    assign clipped  = overflow_held ? (negative_held ? 25'(-limit) : limit[24:0]) :
-                      (sum_held > limit) ? limit[24:0] :
-                      (sum_held < -limit) ? 25'(-limit) : sum_held[24:0];
+    always_comb begin
+        if (phase == STORE) begin
+            adder_a     = base;
+            adder_b     = {2'b00, magnitude} ^ {27{flip}};
+            adder_carry = flip ^ (negative & sticky);
+        end else if (dividing) begin
+            adder_a     = {2'b00, upper, lower[39]};
+            adder_b     = ~{3'b000, operand};
+            adder_carry = 1'b1;
+        end else begin
+            adder_a     = {3'b000, upper};
+            adder_b     = lower[0] ? {3'b000, operand} : 27'd0;
+            adder_carry = 1'b0;
+        end
+    end
 
-    // Share one adder between the divider's trial subtraction and the multiplier's add
-    assign addend          = dividing ? ~{2'b00, operand} : (lower[0] ? {2'b00, operand} : 28'd0);
-    assign step_sum        = (dividing ? {1'b0, upper, lower[47]} : {2'b00, upper}) + addend +
-                             28'(dividing);
-    assign unsigned_result = dividing ? lower : {upper[23:0], lower[23:0]};
+    assign adder_sum = adder_a + adder_b + 27'(adder_carry);
+    assign sum       = adder_sum;
 
-    // The signed result of a step takes the place of its magnitude in lower
-    assign result = lower;
+    // Saturate, where the step asks for it
+    always_comb begin
+        if (clip == CLIP_NONE)
+            result = sum;
+        else if (overflow)
+            result = flip ? -limit : limit;
+        else if (sum > limit)
+            result = limit;
+        else if (sum < -limit)
+            result = -limit;
+        else
+            result = sum;
+    end
 
-    // Run the steps on one shared multiplier and divider. A division runs 48 cycles of a
-    // restoring divider on magnitudes and a multiplication 24 cycles of shift and add, and the
-    // sign is applied afterwards, so / truncates toward zero and >>> floors as in the reference.
+    // Run the steps
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            step          <= IDLE;
-            phase         <= LOAD;
-            busy          <= 1'b0;
-            done          <= 1'b0;
-            u_high        <= '0;
-            u_low         <= '0;
-            c             <= '0;
-            b             <= '0;
-            g             <= '0;
-            law_fail      <= 1'b1;
-            code          <= 6'd32;
-            code_fail     <= 1'b0;
-            q             <= '0;
-            scratch       <= '0;
-            dividing      <= 1'b0;
-            negative      <= 1'b0;
-            bits_left     <= '0;
-            operand       <= '0;
-            upper         <= '0;
-            lower         <= '0;
-            sum_held      <= '0;
-            overflow_held <= 1'b0;
-            negative_held <= 1'b0;
+            step       <= IDLE;
+            phase      <= LOAD;
+            upper_side <= 1'b0;
+            busy       <= 1'b0;
+            done       <= 1'b0;
+            law_fail   <= 1'b1;
+            code       <= 6'd32;
+            code_fail  <= 1'b0;
+            s_mid      <= '0;
+            s_first    <= '0;
+            s_second   <= '0;
+            curve      <= '0;
+            ratio      <= '0;
+            point_q    <= '0;
+            scratch    <= '0;
+            dividing   <= 1'b0;
+            negative   <= 1'b0;
+            bits_left  <= '0;
+            operand    <= '0;
+            upper      <= '0;
+            lower      <= '0;
         end else begin
             done <= 1'b0;
 
             if (step == IDLE) begin
-                phase <= LOAD;
+                phase      <= LOAD;
+                upper_side <= 1'b0;
 
                 if (start_law && zero_count) begin
-                    u_high   <= '0;
-                    u_low    <= '0;
-                    c        <= '0;
-                    b        <= '0;
-                    g        <= '0;
+                    s_mid    <= '0;
+                    s_first  <= '0;
+                    s_second <= '0;
                     law_fail <= 1'b1;
                     done     <= 1'b1;
                 end else if (start_law) begin
@@ -319,33 +418,33 @@ module pq_ctrl_bwcal (
                     code_fail <= 1'b1;
                     done      <= 1'b1;
                 end else if (start_code) begin
-                    step <= DISTANCE;
+                    step <= BEND;
                     busy <= 1'b1;
                 end
             end else begin
                 case (phase)
                     // Load magnitudes
                     LOAD: begin
-                        dividing <= operation == DIVIDE;
-                        negative <= num_in[25] ^ den_in[25];
-                        upper    <= '0;
+                        dividing  <= operation == DIVIDE;
+                        negative  <= num_in[24] ^ (operation != PASS && den_in[24]);
+                        bits_left <= iterations - 5'd1;
 
                         case (operation)
                             DIVIDE: begin
-                                operand   <= den_magnitude;
-                                lower     <= dividend;
-                                bits_left <= quotient_bits - 6'd1;
-                                phase     <= RUN;
+                                operand          <= den_magnitude[23:0];
+                                {upper, lower}   <= placed;
+                                phase            <= RUN;
                             end
                             MULTIPLY: begin
-                                operand   <= num_magnitude;
-                                lower     <= {24'd0, den_magnitude[23:0]};
-                                bits_left <= 6'd23;
-                                phase     <= RUN;
+                                operand <= num_magnitude[23:0];
+                                upper   <= '0;
+                                lower   <= 40'(den_magnitude);
+                                phase   <= RUN;
                             end
                             default: begin
-                                lower  <= 48'(num_in);
-                                phase  <= ADD;
+                                upper <= '0;
+                                lower <= 40'(num_magnitude);
+                                phase <= STORE;
                             end
                         endcase
                     end
@@ -353,115 +452,130 @@ module pq_ctrl_bwcal (
                     // Iterate one bit
                     RUN: begin
                         if (dividing) begin
-                            if (!step_sum[27]) begin
-                                upper <= step_sum[25:0];
-                                lower <= {lower[46:0], 1'b1};
+                            if (!adder_sum[26]) begin
+                                upper <= adder_sum[23:0];
+                                lower <= {lower[38:0], 1'b1};
                             end else begin
-                                upper <= {upper[24:0], lower[47]};
-                                lower <= {lower[46:0], 1'b0};
+                                upper <= {upper[22:0], lower[39]};
+                                lower <= {lower[38:0], 1'b0};
                             end
                         end else begin
-                            {upper, lower[23:0]} <= {step_sum[25:0], lower[23:0]} >> 1;
+                            {upper, lower} <= {adder_sum[24:0], lower[39:1]};
                         end
                         bits_left <= bits_left - 1'b1;
                         if (bits_left == 0)
-                            phase <= SIGN;
-                    end
-
-                    // Apply the sign
-                    SIGN: begin
-                        lower <= negative ? -unsigned_result : unsigned_result;
-                        phase  <= ADD;
-                    end
-
-                    // Shift and add to the base
-                    ADD: begin
-                        sum_held      <= sum;
-                        overflow_held <= overflow;
-                        negative_held <= shifted[47] ^ subtract;
-                        phase         <= STORE;
+                            phase <= STORE;
                     end
 
                     // Store and choose the next step
-                    STORE: begin
+                    default: begin
                         phase <= LOAD;
 
                         case (step)
                             U_HIGH: begin
-                                u_high <= clipped[23:0];
-                                step   <= U_LOW;
+                                s_first <= result[19:0];
+                                step    <= U_LOW;
                             end
                             U_LOW: begin
-                                u_low <= clipped[23:0];
-                                step  <= MIX;
+                                s_second <= result[19:0];
+                                step     <= MIX;
                             end
                             MIX: begin
-                                scratch <= clipped;
+                                scratch <= result[23:0];
                                 step    <= SPAN;
                             end
                             SPAN: begin
-                                c    <= clipped[23:0];
-                                step <= SLOPE_B;
+                                curve <= result[19:0];
+                                step  <= SLOPE_B;
                             end
                             SLOPE_B: begin
-                                b        <= clipped[23:0];
-                                law_fail <= clipped < SLOPE_MIN;
-                                if (clipped < SLOPE_MIN) begin
-                                    g    <= '0;
-                                    step <= IDLE;
-                                    busy <= 1'b0;
-                                    done <= 1'b1;
+                                if (result < SLOPE_MIN) begin
+                                    s_mid    <= '0;
+                                    s_first  <= '0;
+                                    s_second <= '0;
+                                    law_fail <= 1'b1;
+                                    step     <= IDLE;
+                                    busy     <= 1'b0;
+                                    done     <= 1'b1;
                                 end else begin
-                                    step <= RATIO;
+                                    s_mid    <= result[19:0];
+                                    law_fail <= 1'b0;
+                                    step     <= RATIO;
                                 end
                             end
                             RATIO: begin
-                                g    <= clipped[23:0];
-                                step <= IDLE;
-                                busy <= 1'b0;
-                                done <= 1'b1;
-                            end
-                            DISTANCE: begin
-                                scratch <= clipped;
-                                step    <= OFFSET;
+                                ratio <= result[17:0];
+                                step  <= OFFSET;
                             end
                             OFFSET: begin
-                                q    <= clipped[23:0];
-                                step <= SQUARE_PART;
+                                point_q <= result[23:0];
+                                step    <= SQUARE_PART;
                             end
                             SQUARE_PART: begin
-                                scratch <= clipped;
+                                scratch <= result[23:0];
                                 step    <= POINT;
                             end
                             POINT: begin
-                                scratch <= clipped;
+                                scratch <= result[23:0];
                                 step    <= SLOPE;
                             end
                             SLOPE: begin
-                                scratch <= clipped;
+                                if (upper_side) begin
+                                    scratch <= result[23:0];
+                                    step    <= CURVE_SUM;
+                                end else begin
+                                    s_first    <= result[19:0];
+                                    upper_side <= 1'b1;
+                                    step       <= OFFSET;
+                                end
+                            end
+                            CURVE_SUM: begin
+                                point_q <= result[23:0];
+                                step    <= FIRST;
+                            end
+                            FIRST: begin
+                                s_first <= result[19:0];
+                                step    <= SECOND;
+                            end
+                            SECOND: begin
+                                s_second <= result[19:0];
+                                step     <= IDLE;
+                                busy     <= 1'b0;
+                                done     <= 1'b1;
+                            end
+                            BEND: begin
+                                scratch <= result[23:0];
+                                step    <= LOCAL;
+                            end
+                            LOCAL: begin
+                                scratch <= result[23:0];
                                 step    <= WEIGHT;
                             end
                             WEIGHT: begin
-                                scratch <= clipped;
-                                if (clipped < SLOPE_MIN) begin
+                                scratch <= result[23:0];
+                                if (result < SLOPE_MIN) begin
                                     code      <= CODE_MAX;
                                     code_fail <= 1'b1;
                                     step      <= IDLE;
                                     busy      <= 1'b0;
                                     done      <= 1'b1;
                                 end else begin
-                                    step <= UNITS;
+                                    step <= DIVIDEND;
                                 end
                             end
+                            DIVIDEND: begin
+                                point_q <= result[23:0];
+                                step    <= UNITS;
+                            end
                             UNITS: begin
-                                if (clipped < 0) begin
+                                if (result < 0) begin
                                     code      <= 6'd0;
                                     code_fail <= 1'b1;
-                                end else if (clipped > 25'(CODE_MAX)) begin
+                                end else if (result > 27'(CODE_MAX)) begin
                                     code      <= CODE_MAX;
                                     code_fail <= 1'b1;
                                 end else begin
-                                    code      <= clipped[5:0];
+                                    code      <= result[5:0];
                                     code_fail <= 1'b0;
                                 end
                                 step <= IDLE;

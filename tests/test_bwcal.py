@@ -2,6 +2,7 @@
 
 import math
 import random
+import re
 import shutil
 import subprocess
 
@@ -13,16 +14,13 @@ from pigquad.spice import ROOT
 ONE = bwcal.ONE
 RATIO = bwcal.LEVEL_RATIO
 N_VALUES = range(10, 17)
+UNITS_RANGE = 128
 
 
 def law_counts(f_mid, slope, curve, n, drift=0.0):
     """Counts of ln f = ln f_mid + slope y + curve y^2 with y = 1 at vcalh and -r at vcall."""
-    frequency = {
-        "mid": f_mid,
-        "high": f_mid * math.exp(slope + curve),
-        "low": f_mid * math.exp(-slope * RATIO + curve * RATIO ** 2),
-    }
-    counts = bwcal.counts(lambda level: 1.0 / frequency[level], n)
+    counts = bwcal.level_counts(f_mid, f_mid * math.exp(slope + curve),
+                                f_mid * math.exp(-slope * RATIO + curve * RATIO ** 2), n)
     counts[3] = int(counts[3] * (1.0 + drift))
     return counts
 
@@ -32,15 +30,34 @@ def band_count(f_band, n):
     return min(511, max(1, int(16 * 8 * n * 50e6 / f_band)))
 
 
-def intermediates(law, count, band):
-    """d, q, y, s and the weighted slope, step by step as lock_slope takes them."""
-    d = bwcal.saturate(bwcal.divide((count - bwcal.BAND_COUNT_TARGET) << (bwcal.FRACTION + 1),
-                                    count + bwcal.BAND_COUNT_TARGET))
+def slope_steps(law, band_count):
+    """q, g q, y and s at the lock point of a band count, step by step as slope_at takes them."""
+    d = bwcal.saturate(bwcal.divide((band_count - bwcal.BAND_COUNT_TARGET) << (bwcal.FRACTION + 1),
+                                    band_count + bwcal.BAND_COUNT_TARGET))
     q = bwcal.saturate(bwcal.divide(d << bwcal.FRACTION, law.b), bwcal.Q_LIMIT)
-    y = bwcal.saturate(q - ((((law.g * q) >> bwcal.FRACTION) * q) >> bwcal.FRACTION))
+    square = (law.g * q) >> bwcal.FRACTION
+    y = bwcal.saturate(q - ((square * q) >> bwcal.FRACTION))
     s = bwcal.saturate(law.b + ((law.c * y) >> (bwcal.FRACTION - 1)))
+    assert s == law.slope_at(band_count)
+    return q, square, y, s
+
+
+def code_steps(law, count, band):
+    """The bend, the slope at the offset, the weighted slope, the dividend and the units less 28."""
+    offset = max(-bwcal.OFFSET_LIMIT, min(bwcal.OFFSET_LIMIT, count - bwcal.BAND_COUNT_TARGET))
+    bend = bwcal.OFFSET_LIMIT * law.s_first + offset * law.s_second
+    s = (2 * bwcal.OFFSET_LIMIT ** 2 * law.s_mid + offset * bend) >> bwcal.SPAN_SHIFT
     slope = (s * bwcal.BAND_WEIGHT[band]) >> bwcal.WEIGHT_BITS
-    return d, q, y, s, slope
+    assert slope == bwcal.lock_slope(law, count, band)
+    if slope < bwcal.SLOPE_MIN:
+        return [bend, s, slope]
+    dividend = 2 * bwcal.K_TARGET + slope
+    return [bend, s, slope, dividend, units_stored(bwcal.divide(dividend, 2 * slope) - bwcal.CODE_BASE)]
+
+
+def units_stored(value):
+    """The RTL's quotient is exact below 128 units and only known to be at least 128 above, where the code clamps."""
+    return min(value, UNITS_RANGE - bwcal.CODE_BASE)
 
 
 # Reference unit tests
@@ -103,8 +120,12 @@ def edge_vectors():
         for count in (118, 128, 139):
             vectors.append(law + [band, count])
 
-    # Band counts at the ends, so d and q saturate
-    for count in (1, 2, 64, 255, 300, 511):
+    # Offsets across band search's window and past it, where the offset saturates
+    for count in (119, 120, 121, 124, 127, 129, 132, 135, 136, 137, 140):
+        vectors.append(law + [4, count])
+
+    # Band counts at the ends
+    for count in (0, 1, 2, 64, 255, 300, 511):
         vectors.append(law + [4, count])
 
     # Flat law, negative slope, a law that only just passes, and a zero count
@@ -121,12 +142,13 @@ def edge_vectors():
     for slope in (0.012, 0.02, 0.025):
         vectors.append(law_counts(650e6, slope, 0.0, 13) + [0, 128])
 
-    # Strong curvature and counts at the ends of 14 bits, so g, y and s saturate
+    # Strong curvature and counts at the ends of 14 bits, so g, q, y and the slopes saturate
     for counts in ([16383, 1, 16383, 16383], [16383, 1, 16383, 1], [1, 16383, 1, 1], [8000, 2000, 16383, 8000],
                    [8000, 3900, 9000, 8000], [8000, 3000, 16383, 8000], [5000, 4000, 5200, 5000],
                    [2, 1, 16383, 2], [16383, 8000, 16383, 16383], [1, 1, 2, 1], [1, 2, 100, 1],
-                   [1000, 1000, 2000, 1000]):
-        for count in (1, 128, 511):
+                   [1000, 1000, 2000, 1000], [4000, 3990, 4000, 4000], [4000, 3980, 4100, 4000],
+                   [4000, 3985, 3990, 4000], [1, 3, 10, 1]):
+        for count in (1, 120, 128, 136, 511):
             vectors.append(counts + [3, count])
     return vectors
 
@@ -148,36 +170,76 @@ def random_vectors(seed=7, total=300):
 
 
 def reference(vector):
-    """The expected law and code lines of one vector, or a failed law for garbled counts."""
+    """The law, the code, and every value pq_ctrl_bwcal stores on the way as (step, side, value)."""
     try:
         law = bwcal.Law(*vector[:4])
     except ValueError:
-        return None, (bwcal.CODE_MAX, True), None
-    code = bwcal.pump_code(law, vector[5], vector[4])
-    steps = None if law.fail else intermediates(law, vector[5], vector[4])
-    if steps is not None:
-        assert steps[-1] == bwcal.lock_slope(law, vector[5], vector[4])
-    return law, code, steps
+        return None, (bwcal.CODE_MAX, True), [], []
+    count, band = vector[5], vector[4]
+    code = bwcal.pump_code(law, count, band)
+    mix = law.u_high + ((law.u_low * bwcal.RATIO_INV) >> bwcal.FRACTION)
+    law_stores = [(1, 0, law.u_high), (2, 0, law.u_low), (3, 0, mix), (4, 0, law.c), (5, 0, law.b)]
+    if law.fail:
+        return law, code, law_stores, []
+    law_stores.append((6, 0, law.g))
+    sides = []
+    for side, target in enumerate((bwcal.BAND_COUNT_TARGET - bwcal.OFFSET_LIMIT,
+                                   bwcal.BAND_COUNT_TARGET + bwcal.OFFSET_LIMIT)):
+        steps = slope_steps(law, target)
+        law_stores += [(7 + number, side, value) for number, value in enumerate(steps)]
+        sides.append(steps[-1])
+    law_stores += [(11, 1, sides[0] + sides[1]), (12, 1, law.s_first), (13, 1, law.s_second)]
+    code_stores = [(14 + number, 0, value) for number, value in enumerate(code_steps(law, count, band))]
+    return law, code, law_stores, code_stores
 
 
 def test_edge_vectors_reach_every_clamp():
     seen = set()
     for vector in edge_vectors():
-        law, (code, fail), steps = reference(vector)
+        law, (code, fail), law_stores, code_stores = reference(vector)
         if law is None:
             seen.add("garbled")
             continue
         if law.fail:
             seen.add("negative" if law.b < 0 else "law_fail")
             continue
-        d, q, y, s, slope = steps
+        offset = vector[5] - bwcal.BAND_COUNT_TARGET
+        stored = {(step, side): value for step, side, value in law_stores + code_stores}
         seen.update(name for name, hit in (
-            ("g", abs(law.g) == bwcal.G_LIMIT), ("q", abs(q) == bwcal.Q_LIMIT),
-            ("y", abs(y) == bwcal.LIMIT), ("s", abs(s) == bwcal.LIMIT),
-            ("slope_min", slope < bwcal.SLOPE_MIN), ("code_0", fail and code == 0),
-            ("code_63", fail and code == bwcal.CODE_MAX and slope >= bwcal.SLOPE_MIN)) if hit)
+            ("g", abs(law.g) == bwcal.G_LIMIT),
+            ("q", any(abs(stored[7, side]) == bwcal.Q_LIMIT for side in (0, 1))),
+            ("y", any(abs(stored[9, side]) == bwcal.LIMIT for side in (0, 1))),
+            ("s", any(abs(stored[10, side]) == bwcal.LIMIT for side in (0, 1))),
+            ("s_first", abs(law.s_first) == bwcal.LIMIT), ("s_second", abs(law.s_second) == bwcal.LIMIT),
+            ("offset_low", offset < -bwcal.OFFSET_LIMIT), ("offset_high", offset > bwcal.OFFSET_LIMIT),
+            ("slope_min", stored[16, 0] < bwcal.SLOPE_MIN), ("code_0", fail and code == 0),
+            ("code_63", fail and code == bwcal.CODE_MAX and stored[16, 0] >= bwcal.SLOPE_MIN)) if hit)
     print("clamps reached:", sorted(seen))
-    assert seen >= {"garbled", "negative", "law_fail", "g", "q", "y", "s", "slope_min", "code_0", "code_63"}
+    # s_first does not reach its limit from any counts, since the two slopes it spans stay apart by less
+    assert seen >= {"garbled", "negative", "law_fail", "g", "q", "y", "s", "s_second", "offset_low",
+                    "offset_high", "slope_min", "code_0", "code_63"}
+
+
+def test_rtl_constants_follow_reference():
+    source = (ROOT / "rtl" / "pq_ctrl_bwcal.sv").read_text()
+    constants = {name: int(sign + value) for name, sign, value in
+                 re.findall(r"localparam logic (?:signed )?\[\d+:0\]\s+(\w+)\s*=\s*(-?)\d+'s?d(\d+);", source)}
+    expected = {
+        "LIMIT": bwcal.LIMIT, "G_LIMIT": bwcal.G_LIMIT, "Q_LIMIT": bwcal.Q_LIMIT, "SLOPE_MIN": bwcal.SLOPE_MIN,
+        "K_TWICE": 2 * bwcal.K_TARGET, "RATIO_INV": bwcal.RATIO_INV, "SPAN_INV": bwcal.SPAN_INV,
+        "D_BELOW": slope_steps_distance(-bwcal.OFFSET_LIMIT), "D_ABOVE": slope_steps_distance(bwcal.OFFSET_LIMIT),
+        "CODE_BASE": bwcal.CODE_BASE, "CODE_MAX": bwcal.CODE_MAX,
+    }
+    print("constants", constants)
+    assert constants == expected
+    weights = [int(value) for value in re.findall(r"3'd\d:\s+band_weight = 16'sd(\d+);|default: band_weight = 16'sd(\d+);",
+                                                  source) for value in value if value]
+    assert weights == list(bwcal.BAND_WEIGHT)
+
+
+def slope_steps_distance(offset):
+    count = bwcal.BAND_COUNT_TARGET + offset
+    return bwcal.divide(offset << (bwcal.FRACTION + 1), count + bwcal.BAND_COUNT_TARGET)
 
 
 # RTL against the reference
@@ -196,7 +258,7 @@ def rtl_lines(tmp_path_factory):
                     str(ROOT / "tests" / "logic" / "bwcal_test.sv")], check=True)
     result = subprocess.run(["vvp", "-n", str(image), f"+vectors={path}"], check=True, capture_output=True, text=True)
     lines = result.stdout.splitlines()
-    print("\n".join(line for line in lines if not line.startswith(("law ", "code "))))
+    print("\n".join(line for line in lines if not line.startswith(("law ", "code ", "store "))))
     return vectors, lines
 
 
@@ -205,17 +267,27 @@ def test_rtl_matches_reference(rtl_lines):
     assert f"vectors = {len(vectors)}" in lines
     assert "stray_starts = 0" in lines
     assert "bwcal_test: after reset law_fail 1 code 32 busy 0" in lines
-    laws = {int(line.split()[1]): [int(field) for field in line.split()[2:]] for line in lines if line.startswith("law ")}
-    codes = {int(line.split()[1]): [int(field) for field in line.split()[2:]] for line in lines if line.startswith("code ")}
+    laws, codes, stores = {}, {}, {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] in ("law", "code", "store"):
+            values = [int(field) for field in fields[1:]]
+            if fields[0] == "law":
+                laws[values[0]] = values[1:]
+            elif fields[0] == "code":
+                codes[values[0]] = values[1:]
+            else:
+                step, side, value = values[1:]
+                stores.setdefault(values[0], []).append((step, side, units_stored(value) if step == 18 else value))
     assert len(laws) == len(codes) == len(vectors)
 
     mismatches = []
     law_cycles = []
     code_cycles = []
     for index, vector in enumerate(vectors):
-        law, (code, fail), steps = reference(vector)
-        u_high, u_low, c, b, g, law_fail, law_taken, law_done = laws[index]
-        d, q, y, s, slope, rtl_code, rtl_fail, code_taken, code_done = codes[index]
+        law, (code, fail), law_stores, code_stores = reference(vector)
+        law_fail, s_mid, s_first, s_second, law_taken, law_done = laws[index]
+        rtl_code, rtl_fail, code_taken, code_done = codes[index]
         if not (law_done and code_done):
             mismatches.append((index, "no done"))
             continue
@@ -224,18 +296,18 @@ def test_rtl_matches_reference(rtl_lines):
                 mismatches.append((index, "garbled law passed"))
         else:
             law_cycles.append(law_taken)
-            expected = [law.u_high, law.u_low, law.c, law.b, law.g, int(law.fail)]
-            if [u_high, u_low, c, b, g, law_fail] != expected:
-                mismatches.append((index, "law", [u_high, u_low, c, b, g, law_fail], expected))
-        if steps is not None:
+            expected = [int(law.fail), law.s_mid, law.s_first, law.s_second]
+            if [law_fail, s_mid, s_first, s_second] != expected:
+                mismatches.append((index, "law", [law_fail, s_mid, s_first, s_second], expected))
+        if code_stores:
             code_cycles.append(code_taken)
-            if [d, q, y, s, slope] != list(steps):
-                mismatches.append((index, "steps", [d, q, y, s, slope], list(steps)))
+        if stores.get(index, []) != law_stores + code_stores:
+            mismatches.append((index, "stores", stores.get(index, []), law_stores + code_stores))
         if [rtl_code, rtl_fail] != [code, int(fail)]:
             mismatches.append((index, "code", [rtl_code, rtl_fail], [code, int(fail)]))
     print(f"{len(vectors)} vectors, law {min(law_cycles)} to {max(law_cycles)} cycles, "
           f"code {min(code_cycles)} to {max(code_cycles)} cycles")
-    assert mismatches == []
+    assert mismatches[:5] == []
 
 
 # Calibration counter

@@ -10,42 +10,30 @@ module bwcal_test;
     logic        reset_n = 1'b0;
     logic        start_law  = 1'b0;
     logic        start_code = 1'b0;
-    logic [13:0] count_mid_first = '0;
-    logic [13:0] count_high      = '0;
-    logic [13:0] count_low       = '0;
-    logic [13:0] count_mid_last  = '0;
+    logic [14:0] count_mid  = '0;
+    logic [13:0] count_high = '0;
+    logic [13:0] count_low  = '0;
     logic [2:0]  band       = '0;
     logic [8:0]  band_count = '0;
 
-    wire               busy;
-    wire               done;
-    wire signed [23:0] u_high;
-    wire signed [23:0] u_low;
-    wire signed [23:0] c;
-    wire signed [23:0] b;
-    wire signed [23:0] g;
-    wire               law_fail;
-    wire        [5:0]  code;
-    wire               code_fail;
+    wire        busy;
+    wire        done;
+    wire        law_fail;
+    wire  [5:0] code;
+    wire        code_fail;
 
     pq_ctrl_bwcal dut (
         .clk             (clk),
         .reset_n         (reset_n),
         .start_law       (start_law),
         .start_code      (start_code),
-        .count_mid_first (count_mid_first),
+        .count_mid       (count_mid),
         .count_high      (count_high),
         .count_low       (count_low),
-        .count_mid_last  (count_mid_last),
         .band            (band),
         .band_count      (band_count),
         .busy            (busy),
         .done            (done),
-        .u_high          (u_high),
-        .u_low           (u_low),
-        .c               (c),
-        .b               (b),
-        .g               (g),
         .law_fail        (law_fail),
         .code            (code),
         .code_fail       (code_fail)
@@ -53,31 +41,14 @@ module bwcal_test;
 
     always #10 clk = ~clk;
 
-    // Record the value each step of the code stores, numbered as in pq_ctrl_bwcal
-    localparam logic [2:0] PHASE_STORE   = 3'd4;
-    localparam logic [3:0] STEP_DISTANCE = 4'd7;
-    localparam logic [3:0] STEP_OFFSET   = 4'd8;
-    localparam logic [3:0] STEP_POINT    = 4'd10;
-    localparam logic [3:0] STEP_SLOPE    = 4'd11;
-    localparam logic [3:0] STEP_WEIGHT   = 4'd12;
+    // Print every value a step stores, with its step number and side, as pq_ctrl_bwcal numbers them
+    localparam logic [1:0] PHASE_STORE = 2'd2;
 
-    int stored_d;
-    int stored_q;
-    int stored_y;
-    int stored_s;
-    int stored_slope;
+    int index = 0;
 
     always @(posedge clk) begin
-        if (dut.phase == PHASE_STORE) begin
-            case (dut.step)
-                STEP_DISTANCE: stored_d     = dut.clipped;
-                STEP_OFFSET:   stored_q     = dut.clipped;
-                STEP_POINT:    stored_y     = dut.clipped;
-                STEP_SLOPE:    stored_s     = dut.clipped;
-                STEP_WEIGHT:   stored_slope = dut.clipped;
-                default: ;
-            endcase
-        end
+        if (dut.step != 0 && dut.phase == PHASE_STORE)
+            $display("store %0d %0d %0d %0d", index, dut.step, dut.upper_side, dut.result);
     end
 
     int stray_starts = 0;
@@ -113,7 +84,6 @@ module bwcal_test;
         string path;
         int    file;
         int    fields;
-        int    index;
         int    law_cycles;
         int    code_cycles;
         int    values[6];
@@ -133,7 +103,6 @@ module bwcal_test;
         repeat (2) @(negedge clk);
         $display("bwcal_test: after reset law_fail %0b code %0d busy %0b", law_fail, code, busy);
 
-        index = 0;
         while (!$feof(file)) begin
             fields = $fscanf(file, "%d %d %d %d %d %d\n", values[0], values[1], values[2], values[3],
                              values[4], values[5]);
@@ -141,20 +110,19 @@ module bwcal_test;
                 break;
 
             // Run the law on the four counts
-            count_mid_first = values[0];
-            count_high      = values[1];
-            count_low       = values[2];
-            count_mid_last  = values[3];
+            // Sum the vmid counts as pq_ctrl does, where a zero count clears the sum
+            count_mid  = (values[0] == 0 || values[3] == 0) ? 15'd0 : 15'(values[0] + values[3]);
+            count_high = values[1];
+            count_low  = values[2];
             run_command(1'b1, law_cycles);
-            $display("law %0d %0d %0d %0d %0d %0d %0b %0d %0b", index, u_high, u_low, c, b, g,
-                     law_fail, law_cycles, done);
+            $display("law %0d %0b %0d %0d %0d %0d %0b", index, law_fail, dut.s_mid, dut.s_first,
+                     dut.s_second, law_cycles, done);
 
             // Run the code for the band and its count
             band       = values[4];
             band_count = values[5];
             run_command(1'b0, code_cycles);
-            $display("code %0d %0d %0d %0d %0d %0d %0d %0b %0d %0b", index, stored_d, stored_q, stored_y,
-                     stored_s, stored_slope, code, code_fail, code_cycles, done);
+            $display("code %0d %0d %0b %0d %0b", index, code, code_fail, code_cycles, done);
             index++;
         end
         $fclose(file);
