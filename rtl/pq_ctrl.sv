@@ -93,6 +93,7 @@ module pq_ctrl #(
     logic                 bypass;
     logic [5:0]           forced_code;
     logic [5:0]           calibrated_code;
+    logic [5:0]           code_next;
     logic                 bw_fail;
     logic                 law_measured;
     cal_phase_t           cal_phase;
@@ -211,6 +212,9 @@ module pq_ctrl #(
 
     assign band_start = state_next == SEARCH && (state != SEARCH || restart);
 
+    // Take a new pump code on the edge that raises cp_en, so the pump never runs a cycle at the old one
+    assign code_next = (state == CODE && command_done) ? arith_code : calibrated_code;
+
     // Step the sequencer and its pins
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -227,7 +231,7 @@ module pq_ctrl #(
             cp_en       <= state_next == TRACK;
             div_rst     <= state_next == BIAS;
             locked_last <= locked;
-            icp         <= bypass ? forced_code : calibrated_code;
+            icp         <= bypass ? forced_code : code_next;
 
             if (state == BIAS)
                 bias_timer <= bias_timer + 1'b1;

@@ -201,6 +201,8 @@ module ctrl_unit;
     logic       chop_seen;
     logic       vc_hold_seen;
     logic       locked_seen;
+    int         stale_codes = 0;
+    logic       cp_en_seen;
 
     always @(posedge ref_clk) begin
         if (!rst_n) begin
@@ -208,6 +210,8 @@ module ctrl_unit;
         end else begin
             if (cp_en && band !== band_seen)
                 band_moves++;
+            if (cp_en && !cp_en_seen && icp !== (dut.bypass ? dut.forced_code : dut.calibrated_code))
+                stale_codes++;
             if (chop !== chop_seen) begin
                 if (chop_age < 4 * DECISION_CYCLES)
                     chop_short++;
@@ -224,6 +228,7 @@ module ctrl_unit;
         chop_seen    = chop;
         vc_hold_seen = vc_hold;
         locked_seen  = locked;
+        cp_en_seen   = cp_en;
     end
 
     // Watch the bandwidth calibration
@@ -683,9 +688,9 @@ module ctrl_unit;
         report("flat_law", icp == 6'd63 && dut.bw_fail && status[7] && code_entries == 1,
                $sformatf("icp %0d, bw_fail %0b, STATUS %h", icp, dut.bw_fail, status));
 
-        report("monitors", band_moves == 0 && chop_short == 0,
-               $sformatf("%0d band moves with the pump on, %0d short chop states",
-                         band_moves, chop_short));
+        report("monitors", band_moves == 0 && chop_short == 0 && stale_codes == 0,
+               $sformatf("%0d band moves with the pump on, %0d short chop states, %0d pump starts at a stale code",
+                         band_moves, chop_short, stale_codes));
 
         $display("failures = %0d", failures);
         $finish;
