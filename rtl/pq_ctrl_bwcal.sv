@@ -57,8 +57,7 @@ module pq_ctrl_bwcal (
 
     typedef enum logic [1:0] {LOAD, RUN, STORE} phase_t;
     typedef enum logic [1:0] {DIVIDE, MULTIPLY, PASS} operation_t;
-    typedef enum logic [1:0] {SHIFT_NONE, SHIFT_36, SHIFT_39, SHIFT_43} shift_t;
-    typedef enum logic [1:0] {PLACE_40, PLACE_38, PLACE_37, PLACE_32} place_t;
+    typedef enum logic [1:0] {SHIFT_NONE, SHIFT_21, SHIFT_24, SHIFT_28} shift_t;
     typedef enum logic [1:0] {CLIP_FULL, CLIP_G, CLIP_Q, CLIP_NONE} clip_t;
 
     step_t              step;
@@ -83,12 +82,10 @@ module pq_ctrl_bwcal (
     logic signed [26:0] base;
     logic               subtract;
     shift_t             shift;
-    place_t             place;
     clip_t              clip;
     logic [4:0]         iterations;
     logic [24:0]        num_magnitude;
     logic [24:0]        den_magnitude;
-    logic [63:0]        placed;
 
     // Serial multiplier and divider
     logic               dividing;
@@ -96,8 +93,8 @@ module pq_ctrl_bwcal (
     logic [4:0]         bits_left;
     logic [23:0]        operand;
     logic [23:0]        upper;
-    logic [39:0]        lower;
-    logic [63:0]        product;
+    logic [24:0]        lower;
+    logic [48:0]        product;
     logic [26:0]        adder_a;
     logic [26:0]        adder_b;
     logic               adder_carry;
@@ -109,6 +106,8 @@ module pq_ctrl_bwcal (
     logic               overflow;
     logic               flip;
     logic signed [26:0] limit;
+    logic               above_limit;
+    logic               below_limit;
     logic signed [26:0] sum;
     logic signed [26:0] result;
 
@@ -145,8 +144,11 @@ module pq_ctrl_bwcal (
                           (count_offset < -10'sd8) ? -5'sd8 : count_offset[4:0];
 
     // Select the operands and the post-processing of each step. A product is taken over
-    // `iterations` multiplier bits, so it lies `40 - iterations` bits up in {upper, lower}, and
-    // each step's shift includes that offset.
+    // `iterations` multiplier bits, so it lies `25 - iterations` bits up in {upper, lower}, and
+    // each step's shift includes that offset. Every dividend is loaded 17 bits up, so a division
+    // runs 8 more iterations than its fraction shift, and its first quotient bit is set exactly
+    // when the quotient reaches half its range. That is past the step's limit, so a quotient that
+    // does not fit still saturates correctly.
     always_comb begin
         operation  = PASS;
         num_in     = '0;
@@ -154,7 +156,6 @@ module pq_ctrl_bwcal (
         base       = '0;
         subtract   = 1'b0;
         shift      = SHIFT_NONE;
-        place      = PLACE_40;
         clip       = CLIP_FULL;
         iterations = 5'd1;
 
@@ -163,14 +164,14 @@ module pq_ctrl_bwcal (
                 operation  = DIVIDE;
                 num_in     = outer_difference;
                 den_in     = outer_sum;
-                iterations = 5'd17;
+                iterations = 5'd25;
             end
             MIX: begin
                 operation  = MULTIPLY;
                 num_in     = 25'(s_second);
                 den_in     = RATIO_INV;
                 base       = 27'(s_first);
-                shift      = SHIFT_39;
+                shift      = SHIFT_24;
                 clip       = CLIP_NONE;
                 iterations = 5'd17;
             end
@@ -178,11 +179,11 @@ module pq_ctrl_bwcal (
                 operation  = MULTIPLY;
                 num_in     = 25'(scratch);
                 den_in     = SPAN_INV;
-                shift      = SHIFT_39;
+                shift      = SHIFT_24;
                 iterations = 5'd17;
             end
             SLOPE_B: begin
-                num_in   = 25'(curve);
+                den_in   = 25'(curve);
                 base     = 27'(s_first);
                 subtract = 1'b1;
             end
@@ -190,23 +191,21 @@ module pq_ctrl_bwcal (
                 operation  = DIVIDE;
                 num_in     = 25'(curve);
                 den_in     = 25'(s_mid);
-                place      = PLACE_38;
                 clip       = CLIP_G;
-                iterations = 5'd18;
+                iterations = 5'd24;
             end
             OFFSET: begin
                 operation  = DIVIDE;
                 num_in     = upper_side ? D_ABOVE : D_BELOW;
                 den_in     = 25'(s_mid);
-                place      = PLACE_37;
                 clip       = CLIP_Q;
-                iterations = 5'd19;
+                iterations = 5'd24;
             end
             SQUARE_PART: begin
                 operation  = MULTIPLY;
                 num_in     = 25'(point_q);
                 den_in     = 25'(ratio);
-                shift      = SHIFT_39;
+                shift      = SHIFT_24;
                 clip       = CLIP_NONE;
                 iterations = 5'd17;
             end
@@ -216,7 +215,7 @@ module pq_ctrl_bwcal (
                 den_in     = 25'(point_q);
                 base       = 27'(point_q);
                 subtract   = 1'b1;
-                shift      = SHIFT_36;
+                shift      = SHIFT_21;
                 iterations = 5'd20;
             end
             SLOPE: begin
@@ -224,21 +223,21 @@ module pq_ctrl_bwcal (
                 num_in     = 25'(scratch);
                 den_in     = 25'(curve);
                 base       = 27'(s_mid);
-                shift      = SHIFT_36;
+                shift      = SHIFT_21;
                 iterations = 5'd19;
             end
             CURVE_SUM: begin
-                num_in = 25'(scratch);
+                den_in = 25'(scratch);
                 base   = 27'(s_first);
                 clip   = CLIP_NONE;
             end
             FIRST: begin
-                num_in   = 25'(s_first);
+                den_in   = 25'(s_first);
                 base     = 27'(scratch);
                 subtract = 1'b1;
             end
             SECOND: begin
-                num_in   = 25'(s_mid) <<< 1;
+                den_in   = 25'(s_mid) <<< 1;
                 base     = 27'(point_q);
                 subtract = 1'b1;
             end
@@ -247,7 +246,7 @@ module pq_ctrl_bwcal (
                 num_in     = 25'(s_second);
                 den_in     = 25'(offset);
                 base       = 27'(s_first) <<< 3;
-                shift      = SHIFT_36;
+                shift      = SHIFT_21;
                 clip       = CLIP_NONE;
                 iterations = 5'd4;
             end
@@ -256,7 +255,7 @@ module pq_ctrl_bwcal (
                 num_in     = 25'(scratch);
                 den_in     = 25'(offset);
                 base       = 27'(s_mid);
-                shift      = SHIFT_43;
+                shift      = SHIFT_28;
                 clip       = CLIP_NONE;
                 iterations = 5'd4;
             end
@@ -264,12 +263,12 @@ module pq_ctrl_bwcal (
                 operation  = MULTIPLY;
                 num_in     = 25'(scratch);
                 den_in     = 25'(band_weight);
-                shift      = SHIFT_39;
+                shift      = SHIFT_24;
                 clip       = CLIP_NONE;
                 iterations = 5'd15;
             end
             DIVIDEND: begin
-                num_in = 25'(scratch);
+                den_in = 25'(scratch);
                 base   = K_TWICE;
                 clip   = CLIP_NONE;
             end
@@ -278,7 +277,6 @@ module pq_ctrl_bwcal (
                 num_in     = 25'(point_q);
                 den_in     = 25'(scratch) <<< 1;
                 base       = -CODE_BASE;
-                place      = PLACE_32;
                 clip       = CLIP_NONE;
                 iterations = 5'd8;
             end
@@ -289,50 +287,32 @@ module pq_ctrl_bwcal (
     assign num_magnitude = num_in[24] ? -num_in : num_in;
     assign den_magnitude = den_in[24] ? -den_in : den_in;
 
-    // Place a dividend so that its quotient comes out in `iterations` bits. The first quotient
-    // bit is set exactly when the quotient reaches half its range, which is past the step's limit,
-    // so a quotient that does not fit still saturates correctly.
-    always_comb begin
-        case (place)
-            PLACE_38: placed = 64'(num_magnitude) << 38;
-            PLACE_37: placed = 64'(num_magnitude) << 37;
-            PLACE_32: placed = 64'(num_magnitude) << 32;
-            default:  placed = 64'(num_magnitude) << 40;
-        endcase
-    end
-
     // Take the magnitude above the shift, and whether any bit below it was set
     assign product = {upper, lower};
 
     always_comb begin
         case (shift)
-            SHIFT_36: begin
-                magnitude = product[60:36];
-                sticky    = |product[35:0];
-                overflow  = |product[63:61];
+            SHIFT_21: begin
+                magnitude = product[45:21];
+                sticky    = |product[20:0];
+                overflow  = |product[48:46];
             end
-            SHIFT_39: begin
-                magnitude = product[63:39];
-                sticky    = |product[38:0];
+            SHIFT_24: begin
+                magnitude = product[48:24];
+                sticky    = |product[23:0];
                 overflow  = 1'b0;
             end
-            SHIFT_43: begin
-                magnitude = 25'(product[63:43]);
-                sticky    = |product[42:0];
+            SHIFT_28: begin
+                magnitude = 25'(product[48:28]);
+                sticky    = |product[27:0];
                 overflow  = 1'b0;
             end
             // A quotient leaves its remainder in upper
             default: begin
-                magnitude = lower[24:0];
+                magnitude = lower;
                 sticky    = 1'b0;
-                overflow  = |lower[39:25];
+                overflow  = 1'b0;
             end
-        endcase
-
-        case (clip)
-            CLIP_G:  limit = G_LIMIT;
-            CLIP_Q:  limit = Q_LIMIT;
-            default: limit = LIMIT;
         endcase
     end
 
@@ -346,7 +326,7 @@ module pq_ctrl_bwcal (
             adder_b     = {2'b00, magnitude} ^ {27{flip}};
             adder_carry = flip ^ (negative & sticky);
         end else if (dividing) begin
-            adder_a     = {2'b00, upper, lower[39]};
+            adder_a     = {2'b00, upper, lower[24]};
             adder_b     = ~{3'b000, operand};
             adder_carry = 1'b1;
         end else begin
@@ -361,13 +341,32 @@ module pq_ctrl_bwcal (
 
     // Saturate, where the step asks for it
     always_comb begin
+        // Compare with each limit as a constant rather than with a selected one
+        case (clip)
+            CLIP_G: begin
+                limit       = G_LIMIT;
+                above_limit = sum > G_LIMIT;
+                below_limit = sum < -G_LIMIT;
+            end
+            CLIP_Q: begin
+                limit       = Q_LIMIT;
+                above_limit = sum > Q_LIMIT;
+                below_limit = sum < -Q_LIMIT;
+            end
+            default: begin
+                limit       = LIMIT;
+                above_limit = sum > LIMIT;
+                below_limit = sum < -LIMIT;
+            end
+        endcase
+
         if (clip == CLIP_NONE)
             result = sum;
         else if (overflow)
             result = flip ? -limit : limit;
-        else if (sum > limit)
+        else if (above_limit)
             result = limit;
-        else if (sum < -limit)
+        else if (below_limit)
             result = -limit;
         else
             result = sum;
@@ -423,30 +422,25 @@ module pq_ctrl_bwcal (
                 end
             end else begin
                 case (phase)
-                    // Load magnitudes
+                    // Load magnitudes. A pass step takes its value in den_in, as a product
+                    // takes its multiplier, so that lower has one source besides the dividend.
                     LOAD: begin
                         dividing  <= operation == DIVIDE;
-                        negative  <= num_in[24] ^ (operation != PASS && den_in[24]);
+                        negative  <= (operation != PASS && num_in[24]) ^ den_in[24];
                         bits_left <= iterations - 5'd1;
+                        if (operation == PASS)
+                            phase <= STORE;
+                        else
+                            phase <= RUN;
 
-                        case (operation)
-                            DIVIDE: begin
-                                operand          <= den_magnitude[23:0];
-                                {upper, lower}   <= placed;
-                                phase            <= RUN;
-                            end
-                            MULTIPLY: begin
-                                operand <= num_magnitude[23:0];
-                                upper   <= '0;
-                                lower   <= 40'(den_magnitude);
-                                phase   <= RUN;
-                            end
-                            default: begin
-                                upper <= '0;
-                                lower <= 40'(num_magnitude);
-                                phase <= STORE;
-                            end
-                        endcase
+                        if (operation == DIVIDE) begin
+                            operand        <= den_magnitude[23:0];
+                            {upper, lower} <= 49'(num_magnitude) << 17;
+                        end else begin
+                            operand <= num_magnitude[23:0];
+                            upper   <= '0;
+                            lower   <= den_magnitude;
+                        end
                     end
 
                     // Iterate one bit
@@ -454,13 +448,13 @@ module pq_ctrl_bwcal (
                         if (dividing) begin
                             if (!adder_sum[26]) begin
                                 upper <= adder_sum[23:0];
-                                lower <= {lower[38:0], 1'b1};
+                                lower <= {lower[23:0], 1'b1};
                             end else begin
-                                upper <= {upper[22:0], lower[39]};
-                                lower <= {lower[38:0], 1'b0};
+                                upper <= {upper[22:0], lower[24]};
+                                lower <= {lower[23:0], 1'b0};
                             end
                         end else begin
-                            {upper, lower} <= {adder_sum[24:0], lower[39:1]};
+                            {upper, lower} <= {adder_sum[24:0], lower[24:1]};
                         end
                         bits_left <= bits_left - 1'b1;
                         if (bits_left == 0)

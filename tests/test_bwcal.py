@@ -227,7 +227,7 @@ def test_rtl_constants_follow_reference():
     expected = {
         "LIMIT": bwcal.LIMIT, "G_LIMIT": bwcal.G_LIMIT, "Q_LIMIT": bwcal.Q_LIMIT, "SLOPE_MIN": bwcal.SLOPE_MIN,
         "K_TWICE": 2 * bwcal.K_TARGET, "RATIO_INV": bwcal.RATIO_INV, "SPAN_INV": bwcal.SPAN_INV,
-        "D_BELOW": slope_steps_distance(-bwcal.OFFSET_LIMIT), "D_ABOVE": slope_steps_distance(bwcal.OFFSET_LIMIT),
+        "D_BELOW": band_distance(-bwcal.OFFSET_LIMIT), "D_ABOVE": band_distance(bwcal.OFFSET_LIMIT),
         "CODE_BASE": bwcal.CODE_BASE, "CODE_MAX": bwcal.CODE_MAX,
     }
     print("constants", constants)
@@ -237,7 +237,7 @@ def test_rtl_constants_follow_reference():
     assert weights == list(bwcal.BAND_WEIGHT)
 
 
-def slope_steps_distance(offset):
+def band_distance(offset):
     count = bwcal.BAND_COUNT_TARGET + offset
     return bwcal.divide(offset << (bwcal.FRACTION + 1), count + bwcal.BAND_COUNT_TARGET)
 
@@ -307,7 +307,7 @@ def test_rtl_matches_reference(rtl_lines):
             mismatches.append((index, "code", [rtl_code, rtl_fail], [code, int(fail)]))
     print(f"{len(vectors)} vectors, law {min(law_cycles)} to {max(law_cycles)} cycles, "
           f"code {min(code_cycles)} to {max(code_cycles)} cycles")
-    assert mismatches[:5] == []
+    assert not mismatches, mismatches[:5]
 
 
 # Calibration counter
