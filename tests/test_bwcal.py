@@ -135,6 +135,7 @@ def edge_vectors():
     vectors.append(law_counts(650e6, 0.0045, 0.0, 16) + [4, 128])
     vectors.append([0, 4000, 4000, 4000, 4, 128])
     vectors.append([4000, 4000, 0, 4000, 4, 128])
+    vectors.append([4000, 4000, 4000, 0, 4, 128])
 
     # Steep laws clamp the code at 0, shallow ones at 63
     for slope in (0.09, 0.12, 0.2):
