@@ -10,48 +10,46 @@ module bwcal_test;
     logic        reset_n = 1'b0;
     logic        start_law  = 1'b0;
     logic        start_code = 1'b0;
-    logic [13:0] count_mid_first = '0;
-    logic [13:0] count_high      = '0;
-    logic [13:0] count_low       = '0;
-    logic [13:0] count_mid_last  = '0;
+    logic [14:0] count_mid  = '0;
+    logic [13:0] count_high = '0;
+    logic [13:0] count_low  = '0;
     logic [2:0]  band       = '0;
     logic [8:0]  band_count = '0;
 
-    wire               busy;
-    wire               done;
-    wire signed [23:0] u_high;
-    wire signed [23:0] u_low;
-    wire signed [23:0] c;
-    wire signed [23:0] b;
-    wire signed [23:0] g;
-    wire               law_fail;
-    wire        [5:0]  code;
-    wire               code_fail;
+    wire        busy;
+    wire        done;
+    wire        law_fail;
+    wire  [5:0] code;
+    wire        code_fail;
 
     pq_ctrl_bwcal dut (
         .clk             (clk),
         .reset_n         (reset_n),
         .start_law       (start_law),
         .start_code      (start_code),
-        .count_mid_first (count_mid_first),
+        .count_mid       (count_mid),
         .count_high      (count_high),
         .count_low       (count_low),
-        .count_mid_last  (count_mid_last),
         .band            (band),
         .band_count      (band_count),
         .busy            (busy),
         .done            (done),
-        .u_high          (u_high),
-        .u_low           (u_low),
-        .c               (c),
-        .b               (b),
-        .g               (g),
         .law_fail        (law_fail),
         .code            (code),
         .code_fail       (code_fail)
     );
 
     always #10 clk = ~clk;
+
+    // Print every value a step stores, with its step number and side, as pq_ctrl_bwcal numbers them
+    localparam logic [1:0] PHASE_STORE = 2'd2;
+
+    int index = 0;
+
+    always @(posedge clk) begin
+        if (dut.step != 0 && dut.phase == PHASE_STORE)
+            $display("store %0d %0d %0d %0d", index, dut.step, dut.upper_side, dut.result);
+    end
 
     int stray_starts = 0;
 
@@ -86,7 +84,6 @@ module bwcal_test;
         string path;
         int    file;
         int    fields;
-        int    index;
         int    law_cycles;
         int    code_cycles;
         int    values[6];
@@ -106,7 +103,6 @@ module bwcal_test;
         repeat (2) @(negedge clk);
         $display("bwcal_test: after reset law_fail %0b code %0d busy %0b", law_fail, code, busy);
 
-        index = 0;
         while (!$feof(file)) begin
             fields = $fscanf(file, "%d %d %d %d %d %d\n", values[0], values[1], values[2], values[3],
                              values[4], values[5]);
@@ -114,20 +110,19 @@ module bwcal_test;
                 break;
 
             // Run the law on the four counts
-            count_mid_first = values[0];
-            count_high      = values[1];
-            count_low       = values[2];
-            count_mid_last  = values[3];
+            // Sum the vmid counts as pq_ctrl does, where a zero count clears the sum
+            count_mid  = (values[0] == 0 || values[3] == 0) ? 15'd0 : 15'(values[0] + values[3]);
+            count_high = values[1];
+            count_low  = values[2];
             run_command(1'b1, law_cycles);
-            $display("law %0d %0d %0d %0d %0d %0d %0b %0d %0b", index, u_high, u_low, c, b, g,
-                     law_fail, law_cycles, done);
+            $display("law %0d %0b %0d %0d %0d %0d %0b", index, law_fail, dut.s_mid, dut.s_first,
+                     dut.s_second, law_cycles, done);
 
             // Run the code for the band and its count
             band       = values[4];
             band_count = values[5];
             run_command(1'b0, code_cycles);
-            $display("code %0d %0d %0d %0d %0d %0d %0d %0b %0d %0b", index, dut.d, dut.q, dut.y,
-                     dut.s, dut.slope, code, code_fail, code_cycles, done);
+            $display("code %0d %0d %0b %0d %0b", index, code, code_fail, code_cycles, done);
             index++;
         end
         $fclose(file);
