@@ -105,13 +105,27 @@ def pump_at(code, vctrl, volts, up, down, code_currents):
     return sweep * code_currents[code] / code_currents[CODE_NOMINAL]
 
 
-def golden_code(tuning, levels, band, n):
-    """bwcal's code for a band at N, on ideal counts of the laws at the held levels."""
+def golden_code(tuning, levels, band, n, slip=0):
+    """bwcal's code for a band at N, on ideal counts of the laws at the held levels, with the band
+    count moved by slip."""
     law4 = tuning[4]
     counts = bwcal.level_counts(*(float(law4.frequency(levels[level])) for level in ("mid", "high", "low")),
                                 N_CALIBRATION, F_REF)
-    count = bwcal.band_count(float(tuning[band].frequency(levels["mid"])), n, F_REF)
+    count = bwcal.band_count(float(tuning[band].frequency(levels["mid"])), n, F_REF) + slip
     return bwcal.pump_code(bwcal.Law(*counts), count, band)
+
+
+def code_difference(tuning, levels, band, n, chip_code, chip_failed):
+    """Codes by which pq_ctrl's code lies outside bwcal's for band counts within one of the ideal.
+
+    pq_ctrl's band count depends on where fb8's edges fall against ref, and one count moves the
+    code by up to about one, so the reference gives a range. A bw_fail that differs counts as a
+    difference past every code."""
+    found = [golden_code(tuning, levels, band, n, slip) for slip in (-1, 0, 1)]
+    if any(failed != chip_failed for _, failed in found):
+        return bwcal.CODE_MAX + 1
+    codes = [code for code, _ in found]
+    return max(0, min(codes) - chip_code, chip_code - max(codes))
 
 
 def calibration_cycles(tuning, levels):
@@ -238,7 +252,6 @@ def main():
     margins, bandwidths, bw_nominal, noise_point = [], [], None, None
     codes, differences = {}, []
     kept = []                         # bandwidths where band search can keep the band
-    bwcal_codes = range(bwcal.CODE_MAX + 1)
     for n in N_RANGE:
         for band in core.BANDS:
             vlock = tuning[band].lock(n * F_REF, limits)
@@ -247,9 +260,8 @@ def main():
             code, failed = golden_code(tuning, levels, band, n)
             source = "bwcal"
             if calibrated[n][0] == band:
-                # A bw_fail that differs counts as a difference past every code.
                 _, chip_code, chip_failed, _ = calibrated[n]
-                differences.append(abs(chip_code - code) if chip_failed == failed else len(bwcal_codes))
+                differences.append(code_difference(tuning, levels, band, n, chip_code, chip_failed))
                 code, failed, source = chip_code, chip_failed, f"pq_ctrl, bwcal {code}"
             if failed:
                 progress(f"band {band} at N {n}: bw_fail with code {code}")

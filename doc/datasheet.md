@@ -56,17 +56,19 @@ pq_ctrl (`rtl/`) is clocked by the reference and drives the analog IP's digital 
 | p, s | out | 4, 1 | N = 2P + S |
 | div_rst | out | 1 | divider reset, high during the bias wait |
 | cp_en, vc_hold, chop | out | 1 each | pump enable, vctrl hold, detector chop |
-| icp | out | 6 | pump current code, held at 32 until the bandwidth calibration is built |
-| lev | out | 2 | hold level, held at 0 (vmid) until the bandwidth calibration is built |
+| icp | out | 6 | pump current code from the bandwidth calibration, or the forced code |
+| lev | out | 2 | hold level: 00 vmid, 01 vcalh, 10 vcall, stepped only during the calibration's counts |
 | locked, band_fail, iq_fail | out | 1 each | status |
 
 | address | register | bits | access |
 |---|---|---|---|
 | 0 | N | [4:0] N, reset value 13 | read and write. A write outside 10 to 16 is refused and sets n_error. An accepted write that changes N clears locked and starts a band search. |
-| 1 | CONTROL | [0] calibration request, [1] band search request | write, reads 0 |
-| 2 | STATUS | [0] locked, [1] band_fail, [2] iq_fail, [3] n_error, [4] searching, [5] calibrating, [6] refok | read. Writing 1 to bit 3 clears n_error. |
+| 1 | CONTROL | [0] I/Q calibration request, [1] band search request, [2] bandwidth calibration request | write, reads 0 |
+| 2 | STATUS | [0] locked, [1] band_fail, [2] iq_fail, [3] n_error, [4] searching, [5] I/Q calibrating, [6] refok, [7] bw_fail | read. Writing 1 to bit 3 clears n_error. |
 | 3 | BAND | [2:0] | read |
 | 4, 5 | TRIMA, TRIMB | [4:0] | read |
+| 6 | ICP | [5:0] applied pump code, [6] bw_busy (counts or code step), [7] bypass | read. A write sets bypass from bit 7 and the forced code from bits 5:0 (reset: bypass 0, code 32). |
+| 7 | none | reads 0 | |
 
 ## Performance
 
