@@ -299,11 +299,10 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - serious
      - The pump current is set from a measured Kvco (the bandwidth calibration), for about 2.55 MHz
        at ss and N = 16 and within ±6 % at every corner, band and N.
-     - Not built yet: the bandwidth calibration's model-bench row (the bandwidth within ±6 % of
-       2.55 MHz at every band and N at tt, ss and ff) will cover it. Until then the model bench
-       gives bw_max and bw_nom over every band and N (CI run of d3c04a3: 2.62 and 2.40 MHz at tt, 2.23 and
-       1.89 MHz at ss, 3.01 and 2.51 MHz at ff), and the jitter bench prints its split
-       at 2.55 MHz beside the measured bandwidth.
+     - Model bench with the calibrated code (CI run of 91bc09c): the project's row bandwidth_calibrated
+       holds the bandwidth within −3.8 to −0.3 % at tt, −0.7 to +4.3 % at ss and −4.4 to −1.1 % at ff of 2.55 MHz at every band
+       and N that band search can keep, with bw_max 2.66 MHz. The jitter bench at ss runs at the
+       calibrated code (code 45, 2.64 MHz, 16.3 ps).
    * - V5
      - A wrap of the select gives one period of large error: codes c and c + 4 give the same phase,
        and if the select and the swallowed period fall on different fb edges the detector sees
@@ -319,15 +318,18 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - serious
      - Three levels in band 4 give ln f as a quadratic in vctrl, and the chosen band's vmid count
        places its lock point. The model takes each band's three-point law.
-     - Not built yet. pq_vtoi gives the levels vcalh and vcall (vtoi.sp on ca9fe42: +202 and
-       −252 mV from vmid at tt). The bandwidth row of the model bench will cover it.
+     - Model bench (CI run of 91bc09c): each band's three-point law in the behavioural oscillator, pq_ctrl's
+       three-level counts through d_cosim, and bandwidth_calibrated at every band and N at tt, ss
+       and ff. The bands' slopes differ more than the review assumed (band 7's is 1.05 to 1.09
+       times band 4's), so the slope is weighted by a fixed band table.
    * - W2
      - A ±10 % hold of Icp·Kvco/N does not fit the nominal bandwidth row.
      - serious
      - The bandwidth within ±6 % of 2.55 MHz, a 6-bit pump code in steps of at most 2.5 %, and
        256 fb8 periods a level.
-     - In part. icp[5:0] steps by 1.59 to 1.83 % of code 32's current at tt, ss and ff (vtoi.sp on
-       57a1b57, every code). The counts and the bandwidth row are not built yet.
+     - icp[5:0] steps by 1.59 to 1.83 % of code 32's current (vtoi.sp on 57a1b57). Counts of 256
+       fb8 periods a level in half reference cycles, and bandwidth_calibrated within 6 % (CI run of
+       91bc09c, worst 4.40 % at ff).
    * - W3
      - The NMOS hold switches cannot pass vcalh at ss, −40 °C and 1.71 V, so C1 would be about
        110 mV short after its wait.
@@ -342,5 +344,9 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
      - serious
      - A circuit fault that the calibration cannot measure (pq_lf's R at twice its length) moves a
        model row, and the doubled gain stays as a case of its own.
-     - Not built yet. vtoi_gain_doubled still aims at bandwidth_nominal, which holds until the
+     - The fault lf_r_doubled is caught by bandwidth_nominal at tt (5.26 MHz, phase margin 48.4°) and
+       cal_outer_swapped by bandwidth_calibrated (52 to 82 % off, every code 63 with bw_fail) in the CI
+       run of 91bc09c. ``make absorbed`` on ed39ee6 ran the model bench at tt with
+       vtoi_gain_doubled applied: the codes fell to 13 to 24 (31 to 48 without it) and
+       bandwidth_calibrated read 3.1 %, so the calibration absorbs the doubled gain.
        calibration is built.

@@ -30,14 +30,15 @@ simulates its extracted layout.
 pq_hold, a class-AB buffer of the divider in pq_vtoi, gives the level to which vc_hold ties
 vctrl and C1, so that charging the filter never moves the divider that sets I0 and Icp. lev[1:0]
 picks vmid or one of the two calibration levels, vcalh (about vmid + 0.2 V) and vcall (about
-vmid − 0.25 V), which the bandwidth calibration will use to measure the tuning law. The pump
-current is set by icp[5:0] in steps of 1/60 of its nominal value, code 32. Until that calibration
-is built, pq_ctrl holds icp at 32 and lev at vmid.
+vmid − 0.25 V), at which the bandwidth calibration measures the tuning law. The pump current is
+set by icp[5:0] in steps of 1/60 of its value at code 32, and the calibration picks the code that
+puts the loop at 2.55 MHz.
 
 The controller, pq_ctrl, is synthesisable SystemVerilog in `rtl/`. Its self-checking bench runs
 it in Icarus through ngspice's d_cosim, closed around a behavioural model of the loop. In the
 transistor loop runs it sits in lock wait, where its outputs (band, trims, P, S, cp_en, vc_hold,
-chop, the divider's reset) are static, so those benches drive them as preset codes.
+chop, the divider's reset) are static, so those benches drive them as preset codes, with the pump
+at code 32 and the hold level at vmid.
 
 ## Ring core bias
 
@@ -67,8 +68,8 @@ probe`), and at 0.75 it did not oscillate at ss and −40 °C.
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of commit 5eea248, made with `.ci/run` in a
-fresh clone with an empty HOME. pq_ringcore is simulated from its extracted layout (Magic,
+Every figure below comes from the whole `signoff run` of commit 91bc09c, made with `.ci/run` in a
+fresh clone with an empty HOME (figures that a section names with 5eea248 are equal in both runs, because their circuits are the same). pq_ringcore is simulated from its extracted layout (Magic,
 capacitance only, parallel fingers merged) and every other block from its schematic with estimated
 wire loads, so "extracted core" in the table means the drawn core among schematic neighbours. The
 model figures come from the behavioural loop built from those runs, and the jitter figure is an
@@ -81,17 +82,19 @@ row, which gates nothing, misses its 5 ps at ff.
 | range_low | at most 500 MHz | 477.2 MHz (ff, −40 °C) | osc, tt, ss, ff at −40 and 125 °C, extracted core |
 | range_high | at least 800 MHz | 838.0 MHz (ss, 125 °C) | osc, as above |
 | band_overlap | at least 10 % | 14.1 % (ss, 125 °C) | osc, as above |
-| phase_margin | at least 55° | 62.5° (ff) | model, tt, ss, ff, from the extracted core's bands |
-| bandwidth_max | at most 5 MHz | 3.15 MHz (ff) | model, tt, ss, ff |
-| bandwidth_nominal | 2.25 to 2.75 MHz | 2.42 MHz | model, tt, N = 13 |
-| lock_time | at most 8 µs | 2.24 µs (ss) | model, tt, ss, ff, worst of N = 10, 13 and 16 |
+| phase_margin | at least 55° | 63.2° (ff) | model, tt, ss, ff, from the extracted core's bands |
+| bandwidth_max | at most 5 MHz | 2.66 MHz (ss) | model, tt, ss, ff |
+| bandwidth_nominal | 2.25 to 2.75 MHz | 2.48 MHz | model, tt, N = 13 |
+| lock_time | at most 8 µs | 2.52 µs (ss) | model, tt, ss, ff, worst of N = 10 to 16 after the calibration, from the band search's end through the code step |
+| bandwidth_calibrated (project) | at most 6 % | 4.40 % (ff) | model, tt, ss, ff, every band and N that band search can keep, calibrated code |
+| calibration_code_agreement (project) | at most 1 code | 1 (ss) | model, tt, ss, ff, pq_ctrl against `pigquad/bwcal.py` |
 | lock_tt_phase | at most 5° | 0.28° | loop, tt, whole IP in lock, extracted core |
 | lock_tt_freq | at most 0.1 % | 0.026 % | loop, as above |
 | lock_phase | at most 5° | 0.36° (ss) | loop, tt, ss, ff, as above |
 | lock_freq | at most 0.1 % | 0.026 % (tt) | loop, as above |
 | model_agreement | at most 20 % | 2.16 % (ff) | loop, tt, ss, ff, model against the settling run |
 | deterministic_jitter (stretch) | at most 5 ps | 5.54 ps (ff), missed | loop, whole IP in lock, extracted core |
-| random_jitter | at most 12 ps | 18.3 ps, unmet | jitter, ss, extracted core, estimate through the model |
+| random_jitter | at most 12 ps | 16.3 ps, unmet | jitter, ss, extracted core, estimate through the model |
 | ref_spur | at most −35 dBc | −94.1 dBc | spur, ss, transistor detector, pump and filter around the model fitted to the extracted core's gain |
 | ref_spur_stretch | at most −45 dBc | −94.1 dBc | spur, as above |
 | iq_after | at most 1.5° | 0.569° (sample 8) | iq, tt, 8 fixed-seed mismatch samples, extracted core, pq_ctrl through d_cosim |
@@ -99,17 +102,19 @@ row, which gates nothing, misses its 5 ps at ff.
 | power | at most 14 mW | 12.22 mW | power, tt, N = 16 started in lock, extracted core |
 | duty | at most 3 % | 0.26 % (ff, 125 °C) | buf, tt, ss, ff at −40 and 125 °C, extracted core |
 | duty_mismatch | at most 3 % | 0.95 % (sample 2) | buf, tt, 8 fixed-seed mismatch samples, extracted core |
-| logic_bench | 0 failures | 0 of 16 cases | logic, Icarus through d_cosim around the model |
+| logic_bench | 0 failures | 0 of 27 cases | logic, Icarus through d_cosim around the model |
 | logic_reset | 0 unknown bits | 0 | logic, Icarus |
 | logic_routed | 0 violations | 0 | flow, stock sky130hd flow |
-| logic_slack | at least 0 ns | 0.084 ns (hold, fast corner) | flow, slow and fast libraries, 5 % derate |
+| logic_slack | at least 0 ns | 0.106 ns (hold, fast corner) | flow, slow and fast libraries, 5 % derate |
 | ringcore_area (stretch) | reported | 120,412 µm² | the drawn core's bounding box |
 
-The power row holds the analog blocks. The flow estimates pq_ctrl's power at 0.58 mW at its slow
-corner and 0.85 mW at its fast corner from default switching activity, and its cells take
-9,762 µm² on a 21,721 µm² die, so the IP with its controller stays under the 14 mW limit at about
-13.1 mW, with about 0.6 mW left of the 0.9 mW that the plan keeps for the controller and the phase
-select.
+The power row holds the analog blocks. With the bandwidth calibration the flow estimates pq_ctrl's
+power at 2.18 mW at its slow corner and 3.17 mW at its fast corner from default switching activity
+(0.58 and 0.85 mW before), and its cells take 40,702 µm² on a 93,612 µm² die (9,762 µm² before).
+That is past the 0.9 mW that the plan keeps for the controller and the phase select, and with the
+analog blocks' 12.22 mW it would pass 14 mW, so it stands in `signoff/pending` as ctrl_area_power.
+The estimate assumes every net toggles at the default rate, while the calibration's datapath is
+idle except during its counts and steps.
 
 The worst value over the corners is given. The buf bench tunes the ring core, pq_vtoi and the four
 pq_buf, loaded as in pq_top with 40 fF on each pin, to within 2 % of 500 and 800 MHz by band and
@@ -123,25 +128,36 @@ the tail, and a power law through the two ends put Kvco at tt and N = 13 about 2
 schematic), and the tuning path's group delay after a small vctrl step, with the lag of each node of
 the path (pq_vtoi's tune gate, the itune current, the tune master's gate and vp). `model/loop.py` then gives the phase margin and bandwidth at every band and N that reaches its
 frequency. For the I/Q calibration it tunes the core near 800 MHz, takes the trim step from three
-trim codes, and runs the iq bench's two slow sweeps of pq_iqdet for its gain and offsets. A cold
-start of pq_ctrl around the behavioural loop, built from the same figures, gives the lock time at
-N = 10, 13 and 16.
+trim codes, and runs the iq bench's two slow sweeps of pq_iqdet for its gain and offsets. It also
+measures the pump current at every code and C1 held at each calibration level through pq_hold
+(the level and its settling time constant). pq_ctrl then runs around the behavioural loop built
+from these figures, through its start-up calibration at N = 13 and then every other N in turn, and
+the phase margin and bandwidth at every band and N take the code that it chooses (for a band that
+band search does not choose, the code of `pigquad/bwcal.py` on ideal counts). The lock time runs
+from the end of each band search through the code step to lock.
 
 | model bench figure | tt | ss | ff |
 |---|---|---|---|
 | Icp at vmid, as pq_top biases the pump (code 32) | 116.3 µA | 94.1 µA | 144.4 µA |
+| Icp at codes 0 and 63 | 54.7, 175.1 µA | 44.2, 141.7 µA | 68.0, 217.5 µA |
+| C1 at vcalh and vcall from vdd / 2, and their time constants | +200.7, −249.0 mV; 75, 31 ns | +190.7, −236.3 mV; 116, 55 ns | +211.1, −261.3 mV; 47, 18 ns |
+| calibrated codes over N = 10 to 16 | 30 to 47 | 39 to 53 | 26 to 39 |
+| reset to lock at N = 13 | 186.8 µs | 221.3 µs | 158.5 µs |
 | R, C1, C2 of pq_lf | 8.98 kΩ, 60.1 pF, 1.52 pF | 10.75 kΩ, 67.4 pF, 1.71 pF | 7.51 kΩ, 53.1 pF, 1.35 pF |
-| tuning path pole (group delay of pq_vtoi and the ring) | 62.7 MHz | 56.9 MHz | 58.5 MHz |
+| tuning path pole (group delay of pq_vtoi and the ring) | 63.1 MHz | 57.0 MHz | 77.2 MHz |
 | reference edge to half the pump current | 343 ps | 472 ps | 258 ps |
 | d ln f / d ln itune at vmid, bands 0 to 7 | 0.14 to 0.17 | 0.13 to 0.15 | 0.17 to 0.20 |
-| pq_vtoi's itune noise through the loop at N = 16, 10 kHz to 25 MHz | 2.1 ps | 2.8 ps | 2.1 ps |
+| pq_vtoi's itune noise through the loop at N = 16, 10 kHz to 25 MHz | 2.2 ps | 2.6 ps | 2.2 ps |
 | trim step a code, near 800 MHz | −0.343° | −0.256° | −0.402° |
 | pq_iqdet gain | 24.8 mV/° | 25.8 mV/° | 24.4 mV/° |
 | pq_iqdet offset, chop low and high | −4.06, −5.74 mV | −3.38, −10.01 mV | −4.31, −2.74 mV |
 | comparator offset | 1.12 mV | −1.02 mV | −0.12 mV |
 
-Icp is set by pump code 32 (60 units of pq_vtoi's pump mirror) for 2.42 MHz at tt and N = 13, where
-the search picks band 4 at 0.741 V (Kvco 122.3 MHz/V). At the crossing of ss, −40 °C and 1.71 V the
+The calibration sets code 34 at tt and N = 13 (122 µA, 2.48 MHz), where the search picks band 4
+at 0.740 V. At ff the tuning pole reads 77.2 MHz where the run of 5eea248 gave 58.5 MHz at
+nearly the same lock point (band 2 at 0.983 against 0.984 V), with the same lags of every node of
+the path, so the frequency's group delay after the step (2.06 against 2.72 ns) carries a spread at
+ff whose cause was not isolated. Both are above 40 MHz. At the crossing of ss, −40 °C and 1.71 V the
 model bench gives a tuning pole of 44.3 MHz and a least phase margin of 65.3° (model bench at that
 crossing on ca9fe42, whose circuits are those of 5eea248; `doc/crossings.md` still holds the
 earlier tune amplifier's run). The tuning pole is the group delay after a 30 mV vctrl step: at tt,
@@ -261,28 +277,30 @@ model/loop.py's loop at N = 16, and adds the following sources, each integrated 
   stages (their noise at the switching point over their slew).
 
 The oscillator and bias sources are shaped by 1 − H(f) and the in-loop sources by N·H(f). The
-estimate at ss (band 7, vctrl 0.970 V, Kvco 135.4 MHz/V, Icp 94.1 µA, tuning pole 54.1 MHz,
-bandwidth 2.08 MHz; CI run of 5eea248) is 18.3 ps against 12 ps, and 16.5 ps with the loop at
-2.55 MHz. The resized core with the earlier tune amplifier gave 19.6 ps (CI run of d3c04a3), the
+pump runs at the code that the bandwidth calibration gives at this point, which the bench finds from
+band 4's frequency at the three levels held on C1 and band 7's at vmid through `pigquad/bwcal.py`.
+The estimate at ss (band 7, vctrl 0.970 V, Kvco 135.4 MHz/V, code 45, Icp 114.1 µA, tuning pole
+54.1 MHz, bandwidth 2.64 MHz; CI run of 91bc09c) is 16.3 ps against 12 ps, and 16.5 ps with the
+loop at 2.55 MHz. With code 32 (2.08 MHz) it was 18.3 ps (CI run of 5eea248). The resized core with the earlier tune amplifier gave 19.6 ps (CI run of d3c04a3), the
 first quiet-bias core 30.2 ps (CI run of 6bc0273) and the core before it 132.1 ps. Every source is set against its share in the architecture's "Shares":
 
-| share (plan) | source | at 2.08 MHz | at 2.55 MHz |
+| share (plan) | source | at 2.64 MHz | at 2.55 MHz |
 |---|---|---|---|
-| ring (10 ps) | switching devices and loads | 14.8 ps | 13.4 ps |
-| | tail legs (with their switches and resistors) and trim units | 3.0 ps | 2.7 ps |
-| | the share | 15.1 ps | 13.6 ps |
-| pq_vtoi (3.3 ps) | pq_vtoi and vmid | 2.8 ps | 2.6 ps |
-| tune master (3 ps) | tune master | 5.1 ps | 4.5 ps |
-| replica half-cell (3 ps) | replica half-cell | 8.1 ps | 7.4 ps |
-| replica amplifier, static line and swing reference (2.3 ps) | replica amplifier | 2.1 ps | 2.0 ps |
-| | static master and line | 0.9 ps | 0.8 ps |
+| ring (10 ps) | switching devices and loads | 13.1 ps | 13.4 ps |
+| | tail legs (with their switches and resistors) and trim units | 2.7 ps | 2.7 ps |
+| | the share | 13.4 ps | 13.6 ps |
+| pq_vtoi (3.3 ps) | pq_vtoi and vmid | 2.6 ps | 2.6 ps |
+| tune master (3 ps) | tune master | 4.5 ps | 4.5 ps |
+| replica half-cell (3 ps) | replica half-cell | 7.3 ps | 7.4 ps |
+| replica amplifier, static line and swing reference (2.3 ps) | replica amplifier | 1.9 ps | 2.0 ps |
+| | static master and line | 0.8 ps | 0.8 ps |
 | | swing reference | 0.4 ps | 0.4 ps |
-| | the share | 2.4 ps | 2.1 ps |
+| | the share | 2.1 ps | 2.1 ps |
 | pump and filter resistor (1.5 ps) | pq_cp | 1.1 ps | 1.1 ps |
-| | pq_lf resistor | 0.5 ps | 0.4 ps |
-| detector, divider and reference (0.5 ps) | pq_pfd output stages | 0.13 ps | 0.14 ps |
-| | pq_div output stage | 0.15 ps | 0.16 ps |
-| total (11.7 ps) | | 18.3 ps | 16.5 ps |
+| | pq_lf resistor | 0.4 ps | 0.4 ps |
+| detector, divider and reference (0.5 ps) | pq_pfd output stages | 0.14 ps | 0.14 ps |
+| | pq_div output stage | 0.16 ps | 0.16 ps |
+| total (11.7 ps) | | 16.3 ps | 16.5 ps |
 
 The slow nodes' d f / d V at this point are +0.51 GHz/V on itune, +3.28 GHz/V on vstat,
 +0.43 GHz/V on vref and −3.15 GHz/V on vp. The ring's share is mostly flicker of the input and
@@ -358,12 +376,13 @@ The flow bench takes pq_ctrl through the kit's stock OpenROAD flow on sky130hd (
 `flow/pq_ctrl.sdc`) with the slang front end, CORNERS = slow fast (ss at 100 °C and 1.60 V, ff at
 −40 °C and 1.95 V, because the cell library has no 125 °C view), a 5 % derate on cell and net
 delays and 20 ns on ref_clk. fb8 and iqcmp are captured on the falling edge, so they are timed as
-half-cycle paths. The bench reads the router's DRC report and the final timing and power reports.
-The controller has 951 cells (157 flip-flops) and 9,762 µm² of cells on a 21,721 µm² die. The flow
-estimates its power at 0.58 mW (slow) to 0.85 mW (fast) from default switching activity, not from a
-simulated workload, and with the 12.23 mW of the analog blocks that stays under the 14 mW power
-limit. The worst slack is a hold at the fast corner (0.103 ns, reset removal); the worst setup
-slack is 6.01 ns on the half-cycle input paths.
+half-cycle paths. The calibration counter's rising-edge sampler of fb8 is the first stage of a
+synchroniser, so its path from fb8 is left untimed. The bench reads the router's DRC report and the
+final timing and power reports. The controller has 4,427 cells (568 flip-flops) and 40,702 µm² of
+cells on a 93,612 µm² die. The flow estimates its power at 2.18 mW (slow) to 3.17 mW (fast) from
+default switching activity, not from a simulated workload. The worst slack is a hold at the fast
+corner (0.106 ns); the worst setup slack is 1.25 ns, and the flow
+takes about 16 minutes.
 
 The lock transient in `doc/plots/` lays the settling run at tt over the whole transistor loop of
 `make loop-full` below, and the tuning curves are the model bench's band table at tt. All four
@@ -391,38 +410,40 @@ run, which starts at the lock voltage, gives 0.37° there on the resized core.
 
 ### Cost
 
-The whole `.ci/run` of 5eea248 in a fresh clone with an empty HOME took 24.3 minutes and
-135.9 CPU-minutes (`/usr/bin/time`, all processes), with the four planted faults, against CI's
-budget of 300 CPU-minutes and 60 minutes, with nothing else running. A second whole run on
-17b92e4, whose commits after 5eea248 change only documents, plots and the open items' text, gave
-the same figures in 23.3 minutes and 130.0 CPU-minutes. In the first run pigquad's rows took 15.0
-minutes and its three faults 7.5 minutes, and pq_ringcore's whole run 1.2 minutes. The table
+The whole `.ci/run` of 91bc09c in a fresh clone with an empty HOME took 48.5 minutes and
+212.1 CPU-minutes (`/usr/bin/time`, all processes), with the five planted faults, against CI's
+budget of 300 CPU-minutes and 60 minutes, with nothing else running. pigquad's rows took 28.0
+minutes and its four faults 18.3 minutes, and pq_ringcore's whole run about 1 minute. The table
 gives the wall time of each run from its folder's time stamps. signoff runs up to eight benches at
 once, so a run's CPU time is close to its wall time, except the flow's, which uses two cores. It
 starts the benches in the order of the rows, which lists the longest first, so the loop bench
-starts at once.
+starts at once. The bandwidth calibration made the flow, the logic bench and the fault that reruns
+it the longest runs, and the calibration's own fault reruns the model bench at three corners.
 
 | bench | runs | wall time of one run | what a run holds |
 |---|---|---|---|
 | layout | 1 | under 1 min | `make layout`: Magic draws and extracts the core, fingers merged |
-| loop | 3 | 9.3 to 12.4 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
-| model | 3 (tt, ss, ff) | 6.2 to 7.6 min | DC sweep, filter admittance, pump delay, 24 band transients (three points a band), tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, three cold starts of pq_ctrl around the behavioural loop |
-| jitter | 1 (ss) | 6.0 min | band search, two tuning points, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, one charge-kick transient, 16 bias points of .noise for every ring network, the split again at 2.55 MHz |
+| flow | 1 | 19.1 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores |
+| logic | 1 | 12.1 min | pq_ctrl in Icarus through d_cosim, 27 cases (10 of them through the calibration's counts, 46 to 100 CPU-s each), and the reset test |
+| loop | 3 | 8.2 to 11.2 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
+| model | 3 (tt, ss, ff) | 7.9 to 9.6 min | DC sweep, filter admittance, pump delay, the pump at every code, C1 held at each level, 24 band transients (three points a band), tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, pq_ctrl's calibration and every N around the behavioural loop |
+| jitter | 1 (ss) | 6.0 min | band search, two tuning points, the calibration's levels and four frequencies, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, one charge-kick transient, 16 bias points of .noise for every ring network, the split again at 2.55 MHz |
 | power | 1 (tt) | 4.4 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
-| flow | 1 | 4.0 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores |
-| spur | 1 (ss) | 2.6 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
-| osc | 6 (tt, ss, ff at −40 and 125 °C) | 1.8 to 2.9 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 18 transients (the band ends and band 7 at vmid ± 0.1 V), three operating points with cell a's tail metered |
-| iq | 8 (samples at tt) | 1.7 to 2.5 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim, the final code |
+| osc | 6 (tt, ss, ff at −40 and 125 °C) | 2.1 to 3.2 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 18 transients (the band ends and band 7 at vmid ± 0.1 V), three operating points with cell a's tail metered |
+| spur | 1 (ss) | 2.5 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
+| iq | 8 (samples at tt) | 1.9 to 2.7 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim from the forced nominal pump code, the final code |
 | buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.4 to 1.0 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
-| logic | 1 | 1.2 min | pq_ctrl in Icarus through d_cosim, 16 cases, and the reset test |
-| fault band_leg_wrong_output | 6, as osc | 1.9 to 2.4 min | `make layout` and osc with the patch (band overlap −75.4 to −11.0 %) |
-| fault vtoi_gain_doubled | 1, tt | 5.9 min | model with the patch, judged on bandwidth_nominal (4.09 MHz with the patch) |
-| fault band_compare_inverted | 1, as logic | 1.5 min | logic with the patch |
-| pq_ringcore: DRC, LVS, pex, ring, fault trim_bit_open | 1, 6 and 1 | 1.2 min in all | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction, band 7 at the top of the window, `make gds` with the patch and LVS |
+| fault cal_outer_swapped | 3, as model | 8.3 to 9.5 min | model with the patch, judged on bandwidth_calibrated (52 to 82 % off with the patch) |
+| fault band_compare_inverted | 1, as logic | 13.4 min | logic with the patch (27 failures) |
+| fault lf_r_doubled | 1, tt | 8.9 min | model with the patch, judged on bandwidth_nominal (5.26 MHz with the patch) |
+| fault band_leg_wrong_output | 6, as osc | 2.0 to 3.2 min | `make layout` and osc with the patch |
+| pq_ringcore: DRC, LVS, pex, ring, fault trim_bit_open | 1, 6 and 1 | about 1 min in all | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction, band 7 at the top of the window, `make gds` with the patch and LVS |
 
-The loop, model and jitter runs are shorter than in the CI run of 6bc0273 (14.8 to 19.4, 11.6 to
-14.0 and 11.6 minutes, 36.7 minutes and 203.1 CPU-minutes in all), because that run shared the
-machine with design runs for its first 15 minutes.
+The V-to-I gain doubled (tests/faults/vtoi_gain_doubled.patch) is no longer a planted fault,
+because the calibration absorbs it. `make absorbed` runs the model bench at tt on a copy with that
+patch. On ed39ee6 it chose codes 13 to 24 (30 to 47 without it) and read 3.1 % on
+bandwidth_calibrated, with bandwidth_nominal at 2.54 MHz. It takes about 9 minutes and is not part
+of CI.
 
 ### Crossings
 
@@ -501,10 +522,12 @@ halves.
 ## Controller
 
 pq_ctrl is clocked by the reference. After reset it holds vctrl at the hold level and waits 128 cycles
-(2.56 µs) for the bias, which pq_vtoi reaches within 1 % in 1.6 µs at worst. It then keeps vctrl
-held, releases the divider and searches the band by counting reference cycles over 16 fb8
+(2.56 µs) for the bias, which pq_vtoi reaches within 1 % in 1.6 µs at worst. It then releases the
+divider and, with vctrl still held and the pump parked, measures the tuning law in band 4 (see
+Bandwidth calibration below). It then searches the band by counting reference cycles over 16 fb8
 periods (128 counts at the target), with a binary search and one neighbour comparison. A band more
-than 7 % off, or a count that times out, sets band_fail. The pump then runs, and 32 cycles with
+than 7 % off, or a count that times out, sets band_fail. The pump code for the chosen band is set
+in at most 42 cycles, the pump then runs, and 32 cycles with
 lockwin low set locked. lockwin high in 4 of 8 cycles clears locked and returns to lock wait. Only
 an fb8 count more than 3 off 128, or a lock-wait time-out, starts a new band search. fb8 and iqcmp
 are captured on the falling edge of the reference. While refok is low the pump is parked, and its
@@ -529,17 +552,47 @@ stays parked until N changes or a band search is requested.
 | p, s | out | 4, 1 | N = 2P + S |
 | div_rst | out | 1 | divider reset, high during the bias wait |
 | cp_en, vc_hold, chop | out | 1 each | pump enable, vctrl hold, detector chop |
-| icp | out | 6 | pump current code, held at 32 until the bandwidth calibration is built |
-| lev | out | 2 | hold level, held at 0 (vmid) until the bandwidth calibration is built |
+| icp | out | 6 | pump current code from the bandwidth calibration, or the forced code |
+| lev | out | 2 | hold level: 00 vmid, 01 vcalh, 10 vcall, stepped only during the calibration's counts |
 | locked, band_fail, iq_fail | out | 1 each | status |
 
 | address | register | bits | access |
 |---|---|---|---|
 | 0 | N | [4:0] N, reset value 13 | read and write. A write outside 10 to 16 is refused and sets n_error. An accepted write that changes N clears locked and starts a band search. |
-| 1 | CONTROL | [0] calibration request, [1] band search request | write, reads 0 |
-| 2 | STATUS | [0] locked, [1] band_fail, [2] iq_fail, [3] n_error, [4] searching, [5] calibrating, [6] refok | read. Writing 1 to bit 3 clears n_error. |
+| 1 | CONTROL | [0] I/Q calibration request, [1] band search request, [2] bandwidth calibration request | write, reads 0 |
+| 2 | STATUS | [0] locked, [1] band_fail, [2] iq_fail, [3] n_error, [4] searching, [5] I/Q calibrating, [6] refok, [7] bw_fail | read. Writing 1 to bit 3 clears n_error. |
 | 3 | BAND | [2:0] | read |
 | 4, 5 | TRIMA, TRIMB | [4:0] | read |
+| 6 | ICP | [5:0] applied pump code, [6] bw_busy, [7] bypass | read. A write sets bypass from bit 7 and the forced code from bits 5:0 (reset: 0 and 32). |
+| 7 | none | reads 0 | |
+
+### Bandwidth calibration
+
+The loop's bandwidth follows Icp·R·Kvco/N. Icp·R tracks over the corners, but Kvco/N does not, so
+pq_ctrl measures the tuning law and sets the pump code from it. After the bias wait it holds vctrl
+and C1 in band 4 at vmid, vcalh, vcall and vmid again (lev), waits 32 cycles at each and counts
+half reference cycles over 256 fb8 periods, which takes about 140 to 200 µs at N = 13. fb8 is sampled on both
+edges of the reference for the half cycles. The counts give ln f as a quadratic in vctrl, in units
+of the step from vmid to vcalh, which is a fixed fraction of vdd like Icp·R, so vdd cancels. The
+law step then stores the law's slope at the lock points of band-search counts 120, 128 and 136.
+After band search the chosen band's count places its lock point, the code step takes the slope
+there from the quadratic through the three, weights it by the band's entry in a fixed table (the
+bands' slopes differ by up to 9 % on the extracted core) and sets 28 + code = K / slope, which
+holds Icp·R·Kvco/N. `pigquad/bwcal.py` is the reference of this integer arithmetic, and the RTL
+matches it bit for bit (`tests/test_bwcal.py`).
+
+A slope too small to resolve (a dead tuning path) or a code past either end clamps the code and
+sets bw_fail. A reference stop or an accepted N write during the counts restarts them. A later N
+write runs band search and the code step with the stored law. CONTROL bit 2 repeats the counts,
+which you can use after a large change of temperature or supply. Writing ICP with bit 7 set forces
+the code, and with bypass set before the bias wait ends the counts are skipped. The logic bench's
+cases that do not test the calibration start that way.
+
+The logic bench runs the calibration on the typical, slow and fast corners' laws (each choosing the
+code that `pigquad/bwcal.py` gives within one, and locking), a dead tuning path (bw_fail, code 63),
+laws three times too steep and half as steep (codes 0 and 63 with bw_fail), the bypass, a request
+in lock, a reference stop and an N write during the counts (both restart them), and an N change
+after calibration (a search and a new code with no new counts).
 
 ## Commands
 
@@ -547,10 +600,11 @@ stays parked until N changes or a band search is requested.
 |---|---|
 | `make` | runs the main job: the ring core's layout, then the loop bench at the typical corner. It prints the bench's progress as it runs and ends with the figures, the rows they meet and the netlists they came from. In a fresh clone of d3c04a3 it took 9.4 minutes (`/usr/bin/time`), the loop bench on one core while four short block runs shared the machine. |
 | `make test` | the unit tests, the list of open items, then `signoff run` whole on each configuration in `signoff/` (the CI job) |
-| `make unit` | the unit tests, including pq_ctrl's Icarus testbench against a behavioural stand-in for the loop |
+| `make unit` | the unit tests, including pq_ctrl's Icarus testbenches and the calibration arithmetic against `pigquad/bwcal.py` |
 | `make layout` | the ring core's GDS, its Magic extraction and the merged netlist that the benches simulate (`make gds` for the GDS alone) |
 | `make osc`, `make buf`, `make power` | one bench at the typical corner, with its progress as `make` shows it |
-| `make flow` | pq_ctrl through the stock OpenROAD flow on sky130hd, with its DRC and slack (about 6 minutes) |
+| `make flow` | pq_ctrl through the stock OpenROAD flow on sky130hd, with its DRC and slack (about 16 to 19 minutes) |
+| `make absorbed CORNER=tt` | the model bench on a copy of the committed tree with the V-to-I gain doubled, which the bandwidth calibration absorbs |
 | `make loop-full CORNER=tt` | the whole transistor loop at one corner |
 | `make probe` | the offset probe at ss: d f / d Vos of one device of each ring class and its flicker's jitter through the loop |
 | `make blocks CORNER=tt` | every block testbench at one corner |
@@ -618,18 +672,18 @@ and is included only by benches. The drawn ring core has its own configuration,
 ## Release
 
 `signoff run --release` applies the release bars, under which an open item fails. It was not run
-on the resized core. In the CI run of 5eea248 pigquad's spec group fails on random_jitter alone
-(18.3 ps against 12 ps), with its other 21 items met and the deterministic-jitter stretch row
+on the resized core. In the CI run of 91bc09c pigquad's spec group fails on random_jitter alone
+(16.3 ps against 12 ps), with its other 23 items met and the deterministic-jitter stretch row
 printed as missed at ff (5.54 ps against 5 ps), which gates nothing, and pq_ringcore ends in
 SIGNOFF PASS. A release still lacks random_jitter, which has no out_of_reach record in the locked
 limits (only a change there can give one). Its recorded attempts so far are pq_vtoi's three, which
 lowered pq_vtoi's own share, the quiet common bias with the core redrawn (132.1 to 30.2 ps), and
 the ring's pairs, tails, tune share and replica resized with the core redrawn again (30.2 to
 19.6 ps), and, as the first part of the third attempt, the quieter tune amplifier in pq_vtoi
-(19.6 to 18.3 ps, pq_vtoi's share 7.2 to 2.8 ps). What is left is over the architecture's shares
-in three places: the ring's pairs (14.8 ps against the ring's 10 ps), the replica half-cell (8.1 ps
-against 3 ps) and the tune master (5.1 ps against 3 ps), with the bandwidth at ss 2.08 MHz where
-the plan assumes 2.55 MHz, which the bandwidth calibration is to bring.
+(19.6 to 18.3 ps, pq_vtoi's share 7.2 to 2.8 ps), and, as its second part, the bandwidth
+calibration (18.3 to 16.3 ps, the loop at ss from 2.08 to 2.64 MHz). What is left is over the
+architecture's shares in three places: the ring's pairs (13.1 ps against the ring's 10 ps), the
+replica half-cell (7.3 ps against 3 ps) and the tune master (4.5 ps against 3 ps).
 
 The project's own items in `signoff/pending` are block targets of the architecture that a block
 misses at some corner, each with its best figure and the attempts made, and every row of the
@@ -641,7 +695,8 @@ the mismatch run. pq_vtoi's slope is 5.3 % from its mean at the window's top at 
 pump's up and down currents differ by 2.6 to 2.7 % at the window's top at the highest pump code, d ln f / d ln itune no longer compares with the plan's 0.8 to 1.2, because itune tunes a
 quarter of the tail, at ff the core's start-up leaves the ring 0.78 % off its settled frequency at
 pq_ctrl's first count, and at ss with low R and C and −40 °C, a crossing, the bands overlap by only
-1.2 %.
+1.2 %. pq_ctrl with the bandwidth calibration has grown to 40,702 µm², with the flow's estimate of 2.18 to
+3.17 mW past the 0.9 mW that the plan keeps for the controller.
 
 ## Open items
 

@@ -70,9 +70,48 @@ pq_ctrl (`rtl/`) is clocked by the reference and drives the analog IP's digital 
 | 6 | ICP | [5:0] applied pump code, [6] bw_busy (counts or code step), [7] bypass | read. A write sets bypass from bit 7 and the forced code from bits 5:0 (reset: bypass 0, code 32). |
 | 7 | none | reads 0 | |
 
+### Bandwidth calibration
+
+The loop's bandwidth follows Icp·R·Kvco/N. Icp·R tracks over the corners, but Kvco/N does not, so
+pq_ctrl measures the tuning law after the bias wait and sets the pump code from it. In band 4,
+with the pump parked, it holds vctrl and C1 at vmid, vcalh, vcall and vmid again, waits 32 cycles
+at each and counts half reference cycles over 256 fb8 periods. The four counts give ln f as a
+quadratic in vctrl. After band search the chosen band's count places its lock point, and the code
+step (42 cycles) sets 28 + code = K / slope, with the slope at the lock point weighted by the band.
+The pump then runs with that code.
+
+| step | reference cycles | at N = 13 |
+|---|---|---|
+| bias wait | 128 | 2.6 µs |
+| four levels: 32-cycle wait and 256 fb8 periods each | 5,500 to 12,400 over N and the corners | about 140 to 200 µs |
+| law step | up to 303 | 6 µs |
+| band search | about 600 | 12 µs |
+| code step | 42 | 0.84 µs |
+
+You can force the code by writing ICP with bit 7 set, and with bypass set before the bias wait ends
+the counts are skipped. CONTROL bit 2 repeats the counts, which you can use after a large change of
+temperature or supply. A reference stop or an N write during the counts restarts them, and a later
+N write reuses the stored law. bw_fail is set when the law's slope is too small to resolve (a dead
+tuning path) or the code would pass either end, and the code is then clamped.
+
+The model bench runs the calibration through pq_ctrl in d_cosim around the behavioural loop built
+from the corner's block runs (each band's three-point law, Icp at every code, the hold levels and
+their settling), then writes every N in turn (CI run of 91bc09c, model).
+
+| corner | codes at N = 10 to 16 | bandwidth against 2.55 MHz | reset to lock at N = 13 |
+|---|---|---|---|
+| tt | 47, 44, 40, 34, 42, 36, 30 | −3.8 to −0.3 % | 186.8 µs |
+| ss | 49, 46, 41, 53, 43, 39, 46 | −0.7 to +4.3 % | 221.3 µs |
+| ff | 29, 39, 35, 31, 26, 34, 27 | −4.4 to −1.1 % | 158.5 µs |
+
+The bandwidth is judged at every band and N where band search can keep the band (its count within
+8 of 128). The spread between corners comes mostly from Icp·R / vdd, which runs 1.9 % high at ss
+and 1.2 % low at ff against tt, and which the calibration cannot see. Lock after the band search,
+code step included, takes 1.1 to 2.5 µs.
+
 ## Performance
 
-Every figure below comes from the whole `signoff run` of commit 5eea248 in a fresh clone
+Every figure below comes from the whole `signoff run` of commit 91bc09c in a fresh clone
 (`.ci/run`), and it is the worst over the corners that the row holds. "Extracted" means the drawn
 ring core, extracted in Magic for capacitance, among the other blocks' schematics with estimated
 wire loads. "Model" means the behavioural loop built from block runs at the same corner.
@@ -85,15 +124,17 @@ attempts, random_jitter, and the deterministic-jitter stretch row misses its goa
 | range_low | at most 500 MHz | 477.2 MHz (ff, −40 °C) | tt, ss, ff at −40 and 125 °C | osc bench, extracted |
 | range_high | at least 800 MHz | 838.0 MHz (ss, 125 °C) | as range_low | osc bench, extracted |
 | band_overlap | at least 10 % | 14.1 % (ss, 125 °C) | as range_low | osc bench, extracted |
-| phase_margin | at least 55° | 62.5° (ff) | tt, ss, ff | model bench, model from extracted bands |
-| bandwidth_max | at most 5 MHz | 3.15 MHz (ff) | tt, ss, ff | model bench, model |
-| bandwidth_nominal | 2.25 to 2.75 MHz | 2.42 MHz | tt, N = 13 | model bench, model |
-| lock_time | at most 8 µs | 2.24 µs (ss) | tt, ss, ff | model bench, model with pq_ctrl |
+| phase_margin | at least 55° | 63.2° (ff) | tt, ss, ff | model bench, model from extracted bands |
+| bandwidth_max | at most 5 MHz | 2.66 MHz (ss) | tt, ss, ff | model bench, model |
+| bandwidth_nominal | 2.25 to 2.75 MHz | 2.48 MHz | tt, N = 13 | model bench, model |
+| lock_time | at most 8 µs | 2.52 µs (ss) | tt, ss, ff | model bench, model with pq_ctrl, from the band search's end through the code step |
+| bandwidth_calibrated (project) | at most 6 % from 2.55 MHz | 4.40 % (ff) | tt, ss, ff | model bench, model with pq_ctrl's calibrated code |
+| calibration_code_agreement (project) | at most 1 code | 1 (ss) | tt, ss, ff | model bench, pq_ctrl against its reference arithmetic |
 | lock_tt_phase, lock_phase | at most 5° | 0.28° (tt), 0.36° (ss) | tt; tt, ss, ff | loop bench, whole IP in lock, extracted |
 | lock_tt_freq, lock_freq | at most 0.1 % | 0.026 % (tt), 0.026 % (tt) | tt; tt, ss, ff | loop bench, extracted |
 | model_agreement | at most 20 % | 2.16 % (ff) | tt, ss, ff | loop bench, model against the settling run |
 | deterministic_jitter (stretch) | at most 5 ps | 5.54 ps (ff), missed | tt, ss, ff | loop bench, whole IP in lock, extracted |
-| random_jitter | at most 12 ps | 18.3 ps, unmet | ss | jitter bench, estimate on the extracted core |
+| random_jitter | at most 12 ps | 16.3 ps, unmet | ss | jitter bench, estimate on the extracted core |
 | ref_spur | at most −35 dBc | −94.1 dBc | ss | spur bench, schematic pump and detector with the extracted core's gain |
 | ref_spur_stretch | at most −45 dBc | −94.1 dBc | ss | as ref_spur |
 | iq_after | at most 1.5° | 0.569° (sample 8) | tt, 8 mismatch samples | iq bench, extracted |
@@ -101,44 +142,48 @@ attempts, random_jitter, and the deterministic-jitter stretch row misses its goa
 | power | at most 14 mW | 12.22 mW | tt, 800 MHz | power bench, whole IP, extracted |
 | duty | at most 3 % | 0.26 % (ff, 125 °C) | tt, ss, ff at −40 and 125 °C | buf bench, extracted |
 | duty_mismatch | at most 3 % | 0.95 % (sample 2) | tt, 8 mismatch samples | buf bench, extracted |
-| logic_bench | 0 failures | 0 of 16 cases | none | logic bench, Icarus through d_cosim |
+| logic_bench | 0 failures | 0 of 27 cases | none | logic bench, Icarus through d_cosim |
 | logic_reset | 0 unknown bits | 0 | none | Icarus |
 | logic_routed | 0 violations | 0 | none | flow bench, stock sky130hd flow |
-| logic_slack | at least 0 ns | 0.084 ns | slow and fast libraries, 5 % derate | flow bench |
+| logic_slack | at least 0 ns | 0.106 ns | slow and fast libraries, 5 % derate | flow bench |
 | ringcore_area (stretch) | reported | 120,412 µm² | none | drawn layout |
 
-The controller adds 0.58 to 0.85 mW (the flow's estimate at its slow and fast corners, from default
-switching activity) to the power row. The README describes every bench.
+The controller adds 2.18 to 3.17 mW (the flow's estimate at its slow and fast corners, from default
+switching activity, 0.58 to 0.85 mW before the bandwidth calibration) to the power row, which with
+the analog blocks' 12.22 mW would pass 14 mW. It stands open in `signoff/pending`
+(ctrl_area_power). The README describes every bench.
 
 ## Random jitter by source
 
 The jitter bench estimates the random jitter at ss (125 °C, 1.71 V), band 7 and N = 16 from the
 extracted core's simulated sensitivities and each device's noise, shaped by the loop and integrated
-from 10 kHz to 25 MHz (CI run of 5eea248). The loop there runs at 2.08 MHz. The last column repeats the split
-with the pump current set for 2.55 MHz, the bandwidth that the architecture's shares assume.
+from 10 kHz to 25 MHz (CI run of 91bc09c). The pump runs at the code that the bandwidth calibration
+gives there (45), and the loop at 2.64 MHz. The last column repeats the split with the pump current
+set for 2.55 MHz, the bandwidth that the architecture's shares assume.
 
-| source | share | at 2.07 MHz | at 2.55 MHz |
+| source | share | at 2.64 MHz | at 2.55 MHz |
 |---|---|---|---|
-| ring: input and latch pairs, loads | 10 ps with the tail legs | 14.8 ps | 13.4 ps |
-| ring: tail legs, their switches and resistors, trim units | | 3.0 ps | 2.7 ps |
-| pq_vtoi and vmid | 3.3 ps | 2.8 ps | 2.6 ps |
-| tune master | 3 ps | 5.1 ps | 4.5 ps |
-| replica half-cell | 3 ps | 8.1 ps | 7.4 ps |
-| replica amplifier, static line, swing reference | 2.3 ps | 2.4 ps | 2.1 ps |
+| ring: input and latch pairs, loads | 10 ps with the tail legs | 13.1 ps | 13.4 ps |
+| ring: tail legs, their switches and resistors, trim units | | 2.7 ps | 2.7 ps |
+| pq_vtoi and vmid | 3.3 ps | 2.6 ps | 2.6 ps |
+| tune master | 3 ps | 4.5 ps | 4.5 ps |
+| replica half-cell | 3 ps | 7.3 ps | 7.4 ps |
+| replica amplifier, static line, swing reference | 2.3 ps | 2.1 ps | 2.1 ps |
 | pq_cp and pq_lf's resistor | 1.5 ps | 1.2 ps | 1.2 ps |
 | pq_pfd and pq_div output stages | 0.5 ps | 0.2 ps | 0.2 ps |
-| total | 11.7 ps | 18.3 ps | 16.5 ps |
+| total | 11.7 ps | 16.3 ps | 16.5 ps |
 
-The limit is 12 ps, so the row stands unmet. The ring's pairs, the replica half-cell and the tune
-master are over their shares. pq_vtoi is inside its share since its quieter tune amplifier.
+The limit is 12 ps, so the row stands unmet after three recorded attempts. The ring's pairs alone
+exceed it, and the replica half-cell and the tune master are over their shares. pq_vtoi and the
+pump are inside theirs.
 
 ## Plots
 
 The tuning curves are the model bench's bands at tt, and the lock transient lays the settling run
 at tt over the whole transistor loop of `make loop-full` at tt (extracted core of d080653). The
-phase noise is the jitter bench's estimate at ss by source, after the loop. They were drawn by
-`scripts/plots.py` from the CI run of 5eea248 and that loop-full run, which predates the quieter
-tune amplifier.
+phase noise is the jitter bench's estimate at ss by source, after the loop at the calibrated pump
+code. They were drawn by `scripts/plots.py` from the CI run of 91bc09c and that loop-full run, which
+predates the quieter tune amplifier and the bandwidth calibration.
 
 ![tuning curves](plots/tuning_curves.png)
 

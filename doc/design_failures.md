@@ -570,6 +570,17 @@ These were met while the ring's pairs, tails and tune legs were resized for the 
   tune master (5.1 ps) are unchanged and still over their shares, and the loop runs at 2.08 MHz
   where the shares assume 2.55 MHz (16.5 ps there). The bandwidth calibration is the rest of the
   third attempt.
+- **The bandwidth calibration, the third attempt's second part, brought the estimate from 18.3 to
+  16.3 ps** (jitter bench at ss, CI runs of 5eea248 and 91bc09c, extracted core, band 7 at N = 16).
+  The calibrated code (45) puts the loop at 2.64 MHz where code 32 gave 2.08 MHz, so the flicker of
+  the ring and the bias nodes is tracked further out. The split went from ring 15.1 to 13.4 ps
+  (switching devices and loads 14.8 to 13.1), replica half-cell 8.1 to 7.3 ps, tune master 5.1 to
+  4.5 ps, pq_vtoi 2.8 to 2.6 ps, replica amplifier with static line and swing reference 2.4 to
+  2.1 ps, and pump and filter resistor 1.2 ps. The ring's switching devices alone exceed the 12 ps
+  limit. Halving their flicker needs about twice their gate area again at the same frequency,
+  which the power row (12.22 of 14 mW) and the top band (838 MHz at ss and 125 °C) do not leave,
+  and the replica half-cell and tune master are held by the tuning pole (above 40 MHz), so
+  random_jitter stands unmet after its three recorded attempts.
 - **The common bias of the ring gives 129.9 ps at ss** against its 4 ps share (jitter bench at ss,
   extracted core, band 7). The nodes that move every cell together carry flicker noise into the
   frequency through their measured d f / d V: vbc at 9.06 GHz/V from the replica amplifier and the
@@ -591,6 +602,47 @@ These were met while the ring's pairs, tails and tune legs were resized for the 
 - **Counting each device at the node where it moved the frequency most overstated the DAC unit
   bias**, whose paths through the replica and the DACs cancel. Each device now counts once, at the
   first node down the bias chain where it reaches a tenth of its largest noise.
+
+## Bandwidth calibration
+
+- **The bands do not share one tuning law.** The plan assumed that d ln f / d vctrl has nearly the
+  same shape in every band (bands 1, 4 and 7 within about 5 %). On the resized extracted core the
+  slope at vmid rises with the band: band 7's is 1.045, 1.073 and 1.092 times band 4's at ss, tt and
+  ff, and band 0's 0.93, 0.90 and 0.89 times (model bench bands.csv, CI run of 5eea248). Band 4's
+  law alone would set the code up to 9 % off in the outer bands. pq_ctrl now weights the slope by a
+  fixed table, each band's ratio as the geometric mean over the corners at which it can lock, which
+  leaves up to about 2.7 % at the outer bands.
+- **The curvature from 256-period counts was too noisy.** With whole reference cycles a count is
+  known to one cycle in about 2000 to 2500, so the second difference that gives the curvature carried
+  about 15 % of noise (one sigma), and at lock points 0.4 V from vmid that moved the slope by up to
+  5 % (a Monte Carlo of the count phases on the three corners' laws gave a worst error of 11 %). The
+  calibration counter samples fb8 on both edges of ref and counts half cycles, which halves the
+  quantisation at the same 256 periods a level (worst 7.5 % in the same Monte Carlo, with the code's
+  rounding).
+- **The first code step took 213 cycles.** The serial arithmetic evaluated the lock point's slope
+  after band search with three divisions and four multiplications, which put 4.3 µs between the end
+  of band search and the pump and would have raised the lock time after band search from 2.2 to
+  about 6.5 µs at ss. Band search only succeeds with its count within 8 of 128, so the law step now
+  evaluates the slope at counts 120, 128 and 136 and the code step takes the quadratic through them
+  (within 0.2 % of the direct form).
+- **The first calibrating controller was five times the old one's area** (48,400 against 9,800 µm²,
+  658 flip-flops, 3.28 mW in the flow's estimate, 16 to 20 minutes of flow, past the bench's 15-minute
+  limit). It carried 24-bit operands with 20 fraction bits, every intermediate in its own register,
+  and a wide shifter. The operands are now 20 bits with 16 fraction bits (codes within one of the
+  wider form on 3,030 vectors) and the intermediates share registers.
+- **cp_en rose one cycle before icp took the calibrated code**, so the pump ran a cycle at the old
+  code (32 after reset). The logic bench showed it, and icp now changes on the edge that raises
+  cp_en.
+- **The calibrated bandwidth read high at ss.** With K set for tt, the first model runs gave −2.1 to
+  +1.7 % at tt, +2.6 to +5.2 % at ss and −2.5 to −1.0 % at ff. Icp·R / vdd runs 1.9 % high at ss and
+  1.2 % low at ff against tt (the pump code's current on the model bench), and the calibration cannot
+  see it. K was lowered by 1.1 % to centre the three corners.
+- **The behavioural hold switches stopped the ss logic run** with "timestep too small" at 1 ns when
+  the run was long. They are now conductances that follow their gate voltage.
+- **pq_ctrl's code first had to agree with the reference within one code on ideal counts**, and at
+  ss and N = 14 it read 43 against 45. pq_ctrl's band count depends on where fb8's edges fall
+  against ref, and one count moves the code by up to about one. The model bench now compares with
+  the reference's codes for band counts within one of ideal (44 and 45 there).
 
 ## I/Q correction
 
