@@ -629,7 +629,10 @@ These were met while the ring's pairs, tails and tune legs were resized for the 
   658 flip-flops, 3.28 mW in the flow's estimate, 16 to 20 minutes of flow, past the bench's 15-minute
   limit). It carried 24-bit operands with 20 fraction bits, every intermediate in its own register,
   and a wide shifter. The operands are now 20 bits with 16 fraction bits (codes within one of the
-  wider form on 3,030 vectors) and the intermediates share registers.
+  wider form on 3,030 vectors) and the intermediates share registers, which gave 40,702 µm², 568
+  flip-flops and 3.17 mW (flow bench, CI run of 91bc09c) and a 16 to 19 minute flow, for which the
+  bench's limit was raised to 30 minutes. That is still past the plan's controller budget and
+  stands open (ctrl_area_power).
 - **cp_en rose one cycle before icp took the calibrated code**, so the pump ran a cycle at the old
   code (32 after reset). The logic bench showed it, and icp now changes on the edge that raises
   cp_en.
