@@ -105,23 +105,25 @@ def pump_at(code, vctrl, volts, up, down, code_currents):
     return sweep * code_currents[code] / code_currents[CODE_NOMINAL]
 
 
-def golden_code(tuning, levels, band, n, slip=0):
-    """bwcal's code for a band at N, on ideal counts of the laws at the held levels, with the band
-    count moved by slip."""
-    law4 = tuning[4]
-    counts = bwcal.level_counts(*(float(law4.frequency(levels[level])) for level in ("mid", "high", "low")),
-                                N_CALIBRATION, F_REF)
+def calibration_law(tuning, levels):
+    """bwcal's law from ideal start-up counts of band 4 at the held levels."""
+    return bwcal.Law(*bwcal.level_counts(*(float(tuning[4].frequency(levels[level])) for level in ("mid", "high", "low")),
+                                         N_CALIBRATION, F_REF))
+
+
+def golden_code(law, tuning, levels, band, n, slip=0):
+    """bwcal's code for a band at N from the law, with the band's ideal count at vmid moved by slip."""
     count = bwcal.band_count(float(tuning[band].frequency(levels["mid"])), n, F_REF) + slip
-    return bwcal.pump_code(bwcal.Law(*counts), count, band)
+    return bwcal.pump_code(law, count, band)
 
 
-def code_difference(tuning, levels, band, n, chip_code, chip_failed):
+def code_difference(law, tuning, levels, band, n, chip_code, chip_failed):
     """Codes by which pq_ctrl's code lies outside bwcal's for band counts within one of the ideal.
 
     pq_ctrl's band count depends on where fb8's edges fall against ref, and one count moves the
     code by up to about one, so the reference gives a range. A bw_fail that differs counts as a
     difference past every code."""
-    found = [golden_code(tuning, levels, band, n, slip) for slip in (-1, 0, 1)]
+    found = [golden_code(law, tuning, levels, band, n, slip) for slip in (-1, 0, 1)]
     if any(failed != chip_failed for _, failed in found):
         return bwcal.CODE_MAX + 1
     codes = [code for code, _ in found]
@@ -251,17 +253,18 @@ def main():
     # linear loop at every band and N that reaches its frequency, with the calibrated code
     margins, bandwidths, bw_nominal, noise_point = [], [], None, None
     codes, differences = {}, []
+    law = calibration_law(tuning, levels)
     kept = []                         # bandwidths where band search can keep the band
     for n in N_RANGE:
         for band in core.BANDS:
             vlock = tuning[band].lock(n * F_REF, limits)
             if vlock is None:
                 continue
-            code, failed = golden_code(tuning, levels, band, n)
+            code, failed = golden_code(law, tuning, levels, band, n)
             source = "bwcal"
             if calibrated[n][0] == band:
                 _, chip_code, chip_failed, _ = calibrated[n]
-                differences.append(code_difference(tuning, levels, band, n, chip_code, chip_failed))
+                differences.append(code_difference(law, tuning, levels, band, n, chip_code, chip_failed))
                 code, failed, source = chip_code, chip_failed, f"pq_ctrl, bwcal {code}"
             if failed:
                 progress(f"band {band} at N {n}: bw_fail with code {code}")
