@@ -88,17 +88,6 @@ class TuningLaw:
         return float(self.centre + x)
 
 
-def lock_point(volts, itune, law, target):
-    """vctrl at which a band reaches target, and Kvco there; None outside the tuning window."""
-    freqs = law.frequency(itune)
-    if np.any(np.diff(freqs) <= 0) or not freqs[0] <= target <= freqs[-1]:
-        return None
-    vlock = float(np.interp(target, freqs, volts))
-    k = min(max(int(np.searchsorted(volts, vlock)), 1), len(volts) - 1)
-    kvco = (freqs[k] - freqs[k - 1]) / (volts[k] - volts[k - 1])
-    return vlock, float(kvco)
-
-
 def pump_at(code, vctrl, volts, up, down, code_currents):
     """Icp at a code and vctrl: the code-32 sweep scaled by the code's current at vmid."""
     sweep = 0.5 * float(np.interp(vctrl, volts, up) + np.interp(vctrl, volts, down))

@@ -65,23 +65,6 @@ def test_band_law_rejects_unordered_currents():
         modelbench.BandLaw([40e-6, 30e-6, 50e-6], [1e9, 0.9e9, 1.1e9])
 
 
-def test_lock_point_known_answer():
-    volts = np.arange(0.45, 1.3501, 0.01)
-    itune = 40e-6 * (1 + 0.25 * (volts - 0.9))
-    law = modelbench.BandLaw([itune[0], itune[45], itune[-1]], [800e6 * i / 40e-6 for i in (itune[0], itune[45], itune[-1])])
-    vlock, kvco = modelbench.lock_point(volts, itune, law, 820e6)
-    assert vlock == pytest.approx(0.9 + 0.025 / 0.25, abs=1e-6)
-    assert kvco == pytest.approx(800e6 * 0.25, rel=1e-6)
-
-
-def test_lock_point_outside_the_window():
-    volts = np.arange(0.45, 1.3501, 0.01)
-    itune = 40e-6 * (1 + 0.25 * (volts - 0.9))
-    law = modelbench.BandLaw([itune[0], itune[45], itune[-1]], [800e6 * i / 40e-6 for i in (itune[0], itune[45], itune[-1])])
-    assert modelbench.lock_point(volts, itune, law, 950e6) is None
-    assert modelbench.lock_point(volts, itune, law, 650e6) is None
-
-
 def test_band_law_through_two_points():
     currents = [30e-6, 50e-6]
     law = modelbench.BandLaw(currents, [800e6 * (i / 40e-6) ** 1.05 for i in currents])
