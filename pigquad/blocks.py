@@ -100,6 +100,20 @@ set numdgt=12
     return require(found, *[f"itune_{index}" for index in range(len(volts))])
 
 
+def pump_states(vdd, index, idle_extra=""):
+    """Control lines that read the current into vctrl with the pump idle, up and down, printed as
+    idle_INDEX, up_INDEX and down_INDEX, with idle_extra run in the idle state."""
+    # Current out of the pump into vctrl flows down through Vctrl, so i(vctrl) is positive.
+    lines = ""
+    for state, (up_on, down_on) in {"idle": (0, 0), "up": (1, 0), "down": (0, 1)}.items():
+        lines += (f"alter vup dc = {up_on * vdd}\nalter vupb dc = {vdd - up_on * vdd}\n"
+                  f"alter vdn dc = {down_on * vdd}\nalter vdnb dc = {vdd - down_on * vdd}\nop\n"
+                  f"let {state}_{index} = i(vctrl)\nprint {state}_{index}\n")
+        if state == "idle":
+            lines += idle_extra
+    return lines
+
+
 def dc_sweep(bench, vdd, volts, code=CODE_NOMINAL):
     """itune into the ring's mirror master, and the pump's up and down currents, against vctrl.
 
@@ -122,16 +136,8 @@ Vsense itune itune_m 0
 set num_threads=1
 set numdgt=12
 """
-    # Current out of the pump into vctrl flows down through Vctrl, so i(vctrl) is positive.
-    states = {"idle": (0, 0), "up": (1, 0), "down": (0, 1)}
     for index, volt in enumerate(volts):
-        deck += f"alter vctrl dc = {volt}\n"
-        for state, (up_on, down_on) in states.items():
-            deck += (f"alter vup dc = {up_on * vdd}\nalter vupb dc = {vdd - up_on * vdd}\n"
-                     f"alter vdn dc = {down_on * vdd}\nalter vdnb dc = {vdd - down_on * vdd}\nop\n"
-                     f"let {state}_{index} = i(vctrl)\nprint {state}_{index}\n")
-            if state == "idle":
-                deck += f"let itune_{index} = i(vsense)\nprint itune_{index}\n"
+        deck += f"alter vctrl dc = {volt}\n" + pump_states(vdd, index, f"let itune_{index} = i(vsense)\nprint itune_{index}\n")
     deck += ".endc\n.end\n"
     found = figures(bench.run("dc_sweep", deck))
     count = len(volts)
@@ -391,13 +397,9 @@ Vsense itune itune_m 0
 set num_threads=1
 set numdgt=12
 """
-    states = {"idle": (0, 0), "up": (1, 0), "down": (0, 1)}
     for code in CODES:
         deck += "".join(f"alter vicp{bit} dc = {vdd if (code >> bit) & 1 else 0}\n" for bit in range(6))
-        for state, (up_on, down_on) in states.items():
-            deck += (f"alter vup dc = {up_on * vdd}\nalter vupb dc = {vdd - up_on * vdd}\n"
-                     f"alter vdn dc = {down_on * vdd}\nalter vdnb dc = {vdd - down_on * vdd}\nop\n"
-                     f"let {state}_{code} = i(vctrl)\nprint {state}_{code}\n")
+        deck += pump_states(vdd, code)
     deck += ".endc\n.end\n"
     found = figures(bench.run("pump_codes", deck))
     idle = np.array(require(found, *[f"idle_{code}" for code in CODES]))

@@ -7,13 +7,12 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from pigquad import blocks, bwcal, core, measure, phasenoise, pll
+from pigquad import blocks, bwcal, core, cosim, measure, phasenoise, pll
 from pigquad.spice import ROOT, Bench, SimulationError, bench_main, progress, read_subcircuits
 
 N_DIV = pll.N_DIV
 F_REF = blocks.F_REF
 F_OUT = N_DIV * F_REF
-CAL_N = 13                            # N from reset, at which pq_ctrl counts the start-up calibration
 ICP_SPAN = 0.02                       # pump currents swept this far either side of the lock voltage
 SOURCE_POINTS_PER_DECADE = 10         # analysis frequencies of the oscillator's and the blocks' noise runs
 PLOT_POINTS = 121
@@ -114,7 +113,7 @@ def calibrated_code(bench, band):
     deck, runs = core.tuning_deck(bench, vdd, [(4, volt) for volt in levels] + [(band, levels[0])])
     bench.run("calibration", deck)
     f_mid, f_high, f_low, f_band = [core.run_frequency(bench.folder / run, vdd) for _, _, run in runs]
-    law = bwcal.Law(*bwcal.level_counts(f_mid, f_high, f_low, CAL_N, F_REF))
+    law = bwcal.Law(*bwcal.level_counts(f_mid, f_high, f_low, cosim.N_RESET, F_REF))
     code, failed = bwcal.pump_code(law, bwcal.band_count(f_band, N_DIV, F_REF), band)
     progress(f"calibration: band 4 at {f_low / 1e6:.2f}, {f_mid / 1e6:.2f} and {f_high / 1e6:.2f} MHz "
              f"at {levels[2]:.4f}, {levels[0]:.4f} and {levels[1]:.4f} V, band {band} at {f_band / 1e6:.2f} MHz, "
