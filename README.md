@@ -413,7 +413,10 @@ run, which starts at the lock voltage, gives 0.37° there on the resized core.
 The whole `.ci/run` of 91bc09c in a fresh clone with an empty HOME took 48.5 minutes and
 212.1 CPU-minutes (`/usr/bin/time`, all processes), with the five planted faults, against CI's
 budget of 300 CPU-minutes and 60 minutes, with nothing else running. pigquad's rows took 28.0
-minutes and its four faults 18.3 minutes, and pq_ringcore's whole run about 1 minute. The table
+minutes and its four faults 18.3 minutes, and pq_ringcore's whole run about 1 minute. A second whole run on
+f03cd68, whose commits after 91bc09c change the model bench's and the blocks' code without
+changing a deck and otherwise only documents, took 46.8 minutes and 213.7 CPU-minutes and ended the
+same way. The table
 gives the wall time of each run from its folder's time stamps. signoff runs up to eight benches at
 once, so a run's CPU time is close to its wall time, except the flow's, which uses two cores. It
 starts the benches in the order of the rows, which lists the longest first, so the loop bench
