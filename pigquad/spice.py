@@ -5,6 +5,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 
 from pigquad.measure import MeasureError
 
@@ -128,10 +129,24 @@ def progress(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def clock_stamp(moment):
+    return time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime(moment))
+
+
 def bench_main(main, name):
-    """Run a bench's main; a failed simulation or measurement exits non-zero with its reason."""
+    """Run a bench's main; a failed simulation or measurement exits non-zero with its reason.
+
+    The first and last lines of the log give the bench's own clock, which the README's cost table
+    is read from (scripts/cost.py)."""
+    started, before = time.time(), os.times()
+    progress(f"{name}: started {clock_stamp(started)}")
     try:
         main()
     except (SimulationError, MeasureError) as error:
         progress(f"{name} failed: {error}")
         sys.exit(1)
+    finally:
+        after = os.times()
+        cpu = sum(after[:4]) - sum(before[:4])
+        progress(f"{name}: ended {clock_stamp(time.time())}, wall {time.time() - started:.1f} s, "
+                 f"CPU {cpu:.1f} s with its children")
