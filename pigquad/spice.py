@@ -126,7 +126,9 @@ def require(found, *names):
 
 
 def progress(message):
-    print(message, file=sys.stderr, flush=True)
+    # one write a line, so that lines of runs side by side never interleave
+    sys.stderr.write(f"{message}\n")
+    sys.stderr.flush()
 
 
 def clock_stamp(moment):
