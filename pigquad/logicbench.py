@@ -1,5 +1,6 @@
 """Logic bench: pq_ctrl through d_cosim, closed around the behavioural loop in ngspice."""
 
+import json
 import math
 import os
 import pathlib
@@ -7,15 +8,18 @@ import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
+from functools import partial
 
 import numpy as np
 
 from pigquad.cosim import (ADDR_CONTROL, ADDR_N, ADDR_STATUS, BAND, CAL_WAIT, CONTROL_BANDWIDTH, CONTROLLER,
                            ICP_CODE, LOCK_HOLD_CYCLES, LOOP_FF, LOOP_SS, N_RESET, PERIOD, P_CODE, REF_DELAY,
-                           RESET_CYCLES, STATUS_CALIBRATING, STATUS_N_ERROR, STATUS_SEARCHING, TRIMA, LoopModel, Run,
+                           LEVEL, RESET_CYCLES, STATUS_CALIBRATING, STATUS_N_ERROR, STATUS_SEARCHING, TRIMA, LoopModel, Run,
                            applied_code, build, bw_fail, calibrations, cold_start_lock, level_order, levels, lock_time,
                            offset_at, ref_edge, simulate, status_bit, status_valid)
+from pigquad import bwcal
 from pigquad.bwcal import CODE_MAX
 from pigquad.measure import MeasureError
 from pigquad.spice import ROOT, SimulationError, bench_main, progress
@@ -103,14 +107,71 @@ def release(trace, begin):
     return float(releases[0]) if len(releases) else None
 
 
-def level_cycles(loop, n):
-    """Estimated reference cycles of each calibration level, its wait and its count."""
-    return [CAL_WAIT + math.ceil(count / 2) for count in loop.cal_counts(n)]
+def level_codes(order):
+    """lev[1:0] of each count's level."""
+    return [LEVEL_CODES[name] for name in order]
+
+
+def order_of(order):
+    """The lev[1:0] strings that counts in that order show, a level held over two counts shown once."""
+    shown = []
+    for code in level_codes(order):
+        text = f"{code:02b}"
+        if not shown or shown[-1] != text:
+            shown.append(text)
+    return " ".join(shown)
+
+
+def count_spans(loop, n, start, order=None):
+    """Estimated (begin, end) cycles of each count from a start of the counts at the first level's hold."""
+    order = LEVEL_ORDER if order is None else order
+    counts = loop.cal_counts(n)
+    if len(counts) != len(order):
+        raise SimulationError(f"{len(counts)} counts for a level order of {len(order)}")
+    spans = []
+    moment = start
+    for index, count in enumerate(counts):
+        begin = moment + (CAL_FIRST_WAIT if index == 0 else CAL_WAIT)
+        moment = begin + math.ceil(count / 2)
+        spans.append((begin, moment))
+    return spans
+
+
+def level_cycles(loop, n, order=None):
+    """Estimated reference cycles of each count with its hold wait."""
+    ends = [0] + [end for _, end in count_spans(loop, n, 0, order)]
+    return [end - begin for begin, end in zip(ends, ends[1:])]
 
 
 def calibrated(loop, n, start):
     """Estimated cycle by which counts begun at start have given a locked loop with I/Q trimmed."""
     return start + sum(level_cycles(loop, n)) + AFTER_COUNTS
+
+
+def count_at(trace, moment, loop, n, order=None):
+    """Index of the count under way at a moment of the first calibration, or None between counts.
+
+    The level's start comes from the lev changes, so only the counts inside one level are estimated.
+    """
+    order = LEVEL_ORDER if order is None else order
+    groups = []
+    for index, code in enumerate(level_codes(order)):
+        if groups and groups[-1][0] == code:
+            groups[-1][1].append(index)
+        else:
+            groups.append((code, [index]))
+    steps = levels(trace, 0.0, moment)
+    if len(steps) > len(groups) or steps[-1][1] != groups[len(steps) - 1][0]:
+        return None
+    start = BIAS_END if len(steps) == 1 else cycle_of(steps[-1][0])
+    spans = count_spans(loop, n, 0, order)
+    indices = groups[len(steps) - 1][1]
+    offset = spans[indices[0] - 1][1] if indices[0] > 0 else 0
+    for index in indices:
+        begin, end = (start + edge - offset for edge in spans[index])
+        if ref_edge(begin) <= moment < ref_edge(end):
+            return index
+    return None
 
 
 def scaled_law(loop, factor):
@@ -131,10 +192,15 @@ TRACKING_SPACING = 200
 # calibration cases
 BIAS_END = RESET_CYCLES + CONTROLLER["BIAS_CYCLES"]
 AFTER_COUNTS = 1600                   # law, band search, code, lock and I/Q trim after the last count
-CAL_ORDER = "00 01 10 00"
+LEVEL_CODES = {"mid": 0b00, "high": 0b01, "low": 0b10}
+LEVEL_ORDER = getattr(bwcal, "LEVEL_ORDER", ("mid", "high", "low", "mid"))
+CAL_FIRST_WAIT = CONTROLLER.get("CAL_FIRST_WAIT", CAL_WAIT)
+CAL_ORDER = order_of(LEVEL_ORDER)
 BYPASS_CODE = LoopModel().ideal_code(N_RESET)[0]
 FORCED_CODE = 20
 STEEP, SHALLOW = 3.0, 0.5             # law scales that put the code past 0 and past 63
+N_WRITES = ((16, 10), (10, 16))       # N before and after the write into odd and even counts
+RESTART_SHARE = 0.75                  # of the first count, least hold of the first level after a restart
 
 
 @dataclass
@@ -194,10 +260,14 @@ def judge_ref_stop(run, trace, wave):
         relock = (relocks[0] - resume) * 1e6
     else:
         relock = math.inf if trace.low_between("locked", halt, stop) else 0.0
+    code = applied_code(trace, halt)
+    order = level_order(levels(trace, halt))
     ok = (refok_low and trace.at("refok", stop) == 1 and trace.word(BAND, stop) == band
-          and searches(trace, halt) == 0 and trace.at("locked", stop) == 1 and math.isfinite(relock))
+          and searches(trace, halt) == 0 and order == "00" and applied_code(trace, stop) == code
+          and trace.at("locked", stop) == 1 and math.isfinite(relock))
     return ok, (f"refok fell {int(refok_low)}, band {band} to {trace.word(BAND, stop)}, "
-                f"{searches(trace, halt)} searches, relocked {relock:.2f} us after ref resumed")
+                f"{searches(trace, halt)} searches, levels {order}, code {code} to {applied_code(trace, stop)}, "
+                f"relocked {relock:.2f} us after ref resumed")
 
 
 def judge_dead_ring(run, trace, wave):
@@ -379,6 +449,29 @@ def judge_bypass(run, trace, wave):
                 f"{waited} cycles after the bias wait, bw_fail {fail}, locked {trace.at('locked', stop)}, {timing}")
 
 
+def judge_bypass_n_write(run, trace, wave):
+    (cycle, _, target), = run.writes
+    moment = ref_edge(cycle)
+    before = settled_in_lock(trace, run, cycle)
+    if before:
+        return False, before
+    stop = trace.stop
+    order = level_order(levels(trace))
+    codes = sorted({applied_code(trace, change) for name in ICP_CODE for change in trace.changes(name)
+                    if moment <= change <= stop} | {applied_code(trace, moment)})
+    begin, end = search_span(trace, run, moment)
+    waited = cycle_of(begin) - cycle if begin is not None else None
+    settle, timing = timed_lock(trace, end) if end is not None else (math.inf, "the band search never ended")
+    band, expected = trace.word(BAND, stop), run.loop.expected_band(target)
+    fail = bw_fail(trace, run, stop)
+    ok = (order == "00" and codes == [run.bypass] and waited is not None and waited <= 4
+          and searches(trace, moment) == 1 and band == expected and n_now(trace, stop) == target and fail == 0
+          and trace.at("locked", stop) == 1 and settle <= LOCK_LIMIT_US * 1e-6)
+    return ok, (f"levels {order}, codes {codes} from the write (forced {run.bypass}), search {waited} cycles after "
+                f"the write, band {band} (expected {expected}), N {n_now(trace, stop)}, bw_fail {fail}, "
+                f"locked {trace.at('locked', stop)}, {timing}")
+
+
 def judge_request(run, trace, wave):
     (cycle, _, _), = run.writes
     moment = ref_edge(cycle)
@@ -388,7 +481,7 @@ def judge_request(run, trace, wave):
     first = applied_code(trace, moment)
     figures = calibration_figures(run, trace, moment, run.n)
     dropped = len(trace.falls("locked", moment, moment + 4 * PERIOD)) == 1
-    ok = (level_order(levels(trace)) == CAL_ORDER + CAL_ORDER[2:] and figures["order"] == CAL_ORDER and dropped
+    ok = (level_order(levels(trace)) == order_of(LEVEL_ORDER * 2) and figures["order"] == CAL_ORDER and dropped
           and searches(trace, moment) == 1 and calibrated_well(figures))
     return ok, (f"code {first} before the request, locked cleared {int(dropped)}, "
                 f"{searches(trace, moment)} vc_hold rises, " + calibration_note(figures, cycle))
@@ -400,37 +493,61 @@ def restart_after(trace, moment):
     return restarts[0] if restarts else None
 
 
-def judge_cal_ref_stop(run, trace, wave):
+def restart_of(trace, moment, resume):
+    """Time at which disturbed counts began again: vmid's return after a moment at another level, else
+    the reference edge of cycle resume, because at vmid the restart does not show on lev; None if
+    vmid never returned."""
+    if trace.word(LEVEL, moment) == LEVEL_CODES["mid"]:
+        return ref_edge(resume)
+    return restart_after(trace, moment)
+
+
+def first_hold(trace, restart):
+    """Cycles from a restart to the next change of level, or None."""
+    following = levels(trace, restart)[1:]
+    return cycle_of(following[0][0]) - cycle_of(restart) if following else None
+
+
+def restarted_counts(run, trace, index, moment, resume, n):
+    """Whether counts disturbed at a moment inside count `index` began again when the disturbance
+    ended (cycle resume) and ran to a code that bwcal gives at N, and a note."""
+    found = count_at(trace, moment, run.loop, run.n)
+    if found != index:
+        where = "between counts" if found is None else f"in count {found + 1}"
+        return False, f"disturbed {where}, not in count {index + 1}"
+    level = trace.word(LEVEL, moment)
+    restart = restart_of(trace, moment, resume)
+    if restart is None:
+        return False, f"lev {level:02b} in count {index + 1}, and the counts never restarted"
+    late = cycle_of(restart) - resume
+    seen = "not seen on lev" if level == LEVEL_CODES["mid"] else f"vmid again {late} cycles later"
+
+    # Check that the first level was held for a whole count
+    held = first_hold(trace, restart)
+    held_enough = held is not None and held >= CAL_WAIT + RESTART_SHARE * math.ceil(run.loop.cal_counts(n)[0] / 2)
+
+    figures = calibration_figures(run, trace, restart, n)
+    order = level_order(levels(trace))
+    expected = order_of(LEVEL_ORDER[:index + 1] + LEVEL_ORDER)
+    ok = (0 <= late <= 4 and held_enough and order == expected and figures["order"] == CAL_ORDER
+          and calibrated_well(figures))
+    return ok, (f"lev {level:02b} in count {index + 1}, {seen}, first level held {held} cycles, whole order {order}, "
+                f"after it " + calibration_note(figures, cycle_of(restart)))
+
+
+def judge_count_ref_stop(index, run, trace, wave):
     cycle, count = run.ref_stop
     halt = ref_edge(cycle)
-    halted = trace.word(["lev1", "lev0"], halt)
     refok_low = len(trace.falls("refok", halt, ref_edge(cycle + count))) > 0
-    restart = restart_after(trace, halt)
-    if restart is None:
-        return False, f"lev {halted:02b} at the stop, refok fell {int(refok_low)}, and the counts never restarted"
-    late = cycle_of(restart) - (cycle + count)
-    figures = calibration_figures(run, trace, restart, run.n)
-    order = level_order(levels(trace))
-    ok = (halted == 0b01 and refok_low and 0 <= late <= 4 and figures["order"] == CAL_ORDER
-          and order == "00 01 " + CAL_ORDER and calibrated_well(figures))
-    return ok, (f"lev {halted:02b} at the stop, refok fell {int(refok_low)}, vmid again {late} cycles after ref "
-                f"resumed, whole order {order}, after it " + calibration_note(figures, cycle_of(restart)))
+    ok, note = restarted_counts(run, trace, index, halt, cycle + count, run.n)
+    return ok and refok_low, f"refok fell {int(refok_low)}, " + note
 
 
-def judge_cal_n_write(run, trace, wave):
-    (cycle, _, target), = [write for write in run.writes if write[1] == ADDR_N]
-    moment = ref_edge(cycle)
-    written = trace.word(["lev1", "lev0"], moment)
-    restart = restart_after(trace, moment)
-    if restart is None:
-        return False, f"lev {written:02b} at the write, and the counts never restarted"
-    late = cycle_of(restart) - cycle
-    figures = calibration_figures(run, trace, restart, target)
-    order = level_order(levels(trace))
-    ok = (written == 0b10 and late <= 4 and order == "00 01 10 " + CAL_ORDER and figures["order"] == CAL_ORDER
-          and n_now(trace, trace.stop) == target and calibrated_well(figures))
-    return ok, (f"lev {written:02b} at the write, vmid again {late} cycles later, whole order {order}, "
-                f"N {n_now(trace, trace.stop)}, after it " + calibration_note(figures, cycle_of(restart)))
+def judge_count_n_write(index, run, trace, wave):
+    (cycle, _, target), = run.writes
+    ok, note = restarted_counts(run, trace, index, ref_edge(cycle), cycle, target)
+    now = n_now(trace, trace.stop)
+    return ok and now == target, f"N {run.n} to {now}, " + note
 
 
 def judge_n_after_cal(run, trace, wave):
@@ -496,19 +613,43 @@ def cases():
     in_lock = calibrated(typical, N_RESET, BIAS_END)
     found.append(Case("bandwidth_request", Run("bandwidth_request", calibrated(typical, N_RESET, in_lock),
                                                writes=[(in_lock, ADDR_CONTROL, CONTROL_BANDWIDTH)]), judge_request))
-    first, second, third, _ = level_cycles(typical, N_RESET)
-    halt = BIAS_END + first + second // 2
-    found.append(Case("cal_ref_stop", Run("cal_ref_stop", calibrated(typical, N_RESET, halt + REF_STOP_CYCLES),
-                                          ref_stop=(halt, REF_STOP_CYCLES)), judge_cal_ref_stop))
-    written = BIAS_END + first + second + third // 2
-    found.append(Case("cal_n_write", Run("cal_n_write", calibrated(typical, 16, written),
-                                         writes=[(written, ADDR_N, 16)]), judge_cal_n_write))
+    for index in range(len(LEVEL_ORDER)):
+        name = f"cal_ref_stop_count{index + 1}"
+        begin, end = count_spans(typical, N_RESET, BIAS_END)[index]
+        halt = (begin + end) // 2
+        run = Run(name, calibrated(typical, N_RESET, halt + REF_STOP_CYCLES), ref_stop=(halt, REF_STOP_CYCLES))
+        found.append(Case(name, run, partial(judge_count_ref_stop, index)))
+    for index in range(len(LEVEL_ORDER)):
+        name = f"cal_n_write_count{index + 1}"
+        first, target = N_WRITES[index % 2]
+        begin, end = count_spans(typical, first, BIAS_END)[index]
+        written = (begin + end) // 2
+        run = Run(name, calibrated(typical, target, written), n=first, writes=[(written, ADDR_N, target)])
+        found.append(Case(name, run, partial(judge_count_n_write, index)))
     found.append(Case("n_after_cal", Run("n_after_cal", in_lock + AFTER_COUNTS, writes=[(in_lock, ADDR_N, 16)]),
                       judge_n_after_cal))
+
+    # Keep the band and the code through a reference stop in lock, and search under bypass after an N write
+    found.append(Case("ref_stop_calibrated", Run("ref_stop_calibrated", in_lock + 600,
+                                                 ref_stop=(in_lock, REF_STOP_CYCLES)), judge_ref_stop))
+    found.append(Case("bypass_n_write", Run("bypass_n_write", IN_LOCK + 1100, writes=[(IN_LOCK, ADDR_N, 16)],
+                                            bypass=FORCED_CODE), judge_bypass_n_write))
     return found
 
 
 # Bench
+
+WORKERS_VARIABLE = "PIGQUAD_LOGIC_WORKERS"
+
+
+@dataclass
+class Outcome:
+    ok: bool
+    detail: str
+    broken: bool
+    cpu: float
+    log: str = ""
+
 
 def run_folder():
     """SIGNOFF_DIR, else the first argument, else a new temporary folder."""
@@ -522,46 +663,162 @@ def run_folder():
     return folder.resolve()
 
 
-def child_cpu():
+def worker_count(jobs, environ=os.environ):
+    """Workers for a number of jobs: the machine's cores, or the override, and never more than the jobs."""
+    text = environ.get(WORKERS_VARIABLE)
+    if text is None:
+        count = os.cpu_count() or 1
+    else:
+        try:
+            count = int(text)
+        except ValueError:
+            raise SimulationError(f"{WORKERS_VARIABLE} = {text!r} is not a whole number") from None
+        if count < 1:
+            raise SimulationError(f"{WORKERS_VARIABLE} = {count} must be at least 1")
+    return max(1, min(count, jobs))
+
+
+def own_cpu():
     usage = os.times()
-    return usage.children_user + usage.children_system
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+def run_case(case, folder, osdi, vvp):
+    """Simulate and judge one case in its own folder, then write its result there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "result.json").unlink(missing_ok=True)
+
+    # Share the compiled controller, which the deck names without a path
+    link = folder / vvp.name
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(vvp)
+
+    progress(f"case {case.name}: {case.run.cycles} reference cycles")
+    started = own_cpu()
+    broken = False
+    try:
+        trace, wave = simulate(case.run, folder, osdi, link)
+        ok, detail = case.judge(case.run, trace, wave)
+    except (SimulationError, MeasureError) as error:
+        broken = True
+        ok, detail = False, f"not judged: {error}"
+    spent = own_cpu() - started
+    progress(f"case {case.name}: {spent:.1f} CPU-s")
+    result = {"name": case.name, "ok": bool(ok), "detail": detail, "broken": broken, "cpu": spent}
+    (folder / "result.json").write_text(json.dumps(result) + "\n")
+
+
+def worker_command(case, folder, osdi, vvp):
+    return [sys.executable, "-m", "pigquad.logicbench", "--case", case.name, str(folder), str(osdi), str(vvp)]
+
+
+def read_result(case, folder):
+    """The result that a worker left, or None with the reason."""
+    path = folder / "result.json"
+    if not path.is_file():
+        return None, "no result"
+    try:
+        result = json.loads(path.read_text())
+        ok, detail, broken, cpu = result["ok"], result["detail"], result["broken"], float(result["cpu"])
+    except (ValueError, KeyError, TypeError) as error:
+        return None, f"unreadable result ({error})"
+    if result.get("name") != case.name or not isinstance(ok, bool) or not isinstance(broken, bool):
+        return None, "a result that is not this case's"
+    return Outcome(ok, str(detail), broken, cpu), None
+
+
+def launch_case(case, folder, osdi, vvp):
+    """Run one case in a worker process; a worker that fails or leaves no result fails its case."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "result.json").unlink(missing_ok=True)
+    try:
+        result = subprocess.run(worker_command(case, folder, osdi, vvp), cwd=ROOT, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL)
+    except OSError as error:
+        return Outcome(False, f"not judged: the worker did not start ({error})", True, 0.0)
+    log = result.stdout + result.stderr
+    outcome, reason = read_result(case, folder)
+    if result.returncode != 0:
+        last = log.strip().splitlines()[-1:] or ["no output"]
+        return Outcome(False, f"not judged: the worker exited with {result.returncode} ({last[0]})", True, 0.0, log)
+    if outcome is None:
+        return Outcome(False, f"not judged: the worker left {reason}", True, 0.0, log)
+    outcome.log = log
+    return outcome
+
+
+def run_cases(found, folder, osdi, vvp, workers, launch=launch_case):
+    """Run cases side by side, longest first, and yield (case, outcome) in case order as each is known."""
+    order = sorted(range(len(found)), key=lambda index: -found[index].run.cycles)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {index: pool.submit(launch, found[index], folder / found[index].name, osdi, vvp) for index in order}
+        for index, case in enumerate(found):
+            try:
+                outcome = futures[index].result()
+            except Exception as error:
+                outcome = Outcome(False, f"not judged: the worker failed ({error})", True, 0.0)
+            if not isinstance(outcome, Outcome):
+                outcome = Outcome(False, "not judged: the worker returned nothing", True, 0.0)
+            yield case, outcome
 
 
 def main():
     folder = run_folder()
     progress(f"logic bench in {folder}")
     osdi, vvp = build(folder)
+    found = cases()
+    workers = worker_count(len(found))
+    progress(f"{len(found)} cases on {workers} workers")
 
     # Run every case, judging what can be judged
     failures = 0
     broken = []
-    for case in cases():
-        progress(f"case {case.name}: {case.run.cycles} reference cycles")
-        started = child_cpu()
-        try:
-            trace, wave = simulate(case.run, folder, osdi, vvp)
-            ok, detail = case.judge(case.run, trace, wave)
-        except (SimulationError, MeasureError) as error:
+    spent = 0.0
+    for case, outcome in run_cases(found, folder, osdi, vvp, workers):
+        sys.stderr.write(outcome.log)
+        sys.stderr.flush()
+        spent += outcome.cpu
+        failures += not outcome.ok
+        if outcome.broken:
             broken.append(case.name)
-            ok, detail = False, f"not judged: {error}"
-        progress(f"case {case.name}: {child_cpu() - started:.1f} CPU-s")
-        failures += not ok
-        print(f"case {case.name}: {'pass' if ok else 'FAIL'} ({detail})", flush=True)
+        print(f"case {case.name}: {'pass' if outcome.ok else 'FAIL'} ({outcome.detail})", flush=True)
 
     # Run the reset test in Icarus
     progress("reset test")
+    started = child_cpu()
     result = subprocess.run(["bash", str(ROOT / "tests" / "logic" / "run_reset.sh"), str(folder / "reset")],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         raise SimulationError(f"run_reset.sh failed ({result.returncode}): {result.stderr.strip()}")
     unknown = reset_x(result.stdout)
+    spent += child_cpu() - started
 
-    progress(f"logic bench: {child_cpu():.0f} CPU-s")
+    progress(f"logic bench: {spent:.0f} CPU-s")
     print(f"failures = {failures}")
     print(f"reset_x = {unknown}")
     if broken:
         raise SimulationError("not judged: " + ", ".join(broken))
 
 
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def worker_main(arguments):
+    """One case in a worker process: --case NAME FOLDER OSDI VVP."""
+    if len(arguments) != 5 or arguments[0] != "--case":
+        raise SimulationError(f"a worker takes --case NAME FOLDER OSDI VVP, not {' '.join(arguments)}")
+    name, folder, osdi, vvp = arguments[1], *(pathlib.Path(argument) for argument in arguments[2:])
+    found = [case for case in cases() if case.name == name]
+    if len(found) != 1:
+        raise SimulationError(f"no case {name}")
+    run_case(found[0], folder, osdi, vvp)
+
+
 if __name__ == "__main__":
-    bench_main(main, "logic bench")
+    if sys.argv[1:2] == ["--case"]:
+        bench_main(lambda: worker_main(sys.argv[1:]), "logic bench worker")
+    else:
+        bench_main(main, "logic bench")

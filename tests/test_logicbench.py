@@ -353,13 +353,227 @@ def test_calibration_helpers_fail_on_missing_or_unknown_wires():
 def test_calibration_cases_are_aimed():
     found = {case.name: case for case in bench.cases()}
     bypassed = [name for name, case in found.items() if case.run.bypass is not None]
+    counts = len(bench.LEVEL_ORDER)
     calibrating = {"calibration_tt", "calibration_ss", "calibration_ff", "dead_tuning", "code_clamp_steep",
-                   "code_clamp_shallow", "bandwidth_request", "cal_ref_stop", "cal_n_write", "n_after_cal"}
+                   "code_clamp_shallow", "bandwidth_request", "n_after_cal", "ref_stop_calibrated"}
+    calibrating |= {f"cal_ref_stop_count{index}" for index in range(1, counts + 1)}
+    calibrating |= {f"cal_n_write_count{index}" for index in range(1, counts + 1)}
     assert set(found) - set(bypassed) == calibrating
-    assert found["bypass"].run.bypass == bench.FORCED_CODE != bench.BYPASS_CODE
-    typical = cosim.LoopModel()
-    first, second, third, _ = bench.level_cycles(typical, 13)
-    halt = found["cal_ref_stop"].run.ref_stop[0]
-    assert bench.BIAS_END + first + bench.CAL_WAIT < halt < bench.BIAS_END + first + second
-    written = found["cal_n_write"].run.writes[0][0]
-    assert bench.BIAS_END + first + second + bench.CAL_WAIT < written < bench.BIAS_END + first + second + third
+    assert found["bypass"].run.bypass == found["bypass_n_write"].run.bypass == bench.FORCED_CODE != bench.BYPASS_CODE
+    assert found["ref_stop_calibrated"].run.ref_stop[0] == bench.calibrated(cosim.LoopModel(), 13, bench.BIAS_END)
+
+
+# Calibration order, count spans and disturbed counts
+
+SIX = ("mid", "high", "low", "low", "high", "mid")
+
+
+def test_level_order_strings():
+    assert bench.order_of(("mid", "high", "low", "mid")) == "00 01 10 00"
+    assert bench.order_of(SIX) == "00 01 10 01 00"
+    assert bench.order_of(SIX * 2) == "00 01 10 01 00 01 10 01 00"
+    assert bench.order_of(SIX[:4] + SIX) == "00 01 10 00 01 10 01 00"
+    if not hasattr(bench.bwcal, "LEVEL_ORDER"):
+        assert bench.LEVEL_ORDER == ("mid", "high", "low", "mid") and bench.CAL_ORDER == "00 01 10 00"
+    with pytest.raises(KeyError):
+        bench.order_of(("mid", "top"))
+
+
+class SixCounts:
+    """A loop whose counts follow the six-level order: 1000, 1200, 800, 800, 1200 and 1000 half cycles."""
+
+    def cal_counts(self, n):
+        return [1000, 1200, 800, 800, 1200, 1000]
+
+
+def test_count_spans_take_the_first_hold(monkeypatch):
+    monkeypatch.setattr(bench, "CAL_FIRST_WAIT", 200)
+    spans = bench.count_spans(SixCounts(), 13, 100, SIX)
+    assert spans[0] == (300, 800)
+    assert spans[1] == (800 + bench.CAL_WAIT, 1400 + bench.CAL_WAIT)
+    assert spans[-1][1] == 100 + 200 + 5 * bench.CAL_WAIT + 3000
+    assert bench.level_cycles(SixCounts(), 13, SIX) == [700] + [bench.CAL_WAIT + half for half in (600, 400, 400, 600, 500)]
+    with pytest.raises(bench.SimulationError):
+        bench.count_spans(SixCounts(), 13, 100, SIX[:4])
+
+
+def level_trace(order, spans, stop_cycle, restart=None):
+    """lev changing one cycle after each count ends, and back to vmid at a restart cycle."""
+    codes = bench.level_codes(order)
+    high, low = [(0, 0)], [(0, 0)]
+    changes = [(end + 1, code) for (_, end), code in zip(spans, codes[1:] + [0])]
+    if restart is not None:
+        changes = [change for change in changes if change[0] < restart] + [(restart, 0)]
+    for cycle, code in changes:
+        moment = round(cosim.ref_edge(cycle) * 1e12)
+        high.append((moment, code >> 1))
+        low.append((moment, code & 1))
+    return cosim.Trace(cosim.parse_vcd(vcd_of({"lev1": high, "lev0": low})), cosim.ref_edge(stop_cycle))
+
+
+@pytest.mark.parametrize("order, loop", [(("mid", "high", "low", "mid"), cosim.LoopModel()), (SIX, SixCounts())])
+def test_count_at_places_the_middle_of_every_count(order, loop):
+    spans = bench.count_spans(loop, 13, bench.BIAS_END, order)
+    wires = level_trace(order, spans, spans[-1][1] + 100)
+    for index, (begin, end) in enumerate(spans):
+        assert bench.count_at(wires, cosim.ref_edge((begin + end) // 2), loop, 13, order) == index
+        assert bench.count_at(wires, cosim.ref_edge(begin - 2), loop, 13, order) is None
+    assert bench.count_at(wires, cosim.ref_edge(bench.BIAS_END + 1), loop, 13, order) is None
+    assert bench.count_at(wires, cosim.ref_edge(spans[-1][1] + 50), loop, 13, order) is None
+
+
+class ShortSecondCount(SixCounts):
+    def cal_counts(self, n):
+        return [1000, 400, 800, 800, 1200, 1000]
+
+
+def test_count_at_reads_the_level_from_the_trace():
+    order, loop = SIX, SixCounts()
+    estimate = bench.count_spans(loop, 13, bench.BIAS_END, order)
+    actual = bench.count_spans(ShortSecondCount(), 13, bench.BIAS_END, order)
+    wires = level_trace(order, actual, actual[-1][1] + 100)
+    # every count after the short one lies where the trace puts its level, 300 cycles before the estimate
+    for index in range(6):
+        middle = (actual[index][0] + actual[index][1]) // 2
+        assert bench.count_at(wires, cosim.ref_edge(middle), loop, 13, order) == index
+        assert index < 2 or middle < estimate[index][0]
+
+
+def test_restart_and_first_hold():
+    order = ("mid", "high", "low", "mid")
+    spans = [(200, 1200), (1232, 2200), (2232, 3200), (3232, 4200)]
+    wires = level_trace(order, spans, 9000, restart=1700)
+    inside = cosim.ref_edge(1700 - 10)
+    assert bench.restart_of(wires, inside, 1695) == pytest.approx(cosim.ref_edge(1700))
+    assert bench.first_hold(wires, cosim.ref_edge(1700)) is None
+    # at vmid the restart is taken at the cycle given, as lev cannot show it
+    plain = level_trace(order, spans, 9000)
+    assert bench.restart_of(plain, cosim.ref_edge(700), 710) == pytest.approx(cosim.ref_edge(710))
+    assert bench.first_hold(plain, cosim.ref_edge(710)) == 1201 - 710
+    # a level that never goes back to vmid has no restart
+    stuck = cosim.Trace(cosim.parse_vcd(vcd_of({"lev1": [(0, 0)], "lev0": [(0, 0), (1000, 1)]})), 1e-6)
+    assert bench.restart_of(stuck, 5e-7, 30) is None
+
+
+def test_reference_stop_and_n_write_land_in_their_counts():
+    found = {case.name: case for case in bench.cases()}
+    for index in range(len(bench.LEVEL_ORDER)):
+        stop = found[f"cal_ref_stop_count{index + 1}"].run
+        begin, end = bench.count_spans(stop.loop, stop.n, bench.BIAS_END)[index]
+        assert begin + 100 < stop.ref_stop[0] < stop.ref_stop[0] + stop.ref_stop[1] < end - 100
+        write = found[f"cal_n_write_count{index + 1}"].run
+        (cycle, address, target), = write.writes
+        begin, end = bench.count_spans(write.loop, write.n, bench.BIAS_END)[index]
+        assert address == cosim.ADDR_N and begin + 100 < cycle < end - 100 and target != write.n
+        assert write.cycles >= bench.calibrated(write.loop, target, cycle)
+    targets = {found[f"cal_n_write_count{index}"].run.writes[0][2] for index in (1, 2)}
+    assert targets == {10, 16}
+
+
+def test_disturbed_count_judge_rejects_a_wrong_count_or_no_restart(monkeypatch):
+    monkeypatch.setattr(bench, "LEVEL_ORDER", SIX)
+    loop = SixCounts()
+    spans = bench.count_spans(loop, 13, bench.BIAS_END, SIX)
+    wires = level_trace(SIX, spans, spans[-1][1] + 100)
+    halt = (spans[3][0] + spans[3][1]) // 2
+    run = cosim.Run("stop", spans[-1][1] + 100, ref_stop=(halt, 10), loop=loop)
+    ok, note = bench.restarted_counts(run, wires, 2, cosim.ref_edge(halt), halt + 10, 13)
+    assert not ok and "in count 4, not in count 3" in note
+    stuck = level_trace(SIX, spans[:3], spans[-1][1] + 100)
+    ok, note = bench.restarted_counts(run, stuck, 3, cosim.ref_edge(halt), halt + 10, 13)
+    assert not ok and "never restarted" in note
+
+
+# Side-by-side runs
+
+def test_worker_count_from_the_machine_or_the_override():
+    assert bench.worker_count(35, {}) == min(35, __import__("os").cpu_count())
+    assert bench.worker_count(35, {bench.WORKERS_VARIABLE: "3"}) == 3
+    assert bench.worker_count(2, {bench.WORKERS_VARIABLE: "8"}) == 2
+    for text in ("", "two", "0", "-1", "2.5"):
+        with pytest.raises(bench.SimulationError):
+            bench.worker_count(35, {bench.WORKERS_VARIABLE: text})
+
+
+def fake_cases(cycles):
+    return [bench.Case(f"case{index}", cosim.Run(f"case{index}", count), None) for index, count in enumerate(cycles)]
+
+
+def test_pool_keeps_case_order_and_starts_the_longest_first(tmp_path):
+    import threading
+    import time
+
+    started = []
+    lock = threading.Lock()
+
+    def launch(case, folder, osdi, vvp):
+        with lock:
+            started.append(case.name)
+        time.sleep(case.run.cycles / 20000)
+        return bench.Outcome(case.run.cycles != 300, f"{case.run.cycles} cycles", False, case.run.cycles / 100,
+                             f"log of {case.name}\n")
+
+    found = fake_cases([100, 2000, 300, 1000])
+    for workers in (1, 2, 4):
+        started.clear()
+        results = list(bench.run_cases(found, tmp_path, "v.osdi", "c.vvp", workers, launch))
+        assert [case.name for case, _ in results] == ["case0", "case1", "case2", "case3"]
+        assert [outcome.ok for _, outcome in results] == [True, True, False, True]
+        assert [outcome.log for _, outcome in results] == [f"log of case{index}\n" for index in range(4)]
+        assert started[0] == "case1"
+    assert started == ["case1", "case3", "case2", "case0"]
+
+
+def test_pool_fails_a_case_whose_worker_fails(tmp_path):
+    def launch(case, folder, osdi, vvp):
+        if case.name == "case1":
+            raise RuntimeError("worker lost")
+        if case.name == "case2":
+            return None
+        return bench.Outcome(True, "fine", False, 1.0)
+
+    results = list(bench.run_cases(fake_cases([100, 200, 300, 400]), tmp_path, "v.osdi", "c.vvp", 2, launch))
+    assert [outcome.ok for _, outcome in results] == [True, False, False, True]
+    assert [outcome.broken for _, outcome in results] == [False, True, True, False]
+    assert "worker lost" in results[1][1].detail and "returned nothing" in results[2][1].detail
+
+
+WORKER = {
+    "crash": "import sys; print('case case0: 10 reference cycles', file=sys.stderr); sys.exit(3)",
+    "silent": "pass",
+    "killed": "import os, signal; os.kill(os.getpid(), signal.SIGKILL)",
+    "garbled": "import pathlib, sys; pathlib.Path(sys.argv[1], 'result.json').write_text('{\"ok\": tru')",
+    "stranger": ("import json, pathlib, sys; pathlib.Path(sys.argv[1], 'result.json').write_text(json.dumps("
+                 "{'name': 'other', 'ok': True, 'detail': 'x', 'broken': False, 'cpu': 1.0}))"),
+    "failed_after_result": ("import json, pathlib, sys; pathlib.Path(sys.argv[1], 'result.json').write_text(json.dumps("
+                            "{'name': 'case0', 'ok': True, 'detail': 'x', 'broken': False, 'cpu': 1.0})); sys.exit(1)"),
+    "good": ("import json, pathlib, sys; print('case case0: 2.0 CPU-s', file=sys.stderr); "
+             "pathlib.Path(sys.argv[1], 'result.json').write_text(json.dumps("
+             "{'name': 'case0', 'ok': True, 'detail': 'fine', 'broken': False, 'cpu': 2.0}))"),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(WORKER))
+def test_worker_without_a_good_result_fails_its_case(kind, tmp_path, monkeypatch):
+    import sys
+
+    monkeypatch.setattr(bench, "worker_command",
+                        lambda case, folder, osdi, vvp: [sys.executable, "-c", WORKER[kind], str(folder)])
+    folder = tmp_path / "case0"
+    folder.mkdir()
+    # a result left by an earlier run must not count
+    (folder / "result.json").write_text('{"name": "case0", "ok": true, "detail": "old", "broken": false, "cpu": 1}')
+    outcome = bench.launch_case(fake_cases([10])[0], folder, "v.osdi", "c.vvp")
+    if kind == "good":
+        assert outcome.ok and not outcome.broken and outcome.cpu == 2.0 and "2.0 CPU-s" in outcome.log
+    else:
+        assert not outcome.ok and outcome.broken and outcome.detail.startswith("not judged")
+    if kind == "crash":
+        assert "exited with 3" in outcome.detail and "reference cycles" in outcome.log
+
+
+def test_worker_refuses_an_unknown_case(tmp_path):
+    with pytest.raises(bench.SimulationError):
+        bench.worker_main(["--case", "no_such_case", str(tmp_path), "v.osdi", "c.vvp"])
+    with pytest.raises(bench.SimulationError):
+        bench.worker_main(["--case", "bypass"])
