@@ -14,13 +14,13 @@ from functools import partial
 
 import numpy as np
 
-from pigquad.cosim import (ADDR_CONTROL, ADDR_N, ADDR_STATUS, BAND, CAL_WAIT, CONTROL_BANDWIDTH, CONTROLLER,
-                           ICP_CODE, LOCK_HOLD_CYCLES, LOOP_FF, LOOP_SS, N_RESET, PERIOD, P_CODE, REF_DELAY,
-                           LEVEL, RESET_CYCLES, STATUS_CALIBRATING, STATUS_N_ERROR, STATUS_SEARCHING, TRIMA, LoopModel, Run,
-                           applied_code, build, bw_fail, calibrations, cold_start_lock, level_order, levels, lock_time,
-                           offset_at, ref_edge, simulate, status_bit, status_valid)
 from pigquad import bwcal
 from pigquad.bwcal import CODE_MAX
+from pigquad.cosim import (ADDR_CONTROL, ADDR_N, ADDR_STATUS, BAND, CAL_WAIT, CONTROL_BANDWIDTH, CONTROLLER,
+                           ICP_CODE, LEVEL, LOCK_HOLD_CYCLES, LOOP_FF, LOOP_SS, N_RESET, PERIOD, P_CODE, REF_DELAY,
+                           RESET_CYCLES, STATUS_CALIBRATING, STATUS_N_ERROR, STATUS_SEARCHING, TRIMA, LoopModel, Run,
+                           applied_code, build, bw_fail, calibrations, cold_start_lock, level_order, levels, lock_time,
+                           offset_at, ref_edge, simulate, status_bit, status_valid)
 from pigquad.measure import MeasureError
 from pigquad.spice import ROOT, SimulationError, bench_main, progress
 

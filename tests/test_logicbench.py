@@ -392,7 +392,8 @@ def test_count_spans_take_the_first_hold(monkeypatch):
     assert spans[0] == (300, 800)
     assert spans[1] == (800 + bench.CAL_WAIT, 1400 + bench.CAL_WAIT)
     assert spans[-1][1] == 100 + 200 + 5 * bench.CAL_WAIT + 3000
-    assert bench.level_cycles(SixCounts(), 13, SIX) == [700] + [bench.CAL_WAIT + half for half in (600, 400, 400, 600, 500)]
+    later = [bench.CAL_WAIT + half for half in (600, 400, 400, 600, 500)]
+    assert bench.level_cycles(SixCounts(), 13, SIX) == [700] + later
     with pytest.raises(bench.SimulationError):
         bench.count_spans(SixCounts(), 13, 100, SIX[:4])
 
