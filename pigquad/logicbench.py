@@ -732,12 +732,15 @@ def launch_case(case, folder, osdi, vvp):
     """Run one case in a worker process; a worker that fails or leaves no result fails its case."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "result.json").unlink(missing_ok=True)
+
+    # Log to the case's folder, where a long run can be followed, and replay it in case order later
     try:
-        result = subprocess.run(worker_command(case, folder, osdi, vvp), cwd=ROOT, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
+        with open(folder / "worker.log", "w") as stream:
+            result = subprocess.run(worker_command(case, folder, osdi, vvp), cwd=ROOT, stdout=stream,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     except OSError as error:
         return Outcome(False, f"not judged: the worker did not start ({error})", True, 0.0)
-    log = result.stdout + result.stderr
+    log = (folder / "worker.log").read_text(errors="replace")
     outcome, reason = read_result(case, folder)
     if result.returncode != 0:
         last = log.strip().splitlines()[-1:] or ["no output"]
