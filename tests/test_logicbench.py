@@ -485,6 +485,140 @@ def test_disturbed_count_judge_rejects_a_wrong_count_or_no_restart(monkeypatch):
     assert not ok and "never restarted" in note
 
 
+def word_waves(names, changes):
+    """Waves of a word's wires, MSB first, from (cycle, value) changes."""
+    waves = {name: [] for name in names}
+    for cycle, value in changes:
+        moment = round(cosim.ref_edge(cycle) * 1e12) + 1000
+        for bit, name in enumerate(reversed(names)):
+            waves[name].append((moment if cycle else 0, (value >> bit) & 1))
+    return waves
+
+
+def loop_trace(cycles, band=((0, 4),), n=((0, 13),), code=((0, 35),), lev=((0, 0),), locked=((0, 0), (300, 1)),
+               refok=((0, 1),), hold=((0, 1), (200, 0)), searching=((0, 0),), stop=None):
+    """A loop whose fb follows ref exactly, with its controller's outputs changed at given cycles."""
+    waves = {"refd": [], "fbd": []}
+    for cycle in range(cycles):
+        moment = round(cosim.ref_edge(cycle) * 1e12)
+        for name in ("refd", "fbd"):
+            waves[name] += [(moment, 1), (moment + 10000, 0)]
+    waves.update(word_waves(cosim.BAND, band))
+    waves.update(word_waves(cosim.P_CODE + ["s"], n))
+    waves.update(word_waves(cosim.ICP_CODE, code))
+    waves.update(word_waves(cosim.LEVEL, lev))
+    for name, changes in (("locked", locked), ("refok", refok), ("vc_hold", hold), ("rdata4", searching),
+                          ("rdata5", ((0, 0),)), ("rdata7", ((0, 0),))):
+        waves.update(word_waves([name], changes))
+    return cosim.Trace(cosim.parse_vcd(vcd_of(waves)), cosim.ref_edge(stop or cycles - 1))
+
+
+def test_n_code_wires():
+    wires = loop_trace(20, n=((0, 13), (5, 16)))
+    assert bench.n_now(wires, cosim.ref_edge(3)) == 13 and bench.n_now(wires, cosim.ref_edge(10)) == 16
+
+
+BYPASS_WRITE = {"band": ((0, 4), (1140, 6)), "n": ((0, 13), (1101, 16)), "code": ((0, 20),),
+                "locked": ((0, 0), (300, 1), (1101, 0), (1200, 1)), "hold": ((0, 1), (200, 0), (1103, 1), (1145, 0)),
+                "searching": ((0, 0), (1103, 1), (1140, 0))}
+
+
+def test_bypass_n_write_judge_on_a_synthetic_loop():
+    run = cosim.Run("bypass_n_write", 2000, writes=[(1100, cosim.ADDR_N, 16)], bypass=20)
+    ok, note = bench.judge_bypass_n_write(run, loop_trace(2000, **BYPASS_WRITE), None)
+    assert ok, note
+    assert "codes [20]" in note and "band 6 (expected 6)" in note and "search 3 cycles after the write" in note
+    for change, failing in (({"code": ((0, 20), (1150, 35))}, "codes [20, 35]"),
+                            ({"lev": ((0, 0), (1110, 1), (1300, 0))}, "levels 00 01 00"),
+                            ({"band": ((0, 4), (1140, 5))}, "band 5 (expected 6)"),
+                            ({"n": ((0, 13), (1101, 15))}, "N 15"),
+                            ({"locked": ((0, 0), (300, 1), (1101, 0))}, "locked 0")):
+        ok, note = bench.judge_bypass_n_write(run, loop_trace(2000, **(BYPASS_WRITE | change)), None)
+        assert not ok and failing in note, note
+    ok, note = bench.judge_bypass_n_write(run, loop_trace(2000, **(BYPASS_WRITE | {"locked": ((0, 0),)})), None)
+    assert not ok and note == "not locked at cycle 1100"
+
+
+REF_STOP = {"code": ((0, 34),), "locked": ((0, 0), (300, 1), (1105, 0), (1150, 1)), "refok": ((0, 1), (1102, 0),
+            (1112, 1))}
+
+
+def test_ref_stop_judge_keeps_band_levels_and_code():
+    run = cosim.Run("ref_stop_calibrated", 1700, ref_stop=(1100, 10))
+    ok, note = bench.judge_ref_stop(run, loop_trace(1700, **REF_STOP), None)
+    assert ok, note
+    assert "levels 00, code 34 to 34" in note and "relocked 0.80 us" in note
+    for change, failing in (({"code": ((0, 34), (1120, 35))}, "code 34 to 35"),
+                            ({"lev": ((0, 0), (1115, 1), (1400, 0))}, "levels 00 01 00"),
+                            ({"hold": ((0, 1), (200, 0), (1115, 1), (1160, 0))}, "1 searches"),
+                            ({"band": ((0, 4), (1130, 5))}, "band 4 to 5"),
+                            ({"refok": ((0, 1),)}, "refok fell 0")):
+        ok, note = bench.judge_ref_stop(run, loop_trace(1700, **(REF_STOP | change)), None)
+        assert not ok and failing in note, note
+
+
+FOUR = ("mid", "high", "low", "mid")
+
+
+class FourCounts:
+    """A loop of today's four counts at N = 13, whose calibration gives code 35 in band 4."""
+
+    def cal_counts(self, n):
+        return [3978, 3843, 4165, 3978]
+
+    def ideal_code(self, n):
+        return 35, False
+
+    def expected_band(self, n):
+        return 4
+
+
+def disturbed_calibration(index, late=3, restarted=True, code=35):
+    """A calibration stopped for 10 cycles in the middle of a count and begun again after it."""
+    loop = FourCounts()
+    spans = bench.count_spans(loop, 13, bench.BIAS_END, FOUR)
+    halt = (spans[index][0] + spans[index][1]) // 2
+    restart = halt + 10 + late if index in (1, 2) else halt + 10
+    again = bench.count_spans(loop, 13, restart, FOUR) if restarted else spans
+    codes = bench.level_codes(FOUR)
+    lev = [(0, 0)]
+    if restarted:
+        lev += [(end + 1, code) for (_, end), code in zip(spans[:index], codes[1:])] + [(restart, 0)]
+    lev += [(end + 1, code) for (_, end), code in zip(again, codes[1:])]
+    finish = again[-1][1]
+    trace = loop_trace(finish + 1000, lev=lev, code=((0, 32), (finish + 355, code)),
+                       locked=((0, 0), (finish + 450, 1)), refok=((0, 1), (halt + 2, 0), (halt + 12, 1)),
+                       hold=((0, 1), (finish + 360, 0)), searching=((0, 0), (finish + 300, 1), (finish + 340, 0)))
+    return cosim.Run("disturbed", finish + 999, ref_stop=(halt, 10), loop=loop), trace
+
+
+@pytest.mark.parametrize("index", [0, 1, 2, 3])
+def test_count_ref_stop_judge_on_a_synthetic_calibration(index, monkeypatch):
+    monkeypatch.setattr(bench, "LEVEL_ORDER", FOUR)
+    monkeypatch.setattr(bench, "CAL_ORDER", "00 01 10 00")
+    run, trace = disturbed_calibration(index)
+    ok, note = bench.judge_count_ref_stop(index, run, trace, None)
+    assert ok, note
+    assert f"in count {index + 1}," in note and "code 35 at the pump's release" in note
+    ok, note = bench.judge_count_ref_stop((index + 1) % 4, run, trace, None)
+    assert not ok and f"not in count {(index + 1) % 4 + 1}" in note
+    run, trace = disturbed_calibration(index, code=37)
+    assert not bench.judge_count_ref_stop(index, run, trace, None)[0]
+    run, trace = disturbed_calibration(index, restarted=False)
+    ok, note = bench.judge_count_ref_stop(index, run, trace, None)
+    assert not ok and ("whole order 00 01 10 00," in note or "never restarted" in note), note
+
+
+def test_count_ref_stop_judge_wants_the_restart_at_once(monkeypatch):
+    monkeypatch.setattr(bench, "LEVEL_ORDER", FOUR)
+    monkeypatch.setattr(bench, "CAL_ORDER", "00 01 10 00")
+    run, trace = disturbed_calibration(1, late=4)
+    assert bench.judge_count_ref_stop(1, run, trace, None)[0]
+    run, trace = disturbed_calibration(1, late=5)
+    ok, note = bench.judge_count_ref_stop(1, run, trace, None)
+    assert not ok and "vmid again 5 cycles later" in note
+
+
 # Side-by-side runs
 
 def test_worker_count_from_the_machine_or_the_override():
