@@ -1,5 +1,10 @@
 """Tests of the logic bench's parsing and measurements."""
 
+import os
+import sys
+import threading
+import time
+
 import numpy as np
 import pytest
 
@@ -622,7 +627,7 @@ def test_count_ref_stop_judge_wants_the_restart_at_once(monkeypatch):
 # Side-by-side runs
 
 def test_worker_count_from_the_machine_or_the_override():
-    assert bench.worker_count(35, {}) == min(35, __import__("os").cpu_count())
+    assert bench.worker_count(35, {}) == min(35, os.cpu_count())
     assert bench.worker_count(35, {bench.WORKERS_VARIABLE: "3"}) == 3
     assert bench.worker_count(2, {bench.WORKERS_VARIABLE: "8"}) == 2
     for text in ("", "two", "0", "-1", "2.5"):
@@ -635,9 +640,6 @@ def fake_cases(cycles):
 
 
 def test_pool_keeps_case_order_and_starts_the_longest_first(tmp_path):
-    import threading
-    import time
-
     started = []
     lock = threading.Lock()
 
@@ -690,8 +692,6 @@ WORKER = {
 
 @pytest.mark.parametrize("kind", sorted(WORKER))
 def test_worker_without_a_good_result_fails_its_case(kind, tmp_path, monkeypatch):
-    import sys
-
     monkeypatch.setattr(bench, "worker_command",
                         lambda case, folder, osdi, vvp: [sys.executable, "-c", WORKER[kind], str(folder)])
     folder = tmp_path / "case0"
