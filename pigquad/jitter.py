@@ -1,8 +1,11 @@
 """Jitter bench: random jitter at 800 MHz by source, through the loop."""
 
+import concurrent.futures
 import csv
 import math
 import re
+import resource
+import time
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -81,8 +84,9 @@ class OperatingPoint:
     code: int
 
 
-def operating_point(bench):
-    """Band search at vmid, two tuning points about the lock estimate, and itune at each."""
+def tuning_point(bench):
+    """Band search at vmid, two tuning points about the lock estimate, and itune at each, with no
+    pump code yet."""
     vdd = bench.vdd
     found = pll.core_lock_voltage(bench, F_OUT, "tune")
     band = found.band
@@ -96,8 +100,19 @@ def operating_point(bench):
     progress(f"operating point: band {band}, {freqs[0] / 1e6:.2f} MHz at {volts[0]:.3f} V, "
              f"{freqs[1] / 1e6:.2f} MHz at {volts[1]:.3f} V, lock at {vlock:.3f} V, itune {currents[2] * 1e6:.2f} uA, "
              f"Kvco {kvco / 1e6:.1f} MHz/V, Kvci {kvci / 1e12:.3f} MHz/uA")
-    code = calibrated_code(bench, band)
-    return OperatingPoint(band, vlock, kvco, kvci, currents[2], code)
+    return OperatingPoint(band, vlock, kvco, kvci, currents[2], None)
+
+
+def operating_point(bench):
+    """The tuning point with the pump code that the calibration gives there."""
+    point = tuning_point(bench)
+    return replace(point, code=calibrated_code(bench, point.band))
+
+
+def stepped(step, function, *args):
+    """function(*args), its wall time logged as a step."""
+    with phasenoise.timed(step):
+        return function(*args)
 
 
 def calibrated_code(bench, band):
@@ -123,20 +138,38 @@ def calibrated_code(bench, band):
     return code
 
 
-def loop_at(bench, point, loop_model):
-    """model/loop.py's loop at N_DIV from the block runs at this corner."""
+def loop_runs(pool, bench, band, vlock, code):
+    """Futures of the loop's block runs, each in a folder of its own: the DC sweep about vlock at the
+    pump code that the future code gives, the filter, the pump delay and the tuning path's delay."""
     vdd = bench.vdd
-    volts = [point.vlock - ICP_SPAN, point.vlock, point.vlock + ICP_SPAN]
-    _, up, down = blocks.dc_sweep(bench, vdd, volts, point.code)
-    r, c1, c2 = blocks.filter_values(bench)
-    delay = blocks.pump_delay(bench)
-    tau = blocks.path_delay(bench, vdd, point.band, point.vlock)
+    volts = [vlock - ICP_SPAN, vlock, vlock + ICP_SPAN]
+    worker = phasenoise.worker
+    return [pool.submit(lambda: stepped("DC sweep", blocks.dc_sweep, worker(bench, "dc_sweep"), vdd, volts,
+                                        code.result())),
+            pool.submit(stepped, "filter", blocks.filter_values, worker(bench, "filter")),
+            pool.submit(stepped, "pump delay", blocks.pump_delay, worker(bench, "pump_delay")),
+            pool.submit(stepped, "tuning path delay", blocks.path_delay, worker(bench, "path_step"), vdd, band, vlock)]
+
+
+def loop_from(loop_model, point, sweep, values, delay, tau):
+    """model/loop.py's loop at N_DIV from the loop's block runs."""
+    _, up, down = sweep
+    r, c1, c2 = values
     loop = loop_model.Loop(icp=0.5 * float(up[1] + down[1]), r=r, c1=c1, c2=c2, kvco=point.kvco, n=N_DIV,
                            f_ref=F_REF, pole_hz=1.0 / (2 * math.pi * tau), delay=delay)
     progress(f"loop: Icp {loop.icp * 1e6:.2f} uA, filter {r / 1e3:.3f} kohm {c1 * 1e12:.2f} pF {c2 * 1e12:.3f} pF, "
              f"tuning pole {loop.pole_hz / 1e6:.1f} MHz, pump delay {delay * 1e12:.0f} ps, "
              f"bandwidth {loop_model.bandwidth_hz(loop) / 1e6:.2f} MHz, pm {loop_model.phase_margin_deg(loop):.1f} deg")
     return loop
+
+
+def loop_at(bench, point, loop_model):
+    """model/loop.py's loop at N_DIV from the block runs at this corner, run side by side."""
+    code = concurrent.futures.Future()
+    code.set_result(point.code)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        runs = loop_runs(pool, bench, point.band, point.vlock, code)
+    return loop_from(loop_model, point, *[run.result() for run in runs])
 
 
 def source_freqs():
@@ -258,11 +291,11 @@ def conduction_share(widths, period):
     return max(widths) / period
 
 
-def pump_sources(noise_model, bench, loop, vlock, code):
-    """The pump's gated output noise at a pump code and the filter resistor's thermal noise."""
-    freqs, density = pump_noise(bench, vlock, code)
-    duty = pump_duty(bench, vlock, code)
-    resistor = np.full(2, noise_model.resistor_noise(loop.r, bench.temp))
+def pump_sources(noise_model, loop, temp, noise, duty):
+    """The pump's gated output noise, from its noise while on and its duty, and the filter
+    resistor's thermal noise."""
+    freqs, density = noise
+    resistor = np.full(2, noise_model.resistor_noise(loop.r, temp))
     progress(f"pump noise at 1 MHz {math.sqrt(np.interp(1e6, freqs, density)) * 1e12:.2f} pA/rtHz while on, "
              f"duty {100 * duty:.2f} %, filter resistor {math.sqrt(resistor[0]) * 1e9:.2f} nV/rtHz")
     gated = noise_model.gated_noise(freqs, density, duty, F_REF)
@@ -270,7 +303,7 @@ def pump_sources(noise_model, bench, loop, vlock, code):
         noise_model.Source(PUMP_SOURCE, "pump and filter resistor", "pump", freqs, gated),
         noise_model.Source(RESISTOR_SOURCE, "pump and filter resistor", "resistor",
                            np.array([NOISE_START_HZ, BAND_STOP_HZ]), resistor),
-    ], duty
+    ]
 
 
 def is_mos(fields):
@@ -610,28 +643,43 @@ def read_spectra(path):
 
 
 def main():
+    started = time.monotonic()
     bench = Bench()
     noise_model = pll.load_model("noise")
     loop_model = pll.load_model("loop")
     for path in bench.folder.glob("*.txt"):
         path.unlink()
 
-    # operating point and loop at this corner
-    point = operating_point(bench)
-    loop = loop_at(bench, point, loop_model)
-
-    # ring and common bias, from the oscillator's own noise runs
+    # find the operating point at this corner
+    with phasenoise.timed("operating point"):
+        tuning = tuning_point(bench)
+    band, vlock = tuning.band, tuning.vlock
     freqs = source_freqs()
-    found, details = phasenoise.measure_oscillator(bench, point.band, point.vlock, freqs)
-    sources = oscillator_sources(noise_model, found, freqs)
-    vtoi_freqs, current_noise = blocks.vtoi_noise(bench, bench.vdd, point.vlock)
-    sources.append(vtoi_source(noise_model, vtoi_freqs, current_noise, point.kvci))
-
-    # pump, filter resistor, detector and divider
     grid = noise_model.band_grid()
-    in_loop, duty = pump_sources(noise_model, bench, loop, point.vlock, point.code)
-    sources += in_loop
-    sources += edge_sources(noise_model, bench, grid)
+
+    # run the calibration, the loop's blocks and every noise source side by side
+    worker = phasenoise.worker
+    with concurrent.futures.ThreadPoolExecutor(max_workers=12) as pool:
+        oscillator = pool.submit(stepped, "oscillator", phasenoise.measure_oscillator, bench, band, vlock, freqs)
+        code = pool.submit(stepped, "calibration", calibrated_code, worker(bench, "calibration"), band)
+        loop_parts = loop_runs(pool, bench, band, vlock, code)
+        pump = pool.submit(lambda: stepped("pump noise", pump_noise, worker(bench, "pump_noise"), vlock,
+                                           code.result()))
+        duty = pool.submit(lambda: stepped("pump duty", pump_duty, worker(bench, "pulses"), vlock, code.result()))
+        vtoi = pool.submit(stepped, "pq_vtoi noise", blocks.vtoi_noise, worker(bench, "vtoi_noise"), bench.vdd, vlock)
+        edges = pool.submit(stepped, "detector and divider stages", edge_sources, noise_model,
+                            worker(bench, "edges"), grid)
+    point = replace(tuning, code=code.result())
+    loop = loop_from(loop_model, point, *[part.result() for part in loop_parts])
+
+    # collect the ring and common bias, pq_vtoi, pump, filter resistor, detector and divider
+    found, details = oscillator.result()
+    sources = oscillator_sources(noise_model, found, freqs)
+    vtoi_freqs, current_noise = vtoi.result()
+    sources.append(vtoi_source(noise_model, vtoi_freqs, current_noise, point.kvci))
+    duty = duty.result()
+    sources += pump_sources(noise_model, loop, bench.temp, pump.result(), duty)
+    sources += edges.result()
 
     # shape, integrate and split
     budget, spectra = combine(noise_model, sources, loop, grid)
@@ -678,6 +726,9 @@ def main():
               for node, value in details["sensitivity"].items()]
     lines.append("rj_ps is an estimate from simulated sensitivities and device noise: ngspice has no periodic "
                  "noise analysis and its devices are silent in transient")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress(f"jitter bench: {time.monotonic() - started:.0f} s wall, {used.ru_utime + used.ru_stime:.0f} s of "
+             f"ngspice CPU")
     print("\n".join(lines))
 
 

@@ -1,7 +1,13 @@
 """Ring phase noise by source."""
 
+import concurrent.futures
+import contextlib
+import copy
+import heapq
+import itertools
 import math
 import re
+import threading
 import time
 
 import numpy as np
@@ -18,7 +24,7 @@ REFERENCE = {"ip": ("ip", "in"), "in": ("in", "ip"), "qp": ("qp", "qn"), "qn": (
 
 # kick transient
 STEPS = 200
-START_CYCLES = 18
+START_CYCLES = 12
 SETTLE_CYCLES = 2
 FIT_CYCLES = 2
 NODE_KICKS = 18
@@ -27,9 +33,15 @@ CHECK_KICKS = 2
 KICK_CHARGE = 1e-15
 KICK_EDGE = 5e-12
 KICK_FLAT = 10e-12
+KICK_RUNS = 2
 
 # cycle bias points
 BIAS_POINTS = 16
+NOISE_RUNS = 4
+
+# ngspice runs at once, one folder each
+WORKERS = 4
+URGENT, ROUTINE = 0, 1
 
 # slow nodes and their frequency runs, timed for a ring near 800 MHz
 PERIOD_GUESS = 1 / 800e6
@@ -298,26 +310,124 @@ def noise_fixture(vdd):
     return text.replace(" klu", "")
 
 
+# runs side by side
+
+
+class Slots:
+    """A fixed number of places for ngspice runs, given to the waiting run of lowest priority first
+    and to the earliest among equals."""
+
+    def __init__(self, count):
+        if count < 1:
+            raise ValueError("a pool needs one place or more")
+        self.free = count
+        self.waiting = []
+        self.arrivals = itertools.count()
+        self.condition = threading.Condition()
+
+    @contextlib.contextmanager
+    def held(self, priority=ROUTINE):
+        with self.condition:
+            ticket = (priority, next(self.arrivals))
+            heapq.heappush(self.waiting, ticket)
+            self.condition.wait_for(lambda: self.free > 0 and self.waiting[0] == ticket)
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+
+SLOTS = Slots(WORKERS)
+
+
+def worker(bench, name, priority=ROUTINE):
+    """A copy of bench that runs ngspice in a folder of its own below the bench's, each run in one of
+    SLOTS.
+
+    Output files left from an earlier bench run are removed first, so that a run that writes none
+    cannot pass an old one off as its own.
+    """
+    copied = copy.copy(bench)
+    copied.folder = bench.folder / name
+    copied.folder.mkdir(parents=True, exist_ok=True)
+    for path in copied.folder.iterdir():
+        if path.suffix in (".txt", ".raw", ".log"):
+            path.unlink()
+    plain = type(bench).run
+
+    def run(run_name, deck):
+        with SLOTS.held(priority):
+            started = time.monotonic()
+            text = plain(copied, run_name, deck)
+        progress(f"{name}/{run_name}: {time.monotonic() - started:.1f} s")
+        return text
+
+    copied.run = run
+    return copied
+
+
+def side_by_side(*tasks):
+    """The results of the callables, each run in a thread of its own, in order.
+
+    Every task runs to its end before the first failure is raised.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
+        futures = [pool.submit(task) for task in tasks]
+    return [future.result() for future in futures]
+
+
+@contextlib.contextmanager
+def timed(step):
+    """Log a step's wall time when it ends."""
+    started = time.monotonic()
+    yield
+    progress(f"step {step}: {time.monotonic() - started:.1f} s")
+
+
 # impulse sensitivity
 
 
-def kick_schedule(period):
-    """(node kind, time, charge) of every kick.
+def kick_list():
+    """(node kind, offset in the cycle, charge) of every kick, in the order they are given.
 
     The node kicks step through one period and the tail kicks through half of one, so that, with
-    the symmetry of the cells, each covers its own node's cycle. Each kick comes at least
-    SETTLE_CYCLES + FIT_CYCLES after the one before.
+    the symmetry of the cells, each covers its own node's cycle.
     """
     offsets = [k / NODE_KICKS for k in range(NODE_KICKS)] + [k / (2 * TAIL_KICKS) for k in range(TAIL_KICKS)]
     offsets += [(k + 0.5) / CHECK_KICKS for k in range(CHECK_KICKS)]
     kinds = ["node"] * NODE_KICKS + ["tail"] * TAIL_KICKS + ["node"] * CHECK_KICKS
     charges = [KICK_CHARGE] * (NODE_KICKS + TAIL_KICKS) + [2 * KICK_CHARGE] * CHECK_KICKS
+    return list(zip(kinds, offsets, charges))
+
+
+def kick_schedule(period, kicks=None):
+    """(node kind, time, charge) of kicks in one transient, every kick unless given a part of
+    kick_list().
+
+    The first kick comes after START_CYCLES, and each one at least SETTLE_CYCLES + FIT_CYCLES after
+    the one before.
+    """
+    kicks = kick_list() if kicks is None else kicks
     schedule, cycles, last = [], START_CYCLES, 0.0
-    for kind, offset, charge in zip(kinds, offsets, charges):
+    for kind, offset, charge in kicks:
         cycles += (SETTLE_CYCLES + FIT_CYCLES if schedule else 0) + (1 if offset < last else 0)
         schedule.append((kind, (cycles + offset) * period, charge))
         last = offset
     return schedule
+
+
+def kick_runs(period, runs=KICK_RUNS):
+    """The kicks in order, split into runs transients of nearly equal count, each from its own start."""
+    kicks = kick_list()
+    if not 1 <= runs <= len(kicks):
+        raise measure.MeasureError(f"{len(kicks)} kicks cannot be split into {runs} runs")
+    bounds = [round(k * len(kicks) / runs) for k in range(runs + 1)]
+    return [kick_schedule(period, kicks[start:stop]) for start, stop in zip(bounds, bounds[1:])]
 
 
 def pulse_source(name, net, kicks):
@@ -403,41 +513,58 @@ def isf_statistics(isf, period=2 * math.pi, points=3600):
 def kick_deck(bench, band, vctrl, schedule, ports_to_nets, tail, saved, stop, step):
     deck = bench.deck_head("PIGQUAD ring impulse sensitivity")
     deck += core.fixture(bench.vdd) + core.TUNING_PATH
-    node_kicks = [(centre, charge) for kind, centre, charge in schedule if kind == "node"]
-    tail_kicks = [(centre, charge) for kind, centre, charge in schedule if kind == "tail"]
     deck += "\n* charge kicks\n"
-    deck += pulse_source("Ikicknode", "ip", node_kicks)
-    deck += pulse_source("Ikicktail", node_net(tail, ports_to_nets), tail_kicks)
+    for name, net, kind in (("Ikicknode", "ip", "node"), ("Ikicktail", node_net(tail, ports_to_nets), "tail")):
+        kicks = [(centre, charge) for found, centre, charge in schedule if found == kind]
+        if kicks:
+            deck += pulse_source(name, net, kicks)
+
+    # Save only the written vectors, because every node of the extracted core takes about 2.7 GB a run.
     control = [".control", "set num_threads=1", "set numdgt=12", *core.band_lines(band, bench.vdd),
-               f"alter vctrl dc = {vctrl:.6f}", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-               "wrdata isf_kicks.txt " + " ".join(saved), ".endc", ".end"]
+               f"alter vctrl dc = {vctrl:.6f}", "save " + " ".join(saved),
+               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata isf_kicks.txt " + " ".join(saved), ".endc", ".end"]
     return deck + "\n".join(control) + "\n"
+
+
+def kicked_run(bench, band, vctrl, schedule, ports_to_nets, tail, probes, period):
+    """One kick transient in its own folder: its time axis and the probed vectors, by name."""
+    names = sorted(probes)
+    stop = schedule[-1][1] + (SETTLE_CYCLES + FIT_CYCLES + 1) * period
+    step = period / STEPS
+    deck = kick_deck(bench, band, vctrl, schedule, ports_to_nets, tail, [probes[name] for name in names], stop, step)
+    bench.run("isf_kicks", deck)
+    return measure.read_wrdata(bench.folder / "isf_kicks.txt", names)
 
 
 def measure_isf(bench, band, vctrl, period, ports_to_nets, tails, bias_nodes):
     """ISF of ring node ip and of cell a's tail, and the ring's node voltages over one quiet cycle.
 
     period places the kicks. It comes from a run at fewer steps a cycle, whose frequency differs by a
-    few tenths of a percent, so the kicks drift slowly through the cycle.
+    few tenths of a percent, so the kicks drift slowly through the cycle. The kicks are split into
+    KICK_RUNS transients that run side by side, each from its own start, and the first of them also
+    gives the quiet cycle before its first kick.
     """
     tail = next(node for node, output in tails.items() if output == "ip")
-    schedule = kick_schedule(period)
-    step = period / STEPS
-    stop = schedule[-1][1] + (SETTLE_CYCLES + FIT_CYCLES + 1) * period
+    runs = kick_runs(period)
     probes = {node: probe(node, ports_to_nets) for node in sorted(bias_nodes) if probe(node, ports_to_nets) != "0"}
     for node in RING_NODES:
         probes[node] = probe(node, ports_to_nets)
-    names = sorted(probes)
-    saved = [probes[name] for name in names]
-    path = bench.folder / "isf_kicks.txt"
-    path.unlink(missing_ok=True)
-    bench.run("isf_kicks", kick_deck(bench, band, vctrl, schedule, ports_to_nets, tail, saved, stop, step))
-    times, vectors = measure.read_wrdata(path, names)
+    edge_probes = {node: probes[node] for node in ("ip", "in")}
+    waves = side_by_side(*[
+        lambda index=index, schedule=schedule: kicked_run(
+            worker(bench, f"kicks{index}", URGENT), band, vctrl, schedule, ports_to_nets, tail,
+            probes if index == 0 else edge_probes, period)
+        for index, schedule in enumerate(runs)])
 
-    # Fit every kick against the crossings of ip - in.
-    edges = measure.rising_edges(times, vectors["ip"] - vectors["in"], 0.0)
-    kick_times = [centre for _, centre, _ in schedule]
-    phases, steps = phase_steps(edges, kick_times, SETTLE_CYCLES * period)
+    # Fit every kick against the crossings of ip - in in its own run.
+    phases, steps = [], []
+    for schedule, (times, vectors) in zip(runs, waves):
+        edges = measure.rising_edges(times, vectors["ip"] - vectors["in"], 0.0)
+        found_phases, found_steps = phase_steps(edges, [centre for _, centre, _ in schedule], SETTLE_CYCLES * period)
+        phases.append(found_phases)
+        steps.append(found_steps)
+    phases, steps = np.concatenate(phases), np.concatenate(steps)
+    schedule = [kick for run in runs for kick in run]
     charges = np.array([charge for _, _, charge in schedule])
     kinds = [kind for kind, _, _ in schedule]
     sensitivity = steps / charges
@@ -464,12 +591,15 @@ def measure_isf(bench, band, vctrl, period, ports_to_nets, tails, bias_nodes):
                  f"({100 * (sensitivity[k] - expected) / rms:+.1f} % of the rms)")
 
     # Sample the quiet cycles before the first kick.
-    quiet = edges[(edges > 0.6 * kick_times[0]) & (edges < kick_times[0] - period)]
+    times, vectors = waves[0]
+    first_kick = runs[0][0][1]
+    edges = measure.rising_edges(times, vectors["ip"] - vectors["in"], 0.0)
+    quiet = edges[(edges > 0.6 * first_kick) & (edges < first_kick - period)]
     if len(quiet) < 3:
         raise measure.MeasureError(f"only {len(quiet)} crossings before the first kick, the ring did not start")
     period = float(np.mean(np.diff(quiet)))
     sample_times = quiet[-2] + period * np.arange(BIAS_POINTS) / BIAS_POINTS
-    voltages = {name: np.interp(sample_times, times, vectors[name]) for name in names}
+    voltages = {name: np.interp(sample_times, times, vectors[name]) for name in probes}
     references = {}
     for node, (plus, minus) in REFERENCE.items():
         crossings = measure.rising_edges(times, vectors[plus] - vectors[minus], 0.0)
@@ -528,8 +658,9 @@ def read_raw(path):
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
-def network_noise_deck(title, networks, separators, voltages, ports_to_nets, low, high):
-    """Every ring network alone at each bias point, its outer nodes held and its own nodes free.
+def network_noise_deck(title, networks, separators, voltages, ports_to_nets, low, high, points=None):
+    """Every ring network alone at each bias point (or at the points given), its outer nodes held and
+    its own nodes free.
 
     The current into a held ring node or tail is the network's Norton noise there, so a leg's
     switch and resistor count through the leg, as a kick into that node would see them. A single
@@ -541,7 +672,7 @@ def network_noise_deck(title, networks, separators, voltages, ports_to_nets, low
     for network in networks:
         outer = network.outer_nodes(separators)
         sensed = network.isf_nodes[0] if len(network.isf_nodes) == 1 else network.devices[0].nodes[0]
-        for point in range(BIAS_POINTS):
+        for point in range(BIAS_POINTS) if points is None else points:
             tag = f"xn{len(instances)}"
             nets = {}
             for index, node in enumerate(outer):
@@ -689,35 +820,51 @@ def network_isf(network, found, tails):
 
 
 def ring_phase_noise(bench, networks, separators, found, tails, ports_to_nets, freqs, low, high):
-    """S_phi of every ring device from its noise at the bias points and the ISF where it enters."""
-    deck, instances = network_noise_deck(bench.deck_head("PIGQUAD ring device noise at the cycle's bias points"),
-                                         networks, separators, found["voltages"], ports_to_nets, low, high)
-    path = bench.folder / "isf_device_noise.raw"
-    path.unlink(missing_ok=True)
-    bench.run("isf_device_noise", deck)
-    raw = read_raw(path)
-    noise_freqs = raw.get("frequency")
-    if noise_freqs is None:
-        raise measure.MeasureError(f"{path}: no frequency vector")
-    return ring_spectra(raw, instances, found, tails, freqs)
+    """S_phi of every ring device from its noise at the bias points and the ISF where it enters.
+
+    The bias points are split into NOISE_RUNS decks that run side by side.
+    """
+    title = bench.deck_head("PIGQUAD ring device noise at the cycle's bias points")
+    groups = [[int(point) for point in points] for points in np.array_split(np.arange(BIAS_POINTS), NOISE_RUNS)
+              if len(points)]
+
+    def noise_run(index):
+        deck, instances = network_noise_deck(title, networks, separators, found["voltages"], ports_to_nets, low,
+                                             high, groups[index])
+        runner = worker(bench, f"ring_noise{index}", URGENT)
+        runner.run("isf_device_noise", deck)
+        raw = read_raw(runner.folder / "isf_device_noise.raw")
+        if raw.get("frequency") is None:
+            raise measure.MeasureError(f"{runner.folder / 'isf_device_noise.raw'}: no frequency vector")
+        return raw, instances
+
+    parts = side_by_side(*[lambda index=index: noise_run(index) for index in range(len(groups))])
+    return ring_spectra(parts, found, tails, freqs)
 
 
-def ring_spectra(raw, instances, found, tails, freqs):
-    """S_phi by device, {name: (source, s_phi, cycle rms of the noise current at 1 MHz)}."""
-    index = listing_index(raw, [key for _, _, keys in instances for _, key in keys])
-    noise_freqs = raw["frequency"]
+def ring_spectra(parts, found, tails, freqs):
+    """S_phi by device, {name: (source, s_phi, cycle rms of the noise current at 1 MHz)}.
+
+    parts holds (raw, instances) pairs, one for each noise run, which together must hold every bias
+    point of every network once.
+    """
     rows = {}
-    for network, point, keys in instances:
-        for name, key in keys:
-            white, flicker = device_vectors(raw, key, index)
-            total = np.sqrt(white ** 2 + flicker ** 2)
-            rows.setdefault((id(network), name), (network, []))[1].append(
-                (point, white[-1], on_grid(noise_freqs, flicker, freqs), float(on_grid(noise_freqs, total, [1e6])[0])))
+    for raw, instances in parts:
+        index = listing_index(raw, [key for _, _, keys in instances for _, key in keys])
+        noise_freqs = raw["frequency"]
+        for network, point, keys in instances:
+            for name, key in keys:
+                white, flicker = device_vectors(raw, key, index)
+                total = np.sqrt(white ** 2 + flicker ** 2)
+                rows.setdefault((id(network), name), (network, []))[1].append(
+                    (point, white[-1], on_grid(noise_freqs, flicker, freqs),
+                     float(on_grid(noise_freqs, total, [1e6])[0])))
     result = {}
     for network, points in rows.values():
         points.sort(key=lambda row: row[0])
         if [row[0] for row in points] != list(range(BIAS_POINTS)):
-            raise measure.MeasureError(f"{network.devices[0].name}: bias points missing from the noise run")
+            raise measure.MeasureError(f"{network.devices[0].name}: bias points missing from the noise runs "
+                                       f"or given twice")
     for (_, name), (network, points) in rows.items():
         isf = network_isf(network, found, tails)
         white = np.array([row[1] for row in points])
@@ -761,28 +908,38 @@ def shifted_frequency(path):
     return measure.frequency(edges[:SHIFT_CYCLES + 1])
 
 
-def bias_noise_deck(bench, band, vctrl, nodes, ports_to_nets, low, high):
-    """.noise of each slow node at the operating point, and each node's DC resistance from a
-    small test current."""
+def bias_deck_head(bench, nodes, ports_to_nets):
+    """Ring and tuning path on the default solver, with a test current source on each slow node."""
     deck = bench.deck_head("PIGQUAD ring bias node noise")
     deck += noise_fixture(bench.vdd) + core.TUNING_PATH + "\n* test currents\n"
     for node in nodes:
         deck += f"Itest_{node} 0 {node_net(node, ports_to_nets)} dc 0\n"
-    deck += "Vnoisein noisein 0 dc 0 ac 1\nRnoisein noisein 0 1k\n"
-    setup = [*core.band_lines(band, bench.vdd), f"alter vctrl dc = {vctrl:.6f}"]
-    control = [".control", "set num_threads=1", "set numdgt=12", "set filetype=ascii", *setup, "op"]
-    control += [f"print {probe(node, ports_to_nets)}" for node in nodes]
+    return deck + "Vnoisein noisein 0 dc 0 ac 1\nRnoisein noisein 0 1k\n"
 
-    # Reset before each .noise, because its operating point fails to converge from the last one's.
-    for index, node in enumerate(nodes):
-        control += ["reset", *setup,
-                    f"noise {probe(node, ports_to_nets)} vnoisein dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g} 1",
-                    f"setplot noise{2 * index + 1}", f"write isf_bias_{index}.raw"]
+
+def bias_test_deck(bench, band, vctrl, nodes, ports_to_nets):
+    """Each slow node at the operating point, and again with a small test current into it."""
+    control = [".control", "set num_threads=1", "set numdgt=12", *core.band_lines(band, bench.vdd),
+               f"alter vctrl dc = {vctrl:.6f}", "op"]
+    control += [f"print {probe(node, ports_to_nets)}" for node in nodes]
     for node in nodes:
         control += [f"alter itest_{node} dc = {TEST_CURRENT:.3e}", "op",
                     f"let test_{node} = {probe(node, ports_to_nets)}", f"print test_{node}",
                     f"alter itest_{node} dc = 0"]
-    return deck + "\n".join(control + [".endc", ".end"]) + "\n"
+    return bias_deck_head(bench, nodes, ports_to_nets) + "\n".join(control + [".endc", ".end"]) + "\n"
+
+
+def bias_noise_deck(bench, band, vctrl, nodes, node, ports_to_nets, low, high):
+    """.noise of one slow node at the operating point, written to isf_bias.raw.
+
+    Each node has a deck of its own, because a second .noise fails to converge from the first one's
+    operating point.
+    """
+    control = [".control", "set num_threads=1", "set numdgt=12", "set filetype=ascii",
+               *core.band_lines(band, bench.vdd), f"alter vctrl dc = {vctrl:.6f}",
+               f"noise {probe(node, ports_to_nets)} vnoisein dec {NOISE_POINTS_PER_DECADE} {low:.6g} {high:.6g} 1",
+               "setplot noise1", "write isf_bias.raw"]
+    return bias_deck_head(bench, nodes, ports_to_nets) + "\n".join(control + [".endc", ".end"]) + "\n"
 
 
 def printed_values(text, names):
@@ -830,43 +987,64 @@ def sensitivities(base_frequency, frequencies, rest, moved):
     return found
 
 
-def bias_phase_noise(bench, band, vctrl, networks, ports_to_nets, freqs, low, high):
-    """S_phi by common-bias device, each converted at its source's slow node.
+def base_shift(bench, band, vctrl, nodes, ports_to_nets):
+    """The ring's frequency with no shift, and the slow nodes' levels at that run's operating point."""
+    with timed("ring with no shift"):
+        runner = worker(bench, "shift_none", URGENT)
+        text = runner.run("isf_shift", shift_deck(bench, band, vctrl, nodes, ports_to_nets, [{}]))
+        levels = dict(zip(nodes, printed_values(text, [f"shift_0_{node}" for node in nodes])))
+        frequency = shifted_frequency(runner.folder / "isf_shift_0.txt")
+    progress(f"ring at {frequency / 1e6:.2f} MHz with no shift")
+    return frequency, levels
 
-    Returns {device: (source, s_phi, note)}, the nodes' df/dV and the ring's frequency unshifted.
-    """
-    nodes = list(SLOW_NODES)
-    for path in bench.folder.glob("isf_bias_*.raw"):
-        path.unlink()
-    text = bench.run("isf_bias", bias_noise_deck(bench, band, vctrl, nodes, ports_to_nets, low, high))
-    rest = dict(zip(nodes, printed_values(text, [probe(node, ports_to_nets) for node in nodes])))
-    tested = dict(zip(nodes, printed_values(text, [f"test_{node}" for node in nodes])))
-    resistance = {node: (tested[node] - rest[node]) / TEST_CURRENT for node in nodes}
-    currents = shift_currents(resistance)
 
-    # Shift every node by about SHIFT_VOLTS, one run each after a run with none.
-    for path in bench.folder.glob("isf_shift_*.txt"):
-        path.unlink()
-    runs = [{}] + [{node: currents[node]} for node in nodes]
-    text = bench.run("isf_shift", shift_deck(bench, band, vctrl, nodes, ports_to_nets, runs))
-    levels = {run: dict(zip(nodes, printed_values(text, [f"shift_{run}_{node}" for node in nodes])))
-              for run in range(len(runs))}
-    base_frequency = shifted_frequency(bench.folder / "isf_shift_0.txt")
-    progress(f"ring at {base_frequency / 1e6:.2f} MHz with no shift")
-    frequencies = {node: shifted_frequency(bench.folder / f"isf_shift_{run}.txt")
-                   for run, node in enumerate(nodes, start=1)}
-    moved = {node: levels[run][node] for run, node in enumerate(nodes, start=1)}
-    sensitivity = sensitivities(base_frequency, frequencies, levels[0], moved)
+def node_slopes(bench, band, vctrl, nodes, ports_to_nets, base):
+    """d f / d V and DC resistance of each slow node, from a test current and a run with the node
+    shifted by about SHIFT_VOLTS; base is a future of base_shift's result."""
+    with timed("bias node slopes"):
+        runner = worker(bench, "bias_test")
+        text = runner.run("isf_bias_test", bias_test_deck(bench, band, vctrl, nodes, ports_to_nets))
+        rest = dict(zip(nodes, printed_values(text, [probe(node, ports_to_nets) for node in nodes])))
+        tested = dict(zip(nodes, printed_values(text, [f"test_{node}" for node in nodes])))
+        resistance = {node: (tested[node] - rest[node]) / TEST_CURRENT for node in nodes}
+        currents = shift_currents(resistance)
 
-    # Read every bias device's noise at its own source's node.
+        def shifted(node):
+            runner = worker(bench, f"shift_{node}")
+            text = runner.run("isf_shift", shift_deck(bench, band, vctrl, nodes, ports_to_nets,
+                                                      [{node: currents[node]}]))
+            return shifted_frequency(runner.folder / "isf_shift_0.txt"), printed_values(text, [f"shift_0_{node}"])[0]
+
+        found = dict(zip(nodes, side_by_side(*[lambda node=node: shifted(node) for node in nodes])))
+        base_frequency, levels = base.result()
+        sensitivity = sensitivities(base_frequency, {node: found[node][0] for node in nodes}, levels,
+                                    {node: found[node][1] for node in nodes})
+    return sensitivity, resistance
+
+
+def node_noise(bench, band, vctrl, nodes, ports_to_nets, low, high):
+    """Each slow node's .noise at the operating point, {node: raw vectors}."""
+    def noise_run(node):
+        runner = worker(bench, f"bias_noise_{node}")
+        runner.run("isf_bias", bias_noise_deck(bench, band, vctrl, nodes, node, ports_to_nets, low, high))
+        path = runner.folder / "isf_bias.raw"
+        raw = read_raw(path)
+        if raw.get("frequency") is None or raw.get("onoise_spectrum") is None:
+            raise measure.MeasureError(f"{path}: no frequency or output noise vector")
+        return raw
+
+    with timed("bias node noise"):
+        return dict(zip(nodes, side_by_side(*[lambda node=node: noise_run(node) for node in nodes])))
+
+
+def bias_phase_noise(networks, raws, sensitivity, resistance, freqs):
+    """S_phi by common-bias device, each converted at its source's slow node from that node's
+    .noise, {device: (source, s_phi, note)}."""
     sources = {device.name: network.source for network in networks for device in network.devices}
     result = {}
-    for index, node in enumerate(nodes):
-        raw = read_raw(bench.folder / f"isf_bias_{index}.raw")
-        noise_freqs = raw.get("frequency")
-        total = raw.get("onoise_spectrum")
-        if noise_freqs is None or total is None:
-            raise measure.MeasureError(f"isf_bias_{index}.raw: no frequency or output noise vector")
+    for node, raw in raws.items():
+        noise_freqs = raw["frequency"]
+        total = raw["onoise_spectrum"]
         homed = [device for network in networks if network.source in HOME and HOME[network.source] == node
                  for device in network.devices]
         contributions = device_contributions(raw, homed)
@@ -880,7 +1058,7 @@ def bias_phase_noise(bench, band, vctrl, networks, ports_to_nets, freqs, low, hi
             level = float(on_grid(noise_freqs, values, [1e6])[0])
             s_phi = fm_phase_noise(freqs, sensitivity[node], on_grid(noise_freqs, values, freqs))
             result[name] = (sources[name], s_phi, f"{level * 1e9:.3g} nV/rtHz on {node} at 1 MHz")
-    return result, sensitivity, base_frequency
+    return result
 
 
 # interface
@@ -923,15 +1101,26 @@ def measure_oscillator(bench, band, vctrl, freqs):
     progress(f"core: {len(devices)} devices, {len(ring_networks)} ring networks, "
              f"{len(networks) - len(ring_networks)} bias networks")
 
-    # Run the slow nodes first, because their run with no shift gives the period for the kicks.
-    by_device, sensitivity, frequency = bias_phase_noise(bench, band, vctrl, networks, ports_to_nets, freqs, low, high)
-    found = measure_isf(bench, band, vctrl, 1 / frequency, ports_to_nets, tails, bias_nodes)
-    rms, mean = isf_statistics(found["node"])
-    tail_rms, tail_mean = isf_statistics(found["tail"])
-    progress(f"ISF of ip: rms {rms * 1e-15:.4g} rad/fC, mean {mean * 1e-15:.4g} rad/fC; of a tail: rms "
-             f"{tail_rms * 1e-15:.4g} rad/fC, mean {tail_mean * 1e-15:.4g} rad/fC; period "
-             f"{found['period'] * 1e12:.1f} ps")
-    by_device.update(ring_phase_noise(bench, ring_networks, separators, found, tails, ports_to_nets, freqs, low, high))
+    # Start the run with no shift first, because its period places the kicks, and run the slow
+    # nodes' other runs beside the kicks.
+    nodes = list(SLOW_NODES)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        base = pool.submit(base_shift, bench, band, vctrl, nodes, ports_to_nets)
+        slopes = pool.submit(node_slopes, bench, band, vctrl, nodes, ports_to_nets, base)
+        raws = pool.submit(node_noise, bench, band, vctrl, nodes, ports_to_nets, low, high)
+        frequency, _ = base.result()
+        with timed("charge kicks"):
+            found = measure_isf(bench, band, vctrl, 1 / frequency, ports_to_nets, tails, bias_nodes)
+        rms, mean = isf_statistics(found["node"])
+        tail_rms, tail_mean = isf_statistics(found["tail"])
+        progress(f"ISF of ip: rms {rms * 1e-15:.4g} rad/fC, mean {mean * 1e-15:.4g} rad/fC; of a tail: rms "
+                 f"{tail_rms * 1e-15:.4g} rad/fC, mean {tail_mean * 1e-15:.4g} rad/fC; period "
+                 f"{found['period'] * 1e12:.1f} ps")
+        with timed("ring device noise"):
+            ring = ring_phase_noise(bench, ring_networks, separators, found, tails, ports_to_nets, freqs, low, high)
+        sensitivity, resistance = slopes.result()
+        by_device = bias_phase_noise(networks, raws.result(), sensitivity, resistance, freqs)
+    by_device.update(ring)
     result = {name: np.zeros(len(freqs)) for name in SOURCE_GROUPS}
     for source, s_phi, _ in by_device.values():
         result[source] = result[source] + s_phi

@@ -3,6 +3,8 @@
 import math
 import pathlib
 import subprocess
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -348,7 +350,9 @@ def test_sensitivity_is_the_frequency_move_over_the_node_move():
             phasenoise.shift_currents({"vp": resistance})
 
 
-def test_ring_spectra_add_each_device_of_a_network_on_its_own():
+def ring_noise_case():
+    """A tail leg of two devices and a load, with white noise alone at every bias point, as one noise
+    run: (parts, found, tails, freqs)."""
     points = phasenoise.BIAS_POINTS
     grid = np.linspace(0, 2 * math.pi, points, endpoint=False)
     found = {"period": 2 * math.pi, "times": grid, "references": {"ip": 0.0},
@@ -360,7 +364,6 @@ def test_ring_spectra_add_each_device_of_a_network_on_its_own():
                                                 phasenoise.Device("r", ["s", "vss", "vss"], resistor, "")], ("taila",))
     load = phasenoise.Network(phasenoise.SWITCHING, [phasenoise.Device("load", ["ip", "g", "vdd", "vdd"], nfet, "")],
                               ("ip",))
-    freqs = np.array([1e5, 1e6])
     raw = {"frequency": np.array([1e4, 1e5, 1e6, 1e7])}
     instances = []
     for network, white in ((leg, (4e-12, 3e-12)), (load, (5e-12,))):
@@ -371,15 +374,156 @@ def test_ring_spectra_add_each_device_of_a_network_on_its_own():
                 raw[f"onoise.m.{key}.m1"] = np.full(4, level)
                 raw[f"onoise.m.{key}.m1.1overf"] = np.zeros(4)
             instances.append((network, point, keys))
-    spectra = phasenoise.ring_spectra(raw, instances, found, tails, freqs)
+    return [(raw, instances)], found, tails, np.array([1e5, 1e6])
+
+
+def test_ring_spectra_add_each_device_of_a_network_on_its_own():
+    parts, found, tails, freqs = ring_noise_case()
+    spectra = phasenoise.ring_spectra(parts, found, tails, freqs)
     assert set(spectra) == {"leg", "r", "load"}
     omega = 2 * math.pi * freqs
     assert spectra["load"][0] == phasenoise.SWITCHING
     assert spectra["load"][1] == pytest.approx((3e12 * 5e-12) ** 2 / omega ** 2, rel=1e-9)
     assert spectra["leg"][1] == pytest.approx(0.5 * (2e12 * 4e-12) ** 2 / omega ** 2, rel=1e-9)
     assert spectra["r"][1] == pytest.approx(0.5 * (2e12 * 3e-12) ** 2 / omega ** 2, rel=1e-9)
+    (raw, instances), = parts
     with pytest.raises(measure.MeasureError):
-        phasenoise.ring_spectra(raw, instances[1:], found, tails, freqs)
+        phasenoise.ring_spectra([(raw, instances[1:])], found, tails, freqs)
     del raw["onoise.m.xn0d1.m1"]
     with pytest.raises(measure.MeasureError):
-        phasenoise.ring_spectra(raw, instances, found, tails, freqs)
+        phasenoise.ring_spectra(parts, found, tails, freqs)
+
+
+def test_ring_spectra_join_the_bias_points_of_several_runs():
+    parts, found, tails, freqs = ring_noise_case()
+    whole = phasenoise.ring_spectra(parts, found, tails, freqs)
+    (raw, instances), = parts
+    late = [row for row in instances if row[1] >= 5]
+    early = [row for row in instances if row[1] < 5]
+    for split in ([(raw, early), (raw, late)], [(raw, late), (raw, early)]):
+        found_split = phasenoise.ring_spectra(split, found, tails, freqs)
+        assert set(found_split) == set(whole)
+        for name in whole:
+            assert found_split[name][1] == pytest.approx(whole[name][1], rel=1e-12)
+    with pytest.raises(measure.MeasureError):
+        phasenoise.ring_spectra([(raw, early), (raw, instances)], found, tails, freqs)
+    with pytest.raises(measure.MeasureError):
+        phasenoise.ring_spectra([(raw, late)], found, tails, freqs)
+
+
+def test_network_deck_holds_only_the_points_asked_for():
+    network = phasenoise.Network(phasenoise.TAILS, [
+        phasenoise.Device("leg", ["tail", "bias", "source", "vss"], "sky130_fd_pr__nfet_01v8", "w=10 l=1")], ("tail",))
+    voltages = {"tail": np.arange(phasenoise.BIAS_POINTS) * 0.1, "bias": np.full(phasenoise.BIAS_POINTS, 1.2)}
+    deck, instances = phasenoise.network_noise_deck("title", [network], {"tail", "bias", "vss"}, voltages,
+                                                    {"vss": "0"}, 1e5, 1e6, [3, 7])
+    assert [point for _, point, _ in instances] == [3, 7]
+    assert "Vxn0h1 xn0h1 0 0.300000" in deck and "Vxn1h1 xn1h1 0 0.700000" in deck
+    assert deck.count("sky130_fd_pr__nfet_01v8") == 2
+
+
+def test_kick_runs_split_the_kicks_in_order_each_from_its_own_start():
+    whole = phasenoise.kick_schedule(PERIOD)
+    for runs in (1, 2, 3):
+        split = phasenoise.kick_runs(PERIOD, runs)
+        assert len(split) == runs
+        assert [(kind, charge) for run in split for kind, _, charge in run] == [(kind, charge) for kind, _, charge in whole]
+        offsets = [(centre / PERIOD) % 1.0 for run in split for _, centre, _ in run]
+        assert offsets == pytest.approx([(centre / PERIOD) % 1.0 for _, centre, _ in whole], abs=1e-9)
+        for run in split:
+            times = np.array([centre for _, centre, _ in run])
+            assert times[0] / PERIOD == pytest.approx(phasenoise.START_CYCLES + (times[0] / PERIOD) % 1.0)
+            assert np.min(np.diff(times), initial=np.inf) >= \
+                (phasenoise.SETTLE_CYCLES + phasenoise.FIT_CYCLES) * PERIOD * (1 - 1e-12)
+        assert max(len(run) for run in split) - min(len(run) for run in split) <= 1
+    with pytest.raises(measure.MeasureError):
+        phasenoise.kick_runs(PERIOD, 0)
+
+
+def test_slots_go_to_the_urgent_run_first_then_in_arrival_order():
+    slots = phasenoise.Slots(1)
+    order, started = [], []
+
+    def wait(name, priority):
+        started.append(name)
+        with slots.held(priority):
+            order.append(name)
+
+    threads = []
+    with slots.held():
+        for name, priority in (("routine a", phasenoise.ROUTINE), ("urgent", phasenoise.URGENT),
+                               ("routine b", phasenoise.ROUTINE)):
+            thread = threading.Thread(target=wait, args=(name, priority))
+            thread.start()
+            threads.append(thread)
+            while len(slots.waiting) < len(threads):
+                time.sleep(0.001)
+    for thread in threads:
+        thread.join(5)
+    assert order == ["urgent", "routine a", "routine b"]
+    with pytest.raises(ValueError):
+        phasenoise.Slots(0)
+
+
+def test_slots_never_hold_more_runs_than_places():
+    slots = phasenoise.Slots(2)
+    lock, held, most = threading.Lock(), [0], [0]
+
+    def run():
+        with slots.held():
+            with lock:
+                held[0] += 1
+                most[0] = max(most[0], held[0])
+            time.sleep(0.01)
+            with lock:
+                held[0] -= 1
+
+    threads = [threading.Thread(target=run) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(5)
+    assert most[0] == 2 and held[0] == 0
+
+
+class FakeBench:
+    """Writes each deck and an output file into its folder, as Bench.run would have ngspice do."""
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def run(self, name, deck):
+        (self.folder / f"{name}.sp").write_text(deck)
+        (self.folder / f"{name}.txt").write_text(deck.upper())
+        return deck
+
+
+def test_workers_run_in_folders_of_their_own_and_clear_old_output(tmp_path):
+    bench = FakeBench(tmp_path)
+    stale = tmp_path / "kicks0" / "isf_kicks.txt"
+    stale.parent.mkdir()
+    stale.write_text("left from an earlier run")
+    first, second = phasenoise.worker(bench, "kicks0"), phasenoise.worker(bench, "kicks1", phasenoise.URGENT)
+    assert not stale.exists()
+    results = phasenoise.side_by_side(lambda: first.run("isf_kicks", "one"), lambda: second.run("isf_kicks", "two"))
+    assert results == ["one", "two"]
+    assert (tmp_path / "kicks0" / "isf_kicks.txt").read_text() == "ONE"
+    assert (tmp_path / "kicks1" / "isf_kicks.txt").read_text() == "TWO"
+    assert bench.folder == tmp_path and not (tmp_path / "isf_kicks.sp").exists()
+    nested = phasenoise.worker(first, "inner")
+    assert nested.run("deck", "three") == "three" and (tmp_path / "kicks0" / "inner" / "deck.txt").exists()
+
+
+def test_side_by_side_raises_a_failure_after_every_task_ends():
+    finished = []
+
+    def fails():
+        raise measure.MeasureError("garbled")
+
+    def slow():
+        time.sleep(0.05)
+        finished.append(True)
+
+    with pytest.raises(measure.MeasureError):
+        phasenoise.side_by_side(fails, slow)
+    assert finished == [True]
