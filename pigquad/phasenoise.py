@@ -421,9 +421,11 @@ def kick_schedule(period, kicks=None):
     return schedule
 
 
-def kick_runs(period, runs=KICK_RUNS):
-    """The kicks in order, split into runs transients of nearly equal count, each from its own start."""
+def kick_runs(period, runs=None):
+    """The kicks in order, split into runs (by default KICK_RUNS) transients of nearly equal count,
+    each from its own start."""
     kicks = kick_list()
+    runs = KICK_RUNS if runs is None else runs
     if not 1 <= runs <= len(kicks):
         raise measure.MeasureError(f"{len(kicks)} kicks cannot be split into {runs} runs")
     bounds = [round(k * len(kicks) / runs) for k in range(runs + 1)]

@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 import subprocess
 import threading
 import time
@@ -527,3 +528,100 @@ def test_side_by_side_raises_a_failure_after_every_task_ends():
     with pytest.raises(measure.MeasureError):
         phasenoise.side_by_side(fails, slow)
     assert finished == [True]
+
+
+class DeckBench:
+    vdd = 1.8
+
+    def deck_head(self, title):
+        return title + "\n"
+
+
+def test_kick_deck_drives_only_the_nodes_kicked_and_saves_what_it_writes():
+    node_only, mixed = phasenoise.kick_runs(PERIOD, 2)
+    assert {kind for kind, _, _ in node_only} == {"node"}
+    saved = ["v(ip)", "v(in)"]
+    deck = phasenoise.kick_deck(DeckBench(), 7, 0.9, node_only, {}, "taila", saved, 1e-7, PERIOD / 200)
+    assert "Ikicknode 0 ip PWL(" in deck and "Ikicktail" not in deck
+    assert "\nsave v(ip) v(in)\ntran " in deck and "\nwrdata isf_kicks.txt v(ip) v(in)\n" in deck
+    deck = phasenoise.kick_deck(DeckBench(), 7, 0.9, mixed, {}, "taila", saved, 1e-7, PERIOD / 200)
+    assert "Ikicknode 0 ip PWL(" in deck and "Ikicktail 0 xring.taila PWL(" in deck
+
+
+def node_isf(phase):
+    return 4e12 * math.cos(phase) + 1e12
+
+
+def tail_isf(phase):
+    return 2e12 * math.sin(2 * phase)
+
+
+class KickedRing:
+    """Writes the kick deck's vectors for a ring whose phase jumps by h(phase) q at each kick: ip - in
+    is a sine, qp - qn lags it by a quarter period and cell a's tail follows twice its frequency."""
+
+    vdd = 1.8
+    start = 0.3
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def deck_head(self, title):
+        return title + "\n"
+
+    def run(self, name, deck):
+        step, stop = [float(value) for value in re.search(r"^tran (\S+) (\S+) ", deck, re.M).groups()]
+        saved = re.search(r"^wrdata isf_kicks.txt (.*)$", deck, re.M).group(1).split()
+        kicks = []
+        for source, isf in (("Ikicknode", node_isf), ("Ikicktail", tail_isf)):
+            match = re.search(source + r" \S+ \S+ PWL\(\n((?:\+ .*\n)+)", deck)
+            if match:
+                points = np.array(match.group(1).replace("+", " ").replace(")", " ").split(), dtype=float)
+                starts, currents = points[2::8], points[5::8]
+                centres = starts + phasenoise.KICK_EDGE + phasenoise.KICK_FLAT / 2
+                kicks += [(centre, current * (phasenoise.KICK_FLAT + phasenoise.KICK_EDGE), isf)
+                          for centre, current in zip(centres, currents)]
+        time = np.arange(0, stop, step)
+        phase = 2 * math.pi * time / PERIOD + self.start
+        for centre, charge, isf in sorted(kicks, key=lambda kick: kick[0]):
+            before = float(np.interp(centre, time, phase))
+            phase = phase + np.where(time >= centre, isf(before) * charge, 0.0)
+        waves = {"v(ip)": np.sin(phase), "v(in)": -np.sin(phase), "v(qp)": np.sin(phase - math.pi / 2),
+                 "v(qn)": -np.sin(phase - math.pi / 2), "v(xring.taila)": 0.5 + 0.1 * np.cos(2 * phase)}
+        columns = [column for vector in saved for column in (time, waves[vector])]
+        np.savetxt(self.folder / "isf_kicks.txt", np.column_stack(columns))
+        return ""
+
+
+@pytest.mark.parametrize("runs", [1, 2, 3])
+def test_kicks_in_several_runs_give_back_the_known_isfs(tmp_path, monkeypatch, runs):
+    monkeypatch.setattr(phasenoise, "KICK_RUNS", runs)
+    ports_to_nets = {"ip": "ip", "in": "in", "qp": "qp", "qn": "qn", "vss": "0"}
+    found = phasenoise.measure_isf(KickedRing(tmp_path), 7, 0.9, PERIOD, ports_to_nets,
+                                   {"taila": "ip", "tailb": "qp"}, {"taila", "vss"})
+    assert found["kinds"] == [kind for kind, _, _ in phasenoise.kick_list()]
+    for kind, isf, scale in (("node", node_isf, 4e12), ("tail", tail_isf, 2e12)):
+        chosen = [k for k, found_kind in enumerate(found["kinds"]) if found_kind == kind]
+        expected = [isf(phase) for phase in found["phases"][chosen]]
+        assert found["sensitivity"][chosen] == pytest.approx(expected, abs=0.01 * scale)
+    grid = np.linspace(0, 2 * math.pi, 73)
+    assert phasenoise.isf_at(found["node"], grid) == pytest.approx([node_isf(phase) for phase in grid], abs=0.03 * 4e12)
+    assert found["period"] == pytest.approx(PERIOD, rel=1e-4)
+    sampled = 2 * math.pi * (found["times"] - found["references"]["ip"]) / PERIOD
+    assert found["voltages"]["taila"] == pytest.approx(0.5 + 0.1 * np.cos(2 * sampled), abs=2e-3)
+    assert sorted(path.name for path in tmp_path.iterdir()) == [f"kicks{index}" for index in range(runs)]
+
+
+def test_kicks_that_miss_their_crossings_fail(tmp_path):
+    class Silent(KickedRing):
+        def run(self, name, deck):
+            super().run(name, deck)
+            table = np.loadtxt(self.folder / "isf_kicks.txt")
+            table[:, 1::2] = 0.0
+            np.savetxt(self.folder / "isf_kicks.txt", table)
+            return ""
+
+    ports_to_nets = {"ip": "ip", "in": "in", "qp": "qp", "qn": "qn"}
+    with pytest.raises(measure.MeasureError):
+        phasenoise.measure_isf(Silent(tmp_path), 7, 0.9, PERIOD, ports_to_nets, {"taila": "ip", "tailb": "qp"},
+                               {"taila"})
