@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 
+from pigquad import workload
 from pigquad.spice import ROOT, SimulationError, bench_main, progress
 
 PLATFORM = "sky130hd"
@@ -219,6 +220,10 @@ def run_flow(folder):
         raise SimulationError(f"flow exited with {returncode}; end of {log_path}:\n" + "\n".join(tail))
 
 
+def results_folder(folder):
+    return folder / "results" / PLATFORM / DESIGN / VARIANT
+
+
 def main():
     folder = run_folder()
     run_flow(folder)
@@ -226,6 +231,11 @@ def main():
     progress("flow: reading the reports")
     found = results(folder)
     for name, value in found.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # Power in lock from the routed netlist's own activity
+    lock = workload.lock_power(results_folder(folder), folder / "workload")
+    for name, value in lock.items():
         print(f"{name} = {value:.6g}", flush=True)
 
 

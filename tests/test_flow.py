@@ -5,8 +5,10 @@ import shutil
 
 import pytest
 
-from pigquad import flow
+from pigquad import flow, workload
 from pigquad.flow import ReportError
+from pigquad.spice import SimulationError
+from pigquad.workload import WorkloadError
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -128,3 +130,120 @@ def test_run_without_drc_report_fails(tmp_path):
     (folder / "reports" / flow.PLATFORM / flow.DESIGN / flow.VARIANT / "5_route_drc.rpt").unlink()
     with pytest.raises(ReportError):
         flow.results(folder)
+
+
+# Workload VCD
+
+def test_known_activity():
+    activity = workload.vcd_activity(CASES / "workload_known.vcd", "pq_ctrl_workload/dut", ["ref_clk", "fb8"])
+    assert activity["span_s"] == pytest.approx(200e-9)
+    assert activity["ref_clk"]["transitions"] == 20
+    assert activity["ref_clk"]["density"] == pytest.approx(1e8)
+    assert activity["ref_clk"]["duty"] == pytest.approx(0.5)
+    assert activity["fb8"]["transitions"] == 3
+    assert activity["fb8"]["density"] == pytest.approx(1.5e7)
+    assert activity["fb8"]["duty"] == pytest.approx(0.4)
+
+
+def test_activity_of_the_named_scope_only():
+    with pytest.raises(WorkloadError, match="no variable fb8"):
+        workload.vcd_activity(CASES / "workload_known.vcd", "pq_ctrl_workload", ["ref_clk", "fb8"])
+
+
+@pytest.mark.parametrize("name", ["workload_cut.vcd", "workload_header.vcd", "flow_absent.vcd"])
+def test_cut_or_missing_vcd_fails(name):
+    with pytest.raises(WorkloadError):
+        workload.vcd_activity(CASES / name, "pq_ctrl_workload/dut", ["ref_clk"])
+
+
+def test_vcd_must_span_the_window():
+    activity = workload.vcd_activity(CASES / "workload_known.vcd", "pq_ctrl_workload/dut", ["ref_clk"])
+    bench = {"window_start_ns": 1000.0, "window_end_ns": 1200.0}
+    assert workload.check_window(activity, bench) == pytest.approx(200e-9)
+    bench["window_end_ns"] = 1400.0
+    with pytest.raises(WorkloadError, match="spans"):
+        workload.check_window(activity, bench)
+
+
+def test_vcd_clock_must_run_at_the_reference():
+    activity = workload.vcd_activity(CASES / "workload_known.vcd", "pq_ctrl_workload/dut", ["ref_clk"])
+    activity["ref_clk"]["transitions"] = 10
+    with pytest.raises(WorkloadError, match="transitions"):
+        workload.check_window(activity, {"window_start_ns": 0.5, "window_end_ns": 200.5})
+
+
+def test_workload_log_must_reach_its_end():
+    text = "\n".join(f"{name} = 5" for name in workload.BENCH_FIGURES)
+    with pytest.raises(WorkloadError, match="end"):
+        workload.bench_figures(text, "x.vcd")
+    found = workload.bench_figures(text.replace("window_end_ns = 5", "window_end_ns = 9") + "\nworkload: done\n",
+                                   "x.vcd")
+    assert found["window_end_ns"] == 9
+    with pytest.raises(SimulationError, match="iq_cycles"):
+        workload.bench_figures("window_start_ns = 1\nwindow_end_ns = 2\nworkload: done\n", "x.vcd")
+
+
+# Workload power
+
+def test_power_in_lock_and_annotation():
+    found = workload.power_results(text("workload_power.log"))
+    workload.check_annotation(found)
+    assert found["ctrl_power_lock_mw"] == pytest.approx(2.456238)
+    assert found["ctrl_power_default_tt_mw"] == pytest.approx(2.747899)
+    assert found["ctrl_power_lock_clock_mw"] == pytest.approx(1.284368)
+    assert found["sequential_pins"] == found["sequential_pins_annotated"] == 4
+    assert found["clock_pins"] == found["clock_pins_annotated"] == 4
+    assert found["pins_vcd"] == 8
+
+
+@pytest.mark.parametrize("name, kind", [("workload_power_partial.log", "sequential"),
+                                        ("workload_power_clock_partial.log", "clock")])
+def test_partly_annotated_fails(name, kind):
+    found = workload.power_results(text(name))
+    assert found[f"{kind}_pins_annotated"] == 3
+    with pytest.raises(WorkloadError, match=f"3 of 4 {kind} pins"):
+        workload.check_annotation(found)
+
+
+@pytest.mark.parametrize("name, message", [("workload_power_cut.log", "sections"),
+                                           ("workload_power_garbled.log", "not understood")])
+def test_cut_or_garbled_power_log_fails(name, message):
+    with pytest.raises(WorkloadError, match=message):
+        workload.power_results(text(name))
+
+
+def test_power_groups_must_add_to_the_total():
+    report = text("workload_power.log").replace("Total                1.915094e-03 5.411257e-04 1.847583e-08 2.456238e-03",
+                                                "Total                3.830188e-03 1.082251e-03 3.695166e-08 4.912476e-03")
+    with pytest.raises(WorkloadError, match="add to"):
+        workload.power_results(report)
+
+
+def test_read_vcd_warning_fails():
+    report = text("workload_power.log").replace(
+        "Annotated 8 pin activities.",
+        "[WARNING STA-1452] clock ref_clk vcd period 40.000 differs from SDC clock period 20.000\n"
+        "Annotated 8 pin activities.")
+    with pytest.raises(WorkloadError, match="read_vcd said"):
+        workload.power_results(report)
+
+
+def test_annotation_count_must_match_its_list():
+    report = text("workload_power.log").replace("unannotated     0", "unannotated     2")
+    with pytest.raises(WorkloadError, match="unannotated"):
+        workload.power_results(report)
+
+
+def test_pin_in_no_list_fails():
+    report = text("workload_power.log").replace("  vcd iq.state[1]$_DFF_PN0_/Q\n", "").replace(
+        "vcd             8", "vcd             7").replace("Annotated 8 pin", "Annotated 7 pin")
+    with pytest.raises(WorkloadError, match="neither"):
+        workload.power_results(report)
+
+
+def test_power_script_reads_the_vcd_in_the_bench_scope():
+    design = {"library": "tt.lib", "odb": "6_final.odb", "sdc": "6_final.sdc", "spef": "6_final.spef"}
+    script = workload.power_script(design, "run/workload.vcd")
+    assert "read_vcd -scope {pq_ctrl_workload/dut} {run/workload.vcd}" in script
+    assert script.index("read_spef {6_final.spef}") < script.index("read_vcd")
+    assert script.count("report_power") == 2
