@@ -53,6 +53,14 @@ def cell_models():
     return models
 
 
+def kit_lefs():
+    lefs = [kit_folder() / "techlef" / "sky130_fd_sc_hd__nom.tlef", kit_folder() / "lef" / "sky130_fd_sc_hd.lef"]
+    for lef in lefs:
+        if not lef.is_file():
+            raise WorkloadError(f"LEF {lef} missing")
+    return lefs
+
+
 def tt_library():
     library = kit_folder() / "lib" / TT_LIBRARY
     if not library.is_file():
@@ -91,19 +99,25 @@ def simulate(netlist, folder):
         raise WorkloadError(f"netlist {netlist} missing")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "workload.vvp"
     vcd = folder / "workload.vcd"
     vcd.unlink(missing_ok=True)
 
+    text = gate_level(netlist, TESTBENCH, TOP, folder, vcd)
+    return bench_figures(text, vcd)
+
+
+def gate_level(netlist, testbench, top, folder, vcd, plusargs=()):
+    """Compile a netlist with the kit's cell models under a testbench and run it; the log text."""
+    image = folder / f"{top}.vvp"
+
     # Flip-flops get one unit of delay so that the clock tree's buffers, which have none, can't
     # race the data they launch.
-    progress(f"workload: compiling {netlist.name} with the kit's cell models")
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", TOP, "-o", str(image),
-         *map(str, cell_models()), str(netlist), str(TESTBENCH)], folder, "compile.log")
+    progress(f"workload: compiling {pathlib.Path(netlist).name} with the kit's cell models")
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", top, "-o", str(image),
+         *map(str, cell_models()), str(netlist), str(testbench)], folder, "compile.log")
 
-    progress("workload: simulating from reset through lock")
-    text = run(["vvp", "-n", str(image), f"+vcd={vcd}"], folder, "workload.log")
-    return bench_figures(text, vcd)
+    progress(f"workload: simulating under {top}")
+    return run(["vvp", "-n", str(image), f"+vcd={vcd}", *plusargs], folder, "workload.log")
 
 
 def bench_figures(text, vcd):
@@ -308,13 +322,21 @@ proc sequential_pins {} {
 
 
 def power_script(design, vcd, scope=SCOPE):
-    """OpenROAD commands that report power with default activity, then with the VCD's."""
+    """OpenROAD commands that report power with default activity, then with the VCD's.
+
+    design holds the library, the constraints and either a database (odb) with its parasitics
+    (spef) or a netlist with its top module and LEF files.
+    """
+    if "odb" in design:
+        read = [f"read_db {{{design['odb']}}}", f"read_sdc {{{design['sdc']}}}",
+                f"read_spef {{{design['spef']}}}"]
+    else:
+        read = [*(f"read_lef {{{lef}}}" for lef in design["lefs"]), f"read_verilog {{{design['netlist']}}}",
+                f"link_design {design['top']}", f"read_sdc {{{design['sdc']}}}"]
     lines = [
         CLOCK_NETWORK,
         f"read_liberty {{{design['library']}}}",
-        f"read_db {{{design['odb']}}}",
-        f"read_sdc {{{design['sdc']}}}",
-        f"read_spef {{{design['spef']}}}",
+        *read,
         "set_propagated_clock [all_clocks]",
         'puts "workload power: default activity"',
         "report_power -digits 6",
@@ -503,11 +525,12 @@ def routed_design(results):
     return design
 
 
-def report_power(design, vcd, folder):
+def report_power(design, vcd, folder, scope=SCOPE):
     """Run the power script in OpenROAD and read its figures."""
     folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     script = folder / "power.tcl"
-    script.write_text(power_script(design, vcd))
+    script.write_text(power_script(design, vcd, scope))
     progress("workload: reading the VCD into OpenROAD with the tt library")
     text = run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], folder, "power.log")
     return power_results(text)

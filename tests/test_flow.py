@@ -247,3 +247,53 @@ def test_power_script_reads_the_vcd_in_the_bench_scope():
     assert "read_vcd -scope {pq_ctrl_workload/dut} {run/workload.vcd}" in script
     assert script.index("read_spef {6_final.spef}") < script.index("read_vcd")
     assert script.count("report_power") == 2
+
+
+# Workload on a clock-gated pair of flip-flops, through Icarus and OpenROAD
+
+@pytest.fixture(scope="module")
+def gated_pair(tmp_path_factory):
+    """The pair's design and its VCDs with the gate opening and with the gate shut."""
+    folder = tmp_path_factory.mktemp("gated_pair")
+    vcds = {}
+    for name, plusargs in (("open", ()), ("closed", ("+closed",))):
+        vcds[name] = folder / f"{name}.vcd"
+        log = workload.gate_level(CASES / "workload_gate.v", CASES / "workload_gate_tb.sv", "workload_gate_tb",
+                                  folder, vcds[name], plusargs)
+        assert "workload: done" in log
+    design = {"library": workload.tt_library(), "lefs": workload.kit_lefs(), "netlist": CASES / "workload_gate.v",
+              "top": "workload_gate", "sdc": CASES / "workload_gate.sdc"}
+    return folder, vcds, design
+
+
+def test_gated_clock_activity(gated_pair):
+    _, vcds, _ = gated_pair
+    activity = workload.vcd_activity(vcds["open"], "workload_gate_tb/dut", ["ref_clk", "gclk", "en", "q"])
+    assert activity["span_s"] == pytest.approx(64 * 20e-9)
+    assert activity["ref_clk"]["density"] == pytest.approx(1e8)
+    assert activity["gclk"]["density"] == pytest.approx(0.5e8)
+    assert activity["gclk"]["duty"] == pytest.approx(0.25)
+    assert activity["en"]["density"] == pytest.approx(0.125e8)
+    assert activity["q"]["density"] == pytest.approx(0.5e8)
+    shut = workload.vcd_activity(vcds["closed"], "workload_gate_tb/dut", ["gclk"])
+    assert shut["gclk"]["transitions"] == 0
+
+
+def test_gated_pair_fully_annotated(gated_pair):
+    folder, vcds, design = gated_pair
+    found = {}
+    for name, vcd in vcds.items():
+        found[name] = workload.report_power(design, vcd, folder / name, "workload_gate_tb/dut")
+        workload.check_annotation(found[name])
+        assert found[name]["sequential_pins"] == 9
+        assert found[name]["clock_pins"] == 7
+    assert found["open"]["ctrl_power_default_tt_mw"] == pytest.approx(found["closed"]["ctrl_power_default_tt_mw"])
+    assert 0 < found["closed"]["ctrl_power_lock_mw"] < found["open"]["ctrl_power_lock_mw"]
+
+
+def test_gated_pair_in_the_wrong_scope_fails(gated_pair):
+    folder, vcds, design = gated_pair
+    found = workload.report_power(design, vcds["open"], folder / "wrong_scope", "workload_gate_tb")
+    assert found["sequential_pins_annotated"] == 0
+    with pytest.raises(WorkloadError, match="annotates 0 of 9 sequential"):
+        workload.check_annotation(found)
