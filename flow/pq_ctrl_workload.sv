@@ -13,6 +13,7 @@ module pq_ctrl_workload #(
 
     localparam logic [2:0] ADDR_STATUS = 3'd2;
     localparam int         STATUS_IQ   = 5;
+    localparam int         STATUS_BW   = 7;
 
     // Oscillator stand-in: band centres at vmid, fractional tuning per unit of vctrl, and the
     // hold levels in those units
@@ -87,15 +88,15 @@ module pq_ctrl_workload #(
 
     always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 
-    // Fixed-seed noise for the fb8 edges and the comparator
+    // Draw fixed-seed noise for the fb8 edges and the comparator
     logic [15:0] noise = 16'hace1;
 
     always @(posedge ref_clk)
         noise <= {noise[14:0], noise[15] ^ noise[13] ^ noise[12] ^ noise[10]};
 
-    // Oscillator and divider stand-in. theta counts divider periods (fb) in reference periods'
-    // worth of phase, and fb8 toggles every fourth one. While the pump runs, the loop is taken as
-    // locked after its pull-in, with fb8's edges a few hundred ps after the reference edge.
+    // Oscillator and divider stand-in. theta is the divider's phase in fb periods, and fb8
+    // toggles on every fourth. While the pump runs, the loop counts as locked once it has pulled
+    // in, with fb8's edges a few hundred ps after the reference's.
     real theta     = 0.0;
     real v_ctrl    = 0.0;
     int  pump_age  = 0;
@@ -245,13 +246,13 @@ module pq_ctrl_workload #(
         $display("band = %0d", band);
         $display("icp = %0d", icp);
         $display("trima = %0d", trima);
-        $display("bw_fail = %0d", rdata[7]);
+        $display("bw_fail = %0d", rdata[STATUS_BW]);
         $display("iq_fail = %0d", iq_fail);
         $display("workload: done");
         $finish;
     end
 
-    // Stay locked and keep the pins at their lock values through the window
+    // Fail on a lost lock in the window
     always @(posedge ref_clk)
         if (window_start > 0.0 && window_end == 0.0 && (locked !== 1'b1 || band_fail !== 1'b0))
             $fatal(1, "workload: lock lost at cycle %0d in the window", cycle);
