@@ -106,15 +106,17 @@ def simulate(netlist, folder):
     return bench_figures(text, vcd)
 
 
-def gate_level(netlist, testbench, top, folder, vcd, plusargs=()):
-    """Compile a netlist with the kit's cell models under a testbench and run it; the log text."""
+def gate_level(sources, testbench, top, folder, vcd, plusargs=()):
+    """Compile a netlist (or RTL) with the kit's cell models under a testbench and run it; the log text."""
+    sources = [sources] if isinstance(sources, (str, pathlib.Path)) else list(sources)
     image = folder / f"{top}.vvp"
 
     # Flip-flops get one unit of delay so that the clock tree's buffers, which have none, can't
     # race the data they launch.
-    progress(f"workload: compiling {pathlib.Path(netlist).name} with the kit's cell models")
+    progress(f"workload: compiling {', '.join(pathlib.Path(source).name for source in sources)} "
+             "with the kit's cell models")
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", top, "-o", str(image),
-         *map(str, cell_models()), str(netlist), str(testbench)], folder, "compile.log")
+         *map(str, cell_models()), *map(str, sources), str(testbench)], folder, "compile.log")
 
     progress(f"workload: simulating under {top}")
     return run(["vvp", "-n", str(image), f"+vcd={vcd}", *plusargs], folder, "workload.log")

@@ -7,7 +7,7 @@ import pytest
 
 from pigquad import flow, workload
 from pigquad.flow import ReportError
-from pigquad.spice import SimulationError
+from pigquad.spice import ROOT, SimulationError
 from pigquad.workload import WorkloadError
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -297,3 +297,30 @@ def test_gated_pair_in_the_wrong_scope_fails(gated_pair):
     assert found["sequential_pins_annotated"] == 0
     with pytest.raises(WorkloadError, match="annotates 0 of 9 sequential"):
         workload.check_annotation(found)
+
+
+# Lock workload on the RTL
+
+def test_lock_workload_on_the_rtl(tmp_path):
+    vcd = tmp_path / "workload.vcd"
+    sources = sorted((ROOT / "rtl").glob("pq_ctrl*.sv"))
+    text = workload.gate_level(sources, workload.TESTBENCH, workload.TOP, tmp_path, vcd)
+    bench = workload.bench_figures(text, vcd)
+    assert bench["band"] == 3
+    assert bench["bw_fail"] == 0 and bench["iq_fail"] == 0
+    assert abs(bench["trima"] - 19) <= 2
+    assert bench["iq_cycles"] > 0
+    activity = workload.vcd_activity(vcd, workload.SCOPE, ["ref_clk", "fb8", "iqcmp", "lockwin", "locked"])
+    window = workload.check_window(activity, bench)
+    assert window >= 512 * workload.REF_PERIOD_S
+    assert activity["fb8"]["density"] == pytest.approx(2 / (8 * workload.REF_PERIOD_S), rel=0.02)
+    assert activity["iqcmp"]["transitions"] > 10
+    assert activity["lockwin"]["transitions"] == 0 and activity["lockwin"]["duty"] == 0
+    assert activity["locked"]["duty"] == 1
+
+
+def test_routed_design_needs_every_result(tmp_path):
+    for name in ("6_final.odb", "6_final.sdc", "6_final.v"):
+        (tmp_path / name).write_text("")
+    with pytest.raises(WorkloadError, match="6_final.spef"):
+        workload.routed_design(tmp_path)
