@@ -53,8 +53,13 @@ def cell_models():
     return models
 
 
-def kit_lefs():
-    lefs = [kit_folder() / "techlef" / "sky130_fd_sc_hd__nom.tlef", kit_folder() / "lef" / "sky130_fd_sc_hd.lef"]
+def platform_lefs():
+    """The flow platform's LEF files, which read without the kit's obsolete-statement warning."""
+    flow_home = os.environ.get("FLOW_HOME")
+    folder = pathlib.Path(flow_home or "") / "platforms" / "sky130hd" / "lef"
+    if not flow_home or not folder.is_dir():
+        raise WorkloadError(f"FLOW_HOME ({flow_home}) holds no sky130hd platform")
+    lefs = [folder / "sky130_fd_sc_hd.tlef", folder / "sky130_fd_sc_hd_merged.lef"]
     for lef in lefs:
         if not lef.is_file():
             raise WorkloadError(f"LEF {lef} missing")
@@ -373,6 +378,9 @@ def split_sections(text):
             sections[current] = []
         elif current is not None:
             sections[current].append(line)
+        elif line.strip() and not line.startswith(("#", "[INFO ")):
+            # Reading the design must not warn, for example of parasitics that match no net
+            raise WorkloadError(f"power log says before its reports: {line.strip()[:120]}")
     if list(sections) != list(SECTIONS):
         raise WorkloadError("power log sections " + ", ".join(sections) + " instead of " + ", ".join(SECTIONS))
     return sections

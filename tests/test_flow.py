@@ -261,7 +261,7 @@ def gated_pair(tmp_path_factory):
         log = workload.gate_level(CASES / "workload_gate.v", CASES / "workload_gate_tb.sv", "workload_gate_tb",
                                   folder, vcds[name], plusargs)
         assert "workload: done" in log
-    design = {"library": workload.tt_library(), "lefs": workload.kit_lefs(), "netlist": CASES / "workload_gate.v",
+    design = {"library": workload.tt_library(), "lefs": workload.platform_lefs(), "netlist": CASES / "workload_gate.v",
               "top": "workload_gate", "sdc": CASES / "workload_gate.sdc"}
     return folder, vcds, design
 
@@ -324,3 +324,9 @@ def test_routed_design_needs_every_result(tmp_path):
         (tmp_path / name).write_text("")
     with pytest.raises(WorkloadError, match="6_final.spef"):
         workload.routed_design(tmp_path)
+
+
+def test_warning_while_reading_the_design_fails():
+    report = "[WARNING ORD-0001] net n1 in the SPEF file is not in the design\n" + text("workload_power.log")
+    with pytest.raises(WorkloadError, match="before its reports"):
+        workload.power_results(report)
