@@ -24,3 +24,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 export OR_SEED = 1
+
+# Map pq_ctrl_gate's OPENROAD_CLKGATE onto the kit's sky130_fd_sc_hd__dlclkp. Without the define the
+# platform's map file makes it a plain wire.
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE

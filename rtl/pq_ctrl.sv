@@ -9,6 +9,7 @@ module pq_ctrl #(
     parameter int         LOCK_CYCLES     = 32,
     parameter int         LOCK_TIMEOUT    = 4096,
     parameter int         DECISION_CYCLES = 8,
+    parameter int         CAL_FIRST_WAIT  = 5700,
     parameter int         CAL_WAIT        = 32,
     parameter int         CAL_PERIODS     = 256,
     parameter int         CAL_TIMEOUT     = 8191,
@@ -44,8 +45,9 @@ module pq_ctrl #(
     output logic       iq_fail
 );
 
-    localparam int BIAS_BITS = $clog2(BIAS_CYCLES + 1);
-    localparam int WAIT_BITS = $clog2(CAL_WAIT + 1);
+    localparam int LONGEST    = (BIAS_CYCLES > CAL_FIRST_WAIT) ? BIAS_CYCLES : CAL_FIRST_WAIT;
+    localparam int TIMER_BITS = $clog2(((LONGEST > CAL_WAIT) ? LONGEST : CAL_WAIT) + 1);
+    localparam int LEVELS     = 6;
 
     // Pump code of the nominal bandwidth, held until a calibration sets it
     localparam logic [5:0] ICP_NOMINAL = 6'd32;
@@ -59,19 +61,15 @@ module pq_ctrl #(
 
     logic [1:0]           reset_sync;
     logic                 reset_n;
-    logic                 fb8_fall;
     logic                 iqcmp_fall;
-    logic                 fb8_sync;
-    logic                 fb8_last;
     logic                 iqcmp_sync;
     logic [1:0]           refok_sync;
     logic [1:0]           lockwin_sync;
-    logic                 fb8_rise;
     logic                 refok_ok;
 
     state_t               state;
     state_t               state_next;
-    logic [BIAS_BITS-1:0] bias_timer;
+    logic [TIMER_BITS-1:0] timer;
     logic                 restart;
     logic                 band_start;
     logic                 locked_last;
@@ -82,7 +80,7 @@ module pq_ctrl #(
     logic                 search_request;
     logic                 count_run;
     logic                 count_done;
-    logic [8:0]           count;
+    logic [13:0]          count;
     logic                 band_count_run;
     logic                 band_done;
     logic                 retune;
@@ -97,15 +95,12 @@ module pq_ctrl #(
     logic                 bw_fail;
     logic                 law_measured;
     cal_phase_t           cal_phase;
-    logic [1:0]           cal_index;
-    logic [WAIT_BITS-1:0] cal_timer;
+    logic [2:0]           cal_index;
+    logic                 bias_settled;
+    logic                 wait_over;
     logic                 cal_restart;
     logic                 cal_count_run;
     logic                 cal_count_done;
-    logic [13:0]          cal_count;
-    logic [14:0]          count_mid;
-    logic [13:0]          count_high;
-    logic [13:0]          count_low;
     logic                 command_issued;
     logic                 law_start;
     logic                 code_start;
@@ -115,6 +110,7 @@ module pq_ctrl #(
     logic [5:0]           arith_code;
     logic                 code_fail;
     logic                 command_done;
+    logic                 count_run_cal;
 
     // Release reset on the clock
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -126,37 +122,29 @@ module pq_ctrl #(
 
     assign reset_n = reset_sync[1];
 
-    // Capture fb8 and iqcmp on the falling edge. In lock both move within a few hundred ps of
-    // the rising edge, so they are sampled half a cycle away and the half-cycle path to the
-    // next rising edge is timed.
+    // Capture iqcmp on the falling edge. In lock it moves within a few hundred ps of the rising
+    // edge, so it is sampled half a cycle away and the half-cycle path to the next rising edge
+    // is timed. The counter samples fb8 on both edges.
     always_ff @(negedge ref_clk or negedge reset_n) begin
-        if (!reset_n) begin
-            fb8_fall   <= 1'b0;
+        if (!reset_n)
             iqcmp_fall <= 1'b0;
-        end else begin
-            fb8_fall   <= fb8;
+        else
             iqcmp_fall <= iqcmp;
-        end
     end
 
     // Synchronise the status pins
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
-            fb8_sync     <= 1'b0;
-            fb8_last     <= 1'b0;
             iqcmp_sync   <= 1'b0;
             refok_sync   <= 2'b00;
             lockwin_sync <= 2'b11;
         end else begin
-            fb8_sync     <= fb8_fall;
-            fb8_last     <= fb8_sync;
             iqcmp_sync   <= iqcmp_fall;
             refok_sync   <= {refok_sync[0], refok};
             lockwin_sync <= {lockwin_sync[0], lockwin};
         end
     end
 
-    assign fb8_rise = fb8_sync && !fb8_last;
     assign refok_ok = refok_sync[1];
 
     // Choose the next state
@@ -168,9 +156,9 @@ module pq_ctrl #(
 
         case (state)
             BIAS:
-                if (bias_timer == BIAS_CYCLES - 1 && bypass)
+                if (timer == TIMER_BITS'(BIAS_CYCLES - 1) && bypass)
                     state_next = SEARCH;
-                else if (bias_timer == BIAS_CYCLES - 1)
+                else if (timer == TIMER_BITS'(BIAS_CYCLES - 1))
                     state_next = CAL;
 
             CAL:
@@ -219,7 +207,6 @@ module pq_ctrl #(
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
             state       <= BIAS;
-            bias_timer  <= '0;
             vc_hold     <= 1'b1;
             cp_en       <= 1'b0;
             div_rst     <= 1'b1;
@@ -232,29 +219,38 @@ module pq_ctrl #(
             div_rst     <= state_next == BIAS;
             locked_last <= locked;
             icp         <= bypass ? forced_code : code_next;
-
-            if (state == BIAS)
-                bias_timer <= bias_timer + 1'b1;
         end
     end
 
     // Hold each calibration level, then count. A new N or a reference stop restarts the counts
     // from the first level, and a time-out ends them early with a count of 0, which fails the
-    // law. The law is taken once the arithmetic is free, since a code started before a restart
-    // can still be running.
+    // law. The first level after reset is held for CAL_FIRST_WAIT, until the core's bias lines
+    // have settled, and every later one for CAL_WAIT. The law is taken once the arithmetic is
+    // free, since a code started before a restart can still be running.
     assign cal_restart   = cal_phase != CAL_LAW && (n_changed || !refok_ok);
     assign cal_count_run = state == CAL && cal_phase == CAL_COUNT && !cal_restart;
+    assign wait_over     = (cal_index == 3'd0 && !bias_settled) ? timer == TIMER_BITS'(CAL_FIRST_WAIT)
+                                                                : timer == TIMER_BITS'(CAL_WAIT);
     assign law_start     = state == CAL && cal_phase == CAL_LAW && !command_issued && !arith_busy;
     assign code_start    = state == CODE && !command_issued && !arith_busy;
+
+    // Time the bias wait and the hold at each level
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            timer <= '0;
+        else if (state == BIAS && state_next == BIAS)
+            timer <= timer + 1'b1;
+        else if (state != CAL || cal_restart || cal_phase != CAL_SETTLE || wait_over)
+            timer <= '0;
+        else
+            timer <= timer + 1'b1;
+    end
 
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
             cal_phase       <= CAL_SETTLE;
-            cal_index       <= 2'd0;
-            cal_timer       <= '0;
-            count_mid       <= '0;
-            count_high      <= '0;
-            count_low       <= '0;
+            cal_index       <= 3'd0;
+            bias_settled    <= 1'b0;
             command_issued  <= 1'b0;
             law_measured    <= 1'b0;
             bw_fail         <= 1'b0;
@@ -268,32 +264,21 @@ module pq_ctrl #(
 
             if (state != CAL || cal_restart) begin
                 cal_phase <= CAL_SETTLE;
-                cal_index <= 2'd0;
-                cal_timer <= '0;
+                cal_index <= 3'd0;
             end else begin
                 case (cal_phase)
                     CAL_SETTLE:
-                        if (cal_timer == CAL_WAIT) begin
-                            cal_phase <= CAL_COUNT;
-                            cal_timer <= '0;
-                        end else begin
-                            cal_timer <= cal_timer + 1'b1;
+                        if (wait_over) begin
+                            cal_phase    <= CAL_COUNT;
+                            bias_settled <= 1'b1;
                         end
 
                     CAL_COUNT:
-                        // Keep the two vmid counts as their sum. A zero count clears the sum, so
-                        // the law fails on it as on any other zero count.
                         if (cal_count_done) begin
-                            case (cal_index)
-                                2'd0:    count_mid  <= 15'(cal_count);
-                                2'd1:    count_high <= cal_count;
-                                2'd2:    count_low  <= cal_count;
-                                default: count_mid  <= (cal_count == 14'd0) ? 15'd0 : count_mid + 15'(cal_count);
-                            endcase
-                            if (cal_count == 14'd0 || cal_index == 2'd3) begin
+                            if (count == 14'd0 || cal_index == 3'(LEVELS - 1)) begin
                                 cal_phase <= CAL_LAW;
                             end else begin
-                                cal_index <= cal_index + 2'd1;
+                                cal_index <= cal_index + 3'd1;
                                 cal_phase <= CAL_SETTLE;
                             end
                         end
@@ -315,12 +300,14 @@ module pq_ctrl #(
                 bw_fail         <= code_fail;
             end
 
-            // Hold the level one cycle behind the index, which the settle wait allows for
+            // Step the levels as vmid, vcalh, vcall, vcall, vcalh, vmid, so that a drift that is
+            // linear in time cancels in the slope as well as in the curvature. The level follows
+            // the index one cycle later, which the hold allows for.
             if (state == CAL) begin
                 case (cal_index)
-                    2'd1:    lev <= LEVEL_VCALH;
-                    2'd2:    lev <= LEVEL_VCALL;
-                    default: lev <= LEVEL_VMID;
+                    3'd1, 3'd4: lev <= LEVEL_VCALH;
+                    3'd2, 3'd3: lev <= LEVEL_VCALL;
+                    default:    lev <= LEVEL_VMID;
                 endcase
             end else begin
                 lev <= LEVEL_VMID;
@@ -328,48 +315,42 @@ module pq_ctrl #(
         end
     end
 
-    pq_ctrl_calcount #(
-        .PERIODS (CAL_PERIODS),
-        .TIMEOUT (CAL_TIMEOUT)
-    ) cal_counter (
+    pq_ctrl_bwcal arithmetic (
+        .clk        (ref_clk),
+        .reset_n    (reset_n),
+        .accumulate (cal_count_done),
+        .level      (cal_index),
+        .count      (count),
+        .start_law  (law_start),
+        .start_code (code_start),
+        .band       (band),
+        .band_count (chosen_count),
+        .busy       (arith_busy),
+        .done       (arith_done),
+        .law_fail   (law_fail),
+        .code       (arith_code),
+        .code_fail  (code_fail)
+    );
+
+    // Share the counter between the calibration's counts, band search and tracking. It is never
+    // gated, so every count starts from a cleared counter and samples fb8 as it is.
+    assign count_run_cal  = state == CAL;
+    assign count_run      = (state == SEARCH) ? band_count_run : (state == TRACK) || cal_count_run;
+    assign cal_count_done = count_done && count_run_cal;
+
+    pq_ctrl_count #(
+        .BAND_PERIODS (16),
+        .BAND_TIMEOUT (COUNT_TIMEOUT),
+        .CAL_PERIODS  (CAL_PERIODS),
+        .CAL_TIMEOUT  (CAL_TIMEOUT)
+    ) counter (
         .clk     (ref_clk),
         .reset_n (reset_n),
         .fb8     (fb8),
-        .run     (cal_count_run),
-        .done    (cal_count_done),
-        .count   (cal_count)
-    );
-
-    pq_ctrl_bwcal arithmetic (
-        .clk             (ref_clk),
-        .reset_n         (reset_n),
-        .start_law       (law_start),
-        .start_code      (code_start),
-        .count_mid       (count_mid),
-        .count_high      (count_high),
-        .count_low       (count_low),
-        .band            (band),
-        .band_count      (chosen_count),
-        .busy            (arith_busy),
-        .done            (arith_done),
-        .law_fail        (law_fail),
-        .code            (arith_code),
-        .code_fail       (code_fail)
-    );
-
-    // Share the counter between band search and tracking
-    assign count_run = (state == SEARCH) ? band_count_run : (state == TRACK);
-
-    pq_ctrl_count #(
-        .PERIODS (16),
-        .TIMEOUT (COUNT_TIMEOUT)
-    ) counter (
-        .clk      (ref_clk),
-        .reset_n  (reset_n),
-        .run      (count_run),
-        .fb8_rise (fb8_rise),
-        .done     (count_done),
-        .count    (count)
+        .run     (count_run),
+        .halves  (count_run_cal),
+        .done    (count_done),
+        .count   (count)
     );
 
     pq_ctrl_band #(
@@ -382,7 +363,7 @@ module pq_ctrl #(
         .start        (band_start),
         .park         (state_next == CAL),
         .count_done   (count_done && state == SEARCH),
-        .count        (count),
+        .count        (count[8:0]),
         .band         (band),
         .chosen_count (chosen_count),
         .count_run    (band_count_run),
@@ -400,8 +381,8 @@ module pq_ctrl #(
         .reset_n    (reset_n),
         .enable     (state == TRACK),
         .lockwin    (lockwin_sync[1]),
-        .count_done (count_done),
-        .count      (count),
+        .count_done (count_done && state == TRACK),
+        .count      (count[8:0]),
         .locked     (locked),
         .retune     (retune)
     );

@@ -33,6 +33,15 @@ module pq_ctrl_iq #(
     logic [4:0]            kept;
     logic [5:0]            trip_sum;
     logic [4:0]            mean;
+    logic                  clk_gated;
+
+    // Stop the clock while the code is frozen. Every register then holds, since idle leaves
+    // trima and trimb at the code and chop and busy low, and only start leaves idle.
+    pq_ctrl_gate gate (
+        .clk       (clk),
+        .enable    (start || state != IDLE),
+        .clk_gated (clk_gated)
+    );
 
     // Mirror trima into trimb about 16. Code 0 would need 32, so trimb stops at 31 there.
     function automatic logic [4:0] mirror(input logic [4:0] value);
@@ -55,7 +64,7 @@ module pq_ctrl_iq #(
     // latency by at least the one cycle that the capture adds. A binary search runs with chop low and then with chop
     // high, and the mean of the two trip codes is applied, because the comparator offset
     // moves them apart by the same amount in opposite directions.
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge clk_gated or negedge reset_n) begin
         if (!reset_n) begin
             state <= IDLE;
             code  <= 5'd16;

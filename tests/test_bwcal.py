@@ -1,4 +1,4 @@
-"""The bandwidth calibration's reference arithmetic, and pq_ctrl_bwcal in Icarus against it."""
+"""The bandwidth calibration's reference arithmetic, and pq_ctrl_bwcal and pq_ctrl_count in Icarus."""
 
 import math
 import random
@@ -14,14 +14,14 @@ from pigquad.spice import ROOT
 ONE = bwcal.ONE
 RATIO = bwcal.LEVEL_RATIO
 N_VALUES = range(10, 17)
-UNITS_RANGE = 128
 
 
-def law_counts(f_mid, slope, curve, n, drift=0.0):
-    """Counts of ln f = ln f_mid + slope y + curve y^2 with y = 1 at vcalh and -r at vcall."""
+def law_counts(f_mid, slope, curve, n, first_bias=0.0):
+    """Counts of ln f = ln f_mid + slope y + curve y^2 with y = 1 at vcalh and -r at vcall, the
+    first one read first_bias fast (a core still settling counts fewer half cycles)."""
     counts = bwcal.level_counts(f_mid, f_mid * math.exp(slope + curve),
                                 f_mid * math.exp(-slope * RATIO + curve * RATIO ** 2), n)
-    counts[3] = int(counts[3] * (1.0 + drift))
+    counts[0] = int(counts[0] / (1.0 + first_bias))
     return counts
 
 
@@ -30,53 +30,52 @@ def band_count(f_band, n):
     return min(511, max(1, int(16 * 8 * n * 50e6 / f_band)))
 
 
-def slope_steps(law, band_count):
-    """q, g q, y and s at the lock point of a band count, step by step as slope_at takes them."""
-    d = bwcal.saturate(bwcal.divide((band_count - bwcal.BAND_COUNT_TARGET) << (bwcal.FRACTION + 1),
-                                    band_count + bwcal.BAND_COUNT_TARGET))
-    q = bwcal.saturate(bwcal.divide(d << bwcal.FRACTION, law.b), bwcal.Q_LIMIT)
-    square = (law.g * q) >> bwcal.FRACTION
-    y = bwcal.saturate(q - ((square * q) >> bwcal.FRACTION))
-    s = bwcal.saturate(law.b + ((law.c * y) >> (bwcal.FRACTION - 1)))
-    assert s == law.slope_at(band_count)
-    return q, square, y, s
-
-
-def code_steps(law, count, band):
-    """The bend, the slope at the offset, the weighted slope, the dividend and the units less 28."""
-    offset = max(-bwcal.OFFSET_LIMIT, min(bwcal.OFFSET_LIMIT, count - bwcal.BAND_COUNT_TARGET))
-    bend = bwcal.OFFSET_LIMIT * law.s_first + offset * law.s_second
-    s = (2 * bwcal.OFFSET_LIMIT ** 2 * law.s_mid + offset * bend) >> bwcal.SPAN_SHIFT
-    slope = (s * bwcal.BAND_WEIGHT[band]) >> bwcal.WEIGHT_BITS
-    assert slope == bwcal.lock_slope(law, count, band)
-    if slope < bwcal.SLOPE_MIN:
-        return [bend, s, slope]
-    dividend = 2 * bwcal.K_TARGET + slope
-    return [bend, s, slope, dividend, units_stored(bwcal.divide(dividend, 2 * slope) - bwcal.CODE_BASE)]
-
-
-def units_stored(value):
-    """The RTL's quotient is exact below 128 units and only known to be at least 128 above, where the code clamps."""
-    return min(value, UNITS_RANGE - bwcal.CODE_BASE)
+def exact_slope(slope, curve, count, band):
+    """The band's slope at the lock point of its count on the exact law, weighted as the code is."""
+    distance = math.log(count / bwcal.BAND_COUNT_TARGET)
+    return bwcal.BAND_WEIGHT[band] / (1 << bwcal.WEIGHT_BITS) * math.sqrt(slope ** 2 + 4 * curve * distance)
 
 
 # Reference unit tests
 
+def test_level_counts_follow_the_order():
+    counts = bwcal.level_counts(650e6, 700e6, 600e6, 13)
+    print("counts", counts)
+    assert len(counts) == len(bwcal.LEVEL_ORDER) == 6
+    assert bwcal.LEVEL_ORDER == ("mid", "high", "low", "low", "high", "mid")
+    assert counts == [4096, 3803, 4437, 4437, 3803, 4096]
+
+
 def test_quadratic_law_recovers_slope_and_curvature():
-    # Ideal counts truncate to a half cycle in about 5000, so b and c come back within 2e-3
+    # Ideal counts truncate to a half cycle in about 5000, so b and c come back within 2e-4
     for n in (10, 13, 16):
-        for slope, curve in ((0.055, -0.004), (0.07, 0.0), (0.045, -0.008)):
+        for slope, curve in ((0.055, -0.004), (0.07, 0.0), (0.035, -0.001)):
             law = bwcal.Law(*law_counts(650e6, slope, curve, n))
-            print(f"n {n} b {law.b / ONE:.5f} (set {slope}) c {law.c / ONE:.5f} (set {curve})")
-            assert law.b / ONE == pytest.approx(slope, abs=2e-3)
-            assert law.c / ONE == pytest.approx(curve, abs=2e-3)
+            print(f"n {n} b {law.b:.5f} (set {slope}) c {law.c:.5f} (set {curve})")
+            assert law.b == pytest.approx(slope, abs=2e-4)
+            assert law.c == pytest.approx(curve, abs=2e-4)
             assert not law.fail
+
+
+def test_multiply_and_divide_round_as_the_shift_and_add_steps():
+    assert bwcal.multiply(-7, 3, 2) == -6
+    assert bwcal.multiply(7, 3, 2) == 5
+    assert bwcal.multiply(5, -3, 3, signed=True) == -2
+    with pytest.raises(ValueError):
+        bwcal.multiply(5, -3, 2, signed=True)
+    with pytest.raises(ValueError):
+        bwcal.multiply(5, 4, 2)
+    assert bwcal.divide(7 << 4, 8, 4) == 14
+    assert bwcal.divide(8 << 4, 8, 4) is None
+    assert bwcal.divide(100, -3, 4) is None
+    with pytest.raises(ValueError):
+        bwcal.divide(-1, 8, 4)
 
 
 def test_code_falls_as_slope_rises():
     codes = []
-    for slope in (0.035, 0.045, 0.055, 0.065, 0.075):
-        law = bwcal.Law(*law_counts(650e6, slope, -0.004, 13))
+    for slope in (0.03, 0.035, 0.045, 0.055, 0.065, 0.075):
+        law = bwcal.Law(*law_counts(650e6, slope, -0.001, 13))
         code, fail = bwcal.pump_code(law, 128, 4)
         assert not fail
         codes.append(code)
@@ -84,71 +83,148 @@ def test_code_falls_as_slope_rises():
     assert all(later < earlier for earlier, later in zip(codes, codes[1:]))
 
 
+def test_code_meets_the_constant():
+    # 28 + code = K / (s w) within half a unit, in a band of low and of high weight
+    for band in (0, 4, 7):
+        for slope in (0.03, 0.04, 0.06):
+            law = bwcal.Law(*law_counts(650e6, slope, 0.0, 16))
+            code, fail = bwcal.pump_code(law, 128, band)
+            units = bwcal.K_TARGET / (slope * bwcal.BAND_WEIGHT[band] / (1 << bwcal.WEIGHT_BITS))
+            print(f"band {band} slope {slope} code {code} units {units:.2f}")
+            assert not fail
+            assert abs(bwcal.CODE_BASE + code - units) <= 0.55
+
+
+def test_lock_slope_follows_the_count_and_the_band():
+    law = bwcal.Law(*law_counts(650e6, 0.05, -0.002, 13))
+    below, above = bwcal.lock_slope(law, 120, 4), bwcal.lock_slope(law, 136, 4)
+    print("lock slopes", below, above, bwcal.lock_slope(law, 128, 0), bwcal.lock_slope(law, 128, 7))
+    # A slower band (count above 128) locks higher up the falling law
+    assert below / ONE == pytest.approx(exact_slope(0.05, -0.002, 120, 4), rel=5e-3)
+    assert above / ONE == pytest.approx(exact_slope(0.05, -0.002, 136, 4), rel=5e-3)
+    assert bwcal.lock_slope(law, 128, 0) < bwcal.lock_slope(law, 128, 4) < bwcal.lock_slope(law, 128, 7)
+
+
 def test_flat_and_negative_laws_fail():
-    for counts in ([4000, 4000, 4000, 4000], law_counts(650e6, -0.05, 0.0, 13)):
+    for counts in ([4000] * 6, law_counts(650e6, -0.05, 0.0, 13)):
         law = bwcal.Law(*counts)
         assert law.fail
         assert bwcal.pump_code(law, 128, 4) == (bwcal.CODE_MAX, True)
+        assert bwcal.lock_slope(law, 128, 4) == 0
+
+
+def test_steep_and_shallow_laws_clamp():
+    assert bwcal.pump_code(bwcal.Law(*law_counts(650e6, 0.12, 0.0, 13)), 128, 7) == (0, True)
+    assert bwcal.pump_code(bwcal.Law(*law_counts(650e6, 0.015, 0.0, 13)), 128, 0) == (bwcal.CODE_MAX, True)
 
 
 @pytest.mark.parametrize("counts", [
-    [0, 4000, 4000, 4000],
-    [4000, 4000, 4000, 1 << bwcal.COUNT_BITS],
-    [4000, -3, 4000, 4000],
+    [0, 4000, 4000, 4000, 4000, 4000],
+    [4000, 4000, 4000, 4000, 4000, 1 << bwcal.COUNT_BITS],
+    [4000, -3, 4000, 4000, 4000, 4000],
+    [4000, 4000, 4000, 4000],
 ])
 def test_garbled_counts_raise(counts):
     with pytest.raises(ValueError):
         bwcal.Law(*counts)
 
 
-def test_divide_truncates_toward_zero():
-    assert bwcal.divide(7, 2) == 3
-    assert bwcal.divide(-7, 2) == -3
-    assert bwcal.divide(7, -2) == -3
-    with pytest.raises(ZeroDivisionError):
-        bwcal.divide(1, 0)
+def realistic_laws(seed, total):
+    """Laws as the plan gives them: slopes 0.05 to 0.08 of ln f a level step, falling up to 20 %
+    across the tuning window (plus and minus 2.25 level steps), N 10 to 16, every band, band
+    counts within 8 of 128."""
+    chooser = random.Random(seed)
+    for _ in range(total):
+        slope = chooser.uniform(0.05, 0.08)
+        curve = -chooser.uniform(0.0, 0.20) * slope / 9.0
+        yield (chooser.uniform(500e6, 820e6), slope, curve, chooser.choice(N_VALUES), chooser.randrange(8),
+               bwcal.BAND_COUNT_TARGET + chooser.randint(-bwcal.OFFSET_LIMIT, bwcal.OFFSET_LIMIT))
 
 
-# Vectors for the RTL
+def float_slope(counts, count, band):
+    """The slope that the same counts give in exact floating-point math."""
+    sums = {level: 0 for level in bwcal.LEVEL_ORDER}
+    for level, value in zip(bwcal.LEVEL_ORDER, counts):
+        sums[level] += value
+    u_high, u_low = math.log(sums["mid"] / sums["high"]), math.log(sums["mid"] / sums["low"])
+    curve = (u_high + u_low / RATIO) / (1 + RATIO)
+    return exact_slope(u_high - curve, curve, count, band)
+
+
+def test_integer_slope_against_exact_math():
+    # The arithmetic's own error, against exact math on the same counts, and the whole error
+    # against the exact law, which adds the counts' truncation to a half cycle
+    arithmetic, whole = [], []
+    for f_mid, slope, curve, n, band, count in realistic_laws(11, 4000):
+        counts = law_counts(f_mid, slope, curve, n)
+        found = bwcal.lock_slope(bwcal.Law(*counts), count, band) / ONE
+        arithmetic.append(found / float_slope(counts, count, band) - 1.0)
+        whole.append(found / exact_slope(slope, curve, count, band) - 1.0)
+    print(f"arithmetic {100 * min(arithmetic):+.3f} to {100 * max(arithmetic):+.3f} %, "
+          f"with the counts' truncation {100 * min(whole):+.3f} to {100 * max(whole):+.3f} %")
+    assert max(abs(error) for error in arithmetic) < 0.0025
+    assert max(abs(error) for error in whole) < 0.015
+
+
+def test_symmetric_order_cancels_a_linear_drift():
+    # A core drifting 0.1 % a count leaves the slope as it was
+    law = law_counts(650e6, 0.055, -0.001, 13)
+    drifted = [int(count / (1.0 + 0.001 * index)) for index, count in enumerate(law)]
+    steady = bwcal.lock_slope(bwcal.Law(*law), 136, 4)
+    moved = bwcal.lock_slope(bwcal.Law(*drifted), 136, 4)
+    print("slope steady", steady, "drifting", moved)
+    assert moved == pytest.approx(steady, rel=2e-3)
+
+
+# Vectors for the RTL: six counts, band, band count
 
 def edge_vectors():
     vectors = []
-    law = law_counts(650e6, 0.055, -0.004, 13)
+    law = law_counts(650e6, 0.055, -0.001, 13)
 
     # Every band at and around its lock count
     for band in range(8):
-        for count in (118, 128, 139):
+        for count in (118, 120, 128, 136, 139):
             vectors.append(law + [band, count])
 
     # Offsets across band search's window and past it, where the offset saturates
-    for count in (119, 120, 121, 124, 127, 129, 132, 135, 136, 137, 140):
+    for count in range(119, 138):
         vectors.append(law + [4, count])
 
     # Band counts at the ends
     for count in (0, 1, 2, 64, 255, 300, 511):
         vectors.append(law + [4, count])
 
-    # Flat law, negative slope, a law that only just passes, and a zero count
-    vectors.append([4000, 4000, 4000, 4000, 4, 128])
+    # A first count that the core's start-up residue biases 0.2 to 0.36 % fast
+    for bias in (0.002, 0.0028, 0.0036):
+        for n in (10, 16):
+            for count in (120, 128, 136):
+                vectors.append(law_counts(640e6, 0.05, -0.0015, n, bias) + [2, count])
+
+    # Flat law, negative slope, a law that only just passes or fails, and zero counts
+    vectors.append([4000] * 6 + [4, 128])
     vectors.append(law_counts(650e6, -0.05, 0.0, 13) + [4, 128])
-    vectors.append(law_counts(650e6, 0.0052, 0.0, 16) + [4, 128])
-    vectors.append(law_counts(650e6, 0.0045, 0.0, 16) + [4, 128])
-    vectors.append([0, 4000, 4000, 4000, 4, 128])
-    vectors.append([4000, 4000, 0, 4000, 4, 128])
-    vectors.append([4000, 4000, 4000, 0, 4, 128])
+    vectors.append(law_counts(650e6, 0.0053, 0.0, 16) + [4, 128])
+    vectors.append(law_counts(650e6, 0.0049, 0.0, 16) + [4, 128])
+    for where in range(6):
+        counts = list(law)
+        counts[where] = 0
+        vectors.append(counts + [4, 128])
 
     # Steep laws clamp the code at 0, shallow ones at 63
     for slope in (0.09, 0.12, 0.2):
-        vectors.append(law_counts(650e6, slope, -0.004, 13) + [7, 128])
+        vectors.append(law_counts(650e6, slope, -0.001, 13) + [7, 128])
     for slope in (0.012, 0.02, 0.025):
         vectors.append(law_counts(650e6, slope, 0.0, 13) + [0, 128])
 
-    # Strong curvature and counts at the ends of 14 bits, so g, q, y and the slopes saturate
-    for counts in ([16383, 1, 16383, 16383], [16383, 1, 16383, 1], [1, 16383, 1, 1], [8000, 2000, 16383, 8000],
-                   [8000, 3900, 9000, 8000], [8000, 3000, 16383, 8000], [5000, 4000, 5200, 5000],
-                   [2, 1, 16383, 2], [16383, 8000, 16383, 16383], [1, 1, 2, 1], [1, 2, 100, 1],
-                   [1000, 1000, 2000, 1000], [4000, 3990, 4000, 4000], [4000, 3980, 4100, 4000],
-                   [4000, 3985, 3990, 4000], [1, 3, 10, 1]):
+    # Strong curvature and counts at the ends of 14 bits, so u, g, the square's share and the
+    # units saturate
+    for counts in ([16383, 1, 16383, 16383, 1, 16383], [16383, 1, 16383, 1, 1, 1], [1, 16383, 1, 1, 16383, 1],
+                   [8000, 2000, 16383, 16383, 2000, 8000], [8000, 3900, 9000, 9000, 3900, 8000],
+                   [5000, 4000, 5200, 5200, 4000, 5000], [2, 1, 16383, 16383, 1, 2], [1, 1, 2, 2, 1, 1],
+                   [4000, 3990, 4000, 4000, 3990, 4000], [4000, 3980, 4100, 4100, 3980, 4000],
+                   [4000, 3700, 4150, 4150, 3700, 4000], [4000, 3600, 4900, 4900, 3600, 4000],
+                   [4000, 3985, 3990, 3990, 3985, 4000], [1, 3, 10, 10, 3, 1], [6000, 5300, 6010, 6010, 5300, 6000]):
         for count in (1, 120, 128, 136, 511):
             vectors.append(counts + [3, count])
     return vectors
@@ -159,88 +235,77 @@ def random_vectors(seed=7, total=300):
     vectors = []
     for _ in range(total):
         n = chooser.choice(N_VALUES)
-        f_mid = chooser.uniform(560e6, 760e6)
-        slope = chooser.uniform(0.035, 0.09)
-        curve = chooser.uniform(-0.012, 0.004)
-        drift = chooser.uniform(-0.006, 0.006)
-        counts = law_counts(f_mid, slope, curve, n, drift)
-        band = chooser.randrange(8)
+        slope = chooser.uniform(0.025, 0.09)
+        counts = law_counts(chooser.uniform(500e6, 820e6), slope, -chooser.uniform(-0.1, 0.4) * slope / 9.0, n,
+                            chooser.uniform(0.0, 0.004))
         f_band = n * 50e6 * chooser.uniform(0.92, 1.08)
-        vectors.append(counts + [band, band_count(f_band, n)])
+        vectors.append(counts + [chooser.randrange(8), band_count(f_band, n)])
     return vectors
 
 
 def reference(vector):
-    """The law, the code, and every value pq_ctrl_bwcal stores on the way as (step, side, value)."""
+    """The law, (code, fail) and the values that pq_ctrl_bwcal's steps leave, by name."""
+    counts, band, count = vector[:6], vector[6], vector[7]
     try:
-        law = bwcal.Law(*vector[:4])
+        law = bwcal.Law(*counts)
     except ValueError:
-        return None, (bwcal.CODE_MAX, True), [], []
-    count, band = vector[5], vector[4]
-    code = bwcal.pump_code(law, count, band)
-    mix = law.u_high + ((law.u_low * bwcal.RATIO_INV) >> bwcal.FRACTION)
-    law_stores = [(1, 0, law.u_high), (2, 0, law.u_low), (3, 0, mix), (4, 0, law.c), (5, 0, law.b)]
-    if law.fail:
-        return law, code, law_stores, []
-    law_stores.append((6, 0, law.g))
-    sides = []
-    for side, target in enumerate((bwcal.BAND_COUNT_TARGET - bwcal.OFFSET_LIMIT,
-                                   bwcal.BAND_COUNT_TARGET + bwcal.OFFSET_LIMIT)):
-        steps = slope_steps(law, target)
-        law_stores += [(7 + number, side, value) for number, value in enumerate(steps)]
-        sides.append(steps[-1])
-    law_stores += [(11, 1, sides[0] + sides[1]), (12, 1, law.s_first), (13, 1, law.s_second)]
-    code_stores = [(14 + number, 0, value) for number, value in enumerate(code_steps(law, count, band))]
-    return law, code, law_stores, code_stores
+        return None, (bwcal.CODE_MAX, True), []
+    # X holds B in 15 bits, which a failing negative slope wraps
+    stores = [("u_high", law.u_high), ("u_low", law.u_low), ("slope", law.slope % (1 << 15))]
+    if not law.fail:
+        stores += [("curve", law.curve), ("ratio", law.ratio)]
+    steps, code = bwcal.code_steps(law, count, band)
+    if steps:
+        twice_units = -1 if steps["twice_units"] is None else steps["twice_units"]
+        stores += [("term", steps["term"]), ("square", steps["square"]), ("lock_slope", steps["lock_slope"]),
+                   ("twice_units", twice_units)]
+    return law, code, stores
 
 
 def test_edge_vectors_reach_every_clamp():
     seen = set()
     for vector in edge_vectors():
-        law, (code, fail), law_stores, code_stores = reference(vector)
+        law, (code, fail), stores = reference(vector)
         if law is None:
-            seen.add("garbled")
+            seen.add("zero")
             continue
         if law.fail:
-            seen.add("negative" if law.b < 0 else "law_fail")
+            seen.add("negative" if law.slope < 0 else "law_fail")
             continue
-        offset = vector[5] - bwcal.BAND_COUNT_TARGET
-        stored = {(step, side): value for step, side, value in law_stores + code_stores}
+        steps, _ = bwcal.code_steps(law, vector[7], vector[6])
+        offset = vector[7] - bwcal.BAND_COUNT_TARGET
         seen.update(name for name, hit in (
-            ("g", abs(law.g) == bwcal.G_LIMIT),
-            ("q", any(abs(stored[7, side]) == bwcal.Q_LIMIT for side in (0, 1))),
-            ("y", any(abs(stored[9, side]) == bwcal.LIMIT for side in (0, 1))),
-            ("s", any(abs(stored[10, side]) == bwcal.LIMIT for side in (0, 1))),
-            ("s_first", abs(law.s_first) == bwcal.LIMIT), ("s_second", abs(law.s_second) == bwcal.LIMIT),
+            ("u", bwcal.U_LIMIT in (abs(law.u_high), abs(law.u_low))), ("g", abs(law.ratio) == bwcal.G_LIMIT),
+            ("correction", steps["correction"] == bwcal.CORRECTION_LIMIT),
             ("offset_low", offset < -bwcal.OFFSET_LIMIT), ("offset_high", offset > bwcal.OFFSET_LIMIT),
-            ("slope_min", stored[16, 0] < bwcal.SLOPE_MIN), ("code_0", fail and code == 0),
-            ("code_63", fail and code == bwcal.CODE_MAX and stored[16, 0] >= bwcal.SLOPE_MIN)) if hit)
+            ("units", steps["twice_units"] is None), ("code_0", fail and code == 0),
+            ("code_63", fail and code == bwcal.CODE_MAX)) if hit)
     print("clamps reached:", sorted(seen))
-    # s_first does not reach its limit from any counts, since the two slopes it spans stay apart by less
-    assert seen >= {"garbled", "negative", "law_fail", "g", "q", "y", "s", "s_second", "offset_low",
-                    "offset_high", "slope_min", "code_0", "code_63"}
+    assert seen >= {"zero", "negative", "law_fail", "u", "g", "correction", "offset_low", "offset_high", "units",
+                    "code_0", "code_63"}
+
+
+def localparams(source):
+    return {name: int(sign + value) for name, sign, value in
+            re.findall(r"localparam logic (?:signed )?\[\d+:0\]\s+(\w+)\s*=\s*(-?)\d+'s?d(\d+);", source)}
 
 
 def test_rtl_constants_follow_reference():
     source = (ROOT / "rtl" / "pq_ctrl_bwcal.sv").read_text()
-    constants = {name: int(sign + value) for name, sign, value in
-                 re.findall(r"localparam logic (?:signed )?\[\d+:0\]\s+(\w+)\s*=\s*(-?)\d+'s?d(\d+);", source)}
+    constants = localparams(source)
     expected = {
-        "LIMIT": bwcal.LIMIT, "G_LIMIT": bwcal.G_LIMIT, "Q_LIMIT": bwcal.Q_LIMIT, "SLOPE_MIN": bwcal.SLOPE_MIN,
-        "K_TWICE": 2 * bwcal.K_TARGET, "RATIO_INV": bwcal.RATIO_INV, "SPAN_INV": bwcal.SPAN_INV,
-        "D_BELOW": band_distance(-bwcal.OFFSET_LIMIT), "D_ABOVE": band_distance(bwcal.OFFSET_LIMIT),
-        "CODE_BASE": bwcal.CODE_BASE, "CODE_MAX": bwcal.CODE_MAX,
+        "U_LIMIT": bwcal.U_LIMIT, "G_LIMIT": bwcal.G_LIMIT, "CORRECTION_LIMIT": bwcal.CORRECTION_LIMIT,
+        "SLOPE_MIN": bwcal.SLOPE_MIN, "RATIO_EXCESS": bwcal.RATIO_EXCESS, "SQUARE_EXCESS": bwcal.SQUARE_EXCESS,
+        "UNITS_OFFSET": bwcal.UNITS_OFFSET, "CODE_MAX": bwcal.CODE_MAX,
     }
     print("constants", constants)
     assert constants == expected
-    weights = [int(value) for value in re.findall(r"3'd\d:\s+band_weight = 16'sd(\d+);|default: band_weight = 16'sd(\d+);",
-                                                  source) for value in value if value]
-    assert weights == list(bwcal.BAND_WEIGHT)
-
-
-def band_distance(offset):
-    count = bwcal.BAND_COUNT_TARGET + offset
-    return bwcal.divide(offset << (bwcal.FRACTION + 1), count + bwcal.BAND_COUNT_TARGET)
+    table = re.findall(r"(-?)5'sd(\d+):\s+distance = (-?)13'sd(\d+);", source)
+    distances = {int(sign + offset): int(value_sign + value) for sign, offset, value_sign, value in table}
+    distances[0] = int(re.search(r"default: distance = (-?)13'sd(\d+);", source).group(2))
+    assert [distances[offset] for offset in range(-bwcal.OFFSET_LIMIT, bwcal.OFFSET_LIMIT + 1)] == list(bwcal.DISTANCE)
+    dividends = [int(value) for value in re.findall(r"(?:3'd\d|default):\s+dividend = 19'd(\d+);", source)]
+    assert dividends == list(bwcal.DIVIDEND)
 
 
 # RTL against the reference
@@ -255,7 +320,8 @@ def rtl_lines(tmp_path_factory):
     path = folder / "vectors.txt"
     path.write_text("".join(" ".join(str(value) for value in vector) + "\n" for vector in vectors))
     image = folder / "bwcal_test.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "bwcal_test", "-o", str(image), str(ROOT / "rtl" / "pq_ctrl_bwcal.sv"),
+    subprocess.run(["iverilog", "-g2012", "-s", "bwcal_test", "-o", str(image),
+                    str(ROOT / "rtl" / "pq_ctrl_bwcal.sv"), str(ROOT / "rtl" / "pq_ctrl_gate.sv"),
                     str(ROOT / "tests" / "logic" / "bwcal_test.sv")], check=True)
     result = subprocess.run(["vvp", "-n", str(image), f"+vectors={path}"], check=True, capture_output=True, text=True)
     lines = result.stdout.splitlines()
@@ -267,60 +333,60 @@ def test_rtl_matches_reference(rtl_lines):
     vectors, lines = rtl_lines
     assert f"vectors = {len(vectors)}" in lines
     assert "stray_starts = 0" in lines
-    assert "bwcal_test: after reset law_fail 1 code 32 busy 0" in lines
+    assert "bwcal_test: after reset busy 0 done 0" in lines
     laws, codes, stores = {}, {}, {}
     for line in lines:
         fields = line.split()
-        if fields and fields[0] in ("law", "code", "store"):
+        if fields and fields[0] in ("law", "code"):
             values = [int(field) for field in fields[1:]]
-            if fields[0] == "law":
-                laws[values[0]] = values[1:]
-            elif fields[0] == "code":
-                codes[values[0]] = values[1:]
-            else:
-                step, side, value = values[1:]
-                stores.setdefault(values[0], []).append((step, side, units_stored(value) if step == 18 else value))
+            (laws if fields[0] == "law" else codes)[values[0]] = values[1:]
+        elif fields and fields[0] == "store":
+            stores.setdefault(int(fields[1]), []).append((fields[2], int(fields[3])))
     assert len(laws) == len(codes) == len(vectors)
 
     mismatches = []
-    law_cycles = []
-    code_cycles = []
+    law_cycles, code_cycles = [], []
     for index, vector in enumerate(vectors):
-        law, (code, fail), law_stores, code_stores = reference(vector)
-        law_fail, s_mid, s_first, s_second, law_taken, law_done = laws[index]
+        law, (code, fail), expected = reference(vector)
+        law_fail, law_taken, law_done = laws[index]
         rtl_code, rtl_fail, code_taken, code_done = codes[index]
         if not (law_done and code_done):
             mismatches.append((index, "no done"))
             continue
-        if law is None:
-            if law_fail != 1:
-                mismatches.append((index, "garbled law passed"))
-        else:
+        if law_fail != int(law is None or law.fail):
+            mismatches.append((index, "law_fail", law_fail))
+        if law is not None:
             law_cycles.append(law_taken)
-            expected = [int(law.fail), law.s_mid, law.s_first, law.s_second]
-            if [law_fail, s_mid, s_first, s_second] != expected:
-                mismatches.append((index, "law", [law_fail, s_mid, s_first, s_second], expected))
-        if code_stores:
-            code_cycles.append(code_taken)
-        if stores.get(index, []) != law_stores + code_stores:
-            mismatches.append((index, "stores", stores.get(index, []), law_stores + code_stores))
+            if not law.fail:
+                code_cycles.append(code_taken)
+            if stores.get(index, []) != expected:
+                mismatches.append((index, "stores", stores.get(index, []), expected))
         if [rtl_code, rtl_fail] != [code, int(fail)]:
             mismatches.append((index, "code", [rtl_code, rtl_fail], [code, int(fail)]))
     print(f"{len(vectors)} vectors, law {min(law_cycles)} to {max(law_cycles)} cycles, "
           f"code {min(code_cycles)} to {max(code_cycles)} cycles")
     assert not mismatches, mismatches[:5]
+    assert max(code_cycles) <= 70
 
 
-# Calibration counter
+def test_arithmetic_clock_stops_when_idle(rtl_lines):
+    _, lines = rtl_lines
+    assert "idle_edges = 0" in lines
+    gated, total = next([int(value) for value in line.split()[2:]] for line in lines if line.startswith("gated_share"))
+    print(f"gated clock ran {gated} of {total} cycles")
+    assert 0 < gated < total
+
+
+# Shared counter
 
 @pytest.fixture(scope="module")
 def counter_lines(tmp_path_factory):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
-    image = tmp_path_factory.mktemp("calcount") / "calcount_test.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "calcount_test", "-o", str(image),
-                    str(ROOT / "rtl" / "pq_ctrl_calcount.sv"), str(ROOT / "tests" / "logic" / "calcount_test.sv")],
+    image = tmp_path_factory.mktemp("count") / "count_test.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "count_test", "-o", str(image),
+                    str(ROOT / "rtl" / "pq_ctrl_count.sv"), str(ROOT / "tests" / "logic" / "count_test.sv")],
                    check=True)
     result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
     return result.stdout.splitlines()
@@ -343,3 +409,26 @@ def test_counter_time_out_reads_zero(counter_lines):
     value, taken = int(stopped[0][1]), int(stopped[0][2])
     assert value == 0
     assert 8191 <= taken <= 8195
+
+
+def test_band_counts_run_back_to_back(counter_lines):
+    # Each window is 16 fb8 periods in whole cycles, and no edge is lost between windows
+    windows = {}
+    for line in counter_lines:
+        if line.startswith("band "):
+            period, _, value = line.split()[1:]
+            windows.setdefault(float(period), []).append(int(value))
+    assert len(windows) == 6
+    for period, values in windows.items():
+        ideal = 16 * period / 20.0
+        print(f"fb8 period {period} ns: counts {values} (ideal {ideal:.2f})")
+        assert len(values) == 6
+        assert all(abs(value - ideal) < 1.0 for value in values)
+        assert abs(sum(values[1:]) - 5 * ideal) < 1.0
+
+
+def test_band_count_time_out_reads_slowest(counter_lines):
+    stopped = [line.split() for line in counter_lines if line.startswith("band_stopped ")]
+    assert len(stopped) == 1
+    assert int(stopped[0][1]) == 511
+    assert 320 <= int(stopped[0][2]) <= 323

@@ -6,13 +6,13 @@ module bwcal_test;
 
     localparam int WAIT_LIMIT = 2000;
 
-    logic        clk     = 1'b0;
-    logic        reset_n = 1'b0;
+    logic        clk        = 1'b0;
+    logic        reset_n    = 1'b0;
+    logic        accumulate = 1'b0;
+    logic [2:0]  level      = '0;
+    logic [13:0] count      = '0;
     logic        start_law  = 1'b0;
     logic        start_code = 1'b0;
-    logic [14:0] count_mid  = '0;
-    logic [13:0] count_high = '0;
-    logic [13:0] count_low  = '0;
     logic [2:0]  band       = '0;
     logic [8:0]  band_count = '0;
 
@@ -23,32 +23,64 @@ module bwcal_test;
     wire        code_fail;
 
     pq_ctrl_bwcal dut (
-        .clk             (clk),
-        .reset_n         (reset_n),
-        .start_law       (start_law),
-        .start_code      (start_code),
-        .count_mid       (count_mid),
-        .count_high      (count_high),
-        .count_low       (count_low),
-        .band            (band),
-        .band_count      (band_count),
-        .busy            (busy),
-        .done            (done),
-        .law_fail        (law_fail),
-        .code            (code),
-        .code_fail       (code_fail)
+        .clk        (clk),
+        .reset_n    (reset_n),
+        .accumulate (accumulate),
+        .level      (level),
+        .count      (count),
+        .start_law  (start_law),
+        .start_code (start_code),
+        .band       (band),
+        .band_count (band_count),
+        .busy       (busy),
+        .done       (done),
+        .law_fail   (law_fail),
+        .code       (code),
+        .code_fail  (code_fail)
     );
 
     always #10 clk = ~clk;
 
-    // Print every value a step stores, with its step number and side, as pq_ctrl_bwcal numbers them
-    localparam logic [1:0] PHASE_STORE = 2'd2;
+    // pq_ctrl_bwcal's step encoding, for the monitor
+    localparam int STEP_U_HIGH       = 4;
+    localparam int STEP_U_LOW        = 8;
+    localparam int STEP_SLOPE        = 11;
+    localparam int STEP_CURVE        = 14;
+    localparam int STEP_RATIO        = 16;
+    localparam int STEP_TERM         = 18;
+    localparam int STEP_SQUARE       = 19;
+    localparam int STEP_LOCK_SLOPE   = 22;
+    localparam int STEP_DIVIDE_UNITS = 24;
 
-    int index = 0;
+    // Print the value that each step leaves, when the step has ended, as bwcal.py names it
+    int index       = 0;
+    int step_seen   = 0;
+    int gated_edges = 0;
+    int clock_edges = 0;
 
-    always @(posedge clk) begin
-        if (dut.step != 0 && dut.phase == PHASE_STORE)
-            $display("store %0d %0d %0d %0d", index, dut.step, dut.upper_side, dut.result);
+    always @(posedge clk)
+        clock_edges++;
+
+    always @(posedge dut.clk_gated)
+        gated_edges++;
+
+    always @(negedge clk) begin
+        if (int'(dut.step) != step_seen) begin
+            case (step_seen)
+                STEP_U_HIGH:       $display("store %0d u_high %0d", index, $signed(dut.y));
+                STEP_U_LOW:        $display("store %0d u_low %0d", index, $signed(dut.z));
+                STEP_SLOPE:        $display("store %0d slope %0d", index, $signed({1'b0, dut.x}));
+                STEP_CURVE:        $display("store %0d curve %0d", index,
+                                            dut.negative ? -$signed({1'b0, dut.a}) : $signed({1'b0, dut.a}));
+                STEP_RATIO:        $display("store %0d ratio %0d", index, $signed(dut.y));
+                STEP_TERM:         $display("store %0d term %0d", index, $signed(dut.z));
+                STEP_SQUARE:       $display("store %0d square %0d", index, {dut.a, dut.q});
+                STEP_LOCK_SLOPE:   $display("store %0d lock_slope %0d", index, $signed(dut.z));
+                STEP_DIVIDE_UNITS: $display("store %0d twice_units %0d", index, dut.overflow ? -1 : int'(dut.q[7:0]));
+                default: ;
+            endcase
+            step_seen = int'(dut.step);
+        end
     end
 
     int stray_starts = 0;
@@ -80,13 +112,26 @@ module bwcal_test;
         end
     endtask
 
+    // Add one count to its level's sum, as the counter's done does
+    task automatic add_count(input int where, input int value);
+        @(negedge clk);
+        accumulate = 1'b1;
+        level      = where[2:0];
+        count      = value[13:0];
+        @(negedge clk);
+        accumulate = 1'b0;
+        repeat (2) @(negedge clk);
+    endtask
+
     initial begin
         string path;
         int    file;
         int    fields;
         int    law_cycles;
         int    code_cycles;
-        int    values[6];
+        int    values[8];
+        int    idle_start;
+        int    idle_edges;
 
         if (!$value$plusargs("vectors=%s", path)) begin
             $display("bwcal_test: no +vectors= file");
@@ -101,26 +146,29 @@ module bwcal_test;
         repeat (3) @(negedge clk);
         reset_n = 1'b1;
         repeat (2) @(negedge clk);
-        $display("bwcal_test: after reset law_fail %0b code %0d busy %0b", law_fail, code, busy);
+        $display("bwcal_test: after reset busy %0b done %0b", busy, done);
+
+        // The gated clock stops while the arithmetic is idle
+        idle_start = gated_edges;
+        repeat (50) @(negedge clk);
+        idle_edges = gated_edges - idle_start;
+        $display("idle_edges = %0d", idle_edges);
 
         while (!$feof(file)) begin
-            fields = $fscanf(file, "%d %d %d %d %d %d\n", values[0], values[1], values[2], values[3],
-                             values[4], values[5]);
-            if (fields != 6)
+            fields = $fscanf(file, "%d %d %d %d %d %d %d %d\n", values[0], values[1], values[2], values[3],
+                             values[4], values[5], values[6], values[7]);
+            if (fields != 8)
                 break;
 
-            // Run the law on the four counts
-            // Sum the vmid counts as pq_ctrl does, where a zero count clears the sum
-            count_mid  = (values[0] == 0 || values[3] == 0) ? 15'd0 : 15'(values[0] + values[3]);
-            count_high = values[1];
-            count_low  = values[2];
+            // Sum the six counts in level order, then run the law on them
+            for (int k = 0; k < 6; k++)
+                add_count(k, values[k]);
             run_command(1'b1, law_cycles);
-            $display("law %0d %0b %0d %0d %0d %0d %0b", index, law_fail, dut.s_mid, dut.s_first,
-                     dut.s_second, law_cycles, done);
+            $display("law %0d %0b %0d %0b", index, law_fail, law_cycles, done);
 
             // Run the code for the band and its count
-            band       = values[4];
-            band_count = values[5];
+            band       = values[6];
+            band_count = values[7];
             run_command(1'b0, code_cycles);
             $display("code %0d %0d %0b %0d %0b", index, code, code_fail, code_cycles, done);
             index++;
@@ -129,6 +177,7 @@ module bwcal_test;
 
         $display("stray_starts = %0d", stray_starts);
         $display("vectors = %0d", index);
+        $display("gated_share = %0d %0d", gated_edges, clock_edges);
         $finish;
     end
 

@@ -8,6 +8,9 @@ module ctrl_unit;
     localparam int  DECISION_CYCLES = 4;
     localparam int  LOCK_TIMEOUT    = 1500;
     localparam int  CAL_TIMEOUT     = 2000;
+    localparam int  CAL_FIRST_WAIT  = 300;
+    localparam int  CAL_WAIT        = 32;
+    localparam int  BIAS_CYCLES     = 16;
 
     localparam logic [2:0] ADDR_N       = 3'd0;
     localparam logic [2:0] ADDR_CONTROL = 3'd1;
@@ -54,11 +57,13 @@ module ctrl_unit;
     wire        iq_fail;
 
     pq_ctrl #(
-        .BIAS_CYCLES     (16),
+        .BIAS_CYCLES     (BIAS_CYCLES),
         .SETTLE_CYCLES   (4),
         .LOCK_TIMEOUT    (LOCK_TIMEOUT),
         .DECISION_CYCLES (DECISION_CYCLES),
         .CAL_PERIODS     (64),
+        .CAL_FIRST_WAIT  (CAL_FIRST_WAIT),
+        .CAL_WAIT        (CAL_WAIT),
         .CAL_TIMEOUT     (CAL_TIMEOUT)
     ) dut (
         .ref_clk   (ref_clk),
@@ -257,6 +262,21 @@ module ctrl_unit;
         state_seen = dut.state;
     end
 
+    // Cycles at vmid in the calibration before the first count starts
+    int first_count_cycles;
+    int vmid_cycles;
+
+    always @(posedge ref_clk) begin
+        if (dut.state != STATE_CAL) begin
+            vmid_cycles = 0;
+        end else if (dut.cal_index == 3'd0 && dut.cal_phase == 2'd0) begin
+            vmid_cycles++;
+        end else if (dut.cal_index == 3'd0 && dut.cal_phase == 2'd1 && vmid_cycles != 0) begin
+            first_count_cycles = vmid_cycles;
+            vmid_cycles = 0;
+        end
+    end
+
     task automatic clear_watch();
         cal_entries    = 0;
         code_entries   = 0;
@@ -362,7 +382,7 @@ module ctrl_unit;
         int taken;
         bit done;
         power_up(n);
-        wait_lock(6000, taken);
+        wait_lock(9000, taken);
         wait_calibrated(1000, done);
         ok = locked && done && band == expected_band(n, 1.0) && !band_fail && !dut.bw_fail &&
              p == n / 2 && s == n % 2 && trima >= 15 && trima <= 17 && !iq_fail;
@@ -590,7 +610,7 @@ module ctrl_unit;
         calibrated = icp;
         read_reg(ADDR_ICP, value);
         report("cal_levels",
-               ok && lev_path == "120" && cal_entries == 1 && code_entries == 1 && cal_pins_wrong == 0 &&
+               ok && lev_path == "1210" && cal_entries == 1 && code_entries == 1 && cal_pins_wrong == 0 &&
                value == {2'b00, icp} && icp > 6'd0 && icp < 6'd63,
                $sformatf("levels %s, %0d calibrations, %0d codes, %0d pin errors, icp %0d, ICP reads %h",
                          lev_path, cal_entries, code_entries, cal_pins_wrong, icp, value));
@@ -607,49 +627,49 @@ module ctrl_unit;
         write_reg(ADDR_CONTROL, 8'h04);
         cycles(4);
         held = !locked;
-        wait_lock(6000, taken);
+        wait_lock(9000, taken);
         done = icp == 6'd45;
         write_reg(ADDR_ICP, 8'd20);
         cycles(2);
         report("bypass_request",
-               held && done && locked && cal_entries == 1 && code_entries == 1 && lev_path == "120" &&
+               held && done && locked && cal_entries == 1 && code_entries == 1 && lev_path == "1210" &&
                icp >= calibrated - 6'd2 && icp <= calibrated + 6'd2,
                $sformatf("unlocked %0b, forced code kept %0b, %0d calibrations, %0d codes, icp %0d once released (%0d at cold start)",
                          held, done, cal_entries, code_entries, icp, calibrated));
 
         power_up(13);
-        wait_level(2'b10, 4000, held);
+        wait_level(2'b10, 6000, held);
         write_reg(ADDR_N, 8'd14);
-        wait_lock(6000, taken);
+        wait_lock(9000, taken);
         report("cal_n_write",
-               held && locked && lev_path == "120120" && cal_entries == 1 && code_entries == 1 &&
+               held && locked && lev_path == "1201210" && cal_entries == 1 && code_entries == 1 &&
                p == 4'd7 && !s && band == expected_band(14, 1.0) && cal_pins_wrong == 0,
                $sformatf("levels %s, %0d calibrations, %0d codes, lock after %0d cycles, band %0d",
                          lev_path, cal_entries, code_entries, taken, band));
 
         power_up(13);
-        wait_level(2'b01, 4000, held);
+        wait_level(2'b01, 6000, held);
         @(negedge ref_clk);
         refok = 1'b0;
         cycles(100);
         done = lev == 2'b00 && dut.state == STATE_CAL && vc_hold && !cp_en;
         @(negedge ref_clk);
         refok = 1'b1;
-        wait_lock(6000, taken);
+        wait_lock(9000, taken);
         report("cal_refok_loss",
-               held && done && locked && lev_path == "10120" && cal_entries == 1 && code_entries == 1,
+               held && done && locked && lev_path == "101210" && cal_entries == 1 && code_entries == 1,
                $sformatf("waited at vmid %0b, levels %s, %0d calibrations, lock after %0d cycles",
                          done, lev_path, cal_entries, taken));
 
         power_up(13);
-        wait_level(2'b01, 4000, held);
+        wait_level(2'b01, 6000, held);
         start_band = searches;
         write_reg(ADDR_CONTROL, 8'h02);
         cycles(4);
         done = dut.state == STATE_CAL && lev == 2'b01;
-        wait_lock(6000, taken);
+        wait_lock(9000, taken);
         report("cal_search_ignored",
-               held && done && locked && lev_path == "120" && cal_entries == 1 && code_entries == 1,
+               held && done && locked && lev_path == "1210" && cal_entries == 1 && code_entries == 1,
                $sformatf("still at vcalh %0b, levels %s, %0d calibrations", done, lev_path, cal_entries));
 
         settle_at(13, ok, detail);
@@ -659,9 +679,9 @@ module ctrl_unit;
         held = !locked && dut.state == STATE_CAL;
         read_reg(ADDR_ICP, value);
         held = held && value[6];
-        wait_lock(6000, taken);
+        wait_lock(9000, taken);
         report("cal_request",
-               ok && held && locked && lev_path == "120" && cal_entries == 1 && code_entries == 1 &&
+               ok && held && locked && lev_path == "1210" && cal_entries == 1 && code_entries == 1 &&
                icp >= calibrated - 6'd2 && icp <= calibrated + 6'd2 && !dut.bw_fail,
                $sformatf("unlocked and busy %0b, levels %s, %0d calibrations, icp %0d (%0d before)",
                          held, lev_path, cal_entries, icp, calibrated));
@@ -670,17 +690,33 @@ module ctrl_unit;
         clear_watch();
         write_reg(ADDR_N, 8'd16);
         cycles(4);
-        wait_lock(6000, taken);
+        wait_lock(9000, taken);
         report("n_change_reuses_law",
                ok && locked && lev_path == "" && cal_entries == 0 && code_entries == 1 &&
                band == expected_band(16, 1.0) && !dut.bw_fail,
                $sformatf("levels '%s', %0d calibrations, %0d codes, icp %0d (%0d at N = 13)",
                          lev_path, cal_entries, code_entries, icp, calibrated));
 
+        // The first level after reset is held CAL_FIRST_WAIT before its count, and the first level
+        // of a later request only CAL_WAIT
+        power_up(13);
+        wait_level(2'b01, 6000, held);
+        taken = first_count_cycles;
+        wait_lock(9000, start_band);
+        clear_watch();
+        write_reg(ADDR_CONTROL, 8'h04);
+        wait_level(2'b01, 6000, done);
+        report("cal_first_wait",
+               held && done && taken >= CAL_FIRST_WAIT && taken <= CAL_FIRST_WAIT + 4 &&
+               first_count_cycles >= CAL_WAIT && first_count_cycles <= CAL_WAIT + 4 && locked === 1'b0,
+               $sformatf("first count after %0d cycles at vmid after reset (hold %0d), %0d after a request (hold %0d)",
+                         taken, CAL_FIRST_WAIT, first_count_cycles, CAL_WAIT));
+        wait_lock(9000, taken);
+
         power_up(13);
         tuning = 0.0;
         taken = 0;
-        while (!(code_entries == 1 && dut.state != STATE_CODE) && taken < 6000) begin
+        while (!(code_entries == 1 && dut.state != STATE_CODE) && taken < 9000) begin
             @(posedge ref_clk);
             taken++;
         end

@@ -30,7 +30,10 @@ module reset_test;
     wire        band_fail;
     wire        iq_fail;
 
-    pq_ctrl dut (
+    // Hold the first level briefly, so that the counts are running when reset comes
+    pq_ctrl #(
+        .CAL_FIRST_WAIT (64)
+    ) dut (
         .ref_clk   (ref_clk),
         .rst_n     (rst_n),
         .addr      (addr),
