@@ -21,8 +21,8 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.5
 export OR_SEED = 1
 
 # Map pq_ctrl_gate's OPENROAD_CLKGATE onto the kit's sky130_fd_sc_hd__dlclkp. Without the define the

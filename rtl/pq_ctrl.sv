@@ -85,7 +85,7 @@ module pq_ctrl #(
     logic                 band_done;
     logic                 retune;
     logic                 calibrating;
-    logic [8:0]           chosen_count;
+    logic [4:0]           chosen_offset;
 
     logic                 bw_request;
     logic                 bypass;
@@ -316,20 +316,20 @@ module pq_ctrl #(
     end
 
     pq_ctrl_bwcal arithmetic (
-        .clk        (ref_clk),
-        .reset_n    (reset_n),
-        .accumulate (cal_count_done),
-        .level      (cal_index),
-        .count      (count),
-        .start_law  (law_start),
-        .start_code (code_start),
-        .band       (band),
-        .band_count (chosen_count),
-        .busy       (arith_busy),
-        .done       (arith_done),
-        .law_fail   (law_fail),
-        .code       (arith_code),
-        .code_fail  (code_fail)
+        .clk         (ref_clk),
+        .reset_n     (reset_n),
+        .accumulate  (cal_count_done),
+        .level       (cal_index),
+        .count       (count),
+        .start_law   (law_start),
+        .start_code  (code_start),
+        .band        (band),
+        .band_offset (chosen_offset),
+        .busy        (arith_busy),
+        .done        (arith_done),
+        .law_fail    (law_fail),
+        .code        (arith_code),
+        .code_fail   (code_fail)
     );
 
     // Share the counter between the calibration's counts, band search and tracking. It is never
@@ -358,17 +358,17 @@ module pq_ctrl #(
         .TARGET        (9'd128),
         .TOLERANCE     (9'd8)
     ) search (
-        .clk          (ref_clk),
-        .reset_n      (reset_n),
-        .start        (band_start),
-        .park         (state_next == CAL),
-        .count_done   (count_done && state == SEARCH),
-        .count        (count[8:0]),
-        .band         (band),
-        .chosen_count (chosen_count),
-        .count_run    (band_count_run),
-        .done         (band_done),
-        .fail         (band_fail)
+        .clk           (ref_clk),
+        .reset_n       (reset_n),
+        .start         (band_start),
+        .park          (state_next == CAL),
+        .count_done    (count_done && state == SEARCH),
+        .count         (count[8:0]),
+        .band          (band),
+        .chosen_offset (chosen_offset),
+        .count_run     (band_count_run),
+        .done          (band_done),
+        .fail          (band_fail)
     );
 
     pq_ctrl_lock #(

@@ -14,7 +14,7 @@ module pq_ctrl_band #(
     input  logic       count_done,
     input  logic [8:0] count,
     output logic [2:0] band,
-    output logic [8:0] chosen_count,
+    output logic [4:0] chosen_offset,
     output logic       count_run,
     output logic       done,
     output logic       fail
@@ -29,7 +29,8 @@ module pq_ctrl_band #(
     logic [TIMER_BITS-1:0] timer;
     logic [2:0]            last_band;
     logic [8:0]            last_error;
-    logic [8:0]            last_count;
+    logic [4:0]            last_offset;
+    logic [4:0]            offset;
     logic                  slow;
     logic [8:0]            count_error;
     logic [8:0]            best_error;
@@ -38,6 +39,9 @@ module pq_ctrl_band #(
     assign slow        = count > TARGET;
     assign count_error = slow ? count - TARGET : TARGET - count;
     assign best_error  = (count_error > last_error) ? last_error : count_error;
+
+    // Keep a count as its offset from the target, clamped to the tolerance, as the pump code uses it
+    assign offset = (count_error > TOLERANCE) ? (slow ? 5'(TOLERANCE) : -5'(TOLERANCE)) : 5'(count - TARGET);
 
     // A higher band runs faster and gives a lower count. The binary search keeps a band bit while
     // the trial is slow. The last trial and its neighbour on the other side of the target are
@@ -52,10 +56,10 @@ module pq_ctrl_band #(
             count_run    <= 1'b0;
             done         <= 1'b0;
             fail         <= 1'b0;
-            last_band    <= 3'd0;
-            last_error   <= 9'd0;
-            last_count   <= 9'd0;
-            chosen_count <= 9'd0;
+            last_band     <= 3'd0;
+            last_error    <= 9'd0;
+            last_offset   <= 5'd0;
+            chosen_offset <= 5'd0;
         end else begin
             done <= 1'b0;
 
@@ -87,10 +91,10 @@ module pq_ctrl_band #(
 
                             if (mask == 3'b000) begin
                                 if (count_error > last_error) begin
-                                    band         <= last_band;
-                                    chosen_count <= last_count;
+                                    band          <= last_band;
+                                    chosen_offset <= last_offset;
                                 end else begin
-                                    chosen_count <= count;
+                                    chosen_offset <= offset;
                                 end
                                 fail  <= best_error > TOLERANCE;
                                 done  <= 1'b1;
@@ -100,14 +104,14 @@ module pq_ctrl_band #(
                                 mask  <= mask >> 1;
                                 state <= SETTLE;
                             end else if (slow && band == 3'd7) begin
-                                chosen_count <= count;
+                                chosen_offset <= offset;
                                 fail  <= count_error > TOLERANCE;
                                 done  <= 1'b1;
                                 state <= IDLE;
                             end else begin
                                 last_band  <= band;
                                 last_error <= count_error;
-                                last_count <= count;
+                                last_offset <= offset;
                                 band       <= slow ? band + 3'd1 : band - 3'd1;
                                 mask       <= 3'b000;
                                 state      <= SETTLE;

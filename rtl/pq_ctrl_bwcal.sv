@@ -12,7 +12,7 @@ module pq_ctrl_bwcal (
     input  logic        start_law,
     input  logic        start_code,
     input  logic [2:0]  band,
-    input  logic [8:0]  band_count,
+    input  logic [4:0]  band_offset,
 
     output logic        busy,
     output logic        done,
@@ -63,6 +63,18 @@ module pq_ctrl_bwcal (
 
     logic               clk_gated;
     logic               clock_on;
+    logic               x_clk;
+    logic               y_clk;
+    logic               z_clk;
+    logic               a_clk;
+    logic               q_clk;
+    logic               x_write;
+    logic               y_write;
+    logic               z_write;
+    logic               a_write;
+    logic               q_write;
+    logic [16:0]        a_next;
+    logic [15:0]        q_next;
 
     step_t              step;
     logic               second;
@@ -92,7 +104,6 @@ module pq_ctrl_bwcal (
     logic               take;
     logic [15:0]        quotient_limit;
     logic [15:0]        saturated;
-    logic signed [4:0]  offset;
     logic signed [12:0] distance;
     logic [18:0]        dividend;
     logic [8:0]         excess;
@@ -109,22 +120,35 @@ module pq_ctrl_bwcal (
     logic [17:0]        count_wide;
     logic [15:0]        distance_wide;
     logic               last_bit;
-    logic               negative_bit;
+    logic               remainder_negative;
+    logic [17:0]        dividend_high;
+    logic [15:0]        dividend_low;
+    logic [16:0]        sum_low;
+    logic [16:0]        sum_halved;
+    logic [15:0]        q_right;
+    logic [15:0]        q_left;
 
-    assign x_wide        = {3'b000, x};
-    assign x_twice       = {2'b00, x, 1'b0};
-    assign y_sum         = {2'b00, y};
-    assign y_wide        = {{2{y[15]}}, y};
-    assign z_sum         = {2'b00, z};
-    assign z_wide        = {{2{z[15]}}, z};
-    assign a_wide        = {a[16], a};
-    assign a_shifted     = {a, q[15]};
-    assign count_wide    = {4'b0000, count};
-    assign distance_wide = {{3{distance[12]}}, distance};
-    assign last_bit      = q[0];
-    assign negative_bit  = sum[17];
+    assign x_wide             = {3'b000, x};
+    assign x_twice            = {2'b00, x, 1'b0};
+    assign y_sum              = {2'b00, y};
+    assign y_wide             = {{2{y[15]}}, y};
+    assign z_sum              = {2'b00, z};
+    assign z_wide             = {{2{z[15]}}, z};
+    assign a_wide             = {a[16], a};
+    assign a_shifted          = {a, q[15]};
+    assign count_wide         = {4'b0000, count};
+    assign distance_wide      = {{3{distance[12]}}, distance};
+    assign last_bit           = q[0];
+    assign remainder_negative = a[16];
+    assign dividend_high      = {7'd0, dividend[18:8]};
+    assign dividend_low       = {dividend[7:0], 8'd0};
+    assign sum_low            = sum[16:0];
+    assign sum_halved         = sum[17:1];
+    assign q_right            = {sum[0], q[15:1]};
+    assign q_left             = {q[14:0], take};
 
-    // Run the clock only while a command or a count sum needs it
+    // Run the control's clock only while a command or a count sum needs it, and each register's
+    // only in the cycles that write it
     assign clock_on = busy || done || start_law || start_code || accumulate;
 
     pq_ctrl_gate gate (
@@ -133,19 +157,39 @@ module pq_ctrl_bwcal (
         .clk_gated (clk_gated)
     );
 
-    // Clamp the band count's offset from 128 to band search's window
-    always_comb begin
-        if (band_count > 9'd136)
-            offset = 5'sd8;
-        else if (band_count < 9'd120)
-            offset = -5'sd8;
-        else
-            offset = 5'(band_count - 9'd128);
-    end
+    pq_ctrl_gate x_gate (
+        .clk       (clk),
+        .enable    (x_write),
+        .clk_gated (x_clk)
+    );
+
+    pq_ctrl_gate y_gate (
+        .clk       (clk),
+        .enable    (y_write),
+        .clk_gated (y_clk)
+    );
+
+    pq_ctrl_gate z_gate (
+        .clk       (clk),
+        .enable    (z_write),
+        .clk_gated (z_clk)
+    );
+
+    pq_ctrl_gate a_gate (
+        .clk       (clk),
+        .enable    (a_write),
+        .clk_gated (a_clk)
+    );
+
+    pq_ctrl_gate q_gate (
+        .clk       (clk),
+        .enable    (q_write),
+        .clk_gated (q_clk)
+    );
 
     // 2 r (1 + r) ln(T / 128), 13 fraction bits
     always_comb begin
-        case (offset)
+        case (band_offset)
             -5'sd8:  distance = -13'sd2984;
             -5'sd7:  distance = -13'sd2600;
             -5'sd6:  distance = -13'sd2220;
@@ -268,15 +312,18 @@ module pq_ctrl_bwcal (
             addend_b = count_wide;
         end else begin
             case (operation)
+                // The first cycle of a product clears A
                 MULTIPLY: begin
-                    addend_a = a_wide;
-                    addend_b = last_bit ? operand : 18'd0;
-                    invert   = last_bit && multiplier_signed && left == 5'd0;
+                    addend_a = second ? a_wide : 18'd0;
+                    addend_b = (second && last_bit) ? operand : 18'd0;
+                    invert   = second && last_bit && multiplier_signed && left == 5'd0;
                 end
+                // The division does not restore: it subtracts the divisor from a remainder at
+                // or above 0 and adds it to one below. The first cycle takes it once unshifted.
                 DIVIDE: begin
                     addend_a = second ? a_shifted : a_wide;
                     addend_b = operand;
-                    invert   = 1'b1;
+                    invert   = !(second && remainder_negative);
                 end
                 MAGNITUDE:
                     if (second) begin
@@ -323,6 +370,8 @@ module pq_ctrl_bwcal (
                             addend_b = z_wide;
                             invert   = 1'b1;
                         end
+                        TERM:
+                            addend_a = a_wide;
                         BEND: begin
                             addend_a = x_wide;
                             addend_b = z_wide;
@@ -332,6 +381,8 @@ module pq_ctrl_bwcal (
                             addend_b = {2'b00, saturated};
                             invert   = 1'b1;
                         end
+                        DIVIDEND:
+                            addend_b = dividend_high;
                         default: ;
                     endcase
             endcase
@@ -344,8 +395,77 @@ module pq_ctrl_bwcal (
     // Rounded half units less 28, from twice the units
     assign excess = {1'b0, q[7:0]} - UNITS_OFFSET;
 
-    // Run the steps. The count sums, the law and the scratch need no reset, since nothing reads
-    // them before a count or a step has loaded them.
+    // Write each register from the adder
+    always_comb begin
+        a_write = 1'b0;
+        q_write = 1'b0;
+        x_write = 1'b0;
+        y_write = 1'b0;
+        z_write = 1'b0;
+        a_next  = sum_low;
+        q_next  = '0;
+
+        if (step == IDLE) begin
+            x_write = accumulate && (level == 3'd0 || level == 3'd5);
+            y_write = accumulate && (level == 3'd1 || level == 3'd4);
+            z_write = accumulate && (level == 3'd2 || level == 3'd3);
+        end else begin
+            case (operation)
+                // A magnitude takes the difference and its sign, then negates a negative one
+                MAGNITUDE: begin
+                    a_write = !second || negative;
+                    q_write = !second;
+                end
+
+                // A product clears A and loads the multiplier, then adds and shifts right
+                MULTIPLY: begin
+                    a_write = 1'b1;
+                    q_write = 1'b1;
+                    if (second) begin
+                        a_next = sum_halved;
+                        q_next = q_right;
+                    end else begin
+                        q_next = multiplier;
+                    end
+                end
+
+                // A division shifts the next dividend bit in from Q and takes a quotient bit
+                DIVIDE: begin
+                    a_write = 1'b1;
+                    q_write = second;
+                    q_next  = q_left;
+                end
+
+                default: begin
+                    a_write = step == SLOPE_PARTIAL || step == CURVE_PARTIAL || step == DIVIDEND;
+                    q_write = step == DIVIDEND;
+                    q_next  = dividend_low;
+                    x_write = step == SLOPE;
+                    y_write = step == SUM_HIGH || step == U_HIGH || step == RATIO;
+                    z_write = step == SUM_LOW || step == U_LOW || step == TERM || step == BEND || step == LOCK_SLOPE;
+                end
+            endcase
+        end
+    end
+
+    // The count sums, the law and the scratch need no reset, since nothing reads them before a
+    // count or a step has loaded them
+    always_ff @(posedge x_clk)
+        x <= sum[14:0];
+
+    always_ff @(posedge y_clk)
+        y <= sum[15:0];
+
+    always_ff @(posedge z_clk)
+        z <= sum[15:0];
+
+    always_ff @(posedge a_clk)
+        a <= a_next;
+
+    always_ff @(posedge q_clk)
+        q <= q_next;
+
+    // Run the steps
     always_ff @(posedge clk_gated or negedge reset_n) begin
         if (!reset_n) begin
             step   <= IDLE;
@@ -386,77 +506,30 @@ module pq_ctrl_bwcal (
 
     always_ff @(posedge clk_gated) begin
         if (step == IDLE) begin
-            if (accumulate) begin
-                case (level)
-                    3'd0, 3'd5: x <= sum[14:0];
-                    3'd1, 3'd4: y <= sum[15:0];
-                    default:    z <= sum[15:0];
-                endcase
+            if (accumulate)
                 zero_count <= count == 14'd0 || (level != 3'd0 && zero_count);
-            end
             if (start_law && zero_count)
                 law_fail <= 1'b1;
             if (start_code && law_fail) begin
                 code      <= CODE_MAX;
                 code_fail <= 1'b1;
             end
-
-        // A magnitude takes the difference and its sign, then negates a negative one
-        end else if (operation == MAGNITUDE) begin
-            if (!second) begin
-                a        <= sum[16:0];
-                negative <= sum[17];
-                q        <= '0;
-            end else if (negative) begin
-                a <= sum[16:0];
-            end
-
-        // A product clears A and loads the multiplier, then adds and shifts right
-        end else if (operation == MULTIPLY) begin
-            if (!second) begin
-                a    <= '0;
-                q    <= multiplier;
-                left <= iterations - 5'd1;
-            end else begin
-                a    <= sum[17:1];
-                q    <= {sum[0], q[15:1]};
-                left <= left - 5'd1;
-            end
-
-        // A division first checks that the quotient fits its bits, then shifts left and
-        // subtracts where the divisor goes
-        end else if (operation == DIVIDE) begin
-            if (!second) begin
-                overflow <= take;
-                left     <= iterations - 5'd1;
-            end else begin
-                a    <= take ? sum[16:0] : {a[15:0], q[15]};
-                q    <= {q[14:0], take};
-                left <= left - 5'd1;
-            end
-
         end else begin
+            if (operation == MAGNITUDE && !second)
+                negative <= sum[17];
+
+            if (operation == MULTIPLY || operation == DIVIDE)
+                left <= second ? left - 5'd1 : iterations - 5'd1;
+
+            // The first cycle of a division checks that the quotient fits its bits
+            if (operation == DIVIDE && !second)
+                overflow <= take;
+
             case (step)
-                SUM_HIGH, U_HIGH:
-                    y <= sum[15:0];
-                SUM_LOW, U_LOW, BEND, LOCK_SLOPE:
-                    z <= sum[15:0];
-                SLOPE_PARTIAL, CURVE_PARTIAL:
-                    a <= sum[16:0];
-                SLOPE: begin
-                    x        <= sum[14:0];
+                SLOPE:
                     law_fail <= sum[17] || sum < SLOPE_MIN;
-                end
-                RATIO: begin
-                    y        <= sum[15:0];
+                RATIO:
                     law_fail <= 1'b0;
-                end
-                TERM:
-                    z <= a[15:0];
-                DIVIDEND: begin
-                    a <= 17'(dividend[18:8]);
-                    q <= {dividend[7:0], 8'd0};
-                end
                 CODE:
                     if (overflow || excess[8] || excess[7]) begin
                         code      <= (!overflow && excess[8]) ? 6'd0 : CODE_MAX;

@@ -28,6 +28,7 @@ module pq_ctrl_count #(
     logic                   active;
     logic                   closing;
     logic                   timed_out;
+    logic [1:0]             step;
     logic [PERIOD_BITS-1:0] periods;
 
     // Sample fb8 on both edges through two flip-flops each, so the two samples of a cycle see the
@@ -61,6 +62,9 @@ module pq_ctrl_count #(
     assign timed_out = halves ? (active ? count[13:1] == 13'(CAL_TIMEOUT) : count == 14'(CAL_TIMEOUT))
                               : count == 14'(BAND_TIMEOUT);
 
+    // Count up by the half cycles or cycles that pass, and by the half cycle of a late closing rise
+    assign step = closing ? {1'b0, edge_late && halves} : (halves && active) ? 2'd2 : 2'd1;
+
     // Band counts are reference cycles from a rise to the rise BAND_PERIODS periods later, and
     // the closing rise opens the next window, so no edge is lost between counts. A band count
     // that times out reads as the slowest value. Calibration counts are half cycles over
@@ -88,19 +92,20 @@ module pq_ctrl_count #(
                 count   <= halves ? 14'd0 : 14'd511;
                 active  <= 1'b0;
                 periods <= '0;
-            end else if (closing) begin
-                done    <= 1'b1;
-                count   <= halves ? count + (edge_late ? 14'd1 : 14'd0) : count;
-                active  <= !halves;
-                periods <= '0;
             end else if (edge_seen && !active) begin
                 active  <= 1'b1;
                 periods <= '0;
                 count   <= (halves && !edge_late) ? 14'd2 : 14'd1;
             end else begin
-                if (edge_seen)
+                if (closing) begin
+                    done    <= 1'b1;
+                    active  <= !halves;
+                    periods <= '0;
+                end else if (edge_seen) begin
                     periods <= periods + 1'b1;
-                count <= count + ((halves && active) ? 14'd2 : 14'd1);
+                end
+                if (!closing || halves)
+                    count <= count + 14'(step);
             end
         end
     end

@@ -6,15 +6,15 @@ module bwcal_test;
 
     localparam int WAIT_LIMIT = 2000;
 
-    logic        clk        = 1'b0;
-    logic        reset_n    = 1'b0;
-    logic        accumulate = 1'b0;
-    logic [2:0]  level      = '0;
-    logic [13:0] count      = '0;
-    logic        start_law  = 1'b0;
-    logic        start_code = 1'b0;
-    logic [2:0]  band       = '0;
-    logic [8:0]  band_count = '0;
+    logic        clk         = 1'b0;
+    logic        reset_n     = 1'b0;
+    logic        accumulate  = 1'b0;
+    logic [2:0]  level       = '0;
+    logic [13:0] count       = '0;
+    logic        start_law   = 1'b0;
+    logic        start_code  = 1'b0;
+    logic [2:0]  band        = '0;
+    logic [4:0]  band_offset = '0;
 
     wire        busy;
     wire        done;
@@ -23,20 +23,20 @@ module bwcal_test;
     wire        code_fail;
 
     pq_ctrl_bwcal dut (
-        .clk        (clk),
-        .reset_n    (reset_n),
-        .accumulate (accumulate),
-        .level      (level),
-        .count      (count),
-        .start_law  (start_law),
-        .start_code (start_code),
-        .band       (band),
-        .band_count (band_count),
-        .busy       (busy),
-        .done       (done),
-        .law_fail   (law_fail),
-        .code       (code),
-        .code_fail  (code_fail)
+        .clk         (clk),
+        .reset_n     (reset_n),
+        .accumulate  (accumulate),
+        .level       (level),
+        .count       (count),
+        .start_law   (start_law),
+        .start_code  (start_code),
+        .band        (band),
+        .band_offset (band_offset),
+        .busy        (busy),
+        .done        (done),
+        .law_fail    (law_fail),
+        .code        (code),
+        .code_fail   (code_fail)
     );
 
     always #10 clk = ~clk;
@@ -167,8 +167,9 @@ module bwcal_test;
             $display("law %0d %0b %0d %0b", index, law_fail, law_cycles, done);
 
             // Run the code for the band and its count
-            band       = values[6];
-            band_count = values[7];
+            // Clamp the band count's offset from 128, as band search keeps it
+            band        = values[6];
+            band_offset = (values[7] > 136) ? 5'd8 : (values[7] < 120) ? -5'sd8 : 5'(values[7] - 128);
             run_command(1'b0, code_cycles);
             $display("code %0d %0d %0b %0d %0b", index, code, code_fail, code_cycles, done);
             index++;
