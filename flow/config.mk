@@ -28,3 +28,9 @@ export OR_SEED = 1
 # Map pq_ctrl_gate's OPENROAD_CLKGATE onto the kit's sky130_fd_sc_hd__dlclkp. Without the define the
 # platform's map file makes it a plain wire.
 export VERILOG_DEFINES = -D OPENROAD_CLKGATE
+
+export FASTROUTE_TCL = $(FLOW_INPUTS)/fastroute.tcl
+
+# Build the clock trees from the smaller clock buffers. The gated groups are small, and clkbuf_16
+# drivers took about a twentieth of the cell area.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8

@@ -22,8 +22,8 @@ for T within OFFSET_LIMIT of 128 (band search fails past that). The slope there 
 
     s = b + 2 c q (1 - g q),  q = d / b,   or   S = r (1 + r) s = B + t - t^2 / (2 B),  t = 2 r (1 + r) g d,
 
-which is within 0.02 % of the exact root sqrt(b^2 + 4 c d) for laws whose slope falls by a third
-across the tuning window. The band's own slope is s times its weight, and the code sets
+which is within 0.05 % of the exact root sqrt(b^2 + 4 c d) for slopes of 0.05 a level step or more
+that fall by a third across the tuning window (0.25 % at a slope of 0.03). The band's own slope is s times its weight, and the code sets
 (28 + code) units of pump current so that Icp R Kvco / N, which the bandwidth follows, is constant:
 
     28 + code = K / (s w_band),

@@ -34,6 +34,15 @@ module pq_ctrl_band #(
     logic                  slow;
     logic [8:0]            count_error;
     logic [8:0]            best_error;
+    logic                  clk_gated;
+
+    // Stop the clock between searches. Idle holds every register, and only start, park or the
+    // done pulse's own clearing need an edge there.
+    pq_ctrl_gate gate (
+        .clk       (clk),
+        .enable    (start || park || done || state != IDLE),
+        .clk_gated (clk_gated)
+    );
 
     // Compare with the target
     assign slow        = count > TARGET;
@@ -47,15 +56,15 @@ module pq_ctrl_band #(
     // the trial is slow. The last trial and its neighbour on the other side of the target are
     // then compared, and the band nearer the target is kept (mask is zero for that count) with
     // the count of its own trial.
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge clk_gated or negedge reset_n) begin
         if (!reset_n) begin
-            state        <= IDLE;
-            band         <= 3'd4;
-            mask         <= 3'b100;
-            timer        <= '0;
-            count_run    <= 1'b0;
-            done         <= 1'b0;
-            fail         <= 1'b0;
+            state         <= IDLE;
+            band          <= 3'd4;
+            mask          <= 3'b100;
+            timer         <= '0;
+            count_run     <= 1'b0;
+            done          <= 1'b0;
+            fail          <= 1'b0;
             last_band     <= 3'd0;
             last_error    <= 9'd0;
             last_offset   <= 5'd0;
