@@ -31,18 +31,10 @@ module pq_ctrl_band #(
     logic [8:0]            last_error;
     logic [4:0]            last_offset;
     logic [4:0]            offset;
+    logic                  clk_gated;
     logic                  slow;
     logic [8:0]            count_error;
     logic [8:0]            best_error;
-    logic                  clk_gated;
-
-    // Stop the clock between searches. Idle holds every register, and only start, park or the
-    // done pulse's own clearing need an edge there.
-    pq_ctrl_gate gate (
-        .clk       (clk),
-        .enable    (start || park || done || state != IDLE),
-        .clk_gated (clk_gated)
-    );
 
     // Compare with the target
     assign slow        = count > TARGET;
@@ -51,6 +43,14 @@ module pq_ctrl_band #(
 
     // Keep a count as its offset from the target, clamped to the tolerance, as the pump code uses it
     assign offset = (count_error > TOLERANCE) ? (slow ? 5'(TOLERANCE) : -5'(TOLERANCE)) : 5'(count - TARGET);
+
+    // Stop the clock between searches. Idle holds every register, and only start, park or the
+    // done pulse's own clearing need an edge there.
+    pq_ctrl_gate gate (
+        .clk       (clk),
+        .enable    (start || park || done || state != IDLE),
+        .clk_gated (clk_gated)
+    );
 
     // A higher band runs faster and gives a lower count. The binary search keeps a band bit while
     // the trial is slow. The last trial and its neighbour on the other side of the target are
