@@ -21,6 +21,16 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.5
 export OR_SEED = 1
+
+# Map pq_ctrl_gate's OPENROAD_CLKGATE onto the kit's sky130_fd_sc_hd__dlclkp. Without the define the
+# platform's map file makes it a plain wire.
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
+
+export FASTROUTE_TCL = $(FLOW_INPUTS)/fastroute.tcl
+
+# Build the clock trees from the smaller clock buffers. The gated groups are small, and clkbuf_16
+# drivers took about a twentieth of the cell area.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
