@@ -87,6 +87,98 @@ def fit_laws(bands, vdd):
     return tuple(laws)
 
 
+TABLE_POINTS = 5                      # points of each band's table in model/pq_vco.va
+TABLE_LEAST = 5                       # a measured law needs this many points over the tuning window
+RESIDUE_TERMS = 3                     # decaying terms of the start-up residue in model/pq_vco.va
+
+
+class TuningTable:
+    """A band's ln f against vctrl through measured points, as model/pq_vco.va interpolates it.
+
+    Between points ln f is a cubic Hermite, so its slope is continuous. Each point's slope comes from
+    the parabola through it and its neighbours (one-sided at the ends), which makes a quadratic law
+    exact, then is limited to three times the neighbouring secants so the curve cannot overshoot.
+    Past either end ln f goes on straight at the end's slope.
+    """
+
+    def __init__(self, volts, freqs):
+        volts = tuple(float(volt) for volt in volts)
+        freqs = tuple(float(freq) for freq in freqs)
+        if len(volts) != len(freqs):
+            raise MeasureError(f"{len(volts)} vctrl points for {len(freqs)} frequencies")
+        if len(volts) < TABLE_LEAST:
+            raise MeasureError(f"a tuning table needs {TABLE_LEAST} points or more, not {len(volts)}")
+        if not all(math.isfinite(value) for value in volts + freqs):
+            raise MeasureError("a tuning table holds a value that is not a number")
+        if any(second <= first for first, second in zip(volts, volts[1:])):
+            raise MeasureError("a tuning table's vctrl points must rise")
+        if min(freqs) <= 0:
+            raise MeasureError("a tuning table's frequencies must be positive")
+        if any(second <= first for first, second in zip(freqs, freqs[1:])):
+            raise MeasureError("a tuning table's frequency must rise with vctrl at every point")
+        self.volts = volts
+        self.logs = tuple(math.log(freq) for freq in freqs)
+        self.slopes = self._point_slopes()
+
+    def _point_slopes(self):
+        x, y = self.volts, self.logs
+        widths = [right - left for left, right in zip(x, x[1:])]
+        secants = [(y[k + 1] - y[k]) / widths[k] for k in range(len(widths))]
+        slopes = [((2 * widths[0] + widths[1]) * secants[0] - widths[0] * secants[1]) / (widths[0] + widths[1])]
+        for k in range(1, len(x) - 1):
+            slopes.append((widths[k] * secants[k - 1] + widths[k - 1] * secants[k]) / (widths[k - 1] + widths[k]))
+        slopes.append(((2 * widths[-1] + widths[-2]) * secants[-1] - widths[-1] * secants[-2])
+                      / (widths[-1] + widths[-2]))
+        limited = []
+        for k, slope in enumerate(slopes):
+            near = [secants[index] for index in (k - 1, k) if 0 <= index < len(secants)]
+            limited.append(min(max(slope, 0.0), 3 * min(near)))
+        return tuple(limited)
+
+    def _segment(self, vctrl):
+        """(ln f, d ln f / d vctrl) at one vctrl."""
+        x, y, m = self.volts, self.logs, self.slopes
+        if vctrl <= x[0]:
+            return y[0] + m[0] * (vctrl - x[0]), m[0]
+        if vctrl >= x[-1]:
+            return y[-1] + m[-1] * (vctrl - x[-1]), m[-1]
+        k = max(index for index in range(len(x) - 1) if x[index] <= vctrl)
+        width = x[k + 1] - x[k]
+        t = (vctrl - x[k]) / width
+        value = ((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * width * m[k]
+                 + (3 * t ** 2 - 2 * t ** 3) * y[k + 1] + (t ** 3 - t ** 2) * width * m[k + 1])
+        slope = ((6 * t ** 2 - 6 * t) * (y[k] - y[k + 1]) / width + (3 * t ** 2 - 4 * t + 1) * m[k]
+                 + (3 * t ** 2 - 2 * t) * m[k + 1])
+        return value, slope
+
+    def frequency(self, vctrl):
+        if np.ndim(vctrl):
+            return np.array([self.frequency(float(volt)) for volt in np.ravel(vctrl)]).reshape(np.shape(vctrl))
+        return math.exp(self._segment(float(vctrl))[0])
+
+    def slope(self, vctrl):
+        """d ln f / d vctrl."""
+        if np.ndim(vctrl):
+            return np.array([self.slope(float(volt)) for volt in np.ravel(vctrl)]).reshape(np.shape(vctrl))
+        return self._segment(float(vctrl))[1]
+
+    def lock(self, target, window):
+        """vctrl at which the band reaches target inside window (low, high), or None."""
+        low, high = window
+        if not self.frequency(low) <= target <= self.frequency(high):
+            return None
+        goal = math.log(target)
+        for _ in range(200):
+            middle = 0.5 * (low + high)
+            if self._segment(middle)[0] < goal:
+                low = middle
+            else:
+                high = middle
+            if high - low < 1e-12:
+                break
+        return 0.5 * (low + high)
+
+
 def hold_resistance(c1, r, settle=C1_SETTLE):
     """Resistance of C1's hold switch for a time constant, with vctrl's switch at four times it behind r."""
     target = settle / c1
@@ -104,7 +196,9 @@ class LoopModel:
     (CI run of 5eea248).
 
     A model built from centres and one relative slope (tuning, 1/V) gets that slope in every band
-    and no curvature, and one built from icp gets it at code 32.
+    and no curvature, and one built from icp gets it at code 32. One built from tables, as the
+    model bench measures them, takes each band's law from its table: f at vmid, and the table's
+    shape in place of a and c.
     """
     laws: tuple = fit_laws(BANDS_TT, VDD)      # (f at vmid, a, c) for each band
     vdd: float = VDD
@@ -119,6 +213,8 @@ class LoopModel:
     rhold_mid: float = hold_resistance(60.1e-12, 8.98e3)
     rhold_high: float = hold_resistance(60.1e-12, 8.98e3)
     rhold_low: float = hold_resistance(60.1e-12, 8.98e3)
+    tables: tuple = None                       # a TuningTable for each band, in place of the laws
+    residue: tuple = ()                        # (relative error at t = 0, time constant) terms
     centres: InitVar[tuple] = None
     tuning: InitVar[float] = None
     icp: InitVar[float] = None
@@ -131,17 +227,39 @@ class LoopModel:
         if icp is not None:
             object.__setattr__(self, "icp_base", bwcal.CODE_BASE * icp / CODE_UNITS)
             object.__setattr__(self, "icp_step", icp / CODE_UNITS)
+        if self.tables is not None:
+            if len(self.tables) != 8 or any(table.volts != self.tables[0].volts for table in self.tables):
+                raise ValueError("tables are eight TuningTables on the same vctrl points")
+            if len(self.tables[0].volts) != TABLE_POINTS:
+                raise ValueError(f"model/pq_vco.va takes tables of {TABLE_POINTS} points, "
+                                 f"not {len(self.tables[0].volts)}")
+            object.__setattr__(self, "laws", tuple((table.frequency(self.vmid), 0.0, 0.0) for table in self.tables))
         if len(self.laws) != 8 or any(len(law) != 3 or law[0] <= 0 for law in self.laws):
             raise ValueError("a law is (f at vmid, a, c) with f > 0, for each of eight bands")
+        if len(self.residue) > RESIDUE_TERMS or any(len(term) != 2 or not term[1] > 0 for term in self.residue):
+            raise ValueError(f"the residue is up to {RESIDUE_TERMS} terms (error at t = 0, time constant > 0)")
 
     @property
     def vmid(self):
         return self.vdd / 2
 
     def frequency(self, band, offset):
-        """Oscillator frequency of a band at vctrl = vmid + offset."""
+        """Settled oscillator frequency of a band at vctrl = vmid + offset."""
+        if self.tables is not None:
+            return self.tables[band].frequency(self.vmid + offset)
         centre, slope, curve = self.laws[band]
         return centre * math.exp(slope * offset + curve * offset ** 2)
+
+    def residue_at(self, moment):
+        """Relative frequency error of the start-up residue at a time after power-up."""
+        return sum(error * math.exp(-moment / tau) for error, tau in self.residue)
+
+    def residue_mean(self, start, stop):
+        """The residue's mean from start to stop."""
+        if not stop > start:
+            raise ValueError("the span must end after it starts")
+        total = sum(error * tau * (math.exp(-start / tau) - math.exp(-stop / tau)) for error, tau in self.residue)
+        return total / (stop - start)
 
     def expected_band(self, n):
         """Band whose frequency at vmid is nearest N f_ref."""
@@ -383,10 +501,26 @@ def offset_at(run, moment):
     return value
 
 
+def oscillator_card(loop):
+    """pq_vco's parameters for a loop model, as continuation lines: each band's law, its table of
+    ln f over the law's f at vmid with the table's slopes, and the start-up residue."""
+    lines = [" ".join(f"f{band}={centre:.9g} a{band}={slope:.9g} c{band}={curve:.9g}"
+                      for band, (centre, slope, curve) in enumerate(loop.laws))]
+    if loop.tables is not None:
+        lines.append(" ".join(f"x{k}={volt - loop.vmid:.9g}" for k, volt in enumerate(loop.tables[0].volts)))
+        for band, table in enumerate(loop.tables):
+            base = math.log(loop.laws[band][0])
+            lines.append(" ".join([f"g{band}_{k}={value - base:.9g}" for k, value in enumerate(table.logs)]
+                                  + [f"s{band}_{k}={slope:.9g}" for k, slope in enumerate(table.slopes)]))
+    if loop.residue:
+        lines.append(" ".join(f"residue{index}={error:.9g} residue_tau{index}={tau:.9g}"
+                              for index, (error, tau) in enumerate(loop.residue, start=1)))
+    return "\n+ ".join(lines)
+
+
 def deck(run, osdi, vvp, files):
     loop = run.loop
-    laws = " ".join(f"f{band}={centre:.9g} a{band}={slope:.9g} c{band}={curve:.9g}"
-                    for band, (centre, slope, curve) in enumerate(loop.laws))
+    card = oscillator_card(loop)
     stages = []
     source = "cmpraw"
     for stage in range(1, run.latency + 1):
@@ -410,7 +544,7 @@ Xloop refd iq_offset {pins}
 + vdd={loop.vdd:.6g} vmid={loop.vmid:.6g} icp_base={loop.icp_base:.6g} icp_step={loop.icp_step:.6g}
 + rf={loop.r:.6g} c1={loop.c1:.6g} c2={loop.c2:.6g} dh={loop.dh:.6g} dl={loop.dl:.6g}
 + rhold_mid={loop.rhold_mid:.6g} rhold_high={loop.rhold_high:.6g} rhold_low={loop.rhold_low:.6g}
-.model logic_vco pq_vco {laws}
+.model logic_vco pq_vco {card}
 + vmid={loop.vmid:.6g} tau={loop.tau:.6g} scale={run.scale} vdd={loop.vdd:.6g}
 
 * I/Q detector latency, clocked by ref

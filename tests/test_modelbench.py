@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from pigquad import blocks, measure, modelbench
+from pigquad import blocks, bwcal, cosim, measure, modelbench
 
 R, C1, C2 = 9e3, 60e-12, 1.5e-12
 
@@ -110,34 +110,191 @@ def test_level_settling_fails_without_a_step_or_a_long_enough_run():
         blocks.level_settling(short, 0.9 + 0.2 * (short > 200e-9), 200e-9, 640e-9)
 
 
-def quadratic_law(a=0.18, c=-0.03, f_mid=650e6, centre=0.9):
-    volts = [0.45, 0.9, 1.35]
+def quadratic_table(a=0.18, c=-0.03, f_mid=650e6, centre=0.9, volts=(0.45, 0.65, 0.9, 1.1, 1.35)):
     freqs = [f_mid * math.exp(a * (v - centre) + c * (v - centre) ** 2) for v in volts]
-    return modelbench.TuningLaw(volts, freqs, centre)
+    return cosim.TuningTable(volts, freqs)
 
 
-def test_tuning_law_through_three_points():
-    law = quadratic_law()
-    assert law.f_mid == pytest.approx(650e6, rel=1e-12)
-    assert law.a == pytest.approx(0.18, rel=1e-9)
-    assert law.c == pytest.approx(-0.03, rel=1e-9)
-    assert law.slope(1.2) == pytest.approx(0.18 - 2 * 0.03 * 0.3, rel=1e-9)
+def test_table_is_exact_on_a_quadratic_law():
+    table = quadratic_table()
+    for vctrl in (0.45, 0.5, 0.77, 0.9, 1.2, 1.35):
+        offset = vctrl - 0.9
+        assert table.frequency(vctrl) == pytest.approx(650e6 * math.exp(0.18 * offset - 0.03 * offset ** 2), rel=1e-12)
+        assert table.slope(vctrl) == pytest.approx(0.18 - 0.06 * (vctrl - 0.9), rel=1e-12)
 
 
-@pytest.mark.parametrize("vctrl", [0.5, 0.9, 1.3])
-def test_tuning_law_lock_point(vctrl):
-    law = quadratic_law()
-    assert law.lock(float(law.frequency(vctrl)), (0.45, 1.35)) == pytest.approx(vctrl, abs=1e-9)
+def curved_table():
+    volts = (0.45, 0.7, 0.9, 1.05, 1.35)
+    freqs = [600e6 * math.exp(0.3 * v - 0.2 * v ** 2 + 0.08 * v ** 3) for v in volts]
+    return volts, freqs, cosim.TuningTable(volts, freqs)
 
 
-def test_tuning_law_misses_outside_the_window():
-    law = quadratic_law()
-    assert law.lock(float(law.frequency(1.4)), (0.45, 1.35)) is None
-    assert law.lock(float(law.frequency(0.4)), (0.45, 1.35)) is None
+def test_table_passes_through_its_points():
+    volts, freqs, table = curved_table()
+    for volt, freq, slope in zip(volts, freqs, table.slopes):
+        assert table.frequency(volt) == pytest.approx(freq, rel=1e-12)
+        assert table.slope(volt) == pytest.approx(slope, rel=1e-12)
 
 
-def test_tuning_law_refuses_garbled_points():
+def test_table_slope_is_continuous_and_follows_the_law():
+    volts, _, table = curved_table()
+    for volt in volts:
+        below, above = table.slope(volt - 1e-9), table.slope(volt + 1e-9)
+        assert above == pytest.approx(below, rel=1e-6)
+        step = 1e-6
+        numeric = (math.log(table.frequency(volt + step)) - math.log(table.frequency(volt - step))) / (2 * step)
+        assert numeric == pytest.approx(table.slope(volt), rel=1e-5)
+    for volt in (0.5, 0.8, 1.2):
+        exact = 0.3 - 0.4 * volt + 0.24 * volt ** 2
+        assert table.slope(volt) == pytest.approx(exact, rel=0.04)
+
+
+def test_table_goes_on_straight_past_its_ends():
+    _, _, table = curved_table()
+    assert table.slope(0.3) == pytest.approx(table.slope(0.45), rel=1e-12)
+    assert math.log(table.frequency(1.5) / table.frequency(1.35)) == pytest.approx(0.15 * table.slope(1.35), rel=1e-12)
+
+
+@pytest.mark.parametrize("target", [0.5, 0.9, 1.3])
+def test_table_lock_point(target):
+    _, _, table = curved_table()
+    assert table.lock(table.frequency(target), (0.45, 1.35)) == pytest.approx(target, abs=1e-9)
+    assert table.lock(table.frequency(1.4), (0.45, 1.35)) is None
+    assert table.lock(table.frequency(0.4), (0.45, 1.35)) is None
+
+
+@pytest.mark.parametrize("volts, freqs", [
+    ((0.45, 0.65, 0.9, 1.1), (600e6, 620e6, 650e6, 670e6)),
+    ((0.45, 0.65, 0.9, 1.1, 1.35), (600e6, 620e6, 650e6, 640e6, 700e6)),
+    ((0.45, 0.9, 0.65, 1.1, 1.35), (600e6, 620e6, 650e6, 670e6, 700e6)),
+    ((0.45, 0.65, 0.9, 1.1, 1.35), (600e6, 620e6, -650e6, 670e6, 700e6)),
+    ((0.45, 0.65, 0.9, 1.1, 1.35), (600e6, 620e6, float("nan"), 670e6, 700e6)),
+    ((0.45, 0.65, 0.9, 1.1, 1.35), (600e6, 620e6, 650e6, 670e6)),
+    ((), ()),
+])
+def test_table_refuses_short_unordered_or_garbled_points(volts, freqs):
     with pytest.raises(measure.MeasureError):
-        modelbench.TuningLaw([0.9, 0.45, 1.35], [650e6, 600e6, 700e6], 0.9)
+        cosim.TuningTable(volts, freqs)
+
+
+def table_model(residue=()):
+    volts = (0.45, 0.65, 0.9, 1.1, 1.35)
+    tables = tuple(quadratic_table(f_mid=400e6 * 1.125 ** band, volts=volts) for band in range(8))
+    return cosim.LoopModel(tables=tables, residue=residue, dh=0.2, dl=0.25)
+
+
+def test_loop_model_takes_tables():
+    model = table_model()
+    assert model.laws[3] == (pytest.approx(400e6 * 1.125 ** 3, rel=1e-12), 0.0, 0.0)
+    assert model.frequency(3, 0.2) == pytest.approx(model.tables[3].frequency(1.1), rel=1e-12)
+    with pytest.raises(ValueError):
+        cosim.LoopModel(tables=model.tables[:7])
+    other = cosim.TuningTable((0.4, 0.65, 0.9, 1.1, 1.35), [1e9, 1.1e9, 1.2e9, 1.3e9, 1.4e9])
+    with pytest.raises(ValueError):
+        cosim.LoopModel(tables=model.tables[:7] + (other,))
+
+
+def test_card_carries_the_tables_and_residue():
+    model = table_model(residue=((0.01, 20e-6), (-0.004, 5e-6)))
+    card = cosim.oscillator_card(model).replace("\n+", " ").split()
+    values = {name: float(value) for name, value in (word.split("=") for word in card)}
+    assert values["x0"] == pytest.approx(-0.45) and values["x4"] == pytest.approx(0.45)
+    for band, table in enumerate(model.tables):
+        assert values[f"f{band}"] == pytest.approx(table.frequency(0.9), rel=1e-8)
+        assert values[f"a{band}"] == 0.0 and values[f"c{band}"] == 0.0
+        assert values[f"g{band}_2"] == pytest.approx(0.0, abs=1e-12)
+        assert values[f"g{band}_4"] == pytest.approx(math.log(table.frequency(1.35) / table.frequency(0.9)), rel=1e-8)
+        assert values[f"s{band}_1"] == pytest.approx(table.slope(0.65), rel=1e-8)
+    assert (values["residue1"], values["residue_tau1"], values["residue2"], values["residue_tau2"]) == \
+        pytest.approx((0.01, 20e-6, -0.004, 5e-6))
+    source = (cosim.ROOT / "model" / "pq_vco.va").read_text()
+    for name in values:
+        assert f"{name} = " in source
+
+
+def test_residue_terms_and_their_mean():
+    model = table_model(residue=((0.01, 20e-6), (-0.004, 5e-6)))
+    assert model.residue_at(10e-6) == pytest.approx(0.01 * math.exp(-0.5) - 0.004 * math.exp(-2), rel=1e-12)
+    moments = np.linspace(30e-6, 70e-6, 400001)
+    numeric = np.mean([model.residue_at(moment) for moment in moments[::1000]])
+    assert model.residue_mean(30e-6, 70e-6) == pytest.approx(numeric, rel=2e-3)
+    assert table_model().residue_mean(30e-6, 70e-6) == 0.0
+    with pytest.raises(ValueError):
+        table_model(residue=((0.01, 0.0),))
+
+
+def test_count_windows_follow_the_level_order():
+    model = table_model()
+    windows = modelbench.count_windows(model, 13)
+    assert [level for level, _, _ in windows] == list(modelbench.level_order())
+    first_wait = cosim.CONTROLLER.get("CAL_FIRST_WAIT", cosim.CONTROLLER["CAL_WAIT"])
+    fb8 = 8 * 13 / model.frequency(4, 0.0)
+    assert windows[0][1] == pytest.approx(cosim.ref_edge(cosim.RESET_CYCLES + cosim.CONTROLLER["BIAS_CYCLES"])
+                                          + first_wait * cosim.PERIOD + fb8, rel=1e-12)
+    high = next(window for window in windows if window[0] == "high")
+    assert high[2] - high[1] == pytest.approx(256 * 8 * 13 / model.frequency(4, 0.2), rel=1e-12)
+    assert all(second[1] > first[2] for first, second in zip(windows, windows[1:]))
+
+
+def test_calibration_law_sees_the_residue():
+    settled = modelbench.calibration_law(table_model(), 13)
+    assert settled.u_high == bwcal.Law(*[int(2 * 256 * 8 * 13 * 50e6 / table_model().frequency(4, offset))
+                                         for offset in [{"mid": 0.0, "high": 0.2, "low": -0.25}[level]
+                                                        for level in modelbench.level_order()]]).u_high
+    fast = modelbench.calibration_law(table_model(residue=((0.01, 20e-6),)), 13)
+    assert fast.b != settled.b
+
+
+def test_slope_error_on_a_quadratic_band_four():
+    model = table_model()
+    law = modelbench.calibration_law(model, 13)
+    vlock = model.tables[4].lock(13 * 50e6, (0.45, 1.35))
+    assert abs(modelbench.slope_error(law, model, 4, 13, vlock)) < 1.0
+    steeper = tuple(quadratic_table(a=0.2, f_mid=400e6 * 1.125 ** band) for band in range(8))
+    other = cosim.LoopModel(tables=steeper, dh=0.2, dl=0.25)
+    vlock = other.tables[4].lock(13 * 50e6, (0.45, 1.35))
+    error = modelbench.slope_error(law, other, 4, 13, vlock)
+    assert error == pytest.approx(100 * (model.tables[4].slope(vlock) / other.tables[4].slope(vlock) - 1), abs=1.0)
+    assert error < -8
+
+
+TAUS = {"stat": 20e-6, "ref": 6e-6, "timer": 2e-6}
+RELEASE = 1.0e-6
+LINES = {"stat": (0.8e-3, -0.5e-3), "ref": (9e-3, -8.5e-3)}     # volts with their own and the timer's decay
+WEIGHTS = {"stat": 6.0, "ref": 1.0}                            # relative frequency a volt
+
+
+def start_waveforms(stop=4e-6, wobble=0.0, release=RELEASE):
+    time = np.arange(0, stop, 0.1e-9)
+    after = np.clip(time - release, 0, None)
+    lines = {name: own * np.exp(-after / TAUS[name]) + timer * np.exp(-after / TAUS["timer"])
+             for name, (own, timer) in LINES.items()}
+    freq = 100e6 * (1 + sum(WEIGHTS[name] * lines[name] for name in lines) + wobble * np.sin(time / 0.3e-6))
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(time))])
+    bypass = np.where(time < release, 1.8, 0.0)
+    return time, np.sin(phase), -np.sin(phase), bypass, lines
+
+
+def test_residue_known_answer():
+    terms, found = modelbench.residue_terms(*start_waveforms(), TAUS, 1.8)
+    released = RELEASE - TAUS["timer"] * math.log(1 - modelbench.RESIDUE_TIMER_START)
+    assert found["residue_release_us"] == pytest.approx(released * 1e6, rel=1e-3)
+    expected = {TAUS["stat"]: WEIGHTS["stat"] * LINES["stat"][0], TAUS["ref"]: WEIGHTS["ref"] * LINES["ref"][0],
+                TAUS["timer"]: sum(WEIGHTS[name] * LINES[name][1] for name in LINES)}
+    assert sorted(tau for _, tau in terms) == sorted(expected)
+    for error, tau in terms:
+        assert error * math.exp(-released / tau) == pytest.approx(expected[tau], rel=0.02, abs=2e-5)
+
+
+def test_residue_fails_without_a_release_or_enough_windows():
+    time, ip, inn, bypass, lines = start_waveforms()
     with pytest.raises(measure.MeasureError):
-        modelbench.TuningLaw([0.45, 0.9, 1.35], [600e6, -1.0, 700e6], 0.9)
+        modelbench.residue_terms(time, ip, inn, np.full_like(time, 1.8), lines, TAUS, 1.8)
+    short = start_waveforms(stop=RELEASE + 0.8e-6)
+    with pytest.raises(measure.MeasureError):
+        modelbench.residue_terms(*short, TAUS, 1.8)
+
+
+def test_residue_fails_on_a_frequency_that_the_lines_do_not_explain():
+    with pytest.raises(measure.MeasureError):
+        modelbench.residue_terms(*start_waveforms(wobble=2e-3), TAUS, 1.8)
