@@ -298,3 +298,27 @@ def test_residue_fails_without_a_release_or_enough_windows():
 def test_residue_fails_on_a_frequency_that_the_lines_do_not_explain():
     with pytest.raises(measure.MeasureError):
         modelbench.residue_terms(*start_waveforms(wobble=2e-3), TAUS, 1.8)
+
+
+def test_table_points_hold_the_levels_inside_the_window():
+    levels = {"low": 0.65, "mid": 0.9, "high": 1.1}
+    assert modelbench.table_points(1.8, levels) == pytest.approx([0.45, 0.65, 0.9, 1.1, 1.35])
+    with pytest.raises(measure.MeasureError):
+        modelbench.table_points(1.8, {"low": 0.4, "mid": 0.9, "high": 1.1})
+    with pytest.raises(measure.MeasureError):
+        modelbench.table_points(1.8, {"low": 0.65, "mid": 0.9, "high": 1.4})
+
+
+def test_count_windows_take_a_six_count_order_and_a_first_wait(monkeypatch):
+    order = ("mid", "high", "low", "low", "high", "mid")
+    monkeypatch.setattr(bwcal, "LEVEL_ORDER", order, raising=False)
+    monkeypatch.setitem(cosim.CONTROLLER, "CAL_FIRST_WAIT", 2048)
+    model = table_model()
+    windows = modelbench.count_windows(model, 13)
+    assert tuple(level for level, _, _ in windows) == order
+    fb8 = 8 * 13 / model.frequency(4, 0.0)
+    assert windows[0][1] == pytest.approx(cosim.ref_edge(cosim.RESET_CYCLES + cosim.CONTROLLER["BIAS_CYCLES"])
+                                          + 2048 * cosim.PERIOD + fb8, rel=1e-12)
+    low = 8 * 13 / model.frequency(4, -0.25)
+    assert windows[3][1] - windows[2][2] == pytest.approx(cosim.CONTROLLER["CAL_WAIT"] * cosim.PERIOD + low, rel=1e-9)
+    assert modelbench.calibration_cycles(model) > 1.1 * windows[-1][2] / cosim.PERIOD - 1
