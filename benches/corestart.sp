@@ -1,7 +1,7 @@
 * PIGQUAD ring core power-up bench
 
 .option method=trap klu
-.param tramp=100n start={vdd}
+.param tramp=100n start={vdd} rhold=1e15 inject_stat=0 inject_ref=0
 
 * supply from start, ramped to vdd in tramp
 * The operating point takes the dc value, so start = vdd gives the settled core and start = 0 a cold one.
@@ -37,6 +37,13 @@ Cw_ip ip 0 4f $ estimated wire load, as in pq_top
 Cw_in in 0 4f $ estimated wire load, as in pq_top
 Cw_qp qp 0 4f $ estimated wire load, as in pq_top
 Cw_qn qn 0 4f $ estimated wire load, as in pq_top
+
+* bench taps for the sensitivity and held-ring cases, idle in the others
+* A 1e15 ohm hold resistor is open, and a zero current source moves nothing.
+Rhold_i ip in {rhold}
+Rhold_q qp qn {rhold}
+Ishift_stat 0 xring.vsm dc {inject_stat}
+Ishift_ref 0 xring.vrefd dc {inject_ref}
 
 * Start the ring off its metastable point, as mismatch would, with the bypass timer empty.
 * The settled run then reads the frequency while the bypass still holds the lines on their
@@ -89,7 +96,40 @@ let kick_p = 1e3*(v(xring.vp) - $vp_op)
 meas tran settled_vstat_mv find kick_stat at=$ts2
 meas tran settled_vref_mv find kick_ref at=$ts2
 meas tran settled_vp_mv find kick_p at=$ts2
+set ts1 = "$&ts1"
+meas tran base_stat avg v(xring.vstat) from=$ts1 to=$ts2
+meas tran base_ref avg v(xring.vref) from=$ts1 to=$ts2
+set base_stat = "$&base_stat"
+set base_ref = "$&base_ref"
 destroy all
+
+* move vstat's source, then vref's, by a DC current for each line's d f / d V with vp following
+* The bypass still ties each line to its source here, so the line moves with it at once.
+echo "corestart: vstat and vref moved"
+alterparam inject_stat = 0.8u
+reset
+tran 20p 930n 0 20p
+meas tran tm1 when v(ip)=v(in) rise=1 td=700n
+meas tran tm2 when v(ip)=v(in) rise=65 td=700n
+meas tran moved_stat avg v(xring.vstat) from=tm1 to=tm2
+let dfdv_stat = (64/(tm2 - tm1) - $f_settled)/(moved_stat - $base_stat)
+set dfdv_stat = "$&dfdv_stat"
+let dfdv_vstat_ghz_per_v = 1e-9*dfdv_stat
+echo "dfdv_vstat_ghz_per_v = $&dfdv_vstat_ghz_per_v"
+destroy all
+alterparam inject_stat = 0
+alterparam inject_ref = 0.15u
+reset
+tran 20p 930n 0 20p
+meas tran tm1 when v(ip)=v(in) rise=1 td=700n
+meas tran tm2 when v(ip)=v(in) rise=65 td=700n
+meas tran moved_ref avg v(xring.vref) from=tm1 to=tm2
+let dfdv_ref = (64/(tm2 - tm1) - $f_settled)/(moved_ref - $base_ref)
+set dfdv_ref = "$&dfdv_ref"
+let dfdv_vref_ghz_per_v = 1e-9*dfdv_ref
+echo "dfdv_vref_ghz_per_v = $&dfdv_vref_ghz_per_v"
+destroy all
+alterparam inject_ref = 0
 
 * power up from zero to past the start of the first count window, 50 steps a cycle
 echo "corestart: power-up"
@@ -143,6 +183,51 @@ let f_window_mhz = 1e-6*f_window
 let f_window_pct = 100*(f_window/$f_settled - 1)
 echo "f_window_mhz = $&f_window_mhz"
 echo "f_window_pct = $&f_window_pct"
+destroy all
+
+* power up again with each cell's outputs shorted, so the ring holds at its balance point
+* Held, the core can take 20 ns steps, which lets the run follow the lines for 200 us. The
+* balance point is the operating point read above, and at ff the held lines follow the running
+* ring's within 0.03 mV from 3 to 12 us.
+echo "corestart: held ring for 200 us"
+alterparam rhold = 1
+reset
+tran 10n 200.2u 0 20n
+meas tran held_release when v(xring.bypass)=v(vdd)/2 fall=last
+let held_release_us = 1e6*held_release
+echo "held_release_us = $&held_release_us"
+
+* read the lines and the frequency error that they give after a hold of 20 to 200 us from reset
+let err_stat = v(xring.vstat) - $vstat_op
+let err_ref = v(xring.vref) - $vref_op
+let err_f = 100*($dfdv_stat*err_stat + $dfdv_ref*err_ref)/$f_settled
+foreach hold 20 50 100 150 200
+  let at_hold = $hold*1e-6 + 100e-9
+  set at_hold = "$&at_hold"
+  meas tran e_stat find err_stat at=$at_hold
+  meas tran e_ref find err_ref at=$at_hold
+  meas tran e_f find err_f at=$at_hold
+  let e_stat_mv = 1e3*e_stat
+  let e_ref_mv = 1e3*e_ref
+  echo "held_vstat_h{$hold}_mv = $&e_stat_mv"
+  echo "held_vref_h{$hold}_mv = $&e_ref_mv"
+  echo "held_f_h{$hold}_pct = $&e_f"
+end
+
+* time each line's decay from its errors at two holds, and the frequency error into 0.1 % for good
+meas tran s20 find err_stat at=20.1u
+meas tran s100 find err_stat at=100.1u
+meas tran r20 find err_ref at=20.1u
+meas tran r40 find err_ref at=40.1u
+let held_vstat_tau_us = 80/ln(s20/s100)
+let held_vref_tau_us = 20/ln(r20/r40)
+echo "held_vstat_tau_us = $&held_vstat_tau_us"
+echo "held_vref_tau_us = $&held_vref_tau_us"
+let late_f = time*(abs(err_f) gt 0.1)
+let held_f_peak_pct = vecmax(abs(err_f)*(time gt held_release))
+let held_f_settle_us = 1e6*vecmax(late_f)
+echo "held_f_peak_pct = $&held_f_peak_pct"
+echo "held_f_settle_us = $&held_f_settle_us"
 .endc
 
 .end
