@@ -141,7 +141,7 @@ def test_c1_settles_at_every_level_in_100_ns(loop):
 
 def test_ideal_codes():
     typical = cosim.LoopModel()
-    assert typical.cal_counts(13) == [3978, 3843, 4165, 3978]
+    assert typical.cal_counts(13) == [3978, 3843, 4165, 4165, 3843, 3978]
     assert typical.band_count(13) == 124
     assert typical.ideal_code(13) == (35, False)
     assert bench.BYPASS_CODE == 35
@@ -391,6 +391,13 @@ class SixCounts:
         return [1000, 1200, 800, 800, 1200, 1000]
 
 
+class FourCounts:
+    """A loop whose counts follow the earlier four-level order: 1000, 1200, 800 and 1000 half cycles."""
+
+    def cal_counts(self, n):
+        return [1000, 1200, 800, 1000]
+
+
 def test_count_spans_take_the_first_hold(monkeypatch):
     monkeypatch.setattr(bench, "CAL_FIRST_WAIT", 200)
     spans = bench.count_spans(SixCounts(), 13, 100, SIX)
@@ -417,7 +424,7 @@ def level_trace(order, spans, stop_cycle, restart=None):
     return cosim.Trace(cosim.parse_vcd(vcd_of({"lev1": high, "lev0": low})), cosim.ref_edge(stop_cycle))
 
 
-@pytest.mark.parametrize("order, loop", [(("mid", "high", "low", "mid"), cosim.LoopModel()), (SIX, SixCounts())])
+@pytest.mark.parametrize("order, loop", [(("mid", "high", "low", "mid"), FourCounts()), (SIX, SixCounts())])
 def test_count_at_places_the_middle_of_every_count(order, loop):
     spans = bench.count_spans(loop, 13, bench.BIAS_END, order)
     wires = level_trace(order, spans, spans[-1][1] + 100)

@@ -241,7 +241,7 @@ def test_calibration_law_sees_the_residue():
     assert settled.u_high == bwcal.Law(*[int(2 * 256 * 8 * 13 * 50e6 / table_model().frequency(4, offset))
                                          for offset in [{"mid": 0.0, "high": 0.2, "low": -0.25}[level]
                                                         for level in modelbench.level_order()]]).u_high
-    fast = modelbench.calibration_law(table_model(residue=((0.01, 20e-6),)), 13)
+    fast = modelbench.calibration_law(table_model(residue=((0.01, 200e-6),)), 13)
     assert fast.b != settled.b
 
 
