@@ -6,7 +6,9 @@ cases through it. A second reading of the plan against the specification added S
 review of the built blocks after the first landing added T1 to T5, the first extraction of the
 drawn ring core added L1 and L2, a review of the tuning bias and of CI's cost added U1 to U5, and a
 review of the ring noise plan and the phase select added V1 to V5, and a review of the bandwidth
-calibration added W1 to W4. Each row
+calibration added W1 to W4, and a review of the calibration as built, of the ring's shared tail and
+of the lean controller added X1 to X6 and Y1 to Y5 (Y1 and Y3,
+which bear on the split tail of X5, get their rows with it). Each row
 gives the failing case, its severity, the fix, and the test or run that covers it. Where no test
 covers a finding yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -349,4 +351,67 @@ covers a finding yet, the row says so and the item stands in ``signoff/pending``
        run of 91bc09c. ``make absorbed`` on ed39ee6 ran the model bench at tt with
        vtoi_gain_doubled applied: the codes fell to 13 to 24 (31 to 48 without it) and
        bandwidth_calibrated read 3.1 %, so the calibration absorbs the doubled gain.
-       calibration is built.
+   * - X1
+     - The first calibration count carries the core's start-up residue (0.78 % fast at ff at the
+       first count), which moves the fitted curvature and so the code by up to 10 %.
+     - serious
+     - pq_ctrl holds the first level for CAL_FIRST_WAIT = 5700 reference cycles (114 µs) before its
+       first count, and the model oscillator starts from the residue that the model bench measures
+       in a start-up run of its own at the corner.
+     - corestart.sp's held-ring case on 96c20a8: the lines leave +0.089 % at ff and +0.114 % at
+       ss, −40 °C, 1.71 V after 100 µs and +0.035 and +0.048 % after 150 µs. With the residue and the
+       first wait of 32 cycles, bandwidth_calibrated read 17.7, 13.5 and 9.4 % (model bench on
+       fabaa1c); with the hold, 3.94 % at ff (model bench on 0e4a1f8).
+   * - X2
+     - The model's law is the calibration's own quadratic, so the fit's shape error is unseen.
+     - serious
+     - pq_vco.va and LoopModel take each band's law as a table of five measured points with a
+       continuous slope, and the model bench prints the calibration's slope error
+       (cal_slope_err_pct).
+     - model bench: cal_slope_err_pct −2.06 % and bandwidth_calibrated 3.94 % at ff on 0e4a1f8.
+   * - X3
+     - The reference-stop bench biased the pump from an ideal source.
+     - serious
+     - pfd_cp.sp biases pq_cp and pq_hold through pq_vtoi, at code 32 and at the highest calibrated
+       code of each corner.
+     - pfd_cp bench on 108b37b: −39.2 to −46.7 mV in 200 ns; refstop_vctrl_move in
+       ``signoff/pending``.
+   * - X4
+     - A crossing figure of pq_vtoi's slope was stale.
+     - minor
+     - The vtoi bench rerun at the four crossings.
+     - vtoi at the crossings on 96c20a8: −0.73/+4.54 % at ff, 125 °C, 1.71 V and −0.73/+5.26 % at ss
+       with low R and C (vtoi_linearity). The hold and pfd_cp benches were not rerun there.
+   * - X5
+     - The shared tail steers the pairs' flicker into the frequency.
+     - serious
+     - A latch tail of its own in pq_dcell. Not built yet.
+     - Open: random_jitter stands in ``signoff/pending``.
+   * - X6
+     - The controller is past its power and area.
+     - serious
+     - One shared counter, three sums, the law as B and g, a per-band division of a constant for the
+       code, clock gates on the arithmetic, band search and the frozen I/Q accumulator, and power
+       from a workload.
+     - flow bench on 0e4a1f8: 301 flip-flops and 8 clock gates, 22,275 µm² (over the plan's 15,000
+       µm², ctrl_area_power), 0.654 mW in lock from the workload (ctrl_power_lock), flow 7.2 min.
+   * - Y2
+     - Gating the shared counter would break band search and the counts.
+     - serious
+     - The counter, its fb8 samplers and its time-out stay on the free-running clock.
+     - logic bench on 0e4a1f8: a reference stop and an N write inside each of the six counts, band
+       search under bypass and a reference stop in lock. Two N-write cases end one code past the
+       tolerance (``signoff/pending``).
+   * - Y4
+     - The four-count order cancels a linear drift in the curvature but not in the slope.
+     - serious
+     - The order vmid, vcalh, vcall, vcall, vcalh, vmid, and the first count after the hold of X1.
+     - test_bwcal.py (first count 0.2 to 0.36 % off), logic bench order checks, model bench on
+       0e4a1f8.
+   * - Y5
+     - The controller's power would not be the tt figure, and a VCD of the RTL would not annotate
+       the clock tree.
+     - serious
+     - The routed netlist in Icarus with the kit's cell models under a lock workload, read with the
+       tt library, every sequential and clock pin annotated or the bench fails.
+     - flow bench on 0e4a1f8: 1,180 of 1,180 sequential pins and 474 of 474 clock pins annotated.

@@ -108,13 +108,10 @@ row, which gates nothing, misses its 5 ps at ff.
 | logic_slack | at least 0 ns | 0.106 ns (hold, fast corner) | flow, slow and fast libraries, 5 % derate |
 | ringcore_area (stretch) | reported | 120,412 µm² | the drawn core's bounding box |
 
-The power row holds the analog blocks. With the bandwidth calibration the flow estimates pq_ctrl's
-power at 2.18 mW at its slow corner and 3.17 mW at its fast corner from default switching activity
-(0.58 and 0.85 mW before), and its cells take 40,702 µm² on a 93,612 µm² die (9,762 µm² before).
-That is past the 0.9 mW that the plan keeps for the controller and the phase select, and with the
-analog blocks' 12.22 mW it would pass 14 mW, so it stands in `signoff/pending` as ctrl_area_power.
-The estimate assumes every net toggles at the default rate, while the calibration's datapath is
-idle except during its counts and steps.
+The power row holds the analog blocks. The flow bench gives pq_ctrl's power in lock from its routed
+netlist under a lock workload (row ctrl_power_lock, the project's own), so the IP's whole power is
+the sum of two benches' figures, for which no row is built yet (ip_power_row in `signoff/pending`).
+pq_ctrl's cells take 22,275 µm², over the 15,000 µm² of the plan (ctrl_area_power).
 
 The worst value over the corners is given. The buf bench tunes the ring core, pq_vtoi and the four
 pq_buf, loaded as in pq_top with 40 fF on each pin, to within 2 % of 500 and 800 MHz by band and
@@ -261,8 +258,8 @@ spur bench does, measures Icp, R, C1, C2, the tuning pole and the pump delay at 
 model/loop.py's loop at N = 16, and adds the following sources, each integrated from 10 kHz to
 25 MHz:
 
-- The ring's own devices. Eighteen 1 fC kicks into ip across one period and six into a cell's tail
-  in one transient give the impulse sensitivity of the ring nodes and the tails, and the four nodes
+- The ring's own devices. Eighteen 1 fC kicks into ip across one period and six into a cell's tail,
+  split over two transients of 13 kicks that run side by side, each after 12 quiet cycles, give the impulse sensitivity of the ring nodes and the tails, and the four nodes
   and both tails are taken to share them. Each ring network, a device alone or a tail leg with its
   switch and degeneration resistor, is held at its outer nodes at 16 points of the cycle with its
   own nodes free, and a .noise run gives the white and flicker current into the ring node or tail.
@@ -377,12 +374,22 @@ The flow bench takes pq_ctrl through the kit's stock OpenROAD flow on sky130hd (
 −40 °C and 1.95 V, because the cell library has no 125 °C view), a 5 % derate on cell and net
 delays and 20 ns on ref_clk. fb8 and iqcmp are captured on the falling edge, so they are timed as
 half-cycle paths. The calibration counter's rising-edge sampler of fb8 is the first stage of a
-synchroniser, so its path from fb8 is left untimed. The bench reads the router's DRC report and the
-final timing and power reports. The controller has 4,427 cells (568 flip-flops) and 40,702 µm² of
-cells on a 93,612 µm² die. The flow estimates its power at 2.18 mW (slow) to 3.17 mW (fast) from
-default switching activity, not from a simulated workload. The worst slack is a hold at the fast
-corner (0.106 ns); the worst setup slack is 1.25 ns, and the flow
-takes about 16 minutes.
+synchroniser, so its path from fb8 is left untimed. The stock platform maps the RTL's clock gates
+onto sky130_fd_sc_hd__dlclkp. The bench reads the router's DRC report and the final timing and power
+reports. On 0e4a1f8 the controller has 2,488 cells (301 flip-flops and 8 clock gates) and
+22,275 µm² of cells on a 58,482 µm² die, and the worst slack is a hold at the fast corner
+(0.111 ns), with 3.11 ns of setup slack.
+
+The bench then measures the controller's power in lock from a workload (`pigquad/workload.py`,
+`flow/pq_ctrl_workload.sv`). The routed netlist runs in Icarus with the kit's cell models from
+reset through the bandwidth calibration, band search and lock, around a small behavioural
+oscillator whose fb8 follows band, lev and vc_hold, with iqcmp toggling and refok high. A VCD of
+the window from lock through the end of the I/Q calibration and 512 frozen cycles is read by
+OpenROAD with the tt library (sky130_fd_sc_hd__tt_025C_1v80) and the flow's parasitics. The bench
+fails unless the VCD annotates every sequential and clock pin (1,180 and 474 on 0e4a1f8). The
+power in lock is 0.654 mW (row ctrl_power_lock, at most 0.9 mW), of which 0.309 mW is the clock
+network. The default-activity figures beside it (2.72 mW slow, 3.96 mW fast, 3.46 mW at tt) treat
+every gated clock as running, so they overstate a controller that is idle in lock.
 
 The lock transient in `doc/plots/` lays the settling run at tt over the whole transistor loop of
 `make loop-full` below, and the tuning curves are the model bench's band table at tt. All four
@@ -461,8 +468,9 @@ range_high at every crossing, but at ss with low R and C at −40 °C the band o
 against 10 % (d ln f / d ln tail 0.55 there), and that band 0 starts at 496.1 MHz (open item
 band_overlap_crossing). The core's start-up leaves the ring 0.07 % off its settled frequency at
 the first count at ss, −40 °C and 1.71 V, and 0.22 to 0.35 % at the other three crossings (open
-item core_startup_settling). pq_vtoi's slope is −9.3/+9.9 % from its mean at ff, 125 °C and
-1.71 V (open item vtoi_linearity), and pq_hold brings C1 within 1 mV of its level in 1.57 µs at
+item core_startup_settling). pq_vtoi's slope is −0.73/+4.54 % from its mean at ff, 125 °C and
+1.71 V and −0.73/+5.26 % at ss with low R and C (vtoi bench at the crossings on 96c20a8, open item
+vtoi_linearity), and pq_hold brings C1 within 1 mV of its level in 1.57 µs at
 worst. The ring block bench timed out at every crossing while the machine was shared and was not
 rerun. The blocks that did not change keep their earlier runs there: pfd, div and bufalone on
 47a7644, iqdet on 6a67a86 and iqdet_phase on 8079d77, and cp and pfd_cp were not rerun, because
@@ -527,10 +535,10 @@ halves.
 pq_ctrl is clocked by the reference. After reset it holds vctrl at the hold level and waits 128 cycles
 (2.56 µs) for the bias, which pq_vtoi reaches within 1 % in 1.6 µs at worst. It then releases the
 divider and, with vctrl still held and the pump parked, measures the tuning law in band 4 (see
-Bandwidth calibration below). It then searches the band by counting reference cycles over 16 fb8
+Bandwidth calibration below), which takes about 270 to 480 µs from reset. It then searches the band by counting reference cycles over 16 fb8
 periods (128 counts at the target), with a binary search and one neighbour comparison. A band more
 than 7 % off, or a count that times out, sets band_fail. The pump code for the chosen band is set
-in at most 42 cycles, the pump then runs, and 32 cycles with
+in 63 cycles, the pump then runs, and 32 cycles with
 lockwin low set locked. lockwin high in 4 of 8 cycles clears locked and returns to lock wait. Only
 an fb8 count more than 3 off 128, or a lock-wait time-out, starts a new band search. fb8 and iqcmp
 are captured on the falling edge of the reference. While refok is low the pump is parked, and its
@@ -573,15 +581,22 @@ stays parked until N changes or a band search is requested.
 
 The loop's bandwidth follows Icp·R·Kvco/N. Icp·R tracks over the corners, but Kvco/N does not, so
 pq_ctrl measures the tuning law and sets the pump code from it. After the bias wait it holds vctrl
-and C1 in band 4 at vmid, vcalh, vcall and vmid again (lev), waits 32 cycles at each and counts
-half reference cycles over 256 fb8 periods, which takes about 140 to 200 µs at N = 13. fb8 is sampled on both
-edges of the reference for the half cycles. The counts give ln f as a quadratic in vctrl, in units
-of the step from vmid to vcalh, which is a fixed fraction of vdd like Icp·R, so vdd cancels. The
-law step then stores the law's slope at the lock points of band-search counts 120, 128 and 136.
-After band search the chosen band's count places its lock point, the code step takes the slope
-there from the quadratic through the three, weights it by the band's entry in a fixed table (the
-bands' slopes differ by up to 9 % on the extracted core) and sets 28 + code = K / slope, which
-holds Icp·R·Kvco/N. `pigquad/bwcal.py` is the reference of this integer arithmetic, and the RTL
+and C1 in band 4 at vmid, vcalh, vcall, vcall, vcalh and vmid (lev), an order whose high and low
+counts share one mean time, so a linear drift of the core cancels in both the slope and the
+curvature. The first level is held for 5700 reference cycles (114 µs) after reset, because the
+core's bias lines are still settling through their filters (0.74 % fast at ff 20 µs after power-up,
+0.089 % after 100 µs, corestart.sp on 96c20a8), and every later level for 32 cycles. Each count is
+of half reference cycles over 256 fb8 periods, with fb8 sampled on both edges of the reference,
+on the counter that band search and the in-lock check also use, and is added into its level's sum.
+The sums give ln f as a quadratic in vctrl, in units of the step from vmid to vcalh, which is a
+fixed fraction of vdd like Icp·R, so vdd cancels. The law step keeps the slope term and the
+curvature over the slope only. After band search the chosen band's count places its lock point
+(a table of ln(T/128) for counts within 8 of 128), the code step takes the slope there to second
+order, and a division of a per-band constant, which holds K over the band's weight (the bands'
+slopes differ by up to 9 % on the extracted core), sets 28 + code = K / slope to the nearest unit,
+which holds Icp·R·Kvco/N. The arithmetic, its registers, band search and the frozen I/Q
+accumulator are clock-gated while idle, while the counter, its fb8 samplers and its time-out stay
+on the free-running clock. `pigquad/bwcal.py` is the reference of this integer arithmetic, and the RTL
 matches it bit for bit (`tests/test_bwcal.py`).
 
 A slope too small to resolve (a dead tuning path) or a code past either end clamps the code and
@@ -594,8 +609,13 @@ cases that do not test the calibration start that way.
 The logic bench runs the calibration on the typical, slow and fast corners' laws (each choosing the
 code that `pigquad/bwcal.py` gives within one, and locking), a dead tuning path (bw_fail, code 63),
 laws three times too steep and half as steep (codes 0 and 63 with bw_fail), the bypass, a request
-in lock, a reference stop and an N write during the counts (both restart them), and an N change
-after calibration (a search and a new code with no new counts).
+in lock, a reference stop and an N write inside each of the six counts (both restart them, and the
+code is checked against `pigquad/bwcal.py`), a reference stop in lock after the calibration (no
+band search and no new counts), band search under bypass after an N write, and an N change after
+calibration (a search and a new code with no new counts). The bench runs its 39 cases side by
+side, one run folder a worker (`PIGQUAD_LOGIC_WORKERS`, by default the machine's cores). On
+0e4a1f8, cal_n_write_count1 and cal_n_write_count3 end at code 48 where the reference gives 46,
+and stand as listed misses in `signoff/pending`.
 
 ## Commands
 
@@ -606,7 +626,7 @@ after calibration (a search and a new code with no new counts).
 | `make unit` | the unit tests, including pq_ctrl's Icarus testbenches and the calibration arithmetic against `pigquad/bwcal.py` |
 | `make layout` | the ring core's GDS, its Magic extraction and the merged netlist that the benches simulate (`make gds` for the GDS alone) |
 | `make osc`, `make buf`, `make power` | one bench at the typical corner, with its progress as `make` shows it |
-| `make flow` | pq_ctrl through the stock OpenROAD flow on sky130hd, with its DRC and slack (about 16 to 19 minutes) |
+| `make flow` | pq_ctrl through the stock OpenROAD flow on sky130hd, with its DRC, slack and power in lock from a workload (about 7 minutes) |
 | `make absorbed CORNER=tt` | the model bench on a copy of the committed tree with the V-to-I gain doubled, which the bandwidth calibration absorbs |
 | `make loop-full CORNER=tt` | the whole transistor loop at one corner |
 | `make probe` | the offset probe at ss: d f / d Vos of one device of each ring class and its flicker's jitter through the loop |
@@ -696,10 +716,9 @@ and −40 °C, vctrl drifts while the reference is missing, the I/Q detector nee
 40 ns to settle after a chop toggle at ss, and the buffers' out against outb skew reaches 1.96 ps on
 the mismatch run. pq_vtoi's slope is 5.3 % from its mean at the window's top at one crossing, the
 pump's up and down currents differ by 2.6 to 2.7 % at the window's top at the highest pump code, d ln f / d ln itune no longer compares with the plan's 0.8 to 1.2, because itune tunes a
-quarter of the tail, at ff the core's start-up leaves the ring 0.78 % off its settled frequency at
-pq_ctrl's first count, and at ss with low R and C and −40 °C, a crossing, the bands overlap by only
-1.2 %. pq_ctrl with the bandwidth calibration has grown to 40,702 µm², with the flow's estimate of 2.18 to
-3.17 mW past the 0.9 mW that the plan keeps for the controller.
+quarter of the tail, the core's start-up needs about 100 µs before its first calibration count, and at ss with low R and
+C and −40 °C, a crossing, the bands overlap by only 1.2 %. pq_ctrl takes 22,275 µm² of cells against
+the plan's 15,000 µm², and the row for the IP's whole power is not built yet.
 
 ## Open items
 

@@ -74,19 +74,23 @@ pq_ctrl (`rtl/`) is clocked by the reference and drives the analog IP's digital 
 
 The loop's bandwidth follows Icp·R·Kvco/N. Icp·R tracks over the corners, but Kvco/N does not, so
 pq_ctrl measures the tuning law after the bias wait and sets the pump code from it. In band 4,
-with the pump parked, it holds vctrl and C1 at vmid, vcalh, vcall and vmid again, waits 32 cycles
-at each and counts half reference cycles over 256 fb8 periods. The four counts give ln f as a
-quadratic in vctrl. After band search the chosen band's count places its lock point, and the code
-step (42 cycles) sets 28 + code = K / slope, with the slope at the lock point weighted by the band.
+with the pump parked, it holds vctrl and C1 at vmid, vcalh, vcall, vcall, vcalh and vmid, and counts
+half reference cycles over 256 fb8 periods at each. The first level is held for 5700 cycles after
+reset, so that the core's bias lines have settled to about 0.1 % in frequency, and every later
+level for 32 cycles. The six counts give ln f as a quadratic in vctrl, and the symmetric order
+cancels a linear drift. After band search the chosen band's count places its lock point, and the
+code step (63 cycles) sets 28 + code = K / slope, with the slope at the lock point weighted by the
+band.
 The pump then runs with that code.
 
 | step | reference cycles | at N = 13 |
 |---|---|---|
 | bias wait | 128 | 2.6 µs |
-| four levels: 32-cycle wait and 256 fb8 periods each | 5,500 to 12,400 over N and the corners | about 140 to 200 µs |
-| law step | up to 303 | 6 µs |
+| first-level hold | 5,700 | 114 µs |
+| six levels: 256 fb8 periods each, 32-cycle wait before each later one | about 8,000 to 18,000 over N and the corners | about 250 µs |
+| law step | 59 to 93 | 1.2 to 1.9 µs |
 | band search | about 600 | 12 µs |
-| code step | 42 | 0.84 µs |
+| code step | 63 | 1.3 µs |
 
 You can force the code by writing ICP with bit 7 set, and with bypass set before the bias wait ends
 the counts are skipped. CONTROL bit 2 repeats the counts, which you can use after a large change of
@@ -142,16 +146,18 @@ attempts, random_jitter, and the deterministic-jitter stretch row misses its goa
 | power | at most 14 mW | 12.22 mW | tt, 800 MHz | power bench, whole IP, extracted |
 | duty | at most 3 % | 0.26 % (ff, 125 °C) | tt, ss, ff at −40 and 125 °C | buf bench, extracted |
 | duty_mismatch | at most 3 % | 0.95 % (sample 2) | tt, 8 mismatch samples | buf bench, extracted |
-| logic_bench | 0 failures | 0 of 27 cases | none | logic bench, Icarus through d_cosim |
+| logic_bench | 0 failures | 2 of 39 cases fail (cal_n_write_count1 and 3, code 48 against 46), listed in `signoff/pending` | none | logic bench on 0e4a1f8, Icarus through d_cosim |
 | logic_reset | 0 unknown bits | 0 | none | Icarus |
 | logic_routed | 0 violations | 0 | none | flow bench, stock sky130hd flow |
-| logic_slack | at least 0 ns | 0.106 ns | slow and fast libraries, 5 % derate | flow bench |
+| logic_slack | at least 0 ns | 0.111 ns | slow and fast libraries, 5 % derate | flow bench on 0e4a1f8 |
+| ctrl_power_lock (project) | at most 0.9 mW | 0.654 mW | tt library, workload in lock | flow bench on 0e4a1f8, routed netlist in Icarus |
 | ringcore_area (stretch) | reported | 120,412 µm² | none | drawn layout |
 
-The controller adds 2.18 to 3.17 mW (the flow's estimate at its slow and fast corners, from default
-switching activity, 0.58 to 0.85 mW before the bandwidth calibration) to the power row, which with
-the analog blocks' 12.22 mW would pass 14 mW. It stands open in `signoff/pending`
-(ctrl_area_power). The README describes every bench.
+The controller adds 0.654 mW in lock at tt, from its routed netlist simulated under a lock
+workload (flow bench on 0e4a1f8), to the power row's analog 12.22 mW, 12.87 mW in all against
+14 mW. The two figures come from two benches, and a row for their sum is not built yet
+(`signoff/pending`, ip_power_row). The controller's cells take 22,275 µm², over the 15,000 µm² that
+the plan keeps for it (ctrl_area_power). The README describes every bench.
 
 ## Random jitter by source
 

@@ -647,6 +647,37 @@ These were met while the ring's pairs, tails and tune legs were resized for the 
   against ref, and one count moves the code by up to about one. The model bench now compares with
   the reference's codes for band counts within one of ideal (44 and 45 there).
 
+- **The start-up residue broke the calibrated bandwidth.** With the model oscillator started from
+  the residue that the core's start-up run gives (about 0.3 % over the first count) and the first
+  count 32 cycles after the bias wait, bandwidth_calibrated read 17.7, 13.5 and 9.4 % at tt, ss and
+  ff against 6 % (model bench on fabaa1c), because a fast first vmid count roughly doubles the
+  fitted curvature. The first level is now held for 5700 reference cycles (114 µs, about three
+  time constants of the static line) and the levels run vmid, vcalh, vcall, vcall, vcalh, vmid, and
+  the row reads 3.94 % at ff (model bench on 0e4a1f8).
+- **The timer couples into vref.** In the extracted core the bypass timer's settle net has 62 fF to
+  vref, and settle keeps rising by about 0.9 V after the bypass opens, which pulls vref up by about
+  4.3 mV at 5 µs at ff (corestart.sp's held-ring case on 96c20a8). That is most of the 0.7 to 0.8 %
+  residue at ff, which the earlier note put down to the error amplifier's input. The first-level
+  hold covers it. Routing settle away from vref in the layout script is the fix at its source and
+  was not made. vstat also rises by about 1.1 mV over 10 µs after power-up, for a reason not found.
+- **The law's own shape.** On the measured five-point tables the slope flattens toward the top of
+  the window, so the calibration's quadratic misses the slope at the lock point by up to about 4 %
+  at ss with no residue (an estimate on the model bench's tables of fabaa1c).
+- **The lean controller's first flow took 17:47.** Detailed routing spent most of it on met1 shorts.
+  A utilisation of 35 %, a placement density of 0.5, half of met1 reserved in global routing and
+  clock trees of clkbuf_4 and clkbuf_8 brought it to 7.2 minutes (flow bench on 0e4a1f8).
+- **The band search's clock gate broke the planted fault's context.** Placing the gate above the
+  target compare changed the lines that band_compare_inverted.patch matches. The gate now sits below
+  the compare, so the patch applies unchanged.
+- **The lean controller is still over its area.** 301 flip-flops with 8 clock gates meet the plan's
+  flip-flop count, but the cells take 22,275 µm² against 15,000 µm² (ctrl_area_power). Its power in
+  lock from the workload is 0.654 mW, inside the 0.9 mW, while the flow's default-activity figure
+  rose to 2.72 to 3.96 mW, because that figure treats every gated clock as running.
+- **Two N-write cases end one code past the tolerance.** Writing N from 16 to 10 inside the first vmid
+  count or the first vcall count restarts the counts and locks, but the code is 48 where the
+  reference gives 46 (logic bench on 0e4a1f8). The cause was not isolated, and the cases stay in as
+  listed misses.
+
 ## I/Q correction
 
 - **Sample 5 of the mismatch run missed iq_after at 1.535°** (iq bench on c9261db, 8 samples at tt),
