@@ -68,13 +68,14 @@ probe`), and at 0.75 it did not oscillate at ss and −40 °C.
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of commit 91bc09c, made with `.ci/run` in a
-fresh clone with an empty HOME (figures that a section names with 5eea248 are equal in both runs, because their circuits are the same). pq_ringcore is simulated from its extracted layout (Magic,
+The table's figures come from the whole `signoff run` of commit f95c451, made with `.ci/run` in a
+fresh clone with an empty HOME. The analog circuits are those of 91bc09c, whose run the sections
+below quote where they name it, and figures that a section names with 5eea248 are equal in both runs, because their circuits are the same. pq_ringcore is simulated from its extracted layout (Magic,
 capacitance only, parallel fingers merged) and every other block from its schematic with estimated
 wire loads, so "extracted core" in the table means the drawn core among schematic neighbours. The
 model figures come from the behavioural loop built from those runs, and the jitter figure is an
 estimate from simulated sensitivities and device noise. The run ended in SIGNOFF OPEN, because
-random_jitter misses its limit and stands in `signoff/pending`. The deterministic-jitter stretch
+random_jitter misses its limit and two logic-bench cases fail, and both stand in `signoff/pending`. The deterministic-jitter stretch
 row, which gates nothing, misses its 5 ps at ff.
 
 | row | limit | result | bench, corners, source |
@@ -82,19 +83,19 @@ row, which gates nothing, misses its 5 ps at ff.
 | range_low | at most 500 MHz | 477.2 MHz (ff, −40 °C) | osc, tt, ss, ff at −40 and 125 °C, extracted core |
 | range_high | at least 800 MHz | 838.0 MHz (ss, 125 °C) | osc, as above |
 | band_overlap | at least 10 % | 14.1 % (ss, 125 °C) | osc, as above |
-| phase_margin | at least 55° | 63.2° (ff) | model, tt, ss, ff, from the extracted core's bands |
-| bandwidth_max | at most 5 MHz | 2.66 MHz (ss) | model, tt, ss, ff |
-| bandwidth_nominal | 2.25 to 2.75 MHz | 2.48 MHz | model, tt, N = 13 |
-| lock_time | at most 8 µs | 2.52 µs (ss) | model, tt, ss, ff, worst of N = 10 to 16 after the calibration, from the band search's end through the code step |
-| bandwidth_calibrated (project) | at most 6 % | 4.40 % (ff) | model, tt, ss, ff, every band and N that band search can keep, calibrated code |
-| calibration_code_agreement (project) | at most 1 code | 1 (ss) | model, tt, ss, ff, pq_ctrl against `pigquad/bwcal.py` |
+| phase_margin | at least 55° | 63.4° (ff) | model, tt, ss, ff, from the extracted core's bands |
+| bandwidth_max | at most 5 MHz | 2.68 MHz (ff) | model, tt, ss, ff |
+| bandwidth_nominal | 2.25 to 2.75 MHz | 2.55 MHz | model, tt, N = 13 |
+| lock_time | at most 8 µs | 3.12 µs (ss) | model, tt, ss, ff, worst of N = 10 to 16 after the calibration, from the band search's end through the code step |
+| bandwidth_calibrated (project) | at most 6 % | 4.95 % (ss) | model, tt, ss, ff, every band and N that band search can keep, calibrated code, each band's law as a five-point table and the core's start-up residue |
+| calibration_code_agreement (project) | at most 1 code | 1 (tt) | model, tt, ss, ff, pq_ctrl against `pigquad/bwcal.py` |
 | lock_tt_phase | at most 5° | 0.28° | loop, tt, whole IP in lock, extracted core |
 | lock_tt_freq | at most 0.1 % | 0.026 % | loop, as above |
 | lock_phase | at most 5° | 0.36° (ss) | loop, tt, ss, ff, as above |
 | lock_freq | at most 0.1 % | 0.026 % (tt) | loop, as above |
 | model_agreement | at most 20 % | 2.16 % (ff) | loop, tt, ss, ff, model against the settling run |
 | deterministic_jitter (stretch) | at most 5 ps | 5.54 ps (ff), missed | loop, whole IP in lock, extracted core |
-| random_jitter | at most 12 ps | 16.3 ps, unmet | jitter, ss, extracted core, estimate through the model |
+| random_jitter | at most 12 ps | 16.2 ps, unmet | jitter, ss, extracted core, estimate through the model |
 | ref_spur | at most −35 dBc | −94.1 dBc | spur, ss, transistor detector, pump and filter around the model fitted to the extracted core's gain |
 | ref_spur_stretch | at most −45 dBc | −94.1 dBc | spur, as above |
 | iq_after | at most 1.5° | 0.569° (sample 8) | iq, tt, 8 fixed-seed mismatch samples, extracted core, pq_ctrl through d_cosim |
@@ -102,10 +103,11 @@ row, which gates nothing, misses its 5 ps at ff.
 | power | at most 14 mW | 12.22 mW | power, tt, N = 16 started in lock, extracted core |
 | duty | at most 3 % | 0.26 % (ff, 125 °C) | buf, tt, ss, ff at −40 and 125 °C, extracted core |
 | duty_mismatch | at most 3 % | 0.95 % (sample 2) | buf, tt, 8 fixed-seed mismatch samples, extracted core |
-| logic_bench | 0 failures | 0 of 27 cases | logic, Icarus through d_cosim around the model |
+| logic_bench | 0 failures | LOGICFIG | logic, Icarus through d_cosim around the model |
 | logic_reset | 0 unknown bits | 0 | logic, Icarus |
 | logic_routed | 0 violations | 0 | flow, stock sky130hd flow |
-| logic_slack | at least 0 ns | 0.106 ns (hold, fast corner) | flow, slow and fast libraries, 5 % derate |
+| logic_slack | at least 0 ns | 0.111 ns (hold, fast corner) | flow, slow and fast libraries, 5 % derate |
+| ctrl_power_lock (project) | at most 0.9 mW | 0.654 mW | flow, routed pq_ctrl in Icarus under a lock workload, tt library |
 | ringcore_area (stretch) | reported | 120,412 µm² | the drawn core's bounding box |
 
 The power row holds the analog blocks. The flow bench gives pq_ctrl's power in lock from its routed
@@ -138,8 +140,8 @@ from the end of each band search through the code step to lock.
 | Icp at vmid, as pq_top biases the pump (code 32) | 116.3 µA | 94.1 µA | 144.4 µA |
 | Icp at codes 0 and 63 | 54.7, 175.1 µA | 44.2, 141.7 µA | 68.0, 217.5 µA |
 | C1 at vcalh and vcall from vdd / 2, and their time constants | +200.7, −249.0 mV; 75, 31 ns | +190.7, −236.3 mV; 116, 55 ns | +211.1, −261.3 mV; 47, 18 ns |
-| calibrated codes over N = 10 to 16 | 30 to 47 | 39 to 53 | 26 to 39 |
-| reset to lock at N = 13 | 186.8 µs | 221.3 µs | 158.5 µs |
+| calibrated codes over N = 10 to 16 (CI run of f95c451) | 31 to 48 | 38 to 51 | 27 to 40 |
+| reset to lock at N = 13 (CI run of f95c451) | 377.6 µs | 429.4 µs | 335.9 µs |
 | R, C1, C2 of pq_lf | 8.98 kΩ, 60.1 pF, 1.52 pF | 10.75 kΩ, 67.4 pF, 1.71 pF | 7.51 kΩ, 53.1 pF, 1.35 pF |
 | tuning path pole (group delay of pq_vtoi and the ring) | 63.1 MHz | 57.0 MHz | 77.2 MHz |
 | reference edge to half the pump current | 343 ps | 472 ps | 258 ps |

@@ -99,14 +99,15 @@ N write reuses the stored law. bw_fail is set when the law's slope is too small 
 tuning path) or the code would pass either end, and the code is then clamped.
 
 The model bench runs the calibration through pq_ctrl in d_cosim around the behavioural loop built
-from the corner's block runs (each band's three-point law, Icp at every code, the hold levels and
-their settling), then writes every N in turn (CI run of 91bc09c, model).
+from the corner's block runs (each band's law as a five-point table, the core's start-up residue,
+Icp at every code, the hold levels and their settling), then writes every N in turn (CI run of
+f95c451, model).
 
 | corner | codes at N = 10 to 16 | bandwidth against 2.55 MHz | reset to lock at N = 13 |
 |---|---|---|---|
-| tt | 47, 44, 40, 34, 42, 36, 30 | −3.8 to −0.3 % | 186.8 µs |
-| ss | 49, 46, 41, 53, 43, 39, 46 | −0.7 to +4.3 % | 221.3 µs |
-| ff | 29, 39, 35, 31, 26, 34, 27 | −4.4 to −1.1 % | 158.5 µs |
+| tt | 48, 44, 41, 36, 43, 37, 31 | at most 2.54 % off | 377.6 µs |
+| ss | 49, 46, 41, 51, 44, 38, 46 | at most 4.95 % off | 429.4 µs |
+| ff | 30, 40, 36, 32, 27, 34, 27 | at most 3.94 % off | 335.9 µs |
 
 The bandwidth is judged at every band and N where band search can keep the band (its count within
 8 of 128). The spread between corners comes mostly from Icp·R / vdd, which runs 1.9 % high at ss
@@ -120,25 +121,26 @@ Every figure below comes from the whole `signoff run` of commit 91bc09c in a fre
 ring core, extracted in Magic for capacitance, among the other blocks' schematics with estimated
 wire loads. "Model" means the behavioural loop built from block runs at the same corner.
 "Estimate" means a figure from simulated sensitivities and device noise, because ngspice has no
-periodic noise analysis. One row misses its limit and stands in `signoff/pending` with its
-attempts, random_jitter, and the deterministic-jitter stretch row misses its goal at ff.
+periodic noise analysis. Two rows miss their limits and stand in `signoff/pending`: random_jitter,
+with its attempts, and logic_bench, where two of its 39 cases end one code past their tolerance.
+The deterministic-jitter stretch row misses its goal at ff.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
 | range_low | at most 500 MHz | 477.2 MHz (ff, −40 °C) | tt, ss, ff at −40 and 125 °C | osc bench, extracted |
 | range_high | at least 800 MHz | 838.0 MHz (ss, 125 °C) | as range_low | osc bench, extracted |
 | band_overlap | at least 10 % | 14.1 % (ss, 125 °C) | as range_low | osc bench, extracted |
-| phase_margin | at least 55° | 63.2° (ff) | tt, ss, ff | model bench, model from extracted bands |
-| bandwidth_max | at most 5 MHz | 2.66 MHz (ss) | tt, ss, ff | model bench, model |
-| bandwidth_nominal | 2.25 to 2.75 MHz | 2.48 MHz | tt, N = 13 | model bench, model |
-| lock_time | at most 8 µs | 2.52 µs (ss) | tt, ss, ff | model bench, model with pq_ctrl, from the band search's end through the code step |
-| bandwidth_calibrated (project) | at most 6 % from 2.55 MHz | 4.40 % (ff) | tt, ss, ff | model bench, model with pq_ctrl's calibrated code |
-| calibration_code_agreement (project) | at most 1 code | 1 (ss) | tt, ss, ff | model bench, pq_ctrl against its reference arithmetic |
+| phase_margin | at least 55° | 63.4° (ff, CI run of f95c451) | tt, ss, ff | model bench, model from extracted bands |
+| bandwidth_max | at most 5 MHz | 2.68 MHz (ff, CI run of f95c451) | tt, ss, ff | model bench, model |
+| bandwidth_nominal | 2.25 to 2.75 MHz | 2.55 MHz (CI run of f95c451) | tt, N = 13 | model bench, model |
+| lock_time | at most 8 µs | 3.12 µs (ss, CI run of f95c451) | tt, ss, ff | model bench, model with pq_ctrl, from the band search's end through the code step |
+| bandwidth_calibrated (project) | at most 6 % from 2.55 MHz | 4.95 % (ss, CI run of f95c451) | tt, ss, ff | model bench, model with pq_ctrl's calibrated code |
+| calibration_code_agreement (project) | at most 1 code | 1 (tt, CI run of f95c451) | tt, ss, ff | model bench, pq_ctrl against its reference arithmetic |
 | lock_tt_phase, lock_phase | at most 5° | 0.28° (tt), 0.36° (ss) | tt; tt, ss, ff | loop bench, whole IP in lock, extracted |
 | lock_tt_freq, lock_freq | at most 0.1 % | 0.026 % (tt), 0.026 % (tt) | tt; tt, ss, ff | loop bench, extracted |
 | model_agreement | at most 20 % | 2.16 % (ff) | tt, ss, ff | loop bench, model against the settling run |
 | deterministic_jitter (stretch) | at most 5 ps | 5.54 ps (ff), missed | tt, ss, ff | loop bench, whole IP in lock, extracted |
-| random_jitter | at most 12 ps | 16.3 ps, unmet | ss | jitter bench, estimate on the extracted core |
+| random_jitter | at most 12 ps | 16.2 ps, unmet (CI run of f95c451) | ss | jitter bench, estimate on the extracted core |
 | ref_spur | at most −35 dBc | −94.1 dBc | ss | spur bench, schematic pump and detector with the extracted core's gain |
 | ref_spur_stretch | at most −45 dBc | −94.1 dBc | ss | as ref_spur |
 | iq_after | at most 1.5° | 0.569° (sample 8) | tt, 8 mismatch samples | iq bench, extracted |
