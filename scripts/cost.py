@@ -20,9 +20,15 @@ def stamp(text):
 
 
 def bench_clock(text, source="log"):
-    """(start, end, wall seconds, CPU seconds) from one bench's log."""
-    starts = [STARTED.match(line) for line in text.splitlines() if ": started " in line]
-    ends = [ENDED.match(line) for line in text.splitlines() if ": ended " in line]
+    """(start, end, wall seconds, CPU seconds) from one bench's log.
+
+    The bench is the one whose start line comes first; workers that it starts may log clock lines
+    of their own under other names."""
+    lines = text.splitlines()
+    first = next((STARTED.match(line) for line in lines if ": started " in line), None)
+    name = first["name"] if first else None
+    starts = [STARTED.match(line) for line in lines if line.startswith(f"{name}: started ")]
+    ends = [ENDED.match(line) for line in lines if line.startswith(f"{name}: ended ")]
     if len(starts) != 1 or len(ends) != 1:
         raise CostError(f"{source}: {len(starts)} start and {len(ends)} end lines, not one of each")
     if starts[0] is None or ends[0] is None:

@@ -24,6 +24,14 @@ def test_clock_of_a_log():
     assert wall == 510.2 and cpu == 480.5
 
 
+def test_workers_clock_lines_are_left_out():
+    worker = ("model bench worker: started 2026-12-23T09:01:00Z\n"
+              "model bench worker: ended 2026-12-23T09:02:00Z, wall 60.0 s, CPU 59.0 s with its children\n")
+    lines = LOG.splitlines(keepends=True)
+    _, _, wall, cpu = cost.bench_clock(lines[0] + worker + "".join(lines[1:]))
+    assert (wall, cpu) == (510.2, 480.5)
+
+
 def test_bench_main_writes_lines_that_cost_reads(capsys):
     bench_main(lambda: print("inside"), "unit bench")
     _, _, wall, cpu = cost.bench_clock(capsys.readouterr().err)
