@@ -419,37 +419,34 @@ run, which starts at the lock voltage, gives 0.37° there on the resized core.
 
 ### Cost
 
-The whole `.ci/run` of 91bc09c in a fresh clone with an empty HOME took 48.5 minutes and
-212.1 CPU-minutes (`/usr/bin/time`, all processes), with the five planted faults, against CI's
-budget of 300 CPU-minutes and 60 minutes, with nothing else running. pigquad's rows took 28.0
-minutes and its four faults 18.3 minutes, and pq_ringcore's whole run about 1 minute. A second whole run on
-f03cd68, whose commits after 91bc09c change the model bench's and the blocks' code without
-changing a deck and otherwise only documents, took 46.8 minutes and 213.7 CPU-minutes and ended the
-same way. The table
-gives the wall time of each run from its folder's time stamps. signoff runs up to eight benches at
-once, so a run's CPU time is close to its wall time, except the flow's, which uses two cores. It
-starts the benches in the order of the rows, which lists the longest first, so the loop bench
-starts at once. The bandwidth calibration made the flow, the logic bench and the fault that reruns
-it the longest runs, and the calibration's own fault reruns the model bench at three corners.
+Each command bench prints its own start, end, wall and CPU time, and `scripts/cost.py` tables them
+from a run's folder. The table gives the whole `.ci/run` of f95c451 in a fresh clone with an empty
+HOME, with nothing else running. pigquad's rows took 23.4 minutes from the first bench's start to
+the last bench's end and 179.3 CPU-minutes. The faults started when every row had ended, 23.4 minutes into pigquad's run,
+and ran for over 26 minutes, because the logic fault's eight workers, four model runs and the osc
+runs shared the eight cores. The whole run took over 50 minutes, past CI's budget of 45 minutes, and the
+logic fault took 12.4 of its 20 minutes, over half its time-out. signoff starts the benches in the order of
+the rows in the locked limits, and the logic bench's rows come last, so it started 16.5 minutes into
+the run. The logic bench runs its cases on as many workers as the machine has cores, so its CPU
+time is about seven times its wall time.
 
-| bench | runs | wall time of one run | what a run holds |
-|---|---|---|---|
-| layout | 1 | under 1 min | `make layout`: Magic draws and extracts the core, fingers merged |
-| flow | 1 | 19.1 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores |
-| logic | 1 | 12.1 min | pq_ctrl in Icarus through d_cosim, 27 cases (10 of them through the calibration's counts, 46 to 100 CPU-s each), and the reset test |
-| loop | 3 | 8.2 to 11.2 min | band search (3 to 4 transients), two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
-| model | 3 (tt, ss, ff) | 7.9 to 9.6 min | DC sweep, filter admittance, pump delay, the pump at every code, C1 held at each level, 24 band transients (three points a band), tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, pq_ctrl's calibration and every N around the behavioural loop |
-| jitter | 1 (ss) | 6.0 min | band search, two tuning points, the calibration's levels and four frequencies, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, one charge-kick transient, 16 bias points of .noise for every ring network, the split again at 2.55 MHz |
-| power | 1 (tt) | 4.4 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
-| osc | 6 (tt, ss, ff at −40 and 125 °C) | 2.1 to 3.2 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 18 transients (the band ends and band 7 at vmid ± 0.1 V), three operating points with cell a's tail metered |
-| spur | 1 (ss) | 2.5 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
-| iq | 8 (samples at tt) | 1.9 to 2.7 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim from the forced nominal pump code, the final code |
-| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.4 to 1.0 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
-| fault cal_outer_swapped | 3, as model | 8.3 to 9.5 min | model with the patch, judged on bandwidth_calibrated (52 to 82 % off with the patch) |
-| fault band_compare_inverted | 1, as logic | 13.4 min | logic with the patch (27 failures) |
-| fault lf_r_doubled | 1, tt | 8.9 min | model with the patch, judged on bandwidth_nominal (5.26 MHz with the patch) |
-| fault band_leg_wrong_output | 6, as osc | 2.0 to 3.2 min | `make layout` and osc with the patch |
-| pq_ringcore: DRC, LVS, pex, ring, fault trim_bit_open | 1, 6 and 1 | about 1 min in all | KLayout and Magic DRC, Magic and netgen LVS, Magic extraction, band 7 at the top of the window, `make gds` with the patch and LVS |
+| bench | runs | wall time of one run | CPU time of one run | what a run holds |
+|---|---|---|---|---|
+| layout | 1 | under 1 min | | `make layout`: Magic draws and extracts the core, fingers merged |
+| model | 3 (tt, ss, ff) | 13.4 to 14.3 min | 15.5 to 17.7 min | DC sweep, filter admittance, pump delay, the pump at every code, C1 held at each level, five points of every band's law, the core's start-up residue, tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, pq_ctrl's calibration and every N around the behavioural loop |
+| flow | 1 | 11.5 min | 13.2 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores, and its power in lock from the workload |
+| loop | 3 | 10.2 to 11.9 min | 6.8 to 8.5 min | band search, two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
+| logic | 1 | 6.8 min | 47.6 min | pq_ctrl in Icarus through d_cosim, 39 cases on 8 workers, and the reset test |
+| power | 1 (tt) | 4.9 min | 3.3 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
+| jitter | 1 (ss) | 4.1 min | 6.6 min | band search, two tuning points, the calibration's levels, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, two charge-kick transients side by side, 16 bias points in four .noise decks, up to four runs at once |
+| spur | 1 (ss) | 2.8 min | 2.3 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
+| osc | 6 (tt, ss, ff at −40 and 125 °C) | 1.5 to 2.2 min | 1.5 to 2.2 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 18 transients, three operating points with cell a's tail metered |
+| iq | 8 (samples at tt) | 1.7 to 2.1 min | 1.7 to 2.1 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim from the forced nominal pump code, the final code |
+| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.4 to 1.5 min | 0.4 to 1.1 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
+| fault band_compare_inverted | 1, as logic | 12.4 min | 50.1 min | logic with the patch, beside the other faults |
+| fault lf_r_doubled | 1, tt | 16.8 min | 17.3 min | model with the patch, judged on bandwidth_nominal |
+| fault cal_outer_swapped | 3, as model | 16.6 min (tt, ss), ff started 16.6 minutes later, when a place freed, and had not ended when this table was written | 16.5 to 17.2 min | model with the patch, judged on bandwidth_calibrated |
+| fault band_leg_wrong_output | 6, as osc | 2.8 to 4.7 min | 1.9 to 2.8 min | `make layout` and osc with the patch |
 
 The V-to-I gain doubled (tests/faults/vtoi_gain_doubled.patch) is no longer a planted fault,
 because the calibration absorbs it. `make absorbed` runs the model bench at tt on a copy with that
