@@ -423,8 +423,8 @@ Each command bench prints its own start, end, wall and CPU time, and `scripts/co
 from a run's folder. The table gives the whole `.ci/run` of f95c451 in a fresh clone with an empty
 HOME, with nothing else running. pigquad's rows took 23.4 minutes from the first bench's start to
 the last bench's end and 179.3 CPU-minutes. The faults started when every row had ended, 23.4 minutes into pigquad's run,
-and ran for over 26 minutes, because the logic fault's eight workers, four model runs and the osc
-runs shared the eight cores. The whole run took over 50 minutes, past CI's budget of 45 minutes, and the
+and took 27.9 minutes, because the logic fault's eight workers, four model runs and the osc
+runs shared the eight cores. The whole run took 53.1 minutes (`/usr/bin/time`), past CI's budget of 45 minutes, and failed, because band_compare_inverted cannot be caught while logic_bench fails without it; that fault now stands in `signoff/pending`, and and the
 logic fault took 12.4 of its 20 minutes, over half its time-out. signoff starts the benches in the order of
 the rows in the locked limits, and the logic bench's rows come last, so it started 16.5 minutes into
 the run. The logic bench runs its cases on as many workers as the machine has cores, so its CPU
@@ -445,7 +445,7 @@ time is about seven times its wall time.
 | buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.4 to 1.5 min | 0.4 to 1.1 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
 | fault band_compare_inverted | 1, as logic | 12.4 min | 50.1 min | logic with the patch, beside the other faults |
 | fault lf_r_doubled | 1, tt | 16.8 min | 17.3 min | model with the patch, judged on bandwidth_nominal |
-| fault cal_outer_swapped | 3, as model | 16.6 min (tt, ss), ff started 16.6 minutes later, when a place freed, and had not ended when this table was written | 16.5 to 17.2 min | model with the patch, judged on bandwidth_calibrated |
+| fault cal_outer_swapped | 3, as model | 16.6 min (tt, ss), 10.5 min (ff, started 16.6 minutes later, when a place freed) | 16.5 to 17.2 min | model with the patch, judged on bandwidth_calibrated |
 | fault band_leg_wrong_output | 6, as osc | 2.8 to 4.7 min | 1.9 to 2.8 min | `make layout` and osc with the patch |
 
 The V-to-I gain doubled (tests/faults/vtoi_gain_doubled.patch) is no longer a planted fault,
