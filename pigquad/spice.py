@@ -148,7 +148,7 @@ def bench_main(main, name):
         progress(f"{name} failed: {error}")
         sys.exit(1)
     finally:
-        after = os.times()
+        ended, after = time.time(), os.times()
         cpu = sum(after[:4]) - sum(before[:4])
-        progress(f"{name}: ended {clock_stamp(time.time())}, wall {time.time() - started:.1f} s, "
+        progress(f"{name}: ended {clock_stamp(ended)}, wall {ended - started:.1f} s, "
                  f"CPU {cpu:.1f} s with its children")
