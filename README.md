@@ -84,8 +84,8 @@ row, which gates nothing, misses its 5 ps at ff.
 | range_high | at least 800 MHz | 838.0 MHz (ss, 125 °C) | osc, as above |
 | band_overlap | at least 10 % | 14.1 % (ss, 125 °C) | osc, as above |
 | phase_margin | at least 55° | 63.4° (ff) | model, tt, ss, ff, from the extracted core's bands |
-| bandwidth_max | at most 5 MHz | 2.68 MHz (ff) | model, tt, ss, ff |
-| bandwidth_nominal | 2.25 to 2.75 MHz | 2.55 MHz | model, tt, N = 13 |
+| bandwidth_max | at most 5 MHz | 2.68 MHz (ff) | model, tt, ss, ff, closed-loop −3 dB bandwidth with the detector's sampling as half a reference period of delay |
+| bandwidth_nominal | 2.25 to 2.75 MHz | 2.55 MHz | model, tt, N = 13, as bandwidth_max |
 | lock_time | at most 8 µs | 3.12 µs (ss) | model, tt, ss, ff, worst of N = 10 to 16 after the calibration, from the band search's end through the code step |
 | bandwidth_calibrated (project) | at most 6 % | 4.95 % (ss) | model, tt, ss, ff, every band and N that band search can keep, calibrated code, each band's law as a five-point table and the core's start-up residue |
 | calibration_code_agreement (project) | at most 1 code | 1 (tt) | model, tt, ss, ff, pq_ctrl against `pigquad/bwcal.py` |
@@ -98,7 +98,7 @@ row, which gates nothing, misses its 5 ps at ff.
 | random_jitter | at most 12 ps | 16.2 ps, unmet | jitter, ss, extracted core, estimate through the model |
 | ref_spur | at most −35 dBc | −94.1 dBc | spur, ss, transistor detector, pump and filter around the model fitted to the extracted core's gain |
 | ref_spur_stretch | at most −45 dBc | −94.1 dBc | spur, as above |
-| iq_after | at most 1.5° | 0.569° (sample 8) | iq, tt, 8 fixed-seed mismatch samples, extracted core, pq_ctrl through d_cosim |
+| iq_after | at most 1.5° | 0.569° (sample 8) | iq, tt, 8 fixed-seed mismatch samples, extracted core, pq_ctrl through d_cosim, fundamental of Q against I and of Qb against Ib |
 | iq_before (stretch) | reported | 0.22 to 2.15° | iq, as above, trim code 16 |
 | power | at most 14 mW | 12.22 mW | power, tt, N = 16 started in lock, extracted core |
 | duty | at most 3 % | 0.26 % (ff, 125 °C) | buf, tt, ss, ff at −40 and 125 °C, extracted core |

@@ -15,7 +15,7 @@ I/Q phase.
 | reference | 50 MHz, CMOS |
 | division ratio | N = 2P + S, P = 5 to 8, S = 0 or 1 |
 | output frequency | 500 to 800 MHz in 50 MHz steps |
-| loop bandwidth | 2.5 MHz nominal, below 5 MHz at every corner, band and N |
+| loop bandwidth | 2.5 MHz nominal, below 5 MHz at every corner, band and N, as the closed loop's −3 dB frequency in the loop model, with the detector's sampling as half a reference period of delay |
 
 ## Pins
 
@@ -43,6 +43,14 @@ The analog IP (`ip/pq_top.sp`) has the pins below. Every digital input is a 1.8 
 ## Controller
 
 pq_ctrl (`rtl/`) is clocked by the reference and drives the analog IP's digital inputs. Its ports and registers are given below, and the README describes its sequence.
+
+The band that band search picks is held while the loop is locked. The loop then follows a change
+of temperature or supply only through vctrl, inside the band's tuning window of 0.45 V to
+vdd − 0.45 V. After a large change the lock point can leave that window, and lock can be lost. A
+lock lost that way starts a new band search once an fb8 count is more than 3 off 128 or the lock
+wait times out, and the outputs are not locked until lock returns. To place the lock point again
+after a large change while the loop is still locked, request a band search (CONTROL bit 1) or a
+new bandwidth calibration (CONTROL bit 2), during which the outputs are not locked either.
 
 | port | direction | width | function |
 |---|---|---|---|
@@ -131,8 +139,8 @@ The deterministic-jitter stretch row misses its goal at ff.
 | range_high | at least 800 MHz | 838.0 MHz (ss, 125 °C) | as range_low | osc bench, extracted |
 | band_overlap | at least 10 % | 14.1 % (ss, 125 °C) | as range_low | osc bench, extracted |
 | phase_margin | at least 55° | 63.4° (ff, CI run of f95c451) | tt, ss, ff | model bench, model from extracted bands |
-| bandwidth_max | at most 5 MHz | 2.68 MHz (ff, CI run of f95c451) | tt, ss, ff | model bench, model |
-| bandwidth_nominal | 2.25 to 2.75 MHz | 2.55 MHz (CI run of f95c451) | tt, N = 13 | model bench, model |
+| bandwidth_max | at most 5 MHz | 2.68 MHz (ff, CI run of f95c451) | tt, ss, ff | model bench, model, closed-loop −3 dB bandwidth with the detector's sampling as half a reference period of delay |
+| bandwidth_nominal | 2.25 to 2.75 MHz | 2.55 MHz (CI run of f95c451) | tt, N = 13 | model bench, model, as bandwidth_max |
 | lock_time | at most 8 µs | 3.12 µs (ss, CI run of f95c451) | tt, ss, ff | model bench, model with pq_ctrl, from the band search's end through the code step |
 | bandwidth_calibrated (project) | at most 6 % from 2.55 MHz | 4.95 % (ss, CI run of f95c451) | tt, ss, ff | model bench, model with pq_ctrl's calibrated code |
 | calibration_code_agreement (project) | at most 1 code | 1 (tt, CI run of f95c451) | tt, ss, ff | model bench, pq_ctrl against its reference arithmetic |
@@ -143,8 +151,8 @@ The deterministic-jitter stretch row misses its goal at ff.
 | random_jitter | at most 12 ps | 16.2 ps, unmet (CI run of f95c451) | ss | jitter bench, estimate on the extracted core |
 | ref_spur | at most −35 dBc | −94.1 dBc | ss | spur bench, schematic pump and detector with the extracted core's gain |
 | ref_spur_stretch | at most −45 dBc | −94.1 dBc | ss | as ref_spur |
-| iq_after | at most 1.5° | 0.569° (sample 8) | tt, 8 mismatch samples | iq bench, extracted |
-| iq_before (stretch) | reported | 0.22 to 2.15° | tt, 8 mismatch samples | iq bench, extracted |
+| iq_after | at most 1.5° | 0.569° (sample 8) | tt, 8 mismatch samples | iq bench, extracted, fundamental of Q against I and of Qb against Ib |
+| iq_before (stretch) | reported | 0.22 to 2.15° | tt, 8 mismatch samples | iq bench, extracted, fundamental of Q against I and of Qb against Ib |
 | power | at most 14 mW | 12.22 mW | tt, 800 MHz | power bench, whole IP, extracted |
 | duty | at most 3 % | 0.26 % (ff, 125 °C) | tt, ss, ff at −40 and 125 °C | buf bench, extracted |
 | duty_mismatch | at most 3 % | 0.95 % (sample 2) | tt, 8 mismatch samples | buf bench, extracted |
@@ -154,6 +162,8 @@ The deterministic-jitter stretch row misses its goal at ff.
 | logic_slack | at least 0 ns | 0.111 ns | slow and fast libraries, 5 % derate | flow bench on 0e4a1f8 |
 | ctrl_power_lock (project) | at most 0.9 mW | 0.654 mW | tt library, workload in lock | flow bench on 0e4a1f8, routed netlist in Icarus |
 | ringcore_area (stretch) | reported | 120,412 µm² | none | drawn layout |
+
+A single edge also moves with its pin's duty error, by 1.8° for each 1 % of duty.
 
 The controller adds 0.654 mW in lock at tt, from its routed netlist simulated under a lock
 workload (flow bench on 0e4a1f8), to the power row's analog 12.22 mW, 12.87 mW in all against
