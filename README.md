@@ -103,7 +103,7 @@ row, which gates nothing, misses its 5 ps at ff.
 | power | at most 14 mW | 12.22 mW | power, tt, N = 16 started in lock, extracted core |
 | duty | at most 3 % | 0.26 % (ff, 125 °C) | buf, tt, ss, ff at −40 and 125 °C, extracted core |
 | duty_mismatch | at most 3 % | 0.95 % (sample 2) | buf, tt, 8 fixed-seed mismatch samples, extracted core |
-| logic_bench | 0 failures | LOGICFIG | logic, Icarus through d_cosim around the model |
+| logic_bench | 0 failures | 2 of 39 cases fail (cal_n_write_count1 and 3), listed in `signoff/pending` | logic, Icarus through d_cosim around the model |
 | logic_reset | 0 unknown bits | 0 | logic, Icarus |
 | logic_routed | 0 violations | 0 | flow, stock sky130hd flow |
 | logic_slack | at least 0 ns | 0.111 ns (hold, fast corner) | flow, slow and fast libraries, 5 % derate |
