@@ -420,33 +420,38 @@ run, which starts at the lock voltage, gives 0.37° there on the resized core.
 ### Cost
 
 Each command bench prints its own start, end, wall and CPU time, and `scripts/cost.py` tables them
-from a run's folder. The table gives the whole `.ci/run` of f95c451 in a fresh clone with an empty
-HOME, with nothing else running. pigquad's rows took 23.4 minutes from the first bench's start to
-the last bench's end and 179.3 CPU-minutes. The faults started when every row had ended, 23.4 minutes into pigquad's run,
-and took 27.9 minutes, because the logic fault's eight workers, four model runs and the osc
-runs shared the eight cores. The whole run took 53.1 minutes (`/usr/bin/time`), past CI's budget of 45 minutes, and failed, because band_compare_inverted cannot be caught while logic_bench fails without it; that fault now stands in `signoff/pending`, and and the
-logic fault took 12.4 of its 20 minutes, over half its time-out. signoff starts the benches in the order of
-the rows in the locked limits, and the logic bench's rows come last, so it started 16.5 minutes into
-the run. The logic bench runs its cases on as many workers as the machine has cores, so its CPU
-time is about seven times its wall time.
+from a run's folder. The table gives the whole `.ci/run` of ccf4abf in a fresh clone with an empty
+HOME, with nothing else running. Its benches are those of the run of f95c451 before it, yet most
+took 1.4 to 2.1 times as long (the logic bench about as long), their CPU time as well as their
+wall time, and the cause was not isolated. The run passed, and it took 73.5 minutes (`time`) and
+456 CPU-minutes, past CI's budget of 45 minutes and 300 CPU-minutes. pigquad's rows took 36.2 minutes
+from the first bench's start to the last bench's end and 282 CPU-minutes. The faults started when
+every row had ended and took 34.6 minutes and 166 CPU-minutes, because the logic fault's eight
+workers, four model runs and the osc runs shared the eight cores, and cal_outer_swapped's ff run
+started only when a place freed, 19.9 minutes after the others. Four benches took more than half
+their time-outs: model (26.7 of 40 minutes), flow (19.9 of 30), the logic fault (11.7 of 20) and
+the model faults (20.6 of 40). signoff starts the benches in the order of the rows in the locked
+limits, and the logic bench's rows come last, so it started 29.7 minutes into the run. The logic
+bench runs its cases on as many workers as the machine has cores, so its CPU time is about seven
+times its wall time.
 
 | bench | runs | wall time of one run | CPU time of one run | what a run holds |
 |---|---|---|---|---|
 | layout | 1 | under 1 min | | `make layout`: Magic draws and extracts the core, fingers merged |
-| model | 3 (tt, ss, ff) | 13.4 to 14.3 min | 15.5 to 17.7 min | DC sweep, filter admittance, pump delay, the pump at every code, C1 held at each level, five points of every band's law, the core's start-up residue, tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, pq_ctrl's calibration and every N around the behavioural loop |
-| flow | 1 | 11.5 min | 13.2 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores, and its power in lock from the workload |
-| loop | 3 | 10.2 to 11.9 min | 6.8 to 8.5 min | band search, two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
-| logic | 1 | 6.8 min | 47.6 min | pq_ctrl in Icarus through d_cosim, 39 cases on 8 workers, and the reset test |
-| power | 1 (tt) | 4.9 min | 3.3 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
-| jitter | 1 (ss) | 4.1 min | 6.6 min | band search, two tuning points, the calibration's levels, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, two charge-kick transients side by side, 16 bias points in four .noise decks, up to four runs at once |
-| spur | 1 (ss) | 2.8 min | 2.3 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
-| osc | 6 (tt, ss, ff at −40 and 125 °C) | 1.5 to 2.2 min | 1.5 to 2.2 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 18 transients, three operating points with cell a's tail metered |
-| iq | 8 (samples at tt) | 1.7 to 2.1 min | 1.7 to 2.1 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim from the forced nominal pump code, the final code |
-| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.4 to 1.5 min | 0.4 to 1.1 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
-| fault band_compare_inverted | 1, as logic | 12.4 min | 50.1 min | logic with the patch, beside the other faults |
-| fault lf_r_doubled | 1, tt | 16.8 min | 17.3 min | model with the patch, judged on bandwidth_nominal |
-| fault cal_outer_swapped | 3, as model | 16.6 min (tt, ss), 10.5 min (ff, started 16.6 minutes later, when a place freed) | 16.5 to 17.2 min | model with the patch, judged on bandwidth_calibrated |
-| fault band_leg_wrong_output | 6, as osc | 2.8 to 4.7 min | 1.9 to 2.8 min | `make layout` and osc with the patch |
+| model | 3 (tt, ss, ff) | 24.1 to 26.7 min | 28.8 to 33.7 min | DC sweep, filter admittance, pump delay, the pump at every code, C1 held at each level, five points of every band's law, the core's start-up residue, tuning-path step, pq_vtoi noise, the trim step at three codes and two pq_iqdet sweeps, pq_ctrl's calibration and every N around the behavioural loop |
+| flow | 1 | 19.9 min | 21.5 min | pq_ctrl from RTL to a routed layout on sky130hd, on two cores, and its power in lock from the workload |
+| loop | 3 | 20.4 to 23.9 min | 13.5 to 17.4 min | band search, two open-loop runs of the whole IP, ring step, settling run, the model's block runs, an open-loop run at the lock voltage, 240 ns of the whole IP in lock |
+| logic | 1 | 6.5 min | 43.3 min | pq_ctrl in Icarus through d_cosim, 39 cases on 8 workers, and the reset test |
+| power | 1 (tt) | 10.2 min | 7.0 min | band search, two open-loop runs, 125 ns of the whole IP in lock |
+| jitter | 1 (ss) | 7.4 min | 12.0 min | band search, two tuning points, the calibration's levels, the loop's block runs, pq_vtoi's and the pump's .noise, the bias nodes' .noise and shifts, two charge-kick transients side by side, 16 bias points in four .noise decks, up to four runs at once |
+| spur | 1 (ss) | 4.0 min | 3.4 min | band search (4 transients), two-point run, two one-cycle aiming runs, 30 cycles in lock |
+| osc | 6 (tt, ss, ff at −40 and 125 °C) | 3.2 to 4.6 min | 3.2 to 4.6 min | extracted core, pq_vtoi, four pq_buf and pq_top's loads, 18 transients, three operating points with cell a's tail metered |
+| iq | 8 (samples at tt) | 2.3 to 2.7 min | 2.3 to 2.7 min | tuning to 800 MHz, three trim codes, two pq_iqdet sweeps, pq_ctrl's cold start through d_cosim from the forced nominal pump code, the final code |
+| buf | 14 (tt, ss, ff at −40 and 125 °C, 8 samples at tt) | 0.6 to 2.2 min | 0.6 to 1.5 min | extracted core, pq_vtoi, four pq_buf, 2 to 4 short transients |
+| fault band_compare_inverted | 1, as logic | 11.7 min | 45.8 min | logic with the patch, beside the other faults (not counted as caught while logic_bench fails, `signoff/pending`) |
+| fault lf_r_doubled | 1, tt | 20.4 min | 25.4 min | model with the patch, judged on bandwidth_nominal |
+| fault cal_outer_swapped | 3, as model | 19.9 and 20.6 min (ss, tt), 14.1 min (ff, started 19.9 minutes later) | 23.2 to 25.8 min | model with the patch, judged on bandwidth_calibrated |
+| fault band_leg_wrong_output | 6, as osc | 3.0 to 8.5 min | 3.0 to 4.3 min | `make layout` and osc with the patch |
 
 The V-to-I gain doubled (tests/faults/vtoi_gain_doubled.patch) is no longer a planted fault,
 because the calibration absorbs it. `make absorbed` runs the model bench at tt on a copy with that
